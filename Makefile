@@ -1,0 +1,34 @@
+# sastune build and run targets
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/sastune.toml
+CORNER  ?= tt
+
+LEAVES   := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
+
+# xschem wants its own folder under HOME, and many parallel starts need undo in memory
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc \
+          --tcl 'set lvs_netlist 1; set undo_type memory'
+
+.PHONY: all netlist lane test clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch $(wildcard cells/symbols/*.sym) xschemrc
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# lane at one corner on transistors: errors, eye, energy and an eye plot
+lane: netlist
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

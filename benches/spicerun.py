@@ -1,0 +1,159 @@
+"""Run ngspice decks for the sastune benches and read back their vectors."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+KIT_CELLS = PDK_ROOT / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+
+# hand-written levels above the xschem leaves, in dependency order
+SPICE_LEVELS = [
+    "chan_long.sp",
+    "chan_short.sp",
+    "tx_driver.sp",
+    "tx_cal.sp",
+    "tx_serializer.sp",
+    "sastune_tx.sp",
+    "rx_term.sp",
+    "sastune_rx.sp",
+]
+
+# log lines that void a run; ngspice often exits 0 after them
+FATAL = re.compile(
+    r"(^|\s)(error|fatal)\b|timestep too small|simulation(s)? aborted|"
+    r"doanalyses|singular matrix|no such vector|run simulation\(s\) aborted|"
+    r"could not find|unknown subckt|unable to find definition",
+    re.IGNORECASE,
+)
+BENIGN = re.compile(r"warning|no compatibility mode selected|error\(s\) found in .control", re.IGNORECASE)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner settings as signoff passes them to a command bench."""
+    env = os.environ
+    need = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [k for k in need if not env.get(k)]
+    if missing:
+        raise SimError("not run by signoff: %s unset" % ", ".join(missing))
+    return {
+        "name": env["SIGNOFF_CORNER"],
+        "process": env.get("SIGNOFF_PROCESS", "tt"),
+        "vdd": float(env["SIGNOFF_VDD"]),
+        "temp": float(env["SIGNOFF_TEMP"]),
+        "rfactor": float(env["SIGNOFF_RFACTOR"]),
+        "cfactor": float(env["SIGNOFF_CFACTOR"]),
+        "cwire": float(env["SIGNOFF_CWIRE"]),
+        "vt_sigma_fin": float(env.get("SIGNOFF_VT_SIGMA_FIN", "0.025")),
+        "header": Path(env["SIGNOFF_HEADER"]),
+        "netlist": Path(env["SIGNOFF_NETLIST"]),
+        "dir": Path(env["SIGNOFF_DIR"]),
+    }
+
+
+def includes(cor, levels=SPICE_LEVELS, extra=()):
+    """Include lines: corner header, the leaf netlist, then the SPICE levels."""
+    lines = [".include %s" % cor["header"], ".include %s" % cor["netlist"]]
+    for name in levels:
+        path = ROOT / "spice" / name
+        if not path.exists():
+            raise SimError("missing SPICE level %s" % path)
+        lines.append(".include %s" % path)
+    lines += [".include %s" % p for p in extra]
+    return "\n".join(lines)
+
+
+def write_spiceinit(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ngbehavior=hsa\nosdi %s\n" % OSDI
+    )
+
+
+def kit_cells(names, folder):
+    """Copy kit standard cells into the run folder with N device names.
+
+    The kit's netlist names its FinFETs M..., which ngspice binds to its own MOS
+    models; the BSIM-CMG OSDI model needs the N prefix, so the copy is renamed.
+    """
+    text = KIT_CELLS.read_text()
+    out = []
+    for name in names:
+        match = re.search(r"^\.subckt %s\b.*?^\.ends.*?$" % re.escape(name), text,
+                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise SimError("kit cell %s not found in %s" % (name, KIT_CELLS))
+        body = re.sub(r"^M(\S+)", r"NM\1", match.group(0), flags=re.MULTILINE)
+        out.append(body)
+    path = Path(folder) / "kit_cells.sp"
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def check_log(log_text, name):
+    for line in log_text.splitlines():
+        if FATAL.search(line) and not BENIGN.search(line):
+            raise SimError("%s: %s" % (name, line.strip()))
+
+
+def run(deck, folder, name, timeout_min=60):
+    """Write DECK as NAME.sp in FOLDER, run ngspice in batch, return the log."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    sp = folder / (name + ".sp")
+    sp.write_text(deck)
+    log = folder / (name + ".log")
+    try:
+        proc = subprocess.run(
+            ["ngspice", "-b", sp.name],
+            cwd=folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=timeout_min * 60,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimError("%s: ngspice timed out after %d min" % (name, timeout_min))
+    log.write_text(proc.stdout)
+    if proc.returncode != 0:
+        raise SimError("%s: ngspice exit %d, see %s" % (name, proc.returncode, log))
+    check_log(proc.stdout, name)
+    return proc.stdout
+
+
+def read_wrdata(path, names):
+    """Read an ngspice 'wrdata' file written with 'set wr_singlescale'.
+
+    Returns a dict of numpy arrays keyed by 'time' (or the scale) and NAMES.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimError("no data file %s" % path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(names) + 1:
+        raise SimError("%s: %d columns, expected %d" % (path, data.shape[1], len(names) + 1))
+    out = {"scale": data[:, 0]}
+    for i, n in enumerate(names):
+        out[n] = data[:, i + 1]
+    return out
+
+
+def measures(log_text):
+    """Values of '.meas' and 'print' lines of the form 'name = number'."""
+    found = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE):
+        try:
+            found[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    return found
