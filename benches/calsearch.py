@@ -1,0 +1,216 @@
+"""Calibration code search on the transistor replica, standing in for the logic's calibration sequencer until the logic exists."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+from spicerun import SimError  # noqa: E402
+
+BITS = 6
+CAL_PERIOD = 2e-9
+CAL_EDGES = 2
+STEP = 2e-12
+LEVELS = ["tx_driver.sp", "tx_cal.sp"]
+
+
+def sar_search(compare, keep_when):
+    """Successive approximation, MSB first.
+
+    compare(code) gives the comparator decision (0 or 1) with that code applied. A bit is kept
+    when the decision equals keep_when, which is the side that still asks for more legs.
+    """
+    code = 0
+    steps = []
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        decision = compare(trial)
+        if decision not in (0, 1):
+            raise SimError("comparator decision %r at code %d is not a logic level" % (decision, trial))
+        if decision == keep_when:
+            code = trial
+        steps.append((trial, decision))
+    return code, steps
+
+
+def decision(values, vdd):
+    """One logic decision from the comparator output sampled before each late clock edge.
+
+    Every sample must be a clean level and all must agree; anything else raises.
+    """
+    if not values:
+        raise SimError("no comparator samples")
+    bits = []
+    for value in values:
+        if value is None:
+            raise SimError("comparator sample missing")
+        if value > 0.8 * vdd:
+            bits.append(1)
+        elif value < 0.2 * vdd:
+            bits.append(0)
+        else:
+            raise SimError("comparator output %.3f V is not a logic level" % value)
+    if len(set(bits)) != 1:
+        raise SimError("comparator decisions disagree: %s" % bits)
+    return bits[0]
+
+
+def sample_names():
+    # the first edge after start-up is skipped
+    return ["cmp%d" % edge for edge in range(2, CAL_EDGES + 1)]
+
+
+def code_sources(prefix, code):
+    return "\n".join("v%s%d %s%d 0 %s" % (prefix, bit, prefix, bit, "{vdd}" if (code >> bit) & 1 else "0")
+                     for bit in range(BITS))
+
+
+def replica_deck(cor, rep_dir, pu, pd, probe):
+    period = CAL_PERIOD
+    # sample each decision late in its cycle, before the next rising edge
+    samples = "\n".join("meas tran %s find v(%s) at=%g" % (name, probe, (edge - 0.1) * period)
+                        for edge, name in zip(range(2, CAL_EDGES + 1), sample_names()))
+    return """tx_cal replica step
+%(includes)s
+.option klu
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vdir rep_dir 0 %(dir)s
+%(pu)s
+%(pd)s
+
+* cal_ck with real edges through a source resistance
+vck ck_source 0 pulse(0 {vdd} %(delay)g 30p 30p %(width)g %(period)g)
+rck ck_source cal_ck 100
+
+* precision 50 ohm to mid-rail; not spread with the corner
+rcal cal_pad half 50
+vhalf half 0 {vdd/2}
+xpad cal_pad vss pad_esd
+
+xcal cal_pad rep_dir cal_ck cmp_hi cmp_lo rp5 rp4 rp3 rp2 rp1 rp0 rn5 rn4 rn3 rn2 rn1 rn0 vdd vss tx_cal
+
+* The comparator tails float while cal_ck is low, so the operating point stalled in gmin and
+* source stepping at tt and at some ff codes. A nodeset on the tails and a 1 Tohm shunt on
+* every node (under 1 pA) get it through at every corner.
+.option rshunt=1e12
+.nodeset v(xcal.xhi.tail)=0 v(xcal.xlo.tail)=0
+.tran %(step)g %(stop)g
+
+.control
+run
+%(samples)s
+.endc
+.end
+""" % {
+        "includes": spicerun.includes(cor, levels=LEVELS),
+        "dir": "{vdd}" if rep_dir else "0",
+        "pu": code_sources("rp", pu),
+        "pd": code_sources("rn", pd),
+        "delay": period / 4,
+        "width": period / 2 - 30e-12,
+        "period": period,
+        "step": STEP,
+        "stop": CAL_EDGES * period,
+        "samples": samples,
+    }
+
+
+def replica_decision(cor, folder, rep_dir, pu, pd):
+    probe = "cmp_hi" if rep_dir else "cmp_lo"
+    name = "cal_%s_pu%02d_pd%02d" % ("hi" if rep_dir else "lo", pu, pd)
+    log = spicerun.run(replica_deck(cor, rep_dir, pu, pd, probe), folder, name)
+    found = spicerun.measures(log)
+    return decision([found.get(key) for key in sample_names()], cor["vdd"])
+
+
+def find_codes(cor, folder):
+    """Pull-up code against 3/4 VDD on cmp_hi, then pull-down code against 1/4 VDD on cmp_lo."""
+    # pull-up: pad below 3/4 VDD (cmp_hi = 0) means the legs are still too weak
+    pu_code, pu_steps = sar_search(lambda code: replica_decision(cor, folder, 1, code, 0), keep_when=0)
+
+    # pull-down: pad above 1/4 VDD (cmp_lo = 1) means the legs are still too weak
+    pd_code, pd_steps = sar_search(lambda code: replica_decision(cor, folder, 0, pu_code, code), keep_when=1)
+
+    steps = [("pu", code, out) for code, out in pu_steps] + [("pd", code, out) for code, out in pd_steps]
+    return pu_code, pd_code, steps
+
+
+def driver_deck(cor, pu, pd, loads):
+    return """tx_driver at fixed codes
+%(includes)s
+
+* without the shunt the ff operating point with 50 ohm loads ran for minutes in gmin stepping
+.option klu rshunt=1e12
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vhigh din_high 0 {vdd}
+vlow din_low 0 0
+%(pu)s
+%(pd)s
+xhigh din_high pad_high pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 vdd vss tx_driver
+xlow din_low pad_low pu5 pu4 pu3 pu2 pu1 pu0 pd5 pd4 pd3 pd2 pd1 pd0 vdd vss tx_driver
+%(loads)s
+
+.control
+op
+%(prints)s
+.endc
+.end
+""" % {
+        "includes": spicerun.includes(cor, levels=["tx_driver.sp"]),
+        "pu": code_sources("pu", pu),
+        "pd": code_sources("pd", pd),
+        "loads": loads[0],
+        "prints": loads[1],
+    }
+
+
+def driver_impedance(cor, folder, pu, pd):
+    """Pull-up impedance with the pad held at 3/4 VDD and pull-down at 1/4 VDD (DC)."""
+    loads = ("vforce_high pad_high 0 {0.75*vdd}\nvforce_low pad_low 0 {0.25*vdd}",
+             "let zpu = 0.25*v(vdd)/i(vforce_high)\nlet zpd = -0.25*v(vdd)/i(vforce_low)\nprint zpu zpd")
+    log = spicerun.run(driver_deck(cor, pu, pd, loads), folder, "driver_z_pu%02d_pd%02d" % (pu, pd))
+    found = spicerun.measures(log)
+    if "zpu" not in found or "zpd" not in found:
+        raise SimError("driver impedance not printed")
+    z_pu, z_pd = found["zpu"], found["zpd"]
+    if not (z_pu > 0 and z_pd > 0):
+        raise SimError("driver impedance %g, %g ohm: legs driven the wrong way" % (z_pu, z_pd))
+    return z_pu, z_pd
+
+
+def driver_levels(cor, folder, pu, pd):
+    """High and low pad levels into 50 ohm to mid-rail (DC)."""
+    loads = ("rload_high pad_high half 50\nrload_low pad_low half 50\nvhalf half 0 {vdd/2}",
+             "let level_high = v(pad_high)\nlet level_low = v(pad_low)\nprint level_high level_low")
+    log = spicerun.run(driver_deck(cor, pu, pd, loads), folder, "driver_levels_pu%02d_pd%02d" % (pu, pd))
+    found = spicerun.measures(log)
+    if "level_high" not in found or "level_low" not in found:
+        raise SimError("driver levels not printed")
+    return found["level_high"], found["level_low"]
+
+
+def main():
+    cor = spicerun.corner()
+    folder = cor["dir"]
+    pu, pd, steps = find_codes(cor, folder)
+    for side, code, out in steps:
+        print("# %s code %2d comparator %d" % (side, code, out))
+    z_pu, z_pd = driver_impedance(cor, folder, pu, pd)
+    high, low = driver_levels(cor, folder, pu, pd)
+    print("pu_code = %d" % pu)
+    print("pd_code = %d" % pd)
+    print("pullup_ohm = %.2f" % z_pu)
+    print("pulldown_ohm = %.2f" % z_pd)
+    print("midpoint_offset_mv = %.2f" % (1e3 * ((high + low) / 2 - cor["vdd"] / 2)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimError as err:
+        print("calsearch: %s" % err, file=sys.stderr)
+        sys.exit(1)

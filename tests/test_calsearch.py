@@ -1,0 +1,103 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import calsearch  # noqa: E402
+import spicerun  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+COR = {"vdd": VDD, "header": Path("header.spice"), "netlist": Path("cells.spice")}
+
+
+def replica(pu_unit, pd_unit, reversed_sense=False):
+    """Replica with unit legs of pu_unit and pd_unit ohm against 50 ohm to mid-rail."""
+    def decide(cor, folder, rep_dir, pu, pd):
+        if rep_dir:
+            z = pu_unit / pu if pu else float("inf")
+            pad = VDD / 2 + VDD / 2 * 50 / (50 + z)
+            out = int(pad > 0.75 * VDD)
+        else:
+            z = pd_unit / pd if pd else float("inf")
+            pad = VDD / 2 - VDD / 2 * 50 / (50 + z)
+            out = int(pad > 0.25 * VDD)
+        return 1 - out if reversed_sense else out
+    return decide
+
+
+def fake_run(case):
+    def run(deck, folder, name):
+        return (CASES / case).read_text()
+    return run
+
+
+@pytest.mark.parametrize("pu_unit, pd_unit, expected", [
+    (1730.0, 2060.0, (34, 41)),
+    (2060.0, 1730.0, (41, 34)),
+    (1255.0, 1320.0, (25, 26)),
+])
+def test_codes_known_answer(monkeypatch, pu_unit, pd_unit, expected):
+    monkeypatch.setattr(calsearch, "replica_decision", replica(pu_unit, pd_unit))
+    pu, pd, steps = calsearch.find_codes(COR, "unused")
+    assert (pu, pd) == expected
+    assert len(steps) == 12
+
+
+def test_steps_msb_first(monkeypatch):
+    monkeypatch.setattr(calsearch, "replica_decision", replica(1730.0, 2060.0))
+    _, _, steps = calsearch.find_codes(COR, "unused")
+    assert [code for side, code, _ in steps if side == "pu"] == [32, 48, 40, 36, 34, 35]
+    assert [out for side, _, out in steps if side == "pu"] == [0, 1, 1, 1, 0, 1]
+    assert [code for side, code, _ in steps if side == "pd"] == [32, 48, 40, 44, 42, 41]
+
+
+def test_reversed_sense_is_caught(monkeypatch):
+    monkeypatch.setattr(calsearch, "replica_decision", replica(1730.0, 2060.0, reversed_sense=True))
+    pu, pd, _ = calsearch.find_codes(COR, "unused")
+    assert (pu, pd) != (34, 41)
+    assert pu == 0 and pd == 0
+
+
+def test_search_rejects_non_logic_decision():
+    with pytest.raises(spicerun.SimError):
+        calsearch.sar_search(lambda code: 0.5, keep_when=0)
+
+
+def test_decision_levels():
+    assert calsearch.decision([0.69, 0.70], VDD) == 1
+    assert calsearch.decision([0.01], VDD) == 0
+
+
+@pytest.mark.parametrize("values", [[], [None], [0.35], [0.7, 0.0]])
+def test_decision_rejects_bad_samples(values):
+    with pytest.raises(spicerun.SimError):
+        calsearch.decision(values, VDD)
+
+
+def test_replica_decision_from_log(monkeypatch):
+    monkeypatch.setattr(spicerun, "run", fake_run("calsearch_decision_high.txt"))
+    assert calsearch.replica_decision(COR, "unused", 1, 32, 0) == 1
+
+
+@pytest.mark.parametrize("case", ["calsearch_decision_missing.txt", "calsearch_decision_midrail.txt"])
+def test_replica_decision_bad_log(monkeypatch, case):
+    monkeypatch.setattr(spicerun, "run", fake_run(case))
+    with pytest.raises(spicerun.SimError):
+        calsearch.replica_decision(COR, "unused", 1, 32, 0)
+
+
+def test_driver_impedance_from_log(monkeypatch):
+    monkeypatch.setattr(spicerun, "run", fake_run("calsearch_impedance.txt"))
+    z_pu, z_pd = calsearch.driver_impedance(COR, "unused", 32, 32)
+    assert z_pu == pytest.approx(49.9139)
+    assert z_pd == pytest.approx(49.8398)
+
+
+@pytest.mark.parametrize("case", ["calsearch_impedance_reversed.txt", "calsearch_decision_missing.txt"])
+def test_driver_impedance_bad_log(monkeypatch, case):
+    monkeypatch.setattr(spicerun, "run", fake_run(case))
+    with pytest.raises(spicerun.SimError):
+        calsearch.driver_impedance(COR, "unused", 32, 32)
