@@ -7,7 +7,9 @@ CORNER  ?= tt
 LEAVES   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 
-# xschem wants its own folder under HOME, and many parallel starts need undo in memory
+# xschem wants its own folder under HOME, and many parallel starts need undo in memory.
+# xschem writes no parameters on a top-level .subckt line, so a cell whose K block has a
+# template (weight=1) gets them appended here.
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc \
           --tcl 'set lvs_netlist 1; set undo_type memory'
@@ -21,11 +23,15 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: cells/%.sch $(wildcard cells/symbols/*.sym) xschemrc
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
-	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+	@params="$$(sed -n 's/^K {.*template="\([^"]*\)".*/\1/p' $<)"; \
+	  [ -z "$$params" ] || sed -i "s/^\.subckt $* .*/& $$params/" $@
 
 # lane at one corner on transistors: errors, eye, energy and an eye plot
 lane: netlist
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+	cp build/signoff/sastune.sim.lane/spec/lane/$(CORNER)/eye.png build/lane_eye_$(CORNER).png
+	@echo "eye plot: build/lane_eye_$(CORNER).png"
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

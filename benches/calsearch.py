@@ -11,6 +11,13 @@ BITS = 6
 CAL_PERIOD = 2e-9
 CAL_EDGES = 2
 STEP = 2e-12
+
+# The codes are static from time zero, so the operating point already holds the replica and
+# the ladder settled and the first edge can come early. Edges stay a full period apart, so the
+# kickback of one decision has decayed as before when the next one is taken.
+CAL_START = 100e-12
+# The comparator resolves within 50 ps of its edge at ss and the latch then holds the result.
+SAMPLE_AFTER = 300e-12
 LEVELS = ["tx_driver.sp", "tx_cal.sp"]
 
 
@@ -60,6 +67,15 @@ def sample_names():
     return ["cmp%d" % edge for edge in range(2, CAL_EDGES + 1)]
 
 
+def sample_times():
+    """Sample time of each decision, SAMPLE_AFTER past its rising cal_ck edge."""
+    return [CAL_START + (edge - 1) * CAL_PERIOD + SAMPLE_AFTER for edge in range(2, CAL_EDGES + 1)]
+
+
+def stop_time():
+    return sample_times()[-1] + 10 * STEP
+
+
 def code_sources(prefix, code):
     return "\n".join("v%s%d %s%d 0 %s" % (prefix, bit, prefix, bit, "{vdd}" if (code >> bit) & 1 else "0")
                      for bit in range(BITS))
@@ -67,9 +83,8 @@ def code_sources(prefix, code):
 
 def replica_deck(cor, rep_dir, pu, pd, probe):
     period = CAL_PERIOD
-    # sample each decision late in its cycle, before the next rising edge
-    samples = "\n".join("meas tran %s find v(%s) at=%g" % (name, probe, (edge - 0.1) * period)
-                        for edge, name in zip(range(2, CAL_EDGES + 1), sample_names()))
+    samples = "\n".join("meas tran %s find v(%s) at=%g" % (name, probe, at)
+                        for name, at in zip(sample_names(), sample_times()))
     return """tx_cal replica step
 %(includes)s
 .option klu
@@ -108,11 +123,11 @@ run
         "dir": "{vdd}" if rep_dir else "0",
         "pu": code_sources("rp", pu),
         "pd": code_sources("rn", pd),
-        "delay": period / 4,
+        "delay": CAL_START,
         "width": period / 2 - 30e-12,
         "period": period,
         "step": STEP,
-        "stop": CAL_EDGES * period,
+        "stop": stop_time(),
         "samples": samples,
     }
 

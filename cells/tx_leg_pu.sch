@@ -1,21 +1,21 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
-K {}
+K {type=subcircuit template="weight=1"}
 V {}
 S {}
 E {}
-T {18 fins lvt: 410 ohm at tt and 620 at ss, under 1/3 of the leg at every corner} 60 -80 0 0 0.2 0.2 {}
-T {1190 ohm: 1.6 kohm leg at 3/4 VDD, so code 32 gives 50 ohm at tt} 220 40 0 0 0.2 0.2 {}
+T {18 fins lvt per unit of weight: 410 ohm at tt and 620 at ss, under 1/3 of the leg at every corner} 60 -80 0 0 0.2 0.2 {}
+T {1190 ohm per unit of weight: 1.6 kohm leg at 3/4 VDD, so code 32 gives 50 ohm at tt} 220 40 0 0 0.2 0.2 {}
 T {wire loads go to vdd, the cell's only rail} 320 -80 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -60 0 0 {name=p1 lab=g}
 C {devices/iopin.sym} -200 0 0 0 {name=p2 lab=pad}
 C {devices/iopin.sym} -200 60 0 0 {name=p3 lab=vdd}
-C {symbols/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=18 extra=""}
+C {symbols/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin="\{18*weight\}" extra=""}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=g}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=x}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {devices/res.sym} 200 0 0 0 {name=R1 value="\{1190*rfactor\}" m=1}
+C {devices/res.sym} 200 0 0 0 {name=R1 value="\{1190*rfactor/weight\}" m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l5 lab=x}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l6 lab=pad}
 C {devices/capa.sym} 340 0 0 0 {name=C1 value="\{cwire\}" m=1}

@@ -1,45 +1,4 @@
-* rx_term: receiver termination from the driver's unit legs at half strength
-
-* leg groups, two copies of the group below
-.subckt rx_term_pu2 g pad vdd
-xa g pad vdd tx_leg_pu
-xb g pad vdd tx_leg_pu
-.ends
-
-.subckt rx_term_pu4 g pad vdd
-xa g pad vdd rx_term_pu2
-xb g pad vdd rx_term_pu2
-.ends
-
-.subckt rx_term_pu8 g pad vdd
-xa g pad vdd rx_term_pu4
-xb g pad vdd rx_term_pu4
-.ends
-
-.subckt rx_term_pu16 g pad vdd
-xa g pad vdd rx_term_pu8
-xb g pad vdd rx_term_pu8
-.ends
-
-.subckt rx_term_pd2 g pad vss
-xa g pad vss tx_leg_pd
-xb g pad vss tx_leg_pd
-.ends
-
-.subckt rx_term_pd4 g pad vss
-xa g pad vss rx_term_pd2
-xb g pad vss rx_term_pd2
-.ends
-
-.subckt rx_term_pd8 g pad vss
-xa g pad vss rx_term_pd4
-xb g pad vss rx_term_pd4
-.ends
-
-.subckt rx_term_pd16 g pad vss
-xa g pad vss rx_term_pd8
-xb g pad vss rx_term_pd8
-.ends
+* rx_term: receiver termination from the driver's legs at half strength
 
 * code gate, pull-up: leg gate low when the bit and term_en are both high
 .subckt rx_term_gate_pu code term_en g vdd vss
@@ -81,10 +40,10 @@ xgd1 tpd1 term_en gd1 vdd vss rx_term_gate_pd
 xgd0 tpd0 term_en gd0 vdd vss rx_term_gate_pd
 
 * pull-up legs at half the driver weight
-xu5 gu5 pad vdd rx_term_pu16
-xu4 gu4 pad vdd rx_term_pu8
-xu3 gu3 pad vdd rx_term_pu4
-xu2 gu2 pad vdd rx_term_pu2
+xu5 gu5 pad vdd tx_leg_pu weight=16
+xu4 gu4 pad vdd tx_leg_pu weight=8
+xu3 gu3 pad vdd tx_leg_pu weight=4
+xu2 gu2 pad vdd tx_leg_pu weight=2
 xu1 gu1 pad vdd tx_leg_pu
 
 * The LSB is half a leg, two unit legs in series. The second leg's transistor has its source
@@ -93,10 +52,10 @@ xu0a gu0 umid vdd tx_leg_pu
 xu0b gu0 pad umid tx_leg_pu
 
 * pull-down legs, the same weights
-xd5 gd5 pad vss rx_term_pd16
-xd4 gd4 pad vss rx_term_pd8
-xd3 gd3 pad vss rx_term_pd4
-xd2 gd2 pad vss rx_term_pd2
+xd5 gd5 pad vss tx_leg_pd weight=16
+xd4 gd4 pad vss tx_leg_pd weight=8
+xd3 gd3 pad vss tx_leg_pd weight=4
+xd2 gd2 pad vss tx_leg_pd weight=2
 xd1 gd1 pad vss tx_leg_pd
 xd0a gd0 dmid vss tx_leg_pd
 xd0b gd0 pad dmid tx_leg_pd

@@ -101,3 +101,27 @@ def test_driver_impedance_bad_log(monkeypatch, case):
     monkeypatch.setattr(spicerun, "run", fake_run(case))
     with pytest.raises(spicerun.SimError):
         calsearch.driver_impedance(COR, "unused", 32, 32)
+
+
+def test_sample_after_decision_edge():
+    times = calsearch.sample_times()
+    assert len(times) == len(calsearch.sample_names()) == calsearch.CAL_EDGES - 1
+    assert times == pytest.approx([2.4e-9])
+    assert calsearch.stop_time() > times[-1]
+
+
+def test_samples_stay_in_their_cycle(monkeypatch):
+    monkeypatch.setattr(calsearch, "CAL_EDGES", 3)
+    times = calsearch.sample_times()
+    assert times == pytest.approx([2.4e-9, 4.4e-9])
+    for edge, at in zip((2, 3), times):
+        rising = calsearch.CAL_START + (edge - 1) * calsearch.CAL_PERIOD
+        assert rising + 200e-12 < at < rising + calsearch.CAL_PERIOD / 2
+
+
+def test_replica_deck_timing(monkeypatch):
+    monkeypatch.setattr(spicerun, "includes", lambda cor, levels: "* includes")
+    deck = calsearch.replica_deck(COR, 1, 32, 0, "cmp_hi")
+    assert "pulse(0 {vdd} 1e-10 30p 30p" in deck
+    assert ".tran 2e-12 %g" % calsearch.stop_time() in deck
+    assert "meas tran cmp2 find v(cmp_hi) at=2.4e-09" in deck
