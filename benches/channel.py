@@ -24,11 +24,7 @@ LEVELS = ["chan_long.sp", "chan_short.sp"]
 AC_VECTORS = ["long", "fext1", "fext2", "short", "long_pads"]
 
 # The port resistors stand for the bench's precision 50 Ohm and are not spread.
-AC_DECK = """* channel ac: 50 Ohm ports, 1 V source on each driven port
-{includes}
-
-* long victim
-Vlong slong 0 dc 0 ac 1
+LONG_VICTIM = """Vlong slong 0 dc 0 ac 1
 Rlong_s slong tlong 50
 Xlong tlong rlong la1t la1r la2t la2r 0 chan_long
 Rlong_r rlong 0 50
@@ -36,7 +32,13 @@ Rlong_1t la1t 0 50
 Rlong_1r la1r 0 50
 Rlong_2t la2t 0 50
 Rlong_2r la2r 0 50
+"""
 
+AC_DECK = """* channel ac: 50 Ohm ports, 1 V source on each driven port
+{includes}
+
+* long victim
+{long_victim}
 * aggressor 1 to the victim far end
 Vfa sfa 0 dc 0 ac 1
 Rfa_s sfa fa1t 50
@@ -92,15 +94,7 @@ wrdata channel_ac.dat {columns}
 FFT_DECK = """* channel fft: bare long trace between 50 Ohm ports, up to {stop} Hz
 {includes}
 
-Vlong slong 0 dc 0 ac 1
-Rlong_s slong tlong 50
-Xlong tlong rlong la1t la1r la2t la2r 0 chan_long
-Rlong_r rlong 0 50
-Rlong_1t la1t 0 50
-Rlong_1r la1r 0 50
-Rlong_2t la2t 0 50
-Rlong_2r la2r 0 50
-
+{long_victim}
 .control
 set wr_singlescale
 ac lin {points} 0 {stop}
@@ -163,7 +157,7 @@ def ac_run(cor, folder):
     lets = "\n".join("let {0}_re = real({0})\nlet {0}_im = imag({0})".format(name)
                      for name in AC_VECTORS)
     columns = [f"{name}_{part}" for name in AC_VECTORS for part in ("re", "im")]
-    deck = AC_DECK.format(includes=spicerun.includes(cor, levels=LEVELS),
+    deck = AC_DECK.format(includes=spicerun.includes(cor, levels=LEVELS), long_victim=LONG_VICTIM,
                           points=int(round(AC_STOP / AC_STEP)) + 1, stop=AC_STOP,
                           lets=lets, columns=" ".join(columns))
     spicerun.run(deck, folder, "channel_ac")
@@ -173,7 +167,7 @@ def ac_run(cor, folder):
 
 
 def fft_run(cor, folder):
-    deck = FFT_DECK.format(includes=spicerun.includes(cor, levels=LEVELS),
+    deck = FFT_DECK.format(includes=spicerun.includes(cor, levels=LEVELS), long_victim=LONG_VICTIM,
                            points=int(round(FFT_STOP / FFT_STEP)) + 1, stop=FFT_STOP)
     spicerun.run(deck, folder, "channel_fft")
     data = spicerun.read_wrdata(folder / "channel_fft.dat", ["long_re", "long_im"])

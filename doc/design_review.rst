@@ -1,0 +1,182 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the
+specification and the plan, each working concrete cases through it by
+arithmetic. The plan was then fixed. A second reading of the fixed plan found
+five more cases. This table keeps each finding with its failing case, its
+severity, the fix (or the reason for none) and the test or run that covers it
+now. "Not built yet" names the part that will cover it; every such part stands
+in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The RX clock path adds at least 1.5 UI (94 ps) of unmatched delay. Gates
+       slow about 14% from 0 to 100 °C and 5% more on the supply step, so the
+       sampling point walks about 18 ps, the whole half-width of a 0.6 UI eye.
+     - blocks drift_errors
+     - The trainer takes the first complete eye (smallest delay), the delay is
+       tracked in the background, and the clock path is fitted at both supply
+       and temperature ends.
+     - Not built yet: the drift run of the model (rows drift_errors and
+       drift_bits). The first-cut ``rx_delay`` has 231 ps (ff) to 411 ps (ss)
+       of delay at code 0 (``delay`` bench, schematic), about three to four
+       times the plan's 94 ps, so the walk is larger than this case assumed.
+       The eye-monitor tracking of S2 is the fix being planned.
+   * - R2
+     - Codes start at mid-code after reset and would step one LSB per 1024
+       words, reaching code 40 at ss only after about 8,000 word clocks.
+     - blocks cal_time and the drift rows
+     - The reset search loads its codes into the driver and the termination at
+       once, then asserts ``cal_done``. Slot steps are for tracking only.
+     - Not built yet: the logic and the model (row cal_time, the logic bench's
+       reset case). The lane already loads the searched codes at once.
+   * - R3
+     - With the traces spread by ``rfactor`` and ``cfactor`` the long loss
+       leaves its window at ss and ff, and pads in or out of the loss was
+       unclear.
+     - blocks the channel rows
+     - The traces are the same at every corner, only ``pad_esd`` spreads, and
+       losses are taken between 50 Ω ports with the pads excluded.
+     - The ``channel`` bench at tt, ss and ff (rows channel_loss_long,
+       channel_fext, channel_loss_short, channel_pulse).
+   * - R4
+     - The eye budget counted less ISI than its main cursor implies. With
+       p0/H0 = 0.75 the eye at ss is about 133 mV against 130 mV.
+     - margin of eye_height at ss
+     - The eye is budgeted as H0·(2·p0/H0 − 1) minus crosstalk. The channel
+       bench prints p0/H0 through pads, trace and termination at every corner.
+       A one-tap FFE from a few driver segments is the named source of margin.
+     - ``channel.p0_over_h0`` at every corner (0.951 at ss, 0.956 at tt, 0.960
+       at ff, ``channel`` bench, schematic), and the lane's eye_height at ss.
+   * - R5
+     - With 128 fins a device the comparator pair's σ is 3.1 mV, and 3σ costs
+       5.1 Ω at ff, 7.9 Ω with quantisation and replica mismatch, against
+       ±7.5 Ω.
+     - margin of the impedance rows
+     - Each ``cal_cmp`` input device has about 200 fins, for a pair σ of
+       2.6 mV or less.
+     - The ``cal_cmp`` schematic's sizes (200-fin SLVT input devices, pair σ
+       2.5 mV). Not built yet: the calibration bench
+       with 10 mismatch seeds at both temperature ends (rows pullup_impedance,
+       pulldown_impedance, midpoint, mismatch_seeds).
+   * - R6
+     - At ff 64 codes span 1.51 UI, so a wrapping trainer joins the runs at
+       both ends of the code range into one false eye.
+     - blocks prbs_corners at ff
+     - The trainer never wraps. It takes the first run of passing codes with
+       failing codes on both sides.
+     - Not built yet: the logic bench's training case with an eye split across
+       the ends of the code range.
+   * - R7
+     - A checker re-seeded once per 1024 words reads a whole stretch of codes
+       as failing after a one-bit slip, and a jump of the delay code can cut a
+       clock pulse.
+     - training margin
+     - The checker is self-synchronising and the delay code walks one code at
+       a time.
+     - Not built yet: the logic bench's training case.
+   * - R8
+     - "More than 6 zeros is the slot" masks PRBS7's likeliest error, and a lane
+       stuck at 0 reads clean.
+     - blocks error counting
+     - The slot is a run of at least 32 zeros locked to its 1024-word period.
+       Other runs over 6 zeros are errors, and a run over 44 zeros outside a
+       predicted slot drops the lock.
+     - Not built yet: the logic bench's cases with that error and with a stuck
+       lane.
+   * - R9
+     - A code issued with the idle word reaches the legs 22 UI before the idle
+       word reaches the pad, and at the 31/32 carry the PU array can be off
+       for a 1.
+     - margin, silicon errors
+     - The driver code register loads at the serialiser latency after the idle
+       word is issued, the RX applies its step at the predicted slot plus its
+       pipeline latency, and the driver code moves only after a whole interval
+       on one side.
+     - Not built yet: the logic bench's update case and drift_errors.
+   * - R10
+     - With loads spread by ``cfactor`` the step ratio ss/ff is 2.5, so 1.5 ps
+       at ff becomes 0.060 UI at ss against 0.0625 UI.
+     - margin of delay_step
+     - Steps of about 1.25 ps at ff and 3.1 ps at ss.
+     - The ``delay`` bench at tt, ss and ff (rows delay_range, delay_step,
+       delay_monotonic). The loads are gate capacitance, which does not spread
+       with ``cfactor``, so the ss to ff step ratio is about 1.35.
+   * - R11
+     - The model sampled at the clock edge, while a StrongARM decides 5 to
+       10 ps after it at ss.
+     - margin of the lane rows at ss
+     - The aperture is fitted per corner from a data step swept against the
+       clock, and the clock path with the channel-filtered clock.
+     - Not built yet: the model (rows prbs_corners with the model's codes,
+       model_agreement).
+   * - R12
+     - 1/16 UI waveforms for 16 lanes over 8 M bits take about 34 minutes a
+       corner.
+     - CI time, drift_bits
+     - The drift run evaluates each lane only at its sampling instants and
+       counts bits over all lanes.
+     - Not built yet: the drift run (row drift_bits).
+
+Second review
+-------------
+
+These cases were found by reading the fixed plan. Each held for the plan as
+written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The trainer needs up to 1 UI plus the eye width of delay range to find a
+       complete eye. At ff the plan's 64 codes span 1.26 UI, so a 0.6 to
+       0.8 UI eye that starts just after code 0 leaves no complete eye inside
+       the range.
+     - At least 2 UI of range at ff without a coarser step at ss. Fixed in the
+       first ``rx_delay``: gate-capacitance loads keep the ss to ff step ratio
+       near 1.35, so 64 codes span 2.21 UI at ff with 0.051 UI steps at ss.
+     - The project's own row delay_range_training (``delay.range_ui`` at ff,
+       at least 2 UI), ``delay`` bench.
+   * - S2
+     - One TRACK_GAIN fitted at tt over-corrects ss by about 15 ps and
+       under-corrects ff by about 10 ps, against a 5 ps budget. One replica
+       LSB is worth about 9 ps, so the replica code is too coarse a sensor.
+     - Track the delay with a third StrongARM used as an eye monitor, with its
+       own delay, instead of the replica code.
+     - Not built yet: the logic and the drift run.
+   * - S3
+     - Two all-zero payload words drop the slot lock, and one can set a false
+       slot, so codes step during live data.
+     - Acquire the slot on PRBS after training, then count 1024-word periods on
+       the forwarded clock and ignore zero runs while ``prbs_en`` is low.
+     - Not built yet: the logic bench.
+   * - S4
+     - Stepping the binary ``dly_code`` from 31 to 32 switches six bits whose
+       skew can briefly select code 0, 96 ps away at ss, and cut a clock pulse.
+     - Equal loads driven by a thermometer code, one flip-flop per load, and a
+       transistor run that steps the code with the clock running.
+     - Not built yet: a delay run with the code stepped under a running clock.
+   * - S5
+     - A bit slip as the walk crosses an eye leaves the idle mask one bit off,
+       so good codes read as failing and the trainer centres on a fragment.
+     - Delay the checker by 44 bits, mask the whole zero run of an expected slot
+       (or of any slot before lock) and the 7 bits after it, and reacquire the
+       lock after training.
+     - Not built yet: the logic bench's training case.

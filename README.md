@@ -1,0 +1,77 @@
+# sastune
+
+sastune is a 16 Gb/s single-ended die-to-die data slice for chiplets on a silicon interposer, on
+the ASAP7 FinFET PDK at 0.7 V. The transmitter is an all-digital voltage-mode driver with merged
+termination: binary-weighted pull-up and pull-down legs, each a FinFET in series with a resistor,
+set to 50 Ω by a replica of the legs at a calibration pad, in the manner of the self-calibrated
+SATA driver of Wang, Lu and Su ("A Self-Calibrate All-Digital 3Gbps SATA Driver Design", sections
+II and III). The clock is forwarded at half rate (8 GHz), and the receiver samples with two
+StrongARM latches on opposite clock edges. It is a pre-layout design on predictive models.
+
+```
+ TX die                                                               RX die
+ d[7:0] @2 GHz                                                         q[7:0] @2 GHz
+   |                                                                     ^
+ ser_mux2 8:4 (2 GHz) -> ser_mux2 4:2 (4 GHz) -> tx_mux2 (8 GHz)       rx_demux2 4:8 (2 GHz)
+   -> tx_predrv + tx_leg_pu/pd (tx_driver) == pad == chan_long == pad    rx_demux2 2:4 (4 GHz)
+                                     (two aggressors)   |  rx_term      ^
+                                                        +-> rx_sampler x2 (CK, CKB), rx_vref
+ ck8 -> tx_clkbuf -> div2 x4 (4, 2, 1, 0.5 GHz)                          ^
+   \-> tx_mux2 (1/0) -> tx_driver == pad == chan_long == pad -> rx_clkrx -> rx_delay -> rx_clkbuf
+                                                                                   -> div2 x4
+ replica tx_driver == cal pad -- 50 Ω to VDD/2
+ cal_ladder (1/4, 3/4 VDD) -> cal_cmp hi, lo -> codes for driver, clock driver and rx_term
+```
+
+## Results
+
+Every figure below comes from the schematic (xschem leaves and hand-written SPICE, simulated in
+ngspice 45 with the kit's BSIM-CMG models), with no layout. The lane has every block of its data
+path as transistors; only the bench's clock source, PRBS sources, aggressor drivers, terminations
+of the bench and the kit flip-flops that stand for the logic are outside the IP.
+
+RESULTS_TABLE
+
+A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's
+devices are silent in transient, so no noise is simulated.
+
+## What is not built yet
+
+The logic (calibration sequencer, background update, eye trainer, PRBS checker, registers), the
+real-number model, the calibration bench with mismatch, the drift run, the wire-load rerun, the
+short-channel lane and the datasheet are not built yet. Each of their rows stands in
+`signoff/pending` with its reason. Until the logic exists, the lane bench finds the driver codes by
+a binary search on the transistor replica with its own comparators' decisions, standing in for the
+logic's calibration sequencer, and chooses the delay code from the clock path's delay per code and
+a transistor run that places the data eye at the RX pad, standing in for the logic's eye trainer.
+
+## Use
+
+Two commands set up and run everything on a machine with the tools below:
+
+| command | what it does |
+|---|---|
+| `make lane` | netlists the leaves and runs the lane at typical: calibration, delay choice, 127 bits of PRBS7 and more, printing errors, eye and energy, and writing `build/lane_eye_tt.png` |
+| `make test` | netlists the leaves and runs the measurement code's tests |
+
+`make netlist` alone netlists every xschem leaf into `build/netlist/`. `make lane CORNER=ss` runs
+another corner.
+
+The project needs ngspice 45 (with OSDI), xschem, the ASAP7 PDK under `$PDK_ROOT`, Python 3 with
+the packages in `requirements.txt`, and `signoff`, the sign-off command, which runs the benches at
+every corner and holds each figure to the specification's limits. Only a run whose last line is
+SIGNOFF PASS is signed off. While a row stands in `signoff/pending` the verdict is SIGNOFF OPEN at
+best. CI (`.ci/run`) builds the netlists, runs `make test`, then `signoff run` on each configuration
+in `signoff/`, and prints `signoff/pending`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | xschem leaf schematics and the project's FinFET symbols |
+| `spice/` | hand-written levels above the leaves: driver, replica, serialiser, termination, die tops, channels |
+| `benches/` | command benches (`channel`, `delay`, `lane`) and the measurement code they use |
+| `tests/` | tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the review table, design failures and plots |
+| `rtl/`, `model/`, `flow/` | the logic, the lane model and the logic's flow, not built yet |
