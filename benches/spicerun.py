@@ -100,6 +100,27 @@ def kit_cells(names, folder):
     return path
 
 
+def kit_cells_extracted(names, folder):
+    """Copy kit standard cells with their extracted wiring, ready for the OSDI model.
+
+    Each cell's PM_ wiring subckts come along. Drop W, which the OSDI BSIM-CMG
+    refuses (nfin sets the width). Raise the 10 uOhm straps to 1 mOhm, because
+    ngspice's operating point of a kit flip-flop turns to NaN with them.
+    """
+    text = KIT_CELLS.read_text()
+    full = []
+    for name in names:
+        full.append(name)
+        full += sorted(set(re.findall(r"^\.subckt (PM_%s%%\S+)" % re.escape(name), text,
+                                      re.MULTILINE | re.IGNORECASE)))
+    path = kit_cells(full, folder)
+    body = re.sub(r"\s+W=\S+", "", path.read_text(), flags=re.IGNORECASE)
+    body = re.sub(r"^(r\S+\s+\S+\s+\S+\s+)1e-0?5\b", r"\g<1>1e-3", body,
+                  flags=re.MULTILINE | re.IGNORECASE)
+    path.write_text(body)
+    return path
+
+
 def check_log(log_text, name):
     for line in log_text.splitlines():
         if FATAL.search(line) and not BENIGN.search(line):
