@@ -321,10 +321,12 @@ def main():
     late = time > stop - (EYE_BITS + 1) * UI
     vref = float(data["v(xrx.vref)"][late].mean())
 
-    # The first bit is placed from the last EYE_BITS, short of a PRBS7 period so that
-    # the pattern fixes it without ambiguity. The eye and energy start 8 UI after it.
-    first_centre = measure.eye(time, din, UI, sent, vref, t_start=stop - (EYE_BITS + 1) * UI,
-                               t_stop=stop - UI).first_centre
+    # The first bit is placed from the last EYE_BITS, short of a PRBS7 period, then moved
+    # back by whole periods to the one launch that the TX latency allows. The eye and
+    # energy start 8 UI after it.
+    found = measure.eye(time, din, UI, sent, vref, t_start=stop - (EYE_BITS + 1) * UI,
+                        t_stop=stop - UI).first_centre
+    first_centre = measure.first_launch(found, first_edge, TX_LATENCY_MAX, prbs.PERIOD * UI)
     window = time > first_centre + 8 * UI
     vref = float(data["v(xrx.vref)"][window].mean())
     eye = measure.eye(time, din, UI, sent, vref, t_start=first_centre + 8 * UI, t_stop=stop - UI)

@@ -318,6 +318,25 @@ def nearest_code(arrival, delays, centre, ui):
     return code, float(distance[code])
 
 
+# first bit
+
+def first_launch(found, launch, latency_max, period):
+    """Time of the first sent bit, from a time FOUND that places it modulo PERIOD.
+
+    A repeating pattern places its bit 0 only modulo its period. The first bit
+    leaves at LAUNCH and arrives no later than LATENCY_MAX after it, which is
+    shorter than the period, so exactly one image of FOUND can be the first.
+    """
+    if not 0 < latency_max < period:
+        raise MeasureError("latency bound %g s must lie inside the pattern period %g s"
+                           % (latency_max, period))
+    first = found - period * np.floor((found - launch) / period)
+    if first > launch + latency_max:
+        raise MeasureError("first bit %.3g s after its launch, beyond the %.3g s latency bound"
+                           % (first - launch, latency_max))
+    return float(first)
+
+
 # energy
 
 def energy_pj_per_bit(time, powers, t0, t1, bit_rate):

@@ -294,3 +294,30 @@ def test_energy_rejects_garbled_input(garble):
         power = power[:-1]
     with pytest.raises(measure.MeasureError):
         measure.energy_pj_per_bit(time, [power], 1e-9, t1, 16e9)
+
+
+# first bit
+
+PATTERN = 127 * UI
+
+
+@pytest.mark.parametrize("periods", [0, 1, 2])
+def test_first_launch_folds_back_whole_periods(periods):
+    found = 3.0e-9 + periods * PATTERN
+    assert measure.first_launch(found, 2.1e-9, 1.3e-9, PATTERN) == pytest.approx(3.0e-9)
+
+
+def test_first_launch_keeps_a_bit_before_the_launch_out():
+    # 0.1 ns before the launch is the image one period later minus the period: beyond the bound
+    with pytest.raises(measure.MeasureError):
+        measure.first_launch(2.0e-9, 2.1e-9, 1.3e-9, PATTERN)
+
+
+def test_first_launch_refuses_a_late_image():
+    with pytest.raises(measure.MeasureError):
+        measure.first_launch(2.1e-9 + 2.0e-9, 2.1e-9, 1.3e-9, PATTERN)
+
+
+def test_first_launch_refuses_a_bound_longer_than_the_period():
+    with pytest.raises(measure.MeasureError):
+        measure.first_launch(3.0e-9, 2.1e-9, 2 * PATTERN, PATTERN)
