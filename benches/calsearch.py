@@ -183,15 +183,21 @@ op
     }
 
 
+def driver_dc(cor, folder, pu, pd, loads, name, values):
+    """Run the DC driver deck with LOADS and return the printed VALUES in order."""
+    log = spicerun.run(driver_deck(cor, pu, pd, loads), folder, "%s_pu%02d_pd%02d" % (name, pu, pd))
+    found = spicerun.measures(log)
+    missing = [value for value in values if value not in found]
+    if missing:
+        raise SimError("%s: %s not printed" % (name, ", ".join(missing)))
+    return tuple(found[value] for value in values)
+
+
 def driver_impedance(cor, folder, pu, pd):
     """Pull-up impedance with the pad held at 3/4 VDD and pull-down at 1/4 VDD (DC)."""
     loads = ("vforce_high pad_high 0 {0.75*vdd}\nvforce_low pad_low 0 {0.25*vdd}",
              "let zpu = 0.25*v(vdd)/i(vforce_high)\nlet zpd = -0.25*v(vdd)/i(vforce_low)\nprint zpu zpd")
-    log = spicerun.run(driver_deck(cor, pu, pd, loads), folder, "driver_z_pu%02d_pd%02d" % (pu, pd))
-    found = spicerun.measures(log)
-    if "zpu" not in found or "zpd" not in found:
-        raise SimError("driver impedance not printed")
-    z_pu, z_pd = found["zpu"], found["zpd"]
+    z_pu, z_pd = driver_dc(cor, folder, pu, pd, loads, "driver_z", ("zpu", "zpd"))
     if not (z_pu > 0 and z_pd > 0):
         raise SimError("driver impedance %g, %g ohm: legs driven the wrong way" % (z_pu, z_pd))
     return z_pu, z_pd
@@ -201,11 +207,7 @@ def driver_levels(cor, folder, pu, pd):
     """High and low pad levels into 50 ohm to mid-rail (DC)."""
     loads = ("rload_high pad_high half 50\nrload_low pad_low half 50\nvhalf half 0 {vdd/2}",
              "let level_high = v(pad_high)\nlet level_low = v(pad_low)\nprint level_high level_low")
-    log = spicerun.run(driver_deck(cor, pu, pd, loads), folder, "driver_levels_pu%02d_pd%02d" % (pu, pd))
-    found = spicerun.measures(log)
-    if "level_high" not in found or "level_low" not in found:
-        raise SimError("driver levels not printed")
-    return found["level_high"], found["level_low"]
+    return driver_dc(cor, folder, pu, pd, loads, "driver_levels", ("level_high", "level_low"))
 
 
 def main():
