@@ -345,7 +345,7 @@ def main():
     measure.plot_eye(eye, root / "eye.png", "lane, %s corner, delay code %d: %.0f mV, %.2f UI"
                      % (cor["name"], delay_code, eye.height_mv, eye.width_ui))
     powers = [-vdd * data["i(vtx)"], -vdd * data["i(vrx)"]]
-    energy = measure.energy_pj_per_bit(time, powers, first_centre + 8 * UI, stop, BIT_RATE)
+    energy = measure.energy_pj_per_bit(time, powers, first_centre + 8 * UI, time[-1], BIT_RATE)
 
     print("sampling instant %.1f ps from the eye centre at the sampler input" % (offset * 1e12))
     print("vref %.1f mV over the eye window" % (vref * 1e3))
