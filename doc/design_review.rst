@@ -59,7 +59,8 @@ First review
        bench prints p0/H0 through pads, trace and termination at every corner.
        A one-tap FFE from a few driver segments is the named source of margin.
      - ``channel.p0_over_h0`` at every corner (0.951 at ss, 0.956 at tt, 0.960
-       at ff, ``channel`` bench, schematic), and the lane's eye_height at ss.
+       at ff, ``channel`` bench, schematic), and the lane's eye_height at ss
+       (232 mV with both aggressors switching, ``lane`` bench, schematic).
    * - R5
      - With 128 fins a device the comparator pair's σ is 3.1 mV, and 3σ costs
        5.1 Ω at ff, 7.9 Ω with quantisation and replica mismatch, against

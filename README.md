@@ -30,7 +30,35 @@ ngspice 45 with the kit's BSIM-CMG models), with no layout. The lane has every b
 path as transistors; only the bench's clock source, PRBS sources, aggressor drivers, terminations
 of the bench and the kit flip-flops that stand for the logic are outside the IP.
 
-RESULTS_TABLE
+The figures were printed by `signoff run signoff/sastune.toml` (benches `lane`, `channel` and
+`delay`) on a clean clone, schematic at every corner. Corners are tt (0.7 V, 25 °C), ss (0.665 V,
+100 °C, R and C +20%) and ff (0.735 V, 0 °C, R and C −20%).
+
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| PRBS7 errors, long channel, both aggressors switching | 0 | 0 | 0 | 0 | lane |
+| bits compared (of about 228 UI simulated) | 152 | 152 | 152 | at least 127 | lane |
+| eye height at the sampler input (mV) | 251.6 | 232.2 | 266.9 | at least 130 at ss | lane |
+| eye width at the sampler input (UI) | 0.821 | 0.764 | 0.859 | at least 0.6 at ss | lane |
+| energy, TX, RX, clock path and replica (pJ/bit) | 0.712 | 0.638 | 0.796 | at most 1.5 at tt | lane |
+| driver codes found on the replica, pull-up/pull-down | 32/31 | 40/39 | 25/25 | | lane |
+| driver impedance at those codes, pull-up/pull-down (Ω) | 49.92/51.45 | 51.08/50.81 | 50.23/50.99 | | lane |
+| delay code chosen | 16 | 18 | 21 | | lane |
+| sampling instant from the eye centre (ps) | 5.1 | 8.6 | 2.8 | | lane |
+| long trace loss at 8 GHz, pads excluded (dB) | 3.100 | 3.100 | 3.100 | 3.0 to 3.3 | channel |
+| far-end crosstalk of each aggressor at 8 GHz (dB) | −27.55 | −27.55 | −27.55 | −28 to −27 | channel |
+| short trace loss at 8 GHz, pads excluded (dB) | 1.100 | 1.100 | 1.100 | 1.0 to 1.2 | channel |
+| transient pulse against the FFT of the ac response (%) | 0.41 | 0.41 | 0.41 | at most 5 | channel |
+| main-cursor share p0/H0 through pads, trace and termination | 0.956 | 0.951 | 0.960 | | channel |
+| delay range (UI) | 2.430 | 2.989 | 2.212 | at least 1, and 2 at ff | delay |
+| largest delay step (UI) | 0.040 | 0.051 | 0.037 | at most 0.0625 | delay |
+| smallest delay step (UI) | 0.037 | 0.043 | 0.034 | at least 0 | delay |
+| clock path delay at code 0 (ps) | 301 | 411 | 231 | | delay |
+
+The eye plots `doc/lane_eye_tt.png` and `doc/lane_eye_ss.png` were written by the lane bench
+(`benches/lane.py`) in that run, and `doc/channel_loss.png` by `benches/plot_channel.py` from the
+channel bench's ac run. The lane's verdict is SIGNOFF OPEN: every row it builds is met, and the
+rows of the parts not built yet stand in `signoff/pending`.
 
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's
 devices are silent in transient, so no noise is simulated.

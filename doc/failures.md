@@ -103,3 +103,12 @@ the trip point. Every lane deck starts from zero with `uic`, as a power-up.
 rejects `W=`, the cell's `PM_` wiring subcircuits were missing, and the 10 µΩ straps make the
 operating point NaN. The run-time copy now brings the wiring subcircuits, drops `W` and raises
 the straps to 1 mΩ.
+
+**First bit placed a whole PRBS period late.** The lane placed its first bit from the pattern in the
+last 48 UI, which fixes it only modulo the 127-bit period, so in a 228 UI run the first bit landed
+8 ns late and only three words were compared. The first bit is now moved back by whole periods to
+the one image that the TX latency allows (`measure.first_launch`).
+
+**Energy window past the last point.** The energy window ended at the requested stop time, a few fs
+after ngspice's last point, and the measurement refused it. The window now ends at the last
+simulated point.
