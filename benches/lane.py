@@ -52,6 +52,11 @@ def level(bit):
     return "hi" if bit else "0"
 
 
+def code_pins(*codes):
+    """Static code inputs, MSB first, tied to the bench supply or ground."""
+    return " ".join(level(b) for code in codes for b in bits_of(code))
+
+
 def pwl(name, node, starts, bits, high, edge=EDGE):
     """PWL source holding bits[k] from starts[k], with EDGE ramps centred on each start."""
     points = [(0.0, high * bits[0])]
@@ -96,8 +101,7 @@ def calibration_port(cor):
 
 
 def tx(codes):
-    pu, pd = codes
-    pins = " ".join(level(b) for b in bits_of(pu) + bits_of(pd))
+    pins = code_pins(*codes)
     return "\n".join([
         "* TX die, driver and replica on the calibrated codes, replica driving high",
         "Xtx ck8 rst d0 d1 d2 d3 d4 d5 d6 d7 %s\n+ %s hi cal_ck txd_pad txc_pad cal_pad"
@@ -138,20 +142,15 @@ def channels(aggressors, vdd):
     return "\n".join(lines)
 
 
-def rx(codes, delay_code, flops=True):
-    pu, pd = codes
-    terms = " ".join(level(b) for b in bits_of(pu) + bits_of(pd))
-    delays = " ".join(level(b) for b in bits_of(delay_code))
-    lines = [
+def rx(codes, delay_code):
+    return "\n".join([
         "* RX die, termination on the TX codes",
         "Xrx rxd_pad rxc_pad rst hi %s\n+ %s q0 q1 q2 q3 q4 q5 q6 q7 ck2_rx ck500_rx"
-        " vdd_rx 0 sastune_rx" % (terms, delays),
+        " vdd_rx 0 sastune_rx" % (code_pins(*codes), code_pins(delay_code)),
         "Xload_ck500rx 0 hi ck500_rx ck500_rx_load %s" % LOAD,
-    ]
-    if flops:
-        lines += ["", "* word flops on RX ck2"]
-        lines += ["Xrxflop%d 0 hi ck2_rx q%d qn%d %s" % (k, k, k, FLOP) for k in range(8)]
-    return "\n".join(lines)
+        "",
+        "* word flops on RX ck2",
+    ] + ["Xrxflop%d 0 hi ck2_rx q%d qn%d %s" % (k, k, k, FLOP) for k in range(8)])
 
 
 def deck(cor, name, body, stop, probes):
@@ -213,10 +212,9 @@ def tx_timing(cor, folder, codes):
     data eye centre at rxd_pad and the forwarded clock's rising crossing at rxc_pad,
     each as a phase modulo 1 UI.
     """
-    pu, pd = codes
     vdd = cor["vdd"]
     stop = RESET + 2e-9
-    codes_text = " ".join(level(b) for b in bits_of(pu) + bits_of(pd))
+    codes_text = code_pins(*codes)
     body = "\n\n".join([
         common(cor),
         calibration_port(cor),
@@ -261,14 +259,14 @@ def tx_timing(cor, folder, codes):
     return first, phases[0], eye_centre, measure.phase_of(clock_rise, UI)
 
 
-def lane_body(cor, codes, delay_code, words, edges, aggressors, flops=True):
+def lane_body(cor, codes, delay_code, words, edges, aggressors):
     return "\n\n".join([
         common(cor),
         calibration_port(cor),
         tx(codes),
         tx_flops(words, edges, cor["vdd"]),
         channels(aggressors, cor["vdd"]),
-        rx(codes, delay_code, flops),
+        rx(codes, delay_code),
     ])
 
 
