@@ -60,9 +60,22 @@ def corner():
     }
 
 
-def includes(cor, levels=SPICE_LEVELS, extra=()):
-    """Include lines: corner header, the leaf netlist, then the SPICE levels."""
-    lines = [".include %s" % cor["header"], ".include %s" % cor["netlist"]]
+def includes(cor, levels=SPICE_LEVELS, extra=(), seed=None):
+    """Include lines: corner header, mismatch switch, the leaf netlist, then the SPICE levels.
+
+    With SEED every FinFET draws its own threshold offset, sigma vt_sigma_fin over the
+    square root of its fins. ngspice keeps the first seed option it reads, so ours goes
+    ahead of the header's.
+    """
+    lines = []
+    if seed is not None:
+        lines.append(".option seed=%d" % seed)
+    lines += [
+        ".include %s" % cor["header"],
+        ".param mismatch=%d" % (seed is not None),
+        ".func mismatch_vt(n) {mismatch*vt_sigma_fin*agauss(0,1,1)/sqrt(n)}",
+        ".include %s" % cor["netlist"],
+    ]
     for name in levels:
         path = ROOT / "spice" / name
         if not path.exists():
@@ -70,6 +83,27 @@ def includes(cor, levels=SPICE_LEVELS, extra=()):
         lines.append(".include %s" % path)
     lines += [".include %s" % p for p in extra]
     return "\n".join(lines)
+
+
+def deck(cor, title, body, control, levels=SPICE_LEVELS, extra=(), seed=None):
+    """A whole deck: title, includes, the bench's circuit, then its .control lines."""
+    return "\n".join([
+        "* %s, %s corner" % (title, cor["name"]),
+        includes(cor, levels, extra, seed),
+        "",
+        body.strip("\n"),
+        "",
+        ".control",
+        "set wr_singlescale",
+    ] + list(control) + [".endc", ".end", ""])
+
+
+def transient(step, stop, probes, data, uic=True):
+    """Control lines for a transient run that writes PROBES to DATA with wrdata."""
+    return [
+        "tran %g %g 0 %g%s" % (step, stop, step, " uic" if uic else ""),
+        "wrdata %s %s" % (data, " ".join(probes)),
+    ]
 
 
 def write_spiceinit(folder):

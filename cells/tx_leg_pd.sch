@@ -9,7 +9,7 @@ T {1210 ohm per unit of weight: 1.6 kohm leg at 1/4 VDD, so code 32 gives 50 ohm
 C {devices/ipin.sym} -200 -60 0 0 {name=p1 lab=g}
 C {devices/iopin.sym} -200 0 0 0 {name=p2 lab=pad}
 C {devices/iopin.sym} -200 60 0 0 {name=p3 lab=vss}
-C {symbols/nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin="\{14*weight\}" extra=""}
+C {symbols/nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt nfin="14*weight" extra=""}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=g}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=x}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}

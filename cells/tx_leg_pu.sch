@@ -10,7 +10,7 @@ T {wire loads go to vdd, the cell's only rail} 320 -80 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -60 0 0 {name=p1 lab=g}
 C {devices/iopin.sym} -200 0 0 0 {name=p2 lab=pad}
 C {devices/iopin.sym} -200 60 0 0 {name=p3 lab=vdd}
-C {symbols/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin="\{18*weight\}" extra=""}
+C {symbols/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin="18*weight" extra=""}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=g}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=x}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vdd}

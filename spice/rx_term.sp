@@ -2,22 +2,22 @@
 
 * code gate, pull-up: leg gate low when the bit and term_en are both high
 .subckt rx_term_gate_pu code term_en g vdd vss
-Np1 g code vdd vdd pmos_rvt l=20n nfin=2
-Np2 g term_en vdd vdd pmos_rvt l=20n nfin=2
-Nn1 g code mid vss nmos_rvt l=20n nfin=2
-Nn2 mid term_en vss vss nmos_rvt l=20n nfin=2
+Np1 g code vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Np2 g term_en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Nn1 g code mid vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Nn2 mid term_en vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
 Cg g vss {cwire}
 Cmid mid vss {cwire}
 .ends
 
 * code gate, pull-down: leg gate high when the bit and term_en are both high
 .subckt rx_term_gate_pd code term_en g vdd vss
-Np1 gb code vdd vdd pmos_rvt l=20n nfin=2
-Np2 gb term_en vdd vdd pmos_rvt l=20n nfin=2
-Nn1 gb code mid vss nmos_rvt l=20n nfin=2
-Nn2 mid term_en vss vss nmos_rvt l=20n nfin=2
-Np3 g gb vdd vdd pmos_rvt l=20n nfin=2
-Nn3 g gb vss vss nmos_rvt l=20n nfin=2
+Np1 gb code vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Np2 gb term_en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Nn1 gb code mid vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Nn2 mid term_en vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Np3 g gb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Nn3 g gb vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
 Cgb gb vss {cwire}
 Cg g vss {cwire}
 Cmid mid vss {cwire}

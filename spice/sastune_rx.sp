@@ -49,10 +49,10 @@ Xdemux_2 word2 ck2_div ck2_divb q2 q6 vdd vss rx_demux2
 Xdemux_3 word3 ck2_div ck2_divb q3 q7 vdd vss rx_demux2
 
 * ck2 buffer for the word flops
-Nck2_p1 ck2_mid ck2_div vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: light load on the divider
-Nck2_n1 ck2_mid ck2_div vss vss nmos_lvt l=20n nfin=2
-Nck2_p2 ck2 ck2_mid vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: fan-out of 3, then the 8 flop clock pins
-Nck2_n2 ck2 ck2_mid vss vss nmos_lvt l=20n nfin=6
+Nck2_p1 ck2_mid ck2_div vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch_vt(2)} $ 2 fins: light load on the divider
+Nck2_n1 ck2_mid ck2_div vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Nck2_p2 ck2 ck2_mid vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch_vt(6)} $ 6 fins: fan-out of 3, then the 8 flop clock pins
+Nck2_n2 ck2 ck2_mid vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch_vt(6)}
 
 * wire load
 Cw1 vref vss {cwire}

@@ -11,17 +11,17 @@ xpd gn pad vss tx_leg_pd weight={weight}
 
 * din buffer, four inverters tapering by about 3 into the pre-drivers, 63 units of 11 input fins
 * 2 fins: light load on the mux output
-Nb1p b1 din vdd vdd pmos_rvt l=20n nfin=2
-Nb1n b1 din vss vss nmos_rvt l=20n nfin=2
+Nb1p b1 din vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Nb1n b1 din vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
 * 8/6 fins: fanout 3.5 from the first stage
-Nb2p b2 b1 vdd vdd pmos_rvt l=20n nfin=8
-Nb2n b2 b1 vss vss nmos_rvt l=20n nfin=6
+Nb2p b2 b1 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={mismatch_vt(8)}
+Nb2n b2 b1 vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch_vt(6)}
 * 24/18 fins: fanout 3
-Nb3p b3 b2 vdd vdd pmos_rvt l=20n nfin=24
-Nb3n b3 b2 vss vss nmos_rvt l=20n nfin=18
+Nb3p b3 b2 vdd vdd pmos_rvt l=20n nfin=24 delvtrand={mismatch_vt(24)}
+Nb3n b3 b2 vss vss nmos_rvt l=20n nfin=18 delvtrand={mismatch_vt(18)}
 * 80/60 fins: fanout 5 into about 700 fins, pad edges 10 to 12 ps at ss
-Nb4p dbuf b3 vdd vdd pmos_rvt l=20n nfin=80
-Nb4n dbuf b3 vss vss nmos_rvt l=20n nfin=60
+Nb4p dbuf b3 vdd vdd pmos_rvt l=20n nfin=80 delvtrand={mismatch_vt(80)}
+Nb4n dbuf b3 vss vss nmos_rvt l=20n nfin=60 delvtrand={mismatch_vt(60)}
 Cb1 b1 vss {cwire}
 Cb2 b2 vss {cwire}
 Cb3 b3 vss {cwire}

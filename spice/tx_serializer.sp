@@ -16,18 +16,18 @@ Xdiv1 c2 c2b rst c1 c1b vdd vss div2
 Xdiv500 c1 c1b rst c500 c500b vdd vss div2
 
 * ck2 buffer
-Nck2_1p k2 c2 vdd vdd pmos_lvt l=20n nfin=3   $ 3 fins: fanout 3 into the output stage
-Nck2_1n k2 c2 vss vss nmos_lvt l=20n nfin=3
-Nck2_2p ck2 k2 vdd vdd pmos_lvt l=20n nfin=10 $ 10 fins: eight flop clock pins and their wire
-Nck2_2n ck2 k2 vss vss nmos_lvt l=20n nfin=10
+Nck2_1p k2 c2 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch_vt(3)} $ 3 fins: fanout 3 into the output stage
+Nck2_1n k2 c2 vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch_vt(3)}
+Nck2_2p ck2 k2 vdd vdd pmos_lvt l=20n nfin=10 delvtrand={mismatch_vt(10)} $ 10 fins: eight flop clock pins and their wire
+Nck2_2n ck2 k2 vss vss nmos_lvt l=20n nfin=10 delvtrand={mismatch_vt(10)}
 Ck2 k2 vss {cwire}
 Cck2 ck2 vss {cwire}
 
 * ck500 buffer
-N500_1p k500 c500 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: word clock, no timing path here
-N500_1n k500 c500 vss vss nmos_rvt l=20n nfin=2
-N500_2p ck500 k500 vdd vdd pmos_rvt l=20n nfin=6 $ 6 fins: a few gate loads in the logic
-N500_2n ck500 k500 vss vss nmos_rvt l=20n nfin=6
+N500_1p k500 c500 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)} $ 2 fins: word clock, no timing path here
+N500_1n k500 c500 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+N500_2p ck500 k500 vdd vdd pmos_rvt l=20n nfin=6 delvtrand={mismatch_vt(6)} $ 6 fins: a few gate loads in the logic
+N500_2n ck500 k500 vss vss nmos_rvt l=20n nfin=6 delvtrand={mismatch_vt(6)}
 Ck500 k500 vss {cwire}
 Cck500 ck500 vss {cwire}
 

@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist @model l=20n nfin=@nfin @extra"
+format="@name @pinlist @model l=20n nfin=\{@nfin \} delvtrand=\{mismatch_vt(@nfin )\} @extra"
 template="name=N1 model=pmos_rvt nfin=1 extra=\\"\\""
 }
 V {}
