@@ -1,5 +1,5 @@
 # sastune build and run targets
-PYTHON  ?= python3
+PYTHON3 ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/sastune.toml
 CORNER  ?= tt
@@ -14,7 +14,13 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc \
           --tcl 'set lvs_netlist 1; set undo_type memory'
 
-.PHONY: all netlist lane test clean
+# The project's own Python environment, kept through make clean. Signoff starts the
+# benches as python3, so every signoff command gets the environment first on PATH.
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python3
+WITH_ENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+
+.PHONY: all netlist venv lane test clean
 
 all: netlist
 
@@ -27,13 +33,22 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/symbols/*.sym) xschemrc
 	@params="$$(sed -n 's/^K {.*template="\([^"]*\)".*/\1/p' $<)"; \
 	  [ -z "$$params" ] || sed -i "s/^\.subckt $* .*/& $$params/" $@
 
+venv: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	@rm -rf $(VENV)
+	@$(PYTHON3) -m venv $(VENV) || { rm -rf $(VENV); \
+	  echo "$(PYTHON3) cannot make a virtual environment (on Debian: apt-get install python3-venv)"; exit 1; }
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	cp requirements.txt $@
+
 # lane at one corner on transistors: errors, eye, energy and an eye plot
-lane: netlist
-	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+lane: netlist venv
+	$(WITH_ENV) $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 	cp build/signoff/sastune.sim.lane/spec/lane/$(CORNER)/eye.png build/lane_eye_$(CORNER).png
 	@echo "eye plot: build/lane_eye_$(CORNER).png"
 
-test: netlist
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -79,18 +79,30 @@ Two commands set up and run everything on a machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make lane` | netlists the leaves and runs the lane at typical: calibration, delay choice, 127 bits of PRBS7 and more, printing errors, eye and energy, and writing `build/lane_eye_tt.png` |
-| `make test` | netlists the leaves and runs the measurement code's tests |
+| `make lane` | makes the Python environment, netlists the leaves and runs the lane at typical: calibration, delay choice, 127 bits of PRBS7 and more, printing errors, eye and energy, and writing `build/lane_eye_tt.png` |
+| `make test` | makes the Python environment and runs the measurement code's tests |
+
+The first of them makes the project's own Python environment in `.venv/` from
+`requirements.txt`, which takes about half a minute and needs PyPI. Every Python step of the
+Makefile runs in it, and the signoff commands get its `python3` first on `PATH`, because signoff
+starts each bench as `python3 benches/NAME.py`. `make clean` removes `build/` and keeps `.venv/`.
+On Debian the system Python needs the `python3-venv` package for this. To run a bench by hand
+outside make, put the environment first on `PATH`:
+
+```
+PATH=$PWD/.venv/bin:$PATH signoff sim signoff/sastune.toml channel --corner tt -j 1
+```
 
 `make netlist` alone netlists every xschem leaf into `build/netlist/`. `make lane CORNER=ss` runs
 another corner.
 
 The project needs ngspice 45 (with OSDI), xschem, the ASAP7 PDK under `$PDK_ROOT`, Python 3 with
-the packages in `requirements.txt`, and `signoff`, the sign-off command, which runs the benches at
-every corner and holds each figure to the specification's limits. Only a run whose last line is
-SIGNOFF PASS is signed off. While a row stands in `signoff/pending` the verdict is SIGNOFF OPEN at
-best. CI (`.ci/run`) builds the netlists, runs `make test`, then `signoff run` on each configuration
-in `signoff/`, and prints `signoff/pending`.
+`venv`, and `signoff`, the sign-off command, which runs the benches at every corner and holds each
+figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off.
+While a row stands in `signoff/pending` the verdict is SIGNOFF OPEN at best. CI (`.ci/run`) makes
+the same environment (installing `python3-venv` first where it is missing), builds the netlists,
+runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`. It needs no HOME of its own and reads no standard input.
 
 ## Layout of the repository
 
