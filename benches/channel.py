@@ -2,16 +2,14 @@
 
 import sys
 
-import chanmeas
+import measure
 import spicerun
+from measure import EDGE, NYQUIST, UI
 
-# 1 UI pulse with linear 0-100% edges
-UI = 62.5e-12
-EDGE = 15e-12
 PULSE_DELAY = 20e-12
-NYQUIST = 8e9
 AC_STEP = 50e6
 AC_STOP = 20e9
+TRAN_STEP = 0.5e-12
 TRAN_STOP = 0.6e-9
 SETTLE = 0.15e-9
 
@@ -34,10 +32,7 @@ Rlong_2t la2t 0 50
 Rlong_2r la2r 0 50
 """
 
-AC_DECK = """* channel ac: 50 Ohm ports, 1 V source on each driven port
-{includes}
-
-* long victim
+AC_BODY = """* long victim
 {long_victim}
 * aggressor 1 to the victim far end
 Vfa sfa 0 dc 0 ac 1
@@ -76,39 +71,9 @@ Rpads_1t pa1t 0 50
 Rpads_1r pa1r 0 50
 Rpads_2t pa2t 0 50
 Rpads_2r pa2r 0 50
-
-.control
-set wr_singlescale
-ac lin {points} 0 {stop}
-let long = 2*v(rlong)
-let fext1 = 2*v(rfa)
-let fext2 = 2*v(rfb)
-let short = 2*v(rshort)
-let long_pads = 2*v(rpads)
-{lets}
-wrdata channel_ac.dat {columns}
-.endc
-.end
 """
 
-FFT_DECK = """* channel fft: bare long trace between 50 Ohm ports, up to {stop} Hz
-{includes}
-
-{long_victim}
-.control
-set wr_singlescale
-ac lin {points} 0 {stop}
-let long_re = real(2*v(rlong))
-let long_im = imag(2*v(rlong))
-wrdata channel_fft.dat long_re long_im
-.endc
-.end
-"""
-
-TRAN_DECK = """* channel pulse: bare trace against its ac response, and p0/H0 through the pads
-{includes}
-
-* bare trace, 1 V pulse into 50 Ohm ports
+TRAN_BODY = """* bare trace, 1 V pulse into 50 Ohm ports
 Vbare sbare 0 pulse(0 1 {delay} {edge} {edge} {flat} 1)
 Rbare_s sbare tbare 50
 Xbare tbare rbare ba1t ba1r ba2t ba2r 0 chan_long
@@ -142,43 +107,51 @@ Rstep_1t st1t 0 50
 Rstep_1r st1r 0 50
 Rstep_2t st2t 0 50
 Rstep_2r st2r 0 50
-
-.control
-set wr_singlescale
-tran 0.5p {stop} 0 0.5p
-let bare = 2*v(rbare)
-wrdata channel_tran.dat bare v(rpulse) v(rstep)
-.endc
-.end
 """
 
 
+def ac_columns():
+    return ["%s_%s" % (name, part) for name in AC_VECTORS for part in ("re", "im")]
+
+
 def ac_run(cor, folder):
-    lets = "\n".join("let {0}_re = real({0})\nlet {0}_im = imag({0})".format(name)
-                     for name in AC_VECTORS)
-    columns = [f"{name}_{part}" for name in AC_VECTORS for part in ("re", "im")]
-    deck = AC_DECK.format(includes=spicerun.includes(cor, levels=LEVELS), long_victim=LONG_VICTIM,
-                          points=int(round(AC_STOP / AC_STEP)) + 1, stop=AC_STOP,
-                          lets=lets, columns=" ".join(columns))
+    points = int(round(AC_STOP / AC_STEP)) + 1
+    control = ["ac lin %d 0 %g" % (points, AC_STOP)]
+    for name, node in zip(AC_VECTORS, ["rlong", "rfa", "rfb", "rshort", "rpads"]):
+        control += ["let %s_re = real(2*v(%s))" % (name, node),
+                    "let %s_im = imag(2*v(%s))" % (name, node)]
+    control.append("wrdata channel_ac.dat %s" % " ".join(ac_columns()))
+    deck = spicerun.deck(cor, "channel ac, 50 Ohm ports, 1 V source on each driven port",
+                         AC_BODY.format(long_victim=LONG_VICTIM), control, levels=LEVELS)
     spicerun.run(deck, folder, "channel_ac")
-    data = spicerun.read_wrdata(folder / "channel_ac.dat", columns)
+    data = spicerun.read_wrdata(folder / "channel_ac.dat", ac_columns(), rows=points)
     transfer = {name: data[name + "_re"] + 1j * data[name + "_im"] for name in AC_VECTORS}
     return data["scale"], transfer
 
 
 def fft_run(cor, folder):
-    deck = FFT_DECK.format(includes=spicerun.includes(cor, levels=LEVELS), long_victim=LONG_VICTIM,
-                           points=int(round(FFT_STOP / FFT_STEP)) + 1, stop=FFT_STOP)
+    points = int(round(FFT_STOP / FFT_STEP)) + 1
+    control = ["ac lin %d 0 %g" % (points, FFT_STOP),
+               "let long_re = real(2*v(rlong))",
+               "let long_im = imag(2*v(rlong))",
+               "wrdata channel_fft.dat long_re long_im"]
+    deck = spicerun.deck(cor, "channel fft, bare long trace between 50 Ohm ports",
+                         LONG_VICTIM, control, levels=LEVELS)
     spicerun.run(deck, folder, "channel_fft")
-    data = spicerun.read_wrdata(folder / "channel_fft.dat", ["long_re", "long_im"])
+    data = spicerun.read_wrdata(folder / "channel_fft.dat", ["long_re", "long_im"], rows=points)
     return data["scale"], data["long_re"] + 1j * data["long_im"]
 
 
 def tran_run(cor, folder):
-    deck = TRAN_DECK.format(includes=spicerun.includes(cor, levels=LEVELS),
-                            delay=PULSE_DELAY, edge=EDGE, flat=UI - EDGE, stop=TRAN_STOP)
+    body = TRAN_BODY.format(delay=PULSE_DELAY, edge=EDGE, flat=UI - EDGE)
+    tran, write = spicerun.transient(TRAN_STEP, TRAN_STOP, ["bare", "v(rpulse)", "v(rstep)"],
+                                     "channel_tran.dat", uic=False)
+    control = [tran, "let bare = 2*v(rbare)", write]
+    deck = spicerun.deck(cor, "channel pulse, bare trace against its ac response, p0/H0 through the pads",
+                         body, control, levels=LEVELS)
     spicerun.run(deck, folder, "channel_tran")
-    data = spicerun.read_wrdata(folder / "channel_tran.dat", ["bare", "pulse", "step"])
+    data = spicerun.read_wrdata(folder / "channel_tran.dat", ["bare", "pulse", "step"],
+                                stop=TRAN_STOP)
     return data["scale"], data["bare"], data["pulse"], data["step"]
 
 
@@ -187,23 +160,23 @@ def main():
     folder = cor["dir"]
 
     freq, transfer = ac_run(cor, folder)
-    print("long_loss_db = %.4f" % chanmeas.loss_db(freq, transfer["long"], NYQUIST))
+    print("long_loss_db = %.4f" % measure.loss_db(freq, transfer["long"], NYQUIST))
     for name in ("fext1", "fext2"):
-        print("fext_db = %.4f" % -chanmeas.loss_db(freq, transfer[name], NYQUIST))
-    print("short_loss_db = %.4f" % chanmeas.loss_db(freq, transfer["short"], NYQUIST))
-    print("long_loss_pads_db = %.4f" % chanmeas.loss_db(freq, transfer["long_pads"], NYQUIST))
+        print("fext_db = %.4f" % -measure.loss_db(freq, transfer[name], NYQUIST))
+    print("short_loss_db = %.4f" % measure.loss_db(freq, transfer["short"], NYQUIST))
+    print("long_loss_pads_db = %.4f" % measure.loss_db(freq, transfer["long_pads"], NYQUIST))
 
     fft_freq, fft_transfer = fft_run(cor, folder)
     time, bare, pulse, step = tran_run(cor, folder)
-    ref_time, ref = chanmeas.fft_pulse(fft_freq, fft_transfer, UI, EDGE, PULSE_DELAY)
-    print("pulse_error_pct = %.3f" % chanmeas.pulse_error_pct(time, bare, ref_time, ref))
-    share = chanmeas.main_cursor_share(time, pulse, time, step, UI, SETTLE)
+    ref_time, ref = measure.fft_pulse(fft_freq, fft_transfer, UI, EDGE, PULSE_DELAY)
+    print("pulse_error_pct = %.3f" % measure.pulse_error_pct(time, bare, ref_time, ref))
+    share = measure.main_cursor_share(time, pulse, time, step, UI, SETTLE)
     print("p0_over_h0 = %.4f" % share)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimError, chanmeas.MeasureError, OSError) as err:
+    except (measure.BenchError, OSError) as err:
         print("channel bench failed: %s" % err, file=sys.stderr)
         sys.exit(1)

@@ -1,20 +1,34 @@
-"""Lane measurements: bit alignment and errors, captured words, eye, energy."""
+"""Bench measurements: clocks, channel, bit streams, eye and energy."""
 
 from dataclasses import dataclass
 
+import matplotlib
 import numpy as np
 
+# Load the plot library with the benches, so that a missing one stops a bench before
+# its simulations and not after them.
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
-class MeasureError(ValueError):
+# lane timing
+UI = 62.5e-12
+BIT_RATE = 1 / UI
+CLOCK_PERIOD = 2 * UI       # forwarded 8 GHz clock
+WORD_PERIOD = 8 * UI        # word clock ck2
+NYQUIST = 1 / CLOCK_PERIOD
+EDGE = 15e-12               # bench sources, 0 to 100%
+
+
+class BenchError(Exception):
     pass
 
 
 def _bits(name, values):
     bits = np.asarray(values)
     if bits.ndim != 1 or bits.size == 0:
-        raise MeasureError("%s must be a non-empty 1-D bit array" % name)
+        raise BenchError("%s must be a non-empty 1-D bit array" % name)
     if not np.isin(bits, (0, 1)).all():
-        raise MeasureError("%s holds values other than 0 and 1" % name)
+        raise BenchError("%s holds values other than 0 and 1" % name)
     return bits.astype(np.int8)
 
 
@@ -22,14 +36,14 @@ def _waveform(time, values, name):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.size < 2:
-        raise MeasureError("time must be a 1-D array of two or more points")
+        raise BenchError("time must be a 1-D array of two or more points")
     if values.shape[-1:] != time.shape:
-        raise MeasureError("%s has %s points against %d time points"
-                           % (name, values.shape[-1:], time.size))
+        raise BenchError("%s has %s points against %d time points"
+                         % (name, values.shape[-1:], time.size))
     if not (np.isfinite(time).all() and np.isfinite(values).all()):
-        raise MeasureError("%s or time holds NaN or inf" % name)
+        raise BenchError("%s or time holds NaN or inf" % name)
     if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not monotonic")
+        raise BenchError("time is not monotonic")
     return time, values
 
 
@@ -48,8 +62,8 @@ def align(received_bits, sent_bits, min_bits=32, max_error_rate=0.1):
     received = _bits("received bits", received_bits)
     sent = _bits("sent bits", sent_bits)
     if min(received.size, sent.size) < min_bits:
-        raise MeasureError("streams of %d and %d bits are shorter than %d"
-                           % (received.size, sent.size, min_bits))
+        raise BenchError("streams of %d and %d bits are shorter than %d"
+                         % (received.size, sent.size, min_bits))
 
     best = None
     for lag in range(min_bits - sent.size, received.size - min_bits + 1):
@@ -63,8 +77,8 @@ def align(received_bits, sent_bits, min_bits=32, max_error_rate=0.1):
 
     _, errors, compared, lag = best
     if errors > max_error_rate * compared:
-        raise MeasureError("no lag matches: best has %d errors in %d bits at lag %d"
-                           % (errors, compared, lag))
+        raise BenchError("no lag matches: best has %d errors in %d bits at lag %d"
+                         % (errors, compared, lag))
     return errors, compared, lag
 
 
@@ -72,20 +86,102 @@ def words_to_bits(words):
     """Flatten captured words (rows, column 0 = q0, the earliest bit) to a stream."""
     words = np.asarray(words)
     if words.ndim != 2 or words.size == 0:
-        raise MeasureError("words must be a non-empty 2-D array (word, bit)")
+        raise BenchError("words must be a non-empty 2-D array (word, bit)")
     return _bits("words", words.ravel())
 
 
-# clock edges and flip-flop capture
+# clock edges, delays and flip-flop capture
 
-def rising_edges(time, v, threshold):
-    """Times at which V crosses THRESHOLD upward, interpolated linearly."""
-    time, v = _waveform(time, v, "clock")
-    above = v > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = v[index], v[index + 1]
+def crossings(time, wave, level, edge):
+    """Times at which WAVE crosses LEVEL, interpolated linearly between samples.
+
+    EDGE is "rise", "fall" or "both". A sample exactly at the level counts as
+    above it, so a crossing through it is found once.
+    """
+    if edge not in ("rise", "fall", "both"):
+        raise BenchError("edge must be 'rise', 'fall' or 'both', not %r" % (edge,))
+    time, wave = _waveform(time, wave, "wave")
+    if wave.ndim != 1:
+        raise BenchError("wave must be 1-D")
+    above = wave >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] != above[1:])[0]
+    v0, v1 = wave[index], wave[index + 1]
     t0, t1 = time[index], time[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def delay(time, reference, wave, level_ref, level, edge="rise", after=0.0, edge_ref=None):
+    """Mean delay from REFERENCE crossings to the next WAVE crossing, after time AFTER.
+
+    Only reference edges whose next wave edge falls inside the record are used.
+    """
+    ref = crossings(time, reference, level_ref, edge_ref or edge)
+    out = crossings(time, wave, level, edge)
+    ref = ref[ref >= after]
+    pairs = []
+    for start in ref:
+        later = out[out > start]
+        if later.size:
+            pairs.append(later[0] - start)
+    if not pairs:
+        raise BenchError("no %s edge of the wave follows a reference edge after %g" % (edge, after))
+    return float(np.mean(pairs))
+
+
+def duty(time, wave, level, after=0.0):
+    """High fraction of WAVE over its whole periods after time AFTER (0 to 1)."""
+    rise = crossings(time, wave, level, "rise")
+    fall = crossings(time, wave, level, "fall")
+    rise = rise[rise >= after]
+    if rise.size < 2:
+        raise BenchError("fewer than two rising edges after %g" % after)
+    high = 0.0
+    for start, stop in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > start) & (fall < stop)]
+        if inside.size != 1:
+            raise BenchError("period from %g to %g has %d falling edges" % (start, stop, inside.size))
+        high += inside[0] - start
+    return high / (rise[-1] - rise[0])
+
+
+def skew(time, wave, complement, level, after=0.0):
+    """Worst signed time from a crossing of WAVE to the nearest opposite crossing of COMPLEMENT.
+
+    Rising edges of WAVE are paired with falling edges of COMPLEMENT and falling
+    with rising. The mean of each pairing is taken and the larger in magnitude returned.
+    """
+    worst = None
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        mine = crossings(time, wave, level, edge)
+        theirs = crossings(time, complement, level, other)
+        mine = mine[mine >= after]
+        if not mine.size or not theirs.size:
+            raise BenchError("no %s edges to pair after %g" % (edge, after))
+        nearest = theirs[np.abs(theirs[None, :] - mine[:, None]).argmin(axis=1)]
+        value = float(np.mean(nearest - mine))
+        if worst is None or abs(value) > abs(worst):
+            worst = value
+    return worst
+
+
+def table_figures(delays, ui=UI):
+    """Range, largest and smallest step of a delay table ordered by code, in UI."""
+    table = np.asarray(delays, dtype=float)
+    if table.ndim != 1 or table.size < 2:
+        raise BenchError("a delay table needs at least two codes")
+    if not np.all(np.isfinite(table)):
+        raise BenchError("delay table holds NaN or inf")
+    steps = np.diff(table)
+    return {
+        "range_ui": float(table[-1] - table[0]) / ui,
+        "max_step_ui": float(steps.max()) / ui,
+        "min_step_ui": float(steps.min()) / ui,
+    }
 
 
 def sample_flops(time, waves, clock, vdd, guard=20e-12, settle=0.2, inverted=True):
@@ -100,20 +196,20 @@ def sample_flops(time, waves, clock, vdd, guard=20e-12, settle=0.2, inverted=Tru
     time, clock = _waveform(time, clock, "clock")
     time, waves = _waveform(time, waves, "flop outputs")
     if waves.ndim != 2:
-        raise MeasureError("flop outputs must be a 2-D array (flop, time)")
+        raise BenchError("flop outputs must be a 2-D array (flop, time)")
 
-    edges = rising_edges(time, clock, vdd / 2)
+    edges = crossings(time, clock, vdd / 2, "rise")
     points = edges[1:] - guard
     points = points[points > time[0]]
     if points.size == 0:
-        raise MeasureError("fewer than two rising clock edges")
+        raise BenchError("fewer than two rising clock edges")
 
     levels = np.array([np.interp(points, time, wave) for wave in waves]).T
     unsettled = (levels > settle * vdd) & (levels < (1 - settle) * vdd)
     if unsettled.any():
         row, flop = np.argwhere(unsettled)[0]
-        raise MeasureError("flop %d at %.1f ps reads %.3f V, not settled"
-                           % (flop, points[row] * 1e12, levels[row, flop]))
+        raise BenchError("flop %d at %.1f ps reads %.3f V, not settled"
+                         % (flop, points[row] * 1e12, levels[row, flop]))
     bits = (levels > vdd / 2).astype(np.int8)
     return 1 - bits if inverted else bits
 
@@ -122,7 +218,7 @@ def phase_of(times, period):
     """Circular mean of TIMES modulo PERIOD, in [0, PERIOD)."""
     times = np.asarray(times, dtype=float)
     if times.size == 0 or not np.isfinite(times).all():
-        raise MeasureError("no finite times to take a phase from")
+        raise BenchError("no finite times to take a phase from")
     angles = 2 * np.pi * (times % period) / period
     mean = np.angle(np.exp(1j * angles).mean())
     return float((mean / (2 * np.pi) * period) % period)
@@ -132,16 +228,146 @@ def settled_from(edges, period, tolerance, last=8):
     """First edge from which every edge lies within TOLERANCE of the grid of the LAST edges."""
     edges = np.asarray(edges, dtype=float)
     if edges.size < last:
-        raise MeasureError("%d edges, fewer than the %d that set the grid" % (edges.size, last))
+        raise BenchError("%d edges, fewer than the %d that set the grid" % (edges.size, last))
     phase = phase_of(edges[-last:], period)
     error = (edges - phase + period / 2) % period - period / 2
     wrong = np.nonzero(np.abs(error) > tolerance)[0]
     if wrong.size == 0:
         return float(edges[0])
     if wrong[-1] >= edges.size - last:
-        raise MeasureError("edges still move %.1f ps at %.3g s"
-                           % (np.abs(error[-last:]).max() * 1e12, edges[-1]))
+        raise BenchError("edges still move %.1f ps at %.3g s"
+                         % (np.abs(error[-last:]).max() * 1e12, edges[-1]))
     return float(edges[wrong[-1] + 1])
+
+
+# channel
+
+def _vector(values, name, dtype=float):
+    try:
+        array = np.asarray(values, dtype=dtype)
+    except (TypeError, ValueError):
+        raise BenchError("%s is not numeric" % name)
+    if array.ndim != 1 or array.size < 2:
+        raise BenchError("%s needs at least two samples" % name)
+    if not np.all(np.isfinite(array)):
+        raise BenchError("%s holds NaN or infinite values" % name)
+    return array
+
+
+def _increasing(values, name):
+    array = _vector(values, name)
+    if np.any(np.diff(array) <= 0):
+        raise BenchError("%s is not strictly increasing" % name)
+    return array
+
+
+def _pair(x, y, x_name, y_name, dtype=float):
+    x = _increasing(x, x_name)
+    y = _vector(y, y_name, dtype)
+    if x.size != y.size:
+        raise BenchError("%s and %s differ in length" % (x_name, y_name))
+    return x, y
+
+
+def loss_db(freq, h, at):
+    """Positive loss in dB of the transfer H at frequency AT."""
+    freq, h = _pair(freq, h, "frequency", "transfer", complex)
+    if not freq[0] <= at <= freq[-1]:
+        raise BenchError("%g Hz lies outside the swept range" % at)
+    upper = min(int(np.searchsorted(freq, at)), freq.size - 1)
+    around = slice(max(upper - 1, 0), upper + 1)
+    magnitude = np.abs(h[around])
+    if np.any(magnitude == 0):
+        raise BenchError("transfer is zero next to %g Hz" % at)
+    return -float(np.interp(at, freq[around], 20 * np.log10(magnitude)))
+
+
+def trapezoid_spectrum(freq, width, edge, delay=0.0):
+    """Spectrum of a unit pulse: linear edges of EDGE (0 to 100%), WIDTH at half height.
+
+    The rising edge starts at DELAY.
+    """
+    if not 0 < edge <= width:
+        raise BenchError("pulse edge must be positive and no longer than its width")
+    freq = np.asarray(freq, dtype=float)
+    return (width * np.sinc(freq * width) * np.sinc(freq * edge)
+            * np.exp(-1j * np.pi * freq * (2 * delay + width + edge)))
+
+
+def fft_pulse(freq, h, width, edge, delay=0.0, oversample=4):
+    """Pulse response of H by inverse FFT; returns (time, response).
+
+    FREQ must be a uniform grid from 0 Hz. The time window is 1/df, so the
+    response must have settled well within it. Zeros above the last frequency
+    give OVERSAMPLE times finer time steps, so that linear interpolation of
+    the result stays accurate.
+    """
+    freq, h = _pair(freq, h, "frequency", "transfer", complex)
+    if freq[0] != 0:
+        raise BenchError("the frequency grid must start at 0 Hz")
+    step = freq[1]
+    if int(oversample) < 1:
+        raise BenchError("oversample must be at least 1")
+    if not np.allclose(np.diff(freq), step, rtol=1e-6, atol=0):
+        raise BenchError("the frequency grid is not uniform")
+    points = 2 * (freq.size - 1) * int(oversample)
+    response = np.fft.irfft(h * trapezoid_spectrum(freq, width, edge, delay), points)
+    return np.arange(points) / (points * step), response * points * step
+
+
+def pulse_error_pct(time, response, ref_time, ref_response):
+    """Largest |response - reference| in % of the reference peak.
+
+    The reference is interpolated onto TIME; the part of TIME beyond the
+    reference window is not compared.
+    """
+    time, response = _pair(time, response, "time", "response")
+    ref_time, ref_response = _pair(ref_time, ref_response, "reference time", "reference")
+    inside = (time >= ref_time[0]) & (time <= ref_time[-1])
+    if np.count_nonzero(inside) < 2:
+        raise BenchError("response and reference do not overlap")
+    peak = ref_response.max()
+    if peak <= 0:
+        raise BenchError("reference pulse has no positive peak")
+    reference = np.interp(time[inside], ref_time, ref_response)
+    return float(np.max(np.abs(response[inside] - reference)) / peak * 100)
+
+
+def cursors(time, response, ui):
+    """UI-spaced samples of a pulse response at the phase of its largest sample.
+
+    Returns (samples, index of the main cursor). The response is taken from a
+    zero baseline.
+    """
+    time, response = _pair(time, response, "time", "response")
+    if ui <= 0:
+        raise BenchError("UI must be positive")
+    peak_time = time[np.argmax(response)]
+    first = peak_time - np.floor((peak_time - time[0]) / ui) * ui
+    instants = np.arange(first, time[-1] + ui * 1e-9, ui)
+    samples = np.interp(instants, time, response)
+    return samples, int(np.argmin(np.abs(instants - peak_time)))
+
+
+def main_cursor_share(pulse_time, pulse, step_time, step, ui, settle):
+    """p0/H0: main cursor of a 1 UI pulse over the final level of a long step.
+
+    Both waveforms are measured from their first sample. H0 is the mean of the
+    step over its last SETTLE seconds, which must be flat within 1% of H0.
+    """
+    pulse_time, pulse = _pair(pulse_time, pulse, "pulse time", "pulse")
+    step_time, step = _pair(step_time, step, "step time", "step")
+    tail = step_time >= step_time[-1] - settle
+    if np.count_nonzero(tail) < 2:
+        raise BenchError("step settling window holds too few samples")
+    level = step[tail] - step[0]
+    h0 = level.mean()
+    if h0 <= 0:
+        raise BenchError("step has no positive final level")
+    if np.ptp(level) > 0.01 * h0:
+        raise BenchError("step has not settled within 1%% in its last %g s" % settle)
+    samples, main = cursors(pulse_time, pulse - pulse[0], ui)
+    return float(samples[main] / h0)
 
 
 # eye
@@ -176,18 +402,18 @@ def eye(time, v, ui, sent_bits, vref, t_start=None, t_stop=None, phases=128, pas
     time, v = _waveform(time, v, "waveform")
     sent = _bits("sent bits", sent_bits)
     if not ui > 0:
-        raise MeasureError("UI must be positive")
+        raise BenchError("UI must be positive")
     t_start = time[0] if t_start is None else t_start
     t_stop = time[-1] if t_stop is None else t_stop
     if t_start < time[0] or t_stop > time[-1]:
-        raise MeasureError("eye window %.3g..%.3g s lies outside the waveform %.3g..%.3g s"
-                           % (t_start, t_stop, time[0], time[-1]))
+        raise BenchError("eye window %.3g..%.3g s lies outside the waveform %.3g..%.3g s"
+                         % (t_start, t_stop, time[0], time[-1]))
     count = int(np.floor((t_stop - t_start) / ui + 1e-9))
     if count < 16:
-        raise MeasureError("eye window holds %d UI, fewer than 16" % count)
+        raise BenchError("eye window holds %d UI, fewer than 16" % count)
     if count > sent.size:
-        raise MeasureError("eye window of %d UI is longer than the %d sent bits"
-                           % (count, sent.size))
+        raise BenchError("eye window of %d UI is longer than the %d sent bits"
+                         % (count, sent.size))
 
     grid = t_start + (np.arange(count)[:, None] + np.arange(phases)[None, :] / phases) * ui
     folded = np.interp(grid, time, v)
@@ -200,8 +426,8 @@ def eye(time, v, ui, sent_bits, vref, t_start=None, t_stop=None, phases=128, pas
     shift, centre = np.unravel_index(np.argmax(correlation), correlation.shape)
     strength = correlation[shift, centre] / (count * max(centred.std(), 1e-12))
     if strength < 0.5:
-        raise MeasureError("the waveform does not follow the sent pattern (correlation %.2f)"
-                           % strength)
+        raise BenchError("the waveform does not follow the sent pattern (correlation %.2f)"
+                         % strength)
 
     # The correlation is flat across a clean bit, so its peak can sit near
     # one edge of the eye. Recentre on the opening until it stays put.
@@ -251,7 +477,7 @@ def _fold(folded, sent, shift, centre, vref):
     lowest_one = np.where(bit == 1, folded, np.inf).min(axis=0)
     highest_zero = np.where(bit == 0, folded, -np.inf).max(axis=0)
     if not (np.isfinite(lowest_one).all() and np.isfinite(highest_zero).all()):
-        raise MeasureError("a phase of the eye holds no 1 or no 0")
+        raise BenchError("a phase of the eye holds no 1 or no 0")
 
     opening = lowest_one - highest_zero
     best = int(np.argmax(opening))
@@ -303,7 +529,7 @@ def nearest_code(arrival, delays, centre, ui):
     """
     delays = np.asarray(delays, dtype=float)
     if delays.ndim != 1 or delays.size < 2 or not np.isfinite(delays).all():
-        raise MeasureError("the delay table needs two or more finite entries")
+        raise BenchError("the delay table needs two or more finite entries")
     edge = arrival + delays - delays[0]
     distance = (edge - centre + ui / 2) % ui - ui / 2
     reach = np.abs(np.diff(delays)).max() / 2
@@ -328,12 +554,12 @@ def first_launch(found, launch, latency_max, period):
     shorter than the period, so exactly one image of FOUND can be the first.
     """
     if not 0 < latency_max < period:
-        raise MeasureError("latency bound %g s must lie inside the pattern period %g s"
-                           % (latency_max, period))
+        raise BenchError("latency bound %g s must lie inside the pattern period %g s"
+                         % (latency_max, period))
     first = found - period * np.floor((found - launch) / period)
     if first > launch + latency_max:
-        raise MeasureError("first bit %.3g s after its launch, beyond the %.3g s latency bound"
-                           % (first - launch, latency_max))
+        raise BenchError("first bit %.3g s after its launch, beyond the %.3g s latency bound"
+                         % (first - launch, latency_max))
     return float(first)
 
 
@@ -347,9 +573,9 @@ def energy_pj_per_bit(time, powers, t0, t1, bit_rate):
     """
     time, powers = _waveform(time, np.atleast_2d(np.asarray(powers, dtype=float)), "powers")
     if not time[0] <= t0 < t1 <= time[-1]:
-        raise MeasureError("window %.3g..%.3g s lies outside the waveform" % (t0, t1))
+        raise BenchError("window %.3g..%.3g s lies outside the waveform" % (t0, t1))
     if not bit_rate > 0:
-        raise MeasureError("bit rate must be positive")
+        raise BenchError("bit rate must be positive")
 
     total = powers.sum(axis=0)
     inside = (time > t0) & (time < t1)
@@ -357,7 +583,7 @@ def energy_pj_per_bit(time, powers, t0, t1, bit_rate):
     p = np.concatenate(([np.interp(t0, time, total)], total[inside], [np.interp(t1, time, total)]))
     mean = float(np.sum((p[1:] + p[:-1]) * np.diff(t)) / 2 / (t1 - t0))
     if mean < 0:
-        raise MeasureError("mean supply power %.3g W is negative" % mean)
+        raise BenchError("mean supply power %.3g W is negative" % mean)
     return mean / bit_rate * 1e12
 
 
@@ -365,10 +591,6 @@ def energy_pj_per_bit(time, powers, t0, t1, bit_rate):
 
 def plot_eye(result, path, title="", dpi=80):
     """Folded eye as a small PNG, ones and zeros in two colours, VREF dashed."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     figure, axes = plt.subplots(figsize=(5, 3.5))
     phase = result.phase_ui
 

@@ -4,14 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-import matplotlib
+import matplotlib.pyplot as plt
+import numpy as np
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-
-import channel  # noqa: E402
-import spicerun  # noqa: E402
+import channel
+import spicerun
+from measure import NYQUIST, BenchError
 
 RUNS = spicerun.ROOT / "build" / "signoff" / "sastune.sim.channel" / "spec" / "channel"
 # name, label, line style, offset of the 8 GHz label (none: the curve lies under another)
@@ -32,10 +30,9 @@ def main():
     run = args.run or next((RUNS / name for name in ("tt", "ss", "ff")
                             if (RUNS / name / "channel_ac.dat").exists()), RUNS / "tt")
 
-    columns = [f"{name}_{part}" for name in channel.AC_VECTORS for part in ("re", "im")]
-    data = spicerun.read_wrdata(run / "channel_ac.dat", columns)
+    data = spicerun.read_wrdata(run / "channel_ac.dat", channel.ac_columns())
     freq = data["scale"]
-    nyquist = int(np.argmin(np.abs(freq - channel.NYQUIST)))
+    nyquist = int(np.argmin(np.abs(freq - NYQUIST)))
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     for name, label, style, offset in CURVES:
@@ -45,7 +42,7 @@ def main():
         if offset:
             axes.annotate("%.1f dB" % gain[nyquist - 1], (freq[nyquist] / 1e9, gain[nyquist - 1]),
                           textcoords="offset points", xytext=offset, fontsize=8)
-    axes.axvline(channel.NYQUIST / 1e9, color="grey", linewidth=0.8)
+    axes.axvline(NYQUIST / 1e9, color="grey", linewidth=0.8)
     axes.set_xlim(0, 20)
     axes.set_ylim(-60, 4)
     axes.set_xlabel("frequency (GHz)")
@@ -60,6 +57,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimError, OSError) as err:
+    except (BenchError, OSError) as err:
         print("plot_channel failed: %s" % err, file=sys.stderr)
         sys.exit(1)

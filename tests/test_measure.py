@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 import prbs  # noqa: E402
 
-UI = 62.5e-12
+UI = measure.UI
 VREF = 0.35
 AMPLITUDE = 0.15
 RISE = 30e-12
@@ -74,22 +74,22 @@ def test_align_prefers_the_longest_overlap_of_a_repeating_pattern():
     prbs.prbs7(150, seed=3)[::-1],
 ])
 def test_align_rejects_stuck_inverted_or_unrelated_streams(received):
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.align(received, SENT)
 
 
 @pytest.mark.parametrize("received", [[], SENT[:20], np.full(150, 2), SENT[:150].reshape(10, 15)])
 def test_align_rejects_garbled_input(received):
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.align(received, SENT)
 
 
 def test_words_to_bits_puts_q0_first():
     words = np.array([[1, 0, 0, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 0, 1, 1]])
     assert list(measure.words_to_bits(words)) == [1] + [0] * 13 + [1, 1]
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.words_to_bits([1, 0, 1])
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.words_to_bits([[0, 3]])
 
 
@@ -111,10 +111,12 @@ def flop_bank(data, period=500e-12, vdd=0.7, clock_to_q=45e-12, step=1e-12):
     return time, clock, waves
 
 
-def test_rising_edges_interpolate():
+def test_crossings_interpolate_each_edge():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     v = np.array([0.0, 1.0, 1.0, 0.0, 0.5])
-    assert np.allclose(measure.rising_edges(time, v, 0.25), [0.25, 3.5])
+    assert np.allclose(measure.crossings(time, v, 0.25, "rise"), [0.25, 3.5])
+    assert np.allclose(measure.crossings(time, v, 0.25, "fall"), [2.75])
+    assert np.allclose(measure.crossings(time, v, 0.25, "both"), [0.25, 2.75, 3.5])
 
 
 def test_sample_flops_reads_each_cycle_and_undoes_qn():
@@ -127,16 +129,16 @@ def test_sample_flops_reads_each_cycle_and_undoes_qn():
 def test_sample_flops_rejects_an_unsettled_output():
     data = prbs.words(SENT[:48])
     time, clock, waves = flop_bank(data, clock_to_q=475e-12)
-    with pytest.raises(measure.MeasureError, match="not settled"):
+    with pytest.raises(measure.BenchError, match="not settled"):
         measure.sample_flops(time, waves, clock, 0.7)
 
 
 def test_sample_flops_rejects_garbled_input():
     data = prbs.words(SENT[:48])
     time, clock, waves = flop_bank(data)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.sample_flops(time, waves[:, :-1], clock, 0.7)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.sample_flops(time, waves, np.zeros_like(time), 0.7)
 
 
@@ -146,7 +148,7 @@ def test_phase_of_averages_on_the_circle():
     assert measure.phase_of([3.1, 12.9, 23.0], 10) == pytest.approx(3.0)
     assert measure.phase_of([9.8, 20.4], 10) == pytest.approx(0.1)
     assert measure.phase_of([20.4, 9.8], 10) == pytest.approx(0.1)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.phase_of([], 10)
 
 
@@ -164,9 +166,9 @@ def test_settled_from_finds_the_last_stray_edge():
 def test_settled_from_rejects_a_clock_still_moving():
     period = 125e-12
     edges = period * np.arange(30) + np.linspace(0, 20e-12, 30)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.settled_from(edges, period, 2e-12)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.settled_from(edges[:5], period, 2e-12)
 
 
@@ -225,7 +227,7 @@ def test_eye_rejects_garbled_input(garble):
         t_stop = time[-1] + UI
     elif garble == "bits":
         sent = SENT * 2
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.eye(time, v, UI, sent, VREF, t_start=20 * UI, t_stop=t_stop)
 
 
@@ -257,7 +259,7 @@ def test_nearest_code_falls_back_to_the_nearest_in_a_short_range():
     short = 100e-12 + 0.5e-12 * np.arange(8)
     assert measure.nearest_code(10e-12, short, 30e-12, UI)[0] == 7
     assert measure.nearest_code(10e-12, short, 5e-12, UI)[0] == 0
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.nearest_code(10e-12, [1e-12], 5e-12, UI)
 
 
@@ -292,7 +294,7 @@ def test_energy_rejects_garbled_input(garble):
         power[7] = np.nan
     elif garble == "length":
         power = power[:-1]
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.energy_pj_per_bit(time, [power], 1e-9, t1, 16e9)
 
 
@@ -309,15 +311,15 @@ def test_first_launch_folds_back_whole_periods(periods):
 
 def test_first_launch_keeps_a_bit_before_the_launch_out():
     # 0.1 ns before the launch is the image one period later minus the period: beyond the bound
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.first_launch(2.0e-9, 2.1e-9, 1.3e-9, PATTERN)
 
 
 def test_first_launch_refuses_a_late_image():
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.first_launch(2.1e-9 + 2.0e-9, 2.1e-9, 1.3e-9, PATTERN)
 
 
 def test_first_launch_refuses_a_bound_longer_than_the_period():
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.first_launch(3.0e-9, 2.1e-9, 2 * PATTERN, PATTERN)
