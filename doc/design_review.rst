@@ -4,10 +4,13 @@ Design review
 The plan was reviewed before any design work by readers who had only the
 specification and the plan, each working concrete cases through it by
 arithmetic. The plan was then fixed. A second reading of the fixed plan found
-five more cases. This table keeps each finding with its failing case, its
-severity, the fix (or the reason for none) and the test or run that covers it
-now. "Not built yet" names the part that will cover it; every such part stands
-in ``signoff/pending``.
+five more cases. Once the first lane ran, its schematic and benches were
+reviewed with transistor runs, and the plan was revised a second time and read
+again. These tables keep each finding with its failing case, its severity, the
+fix (or the reason for none) and the test or run that covers it now. "Not built
+yet" names the part that will cover it, and every such part stands in
+``signoff/pending``. Where a row names a bench and a row of the project but no
+figure, the figure is added once that bench has run.
 
 First review
 ------------
@@ -181,3 +184,200 @@ written.
        (or of any slot before lock) and the 7 bits after it, and reacquire the
        lock after training.
      - Not built yet: the logic bench's training case.
+
+Review of the first lane
+------------------------
+
+The first lane on transistors was reviewed through its netlists, schematics,
+benches and tests. Short runs on copies of its blocks and a peak-distortion
+calculation on the channel worked each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The 5% supply step slows the RX clock path at once, and most of that
+       path is the 32-stage CMOS delay line, whose fixed delay is larger than
+       its range. The sampling point moves by more than half the eye at tt
+       and at ss, faster than any tracking can follow.
+     - blocks drift_errors
+     - Most of the adjustable delay is set by resistors and capacitors in a
+       CML line, the CMOS part of the path is kept short, and the step is
+       budgeted at 0.12 UI at every corner. Temperature drift is tracked by
+       the eye monitor (U4).
+     - The delay bench's ``supply_step_ui`` at every corner (project row
+       delay_supply_step, at most 0.12 UI). Not built yet: the drift run of
+       the model, with its phase margin printed (row drift_errors).
+   * - T2
+     - Stepping the binary delay code from 31 to 32 with bit 5 late gives one
+       short and one long clock period, and cuts a high pulse of the sampler
+       clock.
+     - margin, divider phase
+     - A thermometer code, with one flip-flop for each line.
+     - The delay bench's ``code_step_error_ui``, the largest period error
+       while the code steps under a running clock, held to one step (project
+       row delay_code_step).
+   * - T3
+     - The comparator for 3/4 VDD has an NMOS input pair, where a threshold
+       shift of its latch moves the trip point far more than at 1/4 VDD. With
+       mismatch the calibrated pull-up can leave the impedance window at ss
+       and 100 °C.
+     - blocks pullup_impedance
+     - A PMOS input pair for the 3/4 VDD comparator.
+     - The comparator offset bench, with each comparator's offset printed, and
+       the cal bench over 10 seeds at every corner and both temperature ends
+       (rows pullup_impedance, pulldown_impedance, midpoint, mismatch_seeds).
+   * - T4
+     - The code pins drive the leg enables directly. When a pull-down code
+       carries from 31 to 32 in the idle word with bit 5 late, the far-end
+       low level rises towards the receiver's threshold.
+     - margin
+     - A code register (``tx_code_reg``) at the driver, loaded on
+       ``code_ld``, with each bit's buffer sized to its load.
+     - The update bench's ``glitch_mv``, stepping both codes through the
+       register in an idle word (project row update_glitch).
+   * - T5
+     - The bit check tries every lag, and the aggressor seeds give the
+       victim's own sequence shifted, so bits taken from an aggressor align
+       with no errors. The latency printed has the wrong sign and is never
+       checked.
+     - the lane's check can pass a wrong RX
+     - Aggressors from other polynomials, and the received stream aligned
+       only within the latency bound.
+     - The measurement tests of the bit check, in which an aggressor's stream
+       and a lag outside the bound must fail.
+   * - T6
+     - The lane switches its aggressors in step with the victim, their most
+       favourable phase. Skewed by a fraction of a UI, they close the eye
+       further.
+     - eye figures are not worst case
+     - The aggressor phase is the worst one found on the channel.
+     - The lane, with the aggressors at the worst phase of a peak-distortion
+       calculation on the channel's pulse responses at the corner (row
+       eye_height at ss). The model's sweep of the phase follows with the
+       model (row model_agreement).
+   * - T7
+     - The TX 8 GHz path gives unequal UIs at ss, more than the plan allows.
+     - margin of eye_width
+     - Rebalanced CK and CKB branches in ``tx_clkbuf``.
+     - The txclock bench at every corner (project row tx_ui_asymmetry).
+   * - T8
+     - On a falling data edge at ss the pull-down turns on before the pull-up
+       is off, and the pad's falling delay is longer than its rising delay.
+     - margin, energy
+     - Break before make in the pre-driver.
+     - The txclock bench at every corner (project row predriver_overlap).
+   * - T9
+     - The lane draws no mismatch, so the samplers' offset never enters any
+       figure.
+     - margin of errors at ss
+     - Offsets drawn with a fixed seed in the lane, and over 10 seeds into the
+       model.
+     - The lane with mismatch on at its fixed seed. Not built yet: the model's
+       sampler offsets.
+   * - T10
+     - The RX termination sits above 50 Ω at the calibrated codes at every
+       corner, and one LSB low at ss moves it further.
+     - margin of the impedance rows
+     - Re-weighted half-strength legs in ``rx_term``.
+     - The cal bench's ``termination_ohm`` at every corner (project row
+       termination_impedance).
+   * - T11
+     - On a fresh machine ``make test`` stops for want of pytest, and
+       ``make lane`` runs for its whole length before it fails for want of
+       the plot library. ``.ci/run`` installs into whichever ``python3`` comes
+       first, which a distribution's own Python refuses.
+     - a newcomer gets nothing
+     - The Makefile makes the project's own Python environment from
+       ``requirements.txt`` and puts it first on ``PATH`` for signoff. The
+       measurement module loads the plot library when a bench starts.
+     - ``.ci/run`` and a fresh clone with an empty ``HOME``, in which
+       ``make test`` and ``make lane`` build the environment themselves.
+   * - T12
+     - The lane costs more CPU time a corner than CI can afford once 9 lanes
+       run, most of it in the lane transient, a repeat of the whole delay
+       walk and the kit flip-flops of the bench.
+     - CI time once 9 lanes run
+     - No repeat of the delay walk, the bench's kit flip-flops with their
+       wiring nets merged, latency bounds near the measured ones, and a
+       target of 15 minutes a corner.
+     - The CPU seconds the lane prints at every corner.
+   * - T13
+     - One test was a tautology, another took a silent code of 0/0 for a
+       caught fault, and
+       the ngspice abort patterns and exit-code check could be deleted with
+       every test still passing.
+     - a broken check passes
+     - Tests on ngspice logs and decks captured in ``tests/cases``, and a
+       stand-in ``ngspice`` with a clean log and a failing exit code.
+     - ``tests/test_spicerun.py``. Each alternative of the abort pattern, the
+       exit-code check and each truncation check of ``read_wrdata`` was
+       removed in turn, and every removal failed at least one test. The
+       captured logs also showed that the old pattern for an aborted
+       simulation never matched ngspice's own "tran simulation(s) aborted".
+
+Reading of the revised plan
+---------------------------
+
+The revised plan was read against the specification and the locked rows by one
+reader who had no part in it, working cases by arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - With a CK/CKB swap, a setting with the swap passes exactly where the
+       same setting without it passes, one UI later. A trainer walking both
+       settings goes back in phase at the change and reads two eyes as one,
+       centred near the late edge.
+     - blocks drift_errors and prbs_corners at ff
+     - No swap. The line alone reaches 1 UI plus the widest eye plus two
+       steps at ff, with a 7-bit thermometer code.
+     - The project row delay_range_training on the line's range. Not built
+       yet: the logic bench's training cases.
+   * - U2
+     - Changing the swap on a live link glitches the swap mux, cuts a pulse
+       into the dividers and puts the even and odd bits out of order.
+     - every swapped setting unusable
+     - No swap (as U1).
+     - The project row delay_range_training on the line's range.
+   * - U3
+     - A line of inverters with RC-set delay still has a gate delay in every
+       stage, and 1 UI at ff takes several stages. On the supply step those
+       gate delays alone move more than the 0.12 UI budget.
+     - eats the supply-step budget
+     - CML stages with resistor loads and a resistor-set tail. Every
+       transistor delay in the path counts in the CMOS part of the budget.
+     - The delay bench's ``supply_step_ui`` at every corner (project row
+       delay_supply_step).
+   * - U4
+     - At ss the timing budget is negative unless the temperature drift is
+       tracked, and more so with 3σ of sampler offset.
+     - blocks drift_errors at ss
+     - An eye monitor (a third sampler with its own delay line, compared
+       once a word with the data decision) in the blocks, the ports, the
+       model, the logic bench and the lane.
+     - The lane with the monitor's load on the data input. Not built yet: the
+       drift run's phase margin at every corner (row drift_errors).
+   * - U5
+     - The checker and the demultiplexer run behind the sampler, so part of
+       each count after a step was sampled at the previous setting. At the
+       eye's left edge the first passing setting inherits errors, and the
+       trained point sits half a step late, the way the supply step moves
+       it.
+     - half a step of bias, late side
+     - Skip the first 4 words after each step.
+     - Not built yet: the logic bench's training case with the eye's edges at
+       known settings.
