@@ -80,16 +80,17 @@ Two commands set up and run everything on a machine with the tools below:
 | command | what it does |
 |---|---|
 | `make lane` | makes the Python environment, netlists the leaves and runs the lane at typical: calibration, delay choice, 127 bits of PRBS7 and more, printing errors, eye and energy, and writing `build/lane_eye_tt.png` |
-| `make test` | makes the Python environment and runs the measurement code's tests |
+| `make test` | makes the Python environment and runs the tests of the measurement code and of the ngspice checks, which run a few small decks through ngspice |
 
 The first of them makes the project's own Python environment in `.venv/` from
 `requirements.txt`, which takes about half a minute and needs PyPI. Every Python step of the
 Makefile runs in it, and the signoff commands get its `python3` first on `PATH`, because signoff
 starts each bench as `python3 benches/NAME.py`. `make clean` removes `build/` and keeps `.venv/`.
 On Debian the system Python needs the `python3-venv` package for this. To run a bench by hand
-outside make, put the environment first on `PATH`:
+outside make, make the environment and put it first on `PATH`:
 
 ```
+make venv
 PATH=$PWD/.venv/bin:$PATH signoff sim signoff/sastune.toml channel --corner tt -j 1
 ```
 
