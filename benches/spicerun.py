@@ -27,10 +27,11 @@ SPICE_LEVELS = [
 ]
 
 # Log lines that void a run. ngspice exits 0 after some of them (a missing vector, for
-# one). Each alternative is the only one to catch some line of the captured logs in the
-# tests, so a failed analysis is caught by its "simulation(s) aborted" line.
+# one). The captured logs in the tests exercise the first four alternatives alone; the
+# rest are kept for messages that might come without an "error" word.
 FATAL = re.compile(
-    r"(^|\s)error\b|timestep too small|simulation\(s\) aborted|could not find",
+    r"(^|\s)(error|fatal)\b|timestep too small|simulation\(s\) aborted|doanalyses|"
+    r"singular matrix|no such vector|could not find|unknown subckt|unable to find definition",
     re.IGNORECASE,
 )
 BENIGN = re.compile(r"warning|no compatibility mode selected|error\(s\) found in .control", re.IGNORECASE)
