@@ -32,6 +32,7 @@ DATA_SEED = 0x5A
 AGGRESSOR_SEEDS = (0x2B, 0x4D)
 
 RESET = 2e-9                # rst falls here, after the AC-coupled clock inputs settle
+CODE_LOAD = 0.5e-9          # code_ld rises here, once the supplies are up
 TX_LATENCY_MAX = 1.3e-9     # flop launch to sampler input, an upper bound
 RX_LATENCY_MAX = 1.4e-9     # sampler input to the RX word flops, an upper bound
 APERTURE = 4.5e-12          # StrongARM decision instant after its clock crossing, tt and ss
@@ -100,11 +101,13 @@ def calibration_port(cor):
     ])
 
 
-def tx(codes):
+def tx(codes, vdd):
     pins = code_pins(*codes)
     return "\n".join([
         "* TX die, driver and replica on the calibrated codes, replica driving high",
-        "Xtx ck8 rst d0 d1 d2 d3 d4 d5 d6 d7 %s\n+ %s hi cal_ck txd_pad txc_pad cal_pad"
+        "* The driver codes are loaded once, well ahead of reset.",
+        "Vcode_ld code_ld 0 PWL(0 0 %gp 0 %gp %g)" % (CODE_LOAD * 1e12, (CODE_LOAD + EDGE) * 1e12, vdd),
+        "Xtx ck8 rst d0 d1 d2 d3 d4 d5 d6 d7 %s code_ld\n+ %s hi cal_ck txd_pad txc_pad cal_pad"
         " cmp_hi cmp_lo ck2_tx ck500_tx vdd_tx 0 sastune_tx" % (pins, pins),
     ])
 
@@ -220,7 +223,7 @@ def tx_timing(cor, folder, codes):
         calibration_port(cor),
         "* word inputs held at alternating bits, d0 leaves first",
         "\n".join("Vd%d d%d 0 %s" % (k, k, "{vdd}" if k % 2 else "0") for k in range(8)),
-        tx(codes),
+        tx(codes, cor["vdd"]),
         channels(aggressor_patterns(0.0, stop, quiet=True), vdd),
         "* RX pads and termination",
         "Xrxpad_data rxd_pad 0 pad_esd",
@@ -263,7 +266,7 @@ def lane_body(cor, codes, delay_code, words, edges, aggressors):
     return "\n\n".join([
         common(cor),
         calibration_port(cor),
-        tx(codes),
+        tx(codes, cor["vdd"]),
         tx_flops(words, edges, cor["vdd"]),
         channels(aggressors, cor["vdd"]),
         rx(codes, delay_code),

@@ -392,3 +392,60 @@ def plot_eye(result, path, title="", dpi=80):
     figure.tight_layout()
     figure.savefig(path, dpi=dpi)
     plt.close(figure)
+
+
+# code updates
+
+@dataclass
+class Glitch:
+    old: float
+    new: float
+    excursion: float
+
+
+def _window(time, values, start, stop, name):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("%s has fewer than two points from %.4g to %.4g s" % (name, start, stop))
+    return values[inside]
+
+
+def update_glitch(time, v, load, next_load, before, after, settle=2e-3):
+    """Largest excursion of V beyond its old and new settled levels over one code step.
+
+    The old level is the mean over BEFORE ahead of LOAD, the new one the mean over AFTER
+    ahead of NEXT_LOAD. Both windows must be flat within SETTLE (volts), or the levels
+    are not settled and the step cannot be judged.
+    """
+    time, v = _waveform(time, v, "far-end level")
+    if not load < next_load:
+        raise MeasureError("load at %.4g s is not ahead of the next at %.4g s" % (load, next_load))
+    levels = []
+    for start, stop, name in ((load - before, load, "old level"),
+                              (next_load - after, next_load, "new level")):
+        values = _window(time, v, start, stop, name)
+        if np.ptp(values) > settle:
+            raise MeasureError("%s moves by %.2f mV, not settled" % (name, 1e3 * np.ptp(values)))
+        levels.append(float(values.mean()))
+    step = _window(time, v, load, next_load, "step")
+    low, high = min(levels), max(levels)
+    excursion = max(0.0, float(step.max()) - high, low - float(step.min()))
+    return Glitch(levels[0], levels[1], excursion)
+
+
+def switch_skew(time, signals, threshold, start):
+    """Spread of the first THRESHOLD crossings, either way, of SIGNALS after START."""
+    crossings = []
+    for k, values in enumerate(signals):
+        t, v = _waveform(time, values, "signal %d" % k)
+        later = t >= start
+        t, v = t[later], v[later]
+        above = v > threshold
+        index = np.nonzero(above[:-1] != above[1:])[0]
+        if index.size == 0:
+            raise MeasureError("signal %d does not cross %.3f V after %.4g s" % (k, threshold, start))
+        i = index[0]
+        crossings.append(t[i] + (threshold - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+    if len(crossings) < 2:
+        raise MeasureError("skew needs two or more signals, got %d" % len(crossings))
+    return max(crossings) - min(crossings)

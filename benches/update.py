@@ -1,0 +1,170 @@
+"""Update bench: driver code steps across the 31/32 carry through tx_code_reg in an idle word."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+from calsearch import find_codes  # noqa: E402
+
+LEVELS = ["chan_long.sp", "tx_driver.sp", "tx_cal.sp", "rx_term.sp"]
+BITS = 6
+STEP = 1e-12
+EDGE = 15e-12
+INTERVAL = 1.2e-9           # between loads, long enough for the far end to settle
+FIRST_LOAD = 0.3e-9
+BEFORE = 100e-12            # old level: the far end just before the load
+AFTER = 200e-12             # new level: the far end just before the next load
+
+# the carry and back on each side, PD first; None holds the calibrated code
+LOADS = [
+    (None, 31, None),
+    (None, 32, "pd 31 to 32"),
+    (None, 31, "pd 32 to 31"),
+    (31, None, None),
+    (32, None, "pu 31 to 32"),
+    (31, None, "pu 32 to 31"),
+]
+SEGMENTS = [32, 16, 8, 4, 2, 1]
+
+
+def load_times():
+    return [FIRST_LOAD + k * INTERVAL for k in range(len(LOADS))]
+
+
+def code_pwl(name, node, times, values, vdd):
+    """Code bit held between loads, changing half an interval ahead of each load."""
+    points = [(0.0, values[0])]
+    for time, previous, value in zip(times[1:], values[:-1], values[1:]):
+        if value != previous:
+            middle = time - INTERVAL / 2
+            points += [(middle - EDGE / 2, previous), (middle + EDGE / 2, value)]
+    text = " ".join("%.2fp %g" % (t * 1e12, v * vdd) for t, v in points)
+    return "%s %s 0 PWL(%s)" % (name, node, text)
+
+
+def load_pwl(times, vdd):
+    points = [(0.0, 0.0)]
+    for time in times:
+        points += [(time - EDGE / 2, 0.0), (time + EDGE / 2, vdd),
+                   (time + INTERVAL / 2 - EDGE / 2, vdd), (time + INTERVAL / 2 + EDGE / 2, 0.0)]
+    return "Vld code_ld 0 PWL(%s)" % " ".join("%.2fp %g" % (t * 1e12, v) for t, v in points)
+
+
+def static_code(prefix, code):
+    return "\n".join("V%s%d %s%d 0 %s" % (prefix, bit, prefix, bit, "{vdd}" if (code >> bit) & 1 else "0")
+                     for bit in range(BITS))
+
+
+def body(cor, pu_cal, pd_cal):
+    vdd = cor["vdd"]
+    times = load_times()
+    pu = [pu_cal if step[0] is None else step[0] for step in LOADS]
+    pd = [pd_cal if step[1] is None else step[1] for step in LOADS]
+    pins = " ".join("%d" % bit for bit in reversed(range(BITS)))
+    lines = [
+        ".option klu",
+        "",
+        "* supplies",
+        "Vtx vdd 0 {vdd}",
+        "Vrx vdd_rx 0 {vdd}",
+        "Vmid mid 0 {vdd/2}",
+        "",
+        "* idle word: data low, codes loaded on code_ld",
+        "Vdin din 0 0",
+        load_pwl(times, vdd),
+    ]
+    for bit in range(BITS):
+        lines.append(code_pwl("Vcu%d" % bit, "cu%d" % bit, times, [(c >> bit) & 1 for c in pu], vdd))
+        lines.append(code_pwl("Vcd%d" % bit, "cd%d" % bit, times, [(c >> bit) & 1 for c in pd], vdd))
+    lines += [
+        "",
+        "* code registers and data driver",
+        "Xreg_pu code_ld %s %s vdd 0 tx_code_reg" % (" ".join("cu" + b for b in pins.split()),
+                                                     " ".join("pu" + b for b in pins.split())),
+        "Xreg_pd code_ld %s %s vdd 0 tx_code_reg" % (" ".join("cd" + b for b in pins.split()),
+                                                     " ".join("pd" + b for b in pins.split())),
+        "Xdrv din txd_pad %s %s vdd 0 tx_driver" % (" ".join("pu" + b for b in pins.split()),
+                                                    " ".join("pd" + b for b in pins.split())),
+        "Xtxpad txd_pad 0 pad_esd",
+    ]
+    lines += ["Cpu%d pu%d 0 {cwire}\nCpd%d pd%d 0 {cwire}" % (bit, bit, bit, bit) for bit in range(BITS)]
+    lines += [
+        "",
+        "* long trace, aggressors quiet and terminated at both ends",
+        "Xtrace txd_pad rxd_pad a1tx a1rx a2tx a2rx 0 chan_long",
+        "Ra1near a1tx mid 50",
+        "Ra1far a1rx mid 50",
+        "Ra2near a2tx mid 50",
+        "Ra2far a2rx mid 50",
+        "",
+        "* RX pad, termination on at the calibrated codes",
+        "Xrxpad rxd_pad 0 pad_esd",
+        static_code("tpu", pu_cal),
+        static_code("tpd", pd_cal),
+        "Xterm rxd_pad vdd_rx %s %s vdd_rx 0 rx_term" % (" ".join("tpu" + b for b in pins.split()),
+                                                          " ".join("tpd" + b for b in pins.split())),
+    ]
+    return "\n".join(lines)
+
+
+def probes():
+    names = ["v(rxd_pad)", "v(txd_pad)"]
+    names += ["v(pu%d)" % bit for bit in reversed(range(BITS))]
+    names += ["v(pd%d)" % bit for bit in reversed(range(BITS))]
+    names += ["v(xdrv.x%d.gn)" % weight for weight in SEGMENTS]
+    return names
+
+
+def simulate(cor, folder, pu_cal, pd_cal):
+    names = probes()
+    stop = load_times()[-1] + INTERVAL
+    control = spicerun.transient(STEP, stop, names, "update.dat")
+    text = spicerun.deck(cor, "update", body(cor, pu_cal, pd_cal) + "\n\n.save %s" % " ".join(names),
+                         control, levels=LEVELS)
+    spicerun.run(text, folder, "update")
+    data = spicerun.read_wrdata(Path(folder) / "update.dat", names)
+    data["time"] = data.pop("scale")
+    return data
+
+
+def main():
+    cor = spicerun.corner()
+    folder = cor["dir"]
+    pu_cal, pd_cal, _ = find_codes(cor, folder / "cal")
+    print("# calibrated codes: pu %d, pd %d" % (pu_cal, pd_cal))
+    data = simulate(cor, folder, pu_cal, pd_cal)
+    time = data["time"]
+    vdd = cor["vdd"]
+
+    for load, step in zip(load_times(), LOADS):
+        if step[2] is None:
+            continue
+        side = step[2][:2]
+        window = (time >= load - BEFORE) & (time <= load + INTERVAL)
+        glitch = measure.update_glitch(time[window], data["v(rxd_pad)"][window], load,
+                                       load + INTERVAL, BEFORE, AFTER)
+        enables = [data["v(%s%d)" % (side, bit)][window] for bit in reversed(range(BITS))]
+        enable_skew = measure.switch_skew(time[window], enables, vdd / 2, load)
+        line = "# %s: far end %.1f to %.1f mV, register outputs within %.2f ps" % (
+            step[2], 1e3 * glitch.old, 1e3 * glitch.new, 1e12 * enable_skew)
+        if side == "pd":
+            gates = [data["v(xdrv.x%d.gn)" % weight][window] for weight in SEGMENTS]
+            leg_skew = measure.switch_skew(time[window], gates, vdd / 2, load)
+            line += ", leg gates within %.2f ps" % (1e12 * leg_skew)
+        print(line)
+        print("glitch_mv = %.3f" % (1e3 * glitch.excursion))
+        if side == "pd":
+            print("leg_skew_ps = %.3f" % (1e12 * leg_skew))
+        print("enable_skew_ps = %.3f" % (1e12 * enable_skew))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimError, measure.MeasureError) as error:
+        print("update: %s" % error, file=sys.stderr)
+        sys.exit(1)
