@@ -217,8 +217,8 @@ T {bit buffers} -400 440 0 0 0.2 0.2 {}
 T {q rises about 10 ps later than it falls. The pre-driver turns a pull-down leg on through its PMOS pair} -400 470 0 0 0.15 0.15 {}
 T {about 10 ps sooner than it turns it off through its 1-fin NMOS, so the six leg gates move within 3 ps.} -400 490 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} -300 560 2 1 {name=Nb5ap model=pmos_lvt nfin=8 extra=""}
-T {8/4 fins: fanout 4 from s2, weak NMOS delays the rise of q5} -250 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} -300 640 0 0 {name=Nb5an model=nmos_lvt nfin=4 extra=""}
+T {8/5 fins: fanout 4 from s2, weak NMOS delays the rise of q5} -250 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} -300 640 0 0 {name=Nb5an model=nmos_lvt nfin=5 extra=""}
 N -320 560 -320 600 {lab=}
 N -320 600 -320 640 {lab=}
 N -360 600 -320 600 {lab=}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} -280 690 1 0 {name=l228 lab=vss}
 N -280 640 -260 640 {lab=}
 C {devices/lab_pin.sym} -260 640 2 0 {name=l230 lab=vss}
 C {symbols/pfet.sym} -100 560 2 1 {name=Nb5bp model=pmos_lvt nfin=8 extra=""}
-T {8/24 fins: 128 enable fins on the pull-up side, 64 on the pull-down side} -50 550 0 0 0.15 0.15 {}
+T {8/24 fins: 128 enable fins on the pull-up side, 64 on the pull-down side, weak PMOS delays the rise} -50 550 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} -100 640 0 0 {name=Nb5bn model=nmos_lvt nfin=24 extra=""}
 N -120 560 -120 600 {lab=}
 N -120 600 -120 640 {lab=}
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} -200 950 3 0 {name=l252 lab=b5}
 N -200 1030 -200 1050 {lab=}
 C {devices/lab_pin.sym} -200 1050 1 0 {name=l254 lab=vss}
 C {symbols/pfet.sym} 150 560 2 1 {name=Nb4ap model=pmos_lvt nfin=3 extra=""}
-T {3/2 fins: half of bit 5} 200 550 0 0 0.15 0.15 {}
+T {3/2 fins: as bit 5 at half the size} 200 550 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 150 640 0 0 {name=Nb4an model=nmos_lvt nfin=2 extra=""}
 N 130 560 130 600 {lab=}
 N 130 600 130 640 {lab=}
@@ -278,8 +278,8 @@ N 170 670 170 690 {lab=}
 C {devices/lab_pin.sym} 170 690 1 0 {name=l271 lab=vss}
 N 170 640 190 640 {lab=}
 C {devices/lab_pin.sym} 190 640 2 0 {name=l273 lab=vss}
-C {symbols/pfet.sym} 350 560 2 1 {name=Nb4bp model=pmos_lvt nfin=4 extra=""}
-T {4/12 fins: 64 and 32 enable fins} 400 550 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 350 560 2 1 {name=Nb4bp model=pmos_lvt nfin=3 extra=""}
+T {3/12 fins: 64 and 32 enable fins, weak PMOS delays the rise of q4} 400 550 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 350 640 0 0 {name=Nb4bn model=nmos_lvt nfin=12 extra=""}
 N 330 560 330 600 {lab=}
 N 330 600 330 640 {lab=}
@@ -322,8 +322,8 @@ C {devices/lab_pin.sym} 620 690 1 0 {name=l314 lab=vss}
 N 620 640 640 640 {lab=}
 C {devices/lab_pin.sym} 640 640 2 0 {name=l316 lab=vss}
 C {symbols/pfet.sym} 800 560 2 1 {name=Nb3bp model=pmos_lvt nfin=2 extra=""}
-T {2/5 fins: 32 and 16 enable fins} 850 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 800 640 0 0 {name=Nb3bn model=nmos_lvt nfin=5 extra=""}
+T {2/4 fins: 32 and 16 enable fins} 850 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 800 640 0 0 {name=Nb3bn model=nmos_lvt nfin=4 extra=""}
 N 780 560 780 600 {lab=}
 N 780 600 780 640 {lab=}
 N 740 600 780 600 {lab=}
@@ -340,9 +340,9 @@ N 820 670 820 690 {lab=}
 C {devices/lab_pin.sym} 820 690 1 0 {name=l333 lab=vss}
 N 820 640 840 640 {lab=}
 C {devices/lab_pin.sym} 840 640 2 0 {name=l335 lab=vss}
-C {symbols/pfet.sym} 900 800 2 1 {name=Ne3p model=pmos_lvt nfin=1 extra=""}
-T {1/1 fins: dummy gate, holds q3 back to the other bits} 950 790 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 900 880 0 0 {name=Ne3n model=nmos_lvt nfin=1 extra=""}
+C {symbols/pfet.sym} 900 800 2 1 {name=Ne3p model=pmos_lvt nfin=2 extra=""}
+T {2/2 fins: dummy gate, holds q3 back to the other bits} 950 790 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 900 880 0 0 {name=Ne3n model=nmos_lvt nfin=2 extra=""}
 N 880 800 880 840 {lab=}
 N 880 840 880 880 {lab=}
 N 840 840 880 840 {lab=}
