@@ -217,7 +217,7 @@ T {bit buffers} -400 440 0 0 0.2 0.2 {}
 T {q rises about 10 ps later than it falls. The pre-driver turns a pull-down leg on through its PMOS pair} -400 470 0 0 0.15 0.15 {}
 T {about 10 ps sooner than it turns it off through its 1-fin NMOS, so the six leg gates move within 3 ps.} -400 490 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} -300 560 2 1 {name=Nb5ap model=pmos_lvt nfin=8 extra=""}
-T {8/5 fins: fanout 4 from s2, weak NMOS delays the rise of q5} -250 550 0 0 0.15 0.15 {}
+T {8/5 fins: fanout 3 from s2, weak NMOS delays the rise of q5} -250 550 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} -300 640 0 0 {name=Nb5an model=nmos_lvt nfin=5 extra=""}
 N -320 560 -320 600 {lab=}
 N -320 600 -320 640 {lab=}
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} -200 950 3 0 {name=l252 lab=b5}
 N -200 1030 -200 1050 {lab=}
 C {devices/lab_pin.sym} -200 1050 1 0 {name=l254 lab=vss}
 C {symbols/pfet.sym} 150 560 2 1 {name=Nb4ap model=pmos_lvt nfin=3 extra=""}
-T {3/2 fins: as bit 5 at half the size} 200 550 0 0 0.15 0.15 {}
+T {3/2 fins: weak NMOS delays the rise of q4} 200 550 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 150 640 0 0 {name=Nb4an model=nmos_lvt nfin=2 extra=""}
 N 130 560 130 600 {lab=}
 N 130 600 130 640 {lab=}
@@ -365,7 +365,7 @@ C {devices/lab_pin.sym} 700 950 3 0 {name=l357 lab=b3}
 N 700 1030 700 1050 {lab=}
 C {devices/lab_pin.sym} 700 1050 1 0 {name=l359 lab=vss}
 C {symbols/pfet.sym} 1050 560 2 1 {name=Nb2ap model=pmos_lvt nfin=2 extra=""}
-T {2/1 fins: as bit 3} 1100 550 0 0 0.15 0.15 {}
+T {2/1 fins: 1-fin NMOS delays the rise of q2} 1100 550 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1050 640 0 0 {name=Nb2an model=nmos_lvt nfin=1 extra=""}
 N 1030 560 1030 600 {lab=}
 N 1030 600 1030 640 {lab=}
@@ -427,7 +427,7 @@ C {devices/lab_pin.sym} 1150 950 3 0 {name=l419 lab=b2}
 N 1150 1030 1150 1050 {lab=}
 C {devices/lab_pin.sym} 1150 1050 1 0 {name=l421 lab=vss}
 C {symbols/pfet.sym} 1500 560 2 1 {name=Nb1ap model=pmos_lvt nfin=2 extra=""}
-T {2/1 fins: as bit 3} 1550 550 0 0 0.15 0.15 {}
+T {2/1 fins: 1-fin NMOS delays the rise of q1} 1550 550 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1500 640 0 0 {name=Nb1an model=nmos_lvt nfin=1 extra=""}
 N 1480 560 1480 600 {lab=}
 N 1480 600 1480 640 {lab=}

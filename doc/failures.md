@@ -112,3 +112,25 @@ the one image that the TX latency allows (`measure.first_launch`).
 **Energy window past the last point.** The energy window ended at the requested stop time, a few fs
 after ngspice's last point, and the measurement refused it. The window now ends at the last
 simulated point.
+
+## Driver code register
+
+**Leg gates 8 to 12 ps apart behind a balanced register.** The first `tx_code_reg` had plain
+tapered buffers at fanout 4. In the update bench at tt (schematic) the PD steps 31 to 32 and back
+glitched the far end by 15.1 and 20.7 mV, with the six pull-down leg gates spread over 8.4 and
+11.9 ps. The enables themselves were close, but `tx_predrv` turns a pull-down leg on through its
+4-fin PMOS pair about 10 ps sooner than it turns it off through the 1-fin NMOS on `enb`. The bit
+buffers are now skewed so that q rises about 10 ps after it would fall.
+
+**Overcorrected skew.** Buffers skewed 3 to 1 made the enables rise 17 to 20 ps after they fell,
+so in the 31 to 32 step all pull-down legs were off for about 10 ps and the far end rose by
+40.8 mV (tt, schematic). The skew was brought down to about 10 ps and set bit by bit.
+
+**Bit 5 slowed by its own buffer.** Raising the first inverter of bit 5 to speed it up loaded the
+1-fin slave output of its flop, and q5 came later than before. The slave output inverter of every
+flop is now 2/2 fins.
+
+**Calibration search at ss and 0 °C.** At the crossed point ss, 0 °C, the replica transient of
+the calibration search stopped at its initial time point ("timestep too small" on `cal_ck`) for the
+trial codes PU 38, PD 48, so the update bench could not take its codes from the replica there. The
+crossed-point run took its codes from an ideal-comparator search on the driver's own legs.
