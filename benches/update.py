@@ -10,7 +10,7 @@ import measure  # noqa: E402
 import spicerun  # noqa: E402
 from calsearch import find_codes  # noqa: E402
 
-LEVELS = ["chan_long.sp", "tx_driver.sp", "tx_cal.sp", "rx_term.sp"]
+LEVELS = ["chan_long.sp", "tx_driver.sp", "rx_term.sp"]
 BITS = 6
 STEP = 1e-12
 EDGE = 15e-12
