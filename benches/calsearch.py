@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
-from spicerun import SimError  # noqa: E402
+from measure import BenchError  # noqa: E402
 
 BITS = 6
 CAL_PERIOD = 2e-9
@@ -33,7 +33,7 @@ def sar_search(compare, keep_when):
         trial = code | (1 << bit)
         decision = compare(trial)
         if decision not in (0, 1):
-            raise SimError("comparator decision %r at code %d is not a logic level" % (decision, trial))
+            raise BenchError("comparator decision %r at code %d is not a logic level" % (decision, trial))
         if decision == keep_when:
             code = trial
         steps.append((trial, decision))
@@ -46,19 +46,19 @@ def decision(values, vdd):
     Every sample must be a clean level and all must agree; anything else raises.
     """
     if not values:
-        raise SimError("no comparator samples")
+        raise BenchError("no comparator samples")
     bits = []
     for value in values:
         if value is None:
-            raise SimError("comparator sample missing")
+            raise BenchError("comparator sample missing")
         if value > 0.8 * vdd:
             bits.append(1)
         elif value < 0.2 * vdd:
             bits.append(0)
         else:
-            raise SimError("comparator output %.3f V is not a logic level" % value)
+            raise BenchError("comparator output %.3f V is not a logic level" % value)
     if len(set(bits)) != 1:
-        raise SimError("comparator decisions disagree: %s" % bits)
+        raise BenchError("comparator decisions disagree: %s" % bits)
     return bits[0]
 
 
@@ -189,7 +189,7 @@ def driver_dc(cor, folder, pu, pd, loads, name, values):
     found = spicerun.measures(log)
     missing = [value for value in values if value not in found]
     if missing:
-        raise SimError("%s: %s not printed" % (name, ", ".join(missing)))
+        raise BenchError("%s: %s not printed" % (name, ", ".join(missing)))
     return tuple(found[value] for value in values)
 
 
@@ -199,7 +199,7 @@ def driver_impedance(cor, folder, pu, pd):
              "let zpu = 0.25*v(vdd)/i(vforce_high)\nlet zpd = -0.25*v(vdd)/i(vforce_low)\nprint zpu zpd")
     z_pu, z_pd = driver_dc(cor, folder, pu, pd, loads, "driver_z", ("zpu", "zpd"))
     if not (z_pu > 0 and z_pd > 0):
-        raise SimError("driver impedance %g, %g ohm: legs driven the wrong way" % (z_pu, z_pd))
+        raise BenchError("driver impedance %g, %g ohm: legs driven the wrong way" % (z_pu, z_pd))
     return z_pu, z_pd
 
 
@@ -228,6 +228,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except SimError as err:
+    except BenchError as err:
         print("calsearch: %s" % err, file=sys.stderr)
         sys.exit(1)

@@ -628,7 +628,7 @@ class Glitch:
 def _window(time, values, start, stop, name):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
-        raise MeasureError("%s has fewer than two points from %.4g to %.4g s" % (name, start, stop))
+        raise BenchError("%s has fewer than two points from %.4g to %.4g s" % (name, start, stop))
     return values[inside]
 
 
@@ -641,13 +641,13 @@ def update_glitch(time, v, load, next_load, before, after, settle=2e-3):
     """
     time, v = _waveform(time, v, "far-end level")
     if not load < next_load:
-        raise MeasureError("load at %.4g s is not ahead of the next at %.4g s" % (load, next_load))
+        raise BenchError("load at %.4g s is not ahead of the next at %.4g s" % (load, next_load))
     levels = []
     for start, stop, name in ((load - before, load, "old level"),
                               (next_load - after, next_load, "new level")):
         values = _window(time, v, start, stop, name)
         if np.ptp(values) > settle:
-            raise MeasureError("%s moves by %.2f mV, not settled" % (name, 1e3 * np.ptp(values)))
+            raise BenchError("%s moves by %.2f mV, not settled" % (name, 1e3 * np.ptp(values)))
         levels.append(float(values.mean()))
     step = _window(time, v, load, next_load, "step")
     low, high = min(levels), max(levels)
@@ -665,9 +665,9 @@ def switch_skew(time, signals, threshold, start):
         above = v > threshold
         index = np.nonzero(above[:-1] != above[1:])[0]
         if index.size == 0:
-            raise MeasureError("signal %d does not cross %.3f V after %.4g s" % (k, threshold, start))
+            raise BenchError("signal %d does not cross %.3f V after %.4g s" % (k, threshold, start))
         i = index[0]
         crossings.append(t[i] + (threshold - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
     if len(crossings) < 2:
-        raise MeasureError("skew needs two or more signals, got %d" % len(crossings))
+        raise BenchError("skew needs two or more signals, got %d" % len(crossings))
     return max(crossings) - min(crossings)

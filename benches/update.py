@@ -165,6 +165,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimError, measure.MeasureError) as error:
+    except (measure.BenchError) as error:
         print("update: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import calsearch  # noqa: E402
+import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -62,7 +63,7 @@ def test_reversed_sense_is_caught(monkeypatch):
 
 
 def test_search_rejects_non_logic_decision():
-    with pytest.raises(spicerun.SimError):
+    with pytest.raises(measure.BenchError):
         calsearch.sar_search(lambda code: 0.5, keep_when=0)
 
 
@@ -73,7 +74,7 @@ def test_decision_levels():
 
 @pytest.mark.parametrize("values", [[], [None], [0.35], [0.7, 0.0]])
 def test_decision_rejects_bad_samples(values):
-    with pytest.raises(spicerun.SimError):
+    with pytest.raises(measure.BenchError):
         calsearch.decision(values, VDD)
 
 
@@ -85,7 +86,7 @@ def test_replica_decision_from_log(monkeypatch):
 @pytest.mark.parametrize("case", ["calsearch_decision_missing.txt", "calsearch_decision_midrail.txt"])
 def test_replica_decision_bad_log(monkeypatch, case):
     monkeypatch.setattr(spicerun, "run", fake_run(case))
-    with pytest.raises(spicerun.SimError):
+    with pytest.raises(measure.BenchError):
         calsearch.replica_decision(COR, "unused", 1, 32, 0)
 
 
@@ -99,7 +100,7 @@ def test_driver_impedance_from_log(monkeypatch):
 @pytest.mark.parametrize("case", ["calsearch_impedance_reversed.txt", "calsearch_decision_missing.txt"])
 def test_driver_impedance_bad_log(monkeypatch, case):
     monkeypatch.setattr(spicerun, "run", fake_run(case))
-    with pytest.raises(spicerun.SimError):
+    with pytest.raises(measure.BenchError):
         calsearch.driver_impedance(COR, "unused", 32, 32)
 
 

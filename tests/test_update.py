@@ -58,20 +58,20 @@ def test_glitch_inside_the_step_does_not_count():
 def test_unsettled_level_fails():
     time, v = far_end(0.176, 0.171, 0.0)
     v = v + 0.01 * (time > 2.1e-9)
-    with pytest.raises(measure.MeasureError, match="not settled"):
+    with pytest.raises(measure.BenchError, match="not settled"):
         measure.update_glitch(time, v, LOAD, NEXT, 100e-12, 200e-12)
 
 
 def test_glitch_garbled_input_fails():
     data = np.loadtxt(CASES / "update_far_end_nan.txt")
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.update_glitch(data[:, 0], data[:, 1], 0.5e-9, 1.3e-9, 0.2e-9, 0.2e-9)
     time, v = far_end(0.176, 0.171, 0.0)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.update_glitch(time, v[:-1], LOAD, NEXT, 100e-12, 200e-12)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.update_glitch(time, v, NEXT, LOAD, 100e-12, 200e-12)
-    with pytest.raises(measure.MeasureError, match="fewer than two"):
+    with pytest.raises(measure.BenchError, match="fewer than two"):
         measure.update_glitch(time, v, LOAD, 5e-9, 100e-12, 200e-12)
 
 
@@ -98,9 +98,9 @@ def test_skew_ignores_edges_before_start():
 
 def test_skew_missing_edge_fails():
     time = np.arange(0, 200e-12, 0.5e-12)
-    with pytest.raises(measure.MeasureError, match="does not cross"):
+    with pytest.raises(measure.BenchError, match="does not cross"):
         measure.switch_skew(time, [edge(time, 100e-12, True), np.zeros_like(time)], 0.35, 50e-12)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.switch_skew(time, [edge(time, 100e-12, True)], 0.35, 50e-12)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BenchError):
         measure.switch_skew(time, [edge(time, 100e-12, True), np.full_like(time, np.nan)], 0.35, 50e-12)
