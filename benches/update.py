@@ -9,11 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from calsearch import find_codes  # noqa: E402
+from measure import EDGE  # noqa: E402
 
 LEVELS = ["chan_long.sp", "tx_driver.sp", "rx_term.sp"]
 BITS = 6
 STEP = 1e-12
-EDGE = 15e-12
 INTERVAL = 1.2e-9           # between loads, long enough for the far end to settle
 FIRST_LOAD = 0.3e-9
 BEFORE = 100e-12            # old level: the far end just before the load
