@@ -35,24 +35,31 @@ def _waveform(time, values, name):
 
 # bit streams
 
-def align(received_bits, sent_bits, min_bits=32, max_error_rate=0.1):
+def align(received_bits, sent_bits, lags, min_bits=32, max_error_rate=0.1):
     """Line up a received stream with the sent one and count the errors.
 
-    received[j] is taken to carry sent[j - lag]. Every lag that leaves at least
-    MIN_BITS of overlap is tried, and the one with the most matches net of
-    mismatches wins, which prefers the longest overlap when the pattern repeats.
-    Returns (errors, bits_compared, lag). A best match with more than
-    MAX_ERROR_RATE of its bits wrong is no match (a stuck, inverted or
-    unrelated stream), and raises.
+    received[j] is taken to carry sent[j - lag], and only the lags from
+    LAGS[0] to LAGS[1] are tried, the ones that the latency bound allows. The
+    lag with the most matches net of mismatches wins, which prefers the
+    longest overlap when the pattern repeats. Returns (errors, bits_compared,
+    lag). A best match with more than MAX_ERROR_RATE of its bits wrong is no
+    match (a stuck, inverted or unrelated stream, or one outside the bound),
+    and raises.
     """
     received = _bits("received bits", received_bits)
     sent = _bits("sent bits", sent_bits)
     if min(received.size, sent.size) < min_bits:
         raise MeasureError("streams of %d and %d bits are shorter than %d"
                            % (received.size, sent.size, min_bits))
+    lowest, highest = (int(lag) for lag in lags)
+    lowest = max(lowest, min_bits - sent.size)
+    highest = min(highest, received.size - min_bits)
+    if lowest > highest:
+        raise MeasureError("no lag from %d to %d leaves %d bits of overlap"
+                           % (lags[0], lags[1], min_bits))
 
     best = None
-    for lag in range(min_bits - sent.size, received.size - min_bits + 1):
+    for lag in range(lowest, highest + 1):
         first = max(lag, 0)
         last = min(received.size, sent.size + lag)
         errors = int(np.count_nonzero(received[first:last] != sent[first - lag:last - lag]))
@@ -63,8 +70,8 @@ def align(received_bits, sent_bits, min_bits=32, max_error_rate=0.1):
 
     _, errors, compared, lag = best
     if errors > max_error_rate * compared:
-        raise MeasureError("no lag matches: best has %d errors in %d bits at lag %d"
-                           % (errors, compared, lag))
+        raise MeasureError("no lag from %d to %d matches: best has %d errors in %d bits at lag %d"
+                           % (lowest, highest, errors, compared, lag))
     return errors, compared, lag
 
 
@@ -320,20 +327,21 @@ def nearest_code(arrival, delays, centre, ui):
 
 # first bit
 
-def first_launch(found, launch, latency_max, period):
+def first_launch(found, launch, latency, period):
     """Time of the first sent bit, from a time FOUND that places it modulo PERIOD.
 
     A repeating pattern places its bit 0 only modulo its period. The first bit
-    leaves at LAUNCH and arrives no later than LATENCY_MAX after it, which is
-    shorter than the period, so exactly one image of FOUND can be the first.
+    leaves at LAUNCH and arrives between LATENCY[0] and LATENCY[1] after it, a
+    span shorter than the period, so at most one image of FOUND can be the first.
     """
-    if not 0 < latency_max < period:
-        raise MeasureError("latency bound %g s must lie inside the pattern period %g s"
-                           % (latency_max, period))
-    first = found - period * np.floor((found - launch) / period)
-    if first > launch + latency_max:
-        raise MeasureError("first bit %.3g s after its launch, beyond the %.3g s latency bound"
-                           % (first - launch, latency_max))
+    earliest, latest = latency
+    if not 0 <= earliest < latest or latest - earliest >= period:
+        raise MeasureError("latency bound %g..%g s must be a span shorter than the pattern"
+                           " period %g s" % (earliest, latest, period))
+    first = found - period * np.floor((found - launch - earliest) / period)
+    if first > launch + latest:
+        raise MeasureError("no image of the first bit lies %.3g..%.3g s after its launch"
+                           " (nearest %.3g s)" % (earliest, latest, first - launch))
     return float(first)
 
 
@@ -392,3 +400,138 @@ def plot_eye(result, path, title="", dpi=80):
     figure.tight_layout()
     figure.savefig(path, dpi=dpi)
     plt.close(figure)
+
+
+# lane bit check and aggressor phase
+
+@dataclass
+class BitCheck:
+    errors: int
+    compared: int
+    lag: int            # received[j] carries sent[j - lag]
+    latency: float      # sampler input to the word edge that captures it, first bit of a word, s
+
+
+def bit_check(words, sent_bits, word_edge, first_centre, ui, latency):
+    """Errors of captured WORDS against the sent stream, aligned inside a latency bound.
+
+    Row 0 of WORDS is taken by the flops at WORD_EDGE, and sent bit 0 crosses the
+    sampler input at FIRST_CENTRE. The first bit of a word must have crossed it
+    between LATENCY[0] and LATENCY[1] before the edge that captures it, and only
+    the lags that this allows are tried, so a stream that matches the sent one
+    at another delay, or not at all, fails.
+    """
+    received = words_to_bits(words)
+    earliest, latest = latency
+    if not 0 <= earliest < latest:
+        raise MeasureError("latency bound %g..%g s is empty" % (earliest, latest))
+    if not (np.isfinite(word_edge) and np.isfinite(first_centre) and ui > 0):
+        raise MeasureError("word edge, first bit and UI must be finite")
+    offset = word_edge - first_centre
+    lags = (int(np.ceil((earliest - offset) / ui - 1e-6)),
+            int(np.floor((latest - offset) / ui + 1e-6)))
+    if lags[0] > lags[1]:
+        raise MeasureError("no whole bit lies %.3g..%.3g s before the word edge"
+                           % (earliest, latest))
+    errors, compared, lag = align(received, sent_bits, lags)
+    return BitCheck(errors, compared, lag, float(offset + lag * ui))
+
+
+@dataclass
+class Crosstalk:
+    skew: float         # aggressor edges after the victim's at their sources, s, 0 to 1 UI
+    worst_mv: float     # peak-distortion eye at that skew
+    aligned_mv: float   # with the edges in step
+    quiet_mv: float     # aggressors quiet
+
+
+def _pulse(time, response, name):
+    time, response = _waveform(time, response, name)
+    if response.ndim != 1:
+        raise MeasureError("%s must be one waveform" % name)
+    return response - response[0]
+
+
+def worst_aggressor_skew(time, victim, aggressors, ui, samples=64, settle=0.02):
+    """Aggressor skew that closes the peak-distortion eye most, with that eye.
+
+    VICTIM is the far-end response to a 1 UI pulse on the victim and each of
+    AGGRESSORS the far-end response on the victim to the same pulse on one
+    aggressor, all on TIME and at rest at its start. Every aggressor carries
+    its own uncorrelated data, so its worst bits add the sum of its cursors'
+    magnitudes at the sampling instant. One skew is shared by the aggressors,
+    swept over 1 UI in SAMPLES steps, and the eye at each skew is the best one
+    over the sampling instant. Every response must come back within SETTLE of
+    the victim's peak over its last tenth, or the window was too short.
+    """
+    victim = _pulse(time, victim, "victim pulse")
+    if len(aggressors) == 0:
+        raise MeasureError("no aggressor pulse")
+    crosstalk = [_pulse(time, wave, "aggressor pulse %d" % k) for k, wave in enumerate(aggressors)]
+    time = np.asarray(time, dtype=float)
+    if not ui > 0 or int(samples) < 4:
+        raise MeasureError("UI must be positive and a UI needs at least 4 samples")
+    samples = int(samples)
+
+    peak = victim.max()
+    if not peak > 0:
+        raise MeasureError("the victim pulse has no positive peak")
+    tail = time > time[0] + 0.9 * (time[-1] - time[0])
+    for name, wave in [("victim", victim)] + [("aggressor %d" % k, w) for k, w in enumerate(crosstalk)]:
+        if np.abs(wave[tail]).max() > settle * peak:
+            raise MeasureError("the %s pulse has not settled by the end of the window" % name)
+
+    # cursors: rows are whole UIs, columns the sampling phase
+    count = int(np.ceil((time[-1] - time[0]) / ui)) + 1
+    grid = time[0] + np.arange(count * samples) * ui / samples
+
+    def cursors(wave):
+        return np.interp(grid, time, wave, right=0.0).reshape(count, samples)
+
+    main = cursors(victim)
+    isi = np.abs(main).sum(axis=0)
+    quiet = (main + np.abs(main)).max(axis=0) - isi
+    penalty = sum(np.abs(cursors(wave)).sum(axis=0) for wave in crosstalk)
+
+    # penalty at sampling phase c for skew s is penalty[(c - s) mod samples]
+    phase = np.arange(samples)
+    eyes = np.array([(quiet - penalty[(phase - skew) % samples]).max() for skew in range(samples)])
+    worst = int(np.argmin(eyes))
+    return Crosstalk(skew=worst * ui / samples, worst_mv=float(eyes[worst]) * 1e3,
+                     aligned_mv=float(eyes[0]) * 1e3, quiet_mv=float(quiet.max()) * 1e3)
+
+
+def window_phases(time, clock, threshold, windows, period, last=3, tolerance=2e-12):
+    """Phase of the rising clock edges over the last LAST periods of each window.
+
+    WINDOWS holds (start, stop) pairs. The edges of a window must agree within
+    TOLERANCE modulo PERIOD, or the clock had not settled, and this raises.
+    Returns one phase a window, in [0, PERIOD).
+    """
+    edges = rising_edges(time, clock, threshold)
+    phases = []
+    for start, stop in windows:
+        inside = edges[(edges >= max(start, stop - last * period)) & (edges < stop)]
+        if inside.size < 2:
+            raise MeasureError("%d clock edges in the window ending at %.3g s"
+                               % (inside.size, stop))
+        phase = phase_of(inside, period)
+        spread = (inside - phase + period / 2) % period - period / 2
+        if np.abs(spread).max() > tolerance:
+            raise MeasureError("clock edges spread %.1f ps in the window ending at %.3g s"
+                               % (np.abs(spread).max() * 1e12, stop))
+        phases.append(phase)
+    return np.array(phases)
+
+
+def unwrap_rising(values, period):
+    """Unwrap VALUES known modulo PERIOD, for a delay that rises, or falls a little, each step.
+
+    Each step is taken in (-PERIOD/4, 3 PERIOD/4], so settings must be close
+    enough that the delay grows by less than that between neighbours.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.isfinite(values).all():
+        raise MeasureError("no finite values to unwrap")
+    steps = (np.diff(values) + period / 4) % period - period / 4
+    return np.concatenate(([values[0]], values[0] + np.cumsum(steps)))

@@ -45,43 +45,57 @@ SENT = prbs.prbs7(200, seed=3)
 
 # align
 
+WIDE = (-200, 200)
+
+
 def test_align_finds_a_positive_lag():
     received = np.concatenate(([1, 0, 0, 1, 1], SENT[:150]))
-    assert measure.align(received, SENT) == (0, 150, 5)
+    assert measure.align(received, SENT, WIDE) == (0, 150, 5)
 
 
 def test_align_finds_a_negative_lag():
     received = SENT[40:190]
-    assert measure.align(received, SENT) == (0, 150, -40)
+    assert measure.align(received, SENT, WIDE) == (0, 150, -40)
 
 
 def test_align_counts_flipped_bits():
     received = SENT[10:170].copy()
     received[[3, 50, 51, 140]] ^= 1
-    assert measure.align(received, SENT) == (4, 160, -10)
+    assert measure.align(received, SENT, WIDE) == (4, 160, -10)
 
 
 def test_align_prefers_the_longest_overlap_of_a_repeating_pattern():
     # an alias 127 bits away matches too, over fewer bits
     received = SENT[:190].copy()
     received[2] ^= 1
-    assert measure.align(received, SENT) == (1, 190, 0)
+    assert measure.align(received, SENT, WIDE) == (1, 190, 0)
+
+
+def test_align_tries_only_the_lags_of_the_bound():
+    received = SENT[40:190]
+    assert measure.align(received, SENT, (-42, -38)) == (0, 150, -40)
+    with pytest.raises(measure.MeasureError):
+        measure.align(received, SENT, (-38, -30))
+    with pytest.raises(measure.MeasureError):
+        measure.align(received, SENT, (-50, -41))
 
 
 @pytest.mark.parametrize("received", [
     np.zeros(150, dtype=int),
     1 - SENT[:150],
     prbs.prbs7(150, seed=3)[::-1],
+    prbs.prbs9(150, seed=3),
+    prbs.prbs15(150, seed=3),
 ])
 def test_align_rejects_stuck_inverted_or_unrelated_streams(received):
     with pytest.raises(measure.MeasureError):
-        measure.align(received, SENT)
+        measure.align(received, SENT, WIDE)
 
 
 @pytest.mark.parametrize("received", [[], SENT[:20], np.full(150, 2), SENT[:150].reshape(10, 15)])
 def test_align_rejects_garbled_input(received):
     with pytest.raises(measure.MeasureError):
-        measure.align(received, SENT)
+        measure.align(received, SENT, WIDE)
 
 
 def test_words_to_bits_puts_q0_first():
@@ -301,23 +315,31 @@ def test_energy_rejects_garbled_input(garble):
 PATTERN = 127 * UI
 
 
+TX_BOUND = (0.5e-9, 1.3e-9)
+
+
 @pytest.mark.parametrize("periods", [0, 1, 2])
 def test_first_launch_folds_back_whole_periods(periods):
     found = 3.0e-9 + periods * PATTERN
-    assert measure.first_launch(found, 2.1e-9, 1.3e-9, PATTERN) == pytest.approx(3.0e-9)
+    assert measure.first_launch(found, 2.1e-9, TX_BOUND, PATTERN) == pytest.approx(3.0e-9)
 
 
 def test_first_launch_keeps_a_bit_before_the_launch_out():
     # 0.1 ns before the launch is the image one period later minus the period: beyond the bound
     with pytest.raises(measure.MeasureError):
-        measure.first_launch(2.0e-9, 2.1e-9, 1.3e-9, PATTERN)
+        measure.first_launch(2.0e-9, 2.1e-9, TX_BOUND, PATTERN)
 
 
 def test_first_launch_refuses_a_late_image():
     with pytest.raises(measure.MeasureError):
-        measure.first_launch(2.1e-9 + 2.0e-9, 2.1e-9, 1.3e-9, PATTERN)
+        measure.first_launch(2.1e-9 + 2.0e-9, 2.1e-9, TX_BOUND, PATTERN)
+
+
+def test_first_launch_refuses_an_early_image():
+    with pytest.raises(measure.MeasureError):
+        measure.first_launch(2.1e-9 + 0.3e-9, 2.1e-9, TX_BOUND, PATTERN)
 
 
 def test_first_launch_refuses_a_bound_longer_than_the_period():
     with pytest.raises(measure.MeasureError):
-        measure.first_launch(3.0e-9, 2.1e-9, 2 * PATTERN, PATTERN)
+        measure.first_launch(3.0e-9, 2.1e-9, (0.0, 2 * PATTERN), PATTERN)

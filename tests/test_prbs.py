@@ -48,3 +48,44 @@ def test_words_put_the_earliest_bit_in_column_0():
     assert list(rows[2]) == list(bits[16:24])
     with pytest.raises(ValueError):
         prbs.words(bits[:20])
+
+
+# PRBS9 and PRBS15 for the aggressors
+
+def test_first_bits_of_prbs9_from_all_ones():
+    # b[n] = b[n-9] xor b[n-5] worked by hand from nine ones
+    assert "".join(map(str, prbs.prbs9(20))) == "00000111101111100010"
+
+
+def test_first_bits_of_prbs15_from_all_ones():
+    # b[n] = b[n-15] xor b[n-14]: fourteen zeros, then the seed's last one comes back
+    assert "".join(map(str, prbs.prbs15(31))) == "0" * 14 + "1" + "0" * 13 + "110"
+
+
+@pytest.mark.parametrize("order, generate, tap", [(9, prbs.prbs9, 5), (15, prbs.prbs15, 14)])
+def test_recurrence_and_period(order, generate, tap):
+    period = (1 << order) - 1
+    bits = generate(period + 40, seed=0x5A)
+    assert np.array_equal(bits[order:], bits[order - tap:-tap] ^ bits[:-order])
+    assert np.array_equal(bits[:40], bits[period:])
+    assert bits[:period].sum() == (period + 1) // 2
+
+
+@pytest.mark.parametrize("order, generate", [(9, prbs.prbs9), (15, prbs.prbs15)])
+def test_one_run_of_order_ones_a_period(order, generate):
+    period = (1 << order) - 1
+    bits = generate(period)
+    text = "".join(map(str, np.concatenate((bits, bits[:order]))))[:period + order - 1]
+    assert text.count("1" * order) == 1
+    assert "1" * (order + 1) not in text
+
+
+@pytest.mark.parametrize("seed", [0, 512])
+def test_bad_prbs9_seed_raises(seed):
+    with pytest.raises(ValueError):
+        prbs.prbs9(10, seed=seed)
+
+
+def test_unknown_degree_raises():
+    with pytest.raises(ValueError):
+        prbs.lfsr(10, 8, 1)
