@@ -1,23 +1,29 @@
 """Lane bench: PRBS7 words through the transistor TX, the long channel and the transistor RX.
 
 Until the logic exists, calsearch's binary search on the transistor replica stands in
-for its calibration sequencer, and the delay code is chosen here, in place of its eye
-trainer, from the clock path's delay per code and a transistor run of the TX die that
+for its calibration sequencer, and the delay setting is chosen here, in place of its eye
+trainer, from short runs of the RX clock path and a transistor run of the TX die that
 places the data eye and the forwarded clock at the RX pads.
 """
 
 import math
+import re
+import resource
 import sys
 from pathlib import Path
 
-import numpy as np
+# The plot library is loaded before any simulation, so that a machine without it fails
+# at once rather than after the lane.
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot  # noqa: E402,F401
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import prbs  # noqa: E402
 import spicerun  # noqa: E402
 from calsearch import driver_impedance, find_codes  # noqa: E402
-from delay import delay_table  # noqa: E402
 
 UI = 62.5e-12
 BIT_RATE = 1 / UI
@@ -29,33 +35,191 @@ FLOP = "DFFHQNx1_ASAP7_75t_R"
 LOAD = "INVx1_ASAP7_75t_R"
 
 DATA_SEED = 0x5A
-AGGRESSOR_SEEDS = (0x2B, 0x4D)
+AGGRESSOR_PATTERNS = ((9, 0x1F3), (15, 0x2B4D))     # (PRBS degree, seed) of each aggressor
+MISMATCH_SEED = 11
 
 RESET = 2e-9                # rst falls here, after the AC-coupled clock inputs settle
-TX_LATENCY_MAX = 1.3e-9     # flop launch to sampler input, an upper bound
-RX_LATENCY_MAX = 1.4e-9     # sampler input to the RX word flops, an upper bound
+CODE_LOAD = RESET + 0.2e-9  # driver code register loaded once, ahead of the first word
+TX_LATENCY = (0.80e-9, 1.05e-9)     # flop launch to sampler input, first bit
+RX_LATENCY = (0.82e-9, 1.10e-9)     # sampler input to the RX word flop edge, first bit of a word
 APERTURE = 4.5e-12          # StrongARM decision instant after its clock crossing, tt and ss
 EYE_BITS = 48               # late part of the lane run that places the first bit
-COMPARE_BITS = 127 + 24     # one PRBS7 period and the words cut at either end
+COMPARE_BITS = 127 + 16     # one PRBS7 period and the words cut at either end
 SETTLED = 2e-12             # sampler clock edges this close to their final grid
 
+# short runs of the RX clock path
+CLOCK_PERIOD = 2 * UI
+CLOCK_EDGE = 25e-12
+PAD_SWING = 0.25            # forwarded clock at the terminated pad, peak to peak
+CLOCK_START = 200e-12
+CLOCK_SETTLE = 3.5e-9       # first setting held this long, the AC-coupled receiver settles
+SETTING_WINDOW = 6 * CLOCK_PERIOD
+COARSE_STEPS = 8            # across the whole range, each well under a clock period
+FINE_REACH = 2              # settings either side of the predicted one
 
-# deck parts
+# pulse run for the aggressor skew
+PULSE_DELAY = 50e-12
+PULSE_STOP = 1.0e-9
+PULSE_STEP = 1e-12
 
-def bits_of(code, width=6):
-    if not 0 <= code < 1 << width:
-        raise ValueError("code %d out of range" % code)
-    return [(code >> bit) & 1 for bit in reversed(range(width))]
+
+# delay code: the two functions to change with the code's form
+
+def delay_settings(lines):
+    """Number of settings of a delay code of LINES lines (binary)."""
+    return 1 << lines
+
+
+def delay_level(setting, line):
+    """Level of code line LINE at SETTING (binary, line 0 the LSB)."""
+    return (setting >> line) & 1
+
+
+# subckt ports and the bench nets on them
+
+def subckt_ports(cell, path):
+    """Port names of CELL as its .subckt line in PATH lists them."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    match = re.search(r"^\.subckt\s+%s\s+(.*)$" % re.escape(cell), text,
+                      re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise spicerun.SimError("no .subckt %s in %s" % (cell, path))
+    return [name.lower() for name in match.group(1).split() if "=" not in name]
+
+
+def instance(name, cell, ports, net):
+    nets = [net(port) for port in ports]
+    rows = [" ".join(nets[i:i + 12]) for i in range(0, len(nets), 12)]
+    return "%s %s %s" % (name, "\n+ ".join(rows), cell)
 
 
 def level(bit):
     return "hi" if bit else "0"
 
 
-def code_pins(*codes):
-    """Static code inputs, MSB first, tied to the bench supply or ground."""
-    return " ".join(level(b) for code in codes for b in bits_of(code))
+def code_bit(code, bit, width=6):
+    if not 0 <= code < 1 << width:
+        raise ValueError("code %d out of range" % code)
+    return (code >> bit) & 1
 
+
+def delay_lines(ports, prefix):
+    return [int(m.group(1)) for m in (re.fullmatch(prefix + r"(\d+)", p) for p in ports) if m]
+
+
+def tx_net(codes):
+    pullup, pulldown = codes
+    fixed = {"rep_dir": "hi", "ck2": "ck2_tx", "ck500": "ck500_tx", "vdd": "vdd_tx", "vss": "0"}
+    own = {"ck8", "rst", "cal_ck", "txd_pad", "txc_pad", "cal_pad", "cmp_hi", "cmp_lo", "code_ld"}
+
+    def net(port):
+        if port in fixed:
+            return fixed[port]
+        if port in own or re.fullmatch(r"d[0-7]", port):
+            return port
+        match = re.fullmatch(r"(pu|rp|pd|rn)(\d)", port)
+        if match:
+            code = pullup if match.group(1) in ("pu", "rp") else pulldown
+            return level(code_bit(code, int(match.group(2))))
+        raise spicerun.SimError("no bench net for port %s of sastune_tx" % port)
+    return net
+
+
+def rx_net(codes, setting, monitor):
+    pullup, pulldown = codes
+    fixed = {"term_en": "hi", "ck2": "ck2_rx", "ck500": "ck500_rx", "vdd": "vdd_rx", "vss": "0"}
+    own = {"rxd_pad", "rxc_pad", "rst", "mon_q"}
+
+    def net(port):
+        if port in fixed:
+            return fixed[port]
+        if port in own or re.fullmatch(r"q[0-7]", port):
+            return port
+        match = re.fullmatch(r"(tpu|tpd|dly|mon_dly)(\d+)", port)
+        if match:
+            kind, bit = match.group(1), int(match.group(2))
+            if kind == "tpu":
+                return level(code_bit(pullup, bit))
+            if kind == "tpd":
+                return level(code_bit(pulldown, bit))
+            return level(delay_level(setting if kind == "dly" else monitor, bit))
+        raise spicerun.SimError("no bench net for port %s of sastune_rx" % port)
+    return net
+
+
+def merged_kit_cells(names, folder):
+    """Kit cells with each extracted wiring net merged into one node, its capacitance lumped.
+
+    These are the bench's own flops and loads, outside the IP. Their PM_ wiring
+    resistors cost more time than the rest of the lane's devices and move no
+    figure of the IP, so each net keeps its ground and coupling capacitance only.
+    """
+    text = re.sub(r"\n\+", " ", spicerun.KIT_CELLS.read_text())
+    ground = {}
+    for match in re.finditer(r"^\.subckt (PM_\S+).*?$(.*?)^\.ends", text,
+                             re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        total = 0.0
+        for line in match.group(2).splitlines():
+            fields = line.split("$")[0].split()
+            if len(fields) >= 4 and fields[0][0] in "cC" and fields[2].lower() == "vss":
+                total += spice_number(fields[3])
+        ground[match.group(1).lower()] = total
+
+    out = []
+    for name in names:
+        match = re.search(r"^\.subckt %s\b.*?^\.ends.*?$" % re.escape(name), text,
+                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise spicerun.SimError("kit cell %s not found in %s" % (name, spicerun.KIT_CELLS))
+        lines = [line.split("$")[0].split() for line in match.group(0).splitlines()]
+        header, body = lines[0], [fields for fields in lines[1:-1] if fields and fields[0][0] != "*"]
+        ports = {port.lower() for port in header[2:]}
+
+        # one node for every wiring net, a port where the net has one
+        node = {}
+        lumped = []
+        for fields in body:
+            if not fields[0].lower().startswith("x_pm_"):
+                continue
+            pins = [pin.lower() for pin in fields[2:-1]]
+            root = next((pin for pin in pins if pin in ports), pins[0])
+            node.update((pin, root) for pin in pins)
+            lumped.append((root, ground[fields[-1].lower()]))
+
+        cell = [" ".join(header)]
+        for fields in body:
+            kind = fields[0][0].lower()
+            if kind == "x":
+                continue
+            if kind == "m":
+                pins = [node.get(pin.lower(), pin) for pin in fields[1:5]]
+                rest = [f for f in fields[5:] if not f.lower().startswith("w=")]
+                cell.append(" ".join(["N" + fields[0]] + pins + rest))
+            elif kind in "cr":
+                a, b = (node.get(pin.lower(), pin) for pin in fields[1:3])
+                if a != b:
+                    cell.append(" ".join([fields[0], a, b] + fields[3:]))
+            else:
+                raise spicerun.SimError("kit cell %s: no merge rule for %s" % (name, fields[0]))
+        cell += ["Cnet%d %s vss %.6gf" % (k, root, farad * 1e15)
+                 for k, (root, farad) in enumerate(lumped) if farad > 0]
+        cell.append(".ends")
+        out.append("\n".join(cell))
+
+    path = Path(folder) / "kit_cells_merged.sp"
+    path.write_text("\n\n".join(out) + "\n")
+    return path
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", text)
+    if not match:
+        raise spicerun.SimError("not a number: %s" % text)
+    return float(match.group(1)) * scale.get(match.group(2).lower(), 1.0)
+
+
+# deck parts
 
 def pwl(name, node, starts, bits, high, edge=EDGE):
     """PWL source holding bits[k] from starts[k], with EDGE ramps centred on each start."""
@@ -84,6 +248,11 @@ def common(cor):
         % (vdd, EDGE * 1e12, EDGE * 1e12, (UI - EDGE) * 1e12, 2 * UI * 1e12),
         "Rck8 ck8_source ck8 %d" % SOURCE_OHM,
         "Vrst rst 0 PWL(0 %g %gp %g %gp 0)" % (vdd, RESET * 1e12, vdd, (RESET + EDGE) * 1e12),
+        "",
+        "* one load of the driver's code register after reset",
+        "Vcode_ld code_ld 0 PWL(0 0 %gp 0 %gp %g %gp %g %gp 0)"
+        % (CODE_LOAD * 1e12, (CODE_LOAD + EDGE) * 1e12, vdd, (CODE_LOAD + 250e-12) * 1e12, vdd,
+           (CODE_LOAD + 250e-12 + EDGE) * 1e12),
     ])
 
 
@@ -101,11 +270,10 @@ def calibration_port(cor):
 
 
 def tx(codes):
-    pins = code_pins(*codes)
+    ports = subckt_ports("sastune_tx", spicerun.ROOT / "spice" / "sastune_tx.sp")
     return "\n".join([
         "* TX die, driver and replica on the calibrated codes, replica driving high",
-        "Xtx ck8 rst d0 d1 d2 d3 d4 d5 d6 d7 %s\n+ %s hi cal_ck txd_pad txc_pad cal_pad"
-        " cmp_hi cmp_lo ck2_tx ck500_tx vdd_tx 0 sastune_tx" % (pins, pins),
+        instance("Xtx", "sastune_tx", ports, tx_net(codes)),
     ])
 
 
@@ -142,41 +310,26 @@ def channels(aggressors, vdd):
     return "\n".join(lines)
 
 
-def rx(codes, delay_code):
-    return "\n".join([
+def rx(codes, setting, monitor):
+    ports = subckt_ports("sastune_rx", spicerun.ROOT / "spice" / "sastune_rx.sp")
+    lines = [
         "* RX die, termination on the TX codes",
-        "Xrx rxd_pad rxc_pad rst hi %s\n+ %s q0 q1 q2 q3 q4 q5 q6 q7 ck2_rx ck500_rx"
-        " vdd_rx 0 sastune_rx" % (code_pins(*codes), code_pins(delay_code)),
+        instance("Xrx", "sastune_rx", ports, rx_net(codes, setting, monitor)),
         "Xload_ck500rx 0 hi ck500_rx ck500_rx_load %s" % LOAD,
-        "",
-        "* word flops on RX ck2",
-    ] + ["Xrxflop%d 0 hi ck2_rx q%d qn%d %s" % (k, k, k, FLOP) for k in range(8)])
+    ]
+    if "mon_q" in ports:
+        lines.append("Xload_monq 0 hi mon_q mon_q_load %s" % LOAD)
+    lines += ["", "* word flops on RX ck2"]
+    lines += ["Xrxflop%d 0 hi ck2_rx q%d qn%d %s" % (k, k, k, FLOP) for k in range(8)]
+    return "\n".join(lines)
 
 
-def deck(cor, name, body, stop, probes):
-    return "\n".join([
-        "* %s, %s corner" % (name, cor["name"]),
-        spicerun.includes(cor),
-        ".include kit_cells.sp",
-        "",
-        body,
-        "",
-        ".save %s" % " ".join(probes),
-        "",
-        "* The operating point does not converge with the self-biased clock receivers at",
-        "* their trip points, so the run starts from zero with uic and powers the lane up.",
-        ".control",
-        "set wr_singlescale",
-        "tran 1p %gp 0 %gp uic" % (stop * 1e12, MAX_STEP * 1e12),
-        "wrdata %s.dat %s" % (name, " ".join(probes)),
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
-def simulate(cor, folder, name, body, stop, probes):
-    text = deck(cor, name, body, stop, probes)
+def simulate(cor, folder, name, body, stop, probes, cells):
+    # The operating point does not converge with the self-biased clock receivers at
+    # their trip points, so every run starts from zero with uic and powers the lane up.
+    body = "\n".join([body, "", ".save %s" % " ".join(probes)])
+    control = spicerun.transient(MAX_STEP, stop, probes, "%s.dat" % name)
+    text = spicerun.deck(cor, name, body, control, extra=[cells], seed=MISMATCH_SEED)
     spicerun.run(text, folder, name)
     data = spicerun.read_wrdata(Path(folder) / ("%s.dat" % name), probes)
     data["time"] = data.pop("scale")
@@ -196,25 +349,161 @@ def aggressor_patterns(phase, stop, quiet=False):
     starts = phase - UI + UI * np.arange(count)
     starts[0] = 0.0
     if quiet:
-        return [(starts, np.zeros(count, dtype=int)) for _ in AGGRESSOR_SEEDS]
-    return [(starts, prbs.prbs7(count, seed)) for seed in AGGRESSOR_SEEDS]
+        return [(starts, np.zeros(count, dtype=int)) for _ in AGGRESSOR_PATTERNS]
+    return [(starts, prbs.lfsr(count, order, seed)) for order, seed in AGGRESSOR_PATTERNS]
 
 
 # runs
 
-def tx_timing(cor, folder, codes):
+def aggressor_skew(cor, folder):
+    """Worst aggressor skew by peak distortion on the channel's pulse responses.
+
+    Three copies of chan_long between 50 Ohm ports, the victim with pad_esd at both
+    ends and terminated to mid-rail as in the lane: the victim driven by a 1 UI pulse,
+    then each aggressor. Returns the skew result and the delay from the victim's
+    source edge to its crossing at the TX pad.
+    """
+    vdd = cor["vdd"]
+    pulse = "PULSE(0 %g %gp %gp %gp %gp 1)" % (vdd, PULSE_DELAY * 1e12, EDGE * 1e12, EDGE * 1e12,
+                                              (UI - EDGE) * 1e12)
+    circuits = ["Vmid mid 0 {vdd/2}"]
+    for name, driven in (("v", 0), ("f1", 1), ("f2", 2)):
+        circuits += ["", "* %s driven" % ("victim" if driven == 0 else "aggressor %d" % driven)]
+        near = []
+        for line in range(3):
+            node = "%s%dt" % (name, line)
+            if line == driven:
+                near += ["V%s%d %s%ds 0 %s" % (name, line, name, line, pulse),
+                         "R%s%dt %s%ds %s 50" % (name, line, name, line, node)]
+            else:
+                near.append("R%s%dt %s 0 50" % (name, line, node))
+        circuits += near + [
+            "X%spad_t %s0t 0 pad_esd" % (name, name),
+            "X%sline %s0t %s0r %s1t %s1r %s2t %s2r 0 chan_long" % ((name,) * 7),
+            "X%spad_r %s0r 0 pad_esd" % (name, name),
+        ] + ["R%s%dr %s%dr mid 50" % (name, line, name, line) for line in range(3)]
+    probes = ["v(v0r)", "v(v0t)", "v(f10r)", "v(f20r)"]
+    control = spicerun.transient(PULSE_STEP, PULSE_STOP, probes, "pulses.dat", uic=False)
+    text = spicerun.deck(cor, "aggressor pulses", "\n".join(circuits), control,
+                         levels=["chan_long.sp"])
+    spicerun.run(text, folder, "pulses")
+    data = spicerun.read_wrdata(Path(folder) / "pulses.dat", probes)
+    time = data["scale"]
+
+    result = measure.worst_aggressor_skew(time, data["v(v0r)"], [data["v(f10r)"], data["v(f20r)"]],
+                                          UI)
+    near = data["v(v0t)"] - data["v(v0t)"][0]
+    rise = measure.rising_edges(time, near, near.max() / 2)
+    if rise.size == 0:
+        raise measure.MeasureError("the victim pulse does not reach its TX pad")
+    return result, float(rise[0] - (PULSE_DELAY + EDGE / 2))
+
+
+def clock_path_delays(cor, folder, name, settings):
+    """Pad to CK delay of the RX clock path modulo its period, one value a setting.
+
+    The path (rx_clkrx, rx_delay, rx_clkbuf, loaded by two samplers and a divider) is
+    driven by the forwarded clock at a terminated pad and held at each setting in
+    turn, the first long enough for the AC-coupled receiver to settle.
+    """
+    vdd = cor["vdd"]
+    ports = subckt_ports("rx_delay", cor["netlist"])
+    lines = delay_lines(ports, r"(?:c|dly)")
+    windows = [(0.0, CLOCK_START + CLOCK_SETTLE)]
+    for _ in settings[1:]:
+        windows.append((windows[-1][1], windows[-1][1] + SETTING_WINDOW))
+
+    sources = []
+    for line in lines:
+        points = ["0 %g" % (vdd * delay_level(settings[0], line))]
+        for (start, _), before, after in zip(windows[1:], settings[:-1], settings[1:]):
+            if delay_level(before, line) != delay_level(after, line):
+                points += ["%gp %g" % (start * 1e12, vdd * delay_level(before, line)),
+                           "%gp %g" % ((start + 10e-12) * 1e12, vdd * delay_level(after, line))]
+        sources.append("Vline%d line%d 0 PWL(%s)" % (line, line, " ".join(points)))
+
+    def net(port):
+        fixed = {"in": "rxo", "out": "delayed", "vdd": "vdd", "vss": "0"}
+        match = re.fullmatch(r"(?:c|dly)(\d+)", port)
+        if match:
+            return "line%s" % match.group(1)
+        if port in fixed:
+            return fixed[port]
+        raise spicerun.SimError("no bench net for port %s of rx_delay" % port)
+
+    mid = vdd / 2
+    body = "\n".join([
+        "Vdd vdd 0 {vdd}",
+        "Vmid mid 0 {vdd/2}",
+        "",
+        "* forwarded clock at the terminated pad",
+        "Vclk source 0 PULSE(%g %g %gp %gp %gp %gp %gp)"
+        % (mid - PAD_SWING, mid + PAD_SWING, CLOCK_START * 1e12, CLOCK_EDGE * 1e12,
+           CLOCK_EDGE * 1e12, (CLOCK_PERIOD / 2 - CLOCK_EDGE) * 1e12, CLOCK_PERIOD * 1e12),
+        "Rsource source pad %d" % SOURCE_OHM,
+        "Rterm pad mid 50",
+        "Xpad pad 0 pad_esd",
+        "",
+        "* settings",
+    ] + sources + [
+        "",
+        "* clock path and its loads",
+        "Xclkrx pad rxo vdd 0 rx_clkrx",
+        instance("Xdelay", "rx_delay", ports, net),
+        "Xclkbuf delayed ck ckb vdd 0 rx_clkbuf",
+        "Vdin din 0 %g" % (mid + 0.02),
+        "Xsample_ck din mid ck qck qbck vdd 0 rx_sampler",
+        "Xsample_ckb din mid ckb qckb qbckb vdd 0 rx_sampler",
+        "Xdiv ck ckb 0 q qb vdd 0 div2",
+        "",
+        ".save v(pad) v(ck)",
+    ])
+    probes = ["v(pad)", "v(ck)"]
+    control = spicerun.transient(MAX_STEP, windows[-1][1], probes, "%s.dat" % name)
+    spicerun.run(spicerun.deck(cor, name, body, control, levels=[], seed=MISMATCH_SEED),
+                 folder, name)
+    data = spicerun.read_wrdata(Path(folder) / ("%s.dat" % name), probes)
+    time = data["scale"]
+
+    pad = measure.rising_edges(time, data["v(pad)"], mid)
+    pad_phase = measure.phase_of(pad[pad > CLOCK_START + CLOCK_PERIOD], CLOCK_PERIOD)
+    clock = measure.window_phases(time, data["v(ck)"], mid, windows, CLOCK_PERIOD, tolerance=3e-12)
+    return (clock - pad_phase) % CLOCK_PERIOD
+
+
+def choose_setting(cor, folder, clock_phase, centre):
+    """Delay setting whose sampling instant lands nearest the data eye centre.
+
+    A coarse run across the range predicts the first setting that a trainer walking
+    up would stop at, and a second run measures the settings around it.
+    """
+    ports = subckt_ports("rx_delay", cor["netlist"])
+    count = delay_settings(len(delay_lines(ports, r"(?:c|dly)")))
+    coarse = sorted(set(int(round(s)) for s in np.linspace(0, count - 1, COARSE_STEPS + 1)))
+    measured = clock_path_delays(cor, folder, "clock_coarse", coarse)
+    table = np.interp(np.arange(count), coarse, measure.unwrap_rising(measured, CLOCK_PERIOD))
+    predicted, _ = measure.nearest_code(clock_phase + table[0] + APERTURE, table, centre, UI)
+
+    fine = list(range(max(predicted - FINE_REACH, 0), min(predicted + FINE_REACH, count - 1) + 1))
+    delays = clock_path_delays(cor, folder, "clock_fine", fine)
+    miss = (clock_phase + delays + APERTURE - centre + UI / 2) % UI - UI / 2
+    best = int(np.argmin(np.abs(miss)))
+    return fine[best], predicted, float(miss[best]), count
+
+
+def tx_timing(cor, folder, codes, cells):
     """TX ck2 grid after reset, and the data eye and forwarded clock at the RX pads.
 
     The TX die runs with its data inputs held at 0101 0101, so that the data toggles
     every UI, into both traces and the RX pads with their pad_esd and rx_term. The
     word flops and the RX clock path are left out. Returns the first ck2 edge after
-    reset, the phase (mod 1 UI) of the data edges at txd_pad for the aggressors, the
-    data eye centre at rxd_pad and the forwarded clock's rising crossing at rxc_pad,
-    each as a phase modulo 1 UI.
+    reset, the phase (mod 1 UI) of the data edges at txd_pad, the data eye centre at
+    rxd_pad and the forwarded clock's rising crossing at rxc_pad, each as a phase
+    modulo 1 UI.
     """
     vdd = cor["vdd"]
     stop = RESET + 2e-9
-    codes_text = code_pins(*codes)
+    term = " ".join(level(code_bit(code, bit)) for code in codes for bit in reversed(range(6)))
     body = "\n\n".join([
         common(cor),
         calibration_port(cor),
@@ -225,11 +514,11 @@ def tx_timing(cor, folder, codes):
         "* RX pads and termination",
         "Xrxpad_data rxd_pad 0 pad_esd",
         "Xrxpad_clock rxc_pad 0 pad_esd",
-        "Xrxterm_data rxd_pad hi %s vdd_rx 0 rx_term" % codes_text,
-        "Xrxterm_clock rxc_pad hi %s vdd_rx 0 rx_term" % codes_text,
+        "Xrxterm_data rxd_pad hi %s vdd_rx 0 rx_term" % term,
+        "Xrxterm_clock rxc_pad hi %s vdd_rx 0 rx_term" % term,
     ])
     probes = ["v(ck2_tx)", "v(txd_pad)", "v(rxd_pad)", "v(rxc_pad)"]
-    data = simulate(cor, folder, "tx_timing", body, stop, probes)
+    data = simulate(cor, folder, "tx_timing", body, stop, probes, cells)
     time = data["time"]
 
     edges = measure.rising_edges(time, data["v(ck2_tx)"], vdd / 2)
@@ -259,22 +548,69 @@ def tx_timing(cor, folder, codes):
     return first, phases[0], eye_centre, measure.phase_of(clock_rise, UI)
 
 
-def lane_body(cor, codes, delay_code, words, edges, aggressors):
+def lane_body(cor, codes, setting, words, edges, aggressors):
     return "\n\n".join([
         common(cor),
         calibration_port(cor),
         tx(codes),
         tx_flops(words, edges, cor["vdd"]),
         channels(aggressors, cor["vdd"]),
-        rx(codes, delay_code),
+        # the eye monitor samples at the data setting, where its kickback hurts most
+        rx(codes, setting, setting),
     ])
 
 
-def stimulus(first_edge, pad_phase, stop):
+def stimulus(first_edge, aggressor_phase, stop):
     count = int(math.ceil((stop - first_edge) / WORD)) + 1
     edges = first_edge + WORD * np.arange(count)
     sent = prbs.prbs7(8 * count, DATA_SEED)
-    return sent, prbs.words(sent), edges, aggressor_patterns(pad_phase, stop)
+    return sent, prbs.words(sent), edges, aggressor_patterns(aggressor_phase, stop)
+
+
+def measure_lane(cor, data, sent, first_edge, stop, setting):
+    vdd = cor["vdd"]
+    time = data["time"]
+
+    settle = measure.settled_from(measure.rising_edges(time, data["v(xrx.ck)"], vdd / 2), 2 * UI,
+                                  SETTLED)
+    din = data["v(xrx.din)"]
+    late = time > stop - (EYE_BITS + 1) * UI
+    vref = float(data["v(xrx.vref)"][late].mean())
+
+    # The first bit is placed from the last EYE_BITS, short of a PRBS7 period, then moved
+    # back by whole periods to the one launch that the TX latency bound allows. The eye
+    # and energy start 8 UI after it.
+    found = measure.eye(time, din, UI, sent, vref, t_start=stop - (EYE_BITS + 1) * UI,
+                        t_stop=stop - UI).first_centre
+    first_centre = measure.first_launch(found, first_edge, TX_LATENCY, prbs.PERIOD * UI)
+    window = time > first_centre + 8 * UI
+    vref = float(data["v(xrx.vref)"][window].mean())
+    eye = measure.eye(time, din, UI, sent, vref, t_start=first_centre + 8 * UI, t_stop=stop - UI)
+
+    # words taken once every sampled bit in them is a sent one
+    capture = max(first_centre, settle) + RX_LATENCY[1]
+    after = time > capture - WORD / 2
+    flops = np.array([data["v(qn%d)" % k][after] for k in range(8)])
+    captured = measure.sample_flops(time[after], flops, data["v(ck2_rx)"][after], vdd)
+    word_edges = measure.rising_edges(time[after], data["v(ck2_rx)"][after], vdd / 2)
+    check = measure.bit_check(captured, sent, word_edges[0], first_centre, UI, RX_LATENCY)
+
+    clock = measure.rising_edges(time[time > settle], data["v(xrx.ck)"][time > settle], vdd / 2)
+    offset = (measure.phase_of(clock + APERTURE - eye.centre_ui * UI, UI) + UI / 2) % UI - UI / 2
+
+    measure.plot_eye(eye, cor["dir"] / "eye.png", "lane, %s corner, delay setting %d: %.0f mV, %.2f UI"
+                     % (cor["name"], setting, eye.height_mv, eye.width_ui))
+    powers = [-vdd * data["i(vtx)"], -vdd * data["i(vrx)"]]
+    energy = measure.energy_pj_per_bit(time, powers, first_centre + 8 * UI, time[-1], BIT_RATE)
+
+    return {"offset": offset, "vref": vref, "check": check, "eye": eye, "energy": energy,
+            "tx_latency": first_centre - first_edge}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -282,84 +618,67 @@ def main():
     root = cor["dir"]
     runs = root / "runs"
     vdd = cor["vdd"]
+    runs.mkdir(parents=True, exist_ok=True)
+    print("mismatch: every FinFET of the IP draws its threshold offset from seed %d"
+          % MISMATCH_SEED)
 
-    # calibration and clock path
+    # calibration
     print("calibration: calsearch binary search on the transistor replica, standing in"
           " for the logic's sequencer")
     codes = tuple(find_codes(cor, root / "cal")[:2])
     pullup, pulldown = driver_impedance(cor, root / "impedance", *codes)
-    delays = np.asarray(delay_table(cor, root / "delay"), dtype=float)
-    if delays.shape != (64,):
-        raise measure.MeasureError("delay table has %s entries, not 64" % (delays.shape,))
 
-    spicerun.write_spiceinit(runs)
-    spicerun.kit_cells_extracted([FLOP, LOAD], runs)
-    first_edge, pad_phase, centre, clock_phase = tx_timing(cor, runs, codes)
+    # aggressor skew and TX timing
+    crosstalk, victim_pad = aggressor_skew(cor, runs)
+    cells = merged_kit_cells([FLOP, LOAD], runs)
+    first_edge, pad_phase, centre, clock_phase = tx_timing(cor, runs, codes, cells)
 
-    # The logic's trainer will walk the code up to the first eye. Until it exists the
-    # code comes from the clock path's delay per code and the TX die run.
-    arrival = clock_phase + delays[0] + APERTURE
-    delay_code, miss = measure.nearest_code(arrival, delays, centre, UI)
-    print("trainer stand-in: sampling instant %.1f ps from the data eye centre at code 0;"
-          " code %d leaves %.1f ps" % (((arrival - centre + UI / 2) % UI - UI / 2) * 1e12,
-                                       delay_code, miss * 1e12))
+    # The logic's trainer will walk the setting up to the first eye. Until it exists the
+    # setting comes from the clock path's delay and the TX die run.
+    setting, predicted, miss, settings = choose_setting(cor, runs / "clock", clock_phase, centre)
+    print("trainer stand-in: setting %d of %d predicted by the coarse run, %d measured best,"
+          " %.1f ps from the data eye centre" % (predicted, settings, setting, miss * 1e12))
 
-    # lane at the chosen code
-    stop = first_edge + TX_LATENCY_MAX + RX_LATENCY_MAX + COMPARE_BITS * UI
-    sent, words, edges, aggressors = stimulus(first_edge, pad_phase, stop)
+    # lane at the chosen setting, aggressors at the worst skew from the victim's source edge
+    stop = first_edge + TX_LATENCY[1] + RX_LATENCY[1] + COMPARE_BITS * UI
+    aggressor_phase = (pad_phase - victim_pad + crosstalk.skew) % UI
+    sent, words, edges, aggressors = stimulus(first_edge, aggressor_phase, stop)
     probes = ["v(xrx.din)", "v(xrx.vref)", "v(xrx.ck)", "v(ck2_rx)", "i(vtx)", "i(vrx)"]
     probes += ["v(qn%d)" % k for k in range(8)]
-    data = simulate(cor, runs, "lane", lane_body(cor, codes, delay_code, words, edges, aggressors),
-                    stop, probes)
-    time = data["time"]
+    data = simulate(cor, runs, "lane", lane_body(cor, codes, setting, words, edges, aggressors),
+                    stop, probes, cells)
+    figures = measure_lane(cor, data, sent, first_edge, stop, setting)
 
-    settle = measure.settled_from(measure.rising_edges(time, data["v(xrx.ck)"], vdd / 2), 2 * UI,
-                                   SETTLED)
-    din = data["v(xrx.din)"]
-    late = time > stop - (EYE_BITS + 1) * UI
-    vref = float(data["v(xrx.vref)"][late].mean())
+    check, eye = figures["check"], figures["eye"]
 
-    # The first bit is placed from the last EYE_BITS, short of a PRBS7 period, then moved
-    # back by whole periods to the one launch that the TX latency allows. The eye and
-    # energy start 8 UI after it.
-    found = measure.eye(time, din, UI, sent, vref, t_start=stop - (EYE_BITS + 1) * UI,
-                        t_stop=stop - UI).first_centre
-    first_centre = measure.first_launch(found, first_edge, TX_LATENCY_MAX, prbs.PERIOD * UI)
-    window = time > first_centre + 8 * UI
-    vref = float(data["v(xrx.vref)"][window].mean())
-    eye = measure.eye(time, din, UI, sent, vref, t_start=first_centre + 8 * UI, t_stop=stop - UI)
-
-    capture = max(first_centre, settle) + RX_LATENCY_MAX
-    after = time > capture - WORD / 2
-    flops = np.array([data["v(qn%d)" % k][after] for k in range(8)])
-    captured = measure.sample_flops(time[after], flops, data["v(ck2_rx)"][after], vdd)
-    errors, compared, lag = measure.align(measure.words_to_bits(captured), sent)
-    word_edges = measure.rising_edges(time[after], data["v(ck2_rx)"][after], vdd / 2)
-    latency = word_edges[0] - (first_centre + lag * UI)
-
-    clock = measure.rising_edges(time[time > settle], data["v(xrx.ck)"][time > settle], vdd / 2)
-    offset = (measure.phase_of(clock + APERTURE - eye.centre_ui * UI, UI) + UI / 2) % UI - UI / 2
-
-    measure.plot_eye(eye, root / "eye.png", "lane, %s corner, delay code %d: %.0f mV, %.2f UI"
-                     % (cor["name"], delay_code, eye.height_mv, eye.width_ui))
-    powers = [-vdd * data["i(vtx)"], -vdd * data["i(vrx)"]]
-    energy = measure.energy_pj_per_bit(time, powers, first_centre + 8 * UI, time[-1], BIT_RATE)
-
-    print("sampling instant %.1f ps from the eye centre at the sampler input" % (offset * 1e12))
-    print("vref %.1f mV over the eye window" % (vref * 1e3))
-    print("sampler input to word flop: %.2f ns for the first bit of a word" % (latency * 1e9))
-    print("received bits trail the sent ones by %d" % lag)
-    print("bits simulated: %d UI, of which %d compared" % (round(stop / UI), compared))
-    print("errors = %d" % errors)
-    print("bits = %d" % compared)
+    print("aggressors: PRBS%d and PRBS%d, victim PRBS7, switching %.1f ps after the victim's"
+          " source edges" % (AGGRESSOR_PATTERNS[0][0], AGGRESSOR_PATTERNS[1][0],
+                             crosstalk.skew * 1e12))
+    print("peak-distortion eye at the RX pad: %.1f mV quiet, %.1f mV aligned, %.1f mV at that skew"
+          % (crosstalk.quiet_mv, crosstalk.aligned_mv, crosstalk.worst_mv))
+    print("sampling instant %.1f ps from the eye centre at the sampler input"
+          % (figures["offset"] * 1e12))
+    print("vref %.1f mV over the eye window" % (figures["vref"] * 1e3))
+    print("received bits trail the sent ones by %d" % -check.lag)
+    print("bits simulated: %d UI, of which %d compared" % (round(stop / UI), check.compared))
+    print("mismatch_seed = %d" % MISMATCH_SEED)
+    print("aggressor_skew_ui = %.4f" % (crosstalk.skew / UI))
+    print("pd_eye_quiet_mv = %.2f" % crosstalk.quiet_mv)
+    print("pd_eye_aligned_mv = %.2f" % crosstalk.aligned_mv)
+    print("pd_eye_worst_mv = %.2f" % crosstalk.worst_mv)
+    print("tx_latency_ns = %.4f" % (figures["tx_latency"] * 1e9))
+    print("rx_latency_ns = %.4f" % (check.latency * 1e9))
+    print("errors = %d" % check.errors)
+    print("bits = %d" % check.compared)
     print("eye_height_mv = %.2f" % eye.height_mv)
     print("eye_width_ui = %.4f" % eye.width_ui)
-    print("energy_pj_per_bit = %.4f" % energy)
+    print("energy_pj_per_bit = %.4f" % figures["energy"])
     print("pu_code = %d" % codes[0])
     print("pd_code = %d" % codes[1])
-    print("dly_code = %d" % delay_code)
+    print("dly_setting = %d" % setting)
     print("pullup_ohm_driver = %.2f" % pullup)
     print("pulldown_ohm_driver = %.2f" % pulldown)
+    print("cpu_seconds = %.0f" % cpu_seconds())
 
 
 if __name__ == "__main__":
