@@ -53,7 +53,7 @@ CLOCK_EDGE = 25e-12
 PAD_SWING = 0.25            # forwarded clock at the terminated pad, peak to peak
 CLOCK_START = 200e-12
 CLOCK_SETTLE = 3.5e-9       # first setting held this long, the AC-coupled receiver settles
-SETTING_WINDOW = 6 * CLOCK_PERIOD
+SETTING_WINDOW = 8 * CLOCK_PERIOD   # longer than the slowest path plus two periods
 COARSE_STEPS = 8            # across the whole range, each well under a clock period
 FINE_REACH = 2              # settings either side of the predicted one
 
@@ -467,7 +467,8 @@ def clock_path_delays(cor, folder, name, settings):
 
     pad = measure.rising_edges(time, data["v(pad)"], mid)
     pad_phase = measure.phase_of(pad[pad > CLOCK_START + CLOCK_PERIOD], CLOCK_PERIOD)
-    clock = measure.window_phases(time, data["v(ck)"], mid, windows, CLOCK_PERIOD, tolerance=3e-12)
+    clock = measure.window_phases(time, data["v(ck)"], mid, windows, CLOCK_PERIOD, last=2,
+                                  tolerance=3e-12)
     return (clock - pad_phase) % CLOCK_PERIOD
 
 
