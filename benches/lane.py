@@ -40,6 +40,9 @@ MISMATCH_SEED = 11
 
 RESET = 2e-9                # rst falls here, after the AC-coupled clock inputs settle
 CODE_LOAD = RESET + 0.2e-9  # driver code register loaded once, ahead of the first word
+
+# Latency bounds about 2 UI either side of the figures at tt and ss (0.94 ns TX at both,
+# 0.95 and 0.97 ns RX), so a stream one word off, or an aggressor's, fails the bit check.
 TX_LATENCY = (0.80e-9, 1.05e-9)     # flop launch to sampler input, first bit
 RX_LATENCY = (0.82e-9, 1.10e-9)     # sampler input to the RX word flop edge, first bit of a word
 APERTURE = 4.5e-12          # StrongARM decision instant after its clock crossing, tt and ss
@@ -50,7 +53,7 @@ SETTLED = 2e-12             # sampler clock edges this close to their final grid
 # short runs of the RX clock path
 CLOCK_PERIOD = 2 * UI
 CLOCK_EDGE = 25e-12
-PAD_SWING = 0.25            # forwarded clock at the terminated pad, peak to peak
+PAD_SWING = 0.25            # forwarded clock at the terminated pad, either side of mid-rail
 CLOCK_START = 200e-12
 CLOCK_SETTLE = 3.5e-9       # first setting held this long, the AC-coupled receiver settles
 SETTING_WINDOW = 8 * CLOCK_PERIOD   # longer than the slowest path plus two periods
@@ -172,7 +175,8 @@ def merged_kit_cells(names, folder):
         if not match:
             raise spicerun.SimError("kit cell %s not found in %s" % (name, spicerun.KIT_CELLS))
         lines = [line.split("$")[0].split() for line in match.group(0).splitlines()]
-        header, body = lines[0], [fields for fields in lines[1:-1] if fields and fields[0][0] != "*"]
+        header = lines[0]
+        body = [fields for fields in lines[1:-1] if fields and fields[0][0] != "*"]
         ports = {port.lower() for port in header[2:]}
 
         # one node for every wiring net, a port where the net has one
@@ -249,7 +253,7 @@ def common(cor):
         "Rck8 ck8_source ck8 %d" % SOURCE_OHM,
         "Vrst rst 0 PWL(0 %g %gp %g %gp 0)" % (vdd, RESET * 1e12, vdd, (RESET + EDGE) * 1e12),
         "",
-        "* one load of the driver's code register after reset",
+        "* one load of the driver's code register after reset, an open node until the TX has one",
         "Vcode_ld code_ld 0 PWL(0 0 %gp 0 %gp %g %gp %g %gp 0)"
         % (CODE_LOAD * 1e12, (CODE_LOAD + EDGE) * 1e12, vdd, (CODE_LOAD + 250e-12) * 1e12, vdd,
            (CODE_LOAD + 250e-12 + EDGE) * 1e12),
@@ -599,7 +603,8 @@ def measure_lane(cor, data, sent, first_edge, stop, setting):
     clock = measure.rising_edges(time[time > settle], data["v(xrx.ck)"][time > settle], vdd / 2)
     offset = (measure.phase_of(clock + APERTURE - eye.centre_ui * UI, UI) + UI / 2) % UI - UI / 2
 
-    measure.plot_eye(eye, cor["dir"] / "eye.png", "lane, %s corner, delay setting %d: %.0f mV, %.2f UI"
+    title = "lane, %s corner, delay setting %d: %.0f mV, %.2f UI"
+    measure.plot_eye(eye, cor["dir"] / "eye.png", title
                      % (cor["name"], setting, eye.height_mv, eye.width_ui))
     powers = [-vdd * data["i(vtx)"], -vdd * data["i(vrx)"]]
     energy = measure.energy_pj_per_bit(time, powers, first_centre + 8 * UI, time[-1], BIT_RATE)

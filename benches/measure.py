@@ -477,7 +477,8 @@ def worst_aggressor_skew(time, victim, aggressors, ui, samples=64, settle=0.02):
     if not peak > 0:
         raise MeasureError("the victim pulse has no positive peak")
     tail = time > time[0] + 0.9 * (time[-1] - time[0])
-    for name, wave in [("victim", victim)] + [("aggressor %d" % k, w) for k, w in enumerate(crosstalk)]:
+    named = [("victim", victim)] + [("aggressor %d" % k, w) for k, w in enumerate(crosstalk)]
+    for name, wave in named:
         if np.abs(wave[tail]).max() > settle * peak:
             raise MeasureError("the %s pulse has not settled by the end of the window" % name)
 

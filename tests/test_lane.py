@@ -23,7 +23,8 @@ RX_WITH_MONITOR = """.subckt sastune_rx rxd_pad rxc_pad rst term_en tpu5 tpu4 tp
 
 
 def nets(text, cell, net):
-    return lane.instance("X", cell, lane.subckt_ports(cell, text), net).replace("\n+", "").split()[1:-1]
+    line = lane.instance("X", cell, lane.subckt_ports(cell, text), net)
+    return line.replace("\n+", "").split()[1:-1]
 
 
 def test_tx_pins_follow_the_port_list(tmp_path):
@@ -78,6 +79,7 @@ def test_merged_flop_keeps_its_devices_and_capacitance(tmp_path):
         r"^c\d+ \S+ vss (\S+)", "\n".join(re.findall(
             r"^\.subckt PM_DFFHQNx1_ASAP7_75t_R%.*?^\.ends", kit, re.MULTILINE | re.DOTALL)),
         re.MULTILINE))
-    lumped = sum(lane.spice_number(v) for v in re.findall(r"^Cnet\d+ \S+ vss (\S+)", text, re.MULTILINE))
+    lumped = sum(lane.spice_number(value)
+                 for value in re.findall(r"^Cnet\d+ \S+ vss (\S+)", text, re.MULTILINE))
     assert lumped == pytest.approx(wiring, rel=1e-4)
     assert wiring > 0.5e-15

@@ -49,7 +49,7 @@ def test_bit_check_fails_a_stream_outside_the_latency_bound(shift):
 @pytest.mark.parametrize("stream", [
     prbs.prbs9(320, seed=0x1FF),
     prbs.prbs15(320, seed=0x7FFF),
-    prbs.prbs7(320, seed=0x2B),     # the victim's polynomial, shifted as an old aggressor seed gave it
+    prbs.prbs7(320, seed=0x2B),     # the victim's polynomial, shifted by another seed
 ])
 def test_bit_check_fails_an_aggressor_stream(stream):
     words, edge = record(stream)
@@ -158,7 +158,8 @@ def clock(phases, windows, drift=0.0, step=0.5e-12, edge=20e-12):
         rises += list(k * PERIOD + phase + drift * np.arange(k.size))
     wave = np.zeros_like(time)
     for rise in rises:
-        wave += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - PERIOD / 2) / edge + 0.5, 0, 1)
+        wave += np.clip((time - rise) / edge + 0.5, 0, 1)
+        wave -= np.clip((time - rise - PERIOD / 2) / edge + 0.5, 0, 1)
     return time, 0.7 * wave
 
 

@@ -112,3 +112,13 @@ the one image that the TX latency allows (`measure.first_launch`).
 **Energy window past the last point.** The energy window ended at the requested stop time, a few fs
 after ngspice's last point, and the measurement refused it. The window now ends at the last
 simulated point.
+
+**Bit check passed an aggressor's stream.** The aggressors ran the victim's PRBS7 from other seeds,
+which are shifted copies of it, and `align` tried every lag with 32 bits of overlap, so 152 bits
+taken from an aggressor lined up with no error. The aggressors now run PRBS9 and PRBS15, and the
+received words are aligned only at the lags that the RX latency bound allows (`measure.bit_check`).
+
+**Clock-path windows too short at ss.** The lane's short runs of the RX clock path held each delay
+setting for 6 periods of the 8 GHz clock and read the CK phase over the last 3. At ss the path from
+pad to CK is longer than 3 periods, so some of the edges read still came from the previous setting,
+spread 5.5 ps, and the bench stopped. Each setting is now held for 8 periods and read over the last 2.
