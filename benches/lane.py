@@ -600,8 +600,12 @@ def measure_lane(cor, data, sent, first_edge, stop, setting):
     word_edges = measure.rising_edges(time[after], data["v(ck2_rx)"][after], vdd / 2)
     check = measure.bit_check(captured, sent, word_edges[0], first_centre, UI, RX_LATENCY)
 
-    clock = measure.rising_edges(time[time > settle], data["v(xrx.ck)"][time > settle], vdd / 2)
-    offset = (measure.phase_of(clock + APERTURE - eye.centre_ui * UI, UI) + UI / 2) % UI - UI / 2
+    # sampling instants of the even (CK) and odd (CKB) samplers against the eye centre
+    offsets = []
+    for probe in ("v(xrx.ck)", "v(xrx.ckb)"):
+        clock = measure.rising_edges(time[time > settle], data[probe][time > settle], vdd / 2)
+        phase = measure.phase_of(clock + APERTURE - eye.centre_ui * UI, UI)
+        offsets.append((phase + UI / 2) % UI - UI / 2)
 
     title = "lane, %s corner, delay setting %d: %.0f mV, %.2f UI"
     measure.plot_eye(eye, cor["dir"] / "eye.png", title
@@ -609,7 +613,7 @@ def measure_lane(cor, data, sent, first_edge, stop, setting):
     powers = [-vdd * data["i(vtx)"], -vdd * data["i(vrx)"]]
     energy = measure.energy_pj_per_bit(time, powers, first_centre + 8 * UI, time[-1], BIT_RATE)
 
-    return {"offset": offset, "vref": vref, "check": check, "eye": eye, "energy": energy,
+    return {"offsets": offsets, "vref": vref, "check": check, "eye": eye, "energy": energy,
             "tx_latency": first_centre - first_edge}
 
 
@@ -649,7 +653,8 @@ def main():
     stop = first_edge + TX_LATENCY[1] + RX_LATENCY[1] + COMPARE_BITS * UI
     aggressor_phase = (pad_phase - victim_pad + crosstalk.skew) % UI
     sent, words, edges, aggressors = stimulus(first_edge, aggressor_phase, stop)
-    probes = ["v(xrx.din)", "v(xrx.vref)", "v(xrx.ck)", "v(ck2_rx)", "i(vtx)", "i(vrx)"]
+    probes = ["v(xrx.din)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2_rx)", "i(vtx)",
+              "i(vrx)"]
     probes += ["v(qn%d)" % k for k in range(8)]
     data = simulate(cor, runs, "lane", lane_body(cor, codes, setting, words, edges, aggressors),
                     stop, probes, cells)
@@ -662,8 +667,8 @@ def main():
                              crosstalk.skew * 1e12))
     print("peak-distortion eye at the RX pad: %.1f mV quiet, %.1f mV aligned, %.1f mV at that skew"
           % (crosstalk.quiet_mv, crosstalk.aligned_mv, crosstalk.worst_mv))
-    print("sampling instant %.1f ps from the eye centre at the sampler input"
-          % (figures["offset"] * 1e12))
+    print("sampling instants from the eye centre at the sampler input: %.1f ps on CK,"
+          " %.1f ps on CKB" % tuple(offset * 1e12 for offset in figures["offsets"]))
     print("vref %.1f mV over the eye window" % (figures["vref"] * 1e3))
     print("received bits trail the sent ones by %d" % -check.lag)
     print("bits simulated: %d UI, of which %d compared" % (round(stop / UI), check.compared))
@@ -672,6 +677,8 @@ def main():
     print("pd_eye_quiet_mv = %.2f" % crosstalk.quiet_mv)
     print("pd_eye_aligned_mv = %.2f" % crosstalk.aligned_mv)
     print("pd_eye_worst_mv = %.2f" % crosstalk.worst_mv)
+    print("sampling_ck_ps = %.2f" % (figures["offsets"][0] * 1e12))
+    print("sampling_ckb_ps = %.2f" % (figures["offsets"][1] * 1e12))
     print("tx_latency_ns = %.4f" % (figures["tx_latency"] * 1e9))
     print("rx_latency_ns = %.4f" % (check.latency * 1e9))
     print("errors = %d" % check.errors)
