@@ -122,3 +122,14 @@ received words are aligned only at the lags that the RX latency bound allows (`m
 setting for 6 periods of the 8 GHz clock and read the CK phase over the last 3. At ss the path from
 pad to CK is longer than 3 periods, so some of the edges read still came from the previous setting,
 spread 5.5 ps, and the bench stopped. Each setting is now held for 8 periods and read over the last 2.
+
+**RX clock duty under mismatch.** With every FinFET drawing its offset from seed 11, the lane's
+sampler clock CK is high for 49.8 ps of its 125 ps period at tt and 42.4 ps at ss, where the same
+lane without mismatch gave 63.4 and 62.8 ps (lane bench, schematic). The delay setting is chosen
+from separate clock-path runs, and ngspice draws the offsets in deck order, so those runs see other
+offsets and centre neither sampler on the lane's own draw. The odd sampler (CKB) lands 1.8 ps (tt)
+and 0.9 ps (ss) from the eye centre, but the even one (CK) lands 11.5 and 21.8 ps from it, which at
+ss leaves it about 2 ps inside the 0.78 UI eye. The lane still compares 144 bits without error at
+both corners. The fix belongs to the RX clock path (`rx_clkrx`, `rx_clkbuf`): its duty error under
+mismatch must shrink, and a trainer working on the chip itself will split what is left between the
+two samplers.
