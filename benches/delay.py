@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import clockmeas  # noqa: E402
 import spicerun  # noqa: E402
 
 PERIOD = 125e-12            # 8 GHz forwarded clock
@@ -99,7 +98,7 @@ def simulate(cor, folder):
 def walk(time, data, vdd):
     """Pad to CK delay (s) at every code, and code 0's CK duty and CK/CKB skew."""
     mid = vdd / 2
-    pad_rise = clockmeas.crossings(time, data["pad"], mid, "rise")
+    pad_rise = measure.crossings(time, data["pad"], mid, "rise")
 
     # code 0 from its last settled edges, eight delay stages at a time. The
     # whole path is several periods long, while each section is shorter than
@@ -109,28 +108,28 @@ def walk(time, data, vdd):
     first = 0.0
     taps = ["pad", "rxo", "xdelay.n8", "xdelay.n16", "xdelay.n24", "dly", "ck"]
     for source, target in zip(taps[:-1], taps[1:]):
-        first += clockmeas.delay(time[window], data[source][window], data[target][window],
+        first += measure.delay(time[window], data[source][window], data[target][window],
                                  mid, mid, after=settled)
     delays = [first]
 
-    ck_rise = clockmeas.crossings(time, data["ck"], mid, "rise")
+    ck_rise = measure.crossings(time, data["ck"], mid, "rise")
     for code in range(1, CODES):
         start, stop = code_start(code), code_start(code) + WINDOW
         # the code lines kick the delay nodes, so take the last edge that
         # still arrives inside the window, not the first one after the change
         launched = pad_rise[(pad_rise >= start) & (pad_rise + delays[-1] + PERIOD / 4 < stop)]
         if not launched.size:
-            raise clockmeas.MeasureError("no pad edge in the window of code %d" % code)
+            raise measure.BenchError("no pad edge in the window of code %d" % code)
         edge = launched[-1]
         arrival = ck_rise[np.argmin(np.abs(ck_rise - (edge + delays[-1])))]
         if abs(arrival - edge - delays[-1]) > PERIOD / 4:
-            raise clockmeas.MeasureError("code %d: no CK edge near the last delay" % code)
+            raise measure.BenchError("code %d: no CK edge near the last delay" % code)
         delays.append(arrival - edge)
 
-    duty_early = clockmeas.duty(time[time <= START + 3e-9], data["ck"][time <= START + 3e-9],
+    duty_early = measure.duty(time[time <= START + 3e-9], data["ck"][time <= START + 3e-9],
                                 mid, after=START + 2.5e-9)
-    duty_settled = clockmeas.duty(time[window], data["ck"][window], mid, after=START + 3e-9)
-    skew = clockmeas.skew(time[window], data["ck"][window], data["ckb"][window], mid, after=settled)
+    duty_settled = measure.duty(time[window], data["ck"][window], mid, after=START + 3e-9)
+    skew = measure.skew(time[window], data["ck"][window], data["ckb"][window], mid, after=settled)
     return np.array(delays), {"duty_early": duty_early, "duty": duty_settled, "skew": skew}
 
 
@@ -144,7 +143,7 @@ def main():
     cor = spicerun.corner()
     time, data = simulate(cor, cor["dir"])
     delays, clock = walk(time, data, cor["vdd"])
-    figures = clockmeas.table_figures(delays * 1e12)
+    figures = measure.table_figures(delays * 1e12)
     for name in ("range_ui", "max_step_ui", "min_step_ui"):
         print("%s = %.4f" % (name, figures[name]))
     print("insertion_ps = %.2f" % (delays[0] * 1e12))
@@ -156,6 +155,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimError, clockmeas.MeasureError) as error:
+    except (measure.BenchError, measure.BenchError) as error:
         print("delay bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
