@@ -40,6 +40,13 @@ def sar_search(compare, keep_when):
     return code, steps
 
 
+def check_code(side, code):
+    """A search that ends at either end of the code range has failed, as the logic's time-out says."""
+    if code in (0, (1 << BITS) - 1):
+        raise SimError("%s search ended at code %d, the end of the range" % (side, code))
+    return code
+
+
 def decision(values, vdd):
     """One logic decision from the comparator output sampled before each late clock edge.
 
@@ -107,10 +114,10 @@ xpad cal_pad vss pad_esd
 xcal cal_pad rep_dir cal_ck cmp_hi cmp_lo rp5 rp4 rp3 rp2 rp1 rp0 rn5 rn4 rn3 rn2 rn1 rn0 vdd vss tx_cal
 
 * The comparator tails float while cal_ck is low, so the operating point stalled in gmin and
-* source stepping at tt and at some ff codes. A nodeset on the tails and a 1 Tohm shunt on
-* every node (under 1 pA) get it through at every corner.
-.option rshunt=1e12
-.nodeset v(xcal.xhi.tail)=0 v(xcal.xlo.tail)=0
+* source stepping at tt and at some ff codes, and at ss and 0 C with a 1 Tohm shunt. Nodesets
+* on the tails and a 10 Gohm shunt on every node (under 70 pA) get it through at every corner.
+.option rshunt=1e10
+.nodeset v(xcal.xhi.tail)={0.75*vdd} v(xcal.xlo.tail)=0
 .tran %(step)g %(stop)g
 
 .control
@@ -149,7 +156,7 @@ def find_codes(cor, folder):
     pd_code, pd_steps = sar_search(lambda code: replica_decision(cor, folder, 0, pu_code, code), keep_when=1)
 
     steps = [("pu", code, out) for code, out in pu_steps] + [("pd", code, out) for code, out in pd_steps]
-    return pu_code, pd_code, steps
+    return check_code("pu", pu_code), check_code("pd", pd_code), steps
 
 
 def driver_deck(cor, pu, pd, loads):

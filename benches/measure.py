@@ -392,3 +392,48 @@ def plot_eye(result, path, title="", dpi=80):
     figure.tight_layout()
     figure.savefig(path, dpi=dpi)
     plt.close(figure)
+
+
+# comparator trips
+
+def logic_level(value, vdd):
+    """0 or 1 from a sampled logic output; a level between 20% and 80% of VDD raises."""
+    if value is None or not np.isfinite(value):
+        raise MeasureError("logic output missing or not finite: %r" % (value,))
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise MeasureError("output %.3f V is not a logic level at VDD %.3f V" % (value, vdd))
+
+
+def bisect_trip(steps, span, vdd):
+    """Input difference at which a comparator trips, from a bisection over -SPAN to SPAN.
+
+    STEPS holds (tried, output) in the order run, output high meaning the comparator read its
+    input above the reference. Each try must halve the bracket that the outputs before it left.
+    A trip in the first or last step of the span lies outside it and raises.
+    """
+    if not steps:
+        raise MeasureError("no bisection steps")
+    low, high = -span, span
+    for tried, output in steps:
+        if abs(tried - (low + high) / 2) > 1e-6 * span:
+            raise MeasureError("step at %g is not the middle of %g to %g" % (tried, low, high))
+        if logic_level(output, vdd):
+            high = tried
+        else:
+            low = tried
+    if low == -span or high == span:
+        raise MeasureError("trip outside +-%g: bracket %g to %g" % (span, low, high))
+    return (low + high) / 2
+
+
+def sample_sigma(values):
+    """Standard deviation of a few draws, with the n - 1 of a sample."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("a sigma needs two or more values")
+    if not np.isfinite(values).all():
+        raise MeasureError("values hold NaN or inf")
+    return float(np.std(values, ddof=1))

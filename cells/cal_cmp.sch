@@ -12,64 +12,64 @@ C {devices/ipin.sym} -300 -120 0 0 {name=p3 lab=ck}
 C {devices/opin.sym} -300 -80 0 0 {name=p4 lab=out}
 C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=vss}
-C {symbols/nfet.sym} 0 0 0 0 {name=N1 model=nmos_slvt nfin=200 extra=""}
-T {200 fins for a 2.5 mV pair sigma, slvt so that it still decides at 1/4 VDD common mode} 40 -40 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 0 0 0 0 {name=N1 model=nmos_slvt nfin=600 extra=""}
+T {600 fins for a 1.44 mV pair sigma, slvt so that it still decides at 1/4 VDD common mode} 40 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=sn}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=tail}
-C {symbols/nfet.sym} 200 0 0 0 {name=N2 model=nmos_slvt nfin=200 extra=""}
-T {200 fins: matches N1} 240 -40 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 200 0 0 0 {name=N2 model=nmos_slvt nfin=600 extra=""}
+T {600 fins: matches N1} 240 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=inn}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l6 lab=sp}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l8 lab=tail}
-C {symbols/nfet.sym} 100 150 0 0 {name=N3 model=nmos_lvt nfin=60 extra=""}
-T {60 fins: decision in 70 ps at ss and 1/4 VDD} 140 110 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 100 150 0 0 {name=N3 model=nmos_lvt nfin=120 extra=""}
+T {120 fins: decision in 40 ps at ss and 1/4 VDD} 140 110 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 80 150 0 0 {name=l9 lab=ck}
 C {devices/lab_pin.sym} 120 120 0 0 {name=l10 lab=tail}
 C {devices/lab_pin.sym} 120 150 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 120 180 0 0 {name=l12 lab=vss}
-C {symbols/nfet.sym} 0 -150 0 0 {name=N4 model=nmos_lvt nfin=16 extra=""}
-T {16 fins: regeneration} 40 -190 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 0 -150 0 0 {name=N4 model=nmos_rvt nfin=128 extra=""}
+T {128 fins: regeneration; the pair gains only about 8 ahead of it, so its offset is sized down like the pair} 40 -190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l13 lab=op}
 C {devices/lab_pin.sym} 20 -180 0 0 {name=l14 lab=on}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l16 lab=sn}
-C {symbols/nfet.sym} 200 -150 0 0 {name=N5 model=nmos_lvt nfin=16 extra=""}
+C {symbols/nfet.sym} 200 -150 0 0 {name=N5 model=nmos_rvt nfin=128 extra=""}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l17 lab=on}
 C {devices/lab_pin.sym} 220 -180 0 0 {name=l18 lab=op}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l20 lab=sp}
-C {symbols/pfet.sym} 400 -150 0 0 {name=N6 model=pmos_lvt nfin=8 extra=""}
-T {8 fins: regeneration} 440 -190 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 400 -150 0 0 {name=N6 model=pmos_rvt nfin=48 extra=""}
+T {48 fins: regeneration, sized for offset as N4} 440 -190 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l21 lab=op}
 C {devices/lab_pin.sym} 420 -180 0 0 {name=l22 lab=on}
 C {devices/lab_pin.sym} 420 -150 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 420 -120 0 0 {name=l24 lab=vdd}
-C {symbols/pfet.sym} 600 -150 0 0 {name=N7 model=pmos_lvt nfin=8 extra=""}
+C {symbols/pfet.sym} 600 -150 0 0 {name=N7 model=pmos_rvt nfin=48 extra=""}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l25 lab=on}
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l26 lab=op}
 C {devices/lab_pin.sym} 620 -150 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l28 lab=vdd}
-C {symbols/pfet.sym} 400 0 0 0 {name=N8 model=pmos_lvt nfin=4 extra=""}
-T {4 fins: precharge within the low half of cal_ck} 440 -40 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 400 0 0 0 {name=N8 model=pmos_lvt nfin=16 extra=""}
+T {16 fins: precharge of the 128/48-fin latch within the low half of cal_ck} 440 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l29 lab=ck}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l30 lab=on}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l32 lab=vdd}
-C {symbols/pfet.sym} 600 0 0 0 {name=N9 model=pmos_lvt nfin=4 extra=""}
+C {symbols/pfet.sym} 600 0 0 0 {name=N9 model=pmos_lvt nfin=16 extra=""}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l33 lab=ck}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l34 lab=op}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l36 lab=vdd}
-C {symbols/pfet.sym} 400 150 0 0 {name=N10 model=pmos_lvt nfin=8 extra=""}
-T {8 fins: precharge of the 200-fin drains} 440 110 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 400 150 0 0 {name=N10 model=pmos_lvt nfin=16 extra=""}
+T {16 fins: precharge of the 600-fin drains} 440 110 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l37 lab=ck}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l38 lab=sn}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l40 lab=vdd}
-C {symbols/pfet.sym} 600 150 0 0 {name=N11 model=pmos_lvt nfin=8 extra=""}
+C {symbols/pfet.sym} 600 150 0 0 {name=N11 model=pmos_lvt nfin=16 extra=""}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l41 lab=ck}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l42 lab=sp}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l43 lab=vdd}

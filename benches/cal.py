@@ -1,0 +1,271 @@
+"""Calibration with mismatch: replica search, then the data driver and RX termination at the found codes.
+
+The logic's calibration sequencer does not exist yet. Until it does, a binary search run
+here on the transistor replica's comparator decisions stands in for it.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import calsearch  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+from spicerun import SimError  # noqa: E402
+
+SEEDS = range(1, 11)
+BITS = calsearch.BITS
+LEVELS = ["tx_driver.sp", "tx_cal.sp", "rx_term.sp"]
+CAL_PERIOD = calsearch.CAL_PERIOD
+CAL_START = calsearch.CAL_START
+SAMPLE_AT = calsearch.sample_times()[-1]
+STEP = calsearch.STEP
+
+# The termination is judged over the RX swing about mid-rail, VDD/2 +- VDD/8.
+TERM_SWING = 0.125
+
+# The replica comes first in both decks of a seed and the data driver and RX termination follow
+# it in the measurement deck alone, so every FinFET of the replica draws the same offset in both
+# (checked on DRAWN below). A search deck that carried the driver and termination as well took
+# 140 s a seed at tt, against about 35 s without them.
+REPLICA = """
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+%(codes)s
+
+* replica at the calibration pad, precision 50 ohm to mid-rail
+vdir rep_dir 0 {vdd}
+vck ck_source 0 pulse(0 {vdd} %(start)g 30p 30p %(width)g %(period)g)
+rck ck_source cal_ck 100
+rcal cal_pad half 50
+vhalf half 0 {vdd/2}
+xpad cal_pad vss pad_esd
+xcal cal_pad rep_dir cal_ck cmp_hi cmp_lo %(pins)s vdd vss tx_cal
+
+* The comparator tails float while cal_ck is low. The shunt (under 70 pA a node) and the
+* nodesets carry the operating point through at ss and 0 C.
+.option klu rshunt=1e10
+.nodeset v(xcal.xhi.tail)={0.75*vdd} v(xcal.xlo.tail)=0
+"""
+
+LOADS = """
+* data driver into 50 ohm to a load source, mid-rail for the levels
+vdin din 0 {vdd}
+xdrv din pad %(pins)s vdd vss tx_driver
+rload pad load 50
+vload load 0 {vdd/2}
+
+* RX termination driven from a source at its pad
+vten term_en 0 {vdd}
+vrx rx_pad 0 {vdd/2}
+xterm rx_pad term_en %(pins)s vdd vss rx_term
+"""
+
+DRAWN = ["xcal.xhi.n4", "xcal.xhi.n5", "xcal.xhi.n6", "xcal.xlo.n1", "xcal.xlo.n2", "xcal.xlo.n4",
+         "xcal.xrep.x32.xpu.n1", "xcal.xrep.x32.xpd.n1", "xcal.xrep.x1.xpre.n1"]
+
+
+def body(codes=(0, 0), loads=False):
+    """Replica deck, with its code sources at CODES (pull-up, pull-down), and the loads if asked."""
+    fill = {
+        "codes": "\n".join("v%s%d %s%d 0 %s" % (side, bit, side, bit, "{vdd}" if (code >> bit) & 1 else "0")
+                           for side, code in zip("pn", codes) for bit in range(BITS)),
+        "pins": " ".join("%s%d" % (side, bit) for side in "pn" for bit in reversed(range(BITS))),
+        "start": CAL_START,
+        "width": CAL_PERIOD / 2 - 30e-12,
+        "period": CAL_PERIOD,
+    }
+    return REPLICA % fill + (LOADS % fill if loads else "")
+
+
+def draw_lines():
+    lines = []
+    for device in DRAWN:
+        lines += ["let result = @n.%s[delvtrand]" % device, 'echo "draw %s $&result"' % device]
+    return lines
+
+
+def search_lines(side):
+    """SAR on one side, MSB first, decided in .control from the comparator at SAMPLE_AT.
+
+    Pull-up: cmp_hi high means the pad is above 3/4 VDD, so the trial bit is dropped.
+    Pull-down: cmp_lo low means the pad is below 1/4 VDD, so the trial bit is dropped.
+    """
+    source, probe, drop = {"pu": ("vp", "cmp_hi", ">"), "pd": ("vn", "cmp_lo", "<")}[side]
+    lines = ["alter vdir dc = %s" % ("$&vdd_value" if side == "pu" else "0")]
+    for bit in reversed(range(BITS)):
+        lines += [
+            "let trial = %s_code + %d" % (side, 1 << bit),
+            "alter %s%d dc = $&vdd_value" % (source, bit),
+            "tran %g %g" % (STEP, SAMPLE_AT + 10 * STEP),
+            # no default: a failed measure leaves no vector and ends the run
+            "meas tran decision find v(%s) at=%g" % (probe, SAMPLE_AT),
+            'echo "search %s $&trial $&decision"' % side,
+            "if decision %s vdd_value / 2" % drop,
+            "  alter %s%d dc = 0" % (source, bit),
+            "else",
+            "  let %s_code = trial" % side,
+            "end",
+        ]
+    return lines + ['echo "found %s $&%s_code"' % (side, side)]
+
+
+def measure_lines():
+    """DC runs at the found codes: driver impedance and levels, then the RX termination."""
+    low = 0.5 - TERM_SWING
+    high = 0.5 + TERM_SWING
+    return [
+        "alter vdin dc = $&vdd_value",
+        "alter rload = 1e-3",
+        "let force = 0.75 * vdd_value",
+        "alter vload dc = $&force",
+        "op",
+        "let result = (v(vdd) - v(pad)) / i(vload)",
+        'echo "value pullup_ohm $&result"',
+        "alter vdin dc = 0",
+        "let force = 0.25 * vdd_value",
+        "alter vload dc = $&force",
+        "op",
+        "let result = -v(pad) / i(vload)",
+        'echo "value pulldown_ohm $&result"',
+        "alter rload = 50",
+        "let force = 0.5 * vdd_value",
+        "alter vload dc = $&force",
+        "op",
+        "let result = v(pad)",
+        'echo "value level_low $&result"',
+        "alter vdin dc = $&vdd_value",
+        "op",
+        "let result = v(pad)",
+        'echo "value level_high $&result"',
+        "let force = %g * vdd_value" % low,
+        "alter vrx dc = $&force",
+        "op",
+        "let rx_low = i(vrx)",
+        "let force = %g * vdd_value" % high,
+        "alter vrx dc = $&force",
+        "op",
+        "let result = %g * vdd_value / (rx_low - i(vrx))" % (high - low),
+        'echo "value termination_ohm $&result"',
+    ]
+
+
+def search_control(vdd):
+    # vectors made before the first analysis live in the constants plot and so outlive each run
+    lines = ["let vdd_value = %g" % vdd, "let pu_code = 0", "let pd_code = 0", "let trial = 0",
+             "let result = 0"]
+    return lines + search_lines("pu") + search_lines("pd") + draw_lines()
+
+
+def measure_control(vdd):
+    lines = ["let vdd_value = %g" % vdd, "let force = 0", "let result = 0", "let rx_low = 0"]
+    return lines + measure_lines() + draw_lines()
+
+
+def read_draws(log):
+    draws = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["draw"] and len(words) == 3:
+            draws[words[1]] = float(words[2])
+    if sorted(draws) != sorted(DRAWN):
+        raise SimError("threshold draws printed for %s" % ", ".join(sorted(draws)))
+    return draws
+
+
+def read_search(log, side, vdd):
+    """Replay the logged decisions through calsearch's SAR and check that it ends where ngspice did."""
+    steps = []
+    found = None
+    for line in log.splitlines():
+        words = line.split()
+        if words[:2] == ["search", side]:
+            if len(words) != 4:
+                raise SimError("garbled search line %r" % line)
+            steps.append((int(float(words[2])), float(words[3])))
+        elif words[:2] == ["found", side]:
+            found = int(float(words[2]))
+    if len(steps) != BITS or found is None:
+        raise SimError("%s search: %d of %d steps, result %s" % (side, len(steps), BITS, found))
+    replay = iter(steps)
+
+    def compare(code):
+        trial, output = next(replay)
+        if trial != code:
+            raise SimError("%s search tried %d where the SAR tries %d" % (side, trial, code))
+        return measure.logic_level(output, vdd)
+
+    code, _ = calsearch.sar_search(compare, keep_when=0 if side == "pu" else 1)
+    if code != found:
+        raise SimError("%s search ended at %d in ngspice, %d in the replay" % (side, found, code))
+    calsearch.check_code(side, code)
+    return code, steps
+
+
+def read_values(log):
+    values = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["value"]:
+            if len(words) != 3:
+                raise SimError("garbled value line %r" % line)
+            values[words[1]] = float(words[2])
+    need = ["pullup_ohm", "pulldown_ohm", "level_low", "level_high", "termination_ohm"]
+    missing = [name for name in need if name not in values]
+    if missing:
+        raise SimError("not printed: %s" % ", ".join(missing))
+    for name in ("pullup_ohm", "pulldown_ohm", "termination_ohm"):
+        if not values[name] > 0:
+            raise SimError("%s = %g: a source or sign is wrong" % (name, values[name]))
+    return values
+
+
+def main():
+    cor = spicerun.corner()
+    vdd = cor["vdd"]
+    print("# calibration: binary search on the transistor replica in this bench, standing in for"
+          " the logic's sequencer, which does not exist yet")
+    worst = {}
+    for seed in SEEDS:
+        deck = spicerun.deck(cor, "calibration search with mismatch, seed %d" % seed, body(),
+                             search_control(vdd), levels=LEVELS, seed=seed)
+        log = spicerun.run(deck, cor["dir"], "search_seed%02d" % seed)
+        pu, pu_steps = read_search(log, "pu", vdd)
+        pd, pd_steps = read_search(log, "pd", vdd)
+        drawn = read_draws(log)
+
+        deck = spicerun.deck(cor, "driver and termination at the found codes, seed %d" % seed,
+                             body((pu, pd), loads=True), measure_control(vdd), levels=LEVELS, seed=seed)
+        log = spicerun.run(deck, cor["dir"], "measure_seed%02d" % seed)
+        values = read_values(log)
+        moved = [name for name, value in read_draws(log).items() if value != drawn[name]]
+        if moved:
+            raise SimError("seed %d: the measurement deck drew other offsets for %s" % (seed, ", ".join(moved)))
+        midpoint = 1e3 * ((values["level_high"] + values["level_low"]) / 2 - vdd / 2)
+        print("# seed %d: pu code %d, pd code %d; steps %s" % (
+            seed, pu, pd, " ".join("%s%d:%d" % (side, trial, measure.logic_level(out, vdd))
+                                   for side, steps in (("pu", pu_steps), ("pd", pd_steps))
+                                   for trial, out in steps)))
+        figures = [("pu_code", pu), ("pd_code", pd), ("pullup_ohm", values["pullup_ohm"]),
+                   ("pulldown_ohm", values["pulldown_ohm"]), ("midpoint_offset_mv", midpoint),
+                   ("termination_ohm", values["termination_ohm"])]
+        for name, value in figures:
+            print("%s = %s" % (name, value if isinstance(value, int) else "%.3f" % value))
+            if name in ("pullup_ohm", "pulldown_ohm", "termination_ohm"):
+                value = abs(value - 50)
+            elif name == "midpoint_offset_mv":
+                value = abs(value)
+            if name not in worst or value > worst[name][0]:
+                worst[name] = (value, seed)
+    print("# worst seed: %s" % ", ".join("%s seed %d" % (name, seed)
+                                           for name, (_, seed) in worst.items()
+                                           if not name.endswith("_code")))
+    print("seeds = %d" % len(SEEDS))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimError, measure.MeasureError) as err:
+        print("cal: %s" % err, file=sys.stderr)
+        sys.exit(1)
