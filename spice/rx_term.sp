@@ -39,10 +39,13 @@ xgd2 tpd2 term_en gd2 vdd vss rx_term_gate_pd
 xgd1 tpd1 term_en gd1 vdd vss rx_term_gate_pd
 xgd0 tpd0 term_en gd0 vdd vss rx_term_gate_pd
 
-* pull-up legs at half the driver weight
-xu5 gu5 pad vdd tx_leg_pu weight=16
-xu4 gu4 pad vdd tx_leg_pu weight=8
-xu3 gu3 pad vdd tx_leg_pu weight=4
+* pull-up legs at about half the driver weight. At mid-rail each leg's FinFET sees twice the
+* drain voltage it sees in the driver at 3/4 VDD, so exact half weights read 52.7 to 54.6 ohm at
+* the calibrated codes. Bits 5 to 3 carry 6 to 12% more, in half units so that every leg keeps
+* a whole number of fins.
+xu5 gu5 pad vdd tx_leg_pu weight=17
+xu4 gu4 pad vdd tx_leg_pu weight=8.5
+xu3 gu3 pad vdd tx_leg_pu weight=4.5
 xu2 gu2 pad vdd tx_leg_pu weight=2
 xu1 gu1 pad vdd tx_leg_pu
 
@@ -52,9 +55,9 @@ xu0a gu0 umid vdd tx_leg_pu
 xu0b gu0 pad umid tx_leg_pu
 
 * pull-down legs, the same weights
-xd5 gd5 pad vss tx_leg_pd weight=16
-xd4 gd4 pad vss tx_leg_pd weight=8
-xd3 gd3 pad vss tx_leg_pd weight=4
+xd5 gd5 pad vss tx_leg_pd weight=17
+xd4 gd4 pad vss tx_leg_pd weight=8.5
+xd3 gd3 pad vss tx_leg_pd weight=4.5
 xd2 gd2 pad vss tx_leg_pd weight=2
 xd1 gd1 pad vss tx_leg_pd
 xd0a gd0 dmid vss tx_leg_pd
