@@ -55,10 +55,28 @@ def test_steps_msb_first(monkeypatch):
 
 
 def test_reversed_sense_is_caught(monkeypatch):
+    # with the decisions inverted every bit is dropped and the search ends at code 0
     monkeypatch.setattr(calsearch, "replica_decision", replica(1730.0, 2060.0, reversed_sense=True))
-    pu, pd, _ = calsearch.find_codes(COR, "unused")
-    assert (pu, pd) != (34, 41)
-    assert pu == 0 and pd == 0
+    with pytest.raises(spicerun.SimError, match="code 0"):
+        calsearch.find_codes(COR, "unused")
+
+
+def test_legs_too_weak_end_at_63(monkeypatch):
+    # 6 kohm unit legs reach only 95 ohm at code 63, so every bit is kept
+    monkeypatch.setattr(calsearch, "replica_decision", replica(6000.0, 2060.0))
+    with pytest.raises(spicerun.SimError, match="code 63"):
+        calsearch.find_codes(COR, "unused")
+
+
+def test_legs_too_strong_end_at_0(monkeypatch):
+    monkeypatch.setattr(calsearch, "replica_decision", replica(1730.0, 40.0))
+    with pytest.raises(spicerun.SimError, match="pd search ended at code 0"):
+        calsearch.find_codes(COR, "unused")
+
+
+@pytest.mark.parametrize("code", [1, 31, 62])
+def test_check_code_passes_inner_codes(code):
+    assert calsearch.check_code("pu", code) == code
 
 
 def test_search_rejects_non_logic_decision():
