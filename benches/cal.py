@@ -42,10 +42,12 @@ vhalf half 0 {vdd/2}
 xpad cal_pad vss pad_esd
 xcal cal_pad rep_dir cal_ck cmp_hi cmp_lo %(pins)s vdd vss tx_cal
 
-* The comparator tails float while cal_ck is low. The shunt (under 70 pA a node) and the
-* nodesets carry the operating point through at ss and 0 C.
+* The comparator tails float while cal_ck is low and the output latches hold either state.
+* Without the shunt (under 70 pA a node) and nodesets on both, the operating point failed at
+* ss and 0 C and on one seed at tt and 100 C.
 .option klu rshunt=1e10
 .nodeset v(xcal.xhi.tail)={0.75*vdd} v(xcal.xlo.tail)=0
+.nodeset v(xcal.xhi.q)={vdd} v(xcal.xhi.qb)=0 v(xcal.xlo.q)={vdd} v(xcal.xlo.qb)=0
 """
 
 LOADS = """

@@ -115,9 +115,11 @@ xcal cal_pad rep_dir cal_ck cmp_hi cmp_lo rp5 rp4 rp3 rp2 rp1 rp0 rn5 rn4 rn3 rn
 
 * The comparator tails float while cal_ck is low, so the operating point stalled in gmin and
 * source stepping at tt and at some ff codes, and at ss and 0 C with a 1 Tohm shunt. Nodesets
-* on the tails and a 10 Gohm shunt on every node (under 70 pA) get it through at every corner.
+* on the tails and on the output latches, which hold either state, and a 10 Gohm shunt on every
+* node (under 70 pA) get it through at every corner.
 .option rshunt=1e10
 .nodeset v(xcal.xhi.tail)={0.75*vdd} v(xcal.xlo.tail)=0
+.nodeset v(xcal.xhi.q)={vdd} v(xcal.xhi.qb)=0 v(xcal.xlo.q)={vdd} v(xcal.xlo.qb)=0
 .tran %(step)g %(stop)g
 
 .control

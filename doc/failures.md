@@ -112,3 +112,42 @@ the one image that the TX latency allows (`measure.first_launch`).
 **Energy window past the last point.** The energy window ended at the requested stop time, a few fs
 after ngspice's last point, and the measurement refused it. The window now ends at the last
 simulated point.
+
+## Calibration with mismatch
+
+All figures in this section come from the schematic netlists, run with `signoff sim
+signoff/sastune.toml cal_offset` or `cal` at the corner named, or from the scratch runs named.
+
+**3/4 VDD comparator offset.** With the NMOS-input `cal_cmp` on `cmp_hi`, the offset bench read
+7.5 mV of offset sigma at ss over its 10 seeds, because at 3/4 VDD common mode the pair has no
+gain ahead of the latch. The new `cal_cmp_p` has a PMOS pair. Its first cut (400-fin pair,
+16-fin latch) still read about 3 mV: a 10 mV shift on one latch device moved the trip by 1.5 mV,
+since the pair gains only about 6 before the latch takes over. The pair is now 800 fins and the
+latch 192/128 fins, which gives 1.5 mV (tt) and 1.8 mV (ss).
+
+**1/4 VDD comparator offset.** The 200-fin `cal_cmp` read 3.5 mV of sigma at ss over the same
+seeds, more than the 2.6 mV budget, with its 16-fin latch adding about 1 mV. The pair is now 600
+fins and the latch 128/48 fins (1.7 mV at tt and ss).
+
+**Operating point at ss and 0 °C.** With the 1 TΩ shunt the operating point of the comparators
+failed in the offset bench ("Transient op failed, timestep too small"), singular at internal
+nodes of devices that are off while the floating tails settle. A 10 GΩ shunt (under 70 pA a node)
+and nodesets on both tails converge at every corner in the offset bench. In the calibration
+search one seed at tt and 100 °C still failed ("Transient op failed") until the comparators'
+output latches, which hold either state while `cal_ck` is low, got nodesets as well.
+
+**First decision after the operating point.** Deciding on the first `cal_ck` edge after the
+operating point read 0.75 mV (3/4 VDD) and 1 mV (1/4 VDD) away from a decision that follows
+another one, because the floating tail starts from its DC leakage balance instead of from the
+previous cycle. Both benches decide on the second edge. A shortened first cycle (200 ps high)
+halved the shift, and an operating point with `cal_ck` high failed to converge on some seeds.
+
+**Slow calibration bench.** The search deck with the data driver and RX termination in it took
+140 s a seed at tt, 23 minutes a point. The search now runs on the replica alone and the
+measurement on the same replica followed by the driver and termination, so every replica device
+keeps its draw (the bench compares nine of them between the two decks). That is 45 s a seed.
+
+**RX termination at mid-rail.** At the calibrated codes the half-weight legs read 54.2 Ω (tt),
+54.6 Ω (ss) and 52.7 Ω (ff) without mismatch (scratch runs on `rx_term` alone), because each
+leg's FinFET sees twice the drain voltage at mid-rail that it sees in the driver at 3/4 VDD. Bits
+5 to 3 now weigh 17, 8.5 and 4.5, which read 50.9, 51.4 and 48.8 Ω in the same runs.
