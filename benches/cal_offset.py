@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import calsearch  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from spicerun import SimError  # noqa: E402
@@ -11,10 +12,10 @@ from spicerun import SimError  # noqa: E402
 SEEDS = range(1, 11)
 SPAN = 0.016
 STEPS = 10
-CAL_PERIOD = 2e-9
-CAL_START = 100e-12
-SAMPLE_AT = CAL_START + CAL_PERIOD + 300e-12
-STEP = 2e-12
+CAL_PERIOD = calsearch.CAL_PERIOD
+CAL_START = calsearch.CAL_START
+SAMPLE_AT = calsearch.sample_times()[-1]
+STEP = calsearch.STEP
 SIDES = ("hi", "lo")
 
 # Each comparator sees what it sees in tx_cal: the ladder tap on one input, and on the other
