@@ -150,4 +150,11 @@ keeps its draw (the bench compares nine of them between the two decks). That is 
 **RX termination at mid-rail.** At the calibrated codes the half-weight legs read 54.2 Ω (tt),
 54.6 Ω (ss) and 52.7 Ω (ff) without mismatch (scratch runs on `rx_term` alone), because each
 leg's FinFET sees twice the drain voltage at mid-rail that it sees in the driver at 3/4 VDD. Bits
-5 to 3 now weigh 17, 8.5 and 4.5, which read 50.9, 51.4 and 48.8 Ω in the same runs.
+5 to 3 now weigh 17, 8.5 and 4.5, which read 50.9, 51.4 and 48.8 Ω in the same runs. With
+mismatch (`cal` bench, 10 seeds at 0 and 100 °C) it reads 48.9 to 50.4 Ω at tt, 49.1 to 51.4 Ω
+at ss and 47.9 to 50.0 Ω at ff, one ff seed 0.1 Ω under 48. The re-weighting holds only for the
+split between FinFET and resistor that the corners give. With resistors 20% low at ss
+(`--at rfactor=0.8 --at cfactor=0.8`) the legs lean more on their FinFETs and the termination
+reads 54.4 to 56.1 Ω, and with resistors 20% high at ff 47.2 to 48.6 Ω. Both stay inside the
+termination_impedance row (42.5 to 57.5 Ω); holding 50 ± 2 Ω there as well needs a termination
+that is calibrated at mid-rail on its own.
