@@ -20,7 +20,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python3
 WITH_ENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist venv lane test clean
+.PHONY: all netlist venv lane cal test clean
 
 all: netlist
 
@@ -47,6 +47,11 @@ lane: netlist venv
 	$(WITH_ENV) $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 	cp build/signoff/sastune.sim.lane/spec/lane/$(CORNER)/eye.png build/lane_eye_$(CORNER).png
 	@echo "eye plot: build/lane_eye_$(CORNER).png"
+
+# calibration at one corner and both temperature ends: comparator offsets, then the
+# replica search and the driver and termination at the found codes, 10 mismatch seeds
+cal: netlist venv
+	$(WITH_ENV) $(SIGNOFF) sim $(CONFIG) cal_offset cal --corner $(CORNER)
 
 test: venv
 	$(PYTHON) -m pytest -q tests
