@@ -1,4 +1,4 @@
-"""Delay bench: RX clock path from the pad to the sampler clock, every code of rx_delay."""
+"""Delay bench: RX clock path from the pad to the sampler clock, every setting of rx_delay."""
 
 import sys
 from pathlib import Path
@@ -7,147 +7,216 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clockmeas  # noqa: E402
+import measure  # noqa: E402
 import spicerun  # noqa: E402
 
-PERIOD = 125e-12            # 8 GHz forwarded clock
+LINES = 127                 # thermometer lines of rx_delay, settings 0 to LINES
+STAGES = 64
+UI = 62.5e-12
+PERIOD = 2 * UI             # 8 GHz forwarded clock
 EDGE = 25e-12
+CODE_EDGE = 15e-12
 PAD_SWING = 0.25            # forwarded clock at the terminated pad, peak to peak
 SOURCE_OHM = 50
 TERM_OHM = 50
 START = 200e-12             # clock starts from its low level here
-SETTLE = 3.5e-9             # code 0 held this long after the start
-WINDOW = 6 * PERIOD         # each later code; longer than the slowest path plus a period
-CODES = 64
+SETTLE = 3.5e-9             # setting 0 held this long after the start
+DWELL = 2 * PERIOD          # each later setting
+STEPS_DOWN = 16             # settings walked back down at the end
+TAIL = 1.5e-9               # longest path plus a few periods
+STATIC_STOP = 4.5e-9
+GUARD = 30e-12              # an edge this close to a switching unit saw part of it
 MAX_STEP = 1e-12
-PROBES = ["pad", "rxo", "xdelay.n8", "xdelay.n16", "xdelay.n24", "dly", "ck", "ckb"]
+SUPPLY_STEP = 0.95
+TAPS = list(range(7, STAGES - 1, 8))
 
 
-def code_start(code):
-    return START + SETTLE + (code - 1) * WINDOW if code else 0.0
+def line_stage(line):
+    return line % STAGES
 
 
-def code_pwl(bit, vdd):
-    """PWL source text for one code line walking 0 to 63."""
-    points = ["0 0"]
-    level = 0
-    for code in range(1, CODES):
-        new = (code >> bit) & 1
-        if new != level:
-            start = code_start(code)
-            points.append("%.5e %g" % (start, level * vdd))
-            points.append("%.5e %g" % (start + 10e-12, new * vdd))
-            level = new
-    return "pwl(%s)" % " ".join(points)
+def tap_nodes():
+    """Differential nodes along the path and the stage whose output each one is."""
+    nodes = [("rx_p", "rx_n", -1)]
+    nodes += [("xdelay.p[%d]" % k, "xdelay.n[%d]" % k, k) for k in TAPS]
+    nodes.append(("line_p", "line_n", STAGES - 1))
+    return nodes
 
 
-def deck(cor):
-    vdd = cor["vdd"]
+def probes():
+    names = ["v(pad)", "v(ck)", "v(ckb)"]
+    for plus, minus, _ in tap_nodes():
+        names += ["v(%s)" % plus, "v(%s)" % minus]
+    return names + ["i(vline)"]
+
+
+def walk_times():
+    """Switch-on and switch-off time of each line for the walk up and the short walk down."""
+    first = START + SETTLE
+    on = first + DWELL * np.arange(LINES)
+    off = np.full(LINES, np.inf)
+    top = on[-1]
+    for step in range(STEPS_DOWN):
+        off[LINES - 1 - step] = top + DWELL * (step + 1)
+    return on, off
+
+
+def line_source(line, vdd, on, off):
+    points = ["0 0", "%.6e 0" % (on - CODE_EDGE / 2), "%.6e %g" % (on + CODE_EDGE / 2, vdd)]
+    if np.isfinite(off):
+        points += ["%.6e %g" % (off - CODE_EDGE / 2, vdd), "%.6e 0" % (off + CODE_EDGE / 2)]
+    return "vdly%d dly%d 0 pwl(%s)" % (line, line, " ".join(points))
+
+
+def body(cor, vdd, lines):
     mid = vdd / 2
     low, high = mid - PAD_SWING, mid + PAD_SWING
-    stop = code_start(CODES - 1) + WINDOW
-    codes = "\n".join("vc%d c%d 0 %s" % (bit, bit, code_pwl(bit, vdd)) for bit in range(6))
-    return """* rx clock path delay walk, corner {name}
-{includes}
-
-vdd vdd 0 {vdd}
+    dly = " ".join("dly%d" % k for k in range(LINES))
+    return """
+vsupply supply 0 {vdd}
+vline line_supply 0 {vdd}
 vmid mid 0 {mid}
 
 * forwarded clock at the terminated pad
 vclk src 0 pulse({low} {high} {start} {edge} {edge} {width} {period})
-rsrc src pad {source_ohm}
-rterm pad mid {term_ohm}
+rsrc src pad {source}
+rterm pad mid {term}
 xpad pad 0 pad_esd
 
-* code walk
-{codes}
+* thermometer lines
+{lines}
 
-* clock path
-xclkrx pad rxo vdd 0 rx_clkrx
-xdelay rxo dly c5 c4 c3 c2 c1 c0 vdd 0 rx_delay
-xclkbuf dly ck ckb vdd 0 rx_clkbuf
+* clock path; rx_delay takes its supply first, see the note in its schematic
+xclkrx pad rx_p rx_n supply 0 rx_clkrx
+xdelay line_supply 0 rx_p rx_n line_p line_n {dly} rx_delay
+xclkbuf line_p line_n ck ckb supply 0 rx_clkbuf
+cw1 rx_p 0 {{cwire}}
+cw2 rx_n 0 {{cwire}}
+cw3 line_p 0 {{cwire}}
+cw4 line_n 0 {{cwire}}
+cw5 ck 0 {{cwire}}
+cw6 ckb 0 {{cwire}}
 
-* loads: a sampler on each phase and the first RX divider
+* loads as in the RX die: data, dummy and retiming samplers and the first divider
 vdin din 0 {din}
-xsck din mid ck qck qbck vdd 0 rx_sampler
-xsckb din mid ckb qckb qbckb vdd 0 rx_sampler
-xdiv ck ckb 0 q qb vdd 0 div2
-
-* The operating point does not converge: the receiver holds every inverter of the
-* delay line at its trip point. We start from zero with uic instead, which also
-* powers up the AC-coupled receiver with the clock and so covers its settling.
-.control
-set wr_singlescale
-tran {step} {stop} 0 {step} uic
-wrdata waves.txt {probes}
-.endc
-.end
-""".format(
-        name=cor["name"], includes=spicerun.includes(cor, levels=[]), vdd=vdd, mid=mid,
-        low=low, high=high, start=START, edge=EDGE, width=PERIOD / 2 - EDGE, period=PERIOD,
-        source_ohm=SOURCE_OHM, term_ohm=TERM_OHM, codes=codes, din=mid + 0.02,
-        step=MAX_STEP, stop=stop, probes=" ".join("v(%s)" % p for p in PROBES))
+xsample_ck din mid ck q1 qb1 supply 0 rx_sampler
+xdummy supply 0 ck q2 qb2 supply 0 rx_sampler
+xsample_ckb din mid ckb q3 qb3 supply 0 rx_sampler
+xretime q3 qb3 ckb q4 qb4 supply 0 rx_sampler
+xdiv ck ckb 0 q qb supply 0 div2
+""".format(vdd=vdd, mid=mid, low=low, high=high, start=START, edge=EDGE,
+           width=PERIOD / 2 - EDGE, period=PERIOD, source=SOURCE_OHM, term=TERM_OHM,
+           lines=lines, dly=dly, din=mid + 0.02)
 
 
-def simulate(cor, folder):
+def simulate(cor, folder, name, vdd, lines, stop, temp=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spicerun.run(deck(cor), folder, "delay")
-    data = spicerun.read_wrdata(folder / "waves.txt", PROBES)
+    control = ["option temp=%g" % temp] if temp is not None else []
+    # The operating point does not converge with the receivers at their trip
+    # points, so every run starts from zero with uic, which also covers start-up.
+    control += spicerun.transient(MAX_STEP, stop, probes(), "%s.txt" % name)
+    text = spicerun.deck(cor, "rx clock path, " + name, body(cor, vdd, lines), control, levels=[])
+    spicerun.run(text, folder, name)
+    data = spicerun.read_wrdata(folder / ("%s.txt" % name), probes())
     return data["scale"], data
 
 
-def walk(time, data, vdd):
-    """Pad to CK delay (s) at every code, and code 0's CK duty and CK/CKB skew."""
-    mid = vdd / 2
-    pad_rise = clockmeas.crossings(time, data["pad"], mid, "rise")
+def path_times(time, data, vdd, after=0.0):
+    """Launch, node crossings and CK arrival of every rising pad edge after AFTER."""
+    launch = clockmeas.crossings(time, data["v(pad)"], vdd / 2, "rise")
+    launch = launch[launch >= after]
+    chain = [clockmeas.crossings(time, data["v(%s)" % plus] - data["v(%s)" % minus], 0.0, "rise")
+             for plus, minus, _ in tap_nodes()]
+    chain.append(clockmeas.crossings(time, data["v(ck)"], vdd / 2, "rise"))
+    table = measure.follow_edges(launch, chain)
+    if not len(table):
+        raise measure.MeasureError("no pad edge reaches CK")
+    starts = np.array([launch[np.searchsorted(launch, row[0]) - 1] for row in table])
+    return starts, table
 
-    # code 0 from its last settled edges, eight delay stages at a time. The
-    # whole path is several periods long, while each section is shorter than
-    # one at every corner, so the next edge is the right one.
-    settled = START + SETTLE - 4 * PERIOD
-    window = time <= START + SETTLE
-    first = 0.0
-    taps = ["pad", "rxo", "xdelay.n8", "xdelay.n16", "xdelay.n24", "dly", "ck"]
-    for source, target in zip(taps[:-1], taps[1:]):
-        first += clockmeas.delay(time[window], data[source][window], data[target][window],
-                                 mid, mid, after=settled)
-    delays = [first]
 
-    ck_rise = clockmeas.crossings(time, data["ck"], mid, "rise")
-    for code in range(1, CODES):
-        start, stop = code_start(code), code_start(code) + WINDOW
-        # the code lines kick the delay nodes, so take the last edge that
-        # still arrives inside the window, not the first one after the change
-        launched = pad_rise[(pad_rise >= start) & (pad_rise + delays[-1] + PERIOD / 4 < stop)]
-        if not launched.size:
-            raise clockmeas.MeasureError("no pad edge in the window of code %d" % code)
-        edge = launched[-1]
-        arrival = ck_rise[np.argmin(np.abs(ck_rise - (edge + delays[-1])))]
-        if abs(arrival - edge - delays[-1]) > PERIOD / 4:
-            raise clockmeas.MeasureError("code %d: no CK edge near the last delay" % code)
-        delays.append(arrival - edge)
+def passage_at_lines(table):
+    """Time each edge passed the output node of each line's stage, from the taps."""
+    stages = np.array([stage for _, _, stage in tap_nodes()], dtype=float)
+    lines = np.array([line_stage(k) for k in range(LINES)], dtype=float)
+    return np.array([np.interp(lines, stages, row[:len(stages)]) for row in table])
 
-    duty_early = clockmeas.duty(time[time <= START + 3e-9], data["ck"][time <= START + 3e-9],
-                                mid, after=START + 2.5e-9)
-    duty_settled = clockmeas.duty(time[window], data["ck"][window], mid, after=START + 3e-9)
-    skew = clockmeas.skew(time[window], data["ck"][window], data["ckb"][window], mid, after=settled)
-    return np.array(delays), {"duty_early": duty_early, "duty": duty_settled, "skew": skew}
+
+def walk(cor, folder):
+    vdd = cor["vdd"]
+    on, off = walk_times()
+    lines = "\n".join(line_source(k, vdd, on[k], off[k]) for k in range(LINES))
+    stop = max(on[-1], off[np.isfinite(off)].max()) + TAIL
+    time, data = simulate(cor, folder, "walk", vdd, lines, stop)
+
+    launch, table = path_times(time, data, vdd, after=START + SETTLE - 6 * PERIOD)
+    delays = table[:, -1] - launch
+    settings, clean = measure.settings_seen(passage_at_lines(table), on, off, GUARD)
+    up = launch < on[-1] + PERIOD
+    delay_table = measure.setting_table(delays[up], settings[up], clean[up], LINES)
+
+    ck = clockmeas.crossings(time, data["v(ck)"], vdd / 2, "rise")
+    stepping = ck[(ck > on[0]) & (ck < stop - PERIOD)]
+    code_step_error = measure.period_error(stepping, PERIOD)
+
+    early = (time > START + 2.5e-9) & (time <= START + 3e-9)
+    settled = (time > START + 3e-9) & (time <= START + SETTLE)
+    clock = {
+        "duty_early": clockmeas.duty(time[early], data["v(ck)"][early], vdd / 2),
+        "duty": clockmeas.duty(time[settled], data["v(ck)"][settled], vdd / 2),
+        "skew": clockmeas.skew(time[settled], data["v(ck)"][settled], data["v(ckb)"][settled], vdd / 2),
+        "code_step_error": code_step_error,
+    }
+    return delay_table, clock
+
+
+def static_point(cor, folder, name, setting, vdd, temp=None):
+    """Pad to CK delay, its CMOS part and the line current at one setting held still."""
+    lines = "\n".join("vdly%d dly%d 0 %g" % (k, k, vdd if k < setting else 0) for k in range(LINES))
+    time, data = simulate(cor, folder, name, vdd, lines, STATIC_STOP, temp)
+    launch, table = path_times(time, data, vdd, after=STATIC_STOP - 1.2e-9)
+    receiver = table[:, 0] - launch
+    buffer = table[:, -1] - table[:, -2]
+    window = time > STATIC_STOP - 1.2e-9
+    return {
+        "delay": float(np.mean(table[:, -1] - launch)),
+        "cmos": float(np.mean(receiver + buffer)),
+        "current": float(-np.mean(data["i(vline)"][window])),
+    }
 
 
 def delay_table(cor, folder):
-    """Clock path delay in seconds, pad crossing to CK crossing, for codes 0 to 63."""
-    time, data = simulate(cor, folder)
-    return walk(time, data, cor["vdd"])[0]
+    """Pad to CK delay in seconds at every setting 0 to LINES, walked with the clock running."""
+    return walk(cor, folder)[0]
 
 
 def main():
     cor = spicerun.corner()
-    time, data = simulate(cor, cor["dir"])
-    delays, clock = walk(time, data, cor["vdd"])
-    figures = clockmeas.table_figures(delays * 1e12)
+    folder = cor["dir"]
+    vdd, temp = cor["vdd"], cor["temp"]
+
+    table, clock = walk(cor, folder)
+    figures = clockmeas.table_figures(table * 1e12)
+    middle = measure.nearest_middle(table)
+
+    nominal = static_point(cor, folder, "nominal", middle, vdd)
+    low = static_point(cor, folder, "supply_low", middle, SUPPLY_STEP * vdd)
+    ends = {}
+    for end in (0.0, 100.0):
+        ends[end] = nominal if end == temp else static_point(cor, folder, "temp_%d" % end, middle, vdd, end)
+
     for name in ("range_ui", "max_step_ui", "min_step_ui"):
         print("%s = %.4f" % (name, figures[name]))
-    print("insertion_ps = %.2f" % (delays[0] * 1e12))
+    print("insertion_ps = %.2f" % (table[0] * 1e12))
+    print("middle_setting = %d" % middle)
+    print("middle_delay_ps = %.2f" % (nominal["delay"] * 1e12))
+    print("cmos_ps = %.2f" % (nominal["cmos"] * 1e12))
+    print("line_current_ma = %.3f" % (nominal["current"] * 1e3))
+    print("supply_step_ui = %.4f" % (abs(low["delay"] - nominal["delay"]) / UI))
+    print("supply_step_cmos_ps = %.2f" % ((low["cmos"] - nominal["cmos"]) * 1e12))
+    print("temperature_drift_ui = %.4f" % ((ends[100.0]["delay"] - ends[0.0]["delay"]) / UI))
+    print("code_step_error_ui = %.4f" % (abs(clock["code_step_error"]) / UI))
     print("duty_pct = %.2f" % (100 * clock["duty"]))
     print("duty_shift_after_3ns_pct = %.2f" % (100 * (clock["duty_early"] - clock["duty"])))
     print("skew_ps = %.2f" % (clock["skew"] * 1e12))
@@ -156,6 +225,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimError, clockmeas.MeasureError) as error:
+    except (spicerun.SimError, clockmeas.MeasureError, measure.MeasureError) as error:
         print("delay bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -392,3 +392,94 @@ def plot_eye(result, path, title="", dpi=80):
     figure.tight_layout()
     figure.savefig(path, dpi=dpi)
     plt.close(figure)
+
+
+# clock path delay walk
+
+def follow_edges(launch, stages):
+    """Crossing times of each launched edge through a chain of nodes.
+
+    LAUNCH holds the launch times and STAGES one array of crossing times for
+    each node in order. Every edge is taken to the first crossing of the next
+    node after its crossing of the previous one, which is right while each
+    section of the chain is shorter than the time between launched edges.
+    Returns an array of shape (edges, len(STAGES)); edges that leave the record
+    before the last node are dropped.
+    """
+    times = np.asarray(launch, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.isfinite(times).all():
+        raise MeasureError("launch times must be a non-empty finite 1-D array")
+    if not stages:
+        raise MeasureError("the chain needs at least one node")
+    out = []
+    for crossings in stages:
+        crossings = np.sort(np.asarray(crossings, dtype=float))
+        if crossings.ndim != 1 or not np.isfinite(crossings).all():
+            raise MeasureError("crossing times must be finite 1-D arrays")
+        index = np.searchsorted(crossings, times, side="right")
+        valid = index < crossings.size
+        times = np.where(valid, crossings[np.minimum(index, crossings.size - 1)], np.nan)
+        out.append(times)
+    table = np.column_stack(out)
+    return table[np.isfinite(table).all(axis=1)]
+
+
+def settings_seen(passage, switch_on, switch_off, guard):
+    """Thermometer setting that each edge saw, and whether it saw it cleanly.
+
+    PASSAGE[i, k] is the time edge i passed the node loaded by line k, and line k
+    is high from SWITCH_ON[k] until SWITCH_OFF[k] (inf when it stays high). An edge
+    that passed a node within GUARD of its line switching saw part of a unit and is
+    not clean. A clean edge must have seen lines 0 to s-1 high and the rest low;
+    any other pattern raises. Returns (settings, clean).
+    """
+    passage = np.asarray(passage, dtype=float)
+    on = np.asarray(switch_on, dtype=float)
+    off = np.asarray(switch_off, dtype=float)
+    if passage.ndim != 2 or passage.shape[1] != on.size or on.shape != off.shape:
+        raise MeasureError("passage must be edges by lines, with one switch time pair a line")
+    if not np.isfinite(passage).all() or np.isnan(on).any() or np.isnan(off).any():
+        raise MeasureError("passage or switch times hold NaN")
+    seen = (passage > on) & (passage < off)
+    near = (np.abs(passage - on) < guard) | (np.abs(passage - off) < guard)
+    clean = ~near.any(axis=1)
+    settings = seen.sum(axis=1)
+    prefix = np.arange(on.size)[None, :] < settings[:, None]
+    broken = clean & (seen != prefix).any(axis=1)
+    if broken.any():
+        raise MeasureError("edge %d saw lines that are not a thermometer prefix"
+                           % int(np.nonzero(broken)[0][0]))
+    return settings, clean
+
+
+def setting_table(delays, settings, clean, count):
+    """Mean delay of the clean edges at each setting 0 to COUNT; every setting must appear."""
+    delays = np.asarray(delays, dtype=float)
+    settings = np.asarray(settings)
+    clean = np.asarray(clean, dtype=bool)
+    if not (delays.shape == settings.shape == clean.shape) or delays.ndim != 1:
+        raise MeasureError("delays, settings and clean flags must be 1-D and of equal length")
+    table = np.empty(count + 1)
+    for setting in range(count + 1):
+        picked = delays[clean & (settings == setting)]
+        if not picked.size:
+            raise MeasureError("no clean edge at setting %d" % setting)
+        table[setting] = picked.mean()
+    return table
+
+
+def period_error(edges, period):
+    """Largest deviation of any period between successive EDGES from PERIOD, signed."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.isfinite(edges).all():
+        raise MeasureError("need two or more finite edge times")
+    deviation = np.diff(np.sort(edges)) - period
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def nearest_middle(table):
+    """Setting whose delay lies nearest the middle of the table's range."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 1 or table.size < 2 or not np.isfinite(table).all():
+        raise MeasureError("the delay table needs two or more finite entries")
+    return int(np.argmin(np.abs(table - (table[0] + table[-1]) / 2)))

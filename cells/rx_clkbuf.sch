@@ -4,124 +4,150 @@ K {}
 V {}
 S {}
 E {}
-T {Two inverters square up the slow edge from rx_delay. From b, ck takes two inverters and ckb a pass gate and one inverter, so both branches have the same depth, and a weak cross-coupled pair pulls their crossings together.} -300 -380 0 0 0.25 0.25 {}
-C {devices/ipin.sym} -300 -260 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -300 -220 0 0 {name=p2 lab=ck}
-C {devices/opin.sym} -300 -180 0 0 {name=p3 lab=ckb}
-C {devices/iopin.sym} -300 -140 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -300 -100 0 0 {name=p5 lab=vss}
-C {symbols/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=2 extra=""}
-T {2 fins: small load on the last delay node} 40 -40 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=in}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=a}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=vdd}
-C {symbols/nfet.sym} 0 120 0 0 {name=N2 model=nmos_lvt nfin=2 extra=""}
-T {2 fins: same as N1} 40 80 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -20 120 0 0 {name=l5 lab=in}
-C {devices/lab_pin.sym} 20 90 0 0 {name=l6 lab=a}
-C {devices/lab_pin.sym} 20 120 0 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l8 lab=vss}
-C {symbols/pfet.sym} 200 0 0 0 {name=N3 model=pmos_lvt nfin=4 extra=""}
-T {4 fins: drives both branches} 240 -40 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l9 lab=a}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l10 lab=b}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l12 lab=vdd}
-C {symbols/nfet.sym} 200 120 0 0 {name=N4 model=nmos_lvt nfin=4 extra=""}
-T {4 fins: same as N3} 240 80 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 180 120 0 0 {name=l13 lab=a}
-C {devices/lab_pin.sym} 220 90 0 0 {name=l14 lab=b}
-C {devices/lab_pin.sym} 220 120 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 220 150 0 0 {name=l16 lab=vss}
-C {symbols/pfet.sym} 400 0 0 0 {name=N5 model=pmos_lvt nfin=4 extra=""}
-T {4 fins: delay matched to the pass gate} 440 -40 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l17 lab=b}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l18 lab=u}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l20 lab=vdd}
-C {symbols/nfet.sym} 400 120 0 0 {name=N6 model=nmos_lvt nfin=4 extra=""}
-T {4 fins: same as N5} 440 80 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 380 120 0 0 {name=l21 lab=b}
-C {devices/lab_pin.sym} 420 90 0 0 {name=l22 lab=u}
-C {devices/lab_pin.sym} 420 120 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 420 150 0 0 {name=l24 lab=vss}
-C {symbols/pfet.sym} 600 0 0 0 {name=N7 model=pmos_lvt nfin=8 extra=""}
-T {8 fins: a sampler and a div2 on ck, about 22 fins of gate} 640 -40 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l25 lab=u}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l26 lab=ck}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l27 lab=vdd}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l28 lab=vdd}
-C {symbols/nfet.sym} 600 120 0 0 {name=N8 model=nmos_lvt nfin=8 extra=""}
-T {8 fins: same as N7} 640 80 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 580 120 0 0 {name=l29 lab=u}
-C {devices/lab_pin.sym} 620 90 0 0 {name=l30 lab=ck}
-C {devices/lab_pin.sym} 620 120 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 620 150 0 0 {name=l32 lab=vss}
-C {symbols/nfet.sym} 400 300 0 0 {name=N9 model=nmos_lvt nfin=4 extra=""}
-T {4 fins: pass gate, always on, as slow as one 4-fin inverter} 440 260 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 420 270 0 0 {name=l34 lab=b}
-C {devices/lab_pin.sym} 420 300 0 0 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 420 330 0 0 {name=l36 lab=t}
-C {symbols/pfet.sym} 400 420 0 0 {name=N10 model=pmos_lvt nfin=4 extra=""}
-T {4 fins: PMOS half of the pass gate} 440 380 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 380 420 0 0 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 420 390 0 0 {name=l38 lab=b}
-C {devices/lab_pin.sym} 420 420 0 0 {name=l39 lab=vdd}
-C {devices/lab_pin.sym} 420 450 0 0 {name=l40 lab=t}
-C {symbols/pfet.sym} 600 300 0 0 {name=N11 model=pmos_lvt nfin=8 extra=""}
-T {8 fins: same load as ck} 640 260 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l41 lab=t}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l42 lab=ckb}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l43 lab=vdd}
-C {devices/lab_pin.sym} 620 330 0 0 {name=l44 lab=vdd}
-C {symbols/nfet.sym} 600 420 0 0 {name=N12 model=nmos_lvt nfin=8 extra=""}
-T {8 fins: same as N11} 640 380 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 580 420 0 0 {name=l45 lab=t}
-C {devices/lab_pin.sym} 620 390 0 0 {name=l46 lab=ckb}
-C {devices/lab_pin.sym} 620 420 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 620 450 0 0 {name=l48 lab=vss}
-C {symbols/pfet.sym} 800 0 0 0 {name=N13 model=pmos_lvt nfin=2 extra=""}
-T {2 fins: a quarter of the drivers, enough to pull the crossings together without fighting them} 840 -40 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l49 lab=ck}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l50 lab=ckb}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l51 lab=vdd}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l52 lab=vdd}
-C {symbols/nfet.sym} 800 120 0 0 {name=N14 model=nmos_lvt nfin=2 extra=""}
-T {2 fins: same as N13} 840 80 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 780 120 0 0 {name=l53 lab=ck}
-C {devices/lab_pin.sym} 820 90 0 0 {name=l54 lab=ckb}
-C {devices/lab_pin.sym} 820 120 0 0 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 820 150 0 0 {name=l56 lab=vss}
-C {symbols/pfet.sym} 800 300 0 0 {name=N15 model=pmos_lvt nfin=2 extra=""}
-T {2 fins: same as N13} 840 260 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l57 lab=ckb}
-C {devices/lab_pin.sym} 820 270 0 0 {name=l58 lab=ck}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l59 lab=vdd}
-C {devices/lab_pin.sym} 820 330 0 0 {name=l60 lab=vdd}
-C {symbols/nfet.sym} 800 420 0 0 {name=N16 model=nmos_lvt nfin=2 extra=""}
-T {2 fins: same as N13} 840 380 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 780 420 0 0 {name=l61 lab=ckb}
-C {devices/lab_pin.sym} 820 390 0 0 {name=l62 lab=ck}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 820 450 0 0 {name=l64 lab=vss}
-T {wire load on every local net} 0 560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 640 0 0 {name=C1 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 0 610 0 0 {name=l65 lab=a}
-C {devices/lab_pin.sym} 0 670 0 0 {name=l66 lab=vss}
-C {devices/capa.sym} 100 640 0 0 {name=C2 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 100 610 0 0 {name=l67 lab=b}
-C {devices/lab_pin.sym} 100 670 0 0 {name=l68 lab=vss}
-C {devices/capa.sym} 200 640 0 0 {name=C3 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 200 610 0 0 {name=l69 lab=u}
-C {devices/lab_pin.sym} 200 670 0 0 {name=l70 lab=vss}
-C {devices/capa.sym} 300 640 0 0 {name=C4 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 300 610 0 0 {name=l71 lab=t}
-C {devices/lab_pin.sym} 300 670 0 0 {name=l72 lab=vss}
-C {devices/capa.sym} 400 640 0 0 {name=C5 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 400 610 0 0 {name=l73 lab=ck}
-C {devices/lab_pin.sym} 400 670 0 0 {name=l74 lab=vss}
-C {devices/capa.sym} 500 640 0 0 {name=C6 value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 500 610 0 0 {name=l75 lab=ckb}
-C {devices/lab_pin.sym} 500 670 0 0 {name=l76 lab=vss}
+T {Each output of the CML line is AC coupled into an inverter held at its trip point, which squares the 300 mV swing about its own mean. Two more inverters on each side drive the samplers and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Both sides have the same depth and load, so the CK/CKB skew stays within 2 ps.} -300 -420 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
+C {devices/opin.sym} -300 -220 0 0 {name=p3 lab=ck}
+C {devices/opin.sym} -300 -180 0 0 {name=p4 lab=ckb}
+C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=vss}
+T {from inp to ckb} -200 -100 0 0 0.2 0.2 {}
+C {devices/capa.sym} -200 0 0 0 {name=Ccouple_p value="\{3f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -200 -30 0 0 {name=l1 lab=inp}
+C {devices/lab_pin.sym} -200 30 0 0 {name=l2 lab=xp}
+T {3 fF: a few times the inverter input; with more the last CML stage lost half its swing at ss} -180 -20 0 0 0.15 0.15 {}
+C {devices/res.sym} -200 160 0 0 {name=Rbias_p value="\{40k*rfactor\}" m=1}
+C {devices/lab_pin.sym} -200 130 0 0 {name=l3 lab=xp}
+C {devices/lab_pin.sym} -200 190 0 0 {name=l4 lab=ap}
+T {40 kOhm: bias settles within a nanosecond} -180 140 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 0 0 0 0 {name=N1p model=pmos_lvt nfin=1 extra=""}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l5 lab=xp}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l6 lab=ap}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l8 lab=vdd}
+T {1 fin: light load on the CML output} 40 -40 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 0 120 0 0 {name=N2p model=nmos_lvt nfin=1 extra=""}
+C {devices/lab_pin.sym} -20 120 0 0 {name=l9 lab=xp}
+C {devices/lab_pin.sym} 20 90 0 0 {name=l10 lab=ap}
+C {devices/lab_pin.sym} 20 120 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l12 lab=vss}
+T {1 fin: same as N1p} 40 80 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 200 0 0 0 {name=N3p model=pmos_lvt nfin=4 extra=""}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l13 lab=ap}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l14 lab=bp}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l16 lab=vdd}
+T {4 fins: fan-out of 2} 240 -40 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 200 120 0 0 {name=N4p model=nmos_lvt nfin=4 extra=""}
+C {devices/lab_pin.sym} 180 120 0 0 {name=l17 lab=ap}
+C {devices/lab_pin.sym} 220 90 0 0 {name=l18 lab=bp}
+C {devices/lab_pin.sym} 220 120 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 220 150 0 0 {name=l20 lab=vss}
+T {4 fins: same as N3p} 240 80 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 400 0 0 0 {name=N5p model=pmos_lvt nfin=8 extra=""}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l21 lab=bp}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l22 lab=ckb}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l24 lab=vdd}
+T {8 fins: two samplers and a div2 input, about 30 fins of gate} 440 -40 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 400 120 0 0 {name=N6p model=nmos_lvt nfin=8 extra=""}
+C {devices/lab_pin.sym} 380 120 0 0 {name=l25 lab=bp}
+C {devices/lab_pin.sym} 420 90 0 0 {name=l26 lab=ckb}
+C {devices/lab_pin.sym} 420 120 0 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 420 150 0 0 {name=l28 lab=vss}
+T {8 fins: same as N5p} 440 80 0 0 0.15 0.15 {}
+T {from inn to ck} -200 300 0 0 0.2 0.2 {}
+C {devices/capa.sym} -200 400 0 0 {name=Ccouple_n value="\{3f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -200 370 0 0 {name=l29 lab=inn}
+C {devices/lab_pin.sym} -200 430 0 0 {name=l30 lab=xn}
+T {same as Ccouple_p} -180 380 0 0 0.15 0.15 {}
+C {devices/res.sym} -200 560 0 0 {name=Rbias_n value="\{40k*rfactor\}" m=1}
+C {devices/lab_pin.sym} -200 530 0 0 {name=l31 lab=xn}
+C {devices/lab_pin.sym} -200 590 0 0 {name=l32 lab=an}
+T {same as Rbias_p} -180 540 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 0 400 0 0 {name=N1n model=pmos_lvt nfin=1 extra=""}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l33 lab=xn}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l34 lab=an}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l36 lab=vdd}
+T {as the p side} 40 360 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 0 520 0 0 {name=N2n model=nmos_lvt nfin=1 extra=""}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l37 lab=xn}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l38 lab=an}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l40 lab=vss}
+T {as the p side} 40 480 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 200 400 0 0 {name=N3n model=pmos_lvt nfin=4 extra=""}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l41 lab=an}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l42 lab=bn}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l44 lab=vdd}
+T {as the p side} 240 360 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 200 520 0 0 {name=N4n model=nmos_lvt nfin=4 extra=""}
+C {devices/lab_pin.sym} 180 520 0 0 {name=l45 lab=an}
+C {devices/lab_pin.sym} 220 490 0 0 {name=l46 lab=bn}
+C {devices/lab_pin.sym} 220 520 0 0 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 220 550 0 0 {name=l48 lab=vss}
+T {as the p side} 240 480 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 400 400 0 0 {name=N5n model=pmos_lvt nfin=8 extra=""}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l49 lab=bn}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l50 lab=ck}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l51 lab=vdd}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l52 lab=vdd}
+T {as the p side} 440 360 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 400 520 0 0 {name=N6n model=nmos_lvt nfin=8 extra=""}
+C {devices/lab_pin.sym} 380 520 0 0 {name=l53 lab=bn}
+C {devices/lab_pin.sym} 420 490 0 0 {name=l54 lab=ck}
+C {devices/lab_pin.sym} 420 520 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 420 550 0 0 {name=l56 lab=vss}
+T {as the p side} 440 480 0 0 0.15 0.15 {}
+T {crossing keeper} 600 -100 0 0 0.2 0.2 {}
+C {symbols/pfet.sym} 600 0 0 0 {name=Nkeep1 model=pmos_lvt nfin=2 extra=""}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l57 lab=ckb}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l58 lab=ck}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l60 lab=vdd}
+T {2 fins: a quarter of the drivers, pulls the crossings together without fighting them} 640 -40 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 600 120 0 0 {name=Nkeep2 model=nmos_lvt nfin=2 extra=""}
+C {devices/lab_pin.sym} 580 120 0 0 {name=l61 lab=ckb}
+C {devices/lab_pin.sym} 620 90 0 0 {name=l62 lab=ck}
+C {devices/lab_pin.sym} 620 120 0 0 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 620 150 0 0 {name=l64 lab=vss}
+T {same as Nkeep1} 640 80 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 600 300 0 0 {name=Nkeep3 model=pmos_lvt nfin=2 extra=""}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l65 lab=ck}
+C {devices/lab_pin.sym} 620 270 0 0 {name=l66 lab=ckb}
+C {devices/lab_pin.sym} 620 300 0 0 {name=l67 lab=vdd}
+C {devices/lab_pin.sym} 620 330 0 0 {name=l68 lab=vdd}
+T {same as Nkeep1} 640 260 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 600 420 0 0 {name=Nkeep4 model=nmos_lvt nfin=2 extra=""}
+C {devices/lab_pin.sym} 580 420 0 0 {name=l69 lab=ck}
+C {devices/lab_pin.sym} 620 390 0 0 {name=l70 lab=ckb}
+C {devices/lab_pin.sym} 620 420 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l72 lab=vss}
+T {same as Nkeep1} 640 380 0 0 0.15 0.15 {}
+T {wire load on every local net} 0 760 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 840 0 0 {name=C1 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 0 810 0 0 {name=l73 lab=xp}
+C {devices/lab_pin.sym} 0 870 0 0 {name=l74 lab=vss}
+C {devices/capa.sym} 100 840 0 0 {name=C2 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 100 810 0 0 {name=l75 lab=ap}
+C {devices/lab_pin.sym} 100 870 0 0 {name=l76 lab=vss}
+C {devices/capa.sym} 200 840 0 0 {name=C3 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 200 810 0 0 {name=l77 lab=bp}
+C {devices/lab_pin.sym} 200 870 0 0 {name=l78 lab=vss}
+C {devices/capa.sym} 300 840 0 0 {name=C4 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 300 810 0 0 {name=l79 lab=xn}
+C {devices/lab_pin.sym} 300 870 0 0 {name=l80 lab=vss}
+C {devices/capa.sym} 400 840 0 0 {name=C5 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 400 810 0 0 {name=l81 lab=an}
+C {devices/lab_pin.sym} 400 870 0 0 {name=l82 lab=vss}
+C {devices/capa.sym} 500 840 0 0 {name=C6 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 500 810 0 0 {name=l83 lab=bn}
+C {devices/lab_pin.sym} 500 870 0 0 {name=l84 lab=vss}
+C {devices/capa.sym} 600 840 0 0 {name=C7 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 600 810 0 0 {name=l85 lab=ck}
+C {devices/lab_pin.sym} 600 870 0 0 {name=l86 lab=vss}
+C {devices/capa.sym} 700 840 0 0 {name=C8 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 700 810 0 0 {name=l87 lab=ckb}
+C {devices/lab_pin.sym} 700 870 0 0 {name=l88 lab=vss}

@@ -112,3 +112,27 @@ the one image that the TX latency allows (`measure.first_launch`).
 **Energy window past the last point.** The energy window ended at the requested stop time, a few fs
 after ngspice's last point, and the measurement refused it. The window now ends at the last
 simulated point.
+
+## RX clock path, CML line
+
+**Supply nodes turned into parameters.** An instance line of about a hundred nodes or more makes
+ngspice 45 read a node that shares its name with a parameter (`vdd`, which the corner header
+defines) as the expression `{vdd}`, a new floating node. The first CML line ran from 0.15 V
+instead of 0.7 V with no warning. `rx_delay` now takes `vdd` and `vss` first on its port line,
+where the rewrite does not reach, and every testbench node that meets a long instance line has
+a name that is not a parameter.
+
+**Clock lost along 32 stages at ss.** With 32 stages of 6 kΩ and four 0.4 fF units each (the
+feasibility line), every setting above about 96 stopped the clock at ss: each stage time constant
+was near a third of the half period, so the swing fell stage by stage (±0.23 V after stage 0,
+±0.12 V after stage 7 at setting 127, schematic trial run at ss). The line has 64 stages of
+12 kΩ with two units each, which halves the switched load per stage at the same range.
+
+**Last stages stuck at one level.** At the heaviest settings at ss the line amplified the small
+duty error of the receiver like a DC offset, which grew stage by stage until the last stages sat
+at one level (stage 31 at −0.227/+0.262 V and stage 63 stuck, 0.25 fF units, schematic trial run at
+ss). AC couplers of 5 fF and 100 kΩ ahead of stages 16, 32 and 48 restore the swing about its mean.
+
+**Last CML stage overloaded.** The CML-to-CMOS inverters first had 10 fF coupling capacitors and
+2-fin inverters; the Miller load on the last stage cut its swing to about half at ss and the path
+failed at the heaviest settings. They now have 3 fF and 1-fin inverters.
