@@ -43,10 +43,15 @@ def tap_nodes():
     return nodes
 
 
+def probe(node):
+    # ngspice reads brackets in v() as an index, so bus nodes are named in quotes
+    return '"%s"' % node if "[" in node else "v(%s)" % node
+
+
 def probes():
-    names = ["v(pad)", "v(ck)", "v(ckb)"]
+    names = [probe("pad"), probe("ck"), probe("ckb")]
     for plus, minus, _ in tap_nodes():
-        names += ["v(%s)" % plus, "v(%s)" % minus]
+        names += [probe(plus), probe(minus)]
     return names + ["i(vline)"]
 
 
@@ -124,11 +129,11 @@ def simulate(cor, folder, name, vdd, lines, stop, temp=None):
 
 def path_times(time, data, vdd, after=0.0):
     """Launch, node crossings and CK arrival of every rising pad edge after AFTER."""
-    launch = clockmeas.crossings(time, data["v(pad)"], vdd / 2, "rise")
+    launch = clockmeas.crossings(time, data[probe("pad")], vdd / 2, "rise")
     launch = launch[launch >= after]
-    chain = [clockmeas.crossings(time, data["v(%s)" % plus] - data["v(%s)" % minus], 0.0, "rise")
+    chain = [clockmeas.crossings(time, data[probe(plus)] - data[probe(minus)], 0.0, "rise")
              for plus, minus, _ in tap_nodes()]
-    chain.append(clockmeas.crossings(time, data["v(ck)"], vdd / 2, "rise"))
+    chain.append(clockmeas.crossings(time, data[probe("ck")], vdd / 2, "rise"))
     table = measure.follow_edges(launch, chain)
     if not len(table):
         raise measure.MeasureError("no pad edge reaches CK")
@@ -156,16 +161,16 @@ def walk(cor, folder):
     up = launch < on[-1] + PERIOD
     delay_table = measure.setting_table(delays[up], settings[up], clean[up], LINES)
 
-    ck = clockmeas.crossings(time, data["v(ck)"], vdd / 2, "rise")
+    ck = clockmeas.crossings(time, data[probe("ck")], vdd / 2, "rise")
     stepping = ck[(ck > on[0]) & (ck < stop - PERIOD)]
     code_step_error = measure.period_error(stepping, PERIOD)
 
     early = (time > START + 2.5e-9) & (time <= START + 3e-9)
     settled = (time > START + 3e-9) & (time <= START + SETTLE)
     clock = {
-        "duty_early": clockmeas.duty(time[early], data["v(ck)"][early], vdd / 2),
-        "duty": clockmeas.duty(time[settled], data["v(ck)"][settled], vdd / 2),
-        "skew": clockmeas.skew(time[settled], data["v(ck)"][settled], data["v(ckb)"][settled], vdd / 2),
+        "duty_early": clockmeas.duty(time[early], data[probe("ck")][early], vdd / 2),
+        "duty": clockmeas.duty(time[settled], data[probe("ck")][settled], vdd / 2),
+        "skew": clockmeas.skew(time[settled], data[probe("ck")][settled], data[probe("ckb")][settled], vdd / 2),
         "code_step_error": code_step_error,
     }
     return delay_table, clock

@@ -78,16 +78,18 @@ Nmon_en_p1 mon_enb ck4b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
 Nmon_en_p2 mon_enb ck2_div vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
 Nmon_en_p3 mon_enb ck1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
 Nmon_en_p4 mon_enb ck500 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
-Nmon_en_n1 mon_enb ck4b mon_en_s1 vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)} $ 2 fins: four in series
-Nmon_en_n2 mon_en_s1 ck2_div mon_en_s2 vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Nmon_en_n3 mon_en_s2 ck1 mon_en_s3 vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Nmon_en_n4 mon_en_s3 ck500 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Nmon_en_n1 mon_enb ck4b mon_en_s1 vss nmos_rvt l=20n nfin=4 delvtrand={mismatch_vt(4)} $ 4 fins: four in series
+Nmon_en_n2 mon_en_s1 ck2_div mon_en_s2 vss nmos_rvt l=20n nfin=4 delvtrand={mismatch_vt(4)}
+Nmon_en_n3 mon_en_s2 ck1 mon_en_s3 vss nmos_rvt l=20n nfin=4 delvtrand={mismatch_vt(4)}
+Nmon_en_n4 mon_en_s3 ck500 vss vss nmos_rvt l=20n nfin=4 delvtrand={mismatch_vt(4)}
 Nmon_pass_n mon_enb mon_ckb mon_latchb vss nmos_lvt l=20n nfin=1 delvtrand={mismatch_vt(1)} $ 1 fin: latch open while mon_ck is low
 Nmon_pass_p mon_enb mon_ck mon_latchb vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
 Nmon_latch_p mon_latch mon_latchb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch_vt(2)} $ 2 fins: latch output
 Nmon_latch_n mon_latch mon_latchb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Nmon_keep_p mon_latchb mon_latch vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)} $ 1 fin: weak keeper, the pass gate overrides it
-Nmon_keep_n mon_latchb mon_latch vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
+Nmon_keep_p mon_keep mon_latch vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)} $ 1 fin: keeper, closed only while mon_ck is high
+Nmon_keep_n mon_keep mon_latch vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
+Nmon_hold_n mon_keep mon_ck mon_latchb vss nmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
+Nmon_hold_p mon_keep mon_ckb mon_latchb vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
 Nmon_nand_p1 mon_clkb mon_latch vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch_vt(4)} $ 4 fins: NAND of enable and clock
 Nmon_nand_p2 mon_clkb mon_ck vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch_vt(4)}
 Nmon_nand_n1 mon_clkb mon_latch mon_nand_s vss nmos_lvt l=20n nfin=4 delvtrand={mismatch_vt(4)}
@@ -163,4 +165,5 @@ Cw41 mon_nand_s vss {cwire}
 Cw42 mon_clk vss {cwire}
 Cw43 mon_q vss {cwire}
 Cw44 mon_qb vss {cwire}
+Cw45 mon_keep vss {cwire}
 .ends
