@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Sixty-four CML stages with resistor loads. Each thermometer line dly[k] switches one unit capacitor onto both outputs of one stage, so one code step adds one unit: lines 0 to 63 load stages 0 to 63 once, lines 64 to 126 load stages 0 to 62 a second time. The delay of a step is set by the load resistor and the unit capacitor, which do not move with supply or temperature.} -400 -560 0 0 0.25 0.25 {}
-T {The tails are held by a replica of one stage with its own amplifier: the replica drain must sit 3/7 of vdd below vdd, so the swing tracks the supply and the resistor spread, and the swing stays below the pair threshold at every corner.} -400 -500 0 0 0.25 0.25 {}
+T {The tails are held by a replica of one stage with its own amplifier: the replica drain must sit 3/7 of vdd below vdd. A swing that tracks the supply moved the delay less on a supply step than a fixed one.} -400 -500 0 0 0.25 0.25 {}
 T {Keep vdd and vss first on the port line: ngspice 45 turns a node named like a parameter (vdd) into an expression on an instance line of about a hundred nodes.} -400 -440 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -340 0 0 {name=p2 lab=vss}

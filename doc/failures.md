@@ -136,3 +136,20 @@ ss). AC couplers of 5 fF and 100 kΩ ahead of stages 16, 32 and 48 restore the s
 **Last CML stage overloaded.** The CML-to-CMOS inverters first had 10 fF coupling capacitors and
 2-fin inverters; the Miller load on the last stage cut its swing to about half at ss and the path
 failed at the heaviest settings. They now have 3 fF and 1-fin inverters.
+
+**Supply step over budget at ss.** The 5% supply step moves the pad to CK delay 0.172 UI at ss
+against 0.12 (`signoff sim signoff/sastune.toml delay --corner ss`, schematic, middle setting 63,
+601 ps): 4.7 ps in the receiver and CML-to-CMOS buffer (54 ps at ss) and about 6 ps in the
+line, whose 64 stages still hold 475 ps of transistor and wire delay at setting 0. At tt it is
+0.112 UI. Three attempts are recorded, all at ss on the schematic:
+
+| Attempt | Line | Supply step at ss |
+|---|---|---|
+| 64 stages, 0.2 fF units, no couplers (trial run, setting 64) | 1.0 UI of range at ff, too little | 8.4 ps, 0.134 UI (receiver 1.4, line 4.3, buffer 2.7 ps) |
+| 64 stages, 0.28 fF units, couplers (the bench run above) | 4.03 UI at ss | 10.7 ps, 0.172 UI |
+| swing held fixed, then swing taken from vdd less a diode drop (trial runs, setting 64) | as above | line part 13.7 ps and 13.0 ps, worse than the ratiometric swing (about 6 ps) |
+
+The swing stays at 3/7 of vdd. The step is open: less insertion in the line (fewer, faster
+stages) is what remains, and it fights the range that the fast corner needs, because every
+setting must still pass the clock at ss (0.35 fF units gave 2.2 UI at ff and stopped the clock at
+ss, setting 127, in trial runs with 64 and with 80 stages).
