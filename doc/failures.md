@@ -153,3 +153,12 @@ The swing stays at 3/7 of vdd. The step is open: less insertion in the line (few
 stages) is what remains, and it fights the range that the fast corner needs, because every
 setting must still pass the clock at ss (0.35 fF units gave 2.2 UI at ff and stopped the clock at
 ss, setting 127, in trial runs with 64 and with 80 stages).
+
+**Crossed corners.** The delay bench was run once at four crossed points (`signoff sim
+signoff/sastune.toml delay` with `--corner ss --at temp=0`, `--corner ff --at temp=100 --at
+vdd=0.665`, `--corner ss --at rfactor=0.8 --at cfactor=0.8` and `--corner ff --at rfactor=1.2
+--at cfactor=1.2`, schematic). The line passed the clock at every setting at each of them. The
+supply step is worst at ss and 0 °C (0.190 UI, 8.0 ps of it in the CMOS periphery), and the
+CK/CKB skew reaches 2.41 ps at ss with both spreads at 0.8, over the 2 ps budget. At ff with both
+spreads at 1.2 the largest CK period error while stepping is 0.0625 UI, on its limit, against a
+largest step of 0.037 UI: a unit switching while an edge crosses its stage adds a few ps.
