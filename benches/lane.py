@@ -20,12 +20,13 @@ import matplotlib.pyplot  # noqa: E402,F401
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import delay  # noqa: E402
 import measure  # noqa: E402
 import prbs  # noqa: E402
 import spicerun  # noqa: E402
 from calsearch import driver_impedance, find_codes  # noqa: E402
 
-from measure import BIT_RATE, EDGE, UI, WORD_PERIOD  # noqa: E402
+from measure import BIT_RATE, CLOCK_PERIOD, EDGE, UI, WORD_PERIOD  # noqa: E402
 SOURCE_OHM = 50
 MAX_STEP = 1e-12
 FLOP = "DFFHQNx1_ASAP7_75t_R"
@@ -47,11 +48,8 @@ EYE_BITS = 48               # late part of the lane run that places the first bi
 COMPARE_BITS = 127 + 16     # one PRBS7 period and the words cut at either end
 SETTLED = 2e-12             # sampler clock edges this close to their final grid
 
-# short runs of the RX clock path
-CLOCK_PERIOD = 2 * UI
-CLOCK_EDGE = 25e-12
-PAD_SWING = 0.25            # forwarded clock at the terminated pad, either side of mid-rail
-CLOCK_START = 200e-12
+# short runs of the RX clock path, on the delay bench's circuit
+CLOCK_START = delay.START
 CLOCK_SETTLE = 3.5e-9       # first setting held this long, the AC-coupled receiver settles
 SETTING_WINDOW = 8 * CLOCK_PERIOD   # longer than the slowest path plus two periods
 COARSE_STEPS = 8            # across the whole range, each well under a clock period
@@ -63,16 +61,11 @@ PULSE_STOP = 1.0e-9
 PULSE_STEP = 1e-12
 
 
-# delay code: the two functions to change with the code's form
-
-def delay_settings(lines):
-    """Number of settings of a delay code of LINES lines (binary)."""
-    return 1 << lines
-
+# delay code
 
 def delay_level(setting, line):
-    """Level of code line LINE at SETTING (binary, line 0 the LSB)."""
-    return (setting >> line) & 1
+    """Level of thermometer line LINE at SETTING: high when the setting is above it."""
+    return int(setting > line)
 
 
 # subckt ports and the bench nets on them
@@ -103,10 +96,6 @@ def code_bit(code, bit, width=6):
     return (code >> bit) & 1
 
 
-def delay_lines(ports, prefix):
-    return [int(m.group(1)) for m in (re.fullmatch(prefix + r"(\d+)", p) for p in ports) if m]
-
-
 def tx_net(codes):
     pullup, pulldown = codes
     fixed = {"rep_dir": "hi", "ck2": "ck2_tx", "ck500": "ck500_tx", "vdd": "vdd_tx", "vss": "0"}
@@ -127,7 +116,7 @@ def tx_net(codes):
 
 def rx_net(codes, setting, monitor):
     pullup, pulldown = codes
-    fixed = {"term_en": "hi", "ck2": "ck2_rx", "ck500": "ck500_rx", "vdd": "vdd_rx", "vss": "0"}
+    fixed = {"term_en": "hi", "term_ld": "code_ld", "ck2": "ck2_rx", "ck500": "ck500_rx", "vdd": "vdd_rx", "vss": "0"}
     own = {"rxd_pad", "rxc_pad", "rst", "mon_q"}
 
     def net(port):
@@ -250,7 +239,7 @@ def common(cor):
         "Rck8 ck8_source ck8 %d" % SOURCE_OHM,
         "Vrst rst 0 PWL(0 %g %gp %g %gp 0)" % (vdd, RESET * 1e12, vdd, (RESET + EDGE) * 1e12),
         "",
-        "* one load of the driver's code register after reset, an open node until the TX has one",
+        "* one load of the driver's and the termination's code registers after reset",
         "Vcode_ld code_ld 0 PWL(0 0 %gp 0 %gp %g %gp %g %gp 0)"
         % (CODE_LOAD * 1e12, (CODE_LOAD + EDGE) * 1e12, vdd, (CODE_LOAD + 250e-12) * 1e12, vdd,
            (CODE_LOAD + 250e-12 + EDGE) * 1e12),
@@ -397,62 +386,27 @@ def aggressor_skew(cor, folder):
 def clock_path_delays(cor, folder, name, settings):
     """Pad to CK delay of the RX clock path modulo its period, one value a setting.
 
-    The path (rx_clkrx, rx_delay, rx_clkbuf, loaded by two samplers and a divider) is
-    driven by the forwarded clock at a terminated pad and held at each setting in
-    turn, the first long enough for the AC-coupled receiver to settle.
+    The delay bench's clock path (rx_clkrx, rx_delay, rx_clkbuf, loaded by the samplers
+    and a divider as in the RX die) is driven by the forwarded clock at a terminated pad
+    and held at each setting in turn, the first long enough for the AC-coupled receiver
+    to settle.
     """
     vdd = cor["vdd"]
-    ports = subckt_ports("rx_delay", cor["netlist"])
-    lines = delay_lines(ports, r"(?:c|dly)")
     windows = [(0.0, CLOCK_START + CLOCK_SETTLE)]
     for _ in settings[1:]:
         windows.append((windows[-1][1], windows[-1][1] + SETTING_WINDOW))
 
     sources = []
-    for line in lines:
+    for line in range(delay.LINES):
         points = ["0 %g" % (vdd * delay_level(settings[0], line))]
         for (start, _), before, after in zip(windows[1:], settings[:-1], settings[1:]):
             if delay_level(before, line) != delay_level(after, line):
                 points += ["%gp %g" % (start * 1e12, vdd * delay_level(before, line)),
                            "%gp %g" % ((start + 10e-12) * 1e12, vdd * delay_level(after, line))]
-        sources.append("Vline%d line%d 0 PWL(%s)" % (line, line, " ".join(points)))
-
-    def net(port):
-        fixed = {"in": "rxo", "out": "delayed", "vdd": "vdd", "vss": "0"}
-        match = re.fullmatch(r"(?:c|dly)(\d+)", port)
-        if match:
-            return "line%s" % match.group(1)
-        if port in fixed:
-            return fixed[port]
-        raise measure.BenchError("no bench net for port %s of rx_delay" % port)
+        sources.append("Vline%d dly%d 0 PWL(%s)" % (line, line, " ".join(points)))
 
     mid = vdd / 2
-    body = "\n".join([
-        "Vdd vdd 0 {vdd}",
-        "Vmid mid 0 {vdd/2}",
-        "",
-        "* forwarded clock at the terminated pad",
-        "Vclk source 0 PULSE(%g %g %gp %gp %gp %gp %gp)"
-        % (mid - PAD_SWING, mid + PAD_SWING, CLOCK_START * 1e12, CLOCK_EDGE * 1e12,
-           CLOCK_EDGE * 1e12, (CLOCK_PERIOD / 2 - CLOCK_EDGE) * 1e12, CLOCK_PERIOD * 1e12),
-        "Rsource source pad %d" % SOURCE_OHM,
-        "Rterm pad mid 50",
-        "Xpad pad 0 pad_esd",
-        "",
-        "* settings",
-    ] + sources + [
-        "",
-        "* clock path and its loads",
-        "Xclkrx pad rxo vdd 0 rx_clkrx",
-        instance("Xdelay", "rx_delay", ports, net),
-        "Xclkbuf delayed ck ckb vdd 0 rx_clkbuf",
-        "Vdin din 0 %g" % (mid + 0.02),
-        "Xsample_ck din mid ck qck qbck vdd 0 rx_sampler",
-        "Xsample_ckb din mid ckb qckb qbckb vdd 0 rx_sampler",
-        "Xdiv ck ckb 0 q qb vdd 0 div2",
-        "",
-        ".save v(pad) v(ck)",
-    ])
+    body = "\n".join([delay.body(cor, vdd, "\n".join(sources)), ".save v(pad) v(ck)"])
     probes = ["v(pad)", "v(ck)"]
     control = spicerun.transient(MAX_STEP, windows[-1][1], probes, "%s.dat" % name)
     spicerun.run(spicerun.deck(cor, name, body, control, levels=[], seed=MISMATCH_SEED),
@@ -473,8 +427,7 @@ def choose_setting(cor, folder, clock_phase, centre):
     A coarse run across the range predicts the first setting that a trainer walking
     up would stop at, and a second run measures the settings around it.
     """
-    ports = subckt_ports("rx_delay", cor["netlist"])
-    count = delay_settings(len(delay_lines(ports, r"(?:c|dly)")))
+    count = delay.LINES + 1
     coarse = sorted(set(int(round(s)) for s in np.linspace(0, count - 1, COARSE_STEPS + 1)))
     measured = clock_path_delays(cor, folder, "clock_coarse", coarse)
     table = np.interp(np.arange(count), coarse, measure.unwrap_rising(measured, CLOCK_PERIOD))
@@ -618,7 +571,6 @@ def main():
     cor = spicerun.corner()
     root = cor["dir"]
     runs = root / "runs"
-    vdd = cor["vdd"]
     runs.mkdir(parents=True, exist_ok=True)
     print("mismatch: every FinFET of the IP draws its threshold offset from seed %d"
           % MISMATCH_SEED)

@@ -8,7 +8,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cal  # noqa: E402
 import cal_offset  # noqa: E402
 import measure  # noqa: E402
-import spicerun  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 0.7

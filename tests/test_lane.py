@@ -17,7 +17,7 @@ TX_WITH_LOAD = """* driver code register in front of the legs
 """
 
 RX_WITH_MONITOR = """.subckt sastune_rx rxd_pad rxc_pad rst term_en tpu5 tpu4 tpu3 tpu2 tpu1 tpu0
-+ tpd5 tpd4 tpd3 tpd2 tpd1 tpd0 dly2 dly1 dly0 mon_dly2 mon_dly1 mon_dly0
++ tpd5 tpd4 tpd3 tpd2 tpd1 tpd0 term_ld dly0 dly1 dly2 mon_dly0 mon_dly1 mon_dly2
 + q0 q1 q2 q3 q4 q5 q6 q7 ck2 ck500 mon_q vdd vss
 .ends
 """
@@ -41,9 +41,10 @@ def test_tx_pins_follow_the_port_list(tmp_path):
 def test_rx_pins_take_the_data_and_monitor_settings(tmp_path):
     path = tmp_path / "rx.sp"
     path.write_text(RX_WITH_MONITOR)
-    pins = nets(path, "sastune_rx", lane.rx_net((32, 31), 5, 2))
+    pins = nets(path, "sastune_rx", lane.rx_net((32, 31), 2, 1))
     assert pins[3] == "hi"
-    assert pins[16:22] == ["hi", "0", "hi", "0", "hi", "0"]
+    assert pins[16] == "code_ld"
+    assert pins[17:23] == ["hi", "hi", "0", "hi", "0", "0"]
     assert pins[-3:] == ["mon_q", "vdd_rx", "0"]
 
 
@@ -63,9 +64,10 @@ def test_unknown_port_fails(tmp_path):
         lane.subckt_ports("sastune_rx", path)
 
 
-def test_delay_level_is_the_setting_in_binary():
-    assert [lane.delay_level(22, line) for line in range(6)] == [0, 1, 1, 0, 1, 0]
-    assert lane.delay_settings(6) == 64
+def test_delay_level_is_a_thermometer():
+    assert [lane.delay_level(3, line) for line in range(6)] == [1, 1, 1, 0, 0, 0]
+    assert [lane.delay_level(0, line) for line in range(3)] == [0, 0, 0]
+    assert [lane.delay_level(6, line) for line in range(6)] == [1] * 6
 
 
 @pytest.mark.skipif(not spicerun.KIT_CELLS.exists(), reason="the kit's cell netlist is not here")

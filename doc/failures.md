@@ -199,3 +199,52 @@ split between FinFET and resistor that the corners give. With resistors 20% low 
 reads 54.4 to 56.1 Ω, and with resistors 20% high at ff 47.2 to 48.6 Ω. Both stay inside the
 termination_impedance row (42.5 to 57.5 Ω); holding 50 ± 2 Ω there as well needs a termination
 that is calibrated at mid-rail on its own.
+## RX clock path, CML line
+
+**Supply nodes turned into parameters.** An instance line of about a hundred nodes or more makes
+ngspice 45 read a node that shares its name with a parameter (`vdd`, which the corner header
+defines) as the expression `{vdd}`, a new floating node. The first CML line ran from 0.15 V
+instead of 0.7 V with no warning. `rx_delay` now takes `vdd` and `vss` first on its port line,
+where the rewrite does not reach, and every testbench node that meets a long instance line has
+a name that is not a parameter.
+
+**Clock lost along 32 stages at ss.** With 32 stages of 6 kΩ and four 0.4 fF units each (the
+feasibility line), every setting above about 96 stopped the clock at ss: each stage time constant
+was near a third of the half period, so the swing fell stage by stage (±0.23 V after stage 0,
+±0.12 V after stage 7 at setting 127, schematic trial run at ss). The line has 64 stages of
+12 kΩ with two units each, which halves the switched load per stage at the same range.
+
+**Last stages stuck at one level.** At the heaviest settings at ss the line amplified the small
+duty error of the receiver like a DC offset, which grew stage by stage until the last stages sat
+at one level (stage 31 at −0.227/+0.262 V and stage 63 stuck, 0.25 fF units, schematic trial run at
+ss). AC couplers of 5 fF and 100 kΩ ahead of stages 16, 32 and 48 restore the swing about its mean.
+
+**Last CML stage overloaded.** The CML-to-CMOS inverters first had 10 fF coupling capacitors and
+2-fin inverters; the Miller load on the last stage cut its swing to about half at ss and the path
+failed at the heaviest settings. They now have 3 fF and 1-fin inverters.
+
+**Supply step over budget at ss.** The 5% supply step moves the pad to CK delay 0.172 UI at ss
+against 0.12 (`signoff sim signoff/sastune.toml delay --corner ss`, schematic, middle setting 63,
+601 ps): 4.7 ps in the receiver and CML-to-CMOS buffer (54 ps at ss) and about 6 ps in the
+line, whose 64 stages still hold 475 ps of transistor and wire delay at setting 0. At tt it is
+0.112 UI. Three attempts are recorded, all at ss on the schematic:
+
+| Attempt | Line | Supply step at ss |
+|---|---|---|
+| 64 stages, 0.2 fF units, no couplers (trial run, setting 64) | 1.0 UI of range at ff, too little | 8.4 ps, 0.134 UI (receiver 1.4, line 4.3, buffer 2.7 ps) |
+| 64 stages, 0.28 fF units, couplers (the bench run above) | 4.03 UI at ss | 10.7 ps, 0.172 UI |
+| swing held fixed, then swing taken from vdd less a diode drop (trial runs, setting 64) | as above | line part 13.7 ps and 13.0 ps, worse than the ratiometric swing (about 6 ps) |
+
+The swing stays at 3/7 of vdd. The step is open: less insertion in the line (fewer, faster
+stages) is what remains, and it fights the range that the fast corner needs, because every
+setting must still pass the clock at ss (0.35 fF units gave 2.2 UI at ff and stopped the clock at
+ss, setting 127, in trial runs with 64 and with 80 stages).
+
+**Crossed corners.** The delay bench was run once at four crossed points (`signoff sim
+signoff/sastune.toml delay` with `--corner ss --at temp=0`, `--corner ff --at temp=100 --at
+vdd=0.665`, `--corner ss --at rfactor=0.8 --at cfactor=0.8` and `--corner ff --at rfactor=1.2
+--at cfactor=1.2`, schematic). The line passed the clock at every setting at each of them. The
+supply step is worst at ss and 0 °C (0.190 UI, 8.0 ps of it in the CMOS periphery), and the
+CK/CKB skew reaches 2.41 ps at ss with both spreads at 0.8, over the 2 ps budget. At ff with both
+spreads at 1.2 the largest CK period error while stepping is 0.0625 UI, on its limit, against a
+largest step of 0.037 UI: a unit switching while an edge crosses its stage adds a few ps.
