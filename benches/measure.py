@@ -392,3 +392,94 @@ def plot_eye(result, path, title="", dpi=80):
     figure.tight_layout()
     figure.savefig(path, dpi=dpi)
     plt.close(figure)
+
+
+# TX clock symmetry and pre-driver overlap
+
+def _crossings(time, v, threshold):
+    """Rising and falling crossings of THRESHOLD, linearly interpolated."""
+    time, v = _waveform(time, v, "waveform")
+    if v.ndim != 1:
+        raise MeasureError("waveform must be 1-D")
+    rising = rising_edges(time, v, threshold)
+    falling = rising_edges(time, -v, -threshold)
+    return rising, falling
+
+
+def clock_uis(time, v, threshold, tolerance=1e-12):
+    """Mean high and low time of a clock, each one UI of a half-rate clock.
+
+    Every full cycle inside the record counts. High times, or low times, that
+    spread by more than TOLERANCE mean the clock had not settled, and raise.
+    """
+    rising, falling = _crossings(time, v, threshold)
+    highs = [f - r for r in rising for f in falling[falling > r][:1]]
+    lows = [r - f for f in falling for r in rising[rising > f][:1]]
+    if len(highs) < 2 or len(lows) < 2:
+        raise MeasureError("fewer than two full cycles cross %.3f V" % threshold)
+    highs, lows = np.array(highs), np.array(lows)
+    for name, times in (("high", highs), ("low", lows)):
+        if np.ptp(times) > tolerance:
+            raise MeasureError("%s times spread %.2f ps, clock not settled"
+                               % (name, np.ptp(times) * 1e12))
+    return float(highs.mean()), float(lows.mean())
+
+
+def _paired(events, partners, window, start, stop):
+    """Nearest partner of every event that lies WINDOW clear of the record's ends."""
+    inside = events[(events > start + window) & (events < stop - window)]
+    if inside.size == 0:
+        raise MeasureError("no edges inside the record")
+    if partners.size == 0:
+        raise MeasureError("an edge has no partner")
+    nearest = partners[np.abs(partners[None, :] - inside[:, None]).argmin(axis=1)]
+    if np.any(np.abs(nearest - inside) > window):
+        raise MeasureError("an edge has no partner within %.1f ps" % (window * 1e12))
+    return inside, nearest
+
+
+def leg_overlap(time, gp, gn, pu_on_below, pd_on_above, window=31.25e-12):
+    """Worst overlap of one segment's legs on the rising and on the falling pad edge.
+
+    The pull-up leg is on while its gate GP is below PU_ON_BELOW, the pull-down
+    leg while GN is above PD_ON_ABOVE. On a rising edge the overlap is the time
+    from the pull-up turning on to the pull-down turning off, on a falling edge
+    from the pull-down turning on to the pull-up turning off. It is negative
+    when there is a gap. Each turn-on is paired with the nearest turn-off of the
+    other leg, which must lie within WINDOW. Returns (rising, falling), the
+    largest of each, in seconds.
+    """
+    time, gp = _waveform(time, gp, "gp")
+    time, gn = _waveform(time, gn, "gn")
+    pu_off, pu_on = _crossings(time, gp, pu_on_below)
+    pd_on, pd_off = _crossings(time, gn, pd_on_above)
+    start, stop = time[0], time[-1]
+
+    on, off = _paired(pu_on, pd_off, window, start, stop)
+    rising = float((off - on).max())
+    on, off = _paired(pd_on, pu_off, window, start, stop)
+    falling = float((off - on).max())
+    return rising, falling
+
+
+def threshold_crossing(x, y, level):
+    """First X at which Y rises through LEVEL, interpolated linearly."""
+    x, y = _waveform(x, y, "sweep")
+    found = rising_edges(x, y, level)
+    if found.size == 0:
+        raise MeasureError("the sweep never rises through %g" % level)
+    return float(found[0])
+
+
+def edge_delays(time, reference, reference_level, wave, level):
+    """Mean delay from each rising and each falling REFERENCE crossing to the next
+    crossing of WAVE in the same direction. Returns (rising, falling)."""
+    ref_rising, ref_falling = _crossings(time, reference, reference_level)
+    rising, falling = _crossings(time, wave, level)
+    found = []
+    for starts, ends in ((ref_rising, rising), (ref_falling, falling)):
+        delays = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+        if not delays:
+            raise MeasureError("no output edge follows a reference edge")
+        found.append(float(np.mean(delays)))
+    return tuple(found)

@@ -1,0 +1,160 @@
+"""TX clock bench: forwarded-clock path from the 8 GHz input to the pad, UI symmetry and pre-driver overlap."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+from calsearch import find_codes  # noqa: E402
+
+UI = 62.5e-12
+EDGE = 15e-12
+SOURCE_OHM = 50
+LOAD_OHM = 50
+MAX_STEP = 0.5e-12
+RESET = 300e-12
+SETTLE = 3e-9               # the AC-coupled buffer input settles within a few ns of clock start
+CYCLES = 8                  # clock cycles measured after SETTLE
+STOP = SETTLE + CYCLES * 2 * UI + 20e-12
+WEIGHTS = (32, 16, 8, 4, 2, 1)
+ALL_ON = 63
+LEVELS = ["tx_driver.sp"]
+
+# A leg counts as on once its gate is past the leg FinFET's threshold: the gate voltage at which
+# one fin carries 100 nA times Weff/L with its drain at the far rail (Weff = 2 Hfin + Tfin =
+# 70.5 nm, L = 20 nm), found at the corner by a DC sweep.
+THRESHOLD_AMPS = 100e-9 * 70.5 / 20
+
+
+def code_pins(code):
+    return " ".join("hi" if (code >> bit) & 1 else "0" for bit in reversed(range(6)))
+
+
+def body(cor, pu, pd):
+    vdd = cor["vdd"]
+    return "\n".join([
+        ".option klu",
+        "",
+        "* supplies",
+        "Vdd vdd 0 {vdd}",
+        "Vhi hi 0 {vdd}",
+        "Vmid mid 0 {vdd/2}",
+        "Vrst rst 0 PWL(0 %g %gp %g %gp 0)" % (vdd, RESET * 1e12, vdd, (RESET + EDGE) * 1e12),
+        "",
+        "* bench clock, 8 GHz through 50 Ohm with 15 ps edges, as in the lane",
+        "Vck8 ck8_source 0 PULSE(0 %g 0 %gp %gp %gp %gp)"
+        % (vdd, EDGE * 1e12, EDGE * 1e12, (UI - EDGE) * 1e12, 2 * UI * 1e12),
+        "Rck8 ck8_source ck8 %d" % SOURCE_OHM,
+        "",
+        "* the three buffers on ck8 as in the serializer, the divider and data mux as loads",
+        "Xbuf_div ck8 c8 c8b vdd 0 tx_clkbuf",
+        "Xdiv c8 c8b rst c4 c4b vdd 0 div2",
+        "Xbuf_mux ck8 m8 m8b vdd 0 tx_clkbuf",
+        "Xmux_data vdd 0 m8b m8 dout vdd 0 tx_mux2",
+        "Cdout dout 0 {cwire}",
+        "Xbuf_fwd ck8 ck8o ck8ob vdd 0 tx_clkbuf",
+        "",
+        "* forwarded clock: mux with a held high and b low, driver, pad and a 50 Ohm load",
+        "Xmux_clock vdd 0 ck8ob ck8o fwd vdd 0 tx_mux2",
+        "Cfwd fwd 0 {cwire}",
+        "Xdrv fwd pad %s %s vdd 0 tx_driver" % (code_pins(pu), code_pins(pd)),
+        "Xpad pad 0 pad_esd",
+        "Rload pad mid %d" % LOAD_OHM,
+    ])
+
+
+def thresholds(cor, folder):
+    """Gate-source thresholds of the leg FinFETs, nmos_lvt and pmos_lvt, at the corner."""
+    text = spicerun.deck(cor, "leg FinFET thresholds", "\n".join([
+        "Vdd vdd 0 {vdd}",
+        "Vg g 0 0",
+        "Egp gp 0 vdd g 1",
+        "Vdn vdd dn 0",
+        "Vdp vdd sp 0",
+        "Nn dn g 0 0 nmos_lvt l=20n nfin=1",
+        "Np 0 gp sp sp pmos_lvt l=20n nfin=1",
+    ]), ["dc Vg 0 %g 1m" % cor["vdd"],
+         "wrdata thresholds.dat i(Vdn) i(Vdp)"], levels=[])
+    spicerun.run(text, folder, "thresholds")
+    data = spicerun.read_wrdata(Path(folder) / "thresholds.dat", ["n", "p"])
+    gate = data["scale"]
+    return (measure.threshold_crossing(gate, data["n"], THRESHOLD_AMPS),
+            measure.threshold_crossing(gate, data["p"], THRESHOLD_AMPS))
+
+
+def gate_probes():
+    probes = []
+    for weight in WEIGHTS:
+        probes += ["v(xdrv.x%d.gp)" % weight, "v(xdrv.x%d.gn)" % weight]
+    return probes
+
+
+def simulate(cor, folder, name, pu, pd, probes):
+    control = spicerun.transient(MAX_STEP, STOP, probes, name + ".dat")
+    text = spicerun.deck(cor, "TX clock path, codes %d/%d" % (pu, pd), body(cor, pu, pd), control,
+                         levels=LEVELS)
+    spicerun.run(text, folder, name)
+    data = spicerun.read_wrdata(Path(folder) / (name + ".dat"), probes)
+    data["time"] = data.pop("scale")
+    return data
+
+
+def late(data):
+    keep = data["time"] > SETTLE
+    return {name: wave[keep] for name, wave in data.items()}
+
+
+def main():
+    cor = spicerun.corner()
+    root = cor["dir"]
+    vdd = cor["vdd"]
+
+    # leg thresholds and calibrated codes
+    vtn, vtp = thresholds(cor, root)
+    pu, pd = find_codes(cor, root / "cal")[:2]
+    print("# leg thresholds: nmos_lvt %.3f V, pmos_lvt %.3f V" % (vtn, vtp))
+
+    # clock path at the calibrated codes
+    data = late(simulate(cor, root, "txclock_path", pu, pd, ["v(fwd)", "v(pad)"]))
+    time, pad = data["time"], data["v(pad)"]
+    middle = (pad.max() + pad.min()) / 2
+    asymmetry = {}
+    for name, wave, level in (("mux", data["v(fwd)"], vdd / 2), ("pad", pad, middle)):
+        high, low = measure.clock_uis(time, wave, level)
+        asymmetry[name] = high - low
+        print("# %s output: high %.2f ps, low %.2f ps" % (name, high * 1e12, low * 1e12))
+    delay_rise, delay_fall = measure.edge_delays(time, data["v(fwd)"], vdd / 2, pad, middle)
+
+    # every segment switching, codes 63/63
+    probes = gate_probes()
+    data = late(simulate(cor, root, "txclock_segments", ALL_ON, ALL_ON, probes))
+    worst = None
+    for weight in WEIGHTS:
+        gp, gn = data["v(xdrv.x%d.gp)" % weight], data["v(xdrv.x%d.gn)" % weight]
+        rising, falling = measure.leg_overlap(data["time"], gp, gn, vdd - vtp, vtn)
+        print("# segment %2d: overlap %.2f ps on the rising pad edge, %.2f ps on the falling"
+              % (weight, rising * 1e12, falling * 1e12))
+        for edge, overlap in (("rising", rising), ("falling", falling)):
+            if worst is None or overlap > worst[0]:
+                worst = (overlap, weight, edge)
+    print("# worst overlap: segment %d, %s edge" % worst[1:])
+
+    print("ui_asymmetry_mux_ps = %.2f" % abs(asymmetry["mux"] * 1e12))
+    print("ui_asymmetry_pad_ps = %.2f" % abs(asymmetry["pad"] * 1e12))
+    print("ui_asymmetry_ps = %.2f" % (max(abs(value) for value in asymmetry.values()) * 1e12))
+    print("overlap_ps = %.2f" % (worst[0] * 1e12))
+    print("pad_delay_rise_ps = %.2f" % (delay_rise * 1e12))
+    print("pad_delay_fall_ps = %.2f" % (delay_fall * 1e12))
+    print("pu_code = %d" % pu)
+    print("pd_code = %d" % pd)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimError, measure.MeasureError) as error:
+        print("txclock: %s" % error, file=sys.stderr)
+        sys.exit(1)
