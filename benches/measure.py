@@ -483,3 +483,19 @@ def edge_delays(time, reference, reference_level, wave, level):
             raise MeasureError("no output edge follows a reference edge")
         found.append(float(np.mean(delays)))
     return tuple(found)
+
+
+def driver_overlap(time, gates_pu, gates_pd, pu_on_below, pd_on_above, window=31.25e-12):
+    """Worst overlap between any enabled pull-up leg and any enabled pull-down leg.
+
+    The legs of all segments meet at the pad, so a pull-up of one segment still on
+    while a pull-down of another turns on draws the same current as within one
+    segment. GATES_PU and GATES_PD are (segment, time) arrays of the enabled legs;
+    the lowest pull-up gate and the highest pull-down gate are judged as one segment.
+    """
+    gates_pu = np.atleast_2d(np.asarray(gates_pu, dtype=float))
+    gates_pd = np.atleast_2d(np.asarray(gates_pd, dtype=float))
+    if gates_pu.size == 0 or gates_pd.size == 0:
+        raise MeasureError("no enabled pull-up or pull-down leg")
+    return leg_overlap(time, gates_pu.min(axis=0), gates_pd.max(axis=0), pu_on_below, pd_on_above,
+                       window)

@@ -3,8 +3,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spicerun  # noqa: E402
@@ -74,8 +72,8 @@ def thresholds(cor, folder):
         "Egp gp 0 vdd g 1",
         "Vdn vdd dn 0",
         "Vdp vdd sp 0",
-        "Nn dn g 0 0 nmos_lvt l=20n nfin=1",
-        "Np 0 gp sp sp pmos_lvt l=20n nfin=1",
+        "Nn dn g 0 0 nmos_lvt l=20n nfin=1 delvtrand={mismatch_vt(1)}",
+        "Np 0 gp sp sp pmos_lvt l=20n nfin=1 delvtrand={mismatch_vt(1)}",
     ]), ["dc Vg 0 %g 1m" % cor["vdd"],
          "wrdata thresholds.dat i(Vdn) i(Vdp)"], levels=[])
     spicerun.run(text, folder, "thresholds")
@@ -118,7 +116,8 @@ def main():
     print("# leg thresholds: nmos_lvt %.3f V, pmos_lvt %.3f V" % (vtn, vtp))
 
     # clock path at the calibrated codes
-    data = late(simulate(cor, root, "txclock_path", pu, pd, ["v(fwd)", "v(pad)"]))
+    probes = ["v(fwd)", "v(pad)"] + gate_probes()
+    data = late(simulate(cor, root, "txclock_path", pu, pd, probes))
     time, pad = data["time"], data["v(pad)"]
     middle = (pad.max() + pad.min()) / 2
     asymmetry = {}
@@ -128,19 +127,25 @@ def main():
         print("# %s output: high %.2f ps, low %.2f ps" % (name, high * 1e12, low * 1e12))
     delay_rise, delay_fall = measure.edge_delays(time, data["v(fwd)"], vdd / 2, pad, middle)
 
+    # Legs of different segments meet at the pad, so at the calibrated codes every enabled
+    # pull-up is judged against every enabled pull-down.
+    gates_pu = [data["v(xdrv.x%d.gp)" % weight] for weight in WEIGHTS if pu & weight]
+    gates_pd = [data["v(xdrv.x%d.gn)" % weight] for weight in WEIGHTS if pd & weight]
+    rising, falling = measure.driver_overlap(time, gates_pu, gates_pd, vdd - vtp, vtn)
+    print("# whole driver at codes %d/%d: overlap %.2f ps on the rising pad edge, %.2f ps on"
+          " the falling" % (pu, pd, rising * 1e12, falling * 1e12))
+    worst = max((rising, "whole driver", "rising"), (falling, "whole driver", "falling"))
+
     # every segment switching, codes 63/63
-    probes = gate_probes()
-    data = late(simulate(cor, root, "txclock_segments", ALL_ON, ALL_ON, probes))
-    worst = None
+    data = late(simulate(cor, root, "txclock_segments", ALL_ON, ALL_ON, gate_probes()))
     for weight in WEIGHTS:
         gp, gn = data["v(xdrv.x%d.gp)" % weight], data["v(xdrv.x%d.gn)" % weight]
         rising, falling = measure.leg_overlap(data["time"], gp, gn, vdd - vtp, vtn)
         print("# segment %2d: overlap %.2f ps on the rising pad edge, %.2f ps on the falling"
               % (weight, rising * 1e12, falling * 1e12))
-        for edge, overlap in (("rising", rising), ("falling", falling)):
-            if worst is None or overlap > worst[0]:
-                worst = (overlap, weight, edge)
-    print("# worst overlap: segment %d, %s edge" % worst[1:])
+        worst = max(worst, (rising, "segment %d" % weight, "rising"),
+                    (falling, "segment %d" % weight, "falling"))
+    print("# worst overlap: %s, %s edge" % worst[1:])
 
     print("ui_asymmetry_mux_ps = %.2f" % abs(asymmetry["mux"] * 1e12))
     print("ui_asymmetry_pad_ps = %.2f" % abs(asymmetry["pad"] * 1e12))

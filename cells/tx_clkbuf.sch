@@ -91,26 +91,26 @@ C {devices/lab_pin.sym} 980 120 0 0 {name=l49 lab=y1}
 C {devices/lab_pin.sym} 1020 90 0 0 {name=l50 lab=x1}
 C {devices/lab_pin.sym} 1020 120 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1020 150 0 0 {name=l52 lab=vss}
-C {symbols/pfet.sym} 1200 0 0 0 {name=N13 model=pmos_lvt nfin=8 extra=""}
-T {8 fins: ck into a divider or a mux and its wire, at fanout 2 or less} 1240 -40 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 1200 0 0 0 {name=N13 model=pmos_lvt nfin=9 extra=""}
+T {9 fins: ck into a divider or a mux, one fin more than N14 so that ck is high for half the period} 1240 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l53 lab=x1}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l54 lab=ck}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l56 lab=vdd}
 C {symbols/nfet.sym} 1200 120 0 0 {name=N14 model=nmos_lvt nfin=8 extra=""}
-T {8 fins: as N13} 1240 80 0 0 0.15 0.15 {}
+T {8 fins: ck falling} 1240 80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1180 120 0 0 {name=l57 lab=x1}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l58 lab=ck}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l60 lab=vss}
-C {symbols/pfet.sym} 1400 0 0 0 {name=N15 model=pmos_lvt nfin=8 extra=""}
-T {8 fins: ckb, same load as ck} 1440 -40 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 1400 0 0 0 {name=N15 model=pmos_lvt nfin=7 extra=""}
+T {7 fins: with N16, ckb high for half the period; x1 and y1 each see 17 fins} 1440 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l61 lab=y1}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l62 lab=ckb}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l64 lab=vdd}
-C {symbols/nfet.sym} 1400 120 0 0 {name=N16 model=nmos_lvt nfin=8 extra=""}
-T {8 fins: as N15} 1440 80 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 1400 120 0 0 {name=N16 model=nmos_lvt nfin=10 extra=""}
+T {10 fins: see N15} 1440 80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1380 120 0 0 {name=l65 lab=y1}
 C {devices/lab_pin.sym} 1420 90 0 0 {name=l66 lab=ckb}
 C {devices/lab_pin.sym} 1420 120 0 0 {name=l67 lab=vss}

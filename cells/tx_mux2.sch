@@ -161,50 +161,50 @@ C {devices/lab_pin.sym} 620 810 0 0 {name=l94 lab=bl1}
 C {devices/lab_pin.sym} 620 840 0 0 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l96 lab=bl3}
 T {select stage, two clocked inverters on yn; the clock devices sit next to yn} 0 980 0 0 0.2 0.2 {}
-C {symbols/pfet.sym} 0 1080 0 0 {name=N25 model=pmos_lvt nfin=4 extra=""}
-T {4 fins: yn into the 8-fin output inverter, fanout 2} 40 1040 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 0 1080 0 0 {name=N25 model=pmos_lvt nfin=5 extra=""}
+T {5 fins: the pmos pair in series pulls yn up as fast as the 4-fin nmos pair pulls it down, at ss too} 40 1040 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -20 1080 0 0 {name=l97 lab=al3}
 C {devices/lab_pin.sym} 20 1050 0 0 {name=l98 lab=pa}
 C {devices/lab_pin.sym} 20 1080 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 20 1110 0 0 {name=l100 lab=vdd}
-C {symbols/pfet.sym} 200 1080 0 0 {name=N26 model=pmos_lvt nfin=4 extra=""}
-T {4 fins: a selected while ck is low} 240 1040 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 200 1080 0 0 {name=N26 model=pmos_lvt nfin=5 extra=""}
+T {5 fins: a selected while ck is low} 240 1040 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 180 1080 0 0 {name=l101 lab=ck}
 C {devices/lab_pin.sym} 220 1050 0 0 {name=l102 lab=yn}
 C {devices/lab_pin.sym} 220 1080 0 0 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 220 1110 0 0 {name=l104 lab=pa}
 C {symbols/nfet.sym} 200 1200 0 0 {name=N27 model=nmos_lvt nfin=4 extra=""}
-T {4 fins: as N26} 240 1160 0 0 0.15 0.15 {}
+T {4 fins: n side of the a select} 240 1160 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l105 lab=ckb}
 C {devices/lab_pin.sym} 220 1170 0 0 {name=l106 lab=yn}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 220 1230 0 0 {name=l108 lab=na}
 C {symbols/nfet.sym} 0 1200 0 0 {name=N28 model=nmos_lvt nfin=4 extra=""}
-T {4 fins: as N25} 40 1160 0 0 0.15 0.15 {}
+T {4 fins: a into the nmos pair} 40 1160 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l109 lab=al3}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l110 lab=na}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l112 lab=vss}
-C {symbols/pfet.sym} 400 1080 0 0 {name=N29 model=pmos_lvt nfin=4 extra=""}
-T {4 fins: as N25} 440 1040 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 400 1080 0 0 {name=N29 model=pmos_lvt nfin=5 extra=""}
+T {5 fins: as N25} 440 1040 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 380 1080 0 0 {name=l113 lab=bl2}
 C {devices/lab_pin.sym} 420 1050 0 0 {name=l114 lab=pb}
 C {devices/lab_pin.sym} 420 1080 0 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 420 1110 0 0 {name=l116 lab=vdd}
-C {symbols/pfet.sym} 600 1080 0 0 {name=N30 model=pmos_lvt nfin=4 extra=""}
-T {4 fins: b selected while ck is high} 640 1040 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 600 1080 0 0 {name=N30 model=pmos_lvt nfin=5 extra=""}
+T {5 fins: b selected while ck is high} 640 1040 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 580 1080 0 0 {name=l117 lab=ckb}
 C {devices/lab_pin.sym} 620 1050 0 0 {name=l118 lab=yn}
 C {devices/lab_pin.sym} 620 1080 0 0 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 620 1110 0 0 {name=l120 lab=pb}
 C {symbols/nfet.sym} 600 1200 0 0 {name=N31 model=nmos_lvt nfin=4 extra=""}
-T {4 fins: as N30} 640 1160 0 0 0.15 0.15 {}
+T {4 fins: as N27} 640 1160 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l121 lab=ck}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l122 lab=yn}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l124 lab=nb}
 C {symbols/nfet.sym} 400 1200 0 0 {name=N32 model=nmos_lvt nfin=4 extra=""}
-T {4 fins: as N25} 440 1160 0 0 0.15 0.15 {}
+T {4 fins: as N28} 440 1160 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l125 lab=bl2}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l126 lab=nb}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l127 lab=vss}

@@ -169,3 +169,37 @@ def test_delays_in_the_other_order():
 def test_delay_without_output_edges_raises():
     with pytest.raises(measure.MeasureError, match="no output edge"):
         measure.edge_delays(TIME, clock(60e-12), VDD / 2, np.zeros_like(TIME), VDD / 2)
+
+
+# driver_overlap
+
+def test_overlap_between_segments_is_the_worst_pair():
+    early_gp, early_gn = segment(pu_lag=[5e-12] * 3, pd_lag=[5e-12] * 3)
+    late_gp, late_gn = segment(pu_lag=[1e-12] * 3, pd_lag=[2e-12] * 3)
+    rising, falling = measure.driver_overlap(TIME, [early_gp, late_gp], [early_gn, late_gn],
+                                             PU_ON_BELOW, PD_ON_ABOVE)
+    assert rising == pytest.approx(OVERLAP_AT_ZERO_LAG - 1e-12, abs=0.05e-12)
+    assert falling == pytest.approx(OVERLAP_AT_ZERO_LAG - 2e-12, abs=0.05e-12)
+
+
+def test_overlap_between_segments_in_the_other_order():
+    early_gp, early_gn = segment(pu_lag=[5e-12] * 3, pd_lag=[5e-12] * 3)
+    late_gp, late_gn = segment(pu_lag=[1e-12] * 3, pd_lag=[2e-12] * 3)
+    rising, falling = measure.driver_overlap(TIME, [late_gp, early_gp], [late_gn, early_gn],
+                                             PU_ON_BELOW, PD_ON_ABOVE)
+    assert rising == pytest.approx(OVERLAP_AT_ZERO_LAG - 1e-12, abs=0.05e-12)
+    assert falling == pytest.approx(OVERLAP_AT_ZERO_LAG - 2e-12, abs=0.05e-12)
+
+
+def test_pull_up_of_one_segment_against_pull_down_of_another():
+    gp_only, _ = segment(pu_lag=[0.0] * 3, pd_lag=[5e-12] * 3)
+    _, gn_only = segment(pu_lag=[5e-12] * 3, pd_lag=[0.0] * 3)
+    rising, falling = measure.driver_overlap(TIME, [gp_only], [gn_only], PU_ON_BELOW, PD_ON_ABOVE)
+    assert rising == pytest.approx(OVERLAP_AT_ZERO_LAG, abs=0.05e-12)
+    assert falling == pytest.approx(OVERLAP_AT_ZERO_LAG, abs=0.05e-12)
+
+
+def test_no_enabled_legs_raises():
+    gp, gn = segment(pu_lag=[5e-12] * 3, pd_lag=[1e-12] * 3)
+    with pytest.raises(measure.MeasureError, match="no enabled"):
+        measure.driver_overlap(TIME, np.empty((0, TIME.size)), [gn], PU_ON_BELOW, PD_ON_ABOVE)
