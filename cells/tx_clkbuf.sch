@@ -12,21 +12,21 @@ C {devices/opin.sym} -300 -180 0 0 {name=p3 lab=ckb}
 C {devices/iopin.sym} -300 -140 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -300 -100 0 0 {name=p5 lab=vss}
 C {devices/capa.sym} -200 0 0 0 {name=C1 value="\{40f*cfactor\}" m=1}
-T {40 fF: about 50 times the gate load, so the swing at x loses little} -180 -20 0 0 0.15 0.15 {}
+T {40 fF: about 35 times the gate load, so the swing at x loses little} -180 -20 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l1 lab=ckin}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l2 lab=x}
 C {devices/res.sym} -200 160 0 0 {name=R1 value="\{20k*rfactor\}" m=1}
 T {20 kOhm: 0.8 ns with C1, slow against 62.5 ps yet settled within a few ns of clock start} -180 140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l3 lab=x}
 C {devices/lab_pin.sym} -200 190 0 0 {name=l4 lab=n1}
-C {symbols/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=2 extra=""}
-T {2 fins: small gate load on the coupling cap} 40 -40 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt nfin=3 extra=""}
+T {3 fins: fast edges on n1, so the duty set by the bias loop moves little with R1 and the corner (2 fins gave 6 ps of UI asymmetry at ss with R and C at -20%)} 40 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l5 lab=x}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l6 lab=n1}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l8 lab=vdd}
-C {symbols/nfet.sym} 0 120 0 0 {name=N2 model=nmos_lvt nfin=2 extra=""}
-T {2 fins: equal to the PMOS, trip near mid-rail} 40 80 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 0 120 0 0 {name=N2 model=nmos_lvt nfin=3 extra=""}
+T {3 fins: equal to the PMOS, trip near mid-rail} 40 80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l9 lab=x}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l10 lab=n1}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l11 lab=vss}
@@ -91,8 +91,8 @@ C {devices/lab_pin.sym} 980 120 0 0 {name=l49 lab=y1}
 C {devices/lab_pin.sym} 1020 90 0 0 {name=l50 lab=x1}
 C {devices/lab_pin.sym} 1020 120 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1020 150 0 0 {name=l52 lab=vss}
-C {symbols/pfet.sym} 1200 0 0 0 {name=N13 model=pmos_lvt nfin=9 extra=""}
-T {9 fins: ck into a divider or a mux, one fin more than N14 so that ck is high for half the period} 1240 -40 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 1200 0 0 0 {name=N13 model=pmos_lvt nfin=10 extra=""}
+T {10 fins: ck into a divider or a mux, two fins more than N14 so that ck is high for half the period} 1240 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l53 lab=x1}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l54 lab=ck}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l55 lab=vdd}
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1220 90 0 0 {name=l58 lab=ck}
 C {devices/lab_pin.sym} 1220 120 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l60 lab=vss}
 C {symbols/pfet.sym} 1400 0 0 0 {name=N15 model=pmos_lvt nfin=7 extra=""}
-T {7 fins: with N16, ckb high for half the period; x1 and y1 each see 17 fins} 1440 -40 0 0 0.15 0.15 {}
+T {7 fins: with N16, ckb high for half the period} 1440 -40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l61 lab=y1}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l62 lab=ckb}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l63 lab=vdd}

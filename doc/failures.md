@@ -112,3 +112,34 @@ the one image that the TX latency allows (`measure.first_launch`).
 **Energy window past the last point.** The energy window ended at the requested stop time, a few fs
 after ngspice's last point, and the measurement refused it. The window now ends at the last
 simulated point.
+
+## TX clock and pre-driver
+
+The figures below come from the schematic, printed by the `txclock` bench
+(`signoff sim signoff/sastune.toml txclock --corner CORNER`), before and after the fixes.
+
+**Forwarded clock UIs unequal.** With its inputs tied, `tx_mux2` toggles on the `ckb` pin alone,
+pulling `yn` up through two 4-fin PMOS in series and down through two 4-fin NMOS. The PMOS pair
+was slower, more so at ss, and `tx_clkbuf`'s `ck` output was high for 1.1 to 1.5 ps less than half a
+period, so the mux output's two UIs differed by 1.85 ps at tt, 3.93 ps at ss and 1.28 ps at ff. The
+select-stage PMOS now have 5 fins, the `ck` output PMOS 9 and the `ckb` output 7/10 (PMOS/NMOS).
+The mux output now differs by 0.51, 0.47 and 0.61 ps.
+
+**Pad UIs unequal.** The driver's input buffer stretches the high UI (its first inverter has a
+2-fin PMOS), so the pad's UIs differed by 7.68 ps at tt, 12.52 ps at ss and 5.61 ps at ff. The
+buffer lies outside the pre-driver, so the pre-driver now delays the pull-up more than the
+pull-down, by a PMOS-limited delay that grows at ss as the buffer's does. The pad now differs by
+0.89, 1.08 and 1.16 ps.
+
+**Pre-driver made before it broke.** The NAND and NOR moved their gates together, and a leg turns
+on about 30% into its gate swing but off only about 70% into it. Both legs of a segment were on for
+up to 13.95 ps at tt, 19.80 ps at ss and 11.79 ps at ff, on the falling edge. Sizing the gates
+alone (fast leg turn-off, slow turn-on) still left about 5 ps at ss.
+
+**Interlock by the other gate fails between segments.** A first fix held each gate off until the
+same segment's other gate had passed a sense inverter. It met within every segment at 63/63, but
+at the calibrated codes a segment often has one leg enabled (at tt, 32/31, none has both), so its
+gate never waits and its leg fights the other segments' legs at the pad. The keepers are now
+released by din delayed through two inverters, which does not depend on the enables, and the bench
+judges every enabled pull-up against every enabled pull-down at the calibrated codes. The worst
+overlap is now −1.87 ps at tt, −2.25 ps at ss and −1.13 ps at ff (a gap).
