@@ -499,3 +499,25 @@ def driver_overlap(time, gates_pu, gates_pd, pu_on_below, pd_on_above, window=31
         raise MeasureError("no enabled pull-up or pull-down leg")
     return leg_overlap(time, gates_pu.min(axis=0), gates_pd.max(axis=0), pu_on_below, pd_on_above,
                        window)
+
+
+def transition_times(time, v, low=0.2, high=0.8):
+    """Mean rise and fall times of V between the LOW and HIGH fractions of its swing.
+
+    The swing runs from the record's minimum to its maximum. Returns (rise, fall).
+    """
+    time, v = _waveform(time, v, "waveform")
+    bottom, top = v.min(), v.max()
+    if not top > bottom:
+        raise MeasureError("the waveform does not switch")
+    lower, upper = bottom + low * (top - bottom), bottom + high * (top - bottom)
+    up_low, down_low = _crossings(time, v, lower)
+    up_high, down_high = _crossings(time, v, upper)
+    found = []
+    for starts, ends in ((up_low, up_high), (down_high, down_low)):
+        spans = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+        if not spans:
+            raise MeasureError("no complete edge between %.0f%% and %.0f%% of the swing"
+                               % (100 * low, 100 * high))
+        found.append(float(np.mean(spans)))
+    return tuple(found)

@@ -125,7 +125,10 @@ def main():
         high, low = measure.clock_uis(time, wave, level)
         asymmetry[name] = high - low
         print("# %s output: high %.2f ps, low %.2f ps" % (name, high * 1e12, low * 1e12))
+
+    # pad delays from the mux output, and 20 to 80% edges
     delay_rise, delay_fall = measure.edge_delays(time, data["v(fwd)"], vdd / 2, pad, middle)
+    rise_time, fall_time = measure.transition_times(time, pad)
 
     # Legs of different segments meet at the pad, so at the calibrated codes every enabled
     # pull-up is judged against every enabled pull-down.
@@ -153,6 +156,8 @@ def main():
     print("overlap_ps = %.2f" % (worst[0] * 1e12))
     print("pad_delay_rise_ps = %.2f" % (delay_rise * 1e12))
     print("pad_delay_fall_ps = %.2f" % (delay_fall * 1e12))
+    print("pad_rise_time_ps = %.2f" % (rise_time * 1e12))
+    print("pad_fall_time_ps = %.2f" % (fall_time * 1e12))
     print("pu_code = %d" % pu)
     print("pd_code = %d" % pd)
 

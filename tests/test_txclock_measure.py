@@ -203,3 +203,31 @@ def test_no_enabled_legs_raises():
     gp, gn = segment(pu_lag=[5e-12] * 3, pd_lag=[1e-12] * 3)
     with pytest.raises(measure.MeasureError, match="no enabled"):
         measure.driver_overlap(TIME, np.empty((0, TIME.size)), [gn], PU_ON_BELOW, PD_ON_ABOVE)
+
+
+# transition_times
+
+def test_rise_and_fall_times():
+    wave = clock(60e-12, edge=10e-12)
+    rise, fall = measure.transition_times(TIME, wave)
+    assert rise == pytest.approx(6e-12, abs=0.05e-12)
+    assert fall == pytest.approx(6e-12, abs=0.05e-12)
+
+
+def test_unequal_rise_and_fall_in_both_orders():
+    slow_rise = np.interp(TIME, [0, 100e-12, 120e-12, 200e-12, 205e-12, 300e-12, 320e-12, 400e-12,
+                                 405e-12, 1e-9], [0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
+    rise, fall = measure.transition_times(TIME, slow_rise)
+    assert rise == pytest.approx(12e-12, abs=0.05e-12)
+    assert fall == pytest.approx(3e-12, abs=0.05e-12)
+    rise, fall = measure.transition_times(TIME, 1 - slow_rise)
+    assert rise == pytest.approx(3e-12, abs=0.05e-12)
+    assert fall == pytest.approx(12e-12, abs=0.05e-12)
+
+
+def test_flat_or_garbled_waveform_raises():
+    with pytest.raises(measure.MeasureError, match="does not switch"):
+        measure.transition_times(TIME, np.full_like(TIME, 0.3))
+    data = np.loadtxt(CASES / "clock_garbled.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.transition_times(data[:, 0], data[:, 1])

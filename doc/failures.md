@@ -122,14 +122,14 @@ The figures below come from the schematic, printed by the `txclock` bench
 pulling `yn` up through two 4-fin PMOS in series and down through two 4-fin NMOS. The PMOS pair
 was slower, more so at ss, and `tx_clkbuf`'s `ck` output was high for 1.1 to 1.5 ps less than half a
 period, so the mux output's two UIs differed by 1.85 ps at tt, 3.93 ps at ss and 1.28 ps at ff. The
-select-stage PMOS now have 5 fins, the `ck` output PMOS 9 and the `ckb` output 7/10 (PMOS/NMOS).
-The mux output now differs by 0.51, 0.47 and 0.61 ps.
+select-stage PMOS now have 5 fins, the `ck` output PMOS 10 and the `ckb` output 7/10 (PMOS/NMOS).
+The mux output now differs by 0.14, 0.32 and 0.04 ps.
 
 **Pad UIs unequal.** The driver's input buffer stretches the high UI (its first inverter has a
 2-fin PMOS), so the pad's UIs differed by 7.68 ps at tt, 12.52 ps at ss and 5.61 ps at ff. The
 buffer lies outside the pre-driver, so the pre-driver now delays the pull-up more than the
 pull-down, by a PMOS-limited delay that grows at ss as the buffer's does. The pad now differs by
-0.89, 1.08 and 1.16 ps.
+1.27, 0.19 and 0.57 ps.
 
 **Pre-driver made before it broke.** The NAND and NOR moved their gates together, and a leg turns
 on about 30% into its gate swing but off only about 70% into it. Both legs of a segment were on for
@@ -142,4 +142,15 @@ at the calibrated codes a segment often has one leg enabled (at tt, 32/31, none 
 gate never waits and its leg fights the other segments' legs at the pad. The keepers are now
 released by din delayed through two inverters, which does not depend on the enables, and the bench
 judges every enabled pull-up against every enabled pull-down at the calibrated codes. The worst
-overlap is now −1.87 ps at tt, −2.25 ps at ss and −1.13 ps at ff (a gap).
+overlap is now −1.88 ps at tt, −2.25 ps at ss and −1.13 ps at ff (a gap).
+
+**Clock buffer duty with R and C at −20% at ss.** At ss with `rfactor` and `cfactor` at 0.8
+(`--at rfactor=0.8 --at cfactor=0.8`) the mux output's UIs differed by 6.28 ps. The duty error
+started at the self-biased input inverter, whose 2-fin devices gave slow edges on `n1`, and the
+following stages amplified it. A 3-fin input inverter brought it to
+0.57 ps (pad 1.12 ps).
+
+**Replica operating point at ss, 0 °C.** At ss with `--at temp=0` the calibration search's replica
+deck stops with "timestep too small" in its operating point at some codes, with the previous
+pre-driver as with this one, so `txclock` cannot run there. The replica deck needs a
+nodeset or a stepped start, as the full driver does.
