@@ -142,7 +142,9 @@ at the calibrated codes a segment often has one leg enabled (at tt, 32/31, none 
 gate never waits and its leg fights the other segments' legs at the pad. The keepers are now
 released by din delayed through two inverters, which does not depend on the enables, and the bench
 judges every enabled pull-up against every enabled pull-down at the calibrated codes. The worst
-overlap is now −1.88 ps at tt, −2.25 ps at ss and −1.13 ps at ff (a gap).
+overlap is now −1.88 ps at tt, −2.25 ps at ss and −1.13 ps at ff (a gap). The delayed turn-on
+slows the pad's rising edge: its 20 to 80% time at ss went from 8.90 to 13.87 ps, while the falling
+edge went from 11.37 to 10.64 ps.
 
 **Clock buffer duty with R and C at −20% at ss.** At ss with `rfactor` and `cfactor` at 0.8
 (`--at rfactor=0.8 --at cfactor=0.8`) the mux output's UIs differed by 6.28 ps. The duty error
