@@ -144,7 +144,9 @@ released by din delayed through two inverters, which does not depend on the enab
 judges every enabled pull-up against every enabled pull-down at the calibrated codes. The worst
 overlap is now −1.88 ps at tt, −2.25 ps at ss and −1.13 ps at ff (a gap). The delayed turn-on
 slows the pad's rising edge: its 20 to 80% time at ss went from 8.90 to 13.87 ps, while the falling
-edge went from 11.37 to 10.64 ps.
+edge went from 11.37 to 10.64 ps. With all three changes the lane at ss (`signoff sim
+signoff/sastune.toml lane --corner ss`, schematic) has 0 errors in 152 bits, an eye 0.832 UI wide
+(0.764 before) and 228.6 mV high (232.2 before), and 0.6465 pJ/bit.
 
 **Clock buffer duty with R and C at −20% at ss.** At ss with `rfactor` and `cfactor` at 0.8
 (`--at rfactor=0.8 --at cfactor=0.8`) the mux output's UIs differed by 6.28 ps. The duty error
