@@ -120,8 +120,8 @@ The figures below come from the schematic, printed by the `txclock` bench
 
 **Forwarded clock UIs unequal.** With its inputs tied, `tx_mux2` toggles on the `ckb` pin alone,
 pulling `yn` up through two 4-fin PMOS in series and down through two 4-fin NMOS. The PMOS pair
-was slower, more so at ss, and `tx_clkbuf`'s `ck` output was high for 1.1 to 1.5 ps less than half a
-period, so the mux output's two UIs differed by 1.85 ps at tt, 3.93 ps at ss and 1.28 ps at ff. The
+was slower, more so at ss, and `tx_clkbuf`'s `ck` output was high for less than half a period,
+so the mux output's two UIs differed by 1.85 ps at tt, 3.93 ps at ss and 1.28 ps at ff. The
 select-stage PMOS now have 5 fins, the `ck` output PMOS 10 and the `ckb` output 7/10 (PMOS/NMOS).
 The mux output now differs by 0.14, 0.32 and 0.04 ps.
 
@@ -134,7 +134,7 @@ pull-down, by a PMOS-limited delay that grows at ss as the buffer's does. The pa
 **Pre-driver made before it broke.** The NAND and NOR moved their gates together, and a leg turns
 on about 30% into its gate swing but off only about 70% into it. Both legs of a segment were on for
 up to 13.95 ps at tt, 19.80 ps at ss and 11.79 ps at ff, on the falling edge. Sizing the gates
-alone (fast leg turn-off, slow turn-on) still left about 5 ps at ss.
+alone (fast leg turn-off, slow turn-on) still left the falling edge overlapping at ss.
 
 **Interlock by the other gate fails between segments.** A first fix held each gate off until the
 same segment's other gate had passed a sense inverter. It met within every segment at 63/63, but
@@ -151,8 +151,8 @@ signoff/sastune.toml lane --corner ss`, schematic) has 0 errors in 152 bits, an 
 **Clock buffer duty with R and C at −20% at ss.** At ss with `rfactor` and `cfactor` at 0.8
 (`--at rfactor=0.8 --at cfactor=0.8`) the mux output's UIs differed by 6.28 ps. The duty error
 started at the self-biased input inverter, whose 2-fin devices gave slow edges on `n1`, and the
-following stages amplified it. A 3-fin input inverter brought it to
-0.57 ps (pad 1.12 ps).
+following stages amplified it. A 3-fin input inverter brought it to 0.57 ps
+(pad 1.12 ps).
 
 **Replica operating point at ss, 0 °C.** At ss with `--at temp=0` the calibration search's replica
 deck stops with "timestep too small" in its operating point at some codes, with the previous
