@@ -12,8 +12,8 @@ from measure import CLOCK_PERIOD as PERIOD, UI  # noqa: E402
 
 LINES = 127                 # thermometer lines of rx_delay, settings 0 to LINES
 STAGES = 64
-EDGE = 25e-12
-CODE_EDGE = 15e-12
+EDGE = 25e-12               # forwarded clock at the pad, after the trace
+CODE_EDGE = measure.EDGE
 PAD_SWING = 0.25            # forwarded clock at the terminated pad, peak to peak
 SOURCE_OHM = 50
 TERM_OHM = 50

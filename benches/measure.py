@@ -951,3 +951,127 @@ def nearest_middle(table):
     if table.ndim != 1 or table.size < 2 or not np.isfinite(table).all():
         raise BenchError("the delay table needs two or more finite entries")
     return int(np.argmin(np.abs(table - (table[0] + table[-1]) / 2)))
+
+
+# TX clock symmetry and pre-driver overlap
+
+def _crossings(time, v, threshold):
+    """Rising and falling crossings of THRESHOLD, linearly interpolated."""
+    return crossings(time, v, threshold, "rise"), crossings(time, v, threshold, "fall")
+
+
+def clock_uis(time, v, threshold, tolerance=1e-12):
+    """Mean high and low time of a clock, each one UI of a half-rate clock.
+
+    Every full cycle inside the record counts. High times, or low times, that
+    spread by more than TOLERANCE mean the clock had not settled, and raise.
+    """
+    rising, falling = _crossings(time, v, threshold)
+    highs = [f - r for r in rising for f in falling[falling > r][:1]]
+    lows = [r - f for f in falling for r in rising[rising > f][:1]]
+    if len(highs) < 2 or len(lows) < 2:
+        raise BenchError("fewer than two full cycles cross %.3f V" % threshold)
+    highs, lows = np.array(highs), np.array(lows)
+    for name, times in (("high", highs), ("low", lows)):
+        if np.ptp(times) > tolerance:
+            raise BenchError("%s times spread %.2f ps, clock not settled"
+                               % (name, np.ptp(times) * 1e12))
+    return float(highs.mean()), float(lows.mean())
+
+
+def _paired(events, partners, window, start, stop):
+    """Nearest partner of every event that lies WINDOW clear of the record's ends."""
+    inside = events[(events > start + window) & (events < stop - window)]
+    if inside.size == 0:
+        raise BenchError("no edges inside the record")
+    if partners.size == 0:
+        raise BenchError("an edge has no partner")
+    nearest = partners[np.abs(partners[None, :] - inside[:, None]).argmin(axis=1)]
+    if np.any(np.abs(nearest - inside) > window):
+        raise BenchError("an edge has no partner within %.1f ps" % (window * 1e12))
+    return inside, nearest
+
+
+def leg_overlap(time, gp, gn, pu_on_below, pd_on_above, window=31.25e-12):
+    """Worst overlap of one segment's legs on the rising and on the falling pad edge.
+
+    The pull-up leg is on while its gate GP is below PU_ON_BELOW, the pull-down
+    leg while GN is above PD_ON_ABOVE. On a rising edge the overlap is the time
+    from the pull-up turning on to the pull-down turning off, on a falling edge
+    from the pull-down turning on to the pull-up turning off. It is negative
+    when there is a gap. Each turn-on is paired with the nearest turn-off of the
+    other leg, which must lie within WINDOW. Returns (rising, falling), the
+    largest of each, in seconds.
+    """
+    time, gp = _waveform(time, gp, "gp")
+    time, gn = _waveform(time, gn, "gn")
+    pu_off, pu_on = _crossings(time, gp, pu_on_below)
+    pd_on, pd_off = _crossings(time, gn, pd_on_above)
+    start, stop = time[0], time[-1]
+
+    on, off = _paired(pu_on, pd_off, window, start, stop)
+    rising = float((off - on).max())
+    on, off = _paired(pd_on, pu_off, window, start, stop)
+    falling = float((off - on).max())
+    return rising, falling
+
+
+def threshold_crossing(x, y, level):
+    """First X at which Y rises through LEVEL, interpolated linearly."""
+    x, y = _waveform(x, y, "sweep")
+    found = crossings(x, y, level, "rise")
+    if found.size == 0:
+        raise BenchError("the sweep never rises through %g" % level)
+    return float(found[0])
+
+
+def edge_delays(time, reference, reference_level, wave, level):
+    """Mean delay from each rising and each falling REFERENCE crossing to the next
+    crossing of WAVE in the same direction. Returns (rising, falling)."""
+    ref_rising, ref_falling = _crossings(time, reference, reference_level)
+    rising, falling = _crossings(time, wave, level)
+    found = []
+    for starts, ends in ((ref_rising, rising), (ref_falling, falling)):
+        delays = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+        if not delays:
+            raise BenchError("no output edge follows a reference edge")
+        found.append(float(np.mean(delays)))
+    return tuple(found)
+
+
+def driver_overlap(time, gates_pu, gates_pd, pu_on_below, pd_on_above, window=31.25e-12):
+    """Worst overlap between any enabled pull-up leg and any enabled pull-down leg.
+
+    The legs of all segments meet at the pad, so a pull-up of one segment still on
+    while a pull-down of another turns on draws the same current as within one
+    segment. GATES_PU and GATES_PD are (segment, time) arrays of the enabled legs;
+    the lowest pull-up gate and the highest pull-down gate are judged as one segment.
+    """
+    gates_pu = np.atleast_2d(np.asarray(gates_pu, dtype=float))
+    gates_pd = np.atleast_2d(np.asarray(gates_pd, dtype=float))
+    if gates_pu.size == 0 or gates_pd.size == 0:
+        raise BenchError("no enabled pull-up or pull-down leg")
+    return leg_overlap(time, gates_pu.min(axis=0), gates_pd.max(axis=0), pu_on_below, pd_on_above,
+                       window)
+
+
+def transition_times(time, v, low=0.2, high=0.8):
+    """Mean rise and fall times of V between the LOW and HIGH fractions of its swing.
+
+    The swing runs from the record's minimum to its maximum. Returns (rise, fall).
+    """
+    time, v = _waveform(time, v, "waveform")
+    bottom, top = v.min(), v.max()
+    if not top > bottom:
+        raise BenchError("the waveform does not switch")
+    lower, upper = bottom + low * (top - bottom), bottom + high * (top - bottom)
+    up_low, down_low = _crossings(time, v, lower)
+    up_high, down_high = _crossings(time, v, upper)
+    found = []
+    for starts, ends in ((up_low, up_high), (down_high, down_low)):
+        spans = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+        if not spans:
+            raise BenchError("no complete edge between %.0f%% and %.0f%% of the swing"
+                               % (100 * low, 100 * high))
+        found.append(float(np.mean(spans)))
+    return tuple(found)
