@@ -316,11 +316,15 @@ calculation on the channel worked each case.
      - a broken check passes
      - Tests on ngspice logs and decks captured in ``tests/cases``, and a
        stand-in ``ngspice`` with a clean log and a failing exit code.
-     - ``tests/test_spicerun.py``. Each alternative of the abort pattern, the
-       exit-code check and each truncation check of ``read_wrdata`` was
-       removed in turn, and every removal failed at least one test. The
-       captured logs also showed that the old pattern for an aborted
-       simulation never matched ngspice's own "tran simulation(s) aborted".
+     - ``tests/test_spicerun.py``. The four alternatives of the abort pattern
+       that the captured logs exercise (an error word, "timestep too small",
+       "simulation(s) aborted", "could not find"), the exit-code check and
+       each truncation check of ``read_wrdata`` were removed in turn, and
+       every removal failed at least one test. The other alternatives are
+       kept for messages without an error word and have no captured log of
+       their own. The captured logs also showed that the old pattern for an
+       aborted simulation never matched ngspice's own "tran simulation(s)
+       aborted".
 
 Reading of the revised plan
 ---------------------------

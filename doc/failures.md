@@ -113,6 +113,27 @@ the one image that the TX latency allows (`measure.first_launch`).
 after ngspice's last point, and the measurement refused it. The window now ends at the last
 simulated point.
 
+**Bit check passed an aggressor's stream.** The aggressors ran the victim's PRBS7 from other seeds,
+which are shifted copies of it, and `align` tried every lag with 32 bits of overlap, so 152 bits
+taken from an aggressor lined up with no error. The aggressors now run PRBS9 and PRBS15, and the
+received words are aligned only at the lags that the RX latency bound allows (`measure.bit_check`).
+
+**Clock-path windows too short at ss.** The lane's short runs of the RX clock path held each delay
+setting for 6 periods of the 8 GHz clock and read the CK phase over the last 3. At ss the path from
+pad to CK is longer than 3 periods, so some of the edges read still came from the previous setting,
+spread 5.5 ps, and the bench stopped. Each setting is now held for 8 periods and read over the last 2.
+
+**RX clock duty under mismatch.** With every FinFET drawing its offset from seed 11, the lane's
+sampler clock CK is high for 49.8 ps of its 125 ps period at tt and 42.4 ps at ss, where the same
+lane without mismatch gave 63.4 and 62.8 ps (lane bench, schematic). The delay setting is chosen
+from separate clock-path runs, and ngspice draws the offsets in deck order, so those runs see other
+offsets and centre neither sampler on the lane's own draw. The odd sampler (CKB) lands 1.8 ps (tt)
+and 0.9 ps (ss) from the eye centre, but the even one (CK) lands 11.5 and 21.8 ps from it, which at
+ss leaves it about 2 ps inside the 0.78 UI eye. The lane still compares 144 bits without error at
+both corners. The fix belongs to the RX clock path (`rx_clkrx`, `rx_clkbuf`): its duty error under
+mismatch must shrink, and a trainer working on the chip itself will split what is left between the
+two samplers.
+
 ## Driver code register
 
 **Leg gates 8 to 12 ps apart behind a balanced register.** The first `tx_code_reg` had plain
@@ -134,26 +155,7 @@ flop is now 2/2 fins.
 the calibration search stopped at its initial time point ("timestep too small" on `cal_ck`) for the
 trial codes PU 38, PD 48, so the update bench could not take its codes from the replica there. The
 crossed-point run took its codes from an ideal-comparator search on the driver's own legs.
-**Bit check passed an aggressor's stream.** The aggressors ran the victim's PRBS7 from other seeds,
-which are shifted copies of it, and `align` tried every lag with 32 bits of overlap, so 152 bits
-taken from an aggressor lined up with no error. The aggressors now run PRBS9 and PRBS15, and the
-received words are aligned only at the lags that the RX latency bound allows (`measure.bit_check`).
 
-**Clock-path windows too short at ss.** The lane's short runs of the RX clock path held each delay
-setting for 6 periods of the 8 GHz clock and read the CK phase over the last 3. At ss the path from
-pad to CK is longer than 3 periods, so some of the edges read still came from the previous setting,
-spread 5.5 ps, and the bench stopped. Each setting is now held for 8 periods and read over the last 2.
-
-**RX clock duty under mismatch.** With every FinFET drawing its offset from seed 11, the lane's
-sampler clock CK is high for 49.8 ps of its 125 ps period at tt and 42.4 ps at ss, where the same
-lane without mismatch gave 63.4 and 62.8 ps (lane bench, schematic). The delay setting is chosen
-from separate clock-path runs, and ngspice draws the offsets in deck order, so those runs see other
-offsets and centre neither sampler on the lane's own draw. The odd sampler (CKB) lands 1.8 ps (tt)
-and 0.9 ps (ss) from the eye centre, but the even one (CK) lands 11.5 and 21.8 ps from it, which at
-ss leaves it about 2 ps inside the 0.78 UI eye. The lane still compares 144 bits without error at
-both corners. The fix belongs to the RX clock path (`rx_clkrx`, `rx_clkbuf`): its duty error under
-mismatch must shrink, and a trainer working on the chip itself will split what is left between the
-two samplers.
 ## Calibration with mismatch
 
 All figures in this section come from the schematic netlists, run with `signoff sim
