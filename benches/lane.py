@@ -52,7 +52,7 @@ SETTLED = 2e-12             # sampler clock edges this close to their final grid
 CLOCK_START = delay.START
 CLOCK_SETTLE = 3.5e-9       # first setting held this long, the AC-coupled receiver settles
 SETTING_WINDOW = 8 * CLOCK_PERIOD   # longer than the slowest path plus two periods
-COARSE_STEPS = 8            # across the whole range, each well under a clock period
+COARSE_STEPS = 8            # across half the range or all of it, each well under a clock period
 FINE_REACH = 2              # settings either side of the predicted one
 
 # pulse run for the aggressor skew
@@ -424,14 +424,21 @@ def clock_path_delays(cor, folder, name, settings):
 def choose_setting(cor, folder, clock_phase, centre):
     """Delay setting whose sampling instant lands nearest the data eye centre.
 
-    A coarse run across the range predicts the first setting that a trainer walking
-    up would stop at, and a second run measures the settings around it.
+    A coarse run predicts the first setting that a trainer walking up from 0 would
+    stop at, and a second run measures the settings around it. Like the trainer, the
+    coarse run looks at the lower half of the range first and goes on to the whole
+    range only when no eye centre falls in the lower half.
     """
     count = delay.LINES + 1
-    coarse = sorted(set(int(round(s)) for s in np.linspace(0, count - 1, COARSE_STEPS + 1)))
-    measured = clock_path_delays(cor, folder, "clock_coarse", coarse)
-    table = np.interp(np.arange(count), coarse, measure.unwrap_rising(measured, CLOCK_PERIOD))
-    predicted, _ = measure.nearest_code(clock_phase + table[0] + APERTURE, table, centre, UI)
+    for top in (count // 2 - 1, count - 1):
+        coarse = sorted(set(int(round(s)) for s in np.linspace(0, top, COARSE_STEPS + 1)))
+        measured = clock_path_delays(cor, folder, "clock_coarse_%d" % top, coarse)
+        table = np.interp(np.arange(top + 1), coarse,
+                          measure.unwrap_rising(measured, CLOCK_PERIOD))
+        predicted, distance = measure.nearest_code(clock_phase + table[0] + APERTURE, table,
+                                                   centre, UI)
+        if abs(distance) <= np.abs(np.diff(table)).max() / 2:
+            break
 
     fine = list(range(max(predicted - FINE_REACH, 0), min(predicted + FINE_REACH, count - 1) + 1))
     delays = clock_path_delays(cor, folder, "clock_fine", fine)
