@@ -248,3 +248,26 @@ supply step is worst at ss and 0 °C (0.190 UI, 8.0 ps of it in the CMOS periphe
 CK/CKB skew reaches 2.41 ps at ss with both spreads at 0.8, over the 2 ps budget. At ff with both
 spreads at 1.2 the largest CK period error while stepping is 0.0625 UI, on its limit, against a
 largest step of 0.037 UI: a unit switching while an edge crosses its stage adds a few ps.
+
+**Range at ff with larger units.** The line gives 1.63 UI at ff, short of the 2 UI of
+`delay_range_training`. We tried 0.35 fF units with the couplers moved to every eighth stage
+(ahead of stages 8 to 56, values kept) and ran `signoff sim signoff/sastune.toml delay` at tt, ss
+and ff on the schematic:
+
+| Corner | Range | Largest step | Code step error | Supply step |
+|---|---|---|---|---|
+| tt | 3.61 UI | 0.034 UI | 0.038 UI | 0.120 UI |
+| ss | 5.06 UI | 0.057 UI | 0.109 UI | 0.175 UI |
+| ff | 2.19 UI | 0.020 UI | 0.021 UI | 0.069 UI |
+
+The range was reached, and the clock passed at every setting, but the code step error at ss
+went from 0.060 to 0.109 UI (6.8 ps against 3.9). The worst CK periods fall at settings 64 to
+80, where the second units switch onto the first stages, and each is 2 to 3 ps longer than the
+step taken there, so a unit switching while an edge crosses its stage costs more with the larger
+unit. The cell was left at 0.28 fF with three couplers.
+
+Before the bench, setting 127 was held in short decks at ss. With the 4.5 ns record of the
+bench's static points no edge reached CK at 100 °C or at 0 °C (also with 0.34 fF units),
+because stages 40 to 47 were still stuck while the coupler nodes settled. With a 10 ns record
+the clock passed at both temperatures (804 and 783 ps), and at ss with rfactor and cfactor at
+0.8 it passed within 4.5 ns (501 ps). The present line passes the 4.5 ns deck (727 ps).
