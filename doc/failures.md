@@ -134,6 +134,16 @@ both corners. The fix belongs to the RX clock path (`rx_clkrx`, `rx_clkbuf`): it
 mismatch must shrink, and a trainer working on the chip itself will split what is left between the
 two samplers.
 
+**Clock lost at the heaviest setting with mismatch at ss.** With every FinFET drawing its offset
+from seed 11, the lane's coarse clock-path run at ss saw CK stop at setting 127: it toggled rail to
+rail for about 1.2 ns after the step from setting 111, then settled at 77 mV (lane bench, ss,
+schematic). The delay bench, which draws no mismatch, passes the clock at every setting there. The
+4-fin CML pairs carry offsets that a DC-coupled run of 16 stages amplifies, as at the heaviest
+settings without mismatch before the couplers went in. A trainer walks up from setting 0 and stops
+at the first complete eye, about 2 UI into the range at ss, so the lane's stand-in now looks at the
+lower half of the range first, like the trainer. The heaviest settings at ss with mismatch stay
+open in `signoff/pending`.
+
 ## Driver code register
 
 **Leg gates 8 to 12 ps apart behind a balanced register.** The first `tx_code_reg` had plain
@@ -295,3 +305,26 @@ following stages amplified it. A 3-fin input inverter brought it to 0.57 ps
 deck stops with "timestep too small" in its operating point at some codes, with the previous
 pre-driver as with this one, so `txclock` cannot run there. The replica deck needs a
 nodeset or a stepped start, as the full driver does.
+
+**Range at ff with larger units.** The line gives 1.63 UI at ff, short of the 2 UI of
+`delay_range_training`. We tried 0.35 fF units with the couplers moved to every eighth stage
+(ahead of stages 8 to 56, values kept) and ran `signoff sim signoff/sastune.toml delay` at tt, ss
+and ff on the schematic:
+
+| Corner | Range | Largest step | Code step error | Supply step |
+|---|---|---|---|---|
+| tt | 3.61 UI | 0.034 UI | 0.038 UI | 0.120 UI |
+| ss | 5.06 UI | 0.057 UI | 0.109 UI | 0.175 UI |
+| ff | 2.19 UI | 0.020 UI | 0.021 UI | 0.069 UI |
+
+The range was reached, and the clock passed at every setting, but the code step error at ss
+went from 0.060 to 0.109 UI (6.8 ps against 3.9). The worst CK periods fall at settings 64 to
+80, where the second units switch onto the first stages, and each is 2 to 3 ps longer than the
+step taken there, so a unit switching while an edge crosses its stage costs more with the larger
+unit. The cell was left at 0.28 fF with three couplers.
+
+Before the bench, setting 127 was held in short decks at ss. With the 4.5 ns record of the
+bench's static points no edge reached CK at 100 °C or at 0 °C (also with 0.34 fF units),
+because stages 40 to 47 were still stuck while the coupler nodes settled. With a 10 ns record
+the clock passed at both temperatures (804 and 783 ps), and at ss with rfactor and cfactor at
+0.8 it passed within 4.5 ns (501 ps). The present line passes the 4.5 ns deck (727 ps).
