@@ -5,8 +5,12 @@ the ASAP7 FinFET PDK at 0.7 V. The transmitter is an all-digital voltage-mode dr
 termination: binary-weighted pull-up and pull-down legs, each a FinFET in series with a resistor,
 set to 50 Ω by a replica of the legs at a calibration pad, in the manner of the self-calibrated
 SATA driver of Wang, Lu and Su ("A Self-Calibrate All-Digital 3Gbps SATA Driver Design", sections
-II and III). The clock is forwarded at half rate (8 GHz), and the receiver samples with two
-StrongARM latches on opposite clock edges. It is a pre-layout design on predictive models.
+II and III). New codes reach the legs through a code register at each driver, so all six bits
+change together. The clock is forwarded at half rate (8 GHz), and the receiver samples with two
+StrongARM latches on opposite clock edges. Its clock delay is a line of CML stages whose delay is
+set by the kit's resistors and switched capacitors, so that a supply step moves the sampling
+point little, and a third StrongARM on its own delay line serves as the eye monitor that tracks
+the slow drift. It is a pre-layout design on predictive models.
 
 ```
  TX die                                                               RX die
@@ -14,13 +18,16 @@ StrongARM latches on opposite clock edges. It is a pre-layout design on predicti
    |                                                                     ^
  ser_mux2 8:4 (2 GHz) -> ser_mux2 4:2 (4 GHz) -> tx_mux2 (8 GHz)       rx_demux2 4:8 (2 GHz)
    -> tx_predrv + tx_leg_pu/pd (tx_driver) == pad == chan_long == pad    rx_demux2 2:4 (4 GHz)
-                                     (two aggressors)   |  rx_term      ^
+      ^ tx_code_reg (code_ld)        (two aggressors)   |  rx_term <- tx_code_reg (term_ld)
                                                         +-> rx_sampler x2 (CK, CKB), rx_vref
+                                                        +-> rx_sampler (eye monitor, mon_q)
  ck8 -> tx_clkbuf -> div2 x4 (4, 2, 1, 0.5 GHz)                          ^
    \-> tx_mux2 (1/0) -> tx_driver == pad == chan_long == pad -> rx_clkrx -> rx_delay -> rx_clkbuf
-                                                                                   -> div2 x4
+                                                                   |  (CML, dly[126:0]) -> div2 x4
+                                                                   \-> rx_delay (mon_dly[126:0])
+                                                                        -> rx_clkbuf -> monitor gate
  replica tx_driver == cal pad -- 50 Ω to VDD/2
- cal_ladder (1/4, 3/4 VDD) -> cal_cmp hi, lo -> codes for driver, clock driver and rx_term
+ cal_ladder (1/4, 3/4 VDD) -> cal_cmp (lo), cal_cmp_p (hi) -> codes for driver, clock driver, rx_term
 ```
 
 ## Results
@@ -63,24 +70,31 @@ rows of the parts not built yet stand in `signoff/pending`.
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's
 devices are silent in transient, so no noise is simulated.
 
-## What is not built yet
+## What is not built yet, and what is open
 
-The logic (calibration sequencer, background update, eye trainer, PRBS checker, registers), the
-real-number model, the calibration bench with mismatch, the drift run, the wire-load rerun, the
-short-channel lane and the datasheet are not built yet. Each of their rows stands in
-`signoff/pending` with its reason. Until the logic exists, the lane bench finds the driver codes by
-a binary search on the transistor replica with its own comparators' decisions, standing in for the
-logic's calibration sequencer, and chooses the delay code from the clock path's delay per code and
-a transistor run that places the data eye at the RX pad, standing in for the logic's eye trainer.
+The logic (calibration sequencer, background update, eye trainer, eye monitor loop, PRBS checker,
+registers), the real-number model, the drift run, the wire-load rerun, the short-channel lane and
+the datasheet are not built yet. Each of their rows stands in `signoff/pending` with its reason.
+Until the logic exists, the benches find the driver codes by a binary search on the transistor
+replica with its own comparators' decisions, standing in for the logic's calibration sequencer,
+and the lane chooses its delay setting from short runs of the clock path and a transistor run
+that places the data eye at the RX pad, standing in for the logic's eye trainer. The eye
+monitor's delay is static in the lane, at the data setting, so its load and kickback count.
+
+Three figures of the clock path are open: the 5% supply step moves the sampling point 0.172 UI
+at ss against 0.12, the line spans 1.63 UI at ff where the trainer wants 2, and with mismatch the
+line stops the clock at its heaviest setting at ss. `doc/failures.md` records the attempts, and
+`doc/crossed_corners.md` the blocks at the crossings of the specification's ranges.
 
 ## Use
 
-Two commands set up and run everything on a machine with the tools below:
+Two commands set up and run the lane and the tests on a machine with the tools below, and a third the calibration:
 
 | command | what it does |
 |---|---|
 | `make lane` | makes the Python environment, netlists the leaves and runs the lane at typical: calibration, delay choice, 127 bits of PRBS7 and more, printing errors, eye and energy, and writing `build/lane_eye_tt.png` |
 | `make test` | makes the Python environment and runs the tests of the measurement code and of the ngspice checks, which run a few small decks through ngspice |
+| `make cal` | runs the comparator offsets and the calibration with 10 mismatch seeds at one corner and both temperature ends (`CORNER=ss` for another corner) |
 
 The first of them makes the project's own Python environment in `.venv/` from
 `requirements.txt`, which takes about half a minute and needs PyPI. Every Python step of the
@@ -111,8 +125,8 @@ runs `make test`, then `signoff run` on each configuration in `signoff/`, and pr
 |---|---|
 | `cells/` | xschem leaf schematics and the project's FinFET symbols |
 | `spice/` | hand-written levels above the leaves: driver, replica, serialiser, termination, die tops, channels |
-| `benches/` | command benches (`channel`, `delay`, `lane`) and the measurement code they use |
+| `benches/` | command benches (`channel`, `delay`, `txclock`, `update`, `cal_offset`, `cal`, `lane`), the deck writer `spicerun.py` and the measurement module `measure.py` |
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the review table, design failures and plots |
+| `doc/` | the review table, design failures, crossed corners, the code register's note and plots |
 | `rtl/`, `model/`, `flow/` | the logic, the lane model and the logic's flow, not built yet |
