@@ -116,7 +116,8 @@ def tx_net(codes):
 
 def rx_net(codes, setting, monitor):
     pullup, pulldown = codes
-    fixed = {"term_en": "hi", "term_ld": "code_ld", "ck2": "ck2_rx", "ck500": "ck500_rx", "vdd": "vdd_rx", "vss": "0"}
+    fixed = {"term_en": "hi", "term_ld": "code_ld", "ck2": "ck2_rx", "ck500": "ck500_rx",
+             "vdd": "vdd_rx", "vss": "0"}
     own = {"rxd_pad", "rxc_pad", "rst", "mon_q"}
 
     def net(port):

@@ -1030,13 +1030,16 @@ def edge_delays(time, reference, reference_level, wave, level):
     crossing of WAVE in the same direction. Returns (rising, falling)."""
     ref_rising, ref_falling = _crossings(time, reference, reference_level)
     rising, falling = _crossings(time, wave, level)
-    found = []
-    for starts, ends in ((ref_rising, rising), (ref_falling, falling)):
-        delays = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
-        if not delays:
-            raise BenchError("no output edge follows a reference edge")
-        found.append(float(np.mean(delays)))
-    return tuple(found)
+    return tuple(_mean_following(starts, ends, "no output edge follows a reference edge")
+                 for starts, ends in ((ref_rising, rising), (ref_falling, falling)))
+
+
+def _mean_following(starts, ends, missing):
+    """Mean time from each start to the first end after it; MISSING when none follows."""
+    spans = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+    if not spans:
+        raise BenchError(missing)
+    return float(np.mean(spans))
 
 
 def driver_overlap(time, gates_pu, gates_pd, pu_on_below, pd_on_above, window=31.25e-12):
@@ -1067,11 +1070,6 @@ def transition_times(time, v, low=0.2, high=0.8):
     lower, upper = bottom + low * (top - bottom), bottom + high * (top - bottom)
     up_low, down_low = _crossings(time, v, lower)
     up_high, down_high = _crossings(time, v, upper)
-    found = []
-    for starts, ends in ((up_low, up_high), (down_high, down_low)):
-        spans = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
-        if not spans:
-            raise BenchError("no complete edge between %.0f%% and %.0f%% of the swing"
-                               % (100 * low, 100 * high))
-        found.append(float(np.mean(spans)))
-    return tuple(found)
+    missing = "no complete edge between %.0f%% and %.0f%% of the swing" % (100 * low, 100 * high)
+    return tuple(_mean_following(starts, ends, missing)
+                 for starts, ends in ((up_low, up_high), (down_high, down_low)))

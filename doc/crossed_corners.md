@@ -54,7 +54,7 @@ holds the skew).
 | ss cold | 38/38 | 0.63 | −3.63 | 63.5/63.8 |
 | ff hot, low supply | 26/26 | 1.08 | −0.60 | 51.4/51.0 |
 | ss, fast passives | 31/30 | 1.12 | −1.77 | 67.2/67.5 |
-| ff, slow passives | FF_SLOW_CODES | FF_SLOW_ASYM | FF_SLOW_OVERLAP | FF_SLOW_PAD |
+| ff, slow passives | 34/35 | 0.53 | −1.18 | 43.3/43.1 |
 
 Both rows hold everywhere. The thinnest margin is the falling-edge gap of 0.60 ps at ff hot with
 low supply.
@@ -66,7 +66,7 @@ low supply.
 | ss cold | 1.76 | 4.95 |
 | ff hot, low supply | 9.13 | 4.71 |
 | ss, fast passives | 3.66 | 4.41 |
-| ff, slow passives | FF_SLOW_GLITCH | FF_SLOW_SKEW |
+| ff, slow passives | 11.38 | 4.56 |
 
 Both rows hold, but the leg skew comes within 0.05 ps of its 5 ps limit at ss cold. The
 register's buffers were skewed against the earlier pre-driver's turn-on and turn-off times, and
