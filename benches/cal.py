@@ -99,7 +99,10 @@ def search_lines(side):
         lines += [
             "let trial = %s_code + %d" % (side, 1 << bit),
             "alter %s%d dc = $&vdd_value" % (source, bit),
-            "tran %g %g" % (STEP, SAMPLE_AT + 10 * STEP),
+            # Each trial starts from zero with uic: with the break-before-make pre-driver the
+            # operating point failed at ff and 0 C on one seed, and the comparators decide on
+            # the second cal_ck edge, long after the replica and the ladder have settled.
+            "tran %g %g 0 %g uic" % (STEP, SAMPLE_AT + 10 * STEP, STEP),
             # no default: a failed measure leaves no vector and ends the run
             "meas tran decision find v(%s) at=%g" % (probe, SAMPLE_AT),
             'echo "search %s $&trial $&decision"' % side,

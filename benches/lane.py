@@ -43,6 +43,11 @@ CODE_LOAD = RESET + 0.2e-9  # driver code register loaded once, ahead of the fir
 # 0.95 and 0.97 ns RX), so a stream one word off, or an aggressor's, fails the bit check.
 TX_LATENCY = (0.80e-9, 1.05e-9)     # flop launch to sampler input, first bit
 RX_LATENCY = (0.82e-9, 1.10e-9)     # sampler input to the RX word flop edge, first bit of a word
+
+# The CML clock path starts slowly from power-up: at ss and 0 C the sampler clock first
+# toggles at 3.9 ns and settles at 5.1 ns, so words before that are not compared and the
+# run is lengthened to keep a whole PRBS7 period after it.
+RX_CLOCK_SETTLED = 5.5e-9
 APERTURE = 4.5e-12          # StrongARM decision instant after its clock crossing, tt and ss
 EYE_BITS = 48               # late part of the lane run that places the first bit
 COMPARE_BITS = 127 + 16     # one PRBS7 period and the words cut at either end
@@ -601,7 +606,7 @@ def main():
           " %.1f ps from the data eye centre" % (predicted, settings, setting, miss * 1e12))
 
     # lane at the chosen setting, aggressors at the worst skew from the victim's source edge
-    stop = first_edge + TX_LATENCY[1] + RX_LATENCY[1] + COMPARE_BITS * UI
+    stop = max(first_edge + TX_LATENCY[1], RX_CLOCK_SETTLED) + RX_LATENCY[1] + COMPARE_BITS * UI
     aggressor_phase = (pad_phase - victim_pad + crosstalk.skew) % UI
     sent, words, edges, aggressors = stimulus(first_edge, aggressor_phase, stop)
     probes = ["v(xrx.din)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2_rx)", "i(vtx)",
