@@ -92,9 +92,16 @@ calibrated against its own replica.
 ## Lane
 
 The lane is the shortest bench that carries the samplers, dividers, serialiser and demux, so it
-was run at the two points that stress timing most.
+was run at the two points that stress timing most, with mismatch from seed 11 and the aggressors
+at their worst skew, as at the locked corners.
 
-| Point | Errors / bits | Eye height (mV) | Eye width (UI) | Setting | CPU (s) |
-|---|---|---|---|---|---|
-| ss cold | SS_COLD_LANE |
-| ff hot, low supply | FF_HOT_LANE |
+| Point | Errors / bits | Eye height (mV) | Eye width (UI) | Setting | Energy (pJ/bit) | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss cold | 0 / **104** | 198.95 | 0.886 | 2 | 0.749 | 3115 |
+| ff hot, low supply | 0 / 144 | 218.92 | 0.893 | 9 | 0.831 | 3053 |
+
+Every bit compared was right at both points, but at ss cold only 104 bits were compared against
+the 127 of the row. The CML clock path starts slowly from power-up there: the sampler clock first
+toggled 3.9 ns into the run and settled at 5.1 ns, so the words before it were not compared. The
+lane run now lasts until a whole PRBS7 period has passed after 5.5 ns, which was not rerun at
+this point, so the case stays in `signoff/pending`.
