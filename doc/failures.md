@@ -144,6 +144,17 @@ at the first complete eye, about 2 UI into the range at ss, so the lane's stand-
 lower half of the range first, like the trainer. The heaviest settings at ss with mismatch stay
 open in `signoff/pending`.
 
+**Too few bits at ss and 0 °C.** At the crossed point ss, 0 °C the lane compared only 104 bits,
+all right, against the 127 of the row (lane bench, schematic). The CML clock path starts slowly
+from power-up: its sampler clock first toggled 3.9 ns into the run and settled at 5.1 ns, and the
+words before that were not compared. The run now lasts until a whole PRBS7 period has passed after
+5.5 ns.
+
+**Lane cost with the CML clock path.** The lane took about 3,100 CPU seconds at the two crossed
+points, against 1,400 with the CMOS delay line, because the RX die now carries two 64-stage CML
+lines with 127 switched units each (the data path's and the eye monitor's). The time-out of the
+bench was raised to 100 minutes.
+
 ## Driver code register
 
 **Leg gates 8 to 12 ps apart behind a balanced register.** The first `tx_code_reg` had plain
@@ -199,6 +210,13 @@ halved the shift, and an operating point with `cal_ck` high failed to converge o
 140 s a seed at tt, 23 minutes a point. The search now runs on the replica alone and the
 measurement on the same replica followed by the driver and termination, so every replica device
 keeps its draw (the bench compares nine of them between the two decks). That is 45 s a seed.
+
+**Search operating point at ff and 0 °C with the new pre-driver.** Once the break-before-make
+pre-driver was merged, the calibration search of seed 4 at ff and 0 °C stopped with "Transient op
+failed, timestep too small" after the gmin and source stepping failed, with singular-matrix
+warnings on the pre-driver's delayed-data nodes (cal bench, CI run on a clean clone). Each search
+trial now starts from zero with uic. The comparators decide on the second `cal_ck` edge, about
+2 ns after the replica pad and the comparator inputs have settled.
 
 **RX termination at mid-rail.** At the calibrated codes the half-weight legs read 54.2 Ω (tt),
 54.6 Ω (ss) and 52.7 Ω (ff) without mismatch (scratch runs on `rx_term` alone), because each
