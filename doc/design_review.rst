@@ -212,8 +212,11 @@ calculation on the channel worked each case.
        budgeted at 0.12 UI at every corner. Temperature drift is tracked by
        the eye monitor (U4).
      - The delay bench's ``supply_step_ui`` at every corner (project row
-       delay_supply_step, at most 0.12 UI). Not built yet: the drift run of
-       the model, with its phase margin printed (row drift_errors).
+       delay_supply_step, at most 0.12 UI): 0.112 UI at tt, 0.172 at ss and
+       0.064 at ff (``delay`` bench on the CML line, schematic), so the row is
+       open at ss after three recorded attempts, and 0.190 UI at the crossed
+       point ss, 0 °C. Not built yet: the drift run of the model, with its
+       phase margin printed (row drift_errors).
    * - T2
      - Stepping the binary delay code from 31 to 32 with bit 5 late gives one
        short and one long clock period, and cuts a high pulse of the sampler
@@ -222,7 +225,8 @@ calculation on the channel worked each case.
      - A thermometer code, with one flip-flop for each line.
      - The delay bench's ``code_step_error_ui``, the largest period error
        while the code steps under a running clock, held to one step (project
-       row delay_code_step).
+       row delay_code_step): 0.027, 0.060 and 0.016 UI at tt, ss and ff
+       (``delay`` bench, schematic).
    * - T3
      - The comparator for 3/4 VDD has an NMOS input pair, where a threshold
        shift of its latch moves the trip point far more than at 1/4 VDD. With
@@ -230,9 +234,14 @@ calculation on the channel worked each case.
        and 100 °C.
      - blocks pullup_impedance
      - A PMOS input pair for the 3/4 VDD comparator.
-     - The comparator offset bench, with each comparator's offset printed, and
-       the cal bench over 10 seeds at every corner and both temperature ends
-       (rows pullup_impedance, pulldown_impedance, midpoint, mismatch_seeds).
+     - The comparator offset bench, with each comparator's offset printed
+       (rows cal_comparator_offset_high and _low, at most 2.6 mV sigma): the
+       PMOS-input ``cal_cmp_p`` reads 1.51, 1.82 and 1.46 mV at tt, ss and ff,
+       ``cal_cmp`` 1.73, 1.72 and 1.72 mV (``cal_offset`` bench, schematic).
+       The cal bench over 10 seeds at every corner and both temperature ends
+       (rows pullup_impedance, pulldown_impedance, midpoint, mismatch_seeds),
+       worst pull-up 52.62 Ω and worst pull-down 53.11 Ω (``cal`` bench,
+       schematic).
    * - T4
      - The code pins drive the leg enables directly. When a pull-down code
        carries from 31 to 32 in the idle word with bit 5 late, the far-end
@@ -241,7 +250,10 @@ calculation on the channel worked each case.
      - A code register (``tx_code_reg``) at the driver, loaded on
        ``code_ld``, with each bit's buffer sized to its load.
      - The update bench's ``glitch_mv``, stepping both codes through the
-       register in an idle word (project row update_glitch).
+       register in an idle word (project row update_glitch): 6.9, 3.4 and
+       11.0 mV at tt, ss and ff, with the leg gates 3.9, 4.4 and 4.6 ps apart
+       (row update_leg_skew, at most 5 ps; ``update`` bench on the merged
+       design, schematic).
    * - T5
      - The bit check tries every lag, and the aggressor seeds give the
        victim's own sequence shifted, so bits taken from an aggressor align
@@ -266,13 +278,16 @@ calculation on the channel worked each case.
      - The TX 8 GHz path gives unequal UIs at ss, more than the plan allows.
      - margin of eye_width
      - Rebalanced CK and CKB branches in ``tx_clkbuf``.
-     - The txclock bench at every corner (project row tx_ui_asymmetry).
+     - The txclock bench at every corner (project row tx_ui_asymmetry): 1.27,
+       0.32 and 0.57 ps at tt, ss and ff (``txclock`` bench, schematic).
    * - T8
      - On a falling data edge at ss the pull-down turns on before the pull-up
        is off, and the pad's falling delay is longer than its rising delay.
      - margin, energy
      - Break before make in the pre-driver.
-     - The txclock bench at every corner (project row predriver_overlap).
+     - The txclock bench at every corner (project row predriver_overlap):
+       gaps of 1.88, 2.25 and 1.13 ps at tt, ss and ff (``txclock`` bench,
+       schematic).
    * - T9
      - The lane draws no mismatch, so the samplers' offset never enters any
        figure.
@@ -287,7 +302,10 @@ calculation on the channel worked each case.
      - margin of the impedance rows
      - Re-weighted half-strength legs in ``rx_term``.
      - The cal bench's ``termination_ohm`` at every corner (project row
-       termination_impedance).
+       termination_impedance): 47.9 to 51.4 Ω over 10 seeds at the three
+       corners and both temperature ends (``cal`` bench, schematic). It leaves
+       50 ± 2 Ω at the crossed points where R and C spread against the
+       transistors (up to 56.1 Ω).
    * - T11
      - On a fresh machine ``make test`` stops for want of pytest, and
        ``make lane`` runs for its whole length before it fails for want of
@@ -307,7 +325,9 @@ calculation on the channel worked each case.
      - No repeat of the delay walk, the bench's kit flip-flops with their
        wiring nets merged, latency bounds near the measured ones, and a
        target of 15 minutes a corner.
-     - The CPU seconds the lane prints at every corner.
+     - The CPU seconds the lane prints at every corner. Still open: the two
+       64-stage CML lines of the RX die raised the lane to about 3,100 CPU
+       seconds a corner (``lane`` bench at two crossed points, schematic).
    * - T13
      - One test was a tautology, another took a silent code of 0/0 for a
        caught fault, and
@@ -349,14 +369,17 @@ reader who had no part in it, working cases by arithmetic.
      - blocks drift_errors and prbs_corners at ff
      - No swap. The line alone reaches 1 UI plus the widest eye plus two
        steps at ff, with a 7-bit thermometer code.
-     - The project row delay_range_training on the line's range. Not built
-       yet: the logic bench's training cases.
+     - The project row delay_range_training on the line's range, open: the
+       CML line spans 1.63 UI at ff against 2 (``delay`` bench, schematic),
+       and wider units that reached 2.19 UI raised the code step error at ss
+       to 0.109 UI. Not built yet: the logic bench's training cases.
    * - U2
      - Changing the swap on a live link glitches the swap mux, cuts a pulse
        into the dividers and puts the even and odd bits out of order.
      - every swapped setting unusable
      - No swap (as U1).
-     - The project row delay_range_training on the line's range.
+     - The project row delay_range_training on the line's range (open, as
+       U1). The line has no swap.
    * - U3
      - A line of inverters with RC-set delay still has a gate delay in every
        stage, and 1 UI at ff takes several stages. On the supply step those
@@ -365,7 +388,10 @@ reader who had no part in it, working cases by arithmetic.
      - CML stages with resistor loads and a resistor-set tail. Every
        transistor delay in the path counts in the CMOS part of the budget.
      - The delay bench's ``supply_step_ui`` at every corner (project row
-       delay_supply_step).
+       delay_supply_step), open at ss as T1. The CMOS part of the path is
+       41, 54 and 29 ps at tt, ss and ff, but the 64 CML stages hold 475 ps
+       of transistor and wire delay at setting 0 at ss, and move about 6 ps
+       of the 10.7 ps step.
    * - U4
      - At ss the timing budget is negative unless the temperature drift is
        tracked, and more so with 3σ of sampler offset.
