@@ -43,9 +43,10 @@ xpad cal_pad vss pad_esd
 xcal cal_pad rep_dir cal_ck cmp_hi cmp_lo %(pins)s vdd vss tx_cal
 
 * The comparator tails float while cal_ck is low and the output latches hold either state.
-* Without the shunt (under 70 pA a node) and nodesets on both, the operating point failed at
-* ss and 0 C and on one seed at tt and 100 C.
-.option klu rshunt=1e10
+* Without the shunt and nodesets on both, the operating point failed at ss and 0 C and on one
+* seed at tt and 100 C. With the break-before-make pre-driver a 10 Gohm shunt still failed on
+* one seed at ff and 0 C, so it is 1 Gohm (under 0.7 nA a node, under 1 uV at the ladder).
+.option klu rshunt=1e9
 .nodeset v(xcal.xhi.tail)={0.75*vdd} v(xcal.xlo.tail)=0
 .nodeset v(xcal.xhi.q)={vdd} v(xcal.xhi.qb)=0 v(xcal.xlo.q)={vdd} v(xcal.xlo.qb)=0
 """
@@ -99,10 +100,7 @@ def search_lines(side):
         lines += [
             "let trial = %s_code + %d" % (side, 1 << bit),
             "alter %s%d dc = $&vdd_value" % (source, bit),
-            # Each trial starts from zero with uic: with the break-before-make pre-driver the
-            # operating point failed at ff and 0 C on one seed, and the comparators decide on
-            # the second cal_ck edge, long after the replica and the ladder have settled.
-            "tran %g %g 0 %g uic" % (STEP, SAMPLE_AT + 10 * STEP, STEP),
+            "tran %g %g" % (STEP, SAMPLE_AT + 10 * STEP),
             # no default: a failed measure leaves no vector and ends the run
             "meas tran decision find v(%s) at=%g" % (probe, SAMPLE_AT),
             'echo "search %s $&trial $&decision"' % side,

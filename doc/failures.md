@@ -214,9 +214,13 @@ keeps its draw (the bench compares nine of them between the two decks). That is 
 **Search operating point at ff and 0 °C with the new pre-driver.** Once the break-before-make
 pre-driver was merged, the calibration search of seed 4 at ff and 0 °C stopped with "Transient op
 failed, timestep too small" after the gmin and source stepping failed, with singular-matrix
-warnings on the pre-driver's delayed-data nodes (cal bench, CI run on a clean clone). Each search
-trial now starts from zero with uic. The comparators decide on the second `cal_ck` edge, about
-2 ns after the replica pad and the comparator inputs have settled.
+warnings on the pre-driver's delayed-data nodes (cal bench, CI run on a clean clone). Starting
+each trial from zero with uic converged, but it moved the codes: at ss the pull-down search ended
+at codes 44 to 49 and 40.4 to 43.4 Ω against 38 to 41 before (cal bench, second CI run), because
+the ladder's and the comparator inputs' 500 fF settle from zero too slowly for the second
+`cal_ck` edge. The trials keep their operating point, with the node shunt lowered from 10 to
+1 GΩ, which converged every trial of that seed (scratch rerun of its search deck) and gave the
+same decisions at ss as before on another seed.
 
 **RX termination at mid-rail.** At the calibrated codes the half-weight legs read 54.2 Ω (tt),
 54.6 Ω (ss) and 52.7 Ω (ff) without mismatch (scratch runs on `rx_term` alone), because each
