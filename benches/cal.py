@@ -43,10 +43,11 @@ xpad cal_pad vss pad_esd
 xcal cal_pad rep_dir cal_ck cmp_hi cmp_lo %(pins)s vdd vss tx_cal
 
 * The comparator tails float while cal_ck is low and the output latches hold either state.
-* Without the shunt and nodesets on both, the operating point failed at ss and 0 C and on one
-* seed at tt and 100 C. With the break-before-make pre-driver a 10 Gohm shunt still failed on
-* one seed at ff and 0 C, so it is 1 Gohm (under 0.7 nA a node, under 1 uV at the ladder).
-.option klu rshunt=1e9
+* Without a shunt and nodesets on both, the operating point failed at ss and 0 C and on one
+* seed at tt and 100 C. With the break-before-make pre-driver the search's operating point
+* still failed on one seed at ff and 0 C with 10 Gohm, and converges with 1 Gohm (under 0.7 nA
+* a node, under 1 uV at the ladder), while the measurement deck converges only with 10 Gohm.
+.option klu rshunt=%(shunt)g
 .nodeset v(xcal.xhi.tail)={0.75*vdd} v(xcal.xlo.tail)=0
 .nodeset v(xcal.xhi.q)={vdd} v(xcal.xhi.qb)=0 v(xcal.xlo.q)={vdd} v(xcal.xlo.qb)=0
 """
@@ -77,6 +78,7 @@ def body(codes=(0, 0), loads=False):
         "start": CAL_START,
         "width": CAL_PERIOD / 2 - 30e-12,
         "period": CAL_PERIOD,
+        "shunt": 1e10 if loads else 1e9,
     }
     return REPLICA % fill + (LOADS % fill if loads else "")
 

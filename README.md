@@ -35,37 +35,58 @@ the slow drift. It is a pre-layout design on predictive models.
 Every figure below comes from the schematic (xschem leaves and hand-written SPICE, simulated in
 ngspice 45 with the kit's BSIM-CMG models), with no layout. The lane has every block of its data
 path as transistors; only the bench's clock source, PRBS sources, aggressor drivers, terminations
-of the bench and the kit flip-flops that stand for the logic are outside the IP.
+of the bench and the kit flip-flops that stand for the logic are outside the IP. Corners are tt
+(0.7 V, 25 °C), ss (0.665 V, 100 °C, R and C +20%) and ff (0.735 V, 0 °C, R and C −20%).
 
-The figures were printed by `signoff run signoff/sastune.toml` (benches `lane`, `channel` and
-`delay`) on a clean clone, schematic at every corner. Corners are tt (0.7 V, 25 °C), ss (0.665 V,
-100 °C, R and C +20%) and ff (0.735 V, 0 °C, R and C −20%).
+The block figures were printed by `signoff run signoff/sastune.toml` in `.ci/run` on a clean
+clone with an empty HOME (commit 914c020, the design as it stands apart from the calibration
+search's start, see below). That run's lanes at tt, ss and ff had not finished when this was
+written, so the lane figures come from `signoff sim` runs of the lane bench at two crossed
+points, on the same design, with the mismatch seed and the worst aggressor skew of the locked
+corners.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 errors, long channel, both aggressors switching | 0 | 0 | 0 | 0 | lane |
-| bits compared (of about 228 UI simulated) | 152 | 152 | 152 | at least 127 | lane |
-| eye height at the sampler input (mV) | 251.6 | 232.2 | 266.9 | at least 130 at ss | lane |
-| eye width at the sampler input (UI) | 0.821 | 0.764 | 0.859 | at least 0.6 at ss | lane |
-| energy, TX, RX, clock path and replica (pJ/bit) | 0.712 | 0.638 | 0.796 | at most 1.5 at tt | lane |
-| driver codes found on the replica, pull-up/pull-down | 32/31 | 40/39 | 25/25 | | lane |
-| driver impedance at those codes, pull-up/pull-down (Ω) | 49.92/51.45 | 51.08/50.81 | 50.23/50.99 | | lane |
-| delay code chosen | 16 | 18 | 21 | | lane |
-| sampling instant from the eye centre (ps) | 5.1 | 8.6 | 2.8 | | lane |
 | long trace loss at 8 GHz, pads excluded (dB) | 3.100 | 3.100 | 3.100 | 3.0 to 3.3 | channel |
 | far-end crosstalk of each aggressor at 8 GHz (dB) | −27.55 | −27.55 | −27.55 | −28 to −27 | channel |
 | short trace loss at 8 GHz, pads excluded (dB) | 1.100 | 1.100 | 1.100 | 1.0 to 1.2 | channel |
 | transient pulse against the FFT of the ac response (%) | 0.41 | 0.41 | 0.41 | at most 5 | channel |
 | main-cursor share p0/H0 through pads, trace and termination | 0.956 | 0.951 | 0.960 | | channel |
-| delay range (UI) | 2.430 | 2.989 | 2.212 | at least 1, and 2 at ff | delay |
-| largest delay step (UI) | 0.040 | 0.051 | 0.037 | at most 0.0625 | delay |
-| smallest delay step (UI) | 0.037 | 0.043 | 0.034 | at least 0 | delay |
-| clock path delay at code 0 (ps) | 301 | 411 | 231 | | delay |
+| delay range of the CML line (UI) | DLY_TT_RANGE | 4.029 | DLY_FF_RANGE | at least 1, and 2 at ff | delay |
+| largest and smallest delay step (UI) | DLY_TT_STEP | 0.039, 0.017 | DLY_FF_STEP | at most 0.0625, at least 0 | delay |
+| pad to CK delay at setting 0, CMOS part of it (ps) | DLY_TT_INS | 475, 54 | DLY_FF_INS | | delay |
+| 5% supply step at the middle setting (UI) | DLY_TT_SUP | 0.172 | DLY_FF_SUP | at most 0.12 | delay |
+| 0 to 100 °C at the middle setting (UI) | DLY_TT_TEMP | 0.373 | DLY_FF_TEMP | tracked by the eye monitor | delay |
+| largest CK period error on a one-step code change (UI) | DLY_TT_CODE | 0.060 | DLY_FF_CODE | at most 0.0625 | delay |
+| UI asymmetry of the forwarded clock (ps) | 0.48 | 0.56 | 0.57 | at most 2 | txclock |
+| pre-driver overlap, worst segment and edge (ps) | −2.11 | −1.43 | −1.13 | at most 0 | txclock |
+| pad delay, rising/falling (ps) | 52.0/51.9 | 68.8/68.6 | 42.1/41.8 | | txclock |
+| far-end glitch of a 31/32 code step in the idle word (mV) | 6.92 | 3.38 | 10.96 | at most 15 | update |
+| spread of the pull-down leg gates after that step (ps) | 3.93 | 4.44 | 4.56 | at most 5 | update |
+| comparator offset sigma, 3/4 and 1/4 VDD, 10 seeds (mV) | 1.51, 1.73 | CMP_SS | CMP_FF | at most 2.6 | cal_offset |
 
-The eye plots `doc/lane_eye_tt.png` and `doc/lane_eye_ss.png` were written by the lane bench
-(`benches/lane.py`) in that run, and `doc/channel_loss.png` by `benches/plot_channel.py` from the
-channel bench's ac run. The lane's verdict is SIGNOFF OPEN: every row it builds is met, and the
-rows of the parts not built yet stand in `signoff/pending`.
+Calibration with mismatch (10 seeds, both temperature ends) is given in `doc/crossed_corners.md`
+with the runs that made it. The clean-clone run above started every trial of the calibration
+search from zero, which moved the pull-down codes at ss to 40.4 to 43.4 Ω. The search now keeps
+its operating point with a 1 GΩ node shunt, and the `cal` bench at ss, 100 °C and at ff, 0 °C
+gave CAL_SUMMARY.
+
+| Lane figure | ss, 0 °C | ff, 100 °C, 0.665 V | Limit |
+|---|---|---|---|
+| PRBS7 errors, long channel, both aggressors at their worst skew | 0 | 0 | 0 |
+| bits compared | 104 | 144 | at least 127 |
+| eye height at the sampler input (mV) | 198.95 | 218.92 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.886 | 0.893 | at least 0.6 at ss |
+| energy, TX, RX, clock path and replica (pJ/bit) | 0.749 | 0.831 | at most 1.5 at tt |
+| driver codes, delay setting | 38/38, 2 | 26/26, 9 | |
+| CPU seconds of the bench | 3115 | 3053 | |
+
+At ss, 0 °C the CML clock path settled 5.1 ns into the run and the words before it were not
+compared. The lane now runs until a whole PRBS7 period has passed after 5.5 ns, which was not
+rerun there. The eye plots `doc/lane_eye_ss_cold.png` and `doc/lane_eye_ff_hot.png` were written
+by the lane bench in those two runs, and `doc/channel_loss.png` by `benches/plot_channel.py` from
+the channel bench's ac run. The verdict of a whole run is SIGNOFF OPEN at best while rows stand in
+`signoff/pending`.
 
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's
 devices are silent in transient, so no noise is simulated.

@@ -218,9 +218,11 @@ warnings on the pre-driver's delayed-data nodes (cal bench, CI run on a clean cl
 each trial from zero with uic converged, but it moved the codes: at ss the pull-down search ended
 at codes 44 to 49 and 40.4 to 43.4 Ω against 38 to 41 before (cal bench, second CI run), because
 the ladder's and the comparator inputs' 500 fF settle from zero too slowly for the second
-`cal_ck` edge. The trials keep their operating point, with the node shunt lowered from 10 to
-1 GΩ, which converged every trial of that seed (scratch rerun of its search deck) and gave the
-same decisions at ss as before on another seed.
+`cal_ck` edge. The trials keep their operating point, and the search deck's node shunt is
+lowered from 10 to 1 GΩ, which converged every trial of that seed (scratch rerun of its search
+deck) and gave the same decisions at ss as before on another seed. The same 1 GΩ in the
+measurement deck made its operating point fail at ff and 0 °C on seed 1 (cal bench, schematic),
+so that deck keeps 10 GΩ.
 
 **RX termination at mid-rail.** At the calibrated codes the half-weight legs read 54.2 Ω (tt),
 54.6 Ω (ss) and 52.7 Ω (ff) without mismatch (scratch runs on `rx_term` alone), because each
