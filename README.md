@@ -40,10 +40,12 @@ of the bench and the kit flip-flops that stand for the logic are outside the IP.
 
 The block figures were printed by `signoff run signoff/sastune.toml` in `.ci/run` on a clean
 clone with an empty HOME (commit 914c020, the design as it stands apart from the calibration
-search's start, see below). That run's lanes at tt, ss and ff had not finished when this was
-written, so the lane figures come from `signoff sim` runs of the lane bench at two crossed
-points, on the same design, with the mismatch seed and the worst aggressor skew of the locked
-corners.
+search's start, see below), except the delay figures at tt and ff, which come from `signoff sim`
+runs of the delay bench on the same clock path (that run's delay bench had reached only ss when
+this was written). The run's lanes at tt, ss and ff had not finished either, so the lane figures
+come from `signoff sim` runs of the lane bench at two crossed points, on the same design, with the
+mismatch seed and the worst aggressor skew of the locked corners. Figures in bold miss their
+limit and stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -52,24 +54,27 @@ corners.
 | short trace loss at 8 GHz, pads excluded (dB) | 1.100 | 1.100 | 1.100 | 1.0 to 1.2 | channel |
 | transient pulse against the FFT of the ac response (%) | 0.41 | 0.41 | 0.41 | at most 5 | channel |
 | main-cursor share p0/H0 through pads, trace and termination | 0.956 | 0.951 | 0.960 | | channel |
-| delay range of the CML line (UI) | DLY_TT_RANGE | 4.029 | DLY_FF_RANGE | at least 1, and 2 at ff | delay |
-| largest and smallest delay step (UI) | DLY_TT_STEP | 0.039, 0.017 | DLY_FF_STEP | at most 0.0625, at least 0 | delay |
-| pad to CK delay at setting 0, CMOS part of it (ps) | DLY_TT_INS | 475, 54 | DLY_FF_INS | | delay |
-| 5% supply step at the middle setting (UI) | DLY_TT_SUP | 0.172 | DLY_FF_SUP | at most 0.12 | delay |
-| 0 to 100 °C at the middle setting (UI) | DLY_TT_TEMP | 0.373 | DLY_FF_TEMP | tracked by the eye monitor | delay |
-| largest CK period error on a one-step code change (UI) | DLY_TT_CODE | 0.060 | DLY_FF_CODE | at most 0.0625 | delay |
+| delay range of the CML line (UI) | 2.753 | 4.029 | **1.629** | at least 1, and 2 at ff | delay |
+| largest and smallest delay step (UI) | 0.025, 0.016 | 0.039, 0.017 | 0.014, 0.010 | at most 0.0625, at least 0 | delay |
+| pad to CK delay at setting 0, CMOS part of it (ps) | 380, 41 | 475, 54 | 303, 29 | | delay |
+| 5% supply step at the middle setting (UI) | 0.112 | **0.172** | 0.064 | at most 0.12 | delay |
+| 0 to 100 °C at the middle setting (UI) | 0.304 | 0.373 | 0.222 | tracked by the eye monitor | delay |
+| largest CK period error on a one-step code change (UI) | 0.027 | 0.060 | 0.016 | at most 0.0625 | delay |
 | UI asymmetry of the forwarded clock (ps) | 0.48 | 0.56 | 0.57 | at most 2 | txclock |
 | pre-driver overlap, worst segment and edge (ps) | −2.11 | −1.43 | −1.13 | at most 0 | txclock |
 | pad delay, rising/falling (ps) | 52.0/51.9 | 68.8/68.6 | 42.1/41.8 | | txclock |
 | far-end glitch of a 31/32 code step in the idle word (mV) | 6.92 | 3.38 | 10.96 | at most 15 | update |
 | spread of the pull-down leg gates after that step (ps) | 3.93 | 4.44 | 4.56 | at most 5 | update |
-| comparator offset sigma, 3/4 and 1/4 VDD, 10 seeds (mV) | 1.51, 1.73 | CMP_SS | CMP_FF | at most 2.6 | cal_offset |
+| comparator offset sigma, 3/4 and 1/4 VDD, 10 seeds (mV) | 1.51, 1.73 | 1.82, 1.72 | 1.46, 1.72 | at most 2.6 | cal_offset |
 
 Calibration with mismatch (10 seeds, both temperature ends) is given in `doc/crossed_corners.md`
 with the runs that made it. The clean-clone run above started every trial of the calibration
 search from zero, which moved the pull-down codes at ss to 40.4 to 43.4 Ω. The search now keeps
 its operating point with a 1 GΩ node shunt, and the `cal` bench at ss, 100 °C and at ff, 0 °C
-gave CAL_SUMMARY.
+gave, over 10 seeds each, pull-up 48.6 to 51.1 Ω and 50.2 to 52.3 Ω, pull-down 48.3 to
+50.8 Ω and 49.0 to 51.0 Ω, midpoint within 3.0 mV, and termination 47.9 to 51.4 Ω, every
+calibration row met (`signoff sim signoff/sastune.toml cal`, schematic). The other four points
+were not rerun after that change.
 
 | Lane figure | ss, 0 °C | ff, 100 °C, 0.665 V | Limit |
 |---|---|---|---|
