@@ -70,11 +70,10 @@ limit and stand in `signoff/pending`.
 Calibration with mismatch (10 seeds, both temperature ends) is given in `doc/crossed_corners.md`
 with the runs that made it. The clean-clone run above started every trial of the calibration
 search from zero, which moved the pull-down codes at ss to 40.4 to 43.4 Ω. The search now keeps
-its operating point with a 1 GΩ node shunt, and the `cal` bench at ss, 100 °C and at ff, 0 °C
-gave, over 10 seeds each, pull-up 48.6 to 51.1 Ω and 50.2 to 52.3 Ω, pull-down 48.3 to
-50.8 Ω and 49.0 to 51.0 Ω, midpoint within 3.0 mV, and termination 47.9 to 51.4 Ω, every
-calibration row met (`signoff sim signoff/sastune.toml cal`, schematic). The other four points
-were not rerun after that change.
+its operating point with a 1 GΩ node shunt, and the `cal` bench at ss, 100 °C, at ff, 0 °C and
+at tt, 100 °C gave, over 10 seeds each, pull-up 48.6 to 52.3 Ω, pull-down 48.1 to 51.2 Ω,
+midpoint within 3.1 mV and termination 47.9 to 51.4 Ω, every calibration row met (`signoff sim
+signoff/sastune.toml cal`, schematic). The other three points were not rerun after that change.
 
 | Lane figure | ss, 0 °C | ff, 100 °C, 0.665 V | Limit |
 |---|---|---|---|
