@@ -55,7 +55,7 @@ SETTLED = 2e-12             # sampler clock edges this close to their final grid
 
 # short runs of the RX clock path, on the delay bench's circuit
 CLOCK_START = delay.START
-CLOCK_SETTLE = 3.5e-9       # first setting held this long, the AC-coupled receiver settles
+CLOCK_SETTLE = delay.SETTLE
 SETTING_WINDOW = 8 * CLOCK_PERIOD   # longer than the slowest path plus two periods
 COARSE_STEPS = 8            # across half the range or all of it, each well under a clock period
 FINE_REACH = 2              # settings either side of the predicted one
