@@ -47,7 +47,10 @@ xcal cal_pad rep_dir cal_ck cmp_hi cmp_lo %(pins)s vdd vss tx_cal
 * seed at tt and 100 C. With the break-before-make pre-driver the search's operating point
 * still failed on one seed at ff and 0 C with 10 Gohm, and converges with 1 Gohm (under 0.7 nA
 * a node, under 1 uV at the ladder), while the measurement deck converges only with 10 Gohm.
-.option klu rshunt=%(shunt)g
+* With KLU the search's operating point then failed in gmin and source stepping on one seed
+* at tt and 0 C; ngspice's own sparse solver, which pivots on the values, converged there
+* without stepping, so the small search deck uses it and the measurement deck keeps KLU.
+.option %(solver)srshunt=%(shunt)g
 .nodeset v(xcal.xhi.tail)={0.75*vdd} v(xcal.xlo.tail)=0
 .nodeset v(xcal.xhi.q)={vdd} v(xcal.xhi.qb)=0 v(xcal.xlo.q)={vdd} v(xcal.xlo.qb)=0
 """
@@ -79,6 +82,7 @@ def body(codes=(0, 0), loads=False):
         "width": CAL_PERIOD / 2 - 30e-12,
         "period": CAL_PERIOD,
         "shunt": 1e10 if loads else 1e9,
+        "solver": "klu " if loads else "",
     }
     return REPLICA % fill + (LOADS % fill if loads else "")
 

@@ -224,6 +224,14 @@ deck) and gave the same decisions at ss as before on another seed. The same 1 G�
 measurement deck made its operating point fail at ff and 0 °C on seed 1 (cal bench, schematic),
 so that deck keeps 10 GΩ.
 
+**Search operating point at tt and 0 °C with KLU.** In the next CI run on a clean clone the
+search of seed 2 at tt and 0 °C failed the same way at pull-down trial 36, after dynamic gmin,
+true gmin and source stepping (cal bench, schematic). A scratch rerun of that search deck with a
+100 MΩ shunt converged after stepping; the same deck with ngspice's own sparse solver in place of
+KLU and the 1 GΩ shunt converged on every trial with no stepping at all, and found the same
+pull-up code. The search deck, which holds only the replica, now uses the sparse solver; the
+measurement deck keeps KLU.
+
 **RX termination at mid-rail.** At the calibrated codes the half-weight legs read 54.2 Ω (tt),
 54.6 Ω (ss) and 52.7 Ω (ff) without mismatch (scratch runs on `rx_term` alone), because each
 leg's FinFET sees twice the drain voltage at mid-rail that it sees in the driver at 3/4 VDD. Bits
