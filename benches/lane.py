@@ -28,7 +28,11 @@ from calsearch import driver_impedance, find_codes  # noqa: E402
 
 from measure import BIT_RATE, CLOCK_PERIOD, EDGE, UI, WORD_PERIOD  # noqa: E402
 SOURCE_OHM = 50
-MAX_STEP = 1e-12
+# Largest time step of every run here. Over the first 6 ns of the tt lane, 2 ps against 1 ps
+# put the sampler clock edges 1.5 ps later (1.7 ps at most), moved the data at the sampling
+# instants by at most 2.9 mV and took two thirds of the time; the clock-path runs that place
+# the sampling instant use the same step. At 5 ps the lane stopped on a time step too small.
+MAX_STEP = 2e-12
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 LOAD = "INVx1_ASAP7_75t_R"
 
@@ -44,10 +48,11 @@ CODE_LOAD = RESET + 0.2e-9  # driver code register loaded once, ahead of the fir
 TX_LATENCY = (0.80e-9, 1.05e-9)     # flop launch to sampler input, first bit
 RX_LATENCY = (0.82e-9, 1.10e-9)     # sampler input to the RX word flop edge, first bit of a word
 
-# The CML clock path starts slowly from power-up: at ss and 0 C the sampler clock first
-# toggles at 3.9 ns and settles at 5.1 ns, so words before that are not compared and the
-# run is lengthened to keep a whole PRBS7 period after it.
-RX_CLOCK_SETTLED = 5.5e-9
+# The forwarded clock reaches the RX pad only once the code register has loaded the clock
+# driver's codes, and the CML clock path then takes up to about 3 ns to settle (ss, 0 C).
+# Words before that are not compared, so the run is lengthened to keep a whole PRBS7 period
+# after the settling that the clock-path run shows from its own start, plus this margin.
+SETTLE_MARGIN = 1e-9
 APERTURE = 4.5e-12          # StrongARM decision instant after its clock crossing, tt and ss
 EYE_BITS = 48               # late part of the lane run that places the first bit
 COMPARE_BITS = 127 + 16     # one PRBS7 period and the words cut at either end
@@ -56,6 +61,7 @@ SETTLED = 2e-12             # sampler clock edges this close to their final grid
 # short runs of the RX clock path, on the delay bench's circuit
 CLOCK_START = delay.START
 CLOCK_SETTLE = delay.SETTLE
+START_WINDOW = 6e-9         # first setting of the fine run, long enough to settle at ss
 SETTING_WINDOW = 8 * CLOCK_PERIOD   # longer than the slowest path plus two periods
 COARSE_STEPS = 8            # across half the range or all of it, each well under a clock period
 FINE_REACH = 2              # settings either side of the predicted one
@@ -389,16 +395,17 @@ def aggressor_skew(cor, folder):
     return result, float(rise[0] - (PULSE_DELAY + EDGE / 2))
 
 
-def clock_path_delays(cor, folder, name, settings):
+def clock_path_delays(cor, folder, name, settings, first=CLOCK_SETTLE):
     """Pad to CK delay of the RX clock path modulo its period, one value a setting.
 
     The delay bench's clock path (rx_clkrx, rx_delay, rx_clkbuf, loaded by the samplers
     and a divider as in the RX die) is driven by the forwarded clock at a terminated pad
-    and held at each setting in turn, the first long enough for the AC-coupled receiver
-    to settle.
+    and held at each setting in turn, the first (FIRST after the clock starts) long enough
+    for the AC-coupled receiver to settle. Also returns the time from the first clock edge at the pad to the first CK
+    edge from which CK stays within SETTLED of its grid in the first setting.
     """
     vdd = cor["vdd"]
-    windows = [(0.0, CLOCK_START + CLOCK_SETTLE)]
+    windows = [(0.0, CLOCK_START + first)]
     for _ in settings[1:]:
         windows.append((windows[-1][1], windows[-1][1] + SETTING_WINDOW))
 
@@ -424,7 +431,9 @@ def clock_path_delays(cor, folder, name, settings):
     pad_phase = measure.phase_of(pad[pad > CLOCK_START + CLOCK_PERIOD], CLOCK_PERIOD)
     clock = measure.window_phases(time, data["v(ck)"], mid, windows, CLOCK_PERIOD, last=2,
                                   tolerance=3e-12)
-    return (clock - pad_phase) % CLOCK_PERIOD
+    edges = measure.crossings(time, data["v(ck)"], mid, "rise")
+    settled = measure.settled_from(edges[edges < windows[0][1]], CLOCK_PERIOD, SETTLED)
+    return (clock - pad_phase) % CLOCK_PERIOD, settled - pad[0]
 
 
 def choose_setting(cor, folder, clock_phase, centre):
@@ -438,7 +447,7 @@ def choose_setting(cor, folder, clock_phase, centre):
     count = delay.LINES + 1
     for top in (count // 2 - 1, count - 1):
         coarse = sorted(set(int(round(s)) for s in np.linspace(0, top, COARSE_STEPS + 1)))
-        measured = clock_path_delays(cor, folder, "clock_coarse_%d" % top, coarse)
+        measured, _ = clock_path_delays(cor, folder, "clock_coarse_%d" % top, coarse)
         table = np.interp(np.arange(top + 1), coarse,
                           measure.unwrap_rising(measured, CLOCK_PERIOD))
         predicted, distance = measure.nearest_code(clock_phase + table[0] + APERTURE, table,
@@ -447,10 +456,10 @@ def choose_setting(cor, folder, clock_phase, centre):
             break
 
     fine = list(range(max(predicted - FINE_REACH, 0), min(predicted + FINE_REACH, count - 1) + 1))
-    delays = clock_path_delays(cor, folder, "clock_fine", fine)
+    delays, settling = clock_path_delays(cor, folder, "clock_fine", fine, START_WINDOW)
     miss = (clock_phase + delays + APERTURE - centre + UI / 2) % UI - UI / 2
     best = int(np.argmin(np.abs(miss)))
-    return fine[best], predicted, float(miss[best]), count
+    return fine[best], predicted, float(miss[best]), count, settling
 
 
 def tx_timing(cor, folder, codes, cells):
@@ -461,7 +470,7 @@ def tx_timing(cor, folder, codes, cells):
     word flops and the RX clock path are left out. Returns the first ck2 edge after
     reset, the phase (mod 1 UI) of the data edges at txd_pad, the data eye centre at
     rxd_pad and the forwarded clock's rising crossing at rxc_pad, each as a phase
-    modulo 1 UI.
+    modulo 1 UI, and the time of the forwarded clock's first rising crossing at rxc_pad.
     """
     vdd = cor["vdd"]
     stop = RESET + 2e-9
@@ -507,7 +516,12 @@ def tx_timing(cor, folder, codes, cells):
         raise measure.BenchError("the forwarded clock at rxc_pad has %d rising edges"
                                    % clock_rise.size)
     eye_centre = (phases[1] + UI / 2) % UI
-    return first, phases[0], eye_centre, measure.phase_of(clock_rise, UI)
+    # The clock driver is off until its code register loads, and the pad moves as the
+    # supplies come up, so the first edge is looked for after the load only.
+    loaded = time > CODE_LOAD
+    arrival = measure.crossings(time[loaded], data["v(rxc_pad)"][loaded],
+                                clock.min() + 0.75 * np.ptp(clock), "rise")
+    return first, phases[0], eye_centre, measure.phase_of(clock_rise, UI), float(arrival[0])
 
 
 def lane_body(cor, codes, setting, words, edges, aggressors):
@@ -571,7 +585,7 @@ def measure_lane(cor, data, sent, first_edge, stop, setting):
     energy = measure.energy_pj_per_bit(time, powers, first_centre + 8 * UI, time[-1], BIT_RATE)
 
     return {"offsets": offsets, "vref": vref, "check": check, "eye": eye, "energy": energy,
-            "tx_latency": first_centre - first_edge}
+            "tx_latency": first_centre - first_edge, "settle": settle}
 
 
 def cpu_seconds():
@@ -597,16 +611,20 @@ def main():
     # aggressor skew and TX timing
     crosstalk, victim_pad = aggressor_skew(cor, runs)
     cells = merged_kit_cells([FLOP, LOAD], runs)
-    first_edge, pad_phase, centre, clock_phase = tx_timing(cor, runs, codes, cells)
+    first_edge, pad_phase, centre, clock_phase, clock_arrival = tx_timing(cor, runs, codes, cells)
 
     # The logic's trainer will walk the setting up to the first eye. Until it exists the
     # setting comes from the clock path's delay and the TX die run.
-    setting, predicted, miss, settings = choose_setting(cor, runs / "clock", clock_phase, centre)
+    setting, predicted, miss, settings, settling = choose_setting(cor, runs / "clock",
+                                                                  clock_phase, centre)
     print("trainer stand-in: setting %d of %d predicted by the coarse run, %d measured best,"
           " %.1f ps from the data eye centre" % (predicted, settings, setting, miss * 1e12))
 
     # lane at the chosen setting, aggressors at the worst skew from the victim's source edge
-    stop = max(first_edge + TX_LATENCY[1], RX_CLOCK_SETTLED) + RX_LATENCY[1] + COMPARE_BITS * UI
+    settled = clock_arrival + settling + SETTLE_MARGIN
+    print("rx clock path: settles %.2f ns after the first pad edge in the clock-path run;"
+          " the forwarded clock reaches the RX pad at %.2f ns" % (settling * 1e9, clock_arrival * 1e9))
+    stop = max(first_edge + TX_LATENCY[1], settled) + RX_LATENCY[1] + COMPARE_BITS * UI
     aggressor_phase = (pad_phase - victim_pad + crosstalk.skew) % UI
     sent, words, edges, aggressors = stimulus(first_edge, aggressor_phase, stop)
     probes = ["v(xrx.din)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2_rx)", "i(vtx)",
@@ -626,6 +644,8 @@ def main():
     print("sampling instants from the eye centre at the sampler input: %.1f ps on CK,"
           " %.1f ps on CKB" % tuple(offset * 1e12 for offset in figures["offsets"]))
     print("vref %.1f mV over the eye window" % (figures["vref"] * 1e3))
+    print("rx clock settled in the lane at %.2f ns, %.2f ns allowed for"
+          % (figures["settle"] * 1e9, settled * 1e9))
     print("received bits trail the sent ones by %d" % -check.lag)
     print("bits simulated: %d UI, of which %d compared" % (round(stop / UI), check.compared))
     print("mismatch_seed = %d" % MISMATCH_SEED)

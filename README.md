@@ -67,13 +67,17 @@ limit and stand in `signoff/pending`.
 | spread of the pull-down leg gates after that step (ps) | 3.93 | 4.44 | 4.56 | at most 5 | update |
 | comparator offset sigma, 3/4 and 1/4 VDD, 10 seeds (mV) | 1.51, 1.73 | 1.82, 1.72 | 1.46, 1.72 | at most 2.6 | cal_offset |
 
-Calibration with mismatch (10 seeds, both temperature ends) is given in `doc/crossed_corners.md`
-with the runs that made it. The clean-clone run above started every trial of the calibration
-search from zero, which moved the pull-down codes at ss to 40.4 to 43.4 Ω. The search now keeps
-its operating point with a 1 GΩ node shunt, and the `cal` bench at ss, 100 °C, at ff, 0 °C and
-at tt, 100 °C gave, over 10 seeds each, pull-up 48.6 to 52.3 Ω, pull-down 48.1 to 51.2 Ω,
-midpoint within 3.1 mV and termination 47.9 to 51.4 Ω, every calibration row met (`signoff sim
-signoff/sastune.toml cal`, schematic). The other three points were not rerun after that change.
+Calibration with mismatch, 10 seeds at each corner and both temperature ends, on the search as
+it now stands (a 1 GΩ node shunt and ngspice's own sparse solver in the search deck), by
+`signoff sim signoff/sastune.toml cal --corner C --at temp=T` at the six points, schematic:
+
+| Calibration figure, 10 seeds | ss, 0/100 °C | tt, 0/100 °C | ff, 0/100 °C | Limit |
+|---|---|---|---|---|
+| pull-up (Ω) | 49.56 to 50.90 / 48.66 to 51.10 | 49.33 to 50.93 / 48.63 to 51.66 | 50.21 to 52.34 / 50.20 to 52.25 | 42.5 to 57.5 |
+| pull-down (Ω) | 49.00 to 50.32 / 48.34 to 50.83 | 49.41 to 51.03 / 48.14 to 51.16 | 49.02 to 51.00 / 48.84 to 50.75 | 42.5 to 57.5 |
+| midpoint (mV) | −1.55 to 0.63 / −2.28 to 0.85 | −1.32 to 0.12 / −3.09 to 0.96 | −3.01 to 0.72 / −3.10 to 0.51 | within ±25 |
+| termination (Ω) | 49.89 to 50.98 / 48.50 to 51.37 | 48.64 to 50.28 / 48.21 to 51.02 | 47.92 to 49.69 / 48.22 to 50.01 | 42.5 to 57.5 |
+| driver codes PU, PD | 38–39, 38–39 / 40–42, 39–41 | 31–32, 31–32 / 32–34, 32–34 | 24–25, 25–26 / 25–26, 26–27 | |
 
 | Lane figure | ss, 0 °C | ff, 100 °C, 0.665 V | Limit |
 |---|---|---|---|

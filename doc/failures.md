@@ -155,6 +155,19 @@ points, against 1,400 with the CMOS delay line, because the RX die now carries t
 lines with 127 switched units each (the data path's and the eye monitor's). The time-out of the
 bench was raised to 100 minutes.
 
+**Lane timed out in CI.** In the next CI run on a clean clone the tt lane transient passed its own
+60-minute time-out, with the other benches running beside it. It ran at a 1 ps largest step, about
+0.2 s of CPU a time point for 3,700 FinFETs, and until 5.5 ns plus a PRBS7 period at every corner.
+Two changes cut it. The largest step is 2 ps: over the first 6 ns of the tt lane the sampler clock
+edges moved 1.5 ps later (1.7 ps at most) and the data at the sampling instants at most 2.9 mV
+against a 1 ps run, in two thirds of the time, while 5 ps stopped on a time step too small at
+1.5 ns (scratch runs of the CI deck). The run length now follows the corner: the forwarded clock
+reaches the RX pad once the clock driver's code register loads, so the bench takes its first edge
+after the load from the TX timing run, adds the settling time of the clock-path run (from its
+first pad edge to the first CK edge within 2 ps of its grid) and 1 ns of margin. A first version
+took the pad's power-up swing for the first edge and allowed too little time. The fine clock-path run holds its first setting 6 ns, because at ss the clock path
+still moved 2.2 ps after the 3.7 ns of the delay bench's first window.
+
 ## Driver code register
 
 **Leg gates 8 to 12 ps apart behind a balanced register.** The first `tx_code_reg` had plain
@@ -243,6 +256,7 @@ split between FinFET and resistor that the corners give. With resistors 20% low 
 reads 54.4 to 56.1 Ω, and with resistors 20% high at ff 47.2 to 48.6 Ω. Both stay inside the
 termination_impedance row (42.5 to 57.5 Ω); holding 50 ± 2 Ω there as well needs a termination
 that is calibrated at mid-rail on its own.
+
 ## RX clock path, CML line
 
 **Supply nodes turned into parameters.** An instance line of about a hundred nodes or more makes
@@ -292,6 +306,7 @@ supply step is worst at ss and 0 °C (0.190 UI, 8.0 ps of it in the CMOS periphe
 CK/CKB skew reaches 2.41 ps at ss with both spreads at 0.8, over the 2 ps budget. At ff with both
 spreads at 1.2 the largest CK period error while stepping is 0.0625 UI, on its limit, against a
 largest step of 0.037 UI: a unit switching while an edge crosses its stage adds a few ps.
+
 ## TX clock and pre-driver
 
 The figures below come from the schematic, printed by the `txclock` bench
