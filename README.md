@@ -79,21 +79,26 @@ it now stands (a 1 GΩ node shunt and ngspice's own sparse solver in the search 
 | termination (Ω) | 49.89 to 50.98 / 48.50 to 51.37 | 48.64 to 50.28 / 48.21 to 51.02 | 47.92 to 49.69 / 48.22 to 50.01 | 42.5 to 57.5 |
 | driver codes PU, PD | 38–39, 38–39 / 40–42, 39–41 | 31–32, 31–32 / 32–34, 32–34 | 24–25, 25–26 / 25–26, 26–27 | |
 
-| Lane figure | ss, 0 °C | ff, 100 °C, 0.665 V | Limit |
-|---|---|---|---|
-| PRBS7 errors, long channel, both aggressors at their worst skew | 0 | 0 | 0 |
-| bits compared | 104 | 144 | at least 127 |
-| eye height at the sampler input (mV) | 198.95 | 218.92 | at least 130 at ss |
-| eye width at the sampler input (UI) | 0.886 | 0.893 | at least 0.6 at ss |
-| energy, TX, RX, clock path and replica (pJ/bit) | 0.749 | 0.831 | at most 1.5 at tt |
-| driver codes, delay setting | 38/38, 2 | 26/26, 9 | |
-| CPU seconds of the bench | 3115 | 3053 | |
+Lane runs by `signoff sim signoff/sastune.toml lane --corner C -j 1` on the design as it stands,
+schematic, with mismatch from seed 11 and both aggressors at their worst skew (the tt and ff runs
+were made before the last change of the run length, which lengthens the run at those corners):
 
-At ss, 0 °C the CML clock path settled 5.1 ns into the run and the words before it were not
-compared. The lane now runs until a whole PRBS7 period has passed after 5.5 ns, which was not
-rerun there. The eye plots `doc/lane_eye_ss_cold.png` and `doc/lane_eye_ff_hot.png` were written
-by the lane bench in those two runs, and `doc/channel_loss.png` by `benches/plot_channel.py` from
-the channel bench's ac run. The verdict of a whole run is SIGNOFF OPEN at best while rows stand in
+| Lane figure | tt | ss | ff | ss, 0 °C | Limit |
+|---|---|---|---|---|---|
+| PRBS7 errors, long channel | 0 | 0 | 0 | 0 | 0 |
+| bits compared | 144 | 160 | 144 | 144 | at least 127 |
+| eye height at the sampler input (mV) | 222.63 | 188.79 | 243.29 | 196.35 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.899 | 0.857 | 0.910 | 0.884 | at least 0.6 at ss |
+| energy, TX, RX, clock path and replica (pJ/bit) | 0.886 | 0.774 | 1.030 | 0.748 | at most 1.5 at tt |
+| sampling instant from the eye centre, CK and CKB (ps) | −1.5, 10.0 | −4.2, 12.6 | −2.0, 7.4 | 0.3, 13.1 | |
+| driver codes PU/PD, delay setting | 32/32, 11 | 41/40, 19 | 25/25, 41 | 38/38, 1 | |
+| RX clock settled in the lane (ns) | 2.90 | 4.55 | 1.57 | 5.11 | |
+| CPU seconds of the bench | 2183 | 2471 | 2475 | 2540 | |
+
+The lane bench wrote the eye plots `doc/lane_eye_ss.png` and `doc/lane_eye_ss_cold.png` in the
+ss and ss, 0 °C runs of this table, and `doc/lane_eye_ff_hot.png` at ff, 100 °C and 0.665 V in an
+earlier run of the same design with a 1 ps step (`doc/crossed_corners.md`).
+`benches/plot_channel.py` wrote `doc/channel_loss.png` from the channel bench's ac run. The verdict of a whole run is SIGNOFF OPEN at best while rows stand in
 `signoff/pending`.
 
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's

@@ -97,11 +97,14 @@ at their worst skew, as at the locked corners.
 
 | Point | Errors / bits | Eye height (mV) | Eye width (UI) | Setting | Energy (pJ/bit) | CPU (s) |
 |---|---|---|---|---|---|---|
-| ss cold | 0 / **104** | 198.95 | 0.886 | 2 | 0.749 | 3115 |
+| ss cold, first run | 0 / **104** | 198.95 | 0.886 | 2 | 0.749 | 3115 |
+| ss cold, second run | 0 / 144 | 196.35 | 0.884 | 1 | 0.748 | 2540 |
 | ff hot, low supply | 0 / 144 | 218.92 | 0.893 | 9 | 0.831 | 3053 |
 
-Every bit compared was right at both points, but at ss cold only 104 bits were compared against
-the 127 of the row. The CML clock path starts slowly from power-up there: the sampler clock first
-toggled 3.9 ns into the run and settled at 5.1 ns, so the words before it were not compared. The
-lane run now lasts until a whole PRBS7 period has passed after 5.5 ns, which was not rerun at
-this point, so the case stays in `signoff/pending`.
+Every bit compared was right at both points. In the first run at ss cold only 104 bits were
+compared against the 127 of the row, because the CML clock path settled 5.1 ns into the run and
+the words before it were not compared. The lane's run length now follows the forwarded clock's
+arrival at the RX pad and the settling of the clock path at the corner, with 1 ns of margin. The
+second run at ss cold, on that bench with a 2 ps largest step, allowed for settling until 5.61 ns,
+saw the clock settle at 5.11 ns and compared 144 bits without error. The ff hot run was not
+repeated with the 2 ps step.

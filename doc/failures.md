@@ -147,8 +147,10 @@ open in `signoff/pending`.
 **Too few bits at ss and 0 °C.** At the crossed point ss, 0 °C the lane compared only 104 bits,
 all right, against the 127 of the row (lane bench, schematic). The CML clock path starts slowly
 from power-up: its sampler clock first toggled 3.9 ns into the run and settled at 5.1 ns, and the
-words before that were not compared. The run now lasts until a whole PRBS7 period has passed after
-5.5 ns.
+words before that were not compared. The run first lasted until a whole PRBS7 period had passed
+after 5.5 ns. Its length now follows the clock path's settling at the corner (see the time-out
+below), and the rerun at ss, 0 °C compared 144 bits without error, the clock settling at 5.11 ns
+against the 5.61 ns allowed for (lane bench, schematic).
 
 **Lane cost with the CML clock path.** The lane took about 3,100 CPU seconds at the two crossed
 points, against 1,400 with the CMOS delay line, because the RX die now carries two 64-stage CML
@@ -165,7 +167,9 @@ against a 1 ps run, in two thirds of the time, while 5 ps stopped on a time step
 reaches the RX pad once the clock driver's code register loads, so the bench takes its first edge
 after the load from the TX timing run, adds the settling time of the clock-path run (from its
 first pad edge to the first CK edge within 2 ps of its grid) and 1 ns of margin. A first version
-took the pad's power-up swing for the first edge and allowed too little time. The fine clock-path run holds its first setting 6 ns, because at ss the clock path
+took the pad's power-up swing for the first edge and allowed too little time. At ss, 0 °C the
+lane's clock settled 0.50 ns later than the clock-path run predicts (5.11 against 4.61 ns), so
+the margin is 1 ns. The fine clock-path run holds its first setting 6 ns, because at ss the clock path
 still moved 2.2 ps after the 3.7 ns of the delay bench's first window.
 
 ## Driver code register
