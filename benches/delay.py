@@ -120,7 +120,7 @@ def simulate(cor, folder, name, vdd, lines, stop, temp=None):
     # points, so every run starts from zero with uic, which also covers start-up.
     control += spicerun.transient(MAX_STEP, stop, probes(), "%s.txt" % name)
     text = spicerun.deck(cor, "rx clock path, " + name, body(cor, vdd, lines), control, levels=[])
-    spicerun.run(text, folder, name)
+    spicerun.run(text, folder, name, timeout_min=90)
     data = spicerun.read_wrdata(folder / ("%s.txt" % name), probes())
     return data["scale"], data
 

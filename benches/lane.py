@@ -332,7 +332,7 @@ def simulate(cor, folder, name, body, stop, probes, cells):
     body = "\n".join([body, "", ".save %s" % " ".join(probes)])
     control = spicerun.transient(MAX_STEP, stop, probes, "%s.dat" % name)
     text = spicerun.deck(cor, name, body, control, extra=[cells], seed=MISMATCH_SEED)
-    spicerun.run(text, folder, name)
+    spicerun.run(text, folder, name, timeout_min=90)
     data = spicerun.read_wrdata(Path(folder) / ("%s.dat" % name), probes)
     data["time"] = data.pop("scale")
     return data

@@ -249,6 +249,13 @@ KLU and the 1 GΩ shunt converged on every trial with no stepping at all, and fo
 pull-up code. The search deck, which holds only the replica, now uses the sparse solver; the
 measurement deck keeps KLU.
 
+**Calibration bench over its time-out in CI.** In the clean-clone CI run that followed, the
+calibration bench at ff and 100 °C started 14 minutes after the others, with eight benches
+and two scratch runs sharing the machine, and was stopped by its 20-minute time-out in the search
+of seed 10; the other five points took 15 to 16.5 minutes. The time-out is now 45 minutes, the
+delay bench's 90 and the lane's 120, with 90 minutes for each of their ngspice runs, because
+these benches run side by side in CI.
+
 **RX termination at mid-rail.** At the calibrated codes the half-weight legs read 54.2 Ω (tt),
 54.6 Ω (ss) and 52.7 Ω (ff) without mismatch (scratch runs on `rx_term` alone), because each
 leg's FinFET sees twice the drain voltage at mid-rail that it sees in the driver at 3/4 VDD. Bits
