@@ -330,9 +330,9 @@ calculation on the channel worked each case.
        seconds a corner (``lane`` bench at two crossed points, schematic),
        and its transient at tt passed its 60-minute time-out in CI. With a
        2 ps largest step and a run length that follows the clock path's
-       settling at the corner it took 2,183 to 2,540 CPU seconds at tt, ss,
-       ff and ss at 0 °C (``lane`` bench, four corners side by side,
-       schematic), still over the 15-minute target.
+       settling at the corner it took 1,969 to 2,078 CPU seconds at tt, ss
+       and ff (``.ci/run`` on a clean clone, schematic) and 2,540 at ss and
+       0 °C, still over the 15-minute target.
    * - T13
      - One test was a tautology, another took a silent code of 0/0 for a
        caught fault, and

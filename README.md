@@ -38,14 +38,12 @@ path as transistors; only the bench's clock source, PRBS sources, aggressor driv
 of the bench and the kit flip-flops that stand for the logic are outside the IP. Corners are tt
 (0.7 V, 25 °C), ss (0.665 V, 100 °C, R and C +20%) and ff (0.735 V, 0 °C, R and C −20%).
 
-The block figures were printed by `signoff run signoff/sastune.toml` in `.ci/run` on a clean
-clone with an empty HOME (commit 914c020, the design as it stands apart from the calibration
-search's start, see below), except the delay figures at tt and ff, which come from `signoff sim`
-runs of the delay bench on the same clock path (that run's delay bench had reached only ss when
-this was written). The run's lanes at tt, ss and ff had not finished either, so the lane figures
-come from `signoff sim` runs of the lane bench at two crossed points, on the same design, with the
-mismatch seed and the worst aggressor skew of the locked corners. Figures in bold miss their
-limit and stand in `signoff/pending`.
+The block figures and the lane figures at tt, ss and ff were printed by `signoff run
+signoff/sastune.toml` in `.ci/run` on a clean clone with an empty HOME (commit 3b2ddc9, the
+design and benches as they stand apart from the benches' time-outs). That run stopped the
+calibration at ff and 100 °C at its former 20-minute time-out, so the calibration figures below
+come from `signoff sim` runs at all six points. All figures come from the schematic netlists.
+Figures in bold miss their limit and stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -79,26 +77,27 @@ it now stands (a 1 GΩ node shunt and ngspice's own sparse solver in the search 
 | termination (Ω) | 49.89 to 50.98 / 48.50 to 51.37 | 48.64 to 50.28 / 48.21 to 51.02 | 47.92 to 49.69 / 48.22 to 50.01 | 42.5 to 57.5 |
 | driver codes PU, PD | 38–39, 38–39 / 40–42, 39–41 | 31–32, 31–32 / 32–34, 32–34 | 24–25, 25–26 / 25–26, 26–27 | |
 
-Lane runs by `signoff sim signoff/sastune.toml lane --corner C -j 1` on the design as it stands,
-schematic, with mismatch from seed 11 and both aggressors at their worst skew (the tt and ff runs
-were made before the last change of the run length, which lengthens the run at those corners):
+Lane figures, with mismatch from seed 11 and both aggressors at their worst skew. The tt, ss and
+ff columns come from the clean-clone CI run above, and ss at 0 °C from `signoff sim
+signoff/sastune.toml lane --corner ss --at temp=0 -j 1` on the same design and bench:
 
 | Lane figure | tt | ss | ff | ss, 0 °C | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | 0 | 0 |
-| bits compared | 144 | 160 | 144 | 144 | at least 127 |
-| eye height at the sampler input (mV) | 222.63 | 188.79 | 243.29 | 196.35 | at least 130 at ss |
-| eye width at the sampler input (UI) | 0.899 | 0.857 | 0.910 | 0.884 | at least 0.6 at ss |
-| energy, TX, RX, clock path and replica (pJ/bit) | 0.886 | 0.774 | 1.030 | 0.748 | at most 1.5 at tt |
-| sampling instant from the eye centre, CK and CKB (ps) | −1.5, 10.0 | −4.2, 12.6 | −2.0, 7.4 | 0.3, 13.1 | |
+| bits compared | 160 | 160 | 152 | 144 | at least 127 |
+| eye height at the sampler input (mV) | 222.83 | 188.79 | 243.22 | 196.35 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.899 | 0.857 | 0.909 | 0.884 | at least 0.6 at ss |
+| energy, TX, RX, clock path and replica (pJ/bit) | 0.883 | 0.774 | 1.029 | 0.748 | at most 1.5 at tt |
+| sampling instant from the eye centre, CK and CKB (ps) | −1.4, 10.0 | −4.2, 12.6 | −2.0, 7.4 | 0.3, 13.1 | |
 | driver codes PU/PD, delay setting | 32/32, 11 | 41/40, 19 | 25/25, 41 | 38/38, 1 | |
-| RX clock settled in the lane (ns) | 2.90 | 4.55 | 1.57 | 5.11 | |
-| CPU seconds of the bench | 2183 | 2471 | 2475 | 2540 | |
+| RX clock settled in the lane, and the time allowed for (ns) | 2.90, 4.53 | 4.55, 6.18 | 1.57, 3.83 | 5.11, 5.61 | |
+| CPU seconds of the bench | 1969 | 2058 | 2078 | 2540 | |
 
-The lane bench wrote the eye plots `doc/lane_eye_ss.png` and `doc/lane_eye_ss_cold.png` in the
-ss and ss, 0 °C runs of this table, and `doc/lane_eye_ff_hot.png` at ff, 100 °C and 0.665 V in an
-earlier run of the same design with a 1 ps step (`doc/crossed_corners.md`).
-`benches/plot_channel.py` wrote `doc/channel_loss.png` from the channel bench's ac run. The verdict of a whole run is SIGNOFF OPEN at best while rows stand in
+The lane bench wrote the eye plots `doc/lane_eye_ss.png` and `doc/lane_eye_ss_cold.png` in
+`signoff sim` runs at ss (with the same figures as the CI run) and at ss, 0 °C, and
+`doc/lane_eye_ff_hot.png` at ff, 100 °C and 0.665 V in an earlier run of the same design with a
+1 ps step (`doc/crossed_corners.md`). `benches/plot_channel.py` wrote `doc/channel_loss.png` from
+the channel bench's ac run. The verdict of a whole run is SIGNOFF OPEN at best while rows stand in
 `signoff/pending`.
 
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's
