@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Each output of the CML line is AC coupled into an inverter held at its trip point, which squares the 300 mV swing about its own mean. Two more inverters on each side drive the samplers and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Both sides have the same depth and load, so the CK/CKB skew stays within 2 ps.} -300 -420 0 0 0.25 0.25 {}
+T {Each output of the CML line is AC coupled into an inverter held at its trip point, which squares the 300 mV swing about its own mean. Two more inverters on each side drive the samplers and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Both sides have the same depth and load, so the CK/CKB skew stays within 2 ps. Every device is slvt, which halves the delay change of these inverters on a 5% supply drop at ss against lvt.} -300 -420 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 -220 0 0 {name=p3 lab=ck}
@@ -20,37 +20,37 @@ C {devices/res.sym} -200 160 0 0 {name=Rbias_p value="\{40k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l3 lab=xp}
 C {devices/lab_pin.sym} -200 190 0 0 {name=l4 lab=ap}
 T {40 kOhm: bias settles within a nanosecond} -180 140 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 0 0 0 0 {name=N1p model=pmos_lvt nfin=1 extra=""}
+C {symbols/pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt nfin=1 extra=""}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l6 lab=ap}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l8 lab=vdd}
 T {1 fin: light load on the CML output} 40 -40 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 0 120 0 0 {name=N2p model=nmos_lvt nfin=1 extra=""}
+C {symbols/nfet.sym} 0 120 0 0 {name=N2p model=nmos_slvt nfin=1 extra=""}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l9 lab=xp}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l10 lab=ap}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l12 lab=vss}
 T {1 fin: same as N1p} 40 80 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 200 0 0 0 {name=N3p model=pmos_lvt nfin=4 extra=""}
+C {symbols/pfet.sym} 200 0 0 0 {name=N3p model=pmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l13 lab=ap}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l14 lab=bp}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l16 lab=vdd}
 T {4 fins: fan-out of 2} 240 -40 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 200 120 0 0 {name=N4p model=nmos_lvt nfin=4 extra=""}
+C {symbols/nfet.sym} 200 120 0 0 {name=N4p model=nmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} 180 120 0 0 {name=l17 lab=ap}
 C {devices/lab_pin.sym} 220 90 0 0 {name=l18 lab=bp}
 C {devices/lab_pin.sym} 220 120 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l20 lab=vss}
 T {4 fins: same as N3p} 240 80 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 400 0 0 0 {name=N5p model=pmos_lvt nfin=8 extra=""}
+C {symbols/pfet.sym} 400 0 0 0 {name=N5p model=pmos_slvt nfin=8 extra=""}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l21 lab=bp}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l22 lab=ckb}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l24 lab=vdd}
 T {8 fins: two samplers and a div2 input, about 30 fins of gate} 440 -40 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 400 120 0 0 {name=N6p model=nmos_lvt nfin=8 extra=""}
+C {symbols/nfet.sym} 400 120 0 0 {name=N6p model=nmos_slvt nfin=8 extra=""}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l25 lab=bp}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l26 lab=ckb}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l27 lab=vss}
@@ -65,62 +65,62 @@ C {devices/res.sym} -200 560 0 0 {name=Rbias_n value="\{40k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 530 0 0 {name=l31 lab=xn}
 C {devices/lab_pin.sym} -200 590 0 0 {name=l32 lab=an}
 T {same as Rbias_p} -180 540 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 0 400 0 0 {name=N1n model=pmos_lvt nfin=1 extra=""}
+C {symbols/pfet.sym} 0 400 0 0 {name=N1n model=pmos_slvt nfin=1 extra=""}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l33 lab=xn}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l34 lab=an}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l36 lab=vdd}
 T {as the p side} 40 360 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 0 520 0 0 {name=N2n model=nmos_lvt nfin=1 extra=""}
+C {symbols/nfet.sym} 0 520 0 0 {name=N2n model=nmos_slvt nfin=1 extra=""}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l37 lab=xn}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l38 lab=an}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l40 lab=vss}
 T {as the p side} 40 480 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 200 400 0 0 {name=N3n model=pmos_lvt nfin=4 extra=""}
+C {symbols/pfet.sym} 200 400 0 0 {name=N3n model=pmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l41 lab=an}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l42 lab=bn}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l44 lab=vdd}
 T {as the p side} 240 360 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 200 520 0 0 {name=N4n model=nmos_lvt nfin=4 extra=""}
+C {symbols/nfet.sym} 200 520 0 0 {name=N4n model=nmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} 180 520 0 0 {name=l45 lab=an}
 C {devices/lab_pin.sym} 220 490 0 0 {name=l46 lab=bn}
 C {devices/lab_pin.sym} 220 520 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 220 550 0 0 {name=l48 lab=vss}
 T {as the p side} 240 480 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 400 400 0 0 {name=N5n model=pmos_lvt nfin=8 extra=""}
+C {symbols/pfet.sym} 400 400 0 0 {name=N5n model=pmos_slvt nfin=8 extra=""}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l49 lab=bn}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l50 lab=ck}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l52 lab=vdd}
 T {as the p side} 440 360 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 400 520 0 0 {name=N6n model=nmos_lvt nfin=8 extra=""}
+C {symbols/nfet.sym} 400 520 0 0 {name=N6n model=nmos_slvt nfin=8 extra=""}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l53 lab=bn}
 C {devices/lab_pin.sym} 420 490 0 0 {name=l54 lab=ck}
 C {devices/lab_pin.sym} 420 520 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 420 550 0 0 {name=l56 lab=vss}
 T {as the p side} 440 480 0 0 0.15 0.15 {}
 T {crossing keeper} 600 -100 0 0 0.2 0.2 {}
-C {symbols/pfet.sym} 600 0 0 0 {name=Nkeep1 model=pmos_lvt nfin=2 extra=""}
+C {symbols/pfet.sym} 600 0 0 0 {name=Nkeep1 model=pmos_slvt nfin=2 extra=""}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l57 lab=ckb}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l58 lab=ck}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l60 lab=vdd}
 T {2 fins: a quarter of the drivers, pulls the crossings together without fighting them} 640 -40 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 600 120 0 0 {name=Nkeep2 model=nmos_lvt nfin=2 extra=""}
+C {symbols/nfet.sym} 600 120 0 0 {name=Nkeep2 model=nmos_slvt nfin=2 extra=""}
 C {devices/lab_pin.sym} 580 120 0 0 {name=l61 lab=ckb}
 C {devices/lab_pin.sym} 620 90 0 0 {name=l62 lab=ck}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l64 lab=vss}
 T {same as Nkeep1} 640 80 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 600 300 0 0 {name=Nkeep3 model=pmos_lvt nfin=2 extra=""}
+C {symbols/pfet.sym} 600 300 0 0 {name=Nkeep3 model=pmos_slvt nfin=2 extra=""}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l65 lab=ck}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l66 lab=ckb}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l68 lab=vdd}
 T {same as Nkeep1} 640 260 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 600 420 0 0 {name=Nkeep4 model=nmos_lvt nfin=2 extra=""}
+C {symbols/nfet.sym} 600 420 0 0 {name=Nkeep4 model=nmos_slvt nfin=2 extra=""}
 C {devices/lab_pin.sym} 580 420 0 0 {name=l69 lab=ck}
 C {devices/lab_pin.sym} 620 390 0 0 {name=l70 lab=ckb}
 C {devices/lab_pin.sym} 620 420 0 0 {name=l71 lab=vss}

@@ -16,79 +16,79 @@ C {devices/opin.sym} -400 -180 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -400 -140 0 0 {name=p7 lab=dly[0:126]}
 T {stages 0 to 63} 0 -120 0 0 0.2 0.2 {}
 C {symbols/nfet.sym} 0 0 0 0 {name=Npair_p[63:0] model=nmos_slvt nfin=4 extra=""}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=p[62:48],cp48,p[46:32],cp32,p[30:16],cp16,p[14:0],inp}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=p[62:56],cp56,p[54:48],cp48,p[46:40],cp40,p[38:32],cp32,p[30:24],cp24,p[22:16],cp16,p[14:8],cp8,p[6:0],inp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=outn,n[62:0]}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=t[63:0]}
 T {4 fins slvt: the pair switches fully on 3/7 of vdd at 100 C} 40 -40 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 0 150 0 0 {name=Npair_n[63:0] model=nmos_slvt nfin=4 extra=""}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l5 lab=n[62:48],cn48,n[46:32],cn32,n[30:16],cn16,n[14:0],inn}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l5 lab=n[62:56],cn56,n[54:48],cn48,n[46:40],cn40,n[38:32],cn32,n[30:24],cn24,n[22:16],cn16,n[14:8],cn8,n[6:0],inn}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l6 lab=outp,p[62:0]}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l8 lab=t[63:0]}
 T {same as Npair_p} 40 110 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 0 300 0 0 {name=Ntail[63:0] model=nmos_lvt nfin=2 extra=""}
+C {symbols/nfet.sym} 0 300 0 0 {name=Ntail[63:0] model=nmos_lvt nfin=3 extra=""}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l9 lab=vbn}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l10 lab=t[63:0]}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l12 lab=vss}
-T {2 fins lvt: stays saturated with the tail node near 0.3 V} 40 260 0 0 0.15 0.15 {}
-C {devices/res.sym} 300 0 0 0 {name=Rload_p[63:0] value="\{12k*rfactor\}" m=1}
+T {3 fins lvt: stays saturated with the tail node near 0.3 V at the current of an 8k load} 40 260 0 0 0.15 0.15 {}
+C {devices/res.sym} 300 0 0 0 {name=Rload_p[63:0] value="\{8k*rfactor\}" m=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l14 lab=outp,p[62:0]}
-T {12k: with the unit capacitor it sets the step} 320 -20 0 0 0.15 0.15 {}
-C {devices/res.sym} 400 0 0 0 {name=Rload_n[63:0] value="\{12k*rfactor\}" m=1}
+T {8k: with the unit capacitor it sets the step; lower than 12k so that the fixed load of a stage costs less delay and two units still pass 8 GHz at ss} 320 -20 0 0 0.15 0.15 {}
+C {devices/res.sym} 400 0 0 0 {name=Rload_n[63:0] value="\{8k*rfactor\}" m=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l16 lab=outn,n[62:0]}
 T {unit loads, one thermometer line each} 0 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 520 0 0 {name=Cunit0_p[63:0] value="\{0.28f*cfactor\}" m=1}
+C {devices/capa.sym} 0 520 0 0 {name=Cunit0_p[63:0] value="\{0.46f*cfactor\}" m=1}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l17 lab=outp,p[62:0]}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l18 lab=u0p[63:0]}
-T {0.28f: about 1/64 UI a unit at ff with the load resistor, after the switch node wire load} 20 500 0 0 0.15 0.15 {}
+T {0.46f: about 1/60 UI a unit at ff with the load resistor; an off unit still hangs in series with the wire load of its switch node, and a larger unit leaves a smaller share of itself there} 20 500 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 0 640 0 0 {name=Nswitch0_p[63:0] model=nmos_rvt nfin=1 extra=""}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l19 lab=dly[63:0]}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l19 lab=g[63:0]}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l20 lab=u0p[63:0]}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l22 lab=vss}
 T {1 fin: on resistance far below the stage resistor, least off load} 40 600 0 0 0.15 0.15 {}
-C {devices/capa.sym} 300 520 0 0 {name=Cunit0_n[63:0] value="\{0.28f*cfactor\}" m=1}
+C {devices/capa.sym} 300 520 0 0 {name=Cunit0_n[63:0] value="\{0.46f*cfactor\}" m=1}
 C {devices/lab_pin.sym} 300 490 0 0 {name=l23 lab=outn,n[62:0]}
 C {devices/lab_pin.sym} 300 550 0 0 {name=l24 lab=u0n[63:0]}
 C {symbols/nfet.sym} 300 640 0 0 {name=Nswitch0_n[63:0] model=nmos_rvt nfin=1 extra=""}
-C {devices/lab_pin.sym} 280 640 0 0 {name=l25 lab=dly[63:0]}
+C {devices/lab_pin.sym} 280 640 0 0 {name=l25 lab=g[63:0]}
 C {devices/lab_pin.sym} 320 610 0 0 {name=l26 lab=u0n[63:0]}
 C {devices/lab_pin.sym} 320 640 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 320 670 0 0 {name=l28 lab=vss}
-C {devices/capa.sym} 600 520 0 0 {name=Cunit1_p[62:0] value="\{0.28f*cfactor\}" m=1}
+C {devices/capa.sym} 600 520 0 0 {name=Cunit1_p[62:0] value="\{0.46f*cfactor\}" m=1}
 C {devices/lab_pin.sym} 600 490 0 0 {name=l29 lab=p[62:0]}
 C {devices/lab_pin.sym} 600 550 0 0 {name=l30 lab=u1p[62:0]}
 C {symbols/nfet.sym} 600 640 0 0 {name=Nswitch1_p[62:0] model=nmos_rvt nfin=1 extra=""}
-C {devices/lab_pin.sym} 580 640 0 0 {name=l31 lab=dly[126:64]}
+C {devices/lab_pin.sym} 580 640 0 0 {name=l31 lab=g[126:64]}
 C {devices/lab_pin.sym} 620 610 0 0 {name=l32 lab=u1p[62:0]}
 C {devices/lab_pin.sym} 620 640 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 620 670 0 0 {name=l34 lab=vss}
-C {devices/capa.sym} 900 520 0 0 {name=Cunit1_n[62:0] value="\{0.28f*cfactor\}" m=1}
+C {devices/capa.sym} 900 520 0 0 {name=Cunit1_n[62:0] value="\{0.46f*cfactor\}" m=1}
 C {devices/lab_pin.sym} 900 490 0 0 {name=l35 lab=n[62:0]}
 C {devices/lab_pin.sym} 900 550 0 0 {name=l36 lab=u1n[62:0]}
 C {symbols/nfet.sym} 900 640 0 0 {name=Nswitch1_n[62:0] model=nmos_rvt nfin=1 extra=""}
-C {devices/lab_pin.sym} 880 640 0 0 {name=l37 lab=dly[126:64]}
+C {devices/lab_pin.sym} 880 640 0 0 {name=l37 lab=g[126:64]}
 C {devices/lab_pin.sym} 920 610 0 0 {name=l38 lab=u1n[62:0]}
 C {devices/lab_pin.sym} 920 640 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 920 670 0 0 {name=l40 lab=vss}
-T {AC coupling ahead of stages 16, 32 and 48} 1200 -120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 0 0 0 {name=Ccouple_p[2:0] value="\{5f*cfactor\}" m=1}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l41 lab=p[47],p[31],p[15]}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l42 lab=cp48,cp32,cp16}
+T {AC coupling ahead of every eighth stage} 1200 -120 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 0 0 0 {name=Ccouple_p[6:0] value="\{5f*cfactor\}" m=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l41 lab=p[55],p[47],p[39],p[31],p[23],p[15],p[7]}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l42 lab=cp56,cp48,cp40,cp32,cp24,cp16,cp8}
 T {5 fF: twenty times the pair gate, little swing lost} 1220 -20 0 0 0.15 0.15 {}
-C {devices/res.sym} 1200 150 0 0 {name=Rcouple_p[2:0] value="\{100k*rfactor\}" m=1}
-C {devices/lab_pin.sym} 1200 120 0 0 {name=l43 lab=cp48,cp32,cp16}
+C {devices/res.sym} 1200 150 0 0 {name=Rcouple_p[6:0] value="\{100k*rfactor\}" m=1}
+C {devices/lab_pin.sym} 1200 120 0 0 {name=l43 lab=cp56,cp48,cp40,cp32,cp24,cp16,cp8}
 C {devices/lab_pin.sym} 1200 180 0 0 {name=l44 lab=common}
 T {100 kOhm: 0.5 ns with the coupling capacitor} 1220 130 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1400 0 0 0 {name=Ccouple_n[2:0] value="\{5f*cfactor\}" m=1}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=l45 lab=n[47],n[31],n[15]}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=l46 lab=cn48,cn32,cn16}
-C {devices/res.sym} 1400 150 0 0 {name=Rcouple_n[2:0] value="\{100k*rfactor\}" m=1}
-C {devices/lab_pin.sym} 1400 120 0 0 {name=l47 lab=cn48,cn32,cn16}
+C {devices/capa.sym} 1400 0 0 0 {name=Ccouple_n[6:0] value="\{5f*cfactor\}" m=1}
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=l45 lab=n[55],n[47],n[39],n[31],n[23],n[15],n[7]}
+C {devices/lab_pin.sym} 1400 30 0 0 {name=l46 lab=cn56,cn48,cn40,cn32,cn24,cn16,cn8}
+C {devices/res.sym} 1400 150 0 0 {name=Rcouple_n[6:0] value="\{100k*rfactor\}" m=1}
+C {devices/lab_pin.sym} 1400 120 0 0 {name=l47 lab=cn56,cn48,cn40,cn32,cn24,cn16,cn8}
 C {devices/lab_pin.sym} 1400 180 0 0 {name=l48 lab=common}
 C {devices/res.sym} 1600 0 0 0 {name=Rcommon_top value="\{30k*rfactor\}" m=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l49 lab=vdd}
@@ -101,9 +101,14 @@ C {devices/capa.sym} 1750 80 0 0 {name=Ccommon value="\{50f*cfactor\}" m=1}
 C {devices/lab_pin.sym} 1750 50 0 0 {name=l53 lab=common}
 C {devices/lab_pin.sym} 1750 110 0 0 {name=l54 lab=vss}
 T {50 fF: holds the common mode against the clock} 1770 60 0 0 0.15 0.15 {}
-T {A long DC-coupled chain amplifies any offset or duty error at its input until its last stages stick at one level, which happened at ss with the heaviest setting. The couplers restore the swing about its mean every sixteen stages.} 1200 280 0 0 0.15 0.15 {}
+T {A long DC-coupled chain amplifies any offset or duty error at its input until its last stages stick at one level, which happened at ss with the heaviest setting. The couplers restore the swing about its mean every eighth stage.} 1200 280 0 0 0.15 0.15 {}
+T {slow switch gates} 1200 420 0 0 0.2 0.2 {}
+C {devices/res.sym} 1200 520 0 0 {name=Rgate[126:0] value="\{200k*rfactor\}" m=1}
+C {devices/lab_pin.sym} 1200 490 0 0 {name=l131 lab=dly[126:0]}
+C {devices/lab_pin.sym} 1200 550 0 0 {name=l132 lab=g[126:0]}
+T {200k: with the two switch gates and the wire the unit turns on over about a clock period, so a code step spreads over several edges} 1220 500 0 0 0.15 0.15 {}
 T {replica bias} 0 800 0 0 0.2 0.2 {}
-C {devices/res.sym} 0 900 0 0 {name=Rreplica value="\{12k*rfactor\}" m=1}
+C {devices/res.sym} 0 900 0 0 {name=Rreplica value="\{8k*rfactor\}" m=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l56 lab=replica}
 T {same as a stage load} 20 880 0 0 0.15 0.15 {}
@@ -113,7 +118,7 @@ C {devices/lab_pin.sym} 120 970 0 0 {name=l58 lab=replica}
 C {devices/lab_pin.sym} 120 1000 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 120 1030 0 0 {name=l60 lab=replica_tail}
 T {the on half of a stage, gate at the high level} 140 960 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 100 1150 0 0 {name=Nreplica_tail model=nmos_lvt nfin=2 extra=""}
+C {symbols/nfet.sym} 100 1150 0 0 {name=Nreplica_tail model=nmos_lvt nfin=3 extra=""}
 C {devices/lab_pin.sym} 80 1150 0 0 {name=l61 lab=vbn}
 C {devices/lab_pin.sym} 120 1120 0 0 {name=l62 lab=replica_tail}
 C {devices/lab_pin.sym} 120 1150 0 0 {name=l63 lab=vss}
@@ -191,11 +196,11 @@ C {devices/lab_pin.sym} 750 1430 0 0 {name=l108 lab=vss}
 C {devices/capa.sym} 900 1400 0 0 {name=Cwire_u1n[62:0] value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 900 1370 0 0 {name=l109 lab=u1n[62:0]}
 C {devices/lab_pin.sym} 900 1430 0 0 {name=l110 lab=vss}
-C {devices/capa.sym} 1050 1400 0 0 {name=Cwire_cp[2:0] value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 1050 1370 0 0 {name=l111 lab=cp48,cp32,cp16}
+C {devices/capa.sym} 1050 1400 0 0 {name=Cwire_cp[6:0] value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1050 1370 0 0 {name=l111 lab=cp56,cp48,cp40,cp32,cp24,cp16,cp8}
 C {devices/lab_pin.sym} 1050 1430 0 0 {name=l112 lab=vss}
-C {devices/capa.sym} 1200 1400 0 0 {name=Cwire_cn[2:0] value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 1200 1370 0 0 {name=l113 lab=cn48,cn32,cn16}
+C {devices/capa.sym} 1200 1400 0 0 {name=Cwire_cn[6:0] value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1200 1370 0 0 {name=l113 lab=cn56,cn48,cn40,cn32,cn24,cn16,cn8}
 C {devices/lab_pin.sym} 1200 1430 0 0 {name=l114 lab=vss}
 C {devices/capa.sym} 1350 1400 0 0 {name=Cwire_replica value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1350 1370 0 0 {name=l115 lab=replica}
@@ -221,3 +226,6 @@ C {devices/lab_pin.sym} 2250 1430 0 0 {name=l128 lab=vss}
 C {devices/capa.sym} 2400 1400 0 0 {name=Cwire_common value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 2400 1370 0 0 {name=l129 lab=common}
 C {devices/lab_pin.sym} 2400 1430 0 0 {name=l130 lab=vss}
+C {devices/capa.sym} 2550 1400 0 0 {name=Cwire_g[126:0] value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 2550 1370 0 0 {name=l133 lab=g[126:0]}
+C {devices/lab_pin.sym} 2550 1430 0 0 {name=l134 lab=vss}
