@@ -292,6 +292,55 @@ supply step is worst at ss and 0 °C (0.190 UI, 8.0 ps of it in the CMOS periphe
 CK/CKB skew reaches 2.41 ps at ss with both spreads at 0.8, over the 2 ps budget. At ff with both
 spreads at 1.2 the largest CK period error while stepping is 0.0625 UI, on its limit, against a
 largest step of 0.037 UI: a unit switching while an edge crosses its stage adds a few ps.
+
+**Range at ff and supply step at ss, fourth attempt.** Most of the corner spread of a delay step
+is the passive spread itself. A unit adds about ln 2 times the load resistor times the capacitance
+it switches in, and `rfactor` times `cfactor` is 1.44 at ss and 0.64 at ff, a ratio of 2.25. The
+switch node adds the rest: an off unit still hangs in series with the 0.15 fF wire load of its
+switch node and the switch drain, so a unit switches in only Cu²/(Cu + 0.2 fF), a larger share at
+ss, where Cu is larger. For the 0.28 fF line this gives 0.78 ps a unit at ff and 2.1 ps at ss,
+against 0.80 and 1.98 ps measured, so the pair and the switch add little. The range at ff can only
+grow with the range at ss, and the stages at ss must then pass 8 GHz under a heavier load. We
+lowered the load resistor to 8 kΩ and raised the unit to 0.46 fF: at ss and setting 127 a stage
+has about the time constant of the old one, while its fixed load costs a third less delay. The
+tails went to 3 fins for the higher current, the couplers to every eighth stage, each thermometer
+line reaches its two switch gates through 200 kΩ, and the receiver and the CML-to-CMOS buffer went
+from rvt and lvt to slvt. Trial decks of the delay bench's clock path held one setting for 4.5 ns
+unless noted (schematic):
+
+| Trial | Corner, setting | Result |
+|---|---|---|
+| 0.28 fF line, slvt receiver and buffer | ss, 63, supply step | 7.26 ps (0.116 UI), 1.6 ps of it in the CMOS part (4.7 ps with rvt and lvt) |
+| 8 kΩ, 0.46 fF, couplers ahead of stages 16, 32 and 48 | ff, 127 | 372.1 ps |
+| same | ss, 127 | no edge reached CK, stages 39 to 63 still settling |
+| 8 kΩ, 0.46 fF, couplers every eighth stage | ff, 0 and 127 | 238.4 and 371.1 ps, 2.12 UI |
+| same, 9 ns record | ss, 127 | 694.6 ps, ±0.21 V along the line, settled after 6.5 ns |
+| same, slvt receiver and buffer | ss, 63, supply step | 6.59 ps (0.105 UI), 2.2 ps of it in the CMOS part |
+| walk from setting 60 to 76, gate resistors 1 kΩ | ss | largest CK period error 6.53 ps (0.104 UI), at line 63 |
+| same, 200 kΩ | ss | 3.40 ps (0.054 UI) |
+| same, 500 kΩ | ss | 4.17 ps (0.067 UI) |
+| mismatch of seed 11, 9 ns record | ss, 127 | CK stops |
+| mismatch of seed 11 | ss, 0 | CK passes, 368.0 ps |
+
+Line 63 loads the last stage, whose outputs feed the single-ended inverters of the CML-to-CMOS
+buffer. Its switch gate kicks both outputs alike, which the CML stages reject and the inverters turn
+into timing. The 200 kΩ gate resistors slow the kick, and 500 kΩ spread the unit over the next
+edges and were worse again. The delay bench then ran on the line (`signoff sim
+signoff/sastune.toml delay --corner C -j 1`, schematic) and met every row of the bench:
+
+| Corner | Range | Largest step | Code step error | Supply step | Insertion (CMOS part) | Line current |
+|---|---|---|---|---|---|---|
+| tt | 3.55 UI | 0.032 UI | 0.034 UI | 0.062 UI | 287 ps (27 ps) | 2.44 mA |
+| ss | 5.07 UI | 0.052 UI | 0.054 UI | 0.107 UI | 360 ps (40 ps) | 1.90 mA |
+| ff | 2.12 UI | 0.025 UI | 0.029 UI | 0.034 UI | 230 ps (19 ps) | 3.23 mA |
+
+The smallest steps at tt, ss and ff are 0.012, 0.006 and 0.006 UI, the line draws a third more than at 12 kΩ, and the
+0 to 100 °C drift at the middle setting grew to 0.35, 0.44 and 0.24 UI (from 0.30, 0.37 and 0.22),
+which the eye monitor tracks. With the mismatch of seed 11 the clock still stops at ss at setting
+127, as with the 0.28 fF line. Within eight DC-coupled stages the high time of the clock grew from
+53 ps after stage 23 to 91 ps of 125 after stage 31, and the replica's own offsets left the line at
+1.67 mA instead of 1.90.
+
 ## TX clock and pre-driver
 
 The figures below come from the schematic, printed by the `txclock` bench
