@@ -15,13 +15,13 @@ C {devices/opin.sym} -400 -220 0 0 {name=p5 lab=outp}
 C {devices/opin.sym} -400 -180 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -400 -140 0 0 {name=p7 lab=dly[0:126]}
 T {stages 0 to 63} 0 -120 0 0 0.2 0.2 {}
-C {symbols/nfet.sym} 0 0 0 0 {name=Npair_p[63:0] model=nmos_slvt nfin=4 extra=""}
+C {symbols/nfet.sym} 0 0 0 0 {name=Npair_p[63:0] model=nmos_slvt nfin=6 extra=""}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=p[62:56],cp56,p[54:48],cp48,p[46:40],cp40,p[38:32],cp32,p[30:24],cp24,p[22:16],cp16,p[14:8],cp8,p[6:0],inp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=outn,n[62:0]}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=t[63:0]}
-T {4 fins slvt: the pair switches fully on 3/7 of vdd at 100 C} 40 -40 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 0 150 0 0 {name=Npair_n[63:0] model=nmos_slvt nfin=4 extra=""}
+T {6 fins slvt: the pair switches fully on 3/7 of vdd at 100 C; with 4 fins the offsets of one mismatch draw stopped the clock at ss at setting 127, and 8 fins loaded the line until the range at ff fell below 2 UI} 40 -40 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 0 150 0 0 {name=Npair_n[63:0] model=nmos_slvt nfin=6 extra=""}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l5 lab=n[62:56],cn56,n[54:48],cn48,n[46:40],cn40,n[38:32],cn32,n[30:24],cn24,n[22:16],cn16,n[14:8],cn8,n[6:0],inn}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l6 lab=outp,p[62:0]}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
@@ -112,7 +112,7 @@ C {devices/res.sym} 0 900 0 0 {name=Rreplica value="\{8k*rfactor\}" m=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l56 lab=replica}
 T {same as a stage load} 20 880 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 100 1000 0 0 {name=Nreplica model=nmos_slvt nfin=4 extra=""}
+C {symbols/nfet.sym} 100 1000 0 0 {name=Nreplica model=nmos_slvt nfin=6 extra=""}
 C {devices/lab_pin.sym} 80 1000 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 120 970 0 0 {name=l58 lab=replica}
 C {devices/lab_pin.sym} 120 1000 0 0 {name=l59 lab=vss}
@@ -146,13 +146,13 @@ C {devices/lab_pin.sym} 720 1170 0 0 {name=l76 lab=amp_tail}
 C {devices/lab_pin.sym} 720 1200 0 0 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 720 1230 0 0 {name=l78 lab=vss}
 T {mirrors Nbias} 740 1160 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 1000 1050 0 0 {name=Namp_replica model=nmos_slvt nfin=4 extra=""}
+C {symbols/nfet.sym} 1000 1050 0 0 {name=Namp_replica model=nmos_slvt nfin=6 extra=""}
 C {devices/lab_pin.sym} 980 1050 0 0 {name=l79 lab=replica}
 C {devices/lab_pin.sym} 1020 1020 0 0 {name=l80 lab=amp_mirror}
 C {devices/lab_pin.sym} 1020 1050 0 0 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 1020 1080 0 0 {name=l82 lab=amp_tail}
-T {4 fins slvt: input pair works near 0.4 V common mode at ss} 1040 1010 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 1200 1050 0 0 {name=Namp_ref model=nmos_slvt nfin=4 extra=""}
+T {6 fins slvt: input pair works near 0.4 V common mode at ss, with less offset on the swing than 4 fins} 1040 1010 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 1200 1050 0 0 {name=Namp_ref model=nmos_slvt nfin=6 extra=""}
 C {devices/lab_pin.sym} 1180 1050 0 0 {name=l83 lab=swing_ref}
 C {devices/lab_pin.sym} 1220 1020 0 0 {name=l84 lab=vbn}
 C {devices/lab_pin.sym} 1220 1050 0 0 {name=l85 lab=vss}
