@@ -106,7 +106,7 @@ T {slow switch gates} 1200 420 0 0 0.2 0.2 {}
 C {devices/res.sym} 1200 520 0 0 {name=Rgate[126:0] value="\{200k*rfactor\}" m=1}
 C {devices/lab_pin.sym} 1200 490 0 0 {name=l131 lab=dly[126:0]}
 C {devices/lab_pin.sym} 1200 550 0 0 {name=l132 lab=g[126:0]}
-T {200k: with the two switch gates and the wire the unit turns on over about a clock period, so a code step spreads over several edges} 1220 500 0 0 0.15 0.15 {}
+T {200k: slows the switch gate edge, whose kick on the last stage reaches CK through the single-ended CMOS buffer; 1k and 500k both gave larger CK period errors at ss} 1220 500 0 0 0.15 0.15 {}
 T {replica bias} 0 800 0 0 0.2 0.2 {}
 C {devices/res.sym} 0 900 0 0 {name=Rreplica value="\{8k*rfactor\}" m=1}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l55 lab=vdd}
