@@ -334,12 +334,32 @@ signoff/sastune.toml delay --corner C -j 1`, schematic) and met every row of the
 | ss | 5.07 UI | 0.052 UI | 0.054 UI | 0.107 UI | 360 ps (40 ps) | 1.90 mA |
 | ff | 2.12 UI | 0.025 UI | 0.029 UI | 0.034 UI | 230 ps (19 ps) | 3.23 mA |
 
-The smallest steps at tt, ss and ff are 0.012, 0.006 and 0.006 UI, the line draws a third more than at 12 kΩ, and the
-0 to 100 °C drift at the middle setting grew to 0.35, 0.44 and 0.24 UI (from 0.30, 0.37 and 0.22),
-which the eye monitor tracks. With the mismatch of seed 11 the clock still stops at ss at setting
-127, as with the 0.28 fF line. Within eight DC-coupled stages the high time of the clock grew from
-53 ps after stage 23 to 91 ps of 125 after stage 31, and the replica's own offsets left the line at
-1.67 mA instead of 1.90.
+The smallest steps at tt, ss and ff are 0.012, 0.006 and 0.006 UI, the line draws a third more than
+at 12 kΩ, and the 0 to 100 °C drift at the middle setting grew to 0.35, 0.44 and 0.24 UI (from 0.30,
+0.37 and 0.22), which the eye monitor tracks. With the mismatch of seed 11 the clock still stops at
+ss at setting 127, as with the 0.28 fF line. Within eight DC-coupled stages the high time of the
+clock grew from 53 ps after stage 23 to 91 ps of 125 after stage 31, and the replica's own offsets
+left the line at 1.67 mA instead of 1.90.
+
+**Clock at the heaviest setting with mismatch, fifth attempt.** Larger pairs shrink the offsets
+that the eight DC-coupled stages amplify, but their gates load the line. With 8-fin pairs (and the
+replica pair and the replica amplifier's pair at 8 fins) the clock passed at ss, setting 127, with
+the mismatch of seed 11 (722.1 ps, 9 ns record, trial deck), but the delay bench at ff gave
+1.987 UI of range against 2, with insertion up from 230 to 284 ps. With 6-fin pairs the clock
+passed there too (703.3 ps, and 398.9 ps at setting 0), and the delay bench met every row of the
+bench at the three corners (`signoff sim signoff/sastune.toml delay --corner C -j 1`, schematic):
+
+| Corner | Range | Largest step | Code step error | Supply step | Insertion (CMOS part) | Line current |
+|---|---|---|---|---|---|---|
+| tt | 3.32 UI | 0.030 UI | 0.034 UI | 0.053 UI | 316 ps (27 ps) | 2.45 mA |
+| ss | 4.66 UI | 0.049 UI | 0.054 UI | 0.097 UI | 391 ps (40 ps) | 1.92 mA |
+| ff | 2.02 UI | 0.019 UI | 0.019 UI | 0.025 UI | 256 ps (20 ps) | 3.24 mA |
+
+The range at ff holds its row by only 0.024 UI, against 0.12 UI with 4-fin pairs. The smallest steps
+at tt, ss and ff are 0.012, 0.009 and 0.006 UI and the 0 to 100 °C drift 0.33, 0.43 and 0.23 UI. The
+receiver, the buffer and their loads draw 0.23 mA at tt with slvt against 0.19 mA before (trial
+deck, setting 0). The lane draws its offsets in another order, so one passing draw in the trial deck
+does not close the heaviest settings with mismatch.
 
 ## TX clock and pre-driver
 
