@@ -318,6 +318,74 @@ CK/CKB skew reaches 2.41 ps at ss with both spreads at 0.8, over the 2 ps budget
 spreads at 1.2 the largest CK period error while stepping is 0.0625 UI, on its limit, against a
 largest step of 0.037 UI: a unit switching while an edge crosses its stage adds a few ps.
 
+**Range at ff and supply step at ss, fourth attempt.** Most of the corner spread of a delay step
+is the passive spread itself. A unit adds about ln 2 times the load resistor times the capacitance
+it switches in, and `rfactor` times `cfactor` is 1.44 at ss and 0.64 at ff, a ratio of 2.25. The
+switch node adds the rest: an off unit still hangs in series with the 0.15 fF wire load of its
+switch node and the switch drain, so a unit switches in only Cu²/(Cu + 0.2 fF), a larger share at
+ss, where Cu is larger. For the 0.28 fF line this gives 0.78 ps a unit at ff and 2.1 ps at ss,
+against 0.80 and 1.98 ps measured, so the pair and the switch add little. The range at ff can only
+grow with the range at ss, and the stages at ss must then pass 8 GHz under a heavier load. We
+lowered the load resistor to 8 kΩ and raised the unit to 0.46 fF: at ss and setting 127 a stage
+has about the time constant of the old one, while its fixed load costs a third less delay. The
+tails went to 3 fins for the higher current, the couplers to every eighth stage, each thermometer
+line reaches its two switch gates through 200 kΩ, and the receiver and the CML-to-CMOS buffer went
+from rvt and lvt to slvt. Trial decks of the delay bench's clock path held one setting for 4.5 ns
+unless noted (schematic):
+
+| Trial | Corner, setting | Result |
+|---|---|---|
+| 0.28 fF line, slvt receiver and buffer | ss, 63, supply step | 7.26 ps (0.116 UI), 1.6 ps of it in the CMOS part (4.7 ps with rvt and lvt) |
+| 8 kΩ, 0.46 fF, couplers ahead of stages 16, 32 and 48 | ff, 127 | 372.1 ps |
+| same | ss, 127 | no edge reached CK, stages 39 to 63 still settling |
+| 8 kΩ, 0.46 fF, couplers every eighth stage | ff, 0 and 127 | 238.4 and 371.1 ps, 2.12 UI |
+| same, 9 ns record | ss, 127 | 694.6 ps, ±0.21 V along the line, settled after 6.5 ns |
+| same, slvt receiver and buffer | ss, 63, supply step | 6.59 ps (0.105 UI), 2.2 ps of it in the CMOS part |
+| walk from setting 60 to 76, gate resistors 1 kΩ | ss | largest CK period error 6.53 ps (0.104 UI), at line 63 |
+| same, 200 kΩ | ss | 3.40 ps (0.054 UI) |
+| same, 500 kΩ | ss | 4.17 ps (0.067 UI) |
+| mismatch of seed 11, 9 ns record | ss, 127 | CK stops |
+| mismatch of seed 11 | ss, 0 | CK passes, 368.0 ps |
+
+Line 63 loads the last stage, whose outputs feed the single-ended inverters of the CML-to-CMOS
+buffer. Its switch gate kicks both outputs alike, which the CML stages reject and the inverters turn
+into timing. The 200 kΩ gate resistors slow the kick, and 500 kΩ spread the unit over the next
+edges and were worse again. The delay bench then ran on the line (`signoff sim
+signoff/sastune.toml delay --corner C -j 1`, schematic) and met every row of the bench:
+
+| Corner | Range | Largest step | Code step error | Supply step | Insertion (CMOS part) | Line current |
+|---|---|---|---|---|---|---|
+| tt | 3.55 UI | 0.032 UI | 0.034 UI | 0.062 UI | 287 ps (27 ps) | 2.44 mA |
+| ss | 5.07 UI | 0.052 UI | 0.054 UI | 0.107 UI | 360 ps (40 ps) | 1.90 mA |
+| ff | 2.12 UI | 0.025 UI | 0.029 UI | 0.034 UI | 230 ps (19 ps) | 3.23 mA |
+
+The smallest steps at tt, ss and ff are 0.012, 0.006 and 0.006 UI, the line draws a third more than
+at 12 kΩ, and the 0 to 100 °C drift at the middle setting grew to 0.35, 0.44 and 0.24 UI (from 0.30,
+0.37 and 0.22), which the eye monitor tracks. With the mismatch of seed 11 the clock still stops at
+ss at setting 127, as with the 0.28 fF line. Within eight DC-coupled stages the high time of the
+clock grew from 53 ps after stage 23 to 91 ps of 125 after stage 31, and the replica's own offsets
+left the line at 1.67 mA instead of 1.90.
+
+**Clock at the heaviest setting with mismatch, fifth attempt.** Larger pairs shrink the offsets
+that the eight DC-coupled stages amplify, but their gates load the line. With 8-fin pairs (and the
+replica pair and the replica amplifier's pair at 8 fins) the clock passed at ss, setting 127, with
+the mismatch of seed 11 (722.1 ps, 9 ns record, trial deck), but the delay bench at ff gave
+1.987 UI of range against 2, with insertion up from 230 to 284 ps. With 6-fin pairs the clock
+passed there too (703.3 ps, and 398.9 ps at setting 0), and the delay bench met every row of the
+bench at the three corners (`signoff sim signoff/sastune.toml delay --corner C -j 1`, schematic):
+
+| Corner | Range | Largest step | Code step error | Supply step | Insertion (CMOS part) | Line current |
+|---|---|---|---|---|---|---|
+| tt | 3.32 UI | 0.030 UI | 0.034 UI | 0.053 UI | 316 ps (27 ps) | 2.45 mA |
+| ss | 4.66 UI | 0.049 UI | 0.054 UI | 0.097 UI | 391 ps (40 ps) | 1.92 mA |
+| ff | 2.02 UI | 0.019 UI | 0.019 UI | 0.025 UI | 256 ps (20 ps) | 3.24 mA |
+
+The range at ff holds its row by only 0.024 UI, against 0.12 UI with 4-fin pairs. The smallest steps
+at tt, ss and ff are 0.012, 0.009 and 0.006 UI and the 0 to 100 °C drift 0.33, 0.43 and 0.23 UI. The
+receiver, the buffer and their loads draw 0.23 mA at tt with slvt against 0.19 mA before (trial
+deck, setting 0). The lane draws its offsets in another order, so one passing draw in the trial deck
+does not close the heaviest settings with mismatch.
+
 ## TX clock and pre-driver
 
 The figures below come from the schematic, printed by the `txclock` bench
