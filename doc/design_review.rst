@@ -212,11 +212,10 @@ calculation on the channel worked each case.
        budgeted at 0.12 UI at every corner. Temperature drift is tracked by
        the eye monitor (U4).
      - The delay bench's ``supply_step_ui`` at every corner (project row
-       delay_supply_step, at most 0.12 UI): 0.112 UI at tt, 0.172 at ss and
-       0.064 at ff (``delay`` bench on the CML line, schematic), so the row is
-       open at ss after three recorded attempts, and 0.190 UI at the crossed
-       point ss, 0 °C. Not built yet: the drift run of the model, with its
-       phase margin printed (row drift_errors).
+       delay_supply_step, at most 0.12 UI): 0.053 UI at tt, 0.097 at ss and
+       0.025 at ff (``delay`` bench on the CML line of 8 kΩ stages, schematic),
+       met after five recorded attempts. Not built yet: the drift run of the
+       model, with its phase margin printed (row drift_errors).
    * - T2
      - Stepping the binary delay code from 31 to 32 with bit 5 late gives one
        short and one long clock period, and cuts a high pulse of the sampler
@@ -330,9 +329,9 @@ calculation on the channel worked each case.
        seconds a corner (``lane`` bench at two crossed points, schematic),
        and its transient at tt passed its 60-minute time-out in CI. With a
        2 ps largest step and a run length that follows the clock path's
-       settling at the corner it took 1,969 to 2,078 CPU seconds at tt, ss
-       and ff (``.ci/run`` on a clean clone, schematic) and 2,540 at ss and
-       0 °C, still over the 15-minute target.
+       settling at the corner it took 1,711 to 1,824 CPU seconds at tt, ss
+       and ff (``.ci/run`` on a clean clone, schematic), still over the
+       15-minute target.
    * - T13
      - One test was a tautology, another took a silent code of 0/0 for a
        caught fault, and
@@ -374,17 +373,17 @@ reader who had no part in it, working cases by arithmetic.
      - blocks drift_errors and prbs_corners at ff
      - No swap. The line alone reaches 1 UI plus the widest eye plus two
        steps at ff, with a 7-bit thermometer code.
-     - The project row delay_range_training on the line's range, open: the
-       CML line spans 1.63 UI at ff against 2 (``delay`` bench, schematic),
-       and wider units that reached 2.19 UI raised the code step error at ss
-       to 0.109 UI. Not built yet: the logic bench's training cases.
+     - The project row delay_range_training on the line's range: the CML
+       line spans 2.02 UI at ff against 2 (``delay`` bench, schematic), a
+       margin of only 0.024 UI. Not built yet: the logic bench's training
+       cases.
    * - U2
      - Changing the swap on a live link glitches the swap mux, cuts a pulse
        into the dividers and puts the even and odd bits out of order.
      - every swapped setting unusable
      - No swap (as U1).
-     - The project row delay_range_training on the line's range (open, as
-       U1). The line has no swap.
+     - The project row delay_range_training on the line's range (as U1).
+       The line has no swap.
    * - U3
      - A line of inverters with RC-set delay still has a gate delay in every
        stage, and 1 UI at ff takes several stages. On the supply step those
@@ -393,10 +392,9 @@ reader who had no part in it, working cases by arithmetic.
      - CML stages with resistor loads and a resistor-set tail. Every
        transistor delay in the path counts in the CMOS part of the budget.
      - The delay bench's ``supply_step_ui`` at every corner (project row
-       delay_supply_step), open at ss as T1. The CMOS part of the path is
-       41, 54 and 29 ps at tt, ss and ff, but the 64 CML stages hold 475 ps
-       of transistor and wire delay at setting 0 at ss, and move about 6 ps
-       of the 10.7 ps step.
+       delay_supply_step), met as T1. The CMOS part of the path is 27, 40
+       and 20 ps at tt, ss and ff with slvt receiver and buffer, and the 64
+       CML stages of 8 kΩ hold 351 ps of the 391 ps at setting 0 at ss.
    * - U4
      - At ss the timing budget is negative unless the temperature drift is
        tracked, and more so with 3σ of sampler offset.

@@ -38,12 +38,11 @@ path as transistors; only the bench's clock source, PRBS sources, aggressor driv
 of the bench and the kit flip-flops that stand for the logic are outside the IP. Corners are tt
 (0.7 V, 25 °C), ss (0.665 V, 100 °C, R and C +20%) and ff (0.735 V, 0 °C, R and C −20%).
 
-The block figures and the lane figures at tt, ss and ff were printed by `signoff run
-signoff/sastune.toml` in `.ci/run` on a clean clone with an empty HOME (commit 3b2ddc9, the
-design and benches as they stand apart from the benches' time-outs). That run stopped the
-calibration at ff and 100 °C at its former 20-minute time-out, so the calibration figures below
-come from `signoff sim` runs at all six points. All figures come from the schematic netlists.
-Figures in bold miss their limit and stand in `signoff/pending`.
+The block figures, the calibration at its six points and the lane figures at tt, ss and ff were
+printed by `signoff run signoff/sastune.toml` in `.ci/run` on a clean clone with an empty HOME
+(commit fafa030, the design and benches as they stand), which ended SIGNOFF OPEN in 36 minutes.
+All figures come from the schematic netlists. Figures in bold miss their limit and stand in
+`signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -52,12 +51,13 @@ Figures in bold miss their limit and stand in `signoff/pending`.
 | short trace loss at 8 GHz, pads excluded (dB) | 1.100 | 1.100 | 1.100 | 1.0 to 1.2 | channel |
 | transient pulse against the FFT of the ac response (%) | 0.41 | 0.41 | 0.41 | at most 5 | channel |
 | main-cursor share p0/H0 through pads, trace and termination | 0.956 | 0.951 | 0.960 | | channel |
-| delay range of the CML line (UI) | 2.753 | 4.029 | **1.629** | at least 1, and 2 at ff | delay |
-| largest and smallest delay step (UI) | 0.025, 0.016 | 0.039, 0.017 | 0.014, 0.010 | at most 0.0625, at least 0 | delay |
-| pad to CK delay at setting 0, CMOS part of it (ps) | 380, 41 | 475, 54 | 303, 29 | | delay |
-| 5% supply step at the middle setting (UI) | 0.112 | **0.172** | 0.064 | at most 0.12 | delay |
-| 0 to 100 °C at the middle setting (UI) | 0.304 | 0.373 | 0.222 | tracked by the eye monitor | delay |
-| largest CK period error on a one-step code change (UI) | 0.027 | 0.060 | 0.016 | at most 0.0625 | delay |
+| delay range of the CML line (UI) | 3.32 | 4.66 | 2.02 | at least 1, and 2 at ff | delay |
+| largest and smallest delay step (UI) | 0.030, 0.012 | 0.049, 0.009 | 0.019, 0.006 | at most 0.0625, at least 0 | delay |
+| pad to CK delay at setting 0, CMOS part of it (ps) | 316, 27 | 391, 40 | 256, 20 | | delay |
+| 5% supply step at the middle setting (UI) | 0.053 | 0.097 | 0.025 | at most 0.12 | delay |
+| 0 to 100 °C at the middle setting (UI) | 0.33 | 0.43 | 0.23 | tracked by the eye monitor | delay |
+| largest CK period error on a one-step code change (UI) | 0.034 | 0.054 | 0.019 | at most 0.0625 | delay |
+| current of one CML line (mA) | 2.45 | 1.92 | 3.24 | | delay |
 | UI asymmetry of the forwarded clock (ps) | 0.48 | 0.56 | 0.57 | at most 2 | txclock |
 | pre-driver overlap, worst segment and edge (ps) | −2.11 | −1.43 | −1.13 | at most 0 | txclock |
 | pad delay, rising/falling (ps) | 52.0/51.9 | 68.8/68.6 | 42.1/41.8 | | txclock |
@@ -65,9 +65,7 @@ Figures in bold miss their limit and stand in `signoff/pending`.
 | spread of the pull-down leg gates after that step (ps) | 3.93 | 4.44 | 4.56 | at most 5 | update |
 | comparator offset sigma, 3/4 and 1/4 VDD, 10 seeds (mV) | 1.51, 1.73 | 1.82, 1.72 | 1.46, 1.72 | at most 2.6 | cal_offset |
 
-Calibration with mismatch, 10 seeds at each corner and both temperature ends, on the search as
-it now stands (a 1 GΩ node shunt and ngspice's own sparse solver in the search deck), by
-`signoff sim signoff/sastune.toml cal --corner C --at temp=T` at the six points, schematic:
+Calibration with mismatch, 10 seeds at each corner and both temperature ends (the same CI run):
 
 | Calibration figure, 10 seeds | ss, 0/100 °C | tt, 0/100 °C | ff, 0/100 °C | Limit |
 |---|---|---|---|---|
@@ -78,27 +76,26 @@ it now stands (a 1 GΩ node shunt and ngspice's own sparse solver in the search 
 | driver codes PU, PD | 38–39, 38–39 / 40–42, 39–41 | 31–32, 31–32 / 32–34, 32–34 | 24–25, 25–26 / 25–26, 26–27 | |
 
 Lane figures, with mismatch from seed 11 and both aggressors at their worst skew. The tt, ss and
-ff columns come from the clean-clone CI run above, and ss at 0 °C from `signoff sim
-signoff/sastune.toml lane --corner ss --at temp=0 -j 1` on the same design and bench:
+ff columns come from the CI run above, and ss at 0 °C from `signoff sim signoff/sastune.toml
+lane --corner ss --at temp=0 -j 1` on the same design and bench:
 
 | Lane figure | tt | ss | ff | ss, 0 °C | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | 0 | 0 |
-| bits compared | 160 | 160 | 152 | 144 | at least 127 |
-| eye height at the sampler input (mV) | 222.83 | 188.79 | 243.22 | 196.35 | at least 130 at ss |
-| eye width at the sampler input (UI) | 0.899 | 0.857 | 0.909 | 0.884 | at least 0.6 at ss |
-| energy, TX, RX, clock path and replica (pJ/bit) | 0.883 | 0.774 | 1.029 | 0.748 | at most 1.5 at tt |
-| sampling instant from the eye centre, CK and CKB (ps) | −1.4, 10.0 | −4.2, 12.6 | −2.0, 7.4 | 0.3, 13.1 | |
-| driver codes PU/PD, delay setting | 32/32, 11 | 41/40, 19 | 25/25, 41 | 38/38, 1 | |
-| RX clock settled in the lane, and the time allowed for (ns) | 2.90, 4.53 | 4.55, 6.18 | 1.57, 3.83 | 5.11, 5.61 | |
-| CPU seconds of the bench | 1969 | 2058 | 2078 | 2540 | |
+| bits compared | 160 | 168 | 152 | 152 | at least 127 |
+| eye height at the sampler input (mV) | 222.73 | 189.39 | 243.96 | 197.25 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.899 | 0.857 | 0.910 | 0.883 | at least 0.6 at ss |
+| energy, TX, RX, clock path and replica (pJ/bit) | 0.952 | 0.824 | 1.124 | 0.796 | at most 1.5 at tt |
+| sampling instant from the eye centre, CK and CKB (ps) | −1.9, 5.3 | −2.4, 7.2 | −2.0, 4.4 | −1.0, 6.8 | |
+| driver codes PU/PD, delay setting | 32/32, 11 | 41/40, 1 | 25/25, 18 | 38/38, 12 | |
+| RX clock settled in the lane, and the time allowed for (ns) | 2.47, 4.47 | 3.93, 5.81 | 2.64, 3.76 | 5.05, 5.67 | |
+| CPU seconds of the bench | 1711 | 1782 | 1824 | 1924 | |
 
-The lane bench wrote the eye plots `doc/lane_eye_ss.png` and `doc/lane_eye_ss_cold.png` in
-`signoff sim` runs at ss (with the same figures as the CI run) and at ss, 0 °C, and
-`doc/lane_eye_ff_hot.png` at ff, 100 °C and 0.665 V in an earlier run of the same design with a
-1 ps step (`doc/crossed_corners.md`). `benches/plot_channel.py` wrote `doc/channel_loss.png` from
-the channel bench's ac run. The verdict of a whole run is SIGNOFF OPEN at best while rows stand in
-`signoff/pending`.
+The lane bench wrote the eye plots `doc/lane_eye_ss.png` in the CI run at ss,
+`doc/lane_eye_ss_cold.png` at ss, 0 °C and `doc/lane_eye_ff_hot.png` at ff, 100 °C and 0.665 V
+in the `signoff sim` runs of `doc/crossed_corners.md`. `benches/plot_channel.py` wrote
+`doc/channel_loss.png` from the channel bench's ac run. The verdict of a whole run is SIGNOFF
+OPEN at best while rows stand in `signoff/pending`.
 
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's
 devices are silent in transient, so no noise is simulated.
@@ -114,10 +111,11 @@ and the lane chooses its delay setting from short runs of the clock path and a t
 that places the data eye at the RX pad, standing in for the logic's eye trainer. The eye
 monitor's delay is static in the lane, at the data setting, so its load and kickback count.
 
-Three figures of the clock path are open: the 5% supply step moves the sampling point 0.172 UI
-at ss against 0.12, the line spans 1.63 UI at ff where the trainer wants 2, and with mismatch the
-line stops the clock at its heaviest setting at ss. `doc/failures.md` records the attempts, and
-`doc/crossed_corners.md` the blocks at the crossings of the specification's ranges.
+The clock path meets its rows at the three corners, but the line's range at ff clears its 2 UI
+by only 0.024 UI, and whether the clock passes the heaviest settings at ss with the lane's own
+mismatch draw has not been run (one draw in a trial deck passed). `doc/failures.md` records the
+five attempts on the line, and `doc/crossed_corners.md` the blocks at the crossings of the
+specification's ranges.
 
 ## Use
 

@@ -13,9 +13,10 @@ crossings, so each block's shortest bench was run once at four of them, outside 
 
 Each point is the corner with `--at` on `signoff sim signoff/sastune.toml BENCH`, for example
 `--corner ss --at temp=0` or `--corner ff --at rfactor=1.2 --at cfactor=1.2`. Every figure comes
-from the schematic. The cal and delay benches ran on the blocks as they were merged, before the
-break-before-make pre-driver joined them, which sets only the leg gates' levels at DC and does
-not touch the clock path. The txclock, update and lane benches ran on the merged design.
+from the schematic. The cal bench ran before the break-before-make pre-driver joined the design,
+which sets only the leg gates' levels at DC, and before the search's last solver change. The
+txclock and update benches ran on the design as it stands apart from the RX clock path, which
+they do not contain, and the delay and lane benches on the design as it stands.
 
 ## Channel
 
@@ -32,20 +33,21 @@ points. Every channel row is met at all four.
 
 ## RX clock path (delay bench)
 
-The line passed the clock at every setting at all four points (no mismatch drawn).
+These runs are on the line as it now stands (8 kΩ stages, 0.46 fF units, slvt receiver and
+buffer). The line passed the clock at every setting at each point (no mismatch drawn).
 
-| Point | Range (UI) | Supply step (UI) | Code step error (UI) | CK/CKB skew (ps) |
-|---|---|---|---|---|
-| ss cold | 3.98 | **0.190** | 0.054 | 1.10 |
-| ff hot, low supply | 1.69 | 0.100 | 0.017 | 0.84 |
-| ss, fast passives | 1.77 | **0.167** | 0.023 | **2.41** |
-| ff, slow passives | 3.86 | 0.083 | 0.0625 | 0.45 |
+| Point | Range (UI) | Largest step (UI) | Supply step (UI) | Code step error (UI) | CK/CKB skew (ps) |
+|---|---|---|---|---|---|
+| ss cold | 4.63 | 0.052 | 0.075 | 0.052 | 0.58 |
+| ff hot, low supply | 2.10 | 0.019 | 0.057 | 0.020 | 0.52 |
+| ss, fast passives | 2.16 | 0.020 | 0.088 | 0.023 | 1.21 |
+| ff, slow passives | 4.70 | 0.047 | 0.041 | 0.0616 | 0.30 |
 
-The supply step misses its 0.12 UI at ss cold and with fast passives at ss, as it does at the ss
-corner itself (0.172 UI). Ss cold is the worst point, with 8.0 ps of the step in the CMOS
-periphery, and it stands in `signoff/pending`. The code step error sits on its limit with slow
-passives at ff, and the CK/CKB skew is over its 2 ps budget with fast passives at ss (no row
-holds the skew).
+Every delay row holds at all four points. The thinnest margins are the code step error with slow
+passives at ff, 0.0616 UI against 0.0625, where the 0.46 fF units are at their largest in time,
+and the range at ff hot with low supply, 2.10 UI against 2. The earlier line of 12 kΩ stages and 0.28 fF units
+missed the supply step at ss cold (0.190 UI) and at ss with fast passives (0.167 UI), and its
+CK/CKB skew reached 2.41 ps there, over the 2 ps budget (`doc/failures.md`).
 
 ## TX clock and pre-driver (txclock bench)
 
@@ -97,14 +99,15 @@ at their worst skew, as at the locked corners.
 
 | Point | Errors / bits | Eye height (mV) | Eye width (UI) | Setting | Energy (pJ/bit) | CPU (s) |
 |---|---|---|---|---|---|---|
-| ss cold, first run | 0 / **104** | 198.95 | 0.886 | 2 | 0.749 | 3115 |
-| ss cold, second run | 0 / 144 | 196.35 | 0.884 | 1 | 0.748 | 2540 |
-| ff hot, low supply | 0 / 144 | 218.92 | 0.893 | 9 | 0.831 | 3053 |
+| ss cold, 12 kΩ line, 1 ps step | 0 / **104** | 198.95 | 0.886 | 2 | 0.749 | 3115 |
+| ff hot, low supply, 12 kΩ line, 1 ps step | 0 / 144 | 218.92 | 0.893 | 9 | 0.831 | 3053 |
+| ss cold | 0 / 152 | 197.25 | 0.883 | 12 | 0.796 | 1924 |
+| ff hot, low supply | 0 / 160 | 213.17 | 0.887 | 56 | 0.908 | 1760 |
 
-Every bit compared was right at both points. In the first run at ss cold only 104 bits were
-compared against the 127 of the row, because the CML clock path settled 5.1 ns into the run and
-the words before it were not compared. The lane's run length now follows the forwarded clock's
-arrival at the RX pad and the settling of the clock path at the corner, with 1 ns of margin. The
-second run at ss cold, on that bench with a 2 ps largest step, allowed for settling until 5.61 ns,
-saw the clock settle at 5.11 ns and compared 144 bits without error. The ff hot run was not
-repeated with the 2 ps step.
+The last two rows are on the design and bench as they stand. Every bit compared was right at both
+points in every run. In the first run at ss cold only 104 bits were compared against the 127 of
+the row, because the CML clock path settled 5.1 ns into the run and the words before it were not
+compared. The lane's run length now follows the forwarded clock's arrival at the RX pad and the
+settling of the clock path at the corner, with 1 ns of margin. At ss cold the clock then settled
+at 5.05 ns against the 5.67 ns allowed for, and 152 bits were compared. The eye plots
+`doc/lane_eye_ss_cold.png` and `doc/lane_eye_ff_hot.png` come from the last two runs.
