@@ -44,10 +44,11 @@ buffer). The line passed the clock at every setting at each point (no mismatch d
 | ff, slow passives | 4.70 | 0.047 | 0.041 | 0.0616 | 0.30 |
 
 Every delay row holds at all four points. The thinnest margins are the code step error with slow
-passives at ff, 0.0616 UI against 0.0625, where the 0.46 fF units are at their largest in time,
-and the range at ff hot with low supply, 2.10 UI against 2. The earlier line of 12 kΩ stages and 0.28 fF units
-missed the supply step at ss cold (0.190 UI) and at ss with fast passives (0.167 UI), and its
-CK/CKB skew reached 2.41 ps there, over the 2 ps budget (`doc/failures.md`).
+passives at ff, 0.0616 UI against 0.0625, where the 0.46 fF units are at their largest in time, and
+the range at the ff corner itself, 2.02 UI against 2 (2.10 UI at ff hot with low supply). The
+earlier line of 12 kΩ stages and 0.28 fF units missed the supply step at ss cold (0.190 UI) and at
+ss with fast passives (0.167 UI), and its CK/CKB skew reached 2.41 ps there, over the 2 ps budget
+(`doc/failures.md`).
 
 ## TX clock and pre-driver (txclock bench)
 
