@@ -42,11 +42,15 @@ $(VENV)/requirements.txt: requirements.txt
 	PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 	cp requirements.txt $@
 
-# lane at one corner on transistors: errors, eye, energy and an eye plot
+# Lane at one corner on transistors: errors, eye, energy and an eye plot. Signoff's exit
+# status is kept, and it is 1 while the model's row on the lane bench is not measured, so the
+# eye plot is copied first.
 lane: netlist venv
-	$(WITH_ENV) $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
-	cp build/signoff/sastune.sim.lane/spec/lane/$(CORNER)/eye.png build/lane_eye_$(CORNER).png
-	@echo "eye plot: build/lane_eye_$(CORNER).png"
+	$(WITH_ENV) $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER); status=$$?; \
+	  eye=build/signoff/sastune.sim.lane/spec/lane/$(CORNER)/eye.png; \
+	  if [ -f $$eye ]; then cp $$eye build/lane_eye_$(CORNER).png; \
+	    echo "eye plot: build/lane_eye_$(CORNER).png"; fi; \
+	  exit $$status
 
 # calibration at one corner and both temperature ends: comparator offsets, then the
 # replica search and the driver and termination at the found codes, 10 mismatch seeds

@@ -123,7 +123,7 @@ Two commands set up and run the lane and the tests on a machine with the tools b
 
 | command | what it does |
 |---|---|
-| `make lane` | makes the Python environment, netlists the leaves and runs the lane at typical: calibration, delay choice, 127 bits of PRBS7 and more, printing errors, eye and energy, and writing `build/lane_eye_tt.png` |
+| `make lane` | makes the Python environment, netlists the leaves and runs the lane at typical: calibration, delay choice, 127 bits of PRBS7 and more, printing errors, eye and energy, and writing `build/lane_eye_tt.png`; it ends with exit status 1 while the model's row on the lane bench (model_agreement) is not built, with the lane's own rows printed above |
 | `make test` | makes the Python environment and runs the tests of the measurement code and of the ngspice checks, which run a few small decks through ngspice |
 | `make cal` | runs the comparator offsets and the calibration with 10 mismatch seeds at one corner and both temperature ends (`CORNER=ss` for another corner) |
 
