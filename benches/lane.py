@@ -395,17 +395,18 @@ def aggressor_skew(cor, folder):
     return result, float(rise[0] - (PULSE_DELAY + EDGE / 2))
 
 
-def clock_path_delays(cor, folder, name, settings, first=CLOCK_SETTLE):
+def clock_path_delays(cor, folder, name, settings, settle_window=None):
     """Pad to CK delay of the RX clock path modulo its period, one value a setting.
 
     The delay bench's clock path (rx_clkrx, rx_delay, rx_clkbuf, loaded by the samplers
     and a divider as in the RX die) is driven by the forwarded clock at a terminated pad
-    and held at each setting in turn, the first (FIRST after the clock starts) long enough
-    for the AC-coupled receiver to settle. Also returns the time from the first clock edge at the pad to the first CK
-    edge from which CK stays within SETTLED of its grid in the first setting.
+    and held at each setting in turn, the first long enough for the AC-coupled receiver
+    to settle. With SETTLE_WINDOW the first setting is held that long after the clock
+    starts, and the time from the first clock edge at the pad to the first CK edge from
+    which CK stays within SETTLED of its grid is returned as well.
     """
     vdd = cor["vdd"]
-    windows = [(0.0, CLOCK_START + first)]
+    windows = [(0.0, CLOCK_START + (settle_window or CLOCK_SETTLE))]
     for _ in settings[1:]:
         windows.append((windows[-1][1], windows[-1][1] + SETTING_WINDOW))
 
@@ -431,9 +432,12 @@ def clock_path_delays(cor, folder, name, settings, first=CLOCK_SETTLE):
     pad_phase = measure.phase_of(pad[pad > CLOCK_START + CLOCK_PERIOD], CLOCK_PERIOD)
     clock = measure.window_phases(time, data["v(ck)"], mid, windows, CLOCK_PERIOD, last=2,
                                   tolerance=3e-12)
+    delays = (clock - pad_phase) % CLOCK_PERIOD
+    if settle_window is None:
+        return delays
     edges = measure.crossings(time, data["v(ck)"], mid, "rise")
     settled = measure.settled_from(edges[edges < windows[0][1]], CLOCK_PERIOD, SETTLED)
-    return (clock - pad_phase) % CLOCK_PERIOD, settled - pad[0]
+    return delays, settled - pad[0]
 
 
 def choose_setting(cor, folder, clock_phase, centre):
@@ -447,7 +451,7 @@ def choose_setting(cor, folder, clock_phase, centre):
     count = delay.LINES + 1
     for top in (count // 2 - 1, count - 1):
         coarse = sorted(set(int(round(s)) for s in np.linspace(0, top, COARSE_STEPS + 1)))
-        measured, _ = clock_path_delays(cor, folder, "clock_coarse_%d" % top, coarse)
+        measured = clock_path_delays(cor, folder, "clock_coarse_%d" % top, coarse)
         table = np.interp(np.arange(top + 1), coarse,
                           measure.unwrap_rising(measured, CLOCK_PERIOD))
         predicted, distance = measure.nearest_code(clock_phase + table[0] + APERTURE, table,
@@ -521,6 +525,8 @@ def tx_timing(cor, folder, codes, cells):
     loaded = time > CODE_LOAD
     arrival = measure.crossings(time[loaded], data["v(rxc_pad)"][loaded],
                                 clock.min() + 0.75 * np.ptp(clock), "rise")
+    if arrival.size == 0:
+        raise measure.BenchError("the forwarded clock never reaches rxc_pad after the code load")
     return first, phases[0], eye_centre, measure.phase_of(clock_rise, UI), float(arrival[0])
 
 
