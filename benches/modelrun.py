@@ -18,8 +18,8 @@ LANE_FIGURES = [
 ]
 DRIFT_FIGURES = [
     "drift_min_ohm", "drift_max_ohm", "drift_recovery_us", "drift_errors", "drift_bits",
-    "phase_margin_ui", "voltage_margin_mv", "checker_errors", "code_changes",
-    "code_changes_outside_idle",
+    "phase_margin_ui", "voltage_margin_mv", "checker_errors", "update_changes",
+    "update_changes_outside_idle",
 ]
 CHANNEL_FIGURES = ["pu_code", "pd_code", "swing_v", "vlow_v", "vhigh_v", "phase_ui"]
 SWEEP_FIGURES = ["worst_skew_s", "worst_eye_height_v"]
@@ -45,18 +45,20 @@ def sources(root=ROOT, top="lane_tb", extra=()):
     return packages + others + [tb]
 
 
-def build(folder, top, root=ROOT, extra=(), jobs=2):
+def build(folder, top, root=ROOT, extra=(), jobs=2, optimise=True):
     """Compile TOP with the logic and the model into FOLDER; returns the binary.
 
     Every call compiles from the sources, so that a patch applied to a copy of the project
-    takes effect. EXTRA adds source files (a stand-in for a missing block).
+    takes effect. EXTRA adds source files (a stand-in for a missing block). Without
+    OPTIMISE the C++ is compiled at -O0, which builds several times faster and suits short
+    runs.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     files = sources(root, top, extra)
     command = [
         "verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", top,
-        "-CFLAGS", "-O2", "-j", str(jobs), "--Mdir", str(folder / "obj"), "-o", top,
+        "-CFLAGS", "-O2" if optimise else "-O0", "-j", str(jobs), "--Mdir", str(folder / "obj"), "-o", top,
     ] + [str(path) for path in files]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / ("%s.build.log" % top)).write_text(result.stdout + result.stderr)
@@ -120,7 +122,7 @@ def execute(binary, arguments, folder, name, required):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / ("%s.out" % name)).write_text(result.stdout)
     (folder / ("%s.err" % name)).write_text(result.stderr)
-    for line in result.stderr.splitlines():
+    for line in (result.stdout + result.stderr).splitlines():
         if FAILED.search(line):
             raise BenchError("%s failed: %s" % (name, line.strip()))
     if result.returncode != 0:

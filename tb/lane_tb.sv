@@ -109,8 +109,9 @@ module lane_tb;
     end
   end
 
-  // calibration from reset release
+  // calibration from reset release, then the code changes of the update
   longint cal_words = -1;
+  logic [63:0] changes_at_update = 0, idle_changes_at_update = 0;
   initial begin
     longint count = 0;
     #(RESET_RELEASE);
@@ -122,6 +123,9 @@ module lane_tb;
         break;
       end
     end
+    repeat (4) @(posedge tx_ck500);
+    changes_at_update = code_changes;
+    idle_changes_at_update = code_changes_idle;
   end
 
   // training, then the start of counting
@@ -238,6 +242,9 @@ module lane_tb;
     $display("jitter_ps = %.2f", JITTER_PS);
     $display("code_changes = %0d", code_changes);
     $display("code_changes_outside_idle = %0d", code_changes - code_changes_idle);
+    $display("update_changes = %0d", code_changes - changes_at_update);
+    $display("update_changes_outside_idle = %0d",
+             (code_changes - changes_at_update) - (code_changes_idle - idle_changes_at_update));
     read_register(3'd5, errors);
     if (trained) begin
       $display("trained_us = %.3f", trained_at * 1e-6);

@@ -173,7 +173,7 @@ module wave_tb;
         if (aggressor[0][n] == "1") sum += pulse_at(1, t - n * UI - skew);
         if (aggressor[1][n] == "1") sum += pulse_at(1, t - n * UI - skew);
       end
-      $fdisplay(fd, "%.6e %.6f", t * 1e-12, low + swing * sum);
+      $fdisplay(fd, "%.9e %.7f", t * 1e-12, low + swing * sum);
     end
     $fclose(fd);
     $display("points = %0d", points);
@@ -206,9 +206,9 @@ module wave_tb;
     $display("pd_code = %0d", pd);
     $display("pu_ohm = %.3f", impedance(leg_conductance(1, 6'(pu), weight)));
     $display("pd_ohm = %.3f", impedance(leg_conductance(0, 6'(pd), weight)));
-    $display("vhigh_v = %.6f", high);
-    $display("vlow_v = %.6f", low);
-    $display("swing_v = %.6f", swing);
+    $display("vhigh_v = %.7f", high);
+    $display("vlow_v = %.7f", low);
+    $display("swing_v = %.7f", swing);
     $display("cal_swing_v = %.6f", cal_swing);
     $display("phase_ui = %.5f", phase / UI);
 

@@ -454,3 +454,18 @@ bench's static points no edge reached CK at 100 °C or at 0 °C (also with 0.34 
 because stages 40 to 47 were still stuck while the coupler nodes settled. With a 10 ns record
 the clock passed at both temperatures (804 and 783 ps), and at ss with rfactor and cfactor at
 0.8 it passed within 4.5 ns (501 ps). The present line passes the 4.5 ns deck (727 ps).
+
+## Lane model
+
+**Noise frozen at 8.6 sigma.** The first model erred at settings that its own peak-distortion eye
+called open by 47 mV (setting 30 of the hand-written test parameters, `lane_tb` with a
+stand-in for the logic). Verilator 5.046 had turned the generator's state, a module variable that
+reached the package's generator only as an `inout` argument, into a local of each evaluation, so
+every draw started from zero: the jitter was a constant 4.3 ps on every other sample. The state
+is now updated only by plain assignments from pure functions, and the errors of a fixed-setting
+sweep sit at the eye's edges (0.823 and 1.742 UI), within the stated noise and jitter.
+
+**Two aggressors counted as none.** `wave_tb` added the two aggressors' bits as 1-bit
+comparisons, whose sum is 1 bit wide, so two 1s gave 0 and the waveform was 16 mV off a numpy
+pulse sum. Each aggressor now adds its own pulse, and the test compares the waveform with the sum
+to 2 µV.
