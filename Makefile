@@ -20,7 +20,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python3
 WITH_ENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist venv lane cal test clean
+.PHONY: all netlist venv lane cal logic test clean
 
 all: netlist
 
@@ -56,6 +56,28 @@ lane: netlist venv
 # replica search and the driver and termination at the found codes, 10 mismatch seeds
 cal: netlist venv
 	$(WITH_ENV) $(SIGNOFF) sim $(CONFIG) cal_offset cal --corner $(CORNER)
+
+# Logic: Yosys synthesis of sastune_logic, which fails on a latch and on any warning that
+# rtl/yosys_waivers.txt does not list, then the reset test in Icarus.
+RTL := rtl/sastune_pkg.sv $(filter-out rtl/sastune_pkg.sv,$(wildcard rtl/*.sv))
+LOGIC_DIR := build/logic
+
+logic: $(RTL) rtl/yosys_waivers.txt tb/reset_tb.sv
+	@mkdir -p $(LOGIC_DIR)
+	yosys -q -l $(LOGIC_DIR)/yosys.log -p "read_slang $(RTL) --top sastune_logic; \
+	  synth -top sastune_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; \
+	  tee -o $(LOGIC_DIR)/stat.txt stat" >/dev/null
+	@grep -v '^#' rtl/yosys_waivers.txt | sed -n 's/ | .*//p' > $(LOGIC_DIR)/waived.txt
+	@if grep -v '^#' rtl/yosys_waivers.txt | grep -v ' | ..*' | grep -q .; then \
+	  echo "rtl/yosys_waivers.txt: a waiver without its reason"; exit 1; fi
+	@grep -i 'warning' $(LOGIC_DIR)/yosys.log | grep -v 'Build succeeded: 0 errors, 0 warnings' \
+	  | grep -v -F -f $(LOGIC_DIR)/waived.txt > $(LOGIC_DIR)/warnings.txt || true
+	@if [ -s $(LOGIC_DIR)/warnings.txt ]; then echo "Yosys warnings not waived:"; \
+	  cat $(LOGIC_DIR)/warnings.txt; exit 1; fi
+	@awk '$$2 == "cells" { print "logic_cells = " $$1; exit }' $(LOGIC_DIR)/stat.txt
+	iverilog -g2012 -o $(LOGIC_DIR)/reset_tb.vvp -s reset_tb $(RTL) tb/reset_tb.sv
+	vvp -n $(LOGIC_DIR)/reset_tb.vvp | tee $(LOGIC_DIR)/reset.txt
+	@grep -q '^reset_unknowns = 0$$' $(LOGIC_DIR)/reset.txt
 
 test: venv
 	$(PYTHON) -m pytest -q tests
