@@ -1,8 +1,8 @@
 `timescale 1ps/1ps
 // Replica calibration: after reset we search the pull-up code against cmp_hi and then the
 // pull-down code against cmp_lo, MSB first, holding each trial for TRIAL_CLOCKS word clocks.
-// The found codes go to the driver at once (load), or the last good codes if a search ended
-// at 0 or 63. Tracking then alternates PU and PD trials at the replica codes and moves a
+// The found codes go to the driver at once (load) and cal_done rises with them, or a search
+// that ended at 0 or 63 raises cal_fail and the driver keeps its last good codes. Tracking then alternates PU and PD trials at the replica codes and moves a
 // code one LSB after AGREE_COUNT agreeing decisions. A tracking side whose decision has
 // neither changed nor moved its code for WATCHDOG_CLOCKS word clocks raises cal_fail.
 module cal_sequencer
@@ -40,7 +40,6 @@ module cal_sequencer
   logic [CODE_BITS-1:0] trial;
   logic trial_dir;
   logic pu_failed;
-  logic loaded;
 
   // tracking, one set per side (0 = PU, 1 = PD)
   logic track_side;
@@ -93,7 +92,6 @@ module cal_sequencer
       load_pd <= CODE_RESET;
       cal_done <= 1'b0;
       cal_fail <= 1'b0;
-      loaded <= 1'b0;
       cal_cycles <= '0;
       track_side <= 1'b0;
       last_up <= '0;
@@ -103,7 +101,13 @@ module cal_sequencer
       quiet[1] <= '0;
     end else begin
       load <= 1'b0;
-      if (!loaded && cal_cycles != '1) cal_cycles <= cal_cycles + 1'b1;
+      if (!cal_done && !cal_fail && cal_cycles != '1) cal_cycles <= cal_cycles + 1'b1;
+
+      // the flags rise with the driver's new codes, one clock after the last decision
+      if (load) begin
+        cal_done <= state == TRACK;
+        cal_fail <= state == STOPPED;
+      end
 
       if (cal_en && state != STOPPED) timer <= decide ? '0 : timer + 1'b1;
 
@@ -123,14 +127,11 @@ module cal_sequencer
             trial_dir <= 1'b0;
           end else begin
             load <= 1'b1;
-            loaded <= 1'b1;
             if (pu_failed || result_at_end) begin
-              cal_fail <= 1'b1;
               state <= STOPPED;
             end else begin
               load_pu <= rep_pu_code;
               load_pd <= result;
-              cal_done <= 1'b1;
               state <= TRACK;
               trial_dir <= 1'b1;
               track_side <= 1'b0;

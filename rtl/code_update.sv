@@ -19,6 +19,7 @@ module code_update
   output logic [CODE_BITS-1:0] drv_pu,
   output logic [CODE_BITS-1:0] drv_pd,
   output logic                 code_load,
+  output logic                 code_toggle,
   output logic                 traffic,
   output logic                 idle_word
 );
@@ -41,6 +42,7 @@ module code_update
       drv_pu <= CODE_RESET;
       drv_pd <= CODE_RESET;
       code_load <= 1'b0;
+      code_toggle <= 1'b0;
       traffic <= 1'b0;
     end else begin
       code_load <= 1'b0;
@@ -65,12 +67,14 @@ module code_update
         drv_pu <= load_pu;
         drv_pd <= load_pd;
         code_load <= 1'b1;
+        code_toggle <= !code_toggle;
       end else if (step) begin
         if (pu_above) drv_pu <= drv_pu + 1'b1;
         else if (pu_below) drv_pu <= drv_pu - 1'b1;
         if (pd_above) drv_pd <= drv_pd + 1'b1;
         else if (pd_below) drv_pd <= drv_pd - 1'b1;
         code_load <= 1'b1;
+        code_toggle <= !code_toggle;
       end
     end
   end

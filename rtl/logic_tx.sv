@@ -73,6 +73,7 @@ module logic_tx
     .drv_pu(drv_pu),
     .drv_pd(drv_pd),
     .code_load(code_load),
+    .code_toggle(code_toggle),
     .traffic(traffic),
     .idle_word(idle_word)
   );
@@ -87,15 +88,10 @@ module logic_tx
     .word(word)
   );
 
-  // word clock phase for the 2 GHz side, and a toggle for each new driver code
+  // word clock phase for the 2 GHz side
   always_ff @(posedge ck500 or posedge rst500) begin
-    if (rst500) begin
-      tick <= 1'b0;
-      code_toggle <= 1'b0;
-    end else begin
-      tick <= !tick;
-      if (code_load) code_toggle <= !code_toggle;
-    end
+    if (rst500) tick <= 1'b0;
+    else tick <= !tick;
   end
 
   tx_serializer serializer (

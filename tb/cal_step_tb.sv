@@ -13,7 +13,7 @@ module cal_step_tb;
   logic cmp_lo = 1'b1;
   logic rep_dir;
   logic [CODE_BITS-1:0] rep_pu, rep_pd, rep_pu_code, rep_pd_code, load_pu, load_pd;
-  logic searching, load, cal_done, cal_fail;
+  logic searching, cal_done, cal_fail;
   logic [31:0] cal_cycles;
 
   cal_sequencer dut (
@@ -29,7 +29,7 @@ module cal_step_tb;
     .rep_pu_code(rep_pu_code),
     .rep_pd_code(rep_pd_code),
     .searching(searching),
-    .load(load),
+    .load(),
     .load_pu(load_pu),
     .load_pd(load_pd),
     .cal_done(cal_done),
@@ -80,7 +80,7 @@ module cal_step_tb;
     trial = {rep_dir, rep_pu, rep_pd};
     clocks++;
 
-    if (load) begin
+    if (cal_done || cal_fail) begin
       $display("pu_code = %0d", load_pu);
       $display("pd_code = %0d", load_pd);
       $display("found_pu = %0d", rep_pu_code);

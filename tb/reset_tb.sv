@@ -26,17 +26,17 @@ module reset_tb;
 
   sastune_logic dut (.*);
 
-  // both dies at the same rates, the RX 180 ps later
-  always #250 tx_ck2 = !tx_ck2;
-  always #1000 tx_ck500 = !tx_ck500;
-  initial begin
-    #180;
-    forever #250 rx_ck2 = !rx_ck2;
+  // Every ck500 edge falls on a ck2 rising edge, set in the same time step. The RX clocks run
+  // 180 ps behind the TX ones.
+  int half_cycles = 0;
+  initial forever begin
+    #250;
+    half_cycles++;
+    tx_ck2 = half_cycles[0];
+    tx_ck500 = half_cycles % 8 >= 1 && half_cycles % 8 <= 4;
   end
-  initial begin
-    #180;
-    forever #1000 rx_ck500 = !rx_ck500;
-  end
+  always @(tx_ck2) rx_ck2 <= #180 tx_ck2;
+  always @(tx_ck500) rx_ck500 <= #180 tx_ck500;
 
   function automatic int unknown_bits(input logic [1023:0] value, input int width);
     int count = 0;
