@@ -1,13 +1,11 @@
-"""Calibration with mismatch: replica search, then the data driver and RX termination at the found codes.
-
-The logic's calibration sequencer does not exist yet. Until it does, a binary search run
-here on the transistor replica's comparator decisions stands in for it.
-"""
+"""Calibration with mismatch: the RTL sequencer's search on the transistor replica, then the data
+driver and RX termination at the found codes."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import calrtl  # noqa: E402
 import calsearch  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
@@ -24,17 +22,17 @@ STEP = calsearch.STEP
 # The termination is judged over the RX swing about mid-rail, VDD/2 +- VDD/8.
 TERM_SWING = 0.125
 
-# The replica comes first in both decks of a seed and the data driver and RX termination follow
-# it in the measurement deck alone, so every FinFET of the replica draws the same offset in both
-# (checked on DRAWN below). A search deck that carried the driver and termination as well took
-# 140 s a seed at tt, against about 35 s without them.
+# The replica comes first in every deck of a seed and the data driver and RX termination follow
+# it in the measurement deck alone, so every FinFET of the replica draws the same offset in each
+# trial and in the measurement (checked on DRAWN below). A search deck that carried the driver
+# and termination as well took 140 s a seed at tt, against about 35 s without them.
 REPLICA = """
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 %(codes)s
 
 * replica at the calibration pad, precision 50 ohm to mid-rail
-vdir rep_dir 0 {vdd}
+vdir rep_dir 0 %(dir)s
 vck ck_source 0 pulse(0 {vdd} %(start)g 30p 30p %(width)g %(period)g)
 rck ck_source cal_ck 100
 rcal cal_pad half 50
@@ -72,9 +70,10 @@ DRAWN = ["xcal.xhi.n4", "xcal.xhi.n5", "xcal.xhi.n6", "xcal.xlo.n1", "xcal.xlo.n
          "xcal.xrep.x32.xpu.n1", "xcal.xrep.x32.xpd.n1", "xcal.xrep.x1.xpre.n1"]
 
 
-def body(codes=(0, 0), loads=False):
+def body(codes=(0, 0), loads=False, rep_dir=1):
     """Replica deck, with its code sources at CODES (pull-up, pull-down), and the loads if asked."""
     fill = {
+        "dir": "{vdd}" if rep_dir else "0",
         "codes": "\n".join("v%s%d %s%d 0 %s" % (side, bit, side, bit, "{vdd}" if (code >> bit) & 1 else "0")
                            for side, code in zip("pn", codes) for bit in range(BITS)),
         "pins": " ".join("%s%d" % (side, bit) for side in "pn" for bit in reversed(range(BITS))),
@@ -94,29 +93,13 @@ def draw_lines():
     return lines
 
 
-def search_lines(side):
-    """SAR on one side, MSB first, decided in .control from the comparator at SAMPLE_AT.
-
-    Pull-up: cmp_hi high means the pad is above 3/4 VDD, so the trial bit is dropped.
-    Pull-down: cmp_lo low means the pad is below 1/4 VDD, so the trial bit is dropped.
-    """
-    source, probe, drop = {"pu": ("vp", "cmp_hi", ">"), "pd": ("vn", "cmp_lo", "<")}[side]
-    lines = ["alter vdir dc = %s" % ("$&vdd_value" if side == "pu" else "0")]
-    for bit in reversed(range(BITS)):
-        lines += [
-            "let trial = %s_code + %d" % (side, 1 << bit),
-            "alter %s%d dc = $&vdd_value" % (source, bit),
-            "tran %g %g" % (STEP, SAMPLE_AT + 10 * STEP),
+def trial_control(rep_dir):
+    """One comparator decision at SAMPLE_AT, from cmp_hi when the replica drives high, else cmp_lo."""
+    probe = "cmp_hi" if rep_dir else "cmp_lo"
+    return ["tran %g %g" % (STEP, SAMPLE_AT + 10 * STEP),
             # no default: a failed measure leaves no vector and ends the run
             "meas tran decision find v(%s) at=%g" % (probe, SAMPLE_AT),
-            'echo "search %s $&trial $&decision"' % side,
-            "if decision %s vdd_value / 2" % drop,
-            "  alter %s%d dc = 0" % (source, bit),
-            "else",
-            "  let %s_code = trial" % side,
-            "end",
-        ]
-    return lines + ['echo "found %s $&%s_code"' % (side, side)]
+            'echo "decision $&decision"'] + draw_lines()
 
 
 def measure_lines():
@@ -159,13 +142,6 @@ def measure_lines():
     ]
 
 
-def search_control(vdd):
-    # vectors made before the first analysis live in the constants plot and so outlive each run
-    lines = ["let vdd_value = %g" % vdd, "let pu_code = 0", "let pd_code = 0", "let trial = 0",
-             "let result = 0"]
-    return lines + search_lines("pu") + search_lines("pd") + draw_lines()
-
-
 def measure_control(vdd):
     lines = ["let vdd_value = %g" % vdd, "let force = 0", "let result = 0", "let rx_low = 0"]
     return lines + measure_lines() + draw_lines()
@@ -182,33 +158,47 @@ def read_draws(log):
     return draws
 
 
-def read_search(log, side, vdd):
-    """Replay the logged decisions through calsearch's SAR and check that it ends where ngspice did."""
-    steps = []
-    found = None
+def read_decision(log, vdd):
+    """The comparator decision that a trial deck echoed, as 0 or 1."""
+    values = []
     for line in log.splitlines():
         words = line.split()
-        if words[:2] == ["search", side]:
-            if len(words) != 4:
-                raise BenchError("garbled search line %r" % line)
-            steps.append((int(float(words[2])), float(words[3])))
-        elif words[:2] == ["found", side]:
-            found = int(float(words[2]))
-    if len(steps) != BITS or found is None:
-        raise BenchError("%s search: %d of %d steps, result %s" % (side, len(steps), BITS, found))
-    replay = iter(steps)
+        if words[:1] == ["decision"] and len(words) == 2:
+            try:
+                values.append(float(words[1]))
+            except ValueError:
+                raise BenchError("garbled decision line %r" % line)
+    if len(values) != 1:
+        raise BenchError("%d decision lines in a trial log" % len(values))
+    return measure.logic_level(values[0], vdd)
 
-    def compare(code):
-        trial, output = next(replay)
-        if trial != code:
-            raise BenchError("%s search tried %d where the SAR tries %d" % (side, trial, code))
-        return measure.logic_level(output, vdd)
 
-    code, _ = calsearch.sar_search(compare, keep_when=0 if side == "pu" else 1)
-    if code != found:
-        raise BenchError("%s search ended at %d in ngspice, %d in the replay" % (side, found, code))
-    calsearch.check_code(side, code)
-    return code, steps
+def search(cor, seed, binary):
+    """The RTL sequencer's search, each trial a transistor run of the replica with SEED's draw.
+
+    Returns the driver codes, the sequencer's result and the draw, which every trial must share.
+    """
+    vdd = cor["vdd"]
+    work = cor["dir"] / ("calrtl_seed%02d" % seed)
+    work.mkdir(parents=True, exist_ok=True)
+    drawn = {}
+
+    def decide(rep_dir, pu, pd):
+        deck = spicerun.deck(cor, "replica trial with mismatch, seed %d" % seed, body((pu, pd), rep_dir=rep_dir),
+                             trial_control(rep_dir), levels=LEVELS, seed=seed)
+        name = "trial_seed%02d_%s_pu%02d_pd%02d" % (seed, "hi" if rep_dir else "lo", pu, pd)
+        log = spicerun.run(deck, cor["dir"], name)
+        draws = read_draws(log)
+        if not drawn:
+            drawn.update(draws)
+        moved = [device for device, value in draws.items() if value != drawn[device]]
+        if moved:
+            raise BenchError("seed %d: trial %s drew other offsets for %s" % (seed, name, ", ".join(moved)))
+        return read_decision(log, vdd)
+
+    result = calrtl.search(decide, binary, work)
+    pu, pd = calsearch.sequencer_codes(result)
+    return pu, pd, result, drawn
 
 
 def read_values(log):
@@ -232,16 +222,10 @@ def read_values(log):
 def main():
     cor = spicerun.corner()
     vdd = cor["vdd"]
-    print("# calibration: binary search on the transistor replica in this bench, standing in for"
-          " the logic's sequencer, which does not exist yet")
+    binary = calrtl.build(cor["dir"] / "calrtl")
     worst = {}
     for seed in SEEDS:
-        deck = spicerun.deck(cor, "calibration search with mismatch, seed %d" % seed, body(),
-                             search_control(vdd), levels=LEVELS, seed=seed)
-        log = spicerun.run(deck, cor["dir"], "search_seed%02d" % seed)
-        pu, pu_steps = read_search(log, "pu", vdd)
-        pd, pd_steps = read_search(log, "pd", vdd)
-        drawn = read_draws(log)
+        pu, pd, result, drawn = search(cor, seed, binary)
 
         deck = spicerun.deck(cor, "driver and termination at the found codes, seed %d" % seed,
                              body((pu, pd), loads=True), measure_control(vdd), levels=LEVELS, seed=seed)
@@ -251,10 +235,9 @@ def main():
         if moved:
             raise BenchError("seed %d: the measurement deck drew other offsets for %s" % (seed, ", ".join(moved)))
         midpoint = 1e3 * ((values["level_high"] + values["level_low"]) / 2 - vdd / 2)
-        print("# seed %d: pu code %d, pd code %d; steps %s" % (
-            seed, pu, pd, " ".join("%s%d:%d" % (side, trial, measure.logic_level(out, vdd))
-                                   for side, steps in (("pu", pu_steps), ("pd", pd_steps))
-                                   for trial, out in steps)))
+        print("# seed %d: pu code %d, pd code %d, loaded at word clock %d; steps %s" % (
+            seed, pu, pd, result["cal_word_clocks"],
+            " ".join("%s%d:%d" % step for step in calsearch.steps_of(result["trials"]))))
         figures = [("pu_code", pu), ("pd_code", pd), ("pullup_ohm", values["pullup_ohm"]),
                    ("pulldown_ohm", values["pulldown_ohm"]), ("midpoint_offset_mv", midpoint),
                    ("termination_ohm", values["termination_ohm"])]

@@ -1,9 +1,10 @@
-"""Calibration code search on the transistor replica, standing in for the logic's calibration sequencer until the logic exists."""
+"""Calibration codes from the RTL sequencer, answered by the transistor replica's comparators."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import calrtl  # noqa: E402
 import spicerun  # noqa: E402
 from measure import BenchError  # noqa: E402
 
@@ -19,32 +20,6 @@ CAL_START = 100e-12
 # The comparator resolves within 50 ps of its edge at ss and the latch then holds the result.
 SAMPLE_AFTER = 300e-12
 LEVELS = ["tx_driver.sp", "tx_cal.sp"]
-
-
-def sar_search(compare, keep_when):
-    """Successive approximation, MSB first.
-
-    compare(code) gives the comparator decision (0 or 1) with that code applied. A bit is kept
-    when the decision equals keep_when, which is the side that still asks for more legs.
-    """
-    code = 0
-    steps = []
-    for bit in reversed(range(BITS)):
-        trial = code | (1 << bit)
-        decision = compare(trial)
-        if decision not in (0, 1):
-            raise BenchError("comparator decision %r at code %d is not a logic level" % (decision, trial))
-        if decision == keep_when:
-            code = trial
-        steps.append((trial, decision))
-    return code, steps
-
-
-def check_code(side, code):
-    """A search that ends at either end of the code range has failed, as the logic's time-out says."""
-    if code in (0, (1 << BITS) - 1):
-        raise BenchError("%s search ended at code %d, the end of the range" % (side, code))
-    return code
 
 
 def decision(values, vdd):
@@ -149,16 +124,27 @@ def replica_decision(cor, folder, rep_dir, pu, pd):
     return decision([found.get(key) for key in sample_names()], cor["vdd"])
 
 
+def steps_of(trials):
+    """(side, code, decision) of each trial, as the search logs print them."""
+    return [("pu", pu, decision) if rep_dir else ("pd", pd, decision) for (rep_dir, pu, pd), decision in trials]
+
+
+def sequencer_codes(result):
+    """Driver codes from the sequencer's result; a failed calibration raises with its reason."""
+    if result["cal_fail"]:
+        ends = ["%s search ended at code %d" % (side, result["found_" + side]) for side in ("pu", "pd")
+                if result["found_" + side] in (0, (1 << BITS) - 1)]
+        raise BenchError("calibration failed: %s" % (", ".join(ends) or "no search ended at a range end"))
+    return result["pu_code"], result["pd_code"]
+
+
 def find_codes(cor, folder):
-    """Pull-up code against 3/4 VDD on cmp_hi, then pull-down code against 1/4 VDD on cmp_lo."""
-    # pull-up: pad below 3/4 VDD (cmp_hi = 0) means the legs are still too weak
-    pu_code, pu_steps = sar_search(lambda code: replica_decision(cor, folder, 1, code, 0), keep_when=0)
-
-    # pull-down: pad above 1/4 VDD (cmp_lo = 1) means the legs are still too weak
-    pd_code, pd_steps = sar_search(lambda code: replica_decision(cor, folder, 0, pu_code, code), keep_when=1)
-
-    steps = [("pu", code, out) for code, out in pu_steps] + [("pd", code, out) for code, out in pd_steps]
-    return check_code("pu", pu_code), check_code("pd", pd_code), steps
+    """The RTL sequencer's search, each trial decided by a transistor run of the replica."""
+    work = Path(folder) / "calrtl"
+    binary = calrtl.build(work)
+    result = calrtl.search(lambda rep_dir, pu, pd: replica_decision(cor, folder, rep_dir, pu, pd), binary, work)
+    pu, pd = sequencer_codes(result)
+    return pu, pd, steps_of(result["trials"])
 
 
 def driver_deck(cor, pu, pd, loads):

@@ -1,9 +1,9 @@
 """Lane bench: PRBS7 words through the transistor TX, the long channel and the transistor RX.
 
-Until the logic exists, calsearch's binary search on the transistor replica stands in
-for its calibration sequencer, and the delay setting is chosen here, in place of its eye
-trainer, from short runs of the RX clock path and a transistor run of the TX die that
-places the data eye and the forwarded clock at the RX pads.
+The driver codes come from the RTL calibration sequencer, each of its trials decided by
+the transistor replica's comparators. The delay setting is chosen here, in place of the
+logic's eye trainer, from short runs of the RX clock path and a transistor run of the TX
+die that places the data eye and the forwarded clock at the RX pads.
 """
 
 import math
@@ -609,8 +609,7 @@ def main():
           % MISMATCH_SEED)
 
     # calibration
-    print("calibration: calsearch binary search on the transistor replica, standing in"
-          " for the logic's sequencer")
+    print("calibration: the RTL sequencer, its trials decided by the transistor replica")
     codes = tuple(find_codes(cor, root / "cal")[:2])
     pullup, pulldown = driver_impedance(cor, root / "impedance", *codes)
 

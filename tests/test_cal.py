@@ -17,42 +17,83 @@ def text(name):
     return (CASES / name).read_text()
 
 
-# replica search replayed from a captured log
+# replica trials
 
-def test_search_from_log():
-    pu, steps = cal.read_search(text("cal_search.txt"), "pu", VDD)
-    assert pu == 32
-    assert [trial for trial, _ in steps] == [32, 48, 40, 36, 34, 33]
-    pd, steps = cal.read_search(text("cal_search.txt"), "pd", VDD)
-    assert pd == 33
-    assert [trial for trial, _ in steps] == [32, 48, 40, 36, 34, 33]
+def trial_log(decision, draws_from="cal_trial.txt"):
+    """A captured trial log with its echoed decision replaced."""
+    return text(draws_from).replace("decision 0.699992", "decision %g" % decision)
 
 
-def test_search_trial_off_the_sar_path():
-    with pytest.raises(measure.BenchError, match="tried 44"):
-        cal.read_search(text("cal_search_wrong_trial.txt"), "pu", VDD)
+def test_decision_from_log():
+    assert cal.read_decision(text("cal_trial.txt"), VDD) == 1
+    assert cal.read_decision(trial_log(2.4e-6), VDD) == 0
 
 
-def test_search_ending_at_code_0():
-    with pytest.raises(measure.BenchError, match="code 0"):
-        cal.read_search(text("cal_search_railed.txt"), "pu", VDD)
-
-
-def test_search_missing():
+@pytest.mark.parametrize("log", [
+    text("cal_trial.txt").replace("decision 0.699992\n", ""),
+    text("cal_trial.txt").replace("decision 0.699992", "decision 0.699992\ndecision 0.699992"),
+    text("cal_trial.txt").replace("decision 0.699992", "decision 0.33"),
+    text("cal_trial.txt").replace("decision 0.699992", "decision high"),
+])
+def test_decision_bad_log(log):
     with pytest.raises(measure.BenchError):
-        cal.read_search(text("cal_measure.txt"), "pu", VDD)
+        cal.read_decision(log, VDD)
 
 
-def test_search_found_disagrees():
-    log = text("cal_search.txt").replace("found pd 33", "found pd 32")
-    with pytest.raises(measure.BenchError, match="ended at 32"):
-        cal.read_search(log, "pd", VDD)
+def test_trial_control_probes():
+    high = "\n".join(cal.trial_control(1))
+    low = "\n".join(cal.trial_control(0))
+    assert "find v(cmp_hi) at=2.4e-09" in high and "cmp_lo" not in high
+    assert "find v(cmp_lo) at=2.4e-09" in low and "cmp_hi" not in low
+    assert [line.split()[0] for line in cal.trial_control(1)].count("tran") == 1
+    assert "draw xcal.xhi.n4" in high
 
 
-def test_search_midrail_decision():
-    log = text("cal_search.txt").replace("search pd 36 2.43237E-06", "search pd 36 0.33")
-    with pytest.raises(measure.BenchError):
-        cal.read_search(log, "pd", VDD)
+def sequencer_run(monkeypatch, calrtl_binary, tmp_path, logs):
+    """cal.search at tt with spicerun.run answering from LOGS(deck)."""
+    monkeypatch.setattr(cal.spicerun, "deck", lambda cor, title, body, control, levels, seed: body + "\n".join(control))
+    monkeypatch.setattr(cal.spicerun, "run", lambda deck, folder, name: logs(deck))
+    cor = {"vdd": VDD, "dir": tmp_path}
+    return cal.search(cor, 1, calrtl_binary)
+
+
+def replica_logs(pu_unit, pd_unit):
+    def logs(deck):
+        codes = {line.split()[0]: "{vdd}" in line for line in deck.splitlines() if line[:2] in ("vp", "vn")}
+        pu = sum(1 << bit for bit in range(6) if codes["vp%d" % bit])
+        pd = sum(1 << bit for bit in range(6) if codes["vn%d" % bit])
+        if "vdir rep_dir 0 {vdd}" in deck:
+            assert "v(cmp_hi)" in deck
+            pad = VDD / 2 + VDD / 2 * 50 / (50 + (pu_unit / pu if pu else 1e12))
+            return trial_log(VDD if pad > 0.75 * VDD else 0.0)
+        assert "v(cmp_lo)" in deck
+        pad = VDD / 2 - VDD / 2 * 50 / (50 + (pd_unit / pd if pd else 1e12))
+        return trial_log(VDD if pad > 0.25 * VDD else 0.0)
+    return logs
+
+
+def test_search_known_answer(monkeypatch, calrtl_binary, tmp_path):
+    pu, pd, result, drawn = sequencer_run(monkeypatch, calrtl_binary, tmp_path, replica_logs(1730.0, 2060.0))
+    assert (pu, pd) == (34, 41)
+    assert result["cal_word_clocks"] == 61
+    assert drawn == cal.read_draws(text("cal_trial.txt"))
+
+
+def test_search_fails_at_a_range_end(monkeypatch, calrtl_binary, tmp_path):
+    with pytest.raises(measure.BenchError, match="pu search ended at code 63"):
+        sequencer_run(monkeypatch, calrtl_binary, tmp_path, replica_logs(6000.0, 2060.0))
+
+
+def test_search_trial_with_another_draw(monkeypatch, calrtl_binary, tmp_path):
+    calls = []
+    plain = replica_logs(1730.0, 2060.0)
+
+    def logs(deck):
+        calls.append(deck)
+        log = plain(deck)
+        return log if len(calls) < 3 else log.replace("draw xcal.xhi.n5 0.0002629", "draw xcal.xhi.n5 0.0003")
+    with pytest.raises(measure.BenchError, match="other offsets for xcal.xhi.n5"):
+        sequencer_run(monkeypatch, calrtl_binary, tmp_path, logs)
 
 
 # measurement deck
@@ -72,7 +113,9 @@ def test_values_bad_log(case):
 
 
 def test_draws_agree_between_decks():
-    assert cal.read_draws(text("cal_search.txt")) == cal.read_draws(text("cal_measure.txt"))
+    # a trial and the measurement of the same seed, from one run of the bench at tt and 0 C
+    assert cal.read_draws(text("cal_trial.txt")) == cal.read_draws(text("cal_measure_seed01.txt"))
+    assert cal.read_draws(text("cal_trial.txt")) != cal.read_draws(text("cal_measure.txt"))
 
 
 def test_draws_missing():
@@ -86,18 +129,12 @@ def test_deck_bodies():
     # the replica part is the same text, so the draws follow in the same order
     assert measured.startswith(search.split("vp0 p0")[0])
     assert "xdrv " not in search and "xterm " not in search
+    assert "vdir rep_dir 0 {vdd}" in search and "vdir rep_dir 0 {vdd}" in measured
+    assert "vdir rep_dir 0 0" in cal.body(rep_dir=0)
     assert "xdrv din pad p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 vdd vss tx_driver" in measured
     # 35 = 100011, 9 = 001001
     assert "vp0 p0 0 {vdd}" in measured and "vp2 p2 0 0" in measured and "vp5 p5 0 {vdd}" in measured
     assert "vn3 n3 0 {vdd}" in measured and "vn4 n4 0 0" in measured
-
-
-def test_search_drops_on_the_right_side():
-    pu = "\n".join(cal.search_lines("pu"))
-    pd = "\n".join(cal.search_lines("pd"))
-    assert "v(cmp_hi)" in pu and "if decision > vdd_value / 2" in pu
-    assert "v(cmp_lo)" in pd and "if decision < vdd_value / 2" in pd
-    assert pu.count("\ntran ") == pd.count("\ntran ") == cal.BITS
 
 
 # comparator offset

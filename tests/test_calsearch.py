@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import calrtl  # noqa: E402
 import calsearch  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
@@ -35,54 +36,61 @@ def fake_run(case):
     return run
 
 
+@pytest.fixture
+def sequencer(monkeypatch, calrtl_binary):
+    """find_codes on the session's step testbench, with the replica set by each test."""
+    monkeypatch.setattr(calrtl, "build", lambda folder: calrtl_binary)
+
+    def use(decide):
+        monkeypatch.setattr(calsearch, "replica_decision", decide)
+    return use
+
+
 @pytest.mark.parametrize("pu_unit, pd_unit, expected", [
     (1730.0, 2060.0, (34, 41)),
     (2060.0, 1730.0, (41, 34)),
     (1255.0, 1320.0, (25, 26)),
 ])
-def test_codes_known_answer(monkeypatch, pu_unit, pd_unit, expected):
-    monkeypatch.setattr(calsearch, "replica_decision", replica(pu_unit, pd_unit))
-    pu, pd, steps = calsearch.find_codes(COR, "unused")
+def test_codes_known_answer(sequencer, tmp_path, pu_unit, pd_unit, expected):
+    sequencer(replica(pu_unit, pd_unit))
+    pu, pd, steps = calsearch.find_codes(COR, tmp_path)
     assert (pu, pd) == expected
     assert len(steps) == 12
 
 
-def test_steps_msb_first(monkeypatch):
-    monkeypatch.setattr(calsearch, "replica_decision", replica(1730.0, 2060.0))
-    _, _, steps = calsearch.find_codes(COR, "unused")
+def test_steps_msb_first(sequencer, tmp_path):
+    sequencer(replica(1730.0, 2060.0))
+    _, _, steps = calsearch.find_codes(COR, tmp_path)
     assert [code for side, code, _ in steps if side == "pu"] == [32, 48, 40, 36, 34, 35]
     assert [out for side, _, out in steps if side == "pu"] == [0, 1, 1, 1, 0, 1]
     assert [code for side, code, _ in steps if side == "pd"] == [32, 48, 40, 44, 42, 41]
 
 
-def test_reversed_sense_is_caught(monkeypatch):
-    # with the decisions inverted every bit is dropped and the search ends at code 0
-    monkeypatch.setattr(calsearch, "replica_decision", replica(1730.0, 2060.0, reversed_sense=True))
-    with pytest.raises(measure.BenchError, match="code 0"):
-        calsearch.find_codes(COR, "unused")
+def test_reversed_sense_is_caught(sequencer, tmp_path):
+    # with the decisions inverted every bit is dropped and both searches end at code 0
+    sequencer(replica(1730.0, 2060.0, reversed_sense=True))
+    with pytest.raises(measure.BenchError, match="pu search ended at code 0, pd search ended at code 0"):
+        calsearch.find_codes(COR, tmp_path)
 
 
-def test_legs_too_weak_end_at_63(monkeypatch):
+def test_legs_too_weak_end_at_63(sequencer, tmp_path):
     # 6 kohm unit legs reach only 95 ohm at code 63, so every bit is kept
-    monkeypatch.setattr(calsearch, "replica_decision", replica(6000.0, 2060.0))
-    with pytest.raises(measure.BenchError, match="code 63"):
-        calsearch.find_codes(COR, "unused")
+    sequencer(replica(6000.0, 2060.0))
+    with pytest.raises(measure.BenchError, match="pu search ended at code 63$"):
+        calsearch.find_codes(COR, tmp_path)
 
 
-def test_legs_too_strong_end_at_0(monkeypatch):
-    monkeypatch.setattr(calsearch, "replica_decision", replica(1730.0, 40.0))
-    with pytest.raises(measure.BenchError, match="pd search ended at code 0"):
-        calsearch.find_codes(COR, "unused")
+def test_legs_too_strong_end_at_0(sequencer, tmp_path):
+    sequencer(replica(1730.0, 40.0))
+    with pytest.raises(measure.BenchError, match="failed: pd search ended at code 0$"):
+        calsearch.find_codes(COR, tmp_path)
 
 
-@pytest.mark.parametrize("code", [1, 31, 62])
-def test_check_code_passes_inner_codes(code):
-    assert calsearch.check_code("pu", code) == code
-
-
-def test_search_rejects_non_logic_decision():
-    with pytest.raises(measure.BenchError):
-        calsearch.sar_search(lambda code: 0.5, keep_when=0)
+def test_sequencer_codes_of_a_failed_result():
+    result = {"cal_fail": 1, "found_pu": 34, "found_pd": 41, "pu_code": 32, "pd_code": 32}
+    with pytest.raises(measure.BenchError, match="no search ended at a range end"):
+        calsearch.sequencer_codes(result)
+    assert calsearch.sequencer_codes(dict(result, cal_fail=0)) == (32, 32)
 
 
 def test_decision_levels():

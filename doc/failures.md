@@ -454,3 +454,16 @@ bench's static points no edge reached CK at 100 °C or at 0 °C (also with 0.34 
 because stages 40 to 47 were still stuck while the coupler nodes settled. With a 10 ns record
 the clock passed at both temperatures (804 and 783 ps), and at ss with rfactor and cfactor at
 0.8 it passed within 4.5 ns (501 ps). The present line passes the 4.5 ns deck (727 ps).
+
+## Logic
+
+**STATUS flags driven twice.** The top assigned the synchronised RX flags back onto the
+`train_done`, `train_fail`, `slot_lock` and `lock_lost` outputs, which `logic_rx` already drives,
+so each had two drivers (Verilator lint). STATUS now reads the synchronised copies directly and
+the outputs come from the RX half alone.
+
+**cal_done ahead of the codes.** `cal_done` rose on the sequencer's last decision, one word clock
+before the driver registers took the found codes and two before the code toggle flipped, so the
+RX could see the flag ahead of the codes it announces (scratch testbench of the whole TX half).
+`cal_done` and a search's `cal_fail` now rise on the edge that loads the driver's codes, and the
+toggle flips on that same edge.

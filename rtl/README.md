@@ -1,21 +1,158 @@
 # Logic
 
-The logic (`sastune_logic`, SystemVerilog on the 500 MHz word clock) is not built yet, and stands in
-`signoff/pending`. Until it exists, the lane bench finds the calibration codes by a binary search on
-the transistor replica and chooses the delay code from transistor runs at its corner.
+`sastune_logic` is the slice's logic, written in SystemVerilog that Yosys (`read_slang`),
+Verilator and Icarus all accept. Its TX half (`logic_tx`) runs on the TX die's 500 MHz word
+clock and 2 GHz byte clock. It calibrates the driver on the replica, keeps the codes tracking
+voltage and temperature, sends PRBS7 or the user's words on 16 lanes, and serialises each word
+into bytes. Its RX half (`logic_rx`) runs on the RX die's clocks and holds the 8:32 stage, the
+PRBS checker with its slot lock, the eye trainer, the eye monitor's loop and the termination
+codes. A register block on the TX word clock controls both, and the values that cross between
+the two dies' clocks pass through synchronisers in the top.
 
-It will hold the calibration sequencer with its time-outs, the background update, the eye trainer,
-the PRBS7 generator and self-synchronising checker, the 32:8 and 8:32 stages and the register block.
-Beyond the plan, these rules apply:
+## Clocks, resets and bit order
 
-- Delay tracking uses a third StrongARM on the data pad with its own delay as an eye monitor, not the
-  replica code scaled by one TRACK_GAIN, because one gain can't serve ss, tt and ff and one replica
-  LSB is worth about 9 ps of clock delay.
+Each die has a word clock (`*_ck500`, 2 ns) and a byte clock (`*_ck2`, 500 ps), and every ck500
+rising edge falls on a ck2 rising edge. The RX clocks are mesochronous with the TX ones. Bit 0
+is first in time everywhere: lane i uses `tx_d[8*i +: 8]` and `tx_payload[32*i +: 32]`, and a
+word leaves as `word[7:0]` first, then `word[15:8]` and so on. Both resets assert at once and are
+released on the second edge of each domain's own clock (`reset_sync`).
+
+The byte clock side copies each new word one ck2 cycle after the ck500 edge that registered it,
+when the ck500 phase toggle it saw at the previous edge differs from the toggle now. Byte j of a
+word is launched `WORD_LATENCY + j` ck2 cycles after that ck500 edge (`WORD_LATENCY` = 2). Note
+that this relies on a ck2 flip-flop taking the value from before a coinciding ck500 edge, as
+silicon does. A testbench must therefore raise both clocks in the same time step, or derive
+ck500 from ck2 (a nonblocking divider is fine), but never derive ck2 from ck500 through a
+nonblocking assignment.
+
+## Ports
+
+| Port | Dir | Width | Clock | Function |
+|---|---|---|---|---|
+| tx_ck500, tx_ck2, tx_rst | in | 1 | | TX clocks and reset (active high) |
+| reg_we, reg_addr, reg_wdata | in | 1, 3, 32 | tx_ck500 | register write, one cycle |
+| reg_rdata | out | 32 | tx_ck500 | register read, combinational from reg_addr |
+| tx_payload | in | 512 | tx_ck500 | user words, sent while prbs_en is low |
+| tx_d | out | 128 | tx_ck2 | bytes to the 16 serialisers |
+| pu_code, pd_code | out | 6, 6 | tx_ck2 | driver codes, to `tx_code_reg` |
+| code_ld | out | 1 | tx_ck2 | one cycle high, the driver's code registers load on its rising edge |
+| rep_pu, rep_pd, rep_dir | out | 6, 6, 1 | tx_ck500 | replica codes, and 1 to drive the replica high |
+| cmp_hi, cmp_lo | in | 1, 1 | asynchronous | cal pad above 3/4 VDD, above 1/4 VDD |
+| rx_ck500, rx_ck2, rx_rst | in | 1 | | RX clocks and reset |
+| rx_q | in | 128 | rx_ck2 | bytes from the 16 demuxes |
+| mon_q | in | 1 | rx_ck2 | eye monitor decision |
+| rx_payload | out | 512 | rx_ck500 | received words |
+| term_en, term_pu, term_pd, term_ld | out | 1, 6, 6, 1 | rx_ck2 | RX termination enable, codes and load |
+| dly, mon_dly | out | 127, 127 | rx_ck500 | thermometer lines of dly_code and mon_code, line k high when the code exceeds k |
+| cal_done, cal_fail | out | 1 | tx_ck500 | as in STATUS |
+| train_done, train_fail, slot_lock, lock_lost | out | 1 | rx_ck500 | as in STATUS |
+
+## Registers
+
+The registers sit on the TX word clock. Fields not listed read 0.
+
+| Address | Name | Bits | Access | Reset | Function |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 cal_en, 1 track_en, 2 update_en, 3 train_start, 4 prbs_en, 5 short_mode | RW, train_start write-one pulse reading 0 | 0x17 | see below |
+| 0x1 | STATUS | 0 cal_done, 1 cal_fail, 2 train_done, 3 train_fail, 4 slot_lock, 5 lock_lost | RO | 0 | |
+| 0x2 | DRV_CODE | [5:0] pu_code, [13:8] pd_code | RO | 0x2020 | driver codes |
+| 0x3 | REP_CODE | [5:0] rep_pu, [13:8] rep_pd | RO | 0x0020 | replica codes as driven |
+| 0x4 | DLY_CODE | [6:0] dly_code, [14:8] mon_code, 16 override | RW | 0 | reads the codes in use, writes the override codes |
+| 0x5 | ERR_COUNT | [31:0] | RO, a write clears | 0 | errors of all 16 checkers since the clear, saturating |
+| 0x6 | CAL_CYCLES | [31:0] | RO | 0 | word clocks from reset release to cal_done or a failed search |
+| 0x7 | EYE | [6:0] first, [14:8] last | RO | 0 | passing settings at the edges of the trained eye |
+
+`cal_en` low holds the search, or pauses tracking once the search is done. `track_en` low
+pauses the replica's tracking, and `update_en` low stops the idle words and with them every
+driver code step. With the override bit set, the RX uses the written dly_code and mon_code and
+the trainer and the monitor loop hold.
+
+## Calibration
+
+After reset the sequencer (`cal_sequencer`) searches the replica's pull-up code against
+`cmp_hi` with the replica driven high, then its pull-down code against `cmp_lo` driven low, six
+bits each, MSB first. A bit is kept while the legs are still too weak: the pad below 3/4 VDD
+(`cmp_hi` = 0), or above 1/4 VDD (`cmp_lo` = 1). The pull-up trials hold `rep_pd` at 0 and the
+pull-down trials hold `rep_pu` at the found code. Each trial lasts 5 word clocks: the pad and the
+comparator's 750 Ω and 500 fF input filter settle for 2, the comparator's decision at the
+second edge passes two synchroniser flops, and the fifth edge acts on it. The 12 trials take
+60 word clocks. On the next edge the driver takes the found codes, they start across to the RX
+termination, and `cal_done` rises, so CAL_CYCLES reads 61. Traffic starts on the word after
+that, and until then every lane sends zeros, so the first `code_ld` also falls in a zero word.
+
+A search that ends at code 0 or 63 raises `cal_fail` on that same edge instead, and the driver
+and termination load their last good codes (32 after reset). A plain binary search stops on the
+high-impedance side of the crossing, so the found code is at most one LSB weak.
+
+For example, with unit legs of 1730 Ω (pull-up) and 2060 Ω (pull-down) against 50 Ω to
+mid-rail, the pull-up trials are 32, 48, 40, 36, 34, 35 with decisions 0, 1, 1, 1, 0, 1, the
+pull-down trials 32, 48, 40, 44, 42, 41, and the codes 34 and 41.
+
+## Tracking and update
+
+Once `cal_done` is up, the sequencer alternates pull-up and pull-down trials at the replica's own
+codes, one decision a trial. A side's code moves one LSB after 4 agreeing decisions of that
+side, within 1 to 62. A healthy side therefore sees its decision change or its code move at
+least every 40 word clocks. If neither happens for 64 word clocks (a comparator stuck while its
+code rests at 1 or 62), `cal_fail` rises and tracking stops.
+
+The driver and termination codes move in the idle word alone. Every 1024 words, counted from the
+first traffic word, one word of 32 zeros replaces the data on every lane while `update_en` is
+set, and the PRBS generators pause for it. A driver code moves one LSB only if the replica's code
+stayed strictly above it (or strictly below) through the whole interval before, so a replica
+dithering between two codes never moves the driver. Once `cal_fail` is up the driver codes stay.
+The new codes travel with the idle word to the byte clock side, which sets `pu_code` and
+`pd_code` and raises `code_ld` `SER_LATENCY` + 1 ck2 cycles after the idle word's first byte is
+launched (`SER_LATENCY` = 2, in `sastune_pkg`). The code register thus loads one byte into the
+idle word at the pad, and a model that applies the codes at the next ck2 edge still lands inside
+it. The codes cross to the RX at the same time, and the RX applies them in its own predicted slot.
+
+## Data
+
+Lane i sends PRBS7 (`b[n] = b[n-6] xor b[n-7]`) from its own nonzero seed, 8 bits apart along
+the sequence from lane 0's all-ones state. With `prbs_en` low it sends `tx_payload` instead, and
+the idle word then takes the place of one payload word.
+
+## RX half
+
+`logic_rx` keeps these rules:
+
+- Delay tracking uses a third StrongARM on the data pad with its own delay as an eye monitor, not
+  the replica code scaled by one TRACK_GAIN, because one gain can't serve ss, tt and ff and one
+  replica LSB is worth about 9 ps of clock delay.
 - The receiver acquires its slot lock on PRBS after training, then counts 1024-word periods on the
-  forwarded clock and ignores zero runs while `prbs_en` is low, so that zero payload words can't drop
-  or move the lock.
-- The checker runs 44 bits behind the stream. Near each expected slot, and at any slot before lock,
-  it masks the whole 32 to 44-zero run and the 7 bits after it, and the lock is acquired again after
-  training, so that a bit slip during the walk can't leave the mask one bit off.
+  forwarded clock and ignores zero runs while `prbs_en` is low, so that zero payload words can't
+  drop or move the lock.
+- The checker runs 44 bits behind the stream. Near each expected slot, and at any slot before
+  lock, it masks the whole 32 to 44-zero run and the 7 bits after it, and the lock is acquired
+  again after training, so that a bit slip during the walk can't leave the mask one bit off.
 - The delay code changes one load at a time (thermometer code behind one flip-flop per load), so
   that no code step can select a far code for a moment and cut a clock pulse.
+
+## Crossings
+
+| From | To | Signals | How |
+|---|---|---|---|
+| tx_ck500 | rx_ck500 | cal_done, track_en, update_en, prbs_en, short_mode | two-flop synchroniser |
+| tx_ck500 | rx_ck500 | train_start, ERR_COUNT clear | pulse carried as a toggle |
+| tx_ck500 | rx_ck500 | driver codes | toggle through two flops, the codes read straight from the TX registers (they hold for a whole interval) |
+| tx_ck500 | rx_ck500 | override bit and codes | closed-loop toggle handshake (`cdc_bus`) |
+| rx_ck500 | tx_ck500 | train_done, train_fail, slot_lock, lock_lost | two-flop synchroniser |
+| rx_ck500 | tx_ck500 | error count, dly_code, mon_code, eye edges | closed-loop toggle handshake (`cdc_bus`) |
+| tx_ck500 | tx_ck2 | word, code load, driver codes | same-die clocks, copied at phase 1 of the word |
+
+## Checks
+
+`make logic` synthesises `sastune_logic` with Yosys, fails on any latch and on any warning that
+`rtl/yosys_waivers.txt` does not list with its reason, prints the generic cell count, and runs
+the reset test (`tb/reset_tb.sv`) in Icarus. The reset test holds both resets for 4 word clocks
+with the clocks running, releases them, waits 8 word clocks and counts every output bit that is
+x or z, with `reg_rdata` read at all eight addresses. It prints `reset_unknowns`, which must be 0.
+
+The calibration benches (cal, update, txclock and lane) take their driver codes from this RTL.
+`benches/calrtl.py` compiles `tb/cal_step_tb.sv` around `cal_sequencer` with Verilator, runs
+it from reset with the comparator decisions known so far, and simulates the transistor replica
+at each trial that the sequencer asks for next. The step testbench prints `trial = dir pu pd`
+when it reaches a trial without a decision, or the loaded codes with `cal_fail` and
+`cal_word_clocks` once the sequencer loads. `calsearch.find_codes` and the cal bench's own
+search (which draws each seed's mismatch into every trial) both go through it.
