@@ -102,13 +102,13 @@ devices are silent in transient, so no noise is simulated.
 
 ## What is not built yet, and what is open
 
-The logic (calibration sequencer, background update, eye trainer, eye monitor loop, PRBS checker,
-registers), the real-number model, the drift run, the wire-load rerun, the short-channel lane and
-the datasheet are not built yet. Each of their rows stands in `signoff/pending` with its reason.
-Until the logic exists, the benches find the driver codes by a binary search on the transistor
-replica with its own comparators' decisions, standing in for the logic's calibration sequencer,
-and the lane chooses its delay setting from short runs of the clock path and a transistor run
-that places the data eye at the RX pad, standing in for the logic's eye trainer. The eye
+The logic's RX half (eye trainer, eye monitor loop, PRBS checker, 8:32 stage), the real-number
+model, the drift run, the wire-load rerun, the short-channel lane and the datasheet are not built
+yet. Each of their rows stands in `signoff/pending` with its reason. The logic's TX half is built
+(`rtl/README.md`), and the benches take their driver codes from its calibration sequencer, whose
+every trial is decided by a transistor run of the replica. The lane chooses its delay setting
+from short runs of the clock path and a transistor run that places the data eye at the RX pad,
+standing in for the logic's eye trainer. The eye
 monitor's delay is static in the lane, at the data setting, so its load and kickback count.
 
 The clock path meets its rows at the three corners, but the line's range at ff clears its 2 UI
@@ -126,6 +126,7 @@ Two commands set up and run the lane and the tests on a machine with the tools b
 | `make lane` | makes the Python environment, netlists the leaves and runs the lane at typical: calibration, delay choice, 127 bits of PRBS7 and more, printing errors, eye and energy, and writing `build/lane_eye_tt.png`; it ends with exit status 1 while the model's row on the lane bench (model_agreement) is not built, with the lane's own rows printed above |
 | `make test` | makes the Python environment and runs the tests of the measurement code and of the ngspice checks, which run a few small decks through ngspice |
 | `make cal` | runs the comparator offsets and the calibration with 10 mismatch seeds at one corner and both temperature ends (`CORNER=ss` for another corner) |
+| `make logic` | synthesises the logic with Yosys, failing on a latch or an unlisted warning, and runs its reset test in Icarus |
 
 The first of them makes the project's own Python environment in `.venv/` from
 `requirements.txt`, which takes about half a minute and needs PyPI. Every Python step of the
@@ -143,7 +144,8 @@ PATH=$PWD/.venv/bin:$PATH signoff sim signoff/sastune.toml channel --corner tt -
 another corner.
 
 The project needs ngspice 45 (with OSDI), xschem, the ASAP7 PDK under `$PDK_ROOT`, Python 3 with
-`venv`, and `signoff`, the sign-off command, which runs the benches at every corner and holds each
+`venv`, Verilator 5 (the calibration benches and their tests compile the sequencer with it),
+Yosys with `read_slang` and Icarus 13 for `make logic`, and `signoff`, the sign-off command, which runs the benches at every corner and holds each
 figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off.
 While a row stands in `signoff/pending` the verdict is SIGNOFF OPEN at best. CI (`.ci/run`) makes
 the same environment (installing `python3-venv` first where it is missing), builds the netlists,
@@ -160,4 +162,6 @@ runs `make test`, then `signoff run` on each configuration in `signoff/`, and pr
 | `tests/` | tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the review table, design failures, crossed corners, the code register's note and plots |
-| `rtl/`, `model/`, `flow/` | the logic, the lane model and the logic's flow, not built yet |
+| `rtl/` | the logic in SystemVerilog, its TX half built (`rtl/README.md`) |
+| `tb/` | the logic's testbenches: the reset test and the calibration sequencer's step testbench |
+| `model/`, `flow/` | the lane model and the logic's flow, not built yet |
