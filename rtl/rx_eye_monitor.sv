@@ -1,0 +1,200 @@
+`timescale 1ps/1ps
+
+// Eye monitor loop, which keeps dly_code in the middle of the eye after training.
+// The monitor sampler's decision on bit 0 of lane 0 is compared once a word with the data
+// decision of the same bit. The loop finds the right and then the left edge by walking
+// mon_code in from or out from the last edge found, and after each edge it moves dly_code
+// one step toward the edges' midpoint when the two differ by more than one step.
+module rx_eye_monitor (
+  input  logic       rx_ck500,
+  input  logic       rx_rst,
+  input  logic       active,
+  input  logic       trained,
+  input  logic [6:0] eye_first,
+  input  logic [6:0] eye_last,
+  input  logic [6:0] dly_code,
+  input  logic [6:0] mon_code,
+  input  logic       mon_disagree,
+  input  logic       mon_next_differs,
+  input  logic       mon_previous_differs,
+  output logic [6:0] mon_target,
+  output logic       dly_up,
+  output logic       dly_down
+);
+
+  // A code is outside the eye on the first disagreement, and inside after 64 comparisons
+  // that agree. Only words whose bit 0 differs from its neighbour on the side searched are
+  // compared, because a late or early monitor can disagree on no other word. Bit 0 of
+  // successive words steps 32 bits through the PRBS7, which visits every one of its 64
+  // transitions on a side once in 127 words, so 64 comparisons see the worst pattern as the
+  // trainer does. A single disagreement from noise moves the midpoint by half a step,
+  // which the one-step dead band absorbs.
+  localparam int COMPARISONS = 64;
+
+  // Words from a mon_code step to the first decision taken at the new code: thermometer
+  // flip-flop, the front end's latency and the compare register, with margin.
+  localparam int SETTLE_WORDS = 6;
+
+  typedef enum logic [1:0] {START, MOVE, SETTLE, MEASURE} state_t;
+
+  state_t            state;
+  logic              left_side;
+  logic              outward;
+  logic              first_measure;
+  logic [2:0]        settle;
+  logic [6:0]        compared;
+  logic signed [8:0] edge_left;
+  logic signed [8:0] edge_right;
+  logic              left_valid;
+  logic              right_valid;
+
+  logic              compare;
+  logic              outside;
+  logic              decide;
+  logic              outward_now;
+  logic signed [8:0] data_code;
+  logic signed [8:0] here;
+  logic signed [8:0] start_code;
+  logic              at_end;
+  logic              next_is_data;
+
+  assign data_code    = 9'(dly_code);
+  assign here         = 9'(mon_code);
+  assign compare      = left_side ? mon_previous_differs : mon_next_differs;
+  assign outside      = compare & mon_disagree;
+  assign decide       = state == MEASURE &&
+                        (outside || (compare && compared == 7'(COMPARISONS - 1)));
+  assign outward_now  = first_measure ? ~outside : outward;
+  assign at_end       = left_side ? mon_code == 7'd0 : mon_code == 7'd127;
+  assign next_is_data = left_side ? here + 9'sd1 == data_code : here - 9'sd1 == data_code;
+
+  // start one code inside the last edge, and never on the data code or across it
+  always_comb begin
+    if (left_side) begin
+      start_code = left_valid ? edge_left + 9'sd1 : data_code - 9'sd1;
+      if (start_code > data_code - 9'sd1) start_code = data_code - 9'sd1;
+      if (start_code < 9'sd0) start_code = 9'sd0;
+    end else begin
+      start_code = right_valid ? edge_right - 9'sd1 : data_code + 9'sd1;
+      if (start_code < data_code + 9'sd1) start_code = data_code + 9'sd1;
+      if (start_code > 9'sd127) start_code = 9'sd127;
+    end
+  end
+
+  // edge found by this decision, and the midpoint with the other side's edge
+  logic              finish;
+  logic              found;
+  logic signed [8:0] edge_now;
+  logic signed [8:0] new_left;
+  logic signed [8:0] new_right;
+  logic signed [9:0] middle;
+
+  always_comb begin
+    finish   = 1'b0;
+    found    = 1'b0;
+    edge_now = here;
+    if (decide) begin
+      if (outward_now) begin
+        if (outside) begin
+          finish = 1'b1;
+          found  = 1'b1;
+        end else if (at_end) begin
+          finish = 1'b1;
+        end
+      end else if (!outside || next_is_data) begin
+        finish   = 1'b1;
+        found    = 1'b1;
+        edge_now = outside ? here : (left_side ? here - 9'sd1 : here + 9'sd1);
+      end
+    end
+    new_left  = left_side ? edge_now : edge_left;
+    new_right = left_side ? edge_right : edge_now;
+    middle    = (10'(new_left) + 10'(new_right)) >>> 1;
+  end
+
+  always_ff @(posedge rx_ck500 or posedge rx_rst)
+    if (rx_rst) begin
+      state         <= START;
+      left_side     <= 1'b0;
+      outward       <= 1'b0;
+      first_measure <= 1'b0;
+      settle        <= '0;
+      compared      <= '0;
+      edge_left     <= '0;
+      edge_right    <= '0;
+      left_valid    <= 1'b0;
+      right_valid   <= 1'b0;
+      mon_target    <= '0;
+      dly_up        <= 1'b0;
+      dly_down      <= 1'b0;
+    end else begin
+      dly_up   <= 1'b0;
+      dly_down <= 1'b0;
+
+      if (trained) begin
+        edge_left   <= 9'(eye_first) - 9'sd1;
+        edge_right  <= 9'(eye_last) + 9'sd1;
+        left_valid  <= 1'b1;
+        right_valid <= 1'b1;
+        left_side   <= 1'b0;
+        state       <= START;
+      end else if (!active) begin
+        state <= START;
+      end else begin
+        case (state)
+          START:
+            if ((left_side && dly_code == 7'd0) || (!left_side && dly_code == 7'd127)) begin
+              left_side <= ~left_side;
+            end else begin
+              mon_target    <= 7'(start_code);
+              first_measure <= 1'b1;
+              state         <= MOVE;
+            end
+
+          MOVE:
+            if (mon_code == mon_target) begin
+              settle <= 3'(SETTLE_WORDS);
+              state  <= SETTLE;
+            end
+
+          SETTLE:
+            if (settle == 3'd1) begin
+              compared <= '0;
+              state    <= MEASURE;
+            end else begin
+              settle <= settle - 3'd1;
+            end
+
+          MEASURE:
+            if (compare) begin
+              compared <= compared + 7'd1;
+              if (decide) begin
+                first_measure <= 1'b0;
+                outward       <= outward_now;
+                if (finish) begin
+                  if (left_side) begin
+                    edge_left  <= edge_now;
+                    left_valid <= found;
+                  end else begin
+                    edge_right  <= edge_now;
+                    right_valid <= found;
+                  end
+                  if (found && (left_side ? right_valid : left_valid)) begin
+                    if (middle > 10'(data_code) + 10'sd1) dly_up   <= 1'b1;
+                    if (middle < 10'(data_code) - 10'sd1) dly_down <= 1'b1;
+                  end
+                  left_side <= ~left_side;
+                  state     <= START;
+                end else begin
+                  // one code further out, or one further in
+                  if (outward_now ^ left_side) mon_target <= mon_code + 7'd1;
+                  else                         mon_target <= mon_code - 7'd1;
+                  state <= MOVE;
+                end
+              end
+            end
+        endcase
+      end
+    end
+
+endmodule

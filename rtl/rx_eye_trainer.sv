@@ -1,0 +1,138 @@
+`timescale 1ps/1ps
+
+// Eye trainer of the sampling delay.
+// It walks dly_code up from 0 one code at a time, counts checker errors of all lanes over
+// 64 words at each code, and takes the first run of error-free codes with failing codes on
+// both sides. It never wraps. It then walks back to (first + last) / 2, or to the code it
+// started from when no such eye exists, and reports train_fail.
+module rx_eye_trainer (
+  input  logic       rx_ck500,
+  input  logic       rx_rst,
+  input  logic       start,
+  input  logic       abort,
+  input  logic       enable,
+  input  logic       any_error,
+  input  logic [6:0] code,
+  output logic       active,
+  output logic [6:0] target,
+  output logic       done,
+  output logic       fail,
+  output logic [6:0] first,
+  output logic [6:0] last
+);
+
+  // Words from the word in which dly_code changes to the first error flag of bits sampled
+  // at the new code: thermometer flip-flop, front end, 8:32 stage, 44 + 7 bits of checker
+  // and two error registers. The 4 words that follow are skipped as well, because the
+  // front end's own latency is not known to the logic.
+  localparam int PIPELINE_WORDS = 7;
+  localparam int SKIP_WORDS     = 4;
+  localparam int WINDOW_WORDS   = 64;
+
+  typedef enum logic [2:0] {IDLE, MOVE, SETTLE, COUNT, BACK} state_t;
+
+  state_t     state;
+  logic [6:0] setting;
+  logic [3:0] settle;
+  logic [6:0] counted;
+  logic       failed;
+  logic       seen_fail;
+  logic       in_run;
+  logic [6:0] run_first;
+  logic [6:0] start_code;
+  logic       found;
+  logic       failed_now;
+
+  assign failed_now = failed | any_error;
+  assign active     = state != IDLE;
+
+  always_ff @(posedge rx_ck500 or posedge rx_rst)
+    if (rx_rst) begin
+      state      <= IDLE;
+      target     <= '0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+      first      <= '0;
+      last       <= '0;
+      setting    <= '0;
+      settle     <= '0;
+      counted    <= '0;
+      failed     <= 1'b0;
+      seen_fail  <= 1'b0;
+      in_run     <= 1'b0;
+      run_first  <= '0;
+      start_code <= '0;
+      found      <= 1'b0;
+    end else if (abort) begin
+      state <= IDLE;
+    end else if (start) begin
+      state      <= MOVE;
+      target     <= '0;
+      setting    <= '0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+      first      <= '0;
+      last       <= '0;
+      seen_fail  <= 1'b0;
+      in_run     <= 1'b0;
+      start_code <= code;
+    end else begin
+      case (state)
+        IDLE: ;
+
+        MOVE:
+          if (code == target) begin
+            state  <= SETTLE;
+            settle <= 4'(PIPELINE_WORDS + SKIP_WORDS - 1);
+          end
+
+        SETTLE:
+          if (settle == 4'd1) begin
+            state   <= COUNT;
+            counted <= '0;
+            failed  <= 1'b0;
+          end else begin
+            settle <= settle - 4'd1;
+          end
+
+        COUNT:
+          if (enable) begin
+            counted <= counted + 7'd1;
+            failed  <= failed_now;
+            if (counted == 7'(WINDOW_WORDS - 1)) begin
+              if (failed_now && in_run) begin
+                // first complete eye
+                first  <= run_first;
+                last   <= setting - 7'd1;
+                target <= 7'((8'(run_first) + 8'(setting) - 8'd1) >> 1);
+                found  <= 1'b1;
+                state  <= BACK;
+              end else if (setting == 7'd127) begin
+                target <= start_code;
+                found  <= 1'b0;
+                state  <= BACK;
+              end else begin
+                if (failed_now) seen_fail <= 1'b1;
+                if (!failed_now && seen_fail && !in_run) begin
+                  in_run    <= 1'b1;
+                  run_first <= setting;
+                end
+                setting <= setting + 7'd1;
+                target  <= setting + 7'd1;
+                state   <= MOVE;
+              end
+            end
+          end
+
+        BACK:
+          if (code == target) begin
+            done  <= found;
+            fail  <= ~found;
+            state <= IDLE;
+          end
+
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,120 @@
+`timescale 1ps/1ps
+
+// Slot lock of the receiver, one for all 16 lanes.
+// The first idle slot seen on PRBS outside training starts the lock, and from then on the
+// slot is predicted every 1024 word clocks by counting, whatever the payload. A zero run
+// over 44 bits, or a slot run outside the predicted window, drops the lock and flags it.
+// The lock also schedules the termination load for the middle of each idle word at the pad.
+module rx_slot_lock #(
+  parameter int FRONT_LATENCY = 2
+) (
+  input  logic        rx_ck500,
+  input  logic        rx_rst,
+  input  logic        enable,
+  input  logic        training,
+  input  logic        lost_clear,
+  input  logic [31:0] slot_start,
+  input  logic        misplaced,
+  input  logic        long_run,
+  output logic        locked,
+  output logic        lock_lost,
+  output logic [31:0] window,
+  output logic        load_slot,
+  output logic [1:0]  load_sub
+);
+
+  // Window of the masks around the first run's start S, in bits: a later run starts up to
+  // 6 bits before the idle word and ends up to 6 after, and 6 bits of slip are allowed.
+  localparam int WINDOW_BEFORE = 12;
+  localparam int WINDOW_AFTER  = 56;
+
+  // The checked bit j of word cycle k is stream bit 32*k - 76 + j, delivered on rx_q after
+  // rx_ck2 edge floor(bit / 8). The idle word's middle is taken as S + 19, because the run
+  // holds up to 6 PRBS zeros on either side of the 32.
+  localparam int CHECK_OFFSET = 76;
+  localparam int SLOT_MIDDLE  = 19;
+
+  logic [9:0]  phase;
+  logic [4:0]  start_bit;
+  logic [9:0]  load_phase;
+  logic [1:0]  load_phase_sub;
+  logic [4:0]  first_start;
+  logic        acquire;
+  logic        drop;
+
+  always_comb begin
+    first_start = '0;
+    for (int j = 31; j >= 0; j--)
+      if (slot_start[j]) first_start = 5'(j);
+  end
+
+  // mask window of the checked bits in this word
+  always_comb begin
+    int base;
+    int offset;
+    window = '0;
+    case (phase)
+      10'd1023: base = -32;
+      10'd0:    base = 0;
+      10'd1:    base = 32;
+      10'd2:    base = 64;
+      default:  base = 1000;
+    endcase
+    for (int j = 0; j < 32; j++) begin
+      offset = base + j - int'(start_bit);
+      window[j] = (offset >= -WINDOW_BEFORE) && (offset <= WINDOW_AFTER);
+    end
+  end
+
+  assign acquire = enable & ~training & ~locked & (|slot_start) & ~long_run;
+  assign drop    = enable & locked & (misplaced | long_run);
+
+  // Load edge e = 4*(k0 + 1024) + middle - FRONT_LATENCY, with the middle's delivery edge
+  // taken relative to 4*k0. The termination sets its codes at the first ck2 edge after the
+  // ck500 edge of the load word and raises term_ld 1 + load_sub ck2 edges later.
+  always_comb begin
+    int delivery;
+    int edge_offset;
+    delivery       = (int'(first_start) + SLOT_MIDDLE - CHECK_OFFSET) >>> 3;
+    edge_offset    = delivery - FRONT_LATENCY - 2;
+    load_phase     = 10'(edge_offset >>> 2);
+    load_phase_sub = 2'(edge_offset);
+  end
+
+  logic [9:0] load_at;
+  logic [1:0] load_at_sub;
+
+  always_ff @(posedge rx_ck500 or posedge rx_rst)
+    if (rx_rst) begin
+      locked      <= 1'b0;
+      lock_lost   <= 1'b0;
+      phase       <= '0;
+      start_bit   <= '0;
+      load_at     <= '0;
+      load_at_sub <= '0;
+      load_slot   <= 1'b0;
+      load_sub    <= '0;
+    end else begin
+      phase <= phase + 10'd1;
+
+      if (training) begin
+        locked <= 1'b0;
+      end else if (drop) begin
+        locked    <= 1'b0;
+        lock_lost <= 1'b1;
+      end else if (acquire) begin
+        locked      <= 1'b1;
+        phase       <= 10'd1;
+        start_bit   <= first_start;
+        load_at     <= load_phase;
+        load_at_sub <= load_phase_sub;
+      end
+
+      if (lost_clear) lock_lost <= 1'b0;
+
+      // two words ahead of the load word, since the termination registers it once more
+      load_slot <= locked & ~drop & ~training & (phase + 10'd2 == load_at);
+      load_sub  <= load_at_sub;
+    end
+
+endmodule
