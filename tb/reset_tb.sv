@@ -55,20 +55,20 @@ module reset_tb;
     repeat (SETTLE_CLOCKS) @(posedge tx_ck500);
     #300;
 
-    unknowns = unknown_bits(tx_d, $bits(tx_d)) + unknown_bits(pu_code, $bits(pu_code))
-      + unknown_bits(pd_code, $bits(pd_code)) + unknown_bits(code_ld, 1)
-      + unknown_bits(rep_pu, $bits(rep_pu)) + unknown_bits(rep_pd, $bits(rep_pd))
-      + unknown_bits(rep_dir, 1) + unknown_bits(rx_payload, $bits(rx_payload))
-      + unknown_bits(term_en, 1) + unknown_bits(term_pu, $bits(term_pu))
-      + unknown_bits(term_pd, $bits(term_pd)) + unknown_bits(term_ld, 1)
-      + unknown_bits(dly, $bits(dly)) + unknown_bits(mon_dly, $bits(mon_dly))
-      + unknown_bits({cal_done, cal_fail, train_done, train_fail, slot_lock, lock_lost}, 6);
+    unknowns = unknown_bits(1024'(tx_d), $bits(tx_d)) + unknown_bits(1024'(pu_code), $bits(pu_code))
+      + unknown_bits(1024'(pd_code), $bits(pd_code)) + unknown_bits(1024'(code_ld), 1)
+      + unknown_bits(1024'(rep_pu), $bits(rep_pu)) + unknown_bits(1024'(rep_pd), $bits(rep_pd))
+      + unknown_bits(1024'(rep_dir), 1) + unknown_bits(1024'(rx_payload), $bits(rx_payload))
+      + unknown_bits(1024'(term_en), 1) + unknown_bits(1024'(term_pu), $bits(term_pu))
+      + unknown_bits(1024'(term_pd), $bits(term_pd)) + unknown_bits(1024'(term_ld), 1)
+      + unknown_bits(1024'(dly), $bits(dly)) + unknown_bits(1024'(mon_dly), $bits(mon_dly))
+      + unknown_bits(1024'({cal_done, cal_fail, train_done, train_fail, slot_lock, lock_lost}), 6);
 
     // reg_rdata follows reg_addr without a clock
     for (int address = 0; address < 8; address++) begin
       reg_addr = 3'(address);
       #1;
-      unknowns += unknown_bits(reg_rdata, $bits(reg_rdata));
+      unknowns += unknown_bits(1024'(reg_rdata), $bits(reg_rdata));
     end
 
     $display("reset_unknowns = %0d", unknowns);

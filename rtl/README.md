@@ -62,7 +62,8 @@ The registers sit on the TX word clock. Fields not listed read 0.
 | 0x6 | CAL_CYCLES | [31:0] | RO | 0 | word clocks from reset release to cal_done or a failed search |
 | 0x7 | EYE | [6:0] first, [14:8] last | RO | 0 | passing settings at the edges of the trained eye |
 
-`cal_en` low holds the search, or pauses tracking once the search is done. `track_en` low
+A write to CTRL sets every field, so `train_start` is written together with the others (0x1F
+from the reset value). `cal_en` low holds the search, or pauses tracking once the search is done. `track_en` low
 pauses the replica's tracking, and `update_en` low stops the idle words and with them every
 driver code step. With the override bit set, the RX uses the written dly_code and mon_code and
 the trainer and the monitor loop hold.
