@@ -157,3 +157,19 @@ at each trial that the sequencer asks for next. The step testbench prints `trial
 when it reaches a trial without a decision, or the loaded codes with `cal_fail` and
 `cal_word_clocks` once the sequencer loads. `calsearch.find_codes` and the cal bench's own
 search (which draws each seed's mismatch into every trial) both go through it.
+
+## Results
+
+The cal bench with the sequencer in the loop, `signoff sim signoff/sastune.toml cal --corner tt
+-j 1` on the benches of commit 1da93ca, gave the figures below from the schematic, 10 mismatch
+seeds at each temperature. They are the same ranges that the earlier binary search in Python
+gave at tt, as they should be, since the sequencer asks for the same trials. Every search loaded
+at word clock 61, and the bench took 23.5 minutes on one core.
+
+| Figure, 10 seeds | tt, 0 °C | tt, 100 °C | Limit |
+|---|---|---|---|
+| driver codes PU, PD | 31–32, 31–32 | 32–34, 32–34 | |
+| pull-up (Ω) | 49.33 to 50.93 | 48.63 to 51.66 | 42.5 to 57.5 |
+| pull-down (Ω) | 49.41 to 51.03 | 48.14 to 51.16 | 42.5 to 57.5 |
+| midpoint (mV) | −1.32 to 0.12 | −3.09 to 0.96 | within ±25 |
+| termination (Ω) | 48.64 to 50.28 | 48.21 to 51.02 | 42.5 to 57.5 |
