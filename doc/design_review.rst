@@ -43,8 +43,10 @@ First review
      - blocks cal_time and the drift rows
      - The reset search loads its codes into the driver and the termination at
        once, then asserts ``cal_done``. Slot steps are for tracking only.
-     - Not built yet: the logic and the model (row cal_time, the logic bench's
-       reset case). The lane already loads the searched codes at once.
+     - The logic's sequencer loads its codes at word clock 61, in the tests of
+       ``benches/calrtl.py`` and in the cal bench, which decides every trial on
+       the transistor replica. Not built yet: row cal_time on the model and the
+       logic bench's reset case. The lane loads the sequencer's codes at once.
    * - R3
      - With the traces spread by ``rfactor`` and ``cfactor`` the long loss
        leaves its window at ss and ff, and pads in or out of the loss was
