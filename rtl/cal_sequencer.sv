@@ -1,10 +1,11 @@
 `timescale 1ps/1ps
-// Replica calibration: after reset we search the pull-up code against cmp_hi and then the
+// Replica calibration. After reset we search the pull-up code against cmp_hi and then the
 // pull-down code against cmp_lo, MSB first, holding each trial for TRIAL_CLOCKS word clocks.
-// The found codes go to the driver at once (load) and cal_done rises with them, or a search
-// that ended at 0 or 63 raises cal_fail and the driver keeps its last good codes. Tracking then alternates PU and PD trials at the replica codes and moves a
-// code one LSB after AGREE_COUNT agreeing decisions. A tracking side whose decision has
-// neither changed nor moved its code for WATCHDOG_CLOCKS word clocks raises cal_fail.
+// The found codes go to the driver at once (load) and cal_done rises with them, while a search
+// that ended at 0 or 63 raises cal_fail and the driver keeps its last good codes. Tracking then
+// alternates PU and PD trials at the replica codes and moves a code one LSB after AGREE_COUNT
+// agreeing decisions, and a side whose decision has neither changed nor moved its code for
+// WATCHDOG_CLOCKS word clocks raises cal_fail.
 module cal_sequencer
   import sastune_pkg::*;
 (
