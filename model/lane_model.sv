@@ -80,7 +80,7 @@ module lane_model
 
   // transmitted bits, all lanes at each bit time
   logic [LANES-1:0] sent[RING_BITS];
-  real launched[RING_BYTES];
+  real launched[RING_BYTES];  // tx_ck2 edge that launched each byte
   logic [5:0] byte_pu[RING_BYTES];
   logic [5:0] byte_pd[RING_BYTES];
   bit byte_zero[RING_BYTES];
@@ -100,7 +100,6 @@ module lane_model
     return sent[int'(bit_index % RING_BITS)];
   endfunction
 
-
   // TX: serialiser input and driver code register
 
   always @(posedge tx_ck2) begin
@@ -115,7 +114,7 @@ module lane_model
     at = slot(b);
     for (longint j = 0; j < 8; j++)
       for (int l = 0; l < LANES; l++) sent[int'((8 * b + j) % RING_BITS)][l] = tx_d[8 * l + int'(j)];
-    launched[at] = $realtime;
+    launched[at] = $realtime - BYTE_PERIOD;
     byte_pu[at] = driver_pu;
     byte_pd[at] = driver_pd;
 
@@ -134,19 +133,19 @@ module lane_model
     pd_ohm = impedance(leg_conductance(0, driver_pd, weight));
   endtask
 
-  // New codes reach the legs with the byte now at the pad, the one taken SER_LATENCY byte
-  // clocks ago. The change counts as in the idle word when that byte and the next are zero
-  // on every lane.
+  // New codes reach the legs with the byte now at the pad, the one launched SER_LATENCY byte
+  // clocks ago and taken here one clock after its launch. The change counts as in the idle
+  // word when that byte and the next are zero on every lane.
   task automatic load_driver(longint b);
     longint first;
     bit in_idle;
-    first = b - SER_LATENCY;
+    first = b - SER_LATENCY + 1;
     if (first < 0) first = 0;
     for (longint i = first; i <= b; i++) begin
       byte_pu[slot(i)] = pu_code;
       byte_pd[slot(i)] = pd_code;
     end
-    in_idle = b >= SER_LATENCY && byte_zero[slot(first)] && byte_zero[slot(first + 1)];
+    in_idle = b >= SER_LATENCY - 1 && byte_zero[slot(first)] && byte_zero[slot(first + 1)];
     code_changes = code_changes + 1;
     if (in_idle) code_changes_idle = code_changes_idle + 1;
     code_change_in_idle = in_idle && code_change_in_idle;
@@ -229,6 +228,12 @@ module lane_model
     levels_key = {pu, pd, term};
   endtask
 
+  // RX: samplers and demux
+
+  longint rx_bytes;
+  int bytes_in_word;
+  real word_margin;
+
   // start values
   initial begin
     rx_q = '0;
@@ -267,12 +272,6 @@ module lane_model
     bytes_in_word = 0;
     word_margin = 1e9;
   end
-
-  // RX: samplers and demux
-
-  longint rx_bytes;
-  int bytes_in_word;
-  real word_margin;
 
   always @(posedge rx_ck2) begin
     if (loaded) begin

@@ -113,7 +113,8 @@ module lane_tb;
   longint cal_words = -1;
   logic [63:0] changes_at_update = 0, idle_changes_at_update = 0;
   initial begin
-    longint count = 0;
+    longint count;
+    count = 0;
     #(RESET_RELEASE);
     forever begin
       @(posedge tx_ck500);
@@ -207,7 +208,7 @@ module lane_tb;
     tx_rst = 0;
     rx_rst = 0;
     length = drift ? DRIFT_LENGTH : RESET_RELEASE + words * 4 * BYTE_PERIOD;
-    #(length - $realtime);
+    while ($realtime < length) @(posedge tx_ck500);
 
     $display("# lane model: sampler noise %.1f mV rms, random jitter %.1f ps rms, seed %0d",
              NOISE_MV, JITTER_PS, NOISE_SEED);

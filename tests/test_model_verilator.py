@@ -55,12 +55,7 @@ def pad(side, code):
 
 @pytest.fixture(scope="module")
 def wave_tb(tmp_path_factory):
-    # The logic's package holds SER_LATENCY; a branch without the logic yet builds with a copy.
-    extra = []
-    if not (ROOT / "rtl" / "sastune_pkg.sv").exists():
-        extra = [CASES / "sastune_pkg_stand_in.sv"]
-    return modelrun.build(tmp_path_factory.mktemp("wave_build"), "wave_tb", extra=extra, jobs=4,
-                         optimise=False)
+    return modelrun.build(tmp_path_factory.mktemp("wave_build"), "wave_tb", jobs=4, optimise=False)
 
 
 def test_verilator_replica_flips_where_the_legs_cross_50_ohm(wave_tb, tmp_path):

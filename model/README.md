@@ -47,16 +47,17 @@ R = 1/G_pu(rep_pu) when `rep_dir` is 1, or R = 1/G_pd(rep_pd) when it is 0:
 Both comparators decide at every `tx_ck500` rising edge on the codes present before it.
 
 New driver codes are taken at the `tx_ck2` edge at which `code_ld` is high. They apply to the
-byte at the pad at that edge, the one taken `SER_LATENCY` byte clocks earlier (the constant
+byte at the pad at that edge, the one launched `SER_LATENCY` byte clocks earlier (the constant
 comes from the logic's package), and to every byte after it. A change counts as landing in
 the idle word when that byte and the next one are zero on every lane. The model starts with
 both driver codes and both termination codes at 32.
 
 ## Channel and samplers
 
-Bit n of a lane has its launch reference, the 50% crossing at the TX pad, at
+A byte is launched on `tx_d` at one `tx_ck2` edge and taken by the model at the next. Bit n of
+a lane has its launch reference, the 50% crossing at the TX pad, at
 
-    t_n = (tx_ck2 edge that took its byte) + SER_LATENCY x 500 ps + (n mod 8) UI
+    t_n = (tx_ck2 edge that launched its byte) + SER_LATENCY x 500 ps + (n mod 8) UI
 
 The sampler input is the pulse sum of the lane's own bits plus the far-end crosstalk of lanes
 i−1 and i+1 (wrapping at 16), launched `xtalk_skew` after the victim:
