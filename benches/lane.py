@@ -20,13 +20,13 @@ import matplotlib.pyplot  # noqa: E402,F401
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import delay  # noqa: E402
 import measure  # noqa: E402
+import modelrun  # noqa: E402
 import prbs  # noqa: E402
 import spicerun  # noqa: E402
-from calsearch import driver_impedance, find_codes  # noqa: E402
+from calsearch import driver_impedance  # noqa: E402
 
-from measure import BIT_RATE, CLOCK_PERIOD, EDGE, UI, WORD_PERIOD  # noqa: E402
+from measure import BIT_RATE, EDGE, UI, WORD_PERIOD  # noqa: E402
 SOURCE_OHM = 50
 # Largest time step of every run here. Over the first 6 ns of the tt lane, 2 ps against 1 ps
 # put the sampler clock edges 1.5 ps later (1.7 ps at most), moved the data at the sampling
@@ -51,26 +51,11 @@ RX_LATENCY = (0.82e-9, 1.10e-9)     # sampler input to the RX word flop edge, fi
 # The forwarded clock reaches the RX pad only once the code register has loaded the clock
 # driver's codes, and the CML clock path then takes up to about 3 ns to settle (ss, 0 C).
 # Words before that are not compared, so the run is lengthened to keep a whole PRBS7 period
-# after the settling that the clock-path run shows from its own start, plus this margin.
+# after the settling that the fit's clock-path walk shows from its own start, plus this margin.
 SETTLE_MARGIN = 1e-9
-APERTURE = 4.5e-12          # StrongARM decision instant after its clock crossing, tt and ss
 EYE_BITS = 48               # late part of the lane run that places the first bit
 COMPARE_BITS = 127 + 16     # one PRBS7 period and the words cut at either end
 SETTLED = 2e-12             # sampler clock edges this close to their final grid
-
-# short runs of the RX clock path, on the delay bench's circuit
-CLOCK_START = delay.START
-CLOCK_SETTLE = delay.SETTLE
-START_WINDOW = 6e-9         # first setting of the fine run, long enough to settle at ss
-SETTING_WINDOW = 8 * CLOCK_PERIOD   # longer than the slowest path plus two periods
-COARSE_STEPS = 8            # across half the range or all of it, each well under a clock period
-FINE_REACH = 2              # settings either side of the predicted one
-
-# pulse run for the aggressor skew
-PULSE_DELAY = 50e-12
-PULSE_STOP = 1.0e-9
-PULSE_STEP = 1e-12
-
 
 # delay code
 
@@ -351,122 +336,7 @@ def aggressor_patterns(phase, stop, quiet=False):
 
 # runs
 
-def aggressor_skew(cor, folder):
-    """Worst aggressor skew by peak distortion on the channel's pulse responses.
-
-    Three copies of chan_long between 50 Ohm ports, the victim with pad_esd at both
-    ends and terminated to mid-rail as in the lane: the victim driven by a 1 UI pulse,
-    then each aggressor. Returns the skew result and the delay from the victim's
-    source edge to its crossing at the TX pad.
-    """
-    vdd = cor["vdd"]
-    pulse = "PULSE(0 %g %gp %gp %gp %gp 1)" % (vdd, PULSE_DELAY * 1e12, EDGE * 1e12, EDGE * 1e12,
-                                              (UI - EDGE) * 1e12)
-    circuits = ["Vmid mid 0 {vdd/2}"]
-    for name, driven in (("v", 0), ("f1", 1), ("f2", 2)):
-        circuits += ["", "* %s driven" % ("victim" if driven == 0 else "aggressor %d" % driven)]
-        near = []
-        for line in range(3):
-            node = "%s%dt" % (name, line)
-            if line == driven:
-                near += ["V%s%d %s%ds 0 %s" % (name, line, name, line, pulse),
-                         "R%s%dt %s%ds %s 50" % (name, line, name, line, node)]
-            else:
-                near.append("R%s%dt %s 0 50" % (name, line, node))
-        circuits += near + [
-            "X%spad_t %s0t 0 pad_esd" % (name, name),
-            "X%sline %s0t %s0r %s1t %s1r %s2t %s2r 0 chan_long" % ((name,) * 7),
-            "X%spad_r %s0r 0 pad_esd" % (name, name),
-        ] + ["R%s%dr %s%dr mid 50" % (name, line, name, line) for line in range(3)]
-    probes = ["v(v0r)", "v(v0t)", "v(f10r)", "v(f20r)"]
-    control = spicerun.transient(PULSE_STEP, PULSE_STOP, probes, "pulses.dat", uic=False)
-    text = spicerun.deck(cor, "aggressor pulses", "\n".join(circuits), control,
-                         levels=["chan_long.sp"])
-    spicerun.run(text, folder, "pulses")
-    data = spicerun.read_wrdata(Path(folder) / "pulses.dat", probes)
-    time = data["scale"]
-
-    result = measure.worst_aggressor_skew(time, data["v(v0r)"], [data["v(f10r)"], data["v(f20r)"]],
-                                          UI)
-    near = data["v(v0t)"] - data["v(v0t)"][0]
-    rise = measure.crossings(time, near, near.max() / 2, "rise")
-    if rise.size == 0:
-        raise measure.BenchError("the victim pulse does not reach its TX pad")
-    return result, float(rise[0] - (PULSE_DELAY + EDGE / 2))
-
-
-def clock_path_delays(cor, folder, name, settings, settle_window=None):
-    """Pad to CK delay of the RX clock path modulo its period, one value a setting.
-
-    The delay bench's clock path (rx_clkrx, rx_delay, rx_clkbuf, loaded by the samplers
-    and a divider as in the RX die) is driven by the forwarded clock at a terminated pad
-    and held at each setting in turn, the first long enough for the AC-coupled receiver
-    to settle. With SETTLE_WINDOW the first setting is held that long after the clock
-    starts, and the time from the first clock edge at the pad to the first CK edge from
-    which CK stays within SETTLED of its grid is returned as well.
-    """
-    vdd = cor["vdd"]
-    windows = [(0.0, CLOCK_START + (settle_window or CLOCK_SETTLE))]
-    for _ in settings[1:]:
-        windows.append((windows[-1][1], windows[-1][1] + SETTING_WINDOW))
-
-    sources = []
-    for line in range(delay.LINES):
-        points = ["0 %g" % (vdd * delay_level(settings[0], line))]
-        for (start, _), before, after in zip(windows[1:], settings[:-1], settings[1:]):
-            if delay_level(before, line) != delay_level(after, line):
-                points += ["%gp %g" % (start * 1e12, vdd * delay_level(before, line)),
-                           "%gp %g" % ((start + 10e-12) * 1e12, vdd * delay_level(after, line))]
-        sources.append("Vline%d dly%d 0 PWL(%s)" % (line, line, " ".join(points)))
-
-    mid = vdd / 2
-    body = "\n".join([delay.body(cor, vdd, "\n".join(sources)), ".save v(pad) v(ck)"])
-    probes = ["v(pad)", "v(ck)"]
-    control = spicerun.transient(MAX_STEP, windows[-1][1], probes, "%s.dat" % name)
-    spicerun.run(spicerun.deck(cor, name, body, control, levels=[], seed=MISMATCH_SEED),
-                 folder, name)
-    data = spicerun.read_wrdata(Path(folder) / ("%s.dat" % name), probes)
-    time = data["scale"]
-
-    pad = measure.crossings(time, data["v(pad)"], mid, "rise")
-    pad_phase = measure.phase_of(pad[pad > CLOCK_START + CLOCK_PERIOD], CLOCK_PERIOD)
-    clock = measure.window_phases(time, data["v(ck)"], mid, windows, CLOCK_PERIOD, last=2,
-                                  tolerance=3e-12)
-    delays = (clock - pad_phase) % CLOCK_PERIOD
-    if settle_window is None:
-        return delays
-    edges = measure.crossings(time, data["v(ck)"], mid, "rise")
-    settled = measure.settled_from(edges[edges < windows[0][1]], CLOCK_PERIOD, SETTLED)
-    return delays, settled - pad[0]
-
-
-def choose_setting(cor, folder, clock_phase, centre):
-    """Delay setting whose sampling instant lands nearest the data eye centre.
-
-    A coarse run predicts the first setting that a trainer walking up from 0 would
-    stop at, and a second run measures the settings around it. Like the trainer, the
-    coarse run looks at the lower half of the range first and goes on to the whole
-    range only when no eye centre falls in the lower half.
-    """
-    count = delay.LINES + 1
-    for top in (count // 2 - 1, count - 1):
-        coarse = sorted(set(int(round(s)) for s in np.linspace(0, top, COARSE_STEPS + 1)))
-        measured = clock_path_delays(cor, folder, "clock_coarse_%d" % top, coarse)
-        table = np.interp(np.arange(top + 1), coarse,
-                          measure.unwrap_rising(measured, CLOCK_PERIOD))
-        predicted, distance = measure.nearest_code(clock_phase + table[0] + APERTURE, table,
-                                                   centre, UI)
-        if abs(distance) <= np.abs(np.diff(table)).max() / 2:
-            break
-
-    fine = list(range(max(predicted - FINE_REACH, 0), min(predicted + FINE_REACH, count - 1) + 1))
-    delays, settling = clock_path_delays(cor, folder, "clock_fine", fine, START_WINDOW)
-    miss = (clock_phase + delays + APERTURE - centre + UI / 2) % UI - UI / 2
-    best = int(np.argmin(np.abs(miss)))
-    return fine[best], predicted, float(miss[best]), count, settling
-
-
-def tx_timing(cor, folder, codes, cells):
+def tx_timing(cor, folder, codes, term, cells):
     """TX ck2 grid after reset, and the data eye and forwarded clock at the RX pads.
 
     The TX die runs with its data inputs held at 0101 0101, so that the data toggles
@@ -478,7 +348,7 @@ def tx_timing(cor, folder, codes, cells):
     """
     vdd = cor["vdd"]
     stop = RESET + 2e-9
-    term = " ".join(level(code_bit(code, bit)) for code in codes for bit in reversed(range(6)))
+    term = " ".join(level(code_bit(code, bit)) for code in term for bit in reversed(range(6)))
     body = "\n\n".join([
         common(cor),
         calibration_port(cor),
@@ -530,15 +400,14 @@ def tx_timing(cor, folder, codes, cells):
     return first, phases[0], eye_centre, measure.phase_of(clock_rise, UI), float(arrival[0])
 
 
-def lane_body(cor, codes, setting, words, edges, aggressors):
+def lane_body(cor, codes, term, setting, monitor, words, edges, aggressors):
     return "\n\n".join([
         common(cor),
         calibration_port(cor),
         tx(codes),
         tx_flops(words, edges, cor["vdd"]),
         channels(aggressors, cor["vdd"]),
-        # the eye monitor samples at the data setting, where its kickback hurts most
-        rx(codes, setting, setting),
+        rx(term, setting, monitor),
     ])
 
 
@@ -549,7 +418,7 @@ def stimulus(first_edge, aggressor_phase, stop):
     return sent, prbs.words(sent), edges, aggressor_patterns(aggressor_phase, stop)
 
 
-def measure_lane(cor, data, sent, first_edge, stop, setting):
+def measure_lane(cor, data, sent, first_edge, stop, setting, aperture):
     vdd = cor["vdd"]
     time = data["time"]
 
@@ -581,7 +450,7 @@ def measure_lane(cor, data, sent, first_edge, stop, setting):
     offsets = []
     for probe in ("v(xrx.ck)", "v(xrx.ckb)"):
         clock = measure.crossings(time[time > settle], data[probe][time > settle], vdd / 2, "rise")
-        phase = measure.phase_of(clock + APERTURE - eye.centre_ui * UI, UI)
+        phase = measure.phase_of(clock + aperture - eye.centre_ui * UI, UI)
         offsets.append((phase + UI / 2) % UI - UI / 2)
 
     title = "lane, %s corner, delay setting %d: %.0f mV, %.2f UI"
@@ -591,7 +460,8 @@ def measure_lane(cor, data, sent, first_edge, stop, setting):
     energy = measure.energy_pj_per_bit(time, powers, first_centre + 8 * UI, time[-1], BIT_RATE)
 
     return {"offsets": offsets, "vref": vref, "check": check, "eye": eye, "energy": energy,
-            "tx_latency": first_centre - first_edge, "settle": settle}
+            "tx_latency": first_centre - first_edge, "settle": settle,
+            "first_centre": first_centre, "window": (first_centre + 8 * UI, stop - UI)}
 
 
 def cpu_seconds():
@@ -600,52 +470,78 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def main():
-    cor = spicerun.corner()
-    root = cor["dir"]
+def model_eye(cor, folder, binary, params, sent, aggressors, skew, codes, lane_figures,
+              aggressor_delay):
+    """Eye of the model's sampler input for the lane's own pattern and aggressor phase.
+
+    The model's bit 0 leaves at time 0. A quiet run places its centre at the sampler input,
+    which ties the model's time to the lane's and picks the aggressor bits that the lane had
+    alongside each victim bit. The eye is then taken over the lane's own window.
+    """
+    quiet = [np.zeros(sent.size, dtype=int)] * 2
+    _, time, v = modelrun.waveform(binary, params, Path(folder) / "quiet", sent, quiet, skew, codes)
+    start, stop = lane_figures["window"]
+    span = stop - start
+    found = measure.eye(time, v, UI, sent, cor["vdd"] / 2, t_start=8 * UI,
+                        t_stop=8 * UI + span).first_centre
+    shift = round(found / UI)
+    if not 0 <= shift < 8:
+        raise measure.BenchError("the model's first bit is centred %.2f UI after its launch" % (found / UI))
+    victim_launch = lane_figures["first_centre"] - found
+    streams = [measure.aligned_stream(starts, bits, victim_launch + skew - aggressor_delay,
+                                      sent.size, UI) for starts, bits in aggressors]
+    _, time, v = modelrun.waveform(binary, params, Path(folder) / "lane", sent, streams, skew, codes)
+    return measure.eye(time, v, UI, sent, cor["vdd"] / 2, t_start=found + 8 * UI,
+                       t_stop=found + 8 * UI + span)
+
+
+def run(cor, root, params, fitted, found, wave_binary):
+    """The transistor lane on the codes that the logic found on the model, and the comparison.
+
+    FITTED holds the fit's figures (aperture, clock settling, aggressor launch delay), FOUND
+    the logic's codes and the model's worst aggressor skew.
+    """
     runs = root / "runs"
     runs.mkdir(parents=True, exist_ok=True)
     print("mismatch: every FinFET of the IP draws its threshold offset from seed %d"
           % MISMATCH_SEED)
 
-    # calibration
-    print("calibration: the RTL sequencer, its trials decided by the transistor replica")
-    codes = tuple(find_codes(cor, root / "cal")[:2])
+    codes = (int(found["pu_code"]), int(found["pd_code"]))
+    term = (int(found["term_pu"]), int(found["term_pd"]))
+    setting, monitor = int(found["dly_code"]), int(found["mon_code"])
+    skew = float(found["skew"])
+    print("codes from the logic on the model: driver %d/%d, termination %d/%d, delay setting %d,"
+          " monitor setting %d" % (codes + term + (setting, monitor)))
     pullup, pulldown = driver_impedance(cor, root / "impedance", *codes)
 
-    # aggressor skew and TX timing
-    crosstalk, victim_pad = aggressor_skew(cor, runs)
+    # TX timing and the forwarded clock's arrival
     cells = merged_kit_cells([FLOP, LOAD], runs)
-    first_edge, pad_phase, centre, clock_phase, clock_arrival = tx_timing(cor, runs, codes, cells)
+    first_edge, pad_phase, centre, clock_phase, clock_arrival = tx_timing(cor, runs, codes, term, cells)
 
-    # The logic's trainer will walk the setting up to the first eye. Until it exists the
-    # setting comes from the clock path's delay and the TX die run.
-    setting, predicted, miss, settings, settling = choose_setting(cor, runs / "clock",
-                                                                  clock_phase, centre)
-    print("trainer stand-in: setting %d of %d predicted by the coarse run, %d measured best,"
-          " %.1f ps from the data eye centre" % (predicted, settings, setting, miss * 1e12))
-
-    # lane at the chosen setting, aggressors at the worst skew from the victim's source edge
+    # lane, aggressors at the model's worst skew from the victim's launch at the TX pad
+    settling = float(fitted["clock_settling"])
     settled = clock_arrival + settling + SETTLE_MARGIN
-    print("rx clock path: settles %.2f ns after the first pad edge in the clock-path run;"
+    print("rx clock path: settles %.2f ns after the first pad edge in the fit's walk;"
           " the forwarded clock reaches the RX pad at %.2f ns" % (settling * 1e9, clock_arrival * 1e9))
     stop = max(first_edge + TX_LATENCY[1], settled) + RX_LATENCY[1] + COMPARE_BITS * UI
-    aggressor_phase = (pad_phase - victim_pad + crosstalk.skew) % UI
+    aggressor_delay = float(fitted["aggressor_delay"])
+    aggressor_phase = (pad_phase + skew - aggressor_delay) % UI
     sent, words, edges, aggressors = stimulus(first_edge, aggressor_phase, stop)
     probes = ["v(xrx.din)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2_rx)", "i(vtx)",
               "i(vrx)"]
     probes += ["v(qn%d)" % k for k in range(8)]
-    data = simulate(cor, runs, "lane", lane_body(cor, codes, setting, words, edges, aggressors),
-                    stop, probes, cells)
-    figures = measure_lane(cor, data, sent, first_edge, stop, setting)
-
+    body = lane_body(cor, codes, term, setting, monitor, words, edges, aggressors)
+    data = simulate(cor, runs, "lane", body, stop, probes, cells)
+    figures = measure_lane(cor, data, sent, first_edge, stop, setting, float(fitted["aperture"]))
     check, eye = figures["check"], figures["eye"]
 
-    print("aggressors: PRBS%d and PRBS%d, victim PRBS7, switching %.1f ps after the victim's"
-          " source edges" % (AGGRESSOR_PATTERNS[0][0], AGGRESSOR_PATTERNS[1][0],
-                             crosstalk.skew * 1e12))
-    print("peak-distortion eye at the RX pad: %.1f mV quiet, %.1f mV aligned, %.1f mV at that skew"
-          % (crosstalk.quiet_mv, crosstalk.aligned_mv, crosstalk.worst_mv))
+    # the model's eye of the same pattern
+    model = model_eye(cor, root / "model_eye", wave_binary, params, sent, aggressors, skew, codes,
+                      figures, aggressor_delay)
+    error = measure.height_error_pct(model.height_mv, eye.height_mv)
+
+    print("aggressors: PRBS%d and PRBS%d, victim PRBS7, %.1f ps after the victim at the TX pads"
+          % (AGGRESSOR_PATTERNS[0][0], AGGRESSOR_PATTERNS[1][0], skew * 1e12))
     print("sampling instants from the eye centre at the sampler input: %.1f ps on CK,"
           " %.1f ps on CKB" % tuple(offset * 1e12 for offset in figures["offsets"]))
     print("vref %.1f mV over the eye window" % (figures["vref"] * 1e3))
@@ -653,11 +549,11 @@ def main():
           % (figures["settle"] * 1e9, settled * 1e9))
     print("received bits trail the sent ones by %d" % -check.lag)
     print("bits simulated: %d UI, of which %d compared" % (round(stop / UI), check.compared))
+    print("model eye of the same %d UI: %.2f mV, %.4f UI (schematic %.2f mV, %.4f UI)"
+          % (round((figures["window"][1] - figures["window"][0]) / UI), model.height_mv,
+             model.width_ui, eye.height_mv, eye.width_ui))
     print("mismatch_seed = %d" % MISMATCH_SEED)
-    print("aggressor_skew_ui = %.4f" % (crosstalk.skew / UI))
-    print("pd_eye_quiet_mv = %.2f" % crosstalk.quiet_mv)
-    print("pd_eye_aligned_mv = %.2f" % crosstalk.aligned_mv)
-    print("pd_eye_worst_mv = %.2f" % crosstalk.worst_mv)
+    print("aggressor_skew_ui = %.4f" % (skew / UI))
     print("sampling_ck_ps = %.2f" % (figures["offsets"][0] * 1e12))
     print("sampling_ckb_ps = %.2f" % (figures["offsets"][1] * 1e12))
     print("tx_latency_ns = %.4f" % (figures["tx_latency"] * 1e9))
@@ -666,18 +562,15 @@ def main():
     print("bits = %d" % check.compared)
     print("eye_height_mv = %.2f" % eye.height_mv)
     print("eye_width_ui = %.4f" % eye.width_ui)
+    print("model_eye_height_mv = %.2f" % model.height_mv)
+    print("model_eye_width_ui = %.4f" % model.width_ui)
+    print("eye_height_error_pct = %.2f" % error)
     print("energy_pj_per_bit = %.4f" % figures["energy"])
     print("pu_code = %d" % codes[0])
     print("pd_code = %d" % codes[1])
+    print("term_pu_code = %d" % term[0])
+    print("term_pd_code = %d" % term[1])
     print("dly_setting = %d" % setting)
+    print("mon_setting = %d" % monitor)
     print("pullup_ohm_driver = %.2f" % pullup)
     print("pulldown_ohm_driver = %.2f" % pulldown)
-    print("cpu_seconds = %.0f" % cpu_seconds())
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (measure.BenchError, ValueError) as error:
-        print("lane: %s" % error, file=sys.stderr)
-        sys.exit(1)

@@ -524,35 +524,6 @@ def _open_span(margin, best, phase_ui):
 
 # delay code
 
-def nearest_code(arrival, delays, centre, ui):
-    """Smallest delay code whose clock edge lands nearest the eye centre, modulo 1 UI.
-
-    ARRIVAL is the clock edge at code 0, DELAYS the clock path delay at each
-    code and CENTRE the eye centre, all in seconds. Codes are walked up from 0
-    and the first one within half the largest code step of the centre is
-    followed while the distance keeps falling, as a trainer walking one code
-    at a time would stop. When no code gets that close the nearest one is taken.
-    Returns (code, distance in s).
-    """
-    delays = np.asarray(delays, dtype=float)
-    if delays.ndim != 1 or delays.size < 2 or not np.isfinite(delays).all():
-        raise BenchError("the delay table needs two or more finite entries")
-    edge = arrival + delays - delays[0]
-    distance = (edge - centre + ui / 2) % ui - ui / 2
-    reach = np.abs(np.diff(delays)).max() / 2
-
-    close = np.nonzero(np.abs(distance) <= reach)[0]
-    if close.size == 0:
-        code = int(np.argmin(np.abs(distance)))
-    else:
-        code = int(close[0])
-        while code + 1 < delays.size and abs(distance[code + 1]) < abs(distance[code]):
-            code += 1
-    return code, float(distance[code])
-
-
-# first bit
-
 def first_launch(found, launch, latency, period):
     """Time of the first sent bit, from a time FOUND that places it modulo PERIOD.
 
@@ -780,44 +751,6 @@ def worst_aggressor_skew(time, victim, aggressors, ui, samples=64, settle=0.02):
     return Crosstalk(skew=worst * ui / samples, worst_mv=float(eyes[worst]) * 1e3,
                      aligned_mv=float(eyes[0]) * 1e3, quiet_mv=float(quiet.max()) * 1e3)
 
-
-def window_phases(time, clock, threshold, windows, period, last=3, tolerance=2e-12):
-    """Phase of the rising clock edges over the last LAST periods of each window.
-
-    WINDOWS holds (start, stop) pairs. The edges of a window must agree within
-    TOLERANCE modulo PERIOD, or the clock had not settled, and this raises.
-    Returns one phase a window, in [0, PERIOD).
-    """
-    edges = crossings(time, clock, threshold, "rise")
-    phases = []
-    for start, stop in windows:
-        inside = edges[(edges >= max(start, stop - last * period)) & (edges < stop)]
-        if inside.size < 2:
-            raise BenchError("%d clock edges in the window ending at %.3g s"
-                               % (inside.size, stop))
-        phase = phase_of(inside, period)
-        spread = (inside - phase + period / 2) % period - period / 2
-        if np.abs(spread).max() > tolerance:
-            raise BenchError("clock edges spread %.1f ps in the window ending at %.3g s"
-                               % (np.abs(spread).max() * 1e12, stop))
-        phases.append(phase)
-    return np.array(phases)
-
-
-def unwrap_rising(values, period):
-    """Unwrap VALUES known modulo PERIOD, for a delay that rises, or falls a little, each step.
-
-    Each step is taken in (-PERIOD/4, 3 PERIOD/4], so settings must be close
-    enough that the delay grows by less than that between neighbours.
-    """
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size == 0 or not np.isfinite(values).all():
-        raise BenchError("no finite values to unwrap")
-    steps = (np.diff(values) + period / 4) % period - period / 4
-    return np.concatenate(([values[0]], values[0] + np.cumsum(steps)))
-
-
-# comparator trips
 
 def logic_level(value, vdd):
     """0 or 1 from a sampled logic output; a level between 20% and 80% of VDD raises."""
@@ -1073,3 +1006,36 @@ def transition_times(time, v, low=0.2, high=0.8):
     missing = "no complete edge between %.0f%% and %.0f%% of the swing" % (100 * low, 100 * high)
     return tuple(_mean_following(starts, ends, missing)
                  for starts, ends in ((up_low, up_high), (down_high, down_low)))
+
+
+def aligned_stream(starts, bits, launch, count, ui, tolerance=0.25):
+    """COUNT bits of a stream whose bit k starts at STARTS[k], from the bit starting at LAUNCH.
+
+    The stream's bits must lie on a grid through LAUNCH within TOLERANCE of a UI, and the
+    stream must hold COUNT bits from there.
+    """
+    starts = _vector(starts, "stream starts")
+    bits = _bits("stream bits", bits)
+    if starts.size != bits.size:
+        raise BenchError("stream has %d starts and %d bits" % (starts.size, bits.size))
+    if not (np.isfinite(launch) and ui > 0 and count > 0):
+        raise BenchError("stream alignment needs a finite launch, a positive UI and a count")
+    first = int(np.argmin(np.abs(starts - launch)))
+    miss = abs(starts[first] - launch)
+    if miss > tolerance * ui:
+        raise BenchError("no stream bit starts within %.2f UI of %.4g s (nearest %.2f UI off)"
+                         % (tolerance, launch, miss / ui))
+    if first + count > bits.size:
+        raise BenchError("stream holds %d bits from its bit %d, %d asked for"
+                         % (bits.size - first, first, count))
+    return bits[first:first + count]
+
+
+def height_error_pct(model_mv, transistor_mv):
+    """Model eye height against the transistors', as a percentage of the transistors'."""
+    if not (np.isfinite(model_mv) and np.isfinite(transistor_mv)):
+        raise BenchError("eye heights must be finite")
+    if transistor_mv <= 0:
+        raise BenchError("the transistor eye is closed (%.2f mV), so no agreement is defined"
+                         % transistor_mv)
+    return 100.0 * abs(model_mv - transistor_mv) / transistor_mv

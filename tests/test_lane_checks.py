@@ -164,30 +164,3 @@ def clock(phases, windows, drift=0.0, step=0.5e-12, edge=20e-12):
 
 
 WINDOWS = [(0.0, 1.0e-9), (1.0e-9, 1.75e-9), (1.75e-9, 2.5e-9)]
-
-
-def test_window_phases_reads_each_window():
-    time, wave = clock([30e-12, 52e-12, 110e-12], WINDOWS)
-    phases = measure.window_phases(time, wave, 0.35, WINDOWS, PERIOD)
-    assert phases == pytest.approx([30e-12, 52e-12, 110e-12], abs=0.1e-12)
-
-
-def test_window_phases_refuses_a_drifting_clock():
-    time, wave = clock([30e-12, 52e-12, 110e-12], WINDOWS, drift=3e-12)
-    with pytest.raises(measure.BenchError):
-        measure.window_phases(time, wave, 0.35, WINDOWS, PERIOD)
-
-
-def test_window_phases_refuses_a_window_without_edges():
-    time, wave = clock([30e-12, 52e-12, 110e-12], WINDOWS)
-    with pytest.raises(measure.BenchError):
-        measure.window_phases(time, wave, 0.35, WINDOWS + [(2.5e-9, 2.6e-9)], PERIOD)
-    with pytest.raises(measure.BenchError):
-        measure.window_phases(time, np.full_like(time, np.nan), 0.35, WINDOWS, PERIOD)
-
-
-def test_unwrap_rising():
-    assert measure.unwrap_rising([100e-12, 10e-12, 60e-12, 55e-12], PERIOD) == \
-        pytest.approx([100e-12, 135e-12, 185e-12, 180e-12])
-    with pytest.raises(measure.BenchError):
-        measure.unwrap_rising([], PERIOD)

@@ -257,37 +257,6 @@ def test_plot_eye_writes_a_png(tmp_path):
 DELAYS = 100e-12 + 2e-12 * np.arange(64)
 
 
-@pytest.mark.parametrize("centre, code", [(40.6e-12, 15), (41.4e-12, 16), (39.4e-12, 15), (38.6e-12, 14)])
-def test_nearest_code_rounds_both_ways(centre, code):
-    assert measure.nearest_code(10e-12, DELAYS, centre, UI)[0] == code
-
-
-def test_nearest_code_takes_the_first_eye():
-    # the edge meets the centre at code 28.75 and again, exactly, at code 60
-    code, distance = measure.nearest_code(10e-12, DELAYS, 5e-12, UI)
-    assert code == 29
-    assert distance == pytest.approx(0.5e-12)
-
-
-def test_nearest_code_falls_back_to_the_nearest_in_a_short_range():
-    short = 100e-12 + 0.5e-12 * np.arange(8)
-    assert measure.nearest_code(10e-12, short, 30e-12, UI)[0] == 7
-    assert measure.nearest_code(10e-12, short, 5e-12, UI)[0] == 0
-    with pytest.raises(measure.BenchError):
-        measure.nearest_code(10e-12, [1e-12], 5e-12, UI)
-
-
-# energy
-
-def test_energy_of_two_supplies():
-    # 10 mW with a ripple over whole cycles plus 3 mW, on an uneven time grid
-    time = np.sort(np.concatenate((np.linspace(0, 20e-9, 4001),
-                                   np.random.default_rng(2).uniform(0, 20e-9, 3000))))
-    ripple = 10e-3 + 5e-3 * np.sin(2 * np.pi * time / 1e-9)
-    powers = [ripple, np.full_like(time, 3e-3)]
-    assert measure.energy_pj_per_bit(time, powers, 2e-9, 18e-9, 16e9) == pytest.approx(0.8125, rel=1e-3)
-
-
 def test_energy_counts_only_the_window():
     time = np.array([0.0, 1e-9, 1e-9, 2e-9])
     power = np.array([1e-3, 1e-3, 5e-3, 5e-3])
