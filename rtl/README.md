@@ -161,15 +161,16 @@ search (which draws each seed's mismatch into every trial) both go through it.
 ## Results
 
 The cal bench with the sequencer in the loop, `signoff sim signoff/sastune.toml cal --corner tt
--j 1` on the benches of commit 1da93ca, gave the figures below from the schematic, 10 mismatch
-seeds at each temperature. They are the same ranges that the earlier binary search in Python
-gave at tt, as they should be, since the sequencer asks for the same trials. Every search loaded
-at word clock 61, and the bench took 23.5 minutes on one core.
+-j 1` on the benches of commit 1da93ca, and the same with `--corner ff --at temp=100` on commit
+33f7ed5, gave the figures below from the schematic, 10 mismatch seeds at each point. They are
+the same ranges that the earlier binary search in Python gave, as they should be, since the
+sequencer asks for the same trials. Every search loaded at word clock 61. On one core the bench
+took 23.5 minutes for both tt points and 11.8 minutes for ff at 100 °C.
 
-| Figure, 10 seeds | tt, 0 °C | tt, 100 °C | Limit |
-|---|---|---|---|
-| driver codes PU, PD | 31–32, 31–32 | 32–34, 32–34 | |
-| pull-up (Ω) | 49.33 to 50.93 | 48.63 to 51.66 | 42.5 to 57.5 |
-| pull-down (Ω) | 49.41 to 51.03 | 48.14 to 51.16 | 42.5 to 57.5 |
-| midpoint (mV) | −1.32 to 0.12 | −3.09 to 0.96 | within ±25 |
-| termination (Ω) | 48.64 to 50.28 | 48.21 to 51.02 | 42.5 to 57.5 |
+| Figure, 10 seeds | tt, 0 °C | tt, 100 °C | ff, 100 °C | Limit |
+|---|---|---|---|---|
+| driver codes PU, PD | 31–32, 31–32 | 32–34, 32–34 | 25–26, 26–27 | |
+| pull-up (Ω) | 49.33 to 50.93 | 48.63 to 51.66 | 50.20 to 52.25 | 42.5 to 57.5 |
+| pull-down (Ω) | 49.41 to 51.03 | 48.14 to 51.16 | 48.84 to 50.75 | 42.5 to 57.5 |
+| midpoint (mV) | −1.32 to 0.12 | −3.09 to 0.96 | −3.10 to 0.51 | within ±25 |
+| termination (Ω) | 48.64 to 50.28 | 48.21 to 51.02 | 48.22 to 50.01 | 42.5 to 57.5 |
