@@ -132,9 +132,10 @@ module logic_tb;
   always @(posedge tx_ck2) begin
     if (tx_d == '0) zero_bytes++;
     else zero_bytes = 0;
-    // launch reference of the idle word's first bit
+    // Launch reference of the idle word's first bit. A byte seen on tx_d at this edge was
+    // launched at the edge before.
     if (zero_bytes == 4) begin
-      idle_start.push_back($realtime - 3 * BYTE_PERIOD + sastune_pkg::SER_LATENCY * BYTE_PERIOD);
+      idle_start.push_back($realtime - 4 * BYTE_PERIOD + sastune_pkg::SER_LATENCY * BYTE_PERIOD);
       if (idle_start.size() > IDLE_KEPT) void'(idle_start.pop_front());
     end
     if (code_ld === 1'b1) driver_loads++;
