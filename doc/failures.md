@@ -468,6 +468,29 @@ RX could see the flag ahead of the codes it announces (scratch testbench of the 
 `cal_done` and a search's `cal_fail` now rise on the edge that loads the driver's codes, and the
 toggle flips on that same edge.
 
+**Termination loaded after the idle word.** In the logic bench's update case the RX termination
+took each of its four new codes 2.63 ns after the middle of the idle word at the samplers, so on
+live bits (RTL with the lane model on the hand-written test parameters, `signoff sim
+signoff/sastune.toml logic --corner tt` at commit 5361b91). The slot lock places the load
+`FRONT_LATENCY` = 2 byte clocks ahead of the edge that delivers the idle word's middle on `rx_q`,
+but the model delivers a byte 4.5 ns after taking it from `tx_d`, about six byte clocks after its
+last sample, because its latency leaves room for 4 UI of phase offset and for the idle marks of
+the next bytes. Open: the front-end latency has to be one stated number that the model keeps and
+the logic uses, as `SER_LATENCY` is on the TX side.
+
+**Monitor loop behind a drifting eye.** With the sampling phase ramped by 0.25 UI over 32 768
+words after training, `dly_code` fell up to 1.45 steps behind the middle of the model's eye,
+without errors (same run). The loop moves one step only when the edges' midpoint is more than one
+step away, and it learns a new midpoint only after searching both edges, so the eye keeps moving
+past the dead band before the next step. Open: a dead band of half a step, or a shorter edge
+search.
+
+**Stuck-lane count off by one word.** The first stuck-lane check read ERR_COUNT 64 word clocks
+apart and got 2 080 errors instead of 2 048. The count crosses to the TX word clock in snapshots,
+so the window between two register reads covered 65 of the RX's words. The check now
+starts and ends its window on a new snapshot and expects 32 errors for every word clock between
+them.
+
 ## Lane model
 
 **Noise frozen at 8.6 sigma.** The first model erred at settings that its own peak-distortion eye
