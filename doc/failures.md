@@ -482,8 +482,9 @@ the logic uses, as `SER_LATENCY` is on the TX side.
 words after training, `dly_code` fell up to 1.45 steps behind the middle of the model's eye,
 without errors (same run). The loop moves one step only when the edges' midpoint is more than one
 step away, and it learns a new midpoint only after searching both edges, so the eye keeps moving
-past the dead band before the next step. Open: a dead band of half a step, or a shorter edge
-search.
+past the dead band before the next step. At the drift run's rate (the same ramp over 249 856
+words, a scratch run of the case) the worst was still 1.19 steps. Open: a dead band of half a
+step, or a shorter edge search.
 
 **Stuck-lane count off by one word.** The first stuck-lane check read ERR_COUNT 64 word clocks
 apart and got 2 080 errors instead of 2 048. The count crosses to the TX word clock in snapshots,
