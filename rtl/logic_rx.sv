@@ -230,6 +230,7 @@ module logic_rx #(
     .code_pd,
     .code_toggle,
     .locked    (slot_lock),
+    .training,
     .update_en,
     .load_slot,
     .load_sub,

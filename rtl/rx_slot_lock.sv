@@ -29,10 +29,11 @@ module rx_slot_lock #(
   localparam int WINDOW_AFTER  = 56;
 
   // The checked bit j of word cycle k is stream bit 32*k - 76 + j, delivered on rx_q after
-  // rx_ck2 edge floor(bit / 8). The idle word's middle is taken as S + 19, because the run
-  // holds up to 6 PRBS zeros on either side of the 32.
+  // rx_ck2 edge floor(bit / 8). The load is aimed at S + 22: the idle word starts 0 to 6
+  // bits after S, and the load goes out at the start of the aimed bit's byte, so it lands
+  // 9 to 22 bits into the idle word.
   localparam int CHECK_OFFSET = 76;
-  localparam int SLOT_MIDDLE  = 19;
+  localparam int SLOT_MIDDLE  = 22;
 
   logic [9:0]  phase;
   logic [4:0]  start_bit;

@@ -1,8 +1,8 @@
 `timescale 1ps/1ps
 
-// RX termination codes. The first codes after cal_done load at once, and every later
-// change waits for the predicted idle slot while the slot lock is held and idle words
-// are sent.
+// RX termination codes. Until the slot lock is first held, codes load at once after
+// cal_done, except during training. Every later change waits for the predicted idle slot
+// while the lock is held and idle words are sent.
 module rx_termination (
   input  logic       rx_ck500,
   input  logic       rx_ck2,
@@ -14,6 +14,7 @@ module rx_termination (
   input  logic [5:0] code_pd,
   input  logic       code_toggle,
   input  logic       locked,
+  input  logic       training,
   input  logic       update_en,
   input  logic       load_slot,
   input  logic [1:0] load_sub,
@@ -27,7 +28,8 @@ module rx_termination (
   logic       pending;
   logic [5:0] pending_pu;
   logic [5:0] pending_pd;
-  logic       loaded_once;
+  logic       locked_once;
+  logic       at_once;
   logic       load;
   logic       load_now;
   logic [1:0] load_now_sub;
@@ -35,7 +37,8 @@ module rx_termination (
   logic [5:0] load_pd;
   logic [2:0] countdown;
 
-  assign load = pending & (loaded_once ? locked & update_en & load_slot : cal_done);
+  assign at_once = cal_done & ~locked_once & ~training;
+  assign load    = pending & (at_once | (locked & update_en & load_slot));
 
   always_ff @(posedge rx_ck500 or posedge rx_rst)
     if (rx_rst) begin
@@ -44,7 +47,7 @@ module rx_termination (
       pending      <= 1'b0;
       pending_pu   <= 6'd32;
       pending_pd   <= 6'd32;
-      loaded_once  <= 1'b0;
+      locked_once  <= 1'b0;
       load_now     <= 1'b0;
       load_now_sub <= '0;
       load_pu      <= 6'd32;
@@ -52,13 +55,13 @@ module rx_termination (
     end else begin
       term_en     <= ~short_mode;
       toggle_seen <= code_toggle;
+      locked_once <= locked_once | locked;
 
       load_now <= load;
       if (load) begin
         load_pu      <= pending_pu;
         load_pd      <= pending_pd;
-        load_now_sub <= loaded_once ? load_sub : 2'd0;
-        loaded_once  <= 1'b1;
+        load_now_sub <= at_once ? 2'd0 : load_sub;
       end
 
       if (code_toggle != toggle_seen) begin
