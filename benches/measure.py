@@ -1073,3 +1073,153 @@ def transition_times(time, v, low=0.2, high=0.8):
     missing = "no complete edge between %.0f%% and %.0f%% of the swing" % (100 * low, 100 * high)
     return tuple(_mean_following(starts, ends, missing)
                  for starts, ends in ((up_low, up_high), (down_high, down_low)))
+
+
+# lane model fit
+
+def leg_conductances(currents, drop):
+    """Leg-array conductance at code 0 and the conductance that each code bit adds.
+
+    CURRENTS holds the array's current at code 0 and then with each single bit
+    set, LSB first, all at the same pad voltage, DROP volts from the array's rail.
+    Each bit must add a positive conductance between 1.5 and 2.5 times the bit
+    below it, as binary weights do, so a swapped pair or a lost bit raises.
+    Returns [g0, g for bit 0, ..., g for the MSB] in siemens.
+    """
+    currents = _vector(currents, "leg currents")
+    if currents.size < 3:
+        raise BenchError("leg currents need code 0 and two or more bits")
+    if not drop > 0:
+        raise BenchError("the drop across the legs must be positive, not %g V" % drop)
+    conductance = currents / drop
+    bits = conductance[1:] - conductance[0]
+    if np.any(bits <= 0):
+        raise BenchError("bit %d adds no conductance" % int(np.nonzero(bits <= 0)[0][0]))
+    ratios = bits[1:] / bits[:-1]
+    wrong = np.nonzero((ratios < 1.5) | (ratios > 2.5))[0]
+    if wrong.size:
+        k = int(wrong[0])
+        raise BenchError("bit %d is %.2f times bit %d, not a binary weight" % (k + 1, ratios[k], k))
+    if abs(conductance[0]) > 0.5 * bits[0]:
+        raise BenchError("code 0 conducts %.3g S, as much as the LSB" % conductance[0])
+    return np.concatenate(([conductance[0]], bits))
+
+
+def conductance_ratios(terminations, drivers):
+    """Ratio of each termination array's conductance to the driver array's, and their mean."""
+    terminations = np.asarray(terminations, dtype=float)
+    drivers = np.asarray(drivers, dtype=float)
+    if terminations.shape != drivers.shape or terminations.ndim != 1 or terminations.size == 0:
+        raise BenchError("one termination conductance is needed for each driver conductance")
+    if not (np.isfinite(terminations).all() and np.isfinite(drivers).all()):
+        raise BenchError("conductances hold NaN or inf")
+    if np.any(terminations <= 0) or np.any(drivers <= 0):
+        raise BenchError("a conductance is not positive: a source or sign is wrong")
+    ratios = terminations / drivers
+    return ratios, float(ratios.mean())
+
+
+def held_delays(launch, arrival, windows, skip, spread, last=3):
+    """Mean delay of each held setting from the last edges that passed it whole.
+
+    Edge i leaves at LAUNCH[i] and arrives at ARRIVAL[i]. For each (start, stop)
+    of WINDOWS the edges launched SKIP or more after its start and arrived before
+    its stop are taken, and of those the LAST. They must agree within SPREAD, or
+    the path had not settled.
+    """
+    launch = _vector(launch, "launch times")
+    arrival = _vector(arrival, "arrival times")
+    if launch.size != arrival.size:
+        raise BenchError("launch and arrival times differ in length")
+    if np.any(arrival <= launch):
+        raise BenchError("an edge arrives before it leaves")
+    out = []
+    for start, stop in windows:
+        picked = (launch >= start + skip) & (arrival < stop)
+        delays = (arrival[picked] - launch[picked])[-last:]
+        if delays.size < last:
+            raise BenchError("%d edges pass the setting held from %.3g to %.3g s, %d needed"
+                             % (delays.size, start, stop, last))
+        if np.ptp(delays) > spread:
+            raise BenchError("delays spread %.2f ps in the window ending at %.3g s"
+                             % (np.ptp(delays) * 1e12, stop))
+        out.append(float(delays.mean()))
+    return np.array(out)
+
+
+def settled_level(time, wave, start, stop, flat):
+    """Mean of WAVE from START to STOP, which must stay within FLAT volts peak to peak."""
+    time, wave = _waveform(time, wave, "waveform")
+    values = _window(time, wave, start, stop, "settled level")
+    if np.ptp(values) > flat:
+        raise BenchError("level moves %.2f mV from %.4g to %.4g s, more than %.2f mV"
+                         % (np.ptp(values) * 1e3, start, stop, flat * 1e3))
+    return float(values.mean())
+
+
+def launch_reference(time, pad, low, high, after, before):
+    """First rising crossing of PAD through the middle of LOW and HIGH between AFTER and BEFORE."""
+    if not high > low:
+        raise BenchError("the high level %.4g V is not above the low level %.4g V" % (high, low))
+    rising = crossings(time, pad, (low + high) / 2, "rise")
+    rising = rising[(rising > after) & (rising < before)]
+    if rising.size == 0:
+        raise BenchError("the pad does not rise through %.4g V from %.4g to %.4g s"
+                         % ((low + high) / 2, after, before))
+    return float(rising[0])
+
+
+def pulse_samples(time, wave, start, base, scale, step, count):
+    """(WAVE - BASE) / SCALE at START + k STEP for k = 0 .. COUNT - 1, interpolated linearly."""
+    time, wave = _waveform(time, wave, "pulse")
+    if not scale > 0:
+        raise BenchError("the pulse scale must be positive, not %g" % scale)
+    if not (step > 0 and int(count) >= 2):
+        raise BenchError("samples need a positive step and a count of two or more")
+    instants = start + step * np.arange(int(count))
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise BenchError("samples from %.4g to %.4g s leave the record %.4g to %.4g s"
+                         % (instants[0], instants[-1], time[0], time[-1]))
+    return (np.interp(instants, time, wave) - base) / scale
+
+
+def bisect_instant(steps, start, stop):
+    """Effective sampling instant from a bisection of a data step's time over START to STOP.
+
+    STEPS holds (step time tried, decision) in the order run. A decision of 1 means
+    the sampler took the new level, so the step came ahead of its instant and the
+    instant lies later. Each try must halve the bracket that the decisions before it
+    left, and an instant at either end of the span raises.
+    """
+    if not steps:
+        raise BenchError("no bisection steps")
+    if not stop > start:
+        raise BenchError("the bisection span %g to %g s is empty" % (start, stop))
+    low, high = start, stop
+    for tried, decision in steps:
+        if abs(tried - (low + high) / 2) > 1e-6 * (stop - start):
+            raise BenchError("step at %g s is not the middle of %g to %g s" % (tried, low, high))
+        if decision not in (0, 1):
+            raise BenchError("decision %r is not 0 or 1" % (decision,))
+        if decision:
+            low = tried
+        else:
+            high = tried
+    if low == start or high == stop:
+        raise BenchError("instant outside %g to %g s: bracket %g to %g s" % (start, stop, low, high))
+    return (low + high) / 2
+
+
+def rise_time(time, wave, low, high, after, lower=0.2, upper=0.8):
+    """Time WAVE takes to rise from LOWER to UPPER of the way from LOW to HIGH, first rise after AFTER."""
+    if not high > low:
+        raise BenchError("the high level %.4g V is not above the low level %.4g V" % (high, low))
+    start = crossings(time, wave, low + lower * (high - low), "rise")
+    start = start[start > after]
+    if start.size == 0:
+        raise BenchError("no rise through %.0f%% of the swing after %.4g s" % (100 * lower, after))
+    end = crossings(time, wave, low + upper * (high - low), "rise")
+    end = end[end > start[0]]
+    if end.size == 0:
+        raise BenchError("the rise after %.4g s never reaches %.0f%% of the swing" % (after, 100 * upper))
+    return float(end[0] - start[0])

@@ -1,0 +1,830 @@
+"""Model bench: block runs at the corner, the lane model's parameter file, then the logic on the model."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cal_offset  # noqa: E402
+import delay  # noqa: E402
+import lane  # noqa: E402
+import measure  # noqa: E402
+import spicerun  # noqa: E402
+from calsearch import find_codes  # noqa: E402
+from measure import CLOCK_PERIOD, EDGE, UI, BenchError  # noqa: E402
+
+BITS = 6
+
+# (supply as a fraction of the corner's, temperature in C), in the parameter file's order
+CONDITIONS = [(1.0, 0.0), (1.0, 100.0), (0.95, 0.0), (0.95, 100.0)]
+
+# parameter file records in their order, with their counts
+PARAMETERS = [
+    ("corner_vdd", 1), ("corner_temp", 1), ("ui", 1),
+    ("pu_g", 4 * (BITS + 1)), ("pd_g", 4 * (BITS + 1)), ("term_ratio", 1),
+    ("pulse_victim", 256), ("pulse_fext", 256), ("cal_swing", 1), ("clock_phase", 1),
+    ("aperture", 1), ("delay", 128), ("delay_settings", 5), ("delay_cond", 20),
+    ("sampler_offset", 10), ("cmp_hi_offset", 10), ("cmp_lo_offset", 10), ("xtalk_skew", 1),
+]
+
+
+# leg conductances
+
+def code_pins():
+    return " ".join("%s%d" % (side, bit) for side in ("pu", "pd") for bit in reversed(range(BITS)))
+
+
+def leg_codes():
+    """Code 0, then each single bit."""
+    return [0] + [1 << bit for bit in range(BITS)]
+
+
+LEG_BODY = """
+vsup vdd 0 {vdd}
+vdin din 0 {vdd}
+vforce pad 0 {0.75*vdd}
+%(codes)s
+xdrv din pad %(pins)s vdd 0 tx_driver
+
+* as in calsearch's driver deck, which ran for minutes in gmin stepping at ff without it
+.option klu rshunt=1e12
+"""
+
+
+def code_lines(side, code, value):
+    return ["alter v%s%d dc = %g" % (side, bit, value if (code >> bit) & 1 else 0)
+            for bit in range(BITS)]
+
+
+def leg_control(vdd):
+    """Operating points of each side at code 0 and each bit, at the four conditions.
+
+    One driver is stepped through the codes by alter. One driver for every side and code
+    in a single operating point gave the same currents and took twice as long at tt.
+    """
+    lines = ["let current = 0"]
+    for index, (scale, temp) in enumerate(CONDITIONS):
+        supply = scale * vdd
+        lines += ["option temp=%g" % temp, "alter vsup dc = %g" % supply]
+        for side, din, pad in (("pu", supply, 0.75 * supply), ("pd", 0.0, 0.25 * supply)):
+            other = "pd" if side == "pu" else "pu"
+            lines += ["alter vdin dc = %g" % din, "alter vforce dc = %g" % pad]
+            lines += code_lines(other, 0, supply)
+            for code in leg_codes():
+                lines += code_lines(side, code, supply)
+                lines += ["op", "let current = i(vforce)",
+                          'echo "leg %s %d %d $&current"' % (side, index, code)]
+    return lines
+
+
+def read_legs(log, vdd):
+    """Conductance table of each side, (condition, [g0, bit 0 .. bit 5]), from the echoed currents."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] != ["leg"]:
+            continue
+        if len(words) != 5:
+            raise BenchError("garbled leg line %r" % line)
+        found[(words[1], int(words[2]), int(words[3]))] = float(words[4])
+    tables = {}
+    for side, sign in (("pu", 1.0), ("pd", -1.0)):
+        rows = []
+        for index, (scale, _) in enumerate(CONDITIONS):
+            missing = [code for code in leg_codes() if (side, index, code) not in found]
+            if missing:
+                raise BenchError("%s legs at condition %d: codes %s not printed" % (side, index, missing))
+            currents = [sign * found[(side, index, code)] for code in leg_codes()]
+            rows.append(measure.leg_conductances(currents, 0.25 * scale * vdd))
+        tables[side] = np.array(rows)
+    return tables
+
+
+def leg_conductances(cor, folder):
+    codes = "\n".join("v%s%d %s%d 0 0" % (side, bit, side, bit) for side in ("pu", "pd")
+                      for bit in range(BITS))
+    body = LEG_BODY % {"codes": codes, "pins": code_pins()}
+    text = spicerun.deck(cor, "driver leg conductances at the calibration points", body,
+                         leg_control(cor["vdd"]), levels=["tx_driver.sp"])
+    return read_legs(spicerun.run(text, folder, "legs"), cor["vdd"])
+
+
+# RX termination against the driver
+
+TERM_BODY = """
+vsup vdd 0 {vdd}
+vhigh din_high 0 {vdd}
+vlow din_low 0 0
+vhalf half 0 {vdd/2}
+%(codes)s
+
+* driver at its calibration points, each termination array alone at mid-rail
+vforce_high pad_high 0 {0.75*vdd}
+vforce_low pad_low 0 {0.25*vdd}
+xhigh din_high pad_high %(pins)s vdd 0 tx_driver
+xlow din_low pad_low %(pins)s vdd 0 tx_driver
+vterm_pu term_pu half 0
+vterm_pd term_pd half 0
+xterm_pu term_pu vdd %(term_pu)s vdd 0 rx_term
+xterm_pd term_pd vdd %(term_pd)s vdd 0 rx_term
+.option klu rshunt=1e12
+"""
+
+
+def termination_ratio(cor, folder, codes):
+    """Conductance of each RX termination array at mid-rail over the driver's at its calibration point."""
+    pullup, pulldown = codes
+    levels = []
+    for side, code in (("pu", pullup), ("pd", pulldown)):
+        levels += ["v%s%d %s%d 0 %s" % (side, bit, side, bit, "{vdd}" if (code >> bit) & 1 else "0")
+                   for bit in range(BITS)]
+    pins_pu = " ".join("pu%d" % bit for bit in reversed(range(BITS)))
+    pins_pd = " ".join("pd%d" % bit for bit in reversed(range(BITS)))
+    off = " ".join(["0"] * BITS)
+    body = TERM_BODY % {"codes": "\n".join(levels), "pins": code_pins(),
+                        "term_pu": "%s %s" % (pins_pu, off), "term_pd": "%s %s" % (off, pins_pd)}
+    control = ["op",
+               "let drive_pu = i(vforce_high) / (0.25 * v(vdd))",
+               "let drive_pd = -i(vforce_low) / (0.25 * v(vdd))",
+               "let term_pu = i(vterm_pu) / (0.5 * v(vdd))",
+               "let term_pd = -i(vterm_pd) / (0.5 * v(vdd))",
+               "print drive_pu drive_pd term_pu term_pd"]
+    text = spicerun.deck(cor, "RX termination against the driver at the calibrated codes", body,
+                         control, levels=["tx_driver.sp", "rx_term.sp"])
+    found = spicerun.measures(spicerun.run(text, folder, "termination"))
+    names = ["drive_pu", "drive_pd", "term_pu", "term_pd"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("termination deck: %s not printed" % ", ".join(missing))
+    return measure.conductance_ratios([found["term_pu"], found["term_pd"]],
+                                      [found["drive_pu"], found["drive_pd"]])
+
+
+# pulses through the long channel from the transistor TX die
+
+ONE_SHOT = "OAI21xp5_ASAP7_75t_R"
+BUFFER = "INVx2_ASAP7_75t_R"
+PULSE_STEP = 2e-12
+PULSE_TRIGGER = 2.6e-9      # d0 carries one 1 from the next TX ck2 edge
+STEP_TRIGGER = 4.1e-9       # every d line high from the next edge, whole words after the lone 1
+SERIALISER = 1.05e-9        # word flop edge to the TX pad, longest
+PULSE_UI = 16
+PER_UI = 16
+BEFORE = 0.3e-9             # settled level just ahead of a launch
+SETTLED = 1.0e-9            # a step is flat this long after its launch
+FLAT_V = 2e-3               # a settled level moves less than this
+WIDTH_TOLERANCE = 10e-12    # the lone bit's width at the TX pad about 1 UI
+PULSE_STOP = STEP_TRIGGER + measure.WORD_PERIOD + SERIALISER + SETTLED + 0.15e-9
+
+FEXT_LAUNCH = 0.1e-9
+FEXT_STEP = FEXT_LAUNCH + 1.2e-9
+FEXT_STOP = FEXT_STEP + SETTLED + 0.15e-9
+FEXT_MAX_STEP = 1e-12
+
+
+def word_inputs():
+    """Kit gates on TX ck2: one 1 on d0 after the first trigger, all ones after the second.
+
+    Flops A and B make d0 high for exactly the ck2 cycle after trigger A is first seen
+    (A and not the A of the cycle before), so a trigger next to a clock edge only moves
+    the bit by a word. Flop S holds every d line high from its own trigger on.
+    """
+    return "\n".join([
+        "* word inputs from kit gates on TX ck2: a lone 1 on d0, then a step on every line",
+        "Vtrigger_a trigger_a 0 PWL(0 0 %gp 0 %gp {vdd})" % (PULSE_TRIGGER * 1e12, (PULSE_TRIGGER + EDGE) * 1e12),
+        "Vtrigger_s trigger_s 0 PWL(0 0 %gp 0 %gp {vdd})" % (STEP_TRIGGER * 1e12, (STEP_TRIGGER + EDGE) * 1e12),
+        "Xflop_a 0 hi ck2_tx trigger_a a_n %s" % lane.FLOP,
+        "Xflop_b 0 hi ck2_tx a_n a_last %s" % lane.FLOP,
+        "Xflop_s 0 hi ck2_tx trigger_s s_n %s" % lane.FLOP,
+        "Xpulse a_n 0 hi a_last s_n d0 %s" % ONE_SHOT,
+        "Xstep 0 hi s_n s %s" % BUFFER,
+        "\n".join("Vd%d d%d s 0" % (k, k) for k in range(1, 8)),
+    ])
+
+
+def rx_data_loads(codes):
+    """RX data pad with pad_esd and rx_term as in the lane, and the input load of sastune_rx.
+
+    The three samplers stay in their reset phase (clock low), so they load din with their
+    input pairs and add no kickback.
+    """
+    return "\n".join([
+        "* RX data pad, termination on the calibrated codes",
+        "Xrxpad_data rxd_pad 0 pad_esd",
+        "Xrxterm_data rxd_pad hi %s vdd_rx 0 rx_term" % term_pins(codes),
+        "",
+        "* sampler input as in sastune_rx, samplers held in reset",
+        "Rroute rxd_pad din {10*rfactor}",
+        "Cdin din 0 {cwire}",
+        "Xvref vref vdd_rx 0 rx_vref",
+        "Xsample_ck din vref 0 even evenb vdd_rx 0 rx_sampler",
+        "Xsample_ckb din vref 0 odd oddb vdd_rx 0 rx_sampler",
+        "Xmon_sample din vref 0 mon mon_b vdd_rx 0 rx_sampler",
+    ])
+
+
+def rx_clock_loads(codes):
+    return "\n".join([
+        "* RX clock pad, termination and clock receiver",
+        "Xrxpad_clock rxc_pad 0 pad_esd",
+        "Xrxterm_clock rxc_pad hi %s vdd_rx 0 rx_term" % term_pins(codes),
+        "Xclkrx rxc_pad ck_received ck_receivedb vdd_rx 0 rx_clkrx",
+        "Cw1 ck_received 0 {cwire}",
+        "Cw2 ck_receivedb 0 {cwire}",
+    ])
+
+
+def term_pins(codes):
+    return " ".join(lane.level(lane.code_bit(code, bit)) for code in codes for bit in reversed(range(BITS)))
+
+
+PULSE_PROBES = ["v(txd_pad)", "v(din)", "v(txc_pad)", "v(rxc_pad)"]
+
+
+def pulse_run(cor, folder, codes):
+    """The TX die sends a lone 1 on d0 and then a step, the aggressors quiet."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    cells = lane.merged_kit_cells([lane.FLOP, lane.LOAD, ONE_SHOT, BUFFER], folder)
+    body = "\n\n".join([
+        lane.common(cor),
+        lane.calibration_port(cor),
+        lane.tx(codes),
+        word_inputs(),
+        lane.channels(lane.aggressor_patterns(0.0, PULSE_STOP, quiet=True), cor["vdd"]),
+        rx_data_loads(codes),
+        rx_clock_loads(codes),
+        ".save %s" % " ".join(PULSE_PROBES),
+    ])
+    control = spicerun.transient(PULSE_STEP, PULSE_STOP, PULSE_PROBES, "pulses.dat")
+    text = spicerun.deck(cor, "transistor TX pulses through the long channel", body, control,
+                         extra=[cells])
+    spicerun.run(text, folder, "pulses", timeout_min=90)
+    data = spicerun.read_wrdata(Path(folder) / "pulses.dat", PULSE_PROBES, stop=PULSE_STOP)
+    data["time"] = data.pop("scale")
+    return data
+
+
+FEXT_PROBES = ["v(din)", "v(a1tx)", "v(a1rx)"]
+
+
+def fext_run(cor, folder, codes):
+    """Aggressor 1 sends a lone bit and then a step, as the lane's bench aggressors do.
+
+    The victim's TX end is its pad and 50 Ohm to mid-rail, the calibrated driver's
+    impedance holding a level. Its RX end is loaded as in pulse_run.
+    """
+    starts = np.array([0.0, FEXT_LAUNCH, FEXT_LAUNCH + UI, FEXT_STEP])
+    aggressors = [(starts, np.array([0, 1, 0, 1])), (np.array([0.0]), np.array([0]))]
+    # the data trace and its aggressors alone, since the clock trace has no ends here
+    channels = lane.channels(aggressors, cor["vdd"]).split("\n\n")[0]
+    if "Xdata_trace" not in channels or "Xclock_trace" in channels:
+        raise BenchError("lane.channels no longer starts with the data trace alone")
+    body = "\n\n".join([
+        "\n".join([".option klu", "Vrx vdd_rx 0 {vdd}", "Vbench hi 0 {vdd}", "Vmid mid 0 {vdd/2}"]),
+        "* victim TX end\nXtxpad_data txd_pad 0 pad_esd\nRtx txd_pad mid 50",
+        channels,
+        rx_data_loads(codes),
+        ".save %s" % " ".join(FEXT_PROBES),
+    ])
+    control = spicerun.transient(FEXT_MAX_STEP, FEXT_STOP, FEXT_PROBES, "fext.dat", uic=False)
+    text = spicerun.deck(cor, "far-end crosstalk of one bench aggressor", body, control,
+                         levels=["chan_long.sp", "rx_term.sp"])
+    spicerun.run(text, folder, "fext")
+    data = spicerun.read_wrdata(Path(folder) / "fext.dat", FEXT_PROBES, stop=FEXT_STOP)
+    data["time"] = data.pop("scale")
+    return data
+
+
+# RX clock path
+
+CLOCK_STEP = 2e-12
+CLOCK_SETTINGS = [0, 32, 64, 96, 127]
+HOLD = 12 * CLOCK_PERIOD    # longer than the slowest path, so that some edges pass one setting whole
+HOLD_SKIP = 2 * CLOCK_PERIOD
+HOLD_SPREAD = 2e-12         # the last edges of one held setting agree this well once settled
+
+
+def clock_run(cor, folder, name, vdd, lines, stop, temp=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    # The receivers' operating point does not converge, so the run starts from zero with uic,
+    # as in the delay bench. A 2 ps step as in the lane.
+    control = ["option temp=%g" % temp] if temp is not None else []
+    control += spicerun.transient(CLOCK_STEP, stop, delay.probes(), "%s.txt" % name)
+    text = spicerun.deck(cor, "rx clock path, " + name, delay.body(cor, vdd, lines), control,
+                         levels=[])
+    spicerun.run(text, folder, name, timeout_min=90)
+    data = spicerun.read_wrdata(folder / ("%s.txt" % name), delay.probes(), stop=stop)
+    return data["scale"], data
+
+
+def clock_walk(cor, folder):
+    """Pad to CK delay at every setting, walked up one line at a time with the clock running."""
+    vdd = cor["vdd"]
+    on = delay.START + delay.SETTLE + delay.DWELL * np.arange(delay.LINES)
+    off = np.full(delay.LINES, np.inf)
+    lines = "\n".join(delay.line_source(k, vdd, on[k], off[k]) for k in range(delay.LINES))
+    stop = on[-1] + delay.TAIL
+    time, data = clock_run(cor, folder, "walk", vdd, lines, stop)
+
+    launch, table = delay.path_times(time, data, vdd, after=delay.START + delay.SETTLE - 6 * CLOCK_PERIOD)
+    settings, clean = measure.settings_seen(delay.passage_at_lines(table), on, off, delay.GUARD)
+    delays = measure.setting_table(table[:, -1] - launch, settings, clean, delay.LINES)
+
+    # CK edge, 0 to 100%, from its 20 to 80% times at setting 0
+    late = (time > on[0] - 4 * CLOCK_PERIOD) & (time < on[0])
+    edges = measure.transition_times(time[late], data[delay.probe("ck")][late])
+    return delays, float(np.mean(edges)) / 0.6
+
+
+def hold_windows():
+    """(start, stop) of each held setting. The first is held from time 0 and judged over its last HOLD."""
+    settled = delay.START + delay.SETTLE
+    return [(settled + (k - 1) * HOLD, settled + k * HOLD) for k in range(len(CLOCK_SETTINGS))]
+
+
+def clock_condition(cor, folder, name, vdd, temp):
+    """Pad to CK delay at CLOCK_SETTINGS, each held in turn, at supply VDD and TEMP."""
+    windows = hold_windows()
+    sources = []
+    for line in range(delay.LINES):
+        points = ["0 %g" % (vdd * lane.delay_level(CLOCK_SETTINGS[0], line))]
+        for (start, _), before, after in zip(windows[1:], CLOCK_SETTINGS[:-1], CLOCK_SETTINGS[1:]):
+            if lane.delay_level(before, line) != lane.delay_level(after, line):
+                points += ["%gp %g" % (start * 1e12, vdd * lane.delay_level(before, line)),
+                           "%gp %g" % ((start + delay.CODE_EDGE) * 1e12, vdd * lane.delay_level(after, line))]
+        sources.append("vdly%d dly%d 0 pwl(%s)" % (line, line, " ".join(points)))
+    time, data = clock_run(cor, folder, name, vdd, "\n".join(sources), windows[-1][1], temp)
+    launch, table = delay.path_times(time, data, vdd, after=delay.START)
+    return measure.held_delays(launch, table[:, -1], windows, HOLD_SKIP, HOLD_SPREAD)
+
+
+# sampler aperture and offsets
+
+APERTURE_SPAN = 30e-12      # data step tried this far either side of the clock crossing
+APERTURE_TRIES = 12
+APERTURE_CYCLES = 3         # clock edges ahead of the judged one
+APERTURE_STEP = 0.25e-12
+READ_AFTER = 100e-12        # decision read this long after the judged edge, before the next one
+CLOCK_DELAY = 20e-12
+
+OFFSET_SPAN = 0.05
+OFFSET_TRIES = 12
+SEEDS = range(1, 11)
+
+APERTURE_BODY = """
+vsup vdd 0 {vdd}
+vref vref 0 {vdd/2}
+vck ck 0 pulse(0 {vdd} %(delay)g %(edge)g %(edge)g %(width)g %(period)g)
+
+* Data steps centred on the time held by vat_rise and vat_fall (ps), from the low to
+* the high far-end level and back. The bench sources need no breakpoint, since the
+* step is far shorter than any edge that it samples.
+vat_rise at_rise 0 0
+vat_fall at_fall 0 0
+brise din_rise 0 V = %(low)g + %(swing)g*min(max((time*1e12 - v(at_rise))/%(ramp)g + 0.5, 0), 1)
+bfall din_fall 0 V = %(high)g - %(swing)g*min(max((time*1e12 - v(at_fall))/%(ramp)g + 0.5, 0), 1)
+
+xrise din_rise vref ck q_rise qb_rise vdd 0 rx_sampler
+xfall din_fall vref ck q_fall qb_fall vdd 0 rx_sampler
+cw1 q_rise 0 {cwire}
+cw2 qb_rise 0 {cwire}
+cw3 q_fall 0 {cwire}
+cw4 qb_fall 0 {cwire}
+"""
+
+
+def judged_edge(edge):
+    """Crossing time of the rising clock edge that the bisections judge."""
+    return CLOCK_DELAY + APERTURE_CYCLES * CLOCK_PERIOD + edge / 2
+
+
+def aperture_control(vdd, edge):
+    # The bisection runs on whole units of the span over 2**tries, so that the echoed tries
+    # are exact integers and the replay can check every one.
+    crossing = judged_edge(edge) * 1e12
+    unit = APERTURE_SPAN * 1e12 / 2 ** APERTURE_TRIES
+    lines = ["let step = 0"]
+    for side in ("rise", "fall"):
+        lines += ["let %s_low = %d" % (side, -2 ** APERTURE_TRIES), "let %s_high = %d" % (side, 2 ** APERTURE_TRIES),
+                  "let %s_try = 0" % side, "let %s_at = 0" % side]
+    lines.append("while step < %d" % APERTURE_TRIES)
+    for side in ("rise", "fall"):
+        lines += ["  let %s_try = (%s_low + %s_high) / 2" % (side, side, side),
+                  "  let %s_at = %s_try * %.12g + %.12g" % (side, side, unit, crossing),
+                  "  alter vat_%s dc = $&%s_at" % (side, side)]
+    read = judged_edge(edge) + READ_AFTER
+    lines.append("  tran %g %g" % (APERTURE_STEP, read + 10 * APERTURE_STEP))
+    for side, took in (("rise", ">"), ("fall", "<")):
+        # a sampler that took the new level saw the step ahead of its instant
+        lines += ["  meas tran out_%s find v(q_%s) at=%g" % (side, side, read),
+                  '  echo "try_%s $&step $&%s_try $&out_%s"' % (side, side, side),
+                  "  if out_%s %s %g" % (side, took, vdd / 2),
+                  "    let %s_low = %s_try" % (side, side),
+                  "  else",
+                  "    let %s_high = %s_try" % (side, side),
+                  "  end"]
+    return lines + ["  let step = step + 1", "end"]
+
+
+def read_tries(log, name, count):
+    """(value tried, output) of each line 'NAME step tried output' in LOG, in order."""
+    steps = []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == [name]:
+            if len(words) != 4:
+                raise BenchError("garbled line %r" % line)
+            steps.append((float(words[2]), float(words[3])))
+    if len(steps) != count:
+        raise BenchError("%s: %d of %d bisection steps" % (name, len(steps), count))
+    return steps
+
+
+def aperture(cor, folder, clock_edge, data_edge, levels):
+    """Sampling instant after the clock's mid crossing, mean of a rising and a falling data step.
+
+    CLOCK_EDGE is the 0 to 100% time of the sampler clock, DATA_EDGE that of the data step
+    and LEVELS its low and high level.
+    """
+    vdd = cor["vdd"]
+    low, high = levels
+    body = APERTURE_BODY % {"delay": CLOCK_DELAY, "edge": clock_edge, "width": UI - clock_edge,
+                            "period": CLOCK_PERIOD, "low": low, "high": high, "swing": high - low,
+                            "ramp": data_edge * 1e12}
+    text = spicerun.deck(cor, "rx_sampler aperture, data steps swept against the clock", body,
+                         aperture_control(vdd, clock_edge), levels=[])
+    log = spicerun.run(text, folder, "aperture")
+    instants = []
+    for side, took_new in (("rise", 1), ("fall", 0)):
+        unit = APERTURE_SPAN / 2 ** APERTURE_TRIES
+        steps = [(tried * unit, int(measure.logic_level(out, vdd) == took_new))
+                 for tried, out in read_tries(log, "try_" + side, APERTURE_TRIES)]
+        instants.append(measure.bisect_instant(steps, -APERTURE_SPAN, APERTURE_SPAN))
+    return float(np.mean(instants)), instants
+
+
+SAMPLER_BODY = """
+vsup vdd 0 {vdd}
+vin din 0 {vdd/2}
+xvref vref vdd 0 rx_vref
+vck ck 0 pulse(0 {vdd} %(delay)g %(edge)g %(edge)g %(width)g %(period)g)
+xsample din vref ck q qb vdd 0 rx_sampler
+cw1 q 0 {cwire}
+cw2 qb 0 {cwire}
+"""
+
+
+def sampler_control(vdd, edge):
+    """Bisection of din about mid-rail, in whole units as in aperture_control.
+
+    Mid-rail and not vref is the reference, so that the offset of rx_vref counts with the
+    sampler's, as the lane model's decision takes it.
+    """
+    read = judged_edge(edge) + READ_AFTER
+    return [
+        "let low = %d" % -2 ** OFFSET_TRIES, "let high = %d" % 2 ** OFFSET_TRIES, "let try = 0",
+        "let level = 0", "let step = 0",
+        "while step < %d" % OFFSET_TRIES,
+        "  let try = (low + high) / 2",
+        "  let level = try * %.12g + %.12g" % (OFFSET_SPAN / 2 ** OFFSET_TRIES, vdd / 2),
+        "  alter vin dc = $&level",
+        "  tran %g %g" % (APERTURE_STEP * 4, read + 10 * APERTURE_STEP),
+        "  meas tran out find v(q) at=%g" % read,
+        '  echo "try_sampler $&step $&try $&out"',
+        "  if out > %g" % (vdd / 2),
+        "    let high = try",
+        "  else",
+        "    let low = try",
+        "  end",
+        "  let step = step + 1",
+        "end",
+    ]
+
+
+def references(log):
+    """Ladder taps that cal_offset's deck echoes as 'ref_hi' and 'ref_lo'."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] in (["ref_hi"], ["ref_lo"]):
+            if len(words) != 2:
+                raise BenchError("garbled line %r" % line)
+            found[words[0][4:]] = float(words[1])
+    if sorted(found) != ["hi", "lo"]:
+        raise BenchError("ladder taps printed: %s" % ", ".join(sorted(found)))
+    return found
+
+
+def offsets(cor, folder, clock_edge):
+    """Input offsets over the mismatch seeds: rx_sampler against mid-rail, the comparators
+    against 3/4 and 1/4 VDD."""
+    vdd = cor["vdd"]
+    found = {"sampler": [], "hi": [], "lo": []}
+    for seed in SEEDS:
+        body = SAMPLER_BODY % {"delay": CLOCK_DELAY, "edge": clock_edge, "width": UI - clock_edge,
+                               "period": CLOCK_PERIOD}
+        text = spicerun.deck(cor, "rx_sampler offset, seed %d" % seed, body,
+                             sampler_control(vdd, clock_edge), levels=[], seed=seed)
+        log = spicerun.run(text, folder, "sampler_seed%02d" % seed)
+        unit = OFFSET_SPAN / 2 ** OFFSET_TRIES
+        tries = [(tried * unit, out) for tried, out in read_tries(log, "try_sampler", OFFSET_TRIES)]
+        found["sampler"].append(measure.bisect_trip(tries, OFFSET_SPAN, vdd))
+
+        text = spicerun.deck(cor, "calibration comparator offset, seed %d" % seed, cal_offset.BODY,
+                             cal_offset.control(), levels=[], seed=seed)
+        log = spicerun.run(text, folder, "comparator_seed%02d" % seed)
+        trips = cal_offset.trips(log, vdd)
+        taps = references(log)
+        found["hi"].append(taps["hi"] - 0.75 * vdd + trips["hi"])
+        found["lo"].append(taps["lo"] - 0.25 * vdd + trips["lo"])
+    return {name: np.array(values) for name, values in found.items()}
+
+
+# pulse run measurements
+
+def victim_figures(cor, data):
+    """Victim pulse, DC swing and forwarded clock phase from the pulse run."""
+    time = data["time"]
+    vdd = cor["vdd"]
+    after_load = time > lane.CODE_LOAD + 0.5e-9
+    pad = data["v(txd_pad)"]
+
+    # rough events at mid-rail: the lone bit rises and falls, then the step rises
+    rises = measure.crossings(time[after_load], pad[after_load], vdd / 2, "rise")
+    falls = measure.crossings(time[after_load], pad[after_load], vdd / 2, "fall")
+    if rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
+        raise BenchError("the TX pad crosses mid-rail rising at %s ns and falling at %s ns, not"
+                         " one lone bit and a step" % (np.round(rises * 1e9, 3), np.round(falls * 1e9, 3)))
+    if abs(falls[0] - rises[0] - UI) > WIDTH_TOLERANCE:
+        raise BenchError("the lone bit is %.1f ps wide at the TX pad" % ((falls[0] - rises[0]) * 1e12))
+    if rises[1] - rises[0] < PULSE_UI * UI + BEFORE:
+        raise BenchError("the step leaves %.3f ns after the lone bit, inside its pulse response"
+                         % ((rises[1] - rises[0]) * 1e9))
+    if rises[1] + SETTLED > time[-1] - UI:
+        raise BenchError("the step leaves at %.3f ns, too late to settle in the run" % (rises[1] * 1e9))
+
+    # launch references at the TX pad
+    pad_low = measure.settled_level(time, pad, rises[0] - BEFORE, rises[0] - 2 * UI, FLAT_V)
+    pad_high = measure.settled_level(time, pad, rises[1] + SETTLED, time[-1], FLAT_V)
+    launch = measure.launch_reference(time, pad, pad_low, pad_high, rises[0] - UI, rises[0] + UI)
+    step = measure.launch_reference(time, pad, pad_low, pad_high, rises[1] - UI, rises[1] + UI)
+
+    # far-end levels and the normalised pulse
+    din = data["v(din)"]
+    low = measure.settled_level(time, din, launch - BEFORE, launch, FLAT_V)
+    high = measure.settled_level(time, din, step + SETTLED, time[-1], FLAT_V)
+    victim = measure.pulse_samples(time, din, launch, low, high - low, UI / PER_UI, PER_UI * PULSE_UI)
+    data_edge = measure.rise_time(time, din, low, high, step) / 0.6
+
+    # The lone bit must be an even one, leaving with a rising edge of the forwarded clock.
+    near = (time > launch - 1e-9) & (time < launch + 1e-9)
+    clock_rises = {}
+    for probe in ("v(txc_pad)", "v(rxc_pad)"):
+        wave = data[probe][near]
+        clock_rises[probe] = measure.crossings(time[near], wave, (wave.max() + wave.min()) / 2, "rise")
+        if clock_rises[probe].size < 8:
+            raise BenchError("the forwarded clock at %s has %d rising edges around the lone bit"
+                             % (probe, clock_rises[probe].size))
+    tx_phase = measure.phase_of(clock_rises["v(txc_pad)"] - launch, CLOCK_PERIOD)
+    if UI / 2 < tx_phase < CLOCK_PERIOD - UI / 2:
+        raise BenchError("the lone bit leaves %.1f ps after a rising edge of the forwarded clock,"
+                         " so it is not an even bit" % (tx_phase * 1e12))
+    clock_phase = measure.phase_of(clock_rises["v(rxc_pad)"] - launch, CLOCK_PERIOD)
+
+    return {"victim": victim, "swing": high - low, "low": low, "high": high,
+            "clock_phase": clock_phase, "data_edge": data_edge, "tx_clock_phase": tx_phase}
+
+
+def fext_figures(data):
+    """FEXT pulse at the victim's sampler input over the aggressor's own far-end swing."""
+    time = data["time"]
+    near_end, far_end, din = data["v(a1tx)"], data["v(a1rx)"], data["v(din)"]
+    quiet = (0.0, FEXT_LAUNCH - UI)
+    high = (FEXT_STEP + SETTLED, time[-1])
+    near_low = measure.settled_level(time, near_end, *quiet, FLAT_V)
+    near_high = measure.settled_level(time, near_end, *high, FLAT_V)
+    launch = measure.launch_reference(time, near_end, near_low, near_high,
+                                      FEXT_LAUNCH - UI, FEXT_LAUNCH + UI)
+    swing = (measure.settled_level(time, far_end, *high, FLAT_V)
+             - measure.settled_level(time, far_end, *quiet, FLAT_V))
+    base = measure.settled_level(time, din, *quiet, FLAT_V)
+    if launch + PULSE_UI * UI > FEXT_STEP:
+        raise BenchError("the aggressor's step comes inside its pulse response")
+    fext = measure.pulse_samples(time, din, launch, base, swing, UI / PER_UI, PER_UI * PULSE_UI)
+    return {"fext": fext, "aggressor_swing": swing}
+
+
+# parameter file
+
+def condition_supplies(vdd):
+    return [scale * vdd for scale, _ in CONDITIONS]
+
+
+def bilinear(values, vdd, temp, corner_vdd):
+    """A quantity known at the four conditions, at supply VDD and TEMP, clamped to their box."""
+    values = np.asarray(values, dtype=float)
+    if values.shape[0] != len(CONDITIONS):
+        raise BenchError("%d conditions given, %d expected" % (values.shape[0], len(CONDITIONS)))
+    x = np.clip((vdd - CONDITIONS[2][0] * corner_vdd) / ((CONDITIONS[0][0] - CONDITIONS[2][0]) * corner_vdd), 0, 1)
+    y = np.clip(temp / 100.0, 0, 1)
+    return (x * (1 - y) * values[0] + x * y * values[1]
+            + (1 - x) * (1 - y) * values[2] + (1 - x) * y * values[3])
+
+
+def code_conductance(table, code):
+    """Leg-array conductance at CODE from rows of [g0, bit 0 .. bit 5]."""
+    table = np.asarray(table, dtype=float)
+    bits = np.array([(code >> bit) & 1 for bit in range(BITS)])
+    return table[..., 0] + table[..., 1:] @ bits
+
+
+def level_equations(cor, legs, ratio, codes):
+    """Far-end high and low levels by the lane model's divider, driver and termination on CODES."""
+    vdd, temp = cor["vdd"], cor["temp"]
+    pullup = bilinear(code_conductance(legs["pu"], codes[0]), vdd, temp, vdd)
+    pulldown = bilinear(code_conductance(legs["pd"], codes[1]), vdd, temp, vdd)
+    term_pu, term_pd = ratio * pullup, ratio * pulldown
+    high = vdd * (pullup + term_pu) / (pullup + term_pu + term_pd)
+    low = vdd * term_pu / (pulldown + term_pu + term_pd)
+    return high, low, 1 / pullup, 1 / pulldown
+
+
+def format_record(name, values):
+    return "%s %d %s" % (name, len(values), " ".join("%.9g" % value for value in values))
+
+
+def write_parameters(path, values):
+    """Parameter file of the lane model, one record a line in PARAMETERS order."""
+    lines = ["# sastune lane model parameters: name count values, SI units"]
+    for name, count in PARAMETERS:
+        if name not in values:
+            raise BenchError("parameter %s is missing" % name)
+        record = np.atleast_1d(np.asarray(values[name], dtype=float)).ravel()
+        if record.size != count:
+            raise BenchError("parameter %s has %d values, %d expected" % (name, record.size, count))
+        if not np.isfinite(record).all():
+            raise BenchError("parameter %s holds NaN or inf" % name)
+        lines.append(format_record(name, record))
+    extra = sorted(set(values) - {name for name, _ in PARAMETERS})
+    if extra:
+        raise BenchError("unknown parameters %s" % ", ".join(extra))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_parameters(path):
+    """Records of a parameter file by name, checked against PARAMETERS for order and count."""
+    records = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        try:
+            count = int(words[1])
+            values = np.array([float(word) for word in words[2:]])
+        except (IndexError, ValueError):
+            raise BenchError("garbled parameter line %r" % line[:60])
+        if values.size != count:
+            raise BenchError("%s: %d values, count %d" % (words[0], values.size, count))
+        records.append((words[0], values))
+    names = [name for name, _ in records]
+    if names != [name for name, _ in PARAMETERS]:
+        raise BenchError("parameter names out of order or missing: %s" % " ".join(names))
+    for (name, values), (_, count) in zip(records, PARAMETERS):
+        if values.size != count:
+            raise BenchError("%s has %d values, %d expected" % (name, values.size, count))
+    return dict(records)
+
+
+# fit
+
+def clock_conditions(cor, folder, table):
+    """Delay at CLOCK_SETTINGS at the four conditions, condition-major.
+
+    A condition that is the corner itself (ss at 100 C, ff at 0 C) takes the walk's delays.
+    """
+    rows = []
+    for index, (scale, temp) in enumerate(CONDITIONS):
+        if scale == 1.0 and temp == cor["temp"]:
+            rows.append(table[CLOCK_SETTINGS])
+        else:
+            rows.append(clock_condition(cor, folder, "condition%d" % index, scale * cor["vdd"], temp))
+    return np.array(rows)
+
+
+def fit(cor, folder, codes=None):
+    """Block runs at the corner and the lane model's parameter file.
+
+    Returns the path of the parameter file and the fitted figures. CODES are the driver's
+    (pull-up, pull-down) codes, found on the transistor replica when not given.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd, temp = cor["vdd"], cor["temp"]
+    if codes is None:
+        codes = tuple(find_codes(cor, folder / "cal")[:2])
+
+    # driver and termination
+    legs = leg_conductances(cor, folder / "legs")
+    ratios, ratio = termination_ratio(cor, folder / "termination", codes)
+
+    # pulses and the forwarded clock
+    victim = victim_figures(cor, pulse_run(cor, folder / "pulses", codes))
+    fext = fext_figures(fext_run(cor, folder / "fext", codes))
+
+    # clock path
+    table, clock_edge = clock_walk(cor, folder / "clock")
+    conditions = clock_conditions(cor, folder / "clock", table)
+
+    # samplers and comparators
+    instant, instants = aperture(cor, folder / "aperture", clock_edge, victim["data_edge"],
+                                 (victim["low"], victim["high"]))
+    drawn = offsets(cor, folder / "offsets", clock_edge)
+
+    # worst aggressor skew by peak distortion on the fitted pulses, both neighbours alike
+    grid = np.arange(PER_UI * PULSE_UI) * UI / PER_UI
+    crosstalk = measure.worst_aggressor_skew(grid, victim["victim"], [fext["fext"], fext["fext"]],
+                                             UI, samples=PER_UI)
+
+    values = {
+        "corner_vdd": vdd, "corner_temp": temp, "ui": UI,
+        "pu_g": legs["pu"], "pd_g": legs["pd"], "term_ratio": ratio,
+        "pulse_victim": victim["victim"], "pulse_fext": fext["fext"],
+        "cal_swing": victim["swing"], "clock_phase": victim["clock_phase"], "aperture": instant,
+        "delay": table, "delay_settings": CLOCK_SETTINGS, "delay_cond": conditions,
+        "sampler_offset": drawn["sampler"], "cmp_hi_offset": drawn["hi"], "cmp_lo_offset": drawn["lo"],
+        "xtalk_skew": crosstalk.skew,
+    }
+    path = write_parameters(folder / "lane_params.txt", values)
+
+    high, low, pullup_ohm, pulldown_ohm = level_equations(cor, legs, ratio, codes)
+    middle = CLOCK_SETTINGS.index(64)
+    steps = measure.table_figures(table)
+    figures = {
+        "pu_code": codes[0], "pd_code": codes[1],
+        "pullup_ohm_fit": pullup_ohm, "pulldown_ohm_fit": pulldown_ohm,
+        "term_ratio_pu": ratios[0], "term_ratio_pd": ratios[1], "term_ratio": ratio,
+        "cal_swing_mv": victim["swing"] * 1e3, "level_swing_mv": (high - low) * 1e3,
+        "main_cursor": float(victim["victim"].max()),
+        "fext_peak_pct": float(np.abs(fext["fext"]).max() * 100),
+        "clock_phase_ps": victim["clock_phase"] * 1e12,
+        "insertion_ps": table[0] * 1e12, "delay_range_ui": steps["range_ui"],
+        "delay_max_step_ps": steps["max_step_ui"] * UI * 1e12,
+        "temperature_drift_ps": (conditions[1, middle] - conditions[0, middle]) * 1e12,
+        "supply_step_ps": (conditions[2, middle] - conditions[0, middle]) * 1e12,
+        "ck_edge_ps": clock_edge * 1e12, "data_edge_ps": victim["data_edge"] * 1e12,
+        "aperture_ps": instant * 1e12, "aperture_rise_ps": instants[0] * 1e12,
+        "aperture_fall_ps": instants[1] * 1e12,
+        "sampler_sigma_mv": measure.sample_sigma(drawn["sampler"]) * 1e3,
+        "sampler_mean_mv": float(drawn["sampler"].mean()) * 1e3,
+        "hi_sigma_mv": measure.sample_sigma(drawn["hi"]) * 1e3,
+        "lo_sigma_mv": measure.sample_sigma(drawn["lo"]) * 1e3,
+        "xtalk_skew_ui": crosstalk.skew / UI,
+        "pd_eye_worst_pct": crosstalk.worst_mv / 10, "pd_eye_quiet_pct": crosstalk.quiet_mv / 10,
+    }
+    return path, figures
+
+
+# the logic on the model
+
+def model_runs(params, folder):
+    """Bring-up and drift runs of the logic on the lane model, or None without the model's runner."""
+    try:
+        import modelrun
+    except ImportError:
+        return None
+    binary = modelrun.build(Path(folder) / "lane_tb", "lane_tb")
+    figures = modelrun.run_lane(binary, params, Path(folder) / "drift", drift=True)
+    return {name: figures[name] for name in MODEL_FIGURES}
+
+
+MODEL_FIGURES = ["cal_word_clocks", "drift_min_ohm", "drift_max_ohm", "drift_recovery_us",
+                 "drift_errors", "drift_bits", "phase_margin_ui", "voltage_margin_mv"]
+
+
+def main():
+    cor = spicerun.corner()
+    folder = cor["dir"]
+    params, figures = fit(cor, folder / "fit")
+    print("parameter file: %s" % params)
+    for name, value in figures.items():
+        print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
+
+    found = model_runs(params, folder / "model")
+    if found is None:
+        print("# the lane model's runner (benches/modelrun.py) is not in this tree yet, so the"
+              " bring-up and drift figures are not printed")
+    else:
+        for name in MODEL_FIGURES:
+            print("%s = %s" % (name, found[name]))
+    print("cpu_seconds = %.0f" % lane.cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print("model: %s" % error, file=sys.stderr)
+        sys.exit(1)

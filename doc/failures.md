@@ -454,3 +454,20 @@ bench's static points no edge reached CK at 100 °C or at 0 °C (also with 0.34 
 because stages 40 to 47 were still stuck while the coupler nodes settled. With a 10 ns record
 the clock passed at both temperatures (804 and 783 ps), and at ss with rfactor and cfactor at
 0.8 it passed within 4.5 ns (501 ps). The present line passes the 4.5 ns deck (727 ps).
+
+## Lane model fit
+
+**Slow pulse run.** The first pulse run of the transistor TX die carried the aggressor's pulse
+and step as well and ran 9.8 ns at a 1 ps step: 662 s at tt. The aggressor now runs in its own
+deck of passives and the RX input load (13 s), the TX run stops 1 ns after the step and takes
+the lane's 2 ps step, which moved the normalised pulse by at most 0.009 and the clock phase by
+0.1 ps at tt (297 s).
+
+**Echoed bisection tries.** ngspice echoes a vector with six significant digits, so a sampler
+offset try of 10.15625 mV came back as 10.1563 mV and the replay's check that every try halves
+its bracket failed. The bisections in the fit run on whole units of the span over 2^n and the
+replay scales them, so every echoed try is exact.
+
+**Rise time of one step.** The edge of the far-end step was first taken with the measurement that
+averages rising and falling edges, which raises on a window with no falling edge. A separate
+measurement takes the first rise through 20% and 80% of the given levels.
