@@ -651,6 +651,36 @@ def level_equations(cor, legs, ratio, codes):
     return high, low, 1 / pullup, 1 / pulldown
 
 
+def series_ohm(cor, legs, ratio, codes, swing):
+    """Series resistance between driver and termination that makes the divider's swing SWING.
+
+    The lane model's level equations have no resistance between the pads, and the trace has
+    about 26 Ohm at DC, so the swing they give is larger than the transistor run's.
+    """
+    vdd, temp = cor["vdd"], cor["temp"]
+    pullup = bilinear(code_conductance(legs["pu"], codes[0]), vdd, temp, vdd)
+    pulldown = bilinear(code_conductance(legs["pd"], codes[1]), vdd, temp, vdd)
+    term = ratio * (pullup + pulldown)
+    middle = vdd * ratio * pullup / term
+
+    def divider(series):
+        high = middle + (vdd - middle) / (term * (1 / pullup + series) + 1)
+        low = middle - middle / (term * (1 / pulldown + series) + 1)
+        return high - low
+
+    if not 0 < swing < divider(0.0):
+        raise BenchError("a swing of %.1f mV needs no series resistance or a negative one"
+                         % (swing * 1e3))
+    low, high = 0.0, 1e3
+    for _ in range(60):
+        middle_ohm = (low + high) / 2
+        if divider(middle_ohm) > swing:
+            low = middle_ohm
+        else:
+            high = middle_ohm
+    return (low + high) / 2
+
+
 def format_record(name, values):
     return "%s %d %s" % (name, len(values), " ".join("%.9g" % value for value in values))
 
@@ -759,6 +789,13 @@ def fit(cor, folder, codes=None):
     }
     path = write_parameters(folder / "lane_params.txt", values)
 
+    # The skew is the worst of the model's own sweep of these pulses where its runner exists,
+    # the same peak-distortion sum as above but at the model's sampling phase.
+    sweep = model_sweep(path, folder / "model")
+    if sweep is not None:
+        values["xtalk_skew"] = sweep["worst_skew_s"]
+        write_parameters(path, values)
+
     high, low, pullup_ohm, pulldown_ohm = level_equations(cor, legs, ratio, codes)
     middle = CLOCK_SETTINGS.index(64)
     steps = measure.table_figures(table)
@@ -767,13 +804,15 @@ def fit(cor, folder, codes=None):
         "pullup_ohm_fit": pullup_ohm, "pulldown_ohm_fit": pulldown_ohm,
         "term_ratio_pu": ratios[0], "term_ratio_pd": ratios[1], "term_ratio": ratio,
         "cal_swing_mv": victim["swing"] * 1e3, "level_swing_mv": (high - low) * 1e3,
+        "series_ohm": series_ohm(cor, legs, ratio, codes, victim["swing"]),
         "main_cursor": float(victim["victim"].max()),
         "fext_peak_pct": float(np.abs(fext["fext"]).max() * 100),
         "clock_phase_ps": victim["clock_phase"] * 1e12,
         "insertion_ps": table[0] * 1e12, "delay_range_ui": steps["range_ui"],
         "delay_max_step_ps": steps["max_step_ui"] * UI * 1e12,
         "temperature_drift_ps": (conditions[1, middle] - conditions[0, middle]) * 1e12,
-        "supply_step_ps": (conditions[2, middle] - conditions[0, middle]) * 1e12,
+        "supply_step_cold_ps": (conditions[2, middle] - conditions[0, middle]) * 1e12,
+        "supply_step_hot_ps": (conditions[3, middle] - conditions[1, middle]) * 1e12,
         "ck_edge_ps": clock_edge * 1e12, "data_edge_ps": victim["data_edge"] * 1e12,
         "aperture_ps": instant * 1e12, "aperture_rise_ps": instants[0] * 1e12,
         "aperture_fall_ps": instants[1] * 1e12,
@@ -781,27 +820,47 @@ def fit(cor, folder, codes=None):
         "sampler_mean_mv": float(drawn["sampler"].mean()) * 1e3,
         "hi_sigma_mv": measure.sample_sigma(drawn["hi"]) * 1e3,
         "lo_sigma_mv": measure.sample_sigma(drawn["lo"]) * 1e3,
-        "xtalk_skew_ui": crosstalk.skew / UI,
+        "pd_skew_ui": crosstalk.skew / UI, "xtalk_skew_ui": values["xtalk_skew"] / UI,
         "pd_eye_worst_pct": crosstalk.worst_mv / 10, "pd_eye_quiet_pct": crosstalk.quiet_mv / 10,
     }
+    if sweep is not None:
+        figures["model_swing_mv"] = sweep["swing_v"] * 1e3
+        figures["model_eye_worst_mv"] = sweep["worst_eye_height_v"] * 1e3
     return path, figures
 
 
 # the logic on the model
 
-def model_runs(params, folder):
-    """Bring-up and drift runs of the logic on the lane model, or None without the model's runner."""
+MODEL_FIGURES = ["cal_word_clocks", "drift_min_ohm", "drift_max_ohm", "drift_recovery_us",
+                 "drift_errors", "drift_bits", "phase_margin_ui", "voltage_margin_mv"]
+
+
+def model_runner():
+    """The lane model's build and run helpers, or None while they are not in the tree."""
     try:
         import modelrun
     except ImportError:
         return None
+    return modelrun
+
+
+def model_sweep(params, folder):
+    """The model's peak-distortion sweep of the aggressor skew, or None without its runner."""
+    modelrun = model_runner()
+    if modelrun is None:
+        return None
+    # a short run, so the build without C++ optimisation, which is several times faster
+    binary = modelrun.build(Path(folder) / "wave_tb", "wave_tb", optimise=False)
+    return modelrun.sweep_skew(binary, params, Path(folder) / "sweep")
+
+
+def model_runs(params, folder):
+    """Bring-up and drift run of the logic on the lane model, or None without its runner."""
+    modelrun = model_runner()
+    if modelrun is None:
+        return None
     binary = modelrun.build(Path(folder) / "lane_tb", "lane_tb")
-    figures = modelrun.run_lane(binary, params, Path(folder) / "drift", drift=True)
-    return {name: figures[name] for name in MODEL_FIGURES}
-
-
-MODEL_FIGURES = ["cal_word_clocks", "drift_min_ohm", "drift_max_ohm", "drift_recovery_us",
-                 "drift_errors", "drift_bits", "phase_margin_ui", "voltage_margin_mv"]
+    return modelrun.run_lane(binary, params, Path(folder) / "drift", drift=True)
 
 
 def main():
@@ -818,7 +877,7 @@ def main():
               " bring-up and drift figures are not printed")
     else:
         for name in MODEL_FIGURES:
-            print("%s = %s" % (name, found[name]))
+            print("%s = %.6g" % (name, found[name]))
     print("cpu_seconds = %.0f" % lane.cpu_seconds())
 
 

@@ -292,3 +292,13 @@ def test_level_equations_matched():
     assert pullup == pytest.approx(50.0)
     assert high == pytest.approx(0.75 * VDD)
     assert low == pytest.approx(0.25 * VDD)
+
+
+def test_series_ohm():
+    # 50 Ohm driver and termination: 25 Ohm between them makes the swing 0.7 * 50 / 125
+    row = [0.0, 0.02 / 63, 0.04 / 63, 0.08 / 63, 0.16 / 63, 0.32 / 63, 0.64 / 63]
+    legs = {"pu": np.array([row] * 4), "pd": np.array([row] * 4)}
+    cor = {"vdd": VDD, "temp": 25.0}
+    assert model.series_ohm(cor, legs, 0.5, (63, 63), VDD * 50 / 125) == pytest.approx(25.0, abs=1e-6)
+    with pytest.raises(measure.BenchError, match="no series"):
+        model.series_ohm(cor, legs, 0.5, (63, 63), 0.4)
