@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cal_offset  # noqa: E402
 import delay  # noqa: E402
 import lane  # noqa: E402
+import modelrun  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 from calsearch import find_codes  # noqa: E402
@@ -26,6 +27,7 @@ PARAMETERS = [
     ("pulse_victim", 256), ("pulse_fext", 256), ("cal_swing", 1), ("clock_phase", 1),
     ("aperture", 1), ("delay", 128), ("delay_settings", 5), ("delay_cond", 20),
     ("sampler_offset", 10), ("cmp_hi_offset", 10), ("cmp_lo_offset", 10), ("xtalk_skew", 1),
+    ("series_ohm", 1),
 ]
 
 
@@ -335,7 +337,12 @@ def clock_walk(cor, folder):
     # CK edge, 0 to 100%, from its 20 to 80% times at setting 0
     late = (time > on[0] - 4 * CLOCK_PERIOD) & (time < on[0])
     edges = measure.transition_times(time[late], data[delay.probe("ck")][late])
-    return delays, float(np.mean(edges)) / 0.6
+
+    # settling of the AC-coupled receiver from the clock's first edge at the pad
+    pad = measure.crossings(time, data[delay.probe("pad")], vdd / 2, "rise")
+    ck = measure.crossings(time, data[delay.probe("ck")], vdd / 2, "rise")
+    settled = measure.settled_from(ck[ck < on[0]], CLOCK_PERIOD, lane.SETTLED)
+    return delays, float(np.mean(edges)) / 0.6, settled - pad[0]
 
 
 def hold_windows():
@@ -613,7 +620,7 @@ def fext_figures(data):
     if launch + PULSE_UI * UI > FEXT_STEP:
         raise BenchError("the aggressor's step comes inside its pulse response")
     fext = measure.pulse_samples(time, din, launch, base, swing, UI / PER_UI, PER_UI * PULSE_UI)
-    return {"fext": fext, "aggressor_swing": swing}
+    return {"fext": fext, "aggressor_swing": swing, "aggressor_delay": launch - FEXT_LAUNCH}
 
 
 # parameter file
@@ -765,7 +772,7 @@ def fit(cor, folder, codes=None):
     fext = fext_figures(fext_run(cor, folder / "fext", codes))
 
     # clock path
-    table, clock_edge = clock_walk(cor, folder / "clock")
+    table, clock_edge, settling = clock_walk(cor, folder / "clock")
     conditions = clock_conditions(cor, folder / "clock", table)
 
     # samplers and comparators
@@ -778,6 +785,7 @@ def fit(cor, folder, codes=None):
     crosstalk = measure.worst_aggressor_skew(grid, victim["victim"], [fext["fext"], fext["fext"]],
                                              UI, samples=PER_UI)
 
+    series = series_ohm(cor, legs, ratio, codes, victim["swing"])
     values = {
         "corner_vdd": vdd, "corner_temp": temp, "ui": UI,
         "pu_g": legs["pu"], "pd_g": legs["pd"], "term_ratio": ratio,
@@ -785,16 +793,15 @@ def fit(cor, folder, codes=None):
         "cal_swing": victim["swing"], "clock_phase": victim["clock_phase"], "aperture": instant,
         "delay": table, "delay_settings": CLOCK_SETTINGS, "delay_cond": conditions,
         "sampler_offset": drawn["sampler"], "cmp_hi_offset": drawn["hi"], "cmp_lo_offset": drawn["lo"],
-        "xtalk_skew": crosstalk.skew,
+        "xtalk_skew": crosstalk.skew, "series_ohm": series,
     }
     path = write_parameters(folder / "lane_params.txt", values)
 
-    # The skew is the worst of the model's own sweep of these pulses where its runner exists,
-    # the same peak-distortion sum as above but at the model's sampling phase.
+    # The skew is the worst of the model's own sweep of these pulses, the same
+    # peak-distortion sum as above but at the model's sampling phase.
     sweep = model_sweep(path, folder / "model")
-    if sweep is not None:
-        values["xtalk_skew"] = sweep["worst_skew_s"]
-        write_parameters(path, values)
+    values["xtalk_skew"] = sweep["worst_skew_s"]
+    write_parameters(path, values)
 
     high, low, pullup_ohm, pulldown_ohm = level_equations(cor, legs, ratio, codes)
     middle = CLOCK_SETTINGS.index(64)
@@ -804,7 +811,7 @@ def fit(cor, folder, codes=None):
         "pullup_ohm_fit": pullup_ohm, "pulldown_ohm_fit": pulldown_ohm,
         "term_ratio_pu": ratios[0], "term_ratio_pd": ratios[1], "term_ratio": ratio,
         "cal_swing_mv": victim["swing"] * 1e3, "level_swing_mv": (high - low) * 1e3,
-        "series_ohm": series_ohm(cor, legs, ratio, codes, victim["swing"]),
+        "series_ohm": series,
         "main_cursor": float(victim["victim"].max()),
         "fext_peak_pct": float(np.abs(fext["fext"]).max() * 100),
         "clock_phase_ps": victim["clock_phase"] * 1e12,
@@ -823,9 +830,11 @@ def fit(cor, folder, codes=None):
         "pd_skew_ui": crosstalk.skew / UI, "xtalk_skew_ui": values["xtalk_skew"] / UI,
         "pd_eye_worst_pct": crosstalk.worst_mv / 10, "pd_eye_quiet_pct": crosstalk.quiet_mv / 10,
     }
-    if sweep is not None:
-        figures["model_swing_mv"] = sweep["swing_v"] * 1e3
-        figures["model_eye_worst_mv"] = sweep["worst_eye_height_v"] * 1e3
+    figures["model_swing_mv"] = sweep["swing_v"] * 1e3
+    figures["model_eye_worst_mv"] = sweep["worst_eye_height_v"] * 1e3
+    figures["clock_settling"] = settling
+    figures["aggressor_delay"] = fext["aggressor_delay"]
+    figures["aperture"] = instant
     return path, figures
 
 
@@ -833,51 +842,57 @@ def fit(cor, folder, codes=None):
 
 MODEL_FIGURES = ["cal_word_clocks", "drift_min_ohm", "drift_max_ohm", "drift_recovery_us",
                  "drift_errors", "drift_bits", "phase_margin_ui", "voltage_margin_mv"]
-
-
-def model_runner():
-    """The lane model's build and run helpers, or None while they are not in the tree."""
-    try:
-        import modelrun
-    except ImportError:
-        return None
-    return modelrun
+BRINGUP_WORDS = 20000       # calibration, training over every setting and the monitor's first edges
 
 
 def model_sweep(params, folder):
-    """The model's peak-distortion sweep of the aggressor skew, or None without its runner."""
-    modelrun = model_runner()
-    if modelrun is None:
-        return None
+    """The model's peak-distortion sweep of the aggressor skew."""
     # a short run, so the build without C++ optimisation, which is several times faster
-    binary = modelrun.build(Path(folder) / "wave_tb", "wave_tb", optimise=False)
+    binary = modelrun.build(Path(folder) / "wave_tb", "wave_tb", jobs=1, optimise=False)
     return modelrun.sweep_skew(binary, params, Path(folder) / "sweep")
 
 
-def model_runs(params, folder):
-    """Bring-up and drift run of the logic on the lane model, or None without its runner."""
-    modelrun = model_runner()
-    if modelrun is None:
-        return None
-    binary = modelrun.build(Path(folder) / "lane_tb", "lane_tb")
-    return modelrun.run_lane(binary, params, Path(folder) / "drift", drift=True)
+def bring_up(params, folder):
+    """Calibration from reset, training and the monitor's tracking of the logic on the model."""
+    binary = modelrun.build(Path(folder) / "lane_tb", "lane_tb", jobs=1)
+    found = modelrun.run_lane(binary, params, Path(folder) / "bringup", words=BRINGUP_WORDS)
+    if found["train_done"] != 1 or found["train_fail"] != 0:
+        raise BenchError("the logic did not train on the model (train_done %d, train_fail %d)"
+                         % (found["train_done"], found["train_fail"]))
+    return binary, found
+
+
+def print_fit(params, figures):
+    print("parameter file: %s" % params)
+    for name, value in figures.items():
+        print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
 
 
 def main():
     cor = spicerun.corner()
     folder = cor["dir"]
     params, figures = fit(cor, folder / "fit")
-    print("parameter file: %s" % params)
-    for name, value in figures.items():
-        print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
 
-    found = model_runs(params, folder / "model")
-    if found is None:
-        print("# the lane model's runner (benches/modelrun.py) is not in this tree yet, so the"
-              " bring-up and drift figures are not printed")
+    if "--lane" in sys.argv[1:]:
+        # the lane bench: the logic's codes on the model, then the transistor lane
+        binary, found = bring_up(params, folder / "model")
+        found["skew"] = figures["xtalk_skew_ui"] * UI
+        print("model at this corner: fitted from the block runs under fit/; noise %.2f mV rms,"
+              " jitter %.2f ps rms" % (found["noise_mv"], found["jitter_ps"]))
+        wave = modelrun.build(folder / "model" / "wave_tb_lane", "wave_tb", jobs=1, optimise=False)
+        lane.run(cor, folder, params, figures, found, wave)
     else:
-        for name in MODEL_FIGURES:
-            print("%s = %.6g" % (name, found[name]))
+        print_fit(params, figures)
+        binary, found = bring_up(params, folder / "model")
+        for name in ("pu_code", "pd_code", "dly_code", "mon_code", "eye_first", "eye_last"):
+            print("bringup_%s = %d" % (name, found[name]))
+        drift = modelrun.run_lane(binary, params, folder / "model" / "drift", drift=True,
+                                  trace=folder / "drift_trace.txt")
+        print("drift run: estimates from the model with %.2f mV rms noise and %.2f ps rms jitter"
+              % (drift["noise_mv"], drift["jitter_ps"]))
+        for name in MODEL_FIGURES + ["checker_errors", "update_changes", "update_changes_outside_idle"]:
+            print("%s = %.6g" % (name, drift[name]))
+        print("drift_cpu_seconds = %.0f" % drift["cpu_s"])
     print("cpu_seconds = %.0f" % lane.cpu_seconds())
 
 

@@ -42,6 +42,7 @@ package lane_model_pkg;
   real cmp_hi_offset[SEEDS];
   real cmp_lo_offset[SEEDS];
   real xtalk_skew;
+  real series_ohm;
 
   // derived at load
   real corner_weight[CONDITIONS];
@@ -134,9 +135,13 @@ package lane_model_pkg;
     foreach (cmp_lo_offset[i]) cmp_lo_offset[i] = record[i];
     read_record(fd, path, "xtalk_skew", 1);
     xtalk_skew = record[0] * 1e12;
+    read_record(fd, path, "series_ohm", 1);
+    series_ohm = record[0];
+    if (series_ohm < 0)
+      $fatal(1, "lane model: %s gives a negative series resistance", path);
 
     if (next_name(fd, name))
-      $fatal(1, "lane model: %s has record %s after the last one (xtalk_skew)", path, name);
+      $fatal(1, "lane model: %s has record %s after the last one (series_ohm)", path, name);
     $fclose(fd);
 
     check(path);
@@ -230,6 +235,10 @@ package lane_model_pkg;
     g_pd = leg_conductance(0, pd, weight);
     g_term_pu = term_on ? term_ratio * leg_conductance(1, term_pu, weight) : 0;
     g_term_pd = term_on ? term_ratio * leg_conductance(0, term_pd, weight) : 0;
+
+    // the trace's DC resistance in series with the driver
+    g_pu = 1.0 / (1.0 / g_pu + series_ohm);
+    g_pd = 1.0 / (1.0 / g_pd + series_ohm);
     high = vdd * (g_pu + g_term_pu) / (g_pu + g_term_pu + g_term_pd);
     low = vdd * g_term_pu / (g_pd + g_term_pu + g_term_pd);
   endfunction
