@@ -488,10 +488,14 @@ def model_eye(cor, folder, binary, params, sent, aggressors, skew, codes, lane_f
     if not 0 <= shift < 8:
         raise measure.BenchError("the model's first bit is centred %.2f UI after its launch" % (found / UI))
     victim_launch = lane_figures["first_centre"] - found
+
+    # victim bits up to the end of the lane's window, and the aggressor bits beside them
+    count = min(sent.size, int(math.ceil((stop - victim_launch) / UI)) + 1)
+    victim = sent[:count]
     streams = [measure.aligned_stream(starts, bits, victim_launch + skew - aggressor_delay,
-                                      sent.size, UI) for starts, bits in aggressors]
-    _, time, v = modelrun.waveform(binary, params, Path(folder) / "lane", sent, streams, skew, codes)
-    return measure.eye(time, v, UI, sent, cor["vdd"] / 2, t_start=found + 8 * UI,
+                                      count, UI) for starts, bits in aggressors]
+    _, time, v = modelrun.waveform(binary, params, Path(folder) / "lane", victim, streams, skew, codes)
+    return measure.eye(time, v, UI, victim, cor["vdd"] / 2, t_start=found + 8 * UI,
                        t_stop=found + 8 * UI + span)
 
 

@@ -53,7 +53,7 @@ def build(folder, top, root=ROOT, extra=(), jobs=2, optimise=True):
     OPTIMISE the C++ is compiled at -O0, which builds several times faster and suits short
     runs.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     files = sources(root, top, extra)
     command = [
@@ -207,7 +207,7 @@ def waveform(binary, params, folder, victim, aggressors, skew, codes=None):
     CODES (pu, pd) sets the driver and termination codes; without it the model takes the
     codes nearest 50 Ohm on its own legs. Returns (figures, time, v).
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     pattern = folder / "pattern.txt"
     out = folder / "waveform.txt"
