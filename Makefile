@@ -20,7 +20,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python3
 WITH_ENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist venv lane cal logic test clean
+.PHONY: all netlist venv lane cal drift logic test clean
 
 all: netlist
 
@@ -42,9 +42,9 @@ $(VENV)/requirements.txt: requirements.txt
 	PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 	cp requirements.txt $@
 
-# Lane at one corner on transistors: errors, eye, energy and an eye plot. Signoff's exit
-# status is kept, and it is 1 while the model's row on the lane bench is not measured, so the
-# eye plot is copied first.
+# Lane at one corner on transistors, on the codes that the logic found on the model fitted
+# at that corner: errors, eye, energy, the model's eye against the transistors' and an eye
+# plot. The eye plot is copied before signoff's exit status is passed on.
 lane: netlist venv
 	$(WITH_ENV) $(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER); status=$$?; \
 	  eye=build/signoff/sastune.sim.lane/spec/lane/$(CORNER)/eye.png; \
@@ -78,6 +78,15 @@ logic: $(RTL) rtl/yosys_waivers.txt tb/reset_tb.sv
 	iverilog -g2012 -o $(LOGIC_DIR)/reset_tb.vvp -s reset_tb $(RTL) tb/reset_tb.sv
 	vvp -n $(LOGIC_DIR)/reset_tb.vvp | tee $(LOGIC_DIR)/reset.txt
 	@grep -q '^reset_unknowns = 0$$' $(LOGIC_DIR)/reset.txt
+
+# Model bench at one corner: block runs, fit, calibration, training and the 500 us drift run
+# of the logic on the model, and a plot of impedance, codes and sampling phase through it
+drift: netlist venv
+	$(WITH_ENV) $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER); status=$$?; \
+	  trace=build/signoff/sastune.sim.model/spec/model/$(CORNER)/drift_trace.txt; \
+	  if [ -f $$trace ]; then $(PYTHON) benches/plot_drift.py $$trace build/drift_$(CORNER).png \
+	    "drift run on the model fitted at $(CORNER)" && echo "drift plot: build/drift_$(CORNER).png"; fi; \
+	  exit $$status
 
 test: venv
 	$(PYTHON) -m pytest -q tests

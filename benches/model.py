@@ -862,6 +862,28 @@ def bring_up(params, folder):
     return binary, found
 
 
+def plot_training(found, path, title):
+    """Model errors against the delay setting on the trainer's walk up, and the trained eye."""
+    import matplotlib.pyplot as plt
+    errors = np.asarray(found.get("train_errors", []), dtype=float)
+    if errors.size == 0:
+        raise BenchError("the bring-up run printed no training trace")
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=80)
+    axis.bar(np.arange(errors.size), np.maximum(errors, 0.5), width=0.8, color="0.5")
+    axis.set_yscale("log")
+    axis.axvspan(found["eye_first"] - 0.5, found["eye_last"] + 0.5, color="tab:green", alpha=0.15,
+                 label="trained eye %d to %d" % (found["eye_first"], found["eye_last"]))
+    axis.axvline(found["dly_code"], color="tab:red", label="dly_code %d after training"
+                 % found["dly_code"])
+    axis.set_xlabel("delay setting")
+    axis.set_ylabel("bit errors, 16 lanes")
+    axis.set_title(title, fontsize=10)
+    axis.legend(fontsize=8, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def print_fit(params, figures):
     print("parameter file: %s" % params)
     for name, value in figures.items():
@@ -884,6 +906,9 @@ def main():
     else:
         print_fit(params, figures)
         binary, found = bring_up(params, folder / "model")
+        plot_training(found, folder / "training.png",
+                      "training on the model fitted at %s (settings with no error drawn at 0.5)"
+                      % cor["name"])
         for name in ("pu_code", "pd_code", "dly_code", "mon_code", "eye_first", "eye_last"):
             print("bringup_%s = %d" % (name, found[name]))
         drift = modelrun.run_lane(binary, params, folder / "model" / "drift", drift=True,

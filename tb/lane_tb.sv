@@ -140,7 +140,9 @@ module lane_tb;
       wait (cal_done === 1'b1);
       read_register(3'd0, value);
       write_register(3'd0, value | 32'h8);
+      training = 1;
       wait (train_done === 1'b1 || train_fail === 1'b1);
+      training = 0;
       if (train_done === 1'b1) begin
         @(posedge rx_ck500);
         #2;
@@ -150,6 +152,21 @@ module lane_tb;
         errors_at_start = bit_errors;
         write_register(3'd5, 0);
       end
+    end
+  end
+
+  // model errors at each setting on the trainer's walk up, for the training plot
+  bit training = 0;
+  int train_top = -1;
+  logic [63:0] train_errors[128];
+  logic [63:0] errors_before = 0;
+  always @(posedge rx_ck500) begin
+    int setting;
+    setting = $countones(dly);
+    if (training && setting > train_top) begin
+      if (train_top >= 0) train_errors[train_top] = bit_errors - errors_before;
+      train_top = setting;
+      errors_before = bit_errors;
     end
   end
 
@@ -247,6 +264,7 @@ module lane_tb;
     $display("update_changes_outside_idle = %0d",
              (code_changes - changes_at_update) - (code_changes_idle - idle_changes_at_update));
     read_register(3'd5, errors);
+    for (int k = 0; k < train_top; k++) $display("train_errors[%0d] = %0d", k, train_errors[k]);
     if (trained) begin
       $display("trained_us = %.3f", trained_at * 1e-6);
       $display("lane_bits = %0d", checked_bits - bits_at_start);
