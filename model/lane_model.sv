@@ -49,9 +49,11 @@ module lane_model
   localparam longint RING_BITS = 8 * RING_BYTES;
   localparam longint SER_LATENCY = longint'(sastune_pkg::SER_LATENCY);
   localparam real LAUNCH = SER_LATENCY * BYTE_PERIOD;
+  localparam longint FRONT_LATENCY = longint'(sastune_pkg::FRONT_LATENCY);
 
   // parameters and RX latency
-  real latency;
+  real first_phase;  // first sample of a byte after its launch reference, at setting 0
+  real latency;      // from taking a byte off tx_d to its delivery on rx_q
   int sample_log, samples_left;
 
   initial begin
@@ -67,10 +69,14 @@ module lane_model
       if (!$value$plusargs("sample_count=%d", samples_left)) samples_left = 4096;
     end
 
-    // Decisions leave once the last sample of their byte is taken, with room for a phase
-    // offset of 4 UI and for the idle marks of the 3 bytes that follow.
-    latency = BYTE_PERIOD * $ceil((LAUNCH + 8 * UI + longest_phase + 4 * UI + 4 * BYTE_PERIOD)
-                                  / BYTE_PERIOD);
+    // A byte leaves FRONT_LATENCY rx_ck2 edges after the last one at or before its first
+    // sample at setting 0. Its last sample at the longest delay, with 2 UI of phase offset,
+    // must come before that.
+    first_phase = clock_phase + aperture + delay[0];
+    latency = 0;
+    if (BYTE_PERIOD + 7 * UI + longest_phase - first_phase + 2 * UI > FRONT_LATENCY * BYTE_PERIOD)
+      $fatal(1, "lane model: the delay range (%g to %g ps) needs more than %0d byte clocks to rx_q",
+             first_phase, longest_phase, FRONT_LATENCY);
   end
 
   lane_replica replica (
@@ -234,6 +240,15 @@ module lane_model
   int bytes_in_word;
   real word_margin;
 
+  // Decisions wait here to be counted until the idle marks of their bits are known, which
+  // takes the three bytes after the decided one.
+  longint counted_bytes;
+  int counted_in_word;
+  longint pending_last[RING_BYTES];
+  longint pending_decided[8 * RING_BYTES];
+  logic [LANES-1:0] pending_q[8 * RING_BYTES];
+  real pending_excess[8 * LANES * RING_BYTES];
+
   // start values
   initial begin
     rx_q = '0;
@@ -271,33 +286,50 @@ module lane_model
     rx_bytes = 0;
     bytes_in_word = 0;
     word_margin = 1e9;
+    counted_bytes = 0;
+    counted_in_word = 0;
   end
 
   always @(posedge rx_ck2) begin
     if (loaded) begin
       track_settings();
-      if (rx_bytes < tx_bytes && launched[slot(rx_bytes)] + latency <= $realtime + 1.0) begin
-        if (tx_bytes - rx_bytes > RING_BYTES - 8)
+      if (rx_bytes < tx_bytes && due(rx_bytes, 0)) begin
+        if (tx_bytes - rx_bytes > RING_BYTES - 8 || due(rx_bytes, 1))
           $fatal(1, "lane model: the RX byte clock fell %0d bytes behind the TX", tx_bytes - rx_bytes);
+        if (rx_bytes == 0) latency = $realtime - launched[0] - BYTE_PERIOD;
         deliver(rx_bytes);
         rx_bytes = rx_bytes + 1;
       end else begin
         rx_q <= '0;
       end
+      while (counted_bytes < rx_bytes && pending_last[slot(counted_bytes)] + 3 < tx_bytes) begin
+        count(counted_bytes);
+        counted_bytes = counted_bytes + 1;
+      end
+      if (rx_bytes - counted_bytes > RING_BYTES - 8)
+        $fatal(1, "lane model: %0d delivered bytes wait for their idle marks", rx_bytes - counted_bytes);
     end
   end
+
+  // Byte M is due at this edge when the last rx_ck2 edge at or before its first sample at
+  // setting 0 lies FRONT_LATENCY edges back, and was due at the previous edge already if
+  // EARLIER is set.
+  function automatic bit due(longint m, bit earlier);
+    real first_sample;
+    first_sample = launched[slot(m)] + LAUNCH + first_phase;
+    return first_sample < $realtime - (FRONT_LATENCY - 1 + earlier) * BYTE_PERIOD - 0.5;
+  endfunction
 
   task automatic deliver(longint m);
     real weight[CONDITIONS];
     real delay_now, delay_before, base, phase, sample_time, jitter;
     real tap[TAPS], xtalk_tap[TAPS], acc[LANES];
-    real swing, v, threshold, margin;
+    real swing, v, threshold;
     int whole, xtalk_whole, cursor;
     longint k, decided;
-    logic [LANES-1:0] word, below, above, truth;
+    logic [LANES-1:0] word, below, above;
     logic [12:0] term;
     logic [127:0] q;
-    bit idle;
 
     condition_weights(vdd, temp, weight);
     levels_key = '1;
@@ -344,33 +376,54 @@ module lane_model
         end
       end
 
-      truth = sent_at(decided);
-      idle = decided < 0 || byte_idle[slot(decided >> 3)];
       for (int l = 0; l < LANES; l++) begin
         v = levels_low + swing * acc[l];
         threshold = vdd / 2 + sampler_offset[l % SEEDS];
         q[8 * l + j] = v + 1e-3 * NOISE_MV * data_normal() - threshold > 0;
+        pending_q[8 * slot(m) + j][l] = q[8 * l + j];
+        pending_excess[LANES * (8 * slot(m) + j) + l] = v - threshold;
         if (sample_log != 0 && samples_left > 0) begin
           $fdisplay(sample_log, "%0d %0d %.6e %.7f %0d", k, l, phase * 1e-12, v, decided);
           samples_left--;
           if (samples_left == 0) $fclose(sample_log);
         end
-        if (!idle) begin
-          checked_bits = checked_bits + 1;
-          if (q[8 * l + j] != truth[l]) bit_errors = bit_errors + 1;
-          margin = truth[l] ? v - threshold : threshold - v;
-          if (margin < word_margin) word_margin = margin;
-        end
       end
+      pending_decided[8 * slot(m) + j] = decided;
+      if (j == 0 || (decided >> 3) > pending_last[slot(m)]) pending_last[slot(m)] = decided >> 3;
     end
     rx_q <= q;
 
     bytes_in_word++;
     if (bytes_in_word == 4) begin
       bytes_in_word = 0;
+      observe(weight, base + delay_now);
+    end
+  endtask
+
+  // Counters and margins of delivered byte M, outside idle words
+  task automatic count(longint m);
+    longint decided;
+    logic [LANES-1:0] truth, q;
+    real excess, margin;
+    for (int j = 0; j < 8; j++) begin
+      decided = pending_decided[8 * slot(m) + j];
+      if (decided >= 0 && !byte_idle[slot(decided >> 3)]) begin
+        truth = sent_at(decided);
+        q = pending_q[8 * slot(m) + j];
+        for (int l = 0; l < LANES; l++) begin
+          checked_bits = checked_bits + 1;
+          if (q[l] != truth[l]) bit_errors = bit_errors + 1;
+          excess = pending_excess[LANES * (8 * slot(m) + j) + l];
+          margin = truth[l] ? excess : -excess;
+          if (margin < word_margin) word_margin = margin;
+        end
+      end
+    end
+    counted_in_word++;
+    if (counted_in_word == 4) begin
+      counted_in_word = 0;
       if (word_margin < 1e9) min_margin_mv = 1e3 * word_margin;
       word_margin = 1e9;
-      observe(weight, base + delay_now);
     end
   endtask
 

@@ -5,7 +5,7 @@
 // sampling delay on the checkers' errors and then tracks it with the eye monitor, and
 // loads the RX termination codes in the idle slots.
 module logic_rx #(
-  parameter int FRONT_LATENCY = 2
+  parameter int FRONT_LATENCY = sastune_pkg::FRONT_LATENCY
 ) (
   input  logic         rx_ck500,
   input  logic         rx_ck2,

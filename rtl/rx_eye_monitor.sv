@@ -2,9 +2,9 @@
 
 // Eye monitor loop, which keeps dly_code in the middle of the eye after training.
 // The monitor sampler's decision on bit 0 of lane 0 is compared once a word with the data
-// decision of the same bit. The loop finds the right and then the left edge by walking
-// mon_code in from or out from the last edge found, and after each edge it moves dly_code
-// one step toward the edges' midpoint when the two differ by more than one step.
+// decision of the same bit. The loop measures the right and then the left edge again and
+// again, each time starting one code inside the edge found last, and after each edge it
+// moves dly_code one step toward the edges' midpoint when the two differ by a step or more.
 module rx_eye_monitor (
   input  logic       rx_ck500,
   input  logic       rx_rst,
@@ -28,7 +28,7 @@ module rx_eye_monitor (
   // successive words steps 32 bits through the PRBS7, which visits every one of its 64
   // transitions on a side once in 127 words, so 64 comparisons see the worst pattern as the
   // trainer does. A single disagreement from noise moves the midpoint by half a step,
-  // which the one-step dead band absorbs.
+  // which stays inside the dead band of one step.
   localparam int COMPARISONS = 64;
 
   // Words from a mon_code step to the first decision taken at the new code: thermometer
@@ -45,8 +45,6 @@ module rx_eye_monitor (
   logic [6:0]        compared;
   logic signed [8:0] edge_left;
   logic signed [8:0] edge_right;
-  logic              left_valid;
-  logic              right_valid;
 
   logic              compare;
   logic              outside;
@@ -57,6 +55,8 @@ module rx_eye_monitor (
   logic signed [8:0] start_code;
   logic              at_end;
   logic              next_is_data;
+  logic              range_end;
+  logic signed [8:0] width;
 
   assign data_code    = 9'(dly_code);
   assign here         = 9'(mon_code);
@@ -67,30 +67,38 @@ module rx_eye_monitor (
   assign outward_now  = first_measure ? ~outside : outward;
   assign at_end       = left_side ? mon_code == 7'd0 : mon_code == 7'd127;
   assign next_is_data = left_side ? here + 9'sd1 == data_code : here - 9'sd1 == data_code;
+  assign range_end    = state == START && (left_side ? dly_code == 7'd0 : dly_code == 7'd127);
+
+  // distance between the failing codes on either side of the trained eye
+  assign width = 9'(eye_last) - 9'(eye_first) + 9'sd2;
 
   // start one code inside the last edge, and never on the data code or across it
   always_comb begin
     if (left_side) begin
-      start_code = left_valid ? edge_left + 9'sd1 : data_code - 9'sd1;
+      start_code = edge_left + 9'sd1;
       if (start_code > data_code - 9'sd1) start_code = data_code - 9'sd1;
       if (start_code < 9'sd0) start_code = 9'sd0;
     end else begin
-      start_code = right_valid ? edge_right - 9'sd1 : data_code + 9'sd1;
+      start_code = edge_right - 9'sd1;
       if (start_code < data_code + 9'sd1) start_code = data_code + 9'sd1;
       if (start_code > 9'sd127) start_code = 9'sd127;
     end
   end
 
-  // edge found by this decision, and the midpoint with the other side's edge
+  // Edge found by this decision, and the midpoint with the other side's edge, in half steps.
+  // An edge beyond code 0 or 127 can't be measured, so it is taken as the other edge less
+  // the trained width and the loop keeps tracking on one edge; dly_code may then rest at
+  // the end of the range.
   logic              finish;
   logic              found;
   logic signed [8:0] edge_now;
   logic signed [8:0] new_left;
   logic signed [8:0] new_right;
-  logic signed [9:0] middle;
+  logic signed [9:0] twice_middle;
+  logic signed [9:0] twice_data;
 
   always_comb begin
-    finish   = 1'b0;
+    finish   = range_end;
     found    = 1'b0;
     edge_now = here;
     if (decide) begin
@@ -107,9 +115,15 @@ module rx_eye_monitor (
         edge_now = outside ? here : (left_side ? here - 9'sd1 : here + 9'sd1);
       end
     end
-    new_left  = left_side ? edge_now : edge_left;
-    new_right = left_side ? edge_right : edge_now;
-    middle    = (10'(new_left) + 10'(new_right)) >>> 1;
+    if (finish && !found) begin
+      edge_now = left_side ? edge_right - width : edge_left + width;
+      if (edge_now < -9'sd64)  edge_now = -9'sd64;
+      if (edge_now > 9'sd191)  edge_now = 9'sd191;
+    end
+    new_left     = left_side ? edge_now : edge_left;
+    new_right    = left_side ? edge_right : edge_now;
+    twice_middle = 10'(new_left) + 10'(new_right);
+    twice_data   = 10'(data_code) <<< 1;
   end
 
   always_ff @(posedge rx_ck500 or posedge rx_rst)
@@ -122,8 +136,6 @@ module rx_eye_monitor (
       compared      <= '0;
       edge_left     <= '0;
       edge_right    <= '0;
-      left_valid    <= 1'b0;
-      right_valid   <= 1'b0;
       mon_target    <= '0;
       dly_up        <= 1'b0;
       dly_down      <= 1'b0;
@@ -134,18 +146,22 @@ module rx_eye_monitor (
       if (trained) begin
         edge_left   <= 9'(eye_first) - 9'sd1;
         edge_right  <= 9'(eye_last) + 9'sd1;
-        left_valid  <= 1'b1;
-        right_valid <= 1'b1;
         left_side   <= 1'b0;
         state       <= START;
       end else if (!active) begin
         state <= START;
       end else begin
+        if (finish) begin
+          if (left_side) edge_left  <= edge_now;
+          else           edge_right <= edge_now;
+          if (twice_middle >= twice_data + 10'sd2 && dly_code != 7'd127) dly_up   <= 1'b1;
+          if (twice_middle <= twice_data - 10'sd2 && dly_code != 7'd0)   dly_down <= 1'b1;
+          left_side <= ~left_side;
+        end
+
         case (state)
           START:
-            if ((left_side && dly_code == 7'd0) || (!left_side && dly_code == 7'd127)) begin
-              left_side <= ~left_side;
-            end else begin
+            if (!range_end) begin
               mon_target    <= 7'(start_code);
               first_measure <= 1'b1;
               state         <= MOVE;
@@ -172,19 +188,7 @@ module rx_eye_monitor (
                 first_measure <= 1'b0;
                 outward       <= outward_now;
                 if (finish) begin
-                  if (left_side) begin
-                    edge_left  <= edge_now;
-                    left_valid <= found;
-                  end else begin
-                    edge_right  <= edge_now;
-                    right_valid <= found;
-                  end
-                  if (found && (left_side ? right_valid : left_valid)) begin
-                    if (middle > 10'(data_code) + 10'sd1) dly_up   <= 1'b1;
-                    if (middle < 10'(data_code) - 10'sd1) dly_down <= 1'b1;
-                  end
-                  left_side <= ~left_side;
-                  state     <= START;
+                  state <= START;
                 end else begin
                   // one code further out, or one further in
                   if (outward_now ^ left_side) mon_target <= mon_code + 7'd1;

@@ -6,7 +6,7 @@
 // over 44 bits, or a slot run outside the predicted window, drops the lock and flags it.
 // The lock also schedules the termination load for the middle of each idle word at the pad.
 module rx_slot_lock #(
-  parameter int FRONT_LATENCY = 2
+  parameter int FRONT_LATENCY = sastune_pkg::FRONT_LATENCY
 ) (
   input  logic        rx_ck500,
   input  logic        rx_rst,

@@ -11,6 +11,12 @@ package sastune_pkg;
   // ck2 cycles from the edge that launches a byte on tx_d to its first bit at the pad
   localparam int SER_LATENCY = 2;
 
+  // rx_ck2 cycles from a byte's sampling to the edge after which the byte is on rx_q: the
+  // demux and output flops of sastune_rx. The lane model counts them from the last rx_ck2
+  // edge at or before the byte's first sample with the delay at setting 0, so the rest of
+  // the delay range and the eight samples have to fit inside.
+  localparam int FRONT_LATENCY = 3;
+
   // ck2 cycles from the ck500 edge that registers a word to the launch of its first byte
   localparam int WORD_LATENCY = 2;
 

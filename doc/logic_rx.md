@@ -73,8 +73,9 @@ code change loads at once after `cal_done`, except during training, so the searc
 termination without waiting for traffic. After that, a change waits for the predicted slot while
 the lock is held and `update_en` is high. The load is aimed at bit S + 22 of the next period, which
 lands 9 to 22 bits into the idle word. It is brought forward by `FRONT_LATENCY`, the `rx_ck2` cycles
-from a bit at the pad to its byte on `rx_q`, which is a parameter of `logic_rx` (2 by default) and
-must match the front end to within about one cycle. `term_pu` and `term_pd` change one to four
+from a byte's sampling to its arrival on `rx_q`. The constant is 3 and sits in `sastune_pkg`, where
+the lane model takes it too. In silicon it is the latency of the demux and output flops of
+`sastune_rx`, and it must match them to within about one cycle. `term_pu` and `term_pd` change one to four
 `rx_ck2` cycles before `term_ld` rises, and stay until the next load.
 
 ## Eye trainer
@@ -99,19 +100,28 @@ again and again, and starts each search one code inside the edge found last. The
 starts from the trainer's run. A code is outside the eye on the first disagreement between `mon_q`
 and the data decision, and inside after 64 comparisons that agree. The search walks out from an
 inside code until the first code outside, or in from an outside code until the first code inside.
-After every edge, `dly_code` moves one step toward the edges' midpoint when it is more than one
-step away.
+After every edge, `dly_code` moves one step toward the edges' midpoint when the two are a step or
+more apart. Each search starts one code inside the edge it looks for, so it takes one 64-word
+comparison inside and usually one disagreement outside, and a drifting eye is followed within
+about one step.
 
 Only words whose bit 0 differs from its neighbour on the side being searched are compared (bit 1
 for the right edge, the last bit of the previous word for the left), because a late or early
 monitor cannot disagree on any other word. Bit 0 of successive words steps 32 bits through the
 PRBS7, whose period of 127 is prime to 32, so 127 words visit each of its 64 transitions on a side
 once. 64 comparisons therefore see the worst pattern, as the trainer's error-free count does. We
-take one disagreement as the edge, because it is the same criterion as the trainer's, and a single
-disagreement from noise moves the midpoint by only half a step, which the one-step dead band
-absorbs. Payload without transitions yields no comparisons, so the loop then waits rather than
-walking to the ends of the range. A search that reaches code 0 or 127 without a disagreement
-leaves `dly_code` where it is.
+take one disagreement as the edge, because it is the same criterion as the trainer's. A single
+disagreement from noise moves the midpoint by half a step. With the middle between two codes,
+that can move `dly_code` one step across it, to half a step on the other side, and the next search
+of the same edge restores the midpoint without a further move. Noise therefore makes `dly_code`
+dither by one step at most and never wander. Payload without transitions yields no comparisons,
+so the loop then waits rather than walking to the ends of the range.
+
+Rising temperature moves the eye toward lower settings, so an edge can leave the range. A search
+that reaches code 0 or 127 without a disagreement, or that can't start because `dly_code` is
+already there, takes that edge as the other edge less (or plus) the trained width, `eye_last` −
+`eye_first` + 2, and the loop keeps tracking on the edge it can still see. `dly_code` may then
+rest at the end of the range.
 
 When the loop is idle, `mon_code` walks toward `dly_code`. Each step of `mon_code` is followed by
 6 words without comparisons, which cover its thermometer flip-flop, the front end and the compare
@@ -128,7 +138,7 @@ are reached one step a word, and the trainer and the monitor loop hold.
 
 | Name | Value | Where |
 |---|---|---|
-| `FRONT_LATENCY` | 2 `rx_ck2` cycles (parameter) | `logic_rx`, `rx_slot_lock` |
+| `FRONT_LATENCY` | 3 `rx_ck2` cycles | `sastune_pkg` |
 | `PRBS_HOLDOFF` | 16 words | `logic_rx` |
 | `WINDOW_BEFORE`, `WINDOW_AFTER` | 12 and 56 bits around S | `rx_slot_lock` |
 | `SLOT_MIDDLE` | S + 22 | `rx_slot_lock` |

@@ -82,11 +82,13 @@ A delay setting, and a termination code, take effect for the samples whose insta
 after the RX clock edge at which the model saw them change.
 
 The demux delivers the eight decisions of byte m on `rx_q` just after an `rx_ck2` rising
-edge, once a fixed latency has passed since the byte was taken from `tx_d`. The latency is a
-whole number of byte clocks, worked out at time 0 from the longest delay in the parameter file
-with room for 4 UI of phase offset. It must cover the sample instant, and the model stops
-with `$fatal` if a sample would fall after its delivery. The testbenches run the RX clocks
-180 ps behind the TX ones, so byte m leaves at the RX edge m plus that latency.
+edge, `FRONT_LATENCY` edges (3, from the logic's package) after the last `rx_ck2` edge at or
+before the byte's first sample at delay setting 0. The logic places the termination load with
+the same constant. The byte's last sample at the longest delay must come before its delivery, so
+the model stops with `$fatal` at time 0 when the parameter file's delay range leaves less than
+2 UI for a phase offset, and during the run if a sample would fall after its delivery. With the
+testbenches' clocks (RX 180 ps behind TX) a byte leaves 2.5 to 3 ns after it was taken from
+`tx_d`, depending on the corner's delay at setting 0.
 
 ## Eye monitor
 
@@ -114,6 +116,9 @@ bit they decide. `eye_left_ui` and `eye_right_ui` are the edges of the peak-dist
 around it on the same axis, for the lane with the highest and the lowest offset together, with
 both aggressors at `xtalk_skew`. The phase margin is the smaller of phase − left and
 right − phase. These three are updated once a word.
+
+A bit belongs to an idle word only if the three bytes after its own are known, so the counters
+take a delivered byte once those have been taken from `tx_d`, a few byte clocks after it leaves.
 
 `min_margin_mv` is the smallest signed distance from the sampler threshold seen in the last
 word, without noise (positive on the correct side of the threshold). The counters count every

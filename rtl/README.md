@@ -106,7 +106,9 @@ The new codes travel with the idle word to the byte clock side, which sets `pu_c
 `pd_code` and raises `code_ld` `SER_LATENCY` + 1 ck2 cycles after the idle word's first byte is
 launched (`SER_LATENCY` = 2, in `sastune_pkg`). The code register thus loads one byte into the
 idle word at the pad, and a model that applies the codes at the next ck2 edge still lands inside
-it. The codes cross to the RX at the same time, and the RX applies them in its own predicted slot.
+it. The codes cross to the RX at the same time, and the RX applies them in its own predicted slot,
+brought forward by `FRONT_LATENCY` (3 `rx_ck2` cycles from a byte's sampling to `rx_q`, also in
+`sastune_pkg`).
 
 ## Data
 
@@ -127,6 +129,9 @@ the idle word then takes the place of one payload word.
 - The checker runs 44 bits behind the stream. Near each expected slot, and at any slot before
   lock, it masks the whole 32 to 44-zero run and the 7 bits after it, and the lock is acquired
   again after training, so that a bit slip during the walk can't leave the mask one bit off.
+- The monitor loop moves `dly_code` one step whenever the edges' midpoint is a step or more
+  away. An edge that has left the delay range is taken from the other edge and the trained
+  width, so tracking goes on while the eye drifts past code 0 or 127.
 - The delay code changes one load at a time (thermometer code behind one flip-flop per load), so
   that no code step can select a far code for a moment and cut a clock pulse.
 
