@@ -486,6 +486,34 @@ past the dead band before the next step. At the drift run's rate (the same ramp 
 words, a scratch run of the case) the worst was still 1.19 steps. Open: a dead band of half a
 step, or a shorter edge search.
 
+**Front-end latency stated twice.** The fix of the late termination loads above is one constant,
+`FRONT_LATENCY` = 3 `rx_ck2` cycles in `sastune_pkg`, which the slot lock uses and the lane model
+keeps exactly. The model delivers a byte three edges after the last `rx_ck2` edge at or before its
+first sample at setting 0, and stops at time 0 when its delay range would need more. Two cycles
+are too few, because the last sample at setting 127 can fall up to 1.24 ns after that edge on the
+fitted ss parameters (delay table from the schematic), which leaves 4.2 UI of room with three. With
+it, the update case's four termination loads all fell inside the idle word, and the model
+delivered each byte 2.18 ns after taking it from `tx_d` (logic bench at commit c00a777, hand-written
+test parameters).
+
+**Monitor edge lost at the end of the range.** In the drift run of the model on the hand-written
+test parameters, `dly_code` stayed at 18 while the sampling phase drifted 0.29 UI, and with the
+temperature drift of `delay_cond` doubled the run counted 129 142 errors. Rising temperature moves
+the eye toward lower settings, the left edge's search reached code 0 without a disagreement, and the
+loop then treated that edge as invalid and never moved `dly_code` again. Such an edge is now the
+other edge less the trained width (`eye_last` − `eye_first` + 2), and the loop keeps tracking on
+one edge. After the fix the drift run walked `dly_code` from 18 to 7 with 0 errors in 126 425 984
+bits and a phase margin of 0.398 UI, and the doubled drift walked it to 0 with 0 errors and
+0.400 UI (`lane_tb` drift runs of the RTL at commit c00a777).
+
+**Monitor dead band over a step.** The lag behind a drifting eye noted above came mostly from the
+dead band. `dly_code` moved only when the rounded midpoint was more than one step away, so it could
+be almost two steps off before it moved. It now moves when the midpoint, kept in half steps, is a
+step or more away. The drift case's worst offset fell from 1.45 to 0.911 steps without errors, and
+a 500 µs run without drift held `dly_code` at its trained 53 in 240 of 244 samples and at 52 in the
+rest, so noise makes it dither by one step and not wander (logic bench and a `lane_tb` run at
+commit c00a777).
+
 **Stuck-lane count off by one word.** The first stuck-lane check read ERR_COUNT 64 word clocks
 apart and got 2 080 errors instead of 2 048. The count crosses to the TX word clock in snapshots,
 so the window between two register reads covered 65 of the RX's words. The check now
