@@ -87,8 +87,9 @@ before the byte's first sample at delay setting 0. The logic places the terminat
 the same constant. The byte's last sample at the longest delay must come before its delivery, so
 the model stops with `$fatal` at time 0 when the parameter file's delay range leaves less than
 2 UI for a phase offset, and during the run if a sample would fall after its delivery. With the
-testbenches' clocks (RX 180 ps behind TX) a byte leaves 2.5 to 3 ns after it was taken from
-`tx_d`, depending on the corner's delay at setting 0.
+testbenches' clocks (RX 180 ps behind TX) a byte leaves 2.18 ns after it was taken from `tx_d` on
+the hand-written test parameters and on the fitted tt, ss and ff sets, whose first samples at
+setting 0 all fall between 180 and 680 ps after the launch reference.
 
 ## Eye monitor
 
