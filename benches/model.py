@@ -564,8 +564,6 @@ def victim_figures(cor, data):
     if rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
         raise BenchError("the TX pad crosses mid-rail rising at %s ns and falling at %s ns, not"
                          " one lone bit and a step" % (np.round(rises * 1e9, 3), np.round(falls * 1e9, 3)))
-    if abs(falls[0] - rises[0] - UI) > WIDTH_TOLERANCE:
-        raise BenchError("the lone bit is %.1f ps wide at the TX pad" % ((falls[0] - rises[0]) * 1e12))
     if rises[1] - rises[0] < PULSE_UI * UI + BEFORE:
         raise BenchError("the step leaves %.3f ns after the lone bit, inside its pulse response"
                          % ((rises[1] - rises[0]) * 1e9))
@@ -575,6 +573,17 @@ def victim_figures(cor, data):
     # launch references at the TX pad
     pad_low = measure.settled_level(time, pad, rises[0] - BEFORE, rises[0] - 2 * UI, FLAT_V)
     pad_high = measure.settled_level(time, pad, rises[1] + SETTLED, time[-1], FLAT_V)
+
+    # The lone bit's width is taken at the pad's own 50% level, because the driver's codes
+    # need not centre its levels on mid-rail.
+    middle = (pad_low + pad_high) / 2
+    window = (time > rises[0] - UI) & (time < falls[0] + UI)
+    up = measure.crossings(time[window], pad[window], middle, "rise")
+    down = measure.crossings(time[window], pad[window], middle, "fall")
+    if up.size != 1 or down.size != 1 or abs(down[0] - up[0] - UI) > WIDTH_TOLERANCE:
+        raise BenchError("the lone bit at the TX pad crosses its 50%% level rising at %s ps and"
+                         " falling at %s ps, not one UI apart"
+                         % (np.round(up * 1e12, 1), np.round(down * 1e12, 1)))
     launch = measure.launch_reference(time, pad, pad_low, pad_high, rises[0] - UI, rises[0] + UI)
     step = measure.launch_reference(time, pad, pad_low, pad_high, rises[1] - UI, rises[1] + UI)
 
@@ -852,11 +861,15 @@ def model_sweep(params, folder):
     return modelrun.sweep_skew(binary, params, Path(folder) / "sweep")
 
 
-def bring_up(params, folder):
-    """Calibration from reset, training and the monitor's tracking of the logic on the model."""
+def bring_up(params, folder, trained=True):
+    """Calibration from reset, training and the monitor's tracking of the logic on the model.
+
+    With TRAINED a run in which the logic did not train raises, since the lane needs its
+    delay setting.
+    """
     binary = modelrun.build(Path(folder) / "lane_tb", "lane_tb", jobs=1)
     found = modelrun.run_lane(binary, params, Path(folder) / "bringup", words=BRINGUP_WORDS)
-    if found["train_done"] != 1 or found["train_fail"] != 0:
+    if trained and (found["train_done"] != 1 or found["train_fail"] != 0):
         raise BenchError("the logic did not train on the model (train_done %d, train_fail %d)"
                          % (found["train_done"], found["train_fail"]))
     return binary, found
@@ -905,11 +918,12 @@ def main():
         lane.run(cor, folder, params, figures, found, wave)
     else:
         print_fit(params, figures)
-        binary, found = bring_up(params, folder / "model")
+        binary, found = bring_up(params, folder / "model", trained=False)
         plot_training(found, folder / "training.png",
                       "training on the model fitted at %s (settings with no error drawn at 0.5)"
                       % cor["name"])
-        for name in ("pu_code", "pd_code", "dly_code", "mon_code", "eye_first", "eye_last"):
+        for name in ("pu_code", "pd_code", "dly_code", "mon_code", "eye_first", "eye_last",
+                     "train_done", "train_fail"):
             print("bringup_%s = %d" % (name, found[name]))
         drift = modelrun.run_lane(binary, params, folder / "model" / "drift", drift=True,
                                   trace=folder / "drift_trace.txt")

@@ -130,7 +130,7 @@ module lane_tb;
   end
 
   // training, then the start of counting
-  bit trained = 0;
+  bit trained = 0, counting = 0;
   real trained_at = 0;
   logic [63:0] bits_at_start = 0, errors_at_start = 0;
   logic [31:0] value;
@@ -143,15 +143,17 @@ module lane_tb;
       training = 1;
       wait (train_done === 1'b1 || train_fail === 1'b1);
       training = 0;
-      if (train_done === 1'b1) begin
-        @(posedge rx_ck500);
-        #2;
-        trained = 1;
-        trained_at = $realtime;
-        bits_at_start = checked_bits;
-        errors_at_start = bit_errors;
-        write_register(3'd5, 0);
-      end
+
+      // Bits are counted from the end of training, also when it failed, so that a lane
+      // the trainer gave up on still reports its errors.
+      @(posedge rx_ck500);
+      #2;
+      trained = train_done === 1'b1;
+      counting = 1;
+      trained_at = $realtime;
+      bits_at_start = checked_bits;
+      errors_at_start = bit_errors;
+      write_register(3'd5, 0);
     end
   end
 
@@ -188,7 +190,7 @@ module lane_tb;
 
   always @(posedge rx_ck500) begin
     #3;
-    if (trained) begin
+    if (counting) begin
       if (phase_ui - eye_left_ui < phase_margin) phase_margin = phase_ui - eye_left_ui;
       if (eye_right_ui - phase_ui < phase_margin) phase_margin = eye_right_ui - phase_ui;
       if (min_margin_mv < voltage_margin) voltage_margin = min_margin_mv;
@@ -265,7 +267,7 @@ module lane_tb;
              (code_changes - changes_at_update) - (code_changes_idle - idle_changes_at_update));
     read_register(3'd5, errors);
     for (int k = 0; k < train_top; k++) $display("train_errors[%0d] = %0d", k, train_errors[k]);
-    if (trained) begin
+    if (counting) begin
       $display("trained_us = %.3f", trained_at * 1e-6);
       $display("lane_bits = %0d", checked_bits - bits_at_start);
       $display("lane_errors = %0d", bit_errors - errors_at_start);
@@ -279,7 +281,7 @@ module lane_tb;
       $display("drift_max_ohm = %.3f", high_ohm);
       $display("drift_recovery_us = %.3f",
                last_outside < 0 ? 0.0 : (last_outside + 4 * BYTE_PERIOD - SUPPLY_STEP_AT) * 1e-6);
-      if (trained) begin
+      if (counting) begin
         $display("drift_errors = %0d", bit_errors - errors_at_start);
         $display("drift_bits = %0d", checked_bits - bits_at_start);
         $display("phase_margin_ui = %.4f", phase_margin);
