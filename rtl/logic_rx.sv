@@ -67,11 +67,16 @@ module logic_rx #(
   logic       check_en;
 
   always_ff @(posedge rx_ck500 or posedge rx_rst)
-    if (rx_rst)                    prbs_words <= '0;
-    else if (!(prbs_en && cal_done)) prbs_words <= '0;
-    else if (!check_en)            prbs_words <= prbs_words + 5'd1;
-
-  assign check_en = prbs_words == 5'(PRBS_HOLDOFF);
+    if (rx_rst) begin
+      prbs_words <= '0;
+      check_en   <= 1'b0;
+    end else if (!(prbs_en && cal_done)) begin
+      prbs_words <= '0;
+      check_en   <= 1'b0;
+    end else if (!check_en) begin
+      prbs_words <= prbs_words + 5'd1;
+      check_en   <= prbs_words == 5'(PRBS_HOLDOFF - 1);
+    end
 
   // history of four words a lane
   logic [1535:0] older;
