@@ -22,9 +22,9 @@ module rx_eye_trainer (
 );
 
   // Words from the word in which dly_code changes to the first error flag of bits sampled
-  // at the new code: thermometer flip-flop, front end, 8:32 stage, 44 + 7 bits of checker
-  // and two error registers. The 4 words that follow are skipped as well, because the
-  // front end's own latency is not known to the logic.
+  // at the new code, with a front end of 2 rx_ck2 cycles: thermometer flip-flop, front end,
+  // 8:32 stage, 44 + 7 bits of checker and two error registers. The 4 words after them are
+  // skipped as well, so that a slower front end still counts no bit of the previous code.
   localparam int PIPELINE_WORDS = 7;
   localparam int SKIP_WORDS     = 4;
   localparam int WINDOW_WORDS   = 64;
