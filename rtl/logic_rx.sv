@@ -107,12 +107,28 @@ module logic_rx #(
     );
   end
 
-  logic [31:0] slot_start_any;
+  // Each lane's flags are registered next to its checker before they are combined, because
+  // the run detection and the wires across the 16 lanes do not fit in one word clock.
+  logic [511:0] slot_starts_held;
+  logic [15:0]  misplaced_held;
+  logic [15:0]  long_runs_held;
+  logic [31:0]  slot_start_any;
+
+  always_ff @(posedge rx_ck500 or posedge rx_rst)
+    if (rx_rst) begin
+      slot_starts_held <= '0;
+      misplaced_held   <= '0;
+      long_runs_held   <= '0;
+    end else begin
+      slot_starts_held <= check_en ? slot_starts : '0;
+      misplaced_held   <= check_en ? misplaced : '0;
+      long_runs_held   <= check_en ? long_runs : '0;
+    end
 
   always_comb begin
     slot_start_any = '0;
     for (int lane = 0; lane < 16; lane++)
-      slot_start_any = slot_start_any | slot_starts[32*lane +: 32];
+      slot_start_any = slot_start_any | slot_starts_held[32*lane +: 32];
   end
 
   // slot lock
@@ -122,12 +138,11 @@ module logic_rx #(
 
   rx_slot_lock #(.FRONT_LATENCY(FRONT_LATENCY)) slot (
     .rx_ck500, .rx_rst,
-    .enable     (check_en),
     .training,
     .lost_clear (err_clear | train_start),
     .slot_start (slot_start_any),
-    .misplaced  (|misplaced),
-    .long_run   (|long_runs),
+    .misplaced  (|misplaced_held),
+    .long_run   (|long_runs_held),
     .locked     (slot_lock),
     .lock_lost,
     .window,

@@ -10,7 +10,6 @@ module rx_slot_lock #(
 ) (
   input  logic        rx_ck500,
   input  logic        rx_rst,
-  input  logic        enable,
   input  logic        training,
   input  logic        lost_clear,
   input  logic [31:0] slot_start,
@@ -37,9 +36,6 @@ module rx_slot_lock #(
 
   logic [9:0]  phase;
   logic [4:0]  start_bit;
-  logic [31:0] seen_start;
-  logic        seen_misplaced;
-  logic        seen_long;
   logic [9:0]  load_phase;
   logic [1:0]  load_phase_sub;
   logic [4:0]  first_start;
@@ -49,7 +45,7 @@ module rx_slot_lock #(
   always_comb begin
     first_start = '0;
     for (int j = 31; j >= 0; j--)
-      if (seen_start[j]) first_start = 5'(j);
+      if (slot_start[j]) first_start = 5'(j);
   end
 
   // mask window of the checked bits in this word
@@ -70,10 +66,10 @@ module rx_slot_lock #(
     end
   end
 
-  // The checkers' flags are registered first, to keep the run detection and the priority
-  // encoder out of one word clock. The lock therefore starts one word after the run's word.
-  assign acquire = ~training & ~locked & (|seen_start) & ~seen_long;
-  assign drop    = locked & (seen_misplaced | seen_long);
+  // The checkers' flags arrive registered in each lane, one word after the run's word, so
+  // the lock starts with the phase of the word after that.
+  assign acquire = ~training & ~locked & (|slot_start) & ~long_run;
+  assign drop    = locked & (misplaced | long_run);
 
   // Load edge e = 4*(k0 + 1024) + middle - FRONT_LATENCY, with the middle's delivery edge
   // taken relative to 4*k0. The termination sets its codes at the first ck2 edge after the
@@ -92,22 +88,15 @@ module rx_slot_lock #(
 
   always_ff @(posedge rx_ck500 or posedge rx_rst)
     if (rx_rst) begin
-      seen_start     <= '0;
-      seen_misplaced <= 1'b0;
-      seen_long      <= 1'b0;
-      locked         <= 1'b0;
-      lock_lost      <= 1'b0;
-      phase          <= '0;
-      start_bit      <= '0;
-      load_at        <= '0;
-      load_at_sub    <= '0;
-      load_slot      <= 1'b0;
-      load_sub       <= '0;
+      locked      <= 1'b0;
+      lock_lost   <= 1'b0;
+      phase       <= '0;
+      start_bit   <= '0;
+      load_at     <= '0;
+      load_at_sub <= '0;
+      load_slot   <= 1'b0;
+      load_sub    <= '0;
     end else begin
-      seen_start     <= enable ? slot_start : '0;
-      seen_misplaced <= enable & misplaced;
-      seen_long      <= enable & long_run;
-
       phase <= phase + 10'd1;
 
       if (training) begin
