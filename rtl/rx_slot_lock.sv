@@ -48,12 +48,13 @@ module rx_slot_lock #(
       if (slot_start[j]) first_start = 5'(j);
   end
 
-  // mask window of the checked bits in this word
-  always_comb begin
+  // Mask window of the checked bits in a word of the given phase. The window leaves a
+  // register, because it fans out to the masks of all 16 lanes.
+  function automatic logic [31:0] window_at(input logic [9:0] at_phase, input logic [4:0] start);
     int base;
     int offset;
-    window = '0;
-    case (phase)
+    logic [31:0] covered;
+    case (at_phase)
       10'd1023: base = -32;
       10'd0:    base = 0;
       10'd1:    base = 32;
@@ -61,15 +62,22 @@ module rx_slot_lock #(
       default:  base = 1000;
     endcase
     for (int j = 0; j < 32; j++) begin
-      offset = base + j - int'(start_bit);
-      window[j] = (offset >= -WINDOW_BEFORE) && (offset <= WINDOW_AFTER);
+      offset    = base + j - int'(start);
+      covered[j] = (offset >= -WINDOW_BEFORE) && (offset <= WINDOW_AFTER);
     end
-  end
+    return covered;
+  endfunction
 
   // The checkers' flags arrive registered in each lane, one word after the run's word, so
   // the lock starts with the phase of the word after that.
   assign acquire = ~training & ~locked & (|slot_start) & ~long_run;
   assign drop    = locked & (misplaced | long_run);
+
+  logic [9:0] phase_next;
+  logic [4:0] start_next;
+
+  assign phase_next = (!training && !drop && acquire) ? 10'd2 : phase + 10'd1;
+  assign start_next = (!training && !drop && acquire) ? first_start : start_bit;
 
   // Load edge e = 4*(k0 + 1024) + middle - FRONT_LATENCY, with the middle's delivery edge
   // taken relative to 4*k0. The termination sets its codes at the first ck2 edge after the
@@ -96,8 +104,11 @@ module rx_slot_lock #(
       load_at_sub <= '0;
       load_slot   <= 1'b0;
       load_sub    <= '0;
+      window      <= '0;
     end else begin
-      phase <= phase + 10'd1;
+      phase     <= phase_next;
+      start_bit <= start_next;
+      window    <= window_at(phase_next, start_next);
 
       if (training) begin
         locked <= 1'b0;
@@ -106,8 +117,6 @@ module rx_slot_lock #(
         lock_lost <= 1'b1;
       end else if (acquire) begin
         locked      <= 1'b1;
-        phase       <= 10'd2;
-        start_bit   <= first_start;
         load_at     <= load_phase;
         load_at_sub <= load_phase_sub;
       end
