@@ -32,21 +32,21 @@ First review
      - The trainer takes the first complete eye (smallest delay), the delay is
        tracked in the background, and the clock path is fitted at both supply
        and temperature ends.
-     - Not built yet: the drift run of the model (rows drift_errors and
-       drift_bits). The first-cut ``rx_delay`` has 231 ps (ff) to 411 ps (ss)
-       of delay at code 0 (``delay`` bench, schematic), about three to four
-       times the plan's 94 ps, so the walk is larger than this case assumed.
-       The eye-monitor tracking of S2 is the fix being planned.
+     - The drift run of the model at every corner (rows drift_errors and
+       drift_bits), which prints its smallest phase margin: DRIFT_R1. The
+       eye monitor of S2 tracks the temperature part, and the CML line keeps
+       the supply step to 0.053, 0.097 and 0.025 UI at tt, ss and ff
+       (``delay`` bench, schematic).
    * - R2
      - Codes start at mid-code after reset and would step one LSB per 1024
        words, reaching code 40 at ss only after about 8,000 word clocks.
      - blocks cal_time and the drift rows
      - The reset search loads its codes into the driver and the termination at
        once, then asserts ``cal_done``. Slot steps are for tracking only.
-     - The logic's sequencer loads its codes at word clock 61, in the tests of
-       ``benches/calrtl.py`` and in the cal bench, which decides every trial on
-       the transistor replica. Not built yet: row cal_time on the model and the
-       logic bench's reset case. The lane loads the sequencer's codes at once.
+     - Row cal_time on the model at every corner (CAL_R2 word clocks,
+       ``model`` bench), the logic bench's calibration case (codes loaded into
+       the driver and the termination at once), and the cal bench, whose
+       every trial is decided on the transistor replica by the RTL sequencer.
    * - R3
      - With the traces spread by ``rfactor`` and ``cfactor`` the long loss
        leaves its window at ss and ff, and pads in or out of the loss was
@@ -74,17 +74,18 @@ First review
      - Each ``cal_cmp`` input device has about 200 fins, for a pair σ of
        2.6 mV or less.
      - The ``cal_cmp`` schematic's sizes (200-fin SLVT input devices, pair σ
-       2.5 mV). Not built yet: the calibration bench
-       with 10 mismatch seeds at both temperature ends (rows pullup_impedance,
-       pulldown_impedance, midpoint, mismatch_seeds).
+       2.5 mV), and the calibration bench with 10 mismatch seeds at every
+       corner and both temperature ends (rows pullup_impedance,
+       pulldown_impedance, midpoint, mismatch_seeds), as T3.
    * - R6
      - At ff 64 codes span 1.51 UI, so a wrapping trainer joins the runs at
        both ends of the code range into one false eye.
      - blocks prbs_corners at ff
      - The trainer never wraps. It takes the first run of passing codes with
        failing codes on both sides.
-     - Not built yet: the logic bench's training case with an eye split across
-       the ends of the code range.
+     - The logic bench's ``split_eye`` case: settings 0 and 127 both pass on
+       the model, and the trainer takes the complete eye between them, the
+       same run that a sweep through the override register finds.
    * - R7
      - A checker re-seeded once per 1024 words reads a whole stretch of codes
        as failing after a one-bit slip, and a jump of the delay code can cut a
@@ -92,7 +93,9 @@ First review
      - training margin
      - The checker is self-synchronising and the delay code walks one code at
        a time.
-     - Not built yet: the logic bench's training case.
+     - The logic bench's ``slip`` case: a 1 UI jump of the sampling instant
+       during the walk, after which the trained eye matches the swept one, and
+       a second slip after lock that costs no more than 7 bits a lane.
    * - R8
      - "More than 6 zeros is the slot" masks PRBS7's likeliest error, and a lane
        stuck at 0 reads clean.
@@ -100,8 +103,10 @@ First review
      - The slot is a run of at least 32 zeros locked to its 1024-word period.
        Other runs over 6 zeros are errors, and a run over 44 zeros outside a
        predicted slot drops the lock.
-     - Not built yet: the logic bench's cases with that error and with a stuck
-       lane.
+     - The logic bench's ``lone_one`` case (a lone 1 read as 0 counts 14
+       errors, the 12 zeros and the two 1s after them that the
+       self-synchronising checker then mispredicts, and the lock holds) and
+       ``stuck_lane`` case (``lock_lost`` and 32 errors a word).
    * - R9
      - A code issued with the idle word reaches the legs 22 UI before the idle
        word reaches the pad, and at the 31/32 carry the PU array can be off
@@ -111,7 +116,10 @@ First review
        word is issued, the RX applies its step at the predicted slot plus its
        pipeline latency, and the driver code moves only after a whole interval
        on one side.
-     - Not built yet: the logic bench's update case and drift_errors.
+     - The logic bench's ``update`` case (every driver code change at the pad
+       inside the idle word, every termination load inside it at the
+       samplers), and the drift run's code changes outside an idle word
+       (none at any corner, ``model`` bench) with row drift_errors.
    * - R10
      - With loads spread by ``cfactor`` the step ratio ss/ff is 2.5, so 1.5 ps
        at ff becomes 0.060 UI at ss against 0.0625 UI.
@@ -126,7 +134,10 @@ First review
      - margin of the lane rows at ss
      - The aperture is fitted per corner from a data step swept against the
        clock, and the clock path with the channel-filtered clock.
-     - Not built yet: the model (rows prbs_corners with the model's codes,
+     - The model bench fits the aperture per corner from a data step swept
+       against the sampler's clock (APERTURE_R11), and the lane runs on the
+       delay setting that the logic trained on the model (row prbs_corners)
+       with the model's eye compared with the transistors' (row
        model_agreement).
    * - R12
      - 1/16 UI waveforms for 16 lanes over 8 M bits take about 34 minutes a
@@ -134,7 +145,9 @@ First review
      - CI time, drift_bits
      - The drift run evaluates each lane only at its sampling instants and
        counts bits over all lanes.
-     - Not built yet: the drift run (row drift_bits).
+     - The drift run evaluates every lane at its sampling instants only, in
+       Verilator: DRIFTBITS_R12 bits in about a minute of one core a corner
+       (row drift_bits, ``model`` bench).
 
 Second review
 -------------
@@ -166,26 +179,34 @@ written.
        LSB is worth about 9 ps, so the replica code is too coarse a sensor.
      - Track the delay with a third StrongARM used as an eye monitor, with its
        own delay, instead of the replica code.
-     - Not built yet: the logic and the drift run.
+     - The eye monitor loop in the logic (``rtl/rx_eye_monitor.sv``), the
+       logic bench's ``drift`` case (``dly_code`` within one step of the eye's
+       middle while the eye drifts 0.25 UI), and the drift run at every
+       corner (rows drift_errors, drift_bits).
    * - S3
      - Two all-zero payload words drop the slot lock, and one can set a false
        slot, so codes step during live data.
      - Acquire the slot on PRBS after training, then count 1024-word periods on
        the forwarded clock and ignore zero runs while ``prbs_en`` is low.
-     - Not built yet: the logic bench.
+     - The logic bench's ``zero_payload`` case: two all-zero payload words
+       with ``prbs_en`` low after training neither drop nor move the lock, and
+       no error follows.
    * - S4
      - Stepping the binary ``dly_code`` from 31 to 32 switches six bits whose
        skew can briefly select code 0, 96 ps away at ss, and cut a clock pulse.
      - Equal loads driven by a thermometer code, one flip-flop per load, and a
        transistor run that steps the code with the clock running.
-     - Not built yet: a delay run with the code stepped under a running clock.
+     - The delay bench steps the thermometer code up and down with the clock
+       running (project row delay_code_step), as T2, and the logic holds each
+       line of ``dly`` and ``mon_dly`` in its own flip-flop.
    * - S5
      - A bit slip as the walk crosses an eye leaves the idle mask one bit off,
        so good codes read as failing and the trainer centres on a fragment.
      - Delay the checker by 44 bits, mask the whole zero run of an expected slot
        (or of any slot before lock) and the 7 bits after it, and reacquire the
        lock after training.
-     - Not built yet: the logic bench's training case.
+     - The logic bench's ``slip`` and ``known_edges`` cases (the checker runs
+       44 bits behind and masks the whole slot run and the 7 bits after it).
 
 Review of the first lane
 ------------------------
@@ -216,8 +237,9 @@ calculation on the channel worked each case.
      - The delay bench's ``supply_step_ui`` at every corner (project row
        delay_supply_step, at most 0.12 UI): 0.053 UI at tt, 0.097 at ss and
        0.025 at ff (``delay`` bench on the CML line of 8 kΩ stages, schematic),
-       met after five recorded attempts. Not built yet: the drift run of the
-       model, with its phase margin printed (row drift_errors).
+       met after five recorded attempts. The drift run steps the supply by 5%
+       with the logic running on the model (rows drift_errors and
+       drift_recovery): DRIFT_T1.
    * - T2
      - Stepping the binary delay code from 31 to 32 with bit 5 late gives one
        short and one long clock period, and cuts a high pulse of the sampler
@@ -271,10 +293,9 @@ calculation on the channel worked each case.
        further.
      - eye figures are not worst case
      - The aggressor phase is the worst one found on the channel.
-     - The lane, with the aggressors at the worst phase of a peak-distortion
-       calculation on the channel's pulse responses at the corner (row
-       eye_height at ss). The model's sweep of the phase follows with the
-       model (row model_agreement).
+     - The lane, with the aggressors at the worst phase of the model's sweep
+       over 1 UI at the corner (rows eye_height at ss and model_agreement, on
+       the same pattern and phase in the model and the transistors).
    * - T7
      - The TX 8 GHz path gives unequal UIs at ss, more than the plan allows.
      - margin of eye_width
@@ -295,8 +316,9 @@ calculation on the channel worked each case.
      - margin of errors at ss
      - Offsets drawn with a fixed seed in the lane, and over 10 seeds into the
        model.
-     - The lane with mismatch on at its fixed seed. Not built yet: the model's
-       sampler offsets.
+     - The lane with mismatch on at its fixed seed, and the model's sampler
+       and comparator offsets over 10 seeds at every corner (``model`` bench:
+       SAMPLER_T9).
    * - T10
      - The RX termination sits above 50 Ω at the calibrated codes at every
        corner, and one LSB low at ss moves it further.
@@ -377,8 +399,8 @@ reader who had no part in it, working cases by arithmetic.
        steps at ff, with a 7-bit thermometer code.
      - The project row delay_range_training on the line's range: the CML
        line spans 2.02 UI at ff against 2 (``delay`` bench, schematic), a
-       margin of only 0.024 UI. Not built yet: the logic bench's training
-       cases.
+       margin of only 0.024 UI. The logic bench's ``split_eye`` and
+       ``known_edges`` cases train on a line with no swap.
    * - U2
      - Changing the swap on a live link glitches the swap mux, cuts a pulse
        into the dividers and puts the even and odd bits out of order.
@@ -404,8 +426,9 @@ reader who had no part in it, working cases by arithmetic.
      - An eye monitor (a third sampler with its own delay line, compared
        once a word with the data decision) in the blocks, the ports, the
        model, the logic bench and the lane.
-     - The lane with the monitor's load on the data input. Not built yet: the
-       drift run's phase margin at every corner (row drift_errors).
+     - The lane with the monitor's load on the data input at the monitor
+       setting that the logic left on the model, and the drift run's phase
+       margin at every corner (row drift_errors): DRIFT_U4.
    * - U5
      - The checker and the demultiplexer run behind the sampler, so part of
        each count after a step was sampled at the previous setting. At the
@@ -414,5 +437,6 @@ reader who had no part in it, working cases by arithmetic.
        it.
      - half a step of bias, late side
      - Skip the first 4 words after each step.
-     - Not built yet: the logic bench's training case with the eye's edges at
-       known settings.
+     - The logic bench's ``known_edges`` case: with the eye's edges at
+       settings 18 and 50, found first through the override register, the
+       trainer settles at exactly 34 and EYE reads 18 and 50.
