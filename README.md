@@ -102,14 +102,17 @@ devices are silent in transient, so no noise is simulated.
 
 ## What is not built yet, and what is open
 
-The logic's RX half (eye trainer, eye monitor loop, PRBS checker, 8:32 stage), the real-number
-model, the drift run, the wire-load rerun, the short-channel lane and the datasheet are not built
-yet. Each of their rows stands in `signoff/pending` with its reason. The logic's TX half is built
-(`rtl/README.md`), and the benches take their driver codes from its calibration sequencer, whose
-every trial is decided by a transistor run of the replica. The lane chooses its delay setting
-from short runs of the clock path and a transistor run that places the data eye at the RX pad,
-standing in for the logic's eye trainer. The eye
-monitor's delay is static in the lane, at the data setting, so its load and kickback count.
+The wire-load rerun of the driver, its pre-drivers and the final mux, the short-channel lane,
+the logic's OpenROAD flow and the datasheet are not built yet. Each of their rows stands in
+`signoff/pending` with its reason.
+
+The logic (`rtl/README.md`, `doc/logic_rx.md`) closes its loops on the lane model
+(`model/README.md`), whose parameters the model bench fits at each corner from transistor runs of
+the blocks (`doc/model_fit.md`). The lane on transistors runs on the driver and termination
+codes, the delay setting and the monitor setting that the logic found on that model, and the
+cal, update and txclock benches take their codes from the RTL calibration sequencer, whose every
+trial is decided by a transistor run of the replica. Rates from the model are estimates under its
+stated noise (1.0 mV rms at the sampler input) and random jitter (0.5 ps rms).
 
 The clock path meets its rows at the three corners, but the line's range at ff clears its 2 UI
 by only 0.024 UI, and whether the clock passes the heaviest settings at ss with the lane's own
@@ -119,14 +122,15 @@ specification's ranges.
 
 ## Use
 
-Two commands set up and run the lane and the tests on a machine with the tools below, and a third the calibration:
+Two commands set up and run the lane and the tests on a machine with the tools below, and the others the drift run, the calibration and the logic:
 
 | command | what it does |
 |---|---|
-| `make lane` | makes the Python environment, netlists the leaves and runs the lane at typical: calibration, delay choice, 127 bits of PRBS7 and more, printing errors, eye and energy, and writing `build/lane_eye_tt.png`; it ends with exit status 1 while the model's row on the lane bench (model_agreement) is not built, with the lane's own rows printed above |
+| `make lane` | makes the Python environment, netlists the leaves and runs the lane at typical: the block runs and the fit of the lane model, calibration and training of the logic on the model, then 127 bits of PRBS7 and more on transistors at the codes and delay setting found there, printing errors, eye, energy and the model's eye of the same pattern, and writing `build/lane_eye_tt.png` |
+| `make drift` | runs the model bench at typical: the block runs and the fit, calibration from reset and the 500 µs drift run of the logic on the model, and writes `build/drift_tt.png` (impedance, codes and sampling phase through the run) |
 | `make test` | makes the Python environment and runs the tests of the measurement code and of the ngspice checks, which run a few small decks through ngspice |
 | `make cal` | runs the comparator offsets and the calibration with 10 mismatch seeds at one corner and both temperature ends (`CORNER=ss` for another corner) |
-| `make logic` | synthesises the logic with Yosys, failing on a latch or an unlisted warning, and runs its reset test in Icarus |
+| `make logic` | synthesises the logic with Yosys, failing on a latch or an unlisted warning, and runs its reset test in Icarus; the logic's self-checking bench around the model runs as `signoff sim signoff/sastune.toml logic` |
 
 The first of them makes the project's own Python environment in `.venv/` from
 `requirements.txt`, which takes about half a minute and needs PyPI. Every Python step of the
@@ -144,8 +148,8 @@ PATH=$PWD/.venv/bin:$PATH signoff sim signoff/sastune.toml channel --corner tt -
 another corner.
 
 The project needs ngspice 45 (with OSDI), xschem, the ASAP7 PDK under `$PDK_ROOT`, Python 3 with
-`venv`, Verilator 5 (the calibration benches and their tests compile the sequencer with it),
-Yosys with `read_slang` and Icarus 13 for `make logic`, and `signoff`, the sign-off command, which runs the benches at every corner and holds each
+`venv`, Verilator 5 (the model, logic, lane and calibration benches and their tests compile the
+logic and the model with it), Yosys with `read_slang` and Icarus 13 for `make logic`, and `signoff`, the sign-off command, which runs the benches at every corner and holds each
 figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off.
 While a row stands in `signoff/pending` the verdict is SIGNOFF OPEN at best. CI (`.ci/run`) makes
 the same environment (installing `python3-venv` first where it is missing), builds the netlists,
@@ -158,10 +162,11 @@ runs `make test`, then `signoff run` on each configuration in `signoff/`, and pr
 |---|---|
 | `cells/` | xschem leaf schematics and the project's FinFET symbols |
 | `spice/` | hand-written levels above the leaves: driver, replica, serialiser, termination, die tops, channels |
-| `benches/` | command benches (`channel`, `delay`, `txclock`, `update`, `cal_offset`, `cal`, `lane`), the deck writer `spicerun.py` and the measurement module `measure.py` |
-| `tests/` | tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `benches/` | command benches (`channel`, `delay`, `txclock`, `update`, `cal_offset`, `cal`, `model` with the lane as its second mode, `logic`), the deck writer `spicerun.py`, the measurement module `measure.py`, the model's runner `modelrun.py` and the lane's deck parts `lane.py` |
+| `tests/` | tests of the measurement code and the runners, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the review table, design failures, crossed corners, the code register's note and plots |
-| `rtl/` | the logic in SystemVerilog, its TX half built (`rtl/README.md`) |
-| `tb/` | the logic's testbenches: the reset test and the calibration sequencer's step testbench |
-| `model/`, `flow/` | the lane model and the logic's flow, not built yet |
+| `doc/` | the review table, design failures, crossed corners, notes on the code register, the RX logic and the model fit, and plots |
+| `rtl/` | the logic in synthesisable SystemVerilog (`rtl/README.md`) |
+| `model/` | the real-number lane model in SystemVerilog (`model/README.md`) |
+| `tb/` | SystemVerilog testbenches: the logic on the model (bring-up and drift run), the model's channel, the logic bench's cases, the reset test and the calibration sequencer's step testbench |
+| `flow/` | the logic's flow, not built yet |
