@@ -379,8 +379,8 @@ vref vref 0 {vdd/2}
 vck ck 0 pulse(0 {vdd} %(delay)g %(edge)g %(edge)g %(width)g %(period)g)
 
 * Data steps centred on the time held by vat_rise and vat_fall (ps), from the low to
-* the high far-end level and back. The bench sources need no breakpoint, since the
-* step is far shorter than any edge that it samples.
+* the high far-end level and back. B sources set no breakpoints, so the ramp's corners
+* rest on the run's 0.25 ps largest step.
 vat_rise at_rise 0 0
 vat_fall at_fall 0 0
 brise din_rise 0 V = %(low)g + %(swing)g*min(max((time*1e12 - v(at_rise))/%(ramp)g + 0.5, 0), 1)
@@ -617,10 +617,6 @@ def fext_figures(data):
 
 
 # parameter file
-
-def condition_supplies(vdd):
-    return [scale * vdd for scale, _ in CONDITIONS]
-
 
 def bilinear(values, vdd, temp, corner_vdd):
     """A quantity known at the four conditions, at supply VDD and TEMP, clamped to their box."""

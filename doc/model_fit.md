@@ -1,0 +1,108 @@
+# Lane model fit
+
+The lane model takes every parameter from transistor runs of the blocks at its own corner. The
+model bench (`benches/model.py`) makes these runs one after another, writes the parameter file
+and then runs the logic on the model. The lane bench can call its `fit(cor, folder, codes)` with
+the logic's codes and use the same file.
+
+## Block runs
+
+Every run below uses the corner's models, supply, temperature, `rfactor`, `cfactor` and `cwire`,
+with no mismatch except in the offsets.
+
+| Parameters | Run |
+|---|---|
+| `pu_g`, `pd_g` | one `tx_driver` (the replica's legs), pad held at 3/4 VDD with the data high or at 1/4 VDD with it low, at code 0 and each single bit, at (vdd, 0.95 vdd) × (0, 100 °C) |
+| `term_ratio` | each `rx_term` array alone with its pad at mid-rail, against the driver's array at its calibration point, both at the calibrated codes, mean of pull-up and pull-down |
+| `pulse_victim`, `cal_swing`, `clock_phase` | the TX die (`sastune_tx`) at the calibrated codes sends a lone 1 on `d0` and then a step, through `chan_long` to the RX pads with `pad_esd` and `rx_term`, recorded at `din` |
+| `pulse_fext` | a bench aggressor (50 Ω, 15 ps edges) sends a lone 1 and then a step, recorded at the victim's `din` |
+| `delay` | the delay bench's clock path, walked up one setting every 2 clock periods |
+| `delay_cond` | the same path held at settings 0, 32, 64, 96 and 127 at each condition |
+| `aperture` | `rx_sampler` with a data step swept against its clock, bisected to the step time at which the decision flips, mean of a rising and a falling step |
+| `sampler_offset`, `cmp_hi_offset`, `cmp_lo_offset` | seeds 1 to 10: `rx_sampler` with `rx_vref` against mid-rail, and the comparator decks of `cal_offset` against 3/4 and 1/4 VDD |
+| `xtalk_skew` | the model's own peak-distortion sweep of the fitted pulses |
+
+The RX die is represented at the data pad by its input load: `pad_esd`, `rx_term`, the 10 Ω
+route to `din` and the three samplers held in their reset phase, so that they add their input
+capacitance and no kickback. The clock pad carries `pad_esd`, `rx_term` and `rx_clkrx`.
+
+Word inputs of the TX die come from kit flip-flops on its `ck2`, as in the lane. A flop pair
+makes `d0` high for exactly one byte clock after a trigger, so a trigger next to a clock edge
+only moves the lone bit by a word. The bench checks that the bit is one UI wide at the TX pad
+and that it leaves with a rising edge of the forwarded clock, which makes it an even bit.
+Every launch reference is the rising 50% crossing at the TX pad between the settled low and
+high levels there.
+
+The clock path runs start the line from zero with `uic` and a 2 ps largest step, as the lane
+does. A held setting is judged on the last three clock edges that passed it whole, which must
+agree within 2 ps. After a jump of 32 settings the path still moved by up to 4 ps over the next
+few edges at ss, so each setting is held for 12 clock periods. Where a condition is the
+corner itself (100 °C at ss, 0 °C at ff) its row is taken from the walk. At tt the walk lies
+0.5 to 0.7 ps above the held settings interpolated to the corner, which is the size of the
+error this brings. We drive the clock path from the delay bench's pad source. A trial at tt
+and 0 °C with the clock sent from a 50 Ω driver through a TX pad and `chan_long` gave the same
+pad-to-CK delay within 0.1 ps at the five held settings (313.3, 362.1, 410.8, 465.8 and
+518.7 ps), and cost a third more.
+
+## Results
+
+The fit figures come from the schematic, printed by `signoff sim signoff/sastune.toml model
+--corner CORNER -j 1` on the bench as it stands, with the lane model's runner, logic and
+model of commit fff6318 beside it. The fit's own figures are the same without them (tt, ss
+and ff also ran that way).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| driver codes from the replica search, PU/PD | 32/32 | 41/40 | 25/25 |
+| PU/PD impedance from the fitted legs at those codes (Ω) | 49.88/49.84 | 49.84/49.54 | 50.23/50.99 |
+| `term_ratio` (PU, PD) | 0.524 (0.524, 0.524) | 0.527 (0.525, 0.529) | 0.534 (0.534, 0.534) |
+| `cal_swing`, transistors (mV) | 276.2 | 264.2 | 286.8 |
+| swing of the model's divider at the same codes (mV) | 341.7 | 323.8 | 355.4 |
+| series resistance the divider lacks (Ω) | 23.1 | 21.9 | 23.5 |
+| main cursor of `pulse_victim` | 0.944 | 0.928 | 0.952 |
+| largest FEXT sample, of the aggressor's swing (%) | 6.87 | 6.90 | 6.97 |
+| `clock_phase` (ps) | 33.8 | 32.8 | 33.7 |
+| pad to CK at setting 0 (ps) | 318.1 | 392.7 | 258.8 |
+| delay range (UI) and largest step (ps) | 3.306, 1.88 | 4.663, 3.07 | 2.002, 1.16 |
+| 0 to 100 °C at setting 64 (ps) | 20.2 | 26.4 | 13.6 |
+| 5% supply step at setting 64, at 0 and 100 °C (ps) | 2.6, 4.4 | 4.2, 5.9 | 1.3, 2.9 |
+| CK edge and far-end data edge, 0 to 100% (ps) | 9.8, 29.6 | 13.0, 35.6 | 8.2, 26.0 |
+| `aperture`, rising and falling step (ps) | 3.72 (3.64, 3.80) | 4.67 (4.40, 4.94) | 2.90 (3.05, 2.75) |
+| sampler offset over 10 seeds, sigma and mean (mV) | 7.34, −0.92 | 7.55, −1.06 | 7.28, −0.74 |
+| comparator offset sigma at 3/4 and 1/4 VDD (mV) | 1.51, 1.73 | 1.82, 1.72 | 1.46, 1.72 |
+| `xtalk_skew` from the model's sweep (UI) | 0.5 | 0.5 | 0.5625 |
+| worst skew with the best phase at each skew, from the pulses (UI) | 0.6875 | 0.625 | 0.6875 |
+| CPU seconds of the bench | 2053 | 1703 | 1777 |
+
+The comparator offsets equal the `cal_offset` bench's, since the decks and seeds are the same.
+The CPU time was taken with other simulations sharing the machine. The same fit without the
+model's runs took 1303 s at tt on a quieter machine. The clock path takes most of it, about
+400 s for the walk and 100 s for each held condition, then the TX die's run (about 270 s)
+and the offsets (about 170 s).
+
+The logic's drift run on the fitted model printed:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `cal_word_clocks` | 64 | 64 | 64 |
+| `drift_min_ohm`, `drift_max_ohm` | 48.90, 51.13 | 48.94, 60.45 | 39.24, 51.99 |
+| `drift_recovery_us` | 0 | 0 | 0 |
+| `drift_errors` in `drift_bits` | 0 in 1.25e8 | 0 in 1.27e8 | 0 in 1.23e8 |
+| `phase_margin_ui`, `voltage_margin_mv` | 0.416, 75.8 | 0.067, 32.5 | 0.436, 81.5 |
+
+The 60.45 Ω at ss and 39.24 Ω at ff are the fitted impedance at code 32 and 0 °C, the code
+after reset. The drift testbench starts its window at the first word clock with `cal_done`
+high, and the loaded codes reach the driver's pad `SER_LATENCY` later, so the reset code is
+counted once.
+
+## Known gaps
+
+The lane model's level equations put the driver straight against the termination. The trace
+has 25.9 Ω of DC resistance between the pads, so the model's swing at the calibrated codes is
+23 to 24% larger than the transistor run's `cal_swing` at every corner, which the model's eye
+height carries too. The bench prints both swings and the series resistance that the divider
+would need (`series_ohm`, 22 to 24 Ω). A record for that resistance in the parameter file,
+added to each side of the divider, would close the gap.
+
+The pulses see the RX die's input load but not the samplers' kickback, which the lane's own
+transistor run keeps.
