@@ -111,6 +111,7 @@ module lane_tb;
 
   // calibration from reset release, then the code changes of the update
   longint cal_words = -1;
+  bit codes_at_pad = 0;
   logic [63:0] changes_at_update = 0, idle_changes_at_update = 0;
   initial begin
     longint count;
@@ -125,6 +126,7 @@ module lane_tb;
       end
     end
     repeat (4) @(posedge tx_ck500);
+    codes_at_pad = 1;
     changes_at_update = code_changes;
     idle_changes_at_update = code_changes_idle;
   end
@@ -178,7 +180,9 @@ module lane_tb;
   always @(posedge tx_ck500) begin
     real now;
     now = $realtime;
-    if (cal_done === 1'b1 && !(now >= SUPPLY_STEP_AT && now < SUPPLY_STEP_AT + RECOVERY_WINDOW)) begin
+    // The found codes reach the pad SER_LATENCY byte clocks after cal_done, so the window
+    // opens a few word clocks later.
+    if (codes_at_pad && !(now >= SUPPLY_STEP_AT && now < SUPPLY_STEP_AT + RECOVERY_WINDOW)) begin
       if (pu_ohm < low_ohm) low_ohm = pu_ohm;
       if (pd_ohm < low_ohm) low_ohm = pd_ohm;
       if (pu_ohm > high_ohm) high_ohm = pu_ohm;

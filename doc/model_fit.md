@@ -97,12 +97,11 @@ counted once.
 
 ## Known gaps
 
-The lane model's level equations put the driver straight against the termination. The trace
-has 25.9 Ω of DC resistance between the pads, so the model's swing at the calibrated codes is
-23 to 24% larger than the transistor run's `cal_swing` at every corner, which the model's eye
-height carries too. The bench prints both swings and the series resistance that the divider
-would need (`series_ohm`, 22 to 24 Ω). A record for that resistance in the parameter file,
-added to each side of the divider, would close the gap.
+The lane model's level equations put the driver against the termination through a series
+resistance, `series_ohm`, which the fit sets so that the model's swing at the calibrated codes
+equals the transistor run's `cal_swing` (22 to 24 Ω, against the trace's 25.9 Ω of DC resistance
+between the pads). Without it the model's swing was 23 to 24% larger than the transistors' at
+every corner, and its eye height with it.
 
 The pulses see the RX die's input load but not the samplers' kickback, which the lane's own
 transistor run keeps.
