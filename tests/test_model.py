@@ -179,7 +179,7 @@ def test_victim_figures_double_bit():
     record = pulse_record()
     record["v(txd_pad)"] = np.where((record["time"] > 3.7e-9) & (record["time"] < 3.7e-9 + 2 * UI),
                                     0.525, record["v(txd_pad)"])
-    with pytest.raises(measure.BenchError, match="wide"):
+    with pytest.raises(measure.BenchError, match="not one UI apart"):
         model.victim_figures({"vdd": VDD}, record)
 
 
