@@ -781,8 +781,10 @@ def fit(cor, folder, codes=None):
     conditions = clock_conditions(cor, folder / "clock", table)
 
     # samplers and comparators
-    instant, instants = aperture(cor, folder / "aperture", clock_edge, victim["data_edge"],
-                                 (victim["low"], victim["high"]))
+    # The data step is centred on mid-rail with the far end's own swing, because the aperture
+    # belongs to the sampler and must not hang on where the levels sit.
+    centred = (vdd / 2 - victim["swing"] / 2, vdd / 2 + victim["swing"] / 2)
+    instant, instants = aperture(cor, folder / "aperture", clock_edge, victim["data_edge"], centred)
     drawn = offsets(cor, folder / "offsets", clock_edge)
 
     # worst aggressor skew by peak distortion on the fitted pulses, both neighbours alike
