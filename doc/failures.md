@@ -551,3 +551,25 @@ replay scales them, so every echoed try is exact.
 **Rise time of one step.** The edge of the far-end step was first taken with the measurement that
 averages rising and falling edges, which raises on a window with no falling edge. A separate
 measurement takes the first rise through 20% and 80% of the given levels.
+
+**Model swing a quarter high.** The first parameter files gave the model a swing of 342 mV at tt
+against 276 mV in the transistor pulse run (323 against 264 at ss, 355 against 287 at ff, `model`
+bench), because the level equations put the driver straight against the termination and the
+trace has about 26 Ω of DC resistance between the pads. The pulse is normalised by the
+transistors' own swing, so the model's eye was a quarter too large. The fit now writes the
+series resistance that makes the two swings equal (`series_ohm`, 22 to 24 Ω), and the model puts
+it in series with each side of the driver.
+
+**Impedance window opened before the codes reached the pad.** At ss and ff the drift run's lowest
+and highest impedance were the code-32 values at 0 °C (39.2 and 60.4 Ω), because the window
+opened on the word clock with `cal_done` high and the found codes reach the pad SER_LATENCY byte
+clocks later. The window now opens four word clocks after `cal_done`.
+
+**A planted fault that crashed the fit.** The first model-row fault (the ladder's top resistor
+at 1.5k, which puts the pull-up near 100 Ω) stopped the fit twice before any row was measured:
+first on the lone bit's width, taken at mid-rail while the pad's own levels no longer straddled
+it evenly, then in the aperture bisection, whose data step ran between the far end's levels,
+which no longer crossed the sampler's reference. A crash catches nothing. The width is now taken
+at the pad's own 50% level, the aperture's step is centred on mid-rail with the far end's swing,
+the drift run counts bits from the end of training also when training fails, and the fault is
+the same slip at 1.2k, which leaves the lane running on a 67 Ω pull-up.
