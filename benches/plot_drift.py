@@ -30,6 +30,7 @@ def plot(trace, path, title):
     axes[0].plot(time, trace["pu_ohm"], label="pull-up")
     axes[0].plot(time, trace["pd_ohm"], label="pull-down")
     axes[0].axhspan(42.5, 57.5, color="0.9", zorder=0)
+    axes[0].set_ylim(35, 65)
     axes[0].set_ylabel("driver (Ohm)")
     axes[0].legend(loc="upper right", fontsize=8)
 

@@ -33,7 +33,9 @@ First review
        tracked in the background, and the clock path is fitted at both supply
        and temperature ends.
      - The drift run of the model at every corner (rows drift_errors and
-       drift_bits), which prints its smallest phase margin: DRIFT_R1. The
+       drift_bits), which prints its smallest phase margin: no error in 1.249e8, 1.267e8 and 1.233e8 bits at tt, ss and ff, and
+       smallest phase margins of 0.413, 0.369 and 0.424 UI (``model`` bench,
+       model, clean-clone CI run). The
        eye monitor of S2 tracks the temperature part, and the CML line keeps
        the supply step to 0.053, 0.097 and 0.025 UI at tt, ss and ff
        (``delay`` bench, schematic).
@@ -43,7 +45,7 @@ First review
      - blocks cal_time and the drift rows
      - The reset search loads its codes into the driver and the termination at
        once, then asserts ``cal_done``. Slot steps are for tracking only.
-     - Row cal_time on the model at every corner (CAL_R2 word clocks,
+     - Row cal_time on the model at every corner (64 word clocks,
        ``model`` bench), the logic bench's calibration case (codes loaded into
        the driver and the termination at once), and the cal bench, whose
        every trial is decided on the transistor replica by the RTL sequencer.
@@ -135,7 +137,8 @@ First review
      - The aperture is fitted per corner from a data step swept against the
        clock, and the clock path with the channel-filtered clock.
      - The model bench fits the aperture per corner from a data step swept
-       against the sampler's clock (APERTURE_R11), and the lane runs on the
+       against the sampler's clock (3.73, 4.67 and 2.90 ps at tt, ss and
+       ff, clean-clone CI run), and the lane runs on the
        delay setting that the logic trained on the model (row prbs_corners)
        with the model's eye compared with the transistors' (row
        model_agreement).
@@ -146,7 +149,7 @@ First review
      - The drift run evaluates each lane only at its sampling instants and
        counts bits over all lanes.
      - The drift run evaluates every lane at its sampling instants only, in
-       Verilator: DRIFTBITS_R12 bits in about a minute of one core a corner
+       Verilator: 1.23e8 to 1.27e8 bits in about a minute of one core a corner
        (row drift_bits, ``model`` bench).
 
 Second review
@@ -239,7 +242,9 @@ calculation on the channel worked each case.
        0.025 at ff (``delay`` bench on the CML line of 8 kΩ stages, schematic),
        met after five recorded attempts. The drift run steps the supply by 5%
        with the logic running on the model (rows drift_errors and
-       drift_recovery): DRIFT_T1.
+       drift_recovery): no error and no
+       impedance outside 48.9 to 52.0 Ω at any corner, no time outside the
+       window after the step (``model`` bench, model, clean-clone CI run).
    * - T2
      - Stepping the binary delay code from 31 to 32 with bit 5 late gives one
        short and one long clock period, and cuts a high pulse of the sampler
@@ -318,7 +323,8 @@ calculation on the channel worked each case.
        model.
      - The lane with mismatch on at its fixed seed, and the model's sampler
        and comparator offsets over 10 seeds at every corner (``model`` bench:
-       SAMPLER_T9).
+       sampler offset sigma 7.34, 7.55 and 7.28 mV at tt, ss and ff,
+       clean-clone CI run).
    * - T10
      - The RX termination sits above 50 Ω at the calibrated codes at every
        corner, and one LSB low at ss moves it further.
@@ -428,7 +434,8 @@ reader who had no part in it, working cases by arithmetic.
        model, the logic bench and the lane.
      - The lane with the monitor's load on the data input at the monitor
        setting that the logic left on the model, and the drift run's phase
-       margin at every corner (row drift_errors): DRIFT_U4.
+       margin at every corner (row drift_errors): 0.413, 0.369 and 0.424 UI at tt, ss and ff
+       (``model`` bench, model, clean-clone CI run).
    * - U5
      - The checker and the demultiplexer run behind the sampler, so part of
        each count after a step was sampled at the previous setting. At the

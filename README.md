@@ -97,6 +97,33 @@ in the `signoff sim` runs of `doc/crossed_corners.md`. `benches/plot_channel.py`
 `doc/channel_loss.png` from the channel bench's ac run. The verdict of a whole run is SIGNOFF
 OPEN at best while rows stand in `signoff/pending`.
 
+The logic on the lane model, with the model fitted at each corner from transistor runs of the
+blocks by the same CI run (`model` bench). Every rate here is an estimate from the model, with
+1.0 mV rms Gaussian noise at the sampler input and 0.5 ps rms random jitter; the drift run steps
+the supply down 5% at 100 µs and ramps the temperature from 0 to 100 °C over 500 µs, with
+calibration, background update and the eye monitor's tracking running and PRBS7 on 16 lanes:
+
+| Model figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| calibration from reset (word clocks) | 64 | 64 | 64 | at most 256 |
+| lowest and highest driver impedance in the drift run (Ω) | 48.90, 51.13 | 48.94, 50.22 | 49.11, 51.99 | 42.5 to 57.5 |
+| recovery after the supply step (µs) | 0 | 0 | 0 | at most 64 |
+| errors in the drift run, bits checked over 16 lanes | 0 in 1.249e8 | 0 in 1.267e8 | 0 in 1.233e8 | 0 in at least 8e6 |
+| smallest phase margin (UI) and voltage margin (mV) in the drift run | 0.413, 57.8 | 0.369, 50.7 | 0.424, 62.4 | |
+| code changes of the update, and those outside an idle word | 3, 0 | 4, 0 | 3, 0 | |
+| trained eye and delay setting after training at the corner | 38 to 72, 55 | 22 to 44, 33 | 59 to 113, 86 | |
+| fitted sampler aperture (ps), sampler offset sigma (mV) | 3.73, 7.34 | 4.67, 7.55 | 2.90, 7.28 | |
+| worst aggressor skew of the model's sweep (UI) | 0.50 | 0.50 | 0.5625 | |
+| CPU seconds of the bench, of which the drift run | 1996, 47 | 1801, 54 | 1893, 48 | |
+
+The logic's self-checking bench around the model (`logic` bench, the hand-written parameter set
+`tests/cases/model_nominal.params` and a copy with unequal legs) ran 11 cases with no failure in
+the same CI run, and the reset test in Icarus counted no unknown output. The cases are listed in
+`doc/design_review.rst` against the findings they cover. `doc/training_tt.png` is the training
+trace of the model bench at tt (model errors against the delay setting on the trainer's walk up,
+with the trained eye and setting), and `doc/drift_tt.png` the drift run at tt, both from the same
+CI run.
+
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's
 devices are silent in transient, so no noise is simulated.
 
