@@ -361,7 +361,9 @@ calculation on the channel worked each case.
        2 ps largest step and a run length that follows the clock path's
        settling at the corner it took 1,711 to 1,824 CPU seconds at tt, ss
        and ff (``.ci/run`` on a clean clone, schematic), still over the
-       15-minute target.
+       15-minute target. The lane bench now repeats the model's block runs
+       and fit before its transistor run, and takes 3,784, 3,640 and 3,830
+       CPU seconds (clean-clone CI run of b49f6ba).
    * - T13
      - One test was a tautology, another took a silent code of 0/0 for a
        caught fault, and

@@ -38,9 +38,10 @@ path as transistors; only the bench's clock source, PRBS sources, aggressor driv
 of the bench and the kit flip-flops that stand for the logic are outside the IP. Corners are tt
 (0.7 V, 25 °C), ss (0.665 V, 100 °C, R and C +20%) and ff (0.735 V, 0 °C, R and C −20%).
 
-The block figures, the calibration at its six points and the lane figures at tt, ss and ff were
-printed by `signoff run signoff/sastune.toml` in `.ci/run` on a clean clone with an empty HOME
-(commit fafa030, the design and benches as they stand), which ended SIGNOFF OPEN in 36 minutes.
+The block and calibration figures were printed by `signoff run signoff/sastune.toml` in
+`.ci/run` on a clean clone with an empty HOME (commit fafa030, the blocks as they stand), which
+ended SIGNOFF OPEN in 36 minutes. The model, logic and lane figures further down come from the
+same command on a clean clone of commit b49f6ba, CI_VERDICT.
 All figures come from the schematic netlists. Figures in bold miss their limit and stand in
 `signoff/pending`.
 
@@ -75,21 +76,32 @@ Calibration with mismatch, 10 seeds at each corner and both temperature ends (th
 | termination (Ω) | 49.89 to 50.98 / 48.50 to 51.37 | 48.64 to 50.28 / 48.21 to 51.02 | 47.92 to 49.69 / 48.22 to 50.01 | 42.5 to 57.5 |
 | driver codes PU, PD | 38–39, 38–39 / 40–42, 39–41 | 31–32, 31–32 / 32–34, 32–34 | 24–25, 25–26 / 25–26, 26–27 | |
 
-Lane figures, with mismatch from seed 11 and both aggressors at their worst skew. The tt, ss and
-ff columns come from the CI run above, and ss at 0 °C from `signoff sim signoff/sastune.toml
-lane --corner ss --at temp=0 -j 1` on the same design and bench:
+Lane figures, with mismatch from seed 11, on the codes and delay settings that the logic found
+on the model fitted at the same corner, and with both aggressors at the worst skew of the
+model's sweep. The tt, ss and ff columns come from the clean-clone CI run above; the ss, 0 °C
+column is the earlier lane of `doc/crossed_corners.md`, which chose its delay setting from
+clock-path runs before the logic existed:
 
-| Lane figure | tt | ss | ff | ss, 0 °C | Limit |
+| Lane figure | tt | ss | ff | ss, 0 °C (earlier) | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | 0 | 0 |
-| bits compared | 160 | 168 | 152 | 152 | at least 127 |
-| eye height at the sampler input (mV) | 222.73 | 189.39 | 243.96 | 197.25 | at least 130 at ss |
-| eye width at the sampler input (UI) | 0.899 | 0.857 | 0.910 | 0.883 | at least 0.6 at ss |
-| energy, TX, RX, clock path and replica (pJ/bit) | 0.952 | 0.824 | 1.124 | 0.796 | at most 1.5 at tt |
-| sampling instant from the eye centre, CK and CKB (ps) | −1.9, 5.3 | −2.4, 7.2 | −2.0, 4.4 | −1.0, 6.8 | |
-| driver codes PU/PD, delay setting | 32/32, 11 | 41/40, 1 | 25/25, 18 | 38/38, 12 | |
-| RX clock settled in the lane, and the time allowed for (ns) | 2.47, 4.47 | 3.93, 5.81 | 2.64, 3.76 | 5.05, 5.67 | |
-| CPU seconds of the bench | 1711 | 1782 | 1824 | 1924 | |
+| bits compared | 160 | 168 | 160 | 152 | at least 127 |
+| eye height at the sampler input (mV) | 242.05 | 220.09 | 256.61 | 197.25 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.902 | 0.860 | 0.911 | 0.883 | at least 0.6 at ss |
+| model's eye of the same pattern (mV, UI) | 245.33, 0.954 | 219.75, 0.917 | 259.55, 0.975 | | |
+| model against transistors on eye height (%) | 1.35 | 0.16 | 1.15 | | at most 20 |
+| energy, TX, RX, clock path and replica (pJ/bit) | 0.952 | 0.824 | 1.123 | 0.796 | at most 1.5 at tt |
+| sampling instant from the eye centre, CK and CKB (ps) | 7.0, 14.9 | 12.9, 22.6 | 2.4, 9.7 | −1.0, 6.8 | |
+| driver codes PU/PD, delay and monitor settings | 32/32, 55, 37 | 41/40, 33, 20 | 25/25, 86, 58 | 38/38, 12 | |
+| aggressor skew (UI) | 0.50 | 0.50 | 0.5625 | | |
+| RX clock settled in the lane, and the time allowed for (ns) | 2.66, 4.45 | 4.26, 5.80 | 2.45, 4.00 | 5.05, 5.67 | |
+| CPU seconds of the bench, with the block runs and fit of the model | 3784 | 3640 | 3830 | 1924 | |
+
+The trained setting sits late in the transistors' eye: 12.9 ps on CK and 22.6 ps on CKB at ss,
+against a half-eye of about 27 ps there. The model centres on its own eye, and its sampling
+instant runs later than the transistors' by a few ps (CK) and takes CKB exactly 1 UI after CK,
+where the transistor CKB falls about 8 to 10 ps later still. No bit failed, but the margin on
+the late side at ss is thin, and the project's open row `model_sampling_phase` holds it.
 
 The lane bench wrote the eye plots `doc/lane_eye_ss.png` in the CI run at ss,
 `doc/lane_eye_ss_cold.png` at ss, 0 °C and `doc/lane_eye_ff_hot.png` at ff, 100 °C and 0.665 V

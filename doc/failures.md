@@ -573,3 +573,12 @@ which no longer crossed the sampler's reference. A crash catches nothing. The wi
 at the pad's own 50% level, the aperture's step is centred on mid-rail with the far end's swing,
 the drift run counts bits from the end of training also when training fails, and the fault is
 the same slip at 1.2k, which leaves the lane running on a 67 Ω pull-up.
+
+**Trained setting late in the transistor eye.** The lane on the logic's codes had no error at
+any corner, but its sampling instants sat after the transistor eye's centre by 7.0 ps (CK) and
+14.9 ps (CKB) at tt, 12.9 and 22.6 ps at ss and 2.4 and 9.7 ps at ff (clean-clone CI run of
+b49f6ba, schematic), against a half-eye of about 27 ps at ss. The model centres on its own eye,
+so the offset is the model's timing against the transistors': it samples CKB exactly 1 UI after
+CK, where the transistor CKB comes 8 to 10 ps later, and it takes the clock path's delay from a
+bench source at the pad rather than from the forwarded clock through the trace. Open: fit the
+CK to CKB spacing into the model and check the clock path's delay with the forwarded clock.
