@@ -41,7 +41,9 @@ of the bench and the kit flip-flops that stand for the logic are outside the IP.
 The block and calibration figures were printed by `signoff run signoff/sastune.toml` in
 `.ci/run` on a clean clone with an empty HOME (commit fafa030, the blocks as they stand), which
 ended SIGNOFF OPEN in 36 minutes. The model, logic and lane figures further down come from the
-same command on a clean clone of commit b49f6ba, CI_VERDICT.
+same command on a clean clone of commit b49f6ba, whose spec check took 68 minutes and failed
+only on the pending row of model_agreement, which that run met at every corner and which has
+since left `signoff/pending`.
 All figures come from the schematic netlists. Figures in bold miss their limit and stand in
 `signoff/pending`.
 
