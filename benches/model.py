@@ -1,6 +1,7 @@
 """Model bench: block runs at the corner, the lane model's parameter file, then the logic on the model."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ from calsearch import find_codes  # noqa: E402
 from measure import CLOCK_PERIOD, EDGE, UI, BenchError  # noqa: E402
 
 BITS = 6
+WORKERS = 4     # block runs at once, each a single-threaded ngspice or compiler process
 
 # (supply as a fraction of the corner's, temperature in C), in the parameter file's order
 CONDITIONS = [(1.0, 0.0), (1.0, 100.0), (0.95, 0.0), (0.95, 100.0)]
@@ -321,27 +323,48 @@ def clock_run(cor, folder, name, vdd, lines, stop, temp=None):
     return data["scale"], data
 
 
-def clock_walk(cor, folder):
-    """Pad to CK delay at every setting, walked up one line at a time with the clock running."""
+WALK_SEGMENTS = [0, 32, 64, 96, delay.LINES]   # the walk in four runs side by side
+
+
+def segment_run(cor, folder, first, last):
+    """Settings FIRST to LAST, with lines below FIRST high from the start and the rest walked up."""
     vdd = cor["vdd"]
-    on = delay.START + delay.SETTLE + delay.DWELL * np.arange(delay.LINES)
+    on = np.full(delay.LINES, np.inf)
+    on[:first] = -np.inf
+    on[first:last] = delay.START + delay.SETTLE + delay.DWELL * np.arange(last - first)
     off = np.full(delay.LINES, np.inf)
-    lines = "\n".join(delay.line_source(k, vdd, on[k], off[k]) for k in range(delay.LINES))
-    stop = on[-1] + delay.TAIL
-    time, data = clock_run(cor, folder, "walk", vdd, lines, stop)
+    sources = []
+    for line in range(delay.LINES):
+        if np.isfinite(on[line]):
+            sources.append(delay.line_source(line, vdd, on[line], off[line]))
+        else:
+            sources.append("vdly%d dly%d 0 %g" % (line, line, vdd if on[line] < 0 else 0.0))
+    stop = on[last - 1] + delay.TAIL
+    time, data = clock_run(cor, folder, "walk%03d" % first, vdd, "\n".join(sources), stop)
 
     launch, table = delay.path_times(time, data, vdd, after=delay.START + delay.SETTLE - 6 * CLOCK_PERIOD)
     settings, clean = measure.settings_seen(delay.passage_at_lines(table), on, off, delay.GUARD)
-    delays = measure.setting_table(table[:, -1] - launch, settings, clean, delay.LINES)
+    return table[:, -1] - launch, settings, clean, time, data
+
+
+def clock_walk(cor, segments):
+    """Pad to CK delay at every setting from the walk's runs, with the CK edge and the settling
+    measured on the first, which starts at setting 0."""
+    found = [segment.result() for segment in segments]
+    delays = measure.setting_table(np.concatenate([part[0] for part in found]),
+                                   np.concatenate([part[1] for part in found]),
+                                   np.concatenate([part[2] for part in found]), delay.LINES)
+    time, data = found[0][3], found[0][4]
+    first_on = delay.START + delay.SETTLE
 
     # CK edge, 0 to 100%, from its 20 to 80% times at setting 0
-    late = (time > on[0] - 4 * CLOCK_PERIOD) & (time < on[0])
+    late = (time > first_on - 4 * CLOCK_PERIOD) & (time < first_on)
     edges = measure.transition_times(time[late], data[delay.probe("ck")][late])
 
     # settling of the AC-coupled receiver from the clock's first edge at the pad
-    pad = measure.crossings(time, data[delay.probe("pad")], vdd / 2, "rise")
-    ck = measure.crossings(time, data[delay.probe("ck")], vdd / 2, "rise")
-    settled = measure.settled_from(ck[ck < on[0]], CLOCK_PERIOD, lane.SETTLED)
+    pad = measure.crossings(time, data[delay.probe("pad")], cor["vdd"] / 2, "rise")
+    ck = measure.crossings(time, data[delay.probe("ck")], cor["vdd"] / 2, "rise")
+    settled = measure.settled_from(ck[ck < first_on], CLOCK_PERIOD, lane.SETTLED)
     return delays, float(np.mean(edges)) / 0.6, settled - pad[0]
 
 
@@ -742,50 +765,67 @@ def read_parameters(path):
 
 # fit
 
-def clock_conditions(cor, folder, table):
-    """Delay at CLOCK_SETTINGS at the four conditions, condition-major.
+def clock_conditions(cor, folder, pool):
+    """Runs of the delay at CLOCK_SETTINGS at the four conditions, condition-major.
 
-    A condition that is the corner itself (ss at 100 C, ff at 0 C) takes the walk's delays.
+    A condition that is the corner itself (ss at 100 C, ff at 0 C) is left as None and
+    takes the walk's delays.
     """
-    rows = []
+    runs = []
     for index, (scale, temp) in enumerate(CONDITIONS):
         if scale == 1.0 and temp == cor["temp"]:
-            rows.append(table[CLOCK_SETTINGS])
+            runs.append(None)
         else:
-            rows.append(clock_condition(cor, folder, "condition%d" % index, scale * cor["vdd"], temp))
-    return np.array(rows)
+            runs.append(pool.submit(clock_condition, cor, Path(folder) / ("condition%d" % index),
+                                    "condition%d" % index, scale * cor["vdd"], temp))
+    return runs
 
 
-def fit(cor, folder, codes=None):
+def condition_table(runs, table):
+    return np.array([table[CLOCK_SETTINGS] if run is None else run.result() for run in runs])
+
+
+def fit(cor, folder, pool, wave_tb, codes=None):
     """Block runs at the corner and the lane model's parameter file.
 
-    Returns the path of the parameter file and the fitted figures. CODES are the driver's
-    (pull-up, pull-down) codes, found on the transistor replica when not given.
+    The runs go to POOL, whose workers each hold one single-threaded ngspice run; WAVE_TB is
+    the future of the built wave testbench. Returns the path of the parameter file and the
+    fitted figures. CODES are the driver's (pull-up, pull-down) codes, found on the
+    transistor replica when not given.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd, temp = cor["vdd"], cor["temp"]
-    if codes is None:
-        codes = tuple(find_codes(cor, folder / "cal")[:2])
 
-    # driver and termination
-    legs = leg_conductances(cor, folder / "legs")
-    ratios, ratio = termination_ratio(cor, folder / "termination", codes)
+    # The calibration search and the walk's first runs start together, and the pulse run,
+    # the longest that needs the codes, is queued first once the codes are known.
+    search = pool.submit(find_codes, cor, folder / "cal") if codes is None else None
+    segments = [pool.submit(segment_run, cor, folder / "clock" / ("walk%03d" % first), first, last)
+                for first, last in zip(WALK_SEGMENTS[:-1], WALK_SEGMENTS[1:])]
+    if search is not None:
+        codes = tuple(search.result()[:2])
+    pulses = pool.submit(pulse_run, cor, folder / "pulses", codes)
+    conditions = clock_conditions(cor, folder / "clock", pool)
+    legs = pool.submit(leg_conductances, cor, folder / "legs")
+    termination = pool.submit(termination_ratio, cor, folder / "termination", codes)
+    fext = pool.submit(fext_run, cor, folder / "fext", codes)
 
-    # pulses and the forwarded clock
-    victim = victim_figures(cor, pulse_run(cor, folder / "pulses", codes))
-    fext = fext_figures(fext_run(cor, folder / "fext", codes))
+    # samplers and comparators, on the CK edge of the walk's first run
+    table, clock_edge, settling = clock_walk(cor, segments)
+    drawn = pool.submit(offsets, cor, folder / "offsets", clock_edge)
 
-    # clock path
-    table, clock_edge, settling = clock_walk(cor, folder / "clock")
-    conditions = clock_conditions(cor, folder / "clock", table)
-
-    # samplers and comparators
     # The data step is centred on mid-rail with the far end's own swing, because the aperture
     # belongs to the sampler and must not hang on where the levels sit.
+    victim = victim_figures(cor, pulses.result())
     centred = (vdd / 2 - victim["swing"] / 2, vdd / 2 + victim["swing"] / 2)
-    instant, instants = aperture(cor, folder / "aperture", clock_edge, victim["data_edge"], centred)
-    drawn = offsets(cor, folder / "offsets", clock_edge)
+    instant, instants = pool.submit(aperture, cor, folder / "aperture", clock_edge,
+                                    victim["data_edge"], centred).result()
+
+    fext = fext_figures(fext.result())
+    legs = legs.result()
+    ratios, ratio = termination.result()
+    conditions = condition_table(conditions, table)
+    drawn = drawn.result()
 
     # worst aggressor skew by peak distortion on the fitted pulses, both neighbours alike
     grid = np.arange(PER_UI * PULSE_UI) * UI / PER_UI
@@ -806,7 +846,7 @@ def fit(cor, folder, codes=None):
 
     # The skew is the worst of the model's own sweep of these pulses, the same
     # peak-distortion sum as above but at the model's sampling phase.
-    sweep = model_sweep(path, folder / "model")
+    sweep = modelrun.sweep_skew(wave_tb.result(), path, folder / "model" / "sweep")
     values["xtalk_skew"] = sweep["worst_skew_s"]
     write_parameters(path, values)
 
@@ -852,25 +892,17 @@ MODEL_FIGURES = ["cal_word_clocks", "drift_min_ohm", "drift_max_ohm", "drift_rec
 BRINGUP_WORDS = 20000       # calibration, training over every setting and the monitor's first edges
 
 
-def model_sweep(params, folder):
-    """The model's peak-distortion sweep of the aggressor skew."""
-    # a short run, so the build without C++ optimisation, which is several times faster
-    binary = modelrun.build(Path(folder) / "wave_tb", "wave_tb", jobs=1, optimise=False)
-    return modelrun.sweep_skew(binary, params, Path(folder) / "sweep")
-
-
-def bring_up(params, folder, trained=True):
+def bring_up(binary, params, folder, trained=True):
     """Calibration from reset, training and the monitor's tracking of the logic on the model.
 
     With TRAINED a run in which the logic did not train raises, since the lane needs its
     delay setting.
     """
-    binary = modelrun.build(Path(folder) / "lane_tb", "lane_tb", jobs=1)
     found = modelrun.run_lane(binary, params, Path(folder) / "bringup", words=BRINGUP_WORDS)
     if trained and (found["train_done"] != 1 or found["train_fail"] != 0):
         raise BenchError("the logic did not train on the model (train_done %d, train_fail %d)"
                          % (found["train_done"], found["train_fail"]))
-    return binary, found
+    return found
 
 
 def plot_training(found, path, title):
@@ -904,19 +936,30 @@ def print_fit(params, figures):
 def main():
     cor = spicerun.corner()
     folder = cor["dir"]
-    params, figures = fit(cor, folder / "fit")
+    pool = ThreadPoolExecutor(WORKERS)
+    try:
+        # The model's testbenches are compiled alongside the block runs. The wave testbench
+        # serves short runs only, so it is built without C++ optimisation, which is
+        # several times faster.
+        lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1)
+        wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
+                              optimise=False)
+        params, figures = fit(cor, folder / "fit", pool, wave_tb)
+        binary, wave = lane_tb.result(), wave_tb.result()
+    finally:
+        # a failed run drops the queued ones rather than waiting for them
+        pool.shutdown(cancel_futures=True)
 
     if "--lane" in sys.argv[1:]:
         # the lane bench: the logic's codes on the model, then the transistor lane
-        binary, found = bring_up(params, folder / "model")
+        found = bring_up(binary, params, folder / "model")
         found["skew"] = figures["xtalk_skew_ui"] * UI
         print("model at this corner: fitted from the block runs under fit/; noise %.2f mV rms,"
               " jitter %.2f ps rms" % (found["noise_mv"], found["jitter_ps"]))
-        wave = modelrun.build(folder / "model" / "wave_tb_lane", "wave_tb", jobs=1, optimise=False)
         lane.run(cor, folder, params, figures, found, wave)
     else:
         print_fit(params, figures)
-        binary, found = bring_up(params, folder / "model", trained=False)
+        found = bring_up(binary, params, folder / "model", trained=False)
         plot_training(found, folder / "training.png",
                       "training on the model fitted at %s (settings with no error drawn at 0.5)"
                       % cor["name"])

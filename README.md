@@ -146,8 +146,9 @@ devices are silent in transient, so no noise is simulated.
 The wire-load rerun of the driver, its pre-drivers and the final mux, the short-channel lane,
 the logic's OpenROAD flow and the datasheet are not built yet. Each of their rows stands in
 `signoff/pending` with its reason. The circuit fault that moves a row of the model
-(`tests/faults/ladder_top_resistor.patch`) fails drift_impedance_high in a run of the model bench,
-but stays out of the faults check until that bench is fast enough for CI's time limit.
+(`tests/faults/ladder_top_resistor.patch`, the calibration ladder's top resistor at 1.2k) stands
+in the faults check against drift_impedance_high, now that the model bench runs its block
+simulations four at a time.
 
 The logic (`rtl/README.md`, `doc/logic_rx.md`) closes its loops on the lane model
 (`model/README.md`), whose parameters the model bench fits at each corner from transistor runs of

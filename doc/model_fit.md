@@ -1,9 +1,10 @@
 # Lane model fit
 
 The lane model takes every parameter from transistor runs of the blocks at its own corner. The
-model bench (`benches/model.py`) makes these runs one after another, writes the parameter file
-and then runs the logic on the model. The lane bench can call its `fit(cor, folder, codes)` with
-the logic's codes and use the same file.
+model bench (`benches/model.py`) makes these runs four at a time, each a single-threaded
+ngspice run, writes the parameter file and then runs the logic on the model. The two Verilator
+builds of the model's testbenches share the same four workers. The lane bench runs the same
+`fit` and uses the same file.
 
 ## Block runs
 
@@ -16,7 +17,7 @@ with no mismatch except in the offsets.
 | `term_ratio` | each `rx_term` array alone with its pad at mid-rail, against the driver's array at its calibration point, both at the calibrated codes, mean of pull-up and pull-down |
 | `pulse_victim`, `cal_swing`, `clock_phase` | the TX die (`sastune_tx`) at the calibrated codes sends a lone 1 on `d0` and then a step, through `chan_long` to the RX pads with `pad_esd` and `rx_term`, recorded at `din` |
 | `pulse_fext` | a bench aggressor (50 Ω, 15 ps edges) sends a lone 1 and then a step, recorded at the victim's `din` |
-| `delay` | the delay bench's clock path, walked up one setting every 2 clock periods |
+| `delay` | the delay bench's clock path, walked up one setting every 2 clock periods, in four runs from settings 0, 32, 64 and 96 (the lines below the first setting high from the start) |
 | `delay_cond` | the same path held at settings 0, 32, 64, 96 and 127 at each condition |
 | `aperture` | `rx_sampler` with a data step swept against its clock, bisected to the step time at which the decision flips, mean of a rising and a falling step |
 | `sampler_offset`, `cmp_hi_offset`, `cmp_lo_offset` | seeds 1 to 10: `rx_sampler` with `rx_vref` against mid-rail, and the comparator decks of `cal_offset` against 3/4 and 1/4 VDD |
@@ -79,6 +80,15 @@ The CPU time was taken with other simulations sharing the machine. The same fit 
 model's runs took 1303 s at tt on a quieter machine. The clock path takes most of it, about
 400 s for the walk and 100 s for each held condition, then the TX die's run (about 270 s)
 and the offsets (about 170 s).
+
+With the runs four at a time and the walk split in four, the model bench at tt took 14.8
+minutes from start to end and 2652 CPU seconds (`signoff sim` of the model bench at tt on the
+commit that split the walk, with another worker's simulations on the machine). Its printed
+figures equal the serial bench's of the clean-clone CI run of b49f6ba but for the walk's range
+(3.307 against 3.306 UI), its largest step (1.89 against 1.88 ps), the monitor's setting after
+bring-up (38 against 37) and the drift run's margins (0.414 UI and 58.2 mV against 0.413 UI
+and 57.8 mV). The split walk starts each part from its first setting after the same 3.5 ns
+of settling as setting 0.
 
 The logic's drift run on the fitted model printed:
 
