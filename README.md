@@ -41,9 +41,9 @@ of the bench and the kit flip-flops that stand for the logic are outside the IP.
 The block and calibration figures were printed by `signoff run signoff/sastune.toml` in
 `.ci/run` on a clean clone with an empty HOME (commit fafa030, the blocks as they stand), which
 ended SIGNOFF OPEN in 36 minutes. The model, logic and lane figures further down come from the
-same command on a clean clone of commit b49f6ba, whose spec check took 68 minutes and failed
-only on the pending row of model_agreement, which that run met at every corner and which has
-since left `signoff/pending`.
+same command on a clean clone of commit 8c8a01c, which ended SIGNOFF OPEN after 104 minutes
+(the spec check 75 minutes and the faults check 26, with another job's simulations sharing the
+machine), every failing item on `signoff/pending`.
 All figures come from the schematic netlists. Figures in bold miss their limit and stand in
 `signoff/pending`.
 
@@ -94,10 +94,10 @@ clock-path runs before the logic existed:
 | model against transistors on eye height (%) | 1.35 | 0.16 | 1.15 | | at most 20 |
 | energy, TX, RX, clock path and replica (pJ/bit) | 0.952 | 0.824 | 1.123 | 0.796 | at most 1.5 at tt |
 | sampling instant from the eye centre, CK and CKB (ps) | 7.0, 14.9 | 12.9, 22.6 | 2.4, 9.7 | −1.0, 6.8 | |
-| driver codes PU/PD, delay and monitor settings | 32/32, 55, 37 | 41/40, 33, 20 | 25/25, 86, 58 | 38/38, 12 | |
+| driver codes PU/PD, delay and monitor settings | 32/32, 55, 38 | 41/40, 33, 20 | 25/25, 86, 58 | 38/38, 12 | |
 | aggressor skew (UI) | 0.50 | 0.50 | 0.5625 | | |
 | RX clock settled in the lane, and the time allowed for (ns) | 2.66, 4.45 | 4.26, 5.80 | 2.45, 4.00 | 5.05, 5.67 | |
-| CPU seconds of the bench, with the block runs and fit of the model | 3784 | 3640 | 3830 | 1924 | |
+| CPU seconds of the bench, with the block runs and fit of the model | 4025 | 3905 | 4042 | 1924 | |
 
 The trained setting sits late in the transistors' eye: 12.9 ps on CK and 22.6 ps on CKB at ss,
 against a half-eye of about 27 ps there. The model centres on its own eye, and its sampling
@@ -122,13 +122,13 @@ calibration, background update and the eye monitor's tracking running and PRBS7 
 | calibration from reset (word clocks) | 64 | 64 | 64 | at most 256 |
 | lowest and highest driver impedance in the drift run (Ω) | 48.90, 51.13 | 48.94, 50.22 | 49.11, 51.99 | 42.5 to 57.5 |
 | recovery after the supply step (µs) | 0 | 0 | 0 | at most 64 |
-| errors in the drift run, bits checked over 16 lanes | 0 in 1.249e8 | 0 in 1.267e8 | 0 in 1.233e8 | 0 in at least 8e6 |
-| smallest phase margin (UI) and voltage margin (mV) in the drift run | 0.413, 57.8 | 0.369, 50.7 | 0.424, 62.4 | |
+| errors in the drift run, bits checked over 16 lanes | 0 in 1.248e8 | 0 in 1.267e8 | 0 in 1.233e8 | 0 in at least 8e6 |
+| smallest phase margin (UI) and voltage margin (mV) in the drift run | 0.414, 58.2 | 0.372, 50.8 | 0.430, 62.3 | |
 | code changes of the update, and those outside an idle word | 3, 0 | 4, 0 | 3, 0 | |
 | trained eye and delay setting after training at the corner | 38 to 72, 55 | 22 to 44, 33 | 59 to 113, 86 | |
 | fitted sampler aperture (ps), sampler offset sigma (mV) | 3.73, 7.34 | 4.67, 7.55 | 2.90, 7.28 | |
 | worst aggressor skew of the model's sweep (UI) | 0.50 | 0.50 | 0.5625 | |
-| CPU seconds of the bench, of which the drift run | 1996, 47 | 1801, 54 | 1893, 48 | |
+| CPU seconds of the bench, of which the drift run | 2226, 56 | 2022, 58 | 2208, 56 | |
 
 The logic's self-checking bench around the model (`logic` bench, the hand-written parameter set
 `tests/cases/model_nominal.params` and a copy with unequal legs) ran 11 cases with no failure in
@@ -147,8 +147,9 @@ The wire-load rerun of the driver, its pre-drivers and the final mux, the short-
 the logic's OpenROAD flow and the datasheet are not built yet. Each of their rows stands in
 `signoff/pending` with its reason. The circuit fault that moves a row of the model
 (`tests/faults/ladder_top_resistor.patch`, the calibration ladder's top resistor at 1.2k) stands
-in the faults check against drift_impedance_high, now that the model bench runs its block
-simulations four at a time.
+in the faults check against drift_impedance_high. In the CI run above the patched copy's model
+bench gave a highest drift-run impedance of 68.57 to 70.25 Ω over the three corners, against
+57.5, and the logic and channel faults failed logic_failures and channel_loss_long.
 
 The logic (`rtl/README.md`, `doc/logic_rx.md`) closes its loops on the lane model
 (`model/README.md`), whose parameters the model bench fits at each corner from transistor runs of
