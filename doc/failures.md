@@ -582,3 +582,20 @@ so the offset is the model's timing against the transistors': it samples CKB exa
 CK, where the transistor CKB comes 8 to 10 ps later, and it takes the clock path's delay from a
 bench source at the pad rather than from the forwarded clock through the trace. Open: fit the
 CK to CKB spacing into the model and check the clock path's delay with the forwarded clock.
+
+**Duty error of the delay line under mismatch.** Runs of the lane's two dies in the lane's
+order under its mismatch seed 11, with the forwarded clock running and the delay held at
+settings 0, 32, 64, 96 and 127 (a trial fit that runs them, with `signoff sim` of the model bench
+at tt and of the lane bench at ss; the trial is not in the repository yet), found the cause of
+the late CKB. The output of `rx_delay` carried a 33 mV differential offset that stretched the
+clock's high phase by 8 ps, so CKB rose 8.0 ps more than 1 UI after CK at tt, against 0.2 ps
+with no mismatch, while the receiver kept its duty within 0.5 ps. The effect grows with the load
+on the line, 7.0 to 9.7 ps on CKB and 3.0 to 13.2 ps on CK between settings 0 and 127 at tt, and
+at ss the same draw stops the clock at settings 96 and 127. A deck of the clock path alone with
+seed 11 had shown none of this, because ngspice draws the offsets in the order of the devices in
+the deck, so that deck drew another die. Giving the model the die's CK shift and CKB spacing
+moved the lane at ss to 3.4 ps (CK) and 13.2 ps (CKB) after the eye centre, with no error, but
+the run costs about 20 minutes of one core in every fit. Open: the duty error is several times
+the 0.04 UI that the timing budget gives both dies' duty cycle, and one delay code can at best
+split it between the samplers, so the fix belongs in the line's output stage (offset or duty
+correction), not in the model.
