@@ -364,9 +364,10 @@ calculation on the channel worked each case.
        15-minute target. The lane bench now repeats the model's block runs
        and fit before its transistor run, and takes 4,025, 3,905 and 4,042
        CPU seconds (clean-clone CI run of 8c8a01c). The block runs now go
-       four at a time, which shortens the bench's wall time on an idle
-       machine (the model bench took 14.8 minutes at tt) but not its CPU
-       time, and in CI the whole run took 104 minutes.
+       four at a time, which shortens the bench's wall time (the model
+       bench took 14.8 minutes at tt with one other job's simulations on
+       the machine) but not its CPU time, and in CI the whole run took
+       104 minutes.
    * - T13
      - One test was a tautology, another took a silent code of 0/0 for a
        caught fault, and

@@ -102,7 +102,8 @@ clock-path runs before the logic existed:
 The trained setting sits late in the transistors' eye: 12.9 ps on CK and 22.6 ps on CKB at ss,
 against a half-eye of about 27 ps there. The model centres on its own eye, and its sampling
 instant runs later than the transistors' by a few ps (CK) and takes CKB exactly 1 UI after CK,
-where the transistor CKB falls about 8 to 10 ps later still. No bit failed, but the margin on
+where the transistor CKB falls about 8 to 10 ps later still. Most of that CKB skew is a duty
+error of `rx_delay` under the lane's mismatch draw, described in `doc/failures.md`. No bit failed, but the margin on
 the late side at ss is thin, and the project's open row `model_sampling_phase` holds it.
 
 The lane bench wrote the eye plots `doc/lane_eye_ss.png` in the CI run at ss,

@@ -594,7 +594,8 @@ on the line, 7.0 to 9.7 ps on CKB and 3.0 to 13.2 ps on CK between settings 0 an
 at ss the same draw stops the clock at settings 96 and 127. A deck of the clock path alone with
 seed 11 had shown none of this, because ngspice draws the offsets in the order of the devices in
 the deck, so that deck drew another die. Giving the model the die's CK shift and CKB spacing
-moved the lane at ss to 3.4 ps (CK) and 13.2 ps (CKB) after the eye centre, with no error, but
+moved the lane at ss to 3.4 ps (CK) and 13.2 ps (CKB) after the eye centre, with no error
+(schematic), but
 the run costs about 20 minutes of one core in every fit. Open: the duty error is several times
 the 0.04 UI that the timing budget gives both dies' duty cycle, and one delay code can at best
 split it between the samplers, so the fix belongs in the line's output stage (offset or duty
