@@ -22,10 +22,10 @@ STEP = calsearch.STEP
 # The termination is judged over the RX swing about mid-rail, VDD/2 +- VDD/8.
 TERM_SWING = 0.125
 
-# The replica comes first in every deck of a seed and the data driver and RX termination follow
-# it in the measurement deck alone, so every FinFET of the replica draws the same offset in each
-# trial and in the measurement (checked on DRAWN below). A search deck that carried the driver
-# and termination as well took 140 s a seed at tt, against about 35 s without them.
+# The data driver and RX termination are placed in the measurement deck alone, because a search
+# deck that carried them as well took 140 s a seed at tt, against about 35 s without them. Every
+# FinFET draws its offset from the seed and its instance path, so the replica keeps the same
+# offsets in each trial and in the measurement (checked on DRAWN below).
 REPLICA = """
 vsup vdd 0 {vdd}
 vgnd vss 0 0

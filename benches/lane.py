@@ -39,6 +39,9 @@ LOAD = "INVx1_ASAP7_75t_R"
 DATA_SEED = 0x5A
 AGGRESSOR_PATTERNS = ((9, 0x1F3), (15, 0x2B4D))     # (PRBS degree, seed) of each aggressor
 MISMATCH_SEED = 11
+# Each die draws its mismatch below its own instance, so a block bench that places the same
+# blocks at its top level with the root "rx" or "tx" gives them the lane's offsets.
+DIE_ROOTS = {"xrx.": "rx", "xtx.": "tx"}
 
 RESET = 2e-9                # rst falls here, after the AC-coupled clock inputs settle
 CODE_LOAD = RESET + 0.2e-9  # driver code register loaded once, ahead of the first word
@@ -316,7 +319,8 @@ def simulate(cor, folder, name, body, stop, probes, cells):
     # their trip points, so every run starts from zero with uic and powers the lane up.
     body = "\n".join([body, "", ".save %s" % " ".join(probes)])
     control = spicerun.transient(MAX_STEP, stop, probes, "%s.dat" % name)
-    text = spicerun.deck(cor, name, body, control, extra=[cells], seed=MISMATCH_SEED)
+    text = spicerun.deck(cor, name, body, control, extra=[cells], seed=MISMATCH_SEED,
+                         roots=DIE_ROOTS)
     spicerun.run(text, folder, name, timeout_min=90)
     data = spicerun.read_wrdata(Path(folder) / ("%s.dat" % name), probes)
     data["time"] = data.pop("scale")

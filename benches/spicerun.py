@@ -1,5 +1,8 @@
 """Run ngspice decks for the sastune benches and read back their vectors."""
 
+import hashlib
+import json
+import math
 import os
 import re
 import subprocess
@@ -36,6 +39,15 @@ FATAL = re.compile(
 )
 BENIGN = re.compile(r"warning|no compatibility mode selected|error\(s\) found in .control", re.IGNORECASE)
 
+# mismatch draw
+MISMATCH_REQUEST = "* mismatch draw "
+MISMATCH_OFF = ".param mismatch=0"
+MISMATCH_ON = ".param mismatch=1"
+WHOLE_DECK = {"": "deck"}
+LISTING_BEGIN = "mismatch device listing begins"
+LISTING_END = "mismatch device listing ends"
+LISTED_DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\S*)\s+(.*)$", re.IGNORECASE)
+
 
 def corner():
     """Corner settings as signoff passes them to a command bench."""
@@ -59,20 +71,21 @@ def corner():
     }
 
 
-def includes(cor, levels=SPICE_LEVELS, extra=(), seed=None):
+def includes(cor, levels=SPICE_LEVELS, extra=(), seed=None, roots=None):
     """Include lines: corner header, mismatch switch, the leaf netlist, then the SPICE levels.
 
-    With SEED every FinFET draws its own threshold offset, sigma vt_sigma_fin over the
-    square root of its fins. ngspice keeps the first seed option it reads, so ours goes
-    ahead of the header's.
+    With SEED every FinFET that carries delvtrand gets a threshold offset, sigma
+    vt_sigma_fin over the square root of its fins, drawn from the seed and the device's
+    path below its die root (see mismatch_key). The draw is made by run(), which reads the
+    request from the mismatch line written here.
     """
     lines = []
     if seed is not None:
-        lines.append(".option seed=%d" % seed)
+        lines.append(mismatch_request(cor, seed, roots))
     lines += [
         ".include %s" % cor["header"],
-        ".param mismatch=%d" % (seed is not None),
-        ".func mismatch_vt(n) {mismatch*vt_sigma_fin*agauss(0,1,1)/sqrt(n)}",
+        MISMATCH_OFF,
+        ".func mismatch_vt(n) {mismatch*vt_sigma_fin/sqrt(n)}",
         ".include %s" % cor["netlist"],
     ]
     for name in levels:
@@ -84,11 +97,11 @@ def includes(cor, levels=SPICE_LEVELS, extra=(), seed=None):
     return "\n".join(lines)
 
 
-def deck(cor, title, body, control, levels=SPICE_LEVELS, extra=(), seed=None):
+def deck(cor, title, body, control, levels=SPICE_LEVELS, extra=(), seed=None, roots=None):
     """A whole deck: title, includes, the bench's circuit, then its .control lines."""
     return "\n".join([
         "* %s, %s corner" % (title, cor["name"]),
-        includes(cor, levels, extra, seed),
+        includes(cor, levels, extra, seed, roots),
         "",
         body.strip("\n"),
         "",
@@ -160,8 +173,142 @@ def check_log(log_text, name):
             raise BenchError("%s: %s" % (name, line.strip()))
 
 
-def run(deck, folder, name, timeout_min=60):
-    """Write DECK as NAME.sp in FOLDER, run ngspice in batch, return the log."""
+def mismatch_request(cor, seed, roots=None):
+    """The deck line that asks run() for a mismatch draw of SEED under ROOTS."""
+    if "vt_sigma_fin" not in cor:
+        raise BenchError("a mismatch draw needs vt_sigma_fin in the corner")
+    roots = WHOLE_DECK if roots is None else roots
+    if not roots or not all(isinstance(prefix, str) and isinstance(root, str) and root
+                            and "/" not in root for prefix, root in roots.items()):
+        raise BenchError("die roots must map path prefixes to names without a slash: %r" % (roots,))
+    request = {"seed": int(seed), "vt_sigma_fin": float(cor["vt_sigma_fin"]),
+               "roots": {prefix.lower(): root for prefix, root in roots.items()}}
+    return MISMATCH_REQUEST + json.dumps(request, sort_keys=True)
+
+
+def read_request(deck):
+    """The mismatch request in DECK, or None when the deck asks for none."""
+    lines = [line for line in deck.splitlines() if line.startswith(MISMATCH_REQUEST)]
+    if not lines:
+        return None
+    if len(lines) > 1:
+        raise BenchError("%d mismatch requests in one deck" % len(lines))
+    try:
+        request = json.loads(lines[0][len(MISMATCH_REQUEST):])
+        return int(request["seed"]), float(request["vt_sigma_fin"]), dict(request["roots"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError("garbled mismatch request %r: %s" % (lines[0], error))
+
+
+def standard_normal(seed, key):
+    """A standard normal drawn from SEED and KEY alone: sha256 to two uniforms, then Box-Muller."""
+    digest = hashlib.sha256(("%d/%s" % (seed, key)).encode()).digest()
+    first = (int.from_bytes(digest[:8], "big") + 0.5) / 2.0 ** 64
+    second = (int.from_bytes(digest[8:16], "big") + 0.5) / 2.0 ** 64
+    return math.sqrt(-2.0 * math.log(first)) * math.cos(2.0 * math.pi * second)
+
+
+def mismatch_key(path, roots):
+    """Key of the device at instance PATH: its die root and the path below the longest
+    matching prefix (rx/xdelay.npair_p[63] for xrx.xdelay.npair_p[63] under xrx.), or None
+    outside every root."""
+    path = path.lower()
+    found = [prefix for prefix in roots if path.startswith(prefix.lower())]
+    if not found:
+        return None
+    prefix = max(found, key=len)
+    return "%s/%s" % (roots[prefix], path[len(prefix):])
+
+
+def listing_deck(deck):
+    """DECK with its control block replaced by an expanded listing, mismatch_vt at its sigma."""
+    if deck.count(MISMATCH_OFF) != 1:
+        raise BenchError("the deck holds %d mismatch switches, expected one" % deck.count(MISMATCH_OFF))
+    match = re.search(r"^\.control\s*$.*?^\.endc\s*$", deck, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError("a mismatch draw needs a .control block")
+    control = "\n".join([".control", 'echo "%s"' % LISTING_BEGIN, "listing e",
+                         'echo "%s"' % LISTING_END, "quit", ".endc"])
+    deck = deck[:match.start()] + control + deck[match.end():]
+    return deck.replace(MISMATCH_OFF, MISMATCH_ON)
+
+
+def listed_devices(log_text):
+    """(name, nfin, sigma) of every FinFET carrying delvtrand in an expanded listing.
+
+    The listing deck sets delvtrand to the device's own sigma, so that a cell whose
+    mismatch_vt argument disagrees with its nfin can be caught.
+    """
+    lines = [line.strip() for line in log_text.splitlines()]
+    if lines.count(LISTING_BEGIN) != 1 or lines.count(LISTING_END) != 1:
+        raise BenchError("the device listing is missing or cut")
+    begin, end = lines.index(LISTING_BEGIN), lines.index(LISTING_END)
+    if end < begin:
+        raise BenchError("the device listing is garbled")
+    check_log("\n".join(lines[:begin] + lines[end + 1:]), "device listing")
+
+    devices = []
+    for line in lines[begin + 1:end]:
+        match = LISTED_DEVICE.match(line)
+        if not match or "delvtrand" not in match.group(2).lower():
+            continue
+        values = {}
+        for param in ("nfin", "delvtrand"):
+            found = re.findall(r"\b%s\s*=\s*(\S+)" % param, match.group(2), re.IGNORECASE)
+            try:
+                values[param] = float(found[0]) if len(found) == 1 else None
+            except ValueError:
+                values[param] = None
+            if values[param] is None or not math.isfinite(values[param]):
+                raise BenchError("garbled device line %r" % line.strip())
+        if not values["nfin"] >= 1:
+            raise BenchError("device %s has nfin %g" % (match.group(1), values["nfin"]))
+        devices.append((match.group(1).lower(), values["nfin"], values["delvtrand"]))
+    if not devices:
+        raise BenchError("no device carries delvtrand in the listing")
+    names = [name for name, _, _ in devices]
+    if len(set(names)) != len(names):
+        raise BenchError("a device is listed twice")
+    return devices
+
+
+def instance_path(name):
+    """Instance path of a listed device: n.xrx.xdelay.n1 is xrx.xdelay.n1, a top-level n1 is n1."""
+    return name[2:] if name.startswith("n.") else name
+
+
+def mismatch_alters(devices, seed, vt_sigma_fin, roots):
+    """One alter line for every listed device under ROOTS, offset sigma/sqrt(nfin) times its draw."""
+    lines = []
+    for name, nfin, listed in devices:
+        sigma = vt_sigma_fin / math.sqrt(nfin)
+        if not abs(listed - sigma) <= 1e-6 * sigma:
+            raise BenchError("%s lists sigma %g, vt_sigma_fin %g over the root of %g fins is %g"
+                             % (name, listed, vt_sigma_fin, nfin, sigma))
+        key = mismatch_key(instance_path(name), roots)
+        if key is not None:
+            lines.append("alter %s delvtrand = %.6e" % (name, sigma * standard_normal(seed, key)))
+    if not lines:
+        raise BenchError("no device with delvtrand below the die roots %s" % ", ".join(sorted(roots)))
+    return lines
+
+
+def with_mismatch(deck, folder, name, timeout_min=60):
+    """DECK with its mismatch draw written as alter lines at the head of its control block.
+
+    A pre-pass of ngspice on the same deck lists every device with its whole path.
+    """
+    request = read_request(deck)
+    if request is None:
+        return deck
+    seed, vt_sigma_fin, roots = request
+    listing = ngspice(listing_deck(deck), folder, name + "_devices", timeout_min)
+    alters = mismatch_alters(listed_devices(listing), seed, vt_sigma_fin, roots)
+    match = re.search(r"^\.control\s*$", deck, re.MULTILINE | re.IGNORECASE)
+    return deck[:match.end()] + "\n" + "\n".join(alters) + deck[match.end():]
+
+
+def ngspice(deck, folder, name, timeout_min=60):
     folder = Path(folder)
     write_spiceinit(folder)
     sp = folder / (name + ".sp")
@@ -183,8 +330,15 @@ def run(deck, folder, name, timeout_min=60):
     log.write_text(proc.stdout)
     if proc.returncode != 0:
         raise BenchError("%s: ngspice exit %d, see %s" % (name, proc.returncode, log))
-    check_log(proc.stdout, name)
     return proc.stdout
+
+
+def run(deck, folder, name, timeout_min=60):
+    """Write DECK as NAME.sp in FOLDER, with its mismatch draw, run ngspice in batch, return the log."""
+    deck = with_mismatch(deck, folder, name, timeout_min)
+    log = ngspice(deck, folder, name, timeout_min)
+    check_log(log, name)
+    return log
 
 
 def read_wrdata(path, names, rows=None, stop=None):
