@@ -76,8 +76,11 @@ def includes(cor, levels=SPICE_LEVELS, extra=(), seed=None, roots=None):
 
     With SEED every FinFET that carries delvtrand gets a threshold offset, sigma
     vt_sigma_fin over the square root of its fins, drawn from the seed and the device's
-    path below its die root (see mismatch_key). The draw is made by run(), which reads the
-    request from the mismatch line written here.
+    path below its die root. ROOTS maps instance path prefixes to die names (the lane's
+    {"xrx.": "rx", "xtx.": "tx"}); without it every device is keyed by its whole path.
+    The draw is made by run(), which reads the request from the mismatch line written
+    here. mismatch_vt stays 0 in the run itself and gives each device's sigma in run()'s
+    listing pre-pass.
     """
     lines = []
     if seed is not None:
@@ -227,6 +230,7 @@ def listing_deck(deck):
     match = re.search(r"^\.control\s*$.*?^\.endc\s*$", deck, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise BenchError("a mismatch draw needs a .control block")
+    # quit, because batch ngspice exits 1 after a control block that runs no analysis
     control = "\n".join([".control", 'echo "%s"' % LISTING_BEGIN, "listing e",
                          'echo "%s"' % LISTING_END, "quit", ".endc"])
     deck = deck[:match.start()] + control + deck[match.end():]
@@ -286,6 +290,7 @@ def mismatch_alters(devices, seed, vt_sigma_fin, roots):
             raise BenchError("%s lists sigma %g, vt_sigma_fin %g over the root of %g fins is %g"
                              % (name, listed, vt_sigma_fin, nfin, sigma))
         key = mismatch_key(instance_path(name), roots)
+        # alter @name[delvtrand] fails on names with brackets (npair_p[63]), this form does not
         if key is not None:
             lines.append("alter %s delvtrand = %.6e" % (name, sigma * standard_normal(seed, key)))
     if not lines:

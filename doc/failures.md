@@ -600,3 +600,17 @@ the run costs about 20 minutes of one core in every fit. Open: the duty error is
 the 0.04 UI that the timing budget gives both dies' duty cycle, and one delay code can at best
 split it between the samplers, so the fix belongs in the line's output stage (offset or duty
 correction), not in the model.
+
+## Mismatch draw
+
+**Offsets drawn in deck order.** The `mismatch_vt` function once called `agauss`, which draws
+every offset from one generator in the order of the devices in the deck, so a block bench with
+seed 11 drew another die than the lane with the same seed (see the duty error of the delay line
+above). Each FinFET that carries `delvtrand` now gets its offset from an `alter` line ahead of
+the analysis. The offset is `vt_sigma_fin` over the root of the device's fins times a normal
+drawn from the seed and the device's path below its die root, for example
+`rx/xdelay.npair_p[63]` both in the lane (under `xrx`) and in a bench that places the delay line
+at its top level with the root `rx`. A pre-pass of ngspice with `listing e` on the same deck
+gives every device's path. Figures of runs made before this change come from the deck-order draw
+(at tt the `cal_offset` bench now reads 1.375 and 1.670 mV of sigma, against 1.51 and 1.73 mV
+before, both schematic).
