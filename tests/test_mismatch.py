@@ -281,3 +281,20 @@ def test_corner_without_sigma_raises(cor):
     del cor["vt_sigma_fin"]
     with pytest.raises(BenchError, match="vt_sigma_fin"):
         spicerun.includes(cor, levels=[], seed=11)
+
+
+def test_listing_deck_flips_the_switch_and_drops_the_analysis(cor):
+    text = spicerun.listing_deck(block_like(cor, 11))
+    assert spicerun.MISMATCH_ON in text and spicerun.MISMATCH_OFF not in text
+    assert "listing e" in text and "\nop\n" not in text
+
+
+def test_two_switches_raise(cor):
+    text = block_like(cor, 11).replace(".end\n", spicerun.MISMATCH_OFF + "\n.end\n")
+    with pytest.raises(BenchError, match="mismatch switches"):
+        spicerun.listing_deck(text)
+
+
+def test_positional_seed_still_asks_for_a_draw(cor):
+    text = spicerun.deck(cor, "positional", "Vin in 0 0", ["op"], [], (), 7)
+    assert spicerun.read_request(text) == (7, SIGMA, spicerun.WHOLE_DECK)
