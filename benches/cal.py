@@ -219,6 +219,22 @@ def read_values(log):
     return values
 
 
+RUN_KINDS = [("trial_", "search trial"), ("measure_", "measurement")]
+
+
+def cpu_profile(ledger):
+    """Run count and CPU seconds of each kind of ngspice run, the mismatch listings apart."""
+    kinds = {}
+    for name, seconds in ledger:
+        found = [kind for prefix, kind in RUN_KINDS if name.startswith(prefix)]
+        if not found:
+            raise BenchError("ngspice run %s is of no known kind" % name)
+        kind = found[0] + (" listing" if name.endswith("_devices") else "")
+        count, total = kinds.get(kind, (0, 0.0))
+        kinds[kind] = (count + 1, total + seconds)
+    return kinds
+
+
 def main():
     cor = spicerun.corner()
     vdd = cor["vdd"]
@@ -253,6 +269,9 @@ def main():
                                            for name, (_, seed) in worst.items()
                                            if not name.endswith("_code")))
     print("seeds = %d" % len(SEEDS))
+    for kind, (count, seconds) in cpu_profile(spicerun.cpu_ledger).items():
+        print("# cpu %s: %d runs, %.1f s" % (kind, count, seconds))
+    print("cpu_s = %.1f" % spicerun.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -47,6 +48,16 @@ WHOLE_DECK = {"": "deck"}
 LISTING_BEGIN = "mismatch device listing begins"
 LISTING_END = "mismatch device listing ends"
 LISTED_DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\S*)\s+(.*)$", re.IGNORECASE)
+
+# (name, CPU seconds) of every ngspice run of this process, in order
+cpu_ledger = []
+
+
+def cpu_seconds():
+    """CPU seconds of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def corner():
@@ -319,6 +330,7 @@ def ngspice(deck, folder, name, timeout_min=60):
     sp = folder / (name + ".sp")
     sp.write_text(deck)
     log = folder / (name + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         proc = subprocess.run(
             ["ngspice", "-b", sp.name],
@@ -332,6 +344,8 @@ def ngspice(deck, folder, name, timeout_min=60):
         raise BenchError("%s: ngspice is not on PATH" % name)
     except subprocess.TimeoutExpired:
         raise BenchError("%s: ngspice timed out after %d min" % (name, timeout_min))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_ledger.append((name, after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime))
     log.write_text(proc.stdout)
     if proc.returncode != 0:
         raise BenchError("%s: ngspice exit %d, see %s" % (name, proc.returncode, log))
