@@ -54,11 +54,13 @@ def sequencer_run(monkeypatch, calrtl_binary, tmp_path, logs):
     monkeypatch.setattr(cal.spicerun, "deck", lambda cor, title, body, control, levels, seed: body + "\n".join(control))
     monkeypatch.setattr(cal.spicerun, "run", lambda deck, folder, name: logs(deck))
     cor = {"vdd": VDD, "dir": tmp_path}
-    return cal.search(cor, 1, calrtl_binary)
+    return cal.search(cor, 1, calrtl_binary, PARTS)
 
 
 def replica_logs(pu_unit, pd_unit):
     def logs(deck):
+        if "itest 0 cal_pad 0" in deck:
+            return text("cal_replica_sweep.txt")
         codes = {line.split()[0]: "{vdd}" in line for line in deck.splitlines() if line[:2] in ("vp", "vn")}
         pu = sum(1 << bit for bit in range(6) if codes["vp%d" % bit])
         pd = sum(1 << bit for bit in range(6) if codes["vn%d" % bit])
@@ -76,7 +78,9 @@ def test_search_known_answer(monkeypatch, calrtl_binary, tmp_path):
     pu, pd, result, drawn = sequencer_run(monkeypatch, calrtl_binary, tmp_path, replica_logs(1730.0, 2060.0))
     assert (pu, pd) == (34, 41)
     assert result["cal_word_clocks"] == 61
-    assert drawn == cal.read_draws(text("cal_trial.txt"))
+    expected = cal.read_draws(text("cal_trial.txt"), cal.SENSE_DRAWN)
+    expected.update(cal.read_draws(text("cal_replica_sweep.txt"), cal.REPLICA_DRAWN))
+    assert drawn == expected and sorted(drawn) == sorted(cal.DRAWN)
 
 
 def test_search_fails_at_a_range_end(monkeypatch, calrtl_binary, tmp_path):
@@ -84,16 +88,112 @@ def test_search_fails_at_a_range_end(monkeypatch, calrtl_binary, tmp_path):
         sequencer_run(monkeypatch, calrtl_binary, tmp_path, replica_logs(6000.0, 2060.0))
 
 
-def test_search_trial_with_another_draw(monkeypatch, calrtl_binary, tmp_path):
+@pytest.mark.parametrize("deck_mark, old, new, device", [
+    ("find v(", "draw xcal.xhi.n5 -0.000364812", "draw xcal.xhi.n5 0.0003", "xcal.xhi.n5"),
+    ("itest 0 cal_pad 0", "draw xcal.xrep.x1.xpre.n1 -0.00309147", "draw xcal.xrep.x1.xpre.n1 -0.003",
+     "xcal.xrep.x1.xpre.n1"),
+])
+def test_search_trial_with_another_draw(monkeypatch, calrtl_binary, tmp_path, deck_mark, old, new, device):
     calls = []
     plain = replica_logs(1730.0, 2060.0)
 
     def logs(deck):
         calls.append(deck)
         log = plain(deck)
-        return log if len(calls) < 3 else log.replace("draw xcal.xhi.n5 0.0002629", "draw xcal.xhi.n5 0.0003")
-    with pytest.raises(measure.BenchError, match="other offsets for xcal.xhi.n5"):
+        # the second trial's pair of decks
+        if len(calls) in (3, 4) and deck_mark in deck:
+            assert old in log
+            return log.replace(old, new)
+        return log
+    with pytest.raises(measure.BenchError, match="other offsets for %s" % device):
         sequencer_run(monkeypatch, calrtl_binary, tmp_path, logs)
+
+
+# replica and comparator decks
+
+PARTS = cal.split_tx_cal(cal.TX_CAL.read_text())
+
+
+def test_split_tx_cal():
+    nets, replica, sense = PARTS
+    assert nets == ["rep_dir", "cal_pad", "rp5", "rp4", "rp3", "rp2", "rp1", "rp0", "rn5", "rn4", "rn3", "rn2",
+                    "rn1", "rn0", "vdd", "vss"]
+    assert replica.splitlines()[0] == ".subckt cal_replica " + " ".join(nets)
+    assert replica.splitlines()[1].startswith("xrep rep_dir cal_pad rp5") and replica.endswith(".ends")
+    assert sense.splitlines()[0].startswith(".subckt tx_cal_sense cal_pad rep_dir cal_ck cmp_hi cmp_lo rp5")
+    assert "\nxrep " not in sense
+    for line in ("xladder vhi vlo vdd vss cal_ladder", "rhi cal_pad pad_hi {750*rfactor}",
+                 "xhi pad_hi vhi cal_ck cmp_hi vdd vss cal_cmp_p", "xlo pad_lo vlo cal_ck cmp_lo vdd vss cal_cmp"):
+        assert line in sense.splitlines() and line not in replica
+
+
+@pytest.mark.parametrize("garble", [
+    lambda source: source.replace(".subckt tx_cal ", ".subckt tx_cal_old "),
+    lambda source: source.replace("xrep ", "xreplica "),
+    lambda source: source.replace("xladder ", "xrep rep_dir cal_pad rp5 rp4 rp3 rp2 rp1 rp0 rn5 rn4 rn3 rn2 rn1 "
+                                              "rn0 vdd vss tx_driver\nxladder "),
+    lambda source: source.replace("xrep rep_dir cal_pad", "xrep rep_dir rep_pad"),
+    lambda source: source.replace("vdd vss tx_driver", "vdd vss tx_driver_old"),
+])
+def test_split_tx_cal_refuses(garble):
+    with pytest.raises(measure.BenchError):
+        cal.split_tx_cal(garble(cal.TX_CAL.read_text()))
+
+
+def test_top_net():
+    assert [cal.top_net(port) for port in ("rp5", "rn0", "cal_pad", "rep_dir", "vdd")] == \
+        ["p5", "n0", "cal_pad", "rep_dir", "vdd"]
+
+
+def test_deck_bodies():
+    replica = cal.replica_body(PARTS, (35, 9), 1)
+    sense = cal.sense_body(PARTS, (35, 9), 0, (0.5262043, 24.9455))
+    measured = cal.measure_body((35, 9))
+    assert "xcal rep_dir cal_pad p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 vdd vss cal_replica" in replica
+    assert "rcal cal_pad half 50" in replica and "itest 0 cal_pad 0" in replica and "xhi " not in replica
+    assert "vdir rep_dir 0 {vdd}" in replica and "vdir rep_dir 0 0" in sense
+    assert "xcal cal_pad rep_dir cal_ck cmp_hi cmp_lo p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 vdd vss tx_cal_sense" in sense
+    assert "vthevenin thevenin 0 0.5262043" in sense and "rthevenin thevenin cal_pad 24.9455" in sense
+    assert "rcal " not in sense and "xrep " not in sense
+    assert "xdrv din pad p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 vdd vss tx_driver" in measured
+    assert "xterm rx_pad term_en p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 vdd vss rx_term" in measured
+    assert "xcal " not in measured and "cal_pad" not in measured
+    # 35 = 100011, 9 = 001001
+    for body in (replica, sense, measured):
+        assert "vp0 p0 0 {vdd}" in body and "vp2 p2 0 0" in body and "vp5 p5 0 {vdd}" in body
+        assert "vn3 n3 0 {vdd}" in body and "vn4 n4 0 0" in body
+
+
+def test_thevenin_from_sweep():
+    volts, ohms = cal.read_thevenin(text("cal_replica_sweep.txt"), VDD)
+    # pad at 0.528414762, 0.528906003 and 0.529397227 V for -20, 0 and +20 uA
+    assert volts == pytest.approx(0.52890600291, abs=1e-10)
+    assert ohms == pytest.approx((0.52939722654 - 0.52841476218) / 40e-6, rel=1e-9)
+    assert ohms == pytest.approx(24.5616, abs=1e-3)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda log: log.replace("pad_low = 5.2841476218e-01", "pad_low = 5.2939722654e-01\nx = 0").replace(
+        "pad_high = 5.2939722654e-01", "pad_high = 5.2841476218e-01"),
+    lambda log: log.replace("pad_open = 5.2890600291e-01\n", ""),
+    lambda log: log.replace("pad_open = 5.2890600291e-01", "pad_open = 5.2890600291e-01\npad_open = 0.5289"),
+    lambda log: log.replace("sweep_points = 3.0000000000e+00", "sweep_points = 2.0000000000e+00"),
+    lambda log: log.replace("pad_high = 5.2939722654e-01", "pad_high = nan"),
+    lambda log: log.replace("pad_open = 5.2890600291e-01", "pad_open = 7.2890600291e-01"),
+    lambda log: "",
+])
+def test_thevenin_bad_sweep(garble):
+    with pytest.raises(measure.BenchError):
+        cal.read_thevenin(garble(text("cal_replica_sweep.txt")), VDD)
+
+
+def test_trial_draws_by_seed():
+    # two trials of seed 1 at other codes share the draw, a trial of seed 2 does not
+    first = cal.read_draws(text("cal_trial.txt"), cal.SENSE_DRAWN)
+    assert first == cal.read_draws(trial_log(0.0), cal.SENSE_DRAWN)
+    assert first["xcal.xhi.n4"] == pytest.approx(0.000591067)
+    other = cal.read_draws(text("cal_trial_seed02.txt"), cal.SENSE_DRAWN)
+    assert all(other[device] != first[device] for device in cal.SENSE_DRAWN)
 
 
 # measurement deck
@@ -112,29 +212,50 @@ def test_values_bad_log(case):
         cal.read_values(text(case))
 
 
-def test_draws_agree_between_decks():
-    # a trial and the measurement of the same seed, from one run of the bench at tt and 0 C
-    assert cal.read_draws(text("cal_trial.txt")) == cal.read_draws(text("cal_measure_seed01.txt"))
-    assert cal.read_draws(text("cal_trial.txt")) != cal.read_draws(text("cal_measure.txt"))
+def test_measured_draws():
+    log = text("cal_measure_seed01.txt")
+    draws = cal.read_measured_draws(log)
+    assert sorted(draws) == sorted(cal.MEASURED_DRAWN)
+    assert draws["xdrv.x1.xpre.n1"] == pytest.approx(0.0130745)
+    assert cal.read_values(log)["termination_ohm"] == pytest.approx(49.3762)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda log: log.replace("draw xterm.xu5.n1 0.000285707", "draw xterm.xu5.n1 0"),
+    lambda log: log.replace("draw xterm.xu5.n1", "drawn xterm.xu5.n1"),
+    lambda log: log.replace("draw xterm.xu5.n1 0.000285707", "draw xterm.xu5.n1 high"),
+    lambda log: log + "draw xcal.xhi.n4 0.000591067\n",
+])
+def test_measured_draws_bad_log(garble):
+    with pytest.raises(measure.BenchError):
+        cal.read_measured_draws(garble(text("cal_measure_seed01.txt")))
 
 
 def test_draws_missing():
     with pytest.raises(measure.BenchError):
-        cal.read_draws(text("cal_measure.txt").replace("draw xcal.xhi.n4", "drawn xcal.xhi.n4"))
+        cal.read_draws(text("cal_trial.txt").replace("draw xcal.xhi.n4", "drawn xcal.xhi.n4"), cal.SENSE_DRAWN)
 
 
-def test_deck_bodies():
-    search = cal.body()
-    measured = cal.body((35, 9), loads=True)
-    # the replica part is the same text, so the draws follow in the same order
-    assert measured.startswith(search.split("vp0 p0")[0])
-    assert "xdrv " not in search and "xterm " not in search
-    assert "vdir rep_dir 0 {vdd}" in search and "vdir rep_dir 0 {vdd}" in measured
-    assert "vdir rep_dir 0 0" in cal.body(rep_dir=0)
-    assert "xdrv din pad p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 vdd vss tx_driver" in measured
-    # 35 = 100011, 9 = 001001
-    assert "vp0 p0 0 {vdd}" in measured and "vp2 p2 0 0" in measured and "vp5 p5 0 {vdd}" in measured
-    assert "vn3 n3 0 {vdd}" in measured and "vn4 n4 0 0" in measured
+# CPU profile
+
+def test_cpu_profile():
+    ledger = [("trial_seed01_hi_pu32_pd00_legs_devices", 0.01), ("trial_seed01_hi_pu32_pd00_legs", 0.5),
+              ("trial_seed01_hi_pu32_pd00_devices", 0.02), ("trial_seed01_hi_pu32_pd00", 1.25),
+              ("trial_seed01_hi_pu48_pd00_legs", 0.25), ("trial_seed01_hi_pu48_pd00", 2.0),
+              ("measure_seed01_devices", 0.03), ("measure_seed01", 1.5)]
+    expected = {"search replica DC listing": (1, 0.01), "search replica DC": (2, 0.75),
+                "search transient listing": (1, 0.02), "search transient": (2, 3.25),
+                "measurement listing": (1, 0.03), "measurement": (1, 1.5)}
+    for order in (ledger, ledger[::-1]):
+        found = cal.cpu_profile(order)
+        assert sorted(found) == sorted(expected)
+        for kind, (count, seconds) in expected.items():
+            assert found[kind][0] == count and found[kind][1] == pytest.approx(seconds)
+
+
+def test_cpu_profile_unknown_run():
+    with pytest.raises(measure.BenchError, match="no known kind"):
+        cal.cpu_profile([("trial_seed01_hi_pu32_pd00", 1.0), ("replica_seed01", 0.5)])
 
 
 # comparator offset

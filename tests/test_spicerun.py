@@ -109,6 +109,33 @@ def test_exit_code_raises_with_a_clean_log(tmp_path, monkeypatch, exit_code):
         spicerun.run("* stand-in\n.end\n", tmp_path, "deck")
 
 
+def busy_stand_in(folder, seconds):
+    """An ngspice on PATH that spends SECONDS of CPU time, then prints the clean log."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n'%s' -c 'import time\nwhile time.process_time() < %g: pass'\ncat '%s'\n"
+                      % (sys.executable, seconds, CASES / "ngspice_clean.log"))
+    script.chmod(0o755)
+    return str(folder) + os.pathsep + os.environ.get("PATH", "")
+
+
+def test_cpu_ledger_per_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicerun, "cpu_ledger", [])
+    for name, seconds in (("short", 0.2), ("long", 0.6)):
+        monkeypatch.setenv("PATH", busy_stand_in(tmp_path / name, seconds))
+        spicerun.ngspice("* stand-in\n.end\n", tmp_path, name)
+    assert [name for name, _ in spicerun.cpu_ledger] == ["short", "long"]
+    short, long = (seconds for _, seconds in spicerun.cpu_ledger)
+    assert 0.2 <= short < 0.35 and 0.6 <= long < 0.9
+
+
+def test_cpu_seconds_counts_children(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", busy_stand_in(tmp_path / "bin", 0.4))
+    before = spicerun.cpu_seconds()
+    spicerun.ngspice("* stand-in\n.end\n", tmp_path, "busy")
+    assert 0.4 <= spicerun.cpu_seconds() - before < 0.7
+
+
 def test_missing_ngspice_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BenchError, match="not on PATH"):
