@@ -109,6 +109,8 @@ def split_tx_cal(text):
     found = [index for index, line in enumerate(lines) if line.lower().startswith("xrep ")]
     if len(found) != 1:
         raise BenchError("tx_cal holds %d replica instances, expected one" % len(found))
+    if any(line.startswith("+") for line in lines):
+        raise BenchError("tx_cal has continued lines, which the cut does not follow")
     words = lines[found[0]].split()
     nets = words[1:-1]
     if words[-1].lower() != "tx_driver" or "cal_pad" not in nets:

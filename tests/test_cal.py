@@ -134,6 +134,7 @@ def test_split_tx_cal():
                                               "rn0 vdd vss tx_driver\nxladder "),
     lambda source: source.replace("xrep rep_dir cal_pad", "xrep rep_dir rep_pad"),
     lambda source: source.replace("vdd vss tx_driver", "vdd vss tx_driver_old"),
+    lambda source: source.replace("xladder vhi vlo vdd", "xladder vhi vlo\n+ vdd"),
 ])
 def test_split_tx_cal_refuses(garble):
     with pytest.raises(measure.BenchError):
