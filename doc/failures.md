@@ -284,7 +284,10 @@ and their figures agree within 1.1 mΩ. On seed 7 the first pull-up trial (code 
 code 32 (49.30 Ω) in place of 31 (50.92 Ω). A bisection of the pad's reference on both decks of
 that trial (scratch runs at tt and 0 °C) put the comparator's trip within 0.5 µV of the pad, above it on the whole `tx_cal`
 and below it with the Thevenin source, whose comparator input differs by 0.2 µV. That trial is
-a tie far inside the comparator's own noise, and either code is a valid outcome of the circuit.
+a tie far inside the comparator's own noise, and either code is a valid outcome of the circuit. At ss
+and 100 °C the bench before and after the change (the earlier bench run from a scratch copy)
+found the same codes in every trial of all ten seeds, with figures within 1 mΩ, at 675 and
+272 CPU s.
 
 ## RX clock path, CML line
 
