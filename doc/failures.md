@@ -268,26 +268,26 @@ reads 54.4 to 56.1 Ω, and with resistors 20% high at ff 47.2 to 48.6 Ω. Both s
 termination_impedance row (42.5 to 57.5 Ω); holding 50 ± 2 Ω there as well needs a termination
 that is calibrated at mid-rail on its own.
 
-**Calibration point over its CPU budget.** One point (tt, 0 °C) cost 617 CPU s on a busy
-machine (`signoff sim signoff/sastune.toml cal --corner tt --at temp=0`, schematic), against
-400 in CI. The 120 search trials took 496 s, about 4.1 s each, because every trial ran a 2.4 ns
-transient of the whole `tx_cal` at a 2 ps step, in which the static replica (116 of 168 FinFETs)
-is evaluated at every point. The ten measurement decks took 102 s, since they carried the
-replica and its comparators, whose floating tails sent every operating point into gmin and
-source stepping. A larger maximum step is no way out: at 10 and 20 ps the trial aborted with
-"timestep too small" on the first `cal_ck` edge (scratch runs of one trial deck). Each trial
-now takes the pad's Thevenin voltage and resistance from a DC sweep of the replica alone and runs
-the transient on the comparators, ladder and filters with the pad behind that source, and the
-measurement deck holds only the driver and termination. The same point then cost 267 CPU s
-(search DC 70 s, search transients 134 s, measurement 42 s). Nine seeds found the same codes,
-and their figures agree within 1.1 mΩ. On seed 7 the first pull-up trial (code 32) decided the other way, so that seed found
-code 32 (49.30 Ω) in place of 31 (50.92 Ω). A bisection of the pad's reference on both decks of
-that trial (scratch runs at tt and 0 °C) put the comparator's trip within 0.5 µV of the pad, above it on the whole `tx_cal`
-and below it with the Thevenin source, whose comparator input differs by 0.2 µV. That trial is
-a tie far inside the comparator's own noise, and either code is a valid outcome of the circuit. At ss
-and 100 °C the bench before and after the change (the earlier bench run from a scratch copy)
-found the same codes in every trial of all ten seeds, with figures within 1 mΩ, at 675 and
-272 CPU s.
+**Calibration point over its CPU budget.** One point (tt, 0 °C) cost 617 CPU s on a busy machine
+(`signoff sim signoff/sastune.toml cal --corner tt --at temp=0`, schematic), against 400 in CI. The
+120 search trials took 496 s, about 4.1 s each, because every trial ran a 2.4 ns transient of the
+whole `tx_cal` at a 2 ps step, in which the static replica (116 of 168 FinFETs) is evaluated at
+every point. The ten measurement decks took 102 s, since they carried the replica and its
+comparators, whose floating tails sent each of the six operating points into gmin stepping and
+three of them on into source stepping. A larger maximum step is no way out, because at 10 and 20 ps
+the trial aborted with "timestep too small" on the first `cal_ck` edge (scratch runs of one trial
+deck). Each trial now takes the pad's Thevenin voltage and resistance from a DC sweep of the
+replica alone and runs the transient on the comparators, ladder and filters with the pad behind
+that source, and the measurement deck holds only the driver and termination. The same point then
+cost 267 CPU s (search DC 70 s, search transients 134 s, measurement 42 s). Nine seeds found the
+same codes, and their figures agree within 1.1 mΩ. On seed 7 the first pull-up trial (code 32)
+decided the other way, so that seed found code 32 (49.30 Ω) in place of 31 (50.92 Ω). A bisection
+of the pad's reference on both decks of that trial (scratch runs at tt and 0 °C) put the pad less
+than 0.5 µV above the comparator's trip on the whole `tx_cal` and less than 0.5 µV below it with
+the Thevenin source, whose comparator input differs by 0.2 µV. That trial is a tie far inside the
+comparator's own noise, and either code is a valid outcome of the circuit. At ss and 100 °C the
+bench before and after the change (the earlier bench run from a scratch copy) found the same codes
+in every trial of all ten seeds, with figures within 1 mΩ, at 675 and 272 CPU s.
 
 ## RX clock path, CML line
 
