@@ -287,7 +287,9 @@ than 0.5 µV above the comparator's trip on the whole `tx_cal` and less than 0.5
 the Thevenin source, whose comparator input differs by 0.2 µV. That trial is a tie far inside the
 comparator's own noise, and either code is a valid outcome of the circuit. At ss and 100 °C the
 bench before and after the change (the earlier bench run from a scratch copy) found the same codes
-in every trial of all ten seeds, with figures within 1 mΩ, at 675 and 272 CPU s.
+in every trial of all ten seeds, with figures within 1 mΩ, at 675 and 272 CPU s. At ff and 0 °C,
+where the search's operating point once failed, every trial converged and the point cost 271 CPU s
+(schematic).
 
 ## RX clock path, CML line
 
