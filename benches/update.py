@@ -1,7 +1,10 @@
-"""Update bench: driver code steps across the 31/32 carry through tx_code_reg in an idle word."""
+"""Update bench: driver and RX termination code steps across the 31/32 carry through tx_code_reg in an idle word."""
 
+import resource
 import sys
 from pathlib import Path
+
+import numpy as np
 
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -18,6 +21,10 @@ FIRST_LOAD = 0.3e-9
 BEFORE = 100e-12            # old level: the far end just before the load
 AFTER = 200e-12             # new level: the far end just before the next load
 
+# The run ends 0.2 ps past the last window. Stopped at exactly 14.7 ns, on the 1 ps grid that
+# the time points follow, ngspice gave up at the stop time with a time step of 1.25e-24 s.
+TAIL = 0.2e-12
+
 # the carry and back on each side, PD first; None holds the calibrated code
 LOADS = [
     (None, 31, None),
@@ -29,9 +36,30 @@ LOADS = [
 ]
 SEGMENTS = [32, 16, 8, 4, 2, 1]
 
+# The termination steps follow the driver's, on its own register. Its first load, with the
+# calibrated codes, goes with the driver's first, because the register starts from zero.
+TERM_LOADS = [
+    (None, 31, None),
+    (None, 32, "term pd 31 to 32"),
+    (None, 31, "term pd 32 to 31"),
+    (31, None, None),
+    (32, None, "term pu 31 to 32"),
+    (31, None, "term pu 32 to 31"),
+]
+
 
 def load_times():
     return [FIRST_LOAD + k * INTERVAL for k in range(len(LOADS))]
+
+
+def term_load_times():
+    """Loads of the termination register: the power-up load, then its own steps."""
+    last = load_times()[-1]
+    return [FIRST_LOAD] + [last + (k + 1) * INTERVAL for k in range(len(TERM_LOADS))]
+
+
+def stop_time():
+    return term_load_times()[-1] + INTERVAL
 
 
 def code_pwl(name, node, times, values, vdd):
@@ -45,12 +73,12 @@ def code_pwl(name, node, times, values, vdd):
     return "%s %s 0 PWL(%s)" % (name, node, text)
 
 
-def load_pwl(times, vdd):
+def load_pwl(times, vdd, name="Vld", node="code_ld"):
     points = [(0.0, 0.0)]
     for time in times:
         points += [(time - EDGE / 2, 0.0), (time + EDGE / 2, vdd),
                    (time + INTERVAL / 2 - EDGE / 2, vdd), (time + INTERVAL / 2 + EDGE / 2, 0.0)]
-    return "Vld code_ld 0 PWL(%s)" % " ".join("%.2fp %g" % (t * 1e12, v) for t, v in points)
+    return "%s %s 0 PWL(%s)" % (name, node, " ".join("%.2fp %g" % (t * 1e12, v) for t, v in points))
 
 
 def static_code(prefix, code):
@@ -63,6 +91,9 @@ def body(cor, pu_cal, pd_cal):
     times = load_times()
     pu = [pu_cal if step[0] is None else step[0] for step in LOADS]
     pd = [pd_cal if step[1] is None else step[1] for step in LOADS]
+    term_times = term_load_times()
+    term_pu = [pu_cal] + [pu_cal if step[0] is None else step[0] for step in TERM_LOADS]
+    term_pd = [pd_cal] + [pd_cal if step[1] is None else step[1] for step in TERM_LOADS]
     pins = " ".join("%d" % bit for bit in reversed(range(BITS)))
     lines = [
         ".option klu",
@@ -100,13 +131,24 @@ def body(cor, pu_cal, pd_cal):
         "Ra2near a2tx mid 50",
         "Ra2far a2rx mid 50",
         "",
-        "* RX pad, termination on at the calibrated codes",
+        "* RX pad, termination codes through their register on term_ld",
         "Xrxpad rxd_pad 0 pad_esd",
-        static_code("tpu", pu_cal),
-        static_code("tpd", pd_cal),
+        load_pwl(term_times, vdd, "Vtld", "term_ld"),
+    ]
+    for bit in range(BITS):
+        lines.append(code_pwl("Vtu%d" % bit, "rtu%d" % bit, term_times,
+                              [(c >> bit) & 1 for c in term_pu], vdd))
+        lines.append(code_pwl("Vtd%d" % bit, "rtd%d" % bit, term_times,
+                              [(c >> bit) & 1 for c in term_pd], vdd))
+    lines += [
+        "Xreg_tpu term_ld %s %s vdd_rx 0 tx_code_reg" % (" ".join("rtu" + b for b in pins.split()),
+                                                         " ".join("tpu" + b for b in pins.split())),
+        "Xreg_tpd term_ld %s %s vdd_rx 0 tx_code_reg" % (" ".join("rtd" + b for b in pins.split()),
+                                                         " ".join("tpd" + b for b in pins.split())),
         "Xterm rxd_pad vdd_rx %s %s vdd_rx 0 rx_term" % (" ".join("tpu" + b for b in pins.split()),
                                                           " ".join("tpd" + b for b in pins.split())),
     ]
+    lines += ["Ctpu%d tpu%d 0 {cwire}\nCtpd%d tpd%d 0 {cwire}" % (bit, bit, bit, bit) for bit in range(BITS)]
     return "\n".join(lines)
 
 
@@ -115,19 +157,48 @@ def probes():
     names += ["v(pu%d)" % bit for bit in reversed(range(BITS))]
     names += ["v(pd%d)" % bit for bit in reversed(range(BITS))]
     names += ["v(xdrv.x%d.gn)" % weight for weight in SEGMENTS]
+    for side in ("pu", "pd"):
+        names += ["v(t%s%d)" % (side, bit) for bit in reversed(range(BITS))]
+        names += ["v(xterm.g%s%d)" % (side[1], bit) for bit in reversed(range(BITS))]
     return names
 
 
 def simulate(cor, folder, pu_cal, pd_cal):
     names = probes()
-    stop = load_times()[-1] + INTERVAL
-    control = spicerun.transient(STEP, stop, names, "update.dat")
+    stop = stop_time()
+    control = spicerun.transient(STEP, stop + TAIL, names, "update.dat")
     text = spicerun.deck(cor, "update", body(cor, pu_cal, pd_cal) + "\n\n.save %s" % " ".join(names),
                          control, levels=LEVELS)
     spicerun.run(text, folder, "update")
-    data = spicerun.read_wrdata(Path(folder) / "update.dat", names)
+    data = spicerun.read_wrdata(Path(folder) / "update.dat", names, stop=stop)
     data["time"] = data.pop("scale")
     return data
+
+
+def term_step(time, data, load, side, vdd):
+    """Far-end glitch, register output spread and leg gate spread of one termination step.
+
+    SIDE is "pu" or "pd". The step is judged from just before LOAD to the next load.
+    """
+    if side not in ("pu", "pd"):
+        raise measure.BenchError("termination side %r is neither pu nor pd" % side)
+    enables = ["v(t%s%d)" % (side, bit) for bit in reversed(range(BITS))]
+    gates = ["v(xterm.g%s%d)" % (side[1], bit) for bit in reversed(range(BITS))]
+    missing = [name for name in ["v(rxd_pad)"] + enables + gates if name not in data]
+    if missing:
+        raise measure.BenchError("no vector %s in the update run" % ", ".join(missing))
+    time = np.asarray(time, dtype=float)
+    short = [name for name in ["v(rxd_pad)"] + enables + gates if len(data[name]) != time.size]
+    if short:
+        raise measure.BenchError("%s not as long as the time axis" % ", ".join(short))
+    window = (time >= load - BEFORE) & (time <= load + INTERVAL)
+    glitch = measure.update_glitch(time[window], np.asarray(data["v(rxd_pad)"])[window], load,
+                                   load + INTERVAL, BEFORE, AFTER)
+    enable_skew = measure.switch_skew(time[window], [np.asarray(data[n])[window] for n in enables],
+                                      vdd / 2, load)
+    leg_skew = measure.switch_skew(time[window], [np.asarray(data[n])[window] for n in gates],
+                                   vdd / 2, load)
+    return glitch, enable_skew, leg_skew
 
 
 def main():
@@ -159,6 +230,19 @@ def main():
         if side == "pd":
             print("leg_skew_ps = %.3f" % (1e12 * leg_skew))
         print("enable_skew_ps = %.3f" % (1e12 * enable_skew))
+
+    for load, step in zip(term_load_times()[1:], TERM_LOADS):
+        if step[2] is None:
+            continue
+        glitch, enable_skew, leg_skew = term_step(time, data, load, step[2].split()[1], vdd)
+        print("# %s: far end %.1f to %.1f mV, register outputs within %.2f ps, leg gates within %.2f ps"
+              % (step[2], 1e3 * glitch.old, 1e3 * glitch.new, 1e12 * enable_skew, 1e12 * leg_skew))
+        print("term_glitch_mv = %.3f" % (1e3 * glitch.excursion))
+        print("term_leg_skew_ps = %.3f" % (1e12 * leg_skew))
+        print("term_enable_skew_ps = %.3f" % (1e12 * enable_skew))
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print("cpu_s = %.1f" % sum(u.ru_utime + u.ru_stime for u in usage))
 
 
 if __name__ == "__main__":
