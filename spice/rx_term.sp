@@ -1,43 +1,66 @@
 * rx_term: receiver termination from the driver's legs at half strength
 
-* code gate, pull-up: leg gate low when the bit and term_en are both high
-.subckt rx_term_gate_pu code term_en g vdd vss
-Np1 g code vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Np2 g term_en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Nn1 g code mid vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Nn2 mid term_en vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+* Leg gate drivers. A code step across the carry swaps about half of one side's legs, and
+* with the legs near their threshold at mid-swing both halves conduct little, so the pad dips
+* unless the legs turning on lead those turning off by about 2 to 3 ps at VDD/2 (update bench).
+* Every stage therefore grows with the leg it drives, and the step up through the register
+* (code rising), which arrives 7 to 12 ps after the step down, takes the fast edges: the NAND's
+* NMOS pair, the first inverter's PMOS and the last stage's on side. The bits are trimmed
+* one by one at tt, because tx_code_reg's outputs differ by up to 4 ps between bits.
+
+* pull-up: NAND, then two inverters, so the leg gate is low when the bit and term_en are high
+.subckt rx_term_gate_pu code term_en g vdd vss na=3 pa=2 nb=2 pb=5 nc=7 pc=2
+Np1 a code vdd vdd pmos_rvt l=20n nfin={pa} delvtrand={mismatch_vt(pa)}
+Np2 a term_en vdd vdd pmos_rvt l=20n nfin={pa} delvtrand={mismatch_vt(pa)}
+Nn1 a code mid vss nmos_rvt l=20n nfin={na} delvtrand={mismatch_vt(na)}
+Nn2 mid term_en vss vss nmos_rvt l=20n nfin={na} delvtrand={mismatch_vt(na)}
+Np3 b a vdd vdd pmos_rvt l=20n nfin={pb} delvtrand={mismatch_vt(pb)}
+Nn3 b a vss vss nmos_rvt l=20n nfin={nb} delvtrand={mismatch_vt(nb)}
+Np4 g b vdd vdd pmos_rvt l=20n nfin={pc} delvtrand={mismatch_vt(pc)}
+Nn4 g b vss vss nmos_rvt l=20n nfin={nc} delvtrand={mismatch_vt(nc)}
+Ca a vss {cwire}
+Cb b vss {cwire}
 Cg g vss {cwire}
 Cmid mid vss {cwire}
 .ends
 
-* code gate, pull-down: leg gate high when the bit and term_en are both high
-.subckt rx_term_gate_pd code term_en g vdd vss
-Np1 gb code vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Np2 gb term_en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Nn1 gb code mid vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Nn2 mid term_en vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Np3 g gb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Nn3 g gb vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
-Cgb gb vss {cwire}
+* pull-down: NAND, then one inverter, so the leg gate is high when the bit and term_en are high
+.subckt rx_term_gate_pd code term_en g vdd vss na=2 pa=2 nc=1 pc=5
+Np1 a code vdd vdd pmos_rvt l=20n nfin={pa} delvtrand={mismatch_vt(pa)}
+Np2 a term_en vdd vdd pmos_rvt l=20n nfin={pa} delvtrand={mismatch_vt(pa)}
+Nn1 a code mid vss nmos_rvt l=20n nfin={na} delvtrand={mismatch_vt(na)}
+Nn2 mid term_en vss vss nmos_rvt l=20n nfin={na} delvtrand={mismatch_vt(na)}
+Np3 g a vdd vdd pmos_rvt l=20n nfin={pc} delvtrand={mismatch_vt(pc)}
+Nn3 g a vss vss nmos_rvt l=20n nfin={nc} delvtrand={mismatch_vt(nc)}
+Ca a vss {cwire}
 Cg g vss {cwire}
 Cmid mid vss {cwire}
 .ends
 
 .subckt rx_term pad term_en tpu5 tpu4 tpu3 tpu2 tpu1 tpu0 tpd5 tpd4 tpd3 tpd2 tpd1 tpd0 vdd vss
 
-* gated codes, static, so 2-fin gates suffice
-xgu5 tpu5 term_en gu5 vdd vss rx_term_gate_pu
-xgu4 tpu4 term_en gu4 vdd vss rx_term_gate_pu
-xgu3 tpu3 term_en gu3 vdd vss rx_term_gate_pu
-xgu2 tpu2 term_en gu2 vdd vss rx_term_gate_pu
+* pull-up gate drivers, about 17, 8.5, 4.5, 2, 1 and 2 times bit 1, as their legs
+* bit 5: the last stage's off side stronger, so the big leg leaves no more than 3 ps late
+xgu5 tpu5 term_en gu5 vdd vss rx_term_gate_pu na=34 pa=17 nb=17 pb=51 nc=68 pc=42
+* bits 4 and 3: NAND PMOS a little under scale, which holds back their turn-off
+xgu4 tpu4 term_en gu4 vdd vss rx_term_gate_pu na=17 pa=8 nb=9 pb=26 nc=34 pc=17
+xgu3 tpu3 term_en gu3 vdd vss rx_term_gate_pu na=9 pa=5 nb=5 pb=14 nc=18 pc=9
+* bit 2: NAND PMOS over scale, its turn-off was 2 ps behind bits 4 and 3
+xgu2 tpu2 term_en gu2 vdd vss rx_term_gate_pu na=4 pa=3 nb=2 pb=6 nc=8 pc=4
+* bit 1: wire load weighs most here, so the inner stages are sized up from one fin
 xgu1 tpu1 term_en gu1 vdd vss rx_term_gate_pu
-xgu0 tpu0 term_en gu0 vdd vss rx_term_gate_pu
-xgd5 tpd5 term_en gd5 vdd vss rx_term_gate_pd
-xgd4 tpd4 term_en gd4 vdd vss rx_term_gate_pd
-xgd3 tpd3 term_en gd3 vdd vss rx_term_gate_pd
-xgd2 tpd2 term_en gd2 vdd vss rx_term_gate_pd
+* bit 0: its register output falls first, so the off side is sized as bit 1's
+xgu0 tpu0 term_en gu0 vdd vss rx_term_gate_pu na=3 pa=2 nb=2 pb=6 nc=9 pc=3
+
+* pull-down gate drivers, the same scale
+* bit 5: off side sized up, the big leg turned off about 2 ps late at ff
+xgd5 tpd5 term_en gd5 vdd vss rx_term_gate_pd na=34 pa=17 nc=19 pc=56
+xgd4 tpd4 term_en gd4 vdd vss rx_term_gate_pd na=17 pa=9 nc=9 pc=26
+* bits 3 and 2: on side a little under scale, they turned on first
+xgd3 tpd3 term_en gd3 vdd vss rx_term_gate_pd na=9 pa=5 nc=5 pc=13
+xgd2 tpd2 term_en gd2 vdd vss rx_term_gate_pd na=4 pa=2 nc=2 pc=4
 xgd1 tpd1 term_en gd1 vdd vss rx_term_gate_pd
-xgd0 tpd0 term_en gd0 vdd vss rx_term_gate_pd
+xgd0 tpd0 term_en gd0 vdd vss rx_term_gate_pd na=4 pa=2 nc=2 pc=5
 
 * pull-up legs at about half the driver weight. At mid-rail each leg's FinFET sees twice the
 * drain voltage it sees in the driver at 3/4 VDD, so exact half weights read 52.7 to 54.6 ohm at
