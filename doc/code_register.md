@@ -67,3 +67,33 @@ converge (a calibration failure, not the register's), so that point ran the same
 | ff, rfactor and cfactor 1.2 | 34/34 | 3.39 | 6.94 | 0.04, 0.03 | 0.70, 2.60 |
 
 The rows are `update_glitch` (at most 15 mV) and `update_leg_skew` (at most 5 ps).
+
+## RX termination
+
+The RX die has four more `tx_code_reg` instances, one for each side of the data and clock
+terminations, loaded together on `term_ld` in the RX's predicted idle slot (`sastune_rx`). Their
+outputs reach the legs of `rx_term` through one gate driver per bit, a NAND with `term_en`
+followed by inverters. The carry is harder here than at the driver, because the far end is the
+termination's own pad. A 31 to 32 step swaps about half of one side's conductance, and with both
+halves near their threshold at mid-swing the pad dips. Run with ideal gate ramps on the legs alone
+(tt, scratch decks), a PU 32 to 31 step glitched by about 40 mV when all legs crossed VDD/2
+together, under 5 mV when the legs turning on led by 2 to 3 ps, and by 15 to 20 mV for every
+picosecond away from that lead.
+
+Each driver stage is therefore sized with its leg, about 17, 8.5, 4.5, 2, 1 and 2 times the bit 1
+driver, so that every leg gate sees the same fanout, and the rising code edge has the fast side of
+every stage. The register's outputs rise 7 to 12 ps after they fall at these loads, and the
+skewed stages turn that into a lead of the legs turning on. The bits are then trimmed one by one
+(see the comments in `spice/rx_term.sp`), because the register's six outputs are up to 4 ps apart
+in each direction. The gate drivers are static in normal operation and add no DC current or
+impedance, so the termination rows of the `cal` bench do not move.
+
+The update bench steps the termination after the driver. The termination register takes the
+calibrated codes on the driver's first load and is idle through the driver's six loads. Its own
+six loads follow 1.2 ns apart (PD 31, 32, 31, then PU 31, 32, 31 with PD back at its calibrated
+code), and for each of the four measured steps the bench prints `term_glitch_mv`, the excursion
+of the RX pad beyond its old and new levels, `term_leg_skew_ps`, the spread of the six leg gates
+of the side that steps, and `term_enable_skew_ps`, the spread of the register outputs. The rows
+are `update_term_glitch` (at most 15 mV) and `update_term_leg_skew` (at most 5 ps). The run is
+twice as long as before and holds two more registers, so the bench's CPU time at tt went from
+151 to 282 s (`cpu_s`, printed last).

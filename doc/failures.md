@@ -600,3 +600,39 @@ the run costs about 20 minutes of one core in every fit. Open: the duty error is
 the 0.04 UI that the timing budget gives both dies' duty cycle, and one delay code can at best
 split it between the samplers, so the fix belongs in the line's output stage (offset or duty
 correction), not in the model.
+
+## RX termination code step
+
+**Update bench stopped at its stop time.** The first update bench with the termination's six
+loads after the driver's stopped with "timestep too small" at its very last time point, at two
+stop times (tt). Rerun to 14.7 ns, ngspice gave up at time 1.47e-08 with a step of 1.25e-24 s
+(trouble with node `vcd5#branch`), after writing every row up to the stop time, and the time
+points there sat on the 1 ps grid of the maximum step. The same deck with its stop time moved to
+14.7002 ns ran through (scratch rerun, tt). The bench now runs 0.2 ps past the end of its last
+window and checks that the data reach that end.
+
+**Legs of the termination switching at unequal speeds.** With every leg gate driven by a 2-fin
+code gate, the gates of a 31/32 step crossed VDD/2 over 49 to 106 ps and the RX pad glitched by
+42.1 and 38.9 mV on the PD steps and 138.0 and 59.2 mV on the PU steps (scratch rerun of the
+update deck, tt, schematic). Gate drivers sized with their legs (a NAND and one or two inverters,
+every stage about 17, 8.5, 4.5, 2, 1 and 2 times the bit 1 sizes) brought the gates within 4.7
+to 7.0 ps, but the glitches stayed at 31.8 to 74.9 mV in the same deck. The pad dipped while the
+gates were still mid-swing, because near VDD/2 both the legs turning on and those turning off
+conduct little. Ideal gate ramps on the legs alone showed the lead that the legs turning on need:
+about 2 ps at 10 ps edges and 3.5 ps at 16 ps edges, with 15 to 20 mV more glitch for every
+picosecond off that lead (scratch decks, tt).
+
+**Make-before-break from a delayed copy of the code.** Turning each leg on from the code and off
+from a copy delayed by two inverters (an OAI gate ahead of the buffers) loaded each register
+output with three stages scaled to the leg, about 200 fins on bit 5. The register's rising outputs
+then came 16 to 19 ps after the falling ones, the gates spread 11 to 15 ps and the pad glitched by
+up to 150 mV (scratch deck of the registers, termination and a 50 Ω line, tt).
+
+**Skewed stages trimmed bit by bit.** The present drivers give the rising code edge the fast
+side of every stage and keep the register's loads light, and each bit is trimmed at tt against
+the register's own spread of up to 4 ps between bits. In the update bench the termination steps
+glitch by 8.53, 2.92, 13.32 and 5.13 mV at tt, with the leg gates within 3.54 ps, and by 8.49,
+3.96, 11.02 and 6.44 mV at ss, where the PU 31 to 32 step spreads its leg gates over 5.14 ps,
+over the 5 ps of `update_term_leg_skew` (`signoff sim signoff/sastune.toml update --corner C`,
+schematic). The lead grows with the register's skew, which is 12.0 ps at tt and 14.8 ps at ss
+on that step.
