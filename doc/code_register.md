@@ -96,4 +96,23 @@ of the RX pad beyond its old and new levels, `term_leg_skew_ps`, the spread of t
 of the side that steps, and `term_enable_skew_ps`, the spread of the register outputs. The rows
 are `update_term_glitch` (at most 15 mV) and `update_term_leg_skew` (at most 5 ps). The run is
 twice as long as before and holds two more registers, so the bench's CPU time at tt went from
-151 to 282 s (`cpu_s`, printed last).
+about 150 s (the whole `signoff sim` run, timed from outside) to 282 s (`cpu_s`, printed last).
+
+The figures below come from the schematic, printed by `signoff sim signoff/sastune.toml update
+--corner C` at the corner shown. The driver's own steps in the same runs read within 0.02 mV of
+the bench before this change at tt (6.927 against 6.922 mV for PD 32 to 31) and of the last CI
+run at ss and ff (3.376 and 10.946 against 3.38 and 10.96 mV). Both rows stay open in `signoff/pending`, the glitch at ff and the
+leg skew at ss.
+
+| Corner | Codes PU/PD | PD 31→32, 32→31 glitch (mV) | PU 31→32, 32→31 glitch (mV) | Leg skew, PD then PU steps (ps) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 32/32 | 8.53, 2.92 | 13.32, 5.13 | 3.54, 2.83, 3.17, 2.80 | 282 |
+| ss | 41/40 | 8.49, 3.96 | 11.02, 6.44 | 4.66, 3.68, **5.14**, 3.77 | 304 |
+| ff | 25/25 | 7.37, 14.58 | 13.12, **17.32** | 2.84, 2.37, 2.15, 2.55 | 256 |
+
+The PU steps are the hard ones. In scratch decks of the two registers, the termination and a
+50 Ω line, the PU 31 to 32 step dipped at all three corners, so the big leg came in too late, even
+at ss where it led the small legs by 4 to 5 ps, while at ff the PU 32 to 31 step bumped, so the
+small legs came in too early. The lead that the pad needs follows the gate edges, which are 1.5 to 1.8
+times slower at ss than at ff, and the register's skew that sets the lead does not follow
+them closely enough, so the present trim does not hold all three corners inside both rows.
