@@ -9,7 +9,7 @@
 * one by one at tt, because tx_code_reg's outputs differ by up to 4 ps between bits.
 
 * pull-up: NAND, then two inverters, so the leg gate is low when the bit and term_en are high
-.subckt rx_term_gate_pu code term_en g vdd vss na=3 pa=2 nb=2 pb=5 nc=7 pc=2
+.subckt rx_term_gate_pu code term_en g vdd vss na=3 pa=2 nb=3 pb=8 nc=11 pc=3
 Np1 a code vdd vdd pmos_rvt l=20n nfin={pa} delvtrand={mismatch_vt(pa)}
 Np2 a term_en vdd vdd pmos_rvt l=20n nfin={pa} delvtrand={mismatch_vt(pa)}
 Nn1 a code mid vss nmos_rvt l=20n nfin={na} delvtrand={mismatch_vt(na)}
@@ -39,18 +39,19 @@ Cmid mid vss {cwire}
 
 .subckt rx_term pad term_en tpu5 tpu4 tpu3 tpu2 tpu1 tpu0 tpd5 tpd4 tpd3 tpd2 tpd1 tpd0 vdd vss
 
-* pull-up gate drivers, about 17, 8.5, 4.5, 2, 1 and 2 times bit 1, as their legs
+* pull-up gate drivers, about 17, 8.5, 4.5, 2, 1 and 2 times bit 1, as their legs. The two
+* inverters are half as large again as the NAND's scale, for leg gate edges of 3 to 8 ps at tt
 * bit 5: the last stage's off side stronger, so the big leg leaves no more than 3 ps late
-xgu5 tpu5 term_en gu5 vdd vss rx_term_gate_pu na=34 pa=17 nb=17 pb=51 nc=68 pc=42
-* bits 4 and 3: NAND PMOS a little under scale, which holds back their turn-off
-xgu4 tpu4 term_en gu4 vdd vss rx_term_gate_pu na=17 pa=8 nb=9 pb=26 nc=34 pc=17
-xgu3 tpu3 term_en gu3 vdd vss rx_term_gate_pu na=9 pa=5 nb=5 pb=14 nc=18 pc=9
+xgu5 tpu5 term_en gu5 vdd vss rx_term_gate_pu na=34 pa=17 nb=26 pb=77 nc=102 pc=63
+* bits 4 and 3: NAND PMOS under scale, which holds back their turn-off
+xgu4 tpu4 term_en gu4 vdd vss rx_term_gate_pu na=17 pa=7 nb=14 pb=39 nc=51 pc=26
+xgu3 tpu3 term_en gu3 vdd vss rx_term_gate_pu na=9 pa=4 nb=8 pb=21 nc=27 pc=14
 * bit 2: NAND PMOS over scale, its turn-off was 2 ps behind bits 4 and 3
-xgu2 tpu2 term_en gu2 vdd vss rx_term_gate_pu na=4 pa=3 nb=2 pb=6 nc=8 pc=4
+xgu2 tpu2 term_en gu2 vdd vss rx_term_gate_pu na=4 pa=3 nb=3 pb=9 nc=12 pc=6
 * bit 1: wire load weighs most here, so the inner stages are sized up from one fin
 xgu1 tpu1 term_en gu1 vdd vss rx_term_gate_pu
 * bit 0: its register output falls first, so the off side is sized as bit 1's
-xgu0 tpu0 term_en gu0 vdd vss rx_term_gate_pu na=3 pa=2 nb=2 pb=6 nc=9 pc=3
+xgu0 tpu0 term_en gu0 vdd vss rx_term_gate_pu na=3 pa=2 nb=3 pb=9 nc=14 pc=5
 
 * pull-down gate drivers, the same scale
 * bit 5: off side sized up, the big leg turned off about 2 ps late at ff
