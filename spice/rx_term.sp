@@ -1,12 +1,10 @@
 * rx_term: receiver termination from the driver's legs at half strength
 
-* Leg gate drivers. A code step across the carry swaps about half of one side's legs, and
-* with the legs near their threshold at mid-swing both halves conduct little, so the pad dips
-* unless the legs turning on lead those turning off by about 2 to 3 ps at VDD/2 (update bench).
-* Every stage therefore grows with the leg it drives, and the step up through the register
-* (code rising), which arrives 7 to 12 ps after the step down, takes the fast edges: the NAND's
-* NMOS pair, the first inverter's PMOS and the last stage's on side. The bits are trimmed
-* one by one at tt, because tx_code_reg's outputs differ by up to 4 ps between bits.
+* Leg gate drivers. At a carry step about half of one side's legs swap, and near mid-swing both
+* halves conduct little, so the legs turning on must lead by about 2 to 3 ps at VDD/2 or the pad
+* dips. Each stage grows with its leg, and the rising code edge, which leaves tx_code_reg 7 to
+* 15 ps after the falling one, takes the fast side of every stage. The bits are trimmed one by
+* one against the register's spread of up to 4 ps between bits.
 
 * pull-up: NAND, then two inverters, so the leg gate is low when the bit and term_en are high
 .subckt rx_term_gate_pu code term_en g vdd vss na=3 pa=2 nb=3 pb=8 nc=11 pc=3

@@ -82,11 +82,13 @@ picosecond away from that lead.
 
 Each driver stage is therefore sized with its leg, about 17, 8.5, 4.5, 2, 1 and 2 times the bit 1
 driver, so that every leg gate sees the same fanout, and the rising code edge has the fast side of
-every stage. The register's outputs rise 7 to 12 ps after they fall at these loads, and the
-skewed stages turn that into a lead of the legs turning on. The bits are then trimmed one by one
-(see the comments in `spice/rx_term.sp`), because the register's six outputs are up to 4 ps apart
-in each direction. The gate drivers are static in normal operation and add no DC current or
-impedance, so the termination rows of the `cal` bench do not move.
+every stage. The PU side's two inverters are half as large again as its NAND's scale, which gives
+leg gate edges of 3 to 8 ps (20 to 80%) at tt and narrows the lead that the pad needs. The
+register's outputs rise 7 to 15 ps after they fall at these loads, and the skewed stages turn that
+into a lead of the legs turning on. The bits are then trimmed one by one (see the comments in
+`spice/rx_term.sp`), because the register's six outputs are up to 4 ps apart in each direction.
+The gate drivers are static in normal operation and add no DC current or impedance, so the
+termination rows of the `cal` bench do not move.
 
 The update bench steps the termination after the driver. The termination register takes the
 calibrated codes on the driver's first load and is idle through the driver's six loads. Its own
@@ -96,23 +98,22 @@ of the RX pad beyond its old and new levels, `term_leg_skew_ps`, the spread of t
 of the side that steps, and `term_enable_skew_ps`, the spread of the register outputs. The rows
 are `update_term_glitch` (at most 15 mV) and `update_term_leg_skew` (at most 5 ps). The run is
 twice as long as before and holds two more registers, so the bench's CPU time at tt went from
-about 150 s (the whole `signoff sim` run, timed from outside) to 282 s (`cpu_s`, printed last).
+about 150 s (the whole `signoff sim` run, timed from outside) to 276 s (`cpu_s`, printed last).
 
 The figures below come from the schematic, printed by `signoff sim signoff/sastune.toml update
 --corner C` at the corner shown. The driver's own steps in the same runs read within 0.02 mV of
-the bench before this change at tt (6.927 against 6.922 mV for PD 32 to 31) and of the last CI
-run at ss and ff (3.376 and 10.946 against 3.38 and 10.96 mV). Both rows stay open in `signoff/pending`, the glitch at ff and the
-leg skew at ss.
+the bench before this change at tt (6.930 against 6.922 mV for PD 32 to 31) and of the last CI
+run at ss and ff (3.379 and 10.951 against 3.38 and 10.96 mV).
 
 | Corner | Codes PU/PD | PD 31→32, 32→31 glitch (mV) | PU 31→32, 32→31 glitch (mV) | Leg skew, PD then PU steps (ps) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 32/32 | 8.53, 2.92 | 13.32, 5.13 | 3.54, 2.83, 3.17, 2.80 | 282 |
-| ss | 41/40 | 8.49, 3.96 | 11.02, 6.44 | 4.66, 3.68, **5.14**, 3.77 | 304 |
-| ff | 25/25 | 7.37, 14.58 | 13.12, **17.32** | 2.84, 2.37, 2.15, 2.55 | 256 |
+| tt | 32/32 | 8.53, 2.91 | 10.83, 2.32 | 3.54, 2.83, 2.88, 2.51 | 276 |
+| ss | 41/40 | 8.49, 3.96 | 12.09, 2.13 | 4.66, 3.68, 4.60, 3.97 | 297 |
+| ff | 25/25 | 7.36, 14.56 | 12.74, 14.54 | 2.84, 2.37, 2.53, 2.01 | 286 |
 
-The PU steps are the hard ones. In scratch decks of the two registers, the termination and a
-50 Ω line, the PU 31 to 32 step dipped at all three corners, so the big leg came in too late, even
-at ss where it led the small legs by 4 to 5 ps, while at ff the PU 32 to 31 step bumped, so the
-small legs came in too early. The lead that the pad needs follows the gate edges, which are 1.5 to 1.8
-times slower at ss than at ff, and the register's skew that sets the lead does not follow
-them closely enough, so the present trim does not hold all three corners inside both rows.
+Note that ff holds the glitch row by only 0.4 mV, on both 32 to 31 steps. In scratch decks of
+the two registers, the termination and a 50 Ω line, both of those steps bumped the pad at ff,
+because the small legs came in slightly early. The lead that the pad needs follows the gate
+edges, which are 1.5 to 1.8 times slower at ss than at ff, and the register's skew that sets the
+lead does not follow them exactly. A change to `tx_code_reg`'s bit buffers, or to the
+termination legs, must be checked on this bench at all three corners.

@@ -628,11 +628,18 @@ output with three stages scaled to the leg, about 200 fins on bit 5. The registe
 then came 16 to 19 ps after the falling ones, the gates spread 11 to 15 ps and the pad glitched by
 up to 150 mV (scratch deck of the registers, termination and a 50 Ω line, tt).
 
-**Skewed stages trimmed bit by bit.** The present drivers give the rising code edge the fast
-side of every stage and keep the register's loads light, and each bit is trimmed at tt against
-the register's own spread of up to 4 ps between bits. In the update bench the termination steps
-glitch by 8.53, 2.92, 13.32 and 5.13 mV at tt, with the leg gates within 3.54 ps, and by 8.49,
-3.96, 11.02 and 6.44 mV at ss, where the PU 31 to 32 step spreads its leg gates over 5.14 ps,
-over the 5 ps of `update_term_leg_skew` (`signoff sim signoff/sastune.toml update --corner C`,
-schematic). The lead grows with the register's skew, which is 12.0 ps at tt and 14.8 ps at ss
-on that step.
+**Skewed stages trimmed bit by bit.** Drivers that give the rising code edge the fast side of
+every stage, with light register loads and each bit trimmed against the register's own spread of
+up to 4 ps between bits, glitched by 8.53, 2.92, 13.32 and 5.13 mV at tt with the leg gates within
+3.54 ps. At ss the PU 31 to 32 step spread its leg gates over 5.14 ps, over the 5 ps of
+`update_term_leg_skew`, and at ff the PU 32 to 31 step glitched by 17.32 mV, over the 15 mV of
+`update_term_glitch` (`signoff sim signoff/sastune.toml update --corner C`, schematic). The lead
+that the pad needs follows the gate edges, while the lead that the drivers give follows the
+register's skew, 12.0 ps at tt and 14.8 ps at ss on that step, so a wide lead at ss and a narrow
+one at ff could not both come from slow edges.
+
+**Faster pull-up gate edges.** The PU side's two inverters were made half as large again as
+the NAND's scale, which brought the leg gate edges to 3 to 8 ps (20 to 80%) at tt and narrowed
+the lead that the pad needs, and bits 4 and 3 were retrimmed with smaller NAND PMOS. The
+termination steps now glitch by at most 10.83 mV at tt, 12.09 mV at ss and 14.56 mV at ff, with
+the leg gates within 3.54, 4.66 and 2.84 ps (same command, schematic). The margin at ff is 0.4 mV.
