@@ -635,8 +635,8 @@ up to 4 ps between bits, glitched by 8.53, 2.92, 13.32 and 5.13 mV at tt with th
 `update_term_leg_skew`, and at ff the PU 32 to 31 step glitched by 17.32 mV, over the 15 mV of
 `update_term_glitch` (`signoff sim signoff/sastune.toml update --corner C`, schematic). The lead
 that the pad needs follows the gate edges, while the lead that the drivers give follows the
-register's skew, 12.0 ps at tt and 14.8 ps at ss on that step, so a wide lead at ss and a narrow
-one at ff could not both come from slow edges.
+register's skew (12.0 ps at tt and 14.8 ps at ss on that step), and with the slower edges of
+this version the trims we tried did not keep both rows at all three corners.
 
 **Faster pull-up gate edges.** The PU side's two inverters were made half as large again as
 the NAND's scale, which brought the leg gate edges to 3 to 8 ps (20 to 80%) at tt and narrowed
