@@ -1,6 +1,8 @@
 """Delay bench: RX clock path from the pad to the sampler clock, every setting of rx_delay."""
 
+import resource
 import sys
+import time as time_module
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +30,19 @@ MAX_STEP = 1e-12
 SUPPLY_STEP = 0.95
 TAPS = list(range(7, STAGES - 1, 8))
 
+# mismatch runs: the lane's own draw first, then more draws for the CK to CKB spacing
+LANE_SEED = 11
+SEEDS = [LANE_SEED, 1, 2, 3, 4]
+DRAW_STEP = 2e-12           # as in the lane
+STOP_HOLD = 9e-9            # a stop took nanoseconds to show at the heaviest settings
+WALK_IN = 16                # settings walked one by one into the heaviest
+BISECT_LOW = 64             # passes at every corner under the lane's draw
+SPACING_WINDOW = 1e-9       # CK to CKB spacing read over the last part of each hold
+SPACING_HOLD = 3e-9         # the top held after a jump from setting 0
+JUDGE = 2e-9                # end of a start-up hold judged for missed edges
+MONITOR_SETTINGS = [0, 64, LINES]
+MONITOR_HOLD = 1.2e-9       # each later monitor setting, longer than the slowest path
+
 
 def line_stage(line):
     return line % STAGES
@@ -46,8 +61,10 @@ def probe(node):
     return '"%s"' % node if "[" in node else "v(%s)" % node
 
 
-def probes():
-    names = [probe("pad"), probe("ck"), probe("ckb")]
+def probes(monitor=False):
+    names = [probe("pad"), probe("ck"), probe("ckb"), probe("ck_sample"), probe("ckb_sample")]
+    if monitor:
+        names.append(probe("mon_clk"))
     for plus, minus, _ in tap_nodes():
         names += [probe(plus), probe(minus)]
     return names + ["i(vline)"]
@@ -71,11 +88,16 @@ def line_source(line, vdd, on, off):
     return "vdly%d dly%d 0 pwl(%s)" % (line, line, " ".join(points))
 
 
-def body(cor, vdd, lines):
+def body(cor, vdd, lines, monitor=False):
+    """Clock path of the RX die from the pad to the sampler clock pins, named as in the die.
+
+    With MONITOR the monitor's own line, buffer and gate are added at the same setting,
+    its enable held on so that every mon_ck pulse reaches the monitor's sampler.
+    """
     mid = vdd / 2
     low, high = mid - PAD_SWING, mid + PAD_SWING
     dly = " ".join("dly%d" % k for k in range(LINES))
-    return """
+    text = """
 vsupply supply 0 {vdd}
 vline line_supply 0 {vdd}
 vmid mid 0 {mid}
@@ -84,7 +106,7 @@ vmid mid 0 {mid}
 vclk src 0 pulse({low} {high} {start} {edge} {edge} {width} {period})
 rsrc src pad {source}
 rterm pad mid {term}
-xpad pad 0 pad_esd
+xpad_clock pad 0 pad_esd
 
 * thermometer lines
 {lines}
@@ -100,28 +122,80 @@ cw4 line_n 0 {{cwire}}
 cw5 ck 0 {{cwire}}
 cw6 ckb 0 {{cwire}}
 
+* sampler clock gates with their enable tied high
+xgate_ck ck supply ck_sample supply 0 rx_clkgate
+xgate_dummy ck supply ck_dummy supply 0 rx_clkgate
+xgate_ckb ckb supply ckb_sample supply 0 rx_clkgate
+xgate_retime ckb supply ckb_retime supply 0 rx_clkgate
+cw7 ck_sample 0 {{cwire}}
+cw8 ckb_sample 0 {{cwire}}
+cw9 ck_dummy 0 {{cwire}}
+cw10 ckb_retime 0 {{cwire}}
+
 * loads as in the RX die: data, dummy and retiming samplers and the first divider
 vdin din 0 {din}
-xsample_ck din mid ck q1 qb1 supply 0 rx_sampler
-xdummy supply 0 ck q2 qb2 supply 0 rx_sampler
-xsample_ckb din mid ckb q3 qb3 supply 0 rx_sampler
-xretime q3 qb3 ckb q4 qb4 supply 0 rx_sampler
-xdiv ck ckb 0 q qb supply 0 div2
+xsample_ck din mid ck_sample q1 qb1 supply 0 rx_sampler
+xdummy supply 0 ck_dummy q2 qb2 supply 0 rx_sampler
+xsample_ckb din mid ckb_sample q3 qb3 supply 0 rx_sampler
+xretime q3 qb3 ckb_retime q4 qb4 supply 0 rx_sampler
+xdiv4 ck ckb 0 q qb supply 0 div2
 """.format(vdd=vdd, mid=mid, low=low, high=high, start=START, edge=EDGE,
            width=PERIOD / 2 - EDGE, period=PERIOD, source=SOURCE_OHM, term=TERM_OHM,
            lines=lines, dly=dly, din=mid + 0.02)
+    if monitor:
+        text += MONITOR.format(dly=dly)
+    return text
 
 
-def simulate(cor, folder, name, vdd, lines, stop, temp=None):
+# The monitor as in the die, on the same thermometer lines. Its enable (mon_enb) is held
+# low, so the latch stays open and every pulse passes.
+MONITOR = """
+vmon_enb mon_enb 0 0
+xmon_delay line_supply 0 rx_p rx_n mon_delayed mon_delayedb {dly} rx_delay
+xmon_clkbuf mon_delayed mon_delayedb mon_ck mon_ckb supply 0 rx_clkbuf
+nmon_pass_n mon_enb mon_ckb mon_latchb 0 nmos_lvt l=20n nfin=1 delvtrand={{mismatch_vt(1)}}
+nmon_pass_p mon_enb mon_ck mon_latchb supply pmos_lvt l=20n nfin=1 delvtrand={{mismatch_vt(1)}}
+nmon_latch_p mon_latch mon_latchb supply supply pmos_lvt l=20n nfin=2 delvtrand={{mismatch_vt(2)}}
+nmon_latch_n mon_latch mon_latchb 0 0 nmos_lvt l=20n nfin=2 delvtrand={{mismatch_vt(2)}}
+nmon_keep_p mon_keep mon_latch supply supply pmos_rvt l=20n nfin=1 delvtrand={{mismatch_vt(1)}}
+nmon_keep_n mon_keep mon_latch 0 0 nmos_rvt l=20n nfin=1 delvtrand={{mismatch_vt(1)}}
+nmon_hold_n mon_keep mon_ck mon_latchb 0 nmos_rvt l=20n nfin=1 delvtrand={{mismatch_vt(1)}}
+nmon_hold_p mon_keep mon_ckb mon_latchb supply pmos_rvt l=20n nfin=1 delvtrand={{mismatch_vt(1)}}
+xmon_gate mon_ck mon_latch mon_clk supply 0 rx_clkgate
+xmon_load_ck mon_ck supply mon_load_ck supply 0 rx_clkgate
+xmon_load_ckb1 mon_ckb supply mon_load_ckb1 supply 0 rx_clkgate
+xmon_load_ckb2 mon_ckb supply mon_load_ckb2 supply 0 rx_clkgate
+nmon_load_ck_p supply mon_ck supply supply pmos_lvt l=20n nfin=2 delvtrand={{mismatch_vt(2)}}
+nmon_load_ck_n 0 mon_ck 0 0 nmos_lvt l=20n nfin=2 delvtrand={{mismatch_vt(2)}}
+nmon_load_ckb_p supply mon_ckb supply supply pmos_lvt l=20n nfin=2 delvtrand={{mismatch_vt(2)}}
+nmon_load_ckb_n 0 mon_ckb 0 0 nmos_lvt l=20n nfin=2 delvtrand={{mismatch_vt(2)}}
+xmon_sample din mid mon_clk mon_q mon_qb supply 0 rx_sampler
+cw11 mon_delayed 0 {{cwire}}
+cw12 mon_delayedb 0 {{cwire}}
+cw13 mon_ck 0 {{cwire}}
+cw14 mon_ckb 0 {{cwire}}
+cw15 mon_latchb 0 {{cwire}}
+cw16 mon_latch 0 {{cwire}}
+cw17 mon_keep 0 {{cwire}}
+cw18 mon_clk 0 {{cwire}}
+cw19 mon_load_ck 0 {{cwire}}
+cw20 mon_load_ckb1 0 {{cwire}}
+cw21 mon_load_ckb2 0 {{cwire}}
+"""
+
+
+def simulate(cor, folder, name, vdd, lines, stop, temp=None, step=MAX_STEP, seed=None, monitor=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     control = ["option temp=%g" % temp] if temp is not None else []
     # The operating point does not converge with the receivers at their trip
     # points, so every run starts from zero with uic, which also covers start-up.
-    control += spicerun.transient(MAX_STEP, stop, probes(), "%s.txt" % name)
-    text = spicerun.deck(cor, "rx clock path, " + name, body(cor, vdd, lines), control, levels=[])
+    names = probes(monitor)
+    control += spicerun.transient(step, stop, names, "%s.txt" % name)
+    text = spicerun.deck(cor, "rx clock path, " + name, body(cor, vdd, lines, monitor), control,
+                         levels=[], seed=seed)
     spicerun.run(text, folder, name, timeout_min=90)
-    data = spicerun.read_wrdata(folder / ("%s.txt" % name), probes())
+    data = spicerun.read_wrdata(folder / ("%s.txt" % name), names, stop=stop)
     return data["scale"], data
 
 
@@ -131,7 +205,7 @@ def path_times(time, data, vdd, after=0.0):
     launch = launch[launch >= after]
     chain = [measure.crossings(time, data[probe(plus)] - data[probe(minus)], 0.0, "rise")
              for plus, minus, _ in tap_nodes()]
-    chain.append(measure.crossings(time, data[probe("ck")], vdd / 2, "rise"))
+    chain.append(measure.crossings(time, data[probe("ck_sample")], vdd / 2, "rise"))
     table = measure.follow_edges(launch, chain)
     if not len(table):
         raise measure.BenchError("no pad edge reaches CK")
@@ -159,16 +233,16 @@ def walk(cor, folder):
     up = launch < on[-1] + PERIOD
     delay_table = measure.setting_table(delays[up], settings[up], clean[up], LINES)
 
-    ck = measure.crossings(time, data[probe("ck")], vdd / 2, "rise")
+    ck = measure.crossings(time, data[probe("ck_sample")], vdd / 2, "rise")
     stepping = ck[(ck > on[0]) & (ck < stop - PERIOD)]
     code_step_error = measure.period_error(stepping, PERIOD)
 
     early = (time > START + 2.5e-9) & (time <= START + 3e-9)
     settled = (time > START + 3e-9) & (time <= START + SETTLE)
     clock = {
-        "duty_early": measure.duty(time[early], data[probe("ck")][early], vdd / 2),
-        "duty": measure.duty(time[settled], data[probe("ck")][settled], vdd / 2),
-        "skew": measure.skew(time[settled], data[probe("ck")][settled], data[probe("ckb")][settled], vdd / 2),
+        "duty_early": measure.duty(time[early], data[probe("ck_sample")][early], vdd / 2),
+        "duty": measure.duty(time[settled], data[probe("ck_sample")][settled], vdd / 2),
+        "skew": measure.skew(time[settled], data[probe("ck_sample")][settled], data[probe("ckb_sample")][settled], vdd / 2),
         "code_step_error": code_step_error,
     }
     return delay_table, clock
@@ -177,7 +251,7 @@ def walk(cor, folder):
 def static_point(cor, folder, name, setting, vdd, temp=None):
     """Pad to CK delay, its CMOS part and the line current at one setting held still."""
     lines = "\n".join("vdly%d dly%d 0 %g" % (k, k, vdd if k < setting else 0) for k in range(LINES))
-    time, data = simulate(cor, folder, name, vdd, lines, STATIC_STOP, temp)
+    time, data = simulate(cor, folder, name, vdd, lines, STATIC_STOP, temp, step=DRAW_STEP)
     launch, table = path_times(time, data, vdd, after=STATIC_STOP - 1.2e-9)
     receiver = table[:, 0] - launch
     buffer = table[:, -1] - table[:, -2]
@@ -194,10 +268,106 @@ def delay_table(cor, folder):
     return walk(cor, folder)[0]
 
 
+def held_lines(vdd, changes):
+    """Thermometer sources for settings held in turn; CHANGES lists (time, setting), the first at 0."""
+    sources = []
+    for line in range(LINES):
+        level = [vdd if line < setting else 0.0 for _, setting in changes]
+        points = ["0 %g" % level[0]]
+        for (at, _), before, after in zip(changes[1:], level[:-1], level[1:]):
+            if before != after:
+                points += ["%.6e %g" % (at - CODE_EDGE / 2, before), "%.6e %g" % (at + CODE_EDGE / 2, after)]
+        sources.append("vdly%d dly%d 0 pwl(%s)" % (line, line, " ".join(points)))
+    return "\n".join(sources)
+
+
+def sampler_edges(time, data, vdd):
+    return (measure.crossings(time, data[probe("ck_sample")], vdd / 2, "rise"),
+            measure.crossings(time, data[probe("ckb_sample")], vdd / 2, "rise"))
+
+
+def start_up_stops(cor, folder, setting, seed):
+    """Missed CK edges over the last JUDGE of SETTING held from start-up for STOP_HOLD.
+
+    At ss the heaviest settings take several nanoseconds to bring the line's couplers to
+    their levels after power-up, so only the end of the hold is judged.
+    """
+    vdd = cor["vdd"]
+    stop = START + STOP_HOLD
+    time, data = simulate(cor, folder, "hold%03d_seed%02d" % (setting, seed), vdd,
+                          held_lines(vdd, [(0.0, setting)]), stop, step=DRAW_STEP, seed=seed)
+    ck, _ = sampler_edges(time, data, vdd)
+    return measure.missed_edges(ck, stop - JUDGE, stop, PERIOD)
+
+
+def jump_in(cor, folder, seed, walked, hold):
+    """Setting 0 from start-up, then a jump to WALKED settings below the top, walked up one
+    by one into the top and held HOLD. Returns the CK edges missed after the top was
+    reached and the spacing error at 0 and at the top (None where CK misses edges)."""
+    vdd = cor["vdd"]
+    first = START + SETTLE
+    changes = [(0.0, 0)] + [(first + DWELL * k, LINES - walked + k) for k in range(walked + 1)]
+    top = changes[-1][0]
+    stop = top + hold
+    time, data = simulate(cor, folder, "jump_in_seed%02d" % seed, vdd, held_lines(vdd, changes),
+                          stop, step=DRAW_STEP, seed=seed)
+    ck, ckb = sampler_edges(time, data, vdd)
+    spacing = {0: measure.spacing_error(ck, ckb, first - SPACING_WINDOW, first)}
+    missed = measure.missed_edges(ck, top + TAIL, stop, PERIOD)
+    spacing[LINES] = None if missed else measure.spacing_error(ck, ckb, stop - SPACING_WINDOW, stop)
+    return missed, spacing
+
+
+def stopped_settings(cor, folder):
+    """Count of settings at which CK misses an edge under the lane's draw, and the spacing
+    error seen at 0 and at the top."""
+    missed_start = start_up_stops(cor, folder, LINES, LANE_SEED)
+    missed_walk, spacing = jump_in(cor, folder, LANE_SEED, WALK_IN, STOP_HOLD)
+    print("missed_edges_start_up = %d" % missed_start)
+    print("missed_edges_walked_in = %d" % missed_walk)
+    if not missed_start and not missed_walk:
+        return 0, spacing
+    if not missed_start:
+        # only the walk stopped it: the top at least, with no start-up run to bisect on
+        return 1, spacing
+    first = measure.first_stopping(lambda setting: start_up_stops(cor, folder, setting, LANE_SEED) > 0,
+                                   BISECT_LOW, LINES)
+    return LINES + 1 - first, spacing
+
+
+def spacing_draws(cor, folder, lane_spacing):
+    """CK to CKB spacing error at the sampler pins, by draw and setting."""
+    found = {(LANE_SEED, setting): value for setting, value in lane_spacing.items()}
+    for seed in SEEDS[1:]:
+        missed, spacing = jump_in(cor, folder, seed, 0, SPACING_HOLD)
+        for setting, value in spacing.items():
+            found[(seed, setting)] = value
+    stopped = [key for key, value in found.items() if value is None]
+    if stopped:
+        raise measure.BenchError("CK misses edges under seed %d at setting %d" % stopped[0])
+    return found
+
+
+def monitor_offsets(cor, folder):
+    """Monitor's sampler clock minus CK at equal settings without mismatch, by setting."""
+    vdd = cor["vdd"]
+    first = START + SETTLE
+    changes = [(0.0, MONITOR_SETTINGS[0])]
+    changes += [(first + MONITOR_HOLD * k, setting) for k, setting in enumerate(MONITOR_SETTINGS[1:])]
+    ends = [changes[k + 1][0] for k in range(len(changes) - 1)] + [first + MONITOR_HOLD * (len(changes) - 1)]
+    time, data = simulate(cor, folder, "monitor", vdd, held_lines(vdd, changes), ends[-1],
+                          step=DRAW_STEP, monitor=True)
+    ck = measure.crossings(time, data[probe("ck_sample")], vdd / 2, "rise")
+    monitor = measure.crossings(time, data[probe("mon_clk")], vdd / 2, "rise")
+    return {setting: measure.edge_offset(ck, monitor, end - SPACING_WINDOW / 2, end, PERIOD)
+            for (_, setting), end in zip(changes, ends)}
+
+
 def main():
     cor = spicerun.corner()
     folder = cor["dir"]
     vdd, temp = cor["vdd"], cor["temp"]
+    started = time_module.process_time()
 
     table, clock = walk(cor, folder)
     figures = measure.table_figures(table)
@@ -208,6 +378,10 @@ def main():
     ends = {}
     for end in (0.0, 100.0):
         ends[end] = nominal if end == temp else static_point(cor, folder, "temp_%d" % end, middle, vdd, end)
+
+    monitor = monitor_offsets(cor, folder)
+    stopped, lane_spacing = stopped_settings(cor, folder)
+    spacing = spacing_draws(cor, folder, lane_spacing)
 
     for name in ("range_ui", "max_step_ui", "min_step_ui"):
         print("%s = %.4f" % (name, figures[name]))
@@ -223,11 +397,24 @@ def main():
     print("duty_pct = %.2f" % (100 * clock["duty"]))
     print("duty_shift_after_3ns_pct = %.2f" % (100 * (clock["duty_early"] - clock["duty"])))
     print("skew_ps = %.2f" % (clock["skew"] * 1e12))
+    for setting, value in monitor.items():
+        print("monitor_offset_%d_ps = %.2f" % (setting, value * 1e12))
+    print("monitor_offset_ps = %.2f" % (measure.worst_magnitude(monitor)[1] * 1e12))
+    print("stopped_settings = %d" % stopped)
+    for (seed, setting), value in sorted(spacing.items()):
+        print("ckb_spacing_seed%02d_%d_ps = %.2f" % (seed, setting, value * 1e12))
+    print("ckb_spacing_error_ps = %.2f" % (measure.worst_magnitude(spacing)[1] * 1e12))
+    print("cpu_s = %.0f" % (time_module.process_time() - started + children_cpu()))
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.BenchError, measure.BenchError, measure.BenchError) as error:
+    except measure.BenchError as error:
         print("delay bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -1189,3 +1189,106 @@ def rise_time(time, wave, low, high, after, lower=0.2, upper=0.8):
     if end.size == 0:
         raise BenchError("the rise after %.4g s never reaches %.0f%% of the swing" % (after, 100 * upper))
     return float(end[0] - start[0])
+
+
+# clock path under mismatch: stops, CK to CKB spacing, monitor clock
+
+def _edges(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.isfinite(edges).all():
+        raise BenchError("%s must be finite 1-D edge times" % name)
+    if np.any(np.diff(edges) <= 0):
+        raise BenchError("%s edges are not in time order" % name)
+    return edges
+
+
+def missed_edges(edges, start, stop, period, slack=0.5):
+    """Count of clock periods missing from rising EDGES between START and STOP.
+
+    A gap of more than 1 + SLACK periods between two edges counts as the periods that
+    fit in it less one, and one between an end of the window and the nearest edge as
+    the whole periods that fit in it. A clock that never rises in the window misses
+    every whole period of it.
+    """
+    edges = _edges(edges, "clock")
+    if not stop - start > 2 * period:
+        raise BenchError("window from %g to %g is shorter than two periods" % (start, stop))
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if not inside.size:
+        return int(np.floor((stop - start) / period + 1e-6))
+    limit = (1 + slack) * period
+    gaps = np.diff(inside)
+    missed = int(np.sum(np.where(gaps > limit, np.round(gaps / period) - 1, 0)))
+    for end in (inside[0] - start, stop - inside[-1]):
+        if end > limit:
+            missed += int(np.floor(end / period + 1e-6))
+    return missed
+
+
+def spacing_error(ck, ckb, start, stop, ui=UI, least=4):
+    """Mean time from each rising CK edge to the next rising CKB edge, less UI, signed.
+
+    Only CK edges between START and STOP count, and at least LEAST of them must have
+    a CKB edge within one period after them.
+    """
+    ck = _edges(ck, "ck")
+    ckb = _edges(ckb, "ckb")
+    ck = ck[(ck >= start) & (ck <= stop)]
+    index = np.searchsorted(ckb, ck, side="right")
+    valid = index < ckb.size
+    following = ckb[np.minimum(index, ckb.size - 1)] - ck
+    valid &= following < 2 * ui
+    if valid.sum() < least:
+        raise BenchError("%d CK edges with a following CKB edge from %g to %g, fewer than %d"
+                         % (valid.sum(), start, stop, least))
+    return float(np.mean(following[valid]) - ui)
+
+
+def edge_offset(reference, other, start, stop, period, least=4):
+    """Mean signed time from each rising REFERENCE edge to the nearest OTHER edge.
+
+    Only reference edges between START and STOP count; a pair further apart than a
+    quarter period is no pair, and at least LEAST pairs must be found.
+    """
+    reference = _edges(reference, "reference")
+    other = _edges(other, "other")
+    reference = reference[(reference >= start) & (reference <= stop)]
+    if not other.size or not reference.size:
+        raise BenchError("no edges to pair from %g to %g" % (start, stop))
+    nearest = other[np.abs(other[None, :] - reference[:, None]).argmin(axis=1)] - reference
+    paired = nearest[np.abs(nearest) < period / 4]
+    if paired.size < least:
+        raise BenchError("%d edge pairs from %g to %g, fewer than %d" % (paired.size, start, stop, least))
+    return float(np.mean(paired))
+
+
+def worst_magnitude(values):
+    """Largest magnitude of VALUES, a dict keyed by what each one was measured on."""
+    if not values:
+        raise BenchError("no values to take the worst of")
+    numbers = np.array(list(values.values()), dtype=float)
+    if not np.isfinite(numbers).all():
+        raise BenchError("values hold NaN or inf")
+    key = list(values)[int(np.argmax(np.abs(numbers)))]
+    return key, float(abs(values[key]))
+
+
+def first_stopping(stops, low, high):
+    """Lowest setting in LOW..HIGH at which STOPS(setting) is true, bisecting downward.
+
+    HIGH must stop and LOW must not (both are checked). Stopping is taken to grow
+    with the setting, which is how the load on the line grows.
+    """
+    if not low < high:
+        raise BenchError("bisection needs low < high, got %d and %d" % (low, high))
+    if not stops(high):
+        raise BenchError("setting %d does not stop, nothing to bisect" % high)
+    if stops(low):
+        raise BenchError("setting %d stops as well, the bisection has no passing end" % low)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if stops(middle):
+            high = middle
+        else:
+            low = middle
+    return high

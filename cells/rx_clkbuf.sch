@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Each output of the CML line is AC coupled into an inverter held at its trip point, which squares the 300 mV swing about its own mean. Two more inverters on each side drive the samplers and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Both sides have the same depth and load, so the CK/CKB skew stays within 2 ps. Every device is slvt, which halves the delay change of these inverters on a 5% supply drop at ss against lvt.} -300 -420 0 0 0.25 0.25 {}
+T {Each output of the CML line is AC coupled into an inverter held at its trip point, which squares the 300 mV swing about its own mean. Two more inverters on each side drive the sampler clock gates and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Both sides have the same depth and load, so the CK/CKB skew stays within 2 ps. Every device is slvt, which halves the delay change of these inverters on a 5% supply drop at ss against lvt.} -300 -420 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 -220 0 0 {name=p3 lab=ck}
@@ -20,18 +20,18 @@ C {devices/res.sym} -200 160 0 0 {name=Rbias_p value="\{40k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l3 lab=xp}
 C {devices/lab_pin.sym} -200 190 0 0 {name=l4 lab=ap}
 T {40 kOhm: bias settles within a nanosecond} -180 140 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt nfin=1 extra=""}
+C {symbols/pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l6 lab=ap}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l8 lab=vdd}
-T {1 fin: light load on the CML output} 40 -40 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 0 120 0 0 {name=N2p model=nmos_slvt nfin=1 extra=""}
+T {4 fins: the trip point of this inverter sets the duty of its side, and with 1 fin its offset under one mismatch draw put ckb 5 ps late at ss; more fins load the last CML stage} 40 -40 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 0 120 0 0 {name=N2p model=nmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l9 lab=xp}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l10 lab=ap}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l12 lab=vss}
-T {1 fin: same as N1p} 40 80 0 0 0.15 0.15 {}
+T {4 fins: same as N1p} 40 80 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 200 0 0 0 {name=N3p model=pmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l13 lab=ap}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l14 lab=bp}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l21 lab=bp}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l22 lab=ckb}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l24 lab=vdd}
-T {8 fins: two samplers and a div2 input, about 30 fins of gate} 440 -40 0 0 0.15 0.15 {}
+T {8 fins: two sampler clock gates and a div2 input} 440 -40 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 400 120 0 0 {name=N6p model=nmos_slvt nfin=8 extra=""}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l25 lab=bp}
 C {devices/lab_pin.sym} 420 90 0 0 {name=l26 lab=ckb}
@@ -65,13 +65,13 @@ C {devices/res.sym} -200 560 0 0 {name=Rbias_n value="\{40k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 530 0 0 {name=l31 lab=xn}
 C {devices/lab_pin.sym} -200 590 0 0 {name=l32 lab=an}
 T {same as Rbias_p} -180 540 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 0 400 0 0 {name=N1n model=pmos_slvt nfin=1 extra=""}
+C {symbols/pfet.sym} 0 400 0 0 {name=N1n model=pmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l33 lab=xn}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l34 lab=an}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l36 lab=vdd}
 T {as the p side} 40 360 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 0 520 0 0 {name=N2n model=nmos_slvt nfin=1 extra=""}
+C {symbols/nfet.sym} 0 520 0 0 {name=N2n model=nmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l37 lab=xn}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l38 lab=an}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l39 lab=vss}

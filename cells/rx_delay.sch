@@ -16,13 +16,13 @@ C {devices/opin.sym} -400 -180 0 0 {name=p6 lab=outn}
 C {devices/ipin.sym} -400 -140 0 0 {name=p7 lab=dly[0:126]}
 T {stages 0 to 63} 0 -120 0 0 0.2 0.2 {}
 C {symbols/nfet.sym} 0 0 0 0 {name=Npair_p[63:0] model=nmos_slvt nfin=6 extra=""}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=p[62:56],cp56,p[54:48],cp48,p[46:40],cp40,p[38:32],cp32,p[30:24],cp24,p[22:16],cp16,p[14:8],cp8,p[6:0],inp}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=p[62:60],cp60,p[58:56],cp56,p[54:52],cp52,p[50:48],cp48,p[46:44],cp44,p[42:40],cp40,p[38:36],cp36,p[34:32],cp32,p[30:28],cp28,p[26:24],cp24,p[22:20],cp20,p[18:16],cp16,p[14:12],cp12,p[10:8],cp8,p[6:4],cp4,p[2:0],inp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=outn,n[62:0]}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l4 lab=t[63:0]}
 T {6 fins slvt: the pair switches fully on 3/7 of vdd at 100 C; with 4 fins the offsets of one mismatch draw stopped the clock at ss at setting 127, and 8 fins loaded the line until the range at ff fell below 2 UI} 40 -40 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 0 150 0 0 {name=Npair_n[63:0] model=nmos_slvt nfin=6 extra=""}
-C {devices/lab_pin.sym} -20 150 0 0 {name=l5 lab=n[62:56],cn56,n[54:48],cn48,n[46:40],cn40,n[38:32],cn32,n[30:24],cn24,n[22:16],cn16,n[14:8],cn8,n[6:0],inn}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l5 lab=n[62:60],cn60,n[58:56],cn56,n[54:52],cn52,n[50:48],cn48,n[46:44],cn44,n[42:40],cn40,n[38:36],cn36,n[34:32],cn32,n[30:28],cn28,n[26:24],cn24,n[22:20],cn20,n[18:16],cn16,n[14:12],cn12,n[10:8],cn8,n[6:4],cn4,n[2:0],inn}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l6 lab=outp,p[62:0]}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 180 0 0 {name=l8 lab=t[63:0]}
@@ -75,20 +75,20 @@ C {devices/lab_pin.sym} 880 640 0 0 {name=l37 lab=g[126:64]}
 C {devices/lab_pin.sym} 920 610 0 0 {name=l38 lab=u1n[62:0]}
 C {devices/lab_pin.sym} 920 640 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 920 670 0 0 {name=l40 lab=vss}
-T {AC coupling ahead of every eighth stage} 1200 -120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 0 0 0 {name=Ccouple_p[6:0] value="\{5f*cfactor\}" m=1}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l41 lab=p[55],p[47],p[39],p[31],p[23],p[15],p[7]}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l42 lab=cp56,cp48,cp40,cp32,cp24,cp16,cp8}
+T {AC coupling ahead of every fourth stage} 1200 -120 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 0 0 0 {name=Ccouple_p[14:0] value="\{5f*cfactor\}" m=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l41 lab=p[59],p[55],p[51],p[47],p[43],p[39],p[35],p[31],p[27],p[23],p[19],p[15],p[11],p[7],p[3]}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l42 lab=cp60,cp56,cp52,cp48,cp44,cp40,cp36,cp32,cp28,cp24,cp20,cp16,cp12,cp8,cp4}
 T {5 fF: twenty times the pair gate, little swing lost} 1220 -20 0 0 0.15 0.15 {}
-C {devices/res.sym} 1200 150 0 0 {name=Rcouple_p[6:0] value="\{100k*rfactor\}" m=1}
-C {devices/lab_pin.sym} 1200 120 0 0 {name=l43 lab=cp56,cp48,cp40,cp32,cp24,cp16,cp8}
+C {devices/res.sym} 1200 150 0 0 {name=Rcouple_p[14:0] value="\{100k*rfactor\}" m=1}
+C {devices/lab_pin.sym} 1200 120 0 0 {name=l43 lab=cp60,cp56,cp52,cp48,cp44,cp40,cp36,cp32,cp28,cp24,cp20,cp16,cp12,cp8,cp4}
 C {devices/lab_pin.sym} 1200 180 0 0 {name=l44 lab=common}
 T {100 kOhm: 0.5 ns with the coupling capacitor} 1220 130 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1400 0 0 0 {name=Ccouple_n[6:0] value="\{5f*cfactor\}" m=1}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=l45 lab=n[55],n[47],n[39],n[31],n[23],n[15],n[7]}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=l46 lab=cn56,cn48,cn40,cn32,cn24,cn16,cn8}
-C {devices/res.sym} 1400 150 0 0 {name=Rcouple_n[6:0] value="\{100k*rfactor\}" m=1}
-C {devices/lab_pin.sym} 1400 120 0 0 {name=l47 lab=cn56,cn48,cn40,cn32,cn24,cn16,cn8}
+C {devices/capa.sym} 1400 0 0 0 {name=Ccouple_n[14:0] value="\{5f*cfactor\}" m=1}
+C {devices/lab_pin.sym} 1400 -30 0 0 {name=l45 lab=n[59],n[55],n[51],n[47],n[43],n[39],n[35],n[31],n[27],n[23],n[19],n[15],n[11],n[7],n[3]}
+C {devices/lab_pin.sym} 1400 30 0 0 {name=l46 lab=cn60,cn56,cn52,cn48,cn44,cn40,cn36,cn32,cn28,cn24,cn20,cn16,cn12,cn8,cn4}
+C {devices/res.sym} 1400 150 0 0 {name=Rcouple_n[14:0] value="\{100k*rfactor\}" m=1}
+C {devices/lab_pin.sym} 1400 120 0 0 {name=l47 lab=cn60,cn56,cn52,cn48,cn44,cn40,cn36,cn32,cn28,cn24,cn20,cn16,cn12,cn8,cn4}
 C {devices/lab_pin.sym} 1400 180 0 0 {name=l48 lab=common}
 C {devices/res.sym} 1600 0 0 0 {name=Rcommon_top value="\{30k*rfactor\}" m=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l49 lab=vdd}
@@ -101,7 +101,7 @@ C {devices/capa.sym} 1750 80 0 0 {name=Ccommon value="\{50f*cfactor\}" m=1}
 C {devices/lab_pin.sym} 1750 50 0 0 {name=l53 lab=common}
 C {devices/lab_pin.sym} 1750 110 0 0 {name=l54 lab=vss}
 T {50 fF: holds the common mode against the clock} 1770 60 0 0 0.15 0.15 {}
-T {A long DC-coupled chain amplifies any offset or duty error at its input until its last stages stick at one level, which happened at ss with the heaviest setting. The couplers restore the swing about its mean every eighth stage.} 1200 280 0 0 0.15 0.15 {}
+T {A long DC-coupled chain amplifies any offset or duty error at its input until its last stages stick at one level, which happened at ss with the heaviest setting. The couplers restore the swing about its mean every fourth stage: with one every eighth stage, the offsets of one mismatch draw still stopped the clock at ss at settings 96 and 127.} 1200 280 0 0 0.15 0.15 {}
 T {slow switch gates} 1200 420 0 0 0.2 0.2 {}
 C {devices/res.sym} 1200 520 0 0 {name=Rgate[126:0] value="\{200k*rfactor\}" m=1}
 C {devices/lab_pin.sym} 1200 490 0 0 {name=l131 lab=dly[126:0]}
@@ -196,11 +196,11 @@ C {devices/lab_pin.sym} 750 1430 0 0 {name=l108 lab=vss}
 C {devices/capa.sym} 900 1400 0 0 {name=Cwire_u1n[62:0] value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 900 1370 0 0 {name=l109 lab=u1n[62:0]}
 C {devices/lab_pin.sym} 900 1430 0 0 {name=l110 lab=vss}
-C {devices/capa.sym} 1050 1400 0 0 {name=Cwire_cp[6:0] value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 1050 1370 0 0 {name=l111 lab=cp56,cp48,cp40,cp32,cp24,cp16,cp8}
+C {devices/capa.sym} 1050 1400 0 0 {name=Cwire_cp[14:0] value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1050 1370 0 0 {name=l111 lab=cp60,cp56,cp52,cp48,cp44,cp40,cp36,cp32,cp28,cp24,cp20,cp16,cp12,cp8,cp4}
 C {devices/lab_pin.sym} 1050 1430 0 0 {name=l112 lab=vss}
-C {devices/capa.sym} 1200 1400 0 0 {name=Cwire_cn[6:0] value="\{cwire\}" m=1}
-C {devices/lab_pin.sym} 1200 1370 0 0 {name=l113 lab=cn56,cn48,cn40,cn32,cn24,cn16,cn8}
+C {devices/capa.sym} 1200 1400 0 0 {name=Cwire_cn[14:0] value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1200 1370 0 0 {name=l113 lab=cn60,cn56,cn52,cn48,cn44,cn40,cn36,cn32,cn28,cn24,cn20,cn16,cn12,cn8,cn4}
 C {devices/lab_pin.sym} 1200 1430 0 0 {name=l114 lab=vss}
 C {devices/capa.sym} 1350 1400 0 0 {name=Cwire_replica value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 1350 1370 0 0 {name=l115 lab=replica}

@@ -40,16 +40,22 @@ Xterm_clock rxc_pad term_en ctpu5 ctpu4 ctpu3 ctpu2 ctpu1 ctpu0 ctpd5 ctpd4 ctpd
 Rroute rxd_pad din {10*rfactor} $ pad to sampler wire
 Cdin din vss {cwire}
 
+* sampler clock gates, the twins of the monitor's gate with their enable tied high
+Xgate_ck ck vdd ck_sample vdd vss rx_clkgate
+Xgate_dummy ck vdd ck_dummy vdd vss rx_clkgate
+Xgate_ckb ckb vdd ckb_sample vdd vss rx_clkgate
+Xgate_retime ckb vdd ckb_retime vdd vss rx_clkgate
+
 * samplers
 Xvref vref vdd vss rx_vref
-Xsample_ck din vref ck even evenb vdd vss rx_sampler
-Xsample_ckb din vref ckb odd oddb vdd vss rx_sampler
+Xsample_ck din vref ck_sample even evenb vdd vss rx_sampler
+Xsample_ckb din vref ckb_sample odd oddb vdd vss rx_sampler
 
 * The even bit changes right at the 4 GHz edges, since both follow rising ck, so it is
 * moved to rising ckb by a sampler comparing its own q and qb. The dummy on ck loads ck
 * as the retiming sampler loads ckb, to keep the two phases matched.
-Xretime even evenb ckb even_late even_lateb vdd vss rx_sampler
-Xdummy vdd vss ck dummy_q dummy_qb vdd vss rx_sampler
+Xretime even evenb ckb_retime even_late even_lateb vdd vss rx_sampler
+Xdummy vdd vss ck_dummy dummy_q dummy_qb vdd vss rx_sampler
 
 * clock path; rx_delay takes vdd and vss first, because ngspice turns a node named
 * vdd into the parameter on an instance line of about a hundred nodes
@@ -98,12 +104,19 @@ Nmon_keep_p mon_keep mon_latch vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch
 Nmon_keep_n mon_keep mon_latch vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
 Nmon_hold_n mon_keep mon_ck mon_latchb vss nmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
 Nmon_hold_p mon_keep mon_ckb mon_latchb vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
-Nmon_nand_p1 mon_clkb mon_latch vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch_vt(4)} $ 4 fins: NAND of enable and clock
-Nmon_nand_p2 mon_clkb mon_ck vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch_vt(4)}
-Nmon_nand_n1 mon_clkb mon_latch mon_nand_s vss nmos_lvt l=20n nfin=4 delvtrand={mismatch_vt(4)}
-Nmon_nand_n2 mon_nand_s mon_ck vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch_vt(4)}
-Nmon_drv_p mon_clk mon_clkb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={mismatch_vt(8)} $ 8 fins: one sampler clock
-Nmon_drv_n mon_clk mon_clkb vss vss nmos_lvt l=20n nfin=8 delvtrand={mismatch_vt(8)}
+Xmon_gate mon_ck mon_latch mon_clk vdd vss rx_clkgate
+
+* Loads on mon_ck and mon_ckb to match ck and ckb, which also drive a second clock gate
+* each and the first divider: one gate on mon_ck and two on mon_ckb, all enabled so that
+* their inputs see the same Miller load, and FinFET gates for what the divider's pass
+* devices and the latch above do not already match.
+Xmon_load_ck mon_ck vdd mon_load_ck vdd vss rx_clkgate
+Xmon_load_ckb1 mon_ckb vdd mon_load_ckb1 vdd vss rx_clkgate
+Xmon_load_ckb2 mon_ckb vdd mon_load_ckb2 vdd vss rx_clkgate
+Nmon_load_ck_p vdd mon_ck vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch_vt(2)} $ 2 fins each: the divider's 6 fins on ck less the latch's 2
+Nmon_load_ck_n vss mon_ck vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Nmon_load_ckb_p vdd mon_ckb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
+Nmon_load_ckb_n vss mon_ckb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch_vt(2)}
 Xmon_sample din vref mon_clk mon_q mon_qb vdd vss rx_sampler
 
 * dividers
@@ -168,12 +181,17 @@ Cw36 mon_en_s2 vss {cwire}
 Cw37 mon_en_s3 vss {cwire}
 Cw38 mon_latchb vss {cwire}
 Cw39 mon_latch vss {cwire}
-Cw40 mon_clkb vss {cwire}
-Cw41 mon_nand_s vss {cwire}
+Cw40 mon_load_ck vss {cwire}
+Cw41 mon_load_ckb1 vss {cwire}
 Cw42 mon_clk vss {cwire}
 Cw43 mon_q vss {cwire}
 Cw44 mon_qb vss {cwire}
 Cw45 mon_keep vss {cwire}
+Cw46 mon_load_ckb2 vss {cwire}
+Cw47 ck_sample vss {cwire}
+Cw48 ck_dummy vss {cwire}
+Cw49 ckb_sample vss {cwire}
+Cw50 ckb_retime vss {cwire}
 * code register outputs
 Cw_dtpu0 dtpu0 vss {cwire}
 Cw_dtpu1 dtpu1 vss {cwire}
