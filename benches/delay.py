@@ -38,7 +38,6 @@ STOP_HOLD = 9e-9            # a stop took nanoseconds to show at the heaviest se
 WALK_IN = 16                # settings walked one by one into the heaviest
 BISECT_LOW = 64             # passes at every corner under the lane's draw
 SPACING_WINDOW = 1e-9       # CK to CKB spacing read over the last part of each hold
-SPACING_HOLD = 3e-9         # the top held after a jump from setting 0
 JUDGE = 2e-9                # end of a start-up hold judged for missed edges
 MONITOR_SETTINGS = [0, 64, LINES]
 MONITOR_HOLD = 1.2e-9       # each later monitor setting, longer than the slowest path
@@ -287,17 +286,19 @@ def sampler_edges(time, data, vdd):
 
 
 def start_up_stops(cor, folder, setting, seed):
-    """Missed CK edges over the last JUDGE of SETTING held from start-up for STOP_HOLD.
+    """Missed CK edges over the last JUDGE of SETTING held from start-up for STOP_HOLD, and
+    the spacing error over its last SPACING_WINDOW (None where CK misses edges).
 
-    At ss the heaviest settings take several nanoseconds to bring the line's couplers to
-    their levels after power-up, so only the end of the hold is judged.
+    At ss the heaviest settings take several nanoseconds after power-up to bring the clock
+    through the line, so only the end of the hold is judged.
     """
     vdd = cor["vdd"]
     stop = START + STOP_HOLD
     time, data = simulate(cor, folder, "hold%03d_seed%02d" % (setting, seed), vdd,
                           held_lines(vdd, [(0.0, setting)]), stop, step=DRAW_STEP, seed=seed)
-    ck, _ = sampler_edges(time, data, vdd)
-    return measure.missed_edges(ck, stop - JUDGE, stop, PERIOD)
+    ck, ckb = sampler_edges(time, data, vdd)
+    missed = measure.missed_edges(ck, stop - JUDGE, stop, PERIOD)
+    return missed, None if missed else measure.spacing_error(ck, ckb, stop - SPACING_WINDOW, stop)
 
 
 def jump_in(cor, folder, seed, walked, hold):
@@ -321,8 +322,9 @@ def jump_in(cor, folder, seed, walked, hold):
 def stopped_settings(cor, folder):
     """Count of settings at which CK misses an edge under the lane's draw, and the spacing
     error seen at 0 and at the top."""
-    missed_start = start_up_stops(cor, folder, LINES, LANE_SEED)
+    missed_start, spacing_start = start_up_stops(cor, folder, LINES, LANE_SEED)
     missed_walk, spacing = jump_in(cor, folder, LANE_SEED, WALK_IN, STOP_HOLD)
+    spacing["%d from start-up" % LINES] = spacing_start
     print("missed_edges_start_up = %d" % missed_start)
     print("missed_edges_walked_in = %d" % missed_walk)
     if not missed_start and not missed_walk:
@@ -330,21 +332,20 @@ def stopped_settings(cor, folder):
     if not missed_start:
         # only the walk stopped it: the top at least, with no start-up run to bisect on
         return 1, spacing
-    first = measure.first_stopping(lambda setting: start_up_stops(cor, folder, setting, LANE_SEED) > 0,
+    first = measure.first_stopping(lambda setting: start_up_stops(cor, folder, setting, LANE_SEED)[0] > 0,
                                    BISECT_LOW, LINES)
     return LINES + 1 - first, spacing
 
 
 def spacing_draws(cor, folder, lane_spacing):
-    """CK to CKB spacing error at the sampler pins, by draw and setting."""
+    """CK to CKB spacing error at the sampler pins, by draw and setting; the other draws
+    hold the top setting from start-up."""
     found = {(LANE_SEED, setting): value for setting, value in lane_spacing.items()}
     for seed in SEEDS[1:]:
-        missed, spacing = jump_in(cor, folder, seed, 0, SPACING_HOLD)
-        for setting, value in spacing.items():
-            found[(seed, setting)] = value
+        found[(seed, LINES)] = start_up_stops(cor, folder, LINES, seed)[1]
     stopped = [key for key, value in found.items() if value is None]
     if stopped:
-        raise measure.BenchError("CK misses edges under seed %d at setting %d" % stopped[0])
+        raise measure.BenchError("CK misses edges with seed %d at setting %s, so no spacing" % stopped[0])
     return found
 
 
@@ -381,7 +382,6 @@ def main():
 
     monitor = monitor_offsets(cor, folder)
     stopped, lane_spacing = stopped_settings(cor, folder)
-    spacing = spacing_draws(cor, folder, lane_spacing)
 
     for name in ("range_ui", "max_step_ui", "min_step_ui"):
         print("%s = %.4f" % (name, figures[name]))
@@ -401,8 +401,11 @@ def main():
         print("monitor_offset_%d_ps = %.2f" % (setting, value * 1e12))
     print("monitor_offset_ps = %.2f" % (measure.worst_magnitude(monitor)[1] * 1e12))
     print("stopped_settings = %d" % stopped)
-    for (seed, setting), value in sorted(spacing.items()):
-        print("ckb_spacing_seed%02d_%d_ps = %.2f" % (seed, setting, value * 1e12))
+    sys.stdout.flush()
+
+    spacing = spacing_draws(cor, folder, lane_spacing)
+    for (seed, setting), value in spacing.items():
+        print("ckb_spacing_seed%02d_%s_ps = %.2f" % (seed, str(setting).replace(" ", "_"), value * 1e12))
     print("ckb_spacing_error_ps = %.2f" % (measure.worst_magnitude(spacing)[1] * 1e12))
     print("cpu_s = %.0f" % (time_module.process_time() - started + children_cpu()))
 

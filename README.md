@@ -12,6 +12,17 @@ set by the kit's resistors and switched capacitors, so that a supply step moves 
 point little, and a third StrongARM on its own delay line serves as the eye monitor that tracks
 the slow drift. It is a pre-layout design on predictive models.
 
+In the RX clock path the received clock passes the self-biased receiver `rx_clkrx`, the CML line
+`rx_delay` and the buffer `rx_clkbuf`, and then one clock gate (`rx_clkgate`, a NAND and an 8-fin
+driver) in front of every sampler. The monitor's gate carries its once-a-word enable, and the gates
+of the data, dummy and retiming samplers are its twins with the enable tied high, so the monitor
+samples at the CK instant at equal settings. Because a long DC-coupled CML chain turns the offsets
+of its pairs into a growing duty error, the line is AC coupled ahead of every fourth stage; with
+one coupler every eighth stage one mismatch draw stopped the clock at ss at the heaviest settings.
+The two single-ended halves of `rx_clkbuf` each start from an AC-coupled inverter held at its own
+trip point, and the trip offsets of these inverters set how far CKB sits from CK + 1 UI, so they
+have 4 fins (1 fin left CKB 5 ps late at ss under one draw).
+
 ```
  TX die                                                               RX die
  d[7:0] @2 GHz                                                         q[7:0] @2 GHz
@@ -25,7 +36,7 @@ the slow drift. It is a pre-layout design on predictive models.
    \-> tx_mux2 (1/0) -> tx_driver == pad == chan_long == pad -> rx_clkrx -> rx_delay -> rx_clkbuf
                                                                    |  (CML, dly[126:0]) -> div2 x4
                                                                    \-> rx_delay (mon_dly[126:0])
-                                                                        -> rx_clkbuf -> monitor gate
+                                                                        -> rx_clkbuf -> rx_clkgate (enable)
  replica tx_driver == cal pad -- 50 Ω to VDD/2
  cal_ladder (1/4, 3/4 VDD) -> cal_cmp (lo), cal_cmp_p (hi) -> codes for driver, clock driver, rx_term
 ```
