@@ -32,6 +32,7 @@ TAPS = list(range(7, STAGES - 1, 8))
 
 # mismatch runs: the lane's own draw first, then more draws for the CK to CKB spacing
 LANE_SEED = 11
+DIE_ROOTS = {"": "rx"}      # top-level names as inside sastune_rx, so each device draws as in the lane
 SEEDS = [LANE_SEED, 1, 2, 3, 4]
 DRAW_STEP = 2e-12           # as in the lane
 STOP_HOLD = 9e-9            # a stop took nanoseconds to show at the heaviest settings
@@ -192,7 +193,7 @@ def simulate(cor, folder, name, vdd, lines, stop, temp=None, step=MAX_STEP, seed
     names = probes(monitor)
     control += spicerun.transient(step, stop, names, "%s.txt" % name)
     text = spicerun.deck(cor, "rx clock path, " + name, body(cor, vdd, lines, monitor), control,
-                         levels=[], seed=seed)
+                         levels=[], seed=seed, roots=DIE_ROOTS if seed is not None else None)
     spicerun.run(text, folder, name, timeout_min=90)
     data = spicerun.read_wrdata(folder / ("%s.txt" % name), names, stop=stop)
     return data["scale"], data
