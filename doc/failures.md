@@ -614,3 +614,53 @@ at its top level with the root `rx`. A pre-pass of ngspice with `listing e` on t
 gives every device's path. Figures of runs made before this change come from the deck-order draw
 (at tt the `cal_offset` bench now reads 1.375 and 1.670 mV of sigma, against 1.51 and 1.73 mV
 before, both schematic).
+
+## RX clock path, duty and monitor clock
+
+**Duty loop in rx_clkbuf unstable at ss.** We first replaced the resistor across each first
+inverter of `rx_clkbuf` by a duty loop: the side's output averaged by two RC sections (20 kΩ,
+5 fF), compared with vdd/2 by a five-transistor amplifier (48-fin slvt pair, 48-fin lvt mirror,
+about 6 µA) and held on 50 fF to each rail, which set the inverter's input through the 40 kΩ
+bias resistor. At ss with setting 127 and a seed 11 draw in deck order, CKB dropped edges for
+about 8 ns after start-up while the loop's output swung by about 30 mV with a period near 2 ns,
+and at tt with no mismatch the loop left CK at 47.5% duty, because the amplifier's gain at 20 nm
+is only a few (trial decks of the delay bench's clock path, schematic). The loop was dropped.
+
+**CKB late from the first inverters of rx_clkbuf.** The two halves of `rx_clkbuf` each square
+their own side of the line's output with an AC-coupled inverter held at its trip point, and the
+trip offset of that inverter sets the duty of its side. With 1-fin inverters CKB sat 5.05 ps more
+than 1 UI after CK at ss, setting 127, under a seed 11 draw in deck order, 1.83 ps with 2 fins and
+0.86 ps with 4 fins; under seed 5 the 1-fin and 2-fin inverters gave −0.51 and −1.54 ps (trial
+decks held 9 ns from start-up, spacing over the last 2 ns, schematic). The first inverters now
+have 4 fins. The swing of the last CML stage fell from ±0.16 to ±0.14 V at ss with the larger
+load, and the couplers every fourth stage (below) did not change the spacing of that draw
+(5.28 ps before, 5.05 ps after).
+
+**Clock stopped at the heaviest settings under the lane's draw.** With couplers every eighth
+stage, eight DC-coupled CML stages amplified the pair offsets of the lane's own draw until the
+clock at CK stopped at ss at settings 96 and 127 (see the duty error of the delay line above).
+The line now has a coupler ahead of every fourth stage, fifteen in all, which halves the chain
+that can amplify an offset. The couplers are capacitors and resistors only, so they cost no
+simulation time, and each is 5 fF against roughly 0.4 fF of pair gate and wire behind it.
+
+**Monitor clock late by its enable gate.** Only the monitor's clock passed a NAND and an 8-fin
+driver (its once-a-word enable), so at equal settings without mismatch its sampler clock rose
+8.7 ps after CK at tt. That gate is now the leaf `rx_clkgate`, and every other sampler (data on
+CK and CKB, the dummy on CK and the retiming sampler on CKB) is clocked through a twin of it with
+its enable tied high. The monitor's `mon_ck` and `mon_ckb` carry one and two more enabled gates
+and 2-fin FinFET gates, so that they see the loads of `ck` and `ckb`, which also drive the first
+divider. A trial of the delay bench's monitor run at tt put the monitor's clock 0.51, 0.44 and
+0.45 ps after CK at settings 0, 64 and 127 (schematic, no mismatch, 2 ps step).
+
+**Clock lost for nanoseconds after a code jump at ss.** A jump from setting 0 straight to 127 at
+ss (seed 3 draw in deck order) dropped CK edges for about 3 ns before the clock came back (trial
+deck). The couplers' levels follow the duty of the clock they pass, and at the heaviest settings
+a stage passes little more than it loses. The trainer and the tracking loop move the code one
+step at a time, so this does not arise in use, and the delay bench walks the last 16 settings
+into the top one by one before it judges the clock there.
+
+**Spacing still moving 9 ns after start-up at ss.** At setting 127 at ss the CK to CKB spacing
+moved by several ps between successive half-nanosecond windows up to 9 ns after start-up
+(for example −9.4, −7.3, −4.0, −1.5, −0.3 and 0.0 ps from 6.5 ns on, seed 5 draw in deck order,
+2-fin inverters, trial deck). The delay bench reads the spacing over the last nanosecond of a
+9 ns hold, so a draw that has not settled by then counts against the row.
