@@ -62,7 +62,7 @@ def probe(node):
 
 
 def probes(monitor=False):
-    names = [probe("pad"), probe("ck"), probe("ckb"), probe("ck_sample"), probe("ckb_sample")]
+    names = [probe("pad"), probe("ck"), probe("ckb"), probe("ck_buffer"), probe("ckb_buffer")]
     if monitor:
         names.append(probe("mon_clk"))
     for plus, minus, _ in tap_nodes():
@@ -114,31 +114,31 @@ xpad_clock pad 0 pad_esd
 * clock path; rx_delay takes its supply first, see the note in its schematic
 xclkrx pad rx_p rx_n supply 0 rx_clkrx
 xdelay line_supply 0 rx_p rx_n line_p line_n {dly} rx_delay
-xclkbuf line_p line_n ck ckb supply 0 rx_clkbuf
+xclkbuf line_p line_n ck_buffer ckb_buffer supply 0 rx_clkbuf
 cw1 rx_p 0 {{cwire}}
 cw2 rx_n 0 {{cwire}}
 cw3 line_p 0 {{cwire}}
 cw4 line_n 0 {{cwire}}
-cw5 ck 0 {{cwire}}
-cw6 ckb 0 {{cwire}}
+cw5 ck_buffer 0 {{cwire}}
+cw6 ckb_buffer 0 {{cwire}}
 
 * sampler clock gates with their enable tied high
-xgate_ck ck supply ck_sample supply 0 rx_clkgate
-xgate_dummy ck supply ck_dummy supply 0 rx_clkgate
-xgate_ckb ckb supply ckb_sample supply 0 rx_clkgate
-xgate_retime ckb supply ckb_retime supply 0 rx_clkgate
-cw7 ck_sample 0 {{cwire}}
-cw8 ckb_sample 0 {{cwire}}
+xgate_ck ck_buffer supply ck supply 0 rx_clkgate
+xgate_dummy ck_buffer supply ck_dummy supply 0 rx_clkgate
+xgate_ckb ckb_buffer supply ckb supply 0 rx_clkgate
+xgate_retime ckb_buffer supply ckb_retime supply 0 rx_clkgate
+cw7 ck 0 {{cwire}}
+cw8 ckb 0 {{cwire}}
 cw9 ck_dummy 0 {{cwire}}
 cw10 ckb_retime 0 {{cwire}}
 
 * loads as in the RX die: data, dummy and retiming samplers and the first divider
 vdin din 0 {din}
-xsample_ck din mid ck_sample q1 qb1 supply 0 rx_sampler
+xsample_ck din mid ck q1 qb1 supply 0 rx_sampler
 xdummy supply 0 ck_dummy q2 qb2 supply 0 rx_sampler
-xsample_ckb din mid ckb_sample q3 qb3 supply 0 rx_sampler
+xsample_ckb din mid ckb q3 qb3 supply 0 rx_sampler
 xretime q3 qb3 ckb_retime q4 qb4 supply 0 rx_sampler
-xdiv4 ck ckb 0 q qb supply 0 div2
+xdiv4 ck_buffer ckb_buffer 0 q qb supply 0 div2
 """.format(vdd=vdd, mid=mid, low=low, high=high, start=START, edge=EDGE,
            width=PERIOD / 2 - EDGE, period=PERIOD, source=SOURCE_OHM, term=TERM_OHM,
            lines=lines, dly=dly, din=mid + 0.02)
@@ -205,7 +205,7 @@ def path_times(time, data, vdd, after=0.0):
     launch = launch[launch >= after]
     chain = [measure.crossings(time, data[probe(plus)] - data[probe(minus)], 0.0, "rise")
              for plus, minus, _ in tap_nodes()]
-    chain.append(measure.crossings(time, data[probe("ck_sample")], vdd / 2, "rise"))
+    chain.append(measure.crossings(time, data[probe("ck")], vdd / 2, "rise"))
     table = measure.follow_edges(launch, chain)
     if not len(table):
         raise measure.BenchError("no pad edge reaches CK")
@@ -233,16 +233,16 @@ def walk(cor, folder):
     up = launch < on[-1] + PERIOD
     delay_table = measure.setting_table(delays[up], settings[up], clean[up], LINES)
 
-    ck = measure.crossings(time, data[probe("ck_sample")], vdd / 2, "rise")
+    ck = measure.crossings(time, data[probe("ck")], vdd / 2, "rise")
     stepping = ck[(ck > on[0]) & (ck < stop - PERIOD)]
     code_step_error = measure.period_error(stepping, PERIOD)
 
     early = (time > START + 2.5e-9) & (time <= START + 3e-9)
     settled = (time > START + 3e-9) & (time <= START + SETTLE)
     clock = {
-        "duty_early": measure.duty(time[early], data[probe("ck_sample")][early], vdd / 2),
-        "duty": measure.duty(time[settled], data[probe("ck_sample")][settled], vdd / 2),
-        "skew": measure.skew(time[settled], data[probe("ck_sample")][settled], data[probe("ckb_sample")][settled], vdd / 2),
+        "duty_early": measure.duty(time[early], data[probe("ck")][early], vdd / 2),
+        "duty": measure.duty(time[settled], data[probe("ck")][settled], vdd / 2),
+        "skew": measure.skew(time[settled], data[probe("ck")][settled], data[probe("ckb")][settled], vdd / 2),
         "code_step_error": code_step_error,
     }
     return delay_table, clock
@@ -282,8 +282,8 @@ def held_lines(vdd, changes):
 
 
 def sampler_edges(time, data, vdd):
-    return (measure.crossings(time, data[probe("ck_sample")], vdd / 2, "rise"),
-            measure.crossings(time, data[probe("ckb_sample")], vdd / 2, "rise"))
+    return (measure.crossings(time, data[probe("ck")], vdd / 2, "rise"),
+            measure.crossings(time, data[probe("ckb")], vdd / 2, "rise"))
 
 
 def start_up_stops(cor, folder, setting, seed):
@@ -359,7 +359,7 @@ def monitor_offsets(cor, folder):
     ends = [changes[k + 1][0] for k in range(len(changes) - 1)] + [first + MONITOR_HOLD * (len(changes) - 1)]
     time, data = simulate(cor, folder, "monitor", vdd, held_lines(vdd, changes), ends[-1],
                           step=DRAW_STEP, monitor=True)
-    ck = measure.crossings(time, data[probe("ck_sample")], vdd / 2, "rise")
+    ck = measure.crossings(time, data[probe("ck")], vdd / 2, "rise")
     monitor = measure.crossings(time, data[probe("mon_clk")], vdd / 2, "rise")
     return {setting: measure.edge_offset(ck, monitor, end - SPACING_WINDOW / 2, end, PERIOD)
             for (_, setting), end in zip(changes, ends)}

@@ -40,16 +40,17 @@ Xterm_clock rxc_pad term_en ctpu5 ctpu4 ctpu3 ctpu2 ctpu1 ctpu0 ctpd5 ctpd4 ctpd
 Rroute rxd_pad din {10*rfactor} $ pad to sampler wire
 Cdin din vss {cwire}
 
-* sampler clock gates, the twins of the monitor's gate with their enable tied high
-Xgate_ck ck vdd ck_sample vdd vss rx_clkgate
-Xgate_dummy ck vdd ck_dummy vdd vss rx_clkgate
-Xgate_ckb ckb vdd ckb_sample vdd vss rx_clkgate
-Xgate_retime ckb vdd ckb_retime vdd vss rx_clkgate
+* sampler clock gates, the twins of the monitor's gate with their enable tied high; ck and
+* ckb are the sampler clock pins, and the dividers run on the buffer's outputs
+Xgate_ck ck_buffer vdd ck vdd vss rx_clkgate
+Xgate_dummy ck_buffer vdd ck_dummy vdd vss rx_clkgate
+Xgate_ckb ckb_buffer vdd ckb vdd vss rx_clkgate
+Xgate_retime ckb_buffer vdd ckb_retime vdd vss rx_clkgate
 
 * samplers
 Xvref vref vdd vss rx_vref
-Xsample_ck din vref ck_sample even evenb vdd vss rx_sampler
-Xsample_ckb din vref ckb_sample odd oddb vdd vss rx_sampler
+Xsample_ck din vref ck even evenb vdd vss rx_sampler
+Xsample_ckb din vref ckb odd oddb vdd vss rx_sampler
 
 * The even bit changes right at the 4 GHz edges, since both follow rising ck, so it is
 * moved to rising ckb by a sampler comparing its own q and qb. The dummy on ck loads ck
@@ -70,7 +71,7 @@ Xdelay vdd vss ck_received ck_receivedb ck_delayed ck_delayedb
 + dly96 dly97 dly98 dly99 dly100 dly101 dly102 dly103 dly104 dly105 dly106 dly107 dly108 dly109 dly110 dly111
 + dly112 dly113 dly114 dly115 dly116 dly117 dly118 dly119 dly120 dly121 dly122 dly123 dly124 dly125 dly126
 + rx_delay
-Xclkbuf ck_delayed ck_delayedb ck ckb vdd vss rx_clkbuf
+Xclkbuf ck_delayed ck_delayedb ck_buffer ckb_buffer vdd vss rx_clkbuf
 
 * eye monitor: its own line from the received clock and a third sampler on din
 Xmon_delay vdd vss ck_received ck_receivedb mon_delayed mon_delayedb
@@ -106,7 +107,7 @@ Nmon_hold_n mon_keep mon_ck mon_latchb vss nmos_rvt l=20n nfin=1 delvtrand={mism
 Nmon_hold_p mon_keep mon_ckb mon_latchb vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch_vt(1)}
 Xmon_gate mon_ck mon_latch mon_clk vdd vss rx_clkgate
 
-* Loads on mon_ck and mon_ckb to match ck and ckb, which also drive a second clock gate
+* Loads on mon_ck and mon_ckb to match ck_buffer and ckb_buffer, which also drive a second clock gate
 * each and the first divider: one gate on mon_ck and two on mon_ckb, all enabled so that
 * their inputs see the same Miller load, and FinFET gates for what the divider's pass
 * devices and the latch above do not already match.
@@ -120,7 +121,7 @@ Nmon_load_ckb_n vss mon_ckb vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch_vt
 Xmon_sample din vref mon_clk mon_q mon_qb vdd vss rx_sampler
 
 * dividers
-Xdiv4 ck ckb rst ck4 ck4b vdd vss div2
+Xdiv4 ck_buffer ckb_buffer rst ck4 ck4b vdd vss div2
 Xdiv2 ck4 ck4b rst ck2_div ck2_divb vdd vss div2
 Xdiv1 ck2_div ck2_divb rst ck1 ck1b vdd vss div2
 Xdiv500 ck1 ck1b rst ck500 ck500b vdd vss div2
@@ -188,9 +189,9 @@ Cw43 mon_q vss {cwire}
 Cw44 mon_qb vss {cwire}
 Cw45 mon_keep vss {cwire}
 Cw46 mon_load_ckb2 vss {cwire}
-Cw47 ck_sample vss {cwire}
+Cw47 ck_buffer vss {cwire}
 Cw48 ck_dummy vss {cwire}
-Cw49 ckb_sample vss {cwire}
+Cw49 ckb_buffer vss {cwire}
 Cw50 ckb_retime vss {cwire}
 * code register outputs
 Cw_dtpu0 dtpu0 vss {cwire}
