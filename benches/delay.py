@@ -41,7 +41,7 @@ BISECT_LOW = 64             # passes at every corner under the lane's draw
 SPACING_WINDOW = 1e-9       # CK to CKB spacing read over the last part of each hold
 JUDGE = 2e-9                # end of a start-up hold judged for missed edges
 MONITOR_SETTINGS = [0, 64, LINES]
-MONITOR_HOLD = 1.2e-9       # each later monitor setting, longer than the slowest path
+MONITOR_HOLDS = [1.5e-9, 2.5e-9]   # settings after the first, longer than the slowest path
 
 
 def line_stage(line):
@@ -351,18 +351,25 @@ def spacing_draws(cor, folder, lane_spacing):
 
 
 def monitor_offsets(cor, folder):
-    """Monitor's sampler clock minus CK at equal settings without mismatch, by setting."""
+    """Monitor's sampler clock minus CK at equal settings without mismatch, by setting.
+
+    Each later setting is reached by a jump, after which both lines can drop edges for a
+    while at ss, so every edge pair from the path delay to the end of the hold counts.
+    """
     vdd = cor["vdd"]
     first = START + SETTLE
     changes = [(0.0, MONITOR_SETTINGS[0])]
-    changes += [(first + MONITOR_HOLD * k, setting) for k, setting in enumerate(MONITOR_SETTINGS[1:])]
-    ends = [changes[k + 1][0] for k in range(len(changes) - 1)] + [first + MONITOR_HOLD * (len(changes) - 1)]
-    time, data = simulate(cor, folder, "monitor", vdd, held_lines(vdd, changes), ends[-1],
-                          step=DRAW_STEP, monitor=True)
+    at = first
+    for setting, hold in zip(MONITOR_SETTINGS[1:], MONITOR_HOLDS):
+        changes.append((at, setting))
+        at += hold
+    windows = [(first - SPACING_WINDOW / 2, first)]
+    windows += [(start + TAIL / 2, stop) for (start, _), stop in zip(changes[1:], [c[0] for c in changes[2:]] + [at])]
+    time, data = simulate(cor, folder, "monitor", vdd, held_lines(vdd, changes), at, monitor=True)
     ck = measure.crossings(time, data[probe("ck")], vdd / 2, "rise")
     monitor = measure.crossings(time, data[probe("mon_clk")], vdd / 2, "rise")
-    return {setting: measure.edge_offset(ck, monitor, end - SPACING_WINDOW / 2, end, PERIOD)
-            for (_, setting), end in zip(changes, ends)}
+    return {setting: measure.edge_offset(ck, monitor, start, stop, PERIOD)
+            for (_, setting), (start, stop) in zip(changes, windows)}
 
 
 def main():
@@ -370,6 +377,9 @@ def main():
     folder = cor["dir"]
     vdd, temp = cor["vdd"], cor["temp"]
     started = time_module.process_time()
+
+    # the monitor's run first, as the shortest run that has both lines in it
+    monitor = monitor_offsets(cor, folder)
 
     table, clock = walk(cor, folder)
     figures = measure.table_figures(table)
@@ -381,7 +391,6 @@ def main():
     for end in (0.0, 100.0):
         ends[end] = nominal if end == temp else static_point(cor, folder, "temp_%d" % end, middle, vdd, end)
 
-    monitor = monitor_offsets(cor, folder)
     stopped, lane_spacing = stopped_settings(cor, folder)
 
     for name in ("range_ui", "max_step_ui", "min_step_ui"):
