@@ -20,8 +20,9 @@ samples at the CK instant at equal settings. Because a long DC-coupled CML chain
 of its pairs into a growing duty error, the line is AC coupled ahead of every fourth stage; with
 one coupler every eighth stage one mismatch draw stopped the clock at ss at the heaviest settings.
 The two single-ended halves of `rx_clkbuf` each start from an AC-coupled inverter held at its own
-trip point, and the trip offsets of these inverters set how far CKB sits from CK + 1 UI, so they
-have 4 fins (1 fin left CKB 5 ps late at ss under one draw).
+trip point. The trip offset of that inverter moves CKB against CK + 1 UI, so it has 4 fins (1 fin
+left CKB 5 ps late at ss under one draw). Under mismatch the line's output still carries a duty
+error, and about half of it reaches the CK to CKB spacing, which is open (see `doc/failures.md`).
 
 ```
  TX die                                                               RX die

@@ -664,3 +664,20 @@ moved by several ps between successive half-nanosecond windows up to 9 ns after 
 (for example −9.4, −7.3, −4.0, −1.5, −0.3 and 0.0 ps from 6.5 ns on, seed 5 draw in deck order,
 2-fin inverters, trial deck). The delay bench reads the spacing over the last nanosecond of a
 9 ns hold, so a draw that has not settled by then counts against the row.
+
+**CKB still several ps off under mismatch.** With the 4-fin first inverters the delay bench at tt
+(`signoff sim signoff/sastune.toml delay --corner tt` of 72e73d8, the circuit of this revision,
+schematic) put CKB 1.65 ps (setting 0) and 2.44 ps (setting 127) more than 1 UI after CK under
+the lane's own draw, and +0.34, −2.62, +0.90 and −5.85 ps at setting 127 under seeds 1 to 4,
+against 2.5 ps. Without mismatch the spacing is 0.06 ps. The error follows the duty of the line's
+output: under seed 4 the differential high time was 62.6 ps after stage 15, 60.1 ps after stage
+55 and 51.3 ps after stage 63, and the two single-ended halves, each sliced at its own mean, were
+high for 55.8 and 68.8 ps; under seeds 2 and 11 the line's output was high for 58.1 and 70.0 ps
+and the spacing came out −2.6 and +2.4 ps. The couplers restore the mean of each side but not the
+duty of a waveform that is no longer a sine, and each AC-coupled half of `rx_clkbuf` passes about
+half the line's duty error on to the spacing. One more coupler ahead of stage 62 moved seed 4 only
+from −5.85 to −4.45 ps (trial deck, tt). Open: the duty error has to be corrected after the line,
+by a loop that compares the mean of ck and ckb with vdd/2 and has enough gain at 20 nm (two
+stages, or a chopped or switched-capacitor integrator), settles within the 1.5 ns that the
+model's held settings allow, and is stable at ss with the heaviest settings, where the first loop
+failed.
