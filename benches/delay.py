@@ -194,7 +194,17 @@ def simulate(cor, folder, name, vdd, lines, stop, temp=None, step=MAX_STEP, seed
     control += spicerun.transient(step, stop, names, "%s.txt" % name)
     text = spicerun.deck(cor, "rx clock path, " + name, body(cor, vdd, lines, monitor), control,
                          levels=[], seed=seed, roots=DIE_ROOTS if seed is not None else None)
-    spicerun.run(text, folder, name, timeout_min=90)
+    try:
+        spicerun.run(text, folder, name, timeout_min=90)
+    except measure.BenchError as error:
+        # At ff a 2 ps step has aborted on a code edge with "timestep too small"; such a
+        # run is made again at the bench's 1 ps step, and a second abort stops the bench.
+        log = folder / ("%s.log" % name)
+        aborted = log.exists() and "timestep too small" in log.read_text().lower()
+        if step <= MAX_STEP or not aborted:
+            raise
+        print("%s aborted at a %g s step, run again at %g s" % (name, step, MAX_STEP))
+        return simulate(cor, folder, name, vdd, lines, stop, temp, MAX_STEP, seed, monitor)
     data = spicerun.read_wrdata(folder / ("%s.txt" % name), names, stop=stop)
     return data["scale"], data
 
