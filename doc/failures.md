@@ -681,3 +681,15 @@ by a loop that compares the mean of ck and ckb with vdd/2 and has enough gain at
 stages, or a chopped or switched-capacitor integrator), settles within the 1.5 ns that the
 model's held settings allow, and is stable at ss with the heaviest settings, where the first loop
 failed.
+
+**Range at ff below 2 UI.** After the couplers went to every fourth stage and the first inverters
+of `rx_clkbuf` to 4 fins, the line spans 1.9883 UI at ff against the 2 UI that training needs
+(delay bench of 23237bd at ff, schematic), where it spanned 2.02 UI before, a margin of only
+0.024 UI. Which of the two changes took the 0.03 UI has not been run apart. Open: a slightly
+larger unit capacitor gives the range back at the cost of the step at ss (0.046 UI now, against
+0.0625), and is the first thing to try.
+
+**Time step too small at ff.** At ff the walk into the heaviest settings aborted with "timestep
+too small" on node `rx_n` at a code edge when run at a 2 ps step, twice, and passed at 1 ps
+(lane's draw, trial deck and the delay bench). The delay bench now makes such a run once more at
+1 ps, and a second abort stops it.
