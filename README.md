@@ -57,7 +57,10 @@ same command on a clean clone of commit 8c8a01c, which ended SIGNOFF OPEN after 
 (the spec check 75 minutes and the faults check 26, with another job's simulations sharing the
 machine), every failing item on `signoff/pending`.
 All figures come from the schematic netlists. Figures in bold miss their limit and stand in
-`signoff/pending`.
+`signoff/pending`. The delay rows come instead from `signoff sim signoff/sastune.toml delay --corner C` on the
+clock path of this revision: tt on 72e73d8, ss on 23237bd, and ff from the runs of the ff bench
+of 23237bd with the walk into the heaviest settings and the four extra draws made again with the
+bench's own functions at 26714c1, after the walk aborted at a 2 ps step, so ff has no CPU figure.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -66,13 +69,17 @@ All figures come from the schematic netlists. Figures in bold miss their limit a
 | short trace loss at 8 GHz, pads excluded (dB) | 1.100 | 1.100 | 1.100 | 1.0 to 1.2 | channel |
 | transient pulse against the FFT of the ac response (%) | 0.41 | 0.41 | 0.41 | at most 5 | channel |
 | main-cursor share p0/H0 through pads, trace and termination | 0.956 | 0.951 | 0.960 | | channel |
-| delay range of the CML line (UI) | 3.32 | 4.66 | 2.02 | at least 1, and 2 at ff | delay |
-| largest and smallest delay step (UI) | 0.030, 0.012 | 0.049, 0.009 | 0.019, 0.006 | at most 0.0625, at least 0 | delay |
-| pad to CK delay at setting 0, CMOS part of it (ps) | 316, 27 | 391, 40 | 256, 20 | | delay |
-| 5% supply step at the middle setting (UI) | 0.053 | 0.097 | 0.025 | at most 0.12 | delay |
+| delay range of the CML line (UI) | 3.28 | 4.60 | **1.99** | at least 1, and 2 at ff | delay |
+| largest and smallest delay step (UI) | 0.030, 0.011 | 0.046, 0.010 | 0.019, 0.006 | at most 0.0625, at least 0 | delay |
+| pad to CK delay at setting 0, CMOS part of it (ps) | 320, 28 | 397, 38 | 258, 21 | | delay |
+| 5% supply step at the middle setting (UI) | 0.059 | 0.101 | 0.027 | at most 0.12 | delay |
 | 0 to 100 °C at the middle setting (UI) | 0.33 | 0.43 | 0.23 | tracked by the eye monitor | delay |
-| largest CK period error on a one-step code change (UI) | 0.034 | 0.054 | 0.019 | at most 0.0625 | delay |
-| current of one CML line (mA) | 2.45 | 1.92 | 3.24 | | delay |
+| largest CK period error on a one-step code change (UI) | 0.032 | 0.054 | 0.020 | at most 0.0625 | delay |
+| current of one CML line (mA) | 2.44 | 1.91 | 3.23 | | delay |
+| settings at which CK misses an edge under the lane's draw | 0 | 0 | 0 | 0 | delay |
+| monitor's sampler clock minus CK at equal settings (ps) | 0.47 | 0.62 | 0.38 | at most 1.5 | delay |
+| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | **5.85** | **6.88** | **4.90** | at most 2.5 | delay |
+| CPU seconds of the delay bench | 1881 | 1849 | | | delay |
 | UI asymmetry of the forwarded clock (ps) | 0.48 | 0.56 | 0.57 | at most 2 | txclock |
 | pre-driver overlap, worst segment and edge (ps) | −2.11 | −1.43 | −1.13 | at most 0 | txclock |
 | pad delay, rising/falling (ps) | 52.0/51.9 | 68.8/68.6 | 42.1/41.8 | | txclock |
