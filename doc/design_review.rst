@@ -453,3 +453,60 @@ reader who had no part in it, working cases by arithmetic.
      - The logic bench's ``known_edges`` case: with the eye's edges at
        settings 18 and 50, found first through the override register, the
        trainer settles at exactly 34 and EYE reads 18 and 50.
+
+Review of the corners, logic and model landings
+-----------------------------------------------
+
+The clock-path findings of that review and what now covers them. The others
+(V4 to V9, W1, W2, W4 and W5) are not part of this revision of the clock path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A training walk that reaches the settings where the clock stops at ss
+       also stops the RX word clock, and the RX logic hangs.
+     - hazard on silicon
+     - A coupler ahead of every fourth CML stage instead of every eighth, so
+       that at most four DC-coupled stages amplify the pairs' offsets. The
+       trainer's walk limit and the TX-side reset are not part of this change.
+     - The delay bench's ``stopped_settings`` under the lane's own draw
+       (project row delay_stopped_settings): 0, 0 and 0 at tt, ss and ff
+       (``delay`` bench, schematic; tt on 72e73d8, ss on 23237bd, ff with its
+       walk-in and extra draws run again at 26714c1).
+   * - W3
+     - ``stopped_settings`` could not fail while each setting was held
+       250 ps, because a stop takes nanoseconds to show.
+     - a row that cannot fail
+     - Setting 127 held 9 ns from start-up and again after walking into it
+       over its last 16 settings, bisecting downward from it only where it
+       stops.
+     - The tests of ``missed_edges`` and ``first_stopping`` in
+       ``tests/test_clock_mismatch.py`` and the runs of V1. No run stopped, so
+       the bisection has not run on a simulation.
+   * - V2
+     - Only the monitor's clock passes a NAND and an 8-fin driver, and its
+       sampler clock runs 8.7 ps behind CK at equal settings.
+     - margin, drift run
+     - ``rx_clkgate`` in front of every sampler, the monitor's with its
+       enable and the others' tied high, and matched loads on ``mon_ck`` and
+       ``mon_ckb``.
+     - ``monitor_offset_ps`` (project row delay_monitor_offset): 0.47, 0.62
+       and 0.38 ps at tt, ss and ff (``delay`` bench, schematic, no
+       mismatch). The random part under mismatch and the logic case are not
+       covered here.
+   * - V3
+     - CKB sits 8 to 10 ps more than 1 UI after CK under the lane's draw.
+     - margin
+     - 4-fin first inverters in ``rx_clkbuf``. Open: the rest follows the
+       duty of the line's output and needs a duty correction after the line.
+     - ``ckb_spacing_error_ps`` over the lane's draw and seeds 1 to 4 (project
+       row delay_ckb_spacing): 5.85, 6.88 and 4.90 ps at tt, ss and ff
+       against 2.5, missed and in ``signoff/pending``; the lane's draw alone
+       at most 2.64, 1.77 and 2.42 ps.

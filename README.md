@@ -60,7 +60,7 @@ All figures come from the schematic netlists. Figures in bold miss their limit a
 `signoff/pending`. The delay rows come instead from `signoff sim signoff/sastune.toml delay --corner C` on the
 clock path of this revision: tt on 72e73d8, ss on 23237bd, and ff from the runs of the ff bench
 of 23237bd with the walk into the heaviest settings and the four extra draws made again with the
-bench's own functions at 26714c1, after the walk aborted at a 2 ps step, so ff has no CPU figure.
+bench's own functions at 26714c1, after that run aborted at a 2 ps step, so ff has no CPU figure.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
