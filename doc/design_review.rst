@@ -478,7 +478,7 @@ The clock-path findings of that review and what now covers them. The others
        trainer's walk limit and the TX-side reset are not part of this change.
      - The delay bench's ``stopped_settings`` under the lane's own draw
        (project row delay_stopped_settings): 0, 0 and 0 at tt, ss and ff
-       (``delay`` bench, schematic; tt on 72e73d8, ss on 23237bd, ff with its
+       (``delay`` bench, schematic; tt and ss on 23237bd, ff with its
        walk-in and extra draws run again at 26714c1).
    * - W3
      - ``stopped_settings`` could not fail while each setting was held

@@ -58,7 +58,7 @@ same command on a clean clone of commit 8c8a01c, which ended SIGNOFF OPEN after 
 machine), every failing item on `signoff/pending`.
 All figures come from the schematic netlists. Figures in bold miss their limit and stand in
 `signoff/pending`. The delay rows come instead from `signoff sim signoff/sastune.toml delay --corner C` on the
-clock path of this revision: tt on 72e73d8, ss on 23237bd, and ff from the runs of the ff bench
+clock path of this revision: tt and ss on 23237bd, and ff from the runs of the ff bench
 of 23237bd with the walk into the heaviest settings and the four extra draws made again with the
 bench's own functions at 26714c1, after that run aborted at a 2 ps step, so ff has no CPU figure.
 
@@ -79,7 +79,7 @@ bench's own functions at 26714c1, after that run aborted at a 2 ps step, so ff h
 | settings at which CK misses an edge under the lane's draw | 0 | 0 | 0 | 0 | delay |
 | monitor's sampler clock minus CK at equal settings (ps) | 0.47 | 0.62 | 0.38 | at most 1.5 | delay |
 | CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | **5.85** | **6.88** | **4.90** | at most 2.5 | delay |
-| CPU seconds of the delay bench | 1881 | 1849 | | | delay |
+| CPU seconds of the delay bench | 2052 | 1849 | | at most 1500 (budget) | delay |
 | UI asymmetry of the forwarded clock (ps) | 0.48 | 0.56 | 0.57 | at most 2 | txclock |
 | pre-driver overlap, worst segment and edge (ps) | −2.11 | −1.43 | −1.13 | at most 0 | txclock |
 | pad delay, rising/falling (ps) | 52.0/51.9 | 68.8/68.6 | 42.1/41.8 | | txclock |
