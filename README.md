@@ -12,6 +12,18 @@ set by the kit's resistors and switched capacitors, so that a supply step moves 
 point little, and a third StrongARM on its own delay line serves as the eye monitor that tracks
 the slow drift. It is a pre-layout design on predictive models.
 
+In the RX clock path the received clock passes the self-biased receiver `rx_clkrx`, the CML line
+`rx_delay` and the buffer `rx_clkbuf`, and then one clock gate (`rx_clkgate`, a NAND and an 8-fin
+driver) in front of every sampler. The monitor's gate carries its once-a-word enable, and the gates
+of the data, dummy and retiming samplers are its twins with the enable tied high, so the monitor
+samples at the CK instant at equal settings. Because a long DC-coupled CML chain turns the offsets
+of its pairs into a growing duty error, the line is AC coupled ahead of every fourth stage; with
+one coupler every eighth stage one mismatch draw stopped the clock at ss at the heaviest settings.
+The two single-ended halves of `rx_clkbuf` each start from an AC-coupled inverter held at its own
+trip point. The trip offset of that inverter moves CKB against CK + 1 UI, so it has 4 fins (1 fin
+left CKB 5 ps late at ss under one draw). Under mismatch the line's output still carries a duty
+error, and about half of it reaches the CK to CKB spacing, which is open (see `doc/failures.md`).
+
 ```
  TX die                                                               RX die
  d[7:0] @2 GHz                                                         q[7:0] @2 GHz
@@ -25,7 +37,7 @@ the slow drift. It is a pre-layout design on predictive models.
    \-> tx_mux2 (1/0) -> tx_driver == pad == chan_long == pad -> rx_clkrx -> rx_delay -> rx_clkbuf
                                                                    |  (CML, dly[126:0]) -> div2 x4
                                                                    \-> rx_delay (mon_dly[126:0])
-                                                                        -> rx_clkbuf -> monitor gate
+                                                                        -> rx_clkbuf -> rx_clkgate (enable)
  replica tx_driver == cal pad -- 50 Ω to VDD/2
  cal_ladder (1/4, 3/4 VDD) -> cal_cmp (lo), cal_cmp_p (hi) -> codes for driver, clock driver, rx_term
 ```
@@ -45,7 +57,10 @@ same command on a clean clone of commit 8c8a01c, which ended SIGNOFF OPEN after 
 (the spec check 75 minutes and the faults check 26, with another job's simulations sharing the
 machine), every failing item on `signoff/pending`.
 All figures come from the schematic netlists. Figures in bold miss their limit and stand in
-`signoff/pending`.
+`signoff/pending`. The delay rows come instead from `signoff sim signoff/sastune.toml delay --corner C` on the
+clock path of this revision: tt and ss on 23237bd, and ff from the runs of the ff bench
+of 23237bd with the walk into the heaviest settings and the four extra draws made again with the
+bench's own functions at 26714c1, after that run aborted at a 2 ps step, so ff has no CPU figure.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -54,13 +69,17 @@ All figures come from the schematic netlists. Figures in bold miss their limit a
 | short trace loss at 8 GHz, pads excluded (dB) | 1.100 | 1.100 | 1.100 | 1.0 to 1.2 | channel |
 | transient pulse against the FFT of the ac response (%) | 0.41 | 0.41 | 0.41 | at most 5 | channel |
 | main-cursor share p0/H0 through pads, trace and termination | 0.956 | 0.951 | 0.960 | | channel |
-| delay range of the CML line (UI) | 3.32 | 4.66 | 2.02 | at least 1, and 2 at ff | delay |
-| largest and smallest delay step (UI) | 0.030, 0.012 | 0.049, 0.009 | 0.019, 0.006 | at most 0.0625, at least 0 | delay |
-| pad to CK delay at setting 0, CMOS part of it (ps) | 316, 27 | 391, 40 | 256, 20 | | delay |
-| 5% supply step at the middle setting (UI) | 0.053 | 0.097 | 0.025 | at most 0.12 | delay |
+| delay range of the CML line (UI) | 3.28 | 4.60 | **1.99** | at least 1, and 2 at ff | delay |
+| largest and smallest delay step (UI) | 0.030, 0.011 | 0.046, 0.010 | 0.019, 0.006 | at most 0.0625, at least 0 | delay |
+| pad to CK delay at setting 0, CMOS part of it (ps) | 320, 28 | 397, 38 | 258, 21 | | delay |
+| 5% supply step at the middle setting (UI) | 0.059 | 0.101 | 0.027 | at most 0.12 | delay |
 | 0 to 100 °C at the middle setting (UI) | 0.33 | 0.43 | 0.23 | tracked by the eye monitor | delay |
-| largest CK period error on a one-step code change (UI) | 0.034 | 0.054 | 0.019 | at most 0.0625 | delay |
-| current of one CML line (mA) | 2.45 | 1.92 | 3.24 | | delay |
+| largest CK period error on a one-step code change (UI) | 0.032 | 0.054 | 0.020 | at most 0.0625 | delay |
+| current of one CML line (mA) | 2.44 | 1.91 | 3.23 | | delay |
+| settings at which CK misses an edge under the lane's draw | 0 | 0 | 0 | 0 | delay |
+| monitor's sampler clock minus CK at equal settings (ps) | 0.47 | 0.62 | 0.38 | at most 1.5 | delay |
+| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | **5.85** | **6.88** | **4.90** | at most 2.5 | delay |
+| CPU seconds of the delay bench | 2052 | 1849 | | at most 1500 (budget) | delay |
 | UI asymmetry of the forwarded clock (ps) | 0.48 | 0.56 | 0.57 | at most 2 | txclock |
 | pre-driver overlap, worst segment and edge (ps) | −2.11 | −1.43 | −1.13 | at most 0 | txclock |
 | pad delay, rising/falling (ps) | 52.0/51.9 | 68.8/68.6 | 42.1/41.8 | | txclock |

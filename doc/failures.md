@@ -680,3 +680,82 @@ the NAND's scale, which brought the leg gate edges to 3 to 8 ps (20 to 80%) at t
 the lead that the pad needs, and bits 4 and 3 were retrimmed with smaller NAND PMOS. The
 termination steps now glitch by at most 10.83 mV at tt, 12.09 mV at ss and 14.56 mV at ff, with
 the leg gates within 3.54, 4.66 and 2.84 ps (same command, schematic). The margin at ff is 0.4 mV.
+
+## RX clock path, duty and monitor clock
+
+**Duty loop in rx_clkbuf unstable at ss.** We first replaced the resistor across each first
+inverter of `rx_clkbuf` by a duty loop: the side's output averaged by two RC sections (20 kΩ,
+5 fF), compared with vdd/2 by a five-transistor amplifier (48-fin slvt pair, 48-fin lvt mirror,
+about 6 µA) and held on 50 fF to each rail, which set the inverter's input through the 40 kΩ
+bias resistor. At ss with setting 127 and a seed 11 draw in deck order, CKB dropped edges for
+about 8 ns after start-up while the loop's output swung by about 30 mV with a period near 2 ns,
+and at tt with no mismatch the loop left CK at 47.5% duty, because the amplifier's gain at 20 nm
+is only a few (trial decks of the delay bench's clock path, schematic). The loop was dropped.
+
+**CKB late from the first inverters of rx_clkbuf.** The two halves of `rx_clkbuf` each square
+their own side of the line's output with an AC-coupled inverter held at its trip point, and the
+trip offset of that inverter sets the duty of its side. With 1-fin inverters CKB sat 5.05 ps more
+than 1 UI after CK at ss, setting 127, under a seed 11 draw in deck order, 1.83 ps with 2 fins and
+0.86 ps with 4 fins; under seed 5 the 1-fin and 2-fin inverters gave −0.51 and −1.54 ps (trial
+decks held 9 ns from start-up, spacing over the last 2 ns, schematic). The first inverters now
+have 4 fins. The swing of the last CML stage fell from ±0.16 to ±0.14 V at ss with the larger
+load, and the couplers every fourth stage (below) did not change the spacing of that draw
+(5.28 ps before, 5.05 ps after).
+
+**Clock stopped at the heaviest settings under the lane's draw.** With couplers every eighth
+stage, eight DC-coupled CML stages amplified the pair offsets of the lane's own draw until the
+clock at CK stopped at ss at settings 96 and 127 (see the duty error of the delay line above).
+The line now has a coupler ahead of every fourth stage, fifteen in all, which halves the chain
+that can amplify an offset. The couplers are capacitors and resistors only, so they cost no
+simulation time, and each is 5 fF against roughly 0.4 fF of pair gate and wire behind it.
+
+**Monitor clock late by its enable gate.** Only the monitor's clock passed a NAND and an 8-fin
+driver (its once-a-word enable), so at equal settings without mismatch its sampler clock rose
+8.7 ps after CK at tt. That gate is now the leaf `rx_clkgate`, and every other sampler (data on
+CK and CKB, the dummy on CK and the retiming sampler on CKB) is clocked through a twin of it with
+its enable tied high. The monitor's `mon_ck` and `mon_ckb` carry one and two more enabled gates
+and 2-fin FinFET gates, so that they see the loads of `ck` and `ckb`, which also drive the first
+divider. A trial of the delay bench's monitor run at tt put the monitor's clock 0.51, 0.44 and
+0.45 ps after CK at settings 0, 64 and 127 (schematic, no mismatch, 2 ps step).
+
+**Clock lost for nanoseconds after a code jump at ss.** A jump from setting 0 straight to 127 at
+ss (seed 3 draw in deck order) dropped CK edges for about 3 ns before the clock came back (trial
+deck). The couplers' levels follow the duty of the clock they pass, and at the heaviest settings
+a stage passes little more than it loses. The trainer and the tracking loop move the code one
+step at a time, so this does not arise in use, and the delay bench walks the last 16 settings
+into the top one by one before it judges the clock there.
+
+**Spacing still moving 9 ns after start-up at ss.** At setting 127 at ss the CK to CKB spacing
+moved by several ps between successive half-nanosecond windows up to 9 ns after start-up
+(for example −9.4, −7.3, −4.0, −1.5, −0.3 and 0.0 ps from 6.5 ns on, seed 5 draw in deck order,
+2-fin inverters, trial deck). The delay bench reads the spacing over the last nanosecond of a
+9 ns hold, so a draw that has not settled by then counts against the row.
+
+**CKB still several ps off under mismatch.** With the 4-fin first inverters the delay bench at tt
+(`signoff sim signoff/sastune.toml delay --corner tt` of 72e73d8, the circuit of this revision,
+schematic) put CKB 1.65 ps (setting 0) and 2.44 ps (setting 127) more than 1 UI after CK under
+the lane's own draw, and +0.34, −2.62, +0.90 and −5.85 ps at setting 127 under seeds 1 to 4,
+against 2.5 ps. Without mismatch the spacing is 0.06 ps. The error follows the duty of the line's
+output: under seed 4 the differential high time was 62.6 ps after stage 15, 60.1 ps after stage
+55 and 51.3 ps after stage 63, and the two single-ended halves, each sliced at its own mean, were
+high for 55.8 and 68.8 ps; under seeds 2 and 11 the line's output was high for 58.1 and 70.0 ps
+and the spacing came out −2.6 and +2.4 ps. The couplers restore the mean of each side but not the
+duty of a waveform that is no longer a sine, and each AC-coupled half of `rx_clkbuf` passes about
+half the line's duty error on to the spacing. One more coupler ahead of stage 62 moved seed 4 only
+from −5.85 to −4.45 ps (trial deck, tt). Open: the duty error has to be corrected after the line,
+by a loop that compares the mean of ck and ckb with vdd/2 and has enough gain at 20 nm (two
+stages, or a chopped or switched-capacitor integrator), settles within the 1.5 ns that the
+model's held settings allow, and is stable at ss with the heaviest settings, where the first loop
+failed.
+
+**Range at ff below 2 UI.** After the couplers went to every fourth stage and the first inverters
+of `rx_clkbuf` to 4 fins, the line spans 1.9883 UI at ff against the 2 UI that training needs
+(delay bench of 23237bd at ff, schematic), where it spanned 2.02 UI before, a margin of only
+0.024 UI. Which of the two changes took the 0.03 UI has not been run apart. Open: a slightly
+larger unit capacitor gives the range back at the cost of the step at ss (0.046 UI now, against
+0.0625), and is the first thing to try.
+
+**Time step too small at ff.** At ff the walk into the heaviest settings aborted with "timestep
+too small" on node `rx_n` at a code edge when run at a 2 ps step, twice, and passed at 1 ps
+(lane's draw, trial deck and the delay bench). The delay bench now makes such a run once more at
+1 ps, and a second abort stops it.
