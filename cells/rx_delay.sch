@@ -41,17 +41,17 @@ C {devices/res.sym} 400 0 0 0 {name=Rload_n[63:0] value="\{8k*rfactor\}" m=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l16 lab=outn,n[62:0]}
 T {unit loads, one thermometer line each} 0 420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 520 0 0 {name=Cunit0_p[63:0] value="\{0.46f*cfactor\}" m=1}
+C {devices/capa.sym} 0 520 0 0 {name=Cunit0_p[63:0] value="\{0.47f*cfactor\}" m=1}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l17 lab=outp,p[62:0]}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l18 lab=u0p[63:0]}
-T {0.46f: about 1/60 UI a unit at ff with the load resistor; an off unit still hangs in series with the wire load of its switch node, and a larger unit leaves a smaller share of itself there} 20 500 0 0 0.15 0.15 {}
+T {0.47f: about 1/60 UI a unit at ff with the load resistor, 2% over the first cut to keep 2 UI at ff with the couplers every fourth stage; an off unit still hangs in series with the wire load of its switch node, and a larger unit leaves a smaller share of itself there} 20 500 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 0 640 0 0 {name=Nswitch0_p[63:0] model=nmos_rvt nfin=1 extra=""}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l19 lab=g[63:0]}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l20 lab=u0p[63:0]}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l22 lab=vss}
 T {1 fin: on resistance far below the stage resistor, least off load} 40 600 0 0 0.15 0.15 {}
-C {devices/capa.sym} 300 520 0 0 {name=Cunit0_n[63:0] value="\{0.46f*cfactor\}" m=1}
+C {devices/capa.sym} 300 520 0 0 {name=Cunit0_n[63:0] value="\{0.47f*cfactor\}" m=1}
 C {devices/lab_pin.sym} 300 490 0 0 {name=l23 lab=outn,n[62:0]}
 C {devices/lab_pin.sym} 300 550 0 0 {name=l24 lab=u0n[63:0]}
 C {symbols/nfet.sym} 300 640 0 0 {name=Nswitch0_n[63:0] model=nmos_rvt nfin=1 extra=""}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 280 640 0 0 {name=l25 lab=g[63:0]}
 C {devices/lab_pin.sym} 320 610 0 0 {name=l26 lab=u0n[63:0]}
 C {devices/lab_pin.sym} 320 640 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 320 670 0 0 {name=l28 lab=vss}
-C {devices/capa.sym} 600 520 0 0 {name=Cunit1_p[62:0] value="\{0.46f*cfactor\}" m=1}
+C {devices/capa.sym} 600 520 0 0 {name=Cunit1_p[62:0] value="\{0.47f*cfactor\}" m=1}
 C {devices/lab_pin.sym} 600 490 0 0 {name=l29 lab=p[62:0]}
 C {devices/lab_pin.sym} 600 550 0 0 {name=l30 lab=u1p[62:0]}
 C {symbols/nfet.sym} 600 640 0 0 {name=Nswitch1_p[62:0] model=nmos_rvt nfin=1 extra=""}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 580 640 0 0 {name=l31 lab=g[126:64]}
 C {devices/lab_pin.sym} 620 610 0 0 {name=l32 lab=u1p[62:0]}
 C {devices/lab_pin.sym} 620 640 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 620 670 0 0 {name=l34 lab=vss}
-C {devices/capa.sym} 900 520 0 0 {name=Cunit1_n[62:0] value="\{0.46f*cfactor\}" m=1}
+C {devices/capa.sym} 900 520 0 0 {name=Cunit1_n[62:0] value="\{0.47f*cfactor\}" m=1}
 C {devices/lab_pin.sym} 900 490 0 0 {name=l35 lab=n[62:0]}
 C {devices/lab_pin.sym} 900 550 0 0 {name=l36 lab=u1n[62:0]}
 C {symbols/nfet.sym} 900 640 0 0 {name=Nswitch1_n[62:0] model=nmos_rvt nfin=1 extra=""}
