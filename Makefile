@@ -20,7 +20,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python3
 WITH_ENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist venv lane cal drift logic test clean
+.PHONY: all netlist venv lane wireloads cal drift logic test clean
 
 all: netlist
 
@@ -51,6 +51,11 @@ lane: netlist venv
 	  if [ -f $$eye ]; then cp $$eye build/lane_eye_$(CORNER).png; \
 	    echo "eye plot: build/lane_eye_$(CORNER).png"; fi; \
 	  exit $$status
+
+# Lane and the driver's timing margins at one corner with the wires of the driver, its
+# pre-drivers, the final mux and the code registers doubled, on the codes found at normal loads
+wireloads: netlist venv
+	$(WITH_ENV) $(SIGNOFF) sim $(CONFIG) wireloads --corner $(CORNER)
 
 # calibration at one corner and both temperature ends: comparator offsets, then the
 # replica search and the driver and termination at the found codes, 10 mismatch seeds

@@ -75,8 +75,10 @@ def includes(cor, levels=SPICE_LEVELS, extra=(), seed=None):
         ".func mismatch_vt(n) {mismatch*vt_sigma_fin*agauss(0,1,1)/sqrt(n)}",
         ".include %s" % cor["netlist"],
     ]
+    # a bench with its own edited copies of the levels names their folder in the corner
+    folder = Path(cor.get("levels", ROOT / "spice"))
     for name in levels:
-        path = ROOT / "spice" / name
+        path = folder / name
         if not path.exists():
             raise BenchError("missing SPICE level %s" % path)
         lines.append(".include %s" % path)

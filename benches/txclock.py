@@ -30,7 +30,7 @@ def code_pins(code):
     return " ".join("hi" if (code >> bit) & 1 else "0" for bit in reversed(range(6)))
 
 
-def body(cor, pu, pd):
+def body(cor, pu, pd, wire="{cwire}"):
     vdd = cor["vdd"]
     return "\n".join([
         ".option klu",
@@ -51,12 +51,12 @@ def body(cor, pu, pd):
         "Xdiv c8 c8b rst c4 c4b vdd 0 div2",
         "Xbuf_mux ck8 m8 m8b vdd 0 tx_clkbuf",
         "Xmux_data vdd 0 m8b m8 dout vdd 0 tx_mux2",
-        "Cdout dout 0 {cwire}",
+        "Cdout dout 0 %s" % wire,
         "Xbuf_fwd ck8 ck8o ck8ob vdd 0 tx_clkbuf",
         "",
         "* forwarded clock: mux with a held high and b low, driver, pad and a 50 Ohm load",
         "Xmux_clock vdd 0 ck8ob ck8o fwd vdd 0 tx_mux2",
-        "Cfwd fwd 0 {cwire}",
+        "Cfwd fwd 0 %s" % wire,
         "Xdrv fwd pad %s %s vdd 0 tx_driver" % (code_pins(pu), code_pins(pd)),
         "Xpad pad 0 pad_esd",
         "Rload pad mid %d" % LOAD_OHM,
@@ -89,10 +89,10 @@ def gate_probes():
     return probes
 
 
-def simulate(cor, folder, name, pu, pd, probes):
+def simulate(cor, folder, name, pu, pd, probes, wire="{cwire}"):
     control = spicerun.transient(MAX_STEP, STOP, probes, name + ".dat")
-    text = spicerun.deck(cor, "TX clock path, codes %d/%d" % (pu, pd), body(cor, pu, pd), control,
-                         levels=LEVELS)
+    text = spicerun.deck(cor, "TX clock path, codes %d/%d" % (pu, pd), body(cor, pu, pd, wire),
+                         control, levels=LEVELS)
     spicerun.run(text, folder, name)
     data = spicerun.read_wrdata(Path(folder) / (name + ".dat"), probes)
     data["time"] = data.pop("scale")
@@ -104,26 +104,27 @@ def late(data):
     return {name: wave[keep] for name, wave in data.items()}
 
 
-def main():
-    cor = spicerun.corner()
-    root = cor["dir"]
+def run(cor, folder, pu, pd, wire="{cwire}"):
+    """Clock path at codes PU/PD and every segment at 63/63: note lines and figures.
+
+    WIRE is the load of the mux outputs that the bench draws, the data mux's and the
+    forwarded clock's, which join the mux to the driver.
+    """
     vdd = cor["vdd"]
+    notes = []
+    vtn, vtp = thresholds(cor, folder)
+    notes.append("leg thresholds: nmos_lvt %.3f V, pmos_lvt %.3f V" % (vtn, vtp))
 
-    # leg thresholds and calibrated codes
-    vtn, vtp = thresholds(cor, root)
-    pu, pd = find_codes(cor, root / "cal")[:2]
-    print("# leg thresholds: nmos_lvt %.3f V, pmos_lvt %.3f V" % (vtn, vtp))
-
-    # clock path at the calibrated codes
+    # clock path at the given codes
     probes = ["v(fwd)", "v(pad)"] + gate_probes()
-    data = late(simulate(cor, root, "txclock_path", pu, pd, probes))
+    data = late(simulate(cor, folder, "txclock_path", pu, pd, probes, wire))
     time, pad = data["time"], data["v(pad)"]
     middle = (pad.max() + pad.min()) / 2
     asymmetry = {}
     for name, wave, level in (("mux", data["v(fwd)"], vdd / 2), ("pad", pad, middle)):
         high, low = measure.clock_uis(time, wave, level)
         asymmetry[name] = high - low
-        print("# %s output: high %.2f ps, low %.2f ps" % (name, high * 1e12, low * 1e12))
+        notes.append("%s output: high %.2f ps, low %.2f ps" % (name, high * 1e12, low * 1e12))
 
     # pad delays from the mux output, and 20 to 80% edges
     delay_rise, delay_fall = measure.edge_delays(time, data["v(fwd)"], vdd / 2, pad, middle)
@@ -134,29 +135,42 @@ def main():
     gates_pu = [data["v(xdrv.x%d.gp)" % weight] for weight in WEIGHTS if pu & weight]
     gates_pd = [data["v(xdrv.x%d.gn)" % weight] for weight in WEIGHTS if pd & weight]
     rising, falling = measure.driver_overlap(time, gates_pu, gates_pd, vdd - vtp, vtn)
-    print("# whole driver at codes %d/%d: overlap %.2f ps on the rising pad edge, %.2f ps on"
-          " the falling" % (pu, pd, rising * 1e12, falling * 1e12))
+    notes.append("whole driver at codes %d/%d: overlap %.2f ps on the rising pad edge, %.2f ps on"
+                 " the falling" % (pu, pd, rising * 1e12, falling * 1e12))
     worst = max((rising, "whole driver", "rising"), (falling, "whole driver", "falling"))
 
     # every segment switching, codes 63/63
-    data = late(simulate(cor, root, "txclock_segments", ALL_ON, ALL_ON, gate_probes()))
+    data = late(simulate(cor, folder, "txclock_segments", ALL_ON, ALL_ON, gate_probes(), wire))
     for weight in WEIGHTS:
         gp, gn = data["v(xdrv.x%d.gp)" % weight], data["v(xdrv.x%d.gn)" % weight]
         rising, falling = measure.leg_overlap(data["time"], gp, gn, vdd - vtp, vtn)
-        print("# segment %2d: overlap %.2f ps on the rising pad edge, %.2f ps on the falling"
-              % (weight, rising * 1e12, falling * 1e12))
+        notes.append("segment %2d: overlap %.2f ps on the rising pad edge, %.2f ps on the falling"
+                     % (weight, rising * 1e12, falling * 1e12))
         worst = max(worst, (rising, "segment %d" % weight, "rising"),
                     (falling, "segment %d" % weight, "falling"))
-    print("# worst overlap: %s, %s edge" % worst[1:])
+    notes.append("worst overlap: %s, %s edge" % worst[1:])
 
-    print("ui_asymmetry_mux_ps = %.2f" % abs(asymmetry["mux"] * 1e12))
-    print("ui_asymmetry_pad_ps = %.2f" % abs(asymmetry["pad"] * 1e12))
-    print("ui_asymmetry_ps = %.2f" % (max(abs(value) for value in asymmetry.values()) * 1e12))
-    print("overlap_ps = %.2f" % (worst[0] * 1e12))
-    print("pad_delay_rise_ps = %.2f" % (delay_rise * 1e12))
-    print("pad_delay_fall_ps = %.2f" % (delay_fall * 1e12))
-    print("pad_rise_time_ps = %.2f" % (rise_time * 1e12))
-    print("pad_fall_time_ps = %.2f" % (fall_time * 1e12))
+    figures = {
+        "ui_asymmetry_mux_ps": abs(asymmetry["mux"] * 1e12),
+        "ui_asymmetry_pad_ps": abs(asymmetry["pad"] * 1e12),
+        "ui_asymmetry_ps": max(abs(value) for value in asymmetry.values()) * 1e12,
+        "overlap_ps": worst[0] * 1e12,
+        "pad_delay_rise_ps": delay_rise * 1e12,
+        "pad_delay_fall_ps": delay_fall * 1e12,
+        "pad_rise_time_ps": rise_time * 1e12,
+        "pad_fall_time_ps": fall_time * 1e12,
+    }
+    return notes, figures
+
+
+def main():
+    cor = spicerun.corner()
+    pu, pd = find_codes(cor, cor["dir"] / "cal")[:2]
+    notes, figures = run(cor, cor["dir"], pu, pd)
+    for note in notes:
+        print("# " + note)
+    for name, value in figures.items():
+        print("%s = %.2f" % (name, value))
     print("pu_code = %d" % pu)
     print("pd_code = %d" % pd)
 

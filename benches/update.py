@@ -58,7 +58,7 @@ def static_code(prefix, code):
                      for bit in range(BITS))
 
 
-def body(cor, pu_cal, pd_cal):
+def body(cor, pu_cal, pd_cal, wire="{cwire}"):
     vdd = cor["vdd"]
     times = load_times()
     pu = [pu_cal if step[0] is None else step[0] for step in LOADS]
@@ -90,7 +90,7 @@ def body(cor, pu_cal, pd_cal):
                                                     " ".join("pd" + b for b in pins.split())),
         "Xtxpad txd_pad 0 pad_esd",
     ]
-    lines += ["Cpu%d pu%d 0 {cwire}\nCpd%d pd%d 0 {cwire}" % (bit, bit, bit, bit) for bit in range(BITS)]
+    lines += ["Cpu%d pu%d 0 %s\nCpd%d pd%d 0 %s" % (bit, bit, wire, bit, bit, wire) for bit in range(BITS)]
     lines += [
         "",
         "* long trace, aggressors quiet and terminated at both ends",
@@ -118,11 +118,11 @@ def probes():
     return names
 
 
-def simulate(cor, folder, pu_cal, pd_cal):
+def simulate(cor, folder, pu_cal, pd_cal, wire="{cwire}"):
     names = probes()
     stop = load_times()[-1] + INTERVAL
     control = spicerun.transient(STEP, stop, names, "update.dat")
-    text = spicerun.deck(cor, "update", body(cor, pu_cal, pd_cal) + "\n\n.save %s" % " ".join(names),
+    text = spicerun.deck(cor, "update", body(cor, pu_cal, pd_cal, wire) + "\n\n.save %s" % " ".join(names),
                          control, levels=LEVELS)
     spicerun.run(text, folder, "update")
     data = spicerun.read_wrdata(Path(folder) / "update.dat", names)
@@ -130,15 +130,16 @@ def simulate(cor, folder, pu_cal, pd_cal):
     return data
 
 
-def main():
-    cor = spicerun.corner()
-    folder = cor["dir"]
-    pu_cal, pd_cal, _ = find_codes(cor, folder / "cal")
-    print("# calibrated codes: pu %d, pd %d" % (pu_cal, pd_cal))
-    data = simulate(cor, folder, pu_cal, pd_cal)
+def run(cor, folder, pu_cal, pd_cal, wire="{cwire}"):
+    """The four 31/32 steps around the given codes: a note line and the figures of each.
+
+    WIRE is the load of the register outputs that the bench draws between register and driver.
+    """
+    data = simulate(cor, folder, pu_cal, pd_cal, wire)
     time = data["time"]
     vdd = cor["vdd"]
 
+    steps = []
     for load, step in zip(load_times(), LOADS):
         if step[2] is None:
             continue
@@ -148,17 +149,28 @@ def main():
                                        load + INTERVAL, BEFORE, AFTER)
         enables = [data["v(%s%d)" % (side, bit)][window] for bit in reversed(range(BITS))]
         enable_skew = measure.switch_skew(time[window], enables, vdd / 2, load)
-        line = "# %s: far end %.1f to %.1f mV, register outputs within %.2f ps" % (
+        note = "%s: far end %.1f to %.1f mV, register outputs within %.2f ps" % (
             step[2], 1e3 * glitch.old, 1e3 * glitch.new, 1e12 * enable_skew)
+        figures = {"glitch_mv": 1e3 * glitch.excursion}
         if side == "pd":
             gates = [data["v(xdrv.x%d.gn)" % weight][window] for weight in SEGMENTS]
             leg_skew = measure.switch_skew(time[window], gates, vdd / 2, load)
-            line += ", leg gates within %.2f ps" % (1e12 * leg_skew)
-        print(line)
-        print("glitch_mv = %.3f" % (1e3 * glitch.excursion))
-        if side == "pd":
-            print("leg_skew_ps = %.3f" % (1e12 * leg_skew))
-        print("enable_skew_ps = %.3f" % (1e12 * enable_skew))
+            note += ", leg gates within %.2f ps" % (1e12 * leg_skew)
+            figures["leg_skew_ps"] = 1e12 * leg_skew
+        figures["enable_skew_ps"] = 1e12 * enable_skew
+        steps.append((note, figures))
+    return steps
+
+
+def main():
+    cor = spicerun.corner()
+    folder = cor["dir"]
+    pu_cal, pd_cal, _ = find_codes(cor, folder / "cal")
+    print("# calibrated codes: pu %d, pd %d" % (pu_cal, pd_cal))
+    for note, figures in run(cor, folder, pu_cal, pd_cal):
+        print("# " + note)
+        for name, value in figures.items():
+            print("%s = %.3f" % (name, value))
 
 
 if __name__ == "__main__":
