@@ -144,8 +144,10 @@ devices are silent in transient, so no noise is simulated.
 
 ## What is not built yet, and what is open
 
-The wire-load rerun of the driver, its pre-drivers and the final mux, the short-channel lane,
-the logic's OpenROAD flow and the datasheet are not built yet. Each of their rows stands in
+The short-channel lane, the logic's OpenROAD flow and the datasheet are not built yet. The
+wire-load rerun (`doc/wireloads.md`) is built and has run as a whole at tt only; with the wires
+of the driver, its pre-drivers, the final mux and the code registers doubled, the pull-down leg
+gates spread beyond the 5 ps of their row at every corner. Each of their rows stands in
 `signoff/pending` with its reason. The circuit fault that moves a row of the model
 (`tests/faults/ladder_top_resistor.patch`, the calibration ladder's top resistor at 1.2k) stands
 in the faults check against drift_impedance_high. In the CI run above the patched copy's model
@@ -175,6 +177,7 @@ Two commands set up and run the lane and the tests on a machine with the tools b
 | `make lane` | makes the Python environment, netlists the leaves and runs the lane at typical: the block runs and the fit of the lane model, calibration and training of the logic on the model, then 127 bits of PRBS7 and more on transistors at the codes and delay setting found there, printing errors, eye, energy and the model's eye of the same pattern, and writing `build/lane_eye_tt.png` |
 | `make drift` | runs the model bench at typical: the block runs and the fit, calibration from reset and the 500 µs drift run of the logic on the model, and writes `build/drift_tt.png` (impedance, codes and sampling phase through the run) |
 | `make test` | makes the Python environment and runs the tests of the measurement code and of the ngspice checks, which run a few small decks through ngspice |
+| `make wireloads` | runs the lane and the driver's timing margins at typical with the wire loads of the driver, its pre-drivers, the final mux and the code registers doubled, on the codes found with normal loads (`doc/wireloads.md`) |
 | `make cal` | runs the comparator offsets and the calibration with 10 mismatch seeds at one corner and both temperature ends (`CORNER=ss` for another corner) |
 | `make logic` | synthesises the logic with Yosys, failing on a latch or an unlisted warning, and runs its reset test in Icarus; the logic's self-checking bench around the model runs as `signoff sim signoff/sastune.toml logic` |
 
@@ -208,10 +211,10 @@ runs `make test`, then `signoff run` on each configuration in `signoff/`, and pr
 |---|---|
 | `cells/` | xschem leaf schematics and the project's FinFET symbols |
 | `spice/` | hand-written levels above the leaves: driver, replica, serialiser, termination, die tops, channels |
-| `benches/` | command benches (`channel`, `delay`, `txclock`, `update`, `cal_offset`, `cal`, `model` with the lane as its second mode, `logic`), the deck writer `spicerun.py`, the measurement module `measure.py`, the model's runner `modelrun.py` and the lane's deck parts `lane.py` |
+| `benches/` | command benches (`channel`, `delay`, `txclock`, `update`, `cal_offset`, `cal`, `model` with the lane as its second mode, `wireloads`, `logic`), the deck writer `spicerun.py`, the measurement module `measure.py`, the model's runner `modelrun.py` and the lane's deck parts `lane.py` |
 | `tests/` | tests of the measurement code and the runners, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the review table, design failures, crossed corners, notes on the code register, the RX logic and the model fit, and plots |
+| `doc/` | the review table, design failures, crossed corners, wire loads, notes on the code register, the RX logic and the model fit, and plots |
 | `rtl/` | the logic in synthesisable SystemVerilog (`rtl/README.md`) |
 | `model/` | the real-number lane model in SystemVerilog (`model/README.md`) |
 | `tb/` | SystemVerilog testbenches: the logic on the model (bring-up and drift run), the model's channel, the logic bench's cases, the reset test and the calibration sequencer's step testbench |

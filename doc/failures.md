@@ -600,3 +600,20 @@ the run costs about 20 minutes of one core in every fit. Open: the duty error is
 the 0.04 UI that the timing budget gives both dies' duty cycle, and one delay code can at best
 split it between the samplers, so the fix belongs in the line's output stage (offset or duty
 correction), not in the model.
+
+## Wire loads
+
+**Leg gates 6.6 to 14.4 ps apart with doubled wires.** With every `{cwire}` of `tx_driver`
+(legs included), `tx_predrv`, `tx_mux2` and `tx_code_reg` at twice its value, and the register
+outputs as well, the six pull-down leg gates spread over 9.51, 14.36 and 6.56 ps at tt, ss and
+ff on the PD step 31 to 32, against 2.89, 4.44 and 2.41 ps at normal loads and the 5 ps of
+`update_leg_skew` (schematic, a script calling `update.run` on the lane's codes 32/32, 41/40 and
+25/25 with the bench's doubled copies and with the normal netlists, commit 56a91e8). At tt the
+register outputs all moved about 6 ps later together, but the pre-driver of the 1-weight segment
+took 36.4 ps from its enable to its leg gate against 29.9 ps before, the 2-weight 4 ps more and
+the 32-weight 0.3 ps more. `tx_predrv` scales every device with its weight while each of its
+nets carries one fixed wire load, so at weight 1 the wire is a large part of every load (the
+`enb` inverter has one fin a side), and the register's bit skews were trimmed at the normal
+load. Open: a floor on the low-weight pre-drivers' device sizes (or a register trim that holds
+at both loads), then the register's bit skews trimmed again, so that the spread stays under 5 ps
+with the wires doubled.
