@@ -611,7 +611,9 @@ ff on the PD step 31 to 32, against 2.89, 4.44 and 2.41 ps at normal loads and t
 25/25 with the bench's doubled copies and with the normal netlists, commit 56a91e8). At tt the
 register outputs all moved about 6 ps later together, but the pre-driver of the 1-weight segment
 took 36.4 ps from its enable to its leg gate against 29.9 ps before, the 2-weight 4 ps more and
-the 32-weight 0.3 ps more. `tx_predrv` scales every device with its weight while each of its
+the 32-weight 0.3 ps more. Trials at tt with one group doubled at a time put the spread at 8.96 ps
+for `tx_predrv` alone, 4.40 ps for the code registers alone and 2.89 ps for the legs and the
+driver's input buffer alone. `tx_predrv` scales every device with its weight while each of its
 nets carries one fixed wire load, so at weight 1 the wire is a large part of every load (the
 `enb` inverter has one fin a side), and the register's bit skews were trimmed at the normal
 load. Open: a floor on the low-weight pre-drivers' device sizes (or a register trim that holds

@@ -40,7 +40,58 @@ rows.
 
 ## Results
 
-RESULTS
+The lane at tt with the wires doubled came from `signoff sim signoff/sastune.toml wireloads
+--corner tt` at commit 56a91e8, and the lane at normal loads from the clean-clone CI run of
+8c8a01c that README.md quotes (`lane` bench). Both are schematic runs with mismatch from seed 11,
+and both ran on the same codes and settings (driver and termination 32/32, delay setting 55,
+monitor setting 38), which the logic found on the model fitted at normal loads.
+
+| Lane at tt | Normal loads | Wires doubled | Limit |
+|---|---|---|---|
+| PRBS7 errors in the bits compared | 0 in 160 | 0 in 160 | 0, at least 127 bits |
+| eye height at the sampler input (mV) | 242.05 | 240.65 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.902 | 0.887 | at least 0.6 at ss |
+| sampling instant from the eye centre, CK and CKB (ps) | 7.0, 14.9 | 6.45, 14.28 | |
+| lowest and highest driver impedance (Ω) | 49.84, 49.92 | 49.84, 49.92 | 42.5 to 57.5 |
+| energy (pJ/bit) | 0.952 | 0.954 | |
+| model's eye against the transistors' (%) | 1.35 | 1.94 | |
+| CPU seconds of the bench, with its fit | 4025 | 3887 | |
+
+The normal-load impedances in this table are the bench's own DC runs with the normal netlists in
+the same run, since the lane bench does not print them as figures. The doubled wires cost the eye
+1.4 mV and 0.015 UI (about 1 ps) at tt, and the data arrives about 0.6 ps later against the
+clock, so the sampling instants sit that much closer to the eye centre. The model's eye is the
+normal-load model, so its error against the transistors grows by the same amount. The
+aggressor skew is the model's worst of its sweep (0.5 UI), as in the lane, and carries the
+same caveat that it may not be the worst phase.
+
+The margins ran on the lane's codes at each corner (32/32 at tt, 41/40 at ss, 25/25 at ff). The
+tt column with doubled wires comes from the same `signoff sim` run. Every other figure comes
+from a script that called `txclock.run` and `update.run` with the corner's settings and the
+bench's doubled copies or the normal netlists, outside signoff and with the benches of commit
+56a91e8. At these codes the normal-load figures agree to the printed digit with those of the
+`txclock` and `update` benches in README.md, so the codes are the ones their replica search
+finds. The overlap is the worst pre-driver overlap of the whole driver and of every segment at
+63/63 (negative for a gap), and the glitch and spread are the worse of the two PD steps.
+
+| Margin, normal → doubled | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| pre-driver overlap (ps) | −2.11 → −2.27 | −1.43 → −0.70 | −1.13 → −0.88 | at most 0 |
+| update glitch (mV) | 6.92 → 8.57 | 3.38 → 7.25 | 10.96 → 10.47 | at most 15 |
+| leg-gate spread (ps) | 3.93 → **9.51** | 4.44 → **14.36** | 4.56 → **6.56** | at most 5 |
+| pad delay from the mux output, rising/falling (ps) | 52.0/51.9 → 54.5/54.6 | 68.7/68.6 → 72.3/72.7 | 42.1/41.8 → 44.1/43.9 | |
+
+The overlap and the glitch stay inside their limits at every corner, the overlap with 0.7 ps to
+spare at ss. The leg-gate spread does not. The pre-drivers of the small segments slow most,
+because `tx_predrv` scales its devices with the segment's weight while each of its nets keeps one
+wire load, and the code register's bit skews were trimmed for the normal load. Doubling the wires
+of `tx_predrv` alone (a trial at tt, the same script) gave 8.96 ps, the code registers alone
+4.40 ps, and the legs and the driver's input buffer alone left the spread at 2.89 ps. The row
+`wireloads_leg_skew` stands in `signoff/pending`, and `doc/failures.md` has the note.
+
+The bench as a whole has not run at ss or ff yet, so the eye rows, which the limits hold at ss,
+and the error and impedance rows, which hold at every corner, stay in `signoff/pending` with
+their tt figures.
 
 ## Running it
 
