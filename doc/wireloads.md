@@ -59,19 +59,21 @@ monitor setting 38), which the logic found on the model fitted at normal loads.
 
 The normal-load impedances in this table are the bench's own DC runs with the normal netlists in
 the same run, since the lane bench does not print them as figures. The doubled wires cost the eye
-1.4 mV and 0.015 UI (about 1 ps) at tt, and the data arrives about 0.6 ps later against the
-clock, so the sampling instants sit that much closer to the eye centre. The model's eye is the
+1.4 mV and 0.015 UI (about 1 ps) at tt. The forwarded clock passes the same mux and driver as
+the data, so both slow together (2.5 ps more from mux to pad in the `txclock` rerun below), and
+the sampling instants move only about 0.6 ps towards the eye centre. The model's eye is the
 normal-load model, so its error against the transistors grows by the same amount. The
 aggressor skew is the model's worst of its sweep (0.5 UI), as in the lane, and carries the
 same caveat that it may not be the worst phase.
 
-The margins ran on the lane's codes at each corner (32/32 at tt, 41/40 at ss, 25/25 at ff). The
+The margins ran on the lane's codes at each corner: 32/32 at tt from this run, and 41/40 at ss
+and 25/25 at ff from the lane of the CI run of 8c8a01c. The
 tt column with doubled wires comes from the same `signoff sim` run. Every other figure comes
 from a script that called `txclock.run` and `update.run` with the corner's settings and the
 bench's doubled copies or the normal netlists, outside signoff and with the benches of commit
 56a91e8. At these codes the normal-load figures agree to the printed digit with those of the
-`txclock` and `update` benches in README.md, so the codes are the ones their replica search
-finds. The overlap is the worst pre-driver overlap of the whole driver and of every segment at
+`txclock` and `update` benches in README.md, which suggests that their replica search found the
+same codes. The overlap is the worst pre-driver overlap of the whole driver and of every segment at
 63/63 (negative for a gap), and the glitch and spread are the worse of the two PD steps.
 
 | Margin, normal → doubled | tt | ss | ff | Limit |
@@ -79,7 +81,7 @@ finds. The overlap is the worst pre-driver overlap of the whole driver and of ev
 | pre-driver overlap (ps) | −2.11 → −2.27 | −1.43 → −0.70 | −1.13 → −0.88 | at most 0 |
 | update glitch (mV) | 6.92 → 8.57 | 3.38 → 7.25 | 10.96 → 10.47 | at most 15 |
 | leg-gate spread (ps) | 3.93 → **9.51** | 4.44 → **14.36** | 4.56 → **6.56** | at most 5 |
-| pad delay from the mux output, rising/falling (ps) | 52.0/51.9 → 54.5/54.6 | 68.7/68.6 → 72.3/72.7 | 42.1/41.8 → 44.1/43.9 | |
+| pad delay from the mux output, rising/falling (ps) | 52.03/51.86 → 54.54/54.60 | 68.75/68.63 → 72.32/72.71 | 42.11/41.84 → 44.05/43.91 | |
 
 The overlap and the glitch stay inside their limits at every corner, the overlap with 0.7 ps to
 spare at ss. The leg-gate spread does not. The pre-drivers of the small segments slow most,
