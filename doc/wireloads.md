@@ -102,3 +102,6 @@ their tt figures.
 It prints everything the lane bench prints, the pre-driver overlap and pad timing of `txclock`,
 the glitch and leg-gate spread of each `update` step, `min_ohm`, `max_ohm` and `cpu_s`. It runs
 at most two ngspice runs at a time: the fit's block runs, then the lane beside the margin reruns.
+The tt run cost 3,887 CPU s, most of it the fit and the lane transient as in the lane bench,
+against the 2,000 CPU s that a lane-sized bench may take with its fit, so the bench waits on the
+same cuts of the fit and the transient as the lane.
