@@ -145,7 +145,7 @@ devices are silent in transient, so no noise is simulated.
 ## What is not built yet, and what is open
 
 The short-channel lane, the logic's OpenROAD flow and the datasheet are not built yet. The
-wire-load rerun (`doc/wireloads.md`) is built and has run as a whole at tt only; with the wires
+wire-load rerun (`doc/wireloads.md`) is built and has run as a whole at tt and ss; with the wires
 of the driver, its pre-drivers, the final mux and the code registers doubled, the pull-down leg
 gates spread beyond the 5 ps of their row at every corner. Each of their rows stands in
 `signoff/pending` with its reason. The circuit fault that moves a row of the model

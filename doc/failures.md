@@ -607,8 +607,9 @@ correction), not in the model.
 (legs included), `tx_predrv`, `tx_mux2` and `tx_code_reg` at twice its value, and the register
 outputs as well, the six pull-down leg gates spread over 9.51, 14.36 and 6.56 ps at tt, ss and
 ff on the PD step 31 to 32, against 2.89, 4.44 and 2.41 ps at normal loads and the 5 ps of
-`update_leg_skew` (schematic, a script calling `update.run` on the lane's codes 32/32, 41/40 and
-25/25 with the bench's doubled copies and with the normal netlists, commit 56a91e8). At tt the
+`update_leg_skew` (schematic: the doubled figures at tt and ss from the `wireloads` bench, the
+rest from a script calling `update.run` on the lane's codes 32/32, 41/40 and 25/25 with the
+bench's doubled copies and with the normal netlists, commit 56a91e8). At tt the
 register outputs all moved about 6 ps later together, but the pre-driver of the 1-weight segment
 took 36.4 ps from its enable to its leg gate against 29.9 ps before, the 2-weight 4 ps more and
 the 32-weight 0.3 ps more. Trials at tt with one group doubled at a time put the spread at 8.96 ps

@@ -40,35 +40,37 @@ rows.
 
 ## Results
 
-The lane at tt with the wires doubled came from `signoff sim signoff/sastune.toml wireloads
---corner tt` at commit 56a91e8, and the lane at normal loads from the clean-clone CI run of
-8c8a01c that README.md quotes (`lane` bench). Both are schematic runs with mismatch from seed 11,
-and both ran on the same codes and settings (driver and termination 32/32, delay setting 55,
-monitor setting 38), which the logic found on the model fitted at normal loads.
+The lane with the wires doubled came from `signoff sim signoff/sastune.toml wireloads --corner
+tt` at commit 56a91e8 and `--corner ss` at commit 3a96fdb (the same benches), and the lane at
+normal loads from the clean-clone CI run of 8c8a01c that README.md quotes (`lane` bench). All are
+schematic runs with mismatch from seed 11, and at each corner both ran on the same codes and
+settings, which the logic found on the model fitted at normal loads: driver and termination
+32/32, delay setting 55 and monitor setting 38 at tt, and 41/40, 33 and 20 at ss.
 
-| Lane at tt | Normal loads | Wires doubled | Limit |
+| Lane, normal → doubled | tt | ss | Limit |
 |---|---|---|---|
-| PRBS7 errors in the bits compared | 0 in 160 | 0 in 160 | 0, at least 127 bits |
-| eye height at the sampler input (mV) | 242.05 | 240.65 | at least 130 at ss |
-| eye width at the sampler input (UI) | 0.902 | 0.887 | at least 0.6 at ss |
-| sampling instant from the eye centre, CK and CKB (ps) | 7.0, 14.9 | 6.45, 14.28 | |
-| lowest and highest driver impedance (Ω) | 49.84, 49.92 | 49.84, 49.92 | 42.5 to 57.5 |
-| energy (pJ/bit) | 0.952 | 0.954 | |
-| model's eye against the transistors' (%) | 1.35 | 1.94 | |
-| CPU seconds of the bench, with its fit | 4025 | 3887 | |
+| PRBS7 errors in the bits compared | 0 in 160 → 0 in 160 | 0 in 168 → 0 in 168 | 0, at least 127 bits |
+| eye height at the sampler input (mV) | 242.05 → 240.65 | 220.09 → 216.81 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.902 → 0.887 | 0.860 → 0.842 | at least 0.6 at ss |
+| sampling instant from the eye centre, CK and CKB (ps) | 7.0, 14.9 → 6.45, 14.28 | 12.9, 22.6 → 12.39, 22.09 | |
+| lowest and highest driver impedance (Ω) | 49.84, 49.92 → 49.84, 49.92 | 49.54, 49.84 → 49.54, 49.84 | 42.5 to 57.5 |
+| energy (pJ/bit) | 0.952 → 0.954 | 0.824 → 0.826 | |
+| model's eye against the transistors' (%) | 1.35 → 1.94 | 0.16 → 1.35 | |
+| CPU seconds of the bench, with its fit | 4025 → 3887 | 3905 → 3501 | |
 
 The normal-load impedances in this table are the bench's own DC runs with the normal netlists in
 the same run, since the lane bench does not print them as figures. The doubled wires cost the eye
-1.4 mV and 0.015 UI (about 1 ps) at tt. The forwarded clock passes the same mux and driver as
+1.4 mV and 0.015 UI (about 1 ps) at tt, and 3.3 mV and 0.018 UI at ss. The forwarded clock passes the same mux and driver as
 the data, so both slow together (2.5 ps more from mux to pad in the `txclock` rerun below), and
-the sampling instants move only about 0.6 ps towards the eye centre. The model's eye is the
+the sampling instants move only about 0.5 to 0.6 ps towards the eye centre at both corners. The model's eye is the
 normal-load model, so its error against the transistors grows by the same amount. The
 aggressor skew is the model's worst of its sweep (0.5 UI), as in the lane, and carries the
 same caveat that it may not be the worst phase.
 
 The margins ran on the lane's codes at each corner: 32/32 at tt from this run, and 41/40 at ss
 and 25/25 at ff from the lane of the CI run of 8c8a01c. The
-tt column with doubled wires comes from the same `signoff sim` run. Every other figure comes
+tt and ss columns with doubled wires come from the same `signoff sim` runs, and agree with the
+script's to the printed digit. Every other figure comes
 from a script that called `txclock.run` and `update.run` with the corner's settings and the
 bench's doubled copies or the normal netlists, outside signoff and with the benches of commit
 56a91e8. At these codes the normal-load figures agree to the printed digit with those of the
@@ -91,9 +93,9 @@ of `tx_predrv` alone (a trial at tt, the same script) gave 8.96 ps, the code reg
 4.40 ps, and the legs and the driver's input buffer alone left the spread at 2.89 ps. The row
 `wireloads_leg_skew` stands in `signoff/pending`, and `doc/failures.md` has the note.
 
-The bench as a whole has not run at ss or ff yet, so the eye rows, which the limits hold at ss,
-and the error and impedance rows, which hold at every corner, stay in `signoff/pending` with
-their tt figures.
+The eye rows, which the limits hold at ss alone, are met there. The bench as a whole has not run
+at ff yet, so the error and impedance rows, which hold at every corner, stay in
+`signoff/pending` with their tt and ss figures.
 
 ## Running it
 
@@ -102,6 +104,6 @@ their tt figures.
 It prints everything the lane bench prints, the pre-driver overlap and pad timing of `txclock`,
 the glitch and leg-gate spread of each `update` step, `min_ohm`, `max_ohm` and `cpu_s`. It runs
 at most two ngspice runs at a time: the fit's block runs, then the lane beside the margin reruns.
-The tt run cost 3,887 CPU s, most of it the fit and the lane transient as in the lane bench,
+The tt run cost 3,887 CPU s and the ss run 3,501, most of it the fit and the lane transient as in the lane bench,
 against the 2,000 CPU s that a lane-sized bench may take with its fit, so the bench waits on the
 same cuts of the fit and the transient as the lane.
