@@ -61,7 +61,7 @@ settings, which the logic found on the model fitted at normal loads: driver and 
 The normal-load impedances in this table are the bench's own DC runs with the normal netlists in
 the same run, since the lane bench does not print them as figures. The doubled wires cost the eye
 1.4 mV and 0.015 UI (about 1 ps) at tt, and 3.3 mV and 0.018 UI at ss. The forwarded clock passes the same mux and driver as
-the data, so both slow together (2.5 ps more from mux to pad in the `txclock` rerun below), and
+the data, so both slow together (2.5 ps more from mux to pad at tt and 3.6 to 4.1 ps at ss in the `txclock` rerun below), and
 the sampling instants move only about 0.5 to 0.6 ps towards the eye centre at both corners. The model's eye is the
 normal-load model, so its error against the transistors grows by the same amount. The
 aggressor skew is the model's worst of its sweep (0.5 UI), as in the lane, and carries the
