@@ -86,7 +86,7 @@ def static_code(prefix, code):
                      for bit in range(BITS))
 
 
-def body(cor, pu_cal, pd_cal):
+def body(cor, pu_cal, pd_cal, wire="{cwire}"):
     vdd = cor["vdd"]
     times = load_times()
     pu = [pu_cal if step[0] is None else step[0] for step in LOADS]
@@ -121,7 +121,7 @@ def body(cor, pu_cal, pd_cal):
                                                     " ".join("pd" + b for b in pins.split())),
         "Xtxpad txd_pad 0 pad_esd",
     ]
-    lines += ["Cpu%d pu%d 0 {cwire}\nCpd%d pd%d 0 {cwire}" % (bit, bit, bit, bit) for bit in range(BITS)]
+    lines += ["Cpu%d pu%d 0 %s\nCpd%d pd%d 0 %s" % (bit, bit, wire, bit, bit, wire) for bit in range(BITS)]
     lines += [
         "",
         "* long trace, aggressors quiet and terminated at both ends",
@@ -163,11 +163,11 @@ def probes():
     return names
 
 
-def simulate(cor, folder, pu_cal, pd_cal):
+def simulate(cor, folder, pu_cal, pd_cal, wire="{cwire}"):
     names = probes()
     stop = stop_time()
     control = spicerun.transient(STEP, stop + TAIL, names, "update.dat")
-    text = spicerun.deck(cor, "update", body(cor, pu_cal, pd_cal) + "\n\n.save %s" % " ".join(names),
+    text = spicerun.deck(cor, "update", body(cor, pu_cal, pd_cal, wire) + "\n\n.save %s" % " ".join(names),
                          control, levels=LEVELS)
     spicerun.run(text, folder, "update")
     data = spicerun.read_wrdata(Path(folder) / "update.dat", names, stop=stop)
@@ -201,15 +201,12 @@ def term_step(time, data, load, side, vdd):
     return glitch, enable_skew, leg_skew
 
 
-def main():
-    cor = spicerun.corner()
-    folder = cor["dir"]
-    pu_cal, pd_cal, _ = find_codes(cor, folder / "cal")
-    print("# calibrated codes: pu %d, pd %d" % (pu_cal, pd_cal))
-    data = simulate(cor, folder, pu_cal, pd_cal)
+def driver_steps(cor, data):
+    """Note line and figures of each of the driver's 31/32 steps in an update run."""
     time = data["time"]
     vdd = cor["vdd"]
 
+    steps = []
     for load, step in zip(load_times(), LOADS):
         if step[2] is None:
             continue
@@ -219,17 +216,39 @@ def main():
                                        load + INTERVAL, BEFORE, AFTER)
         enables = [data["v(%s%d)" % (side, bit)][window] for bit in reversed(range(BITS))]
         enable_skew = measure.switch_skew(time[window], enables, vdd / 2, load)
-        line = "# %s: far end %.1f to %.1f mV, register outputs within %.2f ps" % (
+        note = "%s: far end %.1f to %.1f mV, register outputs within %.2f ps" % (
             step[2], 1e3 * glitch.old, 1e3 * glitch.new, 1e12 * enable_skew)
+        figures = {"glitch_mv": 1e3 * glitch.excursion}
         if side == "pd":
             gates = [data["v(xdrv.x%d.gn)" % weight][window] for weight in SEGMENTS]
             leg_skew = measure.switch_skew(time[window], gates, vdd / 2, load)
-            line += ", leg gates within %.2f ps" % (1e12 * leg_skew)
-        print(line)
-        print("glitch_mv = %.3f" % (1e3 * glitch.excursion))
-        if side == "pd":
-            print("leg_skew_ps = %.3f" % (1e12 * leg_skew))
-        print("enable_skew_ps = %.3f" % (1e12 * enable_skew))
+            note += ", leg gates within %.2f ps" % (1e12 * leg_skew)
+            figures["leg_skew_ps"] = 1e12 * leg_skew
+        figures["enable_skew_ps"] = 1e12 * enable_skew
+        steps.append((note, figures))
+    return steps
+
+
+def run(cor, folder, pu_cal, pd_cal, wire="{cwire}"):
+    """The driver's four 31/32 steps around the given codes: a note line and the figures of each.
+
+    WIRE is the load of the register outputs that the bench draws between register and driver.
+    """
+    return driver_steps(cor, simulate(cor, folder, pu_cal, pd_cal, wire))
+
+
+def main():
+    cor = spicerun.corner()
+    folder = cor["dir"]
+    pu_cal, pd_cal, _ = find_codes(cor, folder / "cal")
+    print("# calibrated codes: pu %d, pd %d" % (pu_cal, pd_cal))
+    data = simulate(cor, folder, pu_cal, pd_cal)
+    for note, figures in driver_steps(cor, data):
+        print("# " + note)
+        for name, value in figures.items():
+            print("%s = %.3f" % (name, value))
+
+    time, vdd = data["time"], cor["vdd"]
 
     for load, step in zip(term_load_times()[1:], TERM_LOADS):
         if step[2] is None:

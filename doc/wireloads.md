@@ -1,0 +1,109 @@
+# Wire loads
+
+Every local net of the IP carries an estimated wire load `cwire` (0.15 fF at every corner). The
+driver, its pre-drivers and the final mux set the eye and the driver's switching margins, so the
+`wireloads` bench reruns them with those estimates doubled. It fits the lane model with normal
+loads, lets the logic calibrate and train on it as the lane bench does, and then runs the
+transistor lane and the driver's timing margins with the wires doubled on the codes found there.
+A chip does not recalibrate for its own wiring, so the codes stay as they were.
+
+## What is doubled
+
+The bench copies the leaf netlist that signoff hands it and every SPICE level into its own run
+folder, and changes `{cwire}` to `{2*cwire}` on every capacitor of the subcircuits below. It
+counts the capacitors it changed in each and stops when a count differs from the table, when a
+subcircuit is missing or defined twice, or when `cwire` appears inside one of them in any other
+form. The product netlists are not touched.
+
+| Subcircuit | Capacitors | Where it stands in the lane deck |
+|---|---|---|
+| `tx_driver` | 4 | data and clock drivers, and the calibration replica |
+| `tx_predrv` | 7 | six in each driver, one per segment |
+| `tx_leg_pu`, `tx_leg_pd` | 2 each | one of each per segment |
+| `tx_mux2` | 15 | the final 2:1 data mux and the forwarded-clock mux |
+| `tx_code_reg` | 44 | the drivers' four code registers and the RX termination's four |
+| `sastune_tx` | 26 | `dout` and `fwd` (mux to driver) and the 24 register outputs to the drivers |
+
+The replica and the RX termination registers hold still during the lane, so their doubled wires
+only add to the run, not to the figures. The `txclock` and `update` benches draw the mux outputs
+and the register outputs in their own decks, and the bench passes `{2*cwire}` to those lines
+through the `wire` argument of `txclock.run` and `update.run`.
+
+## Impedance
+
+`cwire` is a capacitance, so at the kept codes the driver's DC impedance cannot move with wire
+loads. The bench still prints `min_ohm` and `max_ohm` (the lower and the higher of the pull-up at
+3/4 VDD and the pull-down at 1/4 VDD, with the doubled netlists) for the locked rows, and prints
+the same two impedances with the normal netlists beside them, which agree to the printed digit.
+Wire loads do move the impedance seen by an edge, and that shows in the eye below, not in these
+rows.
+
+## Results
+
+The lane with the wires doubled came from `signoff sim signoff/sastune.toml wireloads --corner
+tt` at commit 56a91e8 and `--corner ss` at commit 3a96fdb (the same benches), and the lane at
+normal loads from the clean-clone CI run of 8c8a01c that README.md quotes (`lane` bench). All are
+schematic runs with mismatch from seed 11, and at each corner both ran on the same codes and
+settings, which the logic found on the model fitted at normal loads: driver and termination
+32/32, delay setting 55 and monitor setting 38 at tt, and 41/40, 33 and 20 at ss.
+
+| Lane, normal → doubled | tt | ss | Limit |
+|---|---|---|---|
+| PRBS7 errors in the bits compared | 0 in 160 → 0 in 160 | 0 in 168 → 0 in 168 | 0, at least 127 bits |
+| eye height at the sampler input (mV) | 242.05 → 240.65 | 220.09 → 216.81 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.902 → 0.887 | 0.860 → 0.842 | at least 0.6 at ss |
+| sampling instant from the eye centre, CK and CKB (ps) | 7.0, 14.9 → 6.45, 14.28 | 12.9, 22.6 → 12.39, 22.09 | |
+| lowest and highest driver impedance (Ω) | 49.84, 49.92 → 49.84, 49.92 | 49.54, 49.84 → 49.54, 49.84 | 42.5 to 57.5 |
+| energy (pJ/bit) | 0.952 → 0.954 | 0.824 → 0.826 | |
+| model's eye against the transistors' (%) | 1.35 → 1.94 | 0.16 → 1.35 | |
+| CPU seconds of the bench, with its fit | 4025 → 3887 | 3905 → 3501 | |
+
+The normal-load impedances in this table are the bench's own DC runs with the normal netlists in
+the same run, since the lane bench does not print them as figures. The doubled wires cost the eye
+1.4 mV and 0.015 UI (about 1 ps) at tt, and 3.3 mV and 0.018 UI at ss. The forwarded clock passes the same mux and driver as
+the data, so both slow together (2.5 ps more from mux to pad at tt and 3.6 to 4.1 ps at ss in the `txclock` rerun below), and
+the sampling instants move only about 0.5 to 0.6 ps towards the eye centre at both corners. The model's eye is the
+normal-load model, so its error against the transistors grows by the same amount. The
+aggressor skew is the model's worst of its sweep (0.5 UI), as in the lane, and carries the
+same caveat that it may not be the worst phase.
+
+The margins ran on the lane's codes at each corner: 32/32 at tt from this run, and 41/40 at ss
+and 25/25 at ff from the lane of the CI run of 8c8a01c. The
+tt and ss columns with doubled wires come from the same `signoff sim` runs, and agree with the
+script's to the printed digit. Every other figure comes
+from a script that called `txclock.run` and `update.run` with the corner's settings and the
+bench's doubled copies or the normal netlists, outside signoff and with the benches of commit
+56a91e8. At these codes the normal-load figures agree to the printed digit with those of the
+`txclock` and `update` benches in README.md, which suggests that their replica search found the
+same codes. The overlap is the worst pre-driver overlap of the whole driver and of every segment at
+63/63 (negative for a gap), and the glitch and spread are the worse of the two PD steps.
+
+| Margin, normal → doubled | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| pre-driver overlap (ps) | −2.11 → −2.27 | −1.43 → −0.70 | −1.13 → −0.88 | at most 0 |
+| update glitch (mV) | 6.92 → 8.57 | 3.38 → 7.25 | 10.96 → 10.47 | at most 15 |
+| leg-gate spread (ps) | 3.93 → **9.51** | 4.44 → **14.36** | 4.56 → **6.56** | at most 5 |
+| pad delay from the mux output, rising/falling (ps) | 52.03/51.86 → 54.54/54.60 | 68.75/68.63 → 72.32/72.71 | 42.11/41.84 → 44.05/43.91 | |
+
+The overlap and the glitch stay inside their limits at every corner, the overlap with 0.7 ps to
+spare at ss. The leg-gate spread does not. The pre-drivers of the small segments slow most,
+because `tx_predrv` scales its devices with the segment's weight while each of its nets keeps one
+wire load, and the code register's bit skews were trimmed for the normal load. Doubling the wires
+of `tx_predrv` alone (a trial at tt, the same script) gave 8.96 ps, the code registers alone
+4.40 ps, and the legs and the driver's input buffer alone left the spread at 2.89 ps. The row
+`wireloads_leg_skew` stands in `signoff/pending`, and `doc/failures.md` has the note.
+
+The eye rows, which the limits hold at ss alone, are met there. The bench as a whole has not run
+at ff yet, so the error and impedance rows, which hold at every corner, stay in
+`signoff/pending` with their tt and ss figures.
+
+## Running it
+
+`make wireloads` runs the bench at tt (`make wireloads CORNER=ss` for another corner), which is
+`signoff sim signoff/sastune.toml wireloads --corner tt` with the project's Python environment.
+It prints everything the lane bench prints, the pre-driver overlap and pad timing of `txclock`,
+the glitch and leg-gate spread of each `update` step, `min_ohm`, `max_ohm` and `cpu_s`. It runs
+at most two ngspice runs at a time: the fit's block runs, then the lane beside the margin reruns.
+The tt run cost 3,887 CPU s and the ss run 3,501, most of it the fit and the lane transient as in the lane bench,
+against the 2,000 CPU s that a lane-sized bench may take with its fit, so the bench waits on the
+same cuts of the fit and the transient as the lane.
