@@ -108,7 +108,9 @@ def test_bench_wires_follow_the_argument():
     assert "Cfwd fwd 0 {2*cwire}" in doubled and "Cdout dout 0 {2*cwire}" in doubled
     assert "{cwire}" not in doubled
 
+    # the RX termination's register outputs are the RX die's own wires and stay
     normal = update.body(cor, 31, 32)
-    assert normal.count("{cwire}") == 12
+    assert normal.count("{cwire}") == 24
     doubled = update.body(cor, 31, 32, wire="{2*cwire}")
-    assert doubled.count("{2*cwire}") == 12 and "{cwire}" not in doubled
+    assert doubled.count("{2*cwire}") == 12 and doubled.count("{cwire}") == 12
+    assert "Cpd5 pd5 0 {2*cwire}" in doubled and "Ctpd5 tpd5 0 {cwire}" in doubled
