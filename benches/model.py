@@ -927,6 +927,16 @@ def plot_training(found, path, title):
     plt.close(figure)
 
 
+def print_profile(folder):
+    """CPU seconds of every ngspice run, Verilator build and model run, also kept in a file."""
+    lines = ["CPU seconds of each run, in the order they ended:"]
+    lines += ["  " + line for line in spicerun.profile_table(folder)]
+    total = sum(seconds for _, seconds in spicerun.PROFILE)
+    lines.append("  %-44s %8.1f" % ("all runs", total))
+    print("\n".join(lines))
+    Path(folder, "cpu_profile.txt").write_text("\n".join(lines) + "\n")
+
+
 def print_fit(params, figures):
     print("parameter file: %s" % params)
     for name, value in figures.items():
@@ -973,7 +983,8 @@ def main():
         for name in MODEL_FIGURES + ["checker_errors", "update_changes", "update_changes_outside_idle"]:
             print("%s = %.6g" % (name, drift[name]))
         print("drift_cpu_seconds = %.0f" % drift["cpu_s"])
-    print("cpu_seconds = %.0f" % lane.cpu_seconds())
+    print_profile(folder)
+    print("cpu_s = %.0f" % lane.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Build and run the lane model's testbenches in Verilator."""
 
 import re
-import resource
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+import spicerun
 from measure import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,13 +59,13 @@ def build(folder, top, root=ROOT, extra=(), jobs=2, optimise=True):
         "verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", top,
         "-CFLAGS", "-O2" if optimise else "-O0", "-j", str(jobs), "--Mdir", str(folder / "obj"), "-o", top,
     ] + [str(path) for path in files]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / ("%s.build.log" % top)).write_text(result.stdout + result.stderr)
+    log = folder / ("%s.build.log" % top)
+    code, _ = spicerun.timed(command, folder, log, str(folder / ("build " + top)))
     binary = folder / "obj" / top
-    if result.returncode != 0 or not binary.exists():
-        errors = [line for line in (result.stdout + result.stderr).splitlines() if "%Error" in line]
+    if code != 0 or not binary.exists():
+        errors = [line for line in log.read_text().splitlines() if "%Error" in line]
         raise BenchError("Verilator could not build %s: %s" % (top, "; ".join(errors[:5]) or
-                                                                "exit %d" % result.returncode))
+                                                                "exit %d" % code))
     return binary
 
 
@@ -117,18 +116,19 @@ def execute(binary, arguments, folder, name, required):
     """Run a built testbench, keep its output in FOLDER, and parse its figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run([str(binary)] + arguments, cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    (folder / ("%s.out" % name)).write_text(result.stdout)
-    (folder / ("%s.err" % name)).write_text(result.stderr)
-    for line in (result.stdout + result.stderr).splitlines():
+    out = folder / ("%s.out" % name)
+    err = folder / ("%s.err" % name)
+    code, seconds = spicerun.timed([str(binary)] + arguments, folder, out, str(folder / name),
+                                   errors=err)
+    stdout = out.read_text()
+    stderr = err.read_text()
+    for line in (stdout + stderr).splitlines():
         if FAILED.search(line):
             raise BenchError("%s failed: %s" % (name, line.strip()))
-    if result.returncode != 0:
-        raise BenchError("%s exited with %d" % (name, result.returncode))
-    figures = parse(result.stdout, required)
-    figures["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if code != 0:
+        raise BenchError("%s exited with %d" % (name, code))
+    figures = parse(stdout, required)
+    figures["cpu_s"] = seconds
     return figures
 
 

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -160,6 +161,67 @@ def check_log(log_text, name):
             raise BenchError("%s: %s" % (name, line.strip()))
 
 
+# CPU seconds of every process started through timed(), as (label, seconds), in the
+# order they ended
+PROFILE = []
+_PROFILE_LOCK = threading.Lock()
+
+
+def timed(command, cwd, output, label, timeout_s=None, errors=None):
+    """Run COMMAND in CWD with its output in the file OUTPUT; returns (exit code, CPU seconds).
+
+    The CPU time is the process's own and its children's, from wait4, so that runs going
+    on side by side in other threads do not count. ERRORS, a path, keeps stderr apart from
+    OUTPUT. A run past TIMEOUT_S is killed and raises.
+    """
+    output = Path(output)
+    killed = threading.Event()
+    with open(output, "w") as out:
+        err = subprocess.STDOUT if errors is None else open(errors, "w")
+        try:
+            proc = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err, text=True)
+        except FileNotFoundError:
+            raise BenchError("%s: %s is not on PATH" % (label, command[0]))
+        finally:
+            if errors is not None:
+                err.close()
+
+        def kill():
+            killed.set()
+            proc.kill()
+
+        timer = threading.Timer(timeout_s, kill) if timeout_s else None
+        if timer:
+            timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    with _PROFILE_LOCK:
+        PROFILE.append((label, seconds))
+    if killed.is_set():
+        raise BenchError("%s: timed out after %d s" % (label, timeout_s))
+    return proc.returncode, seconds
+
+
+def profile_table(root=None):
+    """Lines of the CPU profile, one for each timed process, labels relative to ROOT."""
+    with _PROFILE_LOCK:
+        rows = list(PROFILE)
+    lines = []
+    for label, seconds in rows:
+        if root is not None:
+            try:
+                label = str(Path(label).relative_to(root))
+            except ValueError:
+                pass
+        lines.append("%-44s %8.1f" % (label, seconds))
+    return lines
+
+
 def run(deck, folder, name, timeout_min=60):
     """Write DECK as NAME.sp in FOLDER, run ngspice in batch, return the log."""
     folder = Path(folder)
@@ -167,24 +229,13 @@ def run(deck, folder, name, timeout_min=60):
     sp = folder / (name + ".sp")
     sp.write_text(deck)
     log = folder / (name + ".log")
-    try:
-        proc = subprocess.run(
-            ["ngspice", "-b", sp.name],
-            cwd=folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=timeout_min * 60,
-        )
-    except FileNotFoundError:
-        raise BenchError("%s: ngspice is not on PATH" % name)
-    except subprocess.TimeoutExpired:
-        raise BenchError("%s: ngspice timed out after %d min" % (name, timeout_min))
-    log.write_text(proc.stdout)
-    if proc.returncode != 0:
-        raise BenchError("%s: ngspice exit %d, see %s" % (name, proc.returncode, log))
-    check_log(proc.stdout, name)
-    return proc.stdout
+    code, _ = timed(["ngspice", "-b", sp.name], folder, log, str(folder / name),
+                    timeout_s=timeout_min * 60)
+    text = log.read_text()
+    if code != 0:
+        raise BenchError("%s: ngspice exit %d, see %s" % (name, code, log))
+    check_log(text, name)
+    return text
 
 
 def read_wrdata(path, names, rows=None, stop=None):
