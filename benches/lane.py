@@ -36,6 +36,14 @@ MAX_STEP = 2e-12
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 LOAD = "INVx1_ASAP7_75t_R"
 
+# The word flops around the IP stand for the logic. In the lane they are sources: on
+# the TX side a PWL into a kit INVx1, timed to switch as the flop's QN would, and on the
+# RX side the flop's D pin capacitance (the kit's Liberty, DFFHQNx1 pin D, by process
+# corner), with the capture done on the waveform at the RX ck2 edges.
+FLOP_INPUT_F = {"tt": 0.559e-15, "ss": 0.525e-15, "ff": 0.621e-15}
+FLOP_SETUP = 15e-12         # largest setup and hold of the kit's DFFHQNx1 tables, about
+FLOP_HOLD = 12e-12
+
 DATA_SEED = 0x5A
 AGGRESSOR_PATTERNS = ((9, 0x1F3), (15, 0x2B4D))     # (PRBS degree, seed) of each aggressor
 MISMATCH_SEED = 11
@@ -206,6 +214,72 @@ def spice_number(text):
     return float(match.group(1)) * scale.get(match.group(2).lower(), 1.0)
 
 
+# code registers held at their loaded code
+
+REGISTER = "tx_code_reg"
+HELD = "tx_code_reg_held"
+
+
+def held_register(netlist_text):
+    """tx_code_reg's output buffers alone, each fed by its code input as the loaded slave would.
+
+    The lane loads its codes once and never again, so the register's latches hold still
+    through the run and cost as much as if they switched. The update bench verifies the
+    register itself. Every kept device has the name it has in the register, so a draw keyed
+    by instance path gives it the same offset.
+    """
+    text = re.sub(r"\n\+", " ", netlist_text)
+    match = re.search(r"^\.subckt\s+%s\s+(.*?)$(.*?)^\.ends" % REGISTER, text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise measure.BenchError("no .subckt %s in the netlist" % REGISTER)
+    ports = match.group(1).split()
+    outputs = [port for port in ports if re.fullmatch(r"q\d", port)]
+    codes = {"s2[%s]" % port[1:]: "c" + port[1:] for port in outputs}
+    stage = set(outputs) | {"b" + port[1:] for port in outputs} | set(codes) | {"vdd", "vss"}
+
+    kept = []
+    driven = set()
+    for line in match.group(2).splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] in "*.":
+            continue
+        kind = fields[0][0].upper()
+        pins = fields[1:5] if kind == "N" else fields[1:3]
+        if kind not in "NC" or not set(pins) <= stage or (kind == "C" and set(pins) & set(codes)):
+            continue
+        kept.append(" ".join([fields[0]] + [codes.get(pin, pin) for pin in pins]
+                             + fields[1 + len(pins):]))
+        if kind == "N":
+            driven.add(pins[0])
+    missing = [port for port in outputs if port not in driven]
+    if len(outputs) != 6 or missing:
+        raise measure.BenchError("%s: no output buffer found for %s" % (REGISTER, missing or "six bits"))
+    return "\n".join([".subckt %s %s" % (HELD, " ".join(ports))] + kept + [".ends"])
+
+
+def held_levels(cor, folder):
+    """SPICE levels with the dies' code registers held, written to FOLDER; returns their paths."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    held = folder / ("%s.sp" % HELD)
+    held.write_text(held_register(Path(cor["netlist"]).read_text()) + "\n")
+    levels = []
+    for name in spicerun.SPICE_LEVELS:
+        path = spicerun.ROOT / "spice" / name
+        if name in ("sastune_tx.sp", "sastune_rx.sp"):
+            text, count = re.subn(r"(^X\S+\s.*\s)%s\s*$" % REGISTER, r"\g<1>%s" % HELD,
+                                  path.read_text(), flags=re.MULTILINE | re.IGNORECASE)
+            if count != 4:
+                raise measure.BenchError("%s holds %d code registers, 4 expected" % (name, count))
+            path = folder / name
+            path.write_text(text)
+        levels.append(path)
+        if name == "tx_cal.sp":
+            levels.append(held)
+    return levels
+
+
 # deck parts
 
 def pwl(name, node, starts, bits, high, edge=EDGE):
@@ -264,13 +338,18 @@ def tx(codes):
     ])
 
 
-def tx_flops(words, edges, vdd):
-    """Kit flops on TX ck2 launching WORDS, D changing half a cycle before each edge."""
-    lines = ["* word flops on TX ck2; QN is inverted, so D carries the complement"]
-    starts = np.concatenate(([0.0], edges[:-1] + WORD_PERIOD / 2))
+def tx_flops(words, edges, vdd, launch):
+    """Word sources on TX ck2: WORDS leave at EDGES plus the flop's clock to QN time.
+
+    Each line is a PWL into a kit INVx1, so the input sees a kit gate's drive. LAUNCH is
+    the flop's clock to output delay less the inverter's, both measured at the corner.
+    """
+    lines = ["* word sources on TX ck2, each a PWL into a kit inverter, as the flops launch"]
+    starts = np.concatenate(([0.0], edges + launch))
     for k in range(8):
-        lines.append(pwl("Vd%d" % k, "dflop%d" % k, starts, 1 - words[:, k], vdd))
-        lines.append("Xtxflop%d 0 hi ck2_tx dflop%d d%d %s" % (k, k, k, FLOP))
+        bits = np.concatenate(([words[0, k]], words[:, k]))
+        lines.append(pwl("Vd%d" % k, "dsource%d" % k, starts, 1 - bits, vdd))
+        lines.append("Xtxdrive%d 0 hi dsource%d d%d %s" % (k, k, k, LOAD))
     return "\n".join(lines)
 
 
@@ -297,7 +376,7 @@ def channels(aggressors, vdd):
     return "\n".join(lines)
 
 
-def rx(codes, setting, monitor):
+def rx(codes, setting, monitor, process="tt"):
     ports = subckt_ports("sastune_rx", spicerun.ROOT / "spice" / "sastune_rx.sp")
     lines = [
         "* RX die, termination on the TX codes",
@@ -306,17 +385,20 @@ def rx(codes, setting, monitor):
     ]
     if "mon_q" in ports:
         lines.append("Xload_monq 0 hi mon_q mon_q_load %s" % LOAD)
-    lines += ["", "* word flops on RX ck2"]
-    lines += ["Xrxflop%d 0 hi ck2_rx q%d qn%d %s" % (k, k, k, FLOP) for k in range(8)]
+    lines += ["", "* D pins of the word flops on RX ck2"]
+    lines += ["Cflop%d q%d 0 %.4gf" % (k, k, FLOP_INPUT_F[process] * 1e15) for k in range(8)]
     return "\n".join(lines)
 
 
-def simulate(cor, folder, name, body, stop, probes, cells):
+def simulate(cor, folder, name, body, stop, probes, cells, levels=spicerun.SPICE_LEVELS, edit=None):
+    """One transient of the lane's deck; EDIT, when given, rewrites the deck text first."""
     # The operating point does not converge with the self-biased clock receivers at
     # their trip points, so every run starts from zero with uic and powers the lane up.
     body = "\n".join([body, "", ".save %s" % " ".join(probes)])
     control = spicerun.transient(MAX_STEP, stop, probes, "%s.dat" % name)
-    text = spicerun.deck(cor, name, body, control, extra=[cells], seed=MISMATCH_SEED)
+    text = spicerun.deck(cor, name, body, control, levels=levels, extra=[cells], seed=MISMATCH_SEED)
+    if edit is not None:
+        text = edit(text)
     spicerun.run(text, folder, name, timeout_min=90)
     data = spicerun.read_wrdata(Path(folder) / ("%s.dat" % name), probes)
     data["time"] = data.pop("scale")
@@ -336,7 +418,7 @@ def aggressor_patterns(phase, stop, quiet=False):
 
 # runs
 
-def tx_timing(cor, folder, codes, term, cells):
+def tx_timing(cor, folder, codes, term, cells, levels=spicerun.SPICE_LEVELS, edit=None):
     """TX ck2 grid after reset, and the data eye and forwarded clock at the RX pads.
 
     The TX die runs with its data inputs held at 0101 0101, so that the data toggles
@@ -344,7 +426,9 @@ def tx_timing(cor, folder, codes, term, cells):
     word flops and the RX clock path are left out. Returns the first ck2 edge after
     reset, the phase (mod 1 UI) of the data edges at txd_pad, the data eye centre at
     rxd_pad and the forwarded clock's rising crossing at rxc_pad, each as a phase
-    modulo 1 UI, and the time of the forwarded clock's first rising crossing at rxc_pad.
+    modulo 1 UI, the time of the forwarded clock's first rising crossing at rxc_pad, and
+    the launch delay of the word sources. A kit flop toggling on TX ck2 and a kit inverter
+    switched by a PWL, each into an inverter's input, give that delay.
     """
     vdd = cor["vdd"]
     stop = RESET + 2e-9
@@ -361,9 +445,19 @@ def tx_timing(cor, folder, codes, term, cells):
         "Xrxpad_clock rxc_pad 0 pad_esd",
         "Xrxterm_data rxd_pad hi %s vdd_rx 0 rx_term" % term,
         "Xrxterm_clock rxc_pad hi %s vdd_rx 0 rx_term" % term,
+        "\n".join([
+            "* a word flop toggling on TX ck2, and the inverter that stands for it",
+            "Xprobe_flop 0 hi ck2_tx probe_qn probe_qn %s" % FLOP,
+            "Xprobe_flop_load 0 hi probe_qn probe_flop_load %s" % LOAD,
+            "Vprobe probe_source 0 PULSE(0 %g %gp %gp %gp %gp %gp)"
+            % (vdd, (RESET + PROBE_START - EDGE / 2) * 1e12, EDGE * 1e12, EDGE * 1e12,
+               (WORD_PERIOD / 2 - EDGE) * 1e12, WORD_PERIOD * 1e12),
+            "Xprobe_inv 0 hi probe_source probe_out %s" % LOAD,
+            "Xprobe_inv_load 0 hi probe_out probe_inv_load %s" % LOAD,
+        ]),
     ])
-    probes = ["v(ck2_tx)", "v(txd_pad)", "v(rxd_pad)", "v(rxc_pad)"]
-    data = simulate(cor, folder, "tx_timing", body, stop, probes, cells)
+    probes = ["v(ck2_tx)", "v(txd_pad)", "v(rxd_pad)", "v(rxc_pad)", "v(probe_qn)", "v(probe_out)"]
+    data = simulate(cor, folder, "tx_timing", body, stop, probes, cells, levels, edit)
     time = data["time"]
 
     edges = measure.crossings(time, data["v(ck2_tx)"], vdd / 2, "rise")
@@ -397,17 +491,42 @@ def tx_timing(cor, folder, codes, term, cells):
                                 clock.min() + 0.75 * np.ptp(clock), "rise")
     if arrival.size == 0:
         raise measure.BenchError("the forwarded clock never reaches rxc_pad after the code load")
-    return first, phases[0], eye_centre, measure.phase_of(clock_rise, UI), float(arrival[0])
+    launch = source_launch(time, data, vdd, edges)
+    return (first, phases[0], eye_centre, measure.phase_of(clock_rise, UI), float(arrival[0]),
+            launch)
 
 
-def lane_body(cor, codes, term, setting, monitor, words, edges, aggressors):
+PROBE_START = 0.5e-9        # the inverter's PWL first rises this long after reset
+
+
+def source_launch(time, data, vdd, edges):
+    """Clock to QN of the toggling flop less the PWL to output delay of the inverter.
+
+    Both are means over the rising and falling outputs in the second half of the run.
+    """
+    late = time > RESET + PROBE_START
+    outputs = measure.crossings(time[late], data["v(probe_qn)"][late], vdd / 2, "both")
+    flop = np.array([out - edges[edges < out].max() for out in outputs if (edges < out).any()])
+    if flop.size < 2 or not (0 < flop.max() < WORD_PERIOD / 2):
+        raise measure.BenchError("the probe flop's QN does not follow TX ck2: %s ps"
+                                 % np.round(flop * 1e12, 1))
+    inverter = measure.crossings(time[late], data["v(probe_out)"][late], vdd / 2, "both")
+    switched = RESET + PROBE_START + np.arange(inverter.size) * WORD_PERIOD / 2
+    gate = inverter - switched
+    if inverter.size < 2 or not (0 < gate.min() and gate.max() < 50e-12):
+        raise measure.BenchError("the probe inverter switches %s ps after its PWL"
+                                 % np.round(gate * 1e12, 1))
+    return float(flop.mean() - gate.mean())
+
+
+def lane_body(cor, codes, term, setting, monitor, words, edges, aggressors, launch):
     return "\n\n".join([
         common(cor),
         calibration_port(cor),
         tx(codes),
-        tx_flops(words, edges, cor["vdd"]),
+        tx_flops(words, edges, cor["vdd"], launch),
         channels(aggressors, cor["vdd"]),
-        rx(term, setting, monitor),
+        rx(term, setting, monitor, cor.get("process", "tt")),
     ])
 
 
@@ -441,9 +560,9 @@ def measure_lane(cor, data, sent, first_edge, stop, setting, aperture):
     # words taken once every sampled bit in them is a sent one
     capture = max(first_centre, settle) + RX_LATENCY[1]
     after = time > capture - WORD_PERIOD / 2
-    flops = np.array([data["v(qn%d)" % k][after] for k in range(8)])
-    captured = measure.sample_flops(time[after], flops, data["v(ck2_rx)"][after], vdd)
-    word_edges = measure.crossings(time[after], data["v(ck2_rx)"][after], vdd / 2, "rise")
+    inputs = np.array([data["v(q%d)" % k][after] for k in range(8)])
+    word_edges, captured = measure.capture_inputs(time[after], inputs, data["v(ck2_rx)"][after], vdd,
+                                                  FLOP_SETUP, FLOP_HOLD)
     check = measure.bit_check(captured, sent, word_edges[0], first_centre, UI, RX_LATENCY)
 
     # sampling instants of the even (CK) and odd (CKB) samplers against the eye centre
@@ -499,11 +618,13 @@ def model_eye(cor, folder, binary, params, sent, aggressors, skew, codes, lane_f
                        t_stop=found + 8 * UI + span)
 
 
-def run(cor, root, params, fitted, found, wave_binary):
+def run(cor, root, params, fitted, found, wave_binary, levels=None, edit=None):
     """The transistor lane on the codes that the logic found on the model, and the comparison.
 
     FITTED holds the fit's figures (aperture, clock settling, aggressor launch delay), FOUND
-    the logic's codes and the model's worst aggressor skew.
+    the logic's codes and the worst aggressor skew. LEVELS replaces the SPICE level files
+    (by default those of held_levels), and EDIT, a function of the deck text, rewrites both
+    transistor decks before they run, for a lane on modified netlists.
     """
     runs = root / "runs"
     runs.mkdir(parents=True, exist_ok=True)
@@ -520,7 +641,12 @@ def run(cor, root, params, fitted, found, wave_binary):
 
     # TX timing and the forwarded clock's arrival
     cells = merged_kit_cells([FLOP, LOAD], runs)
-    first_edge, pad_phase, centre, clock_phase, clock_arrival = tx_timing(cor, runs, codes, term, cells)
+    if levels is None:
+        levels = held_levels(cor, runs)
+    first_edge, pad_phase, centre, clock_phase, clock_arrival, launch = tx_timing(
+        cor, runs, codes, term, cells, levels, edit)
+    print("word sources: launched %.1f ps after each TX ck2 edge, as the kit flop at this corner"
+          % (launch * 1e12))
 
     # lane, aggressors at the model's worst skew from the victim's launch at the TX pad
     settling = float(fitted["clock_settling"])
@@ -533,9 +659,9 @@ def run(cor, root, params, fitted, found, wave_binary):
     sent, words, edges, aggressors = stimulus(first_edge, aggressor_phase, stop)
     probes = ["v(xrx.din)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2_rx)", "i(vtx)",
               "i(vrx)"]
-    probes += ["v(qn%d)" % k for k in range(8)]
-    body = lane_body(cor, codes, term, setting, monitor, words, edges, aggressors)
-    data = simulate(cor, runs, "lane", body, stop, probes, cells)
+    probes += ["v(q%d)" % k for k in range(8)]
+    body = lane_body(cor, codes, term, setting, monitor, words, edges, aggressors, launch)
+    data = simulate(cor, runs, "lane", body, stop, probes, cells, levels, edit)
     figures = measure_lane(cor, data, sent, first_edge, stop, setting, float(fitted["aperture"]))
     check, eye = figures["check"], figures["eye"]
 

@@ -221,6 +221,43 @@ def sample_flops(time, waves, clock, vdd, guard=20e-12, settle=0.2, inverted=Tru
     return 1 - bits if inverted else bits
 
 
+def capture_inputs(time, waves, clock, vdd, setup, hold, settle=0.2):
+    """Words that flip-flops on CLOCK would take from WAVES, with the edge of each row.
+
+    Each input is read SETUP before and HOLD after every rising edge of CLOCK whose
+    window lies inside the record. Both readings must sit within SETTLE x VDD of a rail
+    and agree, or the input moved inside the flop's window and this raises. WAVES is
+    (input, time) with input 0 as word bit 0. Returns (edges, bits).
+    """
+    time, clock = _waveform(time, clock, "clock")
+    time, waves = _waveform(time, waves, "flop inputs")
+    if waves.ndim != 2:
+        raise BenchError("flop inputs must be a 2-D array (input, time)")
+    if not (setup >= 0 and hold >= 0):
+        raise BenchError("setup and hold must not be negative")
+
+    edges = crossings(time, clock, vdd / 2, "rise")
+    edges = edges[(edges - setup > time[0]) & (edges + hold < time[-1])]
+    if edges.size == 0:
+        raise BenchError("no rising clock edge with its setup and hold window in the record")
+
+    readings = []
+    for points in (edges - setup, edges + hold):
+        levels = np.array([np.interp(points, time, wave) for wave in waves]).T
+        unsettled = (levels > settle * vdd) & (levels < (1 - settle) * vdd)
+        if unsettled.any():
+            row, flop = np.argwhere(unsettled)[0]
+            raise BenchError("input %d at %.1f ps reads %.3f V, not settled"
+                             % (flop, points[row] * 1e12, levels[row, flop]))
+        readings.append((levels > vdd / 2).astype(np.int8))
+    moved = np.argwhere(readings[0] != readings[1])
+    if moved.size:
+        row, flop = moved[0]
+        raise BenchError("input %d changes inside the setup and hold window of the edge at %.1f ps"
+                         % (flop, edges[row] * 1e12))
+    return edges, readings[0]
+
+
 def phase_of(times, period):
     """Circular mean of TIMES modulo PERIOD, in [0, PERIOD)."""
     times = np.asarray(times, dtype=float)
@@ -693,6 +730,8 @@ class Crosstalk:
     worst_mv: float     # peak-distortion eye at that skew
     aligned_mv: float   # with the edges in step
     quiet_mv: float     # aggressors quiet
+    eyes_mv: tuple = ()     # eye at each skew step, 1/SAMPLES UI apart
+    phases: tuple = ()      # best sampling phase at each skew step, in 1/SAMPLES UI
 
 
 def _pulse(time, response, name):
@@ -746,10 +785,13 @@ def worst_aggressor_skew(time, victim, aggressors, ui, samples=64, settle=0.02):
 
     # penalty at sampling phase c for skew s is penalty[(c - s) mod samples]
     phase = np.arange(samples)
-    eyes = np.array([(quiet - penalty[(phase - skew) % samples]).max() for skew in range(samples)])
+    open_at = np.array([quiet - penalty[(phase - skew) % samples] for skew in range(samples)])
+    eyes = open_at.max(axis=1)
     worst = int(np.argmin(eyes))
     return Crosstalk(skew=worst * ui / samples, worst_mv=float(eyes[worst]) * 1e3,
-                     aligned_mv=float(eyes[0]) * 1e3, quiet_mv=float(quiet.max()) * 1e3)
+                     aligned_mv=float(eyes[0]) * 1e3, quiet_mv=float(quiet.max()) * 1e3,
+                     eyes_mv=tuple(float(eye) * 1e3 for eye in eyes),
+                     phases=tuple(int(best) for best in open_at.argmax(axis=1)))
 
 
 def logic_level(value, vdd):

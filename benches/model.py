@@ -262,7 +262,7 @@ def pulse_run(cor, folder, codes):
     ])
     control = spicerun.transient(PULSE_STEP, PULSE_STOP, PULSE_PROBES, "pulses.dat")
     text = spicerun.deck(cor, "transistor TX pulses through the long channel", body, control,
-                         extra=[cells])
+                         levels=lane.held_levels(cor, folder), extra=[cells])
     spicerun.run(text, folder, "pulses", timeout_min=90)
     data = spicerun.read_wrdata(Path(folder) / "pulses.dat", PULSE_PROBES, stop=PULSE_STOP)
     data["time"] = data.pop("scale")
@@ -547,12 +547,12 @@ def references(log):
     return found
 
 
-def offsets(cor, folder, clock_edge):
-    """Input offsets over the mismatch seeds: rx_sampler against mid-rail, the comparators
+def offsets(cor, folder, clock_edge, seeds=SEEDS):
+    """Input offsets over the mismatch SEEDS: rx_sampler against mid-rail, the comparators
     against 3/4 and 1/4 VDD."""
     vdd = cor["vdd"]
     found = {"sampler": [], "hi": [], "lo": []}
-    for seed in SEEDS:
+    for seed in seeds:
         body = SAMPLER_BODY % {"delay": CLOCK_DELAY, "edge": clock_edge, "width": UI - clock_edge,
                                "period": CLOCK_PERIOD}
         text = spicerun.deck(cor, "rx_sampler offset, seed %d" % seed, body,
@@ -720,9 +720,10 @@ def format_record(name, values):
     return "%s %d %s" % (name, len(values), " ".join("%.9g" % value for value in values))
 
 
-def write_parameters(path, values):
-    """Parameter file of the lane model, one record a line in PARAMETERS order."""
+def write_parameters(path, values, notes=()):
+    """Parameter file of the lane model, one record a line in PARAMETERS order, NOTES as comments."""
     lines = ["# sastune lane model parameters: name count values, SI units"]
+    lines += ["# %s" % note for note in notes]
     for name, count in PARAMETERS:
         if name not in values:
             raise BenchError("parameter %s is missing" % name)
@@ -785,13 +786,24 @@ def condition_table(runs, table):
     return np.array([table[CLOCK_SETTINGS] if run is None else run.result() for run in runs])
 
 
-def fit(cor, folder, pool, wave_tb, codes=None):
+def print_skew_table(crosstalk):
+    """Peak-distortion eye against the skew of both aggressors, with the best phase at each."""
+    steps = len(crosstalk.eyes_mv)
+    print("aggressor skew by peak distortion on the fitted pulses (eye in mV, best phase in UI):")
+    print("  skew_ui   eye_mv   phase_ui")
+    for step, (eye, phase) in enumerate(zip(crosstalk.eyes_mv, crosstalk.phases)):
+        mark = "  worst" if step == round(crosstalk.skew / UI * steps) % steps else ""
+        print("  %7.4f  %7.2f   %7.4f%s" % (step / steps, eye, phase / steps, mark))
+
+
+def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     """Block runs at the corner and the lane model's parameter file.
 
     The runs go to POOL, whose workers each hold one single-threaded ngspice run; WAVE_TB is
     the future of the built wave testbench. Returns the path of the parameter file and the
     fitted figures. CODES are the driver's (pull-up, pull-down) codes, found on the
-    transistor replica when not given.
+    transistor replica when not given. LANE_ONLY leaves out the runs that the lane does not
+    need: the supply and temperature conditions of the clock path and the ten-seed offsets.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -805,14 +817,18 @@ def fit(cor, folder, pool, wave_tb, codes=None):
     if search is not None:
         codes = tuple(search.result()[:2])
     pulses = pool.submit(pulse_run, cor, folder / "pulses", codes)
-    conditions = clock_conditions(cor, folder / "clock", pool)
+    if lane_only:
+        conditions = [None] * len(CONDITIONS)
+    else:
+        conditions = clock_conditions(cor, folder / "clock", pool)
     legs = pool.submit(leg_conductances, cor, folder / "legs")
     termination = pool.submit(termination_ratio, cor, folder / "termination", codes)
     fext = pool.submit(fext_run, cor, folder / "fext", codes)
 
     # samplers and comparators, on the CK edge of the walk's first run
     table, clock_edge, settling = clock_walk(cor, segments)
-    drawn = pool.submit(offsets, cor, folder / "offsets", clock_edge)
+    seeds = [lane.MISMATCH_SEED] if lane_only else SEEDS
+    drawn = pool.submit(offsets, cor, folder / "offsets", clock_edge, seeds)
 
     # The data step is centred on mid-rail with the far end's own swing, because the aperture
     # belongs to the sampler and must not hang on where the levels sit.
@@ -826,6 +842,8 @@ def fit(cor, folder, pool, wave_tb, codes=None):
     ratios, ratio = termination.result()
     conditions = condition_table(conditions, table)
     drawn = drawn.result()
+    if lane_only:
+        drawn = {name: np.repeat(values, len(SEEDS)) for name, values in drawn.items()}
 
     # worst aggressor skew by peak distortion on the fitted pulses, both neighbours alike
     grid = np.arange(PER_UI * PULSE_UI) * UI / PER_UI
@@ -842,13 +860,17 @@ def fit(cor, folder, pool, wave_tb, codes=None):
         "sampler_offset": drawn["sampler"], "cmp_hi_offset": drawn["hi"], "cmp_lo_offset": drawn["lo"],
         "xtalk_skew": crosstalk.skew, "series_ohm": series,
     }
-    path = write_parameters(folder / "lane_params.txt", values)
+    notes = []
+    if lane_only:
+        notes = ["lane fit: delay_cond holds the walk's delays at delay_settings for all four"
+                 " conditions, since the lane runs at the corner alone",
+                 "lane fit: the sampler and comparator offsets are one draw, seed %d, repeated"
+                 " over the ten entries" % lane.MISMATCH_SEED]
+    path = write_parameters(folder / "lane_params.txt", values, notes)
+    print_skew_table(crosstalk)
 
-    # The skew is the worst of the model's own sweep of these pulses, the same
-    # peak-distortion sum as above but at the model's sampling phase.
+    # the model's own sweep of the same pulses, at the model's sampling phase, for comparison
     sweep = modelrun.sweep_skew(wave_tb.result(), path, folder / "model" / "sweep")
-    values["xtalk_skew"] = sweep["worst_skew_s"]
-    write_parameters(path, values)
 
     high, low, pullup_ohm, pulldown_ohm = level_equations(cor, legs, ratio, codes)
     middle = CLOCK_SETTINGS.index(64)
@@ -875,10 +897,13 @@ def fit(cor, folder, pool, wave_tb, codes=None):
         "hi_sigma_mv": measure.sample_sigma(drawn["hi"]) * 1e3,
         "lo_sigma_mv": measure.sample_sigma(drawn["lo"]) * 1e3,
         "pd_skew_ui": crosstalk.skew / UI, "xtalk_skew_ui": values["xtalk_skew"] / UI,
+        "model_sweep_skew_ui": sweep["worst_skew_s"] / UI,
         "pd_eye_worst_pct": crosstalk.worst_mv / 10, "pd_eye_quiet_pct": crosstalk.quiet_mv / 10,
     }
     figures["model_swing_mv"] = sweep["swing_v"] * 1e3
     figures["model_eye_worst_mv"] = sweep["worst_eye_height_v"] * 1e3
+    at_skew = int(np.argmin(np.abs(np.asarray(sweep["skew_s"]) - crosstalk.skew)))
+    figures["model_eye_at_pd_skew_mv"] = sweep["eye_height_v"][at_skew] * 1e3
     figures["clock_settling"] = settling
     figures["aggressor_delay"] = fext["aggressor_delay"]
     figures["aperture"] = instant
@@ -954,7 +979,7 @@ def main():
         lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1)
         wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
                               optimise=False)
-        params, figures = fit(cor, folder / "fit", pool, wave_tb)
+        params, figures = fit(cor, folder / "fit", pool, wave_tb, lane_only="--lane" in sys.argv[1:])
         binary, wave = lane_tb.result(), wave_tb.result()
     finally:
         # a failed run drops the queued ones rather than waiting for them

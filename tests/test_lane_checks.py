@@ -164,3 +164,16 @@ def clock(phases, windows, drift=0.0, step=0.5e-12, edge=20e-12):
 
 
 WINDOWS = [(0.0, 1.0e-9), (1.0e-9, 1.75e-9), (1.75e-9, 2.5e-9)]
+
+@pytest.mark.parametrize("aggressors", [[LARGE, SMALL], [SMALL, LARGE]])
+def test_skew_table_holds_the_eye_and_best_phase_at_every_skew(aggressors):
+    result = measure.worst_aggressor_skew(TIME, VICTIM, aggressors, UI, samples=125)
+    assert len(result.eyes_mv) == len(result.phases) == 125
+    worst = round(result.skew / UI * 125)
+    assert result.eyes_mv[worst] == pytest.approx(result.worst_mv)
+    assert min(result.eyes_mv) == pytest.approx(result.worst_mv)
+    assert result.eyes_mv[0] == pytest.approx(result.aligned_mv)
+    # with the edges in step the aggressors hurt 20 and 40 ps ahead of the victim's peak,
+    # which stays the best phase: 400 ps is 50 steps of 0.5 ps past a whole UI
+    assert result.phases[0] == 50
+    assert max(result.eyes_mv) == pytest.approx(300, abs=0.5)
