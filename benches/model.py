@@ -304,6 +304,10 @@ def fext_run(cor, folder, codes):
 
 CLOCK_STEP = 2e-12
 CLOCK_SETTINGS = [0, 32, 64, 96, 127]
+# Settings held at each condition. The shift from the corner is linear in the setting to
+# 0.36 ps between them at tt (the five held settings of a full condition run), so 32 and
+# 96 are interpolated.
+HELD_SETTINGS = [0, 64, 127]
 HOLD = 12 * CLOCK_PERIOD    # longer than the slowest path, so that some edges pass one setting whole
 HOLD_SKIP = 2 * CLOCK_PERIOD
 HOLD_SPREAD = 2e-12         # the last edges of one held setting agree this well once settled
@@ -323,7 +327,9 @@ def clock_run(cor, folder, name, vdd, lines, stop, temp=None):
     return data["scale"], data
 
 
-WALK_SEGMENTS = [0, 32, 64, 96, delay.LINES]   # the walk in four runs side by side
+# The walk in one run: each part of a split walk settles 3.5 ns of its own, which cost a
+# third more CPU time in four parts.
+WALK_SEGMENTS = [0, delay.LINES]
 
 
 def segment_run(cor, folder, first, last):
@@ -371,16 +377,16 @@ def clock_walk(cor, segments):
 def hold_windows():
     """(start, stop) of each held setting. The first is held from time 0 and judged over its last HOLD."""
     settled = delay.START + delay.SETTLE
-    return [(settled + (k - 1) * HOLD, settled + k * HOLD) for k in range(len(CLOCK_SETTINGS))]
+    return [(settled + (k - 1) * HOLD, settled + k * HOLD) for k in range(len(HELD_SETTINGS))]
 
 
 def clock_condition(cor, folder, name, vdd, temp):
-    """Pad to CK delay at CLOCK_SETTINGS, each held in turn, at supply VDD and TEMP."""
+    """Pad to CK delay at HELD_SETTINGS, each held in turn, at supply VDD and TEMP."""
     windows = hold_windows()
     sources = []
     for line in range(delay.LINES):
-        points = ["0 %g" % (vdd * lane.delay_level(CLOCK_SETTINGS[0], line))]
-        for (start, _), before, after in zip(windows[1:], CLOCK_SETTINGS[:-1], CLOCK_SETTINGS[1:]):
+        points = ["0 %g" % (vdd * lane.delay_level(HELD_SETTINGS[0], line))]
+        for (start, _), before, after in zip(windows[1:], HELD_SETTINGS[:-1], HELD_SETTINGS[1:]):
             if lane.delay_level(before, line) != lane.delay_level(after, line):
                 points += ["%gp %g" % (start * 1e12, vdd * lane.delay_level(before, line)),
                            "%gp %g" % ((start + delay.CODE_EDGE) * 1e12, vdd * lane.delay_level(after, line))]
@@ -783,7 +789,19 @@ def clock_conditions(cor, folder, pool):
 
 
 def condition_table(runs, table):
-    return np.array([table[CLOCK_SETTINGS] if run is None else run.result() for run in runs])
+    """Delays at CLOCK_SETTINGS for each condition, the corner's own from the walk TABLE.
+
+    A run holds HELD_SETTINGS only; the settings between take the walk's delay plus the
+    condition's shift from it, interpolated over the setting.
+    """
+    rows = []
+    for run in runs:
+        if run is None:
+            rows.append(table[CLOCK_SETTINGS])
+            continue
+        shift = np.asarray(run.result()) - table[HELD_SETTINGS]
+        rows.append(table[CLOCK_SETTINGS] + np.interp(CLOCK_SETTINGS, HELD_SETTINGS, shift))
+    return np.array(rows)
 
 
 def print_skew_table(crosstalk):
@@ -976,16 +994,20 @@ def main():
         # The model's testbenches are compiled alongside the block runs. The wave testbench
         # serves short runs only, so it is built without C++ optimisation, which is
         # several times faster.
-        lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1)
+        # The lane bench runs the logic's bring-up alone, which costs less unoptimised
+        # than the optimised build takes.
+        lane_mode = "--lane" in sys.argv[1:]
+        lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1,
+                              optimise=not lane_mode)
         wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
                               optimise=False)
-        params, figures = fit(cor, folder / "fit", pool, wave_tb, lane_only="--lane" in sys.argv[1:])
+        params, figures = fit(cor, folder / "fit", pool, wave_tb, lane_only=lane_mode)
         binary, wave = lane_tb.result(), wave_tb.result()
     finally:
         # a failed run drops the queued ones rather than waiting for them
         pool.shutdown(cancel_futures=True)
 
-    if "--lane" in sys.argv[1:]:
+    if lane_mode:
         # the lane bench: the logic's codes on the model, then the transistor lane
         found = bring_up(binary, params, folder / "model")
         found["skew"] = figures["xtalk_skew_ui"] * UI
