@@ -911,6 +911,21 @@ def setting_table(delays, settings, clean, count):
     return table
 
 
+def following_spacing(first, second, period):
+    """Time from each crossing in FIRST to the next crossing in SECOND, which must come within PERIOD."""
+    first = _vector(first, "first crossings")
+    second = np.sort(_vector(second, "second crossings"))
+    index = np.searchsorted(second, first, side="right")
+    if np.any(index >= second.size):
+        raise BenchError("a crossing of the first wave has no crossing of the second after it")
+    spacing = second[index] - first
+    if np.any(spacing > period):
+        late = int(np.argmax(spacing > period))
+        raise BenchError("no crossing of the second wave within %.1f ps of %.1f ps"
+                         % (period * 1e12, first[late] * 1e12))
+    return spacing
+
+
 def period_error(edges, period):
     """Largest deviation of any period between successive EDGES from PERIOD, signed."""
     edges = np.asarray(edges, dtype=float)

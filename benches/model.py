@@ -350,7 +350,9 @@ def segment_run(cor, folder, first, last):
 
     launch, table = delay.path_times(time, data, vdd, after=delay.START + delay.SETTLE - 6 * CLOCK_PERIOD)
     settings, clean = measure.settings_seen(delay.passage_at_lines(table), on, off, delay.GUARD)
-    return table[:, -1] - launch, settings, clean, time, data
+    ckb = measure.crossings(time, data[delay.probe("ckb")], vdd / 2, "rise")
+    spacing = measure.following_spacing(table[:, -1], ckb, CLOCK_PERIOD)
+    return table[:, -1] - launch, settings, clean, time, data, spacing - UI
 
 
 def clock_walk(cor, segments):
@@ -362,6 +364,9 @@ def clock_walk(cor, segments):
                                    np.concatenate([part[2] for part in found]), delay.LINES)
     time, data = found[0][3], found[0][4]
     first_on = delay.START + delay.SETTLE
+    ckb_skew = measure.setting_table(np.concatenate([part[5] for part in found]),
+                                     np.concatenate([part[1] for part in found]),
+                                     np.concatenate([part[2] for part in found]), delay.LINES)
 
     # CK edge, 0 to 100%, from its 20 to 80% times at setting 0
     late = (time > first_on - 4 * CLOCK_PERIOD) & (time < first_on)
@@ -371,7 +376,7 @@ def clock_walk(cor, segments):
     pad = measure.crossings(time, data[delay.probe("pad")], cor["vdd"] / 2, "rise")
     ck = measure.crossings(time, data[delay.probe("ck")], cor["vdd"] / 2, "rise")
     settled = measure.settled_from(ck[ck < first_on], CLOCK_PERIOD, lane.SETTLED)
-    return delays, float(np.mean(edges)) / 0.6, settled - pad[0]
+    return delays, float(np.mean(edges)) / 0.6, settled - pad[0], ckb_skew
 
 
 def hold_windows():
@@ -844,7 +849,7 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     fext = pool.submit(fext_run, cor, folder / "fext", codes)
 
     # samplers and comparators, on the CK edge of the walk's first run
-    table, clock_edge, settling = clock_walk(cor, segments)
+    table, clock_edge, settling, ckb_skew = clock_walk(cor, segments)
     seeds = [lane.MISMATCH_SEED] if lane_only else SEEDS
     drawn = pool.submit(offsets, cor, folder / "offsets", clock_edge, seeds)
 
@@ -922,6 +927,8 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     figures["model_eye_worst_mv"] = sweep["worst_eye_height_v"] * 1e3
     at_skew = int(np.argmin(np.abs(np.asarray(sweep["skew_s"]) - crosstalk.skew)))
     figures["model_eye_at_pd_skew_mv"] = sweep["eye_height_v"][at_skew] * 1e3
+    figures["ckb_skew_min_ps"] = float(ckb_skew.min()) * 1e12
+    figures["ckb_skew_max_ps"] = float(ckb_skew.max()) * 1e12
     figures["clock_settling"] = settling
     figures["aggressor_delay"] = fext["aggressor_delay"]
     figures["aperture"] = instant

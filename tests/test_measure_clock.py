@@ -135,3 +135,28 @@ def test_skew_takes_the_worse_edge_in_either_order():
     ckb = 1 - square(TIME, delay=24e-12, high=57.5e-12 / PERIOD)
     assert measure.skew(TIME, ck, ckb, 0.5) == pytest.approx(4e-12, abs=0.05e-12)
     assert measure.skew(TIME, ckb, ck, 0.5) == pytest.approx(-4e-12, abs=0.05e-12)
+
+
+# spacing of CKB after CK
+
+def test_following_spacing_takes_the_next_crossing_of_the_second_wave():
+    ck = np.array([100e-12, 225e-12, 350e-12])
+    ckb = np.array([40e-12, 163.5e-12, 290e-12, 414e-12])
+    spacing = measure.following_spacing(ck, ckb, 125e-12)
+    assert spacing == pytest.approx([63.5e-12, 65e-12, 64e-12])
+
+
+def test_following_spacing_is_not_symmetric_in_its_waves():
+    ck = np.array([100e-12, 225e-12, 350e-12])
+    ckb = np.array([163.5e-12, 290e-12, 414e-12])
+    assert measure.following_spacing(ckb[:2], ck, 125e-12) == pytest.approx([61.5e-12, 60e-12])
+
+
+def test_following_spacing_without_a_later_crossing_fails():
+    with pytest.raises(measure.BenchError):
+        measure.following_spacing(np.array([100e-12, 225e-12]), np.array([163.5e-12]), 125e-12)
+
+
+def test_following_spacing_past_a_period_fails():
+    with pytest.raises(measure.BenchError, match="within"):
+        measure.following_spacing(np.array([100e-12, 225e-12]), np.array([163.5e-12, 360e-12]), 125e-12)

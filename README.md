@@ -35,8 +35,19 @@ the slow drift. It is a pre-layout design on predictive models.
 Every figure below comes from the schematic (xschem leaves and hand-written SPICE, simulated in
 ngspice 45 with the kit's BSIM-CMG models), with no layout. The lane has every block of its data
 path as transistors; only the bench's clock source, PRBS sources, aggressor drivers, terminations
-of the bench and the kit flip-flops that stand for the logic are outside the IP. Corners are tt
+of the bench and the sources that stand for the logic are outside the IP. Corners are tt
 (0.7 V, 25 °C), ss (0.665 V, 100 °C, R and C +20%) and ff (0.735 V, 0 °C, R and C −20%).
+
+The lane deck holds both dies as the product netlists give them, with two exceptions that cost
+CPU time and move no figure. The eight code registers (`tx_code_reg`, four in each die) load
+their codes once and then hold still, so in the lane each keeps only its output buffers, fed by
+its code inputs, as a lane-only subckt in the run folder. The update bench verifies the register
+itself. The word flip-flops around the IP stand for the logic: on the TX side each word line is a
+PWL into a kit inverter, switched as the kit flip-flop would launch it from the TX `ck2` (its
+clock-to-output delay is measured at the corner in the short TX timing run), and on the RX side
+each `q` output carries the flip-flop's D-pin capacitance from the kit's Liberty, while the
+bench takes the words from the waveform at the RX `ck2` edges and checks that `q` holds still
+over the flip-flop's setup and hold window.
 
 The block and calibration figures were printed by `signoff run signoff/sastune.toml` in
 `.ci/run` on a clean clone with an empty HOME (commit fafa030, the blocks as they stand), which

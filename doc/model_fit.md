@@ -4,7 +4,7 @@ The lane model takes every parameter from transistor runs of the blocks at its o
 model bench (`benches/model.py`) makes these runs four at a time, each a single-threaded
 ngspice run, writes the parameter file and then runs the logic on the model. The two Verilator
 builds of the model's testbenches share the same four workers. The lane bench runs the same
-`fit` and uses the same file.
+`fit` with only the runs that the lane needs (see the section on cost) and uses the same file.
 
 ## Block runs
 
@@ -17,11 +17,11 @@ with no mismatch except in the offsets.
 | `term_ratio` | each `rx_term` array alone with its pad at mid-rail, against the driver's array at its calibration point, both at the calibrated codes, mean of pull-up and pull-down |
 | `pulse_victim`, `cal_swing`, `clock_phase` | the TX die (`sastune_tx`) at the calibrated codes sends a lone 1 on `d0` and then a step, through `chan_long` to the RX pads with `pad_esd` and `rx_term`, recorded at `din` |
 | `pulse_fext` | a bench aggressor (50 Ω, 15 ps edges) sends a lone 1 and then a step, recorded at the victim's `din` |
-| `delay` | the delay bench's clock path, walked up one setting every 2 clock periods, in four runs from settings 0, 32, 64 and 96 (the lines below the first setting high from the start) |
-| `delay_cond` | the same path held at settings 0, 32, 64, 96 and 127 at each condition |
+| `delay` | the delay bench's clock path, walked up one setting every 2 clock periods in one run |
+| `delay_cond` | the same path held at settings 0, 64 and 127 at each condition, with 32 and 96 taken as the walk's delay plus the condition's shift interpolated between the held settings |
 | `aperture` | `rx_sampler` with a data step swept against its clock, bisected to the step time at which the decision flips, mean of a rising and a falling step |
 | `sampler_offset`, `cmp_hi_offset`, `cmp_lo_offset` | seeds 1 to 10: `rx_sampler` with `rx_vref` against mid-rail, and the comparator decks of `cal_offset` against 3/4 and 1/4 VDD |
-| `xtalk_skew` | the model's own peak-distortion sweep of the fitted pulses |
+| `xtalk_skew` | the worst skew of both aggressors by peak distortion on the fitted pulses, with the best sampling phase taken at each skew |
 
 The RX die is represented at the data pad by its input load: `pad_esd`, `rx_term`, the 10 Ω
 route to `din` and the three samplers held in their reset phase, so that they add their input
@@ -104,6 +104,52 @@ The 60.45 Ω at ss and 39.24 Ω at ff are the fitted impedance at code 32 and 0 
 after reset. The drift testbench starts its window at the first word clock with `cal_done`
 high, and the loaded codes reach the driver's pad `SER_LATENCY` later, so the reset code is
 counted once.
+
+## Cost
+
+Every bench prints the CPU seconds of each ngspice run, Verilator build and model run it
+started (from `wait4`, so the runs going on side by side in other workers do not count), keeps
+them in `cpu_profile.txt` in its run folder, and prints its own total with its children as
+`cpu_s`. A FinFET that holds still costs as much as one that switches, so the cuts below take out
+runs and devices that no figure needs, and leave every check as it was.
+
+The profile below comes from `signoff sim signoff/sastune.toml model --corner tt` on commit
+16c50d7 (the bench before the cuts, with the profile added), while other simulations shared the
+machine. It printed `cpu_s` 1952.
+
+| Run | CPU s |
+|---|---|
+| calibration search, 12 replica trials | 49 |
+| Verilator build of `lane_tb` (-O2), of `wave_tb` (-O0) | 114, 33 |
+| clock walk in four parts (settings 0, 32, 64, 96 up) | 136, 138, 141, 172 |
+| four conditions, five settings held each | 137, 132, 145, 136 |
+| TX die pulse run | 317 |
+| leg conductances, termination ratio, FEXT run | 40, 4, 13 |
+| offsets, ten seeds: samplers, comparators | 37, 121 |
+| aperture | 17 |
+| model sweep, bring-up, drift run | 0, 4, 50 |
+
+The clock path took 1136 s of it. Three changes cut it without touching a check:
+
+- The walk runs in one part. Each part of the split walk settled for 3.5 ns of its own before it
+  walked, so the four parts simulated 52 ns against 37 ns for one.
+- Each condition holds settings 0, 64 and 127, and the delays at 32 and 96 are the walk's plus
+  the condition's shift interpolated between the held settings. In the profiled run the shift at
+  32 and 96 lay within 0.36 ps of that interpolation at all four conditions. A trial of the
+  three-setting run at tt, 0.95 vdd and 100 °C (the function `clock_condition` run by hand on
+  the same header) gave 333.77, 435.47 and 545.19 ps against 333.77, 435.46 and 545.00 ps from
+  the five settings, in 89 CPU s against 136. The settling check on the last three edges of each
+  held setting is unchanged, so a jump of 64 settings that has not settled still fails.
+- The code registers of both dies are held in the pulse run and the lane, as described in the
+  README.
+
+The lane bench leaves out the runs that only the drift run needs: the four condition runs (the
+parameter file's `delay_cond` holds the walk's delays at all four conditions, which the file
+says in a comment, since the lane runs at the corner alone) and nine of the ten offset seeds
+(the sampler and comparator offsets are one draw with the lane's own seed, repeated over the ten
+entries, which the file also says). Its `lane_tb` is built without C++ optimisation, because it
+only runs the bring-up: in a trial at tt the build and the bring-up took 52 and 30 CPU s at -O0
+against 114 and 4 at -O2, and the logic trained to the same settings (55 and 38).
 
 ## Known gaps
 
