@@ -50,6 +50,9 @@ MISMATCH_SEED = 11
 
 RESET = 2e-9                # rst falls here, after the AC-coupled clock inputs settle
 CODE_LOAD = RESET + 0.2e-9  # driver code register loaded once, ahead of the first word
+# With the code registers held the forwarded clock reaches the RX pad from about 0.26 ns
+# at tt, after a power-up glitch at 0.08 ns, so its first edge is looked for after this.
+POWER_UP = 0.2e-9
 
 # Latency bounds about 2 UI either side of the figures at tt and ss (0.94 ns TX at both,
 # 0.95 and 0.97 ns RX), so a stream one word off, or an aggressor's, fails the bit check.
@@ -418,7 +421,8 @@ def aggressor_patterns(phase, stop, quiet=False):
 
 # runs
 
-def tx_timing(cor, folder, codes, term, cells, levels=spicerun.SPICE_LEVELS, edit=None):
+def tx_timing(cor, folder, codes, term, cells, levels=spicerun.SPICE_LEVELS, edit=None,
+              clock_from=CODE_LOAD):
     """TX ck2 grid after reset, and the data eye and forwarded clock at the RX pads.
 
     The TX die runs with its data inputs held at 0101 0101, so that the data toggles
@@ -484,13 +488,14 @@ def tx_timing(cor, folder, codes, term, cells, levels=spicerun.SPICE_LEVELS, edi
         raise measure.BenchError("the forwarded clock at rxc_pad has %d rising edges"
                                    % clock_rise.size)
     eye_centre = (phases[1] + UI / 2) % UI
-    # The clock driver is off until its code register loads, and the pad moves as the
-    # supplies come up, so the first edge is looked for after the load only.
-    loaded = time > CODE_LOAD
+    # With the product's code registers the clock driver is off until they load, and the
+    # pad moves as the supplies come up, so the first edge is looked for after CLOCK_FROM.
+    loaded = time > clock_from
     arrival = measure.crossings(time[loaded], data["v(rxc_pad)"][loaded],
                                 clock.min() + 0.75 * np.ptp(clock), "rise")
     if arrival.size == 0:
-        raise measure.BenchError("the forwarded clock never reaches rxc_pad after the code load")
+        raise measure.BenchError("the forwarded clock never reaches rxc_pad after %.2f ns"
+                                 % (clock_from * 1e9))
     launch = source_launch(time, data, vdd, edges)
     return (first, phases[0], eye_centre, measure.phase_of(clock_rise, UI), float(arrival[0]),
             launch)
@@ -641,10 +646,11 @@ def run(cor, root, params, fitted, found, wave_binary, levels=None, edit=None):
 
     # TX timing and the forwarded clock's arrival
     cells = merged_kit_cells([FLOP, LOAD], runs)
+    clock_from = CODE_LOAD
     if levels is None:
-        levels = held_levels(cor, runs)
+        levels, clock_from = held_levels(cor, runs), POWER_UP
     first_edge, pad_phase, centre, clock_phase, clock_arrival, launch = tx_timing(
-        cor, runs, codes, term, cells, levels, edit)
+        cor, runs, codes, term, cells, levels, edit, clock_from)
     print("word sources: launched %.1f ps after each TX ck2 edge, as the kit flop at this corner"
           % (launch * 1e12))
 

@@ -71,8 +71,8 @@ and ff also ran that way).
 | `aperture`, rising and falling step (ps) | 3.72 (3.64, 3.80) | 4.67 (4.40, 4.94) | 2.90 (3.05, 2.75) |
 | sampler offset over 10 seeds, sigma and mean (mV) | 7.34, −0.92 | 7.55, −1.06 | 7.28, −0.74 |
 | comparator offset sigma at 3/4 and 1/4 VDD (mV) | 1.51, 1.73 | 1.82, 1.72 | 1.46, 1.72 |
-| `xtalk_skew` from the model's sweep (UI) | 0.5 | 0.5 | 0.5625 |
-| worst skew with the best phase at each skew, from the pulses (UI) | 0.6875 | 0.625 | 0.6875 |
+| worst skew of the model's own sweep at its sampling phase (UI) | 0.5 | 0.5 | 0.5625 |
+| worst skew by peak distortion with the best phase at each skew, now `xtalk_skew` (UI) | 0.6875 | 0.625 | 0.6875 |
 | CPU seconds of the bench | 2053 | 1703 | 1777 |
 
 The comparator offsets equal the `cal_offset` bench's, since the decks and seeds are the same.
