@@ -313,7 +313,12 @@ HOLD_SKIP = 2 * CLOCK_PERIOD
 HOLD_SPREAD = 2e-12         # the last edges of one held setting agree this well once settled
 
 
-def clock_run(cor, folder, name, vdd, lines, stop, temp=None):
+# The clock path's blocks carry the names they have inside sastune_rx, so that under this
+# root a run of them draws the lane's RX die's offsets.
+RX_ROOT = {"": "rx"}
+
+
+def clock_run(cor, folder, name, vdd, lines, stop, temp=None, seed=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # The receivers' operating point does not converge, so the run starts from zero with uic,
@@ -321,7 +326,7 @@ def clock_run(cor, folder, name, vdd, lines, stop, temp=None):
     control = ["option temp=%g" % temp] if temp is not None else []
     control += spicerun.transient(CLOCK_STEP, stop, delay.probes(), "%s.txt" % name)
     text = spicerun.deck(cor, "rx clock path, " + name, delay.body(cor, vdd, lines), control,
-                         levels=[])
+                         levels=[], seed=seed, roots=RX_ROOT if seed is not None else None)
     spicerun.run(text, folder, name, timeout_min=90)
     data = spicerun.read_wrdata(folder / ("%s.txt" % name), delay.probes(), stop=stop)
     return data["scale"], data
@@ -332,8 +337,11 @@ def clock_run(cor, folder, name, vdd, lines, stop, temp=None):
 WALK_SEGMENTS = [0, delay.LINES]
 
 
-def segment_run(cor, folder, first, last):
-    """Settings FIRST to LAST, with lines below FIRST high from the start and the rest walked up."""
+def segment_run(cor, folder, first, last, seed=None):
+    """Settings FIRST to LAST, with lines below FIRST high from the start and the rest walked up.
+
+    With SEED the path carries the RX die's own mismatch draw of that seed.
+    """
     vdd = cor["vdd"]
     on = np.full(delay.LINES, np.inf)
     on[:first] = -np.inf
@@ -346,7 +354,7 @@ def segment_run(cor, folder, first, last):
         else:
             sources.append("vdly%d dly%d 0 %g" % (line, line, vdd if on[line] < 0 else 0.0))
     stop = on[last - 1] + delay.TAIL
-    time, data = clock_run(cor, folder, "walk%03d" % first, vdd, "\n".join(sources), stop)
+    time, data = clock_run(cor, folder, "walk%03d" % first, vdd, "\n".join(sources), stop, seed=seed)
 
     launch, table = delay.path_times(time, data, vdd, after=delay.START + delay.SETTLE - 6 * CLOCK_PERIOD)
     settings, clean = measure.settings_seen(delay.passage_at_lines(table), on, off, delay.GUARD)
@@ -511,7 +519,7 @@ vsup vdd 0 {vdd}
 vin din 0 {vdd/2}
 xvref vref vdd 0 rx_vref
 vck ck 0 pulse(0 {vdd} %(delay)g %(edge)g %(edge)g %(width)g %(period)g)
-xsample din vref ck q qb vdd 0 rx_sampler
+xsample_ck din vref ck q qb vdd 0 rx_sampler
 cw1 q 0 {cwire}
 cw2 qb 0 {cwire}
 """
@@ -558,16 +566,17 @@ def references(log):
     return found
 
 
-def offsets(cor, folder, clock_edge, seeds=SEEDS):
+def offsets(cor, folder, clock_edge, seeds=SEEDS, roots=None):
     """Input offsets over the mismatch SEEDS: rx_sampler against mid-rail, the comparators
-    against 3/4 and 1/4 VDD."""
+    against 3/4 and 1/4 VDD. ROOTS, when given, keys the sampler deck's draw, whose
+    sampler and reference carry their names inside sastune_rx."""
     vdd = cor["vdd"]
     found = {"sampler": [], "hi": [], "lo": []}
     for seed in seeds:
         body = SAMPLER_BODY % {"delay": CLOCK_DELAY, "edge": clock_edge, "width": UI - clock_edge,
                                "period": CLOCK_PERIOD}
         text = spicerun.deck(cor, "rx_sampler offset, seed %d" % seed, body,
-                             sampler_control(vdd, clock_edge), levels=[], seed=seed)
+                             sampler_control(vdd, clock_edge), levels=[], seed=seed, roots=roots)
         log = spicerun.run(text, folder, "sampler_seed%02d" % seed)
         unit = OFFSET_SPAN / 2 ** OFFSET_TRIES
         tries = [(tried * unit, out) for tried, out in read_tries(log, "try_sampler", OFFSET_TRIES)]
@@ -835,7 +844,11 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     # The calibration search and the walk's first runs start together, and the pulse run,
     # the longest that needs the codes, is queued first once the codes are known.
     search = pool.submit(find_codes, cor, folder / "cal") if codes is None else None
-    segments = [pool.submit(segment_run, cor, folder / "clock" / ("walk%03d" % first), first, last)
+    # The lane's fit walks the clock path with the lane's RX die's own draw, so that the
+    # model trains on that die's delays.
+    die_seed = lane.MISMATCH_SEED if lane_only else None
+    segments = [pool.submit(segment_run, cor, folder / "clock" / ("walk%03d" % first), first, last,
+                            die_seed)
                 for first, last in zip(WALK_SEGMENTS[:-1], WALK_SEGMENTS[1:])]
     if search is not None:
         codes = tuple(search.result()[:2])
@@ -851,7 +864,8 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     # samplers and comparators, on the CK edge of the walk's first run
     table, clock_edge, settling, ckb_skew = clock_walk(cor, segments)
     seeds = [lane.MISMATCH_SEED] if lane_only else SEEDS
-    drawn = pool.submit(offsets, cor, folder / "offsets", clock_edge, seeds)
+    drawn = pool.submit(offsets, cor, folder / "offsets", clock_edge, seeds,
+                        RX_ROOT if lane_only else None)
 
     # The data step is centred on mid-rail with the far end's own swing, because the aperture
     # belongs to the sampler and must not hang on where the levels sit.
@@ -887,8 +901,10 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     if lane_only:
         notes = ["lane fit: delay_cond holds the walk's delays at delay_settings for all four"
                  " conditions, since the lane runs at the corner alone",
-                 "lane fit: the sampler and comparator offsets are one draw, seed %d, repeated"
-                 " over the ten entries" % lane.MISMATCH_SEED]
+                 "lane fit: the walk carries the RX die's own draw of seed %d; sampler_offset"
+                 " is that die's CK sampler and rx_vref under the same draw, the comparator"
+                 " offsets one draw of seed %d of the comparator deck, each repeated over the"
+                 " ten entries" % (lane.MISMATCH_SEED, lane.MISMATCH_SEED)]
     path = write_parameters(folder / "lane_params.txt", values, notes)
     print_skew_table(crosstalk)
 
