@@ -1018,10 +1018,11 @@ def main():
         # serves short runs only, so it is built without C++ optimisation, which is
         # several times faster.
         # The lane bench runs the logic's bring-up alone, which costs less unoptimised
-        # than the optimised build takes.
+        # than the optimised build takes. At tt the drift run took 49 CPU s built at -O1
+        # and 50 at -O2, with the same figures, and the build 74 s against 114.
         lane_mode = "--lane" in sys.argv[1:]
         lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1,
-                              optimise=not lane_mode)
+                              optimise=0 if lane_mode else 1)
         wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
                               optimise=False)
         params, figures = fit(cor, folder / "fit", pool, wave_tb, lane_only=lane_mode)

@@ -50,14 +50,14 @@ def build(folder, top, root=ROOT, extra=(), jobs=2, optimise=True):
     Every call compiles from the sources, so that a patch applied to a copy of the project
     takes effect. EXTRA adds source files (a stand-in for a missing block). Without
     OPTIMISE the C++ is compiled at -O0, which builds several times faster and suits short
-    runs.
+    runs; OPTIMISE True is -O2, and a number sets the level.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     files = sources(root, top, extra)
     command = [
         "verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", top,
-        "-CFLAGS", "-O2" if optimise else "-O0", "-j", str(jobs), "--Mdir", str(folder / "obj"), "-o", top,
+        "-CFLAGS", "-O%d" % (2 if optimise is True else int(optimise)), "-j", str(jobs), "--Mdir", str(folder / "obj"), "-o", top,
     ] + [str(path) for path in files]
     log = folder / ("%s.build.log" % top)
     code, _ = spicerun.timed(command, folder, log, str(folder / ("build " + top)))
