@@ -415,7 +415,9 @@ def simulate(cor, folder, name, body, stop, probes, cells, levels=spicerun.SPICE
 # timing helpers
 
 def aggressor_patterns(phase, stop, quiet=False):
-    count = int(stop / UI) + 2
+    # One bit past the run's end as well, since the model's copy of the lane's window takes
+    # its aggressor bits up to the last victim bit that the window reaches.
+    count = int(stop / UI) + 3
     starts = phase - UI + UI * np.arange(count)
     starts[0] = 0.0
     if quiet:

@@ -1062,5 +1062,8 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, ValueError) as error:
+        # the runs that ended before the failure, for its cost
+        if spicerun.PROFILE:
+            print_profile(spicerun.corner()["dir"])
         print("model: %s" % error, file=sys.stderr)
         sys.exit(1)
