@@ -943,6 +943,7 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     figures["model_eye_worst_mv"] = sweep["worst_eye_height_v"] * 1e3
     at_skew = int(np.argmin(np.abs(np.asarray(sweep["skew_s"]) - crosstalk.skew)))
     figures["model_eye_at_pd_skew_mv"] = sweep["eye_height_v"][at_skew] * 1e3
+    figures["ckb_skew_table"] = ckb_skew
     figures["ckb_skew_min_ps"] = float(ckb_skew.min()) * 1e12
     figures["ckb_skew_max_ps"] = float(ckb_skew.max()) * 1e12
     figures["clock_settling"] = settling
@@ -1006,7 +1007,8 @@ def print_profile(folder):
 def print_fit(params, figures):
     print("parameter file: %s" % params)
     for name, value in figures.items():
-        print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
+        if np.ndim(value) == 0:
+            print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
 
 
 def main():
@@ -1037,6 +1039,9 @@ def main():
         found["skew"] = figures["xtalk_skew_ui"] * UI
         print("model at this corner: fitted from the block runs under fit/; noise %.2f mV rms,"
               " jitter %.2f ps rms" % (found["noise_mv"], found["jitter_ps"]))
+        print("fit: CKB after CK less 1 UI in the walk on the RX die's draw, %.2f to %.2f ps,"
+              " %.2f ps at the trained setting" % (figures["ckb_skew_min_ps"], figures["ckb_skew_max_ps"],
+                                                   figures["ckb_skew_table"][int(found["dly_code"])] * 1e12))
         lane.run(cor, folder, params, figures, found, wave)
     else:
         print_fit(params, figures)
@@ -1047,6 +1052,7 @@ def main():
         for name in ("pu_code", "pd_code", "dly_code", "mon_code", "eye_first", "eye_last",
                      "train_done", "train_fail"):
             print("bringup_%s = %d" % (name, found[name]))
+        print("ckb_skew_trained_ps = %.2f" % (figures["ckb_skew_table"][int(found["dly_code"])] * 1e12))
         drift = modelrun.run_lane(binary, params, folder / "model" / "drift", drift=True,
                                   trace=folder / "drift_trace.txt")
         print("drift run: estimates from the model with %.2f mV rms noise and %.2f ps rms jitter"

@@ -614,3 +614,13 @@ at its top level with the root `rx`. A pre-pass of ngspice with `listing e` on t
 gives every device's path. Figures of runs made before this change come from the deck-order draw
 (at tt the `cal_offset` bench now reads 1.375 and 1.670 mV of sigma, against 1.51 and 1.73 mV
 before, both schematic).
+
+## Cost of the lane and model benches
+
+**Model eye one aggressor bit short.** The first lane run with the aggressors at the
+peak-distortion skew (0.6875 UI at tt, against 0.5 UI from the model's sweep before) stopped
+after the transistor lane, when the model's copy of the lane's window asked for 185 aggressor
+bits from the aligned one and the lane's aggressor pattern held 184. The pattern ended about
+one UI before the run's end, which the later aggressor phase no longer covered. Every aggressor
+pattern now holds one bit past the run's end (`lane.aggressor_patterns`). That bit lies after
+the transistor run and changes nothing in it.
