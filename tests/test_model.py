@@ -302,3 +302,34 @@ def test_series_ohm():
     assert model.series_ohm(cor, legs, 0.5, (63, 63), VDD * 50 / 125) == pytest.approx(25.0, abs=1e-6)
     with pytest.raises(measure.BenchError, match="no series"):
         model.series_ohm(cor, legs, 0.5, (63, 63), 0.4)
+
+
+# condition table from three held settings
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def test_condition_table_interpolates_the_shift_between_held_settings():
+    table = 300e-12 + 1.6e-12 * np.arange(128)
+    table[96] += 0.5e-12            # a step that only the walk sees
+    held = table[model.HELD_SETTINGS] + np.array([2e-12, 4e-12, 10e-12])
+    rows = model.condition_table([Done(held), None, Done(table[model.HELD_SETTINGS]), None], table)
+    assert rows.shape == (4, 5)
+    assert model.CLOCK_SETTINGS == [0, 32, 64, 96, 127]
+    shift_96 = 4e-12 + (10e-12 - 4e-12) * 32 / 63
+    assert rows[0] == pytest.approx(table[model.CLOCK_SETTINGS] + [2e-12, 3e-12, 4e-12, shift_96, 10e-12])
+    assert rows[1] == pytest.approx(table[model.CLOCK_SETTINGS])
+    assert rows[2] == pytest.approx(table[model.CLOCK_SETTINGS])
+
+
+def test_notes_stand_as_comments_that_the_reader_skips(tmp_path):
+    notes = ["lane fit: delay_cond holds the walk's delays", "a second note"]
+    path = model.write_parameters(tmp_path / "params.txt", parameter_values(), notes)
+    lines = path.read_text().splitlines()
+    assert lines[1:3] == ["# " + note for note in notes]
+    assert sorted(model.read_parameters(path)) == sorted(name for name, _ in model.PARAMETERS)

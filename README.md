@@ -93,7 +93,10 @@ Lane figures, with mismatch from seed 11, on the codes and delay settings that t
 on the model fitted at the same corner, and with both aggressors at the worst skew of the
 model's sweep. The tt, ss and ff columns come from the clean-clone CI run above; the ss, 0 °C
 column is the earlier lane of `doc/crossed_corners.md`, which chose its delay setting from
-clock-path runs before the logic existed:
+clock-path runs before the logic existed. Since that run the lane deck holds the code registers
+and word flops as described above, the fit walks the clock path on the lane's own RX die draw,
+and the aggressors sit at the worst skew by peak distortion, so the figures of the lane as it
+now stands are the ones in `doc/model_fit.md` (section on cost):
 
 | Lane figure | tt | ss | ff | ss, 0 °C (earlier) | Limit |
 |---|---|---|---|---|---|
