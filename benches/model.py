@@ -821,11 +821,13 @@ def condition_table(runs, table):
 def print_skew_table(crosstalk):
     """Peak-distortion eye against the skew of both aggressors, with the best phase at each."""
     steps = len(crosstalk.eyes_mv)
-    print("aggressor skew by peak distortion on the fitted pulses (eye in mV, best phase in UI):")
-    print("  skew_ui   eye_mv   phase_ui")
+    # The pulses are normalised to the far-end swing, so the eye is a share of that swing.
+    print("aggressor skew by peak distortion on the fitted pulses (eye in % of the far-end swing,"
+          " best phase in UI):")
+    print("  skew_ui  eye_pct  phase_ui")
     for step, (eye, phase) in enumerate(zip(crosstalk.eyes_mv, crosstalk.phases)):
         mark = "  worst" if step == round(crosstalk.skew / UI * steps) % steps else ""
-        print("  %7.4f  %7.2f   %7.4f%s" % (step / steps, eye, phase / steps, mark))
+        print("  %7.4f  %7.2f   %7.4f%s" % (step / steps, eye / 10, phase / steps, mark))
 
 
 def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):

@@ -453,3 +453,46 @@ reader who had no part in it, working cases by arithmetic.
      - The logic bench's ``known_edges`` case: with the eye's edges at
        settings 18 and 50, found first through the override register, the
        trainer settles at exactly 34 and EYE reads 18 and 50.
+
+Review of the corners, logic and model landings
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V4
+     - The model trains on a clock path without the die's mismatch, so the
+       trained setting samples the transistor lane late, most of all on CKB.
+     - margin: about 4 ps left at ss
+     - Mismatch drawn from the seed and each device's path below its die
+       root. In the lane bench the fit walks the clock path with the lane's
+       RX die's own draw (seed 11) and takes the CK sampler's offset from
+       the same draw. CKB's spacing after CK is measured in the walk at every
+       setting, but the model does not read it yet.
+     - Open. The lane's sampling instants from the eye centre (``lane``
+       bench, printed every run) and the pending row model_sampling_phase.
+   * - V6
+     - The lane's aggressor skew came from the model's sweep at the model's
+       sampling phase, near the most favourable skew.
+     - eye figures are not worst case
+     - The parameter file, the lane and the model's copy of the lane take
+       the worst skew by peak distortion on the fitted pulses, with the best
+       sampling phase at each skew.
+     - The skew table that the model and lane benches print (eye against
+       skew in 1/16 UI steps, best phase at each), at every corner.
+   * - V9
+     - The lane-sized benches cost about 4,000 CPU s a corner, half of it a
+       fit repeated in each.
+     - blocks the remaining rows
+     - Each run's CPU time printed; the lane's fit without the condition
+       runs and the ten-seed offsets; the walk in one run; three held
+       settings a condition; the code registers held and the word flops as
+       sources in the lane deck.
+     - Each bench's printed ``cpu_s`` and profile, and the project row
+       lane_cpu_time (see ``doc/model_fit.md``, section on cost).

@@ -23,6 +23,16 @@ with no mismatch except in the offsets.
 | `sampler_offset`, `cmp_hi_offset`, `cmp_lo_offset` | seeds 1 to 10: `rx_sampler` with `rx_vref` against mid-rail, and the comparator decks of `cal_offset` against 3/4 and 1/4 VDD |
 | `xtalk_skew` | the worst skew of both aggressors by peak distortion on the fitted pulses, with the best sampling phase taken at each skew |
 
+In the lane bench the walk and the sampler offset run with the lane's own RX die draw (seed
+11). Their blocks carry the names they have inside `sastune_rx` at the top of the deck, under the
+root `rx`, so every device gets the offset it has in the lane. The aperture run is left without
+mismatch, since its deck holds two samplers under their own names, and the comparator offsets are
+one draw of seed 11 that is not the TX die's, since the comparators sit below `xcal` inside that
+die. CKB's spacing after CK is measured in the walk at every setting and printed (its range and
+its value at the trained setting), but the model does not read it on this branch, and the new
+records `ckb_skew`, `mon_delay`, `aperture_ckb`, `aperture_mon` and `stop_setting` are not
+written yet. The monitor's delay at every setting would need the monitor's line in the walk.
+
 The RX die is represented at the data pad by its input load: `pad_esd`, `rx_term`, the 10 Ω
 route to `din` and the three samplers held in their reset phase, so that they add their input
 capacitance and no kickback. The clock pad carries `pad_esd`, `rx_term` and `rx_clkrx`.
