@@ -161,6 +161,51 @@ entries, which the file also says). Its `lane_tb` is built without C++ optimisat
 only runs the bring-up: in a trial at tt the build and the bring-up took 52 and 30 CPU s at -O0
 against 114 and 4 at -O2, and the logic trained to the same settings (55 and 38).
 
+The lane bench with these cuts, `signoff sim signoff/sastune.toml lane --corner tt` on commit
+a4f9bae (load average 8 to 11 on the 8 cores from other simulations), printed `cpu_s` 2077, so
+it misses its budget of 2000 by 4% on a loaded machine:
+
+| Run | CPU s |
+|---|---|
+| calibration search, offsets of seed 11 | 65 |
+| Verilator builds of `lane_tb` and `wave_tb`, both -O0 | 48, 32 |
+| clock walk in one run, on the RX die's draw | 476 |
+| TX die pulse run, code registers held | 243 |
+| leg conductances, termination ratio, FEXT run, aperture | 34, 3, 13, 17 |
+| bring-up of the logic on the model | 24 |
+| TX timing run | 109 |
+| lane transient, 13.2 ns (211 UI) | 995 |
+| model sweep, model eye, driver impedance | 0, 0, 1 |
+
+The lane deck of this run (both dies with held code registers, the word sources and the
+channels) cost 995 CPU s for 211 UI against 1222 s on an idle machine and 2050 s in CI for 230
+UI before. It also starts the compare window earlier, because with the code registers held the
+forwarded clock reaches the RX pad at 0.26 ns and the RX clock settles at 1.41 ns, where the
+lane used to wait for the code load at 2.2 ns. The lane's figures in the same run, all from the
+schematic: 0 errors in 152 bits, an eye of 218.85 mV and 0.9185 UI at the sampler input, the
+model's eye of the same pattern 223.11 mV and 0.9535 UI (1.95% apart), 0.9908 pJ/bit, the
+driver at 49.92/49.84 Ω, delay and monitor settings 58 and 59 from the logic on the model, and
+sampling instants 0.3 ps (CK) and 1.7 ps (CKB) from the eye centre. These instants belong to
+another die than the earlier 7.0 and 14.9 ps, because the keyed draw gives seed 11 other
+offsets than the draw in deck order did.
+
+## Aggressor skew
+
+The parameter file, the lane and the model's copy of the lane take the worst skew of both
+aggressors by peak distortion on the fitted pulses: for each skew in 1/16 UI steps the eye is
+taken at its best sampling phase, and the skew with the smallest eye is used. Both benches print
+the table. At tt in the lane run above it read as follows, with the eye as a share of the
+far-end swing (the bench of that commit labelled the column mV; it holds tenths of a percent):
+
+| Skew (UI) | 0 | 0.125 | 0.25 | 0.375 | 0.5 | 0.5625 | 0.625 | 0.6875 | 0.75 | 0.875 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| eye (% of swing) | 87.6 | 87.0 | 86.5 | 86.7 | 88.2 | 86.4 | 82.0 | 80.2 | 82.3 | 85.5 |
+| best phase (UI) | 0.25 | 0.25 | 0.25 | 0.25 | 0.25 | 0.3125 | 0.3125 | 0 | 0.0625 | 0.1875 |
+
+The model's own sweep at its sampling phase had put the worst skew at 0.5 UI, which is the most
+favourable one in this table. The lane's eye at 0.6875 UI (218.85 mV) is 23 mV below the 242.05
+mV of the CI run at 0.5 UI, though that run also had another mismatch draw.
+
 ## Known gaps
 
 The lane model's level equations put the driver against the termination through a series
