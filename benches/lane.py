@@ -41,7 +41,7 @@ LOAD = "INVx1_ASAP7_75t_R"
 # RX side the flop's D pin capacitance (the kit's Liberty, DFFHQNx1 pin D, by process
 # corner), with the capture done on the waveform at the RX ck2 edges.
 FLOP_INPUT_F = {"tt": 0.559e-15, "ss": 0.525e-15, "ff": 0.621e-15}
-FLOP_SETUP = 15e-12         # largest setup and hold of the kit's DFFHQNx1 tables, about
+FLOP_SETUP = 15e-12         # about the largest setup and hold in the kit's DFFHQNx1 tables
 FLOP_HOLD = 12e-12
 
 DATA_SEED = 0x5A

@@ -490,9 +490,10 @@ Review of the corners, logic and model landings
      - The lane-sized benches cost about 4,000 CPU s a corner, half of it a
        fit repeated in each.
      - blocks the remaining rows
-     - Each run's CPU time printed; the lane's fit without the condition
-       runs and the ten-seed offsets; the walk in one run; three held
-       settings a condition; the code registers held and the word flops as
-       sources in the lane deck.
-     - Each bench's printed ``cpu_s`` and profile, and the project row
-       lane_cpu_time (see ``doc/model_fit.md``, section on cost).
+     - Every run's CPU time is printed. The lane's fit leaves out the
+       condition runs and the ten-seed offsets, the walk runs in one part,
+       each condition holds three settings, and the lane deck holds the code
+       registers at their code and has sources in place of the word flops.
+     - Open. Each bench's printed ``cpu_s`` and profile: the lane bench
+       2077 CPU s at tt on a loaded machine, against 2000 (``lane`` bench,
+       schematic, see the model fit note's section on cost).
