@@ -189,6 +189,33 @@ sampling instants 0.3 ps (CK) and 1.7 ps (CKB) from the eye centre. These instan
 another die than the earlier 7.0 and 14.9 ps, because the keyed draw gives seed 11 other
 offsets than the draw in deck order did.
 
+The model bench with the same cuts, `signoff sim signoff/sastune.toml model --corner tt` on
+commit cd41bda (load average about 8.5), printed `cpu_s` 1349 against 1952 before, and so misses
+its budget of 1000:
+
+| Run | CPU s |
+|---|---|
+| calibration search | 49 |
+| Verilator builds of `lane_tb` (-O1) and `wave_tb` (-O0) | 88, 36 |
+| clock walk in one run | 420 |
+| four conditions, three settings held each | 71, 66, 67, 65 |
+| TX die pulse run, code registers held | 198 |
+| leg conductances, termination ratio, FEXT run, aperture | 34, 3, 10, 22 |
+| offsets, ten seeds: samplers, comparators | 36, 113 |
+| model sweep, bring-up, drift run | 0, 5, 50 |
+
+Its fitted figures equal those of the profiled run before the cuts but for the conditions and the
+offsets. The walk gave 3.306 UI of range and a largest step of 1.876 ps (3.307 and 1.894 ps in
+four parts). The three held settings moved the temperature drift at setting 64 from 20.21 to 20.29
+ps and the supply steps from 2.648 to 2.706 ps (0 °C) and from 4.411 to 4.433 ps (100 °C). The
+offsets come from the draw keyed by instance path, which gives seed 1 to 10 other offsets than
+the draw in deck order did: sampler sigma 6.04 mV (mean 3.43 mV) against 7.34 mV, comparators
+1.375 and 1.670 mV against 1.507 and 1.734 mV. On that model the logic calibrated to codes 31/31
+(32/32 before), trained to setting 55 as before, and the drift run gave 0 errors in 1.248e8
+bits, 50.68 to 52.60 Ω, a phase margin of 0.410 UI and a voltage margin of 74.5 mV (0.414 UI and
+58.2 mV before), all from the model. The walk put CKB 0.48 ps more than 1 UI after CK at the
+trained setting, and −0.23 to 0.82 ps over all settings, without mismatch.
+
 ## Aggressor skew
 
 The parameter file, the lane and the model's copy of the lane take the worst skew of both
