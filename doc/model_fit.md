@@ -204,9 +204,10 @@ its budget of 1000:
 | offsets, ten seeds: samplers, comparators | 36, 113 |
 | model sweep, bring-up, drift run | 0, 5, 50 |
 
-Its fitted figures equal those of the profiled run before the cuts but for the conditions and the
-offsets. The walk gave 3.306 UI of range and a largest step of 1.876 ps (3.307 and 1.894 ps in
-four parts). The three held settings moved the temperature drift at setting 64 from 20.21 to 20.29
+Its fitted figures equal those of the profiled run before the cuts but for the following. The
+walk gave 3.306 UI of range and a largest step of 1.876 ps (3.307 and 1.894 ps in four parts).
+With the code registers held, the pulse run gave a clock phase of 33.76 ps (33.83) and a main
+cursor of 0.9442 (0.9443). The three held settings moved the temperature drift at setting 64 from 20.21 to 20.29
 ps and the supply steps from 2.648 to 2.706 ps (0 °C) and from 4.411 to 4.433 ps (100 °C). The
 offsets come from the draw keyed by instance path, which gives seed 1 to 10 other offsets than
 the draw in deck order did: sampler sigma 6.04 mV (mean 3.43 mV) against 7.34 mV, comparators
