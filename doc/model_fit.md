@@ -37,7 +37,8 @@ The RX die is represented at the data pad by its input load: `pad_esd`, `rx_term
 route to `din` and the three samplers held in their reset phase, so that they add their input
 capacitance and no kickback. The clock pad carries `pad_esd`, `rx_term` and `rx_clkrx`.
 
-Word inputs of the TX die come from kit flip-flops on its `ck2`, as in the lane. A flop pair
+Word inputs of the TX die come from kit flip-flops on its `ck2` (the lane has sources timed as
+those flip-flops launch). The TX die's code registers are held as in the lane. A flop pair
 makes `d0` high for exactly one byte clock after a trigger, so a trigger next to a clock edge
 only moves the lone bit by a word. The bench checks that the bit is one UI wide at the TX pad
 and that it leaves with a rising edge of the forwarded clock, which makes it an even bit.
