@@ -140,7 +140,7 @@ machine. It printed `cpu_s` 1952.
 | aperture | 17 |
 | model sweep, bring-up, drift run | 0, 4, 50 |
 
-The clock path took 1136 s of it. Three changes cut it without touching a check:
+The clock path took 1136 s of it. Four changes cut the bench without touching a check:
 
 - The walk runs in one part. Each part of the split walk settled for 3.5 ns of its own before it
   walked, so the four parts simulated 52 ns against 37 ns for one.
@@ -153,12 +153,14 @@ The clock path took 1136 s of it. Three changes cut it without touching a check:
   held setting is unchanged, so a jump of 64 settings that has not settled still fails.
 - The code registers of both dies are held in the pulse run and the lane, as described in the
   README.
+- `lane_tb` is built at -O1. In a trial at tt on the profiled run's parameter file the build took
+  74 CPU s against 114 at -O2, and the drift run 49 s against 50 with the same figures.
 
 The lane bench leaves out the runs that only the drift run needs: the four condition runs (the
 parameter file's `delay_cond` holds the walk's delays at all four conditions, which the file
 says in a comment, since the lane runs at the corner alone) and nine of the ten offset seeds
-(the sampler and comparator offsets are one draw with the lane's own seed, repeated over the ten
-entries, which the file also says). Its `lane_tb` is built without C++ optimisation, because it
+(the sampler offset is the lane's RX die's CK sampler under its own draw and the comparator
+offsets one draw of seed 11, each repeated over the ten entries, which the file also says). Its `lane_tb` is built without C++ optimisation, because it
 only runs the bring-up: in a trial at tt the build and the bring-up took 52 and 30 CPU s at -O0
 against 114 and 4 at -O2, and the logic trained to the same settings (55 and 38).
 
