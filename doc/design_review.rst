@@ -495,5 +495,7 @@ Review of the corners, logic and model landings
        each condition holds three settings, and the lane deck holds the code
        registers at their code and has sources in place of the word flops.
      - Open. Each bench's printed ``cpu_s`` and profile: the lane bench
-       2077 CPU s at tt on a loaded machine, against 2000 (``lane`` bench,
-       schematic, see the model fit note's section on cost).
+       2077 CPU s at tt on a loaded machine and 1938 on a quieter one,
+       against 2000, and the model bench 1349 against 1000 (``lane`` and
+       ``model`` benches, schematic, see the model fit note's section on
+       cost).

@@ -192,6 +192,13 @@ sampling instants 0.3 ps (CK) and 1.7 ps (CKB) from the eye centre. These instan
 another die than the earlier 7.0 and 14.9 ps, because the keyed draw gives seed 11 other
 offsets than the draw in deck order did.
 
+A second run of the same bench on commit a825f72, while the machine's load fell from 6.5 to 1.8,
+printed the same lane figures and `cpu_s` 1938: the walk 427 s, the pulse run 204 s, the TX
+timing run 134 s and the lane transient 890 s. It also printed CKB's spacing after CK less 1 UI
+from the walk on the RX die's draw, −0.44 to 3.01 ps over the settings and 1.62 ps at the trained
+setting 58. The budget is thus met at tt on a quiet machine and missed on a loaded one, and ss
+and ff were not run.
+
 The model bench with the same cuts, `signoff sim signoff/sastune.toml model --corner tt` on
 commit cd41bda (load average about 8.5), printed `cpu_s` 1349 against 1952 before, and so misses
 its budget of 1000:
