@@ -262,7 +262,7 @@ def pulse_run(cor, folder, codes):
     ])
     control = spicerun.transient(PULSE_STEP, PULSE_STOP, PULSE_PROBES, "pulses.dat")
     text = spicerun.deck(cor, "transistor TX pulses through the long channel", body, control,
-                         extra=[cells])
+                         levels=lane.held_levels(cor, folder), extra=[cells])
     spicerun.run(text, folder, "pulses", timeout_min=90)
     data = spicerun.read_wrdata(Path(folder) / "pulses.dat", PULSE_PROBES, stop=PULSE_STOP)
     data["time"] = data.pop("scale")
@@ -304,12 +304,21 @@ def fext_run(cor, folder, codes):
 
 CLOCK_STEP = 2e-12
 CLOCK_SETTINGS = [0, 32, 64, 96, 127]
+# Settings held at each condition. The shift from the corner is linear in the setting to
+# 0.36 ps between them at tt (the five held settings of a full condition run), so 32 and
+# 96 are interpolated.
+HELD_SETTINGS = [0, 64, 127]
 HOLD = 12 * CLOCK_PERIOD    # longer than the slowest path, so that some edges pass one setting whole
 HOLD_SKIP = 2 * CLOCK_PERIOD
 HOLD_SPREAD = 2e-12         # the last edges of one held setting agree this well once settled
 
 
-def clock_run(cor, folder, name, vdd, lines, stop, temp=None):
+# The clock path's blocks carry the names they have inside sastune_rx, so that under this
+# root a run of them draws the lane's RX die's offsets.
+RX_ROOT = {"": "rx"}
+
+
+def clock_run(cor, folder, name, vdd, lines, stop, temp=None, seed=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # The receivers' operating point does not converge, so the run starts from zero with uic,
@@ -317,17 +326,22 @@ def clock_run(cor, folder, name, vdd, lines, stop, temp=None):
     control = ["option temp=%g" % temp] if temp is not None else []
     control += spicerun.transient(CLOCK_STEP, stop, delay.probes(), "%s.txt" % name)
     text = spicerun.deck(cor, "rx clock path, " + name, delay.body(cor, vdd, lines), control,
-                         levels=[])
+                         levels=[], seed=seed, roots=RX_ROOT if seed is not None else None)
     spicerun.run(text, folder, name, timeout_min=90)
     data = spicerun.read_wrdata(folder / ("%s.txt" % name), delay.probes(), stop=stop)
     return data["scale"], data
 
 
-WALK_SEGMENTS = [0, 32, 64, 96, delay.LINES]   # the walk in four runs side by side
+# The walk in one run: each part of a split walk settles 3.5 ns of its own, which cost a
+# third more CPU time in four parts.
+WALK_SEGMENTS = [0, delay.LINES]
 
 
-def segment_run(cor, folder, first, last):
-    """Settings FIRST to LAST, with lines below FIRST high from the start and the rest walked up."""
+def segment_run(cor, folder, first, last, seed=None):
+    """Settings FIRST to LAST, with lines below FIRST high from the start and the rest walked up.
+
+    With SEED the path carries the RX die's own mismatch draw of that seed.
+    """
     vdd = cor["vdd"]
     on = np.full(delay.LINES, np.inf)
     on[:first] = -np.inf
@@ -340,11 +354,13 @@ def segment_run(cor, folder, first, last):
         else:
             sources.append("vdly%d dly%d 0 %g" % (line, line, vdd if on[line] < 0 else 0.0))
     stop = on[last - 1] + delay.TAIL
-    time, data = clock_run(cor, folder, "walk%03d" % first, vdd, "\n".join(sources), stop)
+    time, data = clock_run(cor, folder, "walk%03d" % first, vdd, "\n".join(sources), stop, seed=seed)
 
     launch, table = delay.path_times(time, data, vdd, after=delay.START + delay.SETTLE - 6 * CLOCK_PERIOD)
     settings, clean = measure.settings_seen(delay.passage_at_lines(table), on, off, delay.GUARD)
-    return table[:, -1] - launch, settings, clean, time, data
+    ckb = measure.crossings(time, data[delay.probe("ckb")], vdd / 2, "rise")
+    spacing = measure.following_spacing(table[:, -1], ckb, CLOCK_PERIOD)
+    return table[:, -1] - launch, settings, clean, time, data, spacing - UI
 
 
 def clock_walk(cor, segments):
@@ -356,6 +372,9 @@ def clock_walk(cor, segments):
                                    np.concatenate([part[2] for part in found]), delay.LINES)
     time, data = found[0][3], found[0][4]
     first_on = delay.START + delay.SETTLE
+    ckb_skew = measure.setting_table(np.concatenate([part[5] for part in found]),
+                                     np.concatenate([part[1] for part in found]),
+                                     np.concatenate([part[2] for part in found]), delay.LINES)
 
     # CK edge, 0 to 100%, from its 20 to 80% times at setting 0
     late = (time > first_on - 4 * CLOCK_PERIOD) & (time < first_on)
@@ -365,22 +384,22 @@ def clock_walk(cor, segments):
     pad = measure.crossings(time, data[delay.probe("pad")], cor["vdd"] / 2, "rise")
     ck = measure.crossings(time, data[delay.probe("ck")], cor["vdd"] / 2, "rise")
     settled = measure.settled_from(ck[ck < first_on], CLOCK_PERIOD, lane.SETTLED)
-    return delays, float(np.mean(edges)) / 0.6, settled - pad[0]
+    return delays, float(np.mean(edges)) / 0.6, settled - pad[0], ckb_skew
 
 
 def hold_windows():
     """(start, stop) of each held setting. The first is held from time 0 and judged over its last HOLD."""
     settled = delay.START + delay.SETTLE
-    return [(settled + (k - 1) * HOLD, settled + k * HOLD) for k in range(len(CLOCK_SETTINGS))]
+    return [(settled + (k - 1) * HOLD, settled + k * HOLD) for k in range(len(HELD_SETTINGS))]
 
 
 def clock_condition(cor, folder, name, vdd, temp):
-    """Pad to CK delay at CLOCK_SETTINGS, each held in turn, at supply VDD and TEMP."""
+    """Pad to CK delay at HELD_SETTINGS, each held in turn, at supply VDD and TEMP."""
     windows = hold_windows()
     sources = []
     for line in range(delay.LINES):
-        points = ["0 %g" % (vdd * lane.delay_level(CLOCK_SETTINGS[0], line))]
-        for (start, _), before, after in zip(windows[1:], CLOCK_SETTINGS[:-1], CLOCK_SETTINGS[1:]):
+        points = ["0 %g" % (vdd * lane.delay_level(HELD_SETTINGS[0], line))]
+        for (start, _), before, after in zip(windows[1:], HELD_SETTINGS[:-1], HELD_SETTINGS[1:]):
             if lane.delay_level(before, line) != lane.delay_level(after, line):
                 points += ["%gp %g" % (start * 1e12, vdd * lane.delay_level(before, line)),
                            "%gp %g" % ((start + delay.CODE_EDGE) * 1e12, vdd * lane.delay_level(after, line))]
@@ -500,7 +519,7 @@ vsup vdd 0 {vdd}
 vin din 0 {vdd/2}
 xvref vref vdd 0 rx_vref
 vck ck 0 pulse(0 {vdd} %(delay)g %(edge)g %(edge)g %(width)g %(period)g)
-xsample din vref ck q qb vdd 0 rx_sampler
+xsample_ck din vref ck q qb vdd 0 rx_sampler
 cw1 q 0 {cwire}
 cw2 qb 0 {cwire}
 """
@@ -547,16 +566,17 @@ def references(log):
     return found
 
 
-def offsets(cor, folder, clock_edge):
-    """Input offsets over the mismatch seeds: rx_sampler against mid-rail, the comparators
-    against 3/4 and 1/4 VDD."""
+def offsets(cor, folder, clock_edge, seeds=SEEDS, roots=None):
+    """Input offsets over the mismatch SEEDS: rx_sampler against mid-rail, the comparators
+    against 3/4 and 1/4 VDD. ROOTS, when given, keys the sampler deck's draw, whose
+    sampler and reference carry their names inside sastune_rx."""
     vdd = cor["vdd"]
     found = {"sampler": [], "hi": [], "lo": []}
-    for seed in SEEDS:
+    for seed in seeds:
         body = SAMPLER_BODY % {"delay": CLOCK_DELAY, "edge": clock_edge, "width": UI - clock_edge,
                                "period": CLOCK_PERIOD}
         text = spicerun.deck(cor, "rx_sampler offset, seed %d" % seed, body,
-                             sampler_control(vdd, clock_edge), levels=[], seed=seed)
+                             sampler_control(vdd, clock_edge), levels=[], seed=seed, roots=roots)
         log = spicerun.run(text, folder, "sampler_seed%02d" % seed)
         unit = OFFSET_SPAN / 2 ** OFFSET_TRIES
         tries = [(tried * unit, out) for tried, out in read_tries(log, "try_sampler", OFFSET_TRIES)]
@@ -720,9 +740,10 @@ def format_record(name, values):
     return "%s %d %s" % (name, len(values), " ".join("%.9g" % value for value in values))
 
 
-def write_parameters(path, values):
-    """Parameter file of the lane model, one record a line in PARAMETERS order."""
+def write_parameters(path, values, notes=()):
+    """Parameter file of the lane model, one record a line in PARAMETERS order, NOTES as comments."""
     lines = ["# sastune lane model parameters: name count values, SI units"]
+    lines += ["# %s" % note for note in notes]
     for name, count in PARAMETERS:
         if name not in values:
             raise BenchError("parameter %s is missing" % name)
@@ -782,16 +803,41 @@ def clock_conditions(cor, folder, pool):
 
 
 def condition_table(runs, table):
-    return np.array([table[CLOCK_SETTINGS] if run is None else run.result() for run in runs])
+    """Delays at CLOCK_SETTINGS for each condition, the corner's own from the walk TABLE.
+
+    A run holds HELD_SETTINGS only; the settings between take the walk's delay plus the
+    condition's shift from it, interpolated over the setting.
+    """
+    rows = []
+    for run in runs:
+        if run is None:
+            rows.append(table[CLOCK_SETTINGS])
+            continue
+        shift = np.asarray(run.result()) - table[HELD_SETTINGS]
+        rows.append(table[CLOCK_SETTINGS] + np.interp(CLOCK_SETTINGS, HELD_SETTINGS, shift))
+    return np.array(rows)
 
 
-def fit(cor, folder, pool, wave_tb, codes=None):
+def print_skew_table(crosstalk):
+    """Peak-distortion eye against the skew of both aggressors, with the best phase at each."""
+    steps = len(crosstalk.eyes_mv)
+    # The pulses are normalised to the far-end swing, so the eye is a share of that swing.
+    print("aggressor skew by peak distortion on the fitted pulses (eye in % of the far-end swing,"
+          " best phase in UI):")
+    print("  skew_ui  eye_pct  phase_ui")
+    for step, (eye, phase) in enumerate(zip(crosstalk.eyes_mv, crosstalk.phases)):
+        mark = "  worst" if step == round(crosstalk.skew / UI * steps) % steps else ""
+        print("  %7.4f  %7.2f   %7.4f%s" % (step / steps, eye / 10, phase / steps, mark))
+
+
+def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     """Block runs at the corner and the lane model's parameter file.
 
     The runs go to POOL, whose workers each hold one single-threaded ngspice run; WAVE_TB is
     the future of the built wave testbench. Returns the path of the parameter file and the
     fitted figures. CODES are the driver's (pull-up, pull-down) codes, found on the
-    transistor replica when not given.
+    transistor replica when not given. LANE_ONLY leaves out the runs that the lane does not
+    need: the supply and temperature conditions of the clock path and the ten-seed offsets.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -800,19 +846,28 @@ def fit(cor, folder, pool, wave_tb, codes=None):
     # The calibration search and the walk's first runs start together, and the pulse run,
     # the longest that needs the codes, is queued first once the codes are known.
     search = pool.submit(find_codes, cor, folder / "cal") if codes is None else None
-    segments = [pool.submit(segment_run, cor, folder / "clock" / ("walk%03d" % first), first, last)
+    # The lane's fit walks the clock path with the lane's RX die's own draw, so that the
+    # model trains on that die's delays.
+    die_seed = lane.MISMATCH_SEED if lane_only else None
+    segments = [pool.submit(segment_run, cor, folder / "clock" / ("walk%03d" % first), first, last,
+                            die_seed)
                 for first, last in zip(WALK_SEGMENTS[:-1], WALK_SEGMENTS[1:])]
     if search is not None:
         codes = tuple(search.result()[:2])
     pulses = pool.submit(pulse_run, cor, folder / "pulses", codes)
-    conditions = clock_conditions(cor, folder / "clock", pool)
+    if lane_only:
+        conditions = [None] * len(CONDITIONS)
+    else:
+        conditions = clock_conditions(cor, folder / "clock", pool)
     legs = pool.submit(leg_conductances, cor, folder / "legs")
     termination = pool.submit(termination_ratio, cor, folder / "termination", codes)
     fext = pool.submit(fext_run, cor, folder / "fext", codes)
 
     # samplers and comparators, on the CK edge of the walk's first run
-    table, clock_edge, settling = clock_walk(cor, segments)
-    drawn = pool.submit(offsets, cor, folder / "offsets", clock_edge)
+    table, clock_edge, settling, ckb_skew = clock_walk(cor, segments)
+    seeds = [lane.MISMATCH_SEED] if lane_only else SEEDS
+    drawn = pool.submit(offsets, cor, folder / "offsets", clock_edge, seeds,
+                        RX_ROOT if lane_only else None)
 
     # The data step is centred on mid-rail with the far end's own swing, because the aperture
     # belongs to the sampler and must not hang on where the levels sit.
@@ -826,6 +881,8 @@ def fit(cor, folder, pool, wave_tb, codes=None):
     ratios, ratio = termination.result()
     conditions = condition_table(conditions, table)
     drawn = drawn.result()
+    if lane_only:
+        drawn = {name: np.repeat(values, len(SEEDS)) for name, values in drawn.items()}
 
     # worst aggressor skew by peak distortion on the fitted pulses, both neighbours alike
     grid = np.arange(PER_UI * PULSE_UI) * UI / PER_UI
@@ -842,13 +899,19 @@ def fit(cor, folder, pool, wave_tb, codes=None):
         "sampler_offset": drawn["sampler"], "cmp_hi_offset": drawn["hi"], "cmp_lo_offset": drawn["lo"],
         "xtalk_skew": crosstalk.skew, "series_ohm": series,
     }
-    path = write_parameters(folder / "lane_params.txt", values)
+    notes = []
+    if lane_only:
+        notes = ["lane fit: delay_cond holds the walk's delays at delay_settings for all four"
+                 " conditions, since the lane runs at the corner alone",
+                 "lane fit: the walk carries the RX die's own draw of seed %d; sampler_offset"
+                 " is that die's CK sampler and rx_vref under the same draw, the comparator"
+                 " offsets one draw of seed %d of the comparator deck, each repeated over the"
+                 " ten entries" % (lane.MISMATCH_SEED, lane.MISMATCH_SEED)]
+    path = write_parameters(folder / "lane_params.txt", values, notes)
+    print_skew_table(crosstalk)
 
-    # The skew is the worst of the model's own sweep of these pulses, the same
-    # peak-distortion sum as above but at the model's sampling phase.
+    # the model's own sweep of the same pulses, at the model's sampling phase, for comparison
     sweep = modelrun.sweep_skew(wave_tb.result(), path, folder / "model" / "sweep")
-    values["xtalk_skew"] = sweep["worst_skew_s"]
-    write_parameters(path, values)
 
     high, low, pullup_ohm, pulldown_ohm = level_equations(cor, legs, ratio, codes)
     middle = CLOCK_SETTINGS.index(64)
@@ -875,10 +938,16 @@ def fit(cor, folder, pool, wave_tb, codes=None):
         "hi_sigma_mv": measure.sample_sigma(drawn["hi"]) * 1e3,
         "lo_sigma_mv": measure.sample_sigma(drawn["lo"]) * 1e3,
         "pd_skew_ui": crosstalk.skew / UI, "xtalk_skew_ui": values["xtalk_skew"] / UI,
+        "model_sweep_skew_ui": sweep["worst_skew_s"] / UI,
         "pd_eye_worst_pct": crosstalk.worst_mv / 10, "pd_eye_quiet_pct": crosstalk.quiet_mv / 10,
     }
     figures["model_swing_mv"] = sweep["swing_v"] * 1e3
     figures["model_eye_worst_mv"] = sweep["worst_eye_height_v"] * 1e3
+    at_skew = int(np.argmin(np.abs(np.asarray(sweep["skew_s"]) - crosstalk.skew)))
+    figures["model_eye_at_pd_skew_mv"] = sweep["eye_height_v"][at_skew] * 1e3
+    figures["ckb_skew_table"] = ckb_skew
+    figures["ckb_skew_min_ps"] = float(ckb_skew.min()) * 1e12
+    figures["ckb_skew_max_ps"] = float(ckb_skew.max()) * 1e12
     figures["clock_settling"] = settling
     figures["aggressor_delay"] = fext["aggressor_delay"]
     figures["aperture"] = instant
@@ -927,10 +996,21 @@ def plot_training(found, path, title):
     plt.close(figure)
 
 
+def print_profile(folder):
+    """CPU seconds of every ngspice run, Verilator build and model run, also kept in a file."""
+    lines = ["CPU seconds of each run, in the order they ended:"]
+    lines += ["  " + line for line in spicerun.profile_table(folder)]
+    total = sum(seconds for _, seconds in spicerun.PROFILE)
+    lines.append("  %-44s %8.1f" % ("all runs", total))
+    print("\n".join(lines))
+    Path(folder, "cpu_profile.txt").write_text("\n".join(lines) + "\n")
+
+
 def print_fit(params, figures):
     print("parameter file: %s" % params)
     for name, value in figures.items():
-        print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
+        if np.ndim(value) == 0:
+            print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
 
 
 def main():
@@ -941,21 +1021,29 @@ def main():
         # The model's testbenches are compiled alongside the block runs. The wave testbench
         # serves short runs only, so it is built without C++ optimisation, which is
         # several times faster.
-        lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1)
+        # The lane bench runs the logic's bring-up alone, which costs less unoptimised
+        # than the optimised build takes. At tt the drift run took 49 CPU s built at -O1
+        # and 50 at -O2, with the same figures, and the build 74 s against 114.
+        lane_mode = "--lane" in sys.argv[1:]
+        lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1,
+                              optimise=0 if lane_mode else 1)
         wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
                               optimise=False)
-        params, figures = fit(cor, folder / "fit", pool, wave_tb)
+        params, figures = fit(cor, folder / "fit", pool, wave_tb, lane_only=lane_mode)
         binary, wave = lane_tb.result(), wave_tb.result()
     finally:
         # a failed run drops the queued ones rather than waiting for them
         pool.shutdown(cancel_futures=True)
 
-    if "--lane" in sys.argv[1:]:
+    if lane_mode:
         # the lane bench: the logic's codes on the model, then the transistor lane
         found = bring_up(binary, params, folder / "model")
         found["skew"] = figures["xtalk_skew_ui"] * UI
         print("model at this corner: fitted from the block runs under fit/; noise %.2f mV rms,"
               " jitter %.2f ps rms" % (found["noise_mv"], found["jitter_ps"]))
+        print("fit: CKB after CK less 1 UI in the walk on the RX die's draw, %.2f to %.2f ps,"
+              " %.2f ps at the trained setting" % (figures["ckb_skew_min_ps"], figures["ckb_skew_max_ps"],
+                                                   figures["ckb_skew_table"][int(found["dly_code"])] * 1e12))
         lane.run(cor, folder, params, figures, found, wave)
     else:
         print_fit(params, figures)
@@ -966,6 +1054,7 @@ def main():
         for name in ("pu_code", "pd_code", "dly_code", "mon_code", "eye_first", "eye_last",
                      "train_done", "train_fail"):
             print("bringup_%s = %d" % (name, found[name]))
+        print("ckb_skew_trained_ps = %.2f" % (figures["ckb_skew_table"][int(found["dly_code"])] * 1e12))
         drift = modelrun.run_lane(binary, params, folder / "model" / "drift", drift=True,
                                   trace=folder / "drift_trace.txt")
         print("drift run: estimates from the model with %.2f mV rms noise and %.2f ps rms jitter"
@@ -973,12 +1062,16 @@ def main():
         for name in MODEL_FIGURES + ["checker_errors", "update_changes", "update_changes_outside_idle"]:
             print("%s = %.6g" % (name, drift[name]))
         print("drift_cpu_seconds = %.0f" % drift["cpu_s"])
-    print("cpu_seconds = %.0f" % lane.cpu_seconds())
+    print_profile(folder)
+    print("cpu_s = %.0f" % lane.cpu_seconds())
 
 
 if __name__ == "__main__":
     try:
         main()
     except (BenchError, ValueError) as error:
+        # the runs that ended before the failure, for its cost
+        if spicerun.PROFILE:
+            print_profile(spicerun.corner()["dir"])
         print("model: %s" % error, file=sys.stderr)
         sys.exit(1)

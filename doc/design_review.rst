@@ -457,9 +457,6 @@ reader who had no part in it, working cases by arithmetic.
 Review of the corners, logic and model landings
 -----------------------------------------------
 
-The clock-path findings of that review and what now covers them. The others
-(V4 to V9, W1, W2, W4 and W5) are not part of this revision of the clock path.
-
 .. list-table::
    :header-rows: 1
    :widths: 5 30 12 28 25
@@ -510,3 +507,37 @@ The clock-path findings of that review and what now covers them. The others
        row delay_ckb_spacing): 5.85, 6.88 and 4.90 ps at tt, ss and ff
        against 2.5, missed and in ``signoff/pending``; the lane's draw alone
        at most 2.64, 1.77 and 2.42 ps.
+
+   * - V4
+     - The model trains on a clock path without the die's mismatch, so the
+       trained setting samples the transistor lane late, most of all on CKB.
+     - margin: about 4 ps left at ss
+     - Mismatch drawn from the seed and each device's path below its die
+       root. In the lane bench the fit walks the clock path with the lane's
+       RX die's own draw (seed 11) and takes the CK sampler's offset from
+       the same draw. CKB's spacing after CK is measured in the walk at every
+       setting, but the model does not read it yet.
+     - Open. The lane's sampling instants from the eye centre (``lane``
+       bench, printed every run) and the pending row model_sampling_phase.
+   * - V6
+     - The lane's aggressor skew came from the model's sweep at the model's
+       sampling phase, near the most favourable skew.
+     - eye figures are not worst case
+     - The parameter file, the lane and the model's copy of the lane take
+       the worst skew by peak distortion on the fitted pulses, with the best
+       sampling phase at each skew.
+     - The skew table that the model and lane benches print (eye against
+       skew in 1/16 UI steps, best phase at each), at every corner.
+   * - V9
+     - The lane-sized benches cost about 4,000 CPU s a corner, half of it a
+       fit repeated in each.
+     - blocks the remaining rows
+     - Every run's CPU time is printed. The lane's fit leaves out the
+       condition runs and the ten-seed offsets, the walk runs in one part,
+       each condition holds three settings, and the lane deck holds the code
+       registers at their code and has sources in place of the word flops.
+     - Open. Each bench's printed ``cpu_s`` and profile: the lane bench
+       2077 CPU s at tt on a loaded machine and 1938 on a quieter one,
+       against 2000, and the model bench 1349 against 1000 (``lane`` and
+       ``model`` benches, schematic, see the model fit note's section on
+       cost).

@@ -779,3 +779,13 @@ nets carries one fixed wire load, so at weight 1 the wire is a large part of eve
 load. Open: a floor on the low-weight pre-drivers' device sizes (or a register trim that holds
 at both loads), then the register's bit skews trimmed again, so that the spread stays under 5 ps
 with the wires doubled.
+
+## Cost of the lane and model benches
+
+**Model eye one aggressor bit short.** The first lane run with the aggressors at the
+peak-distortion skew (0.6875 UI at tt, against 0.5 UI from the model's sweep before) stopped
+after the transistor lane, when the model's copy of the lane's window asked for 185 aggressor
+bits from the aligned one and the lane's aggressor pattern held 184. The pattern ended about
+one UI before the run's end, which the later aggressor phase no longer covered. Every aggressor
+pattern now holds one bit past the run's end (`lane.aggressor_patterns`). That bit lies after
+the transistor run and changes nothing in it.
