@@ -270,9 +270,10 @@ def held_levels(cor, folder):
     folder.mkdir(parents=True, exist_ok=True)
     held = folder / ("%s.sp" % HELD)
     held.write_text(held_register(Path(cor["netlist"]).read_text()) + "\n")
+    source = Path(cor.get("levels", spicerun.ROOT / "spice"))
     levels = []
     for name in spicerun.SPICE_LEVELS:
-        path = spicerun.ROOT / "spice" / name
+        path = source / name
         if name in ("sastune_tx.sp", "sastune_rx.sp"):
             text, count = re.subn(r"(^X\S+\s.*\s)%s\s*$" % REGISTER, r"\g<1>%s" % HELD,
                                   path.read_text(), flags=re.MULTILINE | re.IGNORECASE)

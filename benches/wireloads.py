@@ -138,7 +138,7 @@ def main():
         lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1)
         wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
                               optimise=False)
-        params, figures = model.fit(cor, folder / "fit", pool, wave_tb)
+        params, figures = model.fit(cor, folder / "fit", pool, wave_tb, lane_only=True)
         binary, wave = lane_tb.result(), wave_tb.result()
     finally:
         pool.shutdown(cancel_futures=True)
