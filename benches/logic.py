@@ -14,8 +14,11 @@ from measure import BenchError  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 NOMINAL = ROOT / "tests" / "cases" / "model_nominal.params"
 LEGS = ROOT / "tests" / "cases" / "model_legs.params"
+CLOCK_STOP = ROOT / "tests" / "cases" / "model_clock_stop.params"
+MONITOR_OFFSET = ROOT / "tests" / "cases" / "model_monitor_offset.params"
 
-# The calibration case runs on legs that put the codes away from the reset value of 32.
+# The calibration and clock stop cases run on legs that put the codes away from the reset
+# value of 32, so that a termination left at its reset value shows.
 CASES = [
     ("calibration", LEGS),
     ("stuck_comparator", NOMINAL),
@@ -28,6 +31,8 @@ CASES = [
     ("zero_payload", NOMINAL),
     ("known_edges", NOMINAL),
     ("drift", NOMINAL),
+    ("clock_stop", CLOCK_STOP),
+    ("monitor_offset", MONITOR_OFFSET),
 ]
 
 # figures of the cases printed for signoff as well as in the log

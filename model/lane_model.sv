@@ -3,14 +3,17 @@
 // Real-number model of the 16 data lanes, the forwarded clock path, the eye monitor and the
 // replica. Each lane is evaluated only at its sampling instants, as a pulse sum of its own
 // bits and its two neighbours' crosstalk, and its decision is delivered on rx_q a fixed
-// number of RX byte clocks after the byte was taken from tx_d.
+// number of RX byte clocks after the byte was taken from tx_d. The RX clocks are the divided
+// clocks given to the model, stopped while the delay setting is at or above stop_setting.
 module lane_model
   import lane_model_pkg::*;
 (
   input  logic         tx_ck2,
-  input  logic         rx_ck2,
-  input  logic         rx_ck500,
   input  logic         tx_ck500,
+  input  logic         fwd_ck2,
+  input  logic         fwd_ck500,
+  output logic         rx_ck2,
+  output logic         rx_ck500,
   input  logic [127:0] tx_d,
   input  logic [5:0]   pu_code,
   input  logic [5:0]   pd_code,
@@ -24,6 +27,7 @@ module lane_model
   input  logic         term_ld,
   input  logic [126:0] dly,
   input  logic [126:0] mon_dly,
+  input  logic         mon_ckb,
   input  real          vdd,
   input  real          temp,
   input  real          phase_offset_ui,
@@ -78,6 +82,21 @@ module lane_model
       $fatal(1, "lane model: the delay range (%g to %g ps) needs more than %0d byte clocks to rx_q",
              first_phase, longest_phase, FRONT_LATENCY);
   end
+
+  // RX clocks. The enable changes only while both divided clocks are low, so every RX word
+  // clock edge stays on a byte clock edge and no pulse is cut. The setting is the one the
+  // thermometer lines hold now, so an RX reset that clears them restarts the clocks.
+  bit clock_runs = 1;
+  bit clock_resumed = 0;
+
+  always @(negedge fwd_ck2)
+    if (loaded && !fwd_ck500) begin
+      if (!clock_runs && $countones(dly) < stop_setting) clock_resumed = 1;
+      clock_runs = $countones(dly) < stop_setting;
+    end
+
+  assign rx_ck2 = fwd_ck2 & clock_runs;
+  assign rx_ck500 = fwd_ck500 & clock_runs;
 
   lane_replica replica (
     .cal_ck(tx_ck500), .rep_pu, .rep_pd, .rep_dir, .vdd, .temp,
@@ -236,7 +255,7 @@ module lane_model
 
   // RX: samplers and demux
 
-  longint rx_bytes;
+  longint rx_bytes, last_delivered;
   int bytes_in_word;
   real word_margin;
 
@@ -284,6 +303,7 @@ module lane_model
     monitor_has_spare = 0;
     levels_key = '1;
     rx_bytes = 0;
+    last_delivered = -1;
     bytes_in_word = 0;
     word_margin = 1e9;
     counted_bytes = 0;
@@ -293,11 +313,13 @@ module lane_model
   always @(posedge rx_ck2) begin
     if (loaded) begin
       track_settings();
+      if (clock_resumed) resume();
       if (rx_bytes < tx_bytes && due(rx_bytes, 0)) begin
         if (tx_bytes - rx_bytes > RING_BYTES - 8 || due(rx_bytes, 1))
           $fatal(1, "lane model: the RX byte clock fell %0d bytes behind the TX", tx_bytes - rx_bytes);
         if (rx_bytes == 0) latency = $realtime - launched[0] - BYTE_PERIOD;
         deliver(rx_bytes);
+        last_delivered = rx_bytes;
         rx_bytes = rx_bytes + 1;
       end else begin
         rx_q <= '0;
@@ -311,6 +333,17 @@ module lane_model
     end
   end
 
+  // Bytes that fell due while the RX clock stood still are never sampled, nor counted.
+  task automatic resume();
+    clock_resumed = 0;
+    if (rx_bytes < tx_bytes - (RING_BYTES - 8)) rx_bytes = tx_bytes - (RING_BYTES - 8);
+    while (rx_bytes < tx_bytes && due(rx_bytes, 1)) rx_bytes = rx_bytes + 1;
+    counted_bytes = rx_bytes;
+    counted_in_word = 0;
+    bytes_in_word = 0;
+    word_margin = 1e9;
+  endtask
+
   // Byte M is due at this edge when the last rx_ck2 edge at or before its first sample at
   // setting 0 lies FRONT_LATENCY edges back, and was due at the previous edge already if
   // EARLIER is set.
@@ -322,7 +355,7 @@ module lane_model
 
   task automatic deliver(longint m);
     real weight[CONDITIONS];
-    real delay_now, delay_before, base, phase, sample_time, jitter;
+    real delay_now, delay_before, skew_now, skew_before, base, phase, sample_time, jitter;
     real tap[TAPS], xtalk_tap[TAPS], acc[LANES];
     real swing, v, threshold;
     int whole, xtalk_whole, cursor;
@@ -335,16 +368,26 @@ module lane_model
     levels_key = '1;
     delay_now = clock_delay(setting_now, weight);
     delay_before = clock_delay(setting_before, weight);
-    base = clock_phase + aperture + phase_offset_ui * UI;
+    skew_now = clock_skew(setting_now);
+    skew_before = clock_skew(setting_before);
+    base = clock_phase + phase_offset_ui * UI;
 
     for (int j = 0; j < 8; j++) begin
       k = 8 * m + longint'(j);
 
-      // sampling instant t_k = clock_phase + k UI + D + aperture + offset + jitter
+      // CK samples the even bits and CKB the odd ones:
+      // t_k = clock_phase + k UI + D + aperture + offset + jitter, and for CKB
+      // t_k = clock_phase + k UI + D + ckb_skew + aperture_ckb + offset + jitter
       jitter = JITTER_PS * data_normal();
-      phase = base + delay_now + jitter;
-      if (launched[slot(m)] + LAUNCH + j * UI + phase < setting_changed)
-        phase = base + delay_before + jitter;
+      if (j % 2 == 0) begin
+        phase = base + delay_now + aperture + jitter;
+        if (launched[slot(m)] + LAUNCH + j * UI + phase < setting_changed)
+          phase = base + delay_before + aperture + jitter;
+      end else begin
+        phase = base + delay_now + skew_now + aperture_ckb + jitter;
+        if (launched[slot(m)] + LAUNCH + j * UI + phase < setting_changed)
+          phase = base + delay_before + skew_before + aperture_ckb + jitter;
+      end
       sample_time = launched[slot(m)] + LAUNCH + j * UI + phase;
       if (sample_time > $realtime + 1.0)
         $fatal(1, "lane model: sample %0d falls after its delivery (phase %g ps)", k, phase);
@@ -396,7 +439,7 @@ module lane_model
     bytes_in_word++;
     if (bytes_in_word == 4) begin
       bytes_in_word = 0;
-      observe(weight, base + delay_now);
+      observe(weight, base + aperture + delay_now);
     end
   endtask
 
@@ -445,31 +488,39 @@ module lane_model
     eye_right_ui = right / UI;
   endtask
 
-  // Eye monitor: lane 0's bit of this word's first byte, at the monitor's own delay
+  // Eye monitor: lane 0's bit 0 of this word's first byte on the monitor's CK phase, or its
+  // bit 1 on the CKB phase, at the monitor's own delay. The monitor line stops as the data
+  // line does, and mon_q then holds.
 
   always @(posedge rx_ck500) begin
     #1;
-    if (loaded && rx_bytes > 0) monitor();
+    if (loaded && rx_bytes > 0 && last_delivered == rx_bytes - 1 && monitor_now < stop_setting)
+      monitor();
   end
 
   task automatic monitor();
     real weight[CONDITIONS];
     real tap[TAPS], xtalk_tap[TAPS];
-    real phase, jitter, sample_time, v, sum;
+    real phase, base, jitter, sample_time, v, sum;
     int whole, xtalk_whole, cursor;
     longint k, decided;
     logic [LANES-1:0] word;
     logic [12:0] term;
+    bit odd;
 
+    // t = clock_phase + k UI + D_mon + aperture_mon + offset + jitter, and on the CKB phase
+    // 1 UI and ckb_skew at the monitor's setting later
     condition_weights(vdd, temp, weight);
-    k = 8 * (rx_bytes - 1);
+    odd = mon_ckb;
+    k = 8 * (rx_bytes - 1) + longint'(odd);
     jitter = JITTER_PS * monitor_normal();
-    phase = clock_phase + aperture + phase_offset_ui * UI + jitter;
-    if (launched[slot(rx_bytes - 1)] + LAUNCH + clock_delay(monitor_now, weight) + phase < monitor_changed)
-      phase += clock_delay(monitor_before, weight);
+    base = launched[slot(rx_bytes - 1)] + LAUNCH + odd * UI;
+    phase = clock_phase + aperture_mon + phase_offset_ui * UI + jitter;
+    if (base + monitor_delay(monitor_now, weight) + odd * clock_skew(monitor_now) + phase < monitor_changed)
+      phase += monitor_delay(monitor_before, weight) + odd * clock_skew(monitor_before);
     else
-      phase += clock_delay(monitor_now, weight);
-    sample_time = launched[slot(rx_bytes - 1)] + LAUNCH + phase;
+      phase += monitor_delay(monitor_now, weight) + odd * clock_skew(monitor_now);
+    sample_time = base + phase;
     if (sample_time > $realtime)
       $fatal(1, "lane model: monitor sample %0d falls after its delivery (phase %g ps)", k, phase);
 

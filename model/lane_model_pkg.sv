@@ -35,7 +35,11 @@ package lane_model_pkg;
   real cal_swing;
   real clock_phase;
   real aperture;
+  real aperture_ckb;
+  real aperture_mon;
   real delay[SETTINGS];
+  real ckb_skew[SETTINGS];
+  real mon_delay[SETTINGS];
   int delay_settings[COND_SETTINGS];
   real delay_cond[CONDITIONS * COND_SETTINGS];
   real sampler_offset[SEEDS];
@@ -43,6 +47,7 @@ package lane_model_pkg;
   real cmp_lo_offset[SEEDS];
   real xtalk_skew;
   real series_ohm;
+  int stop_setting;
 
   // derived at load
   real corner_weight[CONDITIONS];
@@ -121,8 +126,16 @@ package lane_model_pkg;
     clock_phase = record[0] * 1e12;
     read_record(fd, path, "aperture", 1);
     aperture = record[0] * 1e12;
+    read_record(fd, path, "aperture_ckb", 1);
+    aperture_ckb = record[0] * 1e12;
+    read_record(fd, path, "aperture_mon", 1);
+    aperture_mon = record[0] * 1e12;
     read_record(fd, path, "delay", SETTINGS);
     foreach (delay[i]) delay[i] = record[i] * 1e12;
+    read_record(fd, path, "ckb_skew", SETTINGS);
+    foreach (ckb_skew[i]) ckb_skew[i] = record[i] * 1e12;
+    read_record(fd, path, "mon_delay", SETTINGS);
+    foreach (mon_delay[i]) mon_delay[i] = record[i] * 1e12;
     read_record(fd, path, "delay_settings", COND_SETTINGS);
     foreach (delay_settings[i]) delay_settings[i] = int'(record[i]);
     read_record(fd, path, "delay_cond", CONDITIONS * COND_SETTINGS);
@@ -139,9 +152,14 @@ package lane_model_pkg;
     series_ohm = record[0];
     if (series_ohm < 0)
       $fatal(1, "lane model: %s gives a negative series resistance", path);
+    read_record(fd, path, "stop_setting", 1);
+    if (record[0] != $floor(record[0]) || record[0] < 0 || record[0] > SETTINGS)
+      $fatal(1, "lane model: %s gives stop_setting %g, not a setting from 0 to %0d", path,
+             record[0], SETTINGS);
+    stop_setting = int'(record[0]);
 
     if (next_name(fd, name))
-      $fatal(1, "lane model: %s has record %s after the last one (series_ohm)", path, name);
+      $fatal(1, "lane model: %s has record %s after the last one (stop_setting)", path, name);
     $fclose(fd);
 
     check(path);
@@ -178,15 +196,21 @@ package lane_model_pkg;
     for (int i = 0; i < EYE_POINTS; i++)
       worst_levels(i * UI / EYE_STEPS, xtalk_skew, worst_one[i], worst_zero[i]);
 
-    // latest sampling instant after a bit's launch reference, for the RX latency
+    // latest sampling instant after a bit's launch reference, of CK, CKB and the monitor,
+    // for the RX latency
     longest_phase = 0;
-    foreach (delay[s]) if (delay[s] > longest_phase) longest_phase = delay[s];
+    foreach (delay[s]) begin
+      if (delay[s] + aperture > longest_phase) longest_phase = delay[s] + aperture;
+      if (delay[s] + ckb_skew[s] + aperture_ckb > longest_phase)
+        longest_phase = delay[s] + ckb_skew[s] + aperture_ckb;
+      if (mon_delay[s] + aperture_mon > longest_phase) longest_phase = mon_delay[s] + aperture_mon;
+    end
     shift = 0;
     for (int c = 0; c < CONDITIONS; c++)
       for (int i = 0; i < COND_SETTINGS; i++)
         if (delay_cond[c * COND_SETTINGS + i] - corner_delay(i) > shift)
           shift = delay_cond[c * COND_SETTINGS + i] - corner_delay(i);
-    longest_phase += shift + clock_phase + aperture;
+    longest_phase += shift + clock_phase;
   endtask
 
   // supply and temperature
@@ -258,9 +282,9 @@ package lane_model_pkg;
     return d;
   endfunction
 
-  // Pad to CK delay: the table at the corner plus the condition table's shift from the
-  // corner, interpolated across its settings
-  function automatic real clock_delay(int setting, real weight[CONDITIONS]);
+  // Shift of the clock path from the corner at the present supply and temperature, from the
+  // condition table interpolated across its settings. Both lines take the same shift.
+  function automatic real condition_shift(int setting, real weight[CONDITIONS]);
     real shift[COND_SETTINGS];
     int i;
     real f;
@@ -269,11 +293,31 @@ package lane_model_pkg;
       for (int c = 0; c < CONDITIONS; c++)
         shift[s] += (weight[c] - corner_weight[c]) * delay_cond[c * COND_SETTINGS + s];
     end
-    setting = setting < 0 ? 0 : (setting > SETTINGS - 1 ? SETTINGS - 1 : setting);
     i = 0;
     while (i < COND_SETTINGS - 2 && setting > delay_settings[i + 1]) i++;
     f = real'(setting - delay_settings[i]) / real'(delay_settings[i + 1] - delay_settings[i]);
-    return delay[setting] + (1 - f) * shift[i] + f * shift[i + 1];
+    return (1 - f) * shift[i] + f * shift[i + 1];
+  endfunction
+
+  function automatic int clamp_setting(int setting);
+    return setting < 0 ? 0 : (setting > SETTINGS - 1 ? SETTINGS - 1 : setting);
+  endfunction
+
+  // pad to CK
+  function automatic real clock_delay(int setting, real weight[CONDITIONS]);
+    setting = clamp_setting(setting);
+    return delay[setting] + condition_shift(setting, weight);
+  endfunction
+
+  // CKB's crossing after CK's, less 1 UI
+  function automatic real clock_skew(int setting);
+    return ckb_skew[clamp_setting(setting)];
+  endfunction
+
+  // pad to the monitor's sampler clock
+  function automatic real monitor_delay(int setting, real weight[CONDITIONS]);
+    setting = clamp_setting(setting);
+    return mon_delay[setting] + condition_shift(setting, weight);
   endfunction
 
   // channel

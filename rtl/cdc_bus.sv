@@ -3,7 +3,8 @@
 // The source takes a snapshot, flips its request, and holds the snapshot until the
 // acknowledge returns from the destination, which copies the snapshot when it sees the
 // request change. A new snapshot is taken on every round trip, so the destination
-// follows the source within about six cycles of the slower clock.
+// follows the source within about six cycles of the slower clock, and dst_new marks each
+// copy. Either side can be reset alone, and the loop starts again by itself.
 module cdc_bus #(
   parameter int WIDTH = 8,
   parameter logic [WIDTH-1:0] RESET_VALUE = '0
@@ -13,7 +14,8 @@ module cdc_bus #(
   input  logic [WIDTH-1:0] src_data,
   input  logic             dst_clk,
   input  logic             dst_rst,
-  output logic [WIDTH-1:0] dst_data
+  output logic [WIDTH-1:0] dst_data,
+  output logic             dst_new
 );
   logic [WIDTH-1:0] held;
   logic request;
@@ -41,9 +43,13 @@ module cdc_bus #(
     if (dst_rst) begin
       request_seen <= 1'b0;
       dst_data <= RESET_VALUE;
-    end else if (request_sync != request_seen) begin
-      request_seen <= request_sync;
-      dst_data <= held;
+      dst_new <= 1'b0;
+    end else begin
+      dst_new <= request_sync != request_seen;
+      if (request_sync != request_seen) begin
+        request_seen <= request_sync;
+        dst_data <= held;
+      end
     end
   end
 endmodule

@@ -2,8 +2,8 @@
 
 // RX half of the logic, on the RX word clock and the RX 2 GHz clock.
 // It assembles the 16 lanes' words, checks their PRBS7 against the idle slots, trains the
-// sampling delay on the checkers' errors and then tracks it with the eye monitor, and
-// loads the RX termination codes in the idle slots.
+// sampling delay on the checkers' errors below the walk limit and then tracks it with the
+// eye monitor, and loads the RX termination codes in the idle slots.
 module logic_rx #(
   parameter int FRONT_LATENCY = sastune_pkg::FRONT_LATENCY
 ) (
@@ -17,7 +17,9 @@ module logic_rx #(
   input  logic         update_en,
   input  logic         prbs_en,
   input  logic         short_mode,
-  input  logic         train_start,
+  input  logic         train_toggle,
+  input  logic         train_new,
+  input  logic [6:0]   walk_limit,
   input  logic         err_clear,
   input  logic [5:0]   code_pu,
   input  logic [5:0]   code_pd,
@@ -32,6 +34,8 @@ module logic_rx #(
   output logic [5:0]   term_pd,
   output logic [126:0] dly,
   output logic [126:0] mon_dly,
+  output logic         mon_ckb,
+  output logic         train_active,
   output logic         train_done,
   output logic         train_fail,
   output logic         slot_lock,
@@ -47,19 +51,40 @@ module logic_rx #(
   // flight from the TX is never checked.
   localparam int PRBS_HOLDOFF = 16;
 
+  // Training start. The toggle and the walk limit arrive together in one copy of the
+  // handshake. The first copy after a reset only sets the toggle seen, because the TX may
+  // have flipped it before the RX was reset on its own.
+  logic train_start;
+  logic train_toggle_seen;
+  logic train_primed;
+
+  assign train_start = train_new & train_primed & (train_toggle != train_toggle_seen);
+
+  always_ff @(posedge rx_ck500 or posedge rx_rst)
+    if (rx_rst) begin
+      train_toggle_seen <= 1'b0;
+      train_primed      <= 1'b0;
+    end else if (train_new) begin
+      train_toggle_seen <= train_toggle;
+      train_primed      <= 1'b1;
+    end
+
   // 8:32 stage
   logic word_edge;
   logic mon_disagree;
   logic mon_next_differs;
   logic mon_previous_differs;
+  logic mon_compared_ckb;
 
   rx_deserializer deserializer (
     .rx_ck500, .rx_ck2, .rx_rst, .rx_q, .mon_q,
+    .mon_ckb,
     .word (rx_payload),
     .word_edge,
     .mon_disagree,
     .mon_next_differs,
-    .mon_previous_differs
+    .mon_previous_differs,
+    .mon_compared_ckb
   );
 
   // checking enabled
@@ -171,6 +196,7 @@ module logic_rx #(
     .enable    (check_en),
     .any_error,
     .code      (dly_code),
+    .limit     (walk_limit),
     .active    (training),
     .target    (train_target),
     .done      (train_done),
@@ -191,6 +217,7 @@ module logic_rx #(
     if (rx_rst) done_seen <= 1'b0;
     else        done_seen <= train_done;
 
+  assign train_active = training;
   assign trained  = train_done & ~done_seen;
   assign tracking = train_done & track_en & ~override_en & ~training;
 
@@ -201,11 +228,14 @@ module logic_rx #(
     .eye_first,
     .eye_last,
     .dly_code,
+    .dly_limit  (walk_limit),
     .mon_code,
     .mon_disagree,
     .mon_next_differs,
     .mon_previous_differs,
+    .mon_compared_ckb,
     .mon_target (monitor_target),
+    .mon_ckb,
     .dly_up,
     .dly_down
   );

@@ -16,6 +16,7 @@ module reg_block
   output logic                  prbs_en,
   output logic                  short_mode,
   output logic                  err_clear,
+  input  logic                  override_clear,
   output logic                  override_en,
   output logic [DELAY_BITS-1:0] override_dly,
   output logic [DELAY_BITS-1:0] override_mon,
@@ -60,6 +61,8 @@ module reg_block
         override_mon <= reg_wdata[14:8];
         override_en <= reg_wdata[16];
       end
+      // an override that stopped the RX clock would stop it again after the RX reset
+      if (override_clear) override_en <= 1'b0;
     end
   end
 

@@ -3,8 +3,9 @@
 // Eye trainer of the sampling delay.
 // It walks dly_code up from 0 one code at a time, counts checker errors of all lanes over
 // 64 words at each code, and takes the first run of error-free codes with failing codes on
-// both sides. It never wraps. It then walks back to (first + last) / 2, or to the code it
-// started from when no such eye exists, and reports train_fail.
+// both sides. It never wraps and never walks above the walk limit. It then walks back to
+// (first + last) / 2, or to the code it started from when no such eye exists, and reports
+// train_fail.
 module rx_eye_trainer (
   input  logic       rx_ck500,
   input  logic       rx_rst,
@@ -13,6 +14,7 @@ module rx_eye_trainer (
   input  logic       enable,
   input  logic       any_error,
   input  logic [6:0] code,
+  input  logic [6:0] limit,
   output logic       active,
   output logic [6:0] target,
   output logic       done,
@@ -107,7 +109,7 @@ module rx_eye_trainer (
                 target <= 7'((8'(run_first) + 8'(setting) - 8'd1) >> 1);
                 found  <= 1'b1;
                 state  <= BACK;
-              end else if (setting == 7'd127) begin
+              end else if (setting >= limit) begin
                 target <= start_code;
                 found  <= 1'b0;
                 state  <= BACK;

@@ -25,6 +25,8 @@ module rx_termination (
 );
 
   logic       toggle_seen;
+  logic       reload;
+  logic       take;
   logic       pending;
   logic [5:0] pending_pu;
   logic [5:0] pending_pd;
@@ -37,6 +39,10 @@ module rx_termination (
   logic [5:0] load_pd;
   logic [2:0] countdown;
 
+  // The TX can reset the RX alone, and the toggle may then read as it did before the reset.
+  // The codes are therefore taken again from the TX registers once cal_done is seen after
+  // any reset, and a toggle that changes just after still loads the codes once more.
+  assign take    = (reload & cal_done) | (code_toggle != toggle_seen);
   assign at_once = cal_done & ~locked_once & ~training;
   assign load    = pending & (at_once | (locked & update_en & load_slot));
 
@@ -44,6 +50,7 @@ module rx_termination (
     if (rx_rst) begin
       term_en      <= 1'b1;
       toggle_seen  <= 1'b0;
+      reload       <= 1'b1;
       pending      <= 1'b0;
       pending_pu   <= 6'd32;
       pending_pd   <= 6'd32;
@@ -55,6 +62,7 @@ module rx_termination (
     end else begin
       term_en     <= ~short_mode;
       toggle_seen <= code_toggle;
+      reload      <= reload & ~cal_done;
       locked_once <= locked_once | locked;
 
       load_now <= load;
@@ -64,7 +72,7 @@ module rx_termination (
         load_now_sub <= at_once ? 2'd0 : load_sub;
       end
 
-      if (code_toggle != toggle_seen) begin
+      if (take) begin
         pending    <= 1'b1;
         pending_pu <= code_pu;
         pending_pd <= code_pd;

@@ -2,7 +2,9 @@
 // Logic of the sastune slice: the TX half on the TX clocks, the RX half on the RX clocks, the
 // register block on the TX word clock, and the crossings between the two word clocks.
 // Quasi-static controls and flags cross through two-flop synchronisers. Pulses, the driver
-// codes and the RX's counters and codes cross with toggle handshakes.
+// codes and the RX's counters and codes cross with toggle handshakes. The TX side resets the
+// RX half when the RX's handshake stops, which is what a delay setting that stops the RX
+// clock looks like from the TX.
 module sastune_logic
   import sastune_pkg::*;
 (
@@ -35,6 +37,7 @@ module sastune_logic
   output logic                          term_ld,
   output logic [DELAY_LINES-1:0]        dly,
   output logic [DELAY_LINES-1:0]        mon_dly,
+  output logic                          mon_ckb,
   output logic                          cal_done,
   output logic                          cal_fail,
   output logic                          train_done,
@@ -42,12 +45,17 @@ module sastune_logic
   output logic                          slot_lock,
   output logic                          lock_lost
 );
-  // resets, released on each domain's own clock
+  // Resets, released on each domain's own clock. The watchdog's reset of the RX clears the
+  // delay lines at once, which restarts a stopped RX clock, so the release can follow it.
   logic tx_rst500, tx_rst2, rx_rst500;
+  logic rx_reset_request;
+  logic rx_reset_in;
+
+  assign rx_reset_in = rx_rst | rx_reset_request;
 
   reset_sync tx_word_reset (.clk(tx_ck500), .rst_in(tx_rst), .rst_out(tx_rst500));
   reset_sync tx_byte_reset (.clk(tx_ck2), .rst_in(tx_rst), .rst_out(tx_rst2));
-  reset_sync rx_word_reset (.clk(rx_ck500), .rst_in(rx_rst), .rst_out(rx_rst500));
+  reset_sync rx_word_reset (.clk(rx_ck500), .rst_in(rx_reset_in), .rst_out(rx_rst500));
 
   // registers
   logic cal_en, track_en, update_en, train_start, prbs_en, short_mode, err_clear;
@@ -59,10 +67,29 @@ module sastune_logic
 
   // RX values as seen on the TX word clock
   logic [3:0] rx_flags;
+  logic rx_training_tx;
+  logic rx_answer;
   logic [31:0] err_count_tx;
   logic [DELAY_BITS-1:0] dly_code_tx, mon_code_tx, eye_first_tx, eye_last_tx;
 
-  assign status = {rx_flags, cal_fail, cal_done};
+  // watchdog
+  logic rx_timed_out, timeout_fail;
+  logic [DELAY_BITS-1:0] walk_limit;
+
+  rx_watchdog watchdog (
+    .clk(tx_ck500),
+    .rst(tx_rst500),
+    .answer(rx_answer),
+    .rx_training(rx_training_tx),
+    .dly_code(dly_code_tx),
+    .train_start(train_start),
+    .rx_reset(rx_reset_request),
+    .timed_out(rx_timed_out),
+    .train_fail(timeout_fail),
+    .walk_limit(walk_limit)
+  );
+
+  assign status = {rx_flags[3:2], rx_flags[1] | timeout_fail, rx_flags[0], cal_fail, cal_done};
 
   reg_block registers (
     .clk(tx_ck500),
@@ -78,6 +105,7 @@ module sastune_logic
     .prbs_en(prbs_en),
     .short_mode(short_mode),
     .err_clear(err_clear),
+    .override_clear(rx_timed_out),
     .override_en(override_en),
     .override_dly(override_dly),
     .override_mon(override_mon),
@@ -126,7 +154,9 @@ module sastune_logic
 
   // TX to RX
   logic rx_cal_done, rx_track_en, rx_update_en, rx_prbs_en, rx_short_mode;
-  logic rx_train_start, rx_err_clear;
+  logic rx_train_toggle, rx_train_new, rx_err_clear;
+  logic train_toggle;
+  logic [DELAY_BITS-1:0] rx_walk_limit;
   logic rx_code_toggle;
   logic rx_override_en;
   logic [DELAY_BITS-1:0] rx_override_dly, rx_override_mon;
@@ -138,13 +168,19 @@ module sastune_logic
     .q({rx_cal_done, rx_track_en, rx_update_en, rx_prbs_en, rx_short_mode})
   );
 
-  cdc_pulse train_start_to_rx (
+  // train_start travels as a toggle in the same copy as the walk limit
+  always_ff @(posedge tx_ck500 or posedge tx_rst500)
+    if (tx_rst500) train_toggle <= 1'b0;
+    else if (train_start) train_toggle <= ~train_toggle;
+
+  cdc_bus #(.WIDTH(1 + DELAY_BITS), .RESET_VALUE({1'b0, 7'd127})) training_to_rx (
     .src_clk(tx_ck500),
     .src_rst(tx_rst500),
-    .src_pulse(train_start),
+    .src_data({train_toggle, walk_limit}),
     .dst_clk(rx_ck500),
     .dst_rst(rx_rst500),
-    .dst_pulse(rx_train_start)
+    .dst_data({rx_train_toggle, rx_walk_limit}),
+    .dst_new(rx_train_new)
   );
 
   cdc_pulse err_clear_to_rx (
@@ -166,16 +202,17 @@ module sastune_logic
     .src_data({override_en, override_dly, override_mon}),
     .dst_clk(rx_ck500),
     .dst_rst(rx_rst500),
-    .dst_data({rx_override_en, rx_override_dly, rx_override_mon})
+    .dst_data({rx_override_en, rx_override_dly, rx_override_mon}),
+    .dst_new()
   );
 
   // RX half
-  logic rx_train_done, rx_train_fail, rx_slot_lock, rx_lock_lost;
+  logic rx_train_done, rx_train_fail, rx_slot_lock, rx_lock_lost, rx_training;
   logic [31:0] err_count;
   logic [DELAY_BITS-1:0] dly_code, mon_code, eye_first, eye_last;
 
   assign train_done = rx_train_done;
-  assign train_fail = rx_train_fail;
+  assign train_fail = rx_train_fail | timeout_fail;
   assign slot_lock = rx_slot_lock;
   assign lock_lost = rx_lock_lost;
 
@@ -190,7 +227,9 @@ module sastune_logic
     .update_en(rx_update_en),
     .prbs_en(rx_prbs_en),
     .short_mode(rx_short_mode),
-    .train_start(rx_train_start),
+    .train_toggle(rx_train_toggle),
+    .train_new(rx_train_new),
+    .walk_limit(rx_walk_limit),
     .err_clear(rx_err_clear),
     .code_pu(drv_pu),
     .code_pd(drv_pd),
@@ -205,6 +244,8 @@ module sastune_logic
     .term_pd(term_pd),
     .dly(dly),
     .mon_dly(mon_dly),
+    .mon_ckb(mon_ckb),
+    .train_active(rx_training),
     .train_done(rx_train_done),
     .train_fail(rx_train_fail),
     .slot_lock(rx_slot_lock),
@@ -217,11 +258,11 @@ module sastune_logic
   );
 
   // RX to TX
-  sync2 #(.WIDTH(4)) flags_to_tx (
+  sync2 #(.WIDTH(5)) flags_to_tx (
     .clk(tx_ck500),
     .rst(tx_rst500),
-    .d({rx_lock_lost, rx_slot_lock, rx_train_fail, rx_train_done}),
-    .q(rx_flags)
+    .d({rx_training, rx_lock_lost, rx_slot_lock, rx_train_fail, rx_train_done}),
+    .q({rx_training_tx, rx_flags})
   );
 
   cdc_bus #(.WIDTH(32 + 4 * DELAY_BITS)) counts_to_tx (
@@ -230,6 +271,7 @@ module sastune_logic
     .src_data({err_count, dly_code, mon_code, eye_first, eye_last}),
     .dst_clk(tx_ck500),
     .dst_rst(tx_rst500),
-    .dst_data({err_count_tx, dly_code_tx, mon_code_tx, eye_first_tx, eye_last_tx})
+    .dst_data({err_count_tx, dly_code_tx, mon_code_tx, eye_first_tx, eye_last_tx}),
+    .dst_new(rx_answer)
   );
 endmodule

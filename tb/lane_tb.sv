@@ -12,7 +12,10 @@ module lane_tb;
   localparam real TRACE_PERIOD = 2e6;
 
   // clocks: ck500 rises with every fourth ck2 rising edge on each die
-  logic tx_ck2 = 0, tx_ck500 = 0, rx_ck2 = 0, rx_ck500 = 0;
+  // The RX clocks come from the model, which stops them at the settings that stop the
+  // clock path.
+  logic tx_ck2 = 0, tx_ck500 = 0, fwd_ck2 = 0, fwd_ck500 = 0;
+  wire rx_ck2, rx_ck500;
 
   initial begin
     #250;
@@ -31,10 +34,10 @@ module lane_tb;
     #(250 + RX_OFFSET);
     forever begin
       for (int i = 0; i < 4; i++) begin
-        rx_ck2 = 1;
-        if (i == 0) rx_ck500 = 1;
-        if (i == 2) rx_ck500 = 0;
-        #250 rx_ck2 = 0;
+        fwd_ck2 = 1;
+        if (i == 0) fwd_ck500 = 1;
+        if (i == 2) fwd_ck500 = 0;
+        #250 fwd_ck2 = 0;
         #250;
       end
     end
@@ -48,7 +51,7 @@ module lane_tb;
   logic [511:0] tx_payload = '0, rx_payload;
   logic [127:0] tx_d, rx_q;
   logic [5:0] pu_code, pd_code, rep_pu, rep_pd, term_pu, term_pd;
-  logic code_ld, rep_dir, cmp_hi, cmp_lo, mon_q, term_en, term_ld;
+  logic code_ld, rep_dir, cmp_hi, cmp_lo, mon_q, mon_ckb, term_en, term_ld;
   logic [126:0] dly, mon_dly;
   logic cal_done, cal_fail, train_done, train_fail, slot_lock, lock_lost;
 
@@ -61,13 +64,14 @@ module lane_tb;
     .tx_ck500, .tx_ck2, .tx_rst, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .tx_payload,
     .tx_d, .pu_code, .pd_code, .code_ld, .rep_pu, .rep_pd, .rep_dir, .cmp_hi, .cmp_lo,
     .rx_ck500, .rx_ck2, .rx_rst, .rx_q, .mon_q, .rx_payload, .term_en, .term_pu, .term_pd,
-    .term_ld, .dly, .mon_dly, .cal_done, .cal_fail, .train_done, .train_fail, .slot_lock,
-    .lock_lost
+    .term_ld, .dly, .mon_dly, .mon_ckb, .cal_done, .cal_fail, .train_done, .train_fail,
+    .slot_lock, .lock_lost
   );
 
   lane_model model (
-    .tx_ck2, .rx_ck2, .rx_ck500, .tx_ck500, .tx_d, .pu_code, .pd_code, .code_ld,
-    .rep_pu, .rep_pd, .rep_dir, .term_en, .term_pu, .term_pd, .term_ld, .dly, .mon_dly,
+    .tx_ck2, .tx_ck500, .fwd_ck2, .fwd_ck500, .rx_ck2, .rx_ck500, .tx_d, .pu_code, .pd_code,
+    .code_ld, .rep_pu, .rep_pd, .rep_dir, .term_en, .term_pu, .term_pd, .term_ld, .dly,
+    .mon_dly, .mon_ckb,
     .vdd, .temp, .phase_offset_ui, .rx_q, .mon_q, .cmp_hi, .cmp_lo, .pu_ohm, .pd_ohm,
     .phase_ui, .eye_left_ui, .eye_right_ui, .min_margin_mv, .code_change_in_idle,
     .code_changes, .code_changes_idle, .checked_bits, .bit_errors

@@ -29,7 +29,10 @@ module logic_tb;
 
   // clocks: ck500 rises with every fourth ck2 rising edge on each die
 
-  logic tx_ck2 = 0, tx_ck500 = 0, rx_ck2 = 0, rx_ck500 = 0;
+  // The RX clocks come from the model, which stops them at the settings that stop the
+  // clock path.
+  logic tx_ck2 = 0, tx_ck500 = 0, fwd_ck2 = 0, fwd_ck500 = 0;
+  wire rx_ck2, rx_ck500;
 
   initial begin
     #250;
@@ -48,10 +51,10 @@ module logic_tb;
     #(250 + RX_OFFSET);
     forever begin
       for (int i = 0; i < 4; i++) begin
-        rx_ck2 = 1;
-        if (i == 0) rx_ck500 = 1;
-        if (i == 2) rx_ck500 = 0;
-        #250 rx_ck2 = 0;
+        fwd_ck2 = 1;
+        if (i == 0) fwd_ck500 = 1;
+        if (i == 2) fwd_ck500 = 0;
+        #250 fwd_ck2 = 0;
         #250;
       end
     end
@@ -66,7 +69,7 @@ module logic_tb;
   logic [511:0] tx_payload = '0, rx_payload;
   logic [127:0] tx_d, rx_q_model, rx_q_in = '0;
   logic [5:0] pu_code, pd_code, rep_pu, rep_pd, term_pu, term_pd;
-  logic code_ld, rep_dir, cmp_hi_model, cmp_lo_model, cmp_hi_in, cmp_lo_in, mon_q, term_en, term_ld;
+  logic code_ld, rep_dir, cmp_hi_model, cmp_lo_model, cmp_hi_in, cmp_lo_in, mon_q, mon_ckb, term_en, term_ld;
   logic [126:0] dly, mon_dly;
   logic cal_done, cal_fail, train_done, train_fail, slot_lock, lock_lost;
 
@@ -84,13 +87,14 @@ module logic_tb;
     .tx_d, .pu_code, .pd_code, .code_ld, .rep_pu, .rep_pd, .rep_dir,
     .cmp_hi(cmp_hi_in), .cmp_lo(cmp_lo_in),
     .rx_ck500, .rx_ck2, .rx_rst, .rx_q(rx_q_in), .mon_q, .rx_payload, .term_en, .term_pu,
-    .term_pd, .term_ld, .dly, .mon_dly, .cal_done, .cal_fail, .train_done, .train_fail,
+    .term_pd, .term_ld, .dly, .mon_dly, .mon_ckb, .cal_done, .cal_fail, .train_done, .train_fail,
     .slot_lock, .lock_lost
   );
 
   lane_model model (
-    .tx_ck2, .rx_ck2, .rx_ck500, .tx_ck500, .tx_d, .pu_code, .pd_code, .code_ld,
-    .rep_pu, .rep_pd, .rep_dir, .term_en, .term_pu, .term_pd, .term_ld, .dly, .mon_dly,
+    .tx_ck2, .tx_ck500, .fwd_ck2, .fwd_ck500, .rx_ck2, .rx_ck500, .tx_d, .pu_code, .pd_code,
+    .code_ld, .rep_pu, .rep_pd, .rep_dir, .term_en, .term_pu, .term_pd, .term_ld, .dly,
+    .mon_dly, .mon_ckb,
     .vdd, .temp, .phase_offset_ui, .rx_q(rx_q_model), .mon_q, .cmp_hi(cmp_hi_model),
     .cmp_lo(cmp_lo_model), .pu_ohm, .pd_ohm, .phase_ui, .eye_left_ui, .eye_right_ui,
     .min_margin_mv, .code_change_in_idle, .code_changes, .code_changes_idle, .checked_bits,
@@ -250,6 +254,9 @@ module logic_tb;
     logic [31:0] value;
     read_register(3'd0, value);
     write_register(3'd0, value | 32'h8);
+    // a train_fail of the TX's watchdog clears on the word clock after the write
+    @(posedge tx_ck500);
+    #1;
     while (waited < TRAIN_LIMIT && train_done !== 1'b1 && train_fail !== 1'b1) begin
       @(posedge rx_ck500);
       #1;
@@ -365,16 +372,16 @@ module logic_tb;
   endfunction
 
   // Sweeps up from setting 0 to the failing setting that closes the first complete eye, with
-  // FORCED (if not negative) counted as failing whatever it reads. The eye is clean when its
-  // edge settings read no error over EDGE_WORDS and the settings outside read CLEAR_FAIL or
-  // more.
+  // FORCED (if not negative) counted as failing whatever it reads, and never above HIGHEST.
+  // The eye is clean when its edge settings read no error over EDGE_WORDS and the settings
+  // outside read CLEAR_FAIL or more.
   task automatic find_eye(int forced, output bit found, output bit clean, output int first,
-                          output int last);
+                          output int last, input int highest = SETTINGS - 1);
     int long_first, long_last;
     found = 0;
     clean = 0;
     foreach (swept[s]) swept[s] = -1;
-    for (int s = 0; s < SETTINGS; s++) begin
+    for (int s = 0; s <= highest; s++) begin
       measure(s, SWEEP_WORDS, swept[s]);
       if (s == forced && swept[s] == 0) swept[s] = CLEAR_FAIL;
       if (first_eye(swept, s, first, last)) begin
@@ -863,6 +870,154 @@ module logic_tb;
                      bit_errors - errors_before));
   endtask
 
+  // 12: one lane never opens during the first training, so the walk reaches setting 50, where
+  // the model's RX clock stops. The TX resets the RX and the attempt ends in train_fail. With
+  // the lane open again, the second training walks only below the limit and ends in the
+  // expected eye, and the termination holds the calibrated codes.
+  task automatic case_clock_stop();
+    int first, last, waited, highest, stopped_at, loads_before;
+    bit found, clean, stopped;
+    logic [31:0] value, codes;
+
+    require_calibration();
+    if (stop_setting >= SETTINGS) begin
+      miss("the parameter file never stops the RX clock");
+      return;
+    end
+
+    // an eye that closes below the limit the first attempt will leave
+    found = 0;
+    for (int k = 0; k < 8 && !(found && clean); k++) begin
+      phase_offset_ui = k / 8.0;
+      find_eye(-1, found, clean, first, last, stop_setting - 2);
+    end
+    $display("phase_offset_ui = %.4f", phase_offset_ui);
+    if (!found || !clean) begin
+      miss($sformatf("no clean eye closes below setting %0d", stop_setting - 1));
+      return;
+    end
+    release_setting();
+
+    // first attempt, on the TX word clock because the RX clock stops
+    lane_stuck = 1;
+    read_register(3'd0, value);
+    write_register(3'd0, value | 32'h8);
+    waited = 0;
+    highest = 0;
+    stopped = 0;
+    stopped_at = -1;
+    read_register(3'd1, value);
+    while (waited < TRAIN_LIMIT && value[3] !== 1'b1 && value[2] !== 1'b1) begin
+      @(posedge tx_ck500);
+      #1;
+      waited++;
+      if (setting() > highest) highest = setting();
+      if (!stopped && model.clock_runs == 0) begin
+        stopped = 1;
+        stopped_at = waited;
+      end
+      read_register(3'd1, value);
+    end
+    $display("first_walk_highest = %0d", highest);
+    if (value[2] === 1'b1) miss("the first training ended in train_done with a lane that never opens");
+    if (value[3] !== 1'b1) begin
+      miss($sformatf("STATUS shows no train_fail within %0d word clocks", TRAIN_LIMIT));
+      finish();
+    end
+    if (!stopped) miss("the first walk never stopped the RX clock");
+    else $display("stop_to_fail_word_clocks = %0d", waited - stopped_at);
+    if (train_fail !== 1'b1) miss("train_fail is low on the port while STATUS shows it");
+
+    // the RX reset clears the delay lines and the clock runs again
+    repeat (32) @(posedge tx_ck500);
+    #1;
+    if (model.clock_runs != 1 || setting() != 0)
+      miss($sformatf("after the RX reset the clock runs %0d at setting %0d", model.clock_runs, setting()));
+    read_register(3'd2, codes);
+    if (term_pu != codes[5:0] || term_pd != codes[13:8])
+      miss($sformatf("after the RX reset the termination holds %0d and %0d, DRV_CODE %0d and %0d",
+                     term_pu, term_pd, codes[5:0], codes[13:8]));
+
+    // second attempt below the limit
+    lane_stuck = 0;
+    highest = 0;
+    fork
+      train();
+      forever begin
+        @(posedge tx_ck500);
+        if (setting() > highest) highest = setting();
+      end
+    join_any
+    disable fork;
+    $display("second_walk_highest = %0d", highest);
+    if (highest >= stop_setting)
+      miss($sformatf("the second walk reached setting %0d, where the clock stops", highest));
+    check_trained(first, last);
+
+    // termination as the driver, in the logic and in the model
+    read_register(3'd2, codes);
+    $display("termination_pu = %0d", term_pu);
+    $display("termination_pd = %0d", term_pd);
+    if (term_pu != codes[5:0] || term_pd != codes[13:8] ||
+        model.term_now[11:0] != {codes[5:0], codes[13:8]} || model.term_now[12] !== 1'b1)
+      miss($sformatf("the termination holds %0d and %0d (%0d and %0d in the model), DRV_CODE %0d and %0d",
+                     term_pu, term_pd, model.term_now[11:6], model.term_now[5:0], codes[5:0],
+                     codes[13:8]));
+  endtask
+
+  // 13: the monitor's line 10 ps behind the data line, and the clock path drifting by 0.43 UI
+  // as the temperature ramps from 0 to 100 C after training. CK must stay within one step of
+  // the moving middle of the eye without errors, and only a loop that tracks around its own
+  // offset can do so.
+  task automatic case_monitor_offset();
+    localparam int RAMP_WORDS = 64 * INTERVAL;
+    real worst = 0, off, start_phase, shift;
+    int start_setting, worst_word = 0;
+    logic [31:0] value;
+    longint errors_before;
+    temp = 0;
+    require_calibration();
+
+    // The eye at setting 0 is moved to start 1.5 steps below it, so the trainer takes the
+    // next eye, and the monitor sees both of its edges through the whole drift.
+    words(4);
+    shift = ((eye_left_ui - phase_ui) / step_ui() + 1.5) * step_ui();
+    phase_offset_ui = shift - $floor(shift);
+    $display("phase_offset_ui = %.4f", phase_offset_ui);
+
+    train();
+    wait_lock();
+    write_register(3'd5, 0);
+    errors_before = bit_errors;
+    start_setting = setting();
+    words(2);
+    start_phase = phase_ui;
+    for (int i = 0; i < RAMP_WORDS + 2 * INTERVAL; i++) begin
+      @(posedge rx_ck500);
+      #3;
+      if (i < RAMP_WORDS) temp = 100.0 * i / RAMP_WORDS;
+      off = ((eye_left_ui + eye_right_ui) / 2 - phase_ui) / step_ui();
+      if (i % 4096 == 0)
+        $display("# word %0d: %.1f C, setting %0d, mon %0d, middle - phase %.2f steps", i, temp,
+                 setting(), $countones(mon_dly), off);
+      if (off < 0) off = -off;
+      if (off > worst) begin
+        worst = off;
+        worst_word = i;
+      end
+    end
+    $display("# worst at word %0d", worst_word);
+    $display("monitor_drift_steps = %0d", start_setting - setting());
+    $display("monitor_worst_steps = %.3f", worst);
+    $display("monitor_final_setting = %0d", setting());
+    if (worst > 1.0) miss($sformatf("dly_code was %.2f steps from the eye's middle", worst));
+    read_register(3'd5, value);
+    $display("monitor_errors = %0d", value);
+    if (value != 0 || bit_errors != errors_before)
+      miss($sformatf("errors during the ramp: %0d counted, %0d in the model", value,
+                     bit_errors - errors_before));
+  endtask
+
   // run
 
   task automatic finish();
@@ -895,6 +1050,8 @@ module logic_tb;
       "zero_payload":     case_zero_payload();
       "known_edges":      case_known_edges();
       "drift":            case_drift();
+      "clock_stop":       case_clock_stop();
+      "monitor_offset":   case_monitor_offset();
       default:            $fatal(1, "logic_tb: no case %s", name);
     endcase
     finish();
