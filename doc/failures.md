@@ -600,3 +600,33 @@ the run costs about 20 minutes of one core in every fit. Open: the duty error is
 the 0.04 UI that the timing budget gives both dies' duty cycle, and one delay code can at best
 split it between the samplers, so the fix belongs in the line's output stage (offset or duty
 correction), not in the model.
+
+**Retraining read the old train_fail.** In the first run of the logic bench's `clock_stop` case
+(model, on `model_clock_stop.params`) the second training ended at once in "training failed" at
+setting 0. The testbench's `train` task looked at `train_fail` before its first wait, and the
+watchdog's `train_fail` clears only on the TX word clock after the `train_start` write. The
+task now waits one TX word clock after the write before it looks, and the case passes.
+
+**One-edge tracking at the bottom of the range.** The first runs of the `monitor_offset` case
+(model, monitor's line 10 ps late, 0.43 UI drift) trained at setting 19. The monitor's left edge
+then lies below code 0 on its own codes, so the loop tracked on the right edge alone, whose centre
+moves in whole steps, and CK came 1.12 steps from the eye's middle. Taking the missing edge from
+the monitor's own last width instead of the trained width did not change that run, because no
+width had been measured on both sides. The case now places the eye so that the trainer takes the
+one near setting 52 and both edges stay in range through the drift. One-edge tracking stays
+coarser than tracking on both edges, and no case holds it to a step.
+
+**Dead band of the monitor loop.** With the offset loop in place and `dly_code` moved to the
+centre less the offset rounded half up, the `drift` case (model, nominal parameters) went from
+0.911 steps on the previous commit to 1.113. The comparisons on both samplers double the time of
+an edge, and the rounding keeps a whole step of dead band in the direction the eye drifts.
+`dly_code` now moves whenever the two differ by half a step, which gave 0.954 steps.
+
+**Quantisation left in the monitor offset.** With the eye in range, the `monitor_offset` case still
+ends 1.088 steps from the eye's middle (logic bench of this branch at tt, model, word 38,559 of the
+ramp, a listed miss). The offset keeps the trainer's centre error and the monitor's error at the
+moment it was taken, each up to half a step, the monitor's present centre adds up to half a step
+and `dly_code` half a step more, and the edge last found lags the drift by a few hundred words.
+The worst seen is where the monitor's right edge was about to move. Open: a finer edge than the
+first outside code (for example from the count of disagreements at the edge codes) or a
+finer delay step near the trained setting.

@@ -4,7 +4,9 @@
 the RX 2 GHz clock (`rx_ck2`), which are mesochronous with the TX clocks. It assembles each lane's
 bytes into words, checks the PRBS7 of all 16 lanes, trains the sampling delay, keeps the delay
 centred with the eye monitor afterwards, and loads the RX termination codes. The top synchronises
-every TX-domain input into `rx_ck500` before it reaches this block.
+every TX-domain input into `rx_ck500` before it reaches this block. The RX word clocks are divided
+from the delayed CK, so a delay setting that stops the clock stops this whole block, and only the
+TX side's watchdog (`rx_watchdog`, see Clock stop) can bring it back.
 
 | Module | Function |
 |---|---|
@@ -12,8 +14,8 @@ every TX-domain input into `rx_ck500` before it reaches this block.
 | `rx_prbs_checker` | self-synchronising PRBS7 check of one lane, with the slot masks |
 | `rx_slot_lock` | slot lock, mask window and the slot in which the termination loads |
 | `rx_error_counter` | error count of all lanes, and the error flag of the trainer |
-| `rx_eye_trainer` | walk of `dly_code` and choice of the first complete eye |
-| `rx_eye_monitor` | edge search with `mon_code` and the one-step moves of `dly_code` |
+| `rx_eye_trainer` | walk of `dly_code` below the walk limit and choice of the first complete eye |
+| `rx_eye_monitor` | edge search with `mon_code` on both samplers, the monitor's offset and the one-step moves of `dly_code` |
 | `rx_delay_code` | a code that walks one step a word, and its thermometer lines |
 | `rx_termination` | `term_en`, `term_pu`, `term_pd` and `term_ld` |
 
@@ -26,8 +28,9 @@ in `rx_ck2` flip-flops, and the fourth is taken from `rx_q` at the word-clock ed
 the `rx_ck2` edge that would have captured it. The word leaves as `rx_payload` at once. The RX has
 no word alignment to the TX, so a TX word can be split across two RX words.
 
-`mon_q` is captured at the first `rx_ck2` edge after each word-clock edge, as is bit 0 of lane 0
-(byte 0 of the next word), and the two are compared at the next word-clock edge.
+`mon_q` is captured at the first `rx_ck2` edge after each word-clock edge, as is byte 0 of lane 0
+of the next word, and at the next word-clock edge it is compared with bit 0 of that byte (the CK
+sampler's bit) or bit 1 (the CKB sampler's), as `mon_ckb` selected during the word before.
 
 ## Checker
 
@@ -70,7 +73,10 @@ cleared by `err_clear` or `train_start`.
 
 `term_en` follows `short_mode` (low in short mode). Until the slot lock has been held once, every
 code change loads at once after `cal_done`, except during training, so the searched codes reach the
-termination without waiting for traffic. After that, a change waits for the predicted slot while
+termination without waiting for traffic. After any RX reset the termination takes the codes from
+the TX registers again as soon as it sees `cal_done`, whatever `code_toggle` reads, because after
+a reset of the RX alone the toggle can read as it did before. A toggle that changes in the same
+few words loads the codes once more. After that, a change waits for the predicted slot while
 the lock is held and `update_en` is high. The load is aimed at bit S + 22 of the next period, which
 lands 9 to 22 bits into the idle word. It is brought forward by `FRONT_LATENCY`, the `rx_ck2` cycles
 from a byte's sampling to its arrival on `rx_q`. The constant is 3 and sits in `sastune_pkg`, where
@@ -80,8 +86,10 @@ the lane model takes it too. In silicon it is the latency of the demux and outpu
 
 ## Eye trainer
 
-`train_start` starts the trainer once `cal_done` is high and the override is off. It walks
-`dly_code` down to 0 and then up one code at a time. After each step it waits 11 words and counts
+`train_start` starts the trainer once `cal_done` is high and the override is off. It arrives as a
+toggle in the same handshake copy as the walk limit (127 after a TX reset), and the first copy
+after an RX reset only records the toggle. The trainer walks `dly_code` down to 0 and then up one
+code at a time, never above the walk limit. After each step it waits 11 words and counts
 errors of all lanes over the next 64 words in which the checkers run. The wait covers the 7 words
 from a change of `dly_code` to the first error flag of bits sampled at the new code (thermometer
 flip-flop, front end, 8:32 stage, the checker's 44 + 7 bits and two error registers), and then
@@ -89,39 +97,69 @@ the 4 words skipped in the sastune architecture (section Eye training), which al
 front end. The trainer takes the first run
 of error-free codes with a failing code on both sides, walks back one step a word to
 (first + last) / 2 and raises `train_done` with the run in `eye_first` and `eye_last`. It never
-wraps: if code 127 is reached without such a run, it walks back to the code it started from and
-raises `train_fail`. Setting the override aborts a training.
+wraps: if the walk limit is reached without such a run, it walks back to the code it started from
+and raises `train_fail`. Setting the override aborts a training.
+
+## Clock stop
+
+The watchdog runs on the TX word clock and watches the handshake that carries the RX's counts and
+codes to the TX. A healthy RX delivers a copy every six or so word clocks. When none has arrived
+for 32 word clocks, the watchdog resets the RX half for 4 word clocks. The reset is asserted at
+once and clears the thermometer lines, so the delay line returns to setting 0, the clock runs
+again, and the reset is released on the RX's own clock. If the RX was training when it stopped,
+STATUS shows `train_fail` until the next `train_start`, and the walk limit drops to one below the
+last `dly_code` received, which is the setting that stopped the clock or the one before. A time-out
+also clears the override enable, since an override code that stopped the clock would stop it again.
+Firmware then writes `train_start` again, and the new walk stays below the limit. The limit only
+falls, and a TX reset sets it back to 127.
+
+For example, with the RX clock stopping at setting 50 and a lane that never opens, the first walk
+reaches setting 50, the watchdog fires 31 word clocks after the stop, the limit becomes 48, and
+the second training ends in the eye at settings 14 to 45 with the termination on the calibrated
+codes (logic bench case `clock_stop`, model).
 
 ## Eye monitor
 
 After a successful training, and while `track_en` is high and the override is off, the monitor
 loop keeps `dly_code` in the middle of the eye. It searches the right edge and then the left edge,
 again and again, and starts each search one code inside the edge found last. The first search
-starts from the trainer's run. A code is outside the eye on the first disagreement between `mon_q`
-and the data decision, and inside after 64 comparisons that agree. The search walks out from an
-inside code until the first code outside, or in from an outside code until the first code inside.
-After every edge, `dly_code` moves one step toward the edges' midpoint when the two are a step or
-more apart. Each search starts one code inside the edge it looks for, so it takes one 64-word
-comparison inside and usually one disagreement outside, and a drifting eye is followed within
-about one step.
+starts from the trainer's run. `mon_ckb` alternates every word, so the monitor decides the CK
+sampler's bit and the CKB sampler's bit in turn, and a code is outside the eye on the first
+disagreement of either and inside after 64 agreeing comparisons on each. The edges are therefore
+those of the pair, as the trainer's are. The search walks out from an inside code until the first
+code outside, or in from an outside code until the first code inside.
 
-Only words whose bit 0 differs from its neighbour on the side being searched are compared (bit 1
-for the right edge, the last bit of the previous word for the left), because a late or early
-monitor cannot disagree on any other word. Bit 0 of successive words steps 32 bits through the
-PRBS7, whose period of 127 is prime to 32, so 127 words visit each of its 64 transitions on a side
-once. 64 comparisons therefore see the worst pattern, as the trainer's error-free count does. We
-take one disagreement as the edge, because it is the same criterion as the trainer's. A single
-disagreement from noise moves the midpoint by half a step. With the middle between two codes,
-that can move `dly_code` one step across it, to half a step on the other side, and the next search
-of the same edge restores the midpoint without a further move. Noise therefore makes `dly_code`
-dither by one step at most and never wander. Payload without transitions yields no comparisons,
-so the loop then waits rather than walking to the ends of the range.
+The monitor's line is not the data line. Its gating, its own buffer and mismatch put its sampling
+instant several ps away from CK at equal codes, so the loop never assumes matched lines. The first
+right and left edges after training give the monitor's centre, L + R in half steps, and the loop
+keeps its difference from the trainer's centre, first + last in half steps, as the offset.
+`dly_code` stays where the trainer put it until then. After every later edge, `dly_code` moves one
+step toward the monitor's centre less the offset whenever the two differ by half a step or more.
+With a centre that falls between two codes `dly_code` can alternate between them, which keeps it
+within half a step of the measured centre. The searches also use the offset to place CK on the
+monitor's codes, so that no search starts on CK's position or walks across it.
+
+For example, with the monitor's line 10 ps behind the data line, the trainer's eye at 36 to 69
+(centre 105 half steps) and the monitor's first edges at 28 and 65 (93), the offset is −12 half
+steps, and edges at 27 and 64 later ask for setting (91 + 12) / 2 = 51.5 (logic bench case
+`monitor_offset`, model).
+
+Only words whose compared bit differs from its neighbour on the side being searched are compared,
+because a late or early monitor cannot disagree on any other word. The compared bits of one
+sampler step 64 bits a word pair through the PRBS7, whose period of 127 is prime to 64, so 127
+word pairs visit each of its 64 transitions on a side once, and 64 comparisons on each sampler
+see the worst pattern, as the trainer's error-free count does. A single disagreement from noise
+moves the midpoint by half a step and `dly_code` by one step at most, and the next search of the
+same edge restores it. Payload without transitions yields no comparisons, so the loop then waits
+rather than walking to the ends of the range.
 
 Rising temperature moves the eye toward lower settings, so an edge can leave the range. A search
-that reaches code 0 or 127 without a disagreement, or that can't start because `dly_code` is
-already there, takes that edge as the other edge less (or plus) the trained width, `eye_last` −
-`eye_first` + 2, and the loop keeps tracking on the edge it can still see. `dly_code` may then
-rest at the end of the range.
+that reaches code 0 or 127 without a disagreement, or that can't start because CK's position on
+the monitor's codes is already there, takes that edge as the other edge less (or plus) the width
+between the edges last found on both sides, and the loop keeps tracking on the edge it can still
+see. The width starts as the trained width, `eye_last` − `eye_first` + 2. With one edge the
+centre moves in whole steps, so tracking is coarser there. `dly_code` may then rest at the end of
+the range, and the monitor never moves it above the walk limit.
 
 When the loop is idle, `mon_code` walks toward `dly_code`. Each step of `mon_code` is followed by
 6 words without comparisons, which cover its thermometer flip-flop, the front end and the compare
@@ -144,5 +182,6 @@ are reached one step a word, and the trainer and the monitor loop hold.
 | `SLOT_MIDDLE` | S + 22 | `rx_slot_lock` |
 | `PIPELINE_WORDS`, `SKIP_WORDS` | 7 and 4 words | `rx_eye_trainer` |
 | `WINDOW_WORDS` | 64 words | `rx_eye_trainer` |
-| `COMPARISONS` | 64 | `rx_eye_monitor` |
+| `COMPARISONS` | 64 on each sampler | `rx_eye_monitor` |
 | `SETTLE_WORDS` | 6 words | `rx_eye_monitor` |
+| `TIMEOUT_WORDS`, `RESET_WORDS` | 32 and 4 TX word clocks | `rx_watchdog` |

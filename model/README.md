@@ -65,13 +65,16 @@ i−1 and i+1 (wrapping at 16), launched `xtalk_skew` after the victim:
     v(t) = Vlow + (Vhigh − Vlow) [ sum_n b_n p(t − t_n) + sum_n (a_n + c_n) f(t − t_n − xtalk_skew) ]
 
 where p and f are `pulse_victim` and `pulse_fext`, linear between their UI/16 samples and zero
-outside their 16 UI. Sample k (forwarded clock edge k) is taken at
+outside their 16 UI. CK samples the even bits and CKB the odd ones. Sample k is taken at
 
-    t_k + clock_phase + D(setting, vdd, temp) + aperture + phase_offset_ui UI + jitter
+    t_k + clock_phase + D(setting, vdd, temp) + aperture + phase_offset_ui UI + jitter          (k even, CK)
+    t_k + clock_phase + D(setting, vdd, temp) + ckb_skew[setting] + aperture_ckb
+        + phase_offset_ui UI + jitter                                                         (k odd, CKB)
     D = delay[setting] + shift(setting)
 
 where the shift is the bilinear `delay_cond` at the present supply and temperature less the
-same at the corner, interpolated linearly across `delay_settings`. The phase splits into whole
+same at the corner, interpolated linearly across `delay_settings`. CKB's instant thus sits 1 UI
+plus `ckb_skew` after CK's crossing, each sampler with its own aperture. The phase splits into whole
 UIs and a remainder, and the remainder picks one tap weight per UI from the two neighbouring
 pulse samples, so a sample costs 16 taps for the victim and 16 for the crosstalk. The bit a
 sample decides is the one at the largest tap. The decision is
@@ -91,13 +94,30 @@ testbenches' clocks (RX 180 ps behind TX) a byte leaves 2.18 ns after it was tak
 the hand-written test parameters and on the fitted tt, ss and ff sets, whose first samples at
 setting 0 all fall between 180 and 680 ps after the launch reference.
 
+## RX clocks
+
+The testbench gives the model the divided RX clocks as they would run (`fwd_ck2`, `fwd_ck500`),
+and the model passes them on as `rx_ck2` and `rx_ck500` while the setting on `dly` is below
+`stop_setting`. The setting is looked at on the falling edges of `fwd_ck2` while `fwd_ck500` is
+low, so a word clock edge always falls on a byte clock edge and no pulse is cut. At and above
+`stop_setting` both clocks stop, and with them the logic's RX half, the samplers, the demux and
+the monitor. The lines are the logic's, so an RX reset that clears them starts the clocks again.
+The bytes that fell due while the clocks stood still are never sampled and never counted.
+
 ## Eye monitor
 
-At each `rx_ck500` rising edge the model decides lane 0's bit that it delivered on `rx_q[0]`
-at that edge again, at the monitor's own delay setting (from `mon_dly`), with its own
-jitter and noise draws and the offset `sampler_offset[6]`. It sets `mon_q` 1 ps after the
-edge, so the logic captures it with `rx_q` at the next `rx_ck2` edge. With `mon_dly` equal to
-`dly` the two decisions differ only by noise and jitter.
+At each `rx_ck500` rising edge the model decides lane 0's bit 0 of the byte it delivered on
+`rx_q` at that edge again, on the monitor's CK phase, or its bit 1 on the CKB phase when
+`mon_ckb` is high. The instant is
+
+    t_k + clock_phase + D_mon(mon setting, vdd, temp) + aperture_mon + phase_offset_ui UI + jitter
+    D_mon = mon_delay[mon setting] + shift(mon setting)
+
+with 1 UI and `ckb_skew` at the monitor's setting added on the CKB phase, since the monitor's
+buffer is an `rx_clkbuf` like the data line's. It has its own jitter and noise draws and the
+offset `sampler_offset[6]`, and sets `mon_q` 1 ps after the edge, so the logic captures it with
+`rx_q` at the next `rx_ck2` edge. At and above `stop_setting` on `mon_dly` the monitor gets no
+clock and `mon_q` holds.
 
 ## Noise and jitter
 
@@ -130,12 +150,15 @@ them at the end of training and subtracts.
 
 | Port | Dir | Type | Meaning |
 |---|---|---|---|
-| `tx_ck2`, `rx_ck2`, `rx_ck500`, `tx_ck500` | in | logic | clocks; `tx_ck500` is the comparators' `cal_ck` |
+| `tx_ck2`, `tx_ck500` | in | logic | TX clocks; `tx_ck500` is the comparators' `cal_ck` |
+| `fwd_ck2`, `fwd_ck500` | in | logic | RX byte and word clocks as the dividers would give them |
+| `rx_ck2`, `rx_ck500` | out | logic | the same, stopped while the setting is at or above `stop_setting` |
 | `tx_d` | in | [127:0] | bytes of the 16 lanes, taken at each `tx_ck2` rising edge, bit 0 first |
 | `pu_code`, `pd_code`, `code_ld` | in | [5:0], [5:0], logic | driver codes, loaded at a `tx_ck2` edge with `code_ld` high |
 | `rep_pu`, `rep_pd`, `rep_dir` | in | [5:0], [5:0], logic | replica codes; `rep_dir` 1 drives the pad high |
 | `term_en`, `term_pu`, `term_pd`, `term_ld` | in | logic, [5:0], [5:0], logic | RX termination, codes loaded at an `rx_ck2` edge with `term_ld` high |
 | `dly`, `mon_dly` | in | [126:0] | thermometer lines, setting = number of ones |
+| `mon_ckb` | in | logic | 1 to take the monitor's decision on its CKB phase (bit 1) |
 | `vdd`, `temp` | in | real | supply (V) and temperature (°C) now |
 | `phase_offset_ui` | in | real | extra sampling phase for test cases, on data and monitor samplers, 0 normally |
 | `rx_q` | out | [127:0] | decisions, changed just after `rx_ck2` rising edges |
@@ -167,14 +190,25 @@ one, a UI other than 62.5 ps, or a delay table whose settings do not run from 0 
 | `pulse_victim`, `pulse_fext` | 256 each | far-end pulse and crosstalk over the DC swing, every UI/16 from the launch reference |
 | `cal_swing` | 1 | DC swing of the transistor driver at the calibrated codes (V), printed by `wave_tb` beside the model's own |
 | `clock_phase` | 1 | forwarded clock's rising crossing at `rxc_pad` after an even bit's launch reference (s) |
-| `aperture` | 1 | sampler's effective instant after its CK crossing (s) |
+| `aperture`, `aperture_ckb`, `aperture_mon` | 1 each | effective instant after its clock crossing of the CK sampler, the CKB sampler and the monitor (s) |
 | `delay` | 128 | pad to CK delay at every setting at the corner (s) |
+| `ckb_skew` | 128 | CKB's crossing at its sampler less CK's, less 1 UI, at every setting (s) |
+| `mon_delay` | 128 | pad to the monitor's sampler clock at every monitor setting, on the same reference as `delay` (s) |
 | `delay_settings`, `delay_cond` | 5, 20 | settings of the condition table, and the delay there at the 4 conditions (s) |
 | `sampler_offset`, `cmp_hi_offset`, `cmp_lo_offset` | 10 each | offsets over mismatch seeds (V), positive when more input is needed to read 1 |
 | `xtalk_skew` | 1 | aggressor phase after the victim (s) |
+| `series_ohm` | 1 | trace DC resistance between driver and termination (Ω) |
+| `stop_setting` | 1 | the RX clock stops at this setting and above; 128 when it runs at every setting |
+
+The records come in the order of this table, with `aperture_ckb` and `aperture_mon` right after
+`aperture`, `ckb_skew` and `mon_delay` right after `delay`, and `stop_setting` last.
 
 `tests/cases/model_nominal.params` is a hand-written input for the tests, with analytic pulse
-shapes and typical-looking values, not a fit.
+shapes and typical-looking values, not a fit: CKB 0.2 to 0.6 ps more than 1 UI after CK, the
+monitor's line 0.8 ps behind the data line, and a clock that runs at every setting.
+`model_legs.params` has other legs, `model_clock_stop.params` those legs with the clock stopping at
+setting 50, and `model_monitor_offset.params` the monitor's line 10 ps behind the data line with a
+0 to 100 °C drift of 0.43 UI at setting 64.
 
 ## Testbenches
 
@@ -216,8 +250,9 @@ The driver and termination codes are those nearest 50 Ω on the model's legs unl
   the transistors' nonlinearity across the swing.
 - The pulse is the transistor driver's at the calibrated codes, scaled by the swing, so edge
   rates do not change with codes, supply or temperature.
-- Duty-cycle error of the forwarded clock, CK/CKB skew and the dividers are not modelled
-  apart from what `clock_phase` and the delay table hold.
+- Duty-cycle error of the forwarded clock and the dividers are not modelled apart from what
+  `clock_phase`, the delay table and `ckb_skew` hold. The monitor's CKB phase takes the data
+  line's `ckb_skew`, not a spacing of its own.
 - A driver code change is applied at byte granularity, without the register's skew between
   bits, so a change on live bits shows only in `code_change_in_idle` and the counters.
 - The comparators have no noise, hysteresis or metastability, and decide on settled pads.

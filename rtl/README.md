@@ -7,7 +7,9 @@ voltage and temperature, sends PRBS7 or the user's words on 16 lanes, and serial
 into bytes. Its RX half (`logic_rx`) runs on the RX die's clocks and holds the 8:32 stage, the
 PRBS checker with its slot lock, the eye trainer, the eye monitor's loop and the termination
 codes. A register block on the TX word clock controls both, and the values that cross between
-the two dies' clocks pass through synchronisers in the top.
+the two dies' clocks pass through synchronisers in the top. A watchdog on the TX word clock resets
+the RX half when the RX stops answering, which is how a delay setting that stops the RX clock
+shows on the TX side.
 
 ## Clocks, resets and bit order
 
@@ -44,8 +46,14 @@ nonblocking assignment.
 | rx_payload | out | 512 | rx_ck500 | received words |
 | term_en, term_pu, term_pd, term_ld | out | 1, 6, 6, 1 | rx_ck2 | RX termination enable, codes and load |
 | dly, mon_dly | out | 127, 127 | rx_ck500 | thermometer lines of dly_code and mon_code, line k high when the code exceeds k |
+| mon_ckb | out | 1 | rx_ck500 | 1 to clock the eye monitor on its CKB phase, for bit 1 of the word's first byte |
 | cal_done, cal_fail | out | 1 | tx_ck500 | as in STATUS |
-| train_done, train_fail, slot_lock, lock_lost | out | 1 | rx_ck500 | as in STATUS |
+| train_done, slot_lock, lock_lost | out | 1 | rx_ck500 | as in STATUS |
+| train_fail | out | 1 | rx_ck500, tx_ck500 | as in STATUS: the RX's own flag or the watchdog's |
+
+`mon_ckb` needs a phase select in front of the monitor's clock gate on the RX die, which the
+die's netlist does not have yet. Until it has, the RX die's monitor samples on its CK phase in
+every word, and only the model follows `mon_ckb`.
 
 ## Registers
 
@@ -54,10 +62,10 @@ The registers sit on the TX word clock. Fields not listed read 0.
 | Address | Name | Bits | Access | Reset | Function |
 |---|---|---|---|---|---|
 | 0x0 | CTRL | 0 cal_en, 1 track_en, 2 update_en, 3 train_start, 4 prbs_en, 5 short_mode | RW, train_start write-one pulse reading 0 | 0x17 | see below |
-| 0x1 | STATUS | 0 cal_done, 1 cal_fail, 2 train_done, 3 train_fail, 4 slot_lock, 5 lock_lost | RO | 0 | |
+| 0x1 | STATUS | 0 cal_done, 1 cal_fail, 2 train_done, 3 train_fail, 4 slot_lock, 5 lock_lost | RO | 0 | train_fail is also set by the watchdog, until the next train_start |
 | 0x2 | DRV_CODE | [5:0] pu_code, [13:8] pd_code | RO | 0x2020 | driver codes |
 | 0x3 | REP_CODE | [5:0] rep_pu, [13:8] rep_pd | RO | 0x0020 | replica codes as driven |
-| 0x4 | DLY_CODE | [6:0] dly_code, [14:8] mon_code, 16 override | RW | 0 | reads the codes in use, writes the override codes |
+| 0x4 | DLY_CODE | [6:0] dly_code, [14:8] mon_code, 16 override | RW | 0 | reads the codes in use, writes the override codes; a time-out of the watchdog clears the override |
 | 0x5 | ERR_COUNT | [31:0] | RO, a write clears | 0 | errors of all 16 checkers since the clear, saturating |
 | 0x6 | CAL_CYCLES | [31:0] | RO | 0 | word clocks from reset release to cal_done or a failed search |
 | 0x7 | EYE | [6:0] first, [14:8] last | RO | 0 | passing settings at the edges of the trained eye |
@@ -66,7 +74,9 @@ A write to CTRL sets every field, so `train_start` is written together with the 
 from the reset value). `cal_en` low holds the search, or pauses tracking once the search is done. `track_en` low
 pauses the replica's tracking, and `update_en` low stops the idle words and with them every
 driver code step. With the override bit set, the RX uses the written dly_code and mon_code and
-the trainer and the monitor loop hold.
+the trainer and the monitor loop hold. After `train_fail` firmware writes `train_start` again,
+and that walk stays below the walk limit (see the RX logic's Clock stop section in
+`doc/logic_rx.md`).
 
 ## Calibration
 
@@ -129,9 +139,15 @@ the idle word then takes the place of one payload word.
 - The checker runs 44 bits behind the stream. Near each expected slot, and at any slot before
   lock, it masks the whole 32 to 44-zero run and the 7 bits after it, and the lock is acquired
   again after training, so that a bit slip during the walk can't leave the mask one bit off.
-- The monitor loop moves `dly_code` one step whenever the edges' midpoint is a step or more
-  away. An edge that has left the delay range is taken from the other edge and the trained
-  width, so tracking goes on while the eye drifts past code 0 or 127.
+- The monitor's line is not matched to the data line, so the loop keeps the offset between the
+  monitor's centre and the trainer's found right after training, both in half steps from the
+  edges, and moves `dly_code` one step whenever the monitor's centre less the offset is half a
+  step or more away. It compares the CK and the CKB sampler's bits in turn, so it centres the
+  pair. An edge that has left the delay range is taken from the other edge and the last width
+  seen, so tracking goes on while the eye drifts past code 0 or 127.
+- The RX word clock stops with the delayed clock, so the TX side resets the RX when the RX's
+  handshake has been silent for 32 word clocks, lowers the walk limit below the last `dly_code`
+  it received if the RX was training, and sends the limit with the next `train_start`.
 - The delay code changes one load at a time (thermometer code behind one flip-flop per load), so
   that no code step can select a far code for a moment and cut a clock pulse.
 
@@ -140,11 +156,13 @@ the idle word then takes the place of one payload word.
 | From | To | Signals | How |
 |---|---|---|---|
 | tx_ck500 | rx_ck500 | cal_done, track_en, update_en, prbs_en, short_mode | two-flop synchroniser |
-| tx_ck500 | rx_ck500 | train_start, ERR_COUNT clear | pulse carried as a toggle |
+| tx_ck500 | rx_ck500 | train_start with the walk limit | toggle and limit in one closed-loop handshake copy (`cdc_bus`), the first copy after an RX reset only recording the toggle |
+| tx_ck500 | rx_ck500 | ERR_COUNT clear | pulse carried as a toggle |
+| tx_ck500 | rx_ck500 (reset) | watchdog's RX reset | asserted at once, released on rx_ck500 by `reset_sync` |
 | tx_ck500 | rx_ck500 | driver codes | toggle through two flops, the codes read straight from the TX registers (they hold for a whole interval) |
 | tx_ck500 | rx_ck500 | override bit and codes | closed-loop toggle handshake (`cdc_bus`) |
-| rx_ck500 | tx_ck500 | train_done, train_fail, slot_lock, lock_lost | two-flop synchroniser |
-| rx_ck500 | tx_ck500 | error count, dly_code, mon_code, eye edges | closed-loop toggle handshake (`cdc_bus`) |
+| rx_ck500 | tx_ck500 | train_done, train_fail, slot_lock, lock_lost, training | two-flop synchroniser |
+| rx_ck500 | tx_ck500 | error count, dly_code, mon_code, eye edges | closed-loop toggle handshake (`cdc_bus`), whose copies the watchdog counts |
 | tx_ck500 | tx_ck2 | word, code load, driver codes | same-die clocks, copied at phase 1 of the word |
 
 ## Checks
