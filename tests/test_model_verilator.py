@@ -130,3 +130,25 @@ def test_verilator_short_array_fails(wave_tb, tmp_path):
                 for line in lines]
     with pytest.raises(BenchError, match="pulse_victim is short"):
         modelrun.sweep_skew(wave_tb, broken_params(tmp_path, shorten), tmp_path)
+
+
+def test_verilator_missing_stop_setting_fails(wave_tb, tmp_path):
+    def drop(lines):
+        return [line for line in lines if not line.startswith("stop_setting")]
+    with pytest.raises(BenchError, match="ends before record stop_setting"):
+        modelrun.sweep_skew(wave_tb, broken_params(tmp_path, drop), tmp_path)
+
+
+def test_verilator_short_monitor_delay_fails(wave_tb, tmp_path):
+    def shorten(lines):
+        return [" ".join(line.split()[:-1]) if line.startswith("mon_delay") else line
+                for line in lines]
+    with pytest.raises(BenchError, match="mon_delay is short"):
+        modelrun.sweep_skew(wave_tb, broken_params(tmp_path, shorten), tmp_path)
+
+
+def test_verilator_fractional_stop_setting_fails(wave_tb, tmp_path):
+    def fraction(lines):
+        return ["stop_setting 1 49.5" if line.startswith("stop_setting") else line for line in lines]
+    with pytest.raises(BenchError, match="stop_setting 49.5"):
+        modelrun.sweep_skew(wave_tb, broken_params(tmp_path, fraction), tmp_path)
