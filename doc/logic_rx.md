@@ -116,7 +116,8 @@ falls, and a TX reset sets it back to 127.
 For example, with the RX clock stopping at setting 50 and a lane that never opens, the first walk
 reaches setting 50, the watchdog fires 31 word clocks after the stop, the limit becomes 48, and
 the second training ends in the eye at settings 14 to 45 with the termination on the calibrated
-codes (logic bench case `clock_stop`, model).
+codes 29 and 36 (logic bench case `clock_stop` at tt on commit fb9173c, model, with the limit from
+a run of the same case that printed it).
 
 ## Eye monitor
 
@@ -142,7 +143,7 @@ monitor's codes, so that no search starts on CK's position or walks across it.
 For example, with the monitor's line 10 ps behind the data line, the trainer's eye at 36 to 69
 (centre 105 half steps) and the monitor's first edges at 28 and 65 (93), the offset is −12 half
 steps, and edges at 27 and 64 later ask for setting (91 + 12) / 2 = 51.5 (logic bench case
-`monitor_offset`, model).
+`monitor_offset` on the model, in a run that printed the monitor's edges).
 
 Only words whose compared bit differs from its neighbour on the side being searched are compared,
 because a late or early monitor cannot disagree on any other word. The compared bits of one

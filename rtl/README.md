@@ -75,8 +75,7 @@ from the reset value). `cal_en` low holds the search, or pauses tracking once th
 pauses the replica's tracking, and `update_en` low stops the idle words and with them every
 driver code step. With the override bit set, the RX uses the written dly_code and mon_code and
 the trainer and the monitor loop hold. After `train_fail` firmware writes `train_start` again,
-and that walk stays below the walk limit (see the RX logic's Clock stop section in
-`doc/logic_rx.md`).
+and that walk stays below the walk limit (RX logic, section Clock stop).
 
 ## Calibration
 
