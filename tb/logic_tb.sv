@@ -875,7 +875,7 @@ module logic_tb;
   // the lane open again, the second training walks only below the limit and ends in the
   // expected eye, and the termination holds the calibrated codes.
   task automatic case_clock_stop();
-    int first, last, waited, highest, stopped_at, loads_before;
+    int first, last, waited, highest, stopped_at;
     bit found, clean, stopped;
     logic [31:0] value, codes;
 
@@ -971,7 +971,7 @@ module logic_tb;
   // offset can do so.
   task automatic case_monitor_offset();
     localparam int RAMP_WORDS = 64 * INTERVAL;
-    real worst = 0, off, start_phase, shift;
+    real worst = 0, off, shift;
     int start_setting, worst_word = 0;
     logic [31:0] value;
     longint errors_before;
@@ -990,8 +990,6 @@ module logic_tb;
     write_register(3'd5, 0);
     errors_before = bit_errors;
     start_setting = setting();
-    words(2);
-    start_phase = phase_ui;
     for (int i = 0; i < RAMP_WORDS + 2 * INTERVAL; i++) begin
       @(posedge rx_ck500);
       #3;
