@@ -186,3 +186,18 @@ are reached one step a word, and the trainer and the monitor loop hold.
 | `COMPARISONS` | 64 on each sampler | `rx_eye_monitor` |
 | `SETTLE_WORDS` | 6 words | `rx_eye_monitor` |
 | `TIMEOUT_WORDS`, `RESET_WORDS` | 32 and 4 TX word clocks | `rx_watchdog` |
+
+## Results
+
+The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit b7a27e6, ran all
+13 cases on the model with the hand-written parameter files and missed one. The build, the cases and the reset test took 232 CPU s.
+
+| Case | Figure | Value | Limit |
+|---|---|---|---|
+| `clock_stop` | highest setting of the first walk | 50 (the stop) | |
+| `clock_stop` | word clocks from the stop to `train_fail` | 31 | |
+| `clock_stop` | highest setting of the second walk | 46 | below 50 |
+| `clock_stop` | termination after the second training | 29 and 36, the calibrated codes | equal |
+| `monitor_offset` | settings the eye moved over the ramp | 14 | |
+| `monitor_offset` | worst distance of CK from the eye's middle | 1.088 steps (miss) | 1 step |
+| `drift` | worst distance of CK from the eye's middle | 0.954 steps | 1 step |
