@@ -23,6 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import modelrun  # noqa: E402
 import prbs  # noqa: E402
+import sampling  # noqa: E402
 import spicerun  # noqa: E402
 from calsearch import driver_impedance  # noqa: E402
 
@@ -418,7 +419,7 @@ def stimulus(first_edge, aggressor_phase, stop):
     return sent, prbs.words(sent), edges, aggressor_patterns(aggressor_phase, stop)
 
 
-def measure_lane(cor, data, sent, first_edge, stop, setting, aperture):
+def measure_lane(cor, data, sent, first_edge, stop, setting, apertures):
     vdd = cor["vdd"]
     time = data["time"]
 
@@ -447,11 +448,8 @@ def measure_lane(cor, data, sent, first_edge, stop, setting, aperture):
     check = measure.bit_check(captured, sent, word_edges[0], first_centre, UI, RX_LATENCY)
 
     # sampling instants of the even (CK) and odd (CKB) samplers against the eye centre
-    offsets = []
-    for probe in ("v(xrx.ck)", "v(xrx.ckb)"):
-        clock = measure.crossings(time[time > settle], data[probe][time > settle], vdd / 2, "rise")
-        phase = measure.phase_of(clock + aperture - eye.centre_ui * UI, UI)
-        offsets.append((phase + UI / 2) % UI - UI / 2)
+    offsets = sampling.sampling_offsets(time, data["v(xrx.ck)"], data["v(xrx.ckb)"], apertures,
+                                        eye.first_centre, vdd / 2, settle)
 
     title = "lane, %s corner, delay setting %d: %.0f mV, %.2f UI"
     measure.plot_eye(eye, cor["dir"] / "eye.png", title
@@ -524,6 +522,7 @@ def run(cor, root, params, fitted, found, wave_binary):
 
     # lane, aggressors at the model's worst skew from the victim's launch at the TX pad
     settling = float(fitted["clock_settling"])
+    apertures = sampling.apertures(fitted)
     settled = clock_arrival + settling + SETTLE_MARGIN
     print("rx clock path: settles %.2f ns after the first pad edge in the fit's walk;"
           " the forwarded clock reaches the RX pad at %.2f ns" % (settling * 1e9, clock_arrival * 1e9))
@@ -536,7 +535,7 @@ def run(cor, root, params, fitted, found, wave_binary):
     probes += ["v(qn%d)" % k for k in range(8)]
     body = lane_body(cor, codes, term, setting, monitor, words, edges, aggressors)
     data = simulate(cor, runs, "lane", body, stop, probes, cells)
-    figures = measure_lane(cor, data, sent, first_edge, stop, setting, float(fitted["aperture"]))
+    figures = measure_lane(cor, data, sent, first_edge, stop, setting, apertures)
     check, eye = figures["check"], figures["eye"]
 
     # the model's eye of the same pattern
@@ -544,10 +543,19 @@ def run(cor, root, params, fitted, found, wave_binary):
                       figures, aggressor_delay)
     error = measure.height_error_pct(model.height_mv, eye.height_mv)
 
+    # margins at each lane's own sampling instants
+    instants = modelrun.sampling_instants(wave_binary, params, root / "model_eye" / "instants", setting)
+    margins = sampling.margins(eye, figures["offsets"], model, instants)
+
     print("aggressors: PRBS%d and PRBS%d, victim PRBS7, %.1f ps after the victim at the TX pads"
           % (AGGRESSOR_PATTERNS[0][0], AGGRESSOR_PATTERNS[1][0], skew * 1e12))
     print("sampling instants from the eye centre at the sampler input: %.1f ps on CK,"
-          " %.1f ps on CKB" % tuple(offset * 1e12 for offset in figures["offsets"]))
+          " %.1f ps on CKB, each its clock crossing plus its own aperture (%.2f and %.2f ps)"
+          % tuple(value * 1e12 for value in tuple(figures["offsets"]) + apertures))
+    print("model's own sampling instants from its eye centre at setting %d: %.1f ps on CK,"
+          " %.1f ps on CKB" % ((setting,) + tuple(value * 1e12 for value in margins.model_offsets)))
+    print("eye opening at the sampling instants: %.1f and %.1f mV on CK and CKB (model %.1f and"
+          " %.1f mV)" % (margins.transistor_each_mv + margins.model_each_mv))
     print("vref %.1f mV over the eye window" % (figures["vref"] * 1e3))
     print("rx clock settled in the lane at %.2f ns, %.2f ns allowed for"
           % (figures["settle"] * 1e9, settled * 1e9))
@@ -560,6 +568,10 @@ def run(cor, root, params, fitted, found, wave_binary):
     print("aggressor_skew_ui = %.4f" % (skew / UI))
     print("sampling_ck_ps = %.2f" % (figures["offsets"][0] * 1e12))
     print("sampling_ckb_ps = %.2f" % (figures["offsets"][1] * 1e12))
+    print("sampling_offset_ui = %.4f" % sampling.offset_ui(figures["offsets"]))
+    print("margin_mv = %.2f" % margins.transistor_mv)
+    print("model_margin_mv = %.2f" % margins.model_mv)
+    print("margin_error_pct = %.2f" % margins.error_pct)
     print("tx_latency_ns = %.4f" % (figures["tx_latency"] * 1e9))
     print("rx_latency_ns = %.4f" % (check.latency * 1e9))
     print("errors = %d" % check.errors)

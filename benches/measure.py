@@ -392,6 +392,7 @@ class Eye:
     bit: np.ndarray         # bit carried by each sample, (ui, phase)
     index: np.ndarray       # its place in sent_bits, -1 outside
     vref: float
+    middle_ui: float = 0.0  # first_centre from the phase_ui origin
 
 
 def eye(time, v, ui, sent_bits, vref, t_start=None, t_stop=None, phases=128, passes=8):
@@ -462,6 +463,7 @@ def eye(time, v, ui, sent_bits, vref, t_start=None, t_stop=None, phases=128, pas
         bit=opened["bit"],
         index=opened["index"],
         vref=vref,
+        middle_ui=opened["middle"],
     )
 
 

@@ -24,6 +24,7 @@ DRIFT_FIGURES = [
 CHANNEL_FIGURES = ["pu_code", "pd_code", "swing_v", "vlow_v", "vhigh_v", "phase_ui"]
 SWEEP_FIGURES = ["worst_skew_s", "worst_eye_height_v"]
 WAVEFORM_FIGURES = ["points", "bits", "skew_s"]
+INSTANT_FIGURES = ["sample_ck_s", "sample_ckb_s"]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)(\[(\d+)\])?\s*=\s*(\S+)$")
 FAILED = re.compile(r"%Error|%Fatal|\$fatal|Assertion failed", re.IGNORECASE)
@@ -161,6 +162,19 @@ def sweep_skew(binary, params, folder, setting=None):
             raise BenchError("the sweep printed %d rows of %s, not 16"
                              % (len(figures.get(name, [])), name))
     return figures
+
+
+def sampling_instants(binary, params, folder, setting):
+    """The model's own CK and CKB sampling instants at delay SETTING, in s.
+
+    Each is the time of the model's sample against bit 0 (CK) or bit 1 (CKB) in the time
+    of the waveforms that waveform() returns, where bit 0 leaves at time 0.
+    """
+    if not isinstance(setting, int) or not 0 <= setting < 128:
+        raise BenchError("delay setting %r is not one of 0 to 127" % (setting,))
+    figures = execute(binary, ["+params=%s" % Path(params).resolve(), "+dly=%d" % setting],
+                      folder, "instants", CHANNEL_FIGURES + INSTANT_FIGURES)
+    return figures["sample_ck_s"], figures["sample_ckb_s"]
 
 
 def write_pattern(path, victim, aggressors, skew):

@@ -34,6 +34,13 @@ module wave_tb;
     return at - (whole - main_cursor(tap)) * UI;
   endfunction
 
+  // Sampling instant of the CK sampler (bit 0) or the CKB sampler (bit 1), in ps of the
+  // waveform's own time, at a delay setting. It must follow the instant that lane_model
+  // computes in deliver(), which has no function of its own to call from here.
+  function automatic real sampling_instant(int setting, bit odd);
+    return clock_phase + clock_delay(setting, weight) + aperture + (odd ? UI : 0.0);
+  endfunction
+
   // Middle of the peak-distortion eye without aggressors, around the pulse's peak
   function automatic real eye_centre();
     real one, zero, peak_at, peak, left, right;
@@ -184,6 +191,7 @@ module wave_tb;
   initial begin
     string path, out;
     int setting;
+    bit has_setting;
 
     if (!$value$plusargs("params=%s", path)) $fatal(1, "wave_tb: no +params=FILE given");
     load(path);
@@ -197,7 +205,10 @@ module wave_tb;
     far_levels(6'(pu), 6'(pd), 1'b1, 6'(term_pu), 6'(term_pd), corner_vdd, weight, high, low);
     swing = high - low;
 
-    if ($value$plusargs("dly=%d", setting)) phase = setting_phase(setting);
+    has_setting = $value$plusargs("dly=%d", setting);
+    if (has_setting && (setting < 0 || setting > SETTINGS - 1))
+      $fatal(1, "wave_tb: delay setting %0d outside 0 to %0d", setting, SETTINGS - 1);
+    if (has_setting) phase = setting_phase(setting);
     else phase = eye_centre();
 
     $display("# lane model channel: pulse at UI/%0d over %0d UI, corner %.3f V %.0f C",
@@ -211,6 +222,10 @@ module wave_tb;
     $display("swing_v = %.7f", swing);
     $display("cal_swing_v = %.6f", cal_swing);
     $display("phase_ui = %.5f", phase / UI);
+    if (has_setting) begin
+      $display("sample_ck_s = %.6e", sampling_instant(setting, 0) * 1e-12);
+      $display("sample_ckb_s = %.6e", sampling_instant(setting, 1) * 1e-12);
+    end
 
     if ($test$plusargs("sweep")) sweep();
     if ($test$plusargs("replica")) replica_table();

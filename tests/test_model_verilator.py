@@ -130,3 +130,27 @@ def test_verilator_short_array_fails(wave_tb, tmp_path):
                 for line in lines]
     with pytest.raises(BenchError, match="pulse_victim is short"):
         modelrun.sweep_skew(wave_tb, broken_params(tmp_path, shorten), tmp_path)
+
+
+@pytest.mark.parametrize("setting", [0, 64, 127])
+def test_verilator_sampling_instants_follow_the_delay_table(wave_tb, tmp_path, setting):
+    ck, ckb = modelrun.sampling_instants(wave_tb, PARAMS, tmp_path, setting)
+    clock = PARAM["clock_phase"][0] + PARAM["delay"][setting]
+    assert ck == pytest.approx(clock + PARAM["aperture"][0], abs=1e-15)
+    skew = PARAM["ckb_skew"][setting] if "ckb_skew" in PARAM else 0.0
+    aperture = PARAM["aperture_ckb"][0] if "aperture_ckb" in PARAM else PARAM["aperture"][0]
+    assert ckb == pytest.approx(clock + UI + skew + aperture, abs=1e-15)
+
+
+@pytest.mark.parametrize("setting", [-1, 128])
+def test_verilator_setting_out_of_range_fails(wave_tb, tmp_path, setting):
+    with pytest.raises(BenchError):
+        modelrun.execute(wave_tb, ["+params=%s" % PARAMS, "+dly=%d" % setting], tmp_path, "instants",
+                         modelrun.INSTANT_FIGURES)
+    with pytest.raises(BenchError):
+        modelrun.sampling_instants(wave_tb, PARAMS, tmp_path, setting)
+
+
+def test_verilator_instants_need_a_setting(wave_tb, tmp_path):
+    with pytest.raises(BenchError):
+        modelrun.execute(wave_tb, ["+params=%s" % PARAMS], tmp_path, "instants", modelrun.INSTANT_FIGURES)
