@@ -154,3 +154,25 @@ def test_verilator_setting_out_of_range_fails(wave_tb, tmp_path, setting):
 def test_verilator_instants_need_a_setting(wave_tb, tmp_path):
     with pytest.raises(BenchError):
         modelrun.execute(wave_tb, ["+params=%s" % PARAMS], tmp_path, "instants", modelrun.INSTANT_FIGURES)
+
+
+def test_verilator_margin_of_the_model_at_its_own_instants(wave_tb, tmp_path):
+    import measure
+    import prbs
+    import sampling
+    setting = 64
+    ck, ckb = modelrun.sampling_instants(wave_tb, PARAMS, tmp_path / "instants", setting)
+    figures = modelrun.execute(wave_tb, ["+params=%s" % PARAMS, "+dly=%d" % setting], tmp_path,
+                               "phase", modelrun.INSTANT_FIGURES)
+    whole = (ck - figures["phase_ui"] * UI) / UI
+    assert whole == pytest.approx(round(whole), abs=1e-4)
+
+    bits = prbs.prbs7(160, 0x5A)
+    quiet = [np.zeros(bits.size, dtype=int)] * 2
+    _, time, v = modelrun.waveform(wave_tb, PARAMS, tmp_path / "wave", bits, quiet, 0.0)
+    eye = measure.eye(time, v, UI, bits, PARAM["corner_vdd"][0] / 2, t_start=16 * UI, t_stop=150 * UI)
+    offsets = [sampling.offset([at], eye.first_centre) for at in (ck, ckb)]
+    found = sampling.margins(eye, offsets, eye, (ck, ckb))
+    assert found.error_pct == pytest.approx(0, abs=1e-9)
+    assert found.model_offsets == pytest.approx(offsets, abs=1e-15)
+    assert 0 < found.model_mv <= eye.height_mv + 1e-9

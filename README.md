@@ -106,6 +106,17 @@ where the transistor CKB falls about 8 to 10 ps later still. Most of that CKB sk
 error of `rx_delay` under the lane's mismatch draw, described in `doc/failures.md`. No bit failed, but the margin on
 the late side at ss is thin, and the project's open row `model_sampling_phase` holds it.
 
+Each sampling instant is taken at its sampler's clock pin inside the RX die (`ck` or `ckb`).
+It is the mean phase of that clock's rising crossings through VDD/2 after the clock has
+settled, plus the aperture of that die sampler as the fit gives it (`aperture` for CK,
+`aperture_ckb` for CKB), and it is measured from the centre of the folded transistor eye. The
+`sampling_offset` row holds the worse of CK and CKB within 0.1 UI. The `margin_agreement` row
+compares two openings (lowest 1 less highest 0), each the worse of CK and CKB. One is the
+folded transistor eye at those instants, the other the model's eye of the same pattern and
+aggressors at the instants that the model itself samples at the trained setting, which the
+wave testbench prints. The sampling instants in the table above were printed before these
+rows, with the one aperture fitted for the model added to both clock crossings.
+
 The lane bench wrote the eye plots `doc/lane_eye_ss.png` in the CI run at ss,
 `doc/lane_eye_ss_cold.png` at ss, 0 °C and `doc/lane_eye_ff_hot.png` at ff, 100 °C and 0.665 V
 in the `signoff sim` runs of `doc/crossed_corners.md`. `benches/plot_channel.py` wrote

@@ -172,6 +172,13 @@ lane's clock settled 0.50 ns later than the clock-path run predicts (5.11 agains
 the margin is 1 ns. The fine clock-path run holds its first setting 6 ns, because at ss the clock path
 still moved 2.2 ps after the 3.7 ns of the delay bench's first window.
 
+**Eye opening read half a phase step off.** The folded eye's phase axis starts at the grid
+column nearest the eye centre, while the centre itself is interpolated between columns, so an
+opening read at an instant measured from the centre was up to half a step (0.25 ps at 128
+phases) off. The eye now keeps the centre's place on its axis (`middle_ui`), and the opening
+at a sampling instant is read there. A synthetic eye with a post-cursor of 0.2 and 30 ps edges
+gives the analytic opening within 2 mV on both edges (unit test).
+
 ## Driver code register
 
 **Leg gates 8 to 12 ps apart behind a balanced register.** The first `tx_code_reg` had plain

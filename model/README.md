@@ -204,7 +204,9 @@ margins when training never finishes, so the run helpers report them as missing.
 `tb/wave_tb.sv` uses the model's channel and replica alone at the corner. `+sweep` prints the
 peak-distortion eye height at the sampling phase against the skew of both aggressors over
 1 UI in 1/16 UI steps, and the worst skew. The phase is the model's own at `+dly=N`, or the
-middle of the eye without aggressors. `+pattern=FILE +out=FILE` writes the victim's sampler
+middle of the eye without aggressors. With `+dly=N` it also prints `sample_ck_s` and
+`sample_ckb_s`, the times at which the model samples bit 0 (CK) and bit 1 (CKB) in the
+waveform's own time, in which bit 0 leaves at 0. `+pattern=FILE +out=FILE` writes the victim's sampler
 input every UI/16 for given victim and aggressor bits (the format is in
 `modelrun.write_pattern`). `+replica` prints both comparators' decisions at every replica code.
 The driver and termination codes are those nearest 50 Ω on the model's legs unless
