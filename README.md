@@ -117,6 +117,21 @@ aggressors at the instants that the model itself samples at the trained setting,
 wave testbench prints. The sampling instants in the table above were printed before these
 rows, with the one aperture fitted for the model added to both clock crossings.
 
+A `signoff sim` run of the lane bench at tt, with the model's one aperture (3.73 ps) standing in
+for both die samplers because the fit does not give `aperture_ckb` yet, printed the same
+instants as the CI run (7.04 and 14.88 ps on the schematic, 0.238 UI) and missed both rows:
+
+| Figure, tt | Transistors (schematic) | Model |
+|---|---|---|
+| CK and CKB instants from the own eye centre (ps) | 7.04, 14.88 | −0.3, −0.3 |
+| eye opening at those instants, CK and CKB (mV) | 234.5, 233.9 | 159.8, 159.8 |
+| eye height at the best phase (mV) | 242.05 | 245.33 |
+| `margin_error_pct` | 31.68 | |
+
+With both aggressors at 0.5 UI, each folded eye is open 160 to 170 mV at its centre and about
+240 mV 0.19 UI later, so the 7 ps by which the model samples earlier than the die costs the
+model a third of its margin. The bench took 3,420 CPU seconds with its block runs one at a time.
+
 The lane bench wrote the eye plots `doc/lane_eye_ss.png` in the CI run at ss,
 `doc/lane_eye_ss_cold.png` at ss, 0 °C and `doc/lane_eye_ff_hot.png` at ff, 100 °C and 0.665 V
 in the `signoff sim` runs of `doc/crossed_corners.md`. `benches/plot_channel.py` wrote

@@ -179,6 +179,15 @@ phases) off. The eye now keeps the centre's place on its axis (`middle_ui`), and
 at a sampling instant is read there. A synthetic eye with a post-cursor of 0.2 and 30 ps edges
 gives the analytic opening within 2 mV on both edges (unit test).
 
+**Model margin below the die's at the trained setting.** The first lane run with the margin row
+(tt, the model's one aperture standing in for both die samplers) printed 159.8 mV for the model
+at its own instants against 233.9 mV for the transistors at theirs, an error of 31.7% against
+20%. Both eyes agree in height (245.3 and 242.1 mV), but with the aggressors at 0.5 UI each is
+open only 160 to 170 mV at its centre and about 240 mV some 12 ps later. The model samples 0.3 ps
+before its centre and the die 7.0 ps (CK) and 14.9 ps (CKB) after its own, so the model's
+timing error moves the margin by a third. The fix is in the model's clock path (the die's own
+draw in the fit, `ckb_skew` and each sampler's aperture), not in the margin measurement.
+
 ## Driver code register
 
 **Leg gates 8 to 12 ps apart behind a balanced register.** The first `tx_code_reg` had plain
