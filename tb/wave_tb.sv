@@ -38,7 +38,8 @@ module wave_tb;
   // waveform's own time, at a delay setting. It must follow the instant that lane_model
   // computes in deliver(), which has no function of its own to call from here.
   function automatic real sampling_instant(int setting, bit odd);
-    return clock_phase + clock_delay(setting, weight) + aperture + (odd ? UI : 0.0);
+    if (odd) return UI + clock_phase + clock_delay(setting, weight) + clock_skew(setting) + aperture_ckb;
+    return clock_phase + clock_delay(setting, weight) + aperture;
   endfunction
 
   // Middle of the peak-distortion eye without aggressors, around the pulse's peak

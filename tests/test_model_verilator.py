@@ -132,6 +132,28 @@ def test_verilator_short_array_fails(wave_tb, tmp_path):
         modelrun.sweep_skew(wave_tb, broken_params(tmp_path, shorten), tmp_path)
 
 
+def test_verilator_missing_stop_setting_fails(wave_tb, tmp_path):
+    def drop(lines):
+        return [line for line in lines if not line.startswith("stop_setting")]
+    with pytest.raises(BenchError, match="ends before record stop_setting"):
+        modelrun.sweep_skew(wave_tb, broken_params(tmp_path, drop), tmp_path)
+
+
+def test_verilator_short_monitor_delay_fails(wave_tb, tmp_path):
+    def shorten(lines):
+        return [" ".join(line.split()[:-1]) if line.startswith("mon_delay") else line
+                for line in lines]
+    with pytest.raises(BenchError, match="mon_delay is short"):
+        modelrun.sweep_skew(wave_tb, broken_params(tmp_path, shorten), tmp_path)
+
+
+def test_verilator_fractional_stop_setting_fails(wave_tb, tmp_path):
+    def fraction(lines):
+        return ["stop_setting 1 49.5" if line.startswith("stop_setting") else line for line in lines]
+    with pytest.raises(BenchError, match="stop_setting 49.5"):
+        modelrun.sweep_skew(wave_tb, broken_params(tmp_path, fraction), tmp_path)
+
+
 @pytest.mark.parametrize("setting", [0, 64, 127])
 def test_verilator_sampling_instants_follow_the_delay_table(wave_tb, tmp_path, setting):
     ck, ckb = modelrun.sampling_instants(wave_tb, PARAMS, tmp_path, setting)
