@@ -139,6 +139,32 @@ where the transistor CKB falls about 8 to 10 ps later still. Most of that CKB sk
 error of `rx_delay` under the lane's mismatch draw, described in `doc/failures.md`. No bit failed, but the margin on
 the late side at ss is thin, and the project's open row `model_sampling_phase` holds it.
 
+Each sampling instant is taken at its sampler's clock pin inside the RX die (`ck` or `ckb`).
+It is the mean phase of that clock's rising crossings through VDD/2 after the clock has
+settled, plus the aperture of that die sampler as the fit gives it (`aperture` for CK,
+`aperture_ckb` for CKB), and it is measured from the centre of the folded transistor eye. The
+`sampling_offset` row holds the worse of CK and CKB within 0.1 UI. The `margin_agreement` row
+compares two openings (lowest 1 less highest 0), each the worse of CK and CKB. One is the
+folded transistor eye at those instants, the other the model's eye of the same pattern and
+aggressors at the instants that the model itself samples at the trained setting, which the
+wave testbench prints. The sampling instants in the table above were printed before these
+rows, with the one aperture fitted for the model added to both clock crossings.
+
+A `signoff sim` run of the lane bench at tt, with the model's one aperture (3.73 ps) standing in
+for both die samplers because the fit does not give `aperture_ckb` yet, printed the same
+instants as the CI run (7.04 and 14.88 ps on the schematic, 0.238 UI) and missed both rows:
+
+| Figure, tt | Transistors (schematic) | Model |
+|---|---|---|
+| CK and CKB instants from the own eye centre (ps) | 7.04, 14.88 | −0.3, −0.3 |
+| eye opening at those instants, CK and CKB (mV) | 234.5, 233.9 | 159.8, 159.8 |
+| eye height at the best phase (mV) | 242.05 | 245.33 |
+| `margin_error_pct` | 31.68 | |
+
+With both aggressors at 0.5 UI, each folded eye is open 160 to 170 mV at its centre and about
+240 mV 0.19 UI later, so the 7 ps by which the model samples earlier than the die costs the
+model a third of its margin. The bench took 3,420 CPU seconds with its block runs one at a time.
+
 The lane bench wrote the eye plots `doc/lane_eye_ss.png` in the CI run at ss,
 `doc/lane_eye_ss_cold.png` at ss, 0 °C and `doc/lane_eye_ff_hot.png` at ff, 100 °C and 0.665 V
 in the `signoff sim` runs of `doc/crossed_corners.md`. `benches/plot_channel.py` wrote
