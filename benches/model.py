@@ -27,10 +27,16 @@ PARAMETERS = [
     ("corner_vdd", 1), ("corner_temp", 1), ("ui", 1),
     ("pu_g", 4 * (BITS + 1)), ("pd_g", 4 * (BITS + 1)), ("term_ratio", 1),
     ("pulse_victim", 256), ("pulse_fext", 256), ("cal_swing", 1), ("clock_phase", 1),
-    ("aperture", 1), ("delay", 128), ("delay_settings", 5), ("delay_cond", 20),
+    ("aperture", 1), ("aperture_ckb", 1), ("aperture_mon", 1),
+    ("delay", 128), ("ckb_skew", 128), ("mon_delay", 128), ("delay_settings", 5), ("delay_cond", 20),
     ("sampler_offset", 10), ("cmp_hi_offset", 10), ("cmp_lo_offset", 10), ("xtalk_skew", 1),
-    ("series_ohm", 1),
+    ("series_ohm", 1), ("stop_setting", 1),
 ]
+
+STOP_NONE = 128                 # stop_setting when no setting stops the clock
+
+# The RX die's samplers by instance, for the lane fit's apertures on the die's own draw
+DIE_SAMPLERS = {"aperture": "xsample_ck", "aperture_ckb": "xsample_ckb", "aperture_mon": "xmon_sample"}
 
 
 # leg conductances
@@ -435,8 +441,8 @@ vat_fall at_fall 0 0
 brise din_rise 0 V = %(low)g + %(swing)g*min(max((time*1e12 - v(at_rise))/%(ramp)g + 0.5, 0), 1)
 bfall din_fall 0 V = %(high)g - %(swing)g*min(max((time*1e12 - v(at_fall))/%(ramp)g + 0.5, 0), 1)
 
-xrise din_rise vref ck q_rise qb_rise vdd 0 rx_sampler
-xfall din_fall vref ck q_fall qb_fall vdd 0 rx_sampler
+xrise din_rise vref ck q_rise qb_rise vdd 0 aperture_sampler
+xfall din_fall vref ck q_fall qb_fall vdd 0 aperture_sampler
 cw1 q_rise 0 {cwire}
 cw2 qb_rise 0 {cwire}
 cw3 q_fall 0 {cwire}
@@ -491,19 +497,24 @@ def read_tries(log, name, count):
     return steps
 
 
-def aperture(cor, folder, clock_edge, data_edge, levels):
+def aperture(cor, folder, clock_edge, data_edge, levels, instance="xsample_ck", seed=None):
     """Sampling instant after the clock's mid crossing, mean of a rising and a falling data step.
 
     CLOCK_EDGE is the 0 to 100% time of the sampler clock, DATA_EDGE that of the data step
-    and LEVELS its low and high level.
+    and LEVELS its low and high level. With SEED both copies of the sampler carry the RX
+    die's draw of its INSTANCE (for example xsample_ckb), the same offsets as in the lane.
     """
     vdd = cor["vdd"]
     low, high = levels
     body = APERTURE_BODY % {"delay": CLOCK_DELAY, "edge": clock_edge, "width": UI - clock_edge,
                             "period": CLOCK_PERIOD, "low": low, "high": high, "swing": high - low,
                             "ramp": data_edge * 1e12}
-    text = spicerun.deck(cor, "rx_sampler aperture, data steps swept against the clock", body,
-                         aperture_control(vdd, clock_edge), levels=[])
+    wrapper = "\n".join([".subckt aperture_sampler d r c q qb vdd vss",
+                         "%s d r c q qb vdd vss rx_sampler" % instance, ".ends"])
+    roots = {"xrise.": "rx", "xfall.": "rx"} if seed is not None else None
+    text = spicerun.deck(cor, "rx_sampler aperture, data steps swept against the clock",
+                         wrapper + "\n" + body, aperture_control(vdd, clock_edge), levels=[],
+                         seed=seed, roots=roots)
     log = spicerun.run(text, folder, "aperture")
     instants = []
     for side, took_new in (("rise", 1), ("fall", 0)):
@@ -873,8 +884,16 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     # belongs to the sampler and must not hang on where the levels sit.
     victim = victim_figures(cor, pulses.result())
     centred = (vdd / 2 - victim["swing"] / 2, vdd / 2 + victim["swing"] / 2)
-    instant, instants = pool.submit(aperture, cor, folder / "aperture", clock_edge,
-                                    victim["data_edge"], centred).result()
+    if lane_only:
+        runs = {name: pool.submit(aperture, cor, folder / ("aperture_" + instance), clock_edge,
+                                  victim["data_edge"], centred, instance, die_seed)
+                for name, instance in DIE_SAMPLERS.items()}
+        apertures = {name: run.result() for name, run in runs.items()}
+    else:
+        # without mismatch the three samplers are the same cell on matched clocks
+        apertures = dict.fromkeys(DIE_SAMPLERS, pool.submit(
+            aperture, cor, folder / "aperture", clock_edge, victim["data_edge"], centred).result())
+    instant, instants = apertures["aperture"]
 
     fext = fext_figures(fext.result())
     legs = legs.result()
@@ -894,14 +913,22 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
         "corner_vdd": vdd, "corner_temp": temp, "ui": UI,
         "pu_g": legs["pu"], "pd_g": legs["pd"], "term_ratio": ratio,
         "pulse_victim": victim["victim"], "pulse_fext": fext["fext"],
-        "cal_swing": victim["swing"], "clock_phase": victim["clock_phase"], "aperture": instant,
-        "delay": table, "delay_settings": CLOCK_SETTINGS, "delay_cond": conditions,
+        "cal_swing": victim["swing"], "clock_phase": victim["clock_phase"],
+        "aperture": instant, "aperture_ckb": apertures["aperture_ckb"][0],
+        "aperture_mon": apertures["aperture_mon"][0],
+        "delay": table, "ckb_skew": ckb_skew, "mon_delay": table,
+        "delay_settings": CLOCK_SETTINGS, "delay_cond": conditions,
         "sampler_offset": drawn["sampler"], "cmp_hi_offset": drawn["hi"], "cmp_lo_offset": drawn["lo"],
-        "xtalk_skew": crosstalk.skew, "series_ohm": series,
+        "xtalk_skew": crosstalk.skew, "series_ohm": series, "stop_setting": STOP_NONE,
     }
-    notes = []
+    # The walk carries the data line alone, and the delay bench finds no setting that stops
+    # the clock, so the monitor's line is taken equal to the data line and no setting stops.
+    notes = ["mon_delay is the data line's walk: the delay bench puts the monitor's clock"
+             " within 1.5 ps of CK at equal settings without mismatch, and the monitor's own"
+             " draw is not walked",
+             "stop_setting %d: no setting stops the clock in the delay bench" % STOP_NONE]
     if lane_only:
-        notes = ["lane fit: delay_cond holds the walk's delays at delay_settings for all four"
+        notes += ["lane fit: delay_cond holds the walk's delays at delay_settings for all four"
                  " conditions, since the lane runs at the corner alone",
                  "lane fit: the walk carries the RX die's own draw of seed %d; sampler_offset"
                  " is that die's CK sampler and rx_vref under the same draw, the comparator"
@@ -951,6 +978,10 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     figures["clock_settling"] = settling
     figures["aggressor_delay"] = fext["aggressor_delay"]
     figures["aperture"] = instant
+    figures["aperture_ckb"] = apertures["aperture_ckb"][0]
+    figures["aperture_mon"] = apertures["aperture_mon"][0]
+    figures["aperture_ckb_ps"] = apertures["aperture_ckb"][0] * 1e12
+    figures["aperture_mon_ps"] = apertures["aperture_mon"][0] * 1e12
     return path, figures
 
 
