@@ -1044,55 +1044,80 @@ def print_fit(params, figures):
             print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
 
 
-def main():
-    cor = spicerun.corner()
-    folder = cor["dir"]
+def lane_inputs(cor, folder):
+    """The lane-only fit at the corner and the logic's codes on that model.
+
+    Returns the parameter file, the fit's figures, what the logic found (with the aggressor
+    skew) and the built wave testbench, for the lane and the wire-load lane.
+    """
     pool = ThreadPoolExecutor(WORKERS)
     try:
-        # The model's testbenches are compiled alongside the block runs. The wave testbench
-        # serves short runs only, so it is built without C++ optimisation, which is
-        # several times faster.
         # The lane bench runs the logic's bring-up alone, which costs less unoptimised
-        # than the optimised build takes. At tt the drift run took 49 CPU s built at -O1
-        # and 50 at -O2, with the same figures, and the build 74 s against 114.
-        lane_mode = "--lane" in sys.argv[1:]
+        # than the optimised build takes.
         lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1,
-                              optimise=0 if lane_mode else 1)
+                              optimise=0)
         wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
                               optimise=False)
-        params, figures = fit(cor, folder / "fit", pool, wave_tb, lane_only=lane_mode)
+        params, figures = fit(cor, folder / "fit", pool, wave_tb, lane_only=True)
         binary, wave = lane_tb.result(), wave_tb.result()
     finally:
         # a failed run drops the queued ones rather than waiting for them
         pool.shutdown(cancel_futures=True)
 
-    if lane_mode:
+    found = bring_up(binary, params, folder / "model")
+    found["skew"] = figures["xtalk_skew_ui"] * UI
+    print("model at this corner: fitted from the block runs under fit/; noise %.2f mV rms,"
+          " jitter %.2f ps rms" % (found["noise_mv"], found["jitter_ps"]))
+    print("fit: CKB after CK less 1 UI in the walk on the RX die's draw, %.2f to %.2f ps,"
+          " %.2f ps at the trained setting" % (figures["ckb_skew_min_ps"], figures["ckb_skew_max_ps"],
+                                               figures["ckb_skew_table"][int(found["dly_code"])] * 1e12))
+    print("fit: apertures of the die's CK, CKB and monitor samplers on its own draw %.2f, %.2f"
+          " and %.2f ps" % (figures["aperture_ps"], figures["aperture_ckb_ps"], figures["aperture_mon_ps"]))
+    return params, figures, found, wave
+
+
+def main():
+    cor = spicerun.corner()
+    folder = cor["dir"]
+    if "--lane" in sys.argv[1:]:
         # the lane bench: the logic's codes on the model, then the transistor lane
-        found = bring_up(binary, params, folder / "model")
-        found["skew"] = figures["xtalk_skew_ui"] * UI
-        print("model at this corner: fitted from the block runs under fit/; noise %.2f mV rms,"
-              " jitter %.2f ps rms" % (found["noise_mv"], found["jitter_ps"]))
-        print("fit: CKB after CK less 1 UI in the walk on the RX die's draw, %.2f to %.2f ps,"
-              " %.2f ps at the trained setting" % (figures["ckb_skew_min_ps"], figures["ckb_skew_max_ps"],
-                                                   figures["ckb_skew_table"][int(found["dly_code"])] * 1e12))
+        params, figures, found, wave = lane_inputs(cor, folder)
         lane.run(cor, folder, params, figures, found, wave)
-    else:
-        print_fit(params, figures)
-        found = bring_up(binary, params, folder / "model", trained=False)
-        plot_training(found, folder / "training.png",
-                      "training on the model fitted at %s (settings with no error drawn at 0.5)"
-                      % cor["name"])
-        for name in ("pu_code", "pd_code", "dly_code", "mon_code", "eye_first", "eye_last",
-                     "train_done", "train_fail"):
-            print("bringup_%s = %d" % (name, found[name]))
-        print("ckb_skew_trained_ps = %.2f" % (figures["ckb_skew_table"][int(found["dly_code"])] * 1e12))
-        drift = modelrun.run_lane(binary, params, folder / "model" / "drift", drift=True,
-                                  trace=folder / "drift_trace.txt")
-        print("drift run: estimates from the model with %.2f mV rms noise and %.2f ps rms jitter"
-              % (drift["noise_mv"], drift["jitter_ps"]))
-        for name in MODEL_FIGURES + ["checker_errors", "update_changes", "update_changes_outside_idle"]:
-            print("%s = %.6g" % (name, drift[name]))
-        print("drift_cpu_seconds = %.0f" % drift["cpu_s"])
+        print_profile(folder)
+        print("cpu_s = %.0f" % lane.cpu_seconds())
+        return
+
+    pool = ThreadPoolExecutor(WORKERS)
+    try:
+        # The model's testbenches are compiled alongside the block runs. The wave testbench
+        # serves short runs only, so it is built without C++ optimisation, which is
+        # several times faster. At tt the drift run took 49 CPU s built at -O1 and 50 at
+        # -O2, with the same figures, and the build 74 s against 114.
+        lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1,
+                              optimise=1)
+        wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
+                              optimise=False)
+        params, figures = fit(cor, folder / "fit", pool, wave_tb)
+        binary = lane_tb.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
+
+    print_fit(params, figures)
+    found = bring_up(binary, params, folder / "model", trained=False)
+    plot_training(found, folder / "training.png",
+                  "training on the model fitted at %s (settings with no error drawn at 0.5)"
+                  % cor["name"])
+    for name in ("pu_code", "pd_code", "dly_code", "mon_code", "eye_first", "eye_last",
+                 "train_done", "train_fail"):
+        print("bringup_%s = %d" % (name, found[name]))
+    print("ckb_skew_trained_ps = %.2f" % (figures["ckb_skew_table"][int(found["dly_code"])] * 1e12))
+    drift = modelrun.run_lane(binary, params, folder / "model" / "drift", drift=True,
+                              trace=folder / "drift_trace.txt")
+    print("drift run: estimates from the model with %.2f mV rms noise and %.2f ps rms jitter"
+          % (drift["noise_mv"], drift["jitter_ps"]))
+    for name in MODEL_FIGURES + ["checker_errors", "update_changes", "update_changes_outside_idle"]:
+        print("%s = %.6g" % (name, drift[name]))
+    print("drift_cpu_seconds = %.0f" % drift["cpu_s"])
     print_profile(folder)
     print("cpu_s = %.0f" % lane.cpu_seconds())
 

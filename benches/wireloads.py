@@ -7,16 +7,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lane  # noqa: E402
 import model  # noqa: E402
-import modelrun  # noqa: E402
 import spicerun  # noqa: E402
 import txclock  # noqa: E402
 import update  # noqa: E402
 from calsearch import driver_impedance  # noqa: E402
 from measure import UI, BenchError  # noqa: E402
-
-# Two single-threaded ngspice runs at a time: the fit's block runs, then the lane beside
-# the margin reruns.
-WORKERS = 2
 
 # Capacitors on {cwire} in each subcircuit whose wires are doubled. The legs are the
 # driver's own, and every capacitor of sastune_tx sits on a net that joins two of these
@@ -133,17 +128,7 @@ def main():
     print("wire loads doubled: %s" % ", ".join("%s %d" % item for item in DOUBLED.items()))
 
     # the model fitted with normal wire loads, and the logic's codes on it
-    pool = ThreadPoolExecutor(WORKERS)
-    try:
-        lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1)
-        wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
-                              optimise=False)
-        params, figures = model.fit(cor, folder / "fit", pool, wave_tb, lane_only=True)
-        binary, wave = lane_tb.result(), wave_tb.result()
-    finally:
-        pool.shutdown(cancel_futures=True)
-    found = model.bring_up(binary, params, folder / "model")
-    found["skew"] = figures["xtalk_skew_ui"] * UI
+    params, figures, found, wave = model.lane_inputs(cor, folder)
     codes = (int(found["pu_code"]), int(found["pd_code"]))
 
     # The margin reruns go beside the lane, on the codes kept from normal loads.
