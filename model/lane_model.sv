@@ -27,7 +27,6 @@ module lane_model
   input  logic         term_ld,
   input  logic [126:0] dly,
   input  logic [126:0] mon_dly,
-  input  logic         mon_ckb,
   input  real          vdd,
   input  real          temp,
   input  real          phase_offset_ui,
@@ -488,9 +487,8 @@ module lane_model
     eye_right_ui = right / UI;
   endtask
 
-  // Eye monitor: lane 0's bit 0 of this word's first byte on the monitor's CK phase, or its
-  // bit 1 on the CKB phase, at the monitor's own delay. The monitor line stops as the data
-  // line does, and mon_q then holds.
+  // Eye monitor: lane 0's bit 0 of this word's first byte on CK, at the monitor's own delay.
+  // The monitor line stops as the data line does, and mon_q then holds.
 
   always @(posedge rx_ck500) begin
     #1;
@@ -506,20 +504,17 @@ module lane_model
     longint k, decided;
     logic [LANES-1:0] word;
     logic [12:0] term;
-    bit odd;
 
-    // t = clock_phase + k UI + D_mon + aperture_mon + offset + jitter, and on the CKB phase
-    // 1 UI and ckb_skew at the monitor's setting later
+    // t = clock_phase + k UI + D_mon + aperture_mon + offset + jitter
     condition_weights(vdd, temp, weight);
-    odd = mon_ckb;
-    k = 8 * (rx_bytes - 1) + longint'(odd);
+    k = 8 * (rx_bytes - 1);
     jitter = JITTER_PS * monitor_normal();
-    base = launched[slot(rx_bytes - 1)] + LAUNCH + odd * UI;
+    base = launched[slot(rx_bytes - 1)] + LAUNCH;
     phase = clock_phase + aperture_mon + phase_offset_ui * UI + jitter;
-    if (base + monitor_delay(monitor_now, weight) + odd * clock_skew(monitor_now) + phase < monitor_changed)
-      phase += monitor_delay(monitor_before, weight) + odd * clock_skew(monitor_before);
+    if (base + monitor_delay(monitor_now, weight) + phase < monitor_changed)
+      phase += monitor_delay(monitor_before, weight);
     else
-      phase += monitor_delay(monitor_now, weight) + odd * clock_skew(monitor_now);
+      phase += monitor_delay(monitor_now, weight);
     sample_time = base + phase;
     if (sample_time > $realtime)
       $fatal(1, "lane model: monitor sample %0d falls after its delivery (phase %g ps)", k, phase);

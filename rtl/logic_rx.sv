@@ -34,7 +34,6 @@ module logic_rx #(
   output logic [5:0]   term_pd,
   output logic [126:0] dly,
   output logic [126:0] mon_dly,
-  output logic         mon_ckb,
   output logic         train_active,
   output logic         train_done,
   output logic         train_fail,
@@ -74,17 +73,14 @@ module logic_rx #(
   logic mon_disagree;
   logic mon_next_differs;
   logic mon_previous_differs;
-  logic mon_compared_ckb;
 
   rx_deserializer deserializer (
     .rx_ck500, .rx_ck2, .rx_rst, .rx_q, .mon_q,
-    .mon_ckb,
     .word (rx_payload),
     .word_edge,
     .mon_disagree,
     .mon_next_differs,
-    .mon_previous_differs,
-    .mon_compared_ckb
+    .mon_previous_differs
   );
 
   // checking enabled
@@ -233,9 +229,7 @@ module logic_rx #(
     .mon_disagree,
     .mon_next_differs,
     .mon_previous_differs,
-    .mon_compared_ckb,
     .mon_target (monitor_target),
-    .mon_ckb,
     .dly_up,
     .dly_down
   );

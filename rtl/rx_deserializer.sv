@@ -2,22 +2,19 @@
 
 // 8:32 stage of the 16 lanes and capture of the eye monitor's decision.
 // Each word is the four bytes that rx_q delivers after four consecutive rx_ck2 edges, the
-// first of them at an rx_ck500 edge, so byte 0 is the byte that arrives with mon_q. The
-// monitor decides bit 0 of that byte on its CK phase and bit 1 on its CKB phase, as
-// mon_ckb selected during the word before the comparison.
+// first of them at an rx_ck500 edge, so byte 0 is the byte that arrives with mon_q, and the
+// monitor decides bit 0 of that byte on CK.
 module rx_deserializer (
   input  logic         rx_ck500,
   input  logic         rx_ck2,
   input  logic         rx_rst,
   input  logic [127:0] rx_q,
   input  logic         mon_q,
-  input  logic         mon_ckb,
   output logic [511:0] word,
   output logic         word_edge,
   output logic         mon_disagree,
   output logic         mon_next_differs,
-  output logic         mon_previous_differs,
-  output logic         mon_compared_ckb
+  output logic         mon_previous_differs
 );
 
   logic [383:0] held;
@@ -53,20 +50,12 @@ module rx_deserializer (
       mon_disagree         <= 1'b0;
       mon_next_differs     <= 1'b0;
       mon_previous_differs <= 1'b0;
-      mon_compared_ckb     <= 1'b0;
     end else begin
       for (int lane = 0; lane < 16; lane++)
         word[32*lane +: 32] <= {rx_q[8*lane +: 8], held[24*lane +: 24]};
-      mon_compared_ckb     <= mon_ckb;
-      if (mon_ckb) begin
-        mon_disagree         <= mon_held ^ held[1];
-        mon_next_differs     <= held[1] ^ held[2];
-        mon_previous_differs <= held[1] ^ held[0];
-      end else begin
-        mon_disagree         <= mon_held ^ held[0];
-        mon_next_differs     <= held[0] ^ held[1];
-        mon_previous_differs <= held[0] ^ word[31];
-      end
+      mon_disagree         <= mon_held ^ held[0];
+      mon_next_differs     <= held[0] ^ held[1];
+      mon_previous_differs <= held[0] ^ word[31];
     end
 
 endmodule

@@ -1,9 +1,8 @@
 `timescale 1ps/1ps
 
 // Eye monitor loop, which keeps dly_code in the middle of the eye after training.
-// The monitor's decision is compared once a word with the data decision of the same bit,
-// bit 0 of lane 0 on the monitor's CK phase and bit 1 on its CKB phase in alternate words,
-// so the edges found are those of the pair. The loop measures the right and then the left
+// The monitor's decision is compared once a word with the CK sampler's decision of the same
+// bit, bit 0 of lane 0, because the die's monitor samples on CK only. The loop measures the right and then the left
 // edge again and again, each time starting one code inside the edge found last. The first
 // pair of edges after training gives the offset between the monitor's centre and the
 // trainer's, and after each later edge dly_code moves one step toward the monitor's centre
@@ -21,19 +20,17 @@ module rx_eye_monitor (
   input  logic       mon_disagree,
   input  logic       mon_next_differs,
   input  logic       mon_previous_differs,
-  input  logic       mon_compared_ckb,
   output logic [6:0] mon_target,
-  output logic       mon_ckb,
   output logic       dly_up,
   output logic       dly_down
 );
 
   // A code is outside the eye on the first disagreement, and inside after 64 comparisons
-  // on each phase that agree. Only words whose bit differs from its neighbour on the side
-  // searched are compared, because a late or early monitor can disagree on no other word.
-  // The bits compared step 64 bits a word pair through the PRBS7, which visits every one of
-  // its 64 transitions on a side once in 127 word pairs, so 64 comparisons a phase see the
-  // worst pattern as the trainer does.
+  // that agree. Only words whose bit 0 differs from its neighbour on the side searched are
+  // compared, because a late or early monitor can disagree on no other word. Bit 0 of
+  // successive words steps 32 bits through the PRBS7, which visits every one of its 64
+  // transitions on a side once in 127 words, so 64 comparisons see the worst pattern as the
+  // trainer does.
   localparam int COMPARISONS = 64;
 
   // Words from a mon_code step to the first decision taken at the new code: thermometer
@@ -47,8 +44,7 @@ module rx_eye_monitor (
   logic               outward;
   logic               first_measure;
   logic [2:0]         settle;
-  logic [6:0]         compared_ck;
-  logic [6:0]         compared_ckb;
+  logic [6:0]         compared;
   logic signed [8:0]  edge_left;
   logic signed [8:0]  edge_right;
   logic signed [8:0]  trained_twice;
@@ -60,8 +56,6 @@ module rx_eye_monitor (
 
   logic              compare;
   logic              outside;
-  logic              ck_full;
-  logic              ckb_full;
   logic              decide;
   logic              outward_now;
   logic signed [8:0] here;
@@ -80,11 +74,8 @@ module rx_eye_monitor (
   assign here        = 9'(mon_code);
   assign compare     = left_side ? mon_previous_differs : mon_next_differs;
   assign outside     = compare & mon_disagree;
-  assign ck_full     = compared_ck == 7'(COMPARISONS) ||
-                       (compare && !mon_compared_ckb && compared_ck == 7'(COMPARISONS - 1));
-  assign ckb_full    = compared_ckb == 7'(COMPARISONS) ||
-                       (compare && mon_compared_ckb && compared_ckb == 7'(COMPARISONS - 1));
-  assign decide      = state == MEASURE && (outside || (compare && ck_full && ckb_full));
+  assign decide      = state == MEASURE &&
+                       (outside || (compare && compared == 7'(COMPARISONS - 1)));
   assign outward_now = first_measure ? ~outside : outward;
   assign at_end      = left_side ? mon_code == 7'd0 : mon_code == 7'd127;
   assign next_is_reference = left_side ? here + 9'sd1 == reference : here - 9'sd1 == reference;
@@ -154,8 +145,7 @@ module rx_eye_monitor (
       outward       <= 1'b0;
       first_measure <= 1'b0;
       settle        <= '0;
-      compared_ck   <= '0;
-      compared_ckb  <= '0;
+      compared      <= '0;
       edge_left     <= '0;
       edge_right    <= '0;
       trained_twice <= '0;
@@ -165,13 +155,11 @@ module rx_eye_monitor (
       left_found    <= 1'b0;
       right_found   <= 1'b0;
       mon_target    <= '0;
-      mon_ckb       <= 1'b0;
       dly_up        <= 1'b0;
       dly_down      <= 1'b0;
     end else begin
       dly_up   <= 1'b0;
       dly_down <= 1'b0;
-      mon_ckb  <= active & ~mon_ckb;
 
       if (trained) begin
         edge_left     <= 9'(eye_first) - 9'sd1;
@@ -223,19 +211,15 @@ module rx_eye_monitor (
 
           SETTLE:
             if (settle == 3'd1) begin
-              compared_ck  <= '0;
-              compared_ckb <= '0;
-              state        <= MEASURE;
+              compared <= '0;
+              state    <= MEASURE;
             end else begin
               settle <= settle - 3'd1;
             end
 
           MEASURE:
             if (compare) begin
-              if (mon_compared_ckb && compared_ckb != 7'(COMPARISONS))
-                compared_ckb <= compared_ckb + 7'd1;
-              if (!mon_compared_ckb && compared_ck != 7'(COMPARISONS))
-                compared_ck <= compared_ck + 7'd1;
+              compared <= compared + 7'd1;
               if (decide) begin
                 first_measure <= 1'b0;
                 outward       <= outward_now;

@@ -51,7 +51,7 @@ module lane_tb;
   logic [511:0] tx_payload = '0, rx_payload;
   logic [127:0] tx_d, rx_q;
   logic [5:0] pu_code, pd_code, rep_pu, rep_pd, term_pu, term_pd;
-  logic code_ld, rep_dir, cmp_hi, cmp_lo, mon_q, mon_ckb, term_en, term_ld;
+  logic code_ld, rep_dir, cmp_hi, cmp_lo, mon_q, term_en, term_ld;
   logic [126:0] dly, mon_dly;
   logic cal_done, cal_fail, train_done, train_fail, slot_lock, lock_lost;
 
@@ -64,15 +64,14 @@ module lane_tb;
     .tx_ck500, .tx_ck2, .tx_rst, .reg_we, .reg_addr, .reg_wdata, .reg_rdata, .tx_payload,
     .tx_d, .pu_code, .pd_code, .code_ld, .rep_pu, .rep_pd, .rep_dir, .cmp_hi, .cmp_lo,
     .rx_ck500, .rx_ck2, .rx_rst, .rx_q, .mon_q, .rx_payload, .term_en, .term_pu, .term_pd,
-    .term_ld, .dly, .mon_dly, .mon_ckb, .cal_done, .cal_fail, .train_done, .train_fail,
+    .term_ld, .dly, .mon_dly, .cal_done, .cal_fail, .train_done, .train_fail,
     .slot_lock, .lock_lost
   );
 
   lane_model model (
     .tx_ck2, .tx_ck500, .fwd_ck2, .fwd_ck500, .rx_ck2, .rx_ck500, .tx_d, .pu_code, .pd_code,
     .code_ld, .rep_pu, .rep_pd, .rep_dir, .term_en, .term_pu, .term_pd, .term_ld, .dly,
-    .mon_dly, .mon_ckb,
-    .vdd, .temp, .phase_offset_ui, .rx_q, .mon_q, .cmp_hi, .cmp_lo, .pu_ohm, .pd_ohm,
+    .mon_dly, .vdd, .temp, .phase_offset_ui, .rx_q, .mon_q, .cmp_hi, .cmp_lo, .pu_ohm, .pd_ohm,
     .phase_ui, .eye_left_ui, .eye_right_ui, .min_margin_mv, .code_change_in_idle,
     .code_changes, .code_changes_idle, .checked_bits, .bit_errors
   );

@@ -69,7 +69,7 @@ module logic_tb;
   logic [511:0] tx_payload = '0, rx_payload;
   logic [127:0] tx_d, rx_q_model, rx_q_in = '0;
   logic [5:0] pu_code, pd_code, rep_pu, rep_pd, term_pu, term_pd;
-  logic code_ld, rep_dir, cmp_hi_model, cmp_lo_model, cmp_hi_in, cmp_lo_in, mon_q, mon_ckb, term_en, term_ld;
+  logic code_ld, rep_dir, cmp_hi_model, cmp_lo_model, cmp_hi_in, cmp_lo_in, mon_q, term_en, term_ld;
   logic [126:0] dly, mon_dly;
   logic cal_done, cal_fail, train_done, train_fail, slot_lock, lock_lost;
 
@@ -87,15 +87,14 @@ module logic_tb;
     .tx_d, .pu_code, .pd_code, .code_ld, .rep_pu, .rep_pd, .rep_dir,
     .cmp_hi(cmp_hi_in), .cmp_lo(cmp_lo_in),
     .rx_ck500, .rx_ck2, .rx_rst, .rx_q(rx_q_in), .mon_q, .rx_payload, .term_en, .term_pu,
-    .term_pd, .term_ld, .dly, .mon_dly, .mon_ckb, .cal_done, .cal_fail, .train_done, .train_fail,
+    .term_pd, .term_ld, .dly, .mon_dly, .cal_done, .cal_fail, .train_done, .train_fail,
     .slot_lock, .lock_lost
   );
 
   lane_model model (
     .tx_ck2, .tx_ck500, .fwd_ck2, .fwd_ck500, .rx_ck2, .rx_ck500, .tx_d, .pu_code, .pd_code,
     .code_ld, .rep_pu, .rep_pd, .rep_dir, .term_en, .term_pu, .term_pd, .term_ld, .dly,
-    .mon_dly, .mon_ckb,
-    .vdd, .temp, .phase_offset_ui, .rx_q(rx_q_model), .mon_q, .cmp_hi(cmp_hi_model),
+    .mon_dly, .vdd, .temp, .phase_offset_ui, .rx_q(rx_q_model), .mon_q, .cmp_hi(cmp_hi_model),
     .cmp_lo(cmp_lo_model), .pu_ohm, .pd_ohm, .phase_ui, .eye_left_ui, .eye_right_ui,
     .min_margin_mv, .code_change_in_idle, .code_changes, .code_changes_idle, .checked_bits,
     .bit_errors

@@ -16,7 +16,7 @@ module reset_tb;
   logic [LANES*WORD_BITS-1:0] tx_payload = '0;
   logic [LANES*BYTE_BITS-1:0] tx_d;
   logic [CODE_BITS-1:0] pu_code, pd_code, rep_pu, rep_pd, term_pu, term_pd;
-  logic code_ld, rep_dir, term_en, term_ld, mon_ckb;
+  logic code_ld, rep_dir, term_en, term_ld;
   logic cmp_hi = 1'b0, cmp_lo = 1'b1;
   logic [LANES*BYTE_BITS-1:0] rx_q = '0;
   logic mon_q = 1'b0;
@@ -62,7 +62,6 @@ module reset_tb;
       + unknown_bits(1024'(term_en), 1) + unknown_bits(1024'(term_pu), $bits(term_pu))
       + unknown_bits(1024'(term_pd), $bits(term_pd)) + unknown_bits(1024'(term_ld), 1)
       + unknown_bits(1024'(dly), $bits(dly)) + unknown_bits(1024'(mon_dly), $bits(mon_dly))
-      + unknown_bits(1024'(mon_ckb), 1)
       + unknown_bits(1024'({cal_done, cal_fail, train_done, train_fail, slot_lock, lock_lost}), 6);
 
     // reg_rdata follows reg_addr without a clock
