@@ -630,3 +630,23 @@ and `dly_code` half a step more, and the edge last found lags the drift by a few
 The worst seen is where the monitor's right edge was about to move. Open: a finer edge than the
 first outside code (for example from the count of disagreements at the edge codes) or a
 finer delay step near the trained setting.
+
+**Alternate-phase comparison the die could not serve.** The monitor loop compared `mon_q` with
+the CK sampler's bit and the CKB sampler's bit in alternate words, through a logic output
+`mon_ckb` that chose the monitor's sampling phase, and only the lane model followed it. Reading
+the RX die's netlist against the logic showed that the die's monitor sampler is clocked once a
+word through its own gate on `mon_ck` and has no such input, so in the CKB words the logic
+compared the die's bit 0 against bit 1 and both edge searches collapsed around the reference.
+With the model's monitor held to CK, as on the die, the `drift` case ended 9.68 steps off the
+eye's middle (logic bench at tt on the logic of commit ad4d6a9, model). The loop now compares
+with the CK sampler's bit in every comparison word, `mon_ckb` is gone from the logic and the
+model, and the trainer's centre of both samplers reaches the loop only through the offset taken
+after training. Comparing both samplers in turn needs a CKB-phase monitor sampler in the die,
+which is not built.
+
+With CK alone the two tracking cases miss the step they are held to. The `drift` case ends
+1.181 steps and the `monitor_offset` case 1.286 steps from the eye's middle at worst, with no
+bit error in either (logic bench at tt on commit 2f86937, model, both listed misses). In the
+`drift` trace, printed every 2048 words, CK is on the side the eye drifts away from at 13 of the
+17 prints (−0.87 to +0.51 steps). Open: the finer edge noted under the quantisation of
+the monitor offset above.

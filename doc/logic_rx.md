@@ -15,7 +15,7 @@ TX side's watchdog (`rx_watchdog`, see Clock stop) can bring it back.
 | `rx_slot_lock` | slot lock, mask window and the slot in which the termination loads |
 | `rx_error_counter` | error count of all lanes, and the error flag of the trainer |
 | `rx_eye_trainer` | walk of `dly_code` below the walk limit and choice of the first complete eye |
-| `rx_eye_monitor` | edge search with `mon_code` on both samplers, the monitor's offset and the one-step moves of `dly_code` |
+| `rx_eye_monitor` | edge search with `mon_code` on the CK sampler's bit, the monitor's offset and the one-step moves of `dly_code` |
 | `rx_delay_code` | a code that walks one step a word, and its thermometer lines |
 | `rx_termination` | `term_en`, `term_pu`, `term_pd` and `term_ld` |
 
@@ -29,8 +29,8 @@ the `rx_ck2` edge that would have captured it. The word leaves as `rx_payload` a
 no word alignment to the TX, so a TX word can be split across two RX words.
 
 `mon_q` is captured at the first `rx_ck2` edge after each word-clock edge, as is byte 0 of lane 0
-of the next word, and at the next word-clock edge it is compared with bit 0 of that byte (the CK
-sampler's bit) or bit 1 (the CKB sampler's), as `mon_ckb` selected during the word before.
+of the next word, and at the next word-clock edge it is compared with bit 0 of that byte, the CK
+sampler's bit.
 
 ## Checker
 
@@ -124,11 +124,18 @@ a run of the same case that printed it).
 After a successful training, and while `track_en` is high and the override is off, the monitor
 loop keeps `dly_code` in the middle of the eye. It searches the right edge and then the left edge,
 again and again, and starts each search one code inside the edge found last. The first search
-starts from the trainer's run. `mon_ckb` alternates every word, so the monitor decides the CK
-sampler's bit and the CKB sampler's bit in turn, and a code is outside the eye on the first
-disagreement of either and inside after 64 agreeing comparisons on each. The edges are therefore
-those of the pair, as the trainer's are. The search walks out from an inside code until the first
-code outside, or in from an outside code until the first code inside.
+starts from the trainer's run. A code is outside the eye on the first disagreement between `mon_q`
+and the CK sampler's decision, and inside after 64 comparisons that agree. The search walks out
+from an inside code until the first code outside, or in from an outside code until the first code
+inside.
+
+The monitor compares on the CK phase only, because the RX die's monitor sampler is clocked once a
+word through its own gate on `mon_ck` and has no CKB phase. The trainer's errors come from both
+samplers, so its centre is that of the pair, while the monitor's edges are those of CK alone. The
+offset taken right after training (below) holds that difference along with the monitor line's own
+delay, so CK and CKB are kept where training put them in the eye as long as their spacing does
+not drift. Following a change in that spacing would need the monitor to compare both samplers in
+turn, and that needs a CKB-phase monitor sampler in the die, which is not built.
 
 The monitor's line is not the data line. Its gating, its own buffer and mismatch put its sampling
 instant several ps away from CK at equal codes, so the loop never assumes matched lines. The first
@@ -142,14 +149,15 @@ monitor's codes, so that no search starts on CK's position or walks across it.
 
 For example, with the monitor's line 10 ps behind the data line, the trainer's eye at 36 to 69
 (centre 105 half steps) and the monitor's first edges at 28 and 65 (93), the offset is −12 half
-steps, and edges at 27 and 64 later ask for setting (91 + 12) / 2 = 51.5 (logic bench case
-`monitor_offset` on the model, in a run that printed the monitor's edges).
+steps. Edges found later at 27 and 64 would then ask for setting (91 + 12) / 2 = 51.5. The first
+edges and the trained eye are from logic bench case `monitor_offset` at tt on the model, with the
+logic of commit 2f86937 and a print of the monitor's edges added to the testbench for that run.
 
-Only words whose compared bit differs from its neighbour on the side being searched are compared,
-because a late or early monitor cannot disagree on any other word. The compared bits of one
-sampler step 64 bits a word pair through the PRBS7, whose period of 127 is prime to 64, so 127
-word pairs visit each of its 64 transitions on a side once, and 64 comparisons on each sampler
-see the worst pattern, as the trainer's error-free count does. A single disagreement from noise
+Only words whose bit 0 differs from its neighbour on the side being searched are compared,
+because a late or early monitor cannot disagree on any other word. Bit 0 of successive words steps
+32 bits through the PRBS7, whose period of 127 is prime to 32, so 127 words visit each of its 64
+transitions on a side once, and 64 comparisons see the worst pattern, as the trainer's error-free
+count does. A single disagreement from noise
 moves the midpoint by half a step and `dly_code` by one step at most, and the next search of the
 same edge restores it. Payload without transitions yields no comparisons, so the loop then waits
 rather than walking to the ends of the range.
@@ -183,14 +191,16 @@ are reached one step a word, and the trainer and the monitor loop hold.
 | `SLOT_MIDDLE` | S + 22 | `rx_slot_lock` |
 | `PIPELINE_WORDS`, `SKIP_WORDS` | 7 and 4 words | `rx_eye_trainer` |
 | `WINDOW_WORDS` | 64 words | `rx_eye_trainer` |
-| `COMPARISONS` | 64 on each sampler | `rx_eye_monitor` |
+| `COMPARISONS` | 64 | `rx_eye_monitor` |
 | `SETTLE_WORDS` | 6 words | `rx_eye_monitor` |
 | `TIMEOUT_WORDS`, `RESET_WORDS` | 32 and 4 TX word clocks | `rx_watchdog` |
 
 ## Results
 
-The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit b7a27e6, ran all
-13 cases on the model with the hand-written parameter files and missed one. The build, the cases and the reset test took 232 CPU s.
+The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit 2f86937, ran all
+13 cases on the model with the hand-written parameter files and missed two, `drift` and
+`monitor_offset`. The build, the cases and the reset test took 201 CPU s, and the reset test
+found no unknown output.
 
 | Case | Figure | Value | Limit |
 |---|---|---|---|
@@ -199,5 +209,5 @@ The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit 
 | `clock_stop` | highest setting of the second walk | 46 | below 50 |
 | `clock_stop` | termination after the second training | 29 and 36, the calibrated codes | equal |
 | `monitor_offset` | settings the eye moved over the ramp | 14 | |
-| `monitor_offset` | worst distance of CK from the eye's middle | 1.088 steps (miss) | 1 step |
-| `drift` | worst distance of CK from the eye's middle | 0.954 steps | 1 step |
+| `monitor_offset` | worst distance of CK from the eye's middle | 1.286 steps (miss) | 1 step |
+| `drift` | worst distance of CK from the eye's middle | 1.181 steps (miss) | 1 step |

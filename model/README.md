@@ -107,17 +107,18 @@ The bytes that fell due while the clocks stood still are never sampled and never
 ## Eye monitor
 
 At each `rx_ck500` rising edge the model decides lane 0's bit 0 of the byte it delivered on
-`rx_q` at that edge again, on the monitor's CK phase, or its bit 1 on the CKB phase when
-`mon_ckb` is high. The instant is
+`rx_q` at that edge again, on CK only, as the RX die's monitor sampler does. The instant is
 
     t_k + clock_phase + D_mon(mon setting, vdd, temp) + aperture_mon + phase_offset_ui UI + jitter
     D_mon = mon_delay[mon setting] + shift(mon setting)
 
-with 1 UI and `ckb_skew` at the monitor's setting added on the CKB phase, since the monitor's
-buffer is an `rx_clkbuf` like the data line's. It has its own jitter and noise draws and the
-offset `sampler_offset[6]`, and sets `mon_q` 1 ps after the edge, so the logic captures it with
-`rx_q` at the next `rx_ck2` edge. At and above `stop_setting` on `mon_dly` the monitor gets no
+The monitor has its own jitter and noise draws and the offset `sampler_offset[6]`, and sets
+`mon_q` 1 ps after the edge, so the logic captures it with `rx_q` at the next `rx_ck2` edge. At and above `stop_setting` on `mon_dly` the monitor gets no
 clock and `mon_q` holds.
+
+The die has no CKB-phase monitor sampler, so the model has none either, and `ckb_skew` and
+`aperture_ckb` act on the data samplers' odd bits only. A monitor that compared both samplers in
+turn would need such a sampler in the die first.
 
 ## Noise and jitter
 
@@ -158,7 +159,6 @@ them at the end of training and subtracts.
 | `rep_pu`, `rep_pd`, `rep_dir` | in | [5:0], [5:0], logic | replica codes; `rep_dir` 1 drives the pad high |
 | `term_en`, `term_pu`, `term_pd`, `term_ld` | in | logic, [5:0], [5:0], logic | RX termination, codes loaded at an `rx_ck2` edge with `term_ld` high |
 | `dly`, `mon_dly` | in | [126:0] | thermometer lines, setting = number of ones |
-| `mon_ckb` | in | logic | 1 to take the monitor's decision on its CKB phase (bit 1) |
 | `vdd`, `temp` | in | real | supply (V) and temperature (°C) now |
 | `phase_offset_ui` | in | real | extra sampling phase for test cases, on data and monitor samplers, 0 normally |
 | `rx_q` | out | [127:0] | decisions, changed just after `rx_ck2` rising edges |
@@ -251,8 +251,7 @@ The driver and termination codes are those nearest 50 Ω on the model's legs unl
 - The pulse is the transistor driver's at the calibrated codes, scaled by the swing, so edge
   rates do not change with codes, supply or temperature.
 - Duty-cycle error of the forwarded clock and the dividers are not modelled apart from what
-  `clock_phase`, the delay table and `ckb_skew` hold. The monitor's CKB phase takes the data
-  line's `ckb_skew`, not a spacing of its own.
+  `clock_phase`, the delay table and `ckb_skew` hold.
 - A driver code change is applied at byte granularity, without the register's skew between
   bits, so a change on live bits shows only in `code_change_in_idle` and the counters.
 - The comparators have no noise, hysteresis or metastability, and decide on settled pads.

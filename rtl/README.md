@@ -46,14 +46,14 @@ nonblocking assignment.
 | rx_payload | out | 512 | rx_ck500 | received words |
 | term_en, term_pu, term_pd, term_ld | out | 1, 6, 6, 1 | rx_ck2 | RX termination enable, codes and load |
 | dly, mon_dly | out | 127, 127 | rx_ck500 | thermometer lines of dly_code and mon_code, line k high when the code exceeds k |
-| mon_ckb | out | 1 | rx_ck500 | 1 to clock the eye monitor on its CKB phase, for bit 1 of the word's first byte |
 | cal_done, cal_fail | out | 1 | tx_ck500 | as in STATUS |
 | train_done, slot_lock, lock_lost | out | 1 | rx_ck500 | as in STATUS |
 | train_fail | out | 1 | rx_ck500, tx_ck500 | as in STATUS: the RX's own flag or the watchdog's |
 
-`mon_ckb` needs a phase select in front of the monitor's clock gate on the RX die, which the
-die's netlist does not have yet. Until it has, the RX die's monitor samples on its CK phase in
-every word, and only the model follows `mon_ckb`.
+The eye monitor's decision on `mon_q` is that of the RX die's monitor sampler, which is clocked
+once a word on CK only, so the logic compares it with bit 0 of lane 0, the CK sampler's bit.
+Comparing the CK and the CKB sampler's bits in turn would need a CKB-phase monitor sampler in the
+die, which is not built.
 
 ## Registers
 
@@ -141,9 +141,10 @@ the idle word then takes the place of one payload word.
 - The monitor's line is not matched to the data line, so the loop keeps the offset between the
   monitor's centre and the trainer's found right after training, both in half steps from the
   edges, and moves `dly_code` one step whenever the monitor's centre less the offset is half a
-  step or more away. It compares the CK and the CKB sampler's bits in turn, so it centres the
-  pair. An edge that has left the delay range is taken from the other edge and the last width
-  seen, so tracking goes on while the eye drifts past code 0 or 127.
+  step or more away. It compares the CK sampler's bit only, as the die's monitor samples on CK
+  alone, and the offset carries the trainer's centre of both samplers from training on. An edge
+  that has left the delay range is taken from the other edge and the last width seen, so
+  tracking goes on while the eye drifts past code 0 or 127.
 - The RX word clock stops with the delayed clock, so the TX side resets the RX when the RX's
   handshake has been silent for 32 word clocks, lowers the walk limit below the last `dly_code`
   it received if the RX was training, and sends the limit with the next `train_start`.
