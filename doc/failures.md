@@ -638,8 +638,8 @@ the RX die's netlist against the logic showed that the die's monitor sampler is 
 word through its own gate on `mon_ck` and has no such input, so in the CKB words the logic
 compared the die's bit 0 against bit 1 and both edge searches collapsed around the reference.
 With the model's monitor held to CK, as on the die, the `drift` case ended 9.68 steps off the
-eye's middle (the logic testbench's `drift` case at tt on commit ad4d6a9, model, with the
-model's monitor held to CK). The loop now compares
+eye's middle and the `monitor_offset` case 18.91 steps off with 14,876 errors counted (the logic
+testbench at tt on commit ad4d6a9, model, with the model's monitor held to CK). The loop now compares
 with the CK sampler's bit in every comparison word, `mon_ckb` is gone from the logic and the
 model, and the trainer's centre of both samplers reaches the loop only through the offset taken
 after training. Comparing both samplers in turn needs a CKB-phase monitor sampler in the die,
