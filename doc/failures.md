@@ -623,10 +623,35 @@ an edge, and the rounding keeps a whole step of dead band in the direction the e
 `dly_code` now moves whenever the two differ by half a step, which gave 0.954 steps.
 
 **Quantisation left in the monitor offset.** With the eye in range, the `monitor_offset` case still
-ends 1.088 steps from the eye's middle (logic bench of this branch at tt, model, word 38,559 of the
-ramp, a listed miss). The offset keeps the trainer's centre error and the monitor's error at the
-moment it was taken, each up to half a step, the monitor's present centre adds up to half a step
-and `dly_code` half a step more, and the edge last found lags the drift by a few hundred words.
-The worst seen is where the monitor's right edge was about to move. Open: a finer edge than the
-first outside code (for example from the count of disagreements at the edge codes) or a
-finer delay step near the trained setting.
+ends 1.088 steps from the eye's middle (logic bench at tt on commit ad4d6a9, model, word 38,561 of
+the ramp, a listed miss). A trace of the monitor's edges in that run shows where it comes from. The
+true middle less the monitor's centre, taken after every edge found, spans 5.23 to 6.92 steps over
+the ramp, because each edge is the first outside code and the left edge also jumps back and forth
+by one code from noise. At the worst point the left edge had just jumped back, the centre less the
+offset asked for setting 44.5 while the middle was at 43.9, and `dly_code` went up to 45.
+
+We tried three changes to the monitor and kept none of them, because each broke the `drift` case
+or did not close the miss. The figures come from runs of the logic testbench, built the way the
+bench builds it from commit ad4d6a9 with the change applied, of the `monitor_offset` and `drift`
+cases only (model, hand-written parameter files).
+
+| Change | `monitor_offset` | `drift` |
+|---|---|---|
+| none | 1.088 steps | 0.954 steps |
+| `dly_code` moves only when the target is a whole step away | 0.987 steps | 1.113 steps (miss) |
+| edge where half the 64 comparisons a phase disagree, interpolated to a quarter step between the codes either side, and the target rounded to the nearest code | 1.243 steps (miss) | 1.320 steps (miss) |
+| as above, with a code that shows no disagreement in its first 16 comparisons a phase taken as inside with a count of 0 | 1.172 steps (miss) | 1.164 steps (miss) |
+
+The dead band removes the jump at the worst point, but the `drift` case moves twice as fast and
+needs the half-step alternation to follow. The interpolated edges do what they should. The true
+middle less the monitor's centre then spans 5.68 to 6.33 steps in `monitor_offset` and 0.43 to
+0.74 in `drift` (0.15 to 1.28 with first-outside edges, from the dead band run). The loss is in
+the offset. Both codes of an edge now need a full window, so in `drift` the first pair of edges
+after training ends 957 words into the ramp instead of 455, by which time the eye has moved
+0.28 steps. In `monitor_offset` the pair ends at word 1,831 as before, but its right edge is
+1,200 words older than its left. The offset came out 6.25 steps against a mean of 5.99 over the
+ramp in `monitor_offset`, and 1.0 against 0.57 in `drift`. With `dly_code` up to half a step from any target, an offset
+error above about 0.2 steps is enough to miss. The trainer's own centre error, up to half a step
+(0.41 in `monitor_offset`), sits in the same offset, so a fix needs both a finer trainer centre
+(for example from the error counts at the two failing codes beside the eye) and an offset that
+does not take up the drift during its first sweep. Open, and the case stays a listed miss.

@@ -189,8 +189,9 @@ are reached one step a word, and the trainer and the monitor loop hold.
 
 ## Results
 
-The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit b7a27e6, ran all
-13 cases on the model with the hand-written parameter files and missed one. The build, the cases and the reset test took 232 CPU s.
+The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit ad4d6a9, ran all
+13 cases on the model with the hand-written parameter files and missed one. The build, the cases
+and the reset test took 225 CPU s, and the reset test found 0 unknowns.
 
 | Case | Figure | Value | Limit |
 |---|---|---|---|
@@ -201,3 +202,20 @@ The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit 
 | `monitor_offset` | settings the eye moved over the ramp | 14 | |
 | `monitor_offset` | worst distance of CK from the eye's middle | 1.088 steps (miss) | 1 step |
 | `drift` | worst distance of CK from the eye's middle | 0.954 steps | 1 step |
+
+The `monitor_offset` miss is a matter of resolution. In that case the monitor's centre, taken
+from first outside codes, wanders by 1.7 steps against the true middle over the ramp, and
+`dly_code` adds up to half a step. We tried a whole-step dead band and edges interpolated to a quarter step from the
+disagreement counts either side of the half-window crossing, in runs of the `monitor_offset` and
+`drift` cases alone with each change applied to commit ad4d6a9 (model). None passed both cases,
+so the monitor is unchanged.
+
+| Change to the monitor | `monitor_offset` | `drift` |
+|---|---|---|
+| whole-step dead band | 0.987 steps | 1.113 steps |
+| interpolated edges | 1.243 steps | 1.320 steps |
+| interpolated edges, fast exit on clean codes | 1.172 steps | 1.164 steps |
+
+The interpolated edges cut the wander of the centre to 0.65 steps, but the first pair of edges
+ends later in `drift` and is further apart in time in `monitor_offset`, so the offset takes up
+more of the drift, and the trainer's centre still carries up to half a step. Closing the case needs a finer trainer centre as well as the finer edges.
