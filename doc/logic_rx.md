@@ -211,3 +211,20 @@ found no unknown output.
 | `monitor_offset` | settings the eye moved over the ramp | 14 | |
 | `monitor_offset` | worst distance of CK from the eye's middle | 1.286 steps (miss) | 1 step |
 | `drift` | worst distance of CK from the eye's middle | 1.181 steps (miss) | 1 step |
+
+Both misses are a matter of resolution. Before the monitor was held to the CK phase (commit ad4d6a9, both samplers compared in turn) `monitor_offset` missed at 1.088 steps and `drift` passed at 0.954. In `monitor_offset` the monitor's centre, taken
+from first outside codes, wanders by 1.7 steps against the true middle over the ramp, and
+`dly_code` adds up to half a step. We tried a whole-step dead band and edges interpolated to a quarter step from the
+disagreement counts either side of the half-window crossing, in runs of the `monitor_offset` and
+`drift` cases alone with each change applied to commit ad4d6a9 (model). None passed both cases,
+so the monitor is unchanged.
+
+| Change to the monitor | `monitor_offset` | `drift` |
+|---|---|---|
+| whole-step dead band | 0.987 steps | 1.113 steps |
+| interpolated edges | 1.243 steps | 1.320 steps |
+| interpolated edges, fast exit on clean codes | 1.172 steps | 1.164 steps |
+
+The interpolated edges cut the wander of the centre to 0.65 steps, but the first pair of edges
+ends later in `drift` and is further apart in time in `monitor_offset`, so the offset takes up
+more of the drift, and the trainer's centre still carries up to half a step. Closing the case needs a finer trainer centre as well as the finer edges.
