@@ -38,6 +38,13 @@ CASES = [
 # figures of the cases printed for signoff as well as in the log
 PRINTED = ["cal_word_clocks"]
 
+# Cases that miss and stay in as listed misses. They count in failures, and every other
+# case is held to no failure on its own figure.
+LISTED_MISSES = {
+    "drift": "CK up to 1.18 steps from the moving centre, the monitor's edges whole codes",
+    "monitor_offset": "CK up to 1.29 steps from the moving centre, the monitor's edges whole codes",
+}
+
 # the netlist leaf that the logic drives: the driver's code register
 LEAF = "tx_code_reg"
 
@@ -122,7 +129,12 @@ def main():
 
     binary = modelrun.build(folder / "build", "logic_tb", root=ROOT, jobs=1)
 
+    unknown = sorted(set(LISTED_MISSES) - {name for name, _ in CASES})
+    if unknown:
+        raise BenchError("listed misses that are not cases: %s" % ", ".join(unknown))
+
     failures = 0
+    unlisted = 0
     unfinished = []
     for name, params in CASES:
         reason, figures = run_case(binary, name, params, folder)
@@ -136,9 +148,12 @@ def main():
                     print("# %s: %s = %s" % (name, figure, text))
         if reason is not None:
             failures += 1
+            unlisted += name not in LISTED_MISSES
             if "case_finished" not in figures:
                 unfinished.append(name)
     print("failures = %d" % failures)
+    print("unlisted_failures = %d" % unlisted)
+    print("# listed misses: %s" % "; ".join("%s (%s)" % item for item in LISTED_MISSES.items()))
     print("cases = %d" % len(CASES))
     print("reset_unknowns = %d" % reset_test(folder))
 
