@@ -457,6 +457,12 @@ reader who had no part in it, working cases by arithmetic.
 Review of the corners, logic and model landings
 -----------------------------------------------
 
+The landings of the corners, the logic and the model were read as a design
+review, with short runs on copies of the RX die and the whole of CI rerun on a
+clean clone. A reader with no part in it then read the revised plan (W1 to
+W5). The figures below are from the schematic or the model as marked, each
+with the run that made it.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 12 28 25
@@ -471,12 +477,125 @@ Review of the corners, logic and model landings
        also stops the RX word clock, and the RX logic hangs.
      - hazard on silicon
      - A coupler ahead of every fourth CML stage instead of every eighth, so
-       that at most four DC-coupled stages amplify the pairs' offsets. The
-       trainer's walk limit and the TX-side reset are not part of this change.
+       that at most four DC-coupled stages amplify the pairs' offsets. In the
+       logic, a watchdog in the TX half resets the RX half when no copy of
+       the RX's values has arrived for 32 word clocks, ends the attempt in
+       ``train_fail``, and keeps a walk limit one below the last
+       ``dly_code`` it received, which it sends with the next
+       ``train_start``.
      - The delay bench's ``stopped_settings`` under the lane's own draw
-       (project row delay_stopped_settings): 0, 0 and 0 at tt, ss and ff
-       (``delay`` bench, schematic; tt and ss on 23237bd, ff with its
-       walk-in and extra draws run again at 26714c1).
+       (project row delay_stopped_settings): 0 at tt, ss and ff (``delay``
+       bench, schematic). The logic bench's ``clock_stop`` case (model): the
+       RX clock stops at setting 50, the attempt ends in ``train_fail``, the
+       RX is reset and trains again to 29 below the limit.
+   * - V2
+     - Only the monitor's clock passes a NAND and an 8-fin driver, and its
+       sampler clock runs 8.7 ps behind CK at equal settings. The monitor
+       compares bit 0 only.
+     - margin, drift run
+     - ``rx_clkgate`` in front of every sampler, the monitor's with its
+       enable and the others' tied high, and matched loads on ``mon_ck`` and
+       ``mon_ckb``. The loop keeps the offset between the trainer's centre
+       and its own, both in half steps, from right after training. It
+       compares on the CK phase only, because the die's monitor samples on
+       CK only (X1).
+     - ``monitor_offset_ps`` (project row delay_monitor_offset): 0.47, 0.62
+       and 0.38 ps at tt, ss and ff (``delay`` bench, schematic, no
+       mismatch). The logic bench's ``monitor_offset`` case with the
+       monitor's line 10 ps off and the 0.43 UI drift, a listed miss (W1).
+       Comparing both samplers in turn is not built.
+   * - V3
+     - CKB sits 8 to 10 ps more than 1 UI after CK under the lane's draw.
+     - margin
+     - 4-fin first inverters in ``rx_clkbuf``. Open: the rest follows the
+       duty of the line's output and needs a duty correction after the line.
+       A first duty loop oscillated at ss and was dropped.
+     - ``ckb_spacing_error_ps`` over the lane's draw and seeds 1 to 4 (project
+       row delay_ckb_spacing): 5.85, 6.88 and 4.90 ps at tt, ss and ff
+       against 2.5, in ``signoff/pending``. The lane's draw alone at most
+       2.64, 1.77 and 2.42 ps.
+   * - V4
+     - The model trains on a clock path without the die's mismatch, so the
+       trained setting samples the transistor lane late, most of all on CKB.
+     - margin: about 4 ps left at ss
+     - Mismatch drawn from the seed and each device's path below its die
+       root. In the lane bench the fit walks the clock path with the RX die's
+       own draw (seed 11), takes CKB's spacing after CK at every setting into
+       the model (``ckb_skew``), and measures the CK sampler's offset and
+       the CK, CKB and monitor samplers' apertures on the same draw. The
+       monitor's line is taken equal to the data line, since it is not
+       walked.
+     - ``tests/test_mismatch.py`` (the same device gets the same offset in a
+       lane-like and a block-like deck). The lane's ``sampling_offset`` row
+       at every corner.
+   * - V5
+     - ``model_agreement`` compares eye heights each at its own best phase,
+       so no timing error of the model can move it.
+     - a row met by construction
+     - Project row margin_agreement: the transistor margin at the die's CK
+       and CKB instants against the model's margin at its own instants.
+     - ``margin_error_pct`` in the lane bench at every corner, and
+       ``tests/test_sampling.py``.
+   * - V6
+     - The lane's aggressor skew came from the model's sweep at the model's
+       sampling phase, near the most favourable skew.
+     - eye figures are not worst case
+     - The parameter file, the lane and the model's copy of the lane take
+       the worst skew by peak distortion on the fitted pulses, with the best
+       sampling phase at each skew.
+     - The skew table that the model and lane benches print (eye against
+       skew in 1/16 UI steps, best phase at each), at every corner. At tt the
+       worst is 0.6875 UI, and 0.5 UI the most favourable.
+   * - V7
+     - Short mode changes only ``term_en``, while the model keeps the long
+       channel and the terminated clock input.
+     - short lane on codes from another channel
+     - Not built yet: the short-channel lane and its fit.
+     - The pending rows short_errors and short_bits.
+   * - V8
+     - With capacitive wire loads and kept codes the wire-load impedance rows
+       cannot move, and the margins that can move were not rerun.
+     - two rows that cannot fail
+     - The ``wireloads`` bench prints the DC impedance at the kept codes and
+       says that it cannot move, and reruns the pre-driver overlap, the
+       update glitch and the leg-gate spread with the wires doubled, as
+       project rows with the limits at normal loads.
+     - Project rows wireloads_predriver_overlap, wireloads_update_glitch and
+       wireloads_leg_skew, and ``doc/wireloads.md``. The leg-gate spread
+       misses with the wires doubled (9.51 and 14.36 ps at tt and ss against
+       5), in ``signoff/pending``.
+   * - V9
+     - The lane-sized benches cost about 4,000 CPU s a corner, half of it a
+       fit repeated in each.
+     - blocks the remaining rows
+     - Every run's CPU time is printed. The lane's fit leaves out the
+       condition runs and the ten-seed offsets, the walk runs in one part,
+       each condition holds three settings, and the lane deck holds the code
+       registers at their code and has sources in place of the word flops.
+       The cal bench decides each search step on the replica's Thevenin
+       equivalent.
+     - Each bench's printed ``cpu_s`` and profile, the project row
+       cal_cpu_time and the pending rows lane_cpu_time, model_cpu_time and
+       delay_cpu_time.
+   * - W1
+     - A truncated trainer centre kept for good, the monitor's dead band and
+       its half-step midpoint add up to 2.5 steps.
+     - sampling-offset row
+     - Centres in half steps from the eye's edges; ``dly_code`` moves when
+       its target is half a step away. The logic case runs with the 0.43 UI
+       drift and judges CK against the moving centre.
+     - The logic bench's ``drift`` and ``monitor_offset`` cases (model), both
+       listed misses with the monitor on the CK phase only: 1.181 and 1.286
+       steps against one. With both samplers compared in turn they gave 0.954
+       and 1.088, and three further loops tried then passed neither both
+       (failure notes). Open, in ``signoff/pending`` under logic_failures.
+   * - W2
+     - The CPU targets could not be met in CI with only the kit flip-flops
+       out of the lane deck.
+     - blocks the remaining rows
+     - Budgets set from the whole specification's arithmetic, each bench
+       running only the block runs its own figures need.
+     - As V9.
    * - W3
      - ``stopped_settings`` could not fail while each setting was held
        250 ps, because a stop takes nanoseconds to show.
@@ -487,57 +606,77 @@ Review of the corners, logic and model landings
      - The tests of ``missed_edges`` and ``first_stopping`` in
        ``tests/test_clock_mismatch.py`` and the runs of V1. No run stopped, so
        the bisection has not run on a simulation.
-   * - V2
-     - Only the monitor's clock passes a NAND and an 8-fin driver, and its
-       sampler clock runs 8.7 ps behind CK at equal settings.
-     - margin, drift run
-     - ``rx_clkgate`` in front of every sampler, the monitor's with its
-       enable and the others' tied high, and matched loads on ``mon_ck`` and
-       ``mon_ckb``.
-     - ``monitor_offset_ps`` (project row delay_monitor_offset): 0.47, 0.62
-       and 0.38 ps at tt, ss and ff (``delay`` bench, schematic, no
-       mismatch). The random part under mismatch and the logic case are not
-       covered here.
-   * - V3
-     - CKB sits 8 to 10 ps more than 1 UI after CK under the lane's draw.
-     - margin
-     - 4-fin first inverters in ``rx_clkbuf``. Open: the rest follows the
-       duty of the line's output and needs a duty correction after the line.
-     - ``ckb_spacing_error_ps`` over the lane's draw and seeds 1 to 4 (project
-       row delay_ckb_spacing): 5.85, 6.88 and 4.90 ps at tt, ss and ff
-       against 2.5, missed and in ``signoff/pending``; the lane's draw alone
-       at most 2.64, 1.77 and 2.42 ps.
+   * - W4
+     - The trainer runs on the clock that stops, so its own bound never acts;
+       after a TX-side reset the next training walks into the same setting,
+       and the termination restarts at code 32.
+     - hazard on silicon
+     - The TX half's watchdog and walk limit (V1), and the termination
+       reloads its calibrated codes after any RX reset.
+     - The logic bench's ``clock_stop`` case: the termination codes equal
+       the calibrated codes after the second training.
+   * - W5
+     - The lane's sampling instants added the aperture fitted for the model,
+       so an aperture error could not show.
+     - sampling-offset row
+     - Each instant is the clock crossing at the sampler pin plus that die
+       sampler's own aperture, measured on its own draw.
+     - ``tests/test_sampling.py`` (a wrong aperture takes the offset past
+       0.1 UI) and the lane's ``sampling_offset`` row.
 
-   * - V4
-     - The model trains on a clock path without the die's mismatch, so the
-       trained setting samples the transistor lane late, most of all on CKB.
-     - margin: about 4 ps left at ss
-     - Mismatch drawn from the seed and each device's path below its die
-       root. In the lane bench the fit walks the clock path with the lane's
-       RX die's own draw (seed 11) and takes the CK sampler's offset from
-       the same draw. CKB's spacing after CK is measured in the walk at every
-       setting, but the model does not read it yet.
-     - Open. The lane's sampling instants from the eye centre (``lane``
-       bench, printed every run) and the pending row model_sampling_phase.
-   * - V6
-     - The lane's aggressor skew came from the model's sweep at the model's
-       sampling phase, near the most favourable skew.
-     - eye figures are not worst case
-     - The parameter file, the lane and the model's copy of the lane take
-       the worst skew by peak distortion on the fitted pulses, with the best
-       sampling phase at each skew.
-     - The skew table that the model and lane benches print (eye against
-       skew in 1/16 UI steps, best phase at each), at every corner.
-   * - V9
-     - The lane-sized benches cost about 4,000 CPU s a corner, half of it a
-       fit repeated in each.
-     - blocks the remaining rows
-     - Every run's CPU time is printed. The lane's fit leaves out the
-       condition runs and the ten-seed offsets, the walk runs in one part,
-       each condition holds three settings, and the lane deck holds the code
-       registers at their code and has sources in place of the word flops.
-     - Open. Each bench's printed ``cpu_s`` and profile: the lane bench
-       2077 CPU s at tt on a loaded machine and 1938 on a quieter one,
-       against 2000, and the model bench 1349 against 1000 (``lane`` and
-       ``model`` benches, schematic, see the model fit note's section on
-       cost).
+Reading of the clock path and logic revision
+--------------------------------------------
+
+One reader who had no part in the revision of the clock path and the logic read
+the specification, the plan and the changed circuits and RTL, and worked cases
+with trial decks and Icarus runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The logic switched the monitor between the CK and CKB phases every
+       other word, but the RX die's monitor samples on CK only, so in CKB
+       words bit 0 was compared with bit 1 and both edge searches collapsed
+       (the ``drift`` case with the model's monitor held to CK ended 9.68
+       steps off).
+     - tracking loop dead on silicon
+     - The monitor compares on the CK phase only, as the die samples. A
+       CKB-phase monitor in the die is not built.
+     - The logic bench's ``drift`` and ``monitor_offset`` cases on the model,
+       whose monitor now samples on CK only (both listed misses, see W1). A
+       check that every output of the logic to the RX die is a port of
+       ``sastune_rx`` is not built.
+   * - X2
+     - The delay range at ff fell to 1.988 UI against the 2 UI row with the
+       couplers every fourth stage.
+     - a row once met now fails
+     - Unit capacitors from 0.46 to 0.47 fF.
+     - The project row delay_range_training at ff.
+   * - X3
+     - The delay bench's walk into setting 127 aborted at ff on a time step
+       too small at the 2 ps step.
+     - a bench that cannot print
+     - One retry of an aborted run at 1 ps.
+     - The delay bench at ff.
+   * - X4
+     - At ss the CK to CKB spacing still moves over the last 2 ns of the 9 ns
+       hold, so a draw can read as passing on a transient.
+     - check unsound
+     - Not done: the row is missed and stays pending with its worst figure,
+       6.88 ps at ss.
+     - The pending row delay_ckb_spacing.
+   * - X5
+     - The 2.5 ps spacing row gives the RX alone the 0.04 UI duty share that
+       the budget gives TX and RX together; the forwarded clock adds 0.48 to
+       0.57 ps.
+     - timing budget
+     - None yet: the RX spacing misses 2.5 ps already. The TX share is
+       printed by the ``txclock`` bench (``ui_asymmetry_ps``).
+     - The pending row delay_ckb_spacing.
