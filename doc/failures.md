@@ -767,9 +767,11 @@ failed.
 **Range at ff below 2 UI.** After the couplers went to every fourth stage and the first inverters
 of `rx_clkbuf` to 4 fins, the line spans 1.9883 UI at ff against the 2 UI that training needs
 (delay bench of 23237bd at ff, schematic), where it spanned 2.02 UI before, a margin of only
-0.024 UI. Which of the two changes took the 0.03 UI has not been run apart. Open: a slightly
-larger unit capacitor gives the range back at the cost of the step at ss (0.046 UI now, against
-0.0625), and is the first thing to try.
+0.024 UI. Which of the two changes took the 0.03 UI has not been run apart. The unit capacitors
+went from 0.46 to 0.47 fF, and the line then spanned 2.0423 UI at ff with its largest step at
+0.0192 UI (`signoff sim signoff/sastune.toml delay --corner ff` on the merged tree, schematic).
+The larger unit lengthens the step at ss by about 2%, and the code step error with slow passives
+at ff, 0.0616 UI against 0.0625 on the earlier line in the crossed corners, was not run again.
 
 **Time step too small at ff.** At ff the walk into the heaviest settings aborted with "timestep
 too small" on node `rx_n` at a code edge when run at a 2 ps step, twice, and passed at 1 ps
