@@ -324,16 +324,26 @@ HOLD_SPREAD = 2e-12         # the last edges of one held setting agree this well
 RX_ROOT = {"": "rx"}
 
 
-def clock_run(cor, folder, name, vdd, lines, stop, temp=None, seed=None):
+def clock_run(cor, folder, name, vdd, lines, stop, temp=None, seed=None, step=CLOCK_STEP):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # The receivers' operating point does not converge, so the run starts from zero with uic,
     # as in the delay bench. A 2 ps step as in the lane.
     control = ["option temp=%g" % temp] if temp is not None else []
-    control += spicerun.transient(CLOCK_STEP, stop, delay.probes(), "%s.txt" % name)
+    control += spicerun.transient(step, stop, delay.probes(), "%s.txt" % name)
     text = spicerun.deck(cor, "rx clock path, " + name, delay.body(cor, vdd, lines), control,
                          levels=[], seed=seed, roots=RX_ROOT if seed is not None else None)
-    spicerun.run(text, folder, name, timeout_min=90)
+    try:
+        spicerun.run(text, folder, name, timeout_min=90)
+    except BenchError:
+        # At ff the walk has aborted at 2 ps on a code edge with "timestep too small", as in
+        # the delay bench, so such a run is made once more at the delay bench's 1 ps.
+        log = folder / ("%s.log" % name)
+        aborted = log.exists() and "timestep too small" in log.read_text().lower()
+        if step <= delay.MAX_STEP or not aborted:
+            raise
+        print("%s aborted at a %g s step, run again at %g s" % (name, step, delay.MAX_STEP))
+        return clock_run(cor, folder, name, vdd, lines, stop, temp, seed, delay.MAX_STEP)
     data = spicerun.read_wrdata(folder / ("%s.txt" % name), delay.probes(), stop=stop)
     return data["scale"], data
 
@@ -364,8 +374,12 @@ def segment_run(cor, folder, first, last, seed=None):
 
     launch, table = delay.path_times(time, data, vdd, after=delay.START + delay.SETTLE - 6 * CLOCK_PERIOD)
     settings, clean = measure.settings_seen(delay.passage_at_lines(table), on, off, delay.GUARD)
+    # The run can end between a CK edge and the CKB edge after it, so that last CK edge has
+    # no spacing and is left out of the CKB table.
     ckb = measure.crossings(time, data[delay.probe("ckb")], vdd / 2, "rise")
-    spacing = measure.following_spacing(table[:, -1], ckb, CLOCK_PERIOD)
+    followed = table[:, -1] < ckb.max()
+    spacing = np.full(followed.size, np.nan)
+    spacing[followed] = measure.following_spacing(table[followed, -1], ckb, CLOCK_PERIOD)
     return table[:, -1] - launch, settings, clean, time, data, spacing - UI
 
 
@@ -378,9 +392,10 @@ def clock_walk(cor, segments):
                                    np.concatenate([part[2] for part in found]), delay.LINES)
     time, data = found[0][3], found[0][4]
     first_on = delay.START + delay.SETTLE
-    ckb_skew = measure.setting_table(np.concatenate([part[5] for part in found]),
-                                     np.concatenate([part[1] for part in found]),
-                                     np.concatenate([part[2] for part in found]), delay.LINES)
+    spacing = np.concatenate([part[5] for part in found])
+    ckb_skew = measure.setting_table(spacing, np.concatenate([part[1] for part in found]),
+                                     np.concatenate([part[2] for part in found]) & np.isfinite(spacing),
+                                     delay.LINES)
 
     # CK edge, 0 to 100%, from its 20 to 80% times at setting 0
     late = (time > first_on - 4 * CLOCK_PERIOD) & (time < first_on)
