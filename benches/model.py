@@ -408,26 +408,27 @@ def clock_walk(cor, segments):
     return delays, float(np.mean(edges)) / 0.6, settled - pad[0], ckb_skew
 
 
-def hold_windows():
-    """(start, stop) of each held setting. The first is held from time 0 and judged over its last HOLD."""
-    settled = delay.START + delay.SETTLE
-    return [(settled + (k - 1) * HOLD, settled + k * HOLD) for k in range(len(HELD_SETTINGS))]
-
-
 def clock_condition(cor, folder, name, vdd, temp):
-    """Pad to CK delay at HELD_SETTINGS, each held in turn, at supply VDD and TEMP."""
-    windows = hold_windows()
-    sources = []
-    for line in range(delay.LINES):
-        points = ["0 %g" % (vdd * lane.delay_level(HELD_SETTINGS[0], line))]
-        for (start, _), before, after in zip(windows[1:], HELD_SETTINGS[:-1], HELD_SETTINGS[1:]):
-            if lane.delay_level(before, line) != lane.delay_level(after, line):
-                points += ["%gp %g" % (start * 1e12, vdd * lane.delay_level(before, line)),
-                           "%gp %g" % ((start + delay.CODE_EDGE) * 1e12, vdd * lane.delay_level(after, line))]
-        sources.append("vdly%d dly%d 0 pwl(%s)" % (line, line, " ".join(points)))
-    time, data = clock_run(cor, folder, name, vdd, "\n".join(sources), windows[-1][1], temp)
-    launch, table = delay.path_times(time, data, vdd, after=delay.START)
-    return measure.held_delays(launch, table[:, -1], windows, HOLD_SKIP, HOLD_SPREAD)
+    """Pad to CK delay at HELD_SETTINGS at supply VDD and TEMP, each setting in its own run.
+
+    Each setting is held from start-up and judged on the edges launched over HOLD after the
+    walk's settling time. A jump of 63 settings within one run had not settled in 12 clock periods at ss
+    with the couplers ahead of every fourth stage, while a start-up at the setting settles as
+    the walk's first setting does.
+    """
+    settled = delay.START + delay.SETTLE
+    # the tail lets the heaviest setting's edges arrive, over 1 ns late at 0.95 vdd at ss
+    window = (settled, settled + HOLD + delay.TAIL)
+    delays = []
+    for setting in HELD_SETTINGS:
+        sources = ["vdly%d dly%d 0 %g" % (line, line, vdd * lane.delay_level(setting, line))
+                   for line in range(delay.LINES)]
+        time, data = clock_run(cor, folder, "%s_%03d" % (name, setting), vdd, "\n".join(sources),
+                               window[1], temp)
+        # edges are traced along the line from the walk's settling on, as in the walk
+        launch, table = delay.path_times(time, data, vdd, after=settled - 6 * CLOCK_PERIOD)
+        delays += list(measure.held_delays(launch, table[:, -1], [window], HOLD_SKIP, HOLD_SPREAD))
+    return np.array(delays)
 
 
 # sampler aperture and offsets

@@ -891,3 +891,19 @@ error above about 0.2 steps is enough to miss. The trainer's own centre error, u
 (0.41 in `monitor_offset`), sits in the same offset, so a fix needs both a finer trainer centre
 (for example from the error counts at the two failing codes beside the eye) and an offset that
 does not take up the drift during its first sweep. Open, and the case stays a listed miss.
+
+## Model fit on the revised clock path
+
+**Walk and held settings at ss and ff.** The first clean-clone CI run with the couplers ahead of
+every fourth stage (commit 01a9276) stopped the model bench at ss and ff and the lane bench at ss
+in the fit's clock walk. At ss the walk ended between a CK edge and the CKB edge after it, so the
+CKB spacing of that last edge could not be read; the walk now leaves that edge out of the CKB
+table (at ss one edge of 265). At ff the walk aborted on a time step too small at the 2 ps step,
+as the delay bench's runs had; it now runs once more at 1 ps, which doubles the walk's cost at
+ff. In the next CI run (commit 2198293) the lane passed at all three corners and the model bench
+at tt and ff, but the model bench failed at ss in a condition run: after the jump from setting 64
+to 127 the last three edges still spread 3.57 ps, against 2 ps, 12 clock periods after the jump.
+Each held setting now runs from start-up in its own run and is judged on the edges launched over
+12 periods after the walk's 3.5 ns of settling, with 1.5 ns more for the heaviest setting's edges
+to arrive (over 1 ns late at 0.95 vdd at ss). Judged from start-up without that tail, only two
+edges passed setting 127 at 0.95 vdd and 100 °C at ss.
