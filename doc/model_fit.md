@@ -150,7 +150,11 @@ The clock path took 1136 s of it. Four changes cut the bench without touching a 
   three-setting run at tt, 0.95 vdd and 100 °C (the function `clock_condition` run by hand on
   the same header) gave 333.77, 435.47 and 545.19 ps against 333.77, 435.46 and 545.00 ps from
   the five settings, in 89 CPU s against 136. The settling check on the last three edges of each
-  held setting is unchanged, so a jump of 64 settings that has not settled still fails.
+  held setting is unchanged. With the couplers ahead of every fourth stage a jump of 63 settings
+  had not settled at ss within its hold (CI run of 2198293), so each held setting now starts up
+  in its own run and is judged after the walk's settling time, which costs about 2.5 times the
+  single run (a trial of the three runs at ss, 0.95 vdd and 100 °C gave 403.5, 550.2 and
+  703.6 ps).
 - The code registers of both dies are held in the pulse run and the lane, as described in the
   README.
 - `lane_tb` is built at -O1. In a trial at tt on the profiled run's parameter file the build took
