@@ -45,10 +45,12 @@ error, and about half of it reaches the CK to CKB spacing, which is open (see `d
 ## Results
 
 Every figure below comes from the schematic (xschem leaves and hand-written SPICE, simulated in
-ngspice 45 with the kit's BSIM-CMG models), with no layout. The lane has every block of its data
-path as transistors; only the bench's clock source, PRBS sources, aggressor drivers, terminations
-of the bench and the sources that stand for the logic are outside the IP. Corners are tt
-(0.7 V, 25 °C), ss (0.665 V, 100 °C, R and C +20%) and ff (0.735 V, 0 °C, R and C −20%).
+ngspice 45 with the kit's BSIM-CMG models), with no layout, or from the lane model where it says
+so. The lane has every block of its data path as transistors; only the bench's clock source, PRBS
+sources, aggressor drivers, terminations of the bench and the sources that stand for the logic
+are outside the IP. Corners are tt (0.7 V, 25 °C), ss (0.665 V, 100 °C, R and C +20%) and ff
+(0.735 V, 0 °C, R and C −20%). Mismatch is drawn from a seed and each device's instance path
+below its die, so a block bench and the lane give the same device the same offset.
 
 The lane deck holds both dies as the product netlists give them, with two exceptions that cost
 CPU time and move no figure. The eight code registers (`tx_code_reg`, four in each die) load
@@ -61,115 +63,86 @@ each `q` output carries the flip-flop's D-pin capacitance from the kit's Liberty
 bench takes the words from the waveform at the RX `ck2` edges and checks that `q` holds still
 over the flip-flop's setup and hold window.
 
-The block and calibration figures were printed by `signoff run signoff/sastune.toml` in
-`.ci/run` on a clean clone with an empty HOME (commit fafa030, the blocks as they stand), which
-ended SIGNOFF OPEN in 36 minutes. The model, logic and lane figures further down come from the
-same command on a clean clone of commit 8c8a01c, which ended SIGNOFF OPEN after 104 minutes
-(the spec check 75 minutes and the faults check 26, with another job's simulations sharing the
-machine), every failing item on `signoff/pending`.
-All figures come from the schematic netlists. Figures in bold miss their limit and stand in
-`signoff/pending`. The delay rows come instead from `signoff sim signoff/sastune.toml delay --corner C` on the
-clock path of this revision: tt and ss on 23237bd, and ff from the runs of the ff bench
-of 23237bd with the walk into the heaviest settings and the four extra draws made again with the
-bench's own functions at 26714c1, after that run aborted at a 2 ps step, so ff has no CPU figure.
+The figures were printed by `signoff run signoff/sastune.toml` in `.ci/run` on a clean clone of
+commit 2198293 with an empty HOME on 8 cores. In that run the model bench stopped at ss in one of
+its condition runs, which commit 07620dd mends, so the model's ss column comes from
+`signoff sim signoff/sastune.toml model --corner ss` on 07620dd. The faults check of that CI run
+had not ended when these tables were written, so its verdict and total time are not given here.
+Figures in bold miss their limit and stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| long trace loss at 8 GHz, pads excluded (dB) | 3.100 | 3.100 | 3.100 | 3.0 to 3.3 | channel |
-| far-end crosstalk of each aggressor at 8 GHz (dB) | −27.55 | −27.55 | −27.55 | −28 to −27 | channel |
-| short trace loss at 8 GHz, pads excluded (dB) | 1.100 | 1.100 | 1.100 | 1.0 to 1.2 | channel |
-| transient pulse against the FFT of the ac response (%) | 0.41 | 0.41 | 0.41 | at most 5 | channel |
-| main-cursor share p0/H0 through pads, trace and termination | 0.956 | 0.951 | 0.960 | | channel |
-| delay range of the CML line (UI) | 3.28 | 4.60 | **1.99** | at least 1, and 2 at ff | delay |
-| largest and smallest delay step (UI) | 0.030, 0.011 | 0.046, 0.010 | 0.019, 0.006 | at most 0.0625, at least 0 | delay |
-| pad to CK delay at setting 0, CMOS part of it (ps) | 320, 28 | 397, 38 | 258, 21 | | delay |
-| 5% supply step at the middle setting (UI) | 0.059 | 0.101 | 0.027 | at most 0.12 | delay |
-| 0 to 100 °C at the middle setting (UI) | 0.33 | 0.43 | 0.23 | tracked by the eye monitor | delay |
-| largest CK period error on a one-step code change (UI) | 0.032 | 0.054 | 0.020 | at most 0.0625 | delay |
-| current of one CML line (mA) | 2.44 | 1.91 | 3.23 | | delay |
-| settings at which CK misses an edge under the lane's draw | 0 | 0 | 0 | 0 | delay |
-| monitor's sampler clock minus CK at equal settings (ps) | 0.47 | 0.62 | 0.38 | at most 1.5 | delay |
-| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | **5.85** | **6.88** | **4.90** | at most 2.5 | delay |
-| CPU seconds of the delay bench | 2052 | 1849 | | at most 1500 (budget) | delay |
+| long trace loss at 8 GHz, pads excluded (dB) | 3.1004 | 3.1004 | 3.1004 | 3.0 to 3.3 | channel |
+| far-end crosstalk of each aggressor at 8 GHz (dB) | -27.5458 | -27.5458 | -27.5458 | −28 to −27 | channel |
+| short trace loss at 8 GHz, pads excluded (dB) | 1.1002 | 1.1002 | 1.1002 | 1.0 to 1.2 | channel |
+| transient pulse against the FFT of the ac response (%) | 0.411 | 0.411 | 0.411 | at most 5 | channel |
+| delay range of the CML line (UI) | 3.3602 | 4.6883 | 2.0423 | at least 1, and 2 at ff | delay |
+| largest and smallest delay step (UI) | 0.0312, 0.0108 | 0.0480, 0.0100 | 0.0192, 0.0063 | at most 0.0625, at least 0 | delay |
+| pad to CK delay at setting 0, CMOS part of it (ps) | 320.36, 27.90 | 397.32, 37.86 | 258.50, 20.60 | | delay |
+| 5% supply step at the middle setting (UI) | 0.0558 | 0.1021 | 0.0287 | at most 0.12 | delay |
+| 0 to 100 °C at the middle setting (UI) | 0.3314 | 0.4343 | 0.2307 | tracked by the eye monitor | delay |
+| largest CK period error on a one-step code change (UI) | 0.0333 | 0.0572 | 0.0204 | at most 0.0625 | delay |
+| current of one CML line (mA) | 2.440 | 1.910 | 3.229 | | delay |
+| settings at which CK misses an edge, lane's draw, held 9 ns | 0 | 0 | 0 | 0 | delay |
+| monitor's sampler clock minus CK at equal settings (ps) | 0.47 | 0.61 | 0.39 | at most 1.5 | delay |
+| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | **6.00** | **6.84** | **4.99** | at most 2.5 | delay |
+| the same under the lane's draw at setting 127 (ps) | 2.51 | 1.74 | 2.41 | | delay |
 | UI asymmetry of the forwarded clock (ps) | 0.48 | 0.56 | 0.57 | at most 2 | txclock |
-| pre-driver overlap, worst segment and edge (ps) | −2.11 | −1.43 | −1.13 | at most 0 | txclock |
-| pad delay, rising/falling (ps) | 52.0/51.9 | 68.8/68.6 | 42.1/41.8 | | txclock |
-| far-end glitch of a 31/32 code step in the idle word (mV) | 6.92 | 3.38 | 10.96 | at most 15 | update |
-| spread of the pull-down leg gates after that step (ps) | 3.93 | 4.44 | 4.56 | at most 5 | update |
-| comparator offset sigma, 3/4 and 1/4 VDD, 10 seeds (mV) | 1.51, 1.73 | 1.82, 1.72 | 1.46, 1.72 | at most 2.6 | cal_offset |
+| pre-driver overlap, worst segment and edge (ps) | -2.11 | -1.43 | -1.13 | at most 0 | txclock |
+| far-end glitch of a 31/32 driver code step in the idle word (mV) | 6.930 | 3.379 | 10.951 | at most 15 | update |
+| spread of the pull-down leg gates after that step (ps) | 3.930 | 4.443 | 4.563 | at most 5 | update |
+| the same for the RX termination's 31/32 steps, glitch (mV) | 10.826 | 12.086 | 14.564 | at most 15 | update |
+| the RX termination's leg gate spread (ps) | 3.540 | 4.663 | 2.840 | at most 5 | update |
+| comparator offset sigma, 3/4 and 1/4 VDD, 10 seeds (mV) | 1.375, 1.670 | 1.526, 1.819 | 1.395, 1.616 | at most 2.6 | cal_offset |
+| CPU seconds of the delay bench | **1951** | **1748** | **1987** | 1500 (budget) | delay |
 
 Calibration with mismatch, 10 seeds at each corner and both temperature ends (the same CI run):
 
 | Calibration figure, 10 seeds | ss, 0/100 °C | tt, 0/100 °C | ff, 0/100 °C | Limit |
 |---|---|---|---|---|
-| pull-up (Ω) | 49.56 to 50.90 / 48.66 to 51.10 | 49.33 to 50.93 / 48.63 to 51.66 | 50.21 to 52.34 / 50.20 to 52.25 | 42.5 to 57.5 |
-| pull-down (Ω) | 49.00 to 50.32 / 48.34 to 50.83 | 49.41 to 51.03 / 48.14 to 51.16 | 49.02 to 51.00 / 48.84 to 50.75 | 42.5 to 57.5 |
-| midpoint (mV) | −1.55 to 0.63 / −2.28 to 0.85 | −1.32 to 0.12 / −3.09 to 0.96 | −3.01 to 0.72 / −3.10 to 0.51 | within ±25 |
-| termination (Ω) | 49.89 to 50.98 / 48.50 to 51.37 | 48.64 to 50.28 / 48.21 to 51.02 | 47.92 to 49.69 / 48.22 to 50.01 | 42.5 to 57.5 |
-| driver codes PU, PD | 38–39, 38–39 / 40–42, 39–41 | 31–32, 31–32 / 32–34, 32–34 | 24–25, 25–26 / 25–26, 26–27 | |
+| pull-up (Ω) | 49.579 to 52.291 / 48.668 to 52.385 | 49.298 to 52.627 / 50.056 to 51.663 | 50.236 to 52.337 / 50.211 to 52.246 | 42.5 to 57.5 |
+| pull-down (Ω) | 47.809 to 51.673 / 48.320 to 50.834 | 47.936 to 51.019 / 48.159 to 51.168 | 49.024 to 50.993 / 48.846 to 50.737 | 42.5 to 57.5 |
+| midpoint (mV) | -2.613 to 1.691 / -2.287 to 1.806 | -2.725 to 1.493 / -3.074 to 0.953 | -3.016 to 0.682 / -3.102 to 0.474 | within ±25 |
+| termination (Ω) | 49.049 to 52.415 / 49.060 to 52.654 | 48.759 to 50.938 / 49.509 to 51.012 | 48.694 to 49.685 / 48.179 to 50.016 | 42.5 to 57.5 |
+| CPU seconds of the bench | 255.3 / 246.6 | 248.5 / 292.5 | 255.9 / 265.0 | at most 400 |
 
 Lane figures, with mismatch from seed 11, on the codes and delay settings that the logic found
-on the model fitted at the same corner, and with both aggressors at the worst skew of the
-model's sweep. The tt, ss and ff columns come from the clean-clone CI run above; the ss, 0 °C
-column is the earlier lane of `doc/crossed_corners.md`, which chose its delay setting from
-clock-path runs before the logic existed. Since that run the lane deck holds the code registers
-and word flops as described above, the fit walks the clock path on the lane's own RX die draw,
-and the aggressors sit at the worst skew by peak distortion, so the figures of the lane as it
-now stands are the ones in `doc/model_fit.md` (section on cost):
+on the model fitted at the same corner on the RX die's own draw, and with both aggressors at the
+worst skew by peak distortion. The sampling instants are the CK and CKB crossings at the
+samplers' clock pins plus each sampler's own aperture, measured from the transistor eye's centre,
+and the margin is the eye's vertical opening there, against the model's opening at its own
+instants:
 
-| Lane figure | tt | ss | ff | ss, 0 °C (earlier) | Limit |
-|---|---|---|---|---|---|
-| PRBS7 errors, long channel | 0 | 0 | 0 | 0 | 0 |
-| bits compared | 160 | 168 | 160 | 152 | at least 127 |
-| eye height at the sampler input (mV) | 242.05 | 220.09 | 256.61 | 197.25 | at least 130 at ss |
-| eye width at the sampler input (UI) | 0.902 | 0.860 | 0.911 | 0.883 | at least 0.6 at ss |
-| model's eye of the same pattern (mV, UI) | 245.33, 0.954 | 219.75, 0.917 | 259.55, 0.975 | | |
-| model against transistors on eye height (%) | 1.35 | 0.16 | 1.15 | | at most 20 |
-| energy, TX, RX, clock path and replica (pJ/bit) | 0.952 | 0.824 | 1.123 | 0.796 | at most 1.5 at tt |
-| sampling instant from the eye centre, CK and CKB (ps) | 7.0, 14.9 | 12.9, 22.6 | 2.4, 9.7 | −1.0, 6.8 | |
-| driver codes PU/PD, delay and monitor settings | 32/32, 55, 38 | 41/40, 33, 20 | 25/25, 86, 58 | 38/38, 12 | |
-| aggressor skew (UI) | 0.50 | 0.50 | 0.5625 | | |
-| RX clock settled in the lane, and the time allowed for (ns) | 2.66, 4.45 | 4.26, 5.80 | 2.45, 4.00 | 5.05, 5.67 | |
-| CPU seconds of the bench, with the block runs and fit of the model | 4025 | 3905 | 4042 | 1924 | |
+| Lane figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 errors, long channel | 0 | 0 | 0 | 0 |
+| bits compared | 152 | 152 | 152 | at least 127 |
+| eye height at the sampler input (mV) | 221.10 | 205.48 | 244.24 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.9178 | 0.8522 | 0.9293 | at least 0.6 at ss |
+| model's eye of the same pattern (mV, UI) | 226.43, 0.9541 | 206.12, 0.9180 | 237.76, 0.9749 | |
+| model against transistors on eye height (%) | 2.41 | 0.31 | 2.65 | at most 20 |
+| sampling instants of CK and CKB from the eye centre (ps) | -0.07, 1.44 | 1.30, 2.77 | -0.60, 1.18 | |
+| the worse of the two (UI) | 0.0231 | 0.0443 | 0.0188 | at most 0.1 |
+| margin at those instants, transistors and model (mV) | 176.46, 210.10 | 149.57, 172.43 | 191.32, 219.40 | |
+| model against transistors on that margin (%) | 19.06 | 15.29 | 14.68 | at most 20 |
+| energy, TX, RX, clock path and replica (pJ/bit) | 0.9977 | 0.8570 | 1.1861 | at most 1.5 at tt |
+| driver codes PU/PD, delay and monitor settings | 32/32, 54, 73 | 41/40, 32, 45 | 25/25, 86, 58 | |
+| aggressor skew (UI) | 0.6875 | 0.6250 | 0.6875 | |
+| CPU seconds of the bench, with its fit | **2043** | 1952 | **2103** | 2000 (budget) |
 
-The trained setting sits late in the transistors' eye: 12.9 ps on CK and 22.6 ps on CKB at ss,
-against a half-eye of about 27 ps there. The model centres on its own eye, and its sampling
-instant runs later than the transistors' by a few ps (CK) and takes CKB exactly 1 UI after CK,
-where the transistor CKB falls about 8 to 10 ps later still. Most of that CKB skew is a duty
-error of `rx_delay` under the lane's mismatch draw, described in `doc/failures.md`. No bit failed, but the margin on
-the late side at ss is thin, and the project's open row `model_sampling_phase` holds it.
+The same lane with the wires of the driver, its pre-drivers, the final mux and the code
+registers doubled, on the codes found with normal loads (`wireloads` bench, `doc/wireloads.md`).
+Because the wire load is a capacitance, the driver's DC impedance at those codes cannot move:
 
-Each sampling instant is taken at its sampler's clock pin inside the RX die (`ck` or `ckb`).
-It is the mean phase of that clock's rising crossings through VDD/2 after the clock has
-settled, plus the aperture of that die sampler as the fit gives it (`aperture` for CK,
-`aperture_ckb` for CKB), and it is measured from the centre of the folded transistor eye. The
-`sampling_offset` row holds the worse of CK and CKB within 0.1 UI. The `margin_agreement` row
-compares two openings (lowest 1 less highest 0), each the worse of CK and CKB. One is the
-folded transistor eye at those instants, the other the model's eye of the same pattern and
-aggressors at the instants that the model itself samples at the trained setting, which the
-wave testbench prints. The sampling instants in the table above were printed before these
-rows, with the one aperture fitted for the model added to both clock crossings.
-
-A `signoff sim` run of the lane bench at tt, with the model's one aperture (3.73 ps) standing in
-for both die samplers because the fit does not give `aperture_ckb` yet, printed the same
-instants as the CI run (7.04 and 14.88 ps on the schematic, 0.238 UI) and missed both rows:
-
-| Figure, tt | Transistors (schematic) | Model |
-|---|---|---|
-| CK and CKB instants from the own eye centre (ps) | 7.04, 14.88 | −0.3, −0.3 |
-| eye opening at those instants, CK and CKB (mV) | 234.5, 233.9 | 159.8, 159.8 |
-| eye height at the best phase (mV) | 242.05 | 245.33 |
-| `margin_error_pct` | 31.68 | |
-
-With both aggressors at 0.5 UI, each folded eye is open 160 to 170 mV at its centre and about
-240 mV 0.19 UI later, so the 7 ps by which the model samples earlier than the die costs the
-model a third of its margin. The bench took 3,420 CPU seconds with its block runs one at a time.
-
-The lane bench wrote the eye plots `doc/lane_eye_ss.png` in the CI run at ss,
-`doc/lane_eye_ss_cold.png` at ss, 0 °C and `doc/lane_eye_ff_hot.png` at ff, 100 °C and 0.665 V
-in the `signoff sim` runs of `doc/crossed_corners.md`. `benches/plot_channel.py` wrote
-`doc/channel_loss.png` from the channel bench's ac run. The verdict of a whole run is SIGNOFF
-OPEN at best while rows stand in `signoff/pending`.
+| Wire-load figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 errors, bits compared | 0, 152 | 0, 152 | 0, 152 | 0, at least 127 |
+| eye height (mV) and width (UI) | 217.26, 0.9046 | 199.94, 0.8305 | 241.99, 0.9210 | 130 and 0.6 at ss |
+| lowest and highest driver impedance (Ω) | 49.84, 49.92 | 49.54, 49.84 | 50.23, 50.99 | 42.5 to 57.5 |
+| pre-driver overlap (ps) | -2.27 | -0.70 | -0.88 | at most 0 |
+| update glitch (mV) | 8.596 | 7.314 | 10.461 | at most 15 |
+| pull-down leg gate spread (ps) | **9.512** | **14.355** | **6.562** | at most 5 |
+| CPU seconds of the bench, with its fit | **2151** | **2254** | **2253** | 2000 (budget) |
 
 The logic on the lane model, with the model fitted at each corner from transistor runs of the
 blocks by the same CI run (`model` bench). Every rate here is an estimate from the model, with
@@ -180,52 +153,60 @@ calibration, background update and the eye monitor's tracking running and PRBS7 
 | Model figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | calibration from reset (word clocks) | 64 | 64 | 64 | at most 256 |
-| lowest and highest driver impedance in the drift run (Ω) | 48.90, 51.13 | 48.94, 50.22 | 49.11, 51.99 | 42.5 to 57.5 |
+| lowest and highest driver impedance in the drift run (Ω) | 50.683, 52.6 | 50.415, 52.206 | 50.98, 53.021 | 42.5 to 57.5 |
 | recovery after the supply step (µs) | 0 | 0 | 0 | at most 64 |
-| errors in the drift run, bits checked over 16 lanes | 0 in 1.248e8 | 0 in 1.267e8 | 0 in 1.233e8 | 0 in at least 8e6 |
-| smallest phase margin (UI) and voltage margin (mV) in the drift run | 0.414, 58.2 | 0.372, 50.8 | 0.430, 62.3 | |
-| code changes of the update, and those outside an idle word | 3, 0 | 4, 0 | 3, 0 | |
-| trained eye and delay setting after training at the corner | 38 to 72, 55 | 22 to 44, 33 | 59 to 113, 86 | |
-| fitted sampler aperture (ps), sampler offset sigma (mV) | 3.73, 7.34 | 4.67, 7.55 | 2.90, 7.28 | |
-| worst aggressor skew of the model's sweep (UI) | 0.50 | 0.50 | 0.5625 | |
-| CPU seconds of the bench, of which the drift run | 2226, 56 | 2022, 58 | 2208, 56 | |
+| errors in the drift run, bits checked over 16 lanes | 0 in 1.24947e+08 | 0 in 1.26816e+08 | 0 in 1.23466e+08 | 0 in at least 8e6 |
+| smallest phase margin (UI) and voltage margin (mV) in the drift run | 0.3856, 71.99 | 0.3482, 61.42 | 0.4111, 76.69 | |
+| trained eye and delay setting after training at the corner | 35 to 69, 52 | 19 to 40, 30 | 58 to 111, 84 | |
+| worst aggressor skew by peak distortion (UI) | 0.6875 | 0.625 | 0.6875 | |
+| CPU seconds of the bench | **1351** | **1537** | **2049** | 1000 (budget) |
 
-The logic's self-checking bench around the model (`logic` bench, the hand-written parameter set
-`tests/cases/model_nominal.params` and a copy with unequal legs) ran 11 cases with no failure in
-the same CI run, and the reset test in Icarus counted no unknown output. The cases are listed in
-`doc/design_review.rst` against the findings they cover. `doc/training_tt.png` is the training
-trace of the model bench at tt (model errors against the delay setting on the trainer's walk up,
-with the trained eye and setting), and `doc/drift_tt.png` the drift run at tt, both from the same
-CI run.
+The logic's self-checking bench around the model (`logic` bench, hand-written parameter sets in
+`tests/cases/`) ran 13 cases in the same CI run. 2 of them missed, the
+listed misses `drift` and `monitor_offset` (below), with 0 failures elsewhere, and the reset
+test in Icarus counted 0 unknown outputs. The cases are listed in `doc/design_review.rst`
+against the findings they cover, and `doc/logic_rx.md` gives their figures. `doc/training_tt.png`
+and `doc/drift_tt.png` are the training trace and the drift run of an earlier CI run at tt.
 
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's
 devices are silent in transient, so no noise is simulated.
 
 ## What is not built yet, and what is open
 
-The short-channel lane, the logic's OpenROAD flow and the datasheet are not built yet. The
-wire-load rerun (`doc/wireloads.md`) is built and has run as a whole at tt and ss; with the wires
-of the driver, its pre-drivers, the final mux and the code registers doubled, the pull-down leg
-gates spread beyond the 5 ps of their row at every corner. Each of their rows stands in
-`signoff/pending` with its reason. The circuit fault that moves a row of the model
-(`tests/faults/ladder_top_resistor.patch`, the calibration ladder's top resistor at 1.2k) stands
-in the faults check against drift_impedance_high. In the CI run above the patched copy's model
-bench gave a highest drift-run impedance of 68.57 to 70.25 Ω over the three corners, against
-57.5, and the logic and channel faults failed logic_failures and channel_loss_long.
+The short-channel lane, the logic's OpenROAD flow and the datasheet are not built yet, and each
+of their rows stands in `signoff/pending`. The rest of what `signoff/pending` holds is open work
+on parts that are built:
+
+- The CK to CKB spacing under mismatch (project row delay_ckb_spacing) misses 2.5 ps at every
+  corner over the five draws. The error follows the duty of the CML line's output under
+  mismatch, which the AC-coupled halves of `rx_clkbuf` pass on by about half. It needs a duty
+  correction after the line. A first loop in `rx_clkbuf` oscillated at ss and was dropped
+  (`doc/failures.md`).
+- The eye monitor compares its decision with the CK sampler's only, because the die's monitor
+  samples on the CK phase only. Two cases of the logic bench, `drift` and `monitor_offset`,
+  keep CK up to 1.18 and 1.29 steps from the moving eye centre on the model, against one step.
+  They stand as listed misses under logic_failures, and every other case gates through the
+  project row logic_unlisted_failures. The loop needs edges finer than one code.
+- With the wires of the driver, its pre-drivers, the final mux and the code registers doubled,
+  the pull-down leg gates spread beyond the 5 ps of their row (`doc/wireloads.md`). The small
+  segments' pre-drivers carry the same wire as the large ones, so they slow the most.
+- The lane-sized benches, the model bench and the delay bench are over their CPU budgets, and
+  `.ci/run` takes longer than 70 minutes on 8 cores (figures above).
 
 The logic (`rtl/README.md`, `doc/logic_rx.md`) closes its loops on the lane model
 (`model/README.md`), whose parameters the model bench fits at each corner from transistor runs of
 the blocks (`doc/model_fit.md`). The lane on transistors runs on the driver and termination
-codes, the delay setting and the monitor setting that the logic found on that model, and the
-cal, update and txclock benches take their codes from the RTL calibration sequencer, whose every
-trial is decided by a transistor run of the replica. Rates from the model are estimates under its
-stated noise (1.0 mV rms at the sampler input) and random jitter (0.5 ps rms).
+codes, the delay setting and the monitor setting that the logic found on that model, fitted on
+the RX die's own mismatch draw, and the cal, update and txclock benches take their codes from the
+RTL calibration sequencer, whose every trial is decided by a transistor run. Rates from the model
+are estimates under its stated noise (1.0 mV rms at the sampler input) and random jitter (0.5 ps
+rms).
 
-The clock path meets its rows at the three corners, but the line's range at ff clears its 2 UI
-by only 0.024 UI, and whether the clock passes the heaviest settings at ss with the lane's own
-mismatch draw has not been run (one draw in a trial deck passed). `doc/failures.md` records the
-five attempts on the line, and `doc/crossed_corners.md` the blocks at the crossings of the
-specification's ranges.
+Three planted faults stand in the faults check: `tests/faults/channel_section_count.patch`
+against channel_loss_long, `tests/faults/trainer_last_setting.patch` (logic) against
+logic_unlisted_failures, and `tests/faults/ladder_top_resistor.patch` (the calibration ladder's
+top resistor at 1.2k, a circuit fault that moves a row of the model) against
+drift_impedance_high. The layout fault comes with the flow.
 
 ## Use
 
