@@ -526,16 +526,17 @@ with the run that made it.
        monitor's line is taken equal to the data line, since it is not
        walked.
      - ``tests/test_mismatch.py`` (the same device gets the same offset in a
-       lane-like and a block-like deck). The lane's ``sampling_offset`` row
-       at every corner.
+       lane-like and a block-like deck). The lane's ``sampling_offset`` row:
+       0.023, 0.044 and 0.019 UI at tt, ss and ff against 0.1 (``lane``
+       bench, schematic, clean-clone CI run of 2198293).
    * - V5
      - ``model_agreement`` compares eye heights each at its own best phase,
        so no timing error of the model can move it.
      - a row met by construction
      - Project row margin_agreement: the transistor margin at the die's CK
        and CKB instants against the model's margin at its own instants.
-     - ``margin_error_pct`` in the lane bench at every corner, and
-       ``tests/test_sampling.py``.
+     - ``margin_error_pct`` in the lane bench: 19.06, 15.29 and 14.68 % at
+       tt, ss and ff against 20 (same run), and ``tests/test_sampling.py``.
    * - V6
      - The lane's aggressor skew came from the model's sweep at the model's
        sampling phase, near the most favourable skew.
