@@ -319,33 +319,12 @@ HOLD_SKIP = 2 * CLOCK_PERIOD
 HOLD_SPREAD = 2e-12         # the last edges of one held setting agree this well once settled
 
 
-# The clock path's blocks carry the names they have inside sastune_rx, so that under this
-# root a run of them draws the lane's RX die's offsets.
-RX_ROOT = {"": "rx"}
+def clock_run(cor, folder, name, vdd, lines, stop, temp=None, seed=None):
+    """The delay bench's clock path run, at the lane's 2 ps step (1 ps again after an abort).
 
-
-def clock_run(cor, folder, name, vdd, lines, stop, temp=None, seed=None, step=CLOCK_STEP):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    # The receivers' operating point does not converge, so the run starts from zero with uic,
-    # as in the delay bench. A 2 ps step as in the lane.
-    control = ["option temp=%g" % temp] if temp is not None else []
-    control += spicerun.transient(step, stop, delay.probes(), "%s.txt" % name)
-    text = spicerun.deck(cor, "rx clock path, " + name, delay.body(cor, vdd, lines), control,
-                         levels=[], seed=seed, roots=RX_ROOT if seed is not None else None)
-    try:
-        spicerun.run(text, folder, name, timeout_min=90)
-    except BenchError:
-        # At ff the walk has aborted at 2 ps on a code edge with "timestep too small", as in
-        # the delay bench, so such a run is made once more at the delay bench's 1 ps.
-        log = folder / ("%s.log" % name)
-        aborted = log.exists() and "timestep too small" in log.read_text().lower()
-        if step <= delay.MAX_STEP or not aborted:
-            raise
-        print("%s aborted at a %g s step, run again at %g s" % (name, step, delay.MAX_STEP))
-        return clock_run(cor, folder, name, vdd, lines, stop, temp, seed, delay.MAX_STEP)
-    data = spicerun.read_wrdata(folder / ("%s.txt" % name), delay.probes(), stop=stop)
-    return data["scale"], data
+    With SEED the path carries the lane's RX die's draw of that seed.
+    """
+    return delay.simulate(cor, folder, name, vdd, lines, stop, temp, CLOCK_STEP, seed)
 
 
 # The walk in one run: each part of a split walk settles 3.5 ns of its own, which cost a
@@ -412,9 +391,9 @@ def clock_condition(cor, folder, name, vdd, temp):
     """Pad to CK delay at HELD_SETTINGS at supply VDD and TEMP, each setting in its own run.
 
     Each setting is held from start-up and judged on the edges launched over HOLD after the
-    walk's settling time. A jump of 63 settings within one run had not settled in 12 clock periods at ss
-    with the couplers ahead of every fourth stage, while a start-up at the setting settles as
-    the walk's first setting does.
+    walk's settling time. A jump of 63 settings within one run had not settled in 12 clock
+    periods at ss with the couplers ahead of every fourth stage, while a start-up at the
+    setting settles as the walk's first setting does.
     """
     settled = delay.START + delay.SETTLE
     # the tail lets the heaviest setting's edges arrive, over 1 ns late at 0.95 vdd at ss
@@ -894,7 +873,7 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     table, clock_edge, settling, ckb_skew = clock_walk(cor, segments)
     seeds = [lane.MISMATCH_SEED] if lane_only else SEEDS
     drawn = pool.submit(offsets, cor, folder / "offsets", clock_edge, seeds,
-                        RX_ROOT if lane_only else None)
+                        delay.DIE_ROOTS if lane_only else None)
 
     # The data step is centred on mid-rail with the far end's own swing, because the aperture
     # belongs to the sampler and must not hang on where the levels sit.
@@ -1060,25 +1039,37 @@ def print_fit(params, figures):
             print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
 
 
+def fitted(cor, folder, lane_only=False):
+    """Block runs and fit at the corner, with the model's two testbenches built beside them.
+
+    Returns the parameter file, the fit's figures and the built lane and wave testbenches.
+    """
+    pool = ThreadPoolExecutor(WORKERS)
+    try:
+        # The wave testbench serves short runs only, so it is built without C++ optimisation,
+        # which is several times faster. The lane bench runs the logic's bring-up alone on
+        # lane_tb, which costs less unoptimised than the optimised build takes; for the drift
+        # run -O1 took 49 CPU s at tt against 50 at -O2, with the same figures, and its build
+        # 74 s against 114.
+        lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1,
+                              optimise=0 if lane_only else 1)
+        wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
+                              optimise=False)
+        params, figures = fit(cor, folder / "fit", pool, wave_tb, lane_only=lane_only)
+        binary, wave = lane_tb.result(), wave_tb.result()
+    finally:
+        # a failed run drops the queued ones rather than waiting for them
+        pool.shutdown(cancel_futures=True)
+    return params, figures, binary, wave
+
+
 def lane_inputs(cor, folder):
     """The lane-only fit at the corner and the logic's codes on that model.
 
     Returns the parameter file, the fit's figures, what the logic found (with the aggressor
     skew) and the built wave testbench, for the lane and the wire-load lane.
     """
-    pool = ThreadPoolExecutor(WORKERS)
-    try:
-        # The lane bench runs the logic's bring-up alone, which costs less unoptimised
-        # than the optimised build takes.
-        lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1,
-                              optimise=0)
-        wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
-                              optimise=False)
-        params, figures = fit(cor, folder / "fit", pool, wave_tb, lane_only=True)
-        binary, wave = lane_tb.result(), wave_tb.result()
-    finally:
-        # a failed run drops the queued ones rather than waiting for them
-        pool.shutdown(cancel_futures=True)
+    params, figures, binary, wave = fitted(cor, folder, lane_only=True)
 
     found = bring_up(binary, params, folder / "model")
     found["skew"] = figures["xtalk_skew_ui"] * UI
@@ -1103,21 +1094,7 @@ def main():
         print("cpu_s = %.0f" % lane.cpu_seconds())
         return
 
-    pool = ThreadPoolExecutor(WORKERS)
-    try:
-        # The model's testbenches are compiled alongside the block runs. The wave testbench
-        # serves short runs only, so it is built without C++ optimisation, which is
-        # several times faster. At tt the drift run took 49 CPU s built at -O1 and 50 at
-        # -O2, with the same figures, and the build 74 s against 114.
-        lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1,
-                              optimise=1)
-        wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
-                              optimise=False)
-        params, figures = fit(cor, folder / "fit", pool, wave_tb)
-        binary = lane_tb.result()
-    finally:
-        pool.shutdown(cancel_futures=True)
-
+    params, figures, binary, _ = fitted(cor, folder)
     print_fit(params, figures)
     found = bring_up(binary, params, folder / "model", trained=False)
     plot_training(found, folder / "training.png",
