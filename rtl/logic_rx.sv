@@ -172,18 +172,21 @@ module logic_rx #(
   );
 
   // error count
-  logic any_error;
+  logic       any_error;
+  logic [9:0] word_errors;
 
   rx_error_counter counter (
     .rx_ck500, .rx_rst,
     .errors,
     .clear     (err_clear),
     .count     (err_count),
-    .any_error
+    .any_error,
+    .total     (word_errors)
   );
 
   // trainer
   logic [6:0] train_target;
+  logic [8:0] train_centre;
 
   rx_eye_trainer trainer (
     .rx_ck500, .rx_rst,
@@ -191,6 +194,7 @@ module logic_rx #(
     .abort     (override_en),
     .enable    (check_en),
     .any_error,
+    .word_errors,
     .code      (dly_code),
     .limit     (walk_limit),
     .active    (training),
@@ -198,7 +202,8 @@ module logic_rx #(
     .done      (train_done),
     .fail      (train_fail),
     .first     (eye_first),
-    .last      (eye_last)
+    .last      (eye_last),
+    .centre    (train_centre)
   );
 
   // eye monitor
@@ -223,6 +228,7 @@ module logic_rx #(
     .trained,
     .eye_first,
     .eye_last,
+    .train_centre,
     .dly_code,
     .dly_limit  (walk_limit),
     .mon_code,

@@ -7,12 +7,12 @@ module rx_error_counter (
   input  logic [511:0] errors,
   input  logic         clear,
   output logic [31:0]  count,
-  output logic         any_error
+  output logic         any_error,
+  output logic [9:0]   total
 );
 
   logic [511:0]    errors_held;
   logic [15:0][5:0] lane_count;
-  logic [9:0]      total;
 
   // adder trees, so that no sum is a chain of 32 or 16 adders
   function automatic logic [5:0] ones(input logic [31:0] bits);

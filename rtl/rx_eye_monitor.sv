@@ -2,11 +2,12 @@
 
 // Eye monitor loop, which keeps dly_code in the middle of the eye after training.
 // The monitor's decision is compared once a word with the CK sampler's decision of the same
-// bit, bit 0 of lane 0, because the die's monitor samples on CK only. The loop measures the right and then the left
-// edge again and again, each time starting one code inside the edge found last. The first
-// pair of edges after training gives the offset between the monitor's centre and the
-// trainer's, and after each later edge dly_code moves one step toward the monitor's centre
-// less that offset whenever the two differ by half a step or more.
+// bit, bit 0 of lane 0, because the die's monitor samples on CK only. The loop measures the
+// right and then the left edge again and again, and places each edge to a quarter step where
+// half the comparisons would disagree, between the last code inside and the first outside.
+// The first pair of edges after training fixes where the trainer's centre lies within the
+// monitor's eye, as a fraction of its width, and after each later edge dly_code moves one
+// step toward that point whenever the two differ by half a step or more.
 module rx_eye_monitor (
   input  logic       rx_ck500,
   input  logic       rx_rst,
@@ -14,6 +15,7 @@ module rx_eye_monitor (
   input  logic       trained,
   input  logic [6:0] eye_first,
   input  logic [6:0] eye_last,
+  input  logic [8:0] train_centre,
   input  logic [6:0] dly_code,
   input  logic [6:0] dly_limit,
   input  logic [6:0] mon_code,
@@ -25,13 +27,14 @@ module rx_eye_monitor (
   output logic       dly_down
 );
 
-  // A code is outside the eye on the first disagreement, and inside after 64 comparisons
-  // that agree. Only words whose bit 0 differs from its neighbour on the side searched are
-  // compared, because a late or early monitor can disagree on no other word. Bit 0 of
-  // successive words steps 32 bits through the PRBS7, which visits every one of its 64
-  // transitions on a side once in 127 words, so 64 comparisons see the worst pattern as the
-  // trainer does.
+  // A code is outside the eye when half or more of 64 comparisons disagree. Only words whose
+  // bit 0 differs from its neighbour on the side searched are compared, because a late or
+  // early monitor can disagree on no other word. Bit 0 of successive words steps 32 bits
+  // through the PRBS7, which visits every one of its 64 transitions on a side once in 127
+  // words. A code whose first 16 comparisons all agree, or all disagree, is decided there
+  // with a count of 0 or 64, so that the search crosses the eye's inside quickly.
   localparam int COMPARISONS = 64;
+  localparam int EARLY       = 16;
 
   // Words from a mon_code step to the first decision taken at the new code: thermometer
   // flip-flop, the front end's latency and the compare register, with margin.
@@ -39,24 +42,32 @@ module rx_eye_monitor (
 
   typedef enum logic [1:0] {START, MOVE, SETTLE, MEASURE} state_t;
 
+  // Edges and widths are kept in quarter steps, centres (the sum of two edges) in eighths.
   state_t             state;
   logic               left_side;
   logic               outward;
-  logic               first_measure;
+  logic               first_code;
   logic [2:0]         settle;
   logic [6:0]         compared;
-  logic signed [8:0]  edge_left;
-  logic signed [8:0]  edge_right;
-  logic signed [8:0]  trained_twice;
-  logic signed [10:0] offset_twice;
+  logic [6:0]         disagreed;
+  logic [6:0]         previous_count;
+  logic signed [10:0] edge_left;
+  logic signed [10:0] edge_right;
+  logic signed [10:0] width;
+  logic signed [10:0] width_at_offset;
+  logic signed [12:0] offset;
   logic               offset_known;
-  logic signed [8:0]  width;
+  logic               right_seen;
   logic               left_found;
   logic               right_found;
+  logic               update;
 
   logic              compare;
-  logic              outside;
+  logic [6:0]        compared_now;
+  logic [6:0]        disagreed_now;
   logic              decide;
+  logic [6:0]        count;
+  logic              outside;
   logic              outward_now;
   logic signed [8:0] here;
   logic signed [8:0] reference;
@@ -65,142 +76,216 @@ module rx_eye_monitor (
   logic              next_is_reference;
   logic              range_end;
 
-  // CK's position on the monitor's codes: dly_code plus the offset, rounded down
-  logic signed [10:0] reference_twice;
+  assign here          = 9'(mon_code);
+  assign compare       = left_side ? mon_previous_differs : mon_next_differs;
+  assign compared_now  = compared + 7'd1;
+  assign disagreed_now = disagreed + 7'(mon_disagree);
 
-  assign reference_twice = (11'(dly_code) <<< 1) + (offset_known ? offset_twice : 11'sd0);
-  assign reference       = 9'(reference_twice >>> 1);
+  always_comb begin
+    decide = 1'b0;
+    count  = disagreed_now;
+    if (state == MEASURE && compare) begin
+      if (compared_now == 7'(EARLY) && disagreed_now == 7'd0) begin
+        decide = 1'b1;
+      end else if (compared_now == 7'(EARLY) && disagreed_now == 7'(EARLY)) begin
+        decide = 1'b1;
+        count  = 7'(COMPARISONS);
+      end else if (compared_now == 7'(COMPARISONS)) begin
+        decide = 1'b1;
+      end
+    end
+  end
 
-  assign here        = 9'(mon_code);
-  assign compare     = left_side ? mon_previous_differs : mon_next_differs;
-  assign outside     = compare & mon_disagree;
-  assign decide      = state == MEASURE &&
-                       (outside || (compare && compared == 7'(COMPARISONS - 1)));
-  assign outward_now = first_measure ? ~outside : outward;
+  assign outside     = count >= 7'(COMPARISONS / 2);
+  assign outward_now = first_code ? ~outside : outward;
   assign at_end      = left_side ? mon_code == 7'd0 : mon_code == 7'd127;
-  assign next_is_reference = left_side ? here + 9'sd1 == reference : here - 9'sd1 == reference;
-  assign range_end   = state == START && (left_side ? reference <= 9'sd0 : reference >= 9'sd127);
 
-  // start one code inside the last edge, and never on the reference or across it
+  // CK's code on the monitor's line, from the offset as it was taken
+  logic signed [12:0] reference_eighths;
+
+  assign reference_eighths = (13'(dly_code) <<< 3) + (offset_known ? offset : 13'sd0);
+  assign reference         = 9'(reference_eighths >>> 3);
+  assign next_is_reference = left_side ? here + 9'sd1 == reference : here - 9'sd1 == reference;
+  assign range_end         = state == START &&
+                             (left_side ? reference <= 9'sd0 : reference >= 9'sd127);
+
+  // start at the last code inside the last edge, and never on the reference or across it
   always_comb begin
     if (left_side) begin
-      start_code = edge_left + 9'sd1;
+      start_code = 9'(edge_left >>> 2) + 9'sd1;
       if (start_code > reference - 9'sd1) start_code = reference - 9'sd1;
       if (start_code < 9'sd0) start_code = 9'sd0;
     end else begin
-      start_code = edge_right - 9'sd1;
+      start_code = 9'((edge_right + 11'sd3) >>> 2) - 9'sd1;
       if (start_code < reference + 9'sd1) start_code = reference + 9'sd1;
       if (start_code > 9'sd127) start_code = 9'sd127;
     end
   end
 
-  // Edge found by this decision, and the centre of the edges in half steps. An edge beyond
-  // code 0 or 127 can't be measured, so it is taken as the other edge less the width between
-  // the edges last found on both sides, and the loop keeps tracking on one edge; dly_code
-  // may then rest at the end of the range. The width is the monitor's own, because the
-  // monitor sees one lane and the trainer all of them.
+  // Edge found by this decision. Between the inside code's count and the outside code's, the
+  // half-way point is placed to the nearest quarter step. An edge beyond code 0 or 127 can't
+  // be measured, so it is taken as the other edge less the width between the edges last found
+  // on both sides, and the loop keeps tracking on one edge; dly_code may then rest at the end
+  // of the range. The width is the monitor's own, because the monitor sees one lane and the
+  // trainer all of them.
   logic               finish;
   logic               found;
-  logic signed [8:0]  edge_now;
-  logic signed [8:0]  new_left;
-  logic signed [8:0]  new_right;
-  logic signed [10:0] twice_centre;
-  logic signed [10:0] twice_target;
-  logic signed [10:0] twice_data;
+  logic               pair;
+  logic signed [8:0]  inside_code;
+  logic [6:0]         inside_count;
+  logic [6:0]         outside_count;
+  logic [9:0]         below_half;
+  logic [9:0]         spread;
+  logic [2:0]         quarters;
+  logic signed [10:0] edge_now;
+  logic signed [10:0] new_left;
+  logic signed [10:0] new_right;
 
   always_comb begin
-    finish   = range_end;
-    found    = 1'b0;
-    edge_now = here;
+    finish        = range_end;
+    found         = 1'b0;
+    pair          = 1'b0;
+    inside_code   = here;
+    inside_count  = count;
+    outside_count = previous_count;
+    edge_now      = 11'(here) <<< 2;
     if (decide) begin
       if (outward_now) begin
         if (outside) begin
-          finish = 1'b1;
-          found  = 1'b1;
+          finish        = 1'b1;
+          found         = 1'b1;
+          pair          = 1'b1;
+          inside_code   = left_side ? here + 9'sd1 : here - 9'sd1;
+          inside_count  = previous_count;
+          outside_count = count;
         end else if (at_end) begin
           finish = 1'b1;
         end
-      end else if (!outside || next_is_reference) begin
-        finish   = 1'b1;
-        found    = 1'b1;
-        edge_now = outside ? here : (left_side ? here - 9'sd1 : here + 9'sd1);
+      end else if (!outside) begin
+        finish = 1'b1;
+        found  = 1'b1;
+        pair   = 1'b1;
+      end else if (next_is_reference) begin
+        finish = 1'b1;
+        found  = 1'b1;
       end
     end
+
+    below_half = 10'(COMPARISONS / 2) - 10'(inside_count);
+    spread     = 10'(outside_count) - 10'(inside_count);
+    quarters   = 3'((below_half <<< 3) >= spread) + 3'((below_half <<< 3) >= 10'd3 * spread) +
+                 3'((below_half <<< 3) >= 10'd5 * spread) + 3'((below_half <<< 3) >= 10'd7 * spread);
+    if (pair)
+      edge_now = left_side ? (11'(inside_code) <<< 2) - 11'(quarters)
+                           : (11'(inside_code) <<< 2) + 11'(quarters);
+
     if (finish && !found) begin
       edge_now = left_side ? edge_right - width : edge_left + width;
-      if (edge_now < -9'sd64)  edge_now = -9'sd64;
-      if (edge_now > 9'sd191)  edge_now = 9'sd191;
+      if (edge_now < -11'sd256) edge_now = -11'sd256;
+      if (edge_now > 11'sd764)  edge_now = 11'sd764;
     end
-    new_left     = left_side ? edge_now : edge_left;
-    new_right    = left_side ? edge_right : edge_now;
-    twice_centre = 11'(new_left) + 11'(new_right);
-    twice_target = twice_centre - offset_twice;
-    twice_data   = 11'(dly_code) <<< 1;
+    new_left  = left_side ? edge_now : edge_left;
+    new_right = left_side ? edge_right : edge_now;
   end
+
+  // Step of dly_code, a word after each edge. The trainer's centre sits at the monitor's
+  // centre less the offset scaled by the width now against the width when the offset was
+  // taken. The line's delay step changes with temperature while the skew between the lines
+  // and the eye's width stay fixed in time, so an offset held in codes would drift by about
+  // half a step over a 0 to 100 C ramp.
+  logic signed [12:0] centre_ahead;
+  logic signed [25:0] scaled_ahead;
+  logic signed [25:0] scaled_offset;
+  logic signed [25:0] scaled_half;
+
+  assign centre_ahead  = 13'(edge_left) + 13'(edge_right) - (13'(dly_code) <<< 3);
+  assign scaled_ahead  = 26'(centre_ahead) * 26'(width_at_offset);
+  assign scaled_offset = 26'(offset) * 26'(width);
+  assign scaled_half   = 26'(width_at_offset) <<< 2;
 
   always_ff @(posedge rx_ck500 or posedge rx_rst)
     if (rx_rst) begin
-      state         <= START;
-      left_side     <= 1'b0;
-      outward       <= 1'b0;
-      first_measure <= 1'b0;
-      settle        <= '0;
-      compared      <= '0;
-      edge_left     <= '0;
-      edge_right    <= '0;
-      trained_twice <= '0;
-      offset_twice  <= '0;
-      offset_known  <= 1'b0;
-      width         <= '0;
-      left_found    <= 1'b0;
-      right_found   <= 1'b0;
-      mon_target    <= '0;
-      dly_up        <= 1'b0;
-      dly_down      <= 1'b0;
+      state           <= START;
+      left_side       <= 1'b0;
+      outward         <= 1'b0;
+      first_code      <= 1'b0;
+      settle          <= '0;
+      compared        <= '0;
+      disagreed       <= '0;
+      previous_count  <= '0;
+      edge_left       <= '0;
+      edge_right      <= '0;
+      width           <= '0;
+      width_at_offset <= '0;
+      offset          <= '0;
+      offset_known    <= 1'b0;
+      right_seen      <= 1'b0;
+      left_found      <= 1'b0;
+      right_found     <= 1'b0;
+      update          <= 1'b0;
+      mon_target      <= '0;
+      dly_up          <= 1'b0;
+      dly_down        <= 1'b0;
     end else begin
       dly_up   <= 1'b0;
       dly_down <= 1'b0;
+      update   <= 1'b0;
 
       if (trained) begin
-        edge_left     <= 9'(eye_first) - 9'sd1;
-        edge_right    <= 9'(eye_last) + 9'sd1;
-        trained_twice <= 9'(eye_first) + 9'(eye_last);
-        offset_known  <= 1'b0;
-        width         <= 9'(eye_last) - 9'(eye_first) + 9'sd2;
-        left_found    <= 1'b0;
-        right_found   <= 1'b0;
-        left_side     <= 1'b0;
-        state         <= START;
+        edge_left    <= (11'(eye_first) <<< 2) - 11'sd2;
+        edge_right   <= (11'(eye_last) <<< 2) + 11'sd2;
+        width        <= (11'(eye_last) - 11'(eye_first) + 11'sd1) <<< 2;
+        offset_known <= 1'b0;
+        right_seen   <= 1'b0;
+        left_found   <= 1'b0;
+        right_found  <= 1'b0;
+        left_side    <= 1'b0;
+        state        <= START;
       end else if (!active) begin
         state <= START;
       end else begin
+              if (update && offset_known && width > 11'sd0 && width_at_offset > 11'sd0) begin
+          if (scaled_ahead - scaled_offset >= scaled_half && dly_code < dly_limit)
+            dly_up <= 1'b1;
+          if (scaled_ahead - scaled_offset <= -scaled_half && dly_code != 7'd0)
+            dly_down <= 1'b1;
+        end
+
         if (finish) begin
           if (left_side) edge_left  <= edge_now;
           else           edge_right <= edge_now;
           if (left_side) left_found  <= found;
           else           right_found <= found;
-          if (found && (left_side ? right_found : left_found)) width <= new_right - new_left;
+          if (found && (left_side ? right_found : left_found) && new_right > new_left)
+            width <= new_right - new_left;
           left_side <= ~left_side;
 
-          // The first right and left edges after training give the offset, and dly_code
-          // stays where the trainer put it.
+          // The first right edge after training moves the left edge's start with it, so
+          // that the first pair comes in before the eye has drifted far.
+          if (!left_side && !right_seen && found) begin
+            edge_left  <= edge_left + (edge_now - edge_right);
+            right_seen <= 1'b1;
+          end
+
+          // The first pair after training gives the offset, and dly_code stays where the
+          // trainer put it.
           if (!offset_known) begin
-            if (left_side) begin
-              offset_twice <= twice_centre - 11'(trained_twice);
+            if (left_side && new_right > new_left) begin
+              offset       <= 13'(new_left) + 13'(new_right) - (13'(train_centre) <<< 1);
+              width_at_offset  <= new_right - new_left;
               offset_known <= 1'b1;
             end
           end else begin
-            if (twice_target > twice_data && dly_code < dly_limit) dly_up   <= 1'b1;
-            if (twice_target < twice_data && dly_code != 7'd0)     dly_down <= 1'b1;
+            update <= 1'b1;
           end
         end
 
         case (state)
           START:
             if (!range_end) begin
-              mon_target    <= 7'(start_code);
-              first_measure <= 1'b1;
-              state         <= MOVE;
+              mon_target <= 7'(start_code);
+              first_code <= 1'b1;
+              state      <= MOVE;
             end
 
           MOVE:
@@ -211,18 +296,21 @@ module rx_eye_monitor (
 
           SETTLE:
             if (settle == 3'd1) begin
-              compared <= '0;
-              state    <= MEASURE;
+              compared  <= '0;
+              disagreed <= '0;
+              state     <= MEASURE;
             end else begin
               settle <= settle - 3'd1;
             end
 
           MEASURE:
             if (compare) begin
-              compared <= compared + 7'd1;
+              compared  <= compared_now;
+              disagreed <= disagreed_now;
               if (decide) begin
-                first_measure <= 1'b0;
-                outward       <= outward_now;
+                first_code     <= 1'b0;
+                outward        <= outward_now;
+                previous_count <= count;
                 if (finish) begin
                   state <= START;
                 end else begin

@@ -3,9 +3,10 @@
 // Eye trainer of the sampling delay.
 // It walks dly_code up from 0 one code at a time, counts checker errors of all lanes over
 // 64 words at each code, and takes the first run of error-free codes with failing codes on
-// both sides. It never wraps and never walks above the walk limit. It then walks back to
-// (first + last) / 2, or to the code it started from when no such eye exists, and reports
-// train_fail.
+// both sides. It never wraps and never walks above the walk limit. The eye's centre is kept
+// in quarter steps, moved a quarter toward the failing code beside the eye that counted
+// fewer bit errors, and the trainer walks back to the nearest code, or to the code it
+// started from when no such eye exists, and reports train_fail.
 module rx_eye_trainer (
   input  logic       rx_ck500,
   input  logic       rx_rst,
@@ -13,6 +14,7 @@ module rx_eye_trainer (
   input  logic       abort,
   input  logic       enable,
   input  logic       any_error,
+  input  logic [9:0] word_errors,
   input  logic [6:0] code,
   input  logic [6:0] limit,
   output logic       active,
@@ -20,7 +22,8 @@ module rx_eye_trainer (
   output logic       done,
   output logic       fail,
   output logic [6:0] first,
-  output logic [6:0] last
+  output logic [6:0] last,
+  output logic [8:0] centre
 );
 
   // Words from the word in which dly_code changes to the first error flag of bits sampled
@@ -45,7 +48,27 @@ module rx_eye_trainer (
   logic       found;
   logic       failed_now;
 
+  // Bit errors of the window, and of the failing window before the run. An edge lies nearer
+  // the failing code that counts fewer errors, so a count under two thirds of the other
+  // side's moves the centre a quarter step toward it.
+  logic [15:0] window_errors;
+  logic [15:0] errors_now;
+  logic [15:0] left_errors;
+  logic [17:0] left_weighted;
+  logic [17:0] right_weighted;
+  logic [8:0]  centre_now;
+
   assign failed_now = failed | any_error;
+  assign errors_now = window_errors > 16'hFFFF - 16'(word_errors) ? 16'hFFFF
+                                                                   : window_errors + 16'(word_errors);
+  assign left_weighted  = 18'(left_errors) * 18'd3;
+  assign right_weighted = 18'(errors_now) * 18'd3;
+
+  always_comb begin
+    centre_now = (9'(run_first) + 9'(setting) - 9'd1) <<< 1;
+    if (left_weighted < 18'(errors_now) <<< 1)       centre_now = centre_now - 9'd1;
+    else if (right_weighted < 18'(left_errors) <<< 1) centre_now = centre_now + 9'd1;
+  end
   assign active     = state != IDLE;
 
   always_ff @(posedge rx_ck500 or posedge rx_rst)
@@ -56,8 +79,11 @@ module rx_eye_trainer (
       fail       <= 1'b0;
       first      <= '0;
       last       <= '0;
+      centre     <= '0;
       setting    <= '0;
       settle     <= '0;
+      window_errors <= '0;
+      left_errors   <= '0;
       counted    <= '0;
       failed     <= 1'b0;
       seen_fail  <= 1'b0;
@@ -90,23 +116,26 @@ module rx_eye_trainer (
 
         SETTLE:
           if (settle == 4'd1) begin
-            state   <= COUNT;
-            counted <= '0;
-            failed  <= 1'b0;
+            state         <= COUNT;
+            counted       <= '0;
+            failed        <= 1'b0;
+            window_errors <= '0;
           end else begin
             settle <= settle - 4'd1;
           end
 
         COUNT:
           if (enable) begin
-            counted <= counted + 7'd1;
-            failed  <= failed_now;
+            counted       <= counted + 7'd1;
+            failed        <= failed_now;
+            window_errors <= errors_now;
             if (counted == 7'(WINDOW_WORDS - 1)) begin
               if (failed_now && in_run) begin
                 // first complete eye
                 first  <= run_first;
                 last   <= setting - 7'd1;
-                target <= 7'((8'(run_first) + 8'(setting) - 8'd1) >> 1);
+                centre <= centre_now;
+                target <= 7'((centre_now + 9'd2) >> 2);
                 found  <= 1'b1;
                 state  <= BACK;
               end else if (setting >= limit) begin
@@ -114,7 +143,10 @@ module rx_eye_trainer (
                 found  <= 1'b0;
                 state  <= BACK;
               end else begin
-                if (failed_now) seen_fail <= 1'b1;
+                if (failed_now) begin
+                  seen_fail   <= 1'b1;
+                  left_errors <= errors_now;
+                end
                 if (!failed_now && seen_fail && !in_run) begin
                   in_run    <= 1'b1;
                   run_first <= setting;
