@@ -38,12 +38,9 @@ CASES = [
 # figures of the cases printed for signoff as well as in the log
 PRINTED = ["cal_word_clocks"]
 
-# Cases that miss and stay in as listed misses. They count in failures, and every other
-# case is held to no failure on its own figure.
-LISTED_MISSES = {
-    "drift": "CK up to 1.18 steps from the moving centre, the monitor's edges whole codes",
-    "monitor_offset": "CK up to 1.29 steps from the moving centre, the monitor's edges whole codes",
-}
+# Cases that miss and stay in as listed misses, by name with the reason. They count in
+# failures, and every other case is held to no failure on its own figure. None is listed.
+LISTED_MISSES = {}
 
 # the netlist leaf that the logic drives: the driver's code register
 LEAF = "tx_code_reg"
@@ -153,7 +150,8 @@ def main():
                 unfinished.append(name)
     print("failures = %d" % failures)
     print("unlisted_failures = %d" % unlisted)
-    print("# listed misses: %s" % "; ".join("%s (%s)" % item for item in LISTED_MISSES.items()))
+    print("# listed misses: %s" % ("; ".join("%s (%s)" % item for item in LISTED_MISSES.items())
+                                   or "none"))
     print("cases = %d" % len(CASES))
     print("reset_unknowns = %d" % reset_test(folder))
 

@@ -496,13 +496,15 @@ with the run that made it.
      - ``rx_clkgate`` in front of every sampler, the monitor's with its
        enable and the others' tied high, and matched loads on ``mon_ck`` and
        ``mon_ckb``. The loop keeps the offset between the trainer's centre
-       and its own, both in half steps, from right after training. It
-       compares on the CK phase only, because the die's monitor samples on
-       CK only (X1).
+       and its own from the first pair of edges after training, to a quarter
+       step, and scales it by the monitor's eye width as the delay step
+       changes with temperature. It compares on the CK phase only, because
+       the die's monitor samples on CK only (X1).
      - ``monitor_offset_ps`` (project row delay_monitor_offset): 0.47, 0.62
        and 0.38 ps at tt, ss and ff (``delay`` bench, schematic, no
        mismatch). The logic bench's ``monitor_offset`` case with the
-       monitor's line 10 ps off and the 0.43 UI drift, a listed miss (W1).
+       monitor's line 10 ps off and the 0.43 UI drift: 0.737 steps against
+       one (logic bench at tt on commit 6391c09, model) (W1).
        Comparing both samplers in turn is not built.
    * - V3
      - CKB sits 8 to 10 ps more than 1 UI after CK under the lane's draw.
@@ -582,14 +584,17 @@ with the run that made it.
      - A truncated trainer centre kept for good, the monitor's dead band and
        its half-step midpoint add up to 2.5 steps.
      - sampling-offset row
-     - Centres in half steps from the eye's edges; ``dly_code`` moves when
-       its target is half a step away. The logic case runs with the 0.43 UI
-       drift and judges CK against the moving centre.
-     - The logic bench's ``drift`` and ``monitor_offset`` cases (model), both
-       listed misses with the monitor on the CK phase only: 1.181 and 1.286
-       steps against one. With both samplers compared in turn they gave 0.954
-       and 1.088, and three further loops tried then passed neither both
-       (failure notes). Open, in ``signoff/pending`` under logic_failures.
+     - Centres in quarter steps: the trainer's moved toward the failing code
+       beside the eye with fewer bit errors, the monitor's from edges placed
+       between the disagreement counts of two codes, and the offset scaled
+       by the monitor's eye width. ``dly_code`` moves when its target is half
+       a step away. The logic case runs with the 0.43 UI drift and judges CK
+       against the moving centre.
+     - The logic bench's ``drift`` and ``monitor_offset`` cases (model), with
+       the monitor on the CK phase only: 0.705 and 0.737 steps against one
+       (logic bench at tt on commit 6391c09). Edges at whole codes gave
+       1.181 and 1.286, and three earlier loops passed neither both (failure
+       notes).
    * - W2
      - The CPU targets could not be met in CI with only the kit flip-flops
        out of the lane deck.
@@ -651,7 +656,7 @@ with trial decks and Icarus runs.
      - The monitor compares on the CK phase only, as the die samples. A
        CKB-phase monitor in the die is not built.
      - The logic bench's ``drift`` and ``monitor_offset`` cases on the model,
-       whose monitor now samples on CK only (both listed misses, see W1). A
+       whose monitor now samples on CK only (both pass, see W1). A
        check that every output of the logic to the RX die is a port of
        ``sastune_rx`` is not built.
    * - X2

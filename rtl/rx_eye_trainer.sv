@@ -59,6 +59,7 @@ module rx_eye_trainer (
   logic [8:0]  centre_now;
 
   assign failed_now = failed | any_error;
+
   assign errors_now = window_errors > 16'hFFFF - 16'(word_errors) ? 16'hFFFF
                                                                    : window_errors + 16'(word_errors);
   assign left_weighted  = 18'(left_errors) * 18'd3;
@@ -69,7 +70,8 @@ module rx_eye_trainer (
     if (left_weighted < 18'(errors_now) <<< 1)       centre_now = centre_now - 9'd1;
     else if (right_weighted < 18'(left_errors) <<< 1) centre_now = centre_now + 9'd1;
   end
-  assign active     = state != IDLE;
+
+  assign active = state != IDLE;
 
   always_ff @(posedge rx_ck500 or posedge rx_rst)
     if (rx_rst) begin

@@ -162,10 +162,13 @@ calibration, background update and the eye monitor's tracking running and PRBS7 
 | CPU seconds of the bench | **1351** | **1537** | **2049** | 1000 (budget) |
 
 The logic's self-checking bench around the model (`logic` bench, hand-written parameter sets in
-`tests/cases/`) ran 13 cases in the same CI run. 2 of them missed, the
-listed misses `drift` and `monitor_offset` (below), with 0 failures elsewhere, and the reset
-test in Icarus counted 0 unknown outputs. The cases are listed in `doc/design_review.rst`
-against the findings they cover, and `doc/logic_rx.md` gives their figures. `doc/training_tt.png`
+`tests/cases/`) ran 13 cases in the same CI run. 2 of them missed, the then listed misses
+`drift` and `monitor_offset`, with 0 failures elsewhere, and the reset test in Icarus counted 0
+unknown outputs. The eye monitor's loop has changed since. On its commit 6391c09 the logic bench
+at tt passed all 13 cases, with CK at most 0.705 steps (`drift`) and 0.737 steps
+(`monitor_offset`) from the moving eye centre on the model, against one step, and no listed miss
+remains. That change has not been through a CI run yet. The cases are listed in
+`doc/design_review.rst` against the findings they cover, and `doc/logic_rx.md` gives their figures. `doc/training_tt.png`
 and `doc/drift_tt.png` are the training trace and the drift run of an earlier CI run at tt.
 
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's
@@ -182,11 +185,6 @@ on parts that are built:
   mismatch, which the AC-coupled halves of `rx_clkbuf` pass on by about half. It needs a duty
   correction after the line. A first loop in `rx_clkbuf` oscillated at ss and was dropped
   (`doc/failures.md`).
-- The eye monitor compares its decision with the CK sampler's only, because the die's monitor
-  samples on the CK phase only. Two cases of the logic bench, `drift` and `monitor_offset`,
-  keep CK up to 1.18 and 1.29 steps from the moving eye centre on the model, against one step.
-  They stand as listed misses under logic_failures, and every other case gates through the
-  project row logic_unlisted_failures. The loop needs edges finer than one code.
 - With the wires of the driver, its pre-drivers, the final mux and the code registers doubled,
   the pull-down leg gates spread beyond the 5 ps of their row (`doc/wireloads.md`). The small
   segments' pre-drivers carry the same wire as the large ones, so they slow the most.

@@ -559,6 +559,114 @@ so the window between two register reads covered 65 of the RX's words. The check
 starts and ends its window on a new snapshot and expects 32 errors for every word clock between
 them.
 
+**Retraining read the old train_fail.** In the first run of the logic bench's `clock_stop` case
+(model, on `model_clock_stop.params`) the second training ended at once in "training failed" at
+setting 0. The testbench's `train` task looked at `train_fail` before its first wait, and the
+watchdog's `train_fail` clears only on the TX word clock after the `train_start` write. The
+task now waits one TX word clock after the write before it looks, and the case passes.
+
+**One-edge tracking at the bottom of the range.** The first runs of the `monitor_offset` case
+(model, monitor's line 10 ps late, 0.43 UI drift) trained at setting 19. The monitor's left edge
+then lies below code 0 on its own codes, so the loop tracked on the right edge alone, whose centre
+moves in whole steps, and CK came 1.12 steps from the eye's middle. Taking the missing edge from
+the monitor's own last width instead of the trained width did not change that run, because no
+width had been measured on both sides. The case now places the eye so that the trainer takes the
+one near setting 52 and both edges stay in range through the drift. One-edge tracking stays
+coarser than tracking on both edges, and no case holds it to a step.
+
+**Dead band of the monitor loop.** With the offset loop in place and `dly_code` moved to the
+centre less the offset rounded half up, the `drift` case (model, nominal parameters) went from
+0.911 steps on the previous commit to 1.113. The comparisons on both samplers double the time of
+an edge, and the rounding keeps a whole step of dead band in the direction the eye drifts.
+`dly_code` now moves whenever the two differ by half a step, which gave 0.954 steps.
+
+**Quantisation left in the monitor offset.** With the eye in range, the `monitor_offset` case still
+ends 1.088 steps from the eye's middle (logic bench of this branch at tt, model, word 38,559 of the
+ramp, a listed miss). The offset keeps the trainer's centre error and the monitor's error at the
+moment it was taken, each up to half a step, the monitor's present centre adds up to half a step
+and `dly_code` half a step more, and the edge last found lags the drift by a few hundred words.
+The worst seen is where the monitor's right edge was about to move. Open: a finer edge than the
+first outside code (for example from the count of disagreements at the edge codes) or a
+finer delay step near the trained setting.
+
+**Alternate-phase comparison the die could not serve.** The monitor loop compared `mon_q` with
+the CK sampler's bit and the CKB sampler's bit in alternate words, through a logic output
+`mon_ckb` that chose the monitor's sampling phase, and only the lane model followed it. Reading
+the RX die's netlist against the logic showed that the die's monitor sampler is clocked once a
+word through its own gate on `mon_ck` and has no such input, so in the CKB words the logic
+compared the die's bit 0 against bit 1 and both edge searches collapsed around the reference.
+With the model's monitor held to CK, as on the die, the `drift` case ended 9.68 steps off the
+eye's middle and the `monitor_offset` case 18.91 steps off with 14,876 errors counted (the logic
+testbench at tt on commit ad4d6a9, model, with the model's monitor held to CK). The loop now compares
+with the CK sampler's bit in every comparison word, `mon_ckb` is gone from the logic and the
+model, and the trainer's centre of both samplers reaches the loop only through the offset taken
+after training. Comparing both samplers in turn needs a CKB-phase monitor sampler in the die,
+which is not built.
+
+With CK alone the two tracking cases miss the step they are held to. The `drift` case ends
+1.181 steps and the `monitor_offset` case 1.286 steps from the eye's middle at worst, with no
+bit error in either (logic bench at tt on commit 2f86937, model, both listed misses). In the
+`drift` trace, printed every 2048 words, CK is on the side the eye drifts away from at 13 of the
+17 prints (−0.87 to +0.51 steps). Open: the finer edge noted under the quantisation of
+the monitor offset above.
+
+Before the monitor was held to CK, the `monitor_offset` case ended 1.088 steps from the eye's
+middle (logic bench at tt on commit ad4d6a9, model, word 38,561 of the ramp, a listed miss). A trace of the monitor's edges in that run shows where it comes from. The
+true middle less the monitor's centre, taken after every edge found, spans 5.23 to 6.92 steps over
+the ramp, because each edge is the first outside code and the left edge also jumps back and forth
+by one code from noise. At the worst point the left edge had just jumped back, the centre less the
+offset asked for setting 44.5 while the middle was at 43.9, and `dly_code` went up to 45.
+
+We tried three changes to the monitor and kept none of them, because each broke the `drift` case
+or did not close the miss. The figures come from runs of the logic testbench, built the way the
+bench builds it from commit ad4d6a9 with the change applied, of the `monitor_offset` and `drift`
+cases only (model, hand-written parameter files).
+
+| Change | `monitor_offset` | `drift` |
+|---|---|---|
+| none | 1.088 steps | 0.954 steps |
+| `dly_code` moves only when the target is a whole step away | 0.987 steps | 1.113 steps (miss) |
+| edge where half the 64 comparisons a phase disagree, interpolated to a quarter step between the codes either side, and the target rounded to the nearest code | 1.243 steps (miss) | 1.320 steps (miss) |
+| as above, with a code that shows no disagreement in its first 16 comparisons a phase taken as inside with a count of 0 | 1.172 steps (miss) | 1.164 steps (miss) |
+
+The dead band removes the jump at the worst point, but the `drift` case moves twice as fast and
+needs the half-step alternation to follow. The interpolated edges do what they should. The true
+middle less the monitor's centre then spans 5.68 to 6.33 steps in `monitor_offset` and 0.43 to
+0.74 in `drift` (0.15 to 1.28 with first-outside edges, from the dead band run). The loss is in
+the offset. Both codes of an edge now need a full window, so in `drift` the first pair of edges
+after training ends 957 words into the ramp instead of 455, by which time the eye has moved
+0.28 steps. In `monitor_offset` the pair ends at word 1,831 as before, but its right edge is
+1,200 words older than its left. The offset came out 6.25 steps against a mean of 5.99 over the
+ramp in `monitor_offset`, and 1.0 against 0.57 in `drift`. With `dly_code` up to half a step from any target, an offset
+error above about 0.2 steps is enough to miss. The trainer's own centre error, up to half a step
+(0.41 in `monitor_offset`), sits in the same offset, so a fix needs both a finer trainer centre
+(for example from the error counts at the two failing codes beside the eye) and an offset that
+does not take up the drift during its first sweep. Open, and the case stays a listed miss.
+
+**Offset held in codes while the step changed (attempt four, kept).** The fourth loop took up
+the two losses named above and found a third. The trainer now keeps its centre in quarter steps
+and moves it a quarter toward the failing code beside the eye that counted fewer bit errors, when
+that count is under two thirds of the other side's. The monitor counts the disagreements of 64
+comparisons at every code and places each edge to a quarter step where a line between the last
+inside count and the first outside count crosses 32, and a code whose first 16 comparisons all
+agree or all disagree is decided there. The first right edge after training moves the start of
+the first left search with it, so the first pair does not walk through the codes between the
+monitor's eye and the trainer's. The third loss was in the offset itself. The delay step changes
+with temperature, and on the `monitor_offset` parameters the 10 ps between the lines is 6.19
+codes at 0 °C and 5.72 codes at 100 °C (worked out from the parameter file's delay tables and
+condition shifts, not simulated), so an offset held in codes drifts by about half a step over the
+ramp. The offset is now scaled by the monitor's eye width against its width when it was taken,
+because the width in codes changes in the same ratio.
+
+With all four, `drift` ended 0.705 steps and `monitor_offset` 0.737 steps from the eye's middle at
+worst, with no bit error, and the other 11 cases passed (logic bench at tt on commit 6391c09,
+model, 207 CPU s). Both cases left the listed misses. Runs of the two cases alone with one part
+taken out (same commit, model) put the scaling at 0.24 steps of `monitor_offset` (0.977 without)
+and the trainer's error counts at 0.31 (1.047, a miss) and 0.12 of `drift` (0.822). With the
+model's noise seed changed to 0x1D872B41 and to 0x7A3C0E95 in two scratch builds of the same
+commit, `drift` ended 0.763 and 0.702 steps and `monitor_offset` 0.702 and 0.793 steps off,
+without errors, so the margin of about a quarter step is not one seed's luck.
+
 ## Lane model
 
 **Noise frozen at 8.6 sigma.** The first model erred at settings that its own peak-distortion eye
@@ -807,90 +915,6 @@ bits from the aligned one and the lane's aggressor pattern held 184. The pattern
 one UI before the run's end, which the later aggressor phase no longer covered. Every aggressor
 pattern now holds one bit past the run's end (`lane.aggressor_patterns`). That bit lies after
 the transistor run and changes nothing in it.
-
-**Retraining read the old train_fail.** In the first run of the logic bench's `clock_stop` case
-(model, on `model_clock_stop.params`) the second training ended at once in "training failed" at
-setting 0. The testbench's `train` task looked at `train_fail` before its first wait, and the
-watchdog's `train_fail` clears only on the TX word clock after the `train_start` write. The
-task now waits one TX word clock after the write before it looks, and the case passes.
-
-**One-edge tracking at the bottom of the range.** The first runs of the `monitor_offset` case
-(model, monitor's line 10 ps late, 0.43 UI drift) trained at setting 19. The monitor's left edge
-then lies below code 0 on its own codes, so the loop tracked on the right edge alone, whose centre
-moves in whole steps, and CK came 1.12 steps from the eye's middle. Taking the missing edge from
-the monitor's own last width instead of the trained width did not change that run, because no
-width had been measured on both sides. The case now places the eye so that the trainer takes the
-one near setting 52 and both edges stay in range through the drift. One-edge tracking stays
-coarser than tracking on both edges, and no case holds it to a step.
-
-**Dead band of the monitor loop.** With the offset loop in place and `dly_code` moved to the
-centre less the offset rounded half up, the `drift` case (model, nominal parameters) went from
-0.911 steps on the previous commit to 1.113. The comparisons on both samplers double the time of
-an edge, and the rounding keeps a whole step of dead band in the direction the eye drifts.
-`dly_code` now moves whenever the two differ by half a step, which gave 0.954 steps.
-
-**Quantisation left in the monitor offset.** With the eye in range, the `monitor_offset` case still
-ends 1.088 steps from the eye's middle (logic bench of this branch at tt, model, word 38,559 of the
-ramp, a listed miss). The offset keeps the trainer's centre error and the monitor's error at the
-moment it was taken, each up to half a step, the monitor's present centre adds up to half a step
-and `dly_code` half a step more, and the edge last found lags the drift by a few hundred words.
-The worst seen is where the monitor's right edge was about to move. Open: a finer edge than the
-first outside code (for example from the count of disagreements at the edge codes) or a
-finer delay step near the trained setting.
-
-**Alternate-phase comparison the die could not serve.** The monitor loop compared `mon_q` with
-the CK sampler's bit and the CKB sampler's bit in alternate words, through a logic output
-`mon_ckb` that chose the monitor's sampling phase, and only the lane model followed it. Reading
-the RX die's netlist against the logic showed that the die's monitor sampler is clocked once a
-word through its own gate on `mon_ck` and has no such input, so in the CKB words the logic
-compared the die's bit 0 against bit 1 and both edge searches collapsed around the reference.
-With the model's monitor held to CK, as on the die, the `drift` case ended 9.68 steps off the
-eye's middle and the `monitor_offset` case 18.91 steps off with 14,876 errors counted (the logic
-testbench at tt on commit ad4d6a9, model, with the model's monitor held to CK). The loop now compares
-with the CK sampler's bit in every comparison word, `mon_ckb` is gone from the logic and the
-model, and the trainer's centre of both samplers reaches the loop only through the offset taken
-after training. Comparing both samplers in turn needs a CKB-phase monitor sampler in the die,
-which is not built.
-
-With CK alone the two tracking cases miss the step they are held to. The `drift` case ends
-1.181 steps and the `monitor_offset` case 1.286 steps from the eye's middle at worst, with no
-bit error in either (logic bench at tt on commit 2f86937, model, both listed misses). In the
-`drift` trace, printed every 2048 words, CK is on the side the eye drifts away from at 13 of the
-17 prints (−0.87 to +0.51 steps). Open: the finer edge noted under the quantisation of
-the monitor offset above.
-
-ends 1.088 steps from the eye's middle (logic bench at tt on commit ad4d6a9, model, word 38,561 of
-the ramp, a listed miss). A trace of the monitor's edges in that run shows where it comes from. The
-true middle less the monitor's centre, taken after every edge found, spans 5.23 to 6.92 steps over
-the ramp, because each edge is the first outside code and the left edge also jumps back and forth
-by one code from noise. At the worst point the left edge had just jumped back, the centre less the
-offset asked for setting 44.5 while the middle was at 43.9, and `dly_code` went up to 45.
-
-We tried three changes to the monitor and kept none of them, because each broke the `drift` case
-or did not close the miss. The figures come from runs of the logic testbench, built the way the
-bench builds it from commit ad4d6a9 with the change applied, of the `monitor_offset` and `drift`
-cases only (model, hand-written parameter files).
-
-| Change | `monitor_offset` | `drift` |
-|---|---|---|
-| none | 1.088 steps | 0.954 steps |
-| `dly_code` moves only when the target is a whole step away | 0.987 steps | 1.113 steps (miss) |
-| edge where half the 64 comparisons a phase disagree, interpolated to a quarter step between the codes either side, and the target rounded to the nearest code | 1.243 steps (miss) | 1.320 steps (miss) |
-| as above, with a code that shows no disagreement in its first 16 comparisons a phase taken as inside with a count of 0 | 1.172 steps (miss) | 1.164 steps (miss) |
-
-The dead band removes the jump at the worst point, but the `drift` case moves twice as fast and
-needs the half-step alternation to follow. The interpolated edges do what they should. The true
-middle less the monitor's centre then spans 5.68 to 6.33 steps in `monitor_offset` and 0.43 to
-0.74 in `drift` (0.15 to 1.28 with first-outside edges, from the dead band run). The loss is in
-the offset. Both codes of an edge now need a full window, so in `drift` the first pair of edges
-after training ends 957 words into the ramp instead of 455, by which time the eye has moved
-0.28 steps. In `monitor_offset` the pair ends at word 1,831 as before, but its right edge is
-1,200 words older than its left. The offset came out 6.25 steps against a mean of 5.99 over the
-ramp in `monitor_offset`, and 1.0 against 0.57 in `drift`. With `dly_code` up to half a step from any target, an offset
-error above about 0.2 steps is enough to miss. The trainer's own centre error, up to half a step
-(0.41 in `monitor_offset`), sits in the same offset, so a fix needs both a finer trainer centre
-(for example from the error counts at the two failing codes beside the eye) and an offset that
-does not take up the drift during its first sweep. Open, and the case stays a listed miss.
 
 ## Model fit on the revised clock path
 

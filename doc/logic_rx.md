@@ -95,10 +95,16 @@ from a change of `dly_code` to the first error flag of bits sampled at the new c
 flip-flop, front end, 8:32 stage, the checker's 44 + 7 bits and two error registers), and then
 the 4 words skipped in the sastune architecture (section Eye training), which also absorb a longer
 front end. The trainer takes the first run
-of error-free codes with a failing code on both sides, walks back one step a word to
-(first + last) / 2 and raises `train_done` with the run in `eye_first` and `eye_last`. It never
-wraps: if the walk limit is reached without such a run, it walks back to the code it started from
-and raises `train_fail`. Setting the override aborts a training.
+of error-free codes with a failing code on both sides and raises `train_done` with the run in
+`eye_first` and `eye_last`. It never wraps: if the walk limit is reached without such a run, it
+walks back to the code it started from and raises `train_fail`. Setting the override aborts a
+training.
+
+The trainer's centre is kept in quarter steps for the monitor loop. Each window also sums the bit
+errors of all lanes, and of the two failing codes beside the run, the one that counted fewer
+errors lies nearer its edge. When one side's count is under two thirds of the other's, the centre
+moves a quarter step from (first + last) / 2 toward that side. The trainer then walks back one
+step a word to the code nearest the centre, the upper one when the centre falls halfway.
 
 ## Clock stop
 
@@ -122,12 +128,16 @@ a run of the same case that printed it).
 ## Eye monitor
 
 After a successful training, and while `track_en` is high and the override is off, the monitor
-loop keeps `dly_code` in the middle of the eye. It searches the right edge and then the left edge,
-again and again, and starts each search one code inside the edge found last. The first search
-starts from the trainer's run. A code is outside the eye on the first disagreement between `mon_q`
-and the CK sampler's decision, and inside after 64 comparisons that agree. The search walks out
-from an inside code until the first code outside, or in from an outside code until the first code
-inside.
+loop keeps `dly_code` in the middle of the eye. It measures the right edge and then the left edge,
+again and again. At each code it counts how many of 64 comparisons between `mon_q` and the CK
+sampler's decision disagree, and the code is outside the eye when half or more do. A code whose
+first 16 comparisons all agree or all disagree is decided there with a count of 0 or 64, so the
+search crosses the inside of the eye and the far outside quickly. A search starts at the last
+code inside the edge found last (the first search at the trainer's `eye_first` or `eye_last`),
+walks out from an inside code until the first code outside, or in from an outside code until the
+first code inside. The edge is placed between those two codes, to the nearest quarter step, where
+a straight line between their counts crosses 32. For example, an inside count of 8 and an outside
+count of 56 put the edge half a step out from the inside code.
 
 The monitor compares on the CK phase only, because the RX die's monitor sampler is clocked once a
 word through its own gate on `mon_ck` and has no CKB phase. The trainer's errors come from both
@@ -139,36 +149,49 @@ turn, and that needs a CKB-phase monitor sampler in the die, which is not built.
 
 The monitor's line is not the data line. Its gating, its own buffer and mismatch put its sampling
 instant several ps away from CK at equal codes, so the loop never assumes matched lines. The first
-right and left edges after training give the monitor's centre, L + R in half steps, and the loop
-keeps its difference from the trainer's centre, first + last in half steps, as the offset.
-`dly_code` stays where the trainer put it until then. After every later edge, `dly_code` moves one
-step toward the monitor's centre less the offset whenever the two differ by half a step or more.
-With a centre that falls between two codes `dly_code` can alternate between them, which keeps it
-within half a step of the measured centre. The searches also use the offset to place CK on the
-monitor's codes, so that no search starts on CK's position or walks across it.
+right and left edges after training give the monitor's centre, and the loop keeps its difference
+from the trainer's centre as the offset, together with the monitor's eye width at that moment.
+`dly_code` stays where the trainer put it until then. After every later edge, the loop takes the
+monitor's centre less the offset, scaled by the width now over the width at the offset, and moves
+`dly_code` one step toward it whenever the two differ by half a step or more. A centre that falls
+between two codes can make `dly_code` alternate between them, which keeps it within half a step of
+the measured centre. The comparison uses products rather than a division: with the edges L and R
+and the widths W and W0 in quarter steps, and the offset in eighths, `dly_code` moves up when
+(L + R − 8 `dly_code`) W0 − offset W ≥ 4 W0, and down when it is −4 W0 or less. The searches use
+the offset as taken to place CK on the monitor's codes, so that no search starts on CK's position
+or walks across it.
 
-For example, with the monitor's line 10 ps behind the data line, the trainer's eye at 36 to 69
-(centre 105 half steps) and the monitor's first edges at 28 and 65 (93), the offset is −12 half
-steps. Edges found later at 27 and 64 would then ask for setting (91 + 12) / 2 = 51.5. The first
-edges and the trained eye are from logic bench case `monitor_offset` at tt on the model, with the
-logic of commit 2f86937 and a print of the monitor's edges added to the testbench for that run.
+The offset is scaled because the delay step changes with temperature, while the skew between the
+lines and the eye's width stay fixed in time. With the monitor's line 10 ps late on the
+`monitor_offset` parameters, the skew is 6.19 codes at 0 °C and 5.72 codes at 100 °C (worked out
+from the parameter file's delay tables and condition shifts), and the eye's width in codes shrinks
+in the same ratio. An offset held in codes would drift by half a step over that ramp.
+
+For example, in logic bench case `monitor_offset` the trainer's eye ran from 36 to 69, code 35
+counted 294 bit errors and code 70 counted 68, so the centre moved from 52.5 to 52.75 (211 quarter
+steps) and the trainer walked to 53. The monitor's first edges came out at 27.5 and 65.75, 373
+eighths together, which gave an offset of −49 eighths (−6.125 steps) at a width of 38.25 steps.
+Figures from a run of that case at tt on the model, with the logic of commit 6391c09 and a print
+of the trainer's counts and the monitor's registers added to the testbench for that run.
+
+The first right edge after training moves the start of the first left search by as much as that
+edge lies from the trainer's. The monitor's eye can sit several codes from the trainer's, and
+without the move the first left search walks through them all, while the eye drifts before the
+offset is taken.
 
 Only words whose bit 0 differs from its neighbour on the side being searched are compared,
 because a late or early monitor cannot disagree on any other word. Bit 0 of successive words steps
 32 bits through the PRBS7, whose period of 127 is prime to 32, so 127 words visit each of its 64
-transitions on a side once, and 64 comparisons see the worst pattern, as the trainer's error-free
-count does. A single disagreement from noise
-moves the midpoint by half a step and `dly_code` by one step at most, and the next search of the
-same edge restores it. Payload without transitions yields no comparisons, so the loop then waits
-rather than walking to the ends of the range.
+transitions on a side once. Payload without transitions yields no comparisons, so the loop then
+waits rather than walking to the ends of the range.
 
 Rising temperature moves the eye toward lower settings, so an edge can leave the range. A search
-that reaches code 0 or 127 without a disagreement, or that can't start because CK's position on
-the monitor's codes is already there, takes that edge as the other edge less (or plus) the width
+that reaches code 0 or 127 still inside the eye, or that can't start because CK's position on the
+monitor's codes is already there, takes that edge as the other edge less (or plus) the width
 between the edges last found on both sides, and the loop keeps tracking on the edge it can still
-see. The width starts as the trained width, `eye_last` − `eye_first` + 2. With one edge the
-centre moves in whole steps, so tracking is coarser there. `dly_code` may then rest at the end of
-the range, and the monitor never moves it above the walk limit.
+see. The width starts as the trained one, half a step outside `eye_first` and `eye_last`. A width
+change is not seen on one edge, so tracking is coarser there. `dly_code` may then rest at the end
+of the range, and the monitor never moves it above the walk limit.
 
 When the loop is idle, `mon_code` walks toward `dly_code`. Each step of `mon_code` is followed by
 6 words without comparisons, which cover its thermometer flip-flop, the front end and the compare
@@ -191,16 +214,15 @@ are reached one step a word, and the trainer and the monitor loop hold.
 | `SLOT_MIDDLE` | S + 22 | `rx_slot_lock` |
 | `PIPELINE_WORDS`, `SKIP_WORDS` | 7 and 4 words | `rx_eye_trainer` |
 | `WINDOW_WORDS` | 64 words | `rx_eye_trainer` |
-| `COMPARISONS` | 64 | `rx_eye_monitor` |
+| `COMPARISONS`, `EARLY` | 64 and 16 | `rx_eye_monitor` |
 | `SETTLE_WORDS` | 6 words | `rx_eye_monitor` |
 | `TIMEOUT_WORDS`, `RESET_WORDS` | 32 and 4 TX word clocks | `rx_watchdog` |
 
 ## Results
 
-The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit 2f86937, ran all
-13 cases on the model with the hand-written parameter files and missed two, `drift` and
-`monitor_offset`. The build, the cases and the reset test took 201 CPU s, and the reset test
-found no unknown output.
+The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit 6391c09, ran all
+13 cases on the model with the hand-written parameter files and passed them all. The build, the
+cases and the reset test took 207 CPU s, and the reset test found no unknown output.
 
 | Case | Figure | Value | Limit |
 |---|---|---|---|
@@ -208,23 +230,16 @@ found no unknown output.
 | `clock_stop` | word clocks from the stop to `train_fail` | 31 | |
 | `clock_stop` | highest setting of the second walk | 46 | below 50 |
 | `clock_stop` | termination after the second training | 29 and 36, the calibrated codes | equal |
-| `monitor_offset` | settings the eye moved over the ramp | 14 | |
-| `monitor_offset` | worst distance of CK from the eye's middle | 1.286 steps (miss) | 1 step |
-| `drift` | worst distance of CK from the eye's middle | 1.181 steps (miss) | 1 step |
+| `monitor_offset` | settings the eye moved over the ramp | 15 | |
+| `monitor_offset` | worst distance of CK from the eye's middle | 0.737 steps | 1 step |
+| `drift` | worst distance of CK from the eye's middle | 0.705 steps | 1 step |
 
-Both misses are a matter of resolution. Before the monitor was held to the CK phase (commit ad4d6a9, both samplers compared in turn) `monitor_offset` missed at 1.088 steps and `drift` passed at 0.954. In `monitor_offset` the monitor's centre, taken
-from first outside codes, wanders by 1.7 steps against the true middle over the ramp, and
-`dly_code` adds up to half a step. We tried a whole-step dead band and edges interpolated to a quarter step from the
-disagreement counts either side of the half-window crossing, in runs of the `monitor_offset` and
-`drift` cases alone with each change applied to commit ad4d6a9 (model). None passed both cases,
-so the monitor is unchanged.
+The two tracking cases missed by up to 1.286 steps with edges at whole codes and the offset held
+in codes (commit 2f86937). Runs of those two cases alone, each with one part of the present loop
+taken out of commit 6391c09 (model, hand-written parameter files), show what each part is worth.
 
-| Change to the monitor | `monitor_offset` | `drift` |
+| Loop | `monitor_offset` | `drift` |
 |---|---|---|
-| whole-step dead band | 0.987 steps | 1.113 steps |
-| interpolated edges | 1.243 steps | 1.320 steps |
-| interpolated edges, fast exit on clean codes | 1.172 steps | 1.164 steps |
-
-The interpolated edges cut the wander of the centre to 0.65 steps, but the first pair of edges
-ends later in `drift` and is further apart in time in `monitor_offset`, so the offset takes up
-more of the drift, and the trainer's centre still carries up to half a step. Closing the case needs a finer trainer centre as well as the finer edges.
+| as built | 0.737 steps | 0.705 steps |
+| offset held in codes, not scaled by the width | 0.977 steps | 0.705 steps |
+| trainer's centre at (first + last) / 2, not moved by the error counts | 1.047 steps (miss) | 0.822 steps |

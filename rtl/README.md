@@ -138,13 +138,18 @@ the idle word then takes the place of one payload word.
 - The checker runs 44 bits behind the stream. Near each expected slot, and at any slot before
   lock, it masks the whole 32 to 44-zero run and the 7 bits after it, and the lock is acquired
   again after training, so that a bit slip during the walk can't leave the mask one bit off.
-- The monitor's line is not matched to the data line, so the loop keeps the offset between the
-  monitor's centre and the trainer's found right after training, both in half steps from the
-  edges, and moves `dly_code` one step whenever the monitor's centre less the offset is half a
-  step or more away. It compares the CK sampler's bit only, as the die's monitor samples on CK
-  alone, and the offset carries the trainer's centre of both samplers from training on. An edge
-  that has left the delay range is taken from the other edge and the last width seen, so
-  tracking goes on while the eye drifts past code 0 or 127.
+- The monitor's line is not matched to the data line, so the loop learns from the first pair of
+  edges after training where the trainer's centre lies in the monitor's eye, as an offset from
+  the monitor's centre, and moves `dly_code` one step whenever that point is half a step or more
+  away. Edges, centres and the offset are resolved to a quarter step. The trainer's centre is moved a
+  quarter step toward the failing code beside the eye that counted fewer bit errors, and each
+  monitor edge is placed where half the comparisons would disagree, from the counts of the last
+  code inside and the first outside. The offset is scaled by the monitor's eye width now against
+  its width when the offset was taken, because the delay step changes with temperature while the
+  skew between the lines does not. The loop compares the CK sampler's bit only, as the die's
+  monitor samples on CK alone, and the offset carries the trainer's centre of both samplers from
+  training on. An edge that has left the delay range is taken from the other edge and the last
+  width seen, so tracking goes on while the eye drifts past code 0 or 127.
 - The RX word clock stops with the delayed clock, so the TX side resets the RX when the RX's
   handshake has been silent for 32 word clocks, lowers the walk limit below the last `dly_code`
   it received if the RX was training, and sends the limit with the next `train_start`.
