@@ -290,19 +290,59 @@ def held_levels(cor, folder):
 
 # deck parts
 
-def pwl(name, node, starts, bits, high, edge=EDGE):
-    """PWL source holding bits[k] from starts[k], with EDGE ramps centred on each start."""
+def pwl(name, node, starts, bits, high, edge=EDGE, stop=None):
+    """PWL source holding bits[k] from starts[k], with EDGE ramps centred on each start.
+
+    With STOP the source is a behavioural one that sets no breakpoints (see source()).
+    """
     points = [(0.0, high * bits[0])]
     for start, previous, bit in zip(starts[1:], bits[:-1], bits[1:]):
         if bit != previous:
             points += [(start - edge / 2, high * previous), (start + edge / 2, high * bit)]
+    return source(name, node, points, stop)
+
+
+def pulse_points(high, delay, width, period, stop, edge=EDGE):
+    """Corners of a PULSE(0 HIGH DELAY EDGE EDGE WIDTH PERIOD) source up to STOP."""
+    points = [(0.0, 0.0)]
+    start = delay
+    while start < stop:
+        points += [(start, 0.0), (start + edge, high), (start + edge + width, high),
+                   (start + 2 * edge + width, 0.0)]
+        start += period
+    return points
+
+
+def source(name, node, points, stop=None):
+    """Voltage source through POINTS, as (time, value) pairs.
+
+    Without STOP it is a PWL source. With STOP it is a B source on pwl(time), held at its
+    last value to STOP and beyond. We use that form in the long runs, because ngspice sets a
+    breakpoint at every corner of a PWL or PULSE source and cuts the next steps to a tenth,
+    which cost the lane about a third of its time points. The value at every time point is
+    the same, and a corner may fall inside a step.
+    """
     pairs = ["%.3fp %.4g" % (t * 1e12, v) for t, v in points]
-    rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
-    return "%s %s 0 PWL(%s)" % (name, node, "\n+ ".join(rows))
+    if stop is None:
+        rows = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+        return "%s %s 0 PWL(%s)" % (name, node, "\n+ ".join(rows))
+
+    # pwl() in a B source wants rising times and extrapolates past its last point
+    kept = []
+    for time, value in points:
+        while kept and kept[-1][0] >= time:
+            kept.pop()
+        kept.append((time, value))
+    kept.append((max(stop, kept[-1][0]) + 1e-9, kept[-1][1]))
+    pairs = ["%.3fp, %.4g" % (t * 1e12, v) for t, v in kept]
+    rows = [", ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return "B%s %s 0 V = pwl(time, %s)" % (name[1:], node, ",\n+ ".join(rows))
 
 
-def common(cor):
+def common(cor, stop=None):
+    """Supplies, bench clock, reset and the code load; STOP as in source()."""
     vdd = cor["vdd"]
+    clock = pulse_points(vdd, 0.0, UI - EDGE, 2 * UI, stop) if stop else None
     return "\n".join([
         ".option klu",
         "",
@@ -313,24 +353,28 @@ def common(cor):
         "Vmid mid 0 {vdd/2}",
         "",
         "* bench clock, 8 GHz through 50 Ohm with 15 ps edges",
+        source("Vck8", "ck8_source", clock, stop) if stop else
         "Vck8 ck8_source 0 PULSE(0 %g 0 %gp %gp %gp %gp)"
         % (vdd, EDGE * 1e12, EDGE * 1e12, (UI - EDGE) * 1e12, 2 * UI * 1e12),
         "Rck8 ck8_source ck8 %d" % SOURCE_OHM,
-        "Vrst rst 0 PWL(0 %g %gp %g %gp 0)" % (vdd, RESET * 1e12, vdd, (RESET + EDGE) * 1e12),
+        source("Vrst", "rst", [(0.0, vdd), (RESET, vdd), (RESET + EDGE, 0.0)], stop),
         "",
         "* one load of the driver's and the termination's code registers after reset",
-        "Vcode_ld code_ld 0 PWL(0 0 %gp 0 %gp %g %gp %g %gp 0)"
-        % (CODE_LOAD * 1e12, (CODE_LOAD + EDGE) * 1e12, vdd, (CODE_LOAD + 250e-12) * 1e12, vdd,
-           (CODE_LOAD + 250e-12 + EDGE) * 1e12),
+        source("Vcode_ld", "code_ld", [(0.0, 0.0), (CODE_LOAD, 0.0), (CODE_LOAD + EDGE, vdd),
+                                       (CODE_LOAD + 250e-12, vdd),
+                                       (CODE_LOAD + 250e-12 + EDGE, 0.0)], stop),
     ])
 
 
-def calibration_port(cor):
+def calibration_port(cor, stop=None):
+    vdd = cor["vdd"]
+    clock = pulse_points(vdd, 0.0, 1000e-12 - EDGE, 2000e-12, stop) if stop else None
     return "\n".join([
         "* calibration port: precision 50 Ohm to mid-rail, comparators clocked at 500 MHz",
         "Rcal cal_pad mid 50",
+        source("Vcalck", "cal_ck_source", clock, stop) if stop else
         "Vcalck cal_ck_source 0 PULSE(0 %g 0 %gp %gp %gp 2000p)"
-        % (cor["vdd"], EDGE * 1e12, EDGE * 1e12, 1000 - EDGE * 1e12),
+        % (vdd, EDGE * 1e12, EDGE * 1e12, 1000 - EDGE * 1e12),
         "Rcalck cal_ck_source cal_ck %d" % SOURCE_OHM,
         "Xload_hi 0 hi cmp_hi cmp_hi_load %s" % LOAD,
         "Xload_lo 0 hi cmp_lo cmp_lo_load %s" % LOAD,
@@ -346,7 +390,7 @@ def tx(codes):
     ])
 
 
-def tx_flops(words, edges, vdd, launch):
+def tx_flops(words, edges, vdd, launch, stop=None):
     """Word sources on TX ck2: WORDS leave at EDGES plus the flop's clock to QN time.
 
     Each line is a PWL into a kit INVx1, so the input sees a kit gate's drive. LAUNCH is
@@ -356,19 +400,19 @@ def tx_flops(words, edges, vdd, launch):
     starts = np.concatenate(([0.0], edges + launch))
     for k in range(8):
         bits = np.concatenate(([words[0, k]], words[:, k]))
-        lines.append(pwl("Vd%d" % k, "dsource%d" % k, starts, 1 - bits, vdd))
+        lines.append(pwl("Vd%d" % k, "dsource%d" % k, starts, 1 - bits, vdd, stop=stop))
         lines.append("Xtxdrive%d 0 hi dsource%d d%d %s" % (k, k, k, LOAD))
     return "\n".join(lines)
 
 
-def channels(aggressors, vdd):
+def channels(aggressors, vdd, stop=None):
     lines = [
         "* data trace, both aggressors switching through 50 Ohm, far ends at mid-rail",
         "Xdata_trace txd_pad rxd_pad a1tx a1rx a2tx a2rx 0 chan_long",
     ]
     for k, (starts, bits) in enumerate(aggressors, start=1):
         lines += [
-            pwl("Va%d" % k, "a%dsource" % k, starts, bits, vdd),
+            pwl("Va%d" % k, "a%dsource" % k, starts, bits, vdd, stop=stop),
             "Ra%dnear a%dsource a%dtx 50" % (k, k, k),
             "Ra%dfar a%drx mid 50" % (k, k),
         ]
@@ -446,12 +490,12 @@ def tx_timing(cor, folder, codes, term, cells, levels=spicerun.SPICE_LEVELS, edi
     stop = RESET + 2e-9
     term = " ".join(level(code_bit(code, bit)) for code in term for bit in reversed(range(6)))
     body = "\n\n".join([
-        common(cor),
-        calibration_port(cor),
+        common(cor, stop),
+        calibration_port(cor, stop),
         "* word inputs held at alternating bits, d0 leaves first",
         "\n".join("Vd%d d%d 0 %s" % (k, k, "{vdd}" if k % 2 else "0") for k in range(8)),
         tx(codes),
-        channels(aggressor_patterns(0.0, stop, quiet=True), vdd),
+        channels(aggressor_patterns(0.0, stop, quiet=True), vdd, stop),
         "* RX pads and termination",
         "Xrxpad_data rxd_pad 0 pad_esd",
         "Xrxpad_clock rxc_pad 0 pad_esd",
@@ -461,9 +505,9 @@ def tx_timing(cor, folder, codes, term, cells, levels=spicerun.SPICE_LEVELS, edi
             "* a word flop toggling on TX ck2, and the inverter that stands for it",
             "Xprobe_flop 0 hi ck2_tx probe_qn probe_qn %s" % FLOP,
             "Xprobe_flop_load 0 hi probe_qn probe_flop_load %s" % LOAD,
-            "Vprobe probe_source 0 PULSE(0 %g %gp %gp %gp %gp %gp)"
-            % (vdd, (RESET + PROBE_START - EDGE / 2) * 1e12, EDGE * 1e12, EDGE * 1e12,
-               (WORD_PERIOD / 2 - EDGE) * 1e12, WORD_PERIOD * 1e12),
+            source("Vprobe", "probe_source",
+                   pulse_points(vdd, RESET + PROBE_START - EDGE / 2, WORD_PERIOD / 2 - EDGE,
+                                WORD_PERIOD, stop), stop),
             "Xprobe_inv 0 hi probe_source probe_out %s" % LOAD,
             "Xprobe_inv_load 0 hi probe_out probe_inv_load %s" % LOAD,
         ]),
@@ -532,13 +576,13 @@ def source_launch(time, data, vdd, edges):
     return float(flop.mean() - gate.mean())
 
 
-def lane_body(cor, codes, term, setting, monitor, words, edges, aggressors, launch):
+def lane_body(cor, codes, term, setting, monitor, words, edges, aggressors, launch, stop=None):
     return "\n\n".join([
-        common(cor),
-        calibration_port(cor),
+        common(cor, stop),
+        calibration_port(cor, stop),
         tx(codes),
-        tx_flops(words, edges, cor["vdd"], launch),
-        channels(aggressors, cor["vdd"]),
+        tx_flops(words, edges, cor["vdd"], launch, stop),
+        channels(aggressors, cor["vdd"], stop),
         rx(term, setting, monitor, cor.get("process", "tt")),
     ])
 
@@ -634,7 +678,8 @@ def run(cor, root, params, fitted, found, wave_binary, levels=None, edit=None):
     FITTED holds the fit's figures (aperture, clock settling, aggressor launch delay), FOUND
     the logic's codes and the worst aggressor skew. LEVELS replaces the SPICE level files
     (by default those of held_levels), and EDIT, a function of the deck text, rewrites both
-    transistor decks before they run, for a lane on modified netlists.
+    transistor decks before they run, for a lane on modified netlists. Returns the driver's
+    DC impedances at the codes on the corner's netlist.
     """
     runs = root / "runs"
     runs.mkdir(parents=True, exist_ok=True)
@@ -672,7 +717,7 @@ def run(cor, root, params, fitted, found, wave_binary, levels=None, edit=None):
     probes = ["v(xrx.din)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2_rx)", "i(vtx)",
               "i(vrx)"]
     probes += ["v(q%d)" % k for k in range(8)]
-    body = lane_body(cor, codes, term, setting, monitor, words, edges, aggressors, launch)
+    body = lane_body(cor, codes, term, setting, monitor, words, edges, aggressors, launch, stop)
     data = simulate(cor, runs, "lane", body, stop, probes, cells, levels, edit)
     figures = measure_lane(cor, data, sent, first_edge, stop, setting, apertures)
     check, eye = figures["check"], figures["eye"]
@@ -729,3 +774,4 @@ def run(cor, root, params, fitted, found, wave_binary, levels=None, edit=None):
     print("mon_setting = %d" % monitor)
     print("pullup_ohm_driver = %.2f" % pullup)
     print("pulldown_ohm_driver = %.2f" % pulldown)
+    return {"pullup_ohm": pullup, "pulldown_ohm": pulldown}

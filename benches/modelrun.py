@@ -56,9 +56,13 @@ def build(folder, top, root=ROOT, extra=(), jobs=2, optimise=True):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     files = sources(root, top, extra)
+    # The model's C++ is compiled as one file. Verilator's split build compiles two
+    # precompiled headers and each piece apart, which took 26.6 CPU s for wave_tb at -O0
+    # against 18.3 s in one piece.
     command = [
         "verilator", "--binary", "--timing", "-Wno-fatal", "--top-module", top,
-        "-CFLAGS", "-O%d" % (2 if optimise is True else int(optimise)), "-j", str(jobs), "--Mdir", str(folder / "obj"), "-o", top,
+        "-CFLAGS", "-O%d" % (2 if optimise is True else int(optimise)), "-j", str(jobs),
+        "-MAKEFLAGS", "VM_PARALLEL_BUILDS=0", "--Mdir", str(folder / "obj"), "-o", top,
     ] + [str(path) for path in files]
     log = folder / ("%s.build.log" % top)
     code, _ = spicerun.timed(command, folder, log, str(folder / ("build " + top)))

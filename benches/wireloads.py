@@ -135,14 +135,14 @@ def main():
     pool = ThreadPoolExecutor(1)
     try:
         reruns = pool.submit(margins, doubled, folder / "margins", codes)
-        lane.run(doubled, folder, params, figures, found, wave)
+        driver = lane.run(doubled, folder, params, figures, found, wave)
         notes, clock, steps = reruns.result()
     finally:
         pool.shutdown(cancel_futures=True)
 
-    # DC impedance at the kept codes, normal and doubled wires
+    # DC impedance at the kept codes, normal and doubled wires (the lane's own run)
     normal = driver_impedance(cor, folder / "impedance_normal", *codes)
-    wired = driver_impedance(doubled, folder / "impedance_doubled", *codes)
+    wired = driver["pullup_ohm"], driver["pulldown_ohm"]
     low, high = impedance_range(*wired)
     print("cwire is a capacitance, so at codes kept from normal loads the driver's DC impedance"
           " cannot move with wire loads: pull-up %.2f/%.2f Ohm, pull-down %.2f/%.2f Ohm"
@@ -159,6 +159,7 @@ def main():
         print("%s = %.2f" % (name, clock[name]))
     print("min_ohm = %.2f" % low)
     print("max_ohm = %.2f" % high)
+    model.print_profile(folder)
     print("cpu_s = %.0f" % lane.cpu_seconds())
 
 
@@ -166,5 +167,7 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, ValueError) as error:
+        if spicerun.PROFILE:
+            model.print_profile(spicerun.corner()["dir"])
         print("wireloads: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -156,3 +157,55 @@ def test_capture_without_clock_edges_fails():
     time, waves, _ = words_on_the_wire(BITS, EDGES, 60e-12)
     with pytest.raises(measure.BenchError):
         measure.capture_inputs(time, waves, np.zeros_like(time), VDD, 15e-12, 12e-12)
+
+
+# sources without breakpoints
+
+def behavioural_points(line):
+    """(time, value) pairs of a B source written by lane.source()."""
+    text = line.replace("\n+", " ")
+    match = re.fullmatch(r"B\S+ \S+ 0 V = pwl\(time, (.*)\)", text)
+    assert match, text
+    numbers = [field.strip() for field in match.group(1).split(",")]
+    times = [float(value.rstrip("p")) * 1e-12 for value in numbers[0::2]]
+    return np.array(times), np.array([float(value) for value in numbers[1::2]])
+
+
+def test_behavioural_source_follows_the_pwl_and_holds_past_the_stop():
+    line = lane.pwl("Vd0", "dsource0", np.array([0.0, 100e-12, 600e-12]), np.array([0, 1, 0]),
+                    VDD, stop=1e-9)
+    assert line.startswith("Bd0 dsource0 0 V = pwl(time, ")
+    times, values = behavioural_points(line)
+    grid = np.array([0.0, 92.5e-12, 100e-12, 107.5e-12, 300e-12, 596e-12, 607.5e-12, 1e-9])
+    assert np.allclose(np.interp(grid, times, values), [0, 0, VDD / 2, VDD, VDD, VDD * (1 - 3.5 / 15), 0, 0])
+    assert times[-1] > 1e-9 and values[-1] == values[-2] == 0
+
+
+def test_behavioural_source_drops_corners_before_a_later_one():
+    # an aggressor's first edge can start before time 0
+    line = lane.source("Va1", "a1source", [(0.0, 0.0), (-1e-12, 0.0), (14e-12, VDD), (90e-12, VDD)],
+                       stop=200e-12)
+    times, values = behavioural_points(line)
+    assert np.all(np.diff(times) > 0)
+    assert times[0] == pytest.approx(-1e-12) and values[0] == 0
+    assert np.interp(14e-12, times, values) == pytest.approx(VDD)
+
+
+def test_pulse_points_match_the_pulse_source():
+    points = np.array(lane.pulse_points(VDD, 0.0, measure.UI - measure.EDGE, 2 * measure.UI, 1e-9))
+    times, values = points[:, 0], points[:, 1]
+    assert np.all(np.diff(times) >= 0)
+    rises = measure.crossings(times, values, VDD / 2, "rise")
+    falls = measure.crossings(times, values, VDD / 2, "fall")
+    assert np.allclose(np.diff(rises), 2 * measure.UI)
+    assert np.allclose(falls - rises[:falls.size], measure.UI)
+    assert rises[0] == pytest.approx(measure.EDGE / 2)
+    assert rises.size == 8
+
+
+def test_without_a_stop_the_sources_stay_pwl_and_pulse():
+    text = lane.common({"vdd": VDD})
+    assert "Vck8 ck8_source 0 PULSE(" in text and "Vrst rst 0 PWL(" in text
+    assert "pwl(time" not in text
+    text = lane.common({"vdd": VDD}, 2e-9)
+    assert "Bck8 ck8_source 0 V = pwl(time, " in text and "PULSE" not in text
