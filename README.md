@@ -63,6 +63,13 @@ each `q` output carries the flip-flop's D-pin capacitance from the kit's Liberty
 bench takes the words from the waveform at the RX `ck2` edges and checks that `q` holds still
 over the flip-flop's setup and hold window.
 
+The bench's own sources in the lane and in its TX timing run (the 8 GHz clock, reset, the code
+load, the calibration clock, the word lines and the aggressors) are B sources on a
+piecewise-linear function of time. They give the same value as PWL and PULSE sources at every
+time point but set no breakpoints, so ngspice does not cut its step at each of their corners.
+At tt that took the lane from 9,786 time points to 6,712 and moved its eye height by 1.2 mV and
+its sampling instants by less than 0.2 ps (`doc/failures.md`).
+
 The figures were printed by `signoff run signoff/sastune.toml` in `.ci/run` on a clean clone of
 commit 2198293 with an empty HOME on 8 cores. In that run the model bench stopped at ss in one of
 its condition runs, which commit 07620dd mends, so the model's ss column comes from

@@ -892,6 +892,71 @@ error above about 0.2 steps is enough to miss. The trainer's own centre error, u
 (for example from the error counts at the two failing codes beside the eye) and an offset that
 does not take up the drift during its first sweep. Open, and the case stays a listed miss.
 
+**Step cuts at the bench's source corners.** ngspice puts a breakpoint at every corner of a PWL
+or PULSE source, steps to a tenth of the last step after it and doubles back to the largest
+step. The lane's 8 GHz clock, its two aggressors and the word lines set about 70 corners a
+nanosecond, so in the tt lane of commit e330f1e 2,906 of the 9,786 time points were shorter than
+0.5 ps and together covered 0.74 ns of the 13.18 ns run (lane bench at tt, schematic). The
+sources of the lane and of its TX timing run are now B sources on `pwl(time, ...)` with the same
+corners, which set no breakpoints. The value at every time point is the one the PWL gives, and a
+corner can fall inside a step. We ran the lane deck of that tt run again with only its sources
+changed, beside the original run on the same machine. It took 6,712 points at about 56 CPU s a
+nanosecond against 75. After 4 ns the sampler input moved by at most 3.97 mV (0.77 mV rms), the
+data crossings 0.12 ps later on average and the CK and CKB edges 0.41 and 0.39 ps later (0.16 to
+0.59 ps). Edge to edge, CK scatters 0.12 ps rms about its grid in either run. The longer steps
+make the CML line slightly slower, as the 2 ps step did against 1 ps (see the time-out note above).
+
+The whole lane bench at tt then printed every figure as before except these (baseline on commit
+e330f1e, after on commit 773a237, both on this 8-core machine with other runs beside them and a
+load of about 8, where the baseline printed 1,978 CPU s against 2,043 in the CI run of 2198293):
+
+| Figure | before | after |
+|---|---|---|
+| sampling instants of CK and CKB from the eye centre (ps) | -0.07, 1.44 | 0.11, 1.57 |
+| the worse of the two (UI) | 0.0231 | 0.0251 |
+| margin at those instants (mV), and against the model (%) | 176.46, 19.06 | 176.47, 19.06 |
+| eye height (mV) and width (UI) | 221.10, 0.9178 | 219.90, 0.9172 |
+| model against transistors on eye height (%) | 2.41 | 2.97 |
+| energy (pJ/bit) | 0.9977 | 0.9978 |
+| TX and RX latency (ns) | 0.9425, 0.9240 | 0.9427, 0.9244 |
+| launch of the word sources after TX ck2 (ps) | 42.4 | 42.3 |
+| RX clock settled in the lane, 2.33 ns allowed for (ns) | 1.28 | 1.41 |
+| CPU s of `runs/lane` and `runs/tx_timing` | 974.4, 116.5 | 586.2, 103.5 |
+| CPU s of the bench | 1,978 | 1,453 |
+
+The eye height moved 1.2 mV and the instants 0.18 and 0.13 ps, within the 4 mV and the 0.6 ps
+peak to peak by which two valid runs at the 2 ps step differ. Runs that did not change (the fit's
+walk and pulses) also came out 10 to 19% cheaper in the second run, because the machine was less
+loaded. The saving of the lane transient that does not hang on the load is nearer the 25% of the
+rerun beside the original and the 31% of its time points than the 40% of its CPU seconds here.
+
+**Verilator built in pieces.** With `--binary` Verilator splits the model's C++ into several
+files and compiles two precompiled headers for them, which costs more than it saves on a model of
+this size. `modelrun.build` now passes `VM_PARALLEL_BUILDS=0` to its make, so the model is one
+file. One build of `wave_tb` at -O0 took 26.6 CPU s split and 18.3 s in one piece (single builds
+side by side on this machine). In the lane bench at tt the two builds went from 48.2 and 32.3 s to
+30.1 and 20.2 s (the runs above). The Verilator runtime is still compiled once for each testbench,
+about 7 s each.
+
+**Impedance run twice in the wire-load bench.** The wire-load bench measured the doubled driver's
+DC impedance itself after its lane had already measured it on the same doubled netlist, so it now
+takes the lane's figure (about 2 CPU s).
+
+Other levers were looked at and left as they are:
+
+- The largest step stays at 2 ps, because 1 ps moved the clock edges 1.5 ps and 5 ps stopped
+  (time-out note above). No run of a step between the two was made.
+- At tt the run's length is set by the first word (reset at 2 ns, 1.05 and 1.1 ns of TX and RX
+  latency bound, then 143 UI), not by the clock's settling margin. Reset falls after the clock
+  inputs settle and also releases the TX and RX dividers, so it was not moved.
+- The replica driver in `tx_cal` holds still through the lane (116 of the 3,005 FinFETs of the
+  IP, about 4%) and the cal bench verifies it. Standing in for it by its pull-up impedance would
+  keep its share of the energy row only up to its mismatch draw, and it was not tried.
+- The model bench's pool runs four block runs at once (`WORKERS` in the model bench), beside
+  signoff's eight benches. Every run is single-threaded and the lane transient runs alone after
+  the fit, so the pool shortens only the fit's wall time while it loads the cores. No CI run
+  with another count was made.
+
 ## Model fit on the revised clock path
 
 **Walk and held settings at ss and ff.** The first clean-clone CI run with the couplers ahead of
