@@ -67,8 +67,9 @@ The bench's own sources in the lane and in its TX timing run (the 8 GHz clock, r
 load, the calibration clock, the word lines and the aggressors) are B sources on a
 piecewise-linear function of time. They give the same value as PWL and PULSE sources at every
 time point but set no breakpoints, so ngspice does not cut its step at each of their corners.
-At tt that took the lane from 9,786 time points to 6,712 and moved its eye height by 1.2 mV and
-its sampling instants by less than 0.2 ps (`doc/failures.md`).
+At tt that took the lane from 9,786 time points to 6,712. Against the CI figures below, the
+eye came out 1.2 to 3.0 mV lower and the sampling instants 0.13 to 0.43 ps later over the three
+corners, largest at ff (`doc/failures.md`).
 
 The figures were printed by `signoff run signoff/sastune.toml` in `.ci/run` on a clean clone of
 commit 2198293 with an empty HOME on 8 cores. In that run the model bench stopped at ss in one of

@@ -894,7 +894,7 @@ does not take up the drift during its first sweep. Open, and the case stays a li
 
 **Step cuts at the bench's source corners.** ngspice puts a breakpoint at every corner of a PWL
 or PULSE source, steps to a tenth of the last step after it and doubles back to the largest
-step. The lane's 8 GHz clock, its two aggressors and the word lines set about 70 corners a
+step. The lane's 8 GHz clock, its two aggressors and the word lines set about 60 corners a
 nanosecond, so in the tt lane of commit e330f1e 2,906 of the 9,786 time points were shorter than
 0.5 ps and together covered 0.74 ns of the 13.18 ns run (lane bench at tt, schematic). The
 sources of the lane and of its TX timing run are now B sources on `pwl(time, ...)` with the same
@@ -925,10 +925,50 @@ load of about 8, where the baseline printed 1,978 CPU s against 2,043 in the CI 
 | CPU s of the bench | 1,978 | 1,453 |
 
 The eye height moved 1.2 mV and the instants 0.18 and 0.13 ps, within the 4 mV and the 0.6 ps
-peak to peak by which two valid runs at the 2 ps step differ. Runs that did not change (the fit's
-walk and pulses) also came out 10 to 19% cheaper in the second run, because the machine was less
-loaded. The saving of the lane transient that does not hang on the load is nearer the 25% of the
+peak to peak by which two valid runs at the 2 ps step differ, though the runs at ss and ff below
+show that part of it is a bias. Runs that did not change (the fit's walk and pulses) also came
+out 10 to 19% cheaper in the second run, because the machine was less loaded. The saving of the lane transient that does not hang on the load is nearer the 25% of the
 rerun beside the original and the 31% of its time points than the 40% of its CPU seconds here.
+
+The lane bench at ss and ff on commit 773a237 (same machine, two benches at a time) against the CI run of
+2198293, whose lane figures at tt the baseline above repeated exactly:
+
+| Figure | ss, CI | ss, after | ff, CI | ff, after |
+|---|---|---|---|---|
+| errors, bits compared | 0, 152 | 0, 160 | 0, 152 | 0, 152 |
+| sampling instants of CK and CKB (ps) | 1.30, 2.77 | 1.54, 2.99 | -0.60, 1.18 | -0.23, 1.61 |
+| the worse of the two (UI) | 0.0443 | 0.0478 | 0.0188 | 0.0258 |
+| margin (mV), and against the model (%) | 149.57, 15.29 | 149.44, 15.38 | 191.32, 14.68 | 189.53, 15.76 |
+| eye height (mV) and width (UI) | 205.48, 0.8522 | 203.97, 0.8517 | 244.24, 0.9293 | 241.20, 0.9333 |
+| model against transistors on eye height (%) | 0.31 | 1.06 | 2.65 | 1.43 |
+| RX clock settled in the lane (ns) | 3.25 | 3.12 | 1.07 | 1.08 |
+| CPU s of `runs/lane`, and of the bench | | 515.3, 1,355 | | 482.5, 1,092 |
+
+Codes, settings, skew, latencies, energy and driver impedances printed as in CI. At ss the RX
+clock was found settled one word earlier, so one more word was compared (160 bits). The moves are
+not all noise. At every corner the eye came out 1.2 to 3.0 mV lower and the sampling instants
+0.13 to 0.43 ps later, which is the small bias of the longer steps in the CML line, largest at ff.
+Every row still passes with about the same room, the tightest being the lane's margin error at tt
+(19.06 %, unchanged). A largest step of 1.5 to 1.75 ps with these sources would still save
+points and would take back part of that bias, but it was not run.
+
+The wire-load bench on commit 773a237, run on the same machine with its pre-driver and update
+reruns after the lane rather than beside it (so that it ran one simulation at a time), against
+the CI run of 2198293:
+
+| Figure | tt, CI | tt, after | ss, CI | ss, after | ff, CI | ff, after |
+|---|---|---|---|---|---|---|
+| eye height (mV) and width (UI) | 217.26, 0.9046 | 216.55, 0.9066 | 199.94, 0.8305 | 198.05, 0.8302 | 241.99, 0.9210 | 238.85, 0.9192 |
+| sampling instants of CK and CKB (ps) | -0.46, 1.00 | -0.13, 1.32 | 0.92, 2.36 | 1.25, 2.70 | -0.97, 0.96 | -0.60, 1.24 |
+| margin (mV), and against the model (%) | 175.72, 19.56 | 174.80, 20.20 | 147.40, 16.98 | 146.94, 17.35 | 187.12, 17.25 | 187.80, 16.82 |
+| CPU s of `runs/lane`, and of the bench | | 458.7, 1,207 | | 502.9, 1,251 | | 534.1, 1,352 |
+
+Errors, codes, the driver's impedances, the pre-driver overlap, the update glitches and leg gate
+spreads and the TX clock figures printed exactly as in CI, since those reruns did not change, and
+the energy within 0.0001 pJ/bit. At ss 160 bits were compared against 152, as in the lane bench. The wire-load lane's margin error has no row of its own, and at tt it now lies just over
+the 20 % that the lane's own row holds. In the tt run the fit's walk cost 248.7 CPU s against
+358.3 in the lane bench's run an hour before, only because the machine was less loaded, so the
+bench's total says more about the load than about the cuts.
 
 **Verilator built in pieces.** With `--binary` Verilator splits the model's C++ into several
 files and compiles two precompiled headers for them, which costs more than it saves on a model of
@@ -952,6 +992,11 @@ Other levers were looked at and left as they are:
 - The replica driver in `tx_cal` holds still through the lane (116 of the 3,005 FinFETs of the
   IP, about 4%) and the cal bench verifies it. Standing in for it by its pull-up impedance would
   keep its share of the energy row only up to its mismatch draw, and it was not tried.
+- The TX timing run (116.5 CPU s at tt) takes the same sources and came down to 103.5 s. Its
+  4 ns hold three TX ck2 periods after reset and the late window in which the pad phases are
+  read, so its length was left.
+- The wire-load bench's own reruns, the pre-driver overlap (51 CPU s at tt) and the update step
+  (101 s), run on the doubled wires and give figures that its lane does not, so they stay.
 - The model bench's pool runs four block runs at once (`WORKERS` in the model bench), beside
   signoff's eight benches. Every run is single-threaded and the lane transient runs alone after
   the fit, so the pool shortens only the fit's wall time while it loads the cores. No CI run
