@@ -98,6 +98,11 @@ def body(cor, vdd, lines, monitor=False):
     low, high = mid - PAD_SWING, mid + PAD_SWING
     dly = " ".join("dly%d" % k for k in range(LINES))
     text = """
+* A little damping of the trapezoidal rule, because at ff a 2 ps run stopped on "timestep
+* too small" at node pad where a clock rise ends (25 ohm and 96 fF, 2.4 ps) and had to run
+* again at 1 ps. Gear integration instead moved the delays 3.6 to 6.7 ps later.
+.option xmu=0.49
+
 vsupply supply 0 {vdd}
 vline line_supply 0 {vdd}
 vmid mid 0 {mid}
@@ -197,8 +202,8 @@ def simulate(cor, folder, name, vdd, lines, stop, temp=None, step=MAX_STEP, seed
     try:
         spicerun.run(text, folder, name, timeout_min=90)
     except measure.BenchError as error:
-        # At ff a 2 ps step has aborted on a code edge with "timestep too small"; such a
-        # run is made again at the bench's 1 ps step, and a second abort stops the bench.
+        # A 2 ps run that still stops on "timestep too small" is made again at 1 ps, and
+        # a second abort stops the bench.
         log = folder / ("%s.log" % name)
         aborted = log.exists() and "timestep too small" in log.read_text().lower()
         if step <= MAX_STEP or not aborted:
@@ -375,7 +380,8 @@ def monitor_offsets(cor, folder):
         at += hold
     windows = [(first - SPACING_WINDOW / 2, first)]
     windows += [(start + TAIL / 2, stop) for (start, _), stop in zip(changes[1:], [c[0] for c in changes[2:]] + [at])]
-    time, data = simulate(cor, folder, "monitor", vdd, held_lines(vdd, changes), at, monitor=True)
+    time, data = simulate(cor, folder, "monitor", vdd, held_lines(vdd, changes), at, step=DRAW_STEP,
+                          monitor=True)
     ck = measure.crossings(time, data[probe("ck")], vdd / 2, "rise")
     monitor = measure.crossings(time, data[probe("mon_clk")], vdd / 2, "rise")
     return {setting: measure.edge_offset(ck, monitor, start, stop, PERIOD)
@@ -427,7 +433,17 @@ def main():
     for (seed, setting), value in spacing.items():
         print("ckb_spacing_seed%02d_%s_ps = %.2f" % (seed, str(setting).replace(" ", "_"), value * 1e12))
     print("ckb_spacing_error_ps = %.2f" % (measure.worst_magnitude(spacing)[1] * 1e12))
+    print_profile(folder)
     print("cpu_s = %.0f" % (time_module.process_time() - started + children_cpu()))
+
+
+def print_profile(folder):
+    """CPU seconds of every ngspice run, also kept in the run folder."""
+    lines = ["CPU seconds of each run, in the order they ended:"]
+    lines += ["  " + line for line in spicerun.profile_table(folder)]
+    lines.append("  %-44s %8.1f" % ("all runs", sum(seconds for _, seconds in spicerun.PROFILE)))
+    print("\n".join(lines))
+    Path(folder, "cpu_profile.txt").write_text("\n".join(lines) + "\n")
 
 
 def children_cpu():
@@ -439,5 +455,8 @@ if __name__ == "__main__":
     try:
         main()
     except measure.BenchError as error:
+        # the runs that ended before the failure, for their cost
+        if spicerun.PROFILE:
+            print_profile(spicerun.corner()["dir"])
         print("delay bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 """Model bench: block runs at the corner, the lane model's parameter file, then the logic on the model."""
 
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -250,6 +251,33 @@ def term_pins(codes):
 
 
 PULSE_PROBES = ["v(txd_pad)", "v(din)", "v(txc_pad)", "v(rxc_pad)"]
+REPLICA = re.compile(r"^Xcal\s.*\n(\+.*\n)*", re.MULTILINE | re.IGNORECASE)
+
+
+def without_replica(levels):
+    """LEVELS with the TX die's replica driver and comparators taken out of its copy.
+
+    The replica holds its level on ideal supplies and touches no net of the pulse run,
+    but its FinFETs cost as much as switching ones.
+    """
+    out = []
+    for path in levels:
+        path = Path(path)
+        if path.name == "sastune_tx.sp":
+            text, count = REPLICA.subn("", path.read_text())
+            if count != 1:
+                raise BenchError("%s holds %d calibration blocks, 1 expected" % (path, count))
+            path.write_text(text)
+        out.append(path)
+    return out
+
+
+def idle_calibration_port(cor):
+    return "\n".join([
+        "* calibration port without the replica: 50 Ohm to mid-rail, the ck500 load kept",
+        "Rcal cal_pad mid 50",
+        "Xload_ck500 0 hi ck500_tx ck500_tx_load %s" % lane.LOAD,
+    ])
 
 
 def pulse_run(cor, folder, codes):
@@ -258,7 +286,7 @@ def pulse_run(cor, folder, codes):
     cells = lane.merged_kit_cells([lane.FLOP, lane.LOAD, ONE_SHOT, BUFFER], folder)
     body = "\n\n".join([
         lane.common(cor),
-        lane.calibration_port(cor),
+        idle_calibration_port(cor),
         lane.tx(codes),
         word_inputs(),
         lane.channels(lane.aggressor_patterns(0.0, PULSE_STOP, quiet=True), cor["vdd"]),
@@ -268,7 +296,7 @@ def pulse_run(cor, folder, codes):
     ])
     control = spicerun.transient(PULSE_STEP, PULSE_STOP, PULSE_PROBES, "pulses.dat")
     text = spicerun.deck(cor, "transistor TX pulses through the long channel", body, control,
-                         levels=lane.held_levels(cor, folder), extra=[cells])
+                         levels=without_replica(lane.held_levels(cor, folder)), extra=[cells])
     spicerun.run(text, folder, "pulses", timeout_min=90)
     data = spicerun.read_wrdata(Path(folder) / "pulses.dat", PULSE_PROBES, stop=PULSE_STOP)
     data["time"] = data.pop("scale")
@@ -840,7 +868,7 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     """Block runs at the corner and the lane model's parameter file.
 
     The runs go to POOL, whose workers each hold one single-threaded ngspice run; WAVE_TB is
-    the future of the built wave testbench. Returns the path of the parameter file and the
+    the future of the built wave testbench, or None to leave out the model's own sweep. Returns the path of the parameter file and the
     fitted figures. CODES are the driver's (pull-up, pull-down) codes, found on the
     transistor replica when not given. LANE_ONLY leaves out the runs that the lane does not
     need: the supply and temperature conditions of the clock path and the ten-seed offsets.
@@ -933,7 +961,9 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
     print_skew_table(crosstalk)
 
     # the model's own sweep of the same pulses, at the model's sampling phase, for comparison
-    sweep = modelrun.sweep_skew(wave_tb.result(), path, folder / "model" / "sweep")
+    sweep = None
+    if wave_tb is not None:
+        sweep = modelrun.sweep_skew(wave_tb.result(), path, folder / "model" / "sweep")
 
     high, low, pullup_ohm, pulldown_ohm = level_equations(cor, legs, ratio, codes)
     middle = CLOCK_SETTINGS.index(64)
@@ -960,13 +990,14 @@ def fit(cor, folder, pool, wave_tb, codes=None, lane_only=False):
         "hi_sigma_mv": measure.sample_sigma(drawn["hi"]) * 1e3,
         "lo_sigma_mv": measure.sample_sigma(drawn["lo"]) * 1e3,
         "pd_skew_ui": crosstalk.skew / UI, "xtalk_skew_ui": values["xtalk_skew"] / UI,
-        "model_sweep_skew_ui": sweep["worst_skew_s"] / UI,
         "pd_eye_worst_pct": crosstalk.worst_mv / 10, "pd_eye_quiet_pct": crosstalk.quiet_mv / 10,
     }
-    figures["model_swing_mv"] = sweep["swing_v"] * 1e3
-    figures["model_eye_worst_mv"] = sweep["worst_eye_height_v"] * 1e3
-    at_skew = int(np.argmin(np.abs(np.asarray(sweep["skew_s"]) - crosstalk.skew)))
-    figures["model_eye_at_pd_skew_mv"] = sweep["eye_height_v"][at_skew] * 1e3
+    if sweep is not None:
+        figures["model_sweep_skew_ui"] = sweep["worst_skew_s"] / UI
+        figures["model_swing_mv"] = sweep["swing_v"] * 1e3
+        figures["model_eye_worst_mv"] = sweep["worst_eye_height_v"] * 1e3
+        at_skew = int(np.argmin(np.abs(np.asarray(sweep["skew_s"]) - crosstalk.skew)))
+        figures["model_eye_at_pd_skew_mv"] = sweep["eye_height_v"][at_skew] * 1e3
     figures["ckb_skew_table"] = ckb_skew
     figures["ckb_skew_min_ps"] = float(ckb_skew.min()) * 1e12
     figures["ckb_skew_max_ps"] = float(ckb_skew.max()) * 1e12
@@ -1040,9 +1071,10 @@ def print_fit(params, figures):
 
 
 def fitted(cor, folder, lane_only=False):
-    """Block runs and fit at the corner, with the model's two testbenches built beside them.
+    """Block runs and fit at the corner, with the model's testbenches built beside them.
 
-    Returns the parameter file, the fit's figures and the built lane and wave testbenches.
+    Returns the parameter file, the fit's figures and the built lane and wave testbenches
+    (the wave testbench None unless LANE_ONLY).
     """
     pool = ThreadPoolExecutor(WORKERS)
     try:
@@ -1053,10 +1085,14 @@ def fitted(cor, folder, lane_only=False):
         # 74 s against 114.
         lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1,
                               optimise=0 if lane_only else 1)
-        wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
-                              optimise=False)
+        # The model bench uses the wave testbench only for the model's own skew sweep, a
+        # comparison that the lane bench prints at every corner, so it is built for the lane.
+        wave_tb = None
+        if lane_only:
+            wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,
+                                  optimise=False)
         params, figures = fit(cor, folder / "fit", pool, wave_tb, lane_only=lane_only)
-        binary, wave = lane_tb.result(), wave_tb.result()
+        binary, wave = lane_tb.result(), wave_tb.result() if wave_tb else None
     finally:
         # a failed run drops the queued ones rather than waiting for them
         pool.shutdown(cancel_futures=True)

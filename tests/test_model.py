@@ -333,3 +333,32 @@ def test_notes_stand_as_comments_that_the_reader_skips(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[1:3] == ["# " + note for note in notes]
     assert sorted(model.read_parameters(path)) == sorted(name for name, _ in model.PARAMETERS)
+
+
+# pulse run without the replica
+
+def test_replica_left_out_of_the_tx_copy(tmp_path):
+    source = (ROOT / "spice" / "sastune_tx.sp").read_text()
+    tx = tmp_path / "sastune_tx.sp"
+    tx.write_text(source)
+    other = tmp_path / "tx_cal.sp"
+    other.write_text("* untouched\n")
+    levels = model.without_replica([other, tx])
+    assert levels == [other, tx]
+    text = tx.read_text()
+    assert "tx_cal" not in text.replace("tx_cal.sp", "")
+    assert "Xdrv_data" in text and "Xdrv_clock" in text and "Xpad_cal" in text
+    assert other.read_text() == "* untouched\n"
+    # the rest of the die is kept line for line
+    assert len(source.splitlines()) - len(text.splitlines()) == 2
+
+
+def test_replica_missing_or_twice(tmp_path):
+    tx = tmp_path / "sastune_tx.sp"
+    tx.write_text(".subckt sastune_tx a vdd vss\nXser a vdd vss tx_serializer\n.ends\n")
+    with pytest.raises(measure.BenchError, match="0 calibration blocks"):
+        model.without_replica([tx])
+    line = "Xcal cal_pad rep_dir\n+ vdd vss tx_cal\n"
+    tx.write_text(".subckt sastune_tx a vdd vss\n" + line + line + ".ends\n")
+    with pytest.raises(measure.BenchError, match="2 calibration blocks"):
+        model.without_replica([tx])
