@@ -1085,8 +1085,8 @@ def fitted(cor, folder, lane_only=False):
         # 74 s against 114.
         lane_tb = pool.submit(modelrun.build, folder / "model" / "lane_tb", "lane_tb", jobs=1,
                               optimise=0 if lane_only else 1)
-        # The model bench uses the wave testbench only for the model's own skew sweep, a
-        # comparison that the lane bench prints at every corner, so it is built for the lane.
+        # The model bench used the wave testbench only for the model's own skew sweep, a
+        # printed comparison that no row holds, so it is built for the lane alone.
         wave_tb = None
         if lane_only:
             wave_tb = pool.submit(modelrun.build, folder / "model" / "wave_tb", "wave_tb", jobs=1,

@@ -191,7 +191,13 @@ on parts that are built:
   the pull-down leg gates spread beyond the 5 ps of their row (`doc/wireloads.md`). The small
   segments' pre-drivers carry the same wire as the large ones, so they slow the most.
 - The lane-sized benches, the model bench and the delay bench are over their CPU budgets, and
-  `.ci/run` takes longer than 70 minutes on 8 cores (figures above).
+  `.ci/run` takes longer than 70 minutes on 8 cores (figures above). Since that CI run the
+  clock-path decks damp the trapezoidal rule a little, so that the fit's 2 ps walk at ff no longer
+  stops and runs again at 1 ps (three 2 ps runs of the delay bench at ff still do), the delay
+  bench's monitor run takes the 2 ps step, and the fit's pulse run leaves out the TX replica. Outside CI, with other simulations on the machine, the
+  delay bench then cost 1,168, 873 and 1,326 CPU s at tt, ss and ff and the model bench 1,124,
+  970 and 974 (the design failure notes, section "Cost of the lane and model benches").
+  No CI run has measured these cuts yet.
 
 The logic (`rtl/README.md`, `doc/logic_rx.md`) closes its loops on the lane model
 (`model/README.md`), whose parameters the model bench fits at each corner from transistor runs of

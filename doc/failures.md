@@ -892,6 +892,129 @@ error above about 0.2 steps is enough to miss. The trainer's own centre error, u
 (for example from the error counts at the two failing codes beside the eye) and an offset that
 does not take up the drift during its first sweep. Open, and the case stays a listed miss.
 
+**Clock walk at the lane's step.** We tried the delay bench's walk at the 2 ps step that the lane
+and the fit use. At tt the fit's 2 ps walk of the same deck put every setting 0.78 to 2.04 ps later
+than the delay bench's 1 ps walk (setting 0 at 322.39 against 320.36 ps) and the whole range
+1.05 ps shorter, with the largest step 0.07 ps longer (the walks of the delay and model benches at
+tt on commit e330f1e, schematic). That moves the figures themselves, so the delay bench still
+walks at 1 ps. The fit keeps the lane's 2 ps, and its delay table sits 1 to 2 ps later than the
+delay bench's.
+
+**Time step too small where a clock rise ends.** A trial of the fit's walk at ff and 2 ps (no
+mismatch, commit e330f1e) stopped at 35.10 ns with "timestep too small" at node `pad`, 3 ps after
+the end of a rise of the bench's clock source. The pad sees 25 Ω (source and termination) on the
+96 fF of `pad_esd` at ff, a time constant of 2.4 ps, close to the step, and the trapezoidal rule
+rings there. Two remedies on the same walk (trial decks of the fit's walk at ff, no mismatch):
+
+| Integration | Walk at ff, 2 ps | Delays against the trapezoidal run, settings 0 to 126 | CPU s |
+|---|---|---|---|
+| trapezoidal | stopped at 35.10 ns | | 412 to the stop |
+| `.option method=gear` | ran through | 3.6 to 6.7 ps later, range to setting 120 2.6 ps shorter | 431 |
+| `.option xmu=0.49` | ran through | 0.19 to 0.35 ps earlier, range to setting 120 0.07 ps shorter | 378 |
+
+Gear damps the line's edges and moves every delay, so every clock-path deck of the delay bench and
+of the fit now carries `xmu=0.49`, a little damping of the trapezoidal rule. The rerun at 1 ps
+after an abort stays for a run that still stops. In the clean-clone CI run of 2198293 the walk's
+abort and its 1 ps rerun made most of the 700 CPU s by which the model bench at ff cost more than
+at tt, and the lane and wire-load benches paid the same in their fit. With the damping the model
+bench's walk at ff ran through at 2 ps (232 CPU s). It did not cure the delay bench at ff, where the
+monitor run, the walk into setting 127 and the hold of seed 2 still stopped at 2 ps and ran again
+at 1 ps, which cost 518 CPU s against about 270 for three runs that pass at 2 ps. The rerun writes
+over the log of the stopped run, so the node of those three aborts was not seen (the bench's
+earlier aborts at ff were at `rx_n` on a code edge). Open.
+
+**Cuts in the delay and model benches.** Three more cuts move no check:
+
+- The delay bench's monitor run (both lines, settings 0, 64 and 127) runs at 2 ps like the bench's
+  other held runs. Its figure is the difference of two like paths, so the step's bias of 1 to 2 ps
+  drops out of it to 0.03 ps (the trial pair below).
+- The fit's pulse run leaves out the TX die's replica driver and comparators (`Xcal` in the run's
+  own copy of `sastune_tx`). The replica holds its level on the ideal supply and shares no net with
+  the pads the run reads, but its 168 FinFETs (and 4 more in the comparators' loads) cost as much
+  as switching ones, about a tenth of the run's 1,469. The calibration pad keeps its 50 Ω to
+  mid-rail, and `ck500` its load.
+- The model bench no longer builds the wave testbench (29.9 CPU s at -O0 in the run before). It
+  served only the model's own skew sweep, a printed comparison that no row holds, so the bench no
+  longer prints `model_sweep_skew_ui`, `model_swing_mv`, `model_eye_worst_mv` and
+  `model_eye_at_pd_skew_mv`. The lane bench still builds it for the model's eye of its own pattern.
+
+The profiles below come from `signoff sim signoff/sastune.toml BENCH --corner tt` before the cuts
+(commit e330f1e) and after them (the tree of commit 984d4a2), one after the other with the model
+bench at one worker, while other simulations shared the machine (load average 6 to 8 on 8 cores).
+The load fell between the two runs of each bench, and the runs that no cut touches got cheaper
+too (the model's drift run 51 → 35 s, its `lane_tb` build 74 → 59 s, its leg run 20.5 → 17.7 s),
+so much of each saving is the machine's. A pair of the same held-setting deck at tt, run one after
+the other (setting 67 from start-up, 4.5 ns), cost 27.0 and 27.8 CPU s with the trapezoidal rule
+and 26.0 s with `xmu=0.49`, and gave 427.04 and 426.78 ps, so the damping saves about 5% a run
+where nothing aborts. The bench's monitor run with the damping, run one after the other at tt,
+cost 166.5 CPU s at 1 ps and 100.6 s at 2 ps, with offsets of 0.458, 0.454 and 0.456 ps at 1 ps
+and 0.489, 0.465 and 0.475 ps at 2 ps at settings 0, 64 and 127 (trial runs), so the 2 ps step
+saves 40% of that run and moves its figure by at most 0.03 ps.
+
+| Delay bench run, tt | CPU s before | CPU s after |
+|---|---|---|
+| monitor (1 ps → 2 ps) | 302 | 152 |
+| walk (1 ps) | 689 | 505 |
+| four held settings (nominal, supply low, 0 and 100 °C) | 175 | 108 |
+| hold of setting 127, lane's draw | 99 | 56 |
+| walk into setting 127, lane's draw | 167 | 113 |
+| holds of setting 127, four more draws | 383 | 234 |
+| `cpu_s` | 1815 | 1168 |
+
+| Model bench run, tt | CPU s before | CPU s after |
+|---|---|---|
+| Verilator builds of `lane_tb` (-O1) and `wave_tb` (-O0) | 74, 30 | 59, none |
+| calibration search, 12 trials | 42 | 37 |
+| clock walk | 400 | 247 |
+| TX die pulse run (without the replica after) | 216 | 130 |
+| four conditions, three held settings each | 772 | 474 |
+| legs, termination, FEXT, aperture | 45 | 37 |
+| offsets, ten seeds | 103 | 88 |
+| bring-up and drift run | 54 | 38 |
+| `cpu_s` | 1751 | 1124 |
+
+Every printed figure of the delay bench at tt moved by at most 0.26 ps (the middle setting's delay,
+426.78 against 427.04 ps), the range by 0.0016 UI (3.3586 against 3.3602), the supply step by
+0.0009 UI (0.0567 against 0.0558), the monitor offsets by at most 0.03 ps (0.49, 0.47 and 0.47 ps)
+and the CK to CKB spacings by at most 0.07 ps (worst 5.99 against 6.00 ps). The code step error
+(0.0333 UI), the duty, the skew and `stopped_settings` (0) did not move. In the model bench the
+fitted delays moved by about 0.2 ps (insertion 322.2 against 322.4 ps, range 3.341 against 3.344 UI,
+temperature drift 20.59 against 20.56 ps, supply steps 2.954 and 4.453 against 2.959 and 4.443 ps),
+the logic calibrated and trained to the same codes and setting, and the drift run gave the same
+impedances (50.683 to 52.6 Ω), recovery (0), errors (0 in 1.24947e8 bits) and calibration time
+(64 word clocks). Its smallest margins moved to 0.3652 UI and 70.62 mV from 0.3873 UI and 72.1 mV,
+which no row holds and which follow the monitor loop's whole-step dither.
+
+At ss and ff each bench ran once after the cuts, on the same tree and machine, and every figure
+lay close to the clean-clone CI run of 2198293 in the README (in parentheses; the model's ss column
+there comes from `signoff sim` on 07620dd):
+
+| Figure, after the cuts | ss | ff |
+|---|---|---|
+| delay range (UI) | 4.6861 (4.6883) | 2.0413 (2.0423) |
+| largest and smallest step (UI) | 0.0482, 0.0100 (0.0480, 0.0100) | 0.0193, 0.0063 (0.0192, 0.0063) |
+| pad to CK at setting 0, CMOS part (ps) | 397.24, 37.79 (397.32, 37.86) | 258.40, 20.54 (258.50, 20.60) |
+| supply step, temperature drift (UI) | 0.1023, 0.4343 (0.1021, 0.4343) | 0.0291, 0.2300 (0.0287, 0.2307) |
+| code step error (UI) | 0.0572 (0.0572) | 0.0205 (0.0204) |
+| monitor offset (ps) | 0.59 (0.61) | 0.39 (0.39) |
+| settings that stop CK | 0 (0) | 0 (0) |
+| CKB spacing, worst of five draws (ps) | 6.85 (6.84) | 4.98 (4.99) |
+| delay bench `cpu_s` | 873 (1748) | 1326 (1987) |
+| model: calibration, trained eye and setting | 64, 19 to 40, 29 (64, 19 to 40, 30) | 64, 57 to 110, 83 (64, 58 to 111, 84) |
+| model: drift impedance (Ω), errors in bits | 50.415 to 52.206, 0 in 1.26816e8 (the same) | 50.98 to 53.021, 0 in 1.23504e8 (50.98 to 53.021, 0 in 1.23466e8) |
+| model: smallest margins (UI, mV) | 0.3509, 61.42 (0.3482, 61.42) | 0.4083, 81.42 (0.4111, 76.69) |
+| model bench `cpu_s` | 970 (1537, `signoff sim` on 07620dd) | 974 (2049) |
+
+The CPU figures outside CI are not the CI figures, which run 1.3 to 1.6 times higher with every
+core busy, so the cost rows stay open until a CI run prints them.
+
+Two levers were looked at and not taken. The condition runs end 3 ns after the walk's settling
+time for every held setting, and at tt settings 0 and 64 would give their delays within 0.2 ps with
+runs 1.5 and 1.0 ns shorter (the before run's data read to earlier stop times), about 12% of the
+conditions' cost. At ss the heaviest settings take nanoseconds after start-up to settle, and the
+lighter ones were not read there, so the runs stay as they are. The pulse run waits for the TX
+reset at 2 ns, which belongs to the lane's timing and was not moved.
+
 ## Model fit on the revised clock path
 
 **Walk and held settings at ss and ff.** The first clean-clone CI run with the couplers ahead of
