@@ -208,6 +208,8 @@ def simulate(cor, folder, name, vdd, lines, stop, temp=None, step=MAX_STEP, seed
         aborted = log.exists() and "timestep too small" in log.read_text().lower()
         if step <= MAX_STEP or not aborted:
             raise
+        # the rerun writes the same log, so the stopped run's log is kept beside it
+        log.replace(folder / ("%s_aborted.log" % name))
         print("%s aborted at a %g s step, run again at %g s" % (name, step, MAX_STEP))
         return simulate(cor, folder, name, vdd, lines, stop, temp, MAX_STEP, seed, monitor)
     data = spicerun.read_wrdata(folder / ("%s.txt" % name), names, stop=stop)

@@ -126,3 +126,45 @@ def test_nearest_middle(table, middle):
 def test_nearest_middle_refuses_nan():
     with pytest.raises(measure.BenchError):
         measure.nearest_middle([0.0, np.nan, 1.0])
+
+
+# rerun after a time-step abort
+
+def test_a_stopped_run_keeps_its_log_beside_the_rerun(tmp_path, monkeypatch):
+    import delay
+    calls = []
+
+    def fake_run(text, folder, name, timeout_min=60):
+        calls.append(text)
+        log = Path(folder) / ("%s.log" % name)
+        if len(calls) == 1:
+            log.write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"pad\"\n")
+            raise measure.BenchError("%s: timestep too small" % name)
+        log.write_text("second run\n")
+        raise measure.BenchError("%s: singular matrix" % name)
+
+    monkeypatch.setattr(delay.spicerun, "run", fake_run)
+    cor = {"name": "tt", "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    with pytest.raises(measure.BenchError, match="singular"):
+        delay.simulate(cor, tmp_path, "walk", 0.7, "", 1e-9, step=2e-12)
+    assert len(calls) == 2
+    assert "tran 2e-12" in calls[0] and "tran 1e-12" in calls[1]
+    assert "trouble with node \"pad\"" in (tmp_path / "walk_aborted.log").read_text()
+    assert (tmp_path / "walk.log").read_text() == "second run\n"
+
+
+def test_a_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    import delay
+    calls = []
+
+    def fake_run(text, folder, name, timeout_min=60):
+        calls.append(text)
+        (Path(folder) / ("%s.log" % name)).write_text("Error: unknown subckt rx_delay\n")
+        raise measure.BenchError("%s: unknown subckt" % name)
+
+    monkeypatch.setattr(delay.spicerun, "run", fake_run)
+    cor = {"name": "tt", "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    with pytest.raises(measure.BenchError, match="unknown subckt"):
+        delay.simulate(cor, tmp_path, "walk", 0.7, "", 1e-9, step=2e-12)
+    assert len(calls) == 1
+    assert not (tmp_path / "walk_aborted.log").exists()

@@ -921,7 +921,8 @@ bench's walk at ff ran through at 2 ps (232 CPU s). It did not cure the delay be
 monitor run, the walk into setting 127 and the hold of seed 2 still stopped at 2 ps and ran again
 at 1 ps, which cost 518 CPU s against about 270 for three runs that pass at 2 ps. The rerun writes
 over the log of the stopped run, so the node of those three aborts was not seen (the bench's
-earlier aborts at ff were at `rx_n` on a code edge). Open.
+earlier aborts at ff were at `rx_n` on a code edge). The stopped run's log is now kept as
+`NAME_aborted.log` beside the rerun's. Open.
 
 **Cuts in the delay and model benches.** Three more cuts move no check:
 
