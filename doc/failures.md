@@ -920,9 +920,13 @@ at tt, and the lane and wire-load benches paid the same in their fit. With the d
 bench's walk at ff ran through at 2 ps (232 CPU s). It did not cure the delay bench at ff, where the
 monitor run, the walk into setting 127 and the hold of seed 2 still stopped at 2 ps and ran again
 at 1 ps, which cost 518 CPU s against about 270 for three runs that pass at 2 ps. The rerun writes
-over the log of the stopped run, so the node of those three aborts was not seen (the bench's
-earlier aborts at ff were at `rx_n` on a code edge). The stopped run's log is now kept as
-`NAME_aborted.log` beside the rerun's. Open.
+over the log of the stopped run, which the bench now keeps as `NAME_aborted.log`. A trial of the
+hold of seed 2 at ff and 2 ps stopped at 1.228 ns at node `pad`, again 3 ps after the end of a
+clock rise, so it is the same ringing and `xmu=0.49` damps too little for it. With `xmu=0.45` the
+same hold ran through in 59 CPU s (against 9.9 s to the stop and 96.3 s for the 1 ps rerun in the
+bench) and gave a CK to CKB spacing of −2.39 ps against −2.47 ps from the bench's 1 ps rerun. The
+stronger damping has not been checked against the walk's delays or run in the benches, so the
+decks keep 0.49. Open.
 
 **Cuts in the delay and model benches.** Three more cuts move no check:
 
