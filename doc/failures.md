@@ -924,9 +924,15 @@ over the log of the stopped run, which the bench now keeps as `NAME_aborted.log`
 hold of seed 2 at ff and 2 ps stopped at 1.228 ns at node `pad`, again 3 ps after the end of a
 clock rise, so it is the same ringing and `xmu=0.49` damps too little for it. With `xmu=0.45` the
 same hold ran through in 59 CPU s (against 9.9 s to the stop and 96.3 s for the 1 ps rerun in the
-bench) and gave a CK to CKB spacing of −2.39 ps against −2.47 ps from the bench's 1 ps rerun. The
-stronger damping has not been checked against the walk's delays or run in the benches, so the
-decks keep 0.49. Open.
+bench) and gave a CK to CKB spacing of −2.39 ps against −2.47 ps from the bench's 1 ps rerun. But
+with `xmu=0.45` the fit's walk at ff stopped at 0.728 ns, again at node `pad` where a clock rise
+ends, and the delay bench's monitor run at 5.853 ns at node `line_n`, 0.65 ns after the jump to
+setting 127 (trial runs). Whether a run stops thus hangs on the exact time points and not on the
+damping alone, and `xmu` is no cure. The decks keep 0.49, with which the fit's walk and the model
+bench passed at ff and the tt figures moved as above, and the rerun at 1 ps stays. A cure likely
+lies at the pad: the bench's clock source has sharp corners into a 2.4 ps node, which a source
+with rounded corners or a step bound near the clock's edges would avoid. Neither has been tried.
+Open.
 
 **Cuts in the delay and model benches.** Three more cuts move no check:
 
