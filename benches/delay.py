@@ -98,9 +98,10 @@ def body(cor, vdd, lines, monitor=False):
     low, high = mid - PAD_SWING, mid + PAD_SWING
     dly = " ".join("dly%d" % k for k in range(LINES))
     text = """
-* A little damping of the trapezoidal rule, because at ff a 2 ps run stopped on "timestep
-* too small" at node pad where a clock rise ends (25 ohm and 96 fF, 2.4 ps) and had to run
-* again at 1 ps. Gear integration instead moved the delays 3.6 to 6.7 ps later.
+* A little damping of the trapezoidal rule, with which the 2 ps walk at ff no longer stops
+* on "timestep too small" at node pad where a clock rise ends (25 ohm and 96 fF, 2.4 ps).
+* It is no cure, since other runs at ff still stop there and run again at 1 ps. Gear
+* integration instead moved the delays 3.6 to 6.7 ps later.
 .option xmu=0.49
 
 vsupply supply 0 {vdd}
