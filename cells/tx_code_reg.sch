@@ -214,11 +214,11 @@ C {devices/lab_pin.sym} 940 260 2 0 {name=l206 lab=vss}
 N 1020 260 1040 260 {lab=}
 C {devices/lab_pin.sym} 1040 260 2 0 {name=l208 lab=vdd}
 T {bit buffers} -400 440 0 0 0.2 0.2 {}
-T {q rises about 10 ps later than it falls. The pre-driver turns a pull-down leg on through its PMOS pair} -400 470 0 0 0.15 0.15 {}
-T {about 10 ps sooner than it turns it off through its 1-fin NMOS, so the six leg gates move within 3 ps.} -400 490 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} -300 560 2 1 {name=Nb5ap model=pmos_lvt nfin=8 extra=""}
-T {8/5 fins: fanout 3 from s2, weak NMOS delays the rise of q5} -250 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} -300 640 0 0 {name=Nb5an model=nmos_lvt nfin=5 extra=""}
+T {q rises 3 to 5 ps later than it falls, and the pre-driver turns a leg off about as fast as it turns it on.} -400 470 0 0 0.15 0.15 {}
+T {No stage drives a wire from fewer than 2 fins, so doubled wires move the six leg gates together.} -400 490 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} -300 560 2 1 {name=Nb5ap model=pmos_lvt nfin=10 extra=""}
+T {10/10 fins: fanout 4 into the output stage, rise and fall within 3 ps} -250 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} -300 640 0 0 {name=Nb5an model=nmos_lvt nfin=10 extra=""}
 N -320 560 -320 600 {lab=}
 N -320 600 -320 640 {lab=}
 N -360 600 -320 600 {lab=}
@@ -235,8 +235,8 @@ N -280 670 -280 690 {lab=}
 C {devices/lab_pin.sym} -280 690 1 0 {name=l228 lab=vss}
 N -280 640 -260 640 {lab=}
 C {devices/lab_pin.sym} -260 640 2 0 {name=l230 lab=vss}
-C {symbols/pfet.sym} -100 560 2 1 {name=Nb5bp model=pmos_lvt nfin=8 extra=""}
-T {8/24 fins: 128 enable fins on the pull-up side, 64 on the pull-down side, weak PMOS delays the rise} -50 550 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} -100 560 2 1 {name=Nb5bp model=pmos_lvt nfin=16 extra=""}
+T {16/24 fins: 128 enable fins on the pull-up side, 64 on the pull-down side} -50 550 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} -100 640 0 0 {name=Nb5bn model=nmos_lvt nfin=24 extra=""}
 N -120 560 -120 600 {lab=}
 N -120 600 -120 640 {lab=}
@@ -260,8 +260,8 @@ C {devices/lab_pin.sym} -200 950 3 0 {name=l252 lab=b5}
 N -200 1030 -200 1050 {lab=}
 C {devices/lab_pin.sym} -200 1050 1 0 {name=l254 lab=vss}
 C {symbols/pfet.sym} 150 560 2 1 {name=Nb4ap model=pmos_lvt nfin=3 extra=""}
-T {3/2 fins: weak NMOS delays the rise of q4} 200 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 150 640 0 0 {name=Nb4an model=nmos_lvt nfin=2 extra=""}
+T {3/3 fins: a little slower than bit 5, as the 16 segment leads at its gn} 200 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 150 640 0 0 {name=Nb4an model=nmos_lvt nfin=3 extra=""}
 N 130 560 130 600 {lab=}
 N 130 600 130 640 {lab=}
 N 90 600 130 600 {lab=}
@@ -278,9 +278,9 @@ N 170 670 170 690 {lab=}
 C {devices/lab_pin.sym} 170 690 1 0 {name=l271 lab=vss}
 N 170 640 190 640 {lab=}
 C {devices/lab_pin.sym} 190 640 2 0 {name=l273 lab=vss}
-C {symbols/pfet.sym} 350 560 2 1 {name=Nb4bp model=pmos_lvt nfin=3 extra=""}
-T {3/12 fins: 64 and 32 enable fins, weak PMOS delays the rise of q4} 400 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 350 640 0 0 {name=Nb4bn model=nmos_lvt nfin=12 extra=""}
+C {symbols/pfet.sym} 350 560 2 1 {name=Nb4bp model=pmos_lvt nfin=5 extra=""}
+T {5/8 fins: 64 and 32 enable fins, held back to bit 5} 400 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 350 640 0 0 {name=Nb4bn model=nmos_lvt nfin=8 extra=""}
 N 330 560 330 600 {lab=}
 N 330 600 330 640 {lab=}
 N 290 600 330 600 {lab=}
@@ -302,9 +302,9 @@ N 250 970 250 950 {lab=}
 C {devices/lab_pin.sym} 250 950 3 0 {name=l295 lab=b4}
 N 250 1030 250 1050 {lab=}
 C {devices/lab_pin.sym} 250 1050 1 0 {name=l297 lab=vss}
-C {symbols/pfet.sym} 600 560 2 1 {name=Nb3ap model=pmos_lvt nfin=2 extra=""}
-T {2/1 fins: 1-fin NMOS delays the rise of q3} 650 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 600 640 0 0 {name=Nb3an model=nmos_lvt nfin=1 extra=""}
+C {symbols/pfet.sym} 600 560 2 1 {name=Nb3ap model=pmos_lvt nfin=4 extra=""}
+T {4/3 fins: bits 3 to 0 see the same 16 fins of en_pd, so they share one size} 650 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 600 640 0 0 {name=Nb3an model=nmos_lvt nfin=3 extra=""}
 N 580 560 580 600 {lab=}
 N 580 600 580 640 {lab=}
 N 540 600 580 600 {lab=}
@@ -321,9 +321,9 @@ N 620 670 620 690 {lab=}
 C {devices/lab_pin.sym} 620 690 1 0 {name=l314 lab=vss}
 N 620 640 640 640 {lab=}
 C {devices/lab_pin.sym} 640 640 2 0 {name=l316 lab=vss}
-C {symbols/pfet.sym} 800 560 2 1 {name=Nb3bp model=pmos_lvt nfin=2 extra=""}
-T {2/4 fins: 32 and 16 enable fins} 850 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 800 640 0 0 {name=Nb3bn model=nmos_lvt nfin=4 extra=""}
+C {symbols/pfet.sym} 800 560 2 1 {name=Nb3bp model=pmos_lvt nfin=4 extra=""}
+T {4/6 fins: 3 to 8 fins per wire edge, so doubled wires move every bit within 1 ps of bit 5} 850 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 800 640 0 0 {name=Nb3bn model=nmos_lvt nfin=6 extra=""}
 N 780 560 780 600 {lab=}
 N 780 600 780 640 {lab=}
 N 740 600 780 600 {lab=}
@@ -340,9 +340,9 @@ N 820 670 820 690 {lab=}
 C {devices/lab_pin.sym} 820 690 1 0 {name=l333 lab=vss}
 N 820 640 840 640 {lab=}
 C {devices/lab_pin.sym} 840 640 2 0 {name=l335 lab=vss}
-C {symbols/pfet.sym} 900 800 2 1 {name=Ne3p model=pmos_lvt nfin=2 extra=""}
-T {2/2 fins: dummy gate, holds q3 back to the other bits} 950 790 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 900 880 0 0 {name=Ne3n model=nmos_lvt nfin=2 extra=""}
+C {symbols/pfet.sym} 900 800 2 1 {name=Ne3p model=pmos_lvt nfin=1 extra=""}
+T {1/1 fins: dummy gate, a light trim left from the earlier sizes} 950 790 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 900 880 0 0 {name=Ne3n model=nmos_lvt nfin=1 extra=""}
 N 880 800 880 840 {lab=}
 N 880 840 880 880 {lab=}
 N 840 840 880 840 {lab=}
@@ -364,9 +364,9 @@ N 700 970 700 950 {lab=}
 C {devices/lab_pin.sym} 700 950 3 0 {name=l357 lab=b3}
 N 700 1030 700 1050 {lab=}
 C {devices/lab_pin.sym} 700 1050 1 0 {name=l359 lab=vss}
-C {symbols/pfet.sym} 1050 560 2 1 {name=Nb2ap model=pmos_lvt nfin=2 extra=""}
-T {2/1 fins: 1-fin NMOS delays the rise of q2} 1100 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 1050 640 0 0 {name=Nb2an model=nmos_lvt nfin=1 extra=""}
+C {symbols/pfet.sym} 1050 560 2 1 {name=Nb2ap model=pmos_lvt nfin=4 extra=""}
+T {4/3 fins: bits 3 to 0 see the same 16 fins of en_pd, so they share one size} 1100 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 1050 640 0 0 {name=Nb2an model=nmos_lvt nfin=3 extra=""}
 N 1030 560 1030 600 {lab=}
 N 1030 600 1030 640 {lab=}
 N 990 600 1030 600 {lab=}
@@ -383,9 +383,9 @@ N 1070 670 1070 690 {lab=}
 C {devices/lab_pin.sym} 1070 690 1 0 {name=l376 lab=vss}
 N 1070 640 1090 640 {lab=}
 C {devices/lab_pin.sym} 1090 640 2 0 {name=l378 lab=vss}
-C {symbols/pfet.sym} 1250 560 2 1 {name=Nb2bp model=pmos_lvt nfin=1 extra=""}
-T {1/2 fins: 16 and 8 enable fins} 1300 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 1250 640 0 0 {name=Nb2bn model=nmos_lvt nfin=2 extra=""}
+C {symbols/pfet.sym} 1250 560 2 1 {name=Nb2bp model=pmos_lvt nfin=4 extra=""}
+T {4/6 fins: 3 to 8 fins per wire edge, so doubled wires move every bit within 1 ps of bit 5} 1300 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 1250 640 0 0 {name=Nb2bn model=nmos_lvt nfin=6 extra=""}
 N 1230 560 1230 600 {lab=}
 N 1230 600 1230 640 {lab=}
 N 1190 600 1230 600 {lab=}
@@ -403,7 +403,7 @@ C {devices/lab_pin.sym} 1270 690 1 0 {name=l395 lab=vss}
 N 1270 640 1290 640 {lab=}
 C {devices/lab_pin.sym} 1290 640 2 0 {name=l397 lab=vss}
 C {symbols/pfet.sym} 1350 800 2 1 {name=Ne2p model=pmos_lvt nfin=1 extra=""}
-T {1/1 fins: dummy gate, holds q2 back to the other bits} 1400 790 0 0 0.15 0.15 {}
+T {1/1 fins: dummy gate, a light trim left from the earlier sizes} 1400 790 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 1350 880 0 0 {name=Ne2n model=nmos_lvt nfin=1 extra=""}
 N 1330 800 1330 840 {lab=}
 N 1330 840 1330 880 {lab=}
@@ -426,9 +426,9 @@ N 1150 970 1150 950 {lab=}
 C {devices/lab_pin.sym} 1150 950 3 0 {name=l419 lab=b2}
 N 1150 1030 1150 1050 {lab=}
 C {devices/lab_pin.sym} 1150 1050 1 0 {name=l421 lab=vss}
-C {symbols/pfet.sym} 1500 560 2 1 {name=Nb1ap model=pmos_lvt nfin=2 extra=""}
-T {2/1 fins: 1-fin NMOS delays the rise of q1} 1550 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 1500 640 0 0 {name=Nb1an model=nmos_lvt nfin=1 extra=""}
+C {symbols/pfet.sym} 1500 560 2 1 {name=Nb1ap model=pmos_lvt nfin=4 extra=""}
+T {4/2 fins: as bit 3, with a weaker NMOS because these pre-drivers turn their legs on first} 1550 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 1500 640 0 0 {name=Nb1an model=nmos_lvt nfin=2 extra=""}
 N 1480 560 1480 600 {lab=}
 N 1480 600 1480 640 {lab=}
 N 1440 600 1480 600 {lab=}
@@ -445,9 +445,9 @@ N 1520 670 1520 690 {lab=}
 C {devices/lab_pin.sym} 1520 690 1 0 {name=l438 lab=vss}
 N 1520 640 1540 640 {lab=}
 C {devices/lab_pin.sym} 1540 640 2 0 {name=l440 lab=vss}
-C {symbols/pfet.sym} 1700 560 2 1 {name=Nb1bp model=pmos_lvt nfin=1 extra=""}
-T {1/3 fins: 8 and 4 enable fins} 1750 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 1700 640 0 0 {name=Nb1bn model=nmos_lvt nfin=3 extra=""}
+C {symbols/pfet.sym} 1700 560 2 1 {name=Nb1bp model=pmos_lvt nfin=4 extra=""}
+T {4/6 fins: as bit 3} 1750 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 1700 640 0 0 {name=Nb1bn model=nmos_lvt nfin=6 extra=""}
 N 1680 560 1680 600 {lab=}
 N 1680 600 1680 640 {lab=}
 N 1640 600 1680 600 {lab=}
@@ -464,9 +464,9 @@ N 1720 670 1720 690 {lab=}
 C {devices/lab_pin.sym} 1720 690 1 0 {name=l457 lab=vss}
 N 1720 640 1740 640 {lab=}
 C {devices/lab_pin.sym} 1740 640 2 0 {name=l459 lab=vss}
-C {symbols/pfet.sym} 1800 800 2 1 {name=Ne1p model=pmos_lvt nfin=2 extra=""}
-T {2/2 fins: dummy gate, holds q1 back to the other bits} 1850 790 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 1800 880 0 0 {name=Ne1n model=nmos_lvt nfin=2 extra=""}
+C {symbols/pfet.sym} 1800 800 2 1 {name=Ne1p model=pmos_lvt nfin=1 extra=""}
+T {1/1 fins: dummy gate, a light trim left from the earlier sizes} 1850 790 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 1800 880 0 0 {name=Ne1n model=nmos_lvt nfin=1 extra=""}
 N 1780 800 1780 840 {lab=}
 N 1780 840 1780 880 {lab=}
 N 1740 840 1780 840 {lab=}
@@ -489,8 +489,8 @@ C {devices/lab_pin.sym} 1600 950 3 0 {name=l481 lab=b1}
 N 1600 1030 1600 1050 {lab=}
 C {devices/lab_pin.sym} 1600 1050 1 0 {name=l483 lab=vss}
 C {symbols/pfet.sym} 1950 560 2 1 {name=Nb0ap model=pmos_lvt nfin=4 extra=""}
-T {4/1 fins: strong PMOS, so q0 falls with the other bits} 2000 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 1950 640 0 0 {name=Nb0an model=nmos_lvt nfin=1 extra=""}
+T {4/2 fins: as bit 3, with a weaker NMOS because these pre-drivers turn their legs on first} 2000 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 1950 640 0 0 {name=Nb0an model=nmos_lvt nfin=2 extra=""}
 N 1930 560 1930 600 {lab=}
 N 1930 600 1930 640 {lab=}
 N 1890 600 1930 600 {lab=}
@@ -507,9 +507,9 @@ N 1970 670 1970 690 {lab=}
 C {devices/lab_pin.sym} 1970 690 1 0 {name=l500 lab=vss}
 N 1970 640 1990 640 {lab=}
 C {devices/lab_pin.sym} 1990 640 2 0 {name=l502 lab=vss}
-C {symbols/pfet.sym} 2150 560 2 1 {name=Nb0bp model=pmos_lvt nfin=1 extra=""}
-T {1/4 fins: 4 and 2 enable fins} 2200 550 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 2150 640 0 0 {name=Nb0bn model=nmos_lvt nfin=4 extra=""}
+C {symbols/pfet.sym} 2150 560 2 1 {name=Nb0bp model=pmos_lvt nfin=4 extra=""}
+T {4/6 fins: as bit 3} 2200 550 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 2150 640 0 0 {name=Nb0bn model=nmos_lvt nfin=6 extra=""}
 N 2130 560 2130 600 {lab=}
 N 2130 600 2130 640 {lab=}
 N 2090 600 2130 600 {lab=}

@@ -46,14 +46,14 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l17 lab=dd}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l18 lab=gp}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l20 lab=vdd}
-C {symbols/pfet.sym} 600 -160 0 0 {name=N5 model=pmos_rvt nfin="5*weight" extra=""}
-T {5 fins per unit: two in series, the 14-fin pull-down leg turns on fast once the keeper lets go} 640 -200 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 600 -160 0 0 {name=N5 model=pmos_rvt nfin="5*max(weight,16)" extra=""}
+T {5 fins per unit, 80 at least: two in series, the 14-fin pull-down leg turns on fast once the keeper lets go. Below weight 16 the floor is a fixed load on enb, which holds the small segments back with little wire in it} 640 -200 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 580 -160 0 0 {name=l21 lab=enb}
 C {devices/lab_pin.sym} 620 -190 0 0 {name=l22 lab=nor_mid}
 C {devices/lab_pin.sym} 620 -160 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l24 lab=vdd}
 C {symbols/pfet.sym} 600 -40 0 0 {name=N6 model=pmos_rvt nfin="5*weight" extra=""}
-T {5 fins per unit: as N5} 640 -80 0 0 0.15 0.15 {}
+T {5 fins per unit: in series with N5} 640 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 580 -40 0 0 {name=l25 lab=din}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l26 lab=gn}
 C {devices/lab_pin.sym} 620 -40 0 0 {name=l27 lab=vdd}
@@ -64,8 +64,8 @@ C {devices/lab_pin.sym} 580 100 0 0 {name=l29 lab=din}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l30 lab=gn}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l32 lab=vss}
-C {symbols/nfet.sym} 800 100 0 0 {name=N8 model=nmos_rvt nfin="1*weight" extra=""}
-T {1 fin per unit: static enable} 840 60 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 800 100 0 0 {name=N8 model=nmos_rvt nfin="max(3*weight,4)" extra=""}
+T {3 fins per unit, 4 at least: static enable, turns the leg off about as fast as N5 and N6 turn it on} 840 60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l33 lab=enb}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l34 lab=gn}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l35 lab=vss}
@@ -99,13 +99,13 @@ C {devices/lab_pin.sym} 180 420 0 0 {name=l53 lab=di}
 C {devices/lab_pin.sym} 220 390 0 0 {name=l54 lab=dd}
 C {devices/lab_pin.sym} 220 420 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 220 450 0 0 {name=l56 lab=vss}
-C {symbols/pfet.sym} 1200 -40 0 0 {name=N9 model=pmos_rvt nfin="1*weight" extra=""}
-T {1 fin per unit: en_pd inverter, static} 1240 -80 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 1200 -40 0 0 {name=N9 model=pmos_rvt nfin="max(1*weight,10)" extra=""}
+T {1 fin per unit, 10 and 6 at least: en_pd inverter, static. A 1-fin enb edge moved several ps with its wire load} 1240 -80 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1180 -40 0 0 {name=l57 lab=en_pd}
 C {devices/lab_pin.sym} 1220 -70 0 0 {name=l58 lab=enb}
 C {devices/lab_pin.sym} 1220 -40 0 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1220 -10 0 0 {name=l60 lab=vdd}
-C {symbols/nfet.sym} 1200 100 0 0 {name=N10 model=nmos_rvt nfin="1*weight" extra=""}
+C {symbols/nfet.sym} 1200 100 0 0 {name=N10 model=nmos_rvt nfin="max(1*weight,6)" extra=""}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l61 lab=en_pd}
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l62 lab=enb}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l63 lab=vss}
