@@ -224,11 +224,12 @@ def spice_number(text):
 # code registers held at their loaded code
 
 REGISTER = "tx_code_reg"
-HELD = "tx_code_reg_held"
+# each die's code register, four instances in each
+DIE_REGISTERS = {"sastune_tx.sp": REGISTER, "sastune_rx.sp": "rx_code_reg"}
 
 
-def held_register(netlist_text):
-    """tx_code_reg's output buffers alone, each fed by its code input as the loaded slave would.
+def held_register(netlist_text, register=REGISTER):
+    """A code register's output buffers alone, each fed by its code input as the loaded slave would.
 
     The lane loads its codes once and never again, so the register's latches hold still
     through the run and cost as much as if they switched. The update bench verifies the
@@ -236,10 +237,10 @@ def held_register(netlist_text):
     by instance path gives it the same offset.
     """
     text = re.sub(r"\n\+", " ", netlist_text)
-    match = re.search(r"^\.subckt\s+%s\s+(.*?)$(.*?)^\.ends" % REGISTER, text,
+    match = re.search(r"^\.subckt\s+%s\s+(.*?)$(.*?)^\.ends" % register, text,
                       re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
-        raise measure.BenchError("no .subckt %s in the netlist" % REGISTER)
+        raise measure.BenchError("no .subckt %s in the netlist" % register)
     ports = match.group(1).split()
     outputs = [port for port in ports if re.fullmatch(r"q\d", port)]
     codes = {"s2[%s]" % port[1:]: "c" + port[1:] for port in outputs}
@@ -261,30 +262,35 @@ def held_register(netlist_text):
             driven.add(pins[0])
     missing = [port for port in outputs if port not in driven]
     if len(outputs) != 6 or missing:
-        raise measure.BenchError("%s: no output buffer found for %s" % (REGISTER, missing or "six bits"))
-    return "\n".join([".subckt %s %s" % (HELD, " ".join(ports))] + kept + [".ends"])
+        raise measure.BenchError("%s: no output buffer found for %s" % (register, missing or "six bits"))
+    return "\n".join([".subckt %s_held %s" % (register, " ".join(ports))] + kept + [".ends"])
 
 
 def held_levels(cor, folder):
     """SPICE levels with the dies' code registers held, written to FOLDER; returns their paths."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    held = folder / ("%s.sp" % HELD)
-    held.write_text(held_register(Path(cor["netlist"]).read_text()) + "\n")
+    netlist_text = Path(cor["netlist"]).read_text()
+    held = []
+    for register in dict.fromkeys(DIE_REGISTERS.values()):
+        path = folder / ("%s_held.sp" % register)
+        path.write_text(held_register(netlist_text, register) + "\n")
+        held.append(path)
     source = Path(cor.get("levels", spicerun.ROOT / "spice"))
     levels = []
     for name in spicerun.SPICE_LEVELS:
         path = source / name
-        if name in ("sastune_tx.sp", "sastune_rx.sp"):
-            text, count = re.subn(r"(^X\S+\s.*\s)%s\s*$" % REGISTER, r"\g<1>%s" % HELD,
+        if name in DIE_REGISTERS:
+            register = DIE_REGISTERS[name]
+            text, count = re.subn(r"(^X\S+\s.*\s)%s\s*$" % register, r"\g<1>%s_held" % register,
                                   path.read_text(), flags=re.MULTILINE | re.IGNORECASE)
             if count != 4:
-                raise measure.BenchError("%s holds %d code registers, 4 expected" % (name, count))
+                raise measure.BenchError("%s holds %d of %s, 4 expected" % (name, count, register))
             path = folder / name
             path.write_text(text)
         levels.append(path)
         if name == "tx_cal.sp":
-            levels.append(held)
+            levels += held
     return levels
 
 

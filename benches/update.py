@@ -1,4 +1,4 @@
-"""Update bench: driver and RX termination code steps across the 31/32 carry through tx_code_reg in an idle word."""
+"""Update bench: driver and RX termination code steps across the 31/32 carry through their code registers in an idle word."""
 
 import resource
 import sys
@@ -141,9 +141,9 @@ def body(cor, pu_cal, pd_cal, wire="{cwire}"):
         lines.append(code_pwl("Vtd%d" % bit, "rtd%d" % bit, term_times,
                               [(c >> bit) & 1 for c in term_pd], vdd))
     lines += [
-        "Xreg_tpu term_ld %s %s vdd_rx 0 tx_code_reg" % (" ".join("rtu" + b for b in pins.split()),
+        "Xreg_tpu term_ld %s %s vdd_rx 0 rx_code_reg" % (" ".join("rtu" + b for b in pins.split()),
                                                          " ".join("tpu" + b for b in pins.split())),
-        "Xreg_tpd term_ld %s %s vdd_rx 0 tx_code_reg" % (" ".join("rtd" + b for b in pins.split()),
+        "Xreg_tpd term_ld %s %s vdd_rx 0 rx_code_reg" % (" ".join("rtd" + b for b in pins.split()),
                                                          " ".join("tpd" + b for b in pins.split())),
         "Xterm rxd_pad vdd_rx %s %s vdd_rx 0 rx_term" % (" ".join("tpu" + b for b in pins.split()),
                                                           " ".join("tpd" + b for b in pins.split())),

@@ -24,11 +24,12 @@
 Xpad_data rxd_pad vss pad_esd
 Xpad_clock rxc_pad vss pad_esd
 
-* termination code registers, loaded on term_ld in the RX's predicted update slot
-Xreg_term_data_pu term_ld tpu5 tpu4 tpu3 tpu2 tpu1 tpu0 dtpu5 dtpu4 dtpu3 dtpu2 dtpu1 dtpu0 vdd vss tx_code_reg
-Xreg_term_data_pd term_ld tpd5 tpd4 tpd3 tpd2 tpd1 tpd0 dtpd5 dtpd4 dtpd3 dtpd2 dtpd1 dtpd0 vdd vss tx_code_reg
-Xreg_term_clock_pu term_ld tpu5 tpu4 tpu3 tpu2 tpu1 tpu0 ctpu5 ctpu4 ctpu3 ctpu2 ctpu1 ctpu0 vdd vss tx_code_reg
-Xreg_term_clock_pd term_ld tpd5 tpd4 tpd3 tpd2 tpd1 tpd0 ctpd5 ctpd4 ctpd3 ctpd2 ctpd1 ctpd0 vdd vss tx_code_reg
+* termination code registers, loaded on term_ld in the RX's predicted update slot. They have their
+* own cell, because rx_term's gate drivers are trimmed against its output buffers.
+Xreg_term_data_pu term_ld tpu5 tpu4 tpu3 tpu2 tpu1 tpu0 dtpu5 dtpu4 dtpu3 dtpu2 dtpu1 dtpu0 vdd vss rx_code_reg
+Xreg_term_data_pd term_ld tpd5 tpd4 tpd3 tpd2 tpd1 tpd0 dtpd5 dtpd4 dtpd3 dtpd2 dtpd1 dtpd0 vdd vss rx_code_reg
+Xreg_term_clock_pu term_ld tpu5 tpu4 tpu3 tpu2 tpu1 tpu0 ctpu5 ctpu4 ctpu3 ctpu2 ctpu1 ctpu0 vdd vss rx_code_reg
+Xreg_term_clock_pd term_ld tpd5 tpd4 tpd3 tpd2 tpd1 tpd0 ctpd5 ctpd4 ctpd3 ctpd2 ctpd1 ctpd0 vdd vss rx_code_reg
 
 * termination
 Xterm_data rxd_pad term_en dtpu5 dtpu4 dtpu3 dtpu2 dtpu1 dtpu0 dtpd5 dtpd4 dtpd3 dtpd2 dtpd1 dtpd0

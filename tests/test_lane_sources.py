@@ -48,17 +48,30 @@ def test_held_register_without_the_subckt_fails():
         lane.held_register("* nothing here\n.subckt other a b\n.ends\n")
 
 
+def test_held_register_of_the_rx_die_takes_its_own_name():
+    held = lane.held_register((CASES / "code_registers.spice").read_text(), "rx_code_reg")
+    assert held.splitlines()[0].startswith(".subckt rx_code_reg_held code_ld ")
+    assert "Nb5ap b5 c5 vdd vdd pmos_lvt l=20n nfin={8 }" in held
+
+
 def test_held_levels_replace_every_register_of_both_dies(tmp_path):
-    cor = {"netlist": CASES / "tx_code_reg.spice"}
+    cor = {"netlist": CASES / "code_registers.spice"}
     levels = lane.held_levels(cor, tmp_path)
     names = [Path(path).name for path in levels]
     assert names.index("tx_code_reg_held.sp") == names.index("tx_cal.sp") + 1
-    for die in ("sastune_tx.sp", "sastune_rx.sp"):
+    assert names.index("rx_code_reg_held.sp") == names.index("tx_cal.sp") + 2
+    for die, register in (("sastune_tx.sp", "tx_code_reg"), ("sastune_rx.sp", "rx_code_reg")):
         path = levels[names.index(die)]
         assert Path(path).parent == tmp_path
         text = Path(path).read_text()
-        assert text.count(" tx_code_reg_held\n") == 4
-        assert " tx_code_reg\n" not in text
+        assert text.count(" %s_held\n" % register) == 4
+        assert " %s\n" % register not in text
+
+
+def test_held_levels_without_the_rx_register_fail(tmp_path):
+    cor = {"netlist": CASES / "tx_code_reg.spice"}
+    with pytest.raises(measure.BenchError, match="no .subckt rx_code_reg"):
+        lane.held_levels(cor, tmp_path)
 
 
 # word sources timed as the flop
