@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} -280 690 1 0 {name=l228 lab=vss}
 N -280 640 -260 640 {lab=}
 C {devices/lab_pin.sym} -260 640 2 0 {name=l230 lab=vss}
 C {symbols/pfet.sym} -100 560 2 1 {name=Nb5bp model=pmos_lvt nfin=16 extra=""}
-T {16/24 fins: 128 enable fins on the pull-up side, 64 on the pull-down side} -50 550 0 0 0.15 0.15 {}
+T {16/24 fins: 160 enable fins on the pull-up side, 64 on the pull-down side} -50 550 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} -100 640 0 0 {name=Nb5bn model=nmos_lvt nfin=24 extra=""}
 N -120 560 -120 600 {lab=}
 N -120 600 -120 640 {lab=}
@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} 170 690 1 0 {name=l271 lab=vss}
 N 170 640 190 640 {lab=}
 C {devices/lab_pin.sym} 190 640 2 0 {name=l273 lab=vss}
 C {symbols/pfet.sym} 350 560 2 1 {name=Nb4bp model=pmos_lvt nfin=5 extra=""}
-T {5/8 fins: 64 and 32 enable fins, held back to bit 5} 400 550 0 0 0.15 0.15 {}
+T {5/8 fins: 80 and 32 enable fins, held back to bit 5} 400 550 0 0 0.15 0.15 {}
 C {symbols/nfet.sym} 350 640 0 0 {name=Nb4bn model=nmos_lvt nfin=8 extra=""}
 N 330 560 330 600 {lab=}
 N 330 600 330 640 {lab=}

@@ -22,21 +22,26 @@ every corner we ran.
 ## Sizes
 
 The flops are transmission-gate master-slave flops with 1-fin devices and a 2/2-fin slave output
-inverter, and the load clock is buffered once (4/4 and 4/4 fins) for all six. The bit buffers
-are not balanced on purpose. The pre-driver turns a pull-down leg on through its PMOS pair about
-10 ps sooner than it turns it off through the 1-fin-per-weight NMOS on `enb`, so q rises about
-10 ps after it would fall, and the leg gates then move together. The PU side shares the same
-leaf; in the idle word the pull-up leg gates are held off by the data, so a PU step never reaches
-the legs while the enables move.
+inverter, and the load clock is buffered once (4/4 and 4/4 fins) for all six. The bit buffers are
+sized together with the enable path of `tx_predrv`, and they must hold the leg gates together with
+the wire loads at their estimate and at twice it (the `wireloads` bench). That rules out 1-fin
+stages into a wire, because such a stage moved its bit by 3 to 4 ps at tt when its wire doubled.
+Every buffer stage now has at least 2 fins on the edge that matters, and bits 3 to 0 share one
+size because the pre-driver's floors give them the same 16 fins of `en_pd`. The pre-driver turns
+a leg off through an NMOS of 3 fins per weight, about as fast as it turns it on, so q rises only
+3 to 5 ps after it falls. Bits 1 and 0 have a weaker first NMOS, which delays their rise,
+because their small legs turn on first. The PU side shares the same leaf. In the idle word the
+pull-up leg gates are held off by the data, so a PU step never reaches the legs while the enables
+move.
 
 | Bit | Load (PU/PD enable fins) | First inverter P/N | Second inverter P/N | Dummy gate on q P/N |
 |---|---|---|---|---|
-| 5 | 128/64 | 8/5 | 8/24 | |
-| 4 | 64/32 | 3/2 | 3/12 | |
-| 3 | 32/16 | 2/1 | 2/4 | 2/2 |
-| 2 | 16/8 | 2/1 | 1/2 | 1/1 |
-| 1 | 8/4 | 2/1 | 1/3 | 2/2 |
-| 0 | 4/2 | 4/1 | 1/4 | |
+| 5 | 160/64 | 10/10 | 16/24 | |
+| 4 | 80/32 | 3/3 | 5/8 | |
+| 3 | 40/16 | 4/3 | 4/6 | 1/1 |
+| 2 | 20/16 | 4/3 | 4/6 | 1/1 |
+| 1 | 10/16 | 4/2 | 4/6 | 1/1 |
+| 0 | 5/16 | 4/2 | 4/6 | |
 
 Note that these sizes are matched to the present `tx_predrv`. A change to its enable devices moves
 the rise and fall times at the legs, and the update bench will show it as leg skew.
@@ -70,8 +75,8 @@ The rows are `update_glitch` (at most 15 mV) and `update_leg_skew` (at most 5 ps
 
 ## RX termination
 
-The RX die has four more `tx_code_reg` instances, one for each side of the data and clock
-terminations, loaded together on `term_ld` in the RX's predicted idle slot (`sastune_rx`). Their
+The RX die has four code registers of its own (`rx_code_reg`), one for each side of the data and
+clock terminations, loaded together on `term_ld` in the RX's predicted idle slot (`sastune_rx`). Their
 outputs reach the legs of `rx_term` through one gate driver per bit, a NAND with `term_en`
 followed by inverters. The carry is harder here than at the driver, because the far end is the
 termination's own pad. A 31 to 32 step swaps about half of one side's conductance, and with both
@@ -115,5 +120,10 @@ Note that ff holds the glitch row by only 0.4 mV, on both 32 to 31 steps. In scr
 the two registers, the termination and a 50 Ω line, both of those steps bumped the pad at ff,
 because the small legs came in slightly early. The lead that the pad needs follows the gate
 edges, which are 1.5 to 1.8 times slower at ss than at ff, and the register's skew that sets the
-lead does not follow them exactly. A change to `tx_code_reg`'s bit buffers, or to the
+lead does not follow them exactly. A change to `rx_code_reg`'s bit buffers, or to the
 termination legs, must be checked on this bench at all three corners.
+
+`rx_code_reg` is the driver's register as it was when `rx_term` was trimmed. When the driver's
+register was resized for doubled wires, the termination on the same cell glitched by up to
+89.4 mV with its leg gates 11.5 ps apart (update bench at tt, schematic, commit 8d87e0c), so the
+termination kept the old buffers in a cell of its own.
