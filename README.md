@@ -30,7 +30,7 @@ error, and about half of it reaches the CK to CKB spacing, which is open (see `d
    |                                                                     ^
  ser_mux2 8:4 (2 GHz) -> ser_mux2 4:2 (4 GHz) -> tx_mux2 (8 GHz)       rx_demux2 4:8 (2 GHz)
    -> tx_predrv + tx_leg_pu/pd (tx_driver) == pad == chan_long == pad    rx_demux2 2:4 (4 GHz)
-      ^ tx_code_reg (code_ld)        (two aggressors)   |  rx_term <- tx_code_reg (term_ld)
+      ^ tx_code_reg (code_ld)        (two aggressors)   |  rx_term <- rx_code_reg (term_ld)
                                                         +-> rx_sampler x2 (CK, CKB), rx_vref
                                                         +-> rx_sampler (eye monitor, mon_q)
  ck8 -> tx_clkbuf -> div2 x4 (4, 2, 1, 0.5 GHz)                          ^
@@ -53,9 +53,9 @@ are outside the IP. Corners are tt (0.7 V, 25 °C), ss (0.665 V, 100 °C, R and 
 below its die, so a block bench and the lane give the same device the same offset.
 
 The lane deck holds both dies as the product netlists give them, with two exceptions that cost
-CPU time and move no figure. The eight code registers (`tx_code_reg`, four in each die) load
-their codes once and then hold still, so in the lane each keeps only its output buffers, fed by
-its code inputs, as a lane-only subckt in the run folder. The update bench verifies the register
+CPU time and move no figure. The eight code registers (four `tx_code_reg` in the TX die, four
+`rx_code_reg` in the RX die) load their codes once and then hold still, so in the lane each keeps
+only its output buffers, fed by its code inputs, as a lane-only subckt in the run folder. The update bench verifies the register
 itself. The word flip-flops around the IP stand for the logic: on the TX side each word line is a
 PWL into a kit inverter, switched as the kit flip-flop would launch it from the TX `ck2` (its
 clock-to-output delay is measured at the corner in the short TX timing run), and on the RX side
@@ -144,6 +144,11 @@ Because the wire load is a capacitance, the driver's DC impedance at those codes
 | pull-down leg gate spread (ps) | **9.512** | **14.355** | **6.562** | at most 5 |
 | CPU seconds of the bench, with its fit | **2151** | **2254** | **2253** | 2000 (budget) |
 
+Since that run the pre-driver's enable path and the driver's code register were resized, and the
+RX termination got its own register (`rx_code_reg`). The `wireloads` bench at tt (commit 6cdb922,
+schematic) now gives a leg gate spread of 1.876 ps and meets its other rows, and a script calling
+the bench's own margin reruns gives 2.02 and 1.80 ps at ss and ff (`doc/wireloads.md`).
+
 The logic on the lane model, with the model fitted at each corner from transistor runs of the
 blocks by the same CI run (`model` bench). Every rate here is an estimate from the model, with
 1.0 mV rms Gaussian noise at the sampler input and 0.5 ps rms random jitter; the drift run steps
@@ -187,9 +192,6 @@ on parts that are built:
   keep CK up to 1.18 and 1.29 steps from the moving eye centre on the model, against one step.
   They stand as listed misses under logic_failures, and every other case gates through the
   project row logic_unlisted_failures. The loop needs edges finer than one code.
-- With the wires of the driver, its pre-drivers, the final mux and the code registers doubled,
-  the pull-down leg gates spread beyond the 5 ps of their row (`doc/wireloads.md`). The small
-  segments' pre-drivers carry the same wire as the large ones, so they slow the most.
 - The lane-sized benches, the model bench and the delay bench are over their CPU budgets, and
   `.ci/run` takes longer than 70 minutes on 8 cores (figures above).
 

@@ -798,6 +798,48 @@ load. Open: a floor on the low-weight pre-drivers' device sizes (or a register t
 at both loads), then the register's bit skews trimmed again, so that the spread stays under 5 ps
 with the wires doubled.
 
+**First resize: the termination lost its trim.** The pre-driver's enable path now has floors for
+the small segments and turns a leg off faster. `enb`'s inverter has at least 10 fins (PMOS) and
+6 fins (NMOS), N5 at least 80 fins, so that below weight 16 most of the load on `enb` is gate
+rather than wire, and N8 has 3 fins per weight (4 at least) instead of 1. With the turn-off about
+as fast as the turn-on, the code register no longer needs 1-fin stages to delay its rising
+edges. Every bit buffer now has 2 fins or more on each edge, and bits 3 to 0 share one size
+because they drive the same 16 fins of `en_pd`. The sizes were found at tt with a scratch script
+that calls `update.run` on the `wireloads` bench's doubled copies and on the normal netlists
+(codes 32/32), and then checked at ss and ff (41/40 and 25/25). The driver's rows were met, with
+the leg gates 2.80 and 2.93 ps apart on the two PD steps at tt, 3.32 and 3.62 ps at ss (update
+bench, schematic, commit 8d87e0c). The RX termination, which used the same register, was not.
+Its glitch rose to 89.4 and 76.4 mV and its leg gates spread over 11.5 and 15.0 ps at tt and ss
+(same runs), because `rx_term`'s gate drivers are trimmed against the old register's rising
+edges, 7 to 15 ps behind its falling ones.
+
+**Second resize: the termination keeps its own register.** The RX termination's four registers
+now use `rx_code_reg`, a copy of the register as it was, and the driver's registers keep the new
+sizes. In the update bench (schematic, commit e149796) every row is met at every corner:
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `update_leg_skew` (ps) | 2.926 | 3.623 | 3.002 | 5 |
+| `update_glitch` (mV) | 7.902 | 8.746 | 7.635 | 15 |
+| `update_term_leg_skew` (ps) | 3.540 | 4.663 | 2.840 | 5 |
+| `update_term_glitch` (mV) | 10.826 | 12.086 | 14.564 | 15 |
+
+The termination rows read as before the change. With the wires doubled the scratch script
+(commit e149796, the `update.run` of that commit) gives leg-gate spreads of 1.88 and 1.46 ps at
+tt, 2.02 and 1.93 ps at ss and 1.80 and 1.78 ps at ff on the PD steps 31 to 32 and 32 to 31,
+against 9.51, 14.36 and 6.56 ps before. Doubling the wires moves every leg gate by 5.4 to 7.4 ps
+at tt. The smaller segments still move 0.5 to 1.7 ps more than the 32-weight one, but they start
+out 1.5 to 2.9 ps ahead of it, so the spread shrinks with doubled wires. The `txclock` bench (schematic,
+commit e149796) gives a pre-driver overlap of −1.95, −1.22 and −0.77 ps at tt, ss and ff (−2.11,
+−1.43 and −1.13 before) and a forwarded-clock UI asymmetry of 0.30, 0.90 and 0.97 ps (0.48, 0.56
+and 0.57 before). At ff the worst overlap is now the whole driver's falling edge. N8's extra drain
+adds to the load on `gn`, and the floors add gates, so a driver toggled at 16 Gb/s on codes 32/32
+drew 2.9993 mA against 2.9945 mA before (tt, a scratch deck of `tx_driver` alone into 50 Ω, both
+sets of leaf netlists), about 0.0002 pJ per bit for each driver.
+The `wireloads` bench at tt (schematic, commit 6cdb922, the same circuits) meets every row, with
+the leg gates 1.876 and 1.465 ps apart on the two PD steps, a glitch of 3.841 mV, an overlap of
+−2.34 ps and an eye of 217.87 mV and 0.9046 UI without errors, at 1,472 CPU s.
+
 ## Cost of the lane and model benches
 
 **Model eye one aggressor bit short.** The first lane run with the aggressors at the

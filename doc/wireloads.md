@@ -21,11 +21,12 @@ form. The product netlists are not touched.
 | `tx_predrv` | 7 | six in each driver, one per segment |
 | `tx_leg_pu`, `tx_leg_pd` | 2 each | one of each per segment |
 | `tx_mux2` | 15 | the final 2:1 data mux and the forwarded-clock mux |
-| `tx_code_reg` | 44 | the drivers' four code registers and the RX termination's four |
+| `tx_code_reg` | 44 | the drivers' four code registers |
 | `sastune_tx` | 26 | `dout` and `fwd` (mux to driver) and the 24 register outputs to the drivers |
 
-The replica and the RX termination registers hold still during the lane, so their doubled wires
-only add to the run, not to the figures. The `txclock` and `update` benches draw the mux outputs
+The RX termination's four registers are `rx_code_reg`, a separate cell, and keep their normal
+loads. The replica holds still during the lane, so its doubled wires only add to the run, not to
+the figures. The `txclock` and `update` benches draw the mux outputs
 and the register outputs in their own decks, and the bench passes `{2*cwire}` to those lines
 through the `wire` argument of `txclock.run` and `update.run`.
 
@@ -78,24 +79,53 @@ bench's doubled copies or the normal netlists, outside signoff and with the benc
 same codes. The overlap is the worst pre-driver overlap of the whole driver and of every segment at
 63/63 (negative for a gap), and the glitch and spread are the worse of the two PD steps.
 
-| Margin, normal → doubled | tt | ss | ff | Limit |
+| Margin, normal → doubled, before the resize | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | pre-driver overlap (ps) | −2.11 → −2.27 | −1.43 → −0.70 | −1.13 → −0.88 | at most 0 |
 | update glitch (mV) | 6.92 → 8.57 | 3.38 → 7.25 | 10.96 → 10.47 | at most 15 |
 | leg-gate spread (ps) | 3.93 → **9.51** | 4.44 → **14.36** | 4.56 → **6.56** | at most 5 |
 | pad delay from the mux output, rising/falling (ps) | 52.03/51.86 → 54.54/54.60 | 68.75/68.63 → 72.32/72.71 | 42.11/41.84 → 44.05/43.91 | |
 
-The overlap and the glitch stay inside their limits at every corner, the overlap with 0.7 ps to
-spare at ss. The leg-gate spread does not. The pre-drivers of the small segments slow most,
-because `tx_predrv` scales its devices with the segment's weight while each of its nets keeps one
-wire load, and the code register's bit skews were trimmed for the normal load. Doubling the wires
-of `tx_predrv` alone (a trial at tt, the same script) gave 8.96 ps, the code registers alone
-4.40 ps, and the legs and the driver's input buffer alone left the spread at 2.89 ps. The row
-`wireloads_leg_skew` stands in `signoff/pending`, and `doc/failures.md` has the note.
+The overlap and the glitch stayed inside their limits at every corner, the leg-gate spread did
+not. The pre-drivers of the small segments slowed most, because `tx_predrv` scaled every device
+with the segment's weight while each of its nets keeps one wire load, and the code register's
+bit skews were trimmed for the normal load. Doubling the wires of `tx_predrv` alone (a trial at
+tt, the same script) gave 8.96 ps, the code registers alone 4.40 ps, and the legs and the
+driver's input buffer alone left the spread at 2.89 ps.
 
-The eye rows, which the limits hold at ss alone, are met there. The bench as a whole has not run
-at ff yet, so the error and impedance rows, which hold at every corner, stay in
-`signoff/pending` with their tt and ss figures.
+### After the resize
+
+The pre-driver's enable path now has fin floors for the small segments and turns a leg off about
+as fast as it turns it on, and the driver's code register has no 1-fin stage on a wire
+(`doc/code_register.md`). The RX termination keeps the old register as `rx_code_reg`. The
+normal-load figures below come from the `update` and `txclock` benches at commit e149796, whose
+replica search found the lane's codes at every corner (32/32, 41/40 and 25/25). The doubled tt
+column comes from `signoff sim signoff/sastune.toml wireloads --corner tt` at commit 6cdb922,
+which has the same circuits. The doubled ss and ff columns come from a script that called the
+bench's own `margins` (that is, `txclock.run` and `update.run` on the bench's doubled copies) at
+the same commit and codes, outside signoff. All are schematic runs.
+
+| Margin, normal → doubled | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| pre-driver overlap (ps) | −1.95 → −2.34 | −1.22 → −0.78 | −0.77 → −0.72 | at most 0 |
+| update glitch (mV) | 7.90 → 3.84 | 8.75 → 3.50 | 7.64 → 5.88 | at most 15 |
+| leg-gate spread (ps) | 2.93 → 1.88 | 3.62 → 2.02 | 3.00 → 1.80 | at most 5 |
+| pad delay from the mux output, rising/falling (ps) | 52.09/52.01 → 54.59/54.73 | 68.83/68.54 → 72.40/72.64 | 42.14/41.67 → 44.08/43.75 | |
+
+Doubling the wires now moves every leg gate by 5.4 to 7.4 ps at tt. The smaller segments still
+move up to 1.7 ps more than the 32-weight one, but they start 1.5 to 2.9 ps ahead of it, so the
+spread is smaller with doubled wires than with normal ones. The overlap has the least room at
+ff, where the whole driver's falling edge leaves a gap of 0.77 ps at normal loads (1.13 ps
+before the resize). The larger N8 adds drain to every `gn`, which a 16 Gb/s toggle pattern
+through `tx_driver` alone shows as 0.0048 mA more supply current at tt, about 0.0002 pJ per bit
+for each driver (a scratch deck run with the old and the new leaf netlists).
+
+The lane at tt with doubled wires gave 0 errors in 152 bits, an eye of 217.87 mV and 0.9046 UI,
+driver impedances of 49.84 and 49.92 Ω and 0.9996 pJ/bit, at 1,472 CPU s for the bench (the same
+run), against 217.26 mV and 0.9046 UI before the resize in the clean-clone CI run of 2198293.
+
+The eye, error and impedance rows were met at every corner in the clean-clone CI run of 2198293
+before the resize, and the tt run above meets them after it.
 
 ## Running it
 
@@ -104,6 +134,7 @@ at ff yet, so the error and impedance rows, which hold at every corner, stay in
 It prints everything the lane bench prints, the pre-driver overlap and pad timing of `txclock`,
 the glitch and leg-gate spread of each `update` step, `min_ohm`, `max_ohm` and `cpu_s`. It runs
 at most two ngspice runs at a time: the fit's block runs, then the lane beside the margin reruns.
-The tt run cost 3,887 CPU s and the ss run 3,501, most of it the fit and the lane transient as in the lane bench,
+The tt run at commit 56a91e8 cost 3,887 CPU s and the ss run 3,501, and the tt run at commit
+6cdb922 cost 1,472, most of it the fit and the lane transient as in the lane bench,
 against the 2,000 CPU s that a lane-sized bench may take with its fit, so the bench waits on the
 same cuts of the fit and the transient as the lane.
