@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l18 lab=gp}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l20 lab=vdd}
 C {symbols/pfet.sym} 600 -160 0 0 {name=N5 model=pmos_rvt nfin="5*max(weight,16)" extra=""}
-T {5 fins per unit, 80 at least: two in series, the 14-fin pull-down leg turns on fast once the keeper lets go. Below weight 16 the floor is a fixed load on enb, which holds the small segments back with little wire in it} 640 -200 0 0 0.15 0.15 {}
+T {5 fins per unit, 80 at least: with N6 in series, the 14-fin leg turns on fast once the keeper lets go. Below weight 16 the floor loads enb with gates rather than wire, which holds the small segments back at both wire loads} 640 -200 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 580 -160 0 0 {name=l21 lab=enb}
 C {devices/lab_pin.sym} 620 -190 0 0 {name=l22 lab=nor_mid}
 C {devices/lab_pin.sym} 620 -160 0 0 {name=l23 lab=vdd}
