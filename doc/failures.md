@@ -838,7 +838,10 @@ drew 2.9993 mA against 2.9945 mA before (tt, a scratch deck of `tx_driver` alone
 sets of leaf netlists), about 0.0002 pJ per bit for each driver.
 The `wireloads` bench at tt (schematic, commit 6cdb922, the same circuits) meets every row, with
 the leg gates 1.876 and 1.465 ps apart on the two PD steps, a glitch of 3.841 mV, an overlap of
-−2.34 ps and an eye of 217.87 mV and 0.9046 UI without errors, at 1,472 CPU s.
+−2.34 ps and an eye of 217.87 mV and 0.9046 UI without errors, at 1,472 CPU s. At ss (the same
+commit) it gives 2.021 and 1.933 ps, 3.497 mV, −0.78 ps and 200.74 mV and
+0.8318 UI without errors, at 1,423 CPU s. The row `wireloads_leg_skew` is met at tt and ss in the
+bench and at ff in the script.
 
 ## Cost of the lane and model benches
 

@@ -100,10 +100,11 @@ as fast as it turns it on, and the driver's code register has no 1-fin stage on 
 (`doc/code_register.md`). The RX termination keeps the old register as `rx_code_reg`. The
 normal-load figures below come from the `update` and `txclock` benches at commit e149796, whose
 replica search found the lane's codes at every corner (32/32, 41/40 and 25/25). The doubled tt
-column comes from `signoff sim signoff/sastune.toml wireloads --corner tt` at commit 6cdb922,
-which has the same circuits. The doubled ss and ff columns come from a script that called the
-bench's own `margins` (that is, `txclock.run` and `update.run` on the bench's doubled copies) at
-the same commit and codes, outside signoff. All are schematic runs.
+and ss columns come from `signoff sim signoff/sastune.toml wireloads --corner tt` at commit
+6cdb922 and `--corner ss` at the same commit. The doubled ff column
+comes from a script that called the bench's own `margins` (that is, `txclock.run` and
+`update.run` on the bench's doubled copies) at commit 6cdb922 and codes 25/25, outside signoff.
+The same script gave the ss column to the printed digit. All are schematic runs.
 
 | Margin, normal → doubled | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -120,12 +121,21 @@ before the resize). The larger N8 adds drain to every `gn`, which a 16 Gb/s togg
 through `tx_driver` alone shows as 0.0048 mA more supply current at tt, about 0.0002 pJ per bit
 for each driver (a scratch deck run with the old and the new leaf netlists).
 
-The lane at tt with doubled wires gave 0 errors in 152 bits, an eye of 217.87 mV and 0.9046 UI,
-driver impedances of 49.84 and 49.92 Ω and 0.9996 pJ/bit, at 1,472 CPU s for the bench (the same
-run), against 217.26 mV and 0.9046 UI before the resize in the clean-clone CI run of 2198293.
+The lane with doubled wires, in the same two bench runs:
+
+| Lane with doubled wires, after the resize | tt | ss | Limit |
+|---|---|---|---|
+| PRBS7 errors in the bits compared | 0 in 152 | 0 in 152 | 0, at least 127 bits |
+| eye height (mV) and width (UI) at the sampler input | 217.87, 0.9046 | 200.74, 0.8318 | 130 and 0.6 at ss |
+| lowest and highest driver impedance (Ω) | 49.84, 49.92 | 49.54, 49.84 | 42.5 to 57.5 |
+| energy (pJ/bit) | 0.9996 | 0.8595 | |
+| CPU seconds of the bench, with its fit | 1472 | 1423 | 2000 (budget) |
+
+Before the resize the clean-clone CI run of 2198293 gave 217.26 mV and 0.9046 UI at tt and
+199.94 mV and 0.8305 UI at ss on this bench.
 
 The eye, error and impedance rows were met at every corner in the clean-clone CI run of 2198293
-before the resize, and the tt run above meets them after it.
+before the resize, and the tt and ss runs above meet them after it.
 
 ## Running it
 
@@ -134,7 +144,7 @@ before the resize, and the tt run above meets them after it.
 It prints everything the lane bench prints, the pre-driver overlap and pad timing of `txclock`,
 the glitch and leg-gate spread of each `update` step, `min_ohm`, `max_ohm` and `cpu_s`. It runs
 at most two ngspice runs at a time: the fit's block runs, then the lane beside the margin reruns.
-The tt run at commit 56a91e8 cost 3,887 CPU s and the ss run 3,501, and the tt run at commit
-6cdb922 cost 1,472, most of it the fit and the lane transient as in the lane bench,
+The tt run at commit 56a91e8 cost 3,887 CPU s and the ss run 3,501, and after the resize the tt
+and ss runs cost 1,472 and 1,423, most of it the fit and the lane transient as in the lane bench,
 against the 2,000 CPU s that a lane-sized bench may take with its fit, so the bench waits on the
 same cuts of the fit and the transient as the lane.
