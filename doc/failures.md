@@ -825,17 +825,18 @@ sizes. In the update bench (schematic, commit e149796) every row is met at every
 | `update_term_glitch` (mV) | 10.826 | 12.086 | 14.564 | 15 |
 
 The termination rows read as before the change. With the wires doubled the scratch script
-(commit e149796, the `update.run` of that commit) gives leg-gate spreads of 1.88 and 1.46 ps at
+(commit 6cdb922, which has the circuits of e149796, and the `update.run` of that commit) gives leg-gate spreads of 1.88 and 1.46 ps at
 tt, 2.02 and 1.93 ps at ss and 1.80 and 1.78 ps at ff on the PD steps 31 to 32 and 32 to 31,
 against 9.51, 14.36 and 6.56 ps before. Doubling the wires moves every leg gate by 5.4 to 7.4 ps
 at tt. The smaller segments still move 0.5 to 1.7 ps more than the 32-weight one, but they start
-out 1.5 to 2.9 ps ahead of it, so the spread shrinks with doubled wires. The `txclock` bench (schematic,
-commit e149796) gives a pre-driver overlap of −1.95, −1.22 and −0.77 ps at tt, ss and ff (−2.11,
+out 1.5 to 2.9 ps ahead of it, so the spread shrinks with doubled wires. The `txclock` bench
+(schematic, commit e149796) gives a pre-driver overlap of −1.95, −1.22 and −0.77 ps at tt, ss and ff (−2.11,
 −1.43 and −1.13 before) and a forwarded-clock UI asymmetry of 0.30, 0.90 and 0.97 ps (0.48, 0.56
 and 0.57 before). At ff the worst overlap is now the whole driver's falling edge. N8's extra drain
 adds to the load on `gn`, and the floors add gates, so a driver toggled at 16 Gb/s on codes 32/32
 drew 2.9993 mA against 2.9945 mA before (tt, a scratch deck of `tx_driver` alone into 50 Ω, both
 sets of leaf netlists), about 0.0002 pJ per bit for each driver.
+
 The `wireloads` bench at tt (schematic, commit 6cdb922, the same circuits) meets every row, with
 the leg gates 1.876 and 1.465 ps apart on the two PD steps, a glitch of 3.841 mV, an overlap of
 −2.34 ps and an eye of 217.87 mV and 0.9046 UI without errors, at 1,472 CPU s. At ss (the same
