@@ -146,9 +146,8 @@ Because the wire load is a capacitance, the driver's DC impedance at those codes
 
 Since that run the pre-driver's enable path and the driver's code register were resized, and the
 RX termination got its own register (`rx_code_reg`). The `wireloads` bench now gives a leg gate
-spread of 1.876 ps at tt and 2.021 ps at ss (commit 6cdb922) and meets its other
-rows there, and a script calling the bench's own margin reruns gives 1.80 ps at ff, all on the
-schematic (`doc/wireloads.md`).
+spread of 1.876, 2.021 and 1.802 ps at tt, ss and ff (schematic, commits 6cdb922 and 25cc8f8,
+the same circuits) and meets its other rows there (`doc/wireloads.md`).
 
 The logic on the lane model, with the model fitted at each corner from transistor runs of the
 blocks by the same CI run (`model` bench). Every rate here is an estimate from the model, with

@@ -7,8 +7,8 @@ unregistered, because they are static during each step of the search.
 
 The point of the register is the carry. In a 31 to 32 PD step all six enables change, and if the
 32-weight leg lags the others the line is briefly undriven and the far-end low level lifts towards
-the threshold. With the register, the six pull-down leg gates move within 3 ps of each other at
-every corner we ran.
+the threshold. With the register, the six pull-down leg gates move within 3.7 ps of each other at
+every corner we ran, with the wire loads at their estimate and at twice it.
 
 ## Ports
 
@@ -72,6 +72,9 @@ converge (a calibration failure, not the register's), so that point ran the same
 | ff, rfactor and cfactor 1.2 | 34/34 | 3.39 | 6.94 | 0.04, 0.03 | 0.70, 2.60 |
 
 The rows are `update_glitch` (at most 15 mV) and `update_leg_skew` (at most 5 ps).
+The table was taken with the sizes before the resize for doubled wires. With the present sizes the
+bench gives glitches of 7.902, 8.746 and 7.635 mV and leg skews of 2.926, 3.623 and 3.002 ps at
+tt, ss and ff, the worse PD step each time (commit e149796, codes 32/32, 41/40 and 25/25).
 
 ## RX termination
 

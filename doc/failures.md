@@ -841,8 +841,9 @@ The `wireloads` bench at tt (schematic, commit 6cdb922, the same circuits) meets
 the leg gates 1.876 and 1.465 ps apart on the two PD steps, a glitch of 3.841 mV, an overlap of
 −2.34 ps and an eye of 217.87 mV and 0.9046 UI without errors, at 1,472 CPU s. At ss (the same
 commit) it gives 2.021 and 1.933 ps, 3.497 mV, −0.78 ps and 200.74 mV and
-0.8318 UI without errors, at 1,423 CPU s. The row `wireloads_leg_skew` is met at tt and ss in the
-bench and at ff in the script.
+0.8318 UI without errors, at 1,423 CPU s, and at ff (commit 25cc8f8, the same circuits) 1.802
+and 1.781 ps, 5.882 mV, −0.72 ps and 242.55 mV and 0.9205 UI without errors, at 1,479 CPU s. The
+row `wireloads_leg_skew` is met at every corner.
 
 ## Cost of the lane and model benches
 

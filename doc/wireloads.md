@@ -99,12 +99,11 @@ The pre-driver's enable path now has fin floors for the small segments and turns
 as fast as it turns it on, and the driver's code register has no 1-fin stage on a wire
 (`doc/code_register.md`). The RX termination keeps the old register as `rx_code_reg`. The
 normal-load figures below come from the `update` and `txclock` benches at commit e149796, whose
-replica search found the lane's codes at every corner (32/32, 41/40 and 25/25). The doubled tt
-and ss columns come from `signoff sim signoff/sastune.toml wireloads --corner tt` at commit
-6cdb922 and `--corner ss` at the same commit. The doubled ff column
-comes from a script that called the bench's own `margins` (that is, `txclock.run` and
-`update.run` on the bench's doubled copies) at commit 6cdb922 and codes 25/25, outside signoff.
-The same script gave the ss column to the printed digit. All are schematic runs.
+replica search found the lane's codes at every corner (32/32, 41/40 and 25/25). The doubled
+columns come from `signoff sim signoff/sastune.toml wireloads --corner C`, tt and ss at commit
+6cdb922 and ff at commit 25cc8f8, which have the same circuits as e149796. A script that called
+the bench's own `margins` (`txclock.run` and `update.run` on the bench's doubled copies) outside
+signoff gave the ss and ff columns to the printed digit. All are schematic runs.
 
 | Margin, normal → doubled | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -123,19 +122,19 @@ for each driver (a scratch deck run with the old and the new leaf netlists).
 
 The lane with doubled wires, in the same two bench runs:
 
-| Lane with doubled wires, after the resize | tt | ss | Limit |
-|---|---|---|---|
-| PRBS7 errors in the bits compared | 0 in 152 | 0 in 152 | 0, at least 127 bits |
-| eye height (mV) and width (UI) at the sampler input | 217.87, 0.9046 | 200.74, 0.8318 | 130 and 0.6 at ss |
-| lowest and highest driver impedance (Ω) | 49.84, 49.92 | 49.54, 49.84 | 42.5 to 57.5 |
-| energy (pJ/bit) | 0.9996 | 0.8595 | |
-| CPU seconds of the bench, with its fit | 1472 | 1423 | 2000 (budget) |
+| Lane with doubled wires, after the resize | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 errors in the bits compared | 0 in 152 | 0 in 152 | 0 in 152 | 0, at least 127 bits |
+| eye height (mV) and width (UI) at the sampler input | 217.87, 0.9046 | 200.74, 0.8318 | 242.55, 0.9205 | 130 and 0.6 at ss |
+| lowest and highest driver impedance (Ω) | 49.84, 49.92 | 49.54, 49.84 | 50.23, 50.99 | 42.5 to 57.5 |
+| energy (pJ/bit) | 0.9996 | 0.8595 | 1.1903 | |
+| CPU seconds of the bench, with its fit | 1472 | 1423 | 1479 | 2000 (budget) |
 
-Before the resize the clean-clone CI run of 2198293 gave 217.26 mV and 0.9046 UI at tt and
-199.94 mV and 0.8305 UI at ss on this bench.
+Before the resize the clean-clone CI run of 2198293 gave 217.26 mV and 0.9046 UI at tt,
+199.94 mV and 0.8305 UI at ss and 241.99 mV and 0.9210 UI at ff on this bench.
 
 The eye, error and impedance rows were met at every corner in the clean-clone CI run of 2198293
-before the resize, and the tt and ss runs above meet them after it.
+before the resize, and the three runs above meet them after it.
 
 ## Running it
 
@@ -144,7 +143,7 @@ before the resize, and the tt and ss runs above meet them after it.
 It prints everything the lane bench prints, the pre-driver overlap and pad timing of `txclock`,
 the glitch and leg-gate spread of each `update` step, `min_ohm`, `max_ohm` and `cpu_s`. It runs
 at most two ngspice runs at a time: the fit's block runs, then the lane beside the margin reruns.
-The tt run at commit 56a91e8 cost 3,887 CPU s and the ss run 3,501, and after the resize the tt
-and ss runs cost 1,472 and 1,423, most of it the fit and the lane transient as in the lane bench,
+The tt run at commit 56a91e8 cost 3,887 CPU s and the ss run 3,501, and after the resize the tt,
+ss and ff runs cost 1,472, 1,423 and 1,479, most of it the fit and the lane transient as in the lane bench,
 against the 2,000 CPU s that a lane-sized bench may take with its fit, so the bench waits on the
 same cuts of the fit and the transient as the lane.
