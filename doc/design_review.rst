@@ -565,8 +565,13 @@ with the run that made it.
        project rows with the limits at normal loads.
      - Project rows wireloads_predriver_overlap, wireloads_update_glitch and
        wireloads_leg_skew, and ``doc/wireloads.md``. The leg-gate spread
-       misses with the wires doubled (9.51 and 14.36 ps at tt and ss against
-       5), in ``signoff/pending``.
+       first missed with the wires doubled (9.51 and 14.36 ps at tt and ss
+       against 5). The small segments' pre-drivers now have a floor on
+       their enable path and the code register's buffers drive no wire
+       from a 1-fin stage, which gave 1.876, 2.021 and 1.802 ps at tt, ss
+       and ff (``wireloads`` bench on commit 6cdb922 at tt and ss and
+       25cc8f8 at ff, schematic). The RX termination keeps the register it
+       was trimmed against, as its own cell ``rx_code_reg``.
    * - V9
      - The lane-sized benches cost about 4,000 CPU s a corner, half of it a
        fit repeated in each.
@@ -576,10 +581,13 @@ with the run that made it.
        each condition holds three settings, and the lane deck holds the code
        registers at their code and has sources in place of the word flops.
        The cal bench decides each search step on the replica's Thevenin
-       equivalent.
+       equivalent. The lane's sources set no breakpoints, the lane model is
+       compiled in one piece, the clock-path decks damp the trapezoidal
+       rule a little (``xmu``) so that the walk at ff no longer reruns at
+       1 ps, and the fit's pulse run leaves out the TX replica.
      - Each bench's printed ``cpu_s`` and profile, the project row
-       cal_cpu_time and the pending rows lane_cpu_time, model_cpu_time and
-       delay_cpu_time.
+       cal_cpu_time and the pending rows lane_cpu_time, model_cpu_time,
+       wireloads_cpu_time and delay_cpu_time.
    * - W1
      - A truncated trainer centre kept for good, the monitor's dead band and
        its half-step midpoint add up to 2.5 steps.
