@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Each output of the CML line is AC coupled into an inverter held at its trip point, which squares the 300 mV swing about its own mean. Two more inverters on each side drive the sampler clock gates and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Both sides have the same depth and load, so the CK/CKB skew stays within 2 ps. Every device is slvt, which halves the delay change of these inverters on a 5% supply drop at ss against lvt.} -300 -420 0 0 0.25 0.25 {}
+T {Each output of the CML line is AC coupled into an inverter whose input is biased, through two RC sections, from the last inverter of its own side, so the bias settles where that output averages to the input level. This holds the duty of each side near the trip point over vdd whatever the shape of the line's output, and the 3 fF shunt keeps the signal at the input small against the bias swing, which is what makes the hold tight. Two more inverters on each side drive the sampler clock gates and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Every device is slvt, which halves the delay change of these inverters on a 5% supply drop at ss against lvt.} -300 -420 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 -220 0 0 {name=p3 lab=ck}
@@ -18,8 +18,20 @@ C {devices/lab_pin.sym} -200 30 0 0 {name=l2 lab=xp}
 T {3 fF: a few times the inverter input; with more the last CML stage lost half its swing at ss} -180 -20 0 0 0.15 0.15 {}
 C {devices/res.sym} -200 160 0 0 {name=Rbias_p value="\{40k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l3 lab=xp}
-C {devices/lab_pin.sym} -200 190 0 0 {name=l4 lab=ap}
-T {40 kOhm: bias settles within a nanosecond} -180 140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -200 190 0 0 {name=l4 lab=fp}
+T {40 kOhm with Rfilt_p and Cfilt_p: bias ripple from the squared ckb stays a few mV} -180 140 0 0 0.15 0.15 {}
+C {devices/capa.sym} -400 0 0 0 {name=Cshunt_p value="\{3f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -400 -30 0 0 {name=l89 lab=xp}
+C {devices/lab_pin.sym} -400 30 0 0 {name=l90 lab=vss}
+T {3 fF: halves the line's signal at xp, and with it the duty error that the bias leaves from the shape of that signal} -580 -60 0 0 0.15 0.15 {}
+C {devices/res.sym} -400 160 0 0 {name=Rfilt_p value="\{40k*rfactor\}" m=1}
+C {devices/lab_pin.sym} -400 130 0 0 {name=l91 lab=fp}
+C {devices/lab_pin.sym} -400 190 0 0 {name=l92 lab=ckb}
+T {bias taken from ckb, three inversions on, so that the squared output sets it} -580 200 0 0 0.15 0.15 {}
+C {devices/capa.sym} -500 160 0 0 {name=Cfilt_p value="\{10f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -500 130 0 0 {name=l93 lab=fp}
+C {devices/lab_pin.sym} -500 190 0 0 {name=l94 lab=vss}
+T {10 fF: 0.4 ns with Rfilt_p, the bias settles within about a nanosecond} -580 240 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l6 lab=ap}
@@ -63,8 +75,20 @@ C {devices/lab_pin.sym} -200 430 0 0 {name=l30 lab=xn}
 T {same as Ccouple_p} -180 380 0 0 0.15 0.15 {}
 C {devices/res.sym} -200 560 0 0 {name=Rbias_n value="\{40k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 530 0 0 {name=l31 lab=xn}
-C {devices/lab_pin.sym} -200 590 0 0 {name=l32 lab=an}
+C {devices/lab_pin.sym} -200 590 0 0 {name=l32 lab=fn}
 T {same as Rbias_p} -180 540 0 0 0.15 0.15 {}
+C {devices/capa.sym} -400 400 0 0 {name=Cshunt_n value="\{3f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -400 370 0 0 {name=l95 lab=xn}
+C {devices/lab_pin.sym} -400 430 0 0 {name=l96 lab=vss}
+T {same as Cshunt_p} -580 340 0 0 0.15 0.15 {}
+C {devices/res.sym} -400 560 0 0 {name=Rfilt_n value="\{40k*rfactor\}" m=1}
+C {devices/lab_pin.sym} -400 530 0 0 {name=l97 lab=fn}
+C {devices/lab_pin.sym} -400 590 0 0 {name=l98 lab=ck}
+T {bias from ck, as the p side} -580 600 0 0 0.15 0.15 {}
+C {devices/capa.sym} -500 560 0 0 {name=Cfilt_n value="\{10f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -500 530 0 0 {name=l99 lab=fn}
+C {devices/lab_pin.sym} -500 590 0 0 {name=l100 lab=vss}
+T {same as Cfilt_p} -580 640 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 0 400 0 0 {name=N1n model=pmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l33 lab=xn}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l34 lab=an}
@@ -151,3 +175,9 @@ C {devices/lab_pin.sym} 600 870 0 0 {name=l86 lab=vss}
 C {devices/capa.sym} 700 840 0 0 {name=C8 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 700 810 0 0 {name=l87 lab=ckb}
 C {devices/lab_pin.sym} 700 870 0 0 {name=l88 lab=vss}
+C {devices/capa.sym} 800 840 0 0 {name=C9 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 800 810 0 0 {name=l101 lab=fp}
+C {devices/lab_pin.sym} 800 870 0 0 {name=l102 lab=vss}
+C {devices/capa.sym} 900 840 0 0 {name=C10 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 900 810 0 0 {name=l103 lab=fn}
+C {devices/lab_pin.sym} 900 870 0 0 {name=l104 lab=vss}
