@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Each output of the CML line is AC coupled into an inverter whose input is biased, through two RC sections, from the last inverter of its own side, so the bias settles where that output averages to the input level. This holds the duty of each side near the trip point over vdd whatever the shape of the line's output, and the 3 fF shunt keeps the signal at the input small against the bias swing, which is what makes the hold tight. Two more inverters on each side drive the sampler clock gates and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Every device is slvt, which halves the delay change of these inverters on a 5% supply drop at ss against lvt.} -300 -420 0 0 0.25 0.25 {}
+T {Each output of the CML line is AC coupled into an inverter whose input is biased, through two RC sections, from the last inverter of its own side, so the input settles at the average of that output. This holds the duty of each side near the trip point over vdd whatever the shape of the line's output, and the 3 fF shunt keeps the signal at the input small against that swing. Two more inverters on each side drive the sampler clock gates and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Every device is slvt, which halves the delay change of these inverters on a 5% supply drop at ss against lvt.} -300 -420 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 -220 0 0 {name=p3 lab=ck}
@@ -15,11 +15,11 @@ T {from inp to ckb} -200 -100 0 0 0.2 0.2 {}
 C {devices/capa.sym} -200 0 0 0 {name=Ccouple_p value="\{3f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l2 lab=xp}
-T {3 fF: a few times the inverter input; with more the last CML stage lost half its swing at ss} -180 -20 0 0 0.15 0.15 {}
+T {3 fF: with more the last CML stage lost half its swing at ss} -180 -20 0 0 0.15 0.15 {}
 C {devices/res.sym} -200 160 0 0 {name=Rbias_p value="\{40k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l3 lab=xp}
 C {devices/lab_pin.sym} -200 190 0 0 {name=l4 lab=fp}
-T {40 kOhm with Rfilt_p and Cfilt_p: bias ripple from the squared ckb stays a few mV} -180 140 0 0 0.15 0.15 {}
+T {40 kOhm: with Rfilt_p and Cfilt_p ahead of it, the square-wave ripple of ckb stays off xp; with this resistor alone it made CK glitch once the couplers were smaller} -180 140 0 0 0.15 0.15 {}
 C {devices/capa.sym} -400 0 0 0 {name=Cshunt_p value="\{3f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -400 -30 0 0 {name=l89 lab=xp}
 C {devices/lab_pin.sym} -400 30 0 0 {name=l90 lab=vss}

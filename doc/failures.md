@@ -778,6 +778,35 @@ too small" on node `rx_n` at a code edge when run at a 2 ps step, twice, and pas
 (lane's draw, trial deck and the delay bench). The delay bench now makes such a run once more at
 1 ps, and a second abort stops it.
 
+**Bias of the first inverters taken from their own squared output.** Each first inverter of
+`rx_clkbuf` held its input at the mean of its own output through the 40 kΩ bias resistor. That
+output is far from square, so the input's level followed the shape of the line's output and the
+spacing followed the line's duty. We moved the resistor's far end to the last inverter of the same
+side (ckb for inp, ck for inn). The input then settles where the squared output averages to it,
+which pins each side's duty near the trip point over vdd, and only the offset of the median of
+the signal at the input from its mean is left over. With the 40 kΩ alone the spacing under seed 4
+at setting 127 went from −6.00 to −3.70 ps at tt and from −6.84 to −3.70 ps at ss. With smaller
+couplers the square-wave ripple through the resistor came close to the signal, and with 1.5 fF
+CK took an extra short pulse every fifth period (1 fF gave −31.5 ps). A second RC section
+(40 kΩ, 10 fF) between the resistor and the output took the ripple out and gave −2.09 ps at tt
+with the 3 fF couplers and −2.10 ps with 1.5 fF, still short of 2.5 ps with other draws and
+corners to come. (Trial decks of the delay bench's clock path on the line of e330f1e, seed 4
+in deck order, setting 127 held 9 ns from start-up, spacing over the last nanosecond,
+schematic.)
+
+**Shunt capacitor at the first inverters' inputs.** What the bias above leaves scales with the
+signal at the inverter's input, so a 3 fF capacitor from each input to vss now halves that
+signal, to about ±50 mV at tt. In the same trial decks the spacing under seed 4 at setting 127
+came to −0.70 ps at tt, −0.24 ps at ss and −0.86 ps at ff, and under seed 11 at ss to −1.27 ps.
+A 10 kΩ resistor ahead of the coupler with a 2 fF shunt gave −0.54 ps at tt, and we kept the
+plain shunt. The cost is in the CMOS part of the path: at ss and setting 64 without mismatch it
+went from 38.1 to 50.5 ps, and the 5% supply step from 0.1015 to 0.1076 UI (static runs of the
+delay bench's clock path, schematic). After a jump from setting 0 to 64 at tt under seed 4 the
+spacing came within 0.3 ps of its final value in about 1.5 ns, and at ff under seed 4 the
+spacing had settled 1.5 ns after start-up. The swing of the last CML stage grew from 0.19 to
+0.24 V peak to peak at tt under seed 4, which we take to be the first inverter's Miller load
+gone with the resistor that was across it.
+
 ## Wire loads
 
 **Leg gates 6.6 to 14.4 ps apart with doubled wires.** With every `{cwire}` of `tx_driver`
