@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Each output of the CML line is AC coupled into an inverter whose input is biased, through two RC sections, from the last inverter of its own side, so the input settles at the average of that output. This holds the duty of each side near the trip point over vdd whatever the shape of the line's output, and the 3 fF shunt keeps the signal at the input small against that swing. Two more inverters on each side drive the sampler clock gates and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Every device is slvt, which halves the delay change of these inverters on a 5% supply drop at ss against lvt.} -300 -420 0 0 0.25 0.25 {}
+T {Each output of the CML line is AC coupled into an inverter whose input is biased, through two RC sections, from the last inverter of its own side, so the input settles at the average of that output. This holds the duty of each side near the trip point over vdd whatever the shape of the line's output, and the shunt keeps the signal at the input small against that swing. Above about 1 GHz a resistor across the inverter holds its input as before. Two more inverters on each side drive the sampler clock gates and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Every device is slvt, which halves the delay change of these inverters on a 5% supply drop at ss against lvt.} -300 -420 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 -220 0 0 {name=p3 lab=ck}
@@ -20,10 +20,10 @@ C {devices/res.sym} -200 160 0 0 {name=Rbias_p value="\{40k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l3 lab=xp}
 C {devices/lab_pin.sym} -200 190 0 0 {name=l4 lab=fp}
 T {40 kOhm: with Rfilt_p and Cfilt_p ahead of it, the square-wave ripple of ckb stays off xp; with this resistor alone it made CK glitch once the couplers were smaller} -180 140 0 0 0.15 0.15 {}
-C {devices/capa.sym} -400 0 0 0 {name=Cshunt_p value="\{3f*cfactor\}" m=1}
+C {devices/capa.sym} -400 0 0 0 {name=Cshunt_p value="\{1f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -400 -30 0 0 {name=l89 lab=xp}
 C {devices/lab_pin.sym} -400 30 0 0 {name=l90 lab=vss}
-T {3 fF: halves the line's signal at xp, and with it the duty error that the bias leaves from the shape of that signal} -580 -60 0 0 0.15 0.15 {}
+T {1 fF: with the 16-fin gate it halves the line's signal at xp, and with it the duty error that the bias leaves from the shape of that signal} -580 -60 0 0 0.15 0.15 {}
 C {devices/res.sym} -400 160 0 0 {name=Rfilt_p value="\{40k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -400 130 0 0 {name=l91 lab=fp}
 C {devices/lab_pin.sym} -400 190 0 0 {name=l92 lab=ckb}
@@ -32,18 +32,25 @@ C {devices/capa.sym} -500 160 0 0 {name=Cfilt_p value="\{10f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -500 130 0 0 {name=l93 lab=fp}
 C {devices/lab_pin.sym} -500 190 0 0 {name=l94 lab=vss}
 T {10 fF: 0.4 ns with Rfilt_p, the bias settles within about a nanosecond} -580 240 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt nfin=4 extra=""}
+C {devices/capa.sym} -700 0 0 0 {name=Cac_p value="\{4f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -700 -30 0 0 {name=l105 lab=ap}
+C {devices/lab_pin.sym} -700 30 0 0 {name=l106 lab=gp}
+C {devices/res.sym} -700 160 0 0 {name=Rfast_p value="\{40k*rfactor\}" m=1}
+C {devices/lab_pin.sym} -700 130 0 0 {name=l107 lab=gp}
+C {devices/lab_pin.sym} -700 190 0 0 {name=l108 lab=xp}
+T {4 fF and 40 kOhm across the inverter above about 1 GHz only: they hold xp against the dip of the line's output at a code edge in the last stage, as the old bias resistor did, and leave its DC level to the bias from ckb} -880 220 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt nfin=16 extra=""}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l6 lab=ap}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l8 lab=vdd}
-T {4 fins: the trip point of this inverter sets the duty of its side, and with 1 fin its offset under one mismatch draw put ckb 5 ps late at ss; more fins load the last CML stage} 40 -40 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 0 120 0 0 {name=N2p model=nmos_slvt nfin=4 extra=""}
+T {16 fins: the bias from ckb passes this inverter's trip offset on to the duty of its side in full, and with 4 fins one draw left ckb 2.6 ps early at ss; its gate is part of the load at xp} 40 -40 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 0 120 0 0 {name=N2p model=nmos_slvt nfin=16 extra=""}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l9 lab=xp}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l10 lab=ap}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l12 lab=vss}
-T {4 fins: same as N1p} 40 80 0 0 0.15 0.15 {}
+T {16 fins: same as N1p} 40 80 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 200 0 0 0 {name=N3p model=pmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l13 lab=ap}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l14 lab=bp}
@@ -77,7 +84,7 @@ C {devices/res.sym} -200 560 0 0 {name=Rbias_n value="\{40k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 530 0 0 {name=l31 lab=xn}
 C {devices/lab_pin.sym} -200 590 0 0 {name=l32 lab=fn}
 T {same as Rbias_p} -180 540 0 0 0.15 0.15 {}
-C {devices/capa.sym} -400 400 0 0 {name=Cshunt_n value="\{3f*cfactor\}" m=1}
+C {devices/capa.sym} -400 400 0 0 {name=Cshunt_n value="\{1f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -400 370 0 0 {name=l95 lab=xn}
 C {devices/lab_pin.sym} -400 430 0 0 {name=l96 lab=vss}
 T {same as Cshunt_p} -580 340 0 0 0.15 0.15 {}
@@ -89,13 +96,20 @@ C {devices/capa.sym} -500 560 0 0 {name=Cfilt_n value="\{10f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -500 530 0 0 {name=l99 lab=fn}
 C {devices/lab_pin.sym} -500 590 0 0 {name=l100 lab=vss}
 T {same as Cfilt_p} -580 640 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 0 400 0 0 {name=N1n model=pmos_slvt nfin=4 extra=""}
+C {devices/capa.sym} -700 400 0 0 {name=Cac_n value="\{4f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -700 370 0 0 {name=l109 lab=an}
+C {devices/lab_pin.sym} -700 430 0 0 {name=l110 lab=gn}
+C {devices/res.sym} -700 560 0 0 {name=Rfast_n value="\{40k*rfactor\}" m=1}
+C {devices/lab_pin.sym} -700 530 0 0 {name=l111 lab=gn}
+C {devices/lab_pin.sym} -700 590 0 0 {name=l112 lab=xn}
+T {same as Cac_p and Rfast_p} -880 620 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 0 400 0 0 {name=N1n model=pmos_slvt nfin=16 extra=""}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l33 lab=xn}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l34 lab=an}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l36 lab=vdd}
 T {as the p side} 40 360 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 0 520 0 0 {name=N2n model=nmos_slvt nfin=4 extra=""}
+C {symbols/nfet.sym} 0 520 0 0 {name=N2n model=nmos_slvt nfin=16 extra=""}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l37 lab=xn}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l38 lab=an}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l39 lab=vss}
@@ -181,3 +195,9 @@ C {devices/lab_pin.sym} 800 870 0 0 {name=l102 lab=vss}
 C {devices/capa.sym} 900 840 0 0 {name=C10 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 900 810 0 0 {name=l103 lab=fn}
 C {devices/lab_pin.sym} 900 870 0 0 {name=l104 lab=vss}
+C {devices/capa.sym} 1000 840 0 0 {name=C11 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1000 810 0 0 {name=l113 lab=gp}
+C {devices/lab_pin.sym} 1000 870 0 0 {name=l114 lab=vss}
+C {devices/capa.sym} 1100 840 0 0 {name=C12 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1100 810 0 0 {name=l115 lab=gn}
+C {devices/lab_pin.sym} 1100 870 0 0 {name=l116 lab=vss}

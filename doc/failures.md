@@ -807,6 +807,18 @@ spacing had settled 1.5 ns after start-up. The swing of the last CML stage grew 
 0.24 V peak to peak at tt under seed 4, which we take to be the first inverter's Miller load
 gone with the resistor that was across it.
 
+The delay bench on this circuit (`signoff sim signoff/sastune.toml delay --corner tt` and
+`--corner ss` of f9a4b07, schematic) put the worst spacing of the five draws at 2.24 ps at tt and
+2.63 ps at ss, both from seed 2 (−2.24 and −2.63 ps), where the line's own duty error is small
+and the offset of the first inverters' trip points, which this bias passes on in full, is left.
+It also raised the largest CK period error on a one-step code change from 0.0333 to 0.0755 UI at
+tt and to 0.0718 UI at ss, against 0.0625. The error sits at the step from setting 63 to 64, which
+switches a unit in the last stage: the line's output dips by 8 to 15 mV for one period at that
+code edge, and the old bias, a resistor across the inverter, held the input against it while the
+new bias passes it in proportion to the signal. Without mismatch at tt that step gave CK periods
+2.27 ps short and 4.85 ps long, against 0.49 and 1.21 ps with the old bias (trial decks, the
+setting held from start-up and stepped at 3.45 ns, schematic).
+
 ## Wire loads
 
 **Leg gates 6.6 to 14.4 ps apart with doubled wires.** With every `{cwire}` of `tx_driver`
