@@ -31,14 +31,14 @@ T {bias taken from ckb, three inversions on, so that the squared output sets it}
 C {devices/capa.sym} -500 160 0 0 {name=Cfilt_p value="\{10f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -500 130 0 0 {name=l93 lab=fp}
 C {devices/lab_pin.sym} -500 190 0 0 {name=l94 lab=vss}
-T {10 fF: 0.4 ns with Rfilt_p, the bias settles within about a nanosecond} -580 240 0 0 0.15 0.15 {}
+T {10 fF: 0.4 ns with Rfilt_p, so the bias settles in about 1.5 ns after a code change} -580 240 0 0 0.15 0.15 {}
 C {devices/capa.sym} -700 0 0 0 {name=Cac_p value="\{4f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -700 -30 0 0 {name=l105 lab=ap}
 C {devices/lab_pin.sym} -700 30 0 0 {name=l106 lab=gp}
 C {devices/res.sym} -700 160 0 0 {name=Rfast_p value="\{40k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -700 130 0 0 {name=l107 lab=gp}
 C {devices/lab_pin.sym} -700 190 0 0 {name=l108 lab=xp}
-T {4 fF and 40 kOhm across the inverter above about 1 GHz only: they hold xp against the dip of the line's output at a code edge in the last stage, as the old bias resistor did, and leave its DC level to the bias from ckb} -880 220 0 0 0.15 0.15 {}
+T {4 fF and 40 kOhm across the inverter above about 1 GHz only: they hold xp against the dip of the line's output at a code edge in the last stage, as a bias resistor across it would, and leave its DC level to the bias from ckb} -880 220 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt nfin=16 extra=""}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l6 lab=ap}

@@ -19,10 +19,14 @@ of the data, dummy and retiming samplers are its twins with the enable tied high
 samples at the CK instant at equal settings. Because a long DC-coupled CML chain turns the offsets
 of its pairs into a growing duty error, the line is AC coupled ahead of every fourth stage; with
 one coupler every eighth stage one mismatch draw stopped the clock at ss at the heaviest settings.
-The two single-ended halves of `rx_clkbuf` each start from an AC-coupled inverter held at its own
-trip point. The trip offset of that inverter moves CKB against CK + 1 UI, so it has 4 fins (1 fin
-left CKB 5 ps late at ss under one draw). Under mismatch the line's output still carries a duty
-error, and about half of it reaches the CK to CKB spacing, which is open (see `doc/failures.md`).
+Under mismatch the line's output carries a duty error of its own. The two single-ended halves of
+`rx_clkbuf` each start from an AC-coupled inverter whose input is biased, through two RC sections,
+from the squared output of its own side, so each side's duty stays near the inverter's trip point
+over vdd whatever the shape of the line's output. A shunt capacitor at each input keeps the signal
+there small, which keeps the residue small, and the first inverters have 16 fins because their
+trip offsets now reach the duty in full. A resistor and capacitor in series across each first
+inverter hold its input against the dip of the line's output at a code edge in the last stage
+(see `doc/failures.md`).
 
 ```
  TX die                                                               RX die

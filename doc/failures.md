@@ -819,6 +819,28 @@ new bias passes it in proportion to the signal. Without mismatch at tt that step
 2.27 ps short and 4.85 ps long, against 0.49 and 1.21 ps with the old bias (trial decks, the
 setting held from start-up and stepped at 3.45 ns, schematic).
 
+**Resistor across the first inverters above 1 GHz, and 16 fins.** A 40 kΩ resistor in series with
+4 fF now sits across each first inverter again. Above about 1 GHz it holds the input as the old
+bias resistor did, and at DC the capacitor leaves the level to the bias from the squared output.
+The step from setting 63 to 64 then gave CK periods 0.97 ps short and 2.16 ps long (80 kΩ gave
+3.13 ps). With 4-fin first inverters seed 2 at setting 127 gave −1.07 ps at ss and −2.02 ps at tt,
+so the first inverters went to 16 fins, which halves their trip offset under the same draw, and
+the input shunt to 1 fF, since the larger gate takes the rest of the load at the input. That gave
++0.60 ps at ss and −1.15 ps at tt under seed 2, −0.13 ps at ss under seed 4, and the same 2.16 ps
+period at the step from 63 to 64. The supply current of the clock path at setting 64 at tt rose
+from 0.346 to 0.562 mA (one buffer, without mismatch), most of it in the first inverters, which
+sit at their trip point (trial decks as above, schematic).
+
+The delay bench on this circuit (`signoff sim signoff/sastune.toml delay --corner tt` and
+`--corner ss` of 49219ff, schematic) put the worst spacing of the five draws at 1.25 ps at tt
+(seed 2) and 3.29 ps at ss (seed 1), with the CK period error on a code step at 0.0348 and
+0.0580 UI. At ss under seed 1 the clock reaches CK only about 4.7 ns after start-up, and over the
+last 2.5 ns of the hold the spacing read −8.2, 2.0, 6.3, 6.4 and 4.2 ps in successive half
+nanoseconds, while the line's output, each side sliced at its own mean, was 10.6 ps off over the
+last nanosecond. The buffer takes about two thirds of the line's error off, but the line has not
+settled by the end of the 9 ns hold at ss. The same draw with 4-fin first inverters and the 3 fF
+shunt gave 1.87 ps in a trial deck, also still moving.
+
 ## Wire loads
 
 **Leg gates 6.6 to 14.4 ps apart with doubled wires.** With every `{cwire}` of `tx_driver`
