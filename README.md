@@ -100,7 +100,26 @@ Figures in bold miss their limit and stand in `signoff/pending`.
 | comparator offset sigma, 3/4 and 1/4 VDD, 10 seeds (mV) | 1.375, 1.670 | 1.526, 1.819 | 1.395, 1.616 | at most 2.6 | cal_offset |
 | CPU seconds of the delay bench | **1951** | **1748** | **1987** | 1500 (budget) | delay |
 
-Calibration with mismatch, 10 seeds at each corner and both temperature ends (the same CI run):
+The delay bench after the change to `rx_clkbuf` described above printed these figures, from
+`signoff sim signoff/sastune.toml delay --corner X` on commit 49219ff at each corner, schematic,
+outside CI. The lane, wire-load and model benches have not been run on that circuit.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| delay range of the CML line (UI) | 3.3718 | 4.6958 | not run | at least 1, and 2 at ff |
+| largest and smallest delay step (UI) | 0.0311, 0.0119 | 0.0494, 0.011 | not run | at most 0.0625, at least 0 |
+| pad to CK delay at setting 0, CMOS part of it (ps) | 324.72, 25.77 | 402.93, 35.5 | not run |  |
+| 5% supply step at the middle setting (UI) | 0.0582 | 0.1011 | not run | at most 0.12 |
+| largest CK period error on a one-step code change (UI) | 0.0348 | 0.058 | not run | at most 0.0625 |
+| current of one CML line (mA) | 2.44 | 1.91 | not run |  |
+| settings at which CK misses an edge, lane's draw, held 9 ns | 0 | 0 | not run | 0 |
+| monitor's sampler clock minus CK at equal settings (ps) | 0.49 | 0.62 | not run | at most 1.5 |
+| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | 1.25 | **3.29** | not run | at most 2.5 |
+| the same under the lane's draw at setting 127 (ps) | 0.01 | -0.34 | not run |  |
+| CPU seconds of the delay bench | 1025 | 933 | not run | 1500 (budget) |
+
+Calibration with mismatch, 10 seeds at each corner and both temperature ends (the CI run of the first
+table):
 
 | Calibration figure, 10 seeds | ss, 0/100 °C | tt, 0/100 °C | ff, 0/100 °C | Limit |
 |---|---|---|---|---|
@@ -181,11 +200,11 @@ The short-channel lane, the logic's OpenROAD flow and the datasheet are not buil
 of their rows stands in `signoff/pending`. The rest of what `signoff/pending` holds is open work
 on parts that are built:
 
-- The CK to CKB spacing under mismatch (project row delay_ckb_spacing) misses 2.5 ps at every
-  corner over the five draws. The error follows the duty of the CML line's output under
-  mismatch, which the AC-coupled halves of `rx_clkbuf` pass on by about half. It needs a duty
-  correction after the line. A first loop in `rx_clkbuf` oscillated at ss and was dropped
-  (`doc/failures.md`).
+- The CK to CKB spacing under mismatch (project row delay_ckb_spacing) still misses 2.5 ps at ss.
+  With `rx_clkbuf` biased from its own squared outputs the worst of the five draws came to
+  1.25 ps at tt and 3.29 ps at ss (table above). At ss that draw (seed 1) has not settled by the
+  end of the 9 ns hold, and held 14 ns in a trial deck it ends at 0.65 ps. It needs the line to
+  start up faster at ss with the heaviest settings, or a faster bias (`doc/failures.md`).
 - The eye monitor compares its decision with the CK sampler's only, because the die's monitor
   samples on the CK phase only. Two cases of the logic bench, `drift` and `monitor_offset`,
   keep CK up to 1.18 and 1.29 steps from the moving eye centre on the model, against one step.

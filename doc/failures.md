@@ -839,7 +839,14 @@ last 2.5 ns of the hold the spacing read −8.2, 2.0, 6.3, 6.4 and 4.2 ps in suc
 nanoseconds, while the line's output, each side sliced at its own mean, was 10.6 ps off over the
 last nanosecond. The buffer takes about two thirds of the line's error off, but the line has not
 settled by the end of the 9 ns hold at ss. The same draw with 4-fin first inverters and the 3 fF
-shunt gave 1.87 ps in a trial deck, also still moving.
+shunt gave 1.87 ps in a trial deck, also still moving. Held 14 ns in a trial deck, seed 1 at ss
+came to 4.2, 1.8, 0.4, −0.1 and −0.1 ps in the half nanoseconds from 8.7 ns on and ended at
+0.65 ps, so the miss at ss is one of settling. In that run the line's output, sliced at its own
+mean, went from −12.4 to +5.3 ps between 6.7 and 8.2 ns and then drifted to 1.9 ps, and the pins
+followed about a nanosecond behind. A faster bias filter (4 fF in place of 10 fF) gave 3.08 ps
+against 3.29 ps in a 9 ns trial deck of the same draw, so most of the lag is not in that filter.
+Open: the line's start-up at ss with the heaviest
+settings, or a faster bias, so that the spacing has settled well inside the 9 ns hold.
 
 ## Wire loads
 
