@@ -16,22 +16,22 @@ C {devices/capa.sym} -200 0 0 0 {name=Ccouple_p value="\{3f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l2 lab=xp}
 T {3 fF: with more the last CML stage lost half its swing at ss} -180 -20 0 0 0.15 0.15 {}
-C {devices/res.sym} -200 160 0 0 {name=Rbias_p value="\{40k*rfactor\}" m=1}
+C {devices/res.sym} -200 160 0 0 {name=Rbias_p value="\{20k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l3 lab=xp}
 C {devices/lab_pin.sym} -200 190 0 0 {name=l4 lab=fp}
-T {40 kOhm: with Rfilt_p and Cfilt_p ahead of it, the square-wave ripple of ckb stays off xp; with this resistor alone it made CK glitch once the couplers were smaller} -180 140 0 0 0.15 0.15 {}
+T {20 kOhm: with Rfilt_p and Cfilt_p ahead of it, the square-wave ripple of ckb stays off xp; with one 40 kOhm resistor alone it made CK glitch once the couplers were smaller. With 40 kOhm here and in Rfilt_p one draw had not settled 9 ns after start-up at ss} -180 140 0 0 0.15 0.15 {}
 C {devices/capa.sym} -400 0 0 0 {name=Cshunt_p value="\{1f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -400 -30 0 0 {name=l89 lab=xp}
 C {devices/lab_pin.sym} -400 30 0 0 {name=l90 lab=vss}
 T {1 fF: with the 16-fin gate it halves the line's signal at xp, and with it the duty error that the bias leaves from the shape of that signal} -580 -60 0 0 0.15 0.15 {}
-C {devices/res.sym} -400 160 0 0 {name=Rfilt_p value="\{40k*rfactor\}" m=1}
+C {devices/res.sym} -400 160 0 0 {name=Rfilt_p value="\{20k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -400 130 0 0 {name=l91 lab=fp}
 C {devices/lab_pin.sym} -400 190 0 0 {name=l92 lab=ckb}
 T {bias taken from ckb, three inversions on, so that the squared output sets it} -580 200 0 0 0.15 0.15 {}
 C {devices/capa.sym} -500 160 0 0 {name=Cfilt_p value="\{10f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -500 130 0 0 {name=l93 lab=fp}
 C {devices/lab_pin.sym} -500 190 0 0 {name=l94 lab=vss}
-T {10 fF: 0.4 ns with Rfilt_p, so the bias settles in about 1.5 ns after a code change} -580 240 0 0 0.15 0.15 {}
+T {10 fF: 0.2 ns with Rfilt_p} -580 240 0 0 0.15 0.15 {}
 C {devices/capa.sym} -700 0 0 0 {name=Cac_p value="\{4f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -700 -30 0 0 {name=l105 lab=ap}
 C {devices/lab_pin.sym} -700 30 0 0 {name=l106 lab=gp}
@@ -80,7 +80,7 @@ C {devices/capa.sym} -200 400 0 0 {name=Ccouple_n value="\{3f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -200 370 0 0 {name=l29 lab=inn}
 C {devices/lab_pin.sym} -200 430 0 0 {name=l30 lab=xn}
 T {same as Ccouple_p} -180 380 0 0 0.15 0.15 {}
-C {devices/res.sym} -200 560 0 0 {name=Rbias_n value="\{40k*rfactor\}" m=1}
+C {devices/res.sym} -200 560 0 0 {name=Rbias_n value="\{20k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 530 0 0 {name=l31 lab=xn}
 C {devices/lab_pin.sym} -200 590 0 0 {name=l32 lab=fn}
 T {same as Rbias_p} -180 540 0 0 0.15 0.15 {}
@@ -88,7 +88,7 @@ C {devices/capa.sym} -400 400 0 0 {name=Cshunt_n value="\{1f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -400 370 0 0 {name=l95 lab=xn}
 C {devices/lab_pin.sym} -400 430 0 0 {name=l96 lab=vss}
 T {same as Cshunt_p} -580 340 0 0 0.15 0.15 {}
-C {devices/res.sym} -400 560 0 0 {name=Rfilt_n value="\{40k*rfactor\}" m=1}
+C {devices/res.sym} -400 560 0 0 {name=Rfilt_n value="\{20k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -400 530 0 0 {name=l97 lab=fn}
 C {devices/lab_pin.sym} -400 590 0 0 {name=l98 lab=ck}
 T {bias from ck, as the p side} -580 600 0 0 0.15 0.15 {}
