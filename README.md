@@ -106,17 +106,17 @@ outside CI. The lane, wire-load and model benches have not been run on that circ
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| delay range of the CML line (UI) | 3.3718 | 4.6958 | not run | at least 1, and 2 at ff |
-| largest and smallest delay step (UI) | 0.0311, 0.0119 | 0.0494, 0.011 | not run | at most 0.0625, at least 0 |
-| pad to CK delay at setting 0, CMOS part of it (ps) | 324.72, 25.77 | 402.93, 35.5 | not run |  |
-| 5% supply step at the middle setting (UI) | 0.0582 | 0.1011 | not run | at most 0.12 |
-| largest CK period error on a one-step code change (UI) | 0.0348 | 0.058 | not run | at most 0.0625 |
-| current of one CML line (mA) | 2.44 | 1.91 | not run |  |
-| settings at which CK misses an edge, lane's draw, held 9 ns | 0 | 0 | not run | 0 |
-| monitor's sampler clock minus CK at equal settings (ps) | 0.49 | 0.62 | not run | at most 1.5 |
-| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | 1.25 | **3.29** | not run | at most 2.5 |
-| the same under the lane's draw at setting 127 (ps) | 0.01 | -0.34 | not run |  |
-| CPU seconds of the delay bench | 1025 | 933 | not run | 1500 (budget) |
+| delay range of the CML line (UI) | 3.3718 | 4.6958 | 2.0516 | at least 1, and 2 at ff |
+| largest and smallest delay step (UI) | 0.0311, 0.0119 | 0.0494, 0.011 | 0.0199, 0.0059 | at most 0.0625, at least 0 |
+| pad to CK delay at setting 0, CMOS part of it (ps) | 324.72, 25.77 | 402.93, 35.5 | 261.92, 20.22 |  |
+| 5% supply step at the middle setting (UI) | 0.0582 | 0.1011 | 0.0284 | at most 0.12 |
+| largest CK period error on a one-step code change (UI) | 0.0348 | 0.058 | 0.0213 | at most 0.0625 |
+| current of one CML line (mA) | 2.44 | 1.91 | 3.229 |  |
+| settings at which CK misses an edge, lane's draw, held 9 ns | 0 | 0 | 0 | 0 |
+| monitor's sampler clock minus CK at equal settings (ps) | 0.49 | 0.62 | 0.4 | at most 1.5 |
+| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | 1.25 | **3.29** | 1.24 | at most 2.5 |
+| the same under the lane's draw at setting 127 (ps) | 0.01 | -0.34 | 0.16 |  |
+| CPU seconds of the delay bench | 1025 | 933 | 1313 | 1500 (budget) |
 
 Calibration with mismatch, 10 seeds at each corner and both temperature ends (the CI run of the first
 table):

@@ -845,8 +845,14 @@ came to 4.2, 1.8, 0.4, −0.1 and −0.1 ps in the half nanoseconds from 8.7 ns 
 mean, went from −12.4 to +5.3 ps between 6.7 and 8.2 ns and then drifted to 1.9 ps, and the pins
 followed about a nanosecond behind. A faster bias filter (4 fF in place of 10 fF) gave 3.08 ps
 against 3.29 ps in a 9 ns trial deck of the same draw, so most of the lag is not in that filter.
-Open: the line's start-up at ss with the heaviest
-settings, or a faster bias, so that the spacing has settled well inside the 9 ns hold.
+At ff the bench on 49219ff met every row, with the spacing at 1.24 ps (seed 4) and the range at
+2.0516 UI. Halving both bias resistors to 20 kΩ instead gave 1.67 ps for seed 1 at ss, and the
+step from setting 63 to 64 at tt then gave CK periods 0.78 ps short and 1.82 ps long (trial decks,
+schematic), so both are now 20 kΩ. The delay bench at ss on that circuit (4039941, schematic) put
+the worst spacing of the five draws at 1.67 ps (seed 1), but the CK period error on a code step
+rose from 0.0580 to 0.0615 UI, 0.001 UI inside its limit, at the step from setting 76 to 77. We
+take that to be the faster bias reacting to the line's change of duty at the code edge, which
+has not been looked at further.
 
 ## Wire loads
 
