@@ -200,11 +200,11 @@ The short-channel lane, the logic's OpenROAD flow and the datasheet are not buil
 of their rows stands in `signoff/pending`. The rest of what `signoff/pending` holds is open work
 on parts that are built:
 
-- The CK to CKB spacing under mismatch (project row delay_ckb_spacing) still misses 2.5 ps at ss.
-  With `rx_clkbuf` biased from its own squared outputs the worst of the five draws came to
-  1.25 ps at tt and 3.29 ps at ss (table above). At ss that draw (seed 1) has not settled by the
-  end of the 9 ns hold, and held 14 ns in a trial deck it ends at 0.65 ps. It needs the line to
-  start up faster at ss with the heaviest settings, or a faster bias (`doc/failures.md`).
+- The CK to CKB spacing under mismatch (project row delay_ckb_spacing) missed 2.5 ps at ss on
+  49219ff (table above), where one draw (seed 1) had not settled by the end of the 9 ns hold.
+  With 20 kΩ bias resistors (4039941) the delay bench gave 1.67 ps at ss, 1.24 ps at tt, with the CK period
+  error on a code step at ss at 0.0615 UI against 0.0625, and the other corners of that circuit
+  have not been run (`doc/failures.md`).
 - The eye monitor compares its decision with the CK sampler's only, because the die's monitor
   samples on the CK phase only. Two cases of the logic bench, `drift` and `monitor_offset`,
   keep CK up to 1.18 and 1.29 steps from the moving eye centre on the model, against one step.

@@ -853,6 +853,8 @@ the worst spacing of the five draws at 1.67 ps (seed 1), but the CK period error
 rose from 0.0580 to 0.0615 UI, 0.001 UI inside its limit, at the step from setting 76 to 77. We
 take that to be the faster bias reacting to the line's change of duty at the code edge, which
 has not been looked at further.
+At tt the bench on 4039941 met every row, with the spacing at 1.24 ps (seed 4) and the code step
+error at 0.0343 UI. Its run at ff had not finished when this note was written.
 
 ## Wire loads
 
