@@ -202,9 +202,9 @@ on parts that are built:
 
 - The CK to CKB spacing under mismatch (project row delay_ckb_spacing) missed 2.5 ps at ss on
   49219ff (table above), where one draw (seed 1) had not settled by the end of the 9 ns hold.
-  With 20 kΩ bias resistors (4039941) the delay bench gave 1.67 ps at ss, 1.24 ps at tt, with the CK period
-  error on a code step at ss at 0.0615 UI against 0.0625, and the other corners of that circuit
-  have not been run (`doc/failures.md`).
+  With 20 kΩ bias resistors (4039941) the delay bench gave 1.24 ps at tt and 1.67 ps at ss, with
+  the CK period error on a code step at ss at 0.0615 UI against 0.0625, and its run at ff had not
+  finished when this was written (`doc/failures.md`).
 - The eye monitor compares its decision with the CK sampler's only, because the die's monitor
   samples on the CK phase only. Two cases of the logic bench, `drift` and `monitor_offset`,
   keep CK up to 1.18 and 1.29 steps from the moving eye centre on the model, against one step.
