@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Each output of the CML line is AC coupled into an inverter held at its trip point, which squares the 300 mV swing about its own mean. Two more inverters on each side drive the sampler clock gates and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Both sides have the same depth and load, so the CK/CKB skew stays within 2 ps. Every device is slvt, which halves the delay change of these inverters on a 5% supply drop at ss against lvt.} -300 -420 0 0 0.25 0.25 {}
+T {Each output of the CML line is AC coupled into an inverter whose input is biased, through two RC sections, from the last inverter of its own side, so the input settles at the average of that output. This holds the duty of each side near the trip point over vdd whatever the shape of the line's output, and the shunt keeps the signal at the input small against that swing. Above about 1 GHz a resistor across the inverter holds its input as before. Two more inverters on each side drive the sampler clock gates and the first divider, and a weak cross-coupled pair pulls the crossings of ck and ckb together. Every device is slvt, which halves the delay change of these inverters on a 5% supply drop at ss against lvt.} -300 -420 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -300 -220 0 0 {name=p3 lab=ck}
@@ -15,23 +15,42 @@ T {from inp to ckb} -200 -100 0 0 0.2 0.2 {}
 C {devices/capa.sym} -200 0 0 0 {name=Ccouple_p value="\{3f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=l1 lab=inp}
 C {devices/lab_pin.sym} -200 30 0 0 {name=l2 lab=xp}
-T {3 fF: a few times the inverter input; with more the last CML stage lost half its swing at ss} -180 -20 0 0 0.15 0.15 {}
-C {devices/res.sym} -200 160 0 0 {name=Rbias_p value="\{40k*rfactor\}" m=1}
+T {3 fF: with more the last CML stage lost half its swing at ss} -180 -20 0 0 0.15 0.15 {}
+C {devices/res.sym} -200 160 0 0 {name=Rbias_p value="\{20k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 130 0 0 {name=l3 lab=xp}
-C {devices/lab_pin.sym} -200 190 0 0 {name=l4 lab=ap}
-T {40 kOhm: bias settles within a nanosecond} -180 140 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt nfin=4 extra=""}
+C {devices/lab_pin.sym} -200 190 0 0 {name=l4 lab=fp}
+T {20 kOhm: with Rfilt_p and Cfilt_p ahead of it, the square-wave ripple of ckb stays off xp; with one 40 kOhm resistor alone it made CK glitch once the couplers were smaller. With 40 kOhm here and in Rfilt_p one draw had not settled 9 ns after start-up at ss} -180 140 0 0 0.15 0.15 {}
+C {devices/capa.sym} -400 0 0 0 {name=Cshunt_p value="\{1f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -400 -30 0 0 {name=l89 lab=xp}
+C {devices/lab_pin.sym} -400 30 0 0 {name=l90 lab=vss}
+T {1 fF: with the 16-fin gate it halves the line's signal at xp, and with it the duty error that the bias leaves from the shape of that signal} -580 -60 0 0 0.15 0.15 {}
+C {devices/res.sym} -400 160 0 0 {name=Rfilt_p value="\{20k*rfactor\}" m=1}
+C {devices/lab_pin.sym} -400 130 0 0 {name=l91 lab=fp}
+C {devices/lab_pin.sym} -400 190 0 0 {name=l92 lab=ckb}
+T {bias taken from ckb, three inversions on, so that the squared output sets it} -580 200 0 0 0.15 0.15 {}
+C {devices/capa.sym} -500 160 0 0 {name=Cfilt_p value="\{10f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -500 130 0 0 {name=l93 lab=fp}
+C {devices/lab_pin.sym} -500 190 0 0 {name=l94 lab=vss}
+T {10 fF: 0.2 ns with Rfilt_p} -580 240 0 0 0.15 0.15 {}
+C {devices/capa.sym} -700 0 0 0 {name=Cac_p value="\{4f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -700 -30 0 0 {name=l105 lab=ap}
+C {devices/lab_pin.sym} -700 30 0 0 {name=l106 lab=gp}
+C {devices/res.sym} -700 160 0 0 {name=Rfast_p value="\{40k*rfactor\}" m=1}
+C {devices/lab_pin.sym} -700 130 0 0 {name=l107 lab=gp}
+C {devices/lab_pin.sym} -700 190 0 0 {name=l108 lab=xp}
+T {4 fF and 40 kOhm across the inverter above about 1 GHz only: they hold xp against the dip of the line's output at a code edge in the last stage, as a bias resistor across it would, and leave its DC level to the bias from ckb} -880 220 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 0 0 0 0 {name=N1p model=pmos_slvt nfin=16 extra=""}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l6 lab=ap}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l8 lab=vdd}
-T {4 fins: the trip point of this inverter sets the duty of its side, and with 1 fin its offset under one mismatch draw put ckb 5 ps late at ss; more fins load the last CML stage} 40 -40 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 0 120 0 0 {name=N2p model=nmos_slvt nfin=4 extra=""}
+T {16 fins: the bias from ckb passes this inverter's trip offset on to the duty of its side in full, and with 4 fins one draw left ckb 2.6 ps early at ss; its gate is part of the load at xp} 40 -40 0 0 0.15 0.15 {}
+C {symbols/nfet.sym} 0 120 0 0 {name=N2p model=nmos_slvt nfin=16 extra=""}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l9 lab=xp}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l10 lab=ap}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l12 lab=vss}
-T {4 fins: same as N1p} 40 80 0 0 0.15 0.15 {}
+T {16 fins: same as N1p} 40 80 0 0 0.15 0.15 {}
 C {symbols/pfet.sym} 200 0 0 0 {name=N3p model=pmos_slvt nfin=4 extra=""}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l13 lab=ap}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l14 lab=bp}
@@ -61,17 +80,36 @@ C {devices/capa.sym} -200 400 0 0 {name=Ccouple_n value="\{3f*cfactor\}" m=1}
 C {devices/lab_pin.sym} -200 370 0 0 {name=l29 lab=inn}
 C {devices/lab_pin.sym} -200 430 0 0 {name=l30 lab=xn}
 T {same as Ccouple_p} -180 380 0 0 0.15 0.15 {}
-C {devices/res.sym} -200 560 0 0 {name=Rbias_n value="\{40k*rfactor\}" m=1}
+C {devices/res.sym} -200 560 0 0 {name=Rbias_n value="\{20k*rfactor\}" m=1}
 C {devices/lab_pin.sym} -200 530 0 0 {name=l31 lab=xn}
-C {devices/lab_pin.sym} -200 590 0 0 {name=l32 lab=an}
+C {devices/lab_pin.sym} -200 590 0 0 {name=l32 lab=fn}
 T {same as Rbias_p} -180 540 0 0 0.15 0.15 {}
-C {symbols/pfet.sym} 0 400 0 0 {name=N1n model=pmos_slvt nfin=4 extra=""}
+C {devices/capa.sym} -400 400 0 0 {name=Cshunt_n value="\{1f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -400 370 0 0 {name=l95 lab=xn}
+C {devices/lab_pin.sym} -400 430 0 0 {name=l96 lab=vss}
+T {same as Cshunt_p} -580 340 0 0 0.15 0.15 {}
+C {devices/res.sym} -400 560 0 0 {name=Rfilt_n value="\{20k*rfactor\}" m=1}
+C {devices/lab_pin.sym} -400 530 0 0 {name=l97 lab=fn}
+C {devices/lab_pin.sym} -400 590 0 0 {name=l98 lab=ck}
+T {bias from ck, as the p side} -580 600 0 0 0.15 0.15 {}
+C {devices/capa.sym} -500 560 0 0 {name=Cfilt_n value="\{10f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -500 530 0 0 {name=l99 lab=fn}
+C {devices/lab_pin.sym} -500 590 0 0 {name=l100 lab=vss}
+T {same as Cfilt_p} -580 640 0 0 0.15 0.15 {}
+C {devices/capa.sym} -700 400 0 0 {name=Cac_n value="\{4f*cfactor\}" m=1}
+C {devices/lab_pin.sym} -700 370 0 0 {name=l109 lab=an}
+C {devices/lab_pin.sym} -700 430 0 0 {name=l110 lab=gn}
+C {devices/res.sym} -700 560 0 0 {name=Rfast_n value="\{40k*rfactor\}" m=1}
+C {devices/lab_pin.sym} -700 530 0 0 {name=l111 lab=gn}
+C {devices/lab_pin.sym} -700 590 0 0 {name=l112 lab=xn}
+T {same as Cac_p and Rfast_p} -880 620 0 0 0.15 0.15 {}
+C {symbols/pfet.sym} 0 400 0 0 {name=N1n model=pmos_slvt nfin=16 extra=""}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l33 lab=xn}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l34 lab=an}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l36 lab=vdd}
 T {as the p side} 40 360 0 0 0.15 0.15 {}
-C {symbols/nfet.sym} 0 520 0 0 {name=N2n model=nmos_slvt nfin=4 extra=""}
+C {symbols/nfet.sym} 0 520 0 0 {name=N2n model=nmos_slvt nfin=16 extra=""}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l37 lab=xn}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l38 lab=an}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l39 lab=vss}
@@ -151,3 +189,15 @@ C {devices/lab_pin.sym} 600 870 0 0 {name=l86 lab=vss}
 C {devices/capa.sym} 700 840 0 0 {name=C8 value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 700 810 0 0 {name=l87 lab=ckb}
 C {devices/lab_pin.sym} 700 870 0 0 {name=l88 lab=vss}
+C {devices/capa.sym} 800 840 0 0 {name=C9 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 800 810 0 0 {name=l101 lab=fp}
+C {devices/lab_pin.sym} 800 870 0 0 {name=l102 lab=vss}
+C {devices/capa.sym} 900 840 0 0 {name=C10 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 900 810 0 0 {name=l103 lab=fn}
+C {devices/lab_pin.sym} 900 870 0 0 {name=l104 lab=vss}
+C {devices/capa.sym} 1000 840 0 0 {name=C11 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1000 810 0 0 {name=l113 lab=gp}
+C {devices/lab_pin.sym} 1000 870 0 0 {name=l114 lab=vss}
+C {devices/capa.sym} 1100 840 0 0 {name=C12 value="\{cwire\}" m=1}
+C {devices/lab_pin.sym} 1100 810 0 0 {name=l115 lab=gn}
+C {devices/lab_pin.sym} 1100 870 0 0 {name=l116 lab=vss}

@@ -886,6 +886,84 @@ too small" on node `rx_n` at a code edge when run at a 2 ps step, twice, and pas
 (lane's draw, trial deck and the delay bench). The delay bench now makes such a run once more at
 1 ps, and a second abort stops it.
 
+**Bias of the first inverters taken from their own squared output.** Each first inverter of
+`rx_clkbuf` held its input at the mean of its own output through the 40 kΩ bias resistor. That
+output is far from square, so the input's level followed the shape of the line's output and the
+spacing followed the line's duty. We moved the resistor's far end to the last inverter of the same
+side (ckb for inp, ck for inn). The input then settles where the squared output averages to it,
+which pins each side's duty near the trip point over vdd, and only the offset of the median of
+the signal at the input from its mean is left over. With the 40 kΩ alone the spacing under seed 4
+at setting 127 went from −6.00 to −3.70 ps at tt and from −6.84 to −3.70 ps at ss. With smaller
+couplers the square-wave ripple through the resistor came close to the signal, and with 1.5 fF
+CK took an extra short pulse every fifth period (1 fF gave −31.5 ps). A second RC section
+(40 kΩ, 10 fF) between the resistor and the output took the ripple out and gave −2.09 ps at tt
+with the 3 fF couplers and −2.10 ps with 1.5 fF, still short of 2.5 ps with other draws and
+corners to come. (Trial decks of the delay bench's clock path on the line of e330f1e, seed 4
+in deck order, setting 127 held 9 ns from start-up, spacing over the last nanosecond,
+schematic.)
+
+**Shunt capacitor at the first inverters' inputs.** What the bias above leaves scales with the
+signal at the inverter's input, so a 3 fF capacitor from each input to vss now halves that
+signal, to about ±50 mV at tt. In the same trial decks the spacing under seed 4 at setting 127
+came to −0.70 ps at tt, −0.24 ps at ss and −0.86 ps at ff, and under seed 11 at ss to −1.27 ps.
+A 10 kΩ resistor ahead of the coupler with a 2 fF shunt gave −0.54 ps at tt, and we kept the
+plain shunt. The cost is in the CMOS part of the path: at ss and setting 64 without mismatch it
+went from 38.1 to 50.5 ps, and the 5% supply step from 0.1015 to 0.1076 UI (static runs of the
+delay bench's clock path, schematic). After a jump from setting 0 to 64 at tt under seed 4 the
+spacing came within 0.3 ps of its final value in about 1.5 ns, and at ff under seed 4 the
+spacing had settled 1.5 ns after start-up. The swing of the last CML stage grew from 0.19 to
+0.24 V peak to peak at tt under seed 4, which we take to be the first inverter's Miller load
+gone with the resistor that was across it.
+
+The delay bench on this circuit (`signoff sim signoff/sastune.toml delay --corner tt` and
+`--corner ss` of f9a4b07, schematic) put the worst spacing of the five draws at 2.24 ps at tt and
+2.63 ps at ss, both from seed 2 (−2.24 and −2.63 ps), where the line's own duty error is small
+and the offset of the first inverters' trip points, which this bias passes on in full, is left.
+It also raised the largest CK period error on a one-step code change from 0.0333 to 0.0755 UI at
+tt and to 0.0718 UI at ss, against 0.0625. The error sits at the step from setting 63 to 64, which
+switches a unit in the last stage: the line's output dips by 8 to 15 mV for one period at that
+code edge, and the old bias, a resistor across the inverter, held the input against it while the
+new bias passes it in proportion to the signal. Without mismatch at tt that step gave CK periods
+2.27 ps short and 4.85 ps long, against 0.49 and 1.21 ps with the old bias (trial decks, the
+setting held from start-up and stepped at 3.45 ns, schematic).
+
+**Resistor across the first inverters above 1 GHz, and 16 fins.** A 40 kΩ resistor in series with
+4 fF now sits across each first inverter again. Above about 1 GHz it holds the input as the old
+bias resistor did, and at DC the capacitor leaves the level to the bias from the squared output.
+The step from setting 63 to 64 then gave CK periods 0.97 ps short and 2.16 ps long (80 kΩ gave
+3.13 ps). With 4-fin first inverters seed 2 at setting 127 gave −1.07 ps at ss and −2.02 ps at tt,
+so the first inverters went to 16 fins, which halves their trip offset under the same draw, and
+the input shunt to 1 fF, since the larger gate takes the rest of the load at the input. That gave
++0.60 ps at ss and −1.15 ps at tt under seed 2, −0.13 ps at ss under seed 4, and the same 2.16 ps
+period at the step from 63 to 64. The supply current of the clock path at setting 64 at tt rose
+from 0.346 to 0.562 mA (one buffer, without mismatch), most of it in the first inverters, which
+sit at their trip point (trial decks as above, schematic).
+
+The delay bench on this circuit (`signoff sim signoff/sastune.toml delay --corner tt` and
+`--corner ss` of 49219ff, schematic) put the worst spacing of the five draws at 1.25 ps at tt
+(seed 2) and 3.29 ps at ss (seed 1), with the CK period error on a code step at 0.0348 and
+0.0580 UI. At ss under seed 1 the clock reaches CK only about 4.7 ns after start-up, and over the
+last 2.5 ns of the hold the spacing read −8.2, 2.0, 6.3, 6.4 and 4.2 ps in successive half
+nanoseconds, while the line's output, each side sliced at its own mean, was 10.6 ps off over the
+last nanosecond. The buffer takes about two thirds of the line's error off, but the line has not
+settled by the end of the 9 ns hold at ss. The same draw with 4-fin first inverters and the 3 fF
+shunt gave 1.87 ps in a trial deck, also still moving. Held 14 ns in a trial deck, seed 1 at ss
+came to 4.2, 1.8, 0.4, −0.1 and −0.1 ps in the half nanoseconds from 8.7 ns on and ended at
+0.65 ps, so the miss at ss is one of settling. In that run the line's output, sliced at its own
+mean, went from −12.4 to +5.3 ps between 6.7 and 8.2 ns and then drifted to 1.9 ps, and the pins
+followed about a nanosecond behind. A faster bias filter (4 fF in place of 10 fF) gave 3.08 ps
+against 3.29 ps in a 9 ns trial deck of the same draw, so most of the lag is not in that filter.
+At ff the bench on 49219ff met every row, with the spacing at 1.24 ps (seed 4) and the range at
+2.0516 UI. Halving both bias resistors to 20 kΩ instead gave 1.67 ps for seed 1 at ss, and the
+step from setting 63 to 64 at tt then gave CK periods 0.78 ps short and 1.82 ps long (trial decks,
+schematic), so both are now 20 kΩ. The delay bench at ss on that circuit (4039941, schematic) put
+the worst spacing of the five draws at 1.67 ps (seed 1), but the CK period error on a code step
+rose from 0.0580 to 0.0615 UI, 0.001 UI inside its limit, at the step from setting 76 to 77. We
+take that to be the faster bias reacting to the line's change of duty at the code edge, which
+has not been looked at further.
+At tt the bench on 4039941 met every row, with the spacing at 1.24 ps (seed 4) and the code step
+error at 0.0343 UI. Its run at ff had not finished when this note was written.
+
 ## Wire loads
 
 **Leg gates 6.6 to 14.4 ps apart with doubled wires.** With every `{cwire}` of `tx_driver`
