@@ -962,7 +962,10 @@ rose from 0.0580 to 0.0615 UI, 0.001 UI inside its limit, at the step from setti
 take that to be the faster bias reacting to the line's change of duty at the code edge, which
 has not been looked at further.
 At tt the bench on 4039941 met every row, with the spacing at 1.24 ps (seed 4) and the code step
-error at 0.0343 UI. Its run at ff had not finished when this note was written.
+error at 0.0343 UI. At ff it met every row as well, with the spacing at 1.43 ps (seed 4), the
+range at 2.0508 UI and the code step error at 0.0213 UI (`signoff sim signoff/sastune.toml delay
+--corner ff` of 4039941, schematic). The code step error at ss, 0.001 UI inside its limit, is the
+thinnest margin this circuit leaves.
 
 ## Wire loads
 
