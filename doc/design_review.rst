@@ -683,14 +683,27 @@ with trial decks and Icarus runs.
      - At ss the CK to CKB spacing still moves over the last 2 ns of the 9 ns
        hold, so a draw can read as passing on a transient.
      - check unsound
-     - Not done: the row is missed and stays pending with its worst figure,
-       6.88 ps at ss.
-     - The pending row delay_ckb_spacing.
+     - Each first inverter of ``rx_clkbuf`` is now biased from its own
+       side's squared output through two 20 kOhm RC sections, so the
+       buffer takes most of the line's duty error off. The worst draw at
+       ss (seed 1) read 1.67 ps over the last nanosecond of the hold
+       (delay bench at ss on commit 4039941, schematic). A hold longer than
+       9 ns was run on the previous bias only (49219ff, seed 1 at ss held
+       14 ns in a trial deck, settling to 0.65 ps), not on this one.
+     - The project row delay_ckb_spacing at every corner.
    * - X5
      - The 2.5 ps spacing row gives the RX alone the 0.04 UI duty share that
        the budget gives TX and RX together; the forwarded clock adds 0.48 to
        0.57 ps.
      - timing budget
-     - None yet: the RX spacing misses 2.5 ps already. The TX share is
-       printed by the ``txclock`` bench (``ui_asymmetry_ps``).
-     - The pending row delay_ckb_spacing.
+     - Not split into two rows. With the RX spacing at 1.24, 1.67 and
+       1.43 ps (delay bench on commit 4039941) and the forwarded clock's two
+       UIs 0.30, 0.90 and 0.97 ps apart after the pre-driver resize
+       (``txclock`` bench on commit e149796), both together come to 1.54,
+       2.57 and 2.40 ps at tt, ss and ff if the TX difference adds in full,
+       so ss is 0.07 ps over the 0.04 UI share on that sum. The TX
+       serialiser takes its UIs from the same clock, which moves the data
+       edges with the forwarded edges, and that share has not been
+       simulated.
+     - The project row delay_ckb_spacing (RX) and ``txclock``'s
+       ``ui_asymmetry_ps`` (TX), each printed on its own.
