@@ -88,7 +88,11 @@ vload load 0 {vdd/2}
 vten term_en 0 {vdd}
 vrx rx_pad 0 {vdd/2}
 xterm rx_pad term_en %(pins)s vdd vss rx_term
-.option klu rshunt=1e10
+
+* With the floors on the small pre-drivers KLU's operating point failed in gmin and source
+* stepping on seeds 3 and 6 at ss and 0 C, on seed 6 with a 1 Gohm shunt too, while
+* ngspice's own sparse solver converged on both, so this deck keeps that solver.
+.option rshunt=1e10
 """
 
 REPLICA_DRAWN = ["xcal.xrep.x32.xpu.n1", "xcal.xrep.x32.xpd.n1", "xcal.xrep.x1.xpre.n1"]

@@ -109,6 +109,7 @@ def main():
         print("%s_sigma_mv = %.3f" % (side, 1e3 * measure.sample_sigma(offsets[side])))
         print("%s_mean_mv = %.3f" % (side, 1e3 * sum(offsets[side]) / len(offsets[side])))
     print("seeds = %d" % len(SEEDS))
+    print("cpu_s = %.1f" % spicerun.cpu_seconds())
 
 
 if __name__ == "__main__":

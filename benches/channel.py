@@ -172,6 +172,7 @@ def main():
     print("pulse_error_pct = %.3f" % measure.pulse_error_pct(time, bare, ref_time, ref))
     share = measure.main_cursor_share(time, pulse, time, step, UI, SETTLE)
     print("p0_over_h0 = %.4f" % share)
+    print("cpu_s = %.1f" % spicerun.cpu_seconds())
 
 
 if __name__ == "__main__":

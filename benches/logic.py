@@ -155,8 +155,9 @@ def main():
     print("cases = %d" % len(CASES))
     print("reset_unknowns = %d" % reset_test(folder))
 
+    own = resource.getrusage(resource.RUSAGE_SELF)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("# cpu %.1f s in the build, the cases and the reset test" % (usage.ru_utime + usage.ru_stime))
+    print("cpu_s = %.1f" % (own.ru_utime + own.ru_stime + usage.ru_utime + usage.ru_stime))
     if unfinished:
         raise BenchError("cases that did not run to their end: %s" % ", ".join(unfinished))
 

@@ -173,6 +173,7 @@ def main():
         print("%s = %.2f" % (name, value))
     print("pu_code = %d" % pu)
     print("pd_code = %d" % pd)
+    print("cpu_s = %.1f" % spicerun.cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -307,6 +307,16 @@ in every trial of all ten seeds, with figures within 1 mΩ, at 675 and 272 CPU s
 where the search's operating point once failed, every trial converged and the point cost 271 CPU s
 (schematic).
 
+**Operating point of the driver and termination after the pre-driver floors.** In the clean-clone
+CI run of 039c77d the cal bench at ss and 0 °C stopped at seed 3, where the operating point of
+the deck that measures the driver and termination at the found codes failed in gmin and source
+stepping and then in the transient operating point (singular matrix at internal nodes of the
+resized pre-drivers). That deck ran KLU with a 10 GΩ shunt. With a 1 GΩ shunt seed 3 converged
+and seed 6 failed the same way (`signoff sim signoff/sastune.toml cal --corner ss`), while
+ngspice's own sparse solver, which pivots on the values, converged on both with 10 GΩ and gave
+the same impedances within 0.001 Ω. The deck now keeps that solver, as the comparator deck
+already did, and the bench at ss met every row at both temperatures.
+
 ## RX clock path, CML line
 
 **Supply nodes turned into parameters.** An instance line of about a hundred nodes or more makes
