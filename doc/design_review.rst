@@ -537,8 +537,12 @@ with the run that made it.
      - a row met by construction
      - Project row margin_agreement: the transistor margin at the die's CK
        and CKB instants against the model's margin at its own instants.
-     - ``margin_error_pct`` in the lane bench: 19.06, 15.29 and 14.68 % at
-       tt, ss and ff against 20 (same run), and ``tests/test_sampling.py``.
+     - ``margin_error_pct`` in the lane bench and ``tests/test_sampling.py``.
+       In the clean-clone CI run of 039c77d it printed 18.89, 15.55 and
+       21.52 % at tt, ss and ff against 20, so the row misses at ff and
+       stands in ``signoff/pending`` (14.68 % at ff in the CI run of
+       2198293, before the merge of the squared-output bias, the resized
+       pre-drivers and the quarter-step trainer).
    * - V6
      - The lane's aggressor skew came from the model's sweep at the model's
        sampling phase, near the most favourable skew.
@@ -585,9 +589,13 @@ with the run that made it.
        compiled in one piece, the clock-path decks damp the trapezoidal
        rule a little (``xmu``) so that the walk at ff no longer reruns at
        1 ps, and the fit's pulse run leaves out the TX replica.
-     - Each bench's printed ``cpu_s`` and profile, the project row
-       cal_cpu_time and the pending rows lane_cpu_time, model_cpu_time,
-       wireloads_cpu_time and delay_cpu_time.
+     - Each bench's printed ``cpu_s`` and profile and the project row
+       cal_cpu_time. In the clean-clone CI run of 039c77d the lane printed
+       1,166, 1,130 and 1,402 CPU s at tt, ss and ff, the wire-load bench
+       1,300, 1,282 and 1,444 (budget 2,000), the delay bench 1,123, 1,024
+       and 1,381 (budget 1,500) and the model bench 1,277, 1,093 and 1,531
+       against 1,000, which stands in ``signoff/pending`` as
+       model_cpu_time.
    * - W1
      - A truncated trainer centre kept for good, the monitor's dead band and
        its half-step midpoint add up to 2.5 steps.
