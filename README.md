@@ -59,27 +59,31 @@ below its die, so a block bench and the lane give the same device the same offse
 The lane deck holds both dies as the product netlists give them, with two exceptions that cost
 CPU time and move no figure. The eight code registers (four `tx_code_reg` in the TX die, four
 `rx_code_reg` in the RX die) load their codes once and then hold still, so in the lane each keeps
-only its output buffers, fed by its code inputs, as a lane-only subckt in the run folder. The update bench verifies the register
-itself. The word flip-flops around the IP stand for the logic: on the TX side each word line is a
-PWL into a kit inverter, switched as the kit flip-flop would launch it from the TX `ck2` (its
-clock-to-output delay is measured at the corner in the short TX timing run), and on the RX side
-each `q` output carries the flip-flop's D-pin capacitance from the kit's Liberty, while the
-bench takes the words from the waveform at the RX `ck2` edges and checks that `q` holds still
-over the flip-flop's setup and hold window.
+only its output buffers, fed by its code inputs, as a lane-only subckt in the run folder. The
+update bench verifies the registers themselves. The word flip-flops around the IP stand for the
+logic: on the TX side each word line is a PWL into a kit inverter, switched as the kit flip-flop
+would launch it from the TX `ck2` (its clock-to-output delay is measured at the corner in the
+short TX timing run), and on the RX side each `q` output carries the flip-flop's D-pin
+capacitance from the kit's Liberty, while the bench takes the words from the waveform at the RX
+`ck2` edges and checks that `q` holds still over the flip-flop's setup and hold window.
 
 The bench's own sources in the lane and in its TX timing run (the 8 GHz clock, reset, the code
 load, the calibration clock, the word lines and the aggressors) are B sources on a
 piecewise-linear function of time. They give the same value as PWL and PULSE sources at every
 time point but set no breakpoints, so ngspice does not cut its step at each of their corners.
-At tt that took the lane from 9,786 time points to 6,712. Against the CI figures below, the
-eye came out 1.2 to 3.0 mV lower and the sampling instants 0.13 to 0.43 ps later over the three
-corners, largest at ff (`doc/failures.md`).
+At tt that took the lane from 9,786 time points to 6,712. Against the same lane with
+breakpoints, the eye came out 1.2 to 3.0 mV lower and the sampling instants 0.13 to 0.43 ps
+later over the three corners, largest at ff (`doc/failures.md`, "Cost of the lane and model
+benches").
 
 The figures were printed by `signoff run signoff/sastune.toml` in `.ci/run` on a clean clone of
-commit 2198293 with an empty HOME on 8 cores. In that run the model bench stopped at ss in one of
-its condition runs, which commit 07620dd mends, so the model's ss column comes from
-`signoff sim signoff/sastune.toml model --corner ss` on 07620dd. The faults check of that CI run
-had not ended when these tables were written, so its verdict and total time are not given here.
+commit 039c77d with an empty HOME and nothing beside it, on 8 cores. The run took 3,791 s of wall
+time (63 minutes) and 24,472 CPU s on the machine by /proc/stat, which also counts about 1,000 CPU
+s of single-bench runs made beside it in its last 20 minutes, and its faults check passed 3 of 3
+in 1,195 s. Its spec check took 2,520 s and failed on two items. The cal bench stopped at ss and 0
+°C on an operating point that did not converge, which commit 2ea08e5 mends, so the ss 0 °C column
+of the calibration table comes from `signoff sim signoff/sastune.toml cal --corner ss` on the
+mended bench. The lane's margin agreement at ff missed its row and stands in `signoff/pending`.
 Figures in bold miss their limit and stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
@@ -88,54 +92,36 @@ Figures in bold miss their limit and stand in `signoff/pending`.
 | far-end crosstalk of each aggressor at 8 GHz (dB) | -27.5458 | -27.5458 | -27.5458 | −28 to −27 | channel |
 | short trace loss at 8 GHz, pads excluded (dB) | 1.1002 | 1.1002 | 1.1002 | 1.0 to 1.2 | channel |
 | transient pulse against the FFT of the ac response (%) | 0.411 | 0.411 | 0.411 | at most 5 | channel |
-| delay range of the CML line (UI) | 3.3602 | 4.6883 | 2.0423 | at least 1, and 2 at ff | delay |
-| largest and smallest delay step (UI) | 0.0312, 0.0108 | 0.0480, 0.0100 | 0.0192, 0.0063 | at most 0.0625, at least 0 | delay |
-| pad to CK delay at setting 0, CMOS part of it (ps) | 320.36, 27.90 | 397.32, 37.86 | 258.50, 20.60 | | delay |
-| 5% supply step at the middle setting (UI) | 0.0558 | 0.1021 | 0.0287 | at most 0.12 | delay |
-| 0 to 100 °C at the middle setting (UI) | 0.3314 | 0.4343 | 0.2307 | tracked by the eye monitor | delay |
-| largest CK period error on a one-step code change (UI) | 0.0333 | 0.0572 | 0.0204 | at most 0.0625 | delay |
+| delay range of the CML line (UI) | 3.3657 | 4.6921 | 2.0498 | at least 1, and 2 at ff | delay |
+| largest and smallest delay step (UI) | 0.0314, 0.0117 | 0.0484, 0.0105 | 0.0194, 0.0061 | at most 0.0625, at least 0 | delay |
+| pad to CK delay at setting 0, CMOS part of it (ps) | 323.89, 25.13 | 402.24, 34.78 | 260.72, 19.30 | | delay |
+| 5% supply step at the middle setting (UI) | 0.0584 | 0.1004 | 0.0277 | at most 0.12 | delay |
+| 0 to 100 °C at the middle setting (UI) | 0.3372 | 0.4326 | 0.2334 | tracked by the eye monitor | delay |
+| largest CK period error on a one-step code change (UI) | 0.0344 | 0.0616 | 0.0214 | at most 0.0625 | delay |
 | current of one CML line (mA) | 2.440 | 1.910 | 3.229 | | delay |
 | settings at which CK misses an edge, lane's draw, held 9 ns | 0 | 0 | 0 | 0 | delay |
-| monitor's sampler clock minus CK at equal settings (ps) | 0.47 | 0.61 | 0.39 | at most 1.5 | delay |
-| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | **6.00** | **6.84** | **4.99** | at most 2.5 | delay |
-| the same under the lane's draw at setting 127 (ps) | 2.51 | 1.74 | 2.41 | | delay |
-| UI asymmetry of the forwarded clock (ps) | 0.48 | 0.56 | 0.57 | at most 2 | txclock |
-| pre-driver overlap, worst segment and edge (ps) | -2.11 | -1.43 | -1.13 | at most 0 | txclock |
-| far-end glitch of a 31/32 driver code step in the idle word (mV) | 6.930 | 3.379 | 10.951 | at most 15 | update |
-| spread of the pull-down leg gates after that step (ps) | 3.930 | 4.443 | 4.563 | at most 5 | update |
+| monitor's sampler clock minus CK at equal settings (ps) | 0.50 | 0.63 | 0.41 | at most 1.5 | delay |
+| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | 1.30 | 1.70 | 1.52 | at most 2.5 | delay |
+| the same under the lane's draw at setting 127 (ps) | 0.08 | -0.30 | 0.31 | | delay |
+| UI asymmetry of the forwarded clock (ps) | 0.30 | 0.90 | 0.97 | at most 2 | txclock |
+| pre-driver overlap, worst segment and edge (ps) | -1.95 | -1.22 | -0.77 | at most 0 | txclock |
+| far-end glitch of a 31/32 driver code step in the idle word (mV) | 7.902 | 8.746 | 7.635 | at most 15 | update |
+| spread of the pull-down leg gates after that step (ps) | 2.926 | 3.623 | 3.002 | at most 5 | update |
 | the same for the RX termination's 31/32 steps, glitch (mV) | 10.826 | 12.086 | 14.564 | at most 15 | update |
 | the RX termination's leg gate spread (ps) | 3.540 | 4.663 | 2.840 | at most 5 | update |
 | comparator offset sigma, 3/4 and 1/4 VDD, 10 seeds (mV) | 1.375, 1.670 | 1.526, 1.819 | 1.395, 1.616 | at most 2.6 | cal_offset |
-| CPU seconds of the delay bench | **1951** | **1748** | **1987** | 1500 (budget) | delay |
+| CPU seconds of the delay bench | 1123 | 1024 | 1381 | 1500 (budget) | delay |
 
-The delay bench after the change to `rx_clkbuf` described above printed these figures, from
-`signoff sim signoff/sastune.toml delay --corner X` on commit 49219ff at each corner, schematic,
-outside CI. The lane, wire-load and model benches have not been run on that circuit.
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| delay range of the CML line (UI) | 3.3718 | 4.6958 | 2.0516 | at least 1, and 2 at ff |
-| largest and smallest delay step (UI) | 0.0311, 0.0119 | 0.0494, 0.011 | 0.0199, 0.0059 | at most 0.0625, at least 0 |
-| pad to CK delay at setting 0, CMOS part of it (ps) | 324.72, 25.77 | 402.93, 35.5 | 261.92, 20.22 |  |
-| 5% supply step at the middle setting (UI) | 0.0582 | 0.1011 | 0.0284 | at most 0.12 |
-| largest CK period error on a one-step code change (UI) | 0.0348 | 0.058 | 0.0213 | at most 0.0625 |
-| current of one CML line (mA) | 2.44 | 1.91 | 3.229 |  |
-| settings at which CK misses an edge, lane's draw, held 9 ns | 0 | 0 | 0 | 0 |
-| monitor's sampler clock minus CK at equal settings (ps) | 0.49 | 0.62 | 0.4 | at most 1.5 |
-| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | 1.25 | **3.29** | 1.24 | at most 2.5 |
-| the same under the lane's draw at setting 127 (ps) | 0.01 | -0.34 | 0.16 |  |
-| CPU seconds of the delay bench | 1025 | 933 | 1313 | 1500 (budget) |
-
-Calibration with mismatch, 10 seeds at each corner and both temperature ends (the CI run of the first
-table):
+Calibration with mismatch, 10 seeds at each corner and both temperature ends (the same CI run, and
+the sim above at ss and 0 °C):
 
 | Calibration figure, 10 seeds | ss, 0/100 °C | tt, 0/100 °C | ff, 0/100 °C | Limit |
 |---|---|---|---|---|
 | pull-up (Ω) | 49.579 to 52.291 / 48.668 to 52.385 | 49.298 to 52.627 / 50.056 to 51.663 | 50.236 to 52.337 / 50.211 to 52.246 | 42.5 to 57.5 |
-| pull-down (Ω) | 47.809 to 51.673 / 48.320 to 50.834 | 47.936 to 51.019 / 48.159 to 51.168 | 49.024 to 50.993 / 48.846 to 50.737 | 42.5 to 57.5 |
+| pull-down (Ω) | 47.809 to 51.674 / 48.320 to 50.834 | 47.936 to 51.019 / 48.159 to 51.168 | 49.023 to 50.993 / 48.846 to 50.737 | 42.5 to 57.5 |
 | midpoint (mV) | -2.613 to 1.691 / -2.287 to 1.806 | -2.725 to 1.493 / -3.074 to 0.953 | -3.016 to 0.682 / -3.102 to 0.474 | within ±25 |
 | termination (Ω) | 49.049 to 52.415 / 49.060 to 52.654 | 48.759 to 50.938 / 49.509 to 51.012 | 48.694 to 49.685 / 48.179 to 50.016 | 42.5 to 57.5 |
-| CPU seconds of the bench | 255.3 / 246.6 | 248.5 / 292.5 | 255.9 / 265.0 | at most 400 |
+| CPU seconds of the bench | 178.5 / 187.0 | 192.2 / 203.1 | 191.5 / 204.2 | at most 400 |
 
 Lane figures, with mismatch from seed 11, on the codes and delay settings that the logic found
 on the model fitted at the same corner on the RX die's own draw, and with both aggressors at the
@@ -147,19 +133,19 @@ instants:
 | Lane figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | 0 |
-| bits compared | 152 | 152 | 152 | at least 127 |
-| eye height at the sampler input (mV) | 221.10 | 205.48 | 244.24 | at least 130 at ss |
-| eye width at the sampler input (UI) | 0.9178 | 0.8522 | 0.9293 | at least 0.6 at ss |
-| model's eye of the same pattern (mV, UI) | 226.43, 0.9541 | 206.12, 0.9180 | 237.76, 0.9749 | |
-| model against transistors on eye height (%) | 2.41 | 0.31 | 2.65 | at most 20 |
-| sampling instants of CK and CKB from the eye centre (ps) | -0.07, 1.44 | 1.30, 2.77 | -0.60, 1.18 | |
-| the worse of the two (UI) | 0.0231 | 0.0443 | 0.0188 | at most 0.1 |
-| margin at those instants, transistors and model (mV) | 176.46, 210.10 | 149.57, 172.43 | 191.32, 219.40 | |
-| model against transistors on that margin (%) | 19.06 | 15.29 | 14.68 | at most 20 |
-| energy, TX, RX, clock path and replica (pJ/bit) | 0.9977 | 0.8570 | 1.1861 | at most 1.5 at tt |
-| driver codes PU/PD, delay and monitor settings | 32/32, 54, 73 | 41/40, 32, 45 | 25/25, 86, 58 | |
+| bits compared | 152 | 160 | 152 | at least 127 |
+| eye height at the sampler input (mV) | 219.39 | 205.24 | 241.50 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.9190 | 0.8541 | 0.9310 | at least 0.6 at ss |
+| model's eye of the same pattern (mV, UI) | 226.43, 0.9549 | 206.62, 0.9152 | 237.91, 0.9714 | |
+| model against transistors on eye height (%) | 3.21 | 0.67 | 1.49 | at most 20 |
+| sampling instants of CK and CKB from the eye centre (ps) | 1.44, 1.26 | 2.85, 2.53 | 2.19, 2.24 | |
+| the worse of the two (UI) | 0.0230 | 0.0456 | 0.0358 | at most 0.1 |
+| margin at those instants, transistors and model (mV) | 178.13, 211.77 | 152.10, 175.74 | 185.65, 225.61 | |
+| model against transistors on that margin (%) | 18.89 | 15.55 | **21.52** | at most 20 |
+| energy, TX, RX, clock path and replica (pJ/bit) | 1.0184 | 0.8716 | 1.2194 | at most 1.5 at tt |
+| driver codes PU/PD, delay and monitor settings | 32/32, 52, 73 | 41/40, 30, 44 | 25/25, 85, 104 | |
 | aggressor skew (UI) | 0.6875 | 0.6250 | 0.6875 | |
-| CPU seconds of the bench, with its fit | **2043** | 1952 | **2103** | 2000 (budget) |
+| CPU seconds of the bench, with its fit | 1166 | 1130 | 1402 | 2000 (budget) |
 
 The same lane with the wires of the driver, its pre-drivers, the final mux and the code
 registers doubled, on the codes found with normal loads (`wireloads` bench, `doc/wireloads.md`).
@@ -167,18 +153,13 @@ Because the wire load is a capacitance, the driver's DC impedance at those codes
 
 | Wire-load figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| PRBS7 errors, bits compared | 0, 152 | 0, 152 | 0, 152 | 0, at least 127 |
-| eye height (mV) and width (UI) | 217.26, 0.9046 | 199.94, 0.8305 | 241.99, 0.9210 | 130 and 0.6 at ss |
+| PRBS7 errors, bits compared | 0, 152 | 0, 160 | 0, 152 | 0, at least 127 |
+| eye height (mV) and width (UI) | 215.92, 0.9057 | 198.71, 0.8315 | 239.35, 0.9221 | 130 and 0.6 at ss |
 | lowest and highest driver impedance (Ω) | 49.84, 49.92 | 49.54, 49.84 | 50.23, 50.99 | 42.5 to 57.5 |
-| pre-driver overlap (ps) | -2.27 | -0.70 | -0.88 | at most 0 |
-| update glitch (mV) | 8.596 | 7.314 | 10.461 | at most 15 |
-| pull-down leg gate spread (ps) | **9.512** | **14.355** | **6.562** | at most 5 |
-| CPU seconds of the bench, with its fit | **2151** | **2254** | **2253** | 2000 (budget) |
-
-Since that run the pre-driver's enable path and the driver's code register were resized, and the
-RX termination got its own register (`rx_code_reg`). The `wireloads` bench now gives a leg gate
-spread of 1.876, 2.021 and 1.802 ps at tt, ss and ff (schematic, commits 6cdb922 and 25cc8f8,
-the same circuits) and meets its other rows there (`doc/wireloads.md`).
+| pre-driver overlap (ps) | -2.34 | -0.78 | -0.72 | at most 0 |
+| update glitch (mV) | 3.841 | 3.497 | 5.882 | at most 15 |
+| pull-down leg gate spread (ps) | 1.876 | 2.021 | 1.802 | at most 5 |
+| CPU seconds of the bench, with its fit | 1300 | 1282 | 1444 | 2000 (budget) |
 
 The logic on the lane model, with the model fitted at each corner from transistor runs of the
 blocks by the same CI run (`model` bench). Every rate here is an estimate from the model, with
@@ -189,41 +170,40 @@ calibration, background update and the eye monitor's tracking running and PRBS7 
 | Model figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | calibration from reset (word clocks) | 64 | 64 | 64 | at most 256 |
-| lowest and highest driver impedance in the drift run (Ω) | 50.683, 52.6 | 50.415, 52.206 | 50.98, 53.021 | 42.5 to 57.5 |
+| lowest and highest driver impedance in the drift run (Ω) | 50.683, 52.6 | 50.415, 52.207 | 50.98, 53.021 | 42.5 to 57.5 |
 | recovery after the supply step (µs) | 0 | 0 | 0 | at most 64 |
-| errors in the drift run, bits checked over 16 lanes | 0 in 1.24947e+08 | 0 in 1.26816e+08 | 0 in 1.23466e+08 | 0 in at least 8e6 |
-| smallest phase margin (UI) and voltage margin (mV) in the drift run | 0.3856, 71.99 | 0.3482, 61.42 | 0.4111, 76.69 | |
-| trained eye and delay setting after training at the corner | 35 to 69, 52 | 19 to 40, 30 | 58 to 111, 84 | |
+| errors in the drift run, bits checked over 16 lanes | 0 in 1.25064e+08 | 0 in 1.25844e+08 | 0 in 1.23543e+08 | 0 in at least 8e6 |
+| smallest phase margin (UI) and voltage margin (mV) in the drift run | 0.4127, 73.58 | 0.3664, 61.42 | 0.422, 74.63 | |
+| trained eye and delay setting after training at the corner | 33 to 67, 50 | 16 to 38, 27 | 56 to 108, 82 | |
 | worst aggressor skew by peak distortion (UI) | 0.6875 | 0.625 | 0.6875 | |
-| CPU seconds of the bench | **1351** | **1537** | **2049** | 1000 (budget) |
+| CPU seconds of the bench | **1277** | **1093** | **1531** | 1000 (budget) |
 
 The logic's self-checking bench around the model (`logic` bench, hand-written parameter sets in
-`tests/cases/`) ran 13 cases in the same CI run. 2 of them missed, the then listed misses
-`drift` and `monitor_offset`, with 0 failures elsewhere, and the reset test in Icarus counted 0
-unknown outputs. The eye monitor's loop has changed since. On its commit 6391c09 the logic bench
-at tt passed all 13 cases, with CK at most 0.705 steps (`drift`) and 0.737 steps
-(`monitor_offset`) from the moving eye centre on the model, against one step, and no listed miss
-remains. That change has not been through a CI run yet. The cases are listed in
-`doc/design_review.rst` against the findings they cover, and `doc/logic_rx.md` gives their figures. `doc/training_tt.png`
-and `doc/drift_tt.png` are the training trace and the drift run of an earlier CI run at tt.
+`tests/cases/`) ran 13 cases in the same CI run, with 0 failures and no listed miss, and
+the reset test in Icarus counted 0 unknown outputs. In the two tracking cases, `drift`
+(0.43 UI of drift) and `monitor_offset` (the monitor's line 10 ps behind the data line and the
+same drift), CK stays within one step of the moving eye centre (0.705 and 0.737 steps at worst, against one, model). The cases are
+listed in `doc/design_review.rst` against the findings they cover, and `doc/logic_rx.md` gives
+their figures. `doc/training_tt.png` and `doc/drift_tt.png` are the training trace and the drift
+run of an earlier CI run at tt.
 
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's
 devices are silent in transient, so no noise is simulated.
 
 ## What is not built yet, and what is open
 
-The short-channel lane, the logic's OpenROAD flow and the datasheet are not built yet, and each
-of their rows stands in `signoff/pending`. The rest of what `signoff/pending` holds is open work
-on parts that are built:
+The short-channel lane, the logic's OpenROAD flow with its layout fault, and the datasheet are
+not built yet, and each of their rows stands in `signoff/pending`. The rest of what
+`signoff/pending` holds is open work on parts that are built:
 
-- The lane-sized benches, the model bench and the delay bench are over their CPU budgets, and
-  `.ci/run` takes longer than 70 minutes on 8 cores (figures above). Since that CI run the
-  clock-path decks damp the trapezoidal rule a little, so that the fit's 2 ps walk at ff no longer
-  stops and runs again at 1 ps (three 2 ps runs of the delay bench at ff still do), the delay
-  bench's monitor run takes the 2 ps step, and the fit's pulse run leaves out the TX replica. Outside CI, with other simulations on the machine, the
-  delay bench then cost 1,168, 873 and 1,326 CPU s at tt, ss and ff and the model bench 1,124,
-  970 and 974 (the design failure notes, section "Cost of the lane and model benches").
-  No CI run has measured these cuts yet.
+- The model bench printed 1,277, 1,093 and 1,531 CPU s at tt, ss and ff in the CI run above,
+  against its budget of 1,000. The condition runs, each held setting started up on its own, and
+  the clock walk are most of it. The delay, lane and wire-load benches met their budgets there.
+- At ff the transistor margin at the lane's sampling instants came out 21.52 % below the model's
+  margin at its own instants, against 20 % (project row margin_agreement). The sampling instants
+  came 2.19 and 2.24 ps after the eye's centre. The row was met at 14.68 % before the
+  squared-output bias of `rx_clkbuf`, the resized pre-drivers and the quarter-step trainer, which
+  were merged together and have not been run apart.
 
 The logic (`rtl/README.md`, `doc/logic_rx.md`) closes its loops on the lane model
 (`model/README.md`), whose parameters the model bench fits at each corner from transistor runs of
