@@ -1313,3 +1313,16 @@ Each held setting now runs from start-up in its own run and is judged on the edg
 12 periods after the walk's 3.5 ns of settling, with 1.5 ns more for the heaviest setting's edges
 to arrive (over 1 ns late at 0.95 vdd at ss). Judged from start-up without that tail, only two
 edges passed setting 127 at 0.95 vdd and 100 °C at ss.
+
+## Lane sampling after the clock-buffer, pre-driver and trainer changes
+
+**Margin agreement missed at ff.** In the clean-clone CI run of 039c77d the lane at ff put CK
+and CKB 2.19 and 2.24 ps after the transistor eye's centre (−0.60 and 1.18 ps in the CI run of
+2198293), and the transistor margin there came out 185.65 mV against the model's 225.61 mV at
+its own instants, 21.52 % against the 20 % of margin_agreement (18.89 and 15.55 % at tt and ss,
+schematic). The squared-output bias of `rx_clkbuf` (2.3 ps more delay at ff in the delay bench),
+the resized pre-drivers and the trainer's quarter-step centre were merged together before that
+run, and their shares of the move have not been run apart. Open: a lane run at ff on each change
+alone, then the model's delay table checked against the lane's own CK crossings at the trained
+setting.
+
