@@ -1322,7 +1322,12 @@ and CKB 2.19 and 2.24 ps after the transistor eye's centre (−0.60 and 1.18 ps 
 its own instants, 21.52 % against the 20 % of margin_agreement (18.89 and 15.55 % at tt and ss,
 schematic). The squared-output bias of `rx_clkbuf` (2.3 ps more delay at ff in the delay bench),
 the resized pre-drivers and the trainer's quarter-step centre were merged together before that
-run, and their shares of the move have not been run apart. Open: a lane run at ff on each change
-alone, then the model's delay table checked against the lane's own CK crossings at the trained
-setting.
+run, and their shares of the move have not been run apart. At tt and ss the instants moved about
+1.5 ps later as well (1.44 and 2.85 ps on CK), inside that row. The lane's clock is settled: in the
+ff lane's waveform of that run, CK's rising crossings sit 29.9, 30.3, 30.4 and 30.3 ps after the
+data crossings on average over the four quarters of the run (CKB 29.8 to 30.6 ps), read from the
+run's own data file. The fit's walk reads each setting 250 ps after stepping into it, while the
+squared-output bias took about 1.5 ns to settle after a code jump at tt in trial decks, so the
+model's delay table may lag the lane's settled clock. That has not been run. Open: the walk's
+delay at the trained setting checked against a hold of that setting, then each change alone at ff.
 
