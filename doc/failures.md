@@ -1328,6 +1328,12 @@ ff lane's waveform of that run, CK's rising crossings sit 29.9, 30.3, 30.4 and 3
 data crossings on average over the four quarters of the run (CKB 29.8 to 30.6 ps), read from the
 run's own data file. The fit's walk reads each setting 250 ps after stepping into it, while the
 squared-output bias took about 1.5 ns to settle after a code jump at tt in trial decks, so the
-model's delay table may lag the lane's settled clock. That has not been run. Open: the walk's
-delay at the trained setting checked against a hold of that setting, then each change alone at ff.
+model's delay table may lag the lane's settled clock. A run of the fit's clock path at ff with
+setting 85 held from start-up, under the lane's draw (seed 11) and on the netlists of that CI
+run, gave 342.47 ps from pad to CK over the model's usual window and 342.45 ps over a window 3 ns
+later, against 340.84 ps in the walk's table (scratch script calling the model bench's own clock
+run). The walk therefore reads that setting 1.6 ps early, about half of the 2.9 ps by which the
+lane's instants at ff fell behind the model's. Open: the walk's table corrected by held runs at
+the corner, as the condition runs already correct it at the other supplies and temperatures,
+then the lane at ff again.
 
