@@ -77,14 +77,10 @@ later over the three corners, largest at ff (`doc/failures.md`, "Cost of the lan
 benches").
 
 The figures were printed by `signoff run signoff/sastune.toml` in `.ci/run` on a clean clone of
-commit 039c77d with an empty HOME and nothing beside it, on 8 cores. The run took 3,791 s of wall
-time (63 minutes) and 24,472 CPU s on the machine by /proc/stat, which also counts about 1,000 CPU
-s of single-bench runs made beside it in its last 20 minutes, and its faults check passed 3 of 3
-in 1,195 s. Its spec check took 2,520 s and failed on two items. The cal bench stopped at ss and 0
-°C on an operating point that did not converge, which commit 2ea08e5 mends, so the ss 0 °C column
-of the calibration table comes from `signoff sim signoff/sastune.toml cal --corner ss` on the
-mended bench. The lane's margin agreement at ff missed its row and stands in `signoff/pending`.
-Figures in bold miss their limit and stand in `signoff/pending`.
+commit 2ea08e5 with an empty HOME and nothing beside it, on 8 cores. The run took 3,660 s of wall
+time (61 minutes) and 21,066 CPU s on the machine by /proc/stat, and ended SIGNOFF OPEN, with every
+item that failed on the pending list. Its spec check took 2,503 s and its faults check passed 3 of
+3 in 1,083 s. Figures in bold miss their limit and stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -110,18 +106,17 @@ Figures in bold miss their limit and stand in `signoff/pending`.
 | the same for the RX termination's 31/32 steps, glitch (mV) | 10.826 | 12.086 | 14.564 | at most 15 | update |
 | the RX termination's leg gate spread (ps) | 3.540 | 4.663 | 2.840 | at most 5 | update |
 | comparator offset sigma, 3/4 and 1/4 VDD, 10 seeds (mV) | 1.375, 1.670 | 1.526, 1.819 | 1.395, 1.616 | at most 2.6 | cal_offset |
-| CPU seconds of the delay bench | 1123 | 1024 | 1381 | 1500 (budget) | delay |
+| CPU seconds of the delay bench | 1092 | 962 | 1344 | 1500 (budget) | delay |
 
-Calibration with mismatch, 10 seeds at each corner and both temperature ends (the same CI run, and
-the sim above at ss and 0 °C):
+Calibration with mismatch, 10 seeds at each corner and both temperature ends (the same CI run):
 
 | Calibration figure, 10 seeds | ss, 0/100 °C | tt, 0/100 °C | ff, 0/100 °C | Limit |
 |---|---|---|---|---|
 | pull-up (Ω) | 49.579 to 52.291 / 48.668 to 52.385 | 49.298 to 52.627 / 50.056 to 51.663 | 50.236 to 52.337 / 50.211 to 52.246 | 42.5 to 57.5 |
-| pull-down (Ω) | 47.809 to 51.674 / 48.320 to 50.834 | 47.936 to 51.019 / 48.159 to 51.168 | 49.023 to 50.993 / 48.846 to 50.737 | 42.5 to 57.5 |
-| midpoint (mV) | -2.613 to 1.691 / -2.287 to 1.806 | -2.725 to 1.493 / -3.074 to 0.953 | -3.016 to 0.682 / -3.102 to 0.474 | within ±25 |
+| pull-down (Ω) | 47.809 to 51.674 / 48.320 to 50.834 | 47.936 to 51.019 / 48.159 to 51.168 | 49.024 to 50.993 / 48.846 to 50.737 | 42.5 to 57.5 |
+| midpoint (mV) | -2.613 to 1.691 / -2.287 to 1.806 | -2.725 to 1.494 / -3.074 to 0.953 | -3.016 to 0.682 / -3.102 to 0.474 | within ±25 |
 | termination (Ω) | 49.049 to 52.415 / 49.060 to 52.654 | 48.759 to 50.938 / 49.509 to 51.012 | 48.694 to 49.685 / 48.179 to 50.016 | 42.5 to 57.5 |
-| CPU seconds of the bench | 178.5 / 187.0 | 192.2 / 203.1 | 191.5 / 204.2 | at most 400 |
+| CPU seconds of the bench | 190.8 / 186.6 | 186.3 / 199.1 | 190.6 / 204.5 | at most 400 |
 
 Lane figures, with mismatch from seed 11, on the codes and delay settings that the logic found
 on the model fitted at the same corner on the RX die's own draw, and with both aggressors at the
@@ -145,7 +140,7 @@ instants:
 | energy, TX, RX, clock path and replica (pJ/bit) | 1.0184 | 0.8716 | 1.2194 | at most 1.5 at tt |
 | driver codes PU/PD, delay and monitor settings | 32/32, 52, 73 | 41/40, 30, 44 | 25/25, 85, 104 | |
 | aggressor skew (UI) | 0.6875 | 0.6250 | 0.6875 | |
-| CPU seconds of the bench, with its fit | 1166 | 1130 | 1402 | 2000 (budget) |
+| CPU seconds of the bench, with its fit | 1131 | 1099 | 1365 | 2000 (budget) |
 
 The same lane with the wires of the driver, its pre-drivers, the final mux and the code
 registers doubled, on the codes found with normal loads (`wireloads` bench, `doc/wireloads.md`).
@@ -159,7 +154,7 @@ Because the wire load is a capacitance, the driver's DC impedance at those codes
 | pre-driver overlap (ps) | -2.34 | -0.78 | -0.72 | at most 0 |
 | update glitch (mV) | 3.841 | 3.497 | 5.882 | at most 15 |
 | pull-down leg gate spread (ps) | 1.876 | 2.021 | 1.802 | at most 5 |
-| CPU seconds of the bench, with its fit | 1300 | 1282 | 1444 | 2000 (budget) |
+| CPU seconds of the bench, with its fit | 1225 | 1223 | 1422 | 2000 (budget) |
 
 The logic on the lane model, with the model fitted at each corner from transistor runs of the
 blocks by the same CI run (`model` bench). Every rate here is an estimate from the model, with
@@ -176,7 +171,7 @@ calibration, background update and the eye monitor's tracking running and PRBS7 
 | smallest phase margin (UI) and voltage margin (mV) in the drift run | 0.4127, 73.58 | 0.3664, 61.42 | 0.422, 74.63 | |
 | trained eye and delay setting after training at the corner | 33 to 67, 50 | 16 to 38, 27 | 56 to 108, 82 | |
 | worst aggressor skew by peak distortion (UI) | 0.6875 | 0.625 | 0.6875 | |
-| CPU seconds of the bench | **1277** | **1093** | **1531** | 1000 (budget) |
+| CPU seconds of the bench | **1260** | **1079** | **1501** | 1000 (budget) |
 
 The logic's self-checking bench around the model (`logic` bench, hand-written parameter sets in
 `tests/cases/`) ran 13 cases in the same CI run, with 0 failures and no listed miss, and
@@ -196,7 +191,7 @@ The short-channel lane, the logic's OpenROAD flow with its layout fault, and the
 not built yet, and each of their rows stands in `signoff/pending`. The rest of what
 `signoff/pending` holds is open work on parts that are built:
 
-- The model bench printed 1,277, 1,093 and 1,531 CPU s at tt, ss and ff in the CI run above,
+- The model bench printed 1,260, 1,079 and 1,501 CPU s at tt, ss and ff in the CI run above,
   against its budget of 1,000. The condition runs, each held setting started up on its own, and
   the clock walk are most of it. The delay, lane and wire-load benches met their budgets there.
 - At ff the transistor margin at the lane's sampling instants came out 21.52 % below the model's
