@@ -436,17 +436,8 @@ def main():
     for (seed, setting), value in spacing.items():
         print("ckb_spacing_seed%02d_%s_ps = %.2f" % (seed, str(setting).replace(" ", "_"), value * 1e12))
     print("ckb_spacing_error_ps = %.2f" % (measure.worst_magnitude(spacing)[1] * 1e12))
-    print_profile(folder)
+    spicerun.print_profile(folder)
     print("cpu_s = %.0f" % (time_module.process_time() - started + children_cpu()))
-
-
-def print_profile(folder):
-    """CPU seconds of every ngspice run, also kept in the run folder."""
-    lines = ["CPU seconds of each run, in the order they ended:"]
-    lines += ["  " + line for line in spicerun.profile_table(folder)]
-    lines.append("  %-44s %8.1f" % ("all runs", sum(seconds for _, seconds in spicerun.PROFILE)))
-    print("\n".join(lines))
-    Path(folder, "cpu_profile.txt").write_text("\n".join(lines) + "\n")
 
 
 def children_cpu():
@@ -460,6 +451,6 @@ if __name__ == "__main__":
     except measure.BenchError as error:
         # the runs that ended before the failure, for their cost
         if spicerun.PROFILE:
-            print_profile(spicerun.corner()["dir"])
+            spicerun.print_profile(spicerun.corner()["dir"])
         print("delay bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

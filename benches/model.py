@@ -1053,16 +1053,6 @@ def plot_training(found, path, title):
     plt.close(figure)
 
 
-def print_profile(folder):
-    """CPU seconds of every ngspice run, Verilator build and model run, also kept in a file."""
-    lines = ["CPU seconds of each run, in the order they ended:"]
-    lines += ["  " + line for line in spicerun.profile_table(folder)]
-    total = sum(seconds for _, seconds in spicerun.PROFILE)
-    lines.append("  %-44s %8.1f" % ("all runs", total))
-    print("\n".join(lines))
-    Path(folder, "cpu_profile.txt").write_text("\n".join(lines) + "\n")
-
-
 def print_fit(params, figures):
     print("parameter file: %s" % params)
     for name, value in figures.items():
@@ -1126,7 +1116,7 @@ def main():
         # the lane bench: the logic's codes on the model, then the transistor lane
         params, figures, found, wave = lane_inputs(cor, folder)
         lane.run(cor, folder, params, figures, found, wave)
-        print_profile(folder)
+        spicerun.print_profile(folder)
         print("cpu_s = %.0f" % lane.cpu_seconds())
         return
 
@@ -1147,7 +1137,7 @@ def main():
     for name in MODEL_FIGURES + ["checker_errors", "update_changes", "update_changes_outside_idle"]:
         print("%s = %.6g" % (name, drift[name]))
     print("drift_cpu_seconds = %.0f" % drift["cpu_s"])
-    print_profile(folder)
+    spicerun.print_profile(folder)
     print("cpu_s = %.0f" % lane.cpu_seconds())
 
 
@@ -1157,6 +1147,6 @@ if __name__ == "__main__":
     except (BenchError, ValueError) as error:
         # the runs that ended before the failure, for its cost
         if spicerun.PROFILE:
-            print_profile(spicerun.corner()["dir"])
+            spicerun.print_profile(spicerun.corner()["dir"])
         print("model: %s" % error, file=sys.stderr)
         sys.exit(1)

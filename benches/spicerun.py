@@ -251,6 +251,17 @@ def profile_table(root=None):
     return lines
 
 
+def print_profile(folder):
+    """Print the CPU profile of every timed run with its total, and keep it in FOLDER."""
+    lines = ["CPU seconds of each run, in the order they ended:"]
+    lines += ["  " + line for line in profile_table(folder)]
+    with _PROFILE_LOCK:
+        total = sum(seconds for _, seconds in PROFILE)
+    lines.append("  %-44s %8.1f" % ("all runs", total))
+    print("\n".join(lines))
+    Path(folder, "cpu_profile.txt").write_text("\n".join(lines) + "\n")
+
+
 def mismatch_request(cor, seed, roots=None):
     """The deck line that asks run() for a mismatch draw of SEED under ROOTS."""
     if "vt_sigma_fin" not in cor:

@@ -159,7 +159,7 @@ def main():
         print("%s = %.2f" % (name, clock[name]))
     print("min_ohm = %.2f" % low)
     print("max_ohm = %.2f" % high)
-    model.print_profile(folder)
+    spicerun.print_profile(folder)
     print("cpu_s = %.0f" % lane.cpu_seconds())
 
 
@@ -168,6 +168,6 @@ if __name__ == "__main__":
         main()
     except (BenchError, ValueError) as error:
         if spicerun.PROFILE:
-            model.print_profile(spicerun.corner()["dir"])
+            spicerun.print_profile(spicerun.corner()["dir"])
         print("wireloads: %s" % error, file=sys.stderr)
         sys.exit(1)
