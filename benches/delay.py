@@ -88,6 +88,19 @@ def line_source(line, vdd, on, off):
     return "vdly%d dly%d 0 pwl(%s)" % (line, line, " ".join(points))
 
 
+def clock_source(low, high):
+    """The forwarded clock from LOW, rising first at START, as a B source.
+
+    It gives the value of pulse(LOW HIGH START EDGE EDGE PERIOD/2-EDGE PERIOD) at every
+    time point, but sets no breakpoints at its corners.
+    """
+    since = "max(time - %g, 0)" % START
+    phase = "(%s - %g*floor(%s/%g))" % (since, PERIOD, since, PERIOD)
+    rise = "min(max(%s/%g, 0), 1)" % (phase, EDGE)
+    fall = "min(max((%s - %g)/%g, 0), 1)" % (phase, PERIOD / 2, EDGE)
+    return "bclk src 0 V = %.9g + %.9g*(%s - %s)" % (low, high - low, rise, fall)
+
+
 def body(cor, vdd, lines, monitor=False):
     """Clock path of the RX die from the pad to the sampler clock pins, named as in the die.
 
@@ -98,18 +111,18 @@ def body(cor, vdd, lines, monitor=False):
     low, high = mid - PAD_SWING, mid + PAD_SWING
     dly = " ".join("dly%d" % k for k in range(LINES))
     text = """
-* A little damping of the trapezoidal rule, with which the 2 ps walk at ff no longer stops
-* on "timestep too small" at node pad where a clock rise ends (25 ohm and 96 fF, 2.4 ps).
-* It is no cure, since other runs at ff still stop there and run again at 1 ps. Gear
-* integration instead moved the delays 3.6 to 6.7 ps later.
-.option xmu=0.49
+* The default chgtol of 10 fC hides the charge of the femtofarad nodes here from the step
+* control, and runs at ff stopped on "timestep too small" at the 2 ps step. 0.1 fC lets
+* the step follow them. KLU gives the same time points as the default solver, faster.
+* xmu stays at 0.49, with which the tables were taken.
+.option xmu=0.49 chgtol=1e-16 klu
 
 vsupply supply 0 {vdd}
 vline line_supply 0 {vdd}
 vmid mid 0 {mid}
 
-* forwarded clock at the terminated pad
-vclk src 0 pulse({low} {high} {start} {edge} {edge} {width} {period})
+* forwarded clock at the terminated pad, a B source so that its corners cut no steps
+{clock}
 rsrc src pad {source}
 rterm pad mid {term}
 xpad_clock pad 0 pad_esd
@@ -145,8 +158,7 @@ xdummy supply 0 ck_dummy q2 qb2 supply 0 rx_sampler
 xsample_ckb din mid ckb q3 qb3 supply 0 rx_sampler
 xretime q3 qb3 ckb_retime q4 qb4 supply 0 rx_sampler
 xdiv4 ck_buffer ckb_buffer 0 q qb supply 0 div2
-""".format(vdd=vdd, mid=mid, low=low, high=high, start=START, edge=EDGE,
-           width=PERIOD / 2 - EDGE, period=PERIOD, source=SOURCE_OHM, term=TERM_OHM,
+""".format(vdd=vdd, mid=mid, clock=clock_source(low, high), source=SOURCE_OHM, term=TERM_OHM,
            lines=lines, dly=dly, din=mid + 0.02)
     if monitor:
         text += MONITOR.format(dly=dly)
