@@ -284,10 +284,8 @@ def pulse_run(cor, folder, codes):
     """The TX die sends a lone 1 on d0 and then a step, the aggressors quiet."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     cells = lane.merged_kit_cells([lane.FLOP, lane.LOAD, ONE_SHOT, BUFFER], folder)
-    # The bench clock, reset and code load are B sources, as in the lane, so that their
-    # corners cut no steps.
     body = "\n\n".join([
-        lane.common(cor, PULSE_STOP),
+        lane.common(cor),
         idle_calibration_port(cor),
         lane.tx(codes),
         word_inputs(),
