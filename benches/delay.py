@@ -111,10 +111,10 @@ def body(cor, vdd, lines, monitor=False):
     low, high = mid - PAD_SWING, mid + PAD_SWING
     dly = " ".join("dly%d" % k for k in range(LINES))
     text = """
-* The default chgtol of 10 fC hides the charge of the femtofarad nodes here from the step
-* control, and runs at ff stopped on "timestep too small" at the 2 ps step. 0.1 fC lets
-* the step follow them. KLU gives the same time points as the default solver, faster.
-* xmu stays at 0.49, with which the tables were taken.
+* The default chgtol of 10 fC is far above the charge of the femtofarad nodes here, and
+* runs at ff stopped on "timestep too small" at the 2 ps step. With 0.1 fC they run through.
+* KLU gives the same time points as the default solver, a little faster. xmu stays at 0.49,
+* with which the tables were taken.
 .option xmu=0.49 chgtol=1e-16 klu
 
 vsupply supply 0 {vdd}

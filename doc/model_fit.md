@@ -231,9 +231,10 @@ bits, 50.68 to 52.60 Ω, a phase margin of 0.410 UI and a voltage margin of 74.5
 58.2 mV before), all from the model. The walk put CKB 0.48 ps more than 1 UI after CK at the
 trained setting, and −0.23 to 0.82 ps over all settings, without mismatch.
 
-Three later cuts apply to the fit. Every clock-path deck carries `.option xmu=0.49`, a little
-damping of the trapezoidal rule, because the walk at ff had stopped on "timestep too small" at the
-clock pad and run again at 1 ps. The pulse run leaves out the TX die's replica driver and
+Three later cuts apply to the fit. Every clock-path deck carries `.option xmu=0.49 chgtol=1e-16
+klu` and takes the clock from a B source with the pulse's corners. The walk at ff had stopped on
+"timestep too small" and run again at 1 ps, and with the smaller charge tolerance it runs through
+at 2 ps, like the other corners. The pulse run leaves out the TX die's replica driver and
 comparators, which hold still and touch no net of the run. The model bench no longer builds the
 wave testbench, so it no longer prints the model's own skew sweep, which no row holds. The worst
 skew by peak distortion, which the parameter file takes, is printed as before.
