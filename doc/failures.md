@@ -1381,6 +1381,14 @@ CI, so its runs that did not change cost 11 to 21% more (pulse run 150.4 against
 run 40.5 against 36.4 s). At ss and ff those runs cost within 6% of CI. The model bench stays
 above its budget of 1,000 at tt in these runs. The other benches were not run.
 
+**Pulse run on B sources stopped at its last point.** We gave the model bench's pulse run the
+lane's breakpoint-free sources for its bench clock, reset and code load (`lane.common` with a stop
+time). Side by side at tt it took 3,524 time points against 4,167 and 111.5 CPU s against 130.2,
+with the same swing, the clock phase 0.03 ps and the data edge 0.09 ps later, and every pulse
+sample within 0.006 of the swing (trial deck of the CI run of 2ea08e5). At ff the bench's run then
+stopped on "timestep too small" at exactly its stop time of 6.8 ns, at node `brst#branch`. The
+cause was not found, and the pulse run went back to its PULSE and PWL sources.
+
 **Condition runs left at their length.** Each held setting is judged on the last three edges
 that reach CK before the run ends, 6.7 ns after start-up. We read the condition runs of the CI
 run of 2ea08e5 back to earlier stop times, which gives exactly what a shorter run would (the
