@@ -1352,7 +1352,10 @@ ngspice and so free of the machine's load (trial decks):
 | the same with `chgtol=1e-15` | 1,515 | 1 | 5,692 |
 
 The device loads take 90% of a run's time, so the committed decks cost about 5% less than
-before where nothing stops, and at ff the 1 ps rerun is gone. The delay bench at ff (the delay bench of 0bdb004) ran with no rerun. Against the CI run of 2ea08e5 its range moved by 0.0009 UI, the middle setting's held
+before at tt where nothing stops. At ff the smaller tolerance costs more: the delay bench's held
+run at ff (setting 67, 4.5 ns) took 10,747 iterations before, 11,470 with the committed options
+(297 rejected points) and 9,618 with the B source and KLU alone (trial decks). There the decks
+cost about 7% more than before where nothing stops, and the 1 ps reruns they save outweigh it. The delay bench at ff (the delay bench of 0bdb004) ran with no rerun. Against the CI run of 2ea08e5 its range moved by 0.0009 UI, the middle setting's held
 delay by 0.26 ps, the monitor offsets by at most 0.04 ps and the CK to CKB spacings by at most
 0.14 ps. `skew_ps` printed 3.05 against −3.01, because it takes the larger of two pairings of
 opposite sign that came out −3.01 and 3.00 ps in CI and −3.03 and 3.05 ps here. The bench cost
