@@ -1298,15 +1298,15 @@ conditions' cost. At ss the heaviest settings take nanoseconds after start-up to
 lighter ones were not read there, so the runs stay as they are. The pulse run waits for the TX
 reset at 2 ns, which belongs to the lane's timing and was not moved.
 
-**Time step too small at ff, from the charge tolerance.** In the clean-clone CI run of 2ea08e5
-every clock-path run that stopped did so at ff and at the 2 ps step: the model bench's walk at
-28.83 ns, the lane and wire-load benches' walk under seed 11 at 0.728 ns, and in the delay bench
-the monitor run, the walk into setting 127 and two holds of it, at 0.73 to 4.17 ns. Each stopped 3 ps
-after a corner of the bench's clock source, and each named another node (`pad`, `rx_p`, `rx_n`,
-`xclkrx.x`). The node that ngspice names is the first one in deck order that fails Newton's test
-once the step has been cut to its minimum, so it points at no culprit. The lane's walk deck of
-that run, made again at 2 ps, stopped at 0.728 ns in 8 CPU s, and we tried it with one change at
-a time (trial decks):
+**Time step too small at ff, from the charge tolerance.** In the clean-clone CI run of 2ea08e5 every
+clock-path run that stopped did so at ff and at the 2 ps step: the model bench's walk at 28.83 ns,
+the lane and wire-load benches' walk under seed 11 at 0.728 ns, and in the delay bench the monitor
+run, the walk into setting 127 and two holds of it, at 0.73 to 4.17 ns. Each stopped 3 ps after a
+corner of the bench's clock source, and each named another node (`pad`, `rx_p`, `rx_n`, `xclkrx.x`).
+The node that ngspice names is the first one in deck order that fails Newton's test once the step
+has been cut to its minimum, so it points at no culprit. The lane's walk deck of that run, made
+again at 2 ps, stopped at 0.728 ns in 8 CPU s, and we tried it with one change at a time (trial
+decks):
 
 | Change to the 0.728 ns deck | Result |
 |---|---|
@@ -1315,34 +1315,33 @@ a time (trial decks):
 | the clock as a B source with the same corners (no breakpoints) | ran through |
 | `chgtol=1e-16` | ran through |
 
-The first two are no cure. The model bench's walk at ff with the B-source clock alone still
-stopped, at 30.46 ns at node `pad` partway up a clock rise. With `chgtol=1e-16` and KLU it ran
-through, with the pulse source (328.5 CPU s) and with the B source (310.0 s). The lane's walk
-under seed 11 ran through with the B source alone. The step control compares each capacitor's
-truncation error with reltol times its charge, but never with less than reltol times chgtol,
-and the default chgtol of 10 fC is far above the charge of the line's femtofarad nodes (its
-0.47 fF unit capacitors behind 1-fin switches, for one). We take it that the step control
-therefore let 2 ps steps run through fast moves of those nodes, Newton failed, and the cuts to
-the minimum step never recovered. At 0.1 fC the control sees those nodes, and 73 steps of a 3 ns
-run at tt were rejected and taken shorter. The node itself was not traced. Every clock-path deck
-(`delay.body`, which the delay bench and the fit share) now carries `chgtol=1e-16` and KLU
-beside `xmu=0.49`, and a B-source clock with the pulse's corners (`delay.clock_source`). The
-rerun at 1 ps after an abort stays as a safety net. KLU gives the same time points as the
-default solver (3 ns at tt, values within 12 µV) and spends less time factoring.
+The first two are no cure. The model bench's walk at ff with the B-source clock alone still stopped,
+at 30.46 ns at node `pad` partway up a clock rise. With `chgtol=1e-16` and KLU it ran through, with
+the pulse source (328.5 CPU s) and with the B source (310.0 s). The lane's walk under seed 11 ran
+through with the B source alone. The step control compares each capacitor's truncation error with
+reltol times its charge, but never with less than reltol times chgtol, and the default chgtol of 10
+fC is far above the charge of the line's femtofarad nodes (its 0.47 fF unit capacitors behind 1-fin
+switches, for one). We take it that the step control therefore let 2 ps steps run through fast moves
+of those nodes, Newton failed, and the cuts to the minimum step never recovered. At 0.1 fC the
+control sees those nodes, and 73 steps of a 3 ns run at tt were rejected and taken shorter. The node
+itself was not traced. Every clock-path deck (`delay.body`, which the delay bench and the fit share)
+now carries `chgtol=1e-16` and KLU beside `xmu=0.49`, and a B-source clock with the pulse's corners
+(`delay.clock_source`). The rerun at 1 ps after an abort stays as a safety net. KLU gives the same
+time points as the default solver (3 ns at tt, values within 12 µV) and spends less time factoring.
 
-The whole walk at tt of the CI deck of 2ea08e5, made again with these options, moved the table
-by 0.07 ps on average (−0.10 to 0.23 ps over the settings), inside the 0.13 ps rms by which
-neighbouring settings scatter about a smooth table (rms of the second difference over the root
-of 6). The B source alone moved it 0.24 ps later and `chgtol=1e-16` with the pulse source 0.14
-ps earlier (trial decks on this machine). At ff the fit's table now comes from a 2 ps walk like
-the other corners and the lane, instead of the 1 ps rerun, so it sits 1.6 ps later (1.1 to 2.5
-ps, the 2 ps step's bias in the time-out note above). That also moves the model's condition
-figures at ff, because the corner's own condition (0 °C) took the walk's table while the other
-three were held runs at 2 ps. The temperature drift went from 15.30 to 13.85 ps and the cold
-supply step from 2.936 to 1.348 ps, and the new figures no longer mix the two steps.
+The whole walk at tt of the CI deck of 2ea08e5, made again with these options, moved the table by
+0.07 ps on average (−0.10 to 0.23 ps over the settings), inside the 0.13 ps rms by which
+neighbouring settings scatter about a smooth table (rms of the second difference over the root of
+6). The B source alone moved it 0.24 ps later and `chgtol=1e-16` with the pulse source 0.14 ps
+earlier (trial decks on this machine). At ff the fit's table now comes from a 2 ps walk like the
+other corners and the lane, instead of the 1 ps rerun, so it sits 1.6 ps later (1.1 to 2.5 ps, the 2
+ps step's bias in the time-out note above). That also moves the model's condition figures at ff,
+because the corner's own condition (0 °C) took the walk's table while the other three were held runs
+at 2 ps. The temperature drift went from 15.30 to 13.85 ps and the cold supply step from 2.936 to
+1.348 ps, and the new figures no longer mix the two steps.
 
-Iterations of 3 ns of the tt condition deck at setting 64, 1.0 vdd and 100 °C, counted by
-ngspice and so free of the machine's load (trial decks):
+Iterations of 3 ns of the tt condition deck at setting 64, 1.0 vdd and 100 °C, counted by ngspice
+and so free of the machine's load (trial decks):
 
 | Deck | Time points | Rejected | Newton iterations |
 |---|---|---|---|
@@ -1351,19 +1350,20 @@ ngspice and so free of the machine's load (trial decks):
 | the same and `chgtol=1e-16` (as committed) | 1,623 | 73 | 6,067 |
 | the same with `chgtol=1e-15` | 1,515 | 1 | 5,692 |
 
-The device loads take 90% of a run's time, so the committed decks cost about 5% less than
-before at tt where nothing stops. At ff the smaller tolerance costs more: the delay bench's held
-run at ff (setting 67, 4.5 ns) took 10,747 iterations before, 11,470 with the committed options
-(297 rejected points) and 9,618 with the B source and KLU alone (trial decks). There the decks
-cost about 7% more than before where nothing stops, and the 1 ps reruns they save outweigh it. The delay bench at ff (the delay bench of 0bdb004) ran with no rerun. Against the CI run of 2ea08e5 its range moved by 0.0009 UI, the middle setting's held
-delay by 0.26 ps, the monitor offsets by at most 0.04 ps and the CK to CKB spacings by at most
-0.14 ps. `skew_ps` printed 3.05 against −3.01, because it takes the larger of two pairings of
-opposite sign that came out −3.01 and 3.00 ps in CI and −3.03 and 3.05 ps here. The bench cost
-1,277 CPU s against 1,344.
+The device loads take 90% of a run's time, so the committed decks cost about 5% less than before at
+tt where nothing stops. At ff the smaller tolerance costs more: the delay bench's held run at ff
+(setting 67, 4.5 ns) took 10,747 iterations before, 11,470 with the committed options (297 rejected
+points) and 9,618 with the B source and KLU alone (trial decks). There the decks cost about 7% more
+than before where nothing stops, and the 1 ps reruns they save outweigh it. The delay bench at ff
+(the delay bench of 0bdb004) ran with no rerun. Against the CI run of 2ea08e5 its range moved by
+0.0009 UI, the middle setting's held delay by 0.26 ps, the monitor offsets by at most 0.04 ps and
+the CK to CKB spacings by at most 0.14 ps. `skew_ps` printed 3.05 against −3.01, because it takes
+the larger of two pairings of opposite sign that came out −3.01 and 3.00 ps in CI and −3.03 and 3.05
+ps here. The bench cost 1,277 CPU s against 1,344.
 
-The model bench on commit 0bdb004 (tt) and on the tree of e7cac13 with three workers (ss and
-ff), one corner at a time on this machine with other helpers' simulations beside it (load
-average 2 to 8 on 8 cores), against the CI run of 2ea08e5:
+The model bench on commit 0bdb004 (tt) and on the tree of e7cac13 with three workers (ss and ff),
+one corner at a time on this machine with other helpers' simulations beside it (load average 2 to 8
+on 8 cores), against the CI run of 2ea08e5:
 
 | Model bench figure | tt, CI | tt | ss, CI | ss | ff, CI | ff |
 |---|---|---|---|---|---|---|
@@ -1378,24 +1378,45 @@ average 2 to 8 on 8 cores), against the CI run of 2ea08e5:
 | `cpu_s` | 1,260 | 1,367 | 1,079 | 1,085 | 1,501 | 1,250 |
 
 Codes, calibration, the pulse and crosstalk figures and the offsets printed as in CI at tt, and
-within 0.04 mV and 0.015 ps at ss and ff, where the sampler decks take the walk's CK edge. At ss the monitor settled below the eye (14) rather
-than above it (40), a choice between the eye's two edges. The tt run met a busier machine than
-CI, so its runs that did not change cost 11 to 21% more (pulse run 150.4 against 124.4 s, drift
-run 40.5 against 36.4 s). At ss and ff those runs cost within 6% of CI. The model bench stays
-above its budget of 1,000 at tt in these runs. The other benches were not run.
+within 0.04 mV and 0.015 ps at ss and ff, where the sampler decks take the walk's CK edge. At ss the
+monitor settled below the eye (14) rather than above it (40), a choice between the eye's two edges.
+The tt run met a busier machine than CI, so its runs that did not change cost 11 to 21% more (pulse
+run 150.4 against 124.4 s, drift run 40.5 against 36.4 s). At ss and ff those runs cost within 6% of
+CI. The model bench stays above its budget of 1,000 at tt in these runs.
 
-**Pulse run on B sources stopped at its last point.** We gave the model bench's pulse run the
-lane's breakpoint-free sources for its bench clock, reset and code load (`lane.common` with a stop
-time). Side by side at tt it took 3,524 time points against 4,167 and 111.5 CPU s against 130.2,
-with the same swing, the clock phase 0.03 ps and the data edge 0.09 ps later, and every pulse
-sample within 0.006 of the swing (trial deck of the CI run of 2ea08e5). At ff the bench's run then
-stopped on "timestep too small" at exactly its stop time of 6.8 ns, at node `brst#branch`. The
-cause was not found, and the pulse run went back to its PULSE and PWL sources.
+The lane bench at ff on the tree of e7cac13 (three workers, beside the second tt run of the model
+bench) walked under seed 11 at 2 ps with no rerun (331.9 CPU s against 10 and 455 s in CI) and
+printed, against the CI run of 2ea08e5:
 
-**Condition runs left at their length.** Each held setting is judged on the last three edges
-that reach CK before the run ends, 6.7 ns after start-up. We read the condition runs of the CI
-run of 2ea08e5 back to earlier stop times, which gives exactly what a shorter run would (the
-figure at each stop against the figure at 6.7 ns, in ps):
+| Lane figure at ff | CI | this run |
+|---|---|---|
+| errors, bits compared | 0, 152 | 0, 152 |
+| eye height (mV) and width (UI) | 241.50, 0.9310 | 241.41, 0.9310 |
+| sampling instants of CK and CKB from the eye centre (ps) | 2.19, 2.24 | 1.10, 1.16 |
+| margin, transistors and model (mV) | 185.65, 225.61 | 193.55, 223.89 |
+| model against transistors on that margin (%) | 21.52 | 15.67 |
+| delay and monitor settings | 85, 104 | 84, 53 |
+| `cpu_s` | 1,365 | 1,408 |
+
+Codes, skew, latencies within 0.0011 ns, energy within 0.0004 pJ/bit and the model's eye printed as
+in CI. The fit's table at ff now comes from the same 2 ps step as the lane, and the lane's instants
+came 1.1 ps nearer the eye's centre, so the margin error at ff fell below the 20 % of
+margin_agreement in this run, which is not a CI run. The monitor again took the eye's other edge.
+The lane transient cost 622.7 CPU s against 531.2 in CI on this busier machine (pulse run 149.4
+against 122.4 s). The wire-load bench was not run.
+
+**Pulse run on B sources stopped at its last point.** We gave the model bench's pulse run the lane's
+breakpoint-free sources for its bench clock, reset and code load (`lane.common` with a stop time).
+Side by side at tt it took 3,524 time points against 4,167 and 111.5 CPU s against 130.2, with the
+same swing, the clock phase 0.03 ps and the data edge 0.09 ps later, and every pulse sample within
+0.006 of the swing (trial deck of the CI run of 2ea08e5). At ff the bench's run then stopped on
+"timestep too small" at exactly its stop time of 6.8 ns, at node `brst#branch`. The cause was not
+found, and the pulse run went back to its PULSE and PWL sources.
+
+**Condition runs left at their length.** Each held setting is judged on the last three edges that
+reach CK before the run ends, 6.7 ns after start-up. We read the condition runs of the CI run of
+2ea08e5 back to earlier stop times, which gives exactly what a shorter run would (the figure at each
+stop against the figure at 6.7 ns, in ps):
 
 | Run ends at (ns) | 6.2 | 5.7 | 5.2 | 4.7 |
 |---|---|---|---|---|
@@ -1405,17 +1426,17 @@ figure at each stop against the figure at 6.7 ns, in ps):
 | ss, setting 127 at 1.0 vdd and 0 °C, and at 0.95 vdd and 0 °C | 0.37, 0.50 | 1.29, 1.83 | 2.04, 2.74 | too few edges |
 | ss, setting 127 at 0.95 vdd and 100 °C | spread over 2 ps, fails | too few edges | too few edges | too few edges |
 
-A tail that fits each setting's own delay would end the runs near 5.6 to 5.9 ns at tt. At ss
-the heaviest setting does not settle earlier, and its edges only start to pass about 4 ns after
-start-up. A start-up with the clock resting at its mid level, so that the AC coupling of
-`rx_clkrx` need not settle from the clock's low level, let the first edges through about 1 ns
-earlier at ss, 1.0 vdd, 0 °C and setting 127, but left the same slow approach: 0.28 ps low at
-5.2 ns against 0.50 ps, and within 0.06 ps of the usual run at 6.7 ns. Holding the line's common
-node and its coupler nodes at their DC level for the first 1.5 ns did not help at 0.95 vdd and
-setting 127 either (trial decks). The condition runs therefore keep their length, and every figure of them still
-comes from the edges just before 6.7 ns. Fewer held settings do not hold the stated accuracy
-either: at tt the shift at setting 64 interpolated from 0 and 127 was 0.40 to 0.90 ps off the
-held run over the four conditions, against 0.36 ps.
+A tail that fits each setting's own delay would end the runs near 5.6 to 5.9 ns at tt. At ss the
+heaviest setting does not settle earlier, and its edges only start to pass about 4 ns after
+start-up. A start-up with the clock resting at its mid level, so that the AC coupling of `rx_clkrx`
+need not settle from the clock's low level, let the first edges through about 1 ns earlier at ss,
+1.0 vdd, 0 °C and setting 127, but left the same slow approach: 0.28 ps low at 5.2 ns against 0.50
+ps, and within 0.06 ps of the usual run at 6.7 ns. Holding the line's common node and its coupler
+nodes at their DC level for the first 1.5 ns did not help at 0.95 vdd and setting 127 either (trial
+decks). The condition runs therefore keep their length, and every figure of them still comes from
+the edges just before 6.7 ns. Fewer held settings do not hold the stated accuracy either: at tt the
+shift at setting 64 interpolated from 0 and 127 was 0.40 to 0.90 ps off the held run over the four
+conditions, against 0.36 ps.
 
 ## Model fit on the revised clock path
 
