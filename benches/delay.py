@@ -94,6 +94,8 @@ def clock_source(low, high):
     It gives the value of pulse(LOW HIGH START EDGE EDGE PERIOD/2-EDGE PERIOD) at every
     time point, but sets no breakpoints at its corners.
     """
+    if not low < high:
+        raise measure.BenchError("clock levels %g and %g do not rise" % (low, high))
     since = "max(time - %g, 0)" % START
     phase = "(%s - %g*floor(%s/%g))" % (since, PERIOD, since, PERIOD)
     rise = "min(max(%s/%g, 0), 1)" % (phase, EDGE)

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import delay  # noqa: E402
+import measure  # noqa: E402
 import spicerun  # noqa: E402
 from measure import CLOCK_PERIOD  # noqa: E402
 
@@ -54,10 +55,14 @@ def test_clock_source_sets_no_breakpoints(tmp_path):
     assert short_steps(alone["scale"]) == 0
 
 
-@pytest.mark.parametrize("low, high", [(0.2, 0.5), (0.5, 0.2)])
-def test_clock_source_levels_in_either_order(low, high):
-    line = delay.clock_source(low, high)
-    assert line.startswith("bclk src 0 V = %g + %g*" % (low, high - low))
+def test_clock_source_swing_from_its_low_level():
+    assert delay.clock_source(0.2, 0.5).startswith("bclk src 0 V = 0.2 + 0.3*")
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 0.2), (0.3, 0.3), (float("nan"), 0.5)])
+def test_clock_source_refuses_levels_that_do_not_rise(low, high):
+    with pytest.raises(measure.BenchError):
+        delay.clock_source(low, high)
 
 
 def test_clock_deck_carries_the_step_options():
