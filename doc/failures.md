@@ -1382,7 +1382,14 @@ within 0.04 mV and 0.015 ps at ss and ff, where the sampler decks take the walk'
 monitor settled below the eye (14) rather than above it (40), a choice between the eye's two edges.
 The tt run met a busier machine than CI, so its runs that did not change cost 11 to 21% more (pulse
 run 150.4 against 124.4 s, drift run 40.5 against 36.4 s). At ss and ff those runs cost within 6% of
-CI. The model bench stays above its budget of 1,000 at tt in these runs.
+CI.
+
+A second tt run on the tree of e7cac13 with two workers, beside the lane bench below, printed every
+figure as the first and 1,432 CPU s, its clock walk and condition runs 273 and 658 s. There the runs
+that did not change cost 18% more than in CI (309 against 262 s), and scaled by that the clock-path
+runs cost 791 s against 863 in CI, 8% less. Scaled in the same way the three corners come to about
+1,190, 1,020 and 1,230 CPU s (the ss and ff runs' unchanged runs cost 4.5 and 1.5% more than in CI),
+an estimate and no CI figure, so the model bench stays above its budget of 1,000 at every corner.
 
 The lane bench at ff on the tree of e7cac13 (three workers, beside the second tt run of the model
 bench) walked under seed 11 at 2 ps with no rerun (331.9 CPU s against 10 and 455 s in CI) and
