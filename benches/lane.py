@@ -466,6 +466,21 @@ def simulate(cor, folder, name, body, stop, probes, cells, levels=spicerun.SPICE
 
 # timing helpers
 
+def victim_launch_phase(clock_phase, fitted_clock_phase):
+    """Phase (mod 1 UI) of the victim's launch reference at the TX pad in the lane.
+
+    The fit's time 0 is the lone bit's rising crossing at the TX pad, and its clock phase is
+    the forwarded clock's rising crossing at rxc_pad after it. The tx_timing run gives that
+    crossing's phase at rxc_pad, so the launch sits the fit's clock phase before it. The
+    0101 crossing of the tx_timing run is no stand-in, since it sat 2.7 to 4.7 ps before
+    the lone bit's crossing.
+    """
+    values = np.array([clock_phase, fitted_clock_phase], dtype=float)
+    if not np.isfinite(values).all():
+        raise measure.BenchError("clock phases %s are not numbers" % values)
+    return float((clock_phase - fitted_clock_phase) % UI)
+
+
 def aggressor_patterns(phase, stop, quiet=False):
     # One bit past the run's end as well, since the model's copy of the lane's window takes
     # its aggressor bits up to the last victim bit that the window reaches.
@@ -718,7 +733,12 @@ def run(cor, root, params, fitted, found, wave_binary, levels=None, edit=None):
           " the forwarded clock reaches the RX pad at %.2f ns" % (settling * 1e9, clock_arrival * 1e9))
     stop = max(first_edge + TX_LATENCY[1], settled) + RX_LATENCY[1] + COMPARE_BITS * UI
     aggressor_delay = float(fitted["aggressor_delay"])
-    aggressor_phase = (pad_phase + skew - aggressor_delay) % UI
+    victim_phase = victim_launch_phase(clock_phase, float(fitted["clock_phase_ps"]) * 1e-12)
+    aggressor_phase = (victim_phase + skew - aggressor_delay) % UI
+    print("victim launch at the TX pad: phase %.2f ps from the forwarded clock at rxc_pad, as in"
+          " the fit's pulse run (the 0101 pattern crosses its own mid level at %.2f ps);"
+          " aggressors launched at phase %.2f ps"
+          % (victim_phase * 1e12, pad_phase * 1e12, aggressor_phase * 1e12))
     sent, words, edges, aggressors = stimulus(first_edge, aggressor_phase, stop)
     probes = ["v(xrx.din)", "v(xrx.vref)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck2_rx)", "i(vtx)",
               "i(vrx)"]

@@ -86,3 +86,23 @@ def test_merged_flop_keeps_its_devices_and_capacitance(tmp_path):
                  for value in re.findall(r"^Cnet\d+ \S+ vss (\S+)", text, re.MULTILINE))
     assert lumped == pytest.approx(wiring, rel=1e-4)
     assert wiring > 0.5e-15
+
+
+# victim launch phase from the forwarded clock
+
+def test_victim_launch_sits_the_fit_clock_phase_before_rxc():
+    ui = lane.UI
+    assert lane.victim_launch_phase(40e-12, 30e-12) == pytest.approx(10e-12, abs=1e-15)
+    assert lane.victim_launch_phase(30e-12, 40e-12) == pytest.approx(ui - 10e-12, abs=1e-15)
+
+
+def test_victim_launch_wraps_a_clock_phase_over_two_ui():
+    ui = lane.UI
+    # the fit's clock phase is taken over a clock period of two UI
+    assert lane.victim_launch_phase(5e-12, ui + 3e-12) == pytest.approx(2e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("phases", [(float("nan"), 30e-12), (40e-12, float("inf"))])
+def test_victim_launch_refuses_a_missing_phase(phases):
+    with pytest.raises(measure.BenchError):
+        lane.victim_launch_phase(*phases)

@@ -1484,3 +1484,124 @@ lane's instants at ff fell behind the model's. Open: the walk's table corrected 
 the corner, as the condition runs already correct it at the other supplies and temperatures,
 then the lane at ff again.
 
+
+**The walk's table at ff came from the finer step.** Holding settings from start-up on the fit's
+clock path under the lane's draw (seed 11, netlists of the CI run of 2ea08e5, scratch script
+calling `model.clock_run`, schematic) showed that the 1.6 ps at setting 85 is not the bias of
+`rx_clkbuf` settling. At ff the fit's walk stops on "timestep too small" at 2 ps and runs again
+at 1 ps, while the lane runs at 2 ps, and the 2 ps step alone puts CK later. Held at 1 ps,
+setting 85 gave 340.84 ps, exactly the walk's 340.84 ps, and held at 2 ps it gave 342.47 ps.
+The table below gives the walk's delay and the held delays at ff and tt, each judged on the
+last three edges before 6.7 ns as the condition runs are.
+
+| Setting | ff walk (1 ps) | ff held, 1 ps | ff held, 2 ps | tt walk (2 ps) | tt held, 2 ps |
+|---|---|---|---|---|---|
+| 0 | 259.38 | 260.04 (2 ps run aborted) | | 323.57 | 324.08 |
+| 32 | 289.26 | 289.58 | 291.93 | 371.91 | 372.58 |
+| 64 | 319.08 | 319.02 | 320.77 | 420.97 | 421.25 |
+| 85 | 340.84 | 340.84 | 342.47 | 455.97 | 456.94 |
+| 96 | 351.77 | | 353.74 | 475.11 | 475.82 |
+| 127 | 384.18 | 384.44 (2 ps run aborted) | | 528.13 | 528.95 |
+
+At ff the step makes 1.6 to 2.4 ps over the settings held at both steps, and the walk itself
+lies within 0.32 ps of the 1 ps holds from setting 32 up (0.66 ps at setting 0, which the walk
+reads while the path is still starting up). At tt, where the walk runs at 2 ps, it reads 0.3 to
+1.0 ps early, with no trend over the setting. Two things make that scatter. The first clock edge
+after a line switches reads early when it passes the switched stage soon after the switch: by
+1.6 to 1.75 ps at tt within 60 ps and by about 1.0 ps at ff within 50 ps, and by 0.5 ps (tt) and
+0.2 ps (ff) at 80 to 90 ps (pairs of edges at the same setting in the walks of that CI run). The walk's 30 ps
+guard keeps only the edges right on the switch out, so a setting's entry is the mean of one or
+two edges, one of which may be early. Second, a held setting keeps drifting slowly after
+start-up: at tt, settings 96 and 127 read 475.62 and 528.52 ps over a window 6 ns later, 0.2 and
+0.43 ps nearer the walk. CKB's spacing does not move with the settling. Held from start-up it
+came to 0.17 to 0.34 ps at ff and 0.01 to 0.12 ps at tt, and the walk's spacing scatters about
+those by up to 0.3 ps at ff and 0.95 ps at tt (setting 32) with no common offset. The model
+bench's walk, without mismatch, lay 1.28 ps under setting 64 held at 2 ps at ff (1 ps walk),
+1.07 ps under it at ss and 0.05 ps under it at tt (323.31, 549.33 and 425.40 ps held, against
+the walks of the CI run of 2ea08e5). At ff that step had also entered the condition shifts,
+since the condition runs ran at 2 ps against the corner's 1 ps row.
+
+**Walk table shifted onto held settings (tried, not kept).** We then shifted the fit's walk table
+onto settings held from start-up at the corner, under the walk's own draw and at the lane's step: setting 64 in both benches, and in the lane bench also
+the setting the logic trains on, after which the logic trains again (at most two such holds).
+The shift is taken at each held setting, interpolated linearly between them and held flat beyond.
+The CKB table keeps the walk's spacing but takes the held spacing at the held settings. The walk's
+own figures (insertion, range, largest step, settling, CK edge) are still read from the walk.
+The lane bench at ff (`signoff sim signoff/sastune.toml lane --corner ff` on the trial, a single bench on a shared machine, not CI, schematic) shifted the table by
++1.69 ps at 64 and +1.63 ps at 84, the logic trained on setting 84 both times, and the lane
+sampled 1.10 and 1.15 ps after the eye's centre on CK and CKB against the model's −0.3 and
+−0.1 ps. The margins came to 193.67 mV (transistors) and 222.55 mV (model), 14.91 % apart, and
+`cpu_s` was 1613, of which the two holds took 43 and 55 s and the second training 24 s. The
+monitor setting came out 53 on both trainings, against 104 in the CI run, the eye's other edge.
+
+**What is left of the margin agreement.** The lane bench at tt on the same trial (single
+bench, shared machine, schematic) shifted the table by +0.28 ps at 64 and +0.13 ps at 52,
+trained on setting 52 as in CI and printed the CI run's lane figures (instants 1.44 and
+1.26 ps, margin 178.13 mV), with the model's instants at −0.1 and −0.2 ps, margins 211.92 mV
+against 178.13 mV and 18.97 % (18.89 % in CI). So at tt the walk's table was not the cause, and
+the lane's CK still falls about 1.5 ps (tt) and 1.4 ps (ff) behind the model's at the same
+setting. We folded both eyes of these two runs again offline with the bench's eye function (the
+lane's data file over its last 153 UI, and the model's own waveform of the same pattern after
+its first 8 UI) and read each at the other's instants. At the model's own instants the transistor eye opens 206.0 mV at ff and
+189.3 mV at tt, against the model's 223.4 and 212.0 mV, 8 % and 12 % apart. Near the centre
+the transistor opening falls by about 6 mV per ps of later sampling, so the 1.4 to 1.5 ps of
+the instants takes another 6 to 7 % off. Most of the margin error is thus the shape of the eye
+near its centre (the transistor eye is tallest about 18 ps after its centre, the model's 3 ps
+before), and the rest the instants. Where the last 1.4 ps of the instants comes from has not
+been run apart. The apertures are the same figure on both sides, so they cancel. The rest lies
+between the pad to CK delay of the fit's clock path, driven by the delay bench's 25 ps
+trapezoid at the pad, and that of the lane, driven by the forwarded clock through the channel,
+and between the two eyes' centres, whose widths differ by 0.036 to 0.040 UI.
+
+**Margin agreement missed at ss after the shift.** The lane bench at ss on the same trial
+(single bench, shared machine, schematic) shifted the table by +1.04 ps at 64 and +1.22 ps at
+29. The logic then trained on setting 29 (30 in CI), the lane sampled 0.52 and 0.20 ps after the
+eye's centre on CK and CKB (2.85 and 2.53 ps in CI) and the model's own instants came to −1.4
+and −1.8 ps (0.2 and 0.3 ps). The margins were 148.67 mV (transistors) and 186.89 mV (model),
+25.70 % apart against 20 (15.55 % in CI). The instants now lie 1.9 ps apart against 2.65 ps in
+CI, so the shift brought them closer. The row moved because the two eyes have different shapes
+at ss. Folded again offline as above, the transistor eye opens between 148.7 and 153.7 mV from
+2 ps before its centre to 3 ps after it, while the model's falls from 190.7 to 165.9 mV over the
+same span, and at the centre the two are 177.9 and 148.8 mV, 19.6 % apart. With the model's
+instants moved 1.6 ps earlier by the trained setting, its margin rose by 11 mV and the error
+with it. Open: the model's eye near its centre (the pulse and crosstalk fit), and the part of
+the 1.4 to 1.9 ps between the lane's CK and the fit's at the same setting.
+
+**The model bench on the shifted table.** The model bench at ff on the same trial (`signoff sim
+signoff/sastune.toml model --corner ff`, single bench, shared machine, schematic) shifted its
+walk, which again ran at 1 ps after an abort, by +1.28 ps onto setting 64 held at 2 ps without
+mismatch. Its corner row then agrees with its condition rows, which run at 2 ps, and the
+temperature drift at setting 64 came to 14.01 ps and the supply step at 0 °C to 1.65 ps (15.3 and
+2.94 ps in the CI run of 2ea08e5, with the step's 1.3 ps in them), the hot supply step to 3.10 ps
+as before. The logic trained on setting 80 (eye 54 to 107) against 82 (56 to 108) in CI, and the
+drift run gave 0 errors in 1.236e8 bits, 50.98 to 53.02 Ω, 0.424 UI and 78.9 mV, all from the
+model. The hold cost 60 CPU s of the bench's 2,022 (1,501 in CI), the rest of the rise being the
+machine's load (the walk took 296 s before its abort and 573 s at 1 ps). Setting 64 held at 2 ps
+without mismatch, run alone on the netlists of the CI run of 2ea08e5, read 425.40 ps at tt and
+549.33 ps at ss, so the bench shifts its walk by about −0.05 ps at tt and +1.07 ps at ss, at
+about 50 CPU s a corner.
+
+**The rest of the instants is the pad's waveform.** The fit's clock path takes the delay bench's
+pad source, a 25 ps trapezoid of 250 mV through 50 Ω, while the lane's pad sees the forwarded
+clock after the channel (237 mV at ss and 264 mV at ff, 13 to 18 ps from 20 to 80 %, in the
+fit's own pulse run). We forced the pad of the fit's clock path with one settled period of the
+pulse run's `rxc_pad` as a 15-harmonic B source, which sets no breakpoints, under the lane's draw
+at the trained setting, and read pad to CK from the pad's own mid crossing as the pulse run's
+clock phase does (scratch runs on the netlists of the CI run of 2ea08e5 and the pulse runs of
+the lane bench runs above, held and judged as the references, schematic). It came to 465.91 ps
+at ss (setting 29), 404.73 ps at tt (52) and 342.10 ps at ff (84), against 463.85, 403.35 and
+341.31 ps from the trapezoid, 2.06, 1.38 and 0.79 ps later. The trapezoid given as the same kind
+of B source read 463.85 ps at ss and 341.39 ps at ff, so the source's form does not count. The
+lane's CK fell 1.9, 1.5 and 1.4 ps behind the model's at those settings, so the pad's waveform
+accounts for all of it at ss and tt and about half at ff. Open: the fit's clock-path runs driven
+by the pulse run's own pad waveform, not run in a bench.
+
+**Why the shift was not kept.** The step difference at ff went away with the charge tolerance of
+the clock-path decks (section "Cost of the lane and model benches"), with which the fit's walk at
+ff runs through at 2 ps, the lane's step, and needs no 1 ps rerun. What the shift still mends is
+the walk's first-edge scatter, 0.3 to 1.0 ps at tt and about 1 ps at ss. On its own it made the
+row worse at ss, because the model's eye near its centre is more open than the transistor eye and
+the earlier trained setting put the model's instants on a taller part of it. We left the walk's
+table as the walk gives it and keep the three open parts together: the model's eye shape near its
+centre (pulse and crosstalk fit), the fit's clock path driven by the pad waveform of the pulse run,
+and then the shift onto held settings, which only helps once the first two are in.

@@ -54,7 +54,12 @@ corner itself (100 °C at ss, 0 °C at ff) its row is taken from the walk. At tt
 error this brings. We drive the clock path from the delay bench's pad source. A trial at tt
 and 0 °C with the clock sent from a 50 Ω driver through a TX pad and `chan_long` gave the same
 pad-to-CK delay within 0.1 ps at the five held settings (313.3, 362.1, 410.8, 465.8 and
-518.7 ps), and cost a third more.
+518.7 ps), and cost a third more. That no longer holds for the present clock receiver and
+buffer. Driven with the pulse run's own RX clock pad waveform, the path under the lane's draw
+came 2.06 ps (ss), 1.38 ps (tt) and 0.79 ps (ff) later than with the trapezoid at the lane's
+trained settings (scratch runs, schematic; design failure notes, section "Lane sampling after the
+clock-buffer, pre-driver and trainer changes"). The fit does not drive its clock path that way
+yet.
 
 ## Results
 
