@@ -549,10 +549,19 @@ with the run that made it.
      - eye figures are not worst case
      - The parameter file, the lane and the model's copy of the lane take
        the worst skew by peak distortion on the fitted pulses, with the best
-       sampling phase at each skew.
+       sampling phase at each skew. The lane first placed its aggressors
+       from the crossing of a 0101 pattern at the TX pad, 2.7 to 4.7 ps
+       before the lone bit's launch from which the fit measures the skew,
+       so it ran 2.3 to 5.1 ps off that skew. It now takes the victim's
+       launch through the forwarded clock at ``rxc_pad``, as the fit does.
      - The skew table that the model and lane benches print (eye against
        skew in 1/16 UI steps, best phase at each), at every corner. At tt the
-       worst is 0.6875 UI, and 0.5 UI the most favourable.
+       worst is 0.6875 UI, and 0.5 UI the most favourable. The lane bench
+       prints the victim's launch phase it places the aggressors from, and
+       ``tests/test_lane.py`` holds its sign and wrap. With it the lane's
+       margin_agreement came to 5.05, 8.93 and 3.24 % at tt, ss and ff
+       (lane bench on commit a0f306c, single runs, schematic), against
+       18.89, 15.55 and 21.52 % in the CI run of 2ea08e5.
    * - V7
      - Short mode changes only ``term_en``, while the model keeps the long
        channel and the terminated clock input.

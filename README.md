@@ -191,14 +191,16 @@ The short-channel lane, the logic's OpenROAD flow with its layout fault, and the
 not built yet, and each of their rows stands in `signoff/pending`. The rest of what
 `signoff/pending` holds is open work on parts that are built:
 
-- The model bench printed 1,260, 1,079 and 1,501 CPU s at tt, ss and ff in the CI run above,
-  against its budget of 1,000. The condition runs, each held setting started up on its own, and
-  the clock walk are most of it. The delay, lane and wire-load benches met their budgets there.
-- At ff the transistor margin at the lane's sampling instants came out 21.52 % below the model's
-  margin at its own instants, against 20 % (project row margin_agreement). The sampling instants
-  came 2.19 and 2.24 ps after the eye's centre. The row was met at 14.68 % before the
-  squared-output bias of `rx_clkbuf`, the resized pre-drivers and the quarter-step trainer, which
-  were merged together and have not been run apart.
+- The model bench printed 1,260, 1,079 and 1,501 CPU s at tt, ss and ff in the CI run of
+  2ea08e5, against its budget of 1,000, and stays above it after three recorded attempts. The
+  condition runs, each held setting started up on its own, and the clock walk are most of it.
+  The delay, lane and wire-load benches meet their budgets.
+
+The fit drives its clock path from a 25 ps trapezoid at the pad, while the lane's pad sees the
+forwarded clock after the channel. At the same setting the lane's CK trails the model's by 1.4 to
+1.9 ps, which the pad's real waveform explains at tt and ss and half of at ff (design failure
+notes, section "Lane sampling after the clock-buffer, pre-driver and trainer changes"). No row
+misses on it, and the fit does not drive its clock path with that waveform yet.
 
 The logic (`rtl/README.md`, `doc/logic_rx.md`) closes its loops on the lane model
 (`model/README.md`), whose parameters the model bench fits at each corner from transistor runs of

@@ -1605,3 +1605,43 @@ the earlier trained setting put the model's instants on a taller part of it. We 
 table as the walk gives it and keep the three open parts together: the model's eye shape near its
 centre (pulse and crosstalk fit), the fit's clock path driven by the pad waveform of the pulse run,
 and then the shift onto held settings, which only helps once the first two are in.
+
+**Aggressors placed from the wrong launch reference.** The lane bench placed its aggressors at
+the model's worst skew from `pad_phase`, the crossing of the tx_timing run's 0101 pattern at the
+TX pad through its own mid level. The fit measures the skew from another reference, the lone
+bit's rising crossing after a long run of zeros in its pulse run. Taking the forwarded clock at
+`rxc_pad` as the reference that both runs share, the 0101 crossing sat 2.86, 4.68 and 2.67 ps
+before the lone bit's at tt, ss and ff (offline reading of the lane bench runs of the walk-table
+trial above and of the CI run of 2ea08e5, schematic). Superposing the pad's own lone-bit response
+accounts for 1.3 to 3.0 ps of that, since 26 to 33 % of the pulse is still there one UI after
+launch, and the rest was not run apart. The lane therefore ran its aggressors 3.11, 5.14 and
+2.29 ps early against the victim, at an effective 0.638, 0.543 and 0.651 UI of skew rather than
+0.6875, 0.625 and 0.6875. The far-end crosstalk's negative lobe is only 12 to 14 ps wide at half
+height and lands just after the eye's centre, so a few ps decide which side of its dip is taller.
+That made the transistor eye tallest 18 ps after its centre at tt, against 3 ps before it for the
+model, and flat near its centre at ss. Rebuilt offline from the lane's own decomposed pulses with
+the crosstalk moved to the model's timing, the transistor eye came within about 3 mV of the
+model's near the centre at every corner. The fit's victim pulse (main cursor within 0.8 mV) and
+crosstalk pulse (lobe centroid within 0.4 ps, 4 to 5 % lower peak) were close to the lane's.
+
+The lane bench now takes the victim's launch phase at the TX pad as the forwarded clock's rising
+phase at `rxc_pad` in its tx_timing run less the fit's `clock_phase`, and places the aggressors
+from there (`lane.victim_launch_phase`). The wire-load bench, which runs the same lane, takes it
+too. The lane bench at tt, ss and ff on commit a0f306c (single bench runs on a shared machine, not
+CI, schematic) put the victim's launch 2.86 ps after the 0101 crossing at tt and printed:
+
+| Lane figure | tt | ss | ff |
+|---|---|---|---|
+| errors, bits compared | 0, 152 | 0, 160 | 0, 152 |
+| eye height (mV), CI run of 2ea08e5 | 222.18 (219.39) | 198.84 (205.24) | 233.09 (241.50) |
+| model's eye height against the lane's (%) | 1.91 | 3.91 | 2.07 |
+| sampling instants of CK and CKB from the eye centre (ps) | 1.40, 1.19 | 2.72, 2.41 | 0.97, 1.02 |
+| margin, transistors and model (mV) | 201.38, 211.54 | 160.86, 175.22 | 216.86, 223.89 |
+| margin_agreement (%), CI run of 2ea08e5 | 5.05 (18.89) | 8.93 (15.55) | 3.24 (21.52) |
+| `cpu_s` | 1,303 | 1,224 | 1,384 |
+
+The model's eye and margin hardly moved, and the transistor eye took the model's shape. What
+is left of the margin gap is mostly the instants: the lane's CK still trails the model's at the
+same setting by 1.4 to 1.9 ps, which the trapezoid at the pad of the fit's clock path explains at
+ss and tt and half of at ff (above). The walk-table shift onto held settings was not tried again
+on top of this fix.
