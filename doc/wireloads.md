@@ -41,36 +41,39 @@ rows.
 
 ## Results
 
-The lane with the wires doubled came from `signoff sim signoff/sastune.toml wireloads --corner
-tt` at commit 56a91e8 and `--corner ss` at commit 3a96fdb (the same benches), and the lane at
-normal loads from the clean-clone CI run of 8c8a01c that README.md quotes (`lane` bench). All are
-schematic runs with mismatch from seed 11, and at each corner both ran on the same codes and
-settings, which the logic found on the model fitted at normal loads: driver and termination
-32/32, delay setting 55 and monitor setting 38 at tt, and 41/40, 33 and 20 at ss.
+The lane at normal loads came from `signoff sim signoff/sastune.toml lane --corner C` and the lane
+with the wires doubled from `signoff sim signoff/sastune.toml wireloads --corner C`, both at commit
+a0f306c, one bench at a time per corner on a shared machine (not CI). All are schematic runs with
+mismatch from seed 11 and the aggressors at the worst skew by peak distortion, placed from the
+victim's launch as the fit defines it. At each corner both ran on the same codes and settings,
+which the logic found on the model fitted at normal loads: driver and termination 32/32, delay
+setting 52 and monitor setting 32 at tt, 41/40, 30 and 15 at ss, and 25/25, 84 and 53 at ff.
 
-| Lane, normal → doubled | tt | ss | Limit |
-|---|---|---|---|
-| PRBS7 errors in the bits compared | 0 in 160 → 0 in 160 | 0 in 168 → 0 in 168 | 0, at least 127 bits |
-| eye height at the sampler input (mV) | 242.05 → 240.65 | 220.09 → 216.81 | at least 130 at ss |
-| eye width at the sampler input (UI) | 0.902 → 0.887 | 0.860 → 0.842 | at least 0.6 at ss |
-| sampling instant from the eye centre, CK and CKB (ps) | 7.0, 14.9 → 6.45, 14.28 | 12.9, 22.6 → 12.39, 22.09 | |
-| lowest and highest driver impedance (Ω) | 49.84, 49.92 → 49.84, 49.92 | 49.54, 49.84 → 49.54, 49.84 | 42.5 to 57.5 |
-| energy (pJ/bit) | 0.952 → 0.954 | 0.824 → 0.826 | |
-| model's eye against the transistors' (%) | 1.35 → 1.94 | 0.16 → 1.35 | |
-| CPU seconds of the bench, with its fit | 4025 → 3887 | 3905 → 3501 | |
+| Lane, normal → doubled | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 errors in the bits compared | 0 in 152 → 0 in 152 | 0 in 160 → 0 in 160 | 0 in 152 → 0 in 152 | 0, at least 127 bits |
+| eye height at the sampler input (mV) | 222.18 → 219.77 | 198.84 → 193.48 | 233.09 → 231.03 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.9195 → 0.9076 | 0.8578 → 0.8322 | 0.9319 → 0.9241 | at least 0.6 at ss |
+| sampling instants from the eye centre, CK and CKB (ps) | 1.40, 1.19 → 1.12, 0.93 | 2.72, 2.41 → 2.50, 2.19 | 0.97, 1.02 → 0.69, 0.75 | |
+| lowest and highest driver impedance (Ω) | 49.84, 49.92 → 49.84, 49.92 | 49.54, 49.84 → 49.54, 49.84 | 50.23, 50.99 → 50.23, 50.99 | 42.5 to 57.5 |
+| energy (pJ/bit) | 1.0181 → 1.0197 | 0.8717 → 0.8733 | 1.2191 → 1.2217 | |
+| model's eye against the transistors' (%) | 1.91 → 3.03 | 3.91 → 6.79 | 2.07 → 2.98 | |
+| model's margin against the transistors' (%) | 5.05 → 6.33 | 8.93 → 12.02 | 3.24 → 4.08 | |
+| CPU seconds of the bench, with its fit | 1,303 → 1,579 | 1,224 → 1,543 | 1,384 → 1,640 | 2000 (budget) |
 
-The normal-load impedances in this table are the bench's own DC runs with the normal netlists in
-the same run, since the lane bench does not print them as figures. The doubled wires cost the eye
-1.4 mV and 0.015 UI (about 1 ps) at tt, and 3.3 mV and 0.018 UI at ss. The forwarded clock passes the same mux and driver as
-the data, so both slow together (2.5 ps more from mux to pad at tt and 3.6 to 4.1 ps at ss in the `txclock` rerun below), and
-the sampling instants move only about 0.5 to 0.6 ps towards the eye centre at both corners. The model's eye is the
-normal-load model, so its error against the transistors grows by the same amount. The
-aggressor skew is the model's worst of its sweep (0.5 UI), as in the lane, and carries the
-same caveat that it may not be the worst phase.
+The normal-load impedances in the doubled column are the wire-load bench's own DC runs, which
+agree with the normal netlists to the printed digit. The doubled wires cost the eye 2.4 mV and
+0.012 UI at tt, 5.4 mV and 0.026 UI at ss and 2.1 mV and 0.008 UI at ff. The forwarded clock
+passes the same mux and driver as the data, so both slow together (2.5 ps more from mux to pad
+at tt and 3.6 to 4.1 ps at ss in the `txclock` rerun below), and the sampling instants move only
+0.2 to 0.3 ps towards the eye centre. The model's eye is the normal-load model, so its error
+against the transistors grows by the same amount. The wire-load bench costs more than the lane
+bench because it reruns the `txclock` and `update` margins beside the lane.
 
-The margins ran on the lane's codes at each corner: 32/32 at tt from this run, and 41/40 at ss
-and 25/25 at ff from the lane of the CI run of 8c8a01c. The
-tt and ss columns with doubled wires come from the same `signoff sim` runs, and agree with the
+Before the resize of the pre-drivers, the margins ran on the lane's codes at each corner: 32/32
+at tt from the wire-load bench at commit 56a91e8, and 41/40 at ss and 25/25 at ff from the lane
+of the CI run of 8c8a01c. The tt and ss columns with doubled wires come from the wire-load bench
+at commits 56a91e8 and 3a96fdb, and agree with the
 script's to the printed digit. Every other figure comes
 from a script that called `txclock.run` and `update.run` with the corner's settings and the
 bench's doubled copies or the normal netlists, outside signoff and with the benches of commit
@@ -120,21 +123,9 @@ before the resize). The larger N8 adds drain to every `gn`, which a 16 Gb/s togg
 through `tx_driver` alone shows as 0.0048 mA more supply current at tt, about 0.0002 pJ per bit
 for each driver (a scratch deck run with the old and the new leaf netlists).
 
-The lane with doubled wires, in the same two bench runs:
-
-| Lane with doubled wires, after the resize | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| PRBS7 errors in the bits compared | 0 in 152 | 0 in 152 | 0 in 152 | 0, at least 127 bits |
-| eye height (mV) and width (UI) at the sampler input | 217.87, 0.9046 | 200.74, 0.8318 | 242.55, 0.9205 | 130 and 0.6 at ss |
-| lowest and highest driver impedance (Ω) | 49.84, 49.92 | 49.54, 49.84 | 50.23, 50.99 | 42.5 to 57.5 |
-| energy (pJ/bit) | 0.9996 | 0.8595 | 1.1903 | |
-| CPU seconds of the bench, with its fit | 1472 | 1423 | 1479 | 2000 (budget) |
-
-Before the resize the clean-clone CI run of 2198293 gave 217.26 mV and 0.9046 UI at tt,
-199.94 mV and 0.8305 UI at ss and 241.99 mV and 0.9210 UI at ff on this bench.
-
-The eye, error and impedance rows were met at every corner in the clean-clone CI run of 2198293
-before the resize, and the three runs above meet them after it.
+The wire-load bench of commit a0f306c printed the same three margins with doubled wires at every
+corner (ff: overlap −0.72 ps, glitch 5.882 mV, spread 1.802 ps), and met the eye, error and
+impedance rows at every corner in the table above.
 
 ## Running it
 
@@ -143,7 +134,6 @@ before the resize, and the three runs above meet them after it.
 It prints everything the lane bench prints, the pre-driver overlap and pad timing of `txclock`,
 the glitch and leg-gate spread of each `update` step, `min_ohm`, `max_ohm` and `cpu_s`. It runs
 at most two ngspice runs at a time: the fit's block runs, then the lane beside the margin reruns.
-The tt run at commit 56a91e8 cost 3,887 CPU s and the ss run 3,501, and after the resize the tt,
-ss and ff runs cost 1,472, 1,423 and 1,479, most of it the fit and the lane transient as in the lane bench,
-against the 2,000 CPU s that a lane-sized bench may take with its fit, so the bench waits on the
-same cuts of the fit and the transient as the lane.
+The runs of commit a0f306c above cost 1,579, 1,543 and 1,640 CPU s at tt, ss and ff on a shared
+machine, most of it the fit and the lane transient as in the lane bench, within the 2,000 CPU s
+that a lane-sized bench may take with its fit.
