@@ -560,8 +560,9 @@ with the run that made it.
        prints the victim's launch phase it places the aggressors from, and
        ``tests/test_lane.py`` holds its sign and wrap. With it the lane's
        margin_agreement came to 5.05, 8.93 and 3.24 % at tt, ss and ff
-       (lane bench on commit a0f306c, single runs, schematic), against
-       18.89, 15.55 and 21.52 % in the CI run of 2ea08e5.
+       (lane bench on commit a0f306c, single runs, and the clean-clone CI
+       run of 982f279 alike, schematic), against 18.89, 15.55 and
+       21.52 % in the CI run of 2ea08e5.
    * - V7
      - Short mode changes only ``term_en``, while the model keeps the long
        channel and the terminated clock input.

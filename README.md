@@ -77,10 +77,11 @@ later over the three corners, largest at ff (`doc/failures.md`, "Cost of the lan
 benches").
 
 The figures were printed by `signoff run signoff/sastune.toml` in `.ci/run` on a clean clone of
-commit 2ea08e5 with an empty HOME and nothing beside it, on 8 cores. The run took 3,660 s of wall
-time (61 minutes) and 21,066 CPU s on the machine by /proc/stat, and ended SIGNOFF OPEN, with every
-item that failed on the pending list. Its spec check took 2,503 s and its faults check passed 3 of
-3 in 1,083 s. Figures in bold miss their limit and stand in `signoff/pending`.
+commit 982f279 with an empty HOME, on 8 cores, with the shared documents and their lock beside the
+clone so that signoff's lock check ran. The run took 3,383 s of wall time (56 minutes) and 20,988
+CPU s on the machine by /proc/stat, and ended SIGNOFF OPEN, with every item that failed on the
+pending list. Its spec check passed 54 of 61 in 2,485 s and its faults check passed 3 of 3 in
+814 s. Figures in bold miss their limit and stand in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -88,17 +89,17 @@ item that failed on the pending list. Its spec check took 2,503 s and its faults
 | far-end crosstalk of each aggressor at 8 GHz (dB) | -27.5458 | -27.5458 | -27.5458 | −28 to −27 | channel |
 | short trace loss at 8 GHz, pads excluded (dB) | 1.1002 | 1.1002 | 1.1002 | 1.0 to 1.2 | channel |
 | transient pulse against the FFT of the ac response (%) | 0.411 | 0.411 | 0.411 | at most 5 | channel |
-| delay range of the CML line (UI) | 3.3657 | 4.6921 | 2.0498 | at least 1, and 2 at ff | delay |
-| largest and smallest delay step (UI) | 0.0314, 0.0117 | 0.0484, 0.0105 | 0.0194, 0.0061 | at most 0.0625, at least 0 | delay |
-| pad to CK delay at setting 0, CMOS part of it (ps) | 323.89, 25.13 | 402.24, 34.78 | 260.72, 19.30 | | delay |
-| 5% supply step at the middle setting (UI) | 0.0584 | 0.1004 | 0.0277 | at most 0.12 | delay |
-| 0 to 100 °C at the middle setting (UI) | 0.3372 | 0.4326 | 0.2334 | tracked by the eye monitor | delay |
-| largest CK period error on a one-step code change (UI) | 0.0344 | 0.0616 | 0.0214 | at most 0.0625 | delay |
-| current of one CML line (mA) | 2.440 | 1.910 | 3.229 | | delay |
+| delay range of the CML line (UI) | 3.3652 | 4.6919 | 2.0489 | at least 1, and 2 at ff | delay |
+| largest and smallest delay step (UI) | 0.0312, 0.0117 | 0.0482, 0.0105 | 0.0192, 0.0062 | at most 0.0625, at least 0 | delay |
+| pad to CK delay at setting 0, CMOS part of it (ps) | 323.94, 25.21 | 402.26, 34.77 | 260.78, 19.21 | | delay |
+| 5% supply step at the middle setting (UI) | 0.0575 | 0.1017 | 0.0283 | at most 0.12 | delay |
+| 0 to 100 °C at the middle setting (UI) | 0.3367 | 0.4322 | 0.2347 | tracked by the eye monitor | delay |
+| largest CK period error on a one-step code change (UI) | 0.0344 | 0.0617 | 0.0212 | at most 0.0625 | delay |
+| current of one CML line (mA) | 2.441 | 1.910 | 3.229 | | delay |
 | settings at which CK misses an edge, lane's draw, held 9 ns | 0 | 0 | 0 | 0 | delay |
-| monitor's sampler clock minus CK at equal settings (ps) | 0.50 | 0.63 | 0.41 | at most 1.5 | delay |
-| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | 1.30 | 1.70 | 1.52 | at most 2.5 | delay |
-| the same under the lane's draw at setting 127 (ps) | 0.08 | -0.30 | 0.31 | | delay |
+| monitor's sampler clock minus CK at equal settings (ps) | 0.50 | 0.61 | 0.39 | at most 1.5 | delay |
+| CKB minus CK minus 1 UI at the sampler pins, worst of five draws (ps) | 1.36 | 1.75 | 1.51 | at most 2.5 | delay |
+| the same under the lane's draw at setting 127 (ps) | 0.07 | -0.32 | 0.34 | | delay |
 | UI asymmetry of the forwarded clock (ps) | 0.30 | 0.90 | 0.97 | at most 2 | txclock |
 | pre-driver overlap, worst segment and edge (ps) | -1.95 | -1.22 | -0.77 | at most 0 | txclock |
 | far-end glitch of a 31/32 driver code step in the idle word (mV) | 7.902 | 8.746 | 7.635 | at most 15 | update |
@@ -106,7 +107,7 @@ item that failed on the pending list. Its spec check took 2,503 s and its faults
 | the same for the RX termination's 31/32 steps, glitch (mV) | 10.826 | 12.086 | 14.564 | at most 15 | update |
 | the RX termination's leg gate spread (ps) | 3.540 | 4.663 | 2.840 | at most 5 | update |
 | comparator offset sigma, 3/4 and 1/4 VDD, 10 seeds (mV) | 1.375, 1.670 | 1.526, 1.819 | 1.395, 1.616 | at most 2.6 | cal_offset |
-| CPU seconds of the delay bench | 1092 | 962 | 1344 | 1500 (budget) | delay |
+| CPU seconds of the delay bench | 1149 | 956 | 1162 | 1500 (budget) | delay |
 
 Calibration with mismatch, 10 seeds at each corner and both temperature ends (the same CI run):
 
@@ -116,7 +117,7 @@ Calibration with mismatch, 10 seeds at each corner and both temperature ends (th
 | pull-down (Ω) | 47.809 to 51.674 / 48.320 to 50.834 | 47.936 to 51.019 / 48.159 to 51.168 | 49.024 to 50.993 / 48.846 to 50.737 | 42.5 to 57.5 |
 | midpoint (mV) | -2.613 to 1.691 / -2.287 to 1.806 | -2.725 to 1.494 / -3.074 to 0.953 | -3.016 to 0.682 / -3.102 to 0.474 | within ±25 |
 | termination (Ω) | 49.049 to 52.415 / 49.060 to 52.654 | 48.759 to 50.938 / 49.509 to 51.012 | 48.694 to 49.685 / 48.179 to 50.016 | 42.5 to 57.5 |
-| CPU seconds of the bench | 190.8 / 186.6 | 186.3 / 199.1 | 190.6 / 204.5 | at most 400 |
+| CPU seconds of the bench | 201.2 / 201.6 | 203.7 / 220.6 | 214.6 / 225.4 | at most 400 |
 
 Lane figures, with mismatch from seed 11, on the codes and delay settings that the logic found
 on the model fitted at the same corner on the RX die's own draw, and with both aggressors at the
@@ -129,18 +130,21 @@ instants:
 |---|---|---|---|---|
 | PRBS7 errors, long channel | 0 | 0 | 0 | 0 |
 | bits compared | 152 | 160 | 152 | at least 127 |
-| eye height at the sampler input (mV) | 219.39 | 205.24 | 241.50 | at least 130 at ss |
-| eye width at the sampler input (UI) | 0.9190 | 0.8541 | 0.9310 | at least 0.6 at ss |
+| eye height at the sampler input (mV) | 222.18 | 198.84 | 233.09 | at least 130 at ss |
+| eye width at the sampler input (UI) | 0.9195 | 0.8578 | 0.9319 | at least 0.6 at ss |
 | model's eye of the same pattern (mV, UI) | 226.43, 0.9549 | 206.62, 0.9152 | 237.91, 0.9714 | |
-| model against transistors on eye height (%) | 3.21 | 0.67 | 1.49 | at most 20 |
-| sampling instants of CK and CKB from the eye centre (ps) | 1.44, 1.26 | 2.85, 2.53 | 2.19, 2.24 | |
-| the worse of the two (UI) | 0.0230 | 0.0456 | 0.0358 | at most 0.1 |
-| margin at those instants, transistors and model (mV) | 178.13, 211.77 | 152.10, 175.74 | 185.65, 225.61 | |
-| model against transistors on that margin (%) | 18.89 | 15.55 | **21.52** | at most 20 |
-| energy, TX, RX, clock path and replica (pJ/bit) | 1.0184 | 0.8716 | 1.2194 | at most 1.5 at tt |
-| driver codes PU/PD, delay and monitor settings | 32/32, 52, 73 | 41/40, 30, 44 | 25/25, 85, 104 | |
+| model against transistors on eye height (%) | 1.91 | 3.91 | 2.07 | at most 20 |
+| sampling instants of CK and CKB from the eye centre (ps) | 1.40, 1.19 | 2.72, 2.41 | 0.97, 1.02 | |
+| the worse of the two (UI) | 0.0224 | 0.0435 | 0.0164 | at most 0.1 |
+| margin at those instants, transistors and model (mV) | 201.38, 211.54 | 160.86, 175.22 | 216.86, 223.89 | |
+| model against transistors on that margin (%) | 5.05 | 8.93 | 3.24 | at most 20 |
+| energy, TX, RX, clock path and replica (pJ/bit) | 1.0181 | 0.8717 | 1.2191 | at most 1.5 at tt |
+| driver codes PU/PD, delay and monitor settings | 32/32, 52, 32 | 41/40, 30, 15 | 25/25, 84, 53 | |
 | aggressor skew (UI) | 0.6875 | 0.6250 | 0.6875 | |
-| CPU seconds of the bench, with its fit | 1131 | 1099 | 1365 | 2000 (budget) |
+| CPU seconds of the bench, with its fit | 1253 | 1202 | 1351 | 2000 (budget) |
+
+The eyes of the same run are `doc/lane_eye_tt.png`, `doc/lane_eye_ss.png` and
+`doc/lane_eye_ff.png` (schematic, the sampler input folded over the lane's compared window).
 
 The same lane with the wires of the driver, its pre-drivers, the final mux and the code
 registers doubled, on the codes found with normal loads (`wireloads` bench, `doc/wireloads.md`).
@@ -149,12 +153,12 @@ Because the wire load is a capacitance, the driver's DC impedance at those codes
 | Wire-load figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0, 152 | 0, 160 | 0, 152 | 0, at least 127 |
-| eye height (mV) and width (UI) | 215.92, 0.9057 | 198.71, 0.8315 | 239.35, 0.9221 | 130 and 0.6 at ss |
+| eye height (mV) and width (UI) | 219.77, 0.9076 | 193.48, 0.8322 | 231.03, 0.9241 | 130 and 0.6 at ss |
 | lowest and highest driver impedance (Ω) | 49.84, 49.92 | 49.54, 49.84 | 50.23, 50.99 | 42.5 to 57.5 |
 | pre-driver overlap (ps) | -2.34 | -0.78 | -0.72 | at most 0 |
 | update glitch (mV) | 3.841 | 3.497 | 5.882 | at most 15 |
 | pull-down leg gate spread (ps) | 1.876 | 2.021 | 1.802 | at most 5 |
-| CPU seconds of the bench, with its fit | 1225 | 1223 | 1422 | 2000 (budget) |
+| CPU seconds of the bench, with its fit | 1365 | 1299 | 1456 | 2000 (budget) |
 
 The logic on the lane model, with the model fitted at each corner from transistor runs of the
 blocks by the same CI run (`model` bench). Every rate here is an estimate from the model, with
@@ -167,11 +171,11 @@ calibration, background update and the eye monitor's tracking running and PRBS7 
 | calibration from reset (word clocks) | 64 | 64 | 64 | at most 256 |
 | lowest and highest driver impedance in the drift run (Ω) | 50.683, 52.6 | 50.415, 52.207 | 50.98, 53.021 | 42.5 to 57.5 |
 | recovery after the supply step (µs) | 0 | 0 | 0 | at most 64 |
-| errors in the drift run, bits checked over 16 lanes | 0 in 1.25064e+08 | 0 in 1.25844e+08 | 0 in 1.23543e+08 | 0 in at least 8e6 |
-| smallest phase margin (UI) and voltage margin (mV) in the drift run | 0.4127, 73.58 | 0.3664, 61.42 | 0.422, 74.63 | |
-| trained eye and delay setting after training at the corner | 33 to 67, 50 | 16 to 38, 27 | 56 to 108, 82 | |
+| errors in the drift run, bits checked over 16 lanes | 0 in 1.25064e+08 | 0 in 1.25844e+08 | 0 in 1.23621e+08 | 0 in at least 8e6 |
+| smallest phase margin (UI) and voltage margin (mV) in the drift run | 0.4112, 73.55 | 0.3641, 61.05 | 0.4148, 83.34 | |
+| trained eye and delay setting after training at the corner | 33 to 67, 50 | 16 to 38, 28 | 54 to 107, 80 | |
 | worst aggressor skew by peak distortion (UI) | 0.6875 | 0.625 | 0.6875 | |
-| CPU seconds of the bench | **1260** | **1079** | **1501** | 1000 (budget) |
+| CPU seconds of the bench | **1340** | **1090** | **1262** | 1000 (budget) |
 
 The logic's self-checking bench around the model (`logic` bench, hand-written parameter sets in
 `tests/cases/`) ran 13 cases in the same CI run, with 0 failures and no listed miss, and
@@ -191,8 +195,8 @@ The short-channel lane, the logic's OpenROAD flow with its layout fault, and the
 not built yet, and each of their rows stands in `signoff/pending`. The rest of what
 `signoff/pending` holds is open work on parts that are built:
 
-- The model bench printed 1,260, 1,079 and 1,501 CPU s at tt, ss and ff in the CI run of
-  2ea08e5, against its budget of 1,000, and stays above it after three recorded attempts. The
+- The model bench printed 1,340, 1,090 and 1,262 CPU s at tt, ss and ff in the CI run above,
+  against its budget of 1,000, and stays above it after three recorded attempts. The
   condition runs, each held setting started up on its own, and the clock walk are most of it.
   The delay, lane and wire-load benches meet their budgets.
 
