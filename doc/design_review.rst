@@ -509,13 +509,16 @@ with the run that made it.
    * - V3
      - CKB sits 8 to 10 ps more than 1 UI after CK under the lane's draw.
      - margin
-     - 4-fin first inverters in ``rx_clkbuf``. Open: the rest follows the
-       duty of the line's output and needs a duty correction after the line.
-       A first duty loop oscillated at ss and was dropped.
+     - Each single-ended half of ``rx_clkbuf`` starts from an AC-coupled
+       16-fin inverter whose input is biased through two RC sections from
+       its own side's squared output, so each side's duty stays near the
+       inverter's trip point whatever the duty of the line's output (X4). A
+       first duty loop oscillated at ss and was dropped.
      - ``ckb_spacing_error_ps`` over the lane's draw and seeds 1 to 4 (project
-       row delay_ckb_spacing): 5.85, 6.88 and 4.90 ps at tt, ss and ff
-       against 2.5, in ``signoff/pending``. The lane's draw alone at most
-       2.64, 1.77 and 2.42 ps.
+       row delay_ckb_spacing): 1.36, 1.75 and 1.51 ps at tt, ss and ff
+       against 2.5, met (``delay`` bench, schematic, clean-clone CI run of
+       982f279). The lane's draw alone at setting 127: 0.07, -0.32 and
+       0.34 ps.
    * - V4
      - The model trains on a clock path without the die's mismatch, so the
        trained setting samples the transistor lane late, most of all on CKB.
@@ -537,12 +540,11 @@ with the run that made it.
      - a row met by construction
      - Project row margin_agreement: the transistor margin at the die's CK
        and CKB instants against the model's margin at its own instants.
-     - ``margin_error_pct`` in the lane bench and ``tests/test_sampling.py``.
-       In the clean-clone CI run of 039c77d it printed 18.89, 15.55 and
-       21.52 % at tt, ss and ff against 20, so the row misses at ff and
-       stands in ``signoff/pending`` (14.68 % at ff in the CI run of
-       2198293, before the merge of the squared-output bias, the resized
-       pre-drivers and the quarter-step trainer).
+     - ``margin_error_pct`` in the lane bench and ``tests/test_sampling.py``:
+       5.05, 8.93 and 3.24 % at tt, ss and ff against 20, met (``lane``
+       bench, schematic, clean-clone CI run of 982f279). It had missed at
+       ff with 21.52 % in the CI run of 2ea08e5, while the lane placed its
+       aggressors off the fitted skew (V6).
    * - V6
      - The lane's aggressor skew came from the model's sweep at the model's
        sampling phase, near the most favourable skew.
