@@ -16,6 +16,7 @@ NOMINAL = ROOT / "tests" / "cases" / "model_nominal.params"
 LEGS = ROOT / "tests" / "cases" / "model_legs.params"
 CLOCK_STOP = ROOT / "tests" / "cases" / "model_clock_stop.params"
 MONITOR_OFFSET = ROOT / "tests" / "cases" / "model_monitor_offset.params"
+MONITOR_SCALING = ROOT / "tests" / "cases" / "model_monitor_scaling.params"
 
 # The calibration and clock stop cases run on legs that put the codes away from the reset
 # value of 32, so that a termination left at its reset value shows.
@@ -33,14 +34,24 @@ CASES = [
     ("drift", NOMINAL),
     ("clock_stop", CLOCK_STOP),
     ("monitor_offset", MONITOR_OFFSET),
+    ("monitor_clipped", MONITOR_OFFSET),
+    ("monitor_scaling", MONITOR_SCALING),
+    ("tracking_stop", CLOCK_STOP),
+    ("train_after_fail", CLOCK_STOP),
 ]
 
 # figures of the cases printed for signoff as well as in the log
 PRINTED = ["cal_word_clocks"]
 
 # Cases that miss and stay in as listed misses, by name with the reason. They count in
-# failures, and every other case is held to no failure on its own figure. None is listed.
-LISTED_MISSES = {}
+# failures, and every other case is held to no failure on its own figure.
+LISTED_MISSES = {
+    "monitor_clipped": "CK comes about 1.4 steps from the eye's middle early in the ramp, while "
+                       "the monitor's left edge is below code 0 and the loop tracks on the right "
+                       "edge alone, which moves the centre by that edge's whole quarter-step "
+                       "noise; the case's prints of every 4096th word show it within 0.76 "
+                       "steps once both edges are found",
+}
 
 # the netlist leaf that the logic drives: the driver's code register
 LEAF = "tx_code_reg"

@@ -17,8 +17,7 @@ module logic_rx #(
   input  logic         update_en,
   input  logic         prbs_en,
   input  logic         short_mode,
-  input  logic         train_toggle,
-  input  logic         train_new,
+  input  logic         train_request,
   input  logic [6:0]   walk_limit,
   input  logic         err_clear,
   input  logic [5:0]   code_pu,
@@ -34,6 +33,7 @@ module logic_rx #(
   output logic [5:0]   term_pd,
   output logic [126:0] dly,
   output logic [126:0] mon_dly,
+  output logic         train_confirm,
   output logic         train_active,
   output logic         train_done,
   output logic         train_fail,
@@ -50,22 +50,23 @@ module logic_rx #(
   // flight from the TX is never checked.
   localparam int PRBS_HOLDOFF = 16;
 
-  // Training start. The toggle and the walk limit arrive together in one copy of the
-  // handshake. The first copy after a reset only sets the toggle seen, because the TX may
-  // have flipped it before the RX was reset on its own.
-  logic train_start;
-  logic train_toggle_seen;
-  logic train_primed;
+  // Training request. The TX holds the request high until it sees the confirm, and the walk
+  // limit comes in the same copy of the handshake. A request waits for cal_done. The confirm
+  // is low after any reset, so a request still pending then starts a training again.
+  logic       train_start;
+  logic [6:0] train_limit;
 
-  assign train_start = train_new & train_primed & (train_toggle != train_toggle_seen);
+  assign train_start = train_request & ~train_confirm & cal_done;
 
   always_ff @(posedge rx_ck500 or posedge rx_rst)
     if (rx_rst) begin
-      train_toggle_seen <= 1'b0;
-      train_primed      <= 1'b0;
-    end else if (train_new) begin
-      train_toggle_seen <= train_toggle;
-      train_primed      <= 1'b1;
+      train_confirm <= 1'b0;
+      train_limit   <= 7'd127;
+    end else if (train_start) begin
+      train_confirm <= 1'b1;
+      train_limit   <= walk_limit;
+    end else if (!train_request) begin
+      train_confirm <= 1'b0;
     end
 
   // 8:32 stage
@@ -196,7 +197,7 @@ module logic_rx #(
     .any_error,
     .word_errors,
     .code      (dly_code),
-    .limit     (walk_limit),
+    .limit     (train_limit),
     .active    (training),
     .target    (train_target),
     .done      (train_done),
@@ -230,7 +231,7 @@ module logic_rx #(
     .eye_last,
     .train_centre,
     .dly_code,
-    .dly_limit  (walk_limit),
+    .dly_limit  (train_limit),
     .mon_code,
     .mon_disagree,
     .mon_next_differs,

@@ -59,6 +59,7 @@ module rx_eye_monitor (
   logic signed [10:0] width_at_offset;
   logic signed [12:0] offset;
   logic               offset_known;
+  logic               offset_paired;
   logic               right_seen;
   logic               left_found;
   logic               right_found;
@@ -229,6 +230,7 @@ module rx_eye_monitor (
       width_at_offset  <= '0;
       offset           <= '0;
       offset_known     <= 1'b0;
+      offset_paired    <= 1'b0;
       right_seen       <= 1'b0;
       left_found       <= 1'b0;
       right_found      <= 1'b0;
@@ -250,15 +252,16 @@ module rx_eye_monitor (
       step_due <= 1'b0;
 
       if (trained) begin
-        edge_left    <= (11'(eye_first) <<< 2) - 11'sd2;
-        edge_right   <= (11'(eye_last) <<< 2) + 11'sd2;
-        width        <= (11'(eye_last) - 11'(eye_first) + 11'sd1) <<< 2;
-        offset_known <= 1'b0;
-        right_seen   <= 1'b0;
-        left_found   <= 1'b0;
-        right_found  <= 1'b0;
-        left_side    <= 1'b0;
-        state        <= START;
+        edge_left     <= (11'(eye_first) <<< 2) - 11'sd2;
+        edge_right    <= (11'(eye_last) <<< 2) + 11'sd2;
+        width         <= (11'(eye_last) - 11'(eye_first) + 11'sd1) <<< 2;
+        offset_known  <= 1'b0;
+        offset_paired <= 1'b0;
+        right_seen    <= 1'b0;
+        left_found    <= 1'b0;
+        right_found   <= 1'b0;
+        left_side     <= 1'b0;
+        state         <= START;
       end else if (!active) begin
         state <= START;
       end else begin
@@ -302,16 +305,27 @@ module rx_eye_monitor (
             right_seen <= 1'b1;
           end
 
-          // The first pair after training gives the offset, and dly_code stays where the
-          // trainer put it.
+          // The first pair after training with an edge found gives the offset, and dly_code
+          // stays where the trainer put it until then. An edge clipped at code 0 or 127 comes
+          // from the found edge and the trainer's width, which the monitor's own width can
+          // differ from by several steps. When both edges are first found, the clipped edge's
+          // share is taken again from the found edge, keeping CK's position at that moment,
+          // and the width found becomes the reference of the scaling.
           if (!offset_known) begin
-            if (left_side && new_right > new_left) begin
+            if (left_side && new_right > new_left && (held_found || right_found)) begin
               offset          <= 13'(new_left) + 13'(new_right) - (13'(train_centre) <<< 1);
               width_at_offset <= new_right - new_left;
               offset_known    <= 1'b1;
+              offset_paired   <= held_found && right_found;
             end
           end else begin
             update <= 1'b1;
+            if (!offset_paired && held_found && (left_side ? right_found : left_found) &&
+                new_right > new_left) begin
+              offset          <= offset + 13'(width_at_offset) - 13'(new_right - new_left);
+              width_at_offset <= new_right - new_left;
+              offset_paired   <= 1'b1;
+            end
           end
         end
 

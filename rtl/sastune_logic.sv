@@ -2,9 +2,9 @@
 // Logic of the sastune slice: the TX half on the TX clocks, the RX half on the RX clocks, the
 // register block on the TX word clock, and the crossings between the two word clocks.
 // Quasi-static controls and flags cross through two-flop synchronisers. Pulses, the driver
-// codes and the RX's counters and codes cross with toggle handshakes. The TX side resets the
-// RX half when the RX's handshake stops, which is what a delay setting that stops the RX
-// clock looks like from the TX.
+// codes and the RX's counters and codes cross with toggle handshakes, and a training request
+// is held until the RX confirms it. The TX side resets the RX half when the RX's handshake
+// stops, which is what a delay setting that stops the RX clock looks like from the TX.
 module sastune_logic
   import sastune_pkg::*;
 (
@@ -62,17 +62,19 @@ module sastune_logic
   logic [DELAY_BITS-1:0] override_dly, override_mon;
   logic [CODE_BITS-1:0] drv_pu, drv_pd;
   logic [31:0] cal_cycles;
-  logic [5:0] status;
+  logic [7:0] status;
+  logic reset_flag_clear;
 
   // RX values as seen on the TX word clock
   logic [3:0] rx_flags;
   logic rx_training_tx;
+  logic rx_confirm_tx;
   logic rx_answer;
   logic [31:0] err_count_tx;
   logic [DELAY_BITS-1:0] dly_code_tx, mon_code_tx, eye_first_tx, eye_last_tx;
 
   // watchdog
-  logic rx_timed_out, timeout_fail;
+  logic rx_timed_out, timeout_fail, rx_reset_flag, train_pending, train_busy;
   logic [DELAY_BITS-1:0] walk_limit;
 
   rx_watchdog watchdog (
@@ -82,13 +84,19 @@ module sastune_logic
     .rx_training(rx_training_tx),
     .dly_code(dly_code_tx),
     .train_start(train_start),
+    .train_confirm(rx_confirm_tx),
+    .flag_clear(reset_flag_clear),
     .rx_reset(rx_reset_request),
     .timed_out(rx_timed_out),
+    .reset_flag(rx_reset_flag),
     .train_fail(timeout_fail),
+    .train_pending(train_pending),
+    .train_busy(train_busy),
     .walk_limit(walk_limit)
   );
 
-  assign status = {rx_flags[3:2], rx_flags[1] | timeout_fail, rx_flags[0], cal_fail, cal_done};
+  assign status = {train_busy, rx_reset_flag, rx_flags[3:2], rx_flags[1] | timeout_fail,
+                   rx_flags[0], cal_fail, cal_done};
 
   reg_block registers (
     .clk(tx_ck500),
@@ -104,6 +112,7 @@ module sastune_logic
     .prbs_en(prbs_en),
     .short_mode(short_mode),
     .err_clear(err_clear),
+    .reset_flag_clear(reset_flag_clear),
     .override_clear(rx_timed_out),
     .override_en(override_en),
     .override_dly(override_dly),
@@ -115,6 +124,7 @@ module sastune_logic
     .rep_pd(rep_pd),
     .dly_code(dly_code_tx),
     .mon_code(mon_code_tx),
+    .walk_limit(walk_limit),
     .err_count(err_count_tx),
     .cal_cycles(cal_cycles),
     .eye_first(eye_first_tx),
@@ -153,8 +163,7 @@ module sastune_logic
 
   // TX to RX
   logic rx_cal_done, rx_track_en, rx_update_en, rx_prbs_en, rx_short_mode;
-  logic rx_train_toggle, rx_train_new, rx_err_clear;
-  logic train_toggle;
+  logic rx_train_request, rx_err_clear;
   logic [DELAY_BITS-1:0] rx_walk_limit;
   logic rx_code_toggle;
   logic rx_override_en;
@@ -167,19 +176,15 @@ module sastune_logic
     .q({rx_cal_done, rx_track_en, rx_update_en, rx_prbs_en, rx_short_mode})
   );
 
-  // train_start travels as a toggle in the same copy as the walk limit
-  always_ff @(posedge tx_ck500 or posedge tx_rst500)
-    if (tx_rst500) train_toggle <= 1'b0;
-    else if (train_start) train_toggle <= ~train_toggle;
-
+  // the pending request travels in the same copy as the walk limit
   cdc_bus #(.WIDTH(1 + DELAY_BITS), .RESET_VALUE({1'b0, 7'd127})) training_to_rx (
     .src_clk(tx_ck500),
     .src_rst(tx_rst500),
-    .src_data({train_toggle, walk_limit}),
+    .src_data({train_pending, walk_limit}),
     .dst_clk(rx_ck500),
     .dst_rst(rx_rst500),
-    .dst_data({rx_train_toggle, rx_walk_limit}),
-    .dst_new(rx_train_new)
+    .dst_data({rx_train_request, rx_walk_limit}),
+    .dst_new()
   );
 
   cdc_pulse err_clear_to_rx (
@@ -206,7 +211,7 @@ module sastune_logic
   );
 
   // RX half
-  logic rx_train_done, rx_train_fail, rx_slot_lock, rx_lock_lost, rx_training;
+  logic rx_train_done, rx_train_fail, rx_slot_lock, rx_lock_lost, rx_training, rx_train_confirm;
   logic [31:0] err_count;
   logic [DELAY_BITS-1:0] dly_code, mon_code, eye_first, eye_last;
 
@@ -226,8 +231,7 @@ module sastune_logic
     .update_en(rx_update_en),
     .prbs_en(rx_prbs_en),
     .short_mode(rx_short_mode),
-    .train_toggle(rx_train_toggle),
-    .train_new(rx_train_new),
+    .train_request(rx_train_request),
     .walk_limit(rx_walk_limit),
     .err_clear(rx_err_clear),
     .code_pu(drv_pu),
@@ -243,6 +247,7 @@ module sastune_logic
     .term_pd(term_pd),
     .dly(dly),
     .mon_dly(mon_dly),
+    .train_confirm(rx_train_confirm),
     .train_active(rx_training),
     .train_done(rx_train_done),
     .train_fail(rx_train_fail),
@@ -256,11 +261,11 @@ module sastune_logic
   );
 
   // RX to TX
-  sync2 #(.WIDTH(5)) flags_to_tx (
+  sync2 #(.WIDTH(6)) flags_to_tx (
     .clk(tx_ck500),
     .rst(tx_rst500),
-    .d({rx_training, rx_lock_lost, rx_slot_lock, rx_train_fail, rx_train_done}),
-    .q({rx_training_tx, rx_flags})
+    .d({rx_train_confirm, rx_training, rx_lock_lost, rx_slot_lock, rx_train_fail, rx_train_done}),
+    .q({rx_confirm_tx, rx_training_tx, rx_flags})
   );
 
   cdc_bus #(.WIDTH(32 + 4 * DELAY_BITS)) counts_to_tx (

@@ -11,6 +11,10 @@ module logic_tb;
   localparam int LOCK_LIMIT = 2_200;
   localparam int INTERVAL = 1024;
 
+  // Longest training from its train_start write, in TX word clocks: the walk down to 0 and
+  // 128 settings of 75 words each, the walk back, and the handshakes, with margin
+  localparam int TRAIN_BOUND = 10_000;
+
   // sweep windows: words skipped after a setting is reached, counted, and counted again at
   // the edges of an eye
   localparam int SKIP_WORDS = 16;
@@ -188,7 +192,9 @@ module logic_tb;
     misses++;
   endfunction
 
-  // register access on the TX word clock
+  // Register access on the TX word clock. The cases use CTRL (0x0, bit 3 train_start), STATUS
+  // (0x1: 2 train_done, 3 train_fail, 6 rx_reset, write one to clear, 7 train_busy), DRV_CODE
+  // (0x2), DLY_CODE (0x4: override codes, [30:24] walk_limit), ERR_COUNT (0x5) and EYE (0x7).
 
   task automatic write_register(logic [2:0] address, logic [31:0] data);
     @(negedge tx_ck500);
@@ -268,6 +274,39 @@ module logic_tb;
       finish();
     end
     $display("trained_setting = %0d", trained_setting);
+  endtask
+
+  // Writes train_start and follows the training on the TX word clock, through stops of the RX
+  // clock, until STATUS shows it idle with train_done or train_fail. OUTCOME is 1 for
+  // train_done, 0 for train_fail and -1 when neither came within BOUND word clocks of the
+  // write. The busy flag rises two word clocks after the write, so it is read from the third.
+  task automatic request_training(int bound, output int outcome, output int clocks,
+                                  output int highest, output bit stopped);
+    logic [31:0] value;
+    read_register(3'd0, value);
+    write_register(3'd0, value | 32'h8);
+    outcome = -1;
+    clocks = 0;
+    highest = setting();
+    stopped = 0;
+    while (clocks < bound) begin
+      @(posedge tx_ck500);
+      #1;
+      clocks++;
+      if (setting() > highest) highest = setting();
+      if (model.clock_runs == 0) stopped = 1;
+      read_register(3'd1, value);
+      if (clocks >= 3 && value[7] == 1'b0 && (value[2] || value[3])) begin
+        outcome = value[2] ? 1 : 0;
+        break;
+      end
+    end
+  endtask
+
+  task automatic read_limit(output int limit);
+    logic [31:0] value;
+    read_register(3'd4, value);
+    limit = value[30:24];
   endtask
 
   task automatic wait_lock();
@@ -873,19 +912,14 @@ module logic_tb;
   // the model's RX clock stops. The TX resets the RX and the attempt ends in train_fail. With
   // the lane open again, the second training walks only below the limit and ends in the
   // expected eye, and the termination holds the calibrated codes.
-  task automatic case_clock_stop();
-    int first, last, waited, highest, stopped_at;
-    bit found, clean, stopped;
-    logic [31:0] value, codes;
-
-    require_calibration();
+  // Phase offset, in eighths of a UI, at which a clean eye closes below the setting that
+  // stops the RX clock, with that eye's edges. The run ends when there is none.
+  task automatic place_eye_below_stop(output int first, output int last);
+    bit found = 0, clean = 0;
     if (stop_setting >= SETTINGS) begin
       miss("the parameter file never stops the RX clock");
-      return;
+      finish();
     end
-
-    // an eye that closes below the limit the first attempt will leave
-    found = 0;
     for (int k = 0; k < 8 && !(found && clean); k++) begin
       phase_offset_ui = k / 8.0;
       find_eye(-1, found, clean, first, last, stop_setting - 2);
@@ -893,9 +927,20 @@ module logic_tb;
     $display("phase_offset_ui = %.4f", phase_offset_ui);
     if (!found || !clean) begin
       miss($sformatf("no clean eye closes below setting %0d", stop_setting - 1));
-      return;
+      finish();
     end
     release_setting();
+  endtask
+
+  task automatic case_clock_stop();
+    int first, last, waited, highest, stopped_at, limit;
+    bit stopped;
+    logic [31:0] value, codes;
+
+    require_calibration();
+
+    // an eye that closes below the limit the first attempt will leave
+    place_eye_below_stop(first, last);
 
     // first attempt, on the TX word clock because the RX clock stops
     lane_stuck = 1;
@@ -926,6 +971,10 @@ module logic_tb;
     if (!stopped) miss("the first walk never stopped the RX clock");
     else $display("stop_to_fail_word_clocks = %0d", waited - stopped_at);
     if (train_fail !== 1'b1) miss("train_fail is low on the port while STATUS shows it");
+    if (value[6] !== 1'b1) miss("STATUS shows no rx_reset after the watchdog's reset");
+    read_limit(limit);
+    $display("walk_limit_after_stop = %0d", limit);
+    if (limit >= stop_setting) miss($sformatf("the walk limit reads %0d after a stop at %0d", limit, stop_setting));
 
     // the RX reset clears the delay lines and the clock runs again
     repeat (32) @(posedge tx_ck500);
@@ -964,23 +1013,27 @@ module logic_tb;
                      codes[13:8]));
   endtask
 
-  // 13: the monitor's line 10 ps behind the data line, and the clock path drifting by 0.43 UI
-  // as the temperature ramps from 0 to 100 C after training. CK must stay within one step of
-  // the moving middle of the eye without errors, and only a loop that tracks around its own
-  // offset can do so.
-  task automatic case_monitor_offset();
+  // 13: the monitor's line behind the data line (10 ps in monitor_offset, 25 ps in
+  // monitor_scaling), and the clock path drifting by 0.43 UI as the temperature ramps from
+  // FROM to TO C after training. CK must stay within one step of the moving middle of the eye
+  // without errors, and only a loop that tracks around its own offset can do so. The eye's
+  // left edge is placed EYE_START steps above setting 0 at the start. At -1.5 the trainer
+  // takes the next eye and the monitor sees both of its edges. At 1.5 (monitor_clipped, a
+  // cooling ramp) the trainer takes this one, and the monitor's left edge lies below code 0
+  // until the eye has moved up.
+  task automatic case_monitor_offset(real from = 0, real to = 100, real eye_start = -1.5);
     localparam int RAMP_WORDS = 64 * INTERVAL;
+    localparam int CLIP_WATCH = 4 * INTERVAL;
     real worst = 0, off, shift;
     int start_setting, worst_word = 0;
+    bit left_clipped = 0;
     logic [31:0] value;
     longint errors_before;
-    temp = 0;
+    temp = from;
     require_calibration();
 
-    // The eye at setting 0 is moved to start 1.5 steps below it, so the trainer takes the
-    // next eye, and the monitor sees both of its edges through the whole drift.
     words(4);
-    shift = ((eye_left_ui - phase_ui) / step_ui() + 1.5) * step_ui();
+    shift = ((eye_left_ui - phase_ui) / step_ui() - eye_start) * step_ui();
     phase_offset_ui = shift - $floor(shift);
     $display("phase_offset_ui = %.4f", phase_offset_ui);
 
@@ -992,7 +1045,8 @@ module logic_tb;
     for (int i = 0; i < RAMP_WORDS + 2 * INTERVAL; i++) begin
       @(posedge rx_ck500);
       #3;
-      if (i < RAMP_WORDS) temp = 100.0 * i / RAMP_WORDS;
+      if (i < RAMP_WORDS) temp = from + (to - from) * i / RAMP_WORDS;
+      if (i < CLIP_WATCH && mon_dly == '0) left_clipped = 1;
       off = ((eye_left_ui + eye_right_ui) / 2 - phase_ui) / step_ui();
       if (i % 4096 == 0)
         $display("# word %0d: %.1f C, setting %0d, mon %0d, middle - phase %.2f steps", i, temp,
@@ -1007,12 +1061,164 @@ module logic_tb;
     $display("monitor_drift_steps = %0d", start_setting - setting());
     $display("monitor_worst_steps = %.3f", worst);
     $display("monitor_final_setting = %0d", setting());
+    $display("monitor_left_clipped = %0d", left_clipped);
+    if (eye_start > 0 && !left_clipped)
+      miss("the monitor's first left search never reached code 0, so its left edge was not clipped");
     if (worst > 1.0) miss($sformatf("dly_code was %.2f steps from the eye's middle", worst));
     read_register(3'd5, value);
     $display("monitor_errors = %0d", value);
     if (value != 0 || bit_errors != errors_before)
       miss($sformatf("errors during the ramp: %0d counted, %0d in the model", value,
                      bit_errors - errors_before));
+  endtask
+
+  // 14: a clock stop while the monitor loop tracks. The testbench lowers the model's stopping
+  // settings to the tracked setting, as a change of conditions that moved them would, so the
+  // TX resets the RX while it tracks. A supply step just before makes one driver update, so
+  // code_toggle reads 0 at the reset and only the termination's reload after a reset brings
+  // its codes back. STATUS must show the sticky rx_reset until a write of one clears it, and
+  // the walk limit must lie below the stop. A new training must then stay below that limit,
+  // although its eye runs into the stopping settings, and its confirm renews the limit.
+  task automatic case_tracking_stop();
+    int first, last, waited, limit, outcome, clocks, highest, stop_at;
+    longint loads_before;
+    bit stopped;
+    logic toggle_at_stop;
+    logic [31:0] value, codes;
+
+    require_calibration();
+    place_eye_below_stop(first, last);
+    train();
+    wait_lock();
+    words(INTERVAL);
+
+    // one driver update, and the stop in the same interval
+    loads_before = driver_loads;
+    vdd = 0.95 * corner_vdd;
+    waited = 0;
+    while (waited < 4 * INTERVAL && driver_loads == loads_before) begin
+      @(posedge tx_ck500);
+      #1;
+      waited++;
+    end
+    $display("driver_updates = %0d", driver_loads - loads_before);
+    words(16);
+    toggle_at_stop = logic_top.code_toggle;
+    $display("toggle_at_stop = %0d", toggle_at_stop);
+    if (toggle_at_stop !== 1'b0)
+      miss("code_toggle reads 1 at the stop, so the reset does not test the reload");
+
+    stop_at = setting();
+    $display("tracked_setting = %0d", stop_at);
+    lane_model_pkg::stop_setting = stop_at;
+    waited = 0;
+    while (waited < 16 && model.clock_runs == 1) begin
+      @(posedge tx_ck500);
+      #1;
+      waited++;
+    end
+    if (model.clock_runs == 1) begin
+      miss($sformatf("the RX clock still runs at setting %0d", setting()));
+      finish();
+      return;
+    end
+
+    // watchdog, and the RX back at setting 0
+    repeat (64) @(posedge tx_ck500);
+    #1;
+    read_register(3'd1, value);
+    $display("rx_reset_flag = %0d", value[6]);
+    if (value[6] !== 1'b1) miss("STATUS shows no rx_reset after a stop during tracking");
+    if (value[3] !== 1'b0) miss("STATUS shows train_fail after a stop during tracking");
+    if (model.clock_runs != 1 || setting() != 0)
+      miss($sformatf("after the RX reset the clock runs %0d at setting %0d", model.clock_runs, setting()));
+    read_limit(limit);
+    $display("walk_limit_after_stop = %0d", limit);
+    if (limit != stop_at - 1)
+      miss($sformatf("the walk limit reads %0d after a stop at setting %0d", limit, stop_at));
+
+    // the termination's codes after the reset
+    words(16);
+    read_register(3'd2, codes);
+    $display("termination_pu = %0d", term_pu);
+    $display("termination_pd = %0d", term_pd);
+    if (term_pu != codes[5:0] || term_pd != codes[13:8] ||
+        model.term_now[11:0] != {codes[5:0], codes[13:8]} || model.term_now[12] !== 1'b1)
+      miss($sformatf("after the RX reset the termination holds %0d and %0d (%0d and %0d in the model), DRV_CODE %0d and %0d",
+                     term_pu, term_pd, model.term_now[11:6], model.term_now[5:0], codes[5:0],
+                     codes[13:8]));
+
+    // write-one-to-clear, which takes effect one word clock after the write
+    write_register(3'd1, 32'hBF);
+    repeat (2) @(posedge tx_ck500);
+    #1;
+    read_register(3'd1, value);
+    if (value[6] !== 1'b1) miss("a write of 0 to rx_reset cleared it");
+    write_register(3'd1, 32'h40);
+    repeat (2) @(posedge tx_ck500);
+    #1;
+    read_register(3'd1, value);
+    if (value[6] !== 1'b0) miss("a write of 1 to rx_reset did not clear it");
+
+    // training below the limit
+    request_training(TRAIN_BOUND, outcome, clocks, highest, stopped);
+    $display("retrain_outcome = %0d", outcome);
+    $display("retrain_highest = %0d", highest);
+    if (outcome < 0)
+      miss($sformatf("the training after the stop ended in neither train_done nor train_fail within %0d word clocks",
+                     TRAIN_BOUND));
+    if (stopped || highest >= stop_setting)
+      miss($sformatf("the training after the stop walked to setting %0d, where the clock stops", highest));
+    read_register(3'd1, value);
+    if (value[6] !== 1'b0) miss("the training after the stop reset the RX again");
+    read_limit(limit);
+    $display("walk_limit_renewed = %0d", limit);
+    if (limit != SETTINGS - 1) miss($sformatf("train_start did not renew the walk limit, which reads %0d", limit));
+  endtask
+
+  // 15: after each watchdog train_fail, train_start is written 1 to RETRY_OFFSETS word
+  // clocks later, one offset an attempt, while the RX is reset. Every request must end in
+  // train_done or train_fail within TRAIN_BOUND word clocks of its write.
+  task automatic case_train_after_fail();
+    localparam int RETRY_OFFSETS = 16;
+    int first, last, waited, outcome, clocks, highest, worst = 0, done = 0;
+    bit stopped;
+    logic [31:0] value;
+
+    require_calibration();
+    place_eye_below_stop(first, last);
+    for (int k = 1; k <= RETRY_OFFSETS; k++) begin
+      // an attempt on a lane that never opens, which stops the clock
+      lane_stuck = 1;
+      read_register(3'd0, value);
+      write_register(3'd0, value | 32'h8);
+      waited = 0;
+      while (waited < TRAIN_BOUND && train_fail !== 1'b1) begin
+        @(posedge tx_ck500);
+        #1;
+        waited++;
+      end
+      if (train_fail !== 1'b1) begin
+        miss($sformatf("the attempt before offset %0d shows no train_fail", k));
+        finish();
+      end
+
+      lane_stuck = 0;
+      repeat (k - 1) @(posedge tx_ck500);
+      request_training(TRAIN_BOUND, outcome, clocks, highest, stopped);
+      $display("# offset %0d: outcome %0d after %0d word clocks, highest setting %0d", k,
+               outcome, clocks, highest);
+      if (outcome < 0)
+        miss($sformatf("train_start at offset %0d ended in neither train_done nor train_fail within %0d word clocks",
+                       k, TRAIN_BOUND));
+      else begin
+        done += outcome;
+        if (clocks > worst) worst = clocks;
+      end
+    end
+    $display("retry_offsets = %0d", RETRY_OFFSETS);
+    $display("retry_done = %0d", done);
+    $display("retry_worst_word_clocks = %0d", worst);
   endtask
 
   // run
@@ -1049,6 +1255,10 @@ module logic_tb;
       "drift":            case_drift();
       "clock_stop":       case_clock_stop();
       "monitor_offset":   case_monitor_offset();
+      "monitor_clipped":  case_monitor_offset(100, 0, 1.5);
+      "monitor_scaling":  case_monitor_offset();
+      "tracking_stop":    case_tracking_stop();
+      "train_after_fail": case_train_after_fail();
       default:            $fatal(1, "logic_tb: no case %s", name);
     endcase
     finish();

@@ -62,10 +62,10 @@ The registers sit on the TX word clock. Fields not listed read 0.
 | Address | Name | Bits | Access | Reset | Function |
 |---|---|---|---|---|---|
 | 0x0 | CTRL | 0 cal_en, 1 track_en, 2 update_en, 3 train_start, 4 prbs_en, 5 short_mode | RW, train_start write-one pulse reading 0 | 0x17 | see below |
-| 0x1 | STATUS | 0 cal_done, 1 cal_fail, 2 train_done, 3 train_fail, 4 slot_lock, 5 lock_lost | RO | 0 | train_fail is also set by the watchdog, until the next train_start |
+| 0x1 | STATUS | 0 cal_done, 1 cal_fail, 2 train_done, 3 train_fail, 4 slot_lock, 5 lock_lost, 6 rx_reset, 7 train_busy | RO, rx_reset write-one-to-clear | 0 | train_fail is also set by the watchdog, until the next train_start. rx_reset and train_busy are described below |
 | 0x2 | DRV_CODE | [5:0] pu_code, [13:8] pd_code | RO | 0x2020 | driver codes |
 | 0x3 | REP_CODE | [5:0] rep_pu, [13:8] rep_pd | RO | 0x0020 | replica codes as driven |
-| 0x4 | DLY_CODE | [6:0] dly_code, [14:8] mon_code, 16 override | RW | 0 | reads the codes in use, writes the override codes; a time-out of the watchdog clears the override |
+| 0x4 | DLY_CODE | [6:0] dly_code, [14:8] mon_code, 16 override, [30:24] walk_limit | RW, walk_limit RO | 0x7F00_0000 | reads the codes in use and the walk limit that the next train_start carries, writes the override codes. A time-out of the watchdog clears the override |
 | 0x5 | ERR_COUNT | [31:0] | RO, a write clears | 0 | errors of all 16 checkers since the clear, saturating |
 | 0x6 | CAL_CYCLES | [31:0] | RO | 0 | word clocks from reset release to cal_done or a failed search |
 | 0x7 | EYE | [6:0] first, [14:8] last | RO | 0 | passing settings at the edges of the trained eye |
@@ -76,6 +76,14 @@ pauses the replica's tracking, and `update_en` low stops the idle words and with
 driver code step. With the override bit set, the RX uses the written dly_code and mon_code and
 the trainer and the monitor loop hold. After `train_fail` firmware writes `train_start` again,
 and that walk stays below the walk limit (RX logic, section Clock stop).
+
+STATUS bit 6 (`rx_reset`) tells firmware that the watchdog has reset the RX half since the flag
+was last cleared, whether the RX was training or tracking. A tracking RX comes back untrained,
+so firmware then writes `train_start`. The flag is cleared by writing STATUS with bit 6 set
+(0x40), one word clock after the write, and the other bits of a STATUS write are ignored. A reset
+in the same word clock as the clear leaves the flag set. `train_start` is held on the TX side
+until the RX confirms it, so a write never gets lost, and `train_busy` shows it pending or
+running. A request waits for `cal_done` at the RX.
 
 ## Calibration
 
@@ -151,8 +159,9 @@ the idle word then takes the place of one payload word.
   training on. An edge that has left the delay range is taken from the other edge and the last
   width seen, so tracking goes on while the eye drifts past code 0 or 127.
 - The RX word clock stops with the delayed clock, so the TX side resets the RX when the RX's
-  handshake has been silent for 32 word clocks, lowers the walk limit below the last `dly_code`
-  it received if the RX was training, and sends the limit with the next `train_start`.
+  handshake has been silent for 32 word clocks, sets the sticky `rx_reset`, lowers the walk limit
+  below the last `dly_code` it received and sends the limit with the next `train_start`. The RX's
+  confirm of that request renews the limit to 127 for the next stop.
 - The delay code changes one load at a time (thermometer code behind one flip-flop per load), so
   that no code step can select a far code for a moment and cut a clock pulse.
 
@@ -161,12 +170,12 @@ the idle word then takes the place of one payload word.
 | From | To | Signals | How |
 |---|---|---|---|
 | tx_ck500 | rx_ck500 | cal_done, track_en, update_en, prbs_en, short_mode | two-flop synchroniser |
-| tx_ck500 | rx_ck500 | train_start with the walk limit | toggle and limit in one closed-loop handshake copy (`cdc_bus`), the first copy after an RX reset only recording the toggle |
+| tx_ck500 | rx_ck500 | train_start with the walk limit | request level and limit in one closed-loop handshake copy (`cdc_bus`), held until the RX's confirm comes back |
 | tx_ck500 | rx_ck500 | ERR_COUNT clear | pulse carried as a toggle |
 | tx_ck500 | rx_ck500 (reset) | watchdog's RX reset | asserted at once, released on rx_ck500 by `reset_sync` |
 | tx_ck500 | rx_ck500 | driver codes | toggle through two flops, the codes read straight from the TX registers (they hold for a whole interval) |
 | tx_ck500 | rx_ck500 | override bit and codes | closed-loop toggle handshake (`cdc_bus`) |
-| rx_ck500 | tx_ck500 | train_done, train_fail, slot_lock, lock_lost, training | two-flop synchroniser |
+| rx_ck500 | tx_ck500 | train_done, train_fail, slot_lock, lock_lost, training, training confirm | two-flop synchroniser |
 | rx_ck500 | tx_ck500 | error count, dly_code, mon_code, eye edges | closed-loop toggle handshake (`cdc_bus`), whose copies the watchdog counts |
 | tx_ck500 | tx_ck2 | word, code load, driver codes | same-die clocks, copied at phase 1 of the word |
 
