@@ -689,6 +689,66 @@ cases with it, `drift` at 0.693 and `monitor_offset` at 0.764 steps from the eye
 bench at tt on the commit that added the stage, model, hand-written parameter files), against
 0.705 and 0.737 on commit 23f351a before it. The flow was not rerun on this logic for this note.
 
+**Monitor offset from a clipped edge.** On a cooling ramp from 100 to 0 °C with the trained eye
+starting at setting 2 (logic bench case `monitor_clipped`, monitor's line 10 ps late), the
+monitor's left edge lay below code 0 when the first pair of edges was taken, so the offset took
+that edge from the right edge and the trainer's width (31 steps). When the left edge came into
+range near word 33,000 of the ramp, the monitor's own width replaced the trainer's in the centre
+and in the scaling, and CK went from 0.46 to 2.38 steps off the eye's middle and stayed 1.6 to 2.5
+steps off to the end of the ramp, 2.74 at worst (this branch's testbench on the logic of commit
+352d91a, model). The offset now takes the clipped edge's share again when both edges are first
+found, moved by the trainer's width less the width found, and that width becomes the reference
+of the scaling. In the same case, the prints of every 4,096th word then show CK at most 0.76
+steps off from word 32,768 to the end of the ramp (logic bench at tt on the commit that made the
+change, model).
+
+The case still misses by 1.377 steps at word 497, before the left edge comes into range. On one
+edge the target moves by that edge's whole quarter-step noise, and here the trainer's centre
+(16.75) lay 0.42 steps below CK's own middle at setting 17. One noisy right edge asked for 16.5,
+exactly half a step from 17, and `dly_code` stepped down for about 200 words. Three changes were
+tried on copies of the same logic and not kept, because each only traded the noise for lag
+(worst distance and the word it came at): a step only when the target is more than half a step
+away (1.26 steps, word 5,323), on one edge only a step only when two edges in a row ask for it
+(1.23 steps, word 10,535), and a clipped edge taken from the mean of the last two found edges on
+the other side (1.20 steps, word 5,023). None moved `drift`, `monitor_offset` or
+`monitor_scaling`. With the trainer's centre 0.42 steps off, half a step of
+rounding and the lag of one edge, one-edge tracking has no room left under one step here. The
+case stays a listed miss.
+
+**Clock stop during tracking.** The watchdog lowered the walk limit only while the RX trained,
+and a stop during tracking reset the RX and its termination with no flag in STATUS. Once lowered,
+the limit never rose again. Every watchdog reset now sets the sticky `rx_reset` (STATUS bit 6,
+write one to clear) and lowers the limit below the last answered setting, and the RX's confirm of
+the next `train_start` renews it. In case `tracking_stop` the clock stops at the tracked setting
+27, STATUS shows `rx_reset`, the limit reads 26, the termination holds the updated codes 30 and
+37 although `code_toggle` read 0 at the reset, the training after it fails at setting 26 without
+stopping the clock, and the limit then reads 127.
+
+The first version of that case drifted the eye up until the monitor loop walked CK into the
+model's stopping settings (50 and above). It never got there. The model's monitor line stops at
+the same settings, so the right edge's search read stale decisions at code 50 and placed the edge
+there, and after 0.6 UI of drift over 65,536 word clocks CK was 10.4 steps behind the eye's middle
+at setting 41 (model, `model_clock_stop.params`). The case now lowers the model's stopping
+settings to the tracked setting instead. Open: the walk limit bounds `dly_code` alone, and
+`mon_code` can still walk into settings that stop the monitor's own line.
+
+**Training request lost after a failure.** The RX primed its training handshake on the first copy
+after a reset, and that copy also carried any toggle of `train_start` written around the reset,
+so such a request was taken as the priming and lost. Training then showed neither `train_done`
+nor `train_fail`. `train_start` is now a request level that the TX holds until the RX's confirm
+comes back (a four-phase handshake), so a request that meets an RX reset is taken after it. In
+case `train_after_fail` a request written 1 to 16 word clocks after each watchdog `train_fail`
+ended in `train_done` all 16 times, the slowest 3,604 word clocks after its write.
+
+**Guards that no case could see.** The `clock_stop` case passed with the walk limit taken out,
+because its second training closes its eye below the stopping settings, and with the
+termination's reload after a reset taken out, because that reset falls while `code_toggle` reads 1.
+`monitor_offset` passed without the width scaling (0.977 steps). `tracking_stop` covers the first
+two, since its new training meets an eye that runs into the stopping settings and its reset falls
+after one driver update. `monitor_scaling` puts the monitor's line 25 ps late, so its offset is
+about 15 steps, and misses at 1.70 steps without the scaling against 0.73 with it. The logic tests
+apply each guard's patch from `tests/guards/` to a copy and run that case.
+
 ## Lane model
 
 **Noise frozen at 8.6 sigma.** The first model erred at settings that its own peak-distortion eye

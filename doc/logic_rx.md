@@ -86,10 +86,15 @@ the lane model takes it too. In silicon it is the latency of the demux and outpu
 
 ## Eye trainer
 
-`train_start` starts the trainer once `cal_done` is high and the override is off. It arrives as a
-toggle in the same handshake copy as the walk limit (127 after a TX reset), and the first copy
-after an RX reset only records the toggle. The trainer walks `dly_code` down to 0 and then up one
-code at a time, never above the walk limit. After each step it waits 11 words and counts
+`train_start` starts the trainer once `cal_done` is high and the override is off. The TX side
+holds the request high until the RX's confirm comes back, and the request arrives in the same
+handshake copy as the walk limit. The RX takes a request once it sees `cal_done`, keeps the limit
+of that copy for the training and the tracking after it, and raises its confirm. The TX drops the
+request when it sees the confirm, and the RX drops the confirm when it sees the request low, so a
+new request is never mistaken for the old one. The confirm is low after any reset of the RX, so a
+request that meets an RX reset is simply taken again afterwards. With the override on, a request
+is confirmed and no training starts. The trainer walks `dly_code` down to 0 and then up one code
+at a time, never above the walk limit. After each step it waits 11 words and counts
 errors of all lanes over the next 64 words in which the checkers run. The wait covers the 7 words
 from a change of `dly_code` to the first error flag of bits sampled at the new code (thermometer
 flip-flop, front end, 8:32 stage, the checker's 44 + 7 bits and two error registers), and then
@@ -112,12 +117,25 @@ The watchdog runs on the TX word clock and watches the handshake that carries th
 codes to the TX. A healthy RX delivers a copy every six or so word clocks. When none has arrived
 for 32 word clocks, the watchdog resets the RX half for 4 word clocks. The reset is asserted at
 once and clears the thermometer lines, so the delay line returns to setting 0, the clock runs
-again, and the reset is released on the RX's own clock. If the RX was training when it stopped,
-STATUS shows `train_fail` until the next `train_start`, and the walk limit drops to one below the
-last `dly_code` received, which is the setting that stopped the clock or the one before. A time-out
-also clears the override enable, since an override code that stopped the clock would stop it again.
-Firmware then writes `train_start` again, and the new walk stays below the limit. The limit only
-falls, and a TX reset sets it back to 127.
+again, and the reset is released on the RX's own clock. Every such reset, whether the RX was
+training or tracking, sets the sticky `rx_reset` flag in STATUS and lowers the walk limit to one
+below the last `dly_code` received, which is the setting that stopped the clock or the one before.
+The limit never rises through a reset, so a second stop before the next training keeps the lower
+of the two. A time-out also clears the override enable, since an override code that stopped the
+clock would stop it again.
+
+If the RX was training when it stopped and no new request is pending, STATUS shows `train_fail`
+until the next `train_start`. A tracking RX comes back untrained, with `train_done` low. Either
+way firmware writes `train_start` again, and that training and the tracking after it stay below
+the limit. The RX's confirm of the request renews the TX's limit to 127, so the range lost to one
+stop comes back for the next (the walk limit field of DLY_CODE then reads 127 again), while the
+RX keeps the lowered limit it was started with. A TX reset also sets the limit to 127. Firmware
+clears `rx_reset` by writing STATUS with bit 6 set.
+
+After an RX reset the termination takes the codes from the TX registers again once it sees
+`cal_done`. Without that reload, a reset that falls while `code_toggle` reads 0 (after an odd
+number of driver updates) would leave the termination on its reset codes, because the RX's copy of
+the toggle also resets to 0 and no change is seen.
 
 For example, with the RX clock stopping at setting 50 and a lane that never opens, the first walk
 reaches setting 50, the watchdog fires 31 word clocks after the stop, the limit becomes 48, and
@@ -193,6 +211,18 @@ see. The width starts as the trained one, half a step outside `eye_first` and `e
 change is not seen on one edge, so tracking is coarser there. `dly_code` may then rest at the end
 of the range, and the monitor never moves it above the walk limit.
 
+An edge can also be clipped when the offset is taken, for example when the trained eye starts at
+setting 2 and the monitor's line is late, so the monitor's left edge lies below code 0. The offset
+then takes that edge from the found edge and the trainer's width, which places CK on the found
+edge alone. The monitor's own width can differ from the trainer's by several steps, so once both
+edges have been found the clipped edge's share of the offset is taken again from the edge as found.
+The offset is moved by the trainer's width less the width just found, which keeps CK's target where
+it was at that moment, and that width becomes the reference of the scaling. An offset is only ever
+taken when at least one edge of the pair was found. Without the second step the target jumped by
+the difference of the widths as soon as the left edge came into range, and on a cooling ramp CK
+stayed 2 to 2.7 steps off the eye's middle for the rest of the ramp (logic bench case
+`monitor_clipped` on the logic before the change, see Results).
+
 Each decision is registered before its edge is placed, and the step's two products are
 registered a word before their compare, because the chain from the disagreement count through
 the edge arithmetic to the edge registers took about 2.7 ns at the slow corner against the 2 ns
@@ -228,23 +258,51 @@ are reached one step a word, and the trainer and the monitor loop hold.
 
 ## Results
 
-The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit 6391c09, ran all
-13 cases on the model with the hand-written parameter files and passed them all. The build, the
-cases and the reset test took 207 CPU s, and the reset test found no unknown output.
+The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit 67833d7, ran 17
+cases on the model with the hand-written parameter files. 16 passed, and `monitor_clipped` missed
+and stands as a listed miss (section Eye monitor, and the failure notes). The build, the cases and
+the reset test took 235 CPU s, and the reset test found no unknown output.
 
 | Case | Figure | Value | Limit |
 |---|---|---|---|
 | `clock_stop` | highest setting of the first walk | 50 (the stop) | |
 | `clock_stop` | word clocks from the stop to `train_fail` | 31 | |
+| `clock_stop` | walk limit after the stop | 48 | below 50 |
 | `clock_stop` | highest setting of the second walk | 46 | below 50 |
 | `clock_stop` | termination after the second training | 29 and 36, the calibrated codes | equal |
+| `tracking_stop` | setting tracked when the clock stopped | 27 | |
+| `tracking_stop` | `rx_reset`, walk limit after the stop | 1, 26 | 1, 26 |
+| `tracking_stop` | termination after the RX reset, `code_toggle` at the reset | 30 and 37, the updated codes, 0 | equal to DRV_CODE |
+| `tracking_stop` | training after the stop | `train_fail` at setting 26, clock running | below 27 |
+| `tracking_stop` | walk limit after that training | 127 | 127 |
+| `train_after_fail` | requests written 1 to 16 word clocks after `train_fail` that ended in `train_done` | 16 of 16 | done or fail, each |
+| `train_after_fail` | slowest request, from its write | 3,604 word clocks | 10,000 |
 | `monitor_offset` | settings the eye moved over the ramp | 15 | |
-| `monitor_offset` | worst distance of CK from the eye's middle | 0.737 steps | 1 step |
-| `drift` | worst distance of CK from the eye's middle | 0.705 steps | 1 step |
+| `monitor_offset` | worst distance of CK from the eye's middle | 0.764 steps | 1 step |
+| `monitor_scaling` | worst distance of CK from the eye's middle | 0.730 steps | 1 step |
+| `monitor_clipped` | worst distance of CK from the eye's middle | 1.377 steps (listed miss) | 1 step |
+| `drift` | worst distance of CK from the eye's middle | 0.693 steps | 1 step |
+
+Three guards are each taken out of a copy of the logic by a deliberate test bug in
+`tests/guards/`, and the logic tests run one case on each copy (at -O1, model, hand-written
+parameter files, on commit 67833d7). Each case failed as it must.
+
+| Guard taken out | Case | Result on the patched copy |
+|---|---|---|
+| the trainer's walk limit | `tracking_stop` | the training after the stop walked to setting 27 and stopped the clock again |
+| the termination's reload after a reset | `tracking_stop` | the termination held 32 and 32 after the reset, DRV_CODE 30 and 37 |
+| the scaling of the offset by the width | `monitor_scaling` | 1.70 steps from the eye's middle |
+
+The same testbench on the logic of commit 352d91a, before the changes to the offset, the
+watchdog and the training request, fails three of the new cases. `monitor_clipped` ends 2.24
+steps off and misses by 2.74. In `tracking_stop` STATUS shows no `rx_reset`, that logic has no
+walk limit field to read, and the new training stops the clock at setting 27. In
+`train_after_fail` the request written one word clock after `train_fail` ends in neither flag
+within 10,000 word clocks.
 
 The two tracking cases missed by up to 1.286 steps with edges at whole codes and the offset held
-in codes (commit 2f86937). Runs of those two cases alone, each with one part of the present loop
-taken out of commit 6391c09 (model, hand-written parameter files), show what each part is worth.
+in codes (commit 2f86937). Runs of those two cases alone, each with one part of the loop of commit
+6391c09 taken out (model, hand-written parameter files), showed what each part was worth then.
 
 | Loop | `monitor_offset` | `drift` |
 |---|---|---|

@@ -187,6 +187,14 @@ the reset test (`tb/reset_tb.sv`) in Icarus. The reset test holds both resets fo
 with the clocks running, releases them, waits 8 word clocks and counts every output bit that is
 x or z, with `reg_rdata` read at all eight addresses. It prints `reset_unknowns`, which must be 0.
 
+Three guards of the logic each have a deliberate test bug in `tests/guards/` that takes the guard
+out: the trainer's walk limit, the termination's reload after an RX reset and the scaling of the
+monitor's offset by the eye's width. `tests/test_logic_guards.py` applies each to a copy of
+`rtl/`, `tb/` and `model/`, builds the logic bench's testbench there and runs the one case that
+must fail without the guard (`tracking_stop` for the first two, `monitor_scaling` for the third).
+pytest prints each result under "logic guards". A guard whose case still passes is a miss and
+must be listed in the test with its reason, and a run that does not reach its end fails the test.
+
 The calibration benches (cal, update, txclock and lane) take their driver codes from this RTL.
 `benches/calrtl.py` compiles `tb/cal_step_tb.sv` around `cal_sequencer` with Verilator, runs
 it from reset with the comparator decisions known so far, and simulates the transistor replica
