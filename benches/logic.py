@@ -38,6 +38,7 @@ CASES = [
     ("monitor_scaling", MONITOR_SCALING),
     ("tracking_stop", CLOCK_STOP),
     ("train_after_fail", CLOCK_STOP),
+    ("request_at_stop", CLOCK_STOP),
 ]
 
 # figures of the cases printed for signoff as well as in the log

@@ -18,6 +18,7 @@ module logic_rx #(
   input  logic         prbs_en,
   input  logic         short_mode,
   input  logic         train_request,
+  input  logic         train_new,
   input  logic [6:0]   walk_limit,
   input  logic         err_clear,
   input  logic [5:0]   code_pu,
@@ -52,11 +53,25 @@ module logic_rx #(
 
   // Training request. The TX holds the request high until it sees the confirm, and the walk
   // limit comes in the same copy of the handshake. A request waits for cal_done. The confirm
-  // is low after any reset, so a request still pending then starts a training again.
+  // is low after any reset, so a request still pending then starts a training again. The
+  // first copy after a reset can be a snapshot the TX took before the RX clock stopped, with
+  // the walk limit from before the stop, so only the copies after it are used. The request
+  // is still held then, so nothing is lost.
   logic       train_start;
   logic [6:0] train_limit;
+  logic       copy_seen;
+  logic       copy_fresh;
 
-  assign train_start = train_request & ~train_confirm & cal_done;
+  assign train_start = train_request & copy_fresh & ~train_confirm & cal_done;
+
+  always_ff @(posedge rx_ck500 or posedge rx_rst)
+    if (rx_rst) begin
+      copy_seen  <= 1'b0;
+      copy_fresh <= 1'b0;
+    end else if (train_new) begin
+      copy_seen  <= 1'b1;
+      copy_fresh <= copy_seen;
+    end
 
   always_ff @(posedge rx_ck500 or posedge rx_rst)
     if (rx_rst) begin

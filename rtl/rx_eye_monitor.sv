@@ -309,8 +309,8 @@ module rx_eye_monitor (
           // stays where the trainer put it until then. An edge clipped at code 0 or 127 comes
           // from the found edge and the trainer's width, which the monitor's own width can
           // differ from by several steps. When both edges are first found, the clipped edge's
-          // share is taken again from the found edge, keeping CK's position at that moment,
-          // and the width found becomes the reference of the scaling.
+          // share is taken again from that edge as now found, keeping CK's target where it
+          // was, and the width found becomes the reference of the scaling.
           if (!offset_known) begin
             if (left_side && new_right > new_left && (held_found || right_found)) begin
               offset          <= 13'(new_left) + 13'(new_right) - (13'(train_centre) <<< 1);

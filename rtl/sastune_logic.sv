@@ -163,7 +163,7 @@ module sastune_logic
 
   // TX to RX
   logic rx_cal_done, rx_track_en, rx_update_en, rx_prbs_en, rx_short_mode;
-  logic rx_train_request, rx_err_clear;
+  logic rx_train_request, rx_train_new, rx_err_clear;
   logic [DELAY_BITS-1:0] rx_walk_limit;
   logic rx_code_toggle;
   logic rx_override_en;
@@ -184,7 +184,7 @@ module sastune_logic
     .dst_clk(rx_ck500),
     .dst_rst(rx_rst500),
     .dst_data({rx_train_request, rx_walk_limit}),
-    .dst_new()
+    .dst_new(rx_train_new)
   );
 
   cdc_pulse err_clear_to_rx (
@@ -232,6 +232,7 @@ module sastune_logic
     .prbs_en(rx_prbs_en),
     .short_mode(rx_short_mode),
     .train_request(rx_train_request),
+    .train_new(rx_train_new),
     .walk_limit(rx_walk_limit),
     .err_clear(rx_err_clear),
     .code_pu(drv_pu),

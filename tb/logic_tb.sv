@@ -1221,9 +1221,83 @@ module logic_tb;
     $display("retry_worst_word_clocks = %0d", worst);
   endtask
 
+  // 16: train_start written while the RX tracks, and the RX clock stopped at the tracked
+  // setting 0 to STOP_DELAYS - 1 word clocks after the write, one delay an attempt, so that
+  // the stop meets the request in every phase of its handshake. The clock must stop only that
+  // once, and the request must end in train_done or train_fail within TRAIN_BOUND word clocks
+  // of its write. A request taken after the reset with the walk limit from before the stop
+  // would walk into the stop again. The training after the reset fails in this eye, which
+  // runs into the stop, or the stop cuts the training that had already taken the request.
+  task automatic case_request_at_stop();
+    localparam int STOP_DELAYS = 12;
+    int first, last, outcome, clocks, highest, tracked, stops, limit, worst = 0;
+    bit stopped, running;
+    int stop_original;
+    logic [31:0] value;
+
+    require_calibration();
+    place_eye_below_stop(first, last);
+    stop_original = stop_setting;
+    for (int delay = 0; delay < STOP_DELAYS; delay++) begin
+      // Back to tracking. When the stop cut a training that had taken its request, the limit
+      // stays lowered for one more training, which fails, and that one's confirm renews it.
+      lane_model_pkg::stop_setting = stop_original;
+      outcome = -1;
+      for (int attempt = 0; attempt < 2 && outcome != 1; attempt++)
+        request_training(TRAIN_BOUND, outcome, clocks, highest, stopped);
+      if (outcome != 1) begin
+        miss($sformatf("the training before delay %0d did not end in train_done", delay));
+        finish();
+        return;
+      end
+      words(256);
+      tracked = setting();
+
+      read_register(3'd0, value);
+      write_register(3'd0, value | 32'h8);
+      repeat (delay) @(posedge tx_ck500);
+      lane_model_pkg::stop_setting = tracked;
+
+      outcome = -1;
+      stops = 0;
+      running = 1;
+      for (clocks = delay + 1; clocks <= TRAIN_BOUND; clocks++) begin
+        @(posedge tx_ck500);
+        #1;
+        if (running && model.clock_runs == 0) stops++;
+        running = model.clock_runs;
+        read_register(3'd1, value);
+        if (stops > 0 && value[7] == 1'b0 && (value[2] || value[3])) begin
+          outcome = value[2] ? 1 : 0;
+          break;
+        end
+      end
+      read_limit(limit);
+      $display("# delay %0d: tracked setting %0d, %0d stops, outcome %0d after %0d word clocks, limit %0d",
+               delay, tracked, stops, outcome, clocks, limit);
+      if (stops != 1)
+        miss($sformatf("with the stop %0d word clocks after train_start the clock stopped %0d times",
+                       delay, stops));
+      if (outcome < 0)
+        miss($sformatf("with the stop %0d word clocks after train_start the request ended in neither train_done nor train_fail within %0d word clocks",
+                       delay, TRAIN_BOUND));
+      else if (clocks > worst) worst = clocks;
+      write_register(3'd1, 32'h40);
+    end
+    lane_model_pkg::stop_setting = stop_original;
+    $display("stop_delays = %0d", STOP_DELAYS);
+    $display("request_worst_word_clocks = %0d", worst);
+  endtask
+
   // run
 
+  // $finish ends the run at the end of the time step, so a case that stops early and returns
+  // reaches the call after it in the same step, which must print nothing twice.
+  bit finishing = 0;
+
   task automatic finish();
+    if (finishing) return;
+    finishing = 1;
     $display("case_misses = %0d", misses);
     $display("case_finished = 1");
     $finish;
@@ -1259,6 +1333,7 @@ module logic_tb;
       "monitor_scaling":  case_monitor_offset();
       "tracking_stop":    case_tracking_stop();
       "train_after_fail": case_train_after_fail();
+      "request_at_stop":  case_request_at_stop();
       default:            $fatal(1, "logic_tb: no case %s", name);
     endcase
     finish();

@@ -92,7 +92,10 @@ handshake copy as the walk limit. The RX takes a request once it sees `cal_done`
 of that copy for the training and the tracking after it, and raises its confirm. The TX drops the
 request when it sees the confirm, and the RX drops the confirm when it sees the request low, so a
 new request is never mistaken for the old one. The confirm is low after any reset of the RX, so a
-request that meets an RX reset is simply taken again afterwards. With the override on, a request
+request that meets an RX reset is simply taken again afterwards. The first copy after an RX reset
+is not used, because it can be a snapshot that the TX took before the RX clock stopped, with the
+walk limit from before the stop. The request is still held, so the next copy brings it with the
+lowered limit. With the override on, a request
 is confirmed and no training starts. The trainer walks `dly_code` down to 0 and then up one code
 at a time, never above the walk limit. After each step it waits 11 words and counts
 errors of all lanes over the next 64 words in which the checkers run. The wait covers the 7 words

@@ -170,7 +170,7 @@ the idle word then takes the place of one payload word.
 | From | To | Signals | How |
 |---|---|---|---|
 | tx_ck500 | rx_ck500 | cal_done, track_en, update_en, prbs_en, short_mode | two-flop synchroniser |
-| tx_ck500 | rx_ck500 | train_start with the walk limit | request level and limit in one closed-loop handshake copy (`cdc_bus`), held until the RX's confirm comes back |
+| tx_ck500 | rx_ck500 | train_start with the walk limit | request level and limit in one closed-loop handshake copy (`cdc_bus`), held until the RX's confirm comes back, the first copy after an RX reset not used |
 | tx_ck500 | rx_ck500 | ERR_COUNT clear | pulse carried as a toggle |
 | tx_ck500 | rx_ck500 (reset) | watchdog's RX reset | asserted at once, released on rx_ck500 by `reset_sync` |
 | tx_ck500 | rx_ck500 | driver codes | toggle through two flops, the codes read straight from the TX registers (they hold for a whole interval) |
