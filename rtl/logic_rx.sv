@@ -66,22 +66,22 @@ module logic_rx #(
 
   always_ff @(posedge rx_ck500 or posedge rx_rst)
     if (rx_rst) begin
-      copy_seen  <= 1'b0;
-      copy_fresh <= 1'b0;
-    end else if (train_new) begin
-      copy_seen  <= 1'b1;
-      copy_fresh <= copy_seen;
-    end
-
-  always_ff @(posedge rx_ck500 or posedge rx_rst)
-    if (rx_rst) begin
+      copy_seen     <= 1'b0;
+      copy_fresh    <= 1'b0;
       train_confirm <= 1'b0;
       train_limit   <= 7'd127;
-    end else if (train_start) begin
-      train_confirm <= 1'b1;
-      train_limit   <= walk_limit;
-    end else if (!train_request) begin
-      train_confirm <= 1'b0;
+    end else begin
+      if (train_new) begin
+        copy_seen  <= 1'b1;
+        copy_fresh <= copy_seen;
+      end
+
+      if (train_start) begin
+        train_confirm <= 1'b1;
+        train_limit   <= walk_limit;
+      end else if (!train_request) begin
+        train_confirm <= 1'b0;
+      end
     end
 
   // 8:32 stage

@@ -183,11 +183,11 @@ the reset test in Icarus counted 0 unknown outputs. In the two tracking cases, `
 (0.43 UI of drift) and `monitor_offset` (the monitor's line 10 ps behind the data line and the
 same drift), CK stays within one step of the moving eye centre (0.705 and 0.737 steps at worst, against one, model). The cases are
 listed in `doc/design_review.rst` against the findings they cover, and `doc/logic_rx.md` gives
-their figures. Since that run the bench has 17 cases. `tracking_stop` and `train_after_fail`
-cover a clock stop during tracking and training requests written around the watchdog's reset,
-`monitor_scaling` the scaling of the monitor's offset, and `monitor_clipped` a monitor edge
-clipped at code 0 on a cooling ramp, which is a listed miss at 1.377 steps (logic bench at tt on
-commit 67833d7, model). `doc/training_tt.png` and `doc/drift_tt.png` are the training trace and the drift
+their figures. Since that run the bench has 18 cases. `tracking_stop`, `train_after_fail` and
+`request_at_stop` cover a clock stop during tracking and training requests that meet the
+watchdog's reset, `monitor_scaling` the scaling of the monitor's offset, and `monitor_clipped` a
+monitor edge clipped at code 0 on a cooling ramp, which is a listed miss at 1.377 steps (logic
+bench at tt on commit 27cc004, model). `doc/training_tt.png` and `doc/drift_tt.png` are the training trace and the drift
 run of an earlier CI run at tt.
 
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's

@@ -722,7 +722,8 @@ write one to clear) and lowers the limit below the last answered setting, and th
 the next `train_start` renews it. In case `tracking_stop` the clock stops at the tracked setting
 27, STATUS shows `rx_reset`, the limit reads 26, the termination holds the updated codes 30 and
 37 although `code_toggle` read 0 at the reset, the training after it fails at setting 26 without
-stopping the clock, and the limit then reads 127.
+stopping the clock, and the limit then reads 127 (logic bench at tt on commits 67833d7 and
+27cc004, model).
 
 The first version of that case drifted the eye up until the monitor loop walked CK into the
 model's stopping settings (50 and above). It never got there. The model's monitor line stops at
@@ -738,7 +739,20 @@ so such a request was taken as the priming and lost. Training then showed neithe
 nor `train_fail`. `train_start` is now a request level that the TX holds until the RX's confirm
 comes back (a four-phase handshake), so a request that meets an RX reset is taken after it. In
 case `train_after_fail` a request written 1 to 16 word clocks after each watchdog `train_fail`
-ended in `train_done` all 16 times, the slowest 3,604 word clocks after its write.
+ended in `train_done` all 16 times, the slowest 3,605 word clocks after its write (logic bench at
+tt on commit 27cc004, model). On the logic of commit 352d91a with the same testbench, the request
+written one word clock after `train_fail` ended in neither flag within 10,000 word clocks.
+
+**Stale training copy after a stop.** The handshake that carries the training request and the
+walk limit takes a new snapshot on the TX side each time the last copy is acknowledged. A
+snapshot taken just before the RX clock stopped waits through the stop and is the first copy the
+RX gets after its reset, with the walk limit from before the stop. In case `request_at_stop`,
+with the clock stopped at the tracked setting 29 seven word clocks after a `train_start` write,
+the RX took the request from that copy with the limit 127 and its training walked into setting
+29 again, a second stop (this branch's testbench on the logic of commit 67833d7, model). The
+first copy after an RX reset is no longer used. The TX still holds the request, so the next
+copy brings it with the lowered limit, and with that change the clock stopped once at each of the
+12 delays from 0 to 11 word clocks.
 
 **Guards that no case could see.** The `clock_stop` case passed with the walk limit taken out,
 because its second training closes its eye below the stopping settings, and with the
@@ -747,7 +761,8 @@ termination's reload after a reset taken out, because that reset falls while `co
 two, since its new training meets an eye that runs into the stopping settings and its reset falls
 after one driver update. `monitor_scaling` puts the monitor's line 25 ps late, so its offset is
 about 15 steps, and misses at 1.70 steps without the scaling against 0.73 with it. The logic tests
-apply each guard's patch from `tests/guards/` to a copy and run that case.
+apply each guard's patch from `tests/guards/` to a copy and run that case, and all three failed as
+they must (pytest on commit 27cc004, model).
 
 ## Lane model
 

@@ -143,8 +143,7 @@ the toggle also resets to 0 and no change is seen.
 For example, with the RX clock stopping at setting 50 and a lane that never opens, the first walk
 reaches setting 50, the watchdog fires 31 word clocks after the stop, the limit becomes 48, and
 the second training ends in the eye at settings 14 to 45 with the termination on the calibrated
-codes 29 and 36 (logic bench case `clock_stop` at tt on commit fb9173c, model, with the limit from
-a run of the same case that printed it).
+codes 29 and 36 (logic bench case `clock_stop` at tt on commit 27cc004, model).
 
 ## Eye monitor
 
@@ -261,10 +260,10 @@ are reached one step a word, and the trainer and the monitor loop hold.
 
 ## Results
 
-The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit 67833d7, ran 17
-cases on the model with the hand-written parameter files. 16 passed, and `monitor_clipped` missed
+The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit 27cc004, ran 18
+cases on the model with the hand-written parameter files. 17 passed, and `monitor_clipped` missed
 and stands as a listed miss (section Eye monitor, and the failure notes). The build, the cases and
-the reset test took 235 CPU s, and the reset test found no unknown output.
+the reset test took 222 CPU s, and the reset test found no unknown output.
 
 | Case | Figure | Value | Limit |
 |---|---|---|---|
@@ -279,7 +278,9 @@ the reset test took 235 CPU s, and the reset test found no unknown output.
 | `tracking_stop` | training after the stop | `train_fail` at setting 26, clock running | below 27 |
 | `tracking_stop` | walk limit after that training | 127 | 127 |
 | `train_after_fail` | requests written 1 to 16 word clocks after `train_fail` that ended in `train_done` | 16 of 16 | done or fail, each |
-| `train_after_fail` | slowest request, from its write | 3,604 word clocks | 10,000 |
+| `train_after_fail` | slowest request, from its write | 3,605 word clocks | 10,000 |
+| `request_at_stop` | stops of the clock with the stop 0 to 11 word clocks after `train_start` | 1 at each of the 12 delays | 1 |
+| `request_at_stop` | slowest request, from its write | 2,290 word clocks | 10,000 |
 | `monitor_offset` | settings the eye moved over the ramp | 15 | |
 | `monitor_offset` | worst distance of CK from the eye's middle | 0.764 steps | 1 step |
 | `monitor_scaling` | worst distance of CK from the eye's middle | 0.730 steps | 1 step |
@@ -288,7 +289,7 @@ the reset test took 235 CPU s, and the reset test found no unknown output.
 
 Three guards are each taken out of a copy of the logic by a deliberate test bug in
 `tests/guards/`, and the logic tests run one case on each copy (at -O1, model, hand-written
-parameter files, on commit 67833d7). Each case failed as it must.
+parameter files, on commit 27cc004). Each case failed as it must, and the three took 216 CPU s.
 
 | Guard taken out | Case | Result on the patched copy |
 |---|---|---|
@@ -297,11 +298,14 @@ parameter files, on commit 67833d7). Each case failed as it must.
 | the scaling of the offset by the width | `monitor_scaling` | 1.70 steps from the eye's middle |
 
 The same testbench on the logic of commit 352d91a, before the changes to the offset, the
-watchdog and the training request, fails three of the new cases. `monitor_clipped` ends 2.24
+watchdog and the training request, fails three of the new cases (`request_at_stop` was not run
+there). `monitor_clipped` ends 2.24
 steps off and misses by 2.74. In `tracking_stop` STATUS shows no `rx_reset`, that logic has no
 walk limit field to read, and the new training stops the clock at setting 27. In
 `train_after_fail` the request written one word clock after `train_fail` ends in neither flag
-within 10,000 word clocks.
+within 10,000 word clocks. On the logic of commit 67833d7, which already held the request but
+used the first copy after an RX reset, `request_at_stop` stops the clock twice with the stop seven
+word clocks after the write.
 
 The two tracking cases missed by up to 1.286 steps with edges at whole codes and the offset held
 in codes (commit 2f86937). Runs of those two cases alone, each with one part of the loop of commit
