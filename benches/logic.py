@@ -46,13 +46,7 @@ PRINTED = ["cal_word_clocks"]
 
 # Cases that miss and stay in as listed misses, by name with the reason. They count in
 # failures, and every other case is held to no failure on its own figure.
-LISTED_MISSES = {
-    "monitor_clipped": "CK comes about 1.4 steps from the eye's middle early in the ramp, while "
-                       "the monitor's left edge is below code 0 and the loop tracks on the right "
-                       "edge alone, which moves the centre by that edge's whole quarter-step "
-                       "noise; the case's prints of every 4096th word show it within 0.76 "
-                       "steps once both edges are found",
-}
+LISTED_MISSES = {}
 
 # the netlist leaf that the logic drives: the driver's code register
 LEAF = "tx_code_reg"

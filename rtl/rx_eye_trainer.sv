@@ -49,8 +49,9 @@ module rx_eye_trainer (
   logic       failed_now;
 
   // Bit errors of the window, and of the failing window before the run. An edge lies nearer
-  // the failing code that counts fewer errors, so a count under two thirds of the other
-  // side's moves the centre a quarter step toward it.
+  // the failing code that counts fewer errors, so a count under a third of the other side's
+  // moves the centre a quarter step toward it. The two edges close with different slopes, so
+  // a ratio nearer one says little about which edge is nearer.
   logic [15:0] window_errors;
   logic [15:0] errors_now;
   logic [15:0] left_errors;
@@ -67,8 +68,8 @@ module rx_eye_trainer (
 
   always_comb begin
     centre_now = (9'(run_first) + 9'(setting) - 9'd1) <<< 1;
-    if (left_weighted < 18'(errors_now) <<< 1)       centre_now = centre_now - 9'd1;
-    else if (right_weighted < 18'(left_errors) <<< 1) centre_now = centre_now + 9'd1;
+    if (left_weighted < 18'(errors_now))       centre_now = centre_now - 9'd1;
+    else if (right_weighted < 18'(left_errors)) centre_now = centre_now + 9'd1;
   end
 
   assign active = state != IDLE;
