@@ -186,8 +186,8 @@ listed in `doc/design_review.rst` against the findings they cover, and `doc/logi
 their figures. Since that run the bench has 18 cases. `tracking_stop`, `train_after_fail` and
 `request_at_stop` cover a clock stop during tracking and training requests that meet the
 watchdog's reset, `monitor_scaling` the scaling of the monitor's offset, and `monitor_clipped` a
-monitor edge clipped at code 0 on a cooling ramp, which is a listed miss at 1.377 steps (logic
-bench at tt on commit 27cc004, model). `doc/training_tt.png` and `doc/drift_tt.png` are the training trace and the drift
+monitor edge clipped at code 0 on a cooling ramp, where CK stays within 0.894 steps of the eye's
+middle (logic bench at tt on commit 0574ad9, model, all 18 cases passed with no listed miss). `doc/training_tt.png` and `doc/drift_tt.png` are the training trace and the drift
 run of an earlier CI run at tt.
 
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's

@@ -702,18 +702,47 @@ of the scaling. In the same case, the prints of every 4,096th word then show CK 
 steps off from word 32,768 to the end of the ramp (logic bench at tt on the commit that made the
 change, model).
 
-The case still misses by 1.377 steps at word 497, before the left edge comes into range. On one
-edge the target moves by that edge's whole quarter-step noise, and here the trainer's centre
-(16.75) lay 0.42 steps below CK's own middle at setting 17. One noisy right edge asked for 16.5,
-exactly half a step from 17, and `dly_code` stepped down for about 200 words. Three changes were
-tried on copies of the same logic and not kept, because each only traded the noise for lag
-(worst distance and the word it came at): a step only when the target is more than half a step
-away (1.26 steps, word 5,323), on one edge only a step only when two edges in a row ask for it
-(1.23 steps, word 10,535), and a clipped edge taken from the mean of the last two found edges on
-the other side (1.20 steps, word 5,023). None moved `drift`, `monitor_offset` or
-`monitor_scaling`. With the trainer's centre 0.42 steps off, half a step of
-rounding and the lag of one edge, one-edge tracking has no room left under one step here. The
-case stays a listed miss.
+The case then still missed by 1.377 steps at word 497, before the left edge came into range. A
+trace of every edge and step of the first 36,000 words of the ramp (scratch copy of the
+testbench with prints added, same logic, model) split those 1.377 steps into four parts. CK sat
+at setting 16 against the eye's middle at 17.38. The trainer's centre (16.75) lay 0.42 steps below
+CK's middle at training (17.17), the right edge that fixed the offset was 0.15 steps above that
+edge's mean over the next 2,800 words, and the right edge found at word 217 was 0.30 steps below
+its mean and the drift since, so the target came out at 16.5. That is exactly half a step from
+17, and `dly_code` stepped down the last 0.5. On one edge the target moved with that edge's whole
+noise and sat 0.33 to 0.88 steps below the eye's middle over the first 11,000 words (0.55 on
+average), so every word where the target fell exactly between two codes and `dly_code`
+alternated put CK more than a step off (nine more stretches, 1.02 to 1.20 steps, up to word
+20,231). Once both edges were found the target sat 0.2 to 0.35 steps below the middle.
+
+Three changes to the loop were tried on copies of that logic and not kept, because each only
+traded the noise for lag (worst distance and the word it came at): a step only when the target
+is more than half a step away (1.26 steps, word 5,323), on one edge only a step only when two
+edges in a row ask for it (1.23 steps, word 10,535), and a clipped edge taken from the mean of the
+last two found edges on the other side (1.20 steps, word 5,023). None moved `drift`,
+`monitor_offset` or `monitor_scaling`. With the trainer's centre 0.42 steps off and half a step of
+rounding, no loop on one edge has room left under one step.
+
+The largest part is the trainer's. Its failing codes beside the eye counted 364 errors (printed by
+a scratch copy of the trainer, code 1, 0.5 steps outside CK's edge) and 965 (code 33, 0.16 steps
+outside), and a ratio of 0.38 was under the two thirds that moved the centre a quarter step toward
+code 1, the wrong way. The threshold is now a third. The bench's other trained eyes keep their
+quarter step (ratios 0.024 in `drift` and 0.23 in `monitor_offset` and `monitor_scaling`), and
+`clock_stop`'s second training now walks back to setting 30 instead of 29 in the eye at 14 to 45,
+which that case does not judge. The threshold lies between these cases of the model and is not a
+measured property of the silicon. `monitor_clipped` then passes at 0.894 steps, word 3,536, where
+the target sat at 17.5 and `dly_code` alternated between 17 and 18 (logic bench at tt on commit
+0574ad9, model). `drift`, `monitor_offset` and `monitor_scaling` kept 0.693, 0.764 and 0.730 steps.
+In scratch builds with the model's noise seed changed to 0x1D872B41, `monitor_clipped` ended 0.971
+steps off (a right edge two quarter steps above its neighbours asked for 22.5 with the middle at
+22.1) and `monitor_offset` 0.834 (ratio 0.27, the same centre under either threshold), so the
+case's margin is under a tenth of a step and depends on the seed. That seed's training counted 347
+and 990 errors, a ratio of 0.35, close to the threshold.
+
+One change to the loop on top was tried and not kept: no step after a clipped edge, so that every
+step on one edge uses the mean of the last two found edges. It gave 0.955 steps on the bench's
+seed and 0.919 on seed 0x1D872B41 (scratch builds of commit 0574ad9 with the change, model). The
+worst words were still ties between two codes, now held for a whole right search.
 
 **Clock stop during tracking.** The watchdog lowered the walk limit only while the RX trained,
 and a stop during tracking reset the RX and its termination with no flag in STATUS. Once lowered,

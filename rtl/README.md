@@ -150,7 +150,8 @@ the idle word then takes the place of one payload word.
   edges after training where the trainer's centre lies in the monitor's eye, as an offset from
   the monitor's centre, and moves `dly_code` one step whenever that point is half a step or more
   away. Edges, centres and the offset are resolved to a quarter step. The trainer's centre is moved a
-  quarter step toward the failing code beside the eye that counted fewer bit errors, and each
+  quarter step toward the failing code beside the eye that counted fewer bit errors when that
+  count is under a third of the other side's, and each
   monitor edge is placed where half the comparisons would disagree, from the counts of the last
   code inside and the first outside. The offset is scaled by the monitor's eye width now against
   its width when the offset was taken, because the delay step changes with temperature while the
