@@ -16,6 +16,7 @@ NOMINAL = ROOT / "tests" / "cases" / "model_nominal.params"
 LEGS = ROOT / "tests" / "cases" / "model_legs.params"
 CLOCK_STOP = ROOT / "tests" / "cases" / "model_clock_stop.params"
 MONITOR_OFFSET = ROOT / "tests" / "cases" / "model_monitor_offset.params"
+MONITOR_SCALING = ROOT / "tests" / "cases" / "model_monitor_scaling.params"
 
 # The calibration and clock stop cases run on legs that put the codes away from the reset
 # value of 32, so that a termination left at its reset value shows.
@@ -33,13 +34,18 @@ CASES = [
     ("drift", NOMINAL),
     ("clock_stop", CLOCK_STOP),
     ("monitor_offset", MONITOR_OFFSET),
+    ("monitor_clipped", MONITOR_OFFSET),
+    ("monitor_scaling", MONITOR_SCALING),
+    ("tracking_stop", CLOCK_STOP),
+    ("train_after_fail", CLOCK_STOP),
+    ("request_at_stop", CLOCK_STOP),
 ]
 
 # figures of the cases printed for signoff as well as in the log
 PRINTED = ["cal_word_clocks"]
 
 # Cases that miss and stay in as listed misses, by name with the reason. They count in
-# failures, and every other case is held to no failure on its own figure. None is listed.
+# failures, and every other case is held to no failure on its own figure.
 LISTED_MISSES = {}
 
 # the netlist leaf that the logic drives: the driver's code register

@@ -183,7 +183,11 @@ the reset test in Icarus counted 0 unknown outputs. In the two tracking cases, `
 (0.43 UI of drift) and `monitor_offset` (the monitor's line 10 ps behind the data line and the
 same drift), CK stays within one step of the moving eye centre (0.705 and 0.737 steps at worst, against one, model). The cases are
 listed in `doc/design_review.rst` against the findings they cover, and `doc/logic_rx.md` gives
-their figures. `doc/training_tt.png` and `doc/drift_tt.png` are the training trace and the drift
+their figures. Since that run the bench has 18 cases. `tracking_stop`, `train_after_fail` and
+`request_at_stop` cover a clock stop during tracking and training requests that meet the
+watchdog's reset, `monitor_scaling` the scaling of the monitor's offset, and `monitor_clipped` a
+monitor edge clipped at code 0 on a cooling ramp, where CK stays within 0.894 steps of the eye's
+middle (logic bench at tt on commit 0574ad9, model, all 18 cases passed with no listed miss). `doc/training_tt.png` and `doc/drift_tt.png` are the training trace and the drift
 run of an earlier CI run at tt.
 
 A short transistor run proves no low error rate: the lane compares the bits shown, and ngspice's

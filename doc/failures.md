@@ -677,6 +677,122 @@ model's noise seed changed to 0x1D872B41 and to 0x7A3C0E95 in two scratch builds
 commit, `drift` ended 0.763 and 0.702 steps and `monitor_offset` 0.702 and 0.793 steps off,
 without errors, so the margin of about a quarter step is not one seed's luck.
 
+**Monitor's edge arithmetic over a word clock.** One trial of the kit's stock OpenROAD flow on
+`sastune_logic`, with each die's word clock related to its 2 GHz clock, found the worst path at
+the slow corner after clock trees from the monitor's disagreement count through the edge
+placement to `edge_left`, about 2.7 ns against the 2 ns word clock (−690 ps). The count, the
+decision, the quarter-step compares, the edge sum, the move of the first left start and the width
+all sat in one word. The decision and its quarter steps are now registered, and the edge is
+placed and written in a word of its own (state `EDGE`) before the next search starts. The step's
+two products are registered a word before their compare as well. The logic bench passed all 13
+cases with it, `drift` at 0.693 and `monitor_offset` at 0.764 steps from the eye's middle (logic
+bench at tt on the commit that added the stage, model, hand-written parameter files), against
+0.705 and 0.737 on commit 23f351a before it. The flow was not rerun on this logic for this note.
+
+**Monitor offset from a clipped edge.** On a cooling ramp from 100 to 0 °C with the trained eye
+starting at setting 2 (logic bench case `monitor_clipped`, monitor's line 10 ps late), the
+monitor's left edge lay below code 0 when the first pair of edges was taken, so the offset took
+that edge from the right edge and the trainer's width (31 steps). When the left edge came into
+range near word 33,000 of the ramp, the monitor's own width replaced the trainer's in the centre
+and in the scaling, and CK went from 0.46 to 2.38 steps off the eye's middle and stayed 1.6 to 2.5
+steps off to the end of the ramp, 2.74 at worst (this branch's testbench on the logic of commit
+352d91a, model). The offset now takes the clipped edge's share again when both edges are first
+found, moved by the trainer's width less the width found, and that width becomes the reference
+of the scaling. In the same case, the prints of every 4,096th word then show CK at most 0.76
+steps off from word 32,768 to the end of the ramp (logic bench at tt on the commit that made the
+change, model).
+
+The case then still missed by 1.377 steps at word 497, before the left edge came into range. A
+trace of every edge and step of the first 36,000 words of the ramp (scratch copy of the
+testbench with prints added, same logic, model) split those 1.377 steps into four parts. CK sat
+at setting 16 against the eye's middle at 17.38. The trainer's centre (16.75) lay 0.42 steps below
+CK's middle at training (17.17), the right edge that fixed the offset was 0.15 steps above that
+edge's mean over the next 2,800 words, and the right edge found at word 217 was 0.30 steps below
+its mean and the drift since, so the target came out at 16.5. That is exactly half a step from
+17, and `dly_code` stepped down the last 0.5. On one edge the target moved with that edge's whole
+noise and sat 0.33 to 0.88 steps below the eye's middle over the first 11,000 words (0.55 on
+average), so every word where the target fell exactly between two codes and `dly_code`
+alternated put CK more than a step off (nine more stretches, 1.02 to 1.20 steps, up to word
+20,231). Once both edges were found the target sat 0.2 to 0.35 steps below the middle.
+
+Three changes to the loop were tried on copies of that logic and not kept, because each only
+traded the noise for lag (worst distance and the word it came at): a step only when the target
+is more than half a step away (1.26 steps, word 5,323), on one edge only a step only when two
+edges in a row ask for it (1.23 steps, word 10,535), and a clipped edge taken from the mean of the
+last two found edges on the other side (1.20 steps, word 5,023). None moved `drift`,
+`monitor_offset` or `monitor_scaling`. With the trainer's centre 0.42 steps off and half a step of
+rounding, no loop on one edge has room left under one step.
+
+The largest part is the trainer's. Its failing codes beside the eye counted 364 errors (printed by
+a scratch copy of the trainer, code 1, 0.5 steps outside CK's edge) and 965 (code 33, 0.16 steps
+outside), and a ratio of 0.38 was under the two thirds that moved the centre a quarter step toward
+code 1, the wrong way. The threshold is now a third. The bench's other trained eyes keep their
+quarter step (ratios 0.024 in `drift` and 0.23 in `monitor_offset` and `monitor_scaling`), and
+`clock_stop`'s second training now walks back to setting 30 instead of 29 in the eye at 14 to 45,
+which that case does not judge. The threshold lies between these cases of the model and is not a
+measured property of the silicon. `monitor_clipped` then passes at 0.894 steps, word 3,536, where
+the target sat at 17.5 and `dly_code` alternated between 17 and 18 (logic bench at tt on commit
+0574ad9, model). `drift`, `monitor_offset` and `monitor_scaling` kept 0.693, 0.764 and 0.730 steps.
+In scratch builds with the model's noise seed changed to 0x1D872B41, `monitor_clipped` ended 0.971
+steps off (a right edge two quarter steps above its neighbours asked for 22.5 with the middle at
+22.1) and `monitor_offset` 0.834 (ratio 0.27, the same centre under either threshold), so the
+case's margin is under a tenth of a step and depends on the seed. That seed's training counted 347
+and 990 errors, a ratio of 0.35, close to the threshold.
+
+One change to the loop on top was tried and not kept: no step after a clipped edge, so that every
+step on one edge uses the mean of the last two found edges. It gave 0.955 steps on the bench's
+seed and 0.919 on seed 0x1D872B41 (scratch builds of commit 0574ad9 with the change, model). The
+worst words were still ties between two codes, now held for a whole right search.
+
+**Clock stop during tracking.** The watchdog lowered the walk limit only while the RX trained,
+and a stop during tracking reset the RX and its termination with no flag in STATUS. Once lowered,
+the limit never rose again. Every watchdog reset now sets the sticky `rx_reset` (STATUS bit 6,
+write one to clear) and lowers the limit below the last answered setting, and the RX's confirm of
+the next `train_start` renews it. In case `tracking_stop` the clock stops at the tracked setting
+27, STATUS shows `rx_reset`, the limit reads 26, the termination holds the updated codes 30 and
+37 although `code_toggle` read 0 at the reset, the training after it fails at setting 26 without
+stopping the clock, and the limit then reads 127 (logic bench at tt on commits 67833d7 and
+27cc004, model).
+
+The first version of that case drifted the eye up until the monitor loop walked CK into the
+model's stopping settings (50 and above). It never got there. The model's monitor line stops at
+the same settings, so the right edge's search read stale decisions at code 50 and placed the edge
+there, and after 0.6 UI of drift over 65,536 word clocks CK was 10.4 steps behind the eye's middle
+at setting 41 (model, `model_clock_stop.params`). The case now lowers the model's stopping
+settings to the tracked setting instead. Open: the walk limit bounds `dly_code` alone, and
+`mon_code` can still walk into settings that stop the monitor's own line.
+
+**Training request lost after a failure.** The RX primed its training handshake on the first copy
+after a reset, and that copy also carried any toggle of `train_start` written around the reset,
+so such a request was taken as the priming and lost. Training then showed neither `train_done`
+nor `train_fail`. `train_start` is now a request level that the TX holds until the RX's confirm
+comes back (a four-phase handshake), so a request that meets an RX reset is taken after it. In
+case `train_after_fail` a request written 1 to 16 word clocks after each watchdog `train_fail`
+ended in `train_done` all 16 times, the slowest 3,605 word clocks after its write (logic bench at
+tt on commit 27cc004, model). On the logic of commit 352d91a with the same testbench, the request
+written one word clock after `train_fail` ended in neither flag within 10,000 word clocks.
+
+**Stale training copy after a stop.** The handshake that carries the training request and the
+walk limit takes a new snapshot on the TX side each time the last copy is acknowledged. A
+snapshot taken just before the RX clock stopped waits through the stop and is the first copy the
+RX gets after its reset, with the walk limit from before the stop. In case `request_at_stop`,
+with the clock stopped at the tracked setting 29 seven word clocks after a `train_start` write,
+the RX took the request from that copy with the limit 127 and its training walked into setting
+29 again, a second stop (this branch's testbench on the logic of commit 67833d7, model). The
+first copy after an RX reset is no longer used. The TX still holds the request, so the next
+copy brings it with the lowered limit, and with that change the clock stopped once at each of the
+12 delays from 0 to 11 word clocks.
+
+**Guards that no case could see.** The `clock_stop` case passed with the walk limit taken out,
+because its second training closes its eye below the stopping settings, and with the
+termination's reload after a reset taken out, because that reset falls while `code_toggle` reads 1.
+`monitor_offset` passed without the width scaling (0.977 steps). `tracking_stop` covers the first
+two, since its new training meets an eye that runs into the stopping settings and its reset falls
+after one driver update. `monitor_scaling` puts the monitor's line 25 ps late, so its offset is
+about 15 steps, and misses at 1.70 steps without the scaling against 0.73 with it. The logic tests
+apply each guard's patch from `tests/guards/` to a copy and run that case, and all three failed as
+they must (pytest on commit 27cc004, model).
+
 ## Lane model
 
 **Noise frozen at 8.6 sigma.** The first model erred at settings that its own peak-distortion eye

@@ -86,10 +86,18 @@ the lane model takes it too. In silicon it is the latency of the demux and outpu
 
 ## Eye trainer
 
-`train_start` starts the trainer once `cal_done` is high and the override is off. It arrives as a
-toggle in the same handshake copy as the walk limit (127 after a TX reset), and the first copy
-after an RX reset only records the toggle. The trainer walks `dly_code` down to 0 and then up one
-code at a time, never above the walk limit. After each step it waits 11 words and counts
+`train_start` starts the trainer once `cal_done` is high and the override is off. The TX side
+holds the request high until the RX's confirm comes back, and the request arrives in the same
+handshake copy as the walk limit. The RX takes a request once it sees `cal_done`, keeps the limit
+of that copy for the training and the tracking after it, and raises its confirm. The TX drops the
+request when it sees the confirm, and the RX drops the confirm when it sees the request low, so a
+new request is never mistaken for the old one. The confirm is low after any reset of the RX, so a
+request that meets an RX reset is simply taken again afterwards. The first copy after an RX reset
+is not used, because it can be a snapshot that the TX took before the RX clock stopped, with the
+walk limit from before the stop. The request is still held, so the next copy brings it with the
+lowered limit. With the override on, a request
+is confirmed and no training starts. The trainer walks `dly_code` down to 0 and then up one code
+at a time, never above the walk limit. After each step it waits 11 words and counts
 errors of all lanes over the next 64 words in which the checkers run. The wait covers the 7 words
 from a change of `dly_code` to the first error flag of bits sampled at the new code (thermometer
 flip-flop, front end, 8:32 stage, the checker's 44 + 7 bits and two error registers), and then
@@ -102,9 +110,20 @@ training.
 
 The trainer's centre is kept in quarter steps for the monitor loop. Each window also sums the bit
 errors of all lanes, and of the two failing codes beside the run, the one that counted fewer
-errors lies nearer its edge. When one side's count is under two thirds of the other's, the centre
+errors lies nearer its edge. When one side's count is under a third of the other's, the centre
 moves a quarter step from (first + last) / 2 toward that side. The trainer then walks back one
 step a word to the code nearest the centre, the upper one when the centre falls halfway.
+
+The two edges of an eye close with different slopes, so a ratio nearer one says little about
+which edge is nearer. In logic bench case `monitor_clipped` the failing codes beside the eye at
+settings 2 to 32 counted 364 errors (code 1) and 965 (code 33), a ratio of 0.38, while code 1 lay
+0.5 steps outside CK's edge and code 33 only 0.16 steps outside (model, counts printed by a
+scratch copy of the trainer). With a threshold of two thirds
+the centre moved to 16.75, 0.42 steps below CK's middle at 17.17, and that error stayed in the
+monitor's offset. The trained eyes of `drift` (9 against 383 errors) and `monitor_offset` (294
+against 68) are well under a third and keep their quarter step. The threshold is set between
+these three cases of the model, so it is a choice on them and not a measured property of the
+silicon.
 
 ## Clock stop
 
@@ -112,18 +131,30 @@ The watchdog runs on the TX word clock and watches the handshake that carries th
 codes to the TX. A healthy RX delivers a copy every six or so word clocks. When none has arrived
 for 32 word clocks, the watchdog resets the RX half for 4 word clocks. The reset is asserted at
 once and clears the thermometer lines, so the delay line returns to setting 0, the clock runs
-again, and the reset is released on the RX's own clock. If the RX was training when it stopped,
-STATUS shows `train_fail` until the next `train_start`, and the walk limit drops to one below the
-last `dly_code` received, which is the setting that stopped the clock or the one before. A time-out
-also clears the override enable, since an override code that stopped the clock would stop it again.
-Firmware then writes `train_start` again, and the new walk stays below the limit. The limit only
-falls, and a TX reset sets it back to 127.
+again, and the reset is released on the RX's own clock. Every such reset, whether the RX was
+training or tracking, sets the sticky `rx_reset` flag in STATUS and lowers the walk limit to one
+below the last `dly_code` received, which is the setting that stopped the clock or the one before.
+The limit never rises through a reset, so a second stop before the next training keeps the lower
+of the two. A time-out also clears the override enable, since an override code that stopped the
+clock would stop it again.
+
+If the RX was training when it stopped and no new request is pending, STATUS shows `train_fail`
+until the next `train_start`. A tracking RX comes back untrained, with `train_done` low. Either
+way firmware writes `train_start` again, and that training and the tracking after it stay below
+the limit. The RX's confirm of the request renews the TX's limit to 127, so the range lost to one
+stop comes back for the next (the walk limit field of DLY_CODE then reads 127 again), while the
+RX keeps the lowered limit it was started with. A TX reset also sets the limit to 127. Firmware
+clears `rx_reset` by writing STATUS with bit 6 set.
+
+After an RX reset the termination takes the codes from the TX registers again once it sees
+`cal_done`. Without that reload, a reset that falls while `code_toggle` reads 0 (after an odd
+number of driver updates) would leave the termination on its reset codes, because the RX's copy of
+the toggle also resets to 0 and no change is seen.
 
 For example, with the RX clock stopping at setting 50 and a lane that never opens, the first walk
 reaches setting 50, the watchdog fires 31 word clocks after the stop, the limit becomes 48, and
 the second training ends in the eye at settings 14 to 45 with the termination on the calibrated
-codes 29 and 36 (logic bench case `clock_stop` at tt on commit fb9173c, model, with the limit from
-a run of the same case that printed it).
+codes 29 and 36 (logic bench case `clock_stop` at tt on commit 27cc004, model).
 
 ## Eye monitor
 
@@ -193,6 +224,33 @@ see. The width starts as the trained one, half a step outside `eye_first` and `e
 change is not seen on one edge, so tracking is coarser there. `dly_code` may then rest at the end
 of the range, and the monitor never moves it above the walk limit.
 
+An edge can also be clipped when the offset is taken, for example when the trained eye starts at
+setting 2 and the monitor's line is late, so the monitor's left edge lies below code 0. The offset
+then takes that edge from the found edge and the trainer's width, which places CK on the found
+edge alone. The monitor's own width can differ from the trainer's by several steps, so once both
+edges have been found the clipped edge's share of the offset is taken again from the edge as found.
+The offset is moved by the trainer's width less the width just found, which keeps CK's target where
+it was at that moment, and that width becomes the reference of the scaling. An offset is only ever
+taken when at least one edge of the pair was found. Without the second step the target jumped by
+the difference of the widths as soon as the left edge came into range, and on a cooling ramp CK
+stayed 2 to 2.7 steps off the eye's middle for the rest of the ramp (logic bench case
+`monitor_clipped` on the logic before the change, see Results).
+
+While one edge is clipped, the target follows the found edge's quarter-step noise one for one,
+and `dly_code` can sit half a step either side of the target, so the trainer's centre error
+counts in full. In `monitor_clipped` the worst distance of CK from the eye's middle fell from
+1.377 to 0.894 steps when the trainer's centre moved from 16.75 to 17 (see Eye trainer, logic
+bench at tt on commit 0574ad9, model). The
+worst word is now one where the target sits exactly between two codes and `dly_code` alternates.
+
+Each decision is registered before its edge is placed, and the step's two products are
+registered a word before their compare, because the chain from the disagreement count through
+the edge arithmetic to the edge registers took about 2.7 ns at the slow corner against the 2 ns
+word clock (the kit's stock OpenROAD flow, one trial with the word clock related to the 2 GHz
+clock). The search waits one word in state `EDGE` while the held decision is placed, so no search
+starts from an edge that is not yet written, and `dly_code` moves three words after the edge
+instead of one. A decision takes at least 16 comparisons, so the loop loses nothing by it.
+
 When the loop is idle, `mon_code` walks toward `dly_code`. Each step of `mon_code` is followed by
 6 words without comparisons, which cover its thermometer flip-flop, the front end and the compare
 register.
@@ -220,23 +278,56 @@ are reached one step a word, and the trainer and the monitor loop hold.
 
 ## Results
 
-The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit 6391c09, ran all
-13 cases on the model with the hand-written parameter files and passed them all. The build, the
-cases and the reset test took 207 CPU s, and the reset test found no unknown output.
+The logic bench, `signoff sim signoff/sastune.toml logic --corner tt` on commit 0574ad9, ran 18
+cases on the model with the hand-written parameter files. All 18 passed, with no listed miss. The
+build, the cases and the reset test took 236 CPU s, and the reset test found no unknown output.
 
 | Case | Figure | Value | Limit |
 |---|---|---|---|
 | `clock_stop` | highest setting of the first walk | 50 (the stop) | |
 | `clock_stop` | word clocks from the stop to `train_fail` | 31 | |
+| `clock_stop` | walk limit after the stop | 48 | below 50 |
 | `clock_stop` | highest setting of the second walk | 46 | below 50 |
 | `clock_stop` | termination after the second training | 29 and 36, the calibrated codes | equal |
+| `tracking_stop` | setting tracked when the clock stopped | 27 | |
+| `tracking_stop` | `rx_reset`, walk limit after the stop | 1, 26 | 1, 26 |
+| `tracking_stop` | termination after the RX reset, `code_toggle` at the reset | 30 and 37, the updated codes, 0 | equal to DRV_CODE |
+| `tracking_stop` | training after the stop | `train_fail` at setting 26, clock running | below 27 |
+| `tracking_stop` | walk limit after that training | 127 | 127 |
+| `train_after_fail` | requests written 1 to 16 word clocks after `train_fail` that ended in `train_done` | 16 of 16 | done or fail, each |
+| `train_after_fail` | slowest request, from its write | 3,605 word clocks | 10,000 |
+| `request_at_stop` | stops of the clock with the stop 0 to 11 word clocks after `train_start` | 1 at each of the 12 delays | 1 |
+| `request_at_stop` | slowest request, from its write | 2,290 word clocks | 10,000 |
 | `monitor_offset` | settings the eye moved over the ramp | 15 | |
-| `monitor_offset` | worst distance of CK from the eye's middle | 0.737 steps | 1 step |
-| `drift` | worst distance of CK from the eye's middle | 0.705 steps | 1 step |
+| `monitor_offset` | worst distance of CK from the eye's middle | 0.764 steps | 1 step |
+| `monitor_scaling` | worst distance of CK from the eye's middle | 0.730 steps | 1 step |
+| `monitor_clipped` | worst distance of CK from the eye's middle | 0.894 steps | 1 step |
+| `drift` | worst distance of CK from the eye's middle | 0.693 steps | 1 step |
+
+Three guards are each taken out of a copy of the logic by a deliberate test bug in
+`tests/guards/`, and the logic tests run one case on each copy (at -O1, model, hand-written
+parameter files). Each case failed as it must, on commit 27cc004 and again on commit 0574ad9,
+where `pytest tests/test_logic*.py` passed its 13 tests in 221 s of wall time.
+
+| Guard taken out | Case | Result on the patched copy |
+|---|---|---|
+| the trainer's walk limit | `tracking_stop` | the training after the stop walked to setting 27 and stopped the clock again |
+| the termination's reload after a reset | `tracking_stop` | the termination held 32 and 32 after the reset, DRV_CODE 30 and 37 |
+| the scaling of the offset by the width | `monitor_scaling` | 1.70 steps from the eye's middle |
+
+The same testbench on the logic of commit 352d91a, before the changes to the offset, the
+watchdog and the training request, fails three of the new cases (`request_at_stop` was not run
+there). `monitor_clipped` ends 2.24
+steps off and misses by 2.74. In `tracking_stop` STATUS shows no `rx_reset`, that logic has no
+walk limit field to read, and the new training stops the clock at setting 27. In
+`train_after_fail` the request written one word clock after `train_fail` ends in neither flag
+within 10,000 word clocks. On the logic of commit 67833d7, which already held the request but
+used the first copy after an RX reset, `request_at_stop` stops the clock twice with the stop seven
+word clocks after the write.
 
 The two tracking cases missed by up to 1.286 steps with edges at whole codes and the offset held
-in codes (commit 2f86937). Runs of those two cases alone, each with one part of the present loop
-taken out of commit 6391c09 (model, hand-written parameter files), show what each part is worth.
+in codes (commit 2f86937). Runs of those two cases alone, each with one part of the loop of commit
+6391c09 taken out (model, hand-written parameter files), showed what each part was worth then.
 
 | Loop | `monitor_offset` | `drift` |
 |---|---|---|
