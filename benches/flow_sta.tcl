@@ -1,0 +1,24 @@
+# One corner of the routed sastune_logic, with the project's SDC and the flow's extracted SPEF
+read_db $::env(FLOW_ODB)
+foreach lib $::env(FLOW_LIBS) {
+  read_liberty $lib
+}
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(FLOW_SPEF)
+
+check_setup -verbose
+report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 2
+report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 2
+
+# cells other than fill, taps and decaps
+set cells 0
+foreach cell [get_cells *] {
+  if {![regexp {^(FILLER|TAPCELL|DECAP)} [get_property $cell ref_name]]} {
+    incr cells
+  }
+}
+
+puts "setup_slack = [format %.2f [sta::worst_slack -max]]"
+puts "hold_slack = [format %.2f [sta::worst_slack -min]]"
+puts "cells = $cells"
