@@ -7,7 +7,9 @@
 // half the comparisons would disagree, between the last code inside and the first outside.
 // The first pair of edges after training fixes where the trainer's centre lies within the
 // monitor's eye, as a fraction of its width, and after each later edge dly_code moves one
-// step toward that point whenever the two differ by half a step or more.
+// step toward that point whenever the two differ by half a step or more. Each decision is
+// registered before its edge is placed and applied (state EDGE), and the step's products are
+// registered before their compare, because the whole chain does not fit in one word clock.
 module rx_eye_monitor (
   input  logic       rx_ck500,
   input  logic       rx_rst,
@@ -40,7 +42,7 @@ module rx_eye_monitor (
   // flip-flop, the front end's latency and the compare register, with margin.
   localparam int SETTLE_WORDS = 6;
 
-  typedef enum logic [1:0] {START, MOVE, SETTLE, MEASURE} state_t;
+  typedef enum logic [2:0] {START, MOVE, SETTLE, MEASURE, EDGE} state_t;
 
   // Edges and widths are kept in quarter steps, centres (the sum of two edges) in eighths.
   state_t             state;
@@ -61,6 +63,11 @@ module rx_eye_monitor (
   logic               left_found;
   logic               right_found;
   logic               update;
+  logic               step_due;
+  logic               held_found;
+  logic               held_pair;
+  logic signed [8:0]  held_inside_code;
+  logic [2:0]         held_quarters;
 
   logic              compare;
   logic [6:0]        compared_now;
@@ -127,7 +134,8 @@ module rx_eye_monitor (
   // be measured, so it is taken as the other edge less the width between the edges last found
   // on both sides, and the loop keeps tracking on one edge; dly_code may then rest at the end
   // of the range. The width is the monitor's own, because the monitor sees one lane and the
-  // trainer all of them.
+  // trainer all of them. The decision and its quarter steps are registered here, and the
+  // edge is placed and applied from the held values in state EDGE.
   logic               finish;
   logic               found;
   logic               pair;
@@ -148,7 +156,6 @@ module rx_eye_monitor (
     inside_code   = here;
     inside_count  = count;
     outside_count = previous_count;
-    edge_now      = 11'(here) <<< 2;
     if (decide) begin
       if (outward_now) begin
         if (outside) begin
@@ -175,11 +182,16 @@ module rx_eye_monitor (
     spread     = 10'(outside_count) - 10'(inside_count);
     quarters   = 3'((below_half <<< 3) >= spread) + 3'((below_half <<< 3) >= 10'd3 * spread) +
                  3'((below_half <<< 3) >= 10'd5 * spread) + 3'((below_half <<< 3) >= 10'd7 * spread);
-    if (pair)
-      edge_now = left_side ? (11'(inside_code) <<< 2) - 11'(quarters)
-                           : (11'(inside_code) <<< 2) + 11'(quarters);
+  end
 
-    if (finish && !found) begin
+  // edge from the held decision
+  always_comb begin
+    edge_now = 11'(held_inside_code) <<< 2;
+    if (held_pair)
+      edge_now = left_side ? (11'(held_inside_code) <<< 2) - 11'(held_quarters)
+                           : (11'(held_inside_code) <<< 2) + 11'(held_quarters);
+
+    if (!held_found) begin
       edge_now = left_side ? edge_right - width : edge_left + width;
       if (edge_now < -11'sd256) edge_now = -11'sd256;
       if (edge_now > 11'sd764)  edge_now = 11'sd764;
@@ -188,7 +200,7 @@ module rx_eye_monitor (
     new_right = left_side ? edge_right : edge_now;
   end
 
-  // Step of dly_code, a word after each edge. The trainer's centre sits at the monitor's
+  // Step of dly_code, three words after each edge. The trainer's centre sits at the monitor's
   // centre less the offset scaled by the width now against the width when the offset was
   // taken. The line's delay step changes with temperature while the skew between the lines
   // and the eye's width stay fixed in time, so an offset held in codes would drift by about
@@ -199,37 +211,43 @@ module rx_eye_monitor (
   logic signed [25:0] scaled_half;
 
   assign centre_ahead  = 13'(edge_left) + 13'(edge_right) - (13'(dly_code) <<< 3);
-  assign scaled_ahead  = 26'(centre_ahead) * 26'(width_at_offset);
-  assign scaled_offset = 26'(offset) * 26'(width);
   assign scaled_half   = 26'(width_at_offset) <<< 2;
 
   always_ff @(posedge rx_ck500 or posedge rx_rst)
     if (rx_rst) begin
-      state           <= START;
-      left_side       <= 1'b0;
-      outward         <= 1'b0;
-      first_code      <= 1'b0;
-      settle          <= '0;
-      compared        <= '0;
-      disagreed       <= '0;
-      previous_count  <= '0;
-      edge_left       <= '0;
-      edge_right      <= '0;
-      width           <= '0;
-      width_at_offset <= '0;
-      offset          <= '0;
-      offset_known    <= 1'b0;
-      right_seen      <= 1'b0;
-      left_found      <= 1'b0;
-      right_found     <= 1'b0;
-      update          <= 1'b0;
-      mon_target      <= '0;
-      dly_up          <= 1'b0;
-      dly_down        <= 1'b0;
+      state            <= START;
+      left_side        <= 1'b0;
+      outward          <= 1'b0;
+      first_code       <= 1'b0;
+      settle           <= '0;
+      compared         <= '0;
+      disagreed        <= '0;
+      previous_count   <= '0;
+      edge_left        <= '0;
+      edge_right       <= '0;
+      width            <= '0;
+      width_at_offset  <= '0;
+      offset           <= '0;
+      offset_known     <= 1'b0;
+      right_seen       <= 1'b0;
+      left_found       <= 1'b0;
+      right_found      <= 1'b0;
+      update           <= 1'b0;
+      step_due         <= 1'b0;
+      held_found       <= 1'b0;
+      held_pair        <= 1'b0;
+      held_inside_code <= '0;
+      held_quarters    <= '0;
+      scaled_ahead     <= '0;
+      scaled_offset    <= '0;
+      mon_target       <= '0;
+      dly_up           <= 1'b0;
+      dly_down         <= 1'b0;
     end else begin
       dly_up   <= 1'b0;
       dly_down <= 1'b0;
       update   <= 1'b0;
+      step_due <= 1'b0;
 
       if (trained) begin
         edge_left    <= (11'(eye_first) <<< 2) - 11'sd2;
@@ -244,25 +262,42 @@ module rx_eye_monitor (
       end else if (!active) begin
         state <= START;
       end else begin
-              if (update && offset_known && width > 11'sd0 && width_at_offset > 11'sd0) begin
+        // The products are registered a word before their compare. dly_code moves only on
+        // that compare, so it is the same in both words.
+        if (update && offset_known && width > 11'sd0 && width_at_offset > 11'sd0) begin
+          scaled_ahead  <= 26'(centre_ahead) * 26'(width_at_offset);
+          scaled_offset <= 26'(offset) * 26'(width);
+          step_due      <= 1'b1;
+        end
+
+        if (step_due) begin
           if (scaled_ahead - scaled_offset >= scaled_half && dly_code < dly_limit)
             dly_up <= 1'b1;
           if (scaled_ahead - scaled_offset <= -scaled_half && dly_code != 7'd0)
             dly_down <= 1'b1;
         end
 
+        // decision held for the edge arithmetic
         if (finish) begin
+          held_found       <= found;
+          held_pair        <= pair;
+          held_inside_code <= inside_code;
+          held_quarters    <= quarters;
+          state            <= EDGE;
+        end
+
+        if (state == EDGE) begin
           if (left_side) edge_left  <= edge_now;
           else           edge_right <= edge_now;
-          if (left_side) left_found  <= found;
-          else           right_found <= found;
-          if (found && (left_side ? right_found : left_found) && new_right > new_left)
+          if (left_side) left_found  <= held_found;
+          else           right_found <= held_found;
+          if (held_found && (left_side ? right_found : left_found) && new_right > new_left)
             width <= new_right - new_left;
           left_side <= ~left_side;
 
           // The first right edge after training moves the left edge's start with it, so
           // that the first pair comes in before the eye has drifted far.
-          if (!left_side && !right_seen && found) begin
+          if (!left_side && !right_seen && held_found) begin
             edge_left  <= edge_left + (edge_now - edge_right);
             right_seen <= 1'b1;
           end
@@ -271,9 +306,9 @@ module rx_eye_monitor (
           // trainer put it.
           if (!offset_known) begin
             if (left_side && new_right > new_left) begin
-              offset       <= 13'(new_left) + 13'(new_right) - (13'(train_centre) <<< 1);
-              width_at_offset  <= new_right - new_left;
-              offset_known <= 1'b1;
+              offset          <= 13'(new_left) + 13'(new_right) - (13'(train_centre) <<< 1);
+              width_at_offset <= new_right - new_left;
+              offset_known    <= 1'b1;
             end
           end else begin
             update <= 1'b1;
@@ -282,7 +317,7 @@ module rx_eye_monitor (
 
         case (state)
           START:
-            if (!range_end) begin
+            if (!finish) begin
               mon_target <= 7'(start_code);
               first_code <= 1'b1;
               state      <= MOVE;
@@ -311,9 +346,7 @@ module rx_eye_monitor (
                 first_code     <= 1'b0;
                 outward        <= outward_now;
                 previous_count <= count;
-                if (finish) begin
-                  state <= START;
-                end else begin
+                if (!finish) begin
                   // one code further out, or one further in
                   if (outward_now ^ left_side) mon_target <= mon_code + 7'd1;
                   else                         mon_target <= mon_code - 7'd1;
@@ -321,6 +354,9 @@ module rx_eye_monitor (
                 end
               end
             end
+
+          EDGE:
+            state <= START;
 
           default: state <= START;
         endcase

@@ -677,6 +677,18 @@ model's noise seed changed to 0x1D872B41 and to 0x7A3C0E95 in two scratch builds
 commit, `drift` ended 0.763 and 0.702 steps and `monitor_offset` 0.702 and 0.793 steps off,
 without errors, so the margin of about a quarter step is not one seed's luck.
 
+**Monitor's edge arithmetic over a word clock.** One trial of the kit's stock OpenROAD flow on
+`sastune_logic`, with each die's word clock related to its 2 GHz clock, found the worst path at
+the slow corner after clock trees from the monitor's disagreement count through the edge
+placement to `edge_left`, about 2.7 ns against the 2 ns word clock (−690 ps). The count, the
+decision, the quarter-step compares, the edge sum, the move of the first left start and the width
+all sat in one word. The decision and its quarter steps are now registered, and the edge is
+placed and written in a word of its own (state `EDGE`) before the next search starts. The step's
+two products are registered a word before their compare as well. The logic bench passed all 13
+cases with it, `drift` at 0.693 and `monitor_offset` at 0.764 steps from the eye's middle (logic
+bench at tt on the commit that added the stage, model, hand-written parameter files), against
+0.705 and 0.737 on commit 23f351a before it. The flow was not rerun on this logic for this note.
+
 ## Lane model
 
 **Noise frozen at 8.6 sigma.** The first model erred at settings that its own peak-distortion eye

@@ -193,6 +193,14 @@ see. The width starts as the trained one, half a step outside `eye_first` and `e
 change is not seen on one edge, so tracking is coarser there. `dly_code` may then rest at the end
 of the range, and the monitor never moves it above the walk limit.
 
+Each decision is registered before its edge is placed, and the step's two products are
+registered a word before their compare, because the chain from the disagreement count through
+the edge arithmetic to the edge registers took about 2.7 ns at the slow corner against the 2 ns
+word clock (the kit's stock OpenROAD flow, one trial with the word clock related to the 2 GHz
+clock). The search waits one word in state `EDGE` while the held decision is placed, so no search
+starts from an edge that is not yet written, and `dly_code` moves three words after the edge
+instead of one. A decision takes at least 16 comparisons, so the loop loses nothing by it.
+
 When the loop is idle, `mon_code` walks toward `dly_code`. Each step of `mon_code` is followed by
 6 words without comparisons, which cover its thermometer flip-flop, the front end and the compare
 register.
