@@ -20,7 +20,7 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python3
 WITH_ENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: all netlist venv lane wireloads cal drift logic test clean
+.PHONY: all netlist venv lane wireloads cal drift logic flow flow-image test clean
 
 all: netlist
 
@@ -92,6 +92,16 @@ drift: netlist venv
 	  if [ -f $$trace ]; then $(PYTHON) benches/plot_drift.py $$trace build/drift_$(CORNER).png \
 	    "drift run on the model fitted at $(CORNER)" && echo "drift plot: build/drift_$(CORNER).png"; fi; \
 	  exit $$status
+
+# Logic layout: the stock ORFS flow for asap7 from the first stage whose inputs changed, its
+# violations, the slow and fast slacks on the extracted routing, and its cost
+flow: netlist venv
+	$(WITH_ENV) $(SIGNOFF) sim $(CONFIG) flow
+
+# picture of the routed logic from the flow's final GDS, drawn by KLayout
+FLOW_GDS := build/flow/results/asap7/sastune/base/6_final.gds
+flow-image: $(FLOW_GDS)
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) doc/flow_layout.png
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -19,6 +19,11 @@ foreach cell [get_cells *] {
   }
 }
 
-puts "setup_slack = [format %.2f [sta::worst_slack -max]]"
-puts "hold_slack = [format %.2f [sta::worst_slack -min]]"
+# worst path of each path group
+foreach {kind delay} {setup max hold min} {
+  foreach path [find_timing_paths -path_delay $delay -group_path_count 1 -endpoint_path_count 1] {
+    set endpoint [get_full_name [get_property $path endpoint]]
+    puts "${kind}_slack = [format %.2f [get_property $path slack]] $endpoint"
+  }
+}
 puts "cells = $cells"

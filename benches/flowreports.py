@@ -98,17 +98,23 @@ def antenna_violations(log):
 # timing
 
 def worst_slack(text, kind):
-    """Worst slack printed by the bench's STA script as 'KIND_slack = VALUE'."""
-    values = re.findall(r"^%s_slack = (\S+)\s*$" % re.escape(kind), text, re.MULTILINE)
-    if len(values) != 1:
-        raise ReportError("%d %s slack lines in the STA log, 1 expected" % (len(values), kind))
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise ReportError("unreadable %s slack %r" % (kind, values[0])) from None
-    if value != value or abs(value) > 1e6:
-        raise ReportError("%s slack %r is no number of ps" % (kind, values[0]))
-    return value
+    """Worst of the slacks that the bench's STA script prints as 'KIND_slack = VALUE ENDPOINT'.
+
+    The script prints the worst path of each path group.
+    """
+    values = re.findall(r"^%s_slack = (\S+)(?: .*)?$" % re.escape(kind), text, re.MULTILINE)
+    if not values:
+        raise ReportError("the STA log holds no %s slack" % kind)
+    slacks = []
+    for value in values:
+        try:
+            slack = float(value)
+        except ValueError:
+            raise ReportError("unreadable %s slack %r" % (kind, value)) from None
+        if slack != slack or abs(slack) > 1e6:
+            raise ReportError("%s slack %r is no number of ps" % (kind, value))
+        slacks.append(slack)
+    return min(slacks)
 
 
 # cost

@@ -19,6 +19,12 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 0
 
+# The host ports' budgets follow the clock tree, so the SDC is read again once the tree is
+# built and repair runs after that. SDC_FILE is unset by then, hence a name of our own.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL  = $(FLOW_PROJECT)/flow/post_cts.tcl
+export FLOW_SDC_FILE = $(FLOW_PROJECT)/flow/constraint.sdc
+
 # floorplan and placement
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY    = 0.65

@@ -3,14 +3,20 @@
 # clocks
 # Each die divides its word clock from its byte clock in one chain, so the two are timed as
 # synchronous clocks on their ports. ck500 reaches its port behind two more div2 stages and
-# a weaker buffer than ck2, so it can only lag. No die bench prints that phase, and we take
-# a window of 0 to 100 ps as ck500's source latency.
+# a weaker buffer than ck2, so it can only lag. No die bench prints that phase. We take
+# 50 ps as ck500's source latency, and 50 ps either way as uncertainty between the two, so
+# that paths between them see a phase of 0 to 100 ps while ports on ck500 see none of it.
 create_clock -name tx_ck2 -period 500 [get_ports tx_ck2]
 create_clock -name tx_ck500 -period 2000 [get_ports tx_ck500]
 create_clock -name rx_ck2 -period 500 [get_ports rx_ck2]
 create_clock -name rx_ck500 -period 2000 [get_ports rx_ck500]
-set_clock_latency -source -early 0 [get_clocks {tx_ck500 rx_ck500}]
-set_clock_latency -source -late 100 [get_clocks {tx_ck500 rx_ck500}]
+set_clock_latency -source 50 [get_clocks {tx_ck500 rx_ck500}]
+foreach die {tx rx} {
+  foreach {from to} {ck500 ck2 ck2 ck500} {
+    set_clock_uncertainty -setup 50 -from [get_clocks ${die}_$from] -to [get_clocks ${die}_$to]
+    set_clock_uncertainty -hold 50 -from [get_clocks ${die}_$from] -to [get_clocks ${die}_$to]
+  }
+}
 
 set tx_clocks [get_clocks {tx_ck2 tx_ck500}]
 set rx_clocks [get_clocks {rx_ck2 rx_ck500}]
@@ -72,7 +78,7 @@ set_input_delay 0 -min -clock rx_ck2 -clock_fall [get_ports {rx_q* mon_q}]
 # bench prints the registers' own set-up. Codes and loads must settle within 400 ps of
 # their ck2 edge, which leaves at least 100 ps before the load that follows a cycle later.
 set code_tx [get_ports {pu_code* pd_code* code_ld}]
-set code_rx [get_ports {term_en term_pu* term_pd* term_ld}]
+set code_rx [get_ports {term_pu* term_pd* term_ld}]
 set_output_delay 100 -max -clock tx_ck2 $code_tx
 set_output_delay 0 -min -clock tx_ck2 $code_tx
 set_output_delay 100 -max -clock rx_ck2 $code_rx
@@ -80,22 +86,27 @@ set_output_delay 0 -min -clock rx_ck2 $code_rx
 
 # word clock ports
 # The host side of the registers and payloads, the replica codes, the delay lines and the
-# flags are timed by no die bench. Each gets a fifth of the word clock outside.
+# flags are timed by no die bench. Their flops sit behind a tree like ours, so their budgets
+# count from the mean clock arrival at our registers once the tree is built, and each gets a
+# fifth of the word clock outside. term_en follows short_mode on the RX word clock.
+source /opt/signoff/sdc.tcl
+set tx_word [at_mean_arrival tx_ck500]
+set rx_word [at_mean_arrival rx_ck500]
 set tx_word_inputs [get_ports {reg_we reg_addr* reg_wdata* tx_payload*}]
 set tx_word_outputs [get_ports {reg_rdata* rep_pu* rep_pd* rep_dir cal_done cal_fail}]
-set rx_word_outputs [get_ports {rx_payload* dly* mon_dly* train_done slot_lock lock_lost}]
-set_input_delay 400 -max -clock tx_ck500 $tx_word_inputs
-set_input_delay 0 -min -clock tx_ck500 $tx_word_inputs
-set_output_delay 400 -max -clock tx_ck500 $tx_word_outputs
-set_output_delay 0 -min -clock tx_ck500 $tx_word_outputs
-set_output_delay 400 -max -clock rx_ck500 $rx_word_outputs
-set_output_delay 0 -min -clock rx_ck500 $rx_word_outputs
+set rx_word_outputs [get_ports {rx_payload* dly* mon_dly* train_done slot_lock lock_lost term_en}]
+set_input_delay {*}$tx_word -max 400 $tx_word_inputs
+set_input_delay {*}$tx_word -min 0 $tx_word_inputs
+set_output_delay {*}$tx_word -max 400 $tx_word_outputs
+set_output_delay {*}$tx_word -min 0 $tx_word_outputs
+set_output_delay {*}$rx_word -max 400 $rx_word_outputs
+set_output_delay {*}$rx_word -min 0 $rx_word_outputs
 
 # train_fail is the RX's flag or the TX watchdog's, so it is timed from both word clocks.
-set_output_delay 400 -max -clock tx_ck500 [get_ports train_fail]
-set_output_delay 0 -min -clock tx_ck500 [get_ports train_fail]
-set_output_delay 400 -max -clock rx_ck500 -add_delay [get_ports train_fail]
-set_output_delay 0 -min -clock rx_ck500 -add_delay [get_ports train_fail]
 # Each part of it is timed against its own die's word clock only.
+set_output_delay {*}$tx_word -max 400 [get_ports train_fail]
+set_output_delay {*}$tx_word -min 0 [get_ports train_fail]
+set_output_delay {*}$rx_word -max 400 -add_delay [get_ports train_fail]
+set_output_delay {*}$rx_word -min 0 -add_delay [get_ports train_fail]
 set_false_path -from $tx_clocks -through [get_ports train_fail] -to $rx_clocks
 set_false_path -from $rx_clocks -through [get_ports train_fail] -to $tx_clocks

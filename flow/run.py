@@ -21,7 +21,6 @@ import flowreports  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
-FASTROUTE = ROOT / "flow" / "fastroute.tcl"
 WORK = ROOT / "build" / "flow"
 RECORD = WORK / "record.json"
 
@@ -29,8 +28,8 @@ RECORD = WORK / "record.json"
 SYNTH_VARIABLES = {"DESIGN_NAME", "DESIGN_NICKNAME", "PLATFORM", "VERILOG_FILES", "SDC_FILE",
                    "CORNER"}
 
-# ORFS targets of each stage, in order. Each do- target runs its step whatever the time
-# stamps say, since a copied tree has new ones.
+# ORFS targets of each stage, in order. Past synthesis each do- target runs its step
+# whatever the time stamps say, since a copied tree has new ones.
 STAGES = [
     ("synth", ["synth"]),
     ("floorplan", ["do-floorplan"]),
@@ -75,7 +74,8 @@ def input_digests():
                    + [("sdc", SDC.read_bytes()), ("config", synth_lines()),
                       ("flow_home", flow_home.encode())])
     layout = digest([("synth", synth.encode()), ("config", CONFIG.read_bytes()),
-                     ("sdc", SDC.read_bytes()), ("fastroute", FASTROUTE.read_bytes())])
+                     ("sdc", SDC.read_bytes())]
+                    + [(path.name, path.read_bytes()) for path in sorted((ROOT / "flow").glob("*.tcl"))])
     return {"synth": synth, "layout": layout}
 
 
