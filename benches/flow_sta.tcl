@@ -1,4 +1,7 @@
 # One corner of the routed sastune_logic, with the project's SDC and the flow's extracted SPEF
+
+# The tree is built, so the host ports' budgets count from its mean arrival.
+set ::clock_tree_built 1
 read_db $::env(FLOW_ODB)
 foreach lib $::env(FLOW_LIBS) {
   read_liberty $lib

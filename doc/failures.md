@@ -1657,3 +1657,13 @@ is left of the margin gap is mostly the instants: the lane's CK still trails the
 same setting by 1.4 to 1.9 ps, which the trapezoid at the pad of the fit's clock path explains at
 ss and tt and half of at ff (above). The walk-table shift onto held settings was not tried again
 on top of this fix.
+
+## Logic layout flow
+
+**Word-clock ports held to the phase window.** The first constraints gave ck500 a source latency
+of 0 to 100 ps (early and late) against ck2. The window then applied to every port timed on
+ck500 as well: hold at the 512 `tx_payload` inputs needed the late 100 ps plus the tree, and the
+clock-tree stage's hold repair stopped with RSZ-0060 (maximum buffer count) after 9,466 hold
+buffers, still 120 ps short. The phase is now a fixed 50 ps of latency with 50 ps of inter-clock
+uncertainty between ck500 and ck2 only, and the host-side ports count from the tree's mean
+arrival, so that the window reaches only the paths between the two clocks.

@@ -1,3 +1,124 @@
-# Flow
+# Logic flow
 
-The logic's OpenROAD flow script is not built yet, and stands in `signoff/pending`.
+`sastune_logic` is placed and routed by the kit's stock OpenROAD-flow-scripts (ORFS) for asap7,
+as installed in `$FLOW_HOME`. The design's side of it is small: `config.mk` with the settings
+below, `constraint.sdc`, the project's copy of the platform's routing set-up (`fastroute.tcl`),
+one hook after the clock tree (`post_cts.tcl`), and `run.py`, which drives ORFS's make targets
+with its work tree in `build/flow`. ORFS itself is never written to.
+
+## Running it
+
+`make flow` runs the flow bench through signoff (`signoff sim signoff/sastune.toml flow`). The
+bench starts `flow/run.py`, reads the flow's own reports, times the routed layout at the slow and
+fast corners and prints its figures. `python3 flow/run.py` alone runs the flow and nothing else.
+`make flow-image` draws `doc/flow_layout.png` from the final GDS with KLayout (`$PYTHON_EXE`).
+
+The flow needs `make`, `openroad`, `yosys` (with `read_slang`), `klayout` and GNU `time` on
+PATH, `$FLOW_HOME` set, and `/opt/signoff/sdc.tcl`, which the SDC sources. It runs on
+`--cores 4` (the bench reads `FLOW_CORES`, default 4).
+
+Each stage's results are kept with a record of the inputs they were made from
+(`build/flow/record.json`), and `run.py` starts from the first stage whose inputs changed.
+Synthesis depends on the RTL, the SDC (ORFS copies it into the synthesised design) and the
+synthesis variables of `config.mk`. Every later stage depends on all of `config.mk`, the SDC
+and the Tcl files in `flow/`. A run with nothing changed goes straight to the bench's timing.
+
+| Stage | ORFS targets | Rerun when |
+|---|---|---|
+| synth | `synth` | RTL, SDC or synthesis settings change |
+| floorplan, place, cts | `do-floorplan`, `do-place`, `do-cts` | anything in `flow/` changes |
+| grt | `do-5_1_grt` | as above |
+| route | `do-5_2_route`, `do-5_3_fillcell`, `do-5_route` | as above, and only when global routing left no overflow |
+| finish, gds | `do-finish`, `do-gds` | as above |
+
+A global route that ends with overflow is a result, not a crash. `run.py` then stops before
+detailed routing, exits 0, and the bench prints the overflow as `violations`. A stage that fails
+makes both exit non-zero.
+
+The flow's `make lvs` target fails as installed on this machine, so no LVS is run and nothing is
+counted from it.
+
+## Settings
+
+| Variable | Value | Stock | Why |
+|---|---|---|---|
+| `SYNTH_HDL_FRONTEND` | slang | Yosys's own reader | the RTL is SystemVerilog with packages |
+| `CORNER` | WC | BC | synthesis maps against the slow library |
+| `CORNERS`, `SLOW_LIB_FILES`, `FAST_LIB_FILES` | slow, fast: the WC and BC NLDM lists | one corner | repair holds setup and hold at both corners |
+| `HOLD_SLACK_MARGIN` | 10 ps | 0 | hold is repaired with some room |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 50 %, 0.65 | set per design, 0.60 | shorter wires than the trial's 40 % and 0.6 |
+| `SKIP_CTS_REPAIR_TIMING`, `POST_CTS_TCL` | 1, `post_cts.tcl` | 0, none | the SDC is read again once the tree is built (see Constraints), and repair follows |
+| `FASTROUTE_TCL` | `flow/fastroute.tcl` | the platform's | a copy in the project, so that the layer adjustment is one of the design's inputs |
+| `GLOBAL_ROUTE_ARGS` | `-congestion_iterations 10 -congestion_report_iter_step 5 -verbose -allow_congestion` | 30 iterations, stop on overflow | a starved router is bounded and still writes its table |
+| `NUM_CORES` | 4 | all cores | the flow shares the machine with the other benches |
+
+The routable design needs no congestion iteration, so the bound of 10 is never reached in a
+clean run.
+
+## Constraints
+
+All figures in `constraint.sdc` are in ps and fF. Each die's byte clock (`*_ck2`, 500 ps) and word
+clock (`*_ck500`, 2,000 ps) are defined on their ports and timed as synchronous clocks, since one
+divider chain on the die makes both. ck500 reaches its port behind two more `div2` stages and a
+weaker buffer than ck2 (`tx_serializer`, "dividers" and "ck500 buffer"), so it can only lag. No
+bench prints that phase. It goes in as 50 ps of source latency on ck500 with 50 ps of
+uncertainty either way between ck500 and ck2, which covers 0 to 100 ps on every path between
+the two while ports timed on ck500 see none of it. A 5% derate applies (late 1.05, early 0.95).
+
+Each die's clocks form their own group. Every path between the groups was listed on the
+synthesised netlist with `flow/crossings.tcl` (115 endpoints, 47 from TX to RX and 68 back),
+and each is one of these:
+
+| Endpoint | Paths | Kind |
+|---|---|---|
+| first stage (`meta`) of a `sync2`, alone or in `cdc_bus` and `cdc_pulse` | 18 | two-flop synchroniser |
+| `dst_data` of a `cdc_bus` | 83 | held still by the toggle handshake until the request has passed two flops |
+| `rx.termination.pending_pu`, `pending_pd` | 12 | driver codes, still for a whole update interval after their toggle crosses |
+| `rx_word_reset` set pins | 2 | asynchronous assertion of the RX reset by the TX watchdog, released through `reset_sync` |
+
+Every crossing is bounded to 500 ps from its launch pin (`set_max_delay -ignore_clock_latency`)
+and has no hold check. The comparators' decisions and the two resets enter asynchronously and
+keep the same bound. The `train_fail` port is the OR of the RX flag and the watchdog's, and each
+part of it is timed against its own die's word clock only.
+
+The ports towards the dies are timed against the die's clock at our port, where the die's own
+flip-flops see it. The ports towards the host side count from the mean clock arrival at our
+registers once the tree is built (`at_mean_arrival` from `/opt/signoff/sdc.tcl`), because the
+host's flops sit behind a tree of their own.
+
+| Ports | Clock | Max, min (ps) | Source of the figure |
+|---|---|---|---|
+| `tx_d` (out) | falling `tx_ck2` at the port | 60, 0 | The serialiser's 8:4 stage captures `d` on falling c2 (`tx_serializer`, "8:4 at 2 GHz"). No bench prints its set-up time or the ck2 buffer's delay behind c2. The lane bench's TX timing run shows the die taking bytes that change one kit flip-flop delay after rising ck2 ("word sources" line), and we keep 60 ps before the falling edge for the stage's set-up and the ck2 buffer. |
+| `rx_q`, `mon_q` (in) | falling `rx_ck2` at the port | 235, 0 | The 4:8 demux's outputs change after falling ck2 (`sastune_rx`, "demux 4:8 at 2 GHz"). No bench prints its clock-to-output time. The lane bench checks that `q` holds still from 15 ps before to 12 ps after each RX ck2 rising edge (its capture check in the lane run), so `q` settles at most 235 ps after the falling edge. |
+| `pu_code`, `pd_code`, `code_ld`; `term_pu`, `term_pd`, `term_ld` (out) | `tx_ck2`; `rx_ck2` at the port | 100, 0 | The update bench gives the registers codes that settle 600 ps ahead of each load; no bench prints the registers' own set-up. The logic raises a load at least one ck2 cycle after its codes change, so codes and loads that settle within 400 ps of their edge leave at least 100 ps. |
+| `reg_*`, `tx_payload` (in); `reg_rdata`, `rep_*`, `cal_done`, `cal_fail` (out) | `tx_ck500`, from the tree | 400, 0 | host side, timed by no die bench: a fifth of the word clock outside |
+| `rx_payload`, `dly`, `mon_dly`, `term_en`, `train_done`, `slot_lock`, `lock_lost` (out) | `rx_ck500`, from the tree | 400, 0 | as above; `term_en` follows `short_mode` on the word clock |
+| `train_fail` (out) | both word clocks | 400, 0 | as above |
+| `cmp_hi`, `cmp_lo`, `tx_rst`, `rx_rst` (in) | none | 500 bound | asynchronous, into synchronisers |
+
+Inputs are driven by a `BUFx2_ASAP7_75t_R` and outputs carry 2 fF.
+
+## The bench
+
+`benches/flow.py` prints, as `name = number`:
+
+| Figure | Meaning |
+|---|---|
+| `violations` | global routing overflow from the router's final congestion table, plus the detailed router's violations (its DRC report, which must agree with its own last count), plus the antenna net violations of the flow's last `check_antennas` |
+| `setup_slack_slow_ps`, `hold_slack_slow_ps` | worst setup and hold slack with the slow corner loaded alone (SS NLDM, 0.63 V, 100 °C) |
+| `setup_slack_fast_ps`, `hold_slack_fast_ps` | the same at the fast corner (FF NLDM, 0.77 V, 25 °C) |
+| `cells` | instances of the routed design other than fill, tap and decap cells |
+| `wall_s`, `cpu_s`, `peak_memory_gb` | wall time, CPU seconds of the bench and every process below it, and the largest resident set of any one of them |
+
+Each corner is timed in its own OpenROAD session on `6_final.odb`, with `constraint.sdc` and its
+derate, propagated clocks, and the parasitics that the finish stage extracts from the routed
+layout with OpenRCX and the platform's `rcx_patterns.rules`. The kit gives that one rule set, so
+both corners use the same extracted parasitics. A missing or unreadable report, a failed stage
+or a failed STA session makes the bench exit non-zero.
+
+## Layout fault
+
+`tests/faults/flow_layer_adjustment.patch` raises the layer adjustment in `flow/fastroute.tcl`
+from 0.25 to 0.75, the share of each layer's tracks that is kept rather than the share taken
+away. The adjustment is set at floorplan, so the flow keeps the main run's synthesis, reruns
+floorplan, placement and clock trees, and stops after global routing with its overflow.
