@@ -25,7 +25,6 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     index = view.load_layout(source, True)
-    layout = view.cellview(index).layout()
     view.clear_layers()
     for name, number, color in METALS:
         layer = lay.LayerPropertiesNode()
@@ -33,15 +32,15 @@ def main():
         layer.name = name
         layer.fill_color = int(color[1:], 16)
         layer.frame_color = int(color[1:], 16)
-        layer.dither_pattern = 1
+        layer.dither_pattern = 0
         view.insert_layer(view.end_layers(), layer)
     view.max_hier()
     view.zoom_fit()
 
-    top = layout.top_cell()
+    top = view.cellview(index).cell
     box = top.dbbox()
     print("%s: %.1f x %.1f um" % (top.name, box.width(), box.height()))
-    view.save_image_with_options(target, SIZE, SIZE, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(target, SIZE, SIZE, 0, 0, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":

@@ -1667,3 +1667,14 @@ clock-tree stage's hold repair stopped with RSZ-0060 (maximum buffer count) afte
 buffers, still 120 ps short. The phase is now a fixed 50 ps of latency with 50 ps of inter-clock
 uncertainty between ck500 and ck2 only, and the host-side ports count from the tree's mean
 arrival, so that the window reaches only the paths between the two clocks.
+
+**Bytes to the serialiser later than its capture edge at ss.** The serialiser's 8:4 stage takes
+`d` on falling c2, half a byte clock after the rising ck2 at the logic's port, and the lane bench
+drives `d` one kit flip-flop delay after that rising edge, as if the logic's byte flops sat on the
+die's ck2 pin. In the routed logic they sit behind a tree of about 1,300 sinks. After the clock
+trees of the third flow run (slow corner, placement parasitics) `tx_d[115]` left its flop 168 ps
+after the port edge, arrived at the port at 321 ps (flop 96 ps, inverter 24 ps, output buffer
+33 ps) and missed the 190 ps that the constraint leaves by 131 ps. Repair cannot recover it, since
+even a flop at the port would need about 150 ps at ss. It is open: a capture on the next rising
+c2 would centre the die's window on the logic's whole spread of arrivals across corners (about
+170 to 320 ps after the port edge), at half a byte clock more latency in the serialiser.

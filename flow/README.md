@@ -116,6 +116,69 @@ layout with OpenRCX and the platform's `rcx_patterns.rules`. The kit gives that 
 both corners use the same extracted parasitics. A missing or unreadable report, a failed stage
 or a failed STA session makes the bench exit non-zero.
 
+## Results
+
+The figures below are from the routed layout of the third flow run, made from the flow inputs
+of commit 2451c53 on 4 cores beside logic simulations on 2 (the first two runs are under Cost),
+and timed by the bench of commit 5fd85ac on the OpenRCX parasitics of that layout. `doc/flow_layout.png` shows M2 to M7 of the
+same layout (`make flow-image`), 105.5 µm on a side.
+
+| Figure | Value |
+|---|---|
+| violations (overflow, detailed routing, antennas) | 0 (0, 0, 0) |
+| setup slack, slow corner | −115.19 ps, at `tx_d[115]` (see below) |
+| hold slack, slow corner | 20.81 ps |
+| setup slack, fast corner | 3.51 ps |
+| hold slack, fast corner | 7.65 ps |
+| cells, without fill, taps and decaps | 52,734 (38,794 after synthesis, 5,355 µm²) |
+| standard cell area, utilisation | 6,462 µm², 60% |
+| wall time | 4,201 s (70 min) |
+| CPU | 13,357 s in the flow's steps, 56 s in the bench's timing |
+| peak memory | 13.4 GB, in detailed routing |
+
+At the slow corner four path groups miss: the bytes to the serialiser (`tx_d`, −115 ps), the
+RX byte clock (−70 ps at `rx.deserializer.held`), the RX word clock (−68 ps at
+`rx.deserializer.word`) and the recovery of the RX reset at the byte registers (−36 ps). The
+bytes miss because the serialiser's capture edge comes half a byte clock after the rising ck2 at
+the port, less than the logic's clock tree, flop and output buffer need at ss (see the design
+failure notes, section on the logic layout flow). The RX misses follow from the two RX trees:
+CTS builds each clock's tree alone, `rx_ck500` reached its registers about 140 ps after
+`rx_ck2` at the fast corner, and the hold buffers that cover this skew on the paths from the byte
+to the word registers (6,859 after the clock trees) cost setup at ss.
+
+| Stage | Wall (s) | CPU (s) | Peak (GB) |
+|---|---|---|---|
+| synthesis | 156 | 164 | 0.46 |
+| floorplan | 51 | 58 | 0.51 |
+| placement | 266 | 429 | 0.98 |
+| clock trees and repair | 218 | 439 | 1.25 |
+| global routing and repair | 622 | 1,646 | 1.64 |
+| detailed routing and fill | 2,728 | 10,380 | 13.39 |
+| finish and GDS | 160 | 241 | 1.76 |
+
+Global routing used 23% of the routing resources (M2 47%) with no overflow. Its stage spent
+202 s in pin access and 257 s in repair against the `tx_d` miss. Detailed routing spent 3.5 min
+(13.9 CPU min) in pin access, then 12.8, 13.0 and 10.4 min in its first three iterations, with
+14,853, 2,055 and 1,595 violations left after them, and was clean after the sixth (35, 1, 0).
+
+## Cost
+
+| Run | Settings | Outcome |
+|---|---|---|
+| trial (before this flow) | utilisation 40%, density 0.6, 6 cores, the 500 MHz and 2 GHz clocks unrelated | 38,015 cells, 38 min, 10,045 CPU s, 15.1 GB, detailed routing 25 min |
+| 1 | utilisation 50%, density 0.65, 4 cores, RTL before the monitor's register stage | stopped in the clock-tree repair once the register stage was in; synthesis 141 CPU s, placement about 290 CPU s |
+| 2 | as 1, register stage, ck500 latency 0 to 100 ps | the clock-tree stage failed (RSZ-0060) after 9,466 hold buffers, 474 CPU s |
+| 3 | as 2, latency 50 ps with 50 ps uncertainty, host ports from the tree | the results above: 70 min, 13,357 CPU s, 13.4 GB |
+
+The higher utilisation did not cut the cost. Run 3 routed 52,734 cells against the trial's
+38,015, most of the difference being hold buffers, and its detailed router needed six
+iterations to clean where the first three carried most of the time. A run at the trial's 40%
+with the same constraints was not made, so the two causes are not separated. Detailed routing
+was clean at its sixth iteration and its last three took 5 min, so `DETAILED_ROUTE_END_ITERATION`
+would save little. Not yet tried: 40% utilisation with these constraints, fewer hold buffers
+from matched trees for each die's two clocks, and a smaller routing layer range (M6 carried
+2.6% and M7 none).
+
 ## Layout fault
 
 `tests/faults/flow_layer_adjustment.patch` raises the layer adjustment in `flow/fastroute.tcl`
