@@ -1678,3 +1678,11 @@ after the port edge, arrived at the port at 321 ps (flop 96 ps, inverter 24 ps, 
 even a flop at the port would need about 150 ps at ss. It is open: a capture on the next rising
 c2 would centre the die's window on the logic's whole spread of arrivals across corners (about
 170 to 320 ps after the port edge), at half a byte clock more latency in the serialiser.
+
+**Layout fault routing without end.** The fault's starved global route (layer adjustment 0.75)
+ended in 60 s with 18,106 overflow on a placement without clock trees. On the routed flow's
+copy, with clock trees built, the router instead drops the non-default rule of one clock net at
+a time under congestion (GRT-0273) and runs its 10 congestion iterations again after each, so
+`-congestion_iterations` alone does not bound it. It is open. Building the tree without
+non-default rules, or a bound on those rounds, would end it, and either has to be checked
+against the clean run's routing.

@@ -185,3 +185,12 @@ from matched trees for each die's two clocks, and a smaller routing layer range 
 from 0.25 to 0.75, the share of each layer's tracks that is kept rather than the share taken
 away. The adjustment is set at floorplan, so the flow keeps the main run's synthesis, reruns
 floorplan, placement and clock trees, and stops after global routing with its overflow.
+
+On the placement of the second run, without clock trees, a global route at 0.75 ended with
+18,106 overflow after its 10 congestion iterations in 60 s (a session of its own, 2 threads).
+On a patched copy of this worktree holding the third run's build, the bench reused synthesis
+and reran floorplan, placement and clock trees as intended, but the global router then met a
+loop that the iteration bound does not cover: under congestion it drops the non-default rule of
+one clock net at a time and starts its 10 iterations again for each, about 30 s a round. Nine
+clock nets had been dropped 5 minutes into the route (see the design failure notes), and the
+bench had not finished by the end of this work, so the fault is not shown to be caught yet.
