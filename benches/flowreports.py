@@ -59,6 +59,23 @@ def grt_overflow(text):
     raise ReportError("the final congestion report has no Total row")
 
 
+def grt_congestion_error(text):
+    """Overflow of a global routing stage that stopped on the router's congestion error.
+
+    The stock script's incremental routes after repair stop with GRT-0116 when congestion is
+    left. That is a routing result, not a crash, so it counts only when GRT-0116 is the
+    log's one error and the final table shows overflow.
+    """
+    errors = re.findall(r"^\[ERROR (\S+)\]", text, re.MULTILINE)
+    if errors != ["GRT-0116"]:
+        raise ReportError("global routing stopped on %s, not on congestion alone"
+                          % (", ".join(errors) or "no error"))
+    overflow = grt_overflow(text)
+    if overflow <= 0:
+        raise ReportError("global routing stopped on congestion with no overflow in its table")
+    return overflow
+
+
 # detailed routing
 
 def drc_count(report):

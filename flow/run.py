@@ -130,6 +130,17 @@ def main():
     for stage, targets in STAGES[start:]:
         print("flow: %s" % stage, flush=True)
         if make(targets, args.cores, log) != 0:
+            if stage == "grt":
+                text = flowreports.read(flowreports.grt_log(WORK))
+                try:
+                    overflow = flowreports.grt_congestion_error(text)
+                except flowreports.ReportError:
+                    overflow = 0
+                if overflow:
+                    record["stopped"] = "global routing overflow %d" % overflow
+                    RECORD.write_text(json.dumps(record, indent=1))
+                    print("flow: global routing stopped on congestion with %d overflow" % overflow)
+                    return 0
             print("flow: stage %s failed, see %s" % (stage, log), file=sys.stderr)
             return 1
         record["done"][stage] = digests["synth" if stage == "synth" else "layout"]

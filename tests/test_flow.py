@@ -94,3 +94,13 @@ def test_step_cost_sums_time_and_keeps_the_largest_memory(name):
 def test_step_log_without_time_fails():
     with pytest.raises(ReportError):
         flowreports.step_cost(text("flow_drt_cut.log"))
+
+
+def test_congestion_error_gives_the_table_overflow():
+    assert flowreports.grt_congestion_error(text("flow_grt_congestion_error.log")) == 4273
+
+
+@pytest.mark.parametrize("name", ["flow_grt_other_error.log", "flow_grt_overflow.log"])
+def test_other_or_no_error_is_no_congestion_stop(name):
+    with pytest.raises(ReportError):
+        flowreports.grt_congestion_error(text(name))

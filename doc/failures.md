@@ -1681,8 +1681,9 @@ c2 would centre the die's window on the logic's whole spread of arrivals across 
 
 **Layout fault routing without end.** The fault's starved global route (layer adjustment 0.75)
 ended in 60 s with 18,106 overflow on a placement without clock trees. On the routed flow's
-copy, with clock trees built, the router instead drops the non-default rule of one clock net at
-a time under congestion (GRT-0273) and runs its 10 congestion iterations again after each, so
-`-congestion_iterations` alone does not bound it. It is open. Building the tree without
-non-default rules, or a bound on those rounds, would end it, and either has to be checked
-against the clean run's routing.
+copy, with clock trees built, the router dropped the non-default rule of one clock net at a time
+under congestion (GRT-0273) and ran its 10 congestion iterations again after each, 12 rounds in
+896 s, so `-congestion_iterations` alone does not bound it. Its table then showed 36,014
+overflow, and the incremental route after repair stopped the stage on GRT-0116, a crash for the
+bench. `run.py` now reads that error as a stop with overflow. The round count is open: a tree
+without non-default rules would end it, and has to be checked against the clean run's routing.

@@ -32,8 +32,10 @@ and the Tcl files in `flow/`. A run with nothing changed goes straight to the be
 | finish, gds | `do-finish`, `do-gds` | as above |
 
 A global route that ends with overflow is a result, not a crash. `run.py` then stops before
-detailed routing, exits 0, and the bench prints the overflow as `violations`. A stage that fails
-makes both exit non-zero.
+detailed routing, exits 0, and the bench prints the overflow as `violations`. The same holds
+when the stock script's incremental route after repair stops the stage on the router's
+congestion error (GRT-0116) and that is the log's one error. Any other failed stage makes both
+exit non-zero.
 
 The flow's `make lvs` target fails as installed on this machine, so no LVS is run and nothing is
 counted from it.
@@ -189,8 +191,11 @@ floorplan, placement and clock trees, and stops after global routing with its ov
 On the placement of the second run, without clock trees, a global route at 0.75 ended with
 18,106 overflow after its 10 congestion iterations in 60 s (a session of its own, 2 threads).
 On a patched copy of this worktree holding the third run's build, the bench reused synthesis
-and reran floorplan, placement and clock trees as intended, but the global router then met a
-loop that the iteration bound does not cover: under congestion it drops the non-default rule of
-one clock net at a time and starts its 10 iterations again for each, about 30 s a round. Nine
-clock nets had been dropped 5 minutes into the route (see the design failure notes), and the
-bench had not finished by the end of this work, so the fault is not shown to be caught yet.
+and reran floorplan, placement and clock trees. The global router then dropped the non-default
+rule of one clock net at a time under congestion (GRT-0273) and ran its 10 iterations again
+after each, 12 rounds in 896 s, and ended with 36,014 overflow in its final table. The stock
+script's incremental route after repair then stopped the stage on GRT-0116, so that bench run
+exited 1 after 1,766 s of wall time and 3,347 CPU s (2.3 GB peak), which is a crash and not a
+catch. `run.py` now takes a global routing stage whose one error is GRT-0116 as a stop with the
+overflow of its final table. That reading gives 36,014 on the fault run's log, but the bench
+has not been run on the patched copy since, so the fault is not yet shown to be caught.
