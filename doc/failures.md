@@ -1761,3 +1761,33 @@ is left of the margin gap is mostly the instants: the lane's CK still trails the
 same setting by 1.4 to 1.9 ps, which the trapezoid at the pad of the fit's clock path explains at
 ss and tt and half of at ff (above). The walk-table shift onto held settings was not tried again
 on top of this fix.
+
+## Logic layout flow
+
+**Word-clock ports held to the phase window.** The first constraints gave ck500 a source latency
+of 0 to 100 ps (early and late) against ck2. The window then applied to every port timed on
+ck500 as well: hold at the 512 `tx_payload` inputs needed the late 100 ps plus the tree, and the
+clock-tree stage's hold repair stopped with RSZ-0060 (maximum buffer count) after 9,466 hold
+buffers, still 120 ps short. The phase is now a fixed 50 ps of latency with 50 ps of inter-clock
+uncertainty between ck500 and ck2 only, and the host-side ports count from the tree's mean
+arrival, so that the window reaches only the paths between the two clocks.
+
+**Bytes to the serialiser later than its capture edge at ss.** The serialiser's 8:4 stage takes
+`d` on falling c2, half a byte clock after the rising ck2 at the logic's port, and the lane bench
+drives `d` one kit flip-flop delay after that rising edge, as if the logic's byte flops sat on the
+die's ck2 pin. In the routed logic they sit behind a tree of about 1,300 sinks. After the clock
+trees of the third flow run (slow corner, placement parasitics) `tx_d[115]` left its flop 168 ps
+after the port edge, arrived at the port at 321 ps (flop 96 ps, inverter 24 ps, output buffer
+33 ps) and missed the 190 ps that the constraint leaves by 131 ps. Repair cannot recover it, since
+even a flop at the port would need about 150 ps at ss. It is open: a capture on the next rising
+c2 would centre the die's window on the logic's whole spread of arrivals across corners (about
+170 to 320 ps after the port edge), at half a byte clock more latency in the serialiser.
+
+**Layout fault routing without end.** The fault's starved global route (layer adjustment 0.75)
+ended in 60 s with 18,106 overflow on a placement without clock trees. On the routed flow's
+copy, with clock trees built, the router dropped the non-default rule of one clock net at a time
+under congestion (GRT-0273) and ran its 10 congestion iterations again after each, 12 rounds in
+896 s, so `-congestion_iterations` alone does not bound it. Its table then showed 36,014
+overflow, and the incremental route after repair stopped the stage on GRT-0116, a crash for the
+bench. `run.py` now reads that error as a stop with overflow. The round count is open: a tree
+without non-default rules would end it, and has to be checked against the clean run's routing.
