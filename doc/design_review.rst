@@ -727,3 +727,146 @@ with trial decks and Icarus runs.
        simulated.
      - The project row delay_ckb_spacing (RX) and ``txclock``'s
        ``ui_asymmetry_ps`` (TX), each printed on its own.
+
+Review of the sampling-instant, cost and wire-load landing
+----------------------------------------------------------
+
+The landing that placed the sampling instants, cut the benches' cost and reran
+the wire loads was read with the logic bench run on copies of the logic, one
+trial of the stock flow on ``sastune_logic`` and a clean-clone CI run. A later
+reading of the revised plan added Z1 to Z5. Logic figures are from the logic
+bench on the model at tt (hand-written parameter files), each with its commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The monitor's offset was fixed from an extrapolated left edge when
+       the trained eye's left edge sat near code 0. On a cooling ramp from
+       100 to 0 °C CK ended 2.24 steps from the eye's middle and 2.74 at
+       worst, once the left edge came into range.
+     - margin, drift run
+     - An offset is taken only when an edge of the pair was found, and when
+       both edges are first found the clipped edge's share is taken again
+       from the edge as found, with that width as the scaling reference.
+       The trainer moves its centre a quarter step toward a failing code
+       only when that code counts under a third of the other side's errors
+       (two thirds before), because a weaker ratio put the centre 0.42
+       steps on the wrong side.
+     - The logic bench's ``monitor_clipped`` case: 0.894 steps against one
+       (commit 0574ad9). With another noise seed in a scratch build it read
+       0.971, so its margin is under a tenth of a step. ``drift``,
+       ``monitor_offset`` and ``monitor_scaling`` read 0.693, 0.764 and
+       0.730 steps, as before the change.
+   * - Y2
+     - The clock-stop case passed with the walk limit taken out and with the
+       termination reload taken out, and the offset case passed without the
+       width scaling.
+     - guards that no case can see
+     - A case for each guard, and a deliberate test bug for each in
+       ``tests/guards/``, which the logic tests apply to a copy.
+     - ``tests/test_logic_guards.py``: without the walk limit
+       ``tracking_stop`` walks to setting 27 and stops the clock again,
+       without the reload the termination holds 32 and 32 against DRV_CODE
+       30 and 37, and without the scaling ``monitor_scaling`` (monitor's
+       line 25 ps late) ends 1.70 steps off against 0.73. All three fail
+       as they must, none is a listed miss (pytest on commit 0574ad9).
+   * - Y3
+     - A clock stop while the monitor tracked reset the RX half with no
+       flag, and the walk limit was lowered only during training and never
+       raised.
+     - silent reset, lost range
+     - Every watchdog reset sets the sticky ``rx_reset`` (STATUS bit 6,
+       write one to clear) and lowers the walk limit below the last
+       answered setting (DLY_CODE bits 30 to 24). The RX's confirm of the
+       next ``train_start`` renews the limit to 127.
+     - The logic bench's ``tracking_stop`` case: the clock stops at tracked
+       setting 27, STATUS shows ``rx_reset``, the limit reads 26, the
+       termination holds the updated codes 30 and 37, the next training
+       ends in ``train_fail`` at 26 with the clock running, and the limit
+       then reads 127.
+   * - Y4
+     - A ``train_start`` written just after the watchdog's ``train_fail``
+       was taken by the RX's handshake priming and lost.
+     - hang
+     - The TX holds the request until the RX confirms it (STATUS bit 7
+       ``train_busy``) and sends it again after an RX reset. The first copy
+       after an RX reset carries no walk limit from before the stop.
+     - The logic bench's ``train_after_fail`` case: requests written 1 to 16
+       word clocks after ``train_fail`` all end in ``train_done``, the
+       slowest 3,605 word clocks after the write against 10,000. Its
+       ``request_at_stop`` case stops the clock 0 to 11 word clocks after
+       a write, and each request stops it once (twice at delay 7 before
+       the walk-limit fix).
+   * - Y5
+     - The review table gave CKB spacing as pending and margin agreement as
+       missed at ff, while both were met.
+     - stale document
+     - Rows V3 and V5 follow the clean-clone CI run of 982f279.
+     - Rows V3 and V5 above.
+   * - Y6
+     - The plan said that the monitor compares the bits of both samplers,
+       while it compares CK's only.
+     - plan differs from the design
+     - None in the design: the spacing row bounds CKB against CK + 1 UI at
+       every corner with mismatch, and the plan now follows the design.
+     - Project row delay_ckb_spacing at every corner (V3).
+   * - Y7
+     - Energy at tt rose from 0.952 to 1.018 pJ/bit with the clock gate and
+       buffer, and no split by block is printed.
+     - budget not visible
+     - Not built yet: the energy split by block in the lane and short
+       benches comes with the short channel.
+     - Row energy_long (1.018 pJ/bit at tt against 1.5) until the split
+       lands.
+   * - Y8
+     - The stock flow took about 38 minutes, 10,000 CPU s and 15 GB, and
+       the eye monitor's edge arithmetic missed the 2 ns word clock by
+       690 ps at the slow corner.
+     - blocks the flow rows
+     - A register stage in the monitor's edge arithmetic (the decision and
+       its quarter steps, and the step's two products a word before their
+       compare). ``flow/run.py`` drives the stock flow with both corners
+       repaired and each die's clocks related at their ports. The flow's
+       third run (commit 2451c53, 4 cores) routed 52,734 cells with no
+       violation in 70 minutes, 13,357 CPU s and a 13.4 GB peak, and its
+       slacks were -115.19 and 20.81 ps at the slow corner and 3.51 and
+       7.65 ps at the fast one (OpenRCX parasitics). The edge arithmetic no
+       longer appears among the misses. The slow setup misses at ``tx_d``,
+       whose serialiser stage captures on falling ck2 (a die change), and
+       on the RX byte and word clocks behind the hold buffers for a 140 ps
+       skew between the two RX trees.
+     - ``make flow``. The bench is not yet in the signoff configuration,
+       because its cost passes what CI holds for it, and the five flow
+       rows stand in ``signoff/pending`` with these figures.
+   * - Z1
+     - A utilisation above the placement density and a routing overflow
+       both stop the stock flow with an error, which is a crash and not a
+       catch.
+     - the layout fault cannot be caught
+     - The fault raises the layer adjustment in the project's copy of the
+       routing set-up. The flow reuses synthesis, reruns from floorplan,
+       bounds the congestion iterations (10) and takes the router's final
+       overflow as ``violations`` before detailed routing.
+     - Not caught yet: on a copy holding the routed run's build, the router
+       dropped one clock net's non-default rule at a time and ran its
+       iterations again after each (12 rounds, 896 s), then stopped on
+       GRT-0116, and the bench exited 1. The bench now reads that stop as
+       overflow (36,014) but was not rerun. ``fault_layout`` stands in
+       ``signoff/pending``.
+   * - Z2
+     - CI did not fit 90 minutes with the flow, the short bench and the
+       layout fault, and the ladder fault reran the model bench at every
+       corner.
+     - CI budget
+     - The ladder fault fails the project row
+       drift_impedance_high_typical (the drift run's highest impedance at
+       tt alone), so it reruns the model bench once. The flow stays out of
+       CI until its cost is cut.
+     - ``.ci/run``'s printed CPU and wall time.
