@@ -195,9 +195,22 @@ devices are silent in transient, so no noise is simulated.
 
 ## What is not built yet, and what is open
 
-The short-channel lane, the logic's OpenROAD flow with its layout fault, and the datasheet are
-not built yet, and each of their rows stands in `signoff/pending`. The rest of what
-`signoff/pending` holds is open work on parts that are built:
+The short-channel lane and the datasheet are not built yet, and each of their rows stands in
+`signoff/pending`. The rest of what `signoff/pending` holds is open work on parts that are built:
+
+- The logic's OpenROAD flow (`flow/README.md`, `make flow`) routed `sastune_logic` in its third
+  run (commit 2451c53, routed layout, OpenRCX parasitics) with no violation, 20.81 ps of hold
+  slack at the slow corner and 3.51 and 7.65 ps of setup and hold slack at the fast one, but
+  -115.19 ps of setup slack at the slow corner. The bytes to the serialiser miss because its 8:4
+  stage captures on the falling byte clock, half a cycle after the port edge, and the RX byte and
+  word clocks miss behind the hold buffers for a 140 ps skew between the two RX trees. The run
+  took 70 minutes, 13,357 CPU s and a 13.4 GB peak on 4 cores, more than CI holds for it, so the
+  flow bench is not yet in the signoff configuration and all five flow rows stand in the pending
+  list with these figures. `doc/flow_layout.png` is the routed layout of that run.
+- The layout fault (`tests/faults/flow_layer_adjustment.patch`, the global router's layer
+  adjustment raised from 0.25 to 0.75) is built but not yet caught: on a copy holding the routed
+  run's build the global router spent 12 rounds dropping clock nets' non-default rules and then
+  stopped on an error, which is a crash and not a catch. It is not in the configuration.
 
 - The model bench printed 1,340, 1,090 and 1,262 CPU s at tt, ss and ff in the CI run above,
   against its budget of 1,000, and stays above it after three recorded attempts. The
@@ -223,7 +236,10 @@ Three planted faults stand in the faults check: `tests/faults/channel_section_co
 against channel_loss_long, `tests/faults/trainer_last_setting.patch` (logic) against
 logic_unlisted_failures, and `tests/faults/ladder_top_resistor.patch` (the calibration ladder's
 top resistor at 1.2k, a circuit fault that moves a row of the model) against
-drift_impedance_high. The layout fault comes with the flow.
+drift_impedance_high_typical, the drift run's highest impedance at tt alone, so that the fault
+reruns the model bench at one corner. The logic tests also apply three deliberate test bugs from
+`tests/guards/` to copies of the logic, each taking out one recovery guard, and check that its
+logic bench case fails there.
 
 ## Use
 
@@ -236,6 +252,7 @@ Two commands set up and run the lane and the tests on a machine with the tools b
 | `make test` | makes the Python environment and runs the tests of the measurement code and of the ngspice checks, which run a few small decks through ngspice |
 | `make wireloads` | runs the lane and the driver's timing margins at typical with the wire loads of the driver, its pre-drivers, the final mux and the code registers doubled, on the codes found with normal loads (`doc/wireloads.md`) |
 | `make cal` | runs the comparator offsets and the calibration with 10 mismatch seeds at one corner and both temperature ends (`CORNER=ss` for another corner) |
+| `make flow` | runs the logic's stock OpenROAD flow for asap7 (about 70 minutes and 13,400 CPU s on 4 cores, 13.4 GB) and prints its violations, the setup and hold slack at the slow and fast corners with each loaded alone, its cells and cost (`flow/README.md`) |
 | `make logic` | synthesises the logic with Yosys, failing on a latch or an unlisted warning, and runs its reset test in Icarus; the logic's self-checking bench around the model runs as `signoff sim signoff/sastune.toml logic` |
 
 The first of them makes the project's own Python environment in `.venv/` from
@@ -255,7 +272,7 @@ another corner.
 
 The project needs ngspice 45 (with OSDI), xschem, the ASAP7 PDK under `$PDK_ROOT`, Python 3 with
 `venv`, Verilator 5 (the model, logic, lane and calibration benches and their tests compile the
-logic and the model with it), Yosys with `read_slang` and Icarus 13 for `make logic`, and `signoff`, the sign-off command, which runs the benches at every corner and holds each
+logic and the model with it), Yosys with `read_slang` and Icarus 13 for `make logic`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout for `make flow`, and `signoff`, the sign-off command, which runs the benches at every corner and holds each
 figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off.
 While a row stands in `signoff/pending` the verdict is SIGNOFF OPEN at best. CI (`.ci/run`) makes
 the same environment (installing `python3-venv` first where it is missing), builds the netlists,
@@ -268,11 +285,11 @@ runs `make test`, then `signoff run` on each configuration in `signoff/`, and pr
 |---|---|
 | `cells/` | xschem leaf schematics and the project's FinFET symbols |
 | `spice/` | hand-written levels above the leaves: driver, replica, serialiser, termination, die tops, channels |
-| `benches/` | command benches (`channel`, `delay`, `txclock`, `update`, `cal_offset`, `cal`, `model` with the lane as its second mode, `wireloads`, `logic`), the deck writer `spicerun.py`, the measurement module `measure.py`, the model's runner `modelrun.py` and the lane's deck parts `lane.py` |
-| `tests/` | tests of the measurement code and the runners, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `benches/` | command benches (`channel`, `delay`, `txclock`, `update`, `cal_offset`, `cal`, `model` with the lane as its second mode, `wireloads`, `logic`, and `flow`, which make runs), the deck writer `spicerun.py`, the measurement module `measure.py`, the model's runner `modelrun.py` and the lane's deck parts `lane.py` |
+| `tests/` | tests of the measurement code and the runners, their inputs in `tests/cases/`, and planted faults in `tests/faults/` and `tests/guards/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the review table, design failures, crossed corners, wire loads, notes on the code register, the RX logic and the model fit, and plots |
 | `rtl/` | the logic in synthesisable SystemVerilog (`rtl/README.md`) |
 | `model/` | the real-number lane model in SystemVerilog (`model/README.md`) |
 | `tb/` | SystemVerilog testbenches: the logic on the model (bring-up and drift run), the model's channel, the logic bench's cases, the reset test and the calibration sequencer's step testbench |
-| `flow/` | the logic's flow, not built yet |
+| `flow/` | the logic's OpenROAD flow: its settings, constraints, routing set-up and run script (`flow/README.md`) |
