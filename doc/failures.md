@@ -695,7 +695,7 @@ monitor's left edge lay below code 0 when the first pair of edges was taken, so 
 that edge from the right edge and the trainer's width (31 steps). When the left edge came into
 range near word 33,000 of the ramp, the monitor's own width replaced the trainer's in the centre
 and in the scaling, and CK went from 0.46 to 2.38 steps off the eye's middle and stayed 1.6 to 2.5
-steps off to the end of the ramp, 2.74 at worst (this branch's testbench on the logic of commit
+steps off to the end of the ramp, 2.74 at worst (the logic bench's testbench on the logic of commit
 352d91a, model). The offset now takes the clipped edge's share again when both edges are first
 found, moved by the trainer's width less the width found, and that width becomes the reference
 of the scaling. In the same case, the prints of every 4,096th word then show CK at most 0.76
@@ -778,7 +778,7 @@ snapshot taken just before the RX clock stopped waits through the stop and is th
 RX gets after its reset, with the walk limit from before the stop. In case `request_at_stop`,
 with the clock stopped at the tracked setting 29 seven word clocks after a `train_start` write,
 the RX took the request from that copy with the limit 127 and its training walked into setting
-29 again, a second stop (this branch's testbench on the logic of commit 67833d7, model). The
+29 again, a second stop (the logic bench's testbench on the logic of commit 67833d7, model). The
 first copy after an RX reset is no longer used. The TX still holds the request, so the next
 copy brings it with the lowered limit, and with that change the clock stopped once at each of the
 12 delays from 0 to 11 word clocks.
