@@ -83,6 +83,13 @@ CPU s on the machine by /proc/stat, and ended SIGNOFF OPEN, with every item that
 pending list. Its spec check passed 54 of 61 in 2,485 s and its faults check passed 3 of 3 in
 814 s. Figures in bold miss their limit and stand in `signoff/pending`.
 
+The clean-clone CI run of commit 21818a9 (empty HOME, 8 cores, the shared lock beside the clone),
+after the logic's recovery changes and the eye trainer's new centre rule, took 3,046 s of wall
+time and 18,429 CPU s and ended SIGNOFF OPEN: spec 55 of 62 in 2,354 s, faults 3 of 3 in 390 s
+(the ladder fault now reruns the model bench at tt alone), every failing item on the pending list.
+Its lane trained to the same settings (52, 30 and 84) and printed the same lane figures as the run
+above, and its logic bench passed 18 cases with no failure (228.5 CPU s).
+
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | long trace loss at 8 GHz, pads excluded (dB) | 3.1004 | 3.1004 | 3.1004 | 3.0 to 3.3 | channel |
