@@ -869,4 +869,7 @@ bench on the model at tt (hand-written parameter files), each with its commit.
        drift_impedance_high_typical (the drift run's highest impedance at
        tt alone), so it reruns the model bench once. The flow stays out of
        CI until its cost is cut.
-     - ``.ci/run``'s printed CPU and wall time.
+     - ``.ci/run``'s printed CPU and wall time: 3,046 s and 18,429 CPU s in
+       the clean-clone CI run of 21818a9, its faults check 390 s against
+       814 s in that of 982f279. With the flow at its present cost CI
+       would not fit 90 minutes.
