@@ -164,7 +164,7 @@ def main():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("wall_s = %.0f" % wall)
-    print("cpu_s = %.0f" % (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime))
+    print("cpu_s = %.0f" % spicerun.cpu_seconds())
     print("peak_memory_gb = %.2f" % (max(own.ru_maxrss, children.ru_maxrss) / 1024 ** 2))
 
 
