@@ -94,6 +94,18 @@ def load_record():
     return {"done": {}}
 
 
+def save(record):
+    RECORD.write_text(json.dumps(record, indent=1))
+
+
+def stop_on_overflow(record, overflow):
+    """Record a stop before detailed routing. Global routing is left undone, so that a run
+    with the same inputs routes globally again and stops again instead of routing in detail."""
+    record["done"].pop("grt", None)
+    record["stopped"] = "global routing overflow %d" % overflow
+    save(record)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--cores", type=int, default=4)
@@ -109,9 +121,11 @@ def main():
 
     # first stage to run
     start = len(STAGES)
+    def wanted(stage):
+        return digests["synth" if stage == "synth" else "layout"]
+
     for index, (stage, _) in enumerate(STAGES):
-        wanted = digests["synth" if stage == "synth" else "layout"]
-        if record["done"].get(stage) != wanted:
+        if record["done"].get(stage) != wanted(stage):
             start = index
             break
     if start == len(STAGES):
@@ -122,7 +136,7 @@ def main():
     cleans = [CLEAN[stage] for stage, _ in STAGES[start:] if stage in CLEAN]
     for stage, _ in STAGES[start:]:
         record["done"].pop(stage, None)
-    RECORD.write_text(json.dumps(record, indent=1))
+    save(record)
     if make(cleans, args.cores, log) != 0:
         print("flow: cleaning failed, see %s" % log, file=sys.stderr)
         return 1
@@ -137,21 +151,19 @@ def main():
                 except flowreports.ReportError:
                     overflow = 0
                 if overflow:
-                    record["stopped"] = "global routing overflow %d" % overflow
-                    RECORD.write_text(json.dumps(record, indent=1))
+                    stop_on_overflow(record, overflow)
                     print("flow: global routing stopped on congestion with %d overflow" % overflow)
                     return 0
             print("flow: stage %s failed, see %s" % (stage, log), file=sys.stderr)
             return 1
-        record["done"][stage] = digests["synth" if stage == "synth" else "layout"]
-        RECORD.write_text(json.dumps(record, indent=1))
+        record["done"][stage] = wanted(stage)
+        save(record)
 
         # A routing overflow is a result, not a failure: stop before detailed routing.
         if stage == "grt":
             overflow = flowreports.grt_overflow(flowreports.read(flowreports.grt_log(WORK)))
             if overflow > 0:
-                record["stopped"] = "global routing overflow %d" % overflow
-                RECORD.write_text(json.dumps(record, indent=1))
+                stop_on_overflow(record, overflow)
                 print("flow: global routing left %d overflow, stopped before detailed routing"
                       % overflow)
                 return 0

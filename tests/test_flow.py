@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import sys
 from pathlib import Path
 
@@ -121,3 +122,15 @@ def test_bench_outside_signoff_needs_its_folder(monkeypatch, tmp_path):
         bench.run_folder([])
     assert bench.run_folder([str(tmp_path / "sta")]) == tmp_path / "sta"
     assert (tmp_path / "sta").is_dir()
+
+
+def test_overflow_stop_leaves_global_routing_to_run_again(monkeypatch, tmp_path):
+    spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+    run = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(run)
+    monkeypatch.setattr(run, "RECORD", tmp_path / "record.json")
+    record = {"done": {"synth": "a", "floorplan": "b", "place": "b", "cts": "b", "grt": "b"}}
+    run.stop_on_overflow(record, 4273)
+    saved = json.loads((tmp_path / "record.json").read_text())
+    assert saved["stopped"] == "global routing overflow 4273"
+    assert "grt" not in saved["done"] and saved["done"]["cts"] == "b"
