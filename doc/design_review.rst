@@ -873,3 +873,10 @@ bench on the model at tt (hand-written parameter files), each with its commit.
        the clean-clone CI run of 21818a9, its faults check 390 s against
        814 s in that of 982f279. With the flow at its present cost CI
        would not fit 90 minutes.
+   * - Z3
+     - The supply-step figure holds only with the ``dly`` lines stepping
+       with the RX die's supply, since each line's level sets its load
+       switch's resistance.
+     - documents
+     - The README states that condition.
+     - The delay bench's ``supply_low`` point steps the lines too.

@@ -14,19 +14,22 @@ the slow drift. It is a pre-layout design on predictive models.
 
 In the RX clock path the received clock passes the self-biased receiver `rx_clkrx`, the CML line
 `rx_delay` and the buffer `rx_clkbuf`, and then one clock gate (`rx_clkgate`, a NAND and an 8-fin
-driver) in front of every sampler. The monitor's gate carries its once-a-word enable, and the gates
-of the data, dummy and retiming samplers are its twins with the enable tied high, so the monitor
-samples at the CK instant at equal settings. Because a long DC-coupled CML chain turns the offsets
-of its pairs into a growing duty error, the line is AC coupled ahead of every fourth stage; with
-one coupler every eighth stage one mismatch draw stopped the clock at ss at the heaviest settings.
-Under mismatch the line's output carries a duty error of its own. The two single-ended halves of
-`rx_clkbuf` each start from an AC-coupled inverter whose input is biased, through two RC sections,
-from the squared output of its own side, so each side's duty stays near the inverter's trip point
-over vdd whatever the shape of the line's output. A shunt capacitor at each input keeps the signal
-there small, which keeps the residue small, and the first inverters have 16 fins because their
-trip offsets now reach the duty in full. A resistor and capacitor in series across each first
-inverter hold its input against the dip of the line's output at a code edge in the last stage
-(see `doc/failures.md`).
+driver) in front of every sampler. The thermometer lines `dly[126:0]` and `mon_dly[126:0]` drive the
+gates of the load switches in their `rx_delay` directly, so a line's high level sets its switch's
+on-resistance, and the delay table's supply-step figure holds only with the logic that drives `dly`
+and `mon_dly` on the RX die's own supply. The monitor's gate carries its once-a-word enable, and the
+gates of the data, dummy and retiming samplers are its twins with the enable tied high, so the
+monitor samples at the CK instant at equal settings. Because a long DC-coupled CML chain turns the
+offsets of its pairs into a growing duty error, the line is AC coupled ahead of every fourth stage;
+with one coupler every eighth stage one mismatch draw stopped the clock at ss at the heaviest
+settings. Under mismatch the line's output carries a duty error of its own. The two single-ended
+halves of `rx_clkbuf` each start from an AC-coupled inverter whose input is biased, through two RC
+sections, from the squared output of its own side, so each side's duty stays near the inverter's
+trip point over vdd whatever the shape of the line's output. A shunt capacitor at each input keeps
+the signal there small, which keeps the residue small, and the first inverters have 16 fins because
+their trip offsets now reach the duty in full. A resistor and capacitor in series across each first
+inverter hold its input against the dip of the line's output at a code edge in the last stage (see
+`doc/failures.md`).
 
 ```
  TX die                                                               RX die
@@ -99,7 +102,7 @@ above, and its logic bench passed 18 cases with no failure (228.5 CPU s).
 | delay range of the CML line (UI) | 3.3652 | 4.6919 | 2.0489 | at least 1, and 2 at ff | delay |
 | largest and smallest delay step (UI) | 0.0312, 0.0117 | 0.0482, 0.0105 | 0.0192, 0.0062 | at most 0.0625, at least 0 | delay |
 | pad to CK delay at setting 0, CMOS part of it (ps) | 323.94, 25.21 | 402.26, 34.77 | 260.78, 19.21 | | delay |
-| 5% supply step at the middle setting (UI) | 0.0575 | 0.1017 | 0.0283 | at most 0.12 | delay |
+| 5% supply step of the RX die and its delay-code logic, middle setting (UI) | 0.0575 | 0.1017 | 0.0283 | at most 0.12 | delay |
 | 0 to 100 °C at the middle setting (UI) | 0.3367 | 0.4322 | 0.2347 | tracked by the eye monitor | delay |
 | largest CK period error on a one-step code change (UI) | 0.0344 | 0.0617 | 0.0212 | at most 0.0625 | delay |
 | current of one CML line (mA) | 2.441 | 1.910 | 3.229 | | delay |
