@@ -317,14 +317,16 @@ ngspice's own sparse solver, which pivots on the values, converged on both with 
 the same impedances within 0.001 Ω. The deck now keeps that solver, as the comparator deck
 already did, and the bench at ss met every row at both temperatures.
 
-**Calibration point over its CPU budget in a slower CI run.** In the clean-clone CI run of
-ebbc8d2 the point at ff and 100 °C cost 401.4 CPU s against the 400 of the cal_cpu_time row, and
-the other five points 309.8 to 340.2 s. The bench code was that of the clean-clone CI run of
-21818a9, which met the row. In the later run every bench cost more CPU seconds, among them the
-delay bench at tt (2,220 against 1,149) and the logic bench (430.8 against 228.5), and the whole
-run took 34,540 CPU s against 18,429. Nothing in the bench or the circuits it runs changed between
-the two runs, so the rise came with the run's machine; the point sits within 1% of its budget, and
-the row stands in `signoff/pending` with this figure. No cut of the bench's cost has been tried since the Thevenin search above.
+**Calibration point over its CPU budget in a slower CI run.** In the clean-clone CI run of ebbc8d2
+the point at ff and 100 °C cost 401.4 CPU s against the 400 of the cal_cpu_time row, and the other
+five points 309.8 to 340.2 s; in that of 6559cb6 the six points cost 379.4 to 410.6 s, two of them
+over. The bench code was that of the clean-clone CI run of 21818a9, which met the row. In the later
+runs every bench cost more CPU seconds, among them the delay bench at tt (2,220 against 1,149) and
+the logic bench (430.8 against 228.5), and the whole run took 34,540 and 35,420 CPU s against
+18,429. Nothing in the bench or the circuits it runs changed between these runs, so the rise came
+with the runs' machine; the worst point sits 2.7% over its budget, and the row stands in
+`signoff/pending` with these figures. No cut of the bench's cost has been tried since the Thevenin
+search above.
 
 ## RX clock path, CML line
 
