@@ -321,12 +321,13 @@ already did, and the bench at ss met every row at both temperatures.
 the point at ff and 100 °C cost 401.4 CPU s against the 400 of the cal_cpu_time row, and the other
 five points 309.8 to 340.2 s; in that of 6559cb6 the six points cost 379.4 to 410.6 s, two of them
 over. The bench code was that of the clean-clone CI run of 21818a9, which met the row. In the later
-runs every bench cost more CPU seconds, among them the delay bench at tt (2,220 against 1,149) and
-the logic bench (430.8 against 228.5), and the whole run took 34,540 and 35,420 CPU s against
-18,429. Nothing in the bench or the circuits it runs changed between these runs, so the rise came
-with the runs' machine; the worst point sits 2.7% over its budget, and the row stands in
-`signoff/pending` with these figures. No cut of the bench's cost has been tried since the Thevenin
-search above.
+runs the benches with earlier figures on record (logic, delay and model) cost about twice as many
+CPU seconds, and the whole run took 34,540 and 35,420 CPU s against 18,429. In the run of ebbc8d2
+the logic bench cost 430.8 CPU s against 228.5 in that of 21818a9, and the delay bench at tt 2,220
+against 1,149 in that of 982f279, whose delay bench and circuits are the same. Nothing in the
+calibration bench or the circuits it runs changed between these runs, so the rise came with the
+runs' machine; the worst point sits 2.7% over its budget, and the row stands in `signoff/pending`
+with these figures. No cut of the bench's cost has been tried since the Thevenin search above.
 
 ## RX clock path, CML line
 
