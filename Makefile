@@ -105,7 +105,7 @@ FLOW_GDS := build/flow/results/asap7/sastune/base/6_final.gds
 flow-image: $(FLOW_GDS)
 	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) doc/flow_layout.png
 
-test: venv
+test: venv netlist
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -259,7 +259,7 @@ Two commands set up and run the lane and the tests on a machine with the tools b
 |---|---|
 | `make lane` | makes the Python environment, netlists the leaves and runs the lane at typical: the block runs and the fit of the lane model, calibration and training of the logic on the model, then 127 bits of PRBS7 and more on transistors at the codes and delay setting found there, printing errors, eye, energy and the model's eye of the same pattern, and writing `build/lane_eye_tt.png` |
 | `make drift` | runs the model bench at typical: the block runs and the fit, calibration from reset and the 500 µs drift run of the logic on the model, and writes `build/drift_tt.png` (impedance, codes and sampling phase through the run) |
-| `make test` | makes the Python environment and runs the tests of the measurement code and of the ngspice checks, which run a few small decks through ngspice |
+| `make test` | makes the Python environment and the leaf netlists and runs the tests of the measurement code and of the ngspice checks, which run a few small decks through ngspice |
 | `make wireloads` | runs the lane and the driver's timing margins at typical with the wire loads of the driver, its pre-drivers, the final mux and the code registers doubled, on the codes found with normal loads (`doc/wireloads.md`) |
 | `make cal` | runs the comparator offsets and the calibration with 10 mismatch seeds at one corner and both temperature ends (`CORNER=ss` for another corner) |
 | `make flow` | runs the logic's stock OpenROAD flow for asap7 (about 70 minutes and 13,400 CPU s on 4 cores, 13.4 GB) and prints its violations, the setup and hold slack at the slow and fast corners with each loaded alone, its cells and cost (`flow/README.md`) |
