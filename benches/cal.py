@@ -18,6 +18,11 @@ CAL_PERIOD = calsearch.CAL_PERIOD
 CAL_START = calsearch.CAL_START
 SAMPLE_AT = calsearch.sample_times()[-1]
 STEP = calsearch.STEP
+# Largest step of a search trial. The comparator inputs at the deciding edge agree with a 2 ps
+# step within 0.4 uV (all 120 trials at tt and 0 C), and only a tie far inside the comparator's
+# noise decided the other way; 4 ps stopped on one trial with "timestep too small", and 5 ps and
+# more on the first edge or before it.
+TRIAL_MAX_STEP = 3e-12
 TX_CAL = spicerun.ROOT / "spice" / "tx_cal.sp"
 MEASURE_LEVELS = ["tx_driver.sp", "rx_term.sp"]
 
@@ -49,8 +54,15 @@ rcal cal_pad half 50
 vhalf half 0 {vdd/2}
 itest 0 cal_pad 0
 xcal %(nodes)s cal_replica
-.option klu rshunt=1e10
+.option klu rshunt=1e10%(stepping)s
 """
+
+# The first Newton solve of the replica from zero does not converge. Dynamic gmin stepping then
+# took about 500 iterations a trial; source stepping alone takes about 175 and moved the pad by
+# 0.3 uV in the trial compared (seed 1 at tt and 0 C, code 32). It failed on two trials of 720
+# (seed 8 at tt and 0 C), and a trial where it fails reruns with gmin stepping first.
+SOURCE_STEPPING = " gminsteps=0"
+
 
 SENSE = """
 %(subckt)s
@@ -91,8 +103,11 @@ xterm rx_pad term_en %(pins)s vdd vss rx_term
 
 * With the floors on the small pre-drivers KLU's operating point failed in gmin and source
 * stepping on seeds 3 and 6 at ss and 0 C, on seed 6 with a 1 Gohm shunt too, while
-* ngspice's own sparse solver converged on both, so this deck keeps that solver.
-.option rshunt=1e10
+* ngspice's own sparse solver converged on both, so this deck keeps that solver. Each of its six
+* operating points took about 760 iterations of dynamic gmin stepping; source stepping alone takes
+* about 150, and over 60 seeds at six points it moved the driver's impedances by at most 1 mOhm
+* and the termination by at most 18 mOhm.
+.option rshunt=1e10 gminsteps=0
 """
 
 REPLICA_DRAWN = ["xcal.xrep.x32.xpu.n1", "xcal.xrep.x32.xpd.n1", "xcal.xrep.x1.xpre.n1"]
@@ -142,10 +157,12 @@ def fill(codes, rep_dir):
     }
 
 
-def replica_body(parts, codes, rep_dir):
-    """DC deck of the replica legs at CODES (pull-up, pull-down) into the precision 50 ohm."""
+def replica_body(parts, codes, rep_dir, gmin_stepping=False):
+    """DC deck of the replica legs at CODES (pull-up, pull-down) into the precision 50 ohm, its
+    operating point from source stepping alone unless GMIN_STEPPING."""
     nets, replica, _ = parts
-    values = dict(fill(codes, rep_dir), subckt=replica, nodes=" ".join(top_net(net) for net in nets))
+    values = dict(fill(codes, rep_dir), subckt=replica, nodes=" ".join(top_net(net) for net in nets),
+                  stepping="" if gmin_stepping else SOURCE_STEPPING)
     return SUPPLIES % values + REPLICA % values
 
 
@@ -208,7 +225,7 @@ def read_thevenin(log, vdd):
 def trial_control(rep_dir):
     """One comparator decision at SAMPLE_AT, from cmp_hi when the replica drives high, else cmp_lo."""
     probe = "cmp_hi" if rep_dir else "cmp_lo"
-    return ["tran %g %g" % (STEP, SAMPLE_AT + 10 * STEP),
+    return ["tran %g %g 0 %g" % (STEP, SAMPLE_AT + 10 * STEP, TRIAL_MAX_STEP),
             # no default: a failed measure leaves no vector and ends the run
             "meas tran decision find v(%s) at=%g" % (probe, SAMPLE_AT),
             'echo "decision $&decision"'] + draw_lines(SENSE_DRAWN)
@@ -289,9 +306,10 @@ def read_decision(log, vdd):
     return measure.logic_level(values[0], vdd)
 
 
-def search(cor, seed, binary, parts):
+def search(cor, seed, binary, parts, rerun=None):
     """The RTL sequencer's search, each trial decided by SEED's draw of the transistor replica and
-    comparators. PARTS is tx_cal as split_tx_cal cuts it.
+    comparators. PARTS is tx_cal as split_tx_cal cuts it. The name of each trial whose replica
+    sweep was rerun with gmin stepping is added to the list RERUN.
 
     Returns the driver codes, the sequencer's result and the draw, which every trial must share.
     """
@@ -300,11 +318,21 @@ def search(cor, seed, binary, parts):
     work.mkdir(parents=True, exist_ok=True)
     drawn = {}
 
+    def sweep(name, pu, pd, rep_dir, gmin_stepping):
+        deck = spicerun.deck(cor, "replica legs at the pad, seed %d" % seed,
+                             replica_body(parts, (pu, pd), rep_dir, gmin_stepping), replica_control(),
+                             levels=["tx_driver.sp"], seed=seed)
+        return spicerun.run(deck, cor["dir"], name + ("_legs_gmin" if gmin_stepping else "_legs"))
+
     def decide(rep_dir, pu, pd):
         name = "trial_seed%02d_%s_pu%02d_pd%02d" % (seed, "hi" if rep_dir else "lo", pu, pd)
-        deck = spicerun.deck(cor, "replica legs at the pad, seed %d" % seed, replica_body(parts, (pu, pd), rep_dir),
-                             replica_control(), levels=["tx_driver.sp"], seed=seed)
-        log = spicerun.run(deck, cor["dir"], name + "_legs")
+        try:
+            log = sweep(name, pu, pd, rep_dir, False)
+        except BenchError:
+            # a failure of the rerun, which starts with gmin stepping, ends the bench
+            log = sweep(name, pu, pd, rep_dir, True)
+            if rerun is not None:
+                rerun.append(name)
         thevenin = read_thevenin(log, vdd)
         draws = read_draws(log, REPLICA_DRAWN)
 
@@ -352,7 +380,7 @@ def read_values(log):
     return values
 
 
-RUN_KINDS = [(re.compile(r"^trial_.*_legs(_devices)?$"), "search replica DC"),
+RUN_KINDS = [(re.compile(r"^trial_.*_legs(_gmin)?(_devices)?$"), "search replica DC"),
              (re.compile(r"^trial_"), "search transient"), (re.compile(r"^measure_"), "measurement")]
 
 
@@ -377,8 +405,9 @@ def main():
         raise BenchError("missing SPICE level %s" % TX_CAL)
     parts = split_tx_cal(TX_CAL.read_text())
     worst = {}
+    rerun = []
     for seed in SEEDS:
-        pu, pd, result, drawn = search(cor, seed, binary, parts)
+        pu, pd, result, drawn = search(cor, seed, binary, parts, rerun)
 
         deck = spicerun.deck(cor, "driver and termination at the found codes, seed %d" % seed,
                              measure_body((pu, pd)), measure_control(vdd), levels=MEASURE_LEVELS, seed=seed)
@@ -404,6 +433,8 @@ def main():
                                            for name, (_, seed) in worst.items()
                                            if not name.endswith("_code")))
     print("seeds = %d" % len(SEEDS))
+    print("# replica sweeps rerun with gmin stepping after source stepping alone failed: %d%s" % (
+        len(rerun), "".join(" " + name for name in rerun)))
     for kind, (count, seconds) in cpu_profile(spicerun.cpu_ledger).items():
         print("# cpu %s: %d runs, %.1f s" % (kind, count, seconds))
     print("cpu_s = %.1f" % spicerun.cpu_seconds())

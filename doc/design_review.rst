@@ -597,10 +597,12 @@ with the run that made it.
        each condition holds three settings, and the lane deck holds the code
        registers at their code and has sources in place of the word flops.
        The cal bench decides each search step on the replica's Thevenin
-       equivalent. The lane's sources set no breakpoints, the lane model is
-       compiled in one piece, the clock-path decks damp the trapezoidal
-       rule a little (``xmu``) so that the walk at ff no longer reruns at
-       1 ps, and the fit's pulse run leaves out the TX replica.
+       equivalent, with a 3 ps largest step, and takes its operating points
+       from source stepping alone where that converges. The lane's sources
+       set no breakpoints, the lane model is compiled in one piece, the
+       clock-path decks damp the trapezoidal rule a little (``xmu``) so that
+       the walk at ff no longer reruns at 1 ps, and the fit's pulse run
+       leaves out the TX replica.
      - Each bench's printed ``cpu_s`` and profile and the project row
        cal_cpu_time. In the clean-clone CI run of 039c77d the lane printed
        1,166, 1,130 and 1,402 CPU s at tt, ss and ff, the wire-load bench

@@ -46,6 +46,8 @@ def test_trial_control_probes():
     assert "find v(cmp_hi) at=2.4e-09" in high and "cmp_lo" not in high
     assert "find v(cmp_lo) at=2.4e-09" in low and "cmp_hi" not in low
     assert [line.split()[0] for line in cal.trial_control(1)].count("tran") == 1
+    # 2 ps print step, 2.42 ns, 3 ps largest step
+    assert "tran 2e-12 2.42e-09 0 3e-12" in high
     assert "draw xcal.xhi.n4" in high
 
 
@@ -81,6 +83,41 @@ def test_search_known_answer(monkeypatch, calrtl_binary, tmp_path):
     expected = cal.read_draws(text("cal_trial.txt"), cal.SENSE_DRAWN)
     expected.update(cal.read_draws(text("cal_replica_sweep.txt"), cal.REPLICA_DRAWN))
     assert drawn == expected and sorted(drawn) == sorted(cal.DRAWN)
+
+
+def test_search_reruns_a_failed_replica_sweep(monkeypatch, calrtl_binary, tmp_path):
+    plain = replica_logs(1730.0, 2060.0)
+    names = []
+
+    def run(deck, folder, name):
+        names.append(name)
+        # the third trial's sweep fails with source stepping alone
+        if name == "trial_seed01_hi_pu40_pd00_legs":
+            assert "gminsteps=0" in deck
+            raise measure.BenchError("%s: ngspice exit 1" % name)
+        if name.endswith("_legs_gmin"):
+            assert "gminsteps" not in deck
+        return plain(deck)
+    monkeypatch.setattr(cal.spicerun, "deck", lambda cor, title, body, control, levels, seed: body + "\n".join(control))
+    monkeypatch.setattr(cal.spicerun, "run", run)
+    rerun = []
+    pu, pd, result, _ = cal.search({"vdd": VDD, "dir": tmp_path}, 1, calrtl_binary, PARTS, rerun)
+    assert (pu, pd) == (34, 41)
+    assert rerun == ["trial_seed01_hi_pu40_pd00"]
+    assert names[4:7] == ["trial_seed01_hi_pu40_pd00_legs", "trial_seed01_hi_pu40_pd00_legs_gmin",
+                          "trial_seed01_hi_pu40_pd00"]
+    assert sum(name.endswith("_legs_gmin") for name in names) == 1
+
+
+def test_search_rerun_that_fails_ends_the_search(monkeypatch, calrtl_binary, tmp_path):
+    def run(deck, folder, name):
+        if "_legs" in name:
+            raise measure.BenchError("%s: ngspice exit 1" % name)
+        raise AssertionError("no trial may run without its sweep")
+    monkeypatch.setattr(cal.spicerun, "deck", lambda cor, title, body, control, levels, seed: body + "\n".join(control))
+    monkeypatch.setattr(cal.spicerun, "run", run)
+    with pytest.raises(measure.BenchError, match="pu32_pd00_legs_gmin: ngspice exit 1"):
+        cal.search({"vdd": VDD, "dir": tmp_path}, 1, calrtl_binary, PARTS, [])
 
 
 def test_search_fails_at_a_range_end(monkeypatch, calrtl_binary, tmp_path):
@@ -148,6 +185,9 @@ def test_top_net():
 
 def test_deck_bodies():
     replica = cal.replica_body(PARTS, (35, 9), 1)
+    assert ".option klu rshunt=1e10 gminsteps=0\n" in replica
+    assert ".option klu rshunt=1e10\n" in cal.replica_body(PARTS, (35, 9), 1, gmin_stepping=True)
+    assert "gminsteps=0" in cal.measure_body((35, 9))
     sense = cal.sense_body(PARTS, (35, 9), 0, (0.5262043, 24.9455))
     measured = cal.measure_body((35, 9))
     assert "xcal rep_dir cal_pad p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 vdd vss cal_replica" in replica
@@ -243,8 +283,9 @@ def test_cpu_profile():
     ledger = [("trial_seed01_hi_pu32_pd00_legs_devices", 0.01), ("trial_seed01_hi_pu32_pd00_legs", 0.5),
               ("trial_seed01_hi_pu32_pd00_devices", 0.02), ("trial_seed01_hi_pu32_pd00", 1.25),
               ("trial_seed01_hi_pu48_pd00_legs", 0.25), ("trial_seed01_hi_pu48_pd00", 2.0),
+              ("trial_seed01_hi_pu48_pd00_legs_gmin_devices", 0.04), ("trial_seed01_hi_pu48_pd00_legs_gmin", 4.0),
               ("measure_seed01_devices", 0.03), ("measure_seed01", 1.5)]
-    expected = {"search replica DC listing": (1, 0.01), "search replica DC": (2, 0.75),
+    expected = {"search replica DC listing": (2, 0.05), "search replica DC": (3, 4.75),
                 "search transient listing": (1, 0.02), "search transient": (2, 3.25),
                 "measurement listing": (1, 0.03), "measurement": (1, 1.5)}
     for order in (ledger, ledger[::-1]):
