@@ -331,21 +331,23 @@ with these figures. Nothing else had been cut from the bench's cost since the Th
 Repeated runs of one trial deck on an otherwise idle machine took between 0.94 and 1.75 s, so a
 point's CPU seconds move by tens of percent with the machine alone.
 
-The fix cuts each part of the bench. The search transient now runs at a 3 ps largest step in
-place of 2 ps; over all 120 trials at tt and 0 °C the comparator inputs at the deciding edge moved
-by at most 0.4 µV and one decision changed, the tie of seed 7 above (scratch reruns of that
-point's trial decks), while 4 ps stopped one trial with "timestep too small". The replica sweep and
-the measurement deck take their operating points from source stepping alone, which needs about
-175 and 150 iterations where dynamic gmin stepping took about 500 and 760. Source stepping alone
-failed on two replica sweeps of 720 (seed 8 at tt and 0 °C), and a sweep where it fails now reruns
-with gmin stepping first; the bench prints how many did. Run side by side on the same machine, the
-bench before and after cost 264.7 and 174.2 CPU s at tt and 0 °C (search sweeps 65.3 and 48.7 s,
-search transients 125.8 and 92.4 s, measurement 54.6 and 14.5 s). All six points run at once gave
-196.3 to 240.9 CPU s after; the bench before gave 288.9 s at tt and 0 °C run alone and 295.5 to
-324.7 s at the other five points run at once. At the six points the 60 searches found the same codes as before except seed 7 at tt and
-0 °C, which now finds the other code of its tie, 31 (50.92 Ω); the other figures moved by at most
-1 mΩ for the driver, 0.001 mV for the midpoint and 18 mΩ for the termination (`signoff sim
-signoff/sastune.toml cal --corner C --at temp=T`, schematic).
+The fix cuts each part of the bench. The search transient now runs at a 3 ps largest step in place
+of 2 ps; over all 120 trials at tt and 0 °C the comparator inputs at the deciding edge moved by at
+most 0.4 µV and one decision changed, the tie of seed 7 above (scratch reruns of that point's trial
+decks), while 4 ps stopped one trial with "timestep too small". The replica sweep and the
+measurement deck take their operating points from source stepping alone, which needs about 175 and
+150 iterations where dynamic gmin stepping took about 500 and 760. Source stepping alone failed on
+two replica sweeps of 720 (seed 8 at tt and 0 °C), and a sweep where it fails now reruns with gmin
+stepping first; the bench prints how many did. Run side by side on the same machine, the bench
+before and after cost 264.7 and 174.2 CPU s at tt and 0 °C (search sweeps 65.3 and 48.7 s, search
+transients 125.8 and 92.4 s, measurement 54.6 and 14.5 s). All six points run at once gave 196.3 to
+240.9 CPU s after; the bench before gave 288.9 s at tt and 0 °C run alone and 295.5 to 324.7 s at
+the other five points run at once. At the six points the 60 searches found the same codes as before
+except seed 7 at tt and 0 °C, which now finds the other code of its tie, 31 (50.92 Ω); the other
+figures moved by at most 1 mΩ for the driver, 0.001 mV for the midpoint and 18 mΩ for the
+termination (`signoff sim signoff/sastune.toml cal --corner C --at temp=T`, schematic).
+In the clean-clone CI run of 8f3ebe4 the six points cost 150.2 to 206.8 CPU s, and only the point
+at tt and 0 °C reran its two sweeps.
 
 ## RX clock path, CML line
 
