@@ -329,7 +329,11 @@ def search(cor, seed, binary, parts, rerun=None):
         try:
             log = sweep(name, pu, pd, rep_dir, False)
         except BenchError:
-            # a failure of the rerun, which starts with gmin stepping, ends the bench
+            # Only a sweep whose operating point stopped on "timestep too small" reruns, with gmin
+            # stepping first; any other failure, or a failed rerun, ends the bench.
+            failed = cor["dir"] / (name + "_legs.log")
+            if not (failed.exists() and "timestep too small" in failed.read_text().lower()):
+                raise
             log = sweep(name, pu, pd, rep_dir, True)
             if rerun is not None:
                 rerun.append(name)

@@ -51,9 +51,14 @@ def test_trial_control_probes():
     assert "draw xcal.xhi.n4" in high
 
 
+def joined_deck(cor, title, body, control, levels, seed):
+    """spicerun.deck reduced to the bench's body and control lines."""
+    return body + "\n".join(control)
+
+
 def sequencer_run(monkeypatch, calrtl_binary, tmp_path, logs):
     """cal.search at tt with spicerun.run answering from LOGS(deck)."""
-    monkeypatch.setattr(cal.spicerun, "deck", lambda cor, title, body, control, levels, seed: body + "\n".join(control))
+    monkeypatch.setattr(cal.spicerun, "deck", joined_deck)
     monkeypatch.setattr(cal.spicerun, "run", lambda deck, folder, name: logs(deck))
     cor = {"vdd": VDD, "dir": tmp_path}
     return cal.search(cor, 1, calrtl_binary, PARTS)
@@ -85,6 +90,14 @@ def test_search_known_answer(monkeypatch, calrtl_binary, tmp_path):
     assert drawn == expected and sorted(drawn) == sorted(cal.DRAWN)
 
 
+# the lines of a replica sweep whose operating point failed in source stepping (seed 8 at tt, 0 C)
+STOPPED_SWEEP = """Warning: singular matrix:  check node xcal.xrep.x32.xpu.x
+Error: Transient op failed, timestep too small
+doAnalyses: DC:  Timestep too small;  itest = -2e-05: trouble with node "cal_pad"
+dc simulation(s) aborted
+"""
+
+
 def test_search_reruns_a_failed_replica_sweep(monkeypatch, calrtl_binary, tmp_path):
     plain = replica_logs(1730.0, 2060.0)
     names = []
@@ -94,11 +107,12 @@ def test_search_reruns_a_failed_replica_sweep(monkeypatch, calrtl_binary, tmp_pa
         # the third trial's sweep fails with source stepping alone
         if name == "trial_seed01_hi_pu40_pd00_legs":
             assert "gminsteps=0" in deck
+            (folder / (name + ".log")).write_text(STOPPED_SWEEP)
             raise measure.BenchError("%s: ngspice exit 1" % name)
         if name.endswith("_legs_gmin"):
             assert "gminsteps" not in deck
         return plain(deck)
-    monkeypatch.setattr(cal.spicerun, "deck", lambda cor, title, body, control, levels, seed: body + "\n".join(control))
+    monkeypatch.setattr(cal.spicerun, "deck", joined_deck)
     monkeypatch.setattr(cal.spicerun, "run", run)
     rerun = []
     pu, pd, result, _ = cal.search({"vdd": VDD, "dir": tmp_path}, 1, calrtl_binary, PARTS, rerun)
@@ -112,12 +126,27 @@ def test_search_reruns_a_failed_replica_sweep(monkeypatch, calrtl_binary, tmp_pa
 def test_search_rerun_that_fails_ends_the_search(monkeypatch, calrtl_binary, tmp_path):
     def run(deck, folder, name):
         if "_legs" in name:
+            (folder / (name + ".log")).write_text(STOPPED_SWEEP)
             raise measure.BenchError("%s: ngspice exit 1" % name)
         raise AssertionError("no trial may run without its sweep")
-    monkeypatch.setattr(cal.spicerun, "deck", lambda cor, title, body, control, levels, seed: body + "\n".join(control))
+    monkeypatch.setattr(cal.spicerun, "deck", joined_deck)
     monkeypatch.setattr(cal.spicerun, "run", run)
     with pytest.raises(measure.BenchError, match="pu32_pd00_legs_gmin: ngspice exit 1"):
         cal.search({"vdd": VDD, "dir": tmp_path}, 1, calrtl_binary, PARTS, [])
+
+
+def test_search_other_sweep_failure_is_not_rerun(monkeypatch, calrtl_binary, tmp_path):
+    names = []
+
+    def run(deck, folder, name):
+        names.append(name)
+        (folder / (name + ".log")).write_text("Error: no such vector cal_pad\n")
+        raise measure.BenchError("%s: ngspice exit 1" % name)
+    monkeypatch.setattr(cal.spicerun, "deck", joined_deck)
+    monkeypatch.setattr(cal.spicerun, "run", run)
+    with pytest.raises(measure.BenchError, match="pu32_pd00_legs: ngspice exit 1"):
+        cal.search({"vdd": VDD, "dir": tmp_path}, 1, calrtl_binary, PARTS, [])
+    assert names == ["trial_seed01_hi_pu32_pd00_legs"]
 
 
 def test_search_fails_at_a_range_end(monkeypatch, calrtl_binary, tmp_path):
